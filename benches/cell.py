@@ -1,0 +1,202 @@
+# ------------------------------------------------------------------------------
+# cell.py : delay cell bench over coarse and fine codes
+# ------------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spice  # noqa: E402
+import waves  # noqa: E402
+
+COARSE_CODES = 9
+FINE_CODES = 31
+EDGE = 60e-12
+CODE_EDGE = 100e-12
+SETTLE = 250e-12
+HALVES_PER_CODE = 4
+STEP = 10e-12
+
+# clock half period by corner, longer than half the longest cell delay
+HALF_PERIOD = {"tt": 1.0e-9, "ss_hot": 1.3e-9, "ff_cold": 0.8e-9}
+
+
+# ------------------------------------------------------------------------------
+# Code plan
+# ------------------------------------------------------------------------------
+
+def code_plan():
+    """Codes in run order: full fine sweeps at both coarse ends, fine ends between."""
+    plan = [(0, fine) for fine in range(FINE_CODES + 1)]
+    for coarse in range(1, COARSE_CODES):
+        plan += [(coarse, 0), (coarse, FINE_CODES)]
+    plan += [(COARSE_CODES, fine) for fine in range(FINE_CODES + 1)]
+    return plan
+
+
+def code_levels(code, vdd):
+    """Thermometer levels of c0..c8 and f0..f30 for one (coarse, fine) code."""
+    coarse, fine = code
+    return ([vdd if k < coarse else 0.0 for k in range(COARSE_CODES)],
+            [vdd if k < fine else 0.0 for k in range(FINE_CODES)])
+
+
+def pwl_sources(plan, starts, vdd):
+    """One PWL source a code line, stepping at each start time."""
+    lines = []
+    for name, index, count in (("c", 0, COARSE_CODES), ("f", 1, FINE_CODES)):
+        for k in range(count):
+            points = []
+            level = None
+            for code, start in zip(plan, starts):
+                value = code_levels(code, vdd)[index][k]
+                if level is None:
+                    points.append(f"0 {value}")
+                elif value != level:
+                    points += [f"{start:.4e} {level}", f"{start + CODE_EDGE:.4e} {value}"]
+                level = value
+            lines.append(f"v{name}{k} s{name}{k} 0 pwl({' '.join(points)})")
+            lines.append(f"xb{name}{k} s{name}{k} 0 0 vdd vdd {name}{k} sky130_fd_sc_hd__buf_2")
+    return lines
+
+
+# ------------------------------------------------------------------------------
+# Measurement
+# ------------------------------------------------------------------------------
+
+def paired_delays(t_in, t_out):
+    """Delay of each input edge to the next output edge, nan where the next
+    input edge comes first (no output, or a delay over one period)."""
+    t_in = np.sort(np.asarray(t_in, dtype=float))
+    arrival = waves.next_after(t_in, t_out)
+    following = np.append(t_in[1:], np.inf)
+    arrival[~(arrival < following)] = np.nan
+    return arrival - t_in
+
+
+def window_delays(t_in, t_out, starts, stop, settle=SETTLE):
+    """Delay of the last clean edge in each code window.
+
+    A clean edge enters the cell at least `settle` after its window opens and
+    leaves it before the window closes. A window without one is an error."""
+    t_in = np.sort(np.asarray(t_in, dtype=float))
+    delay = paired_delays(t_in, t_out)
+    ends = list(starts[1:]) + [stop]
+    found = []
+    for number, (start, end) in enumerate(zip(starts, ends)):
+        clean = (t_in >= start + settle) & np.isfinite(delay) & (t_in + delay <= end)
+        if not np.any(clean):
+            raise waves.WaveError(f"code window {number} has no clean edge")
+        found.append(delay[np.nonzero(clean)[0][-1]])
+    return np.array(found)
+
+
+def fine_steps(sweep):
+    """Steps between neighbouring fine codes of one sweep (fine 0 upward)."""
+    sweep = np.asarray(sweep, dtype=float)
+    if sweep.size != FINE_CODES + 1 or not np.all(np.isfinite(sweep)):
+        raise ValueError(f"a fine sweep needs {FINE_CODES + 1} finite delays")
+    return np.diff(sweep)
+
+
+def cell_figures(table):
+    """Cell figures from delays by edge and code: table[edge][(coarse, fine)].
+
+    Minimum delay is the slower edge at (0, 0), maximum the faster edge at
+    (9, 31). The fine range at coarse c is taken against the step from c to
+    c + 1, and at the last code against the step below it."""
+    if set(table) != {"rise", "fall"}:
+        raise ValueError("delays of both edges are needed")
+    top = COARSE_CODES
+    steps, ranges, ratios, fine_max, fine_min = [], [], [], [], []
+    for delay in table.values():
+        for coarse in (0, top):
+            sweep = fine_steps([delay[(coarse, fine)] for fine in range(FINE_CODES + 1)])
+            fine_max.append(np.max(np.abs(sweep)))
+            fine_min.append(np.min(sweep))
+        for coarse in range(top + 1):
+            span = delay[(coarse, FINE_CODES)] - delay[(coarse, 0)]
+            lower = min(coarse, top - 1)
+            step = delay[(lower + 1, 0)] - delay[(lower, 0)]
+            if step <= 0:
+                raise ValueError(f"coarse step {lower} is not positive")
+            ranges.append(span)
+            ratios.append(span / step)
+            if coarse < top:
+                steps.append(step)
+    units = np.mean(steps) / (np.mean(ranges) / FINE_CODES)
+    return {
+        "delay_min_ps": max(d[(0, 0)] for d in table.values()) * 1e12,
+        "delay_max_ps": min(d[(top, FINE_CODES)] for d in table.values()) * 1e12,
+        "fine_step_max_ps": max(fine_max) * 1e12,
+        "fine_range_coarse": min(ratios),
+        "fine_step_min_ps": min(fine_min) * 1e12,
+        "fine_range_min_ps": min(ranges) * 1e12,
+        "coarse_step_min_ps": min(steps) * 1e12,
+        "coarse_step_max_ps": max(steps) * 1e12,
+        "fine_units_per_coarse": units,
+    }
+
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+
+def cell_line(name, a, b):
+    codes = " ".join(f"c{k}" for k in range(COARSE_CODES))
+    fines = " ".join(f"f{k}" for k in range(FINE_CODES))
+    return f"{name} {a} {b} {codes} {fines} vdd 0 dll_cell"
+
+
+def build(where, half):
+    plan = code_plan()
+    first = 2 * half
+    span = HALVES_PER_CODE * half
+    starts = [first + 0.25 * half + k * span for k in range(len(plan))]
+    stop = starts[-1] + span
+    body = [
+        f"vdd vdd 0 {where.vdd}",
+        f"vclk clk 0 pulse(0 {where.vdd} {half:.4e} {EDGE} {EDGE} {half - EDGE:.4e} {2 * half:.4e})",
+        "rsource clk drive 50",
+        "",
+        cell_line("xdrive", "drive", "dut_in"),
+        cell_line("xdut", "dut_in", "dut_out"),
+        cell_line("xnext", "dut_out", "next_out"),
+        "xbuf dut_out buf_out vdd 0 dll_obuf",
+        "xflop buf_out 0 0 0 vdd vdd flop_q sky130_fd_sc_hd__dfxtp_1",
+        "croute buf_out 0 50f",
+        "",
+        *pwl_sources(plan, starts, where.vdd),
+        "",
+        ".options method=trap",
+        f".temp {where.temp}",
+        f".tran {STEP / 4:.3e} {stop:.4e} 0 {STEP:.3e}",
+        ".control",
+        "run",
+        "wrdata cell.txt v(dut_in) v(dut_out)",
+        ".endc",
+    ]
+    return plan, np.array(starts), stop, "\n".join(body)
+
+
+def main():
+    where = spice.corner()
+    half = HALF_PERIOD[where.name]
+    plan, starts, stop, body = build(where, half)
+    text = spice.deck(where, "* delay cell over coarse and fine codes", body, parents=["dll_cell"])
+    folder, _ = spice.simulate(where, "cell", text)
+
+    table = waves.read_table(folder / "cell.txt")
+    level = where.vdd / 2
+    delays = {}
+    for edge in ("rise", "fall"):
+        t_in = waves.crossings(table["time"], table["v(dut_in)"], level, edge)
+        t_out = waves.crossings(table["time"], table["v(dut_out)"], level, edge)
+        found = window_delays(t_in, t_out, starts, stop)
+        delays[edge] = dict(zip(plan, found))
+    spice.report(cell_figures(delays))
+
+
+if __name__ == "__main__":
+    main()

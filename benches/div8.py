@@ -1,0 +1,150 @@
+# ------------------------------------------------------------------------------
+# div8.py : divide-by-8 ratio and reset recovery bench
+# ------------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spice  # noqa: E402
+import waves  # noqa: E402
+
+RATIO = 8
+EDGE = 80e-12
+STEP = 5e-12
+CLOCKS_MHZ = (533, 400)
+
+# reset low, high, low again, high again, in clock periods
+RESET_PLAN = ((0.0, 0.0), (3.25, 1.0), (100.0, 0.0), (110.75, 1.0))
+STOP_PERIODS = 190
+FIRST_EDGE_LIMIT = 9
+SPAN_TOLERANCE = 0.02
+
+
+# ------------------------------------------------------------------------------
+# Measurement
+# ------------------------------------------------------------------------------
+
+def reset_windows(rst_time, rst_volts, vdd, stop):
+    """Intervals where rst_n is high, from its mid-supply crossings."""
+    rises = waves.crossings(rst_time, rst_volts, vdd / 2, "rise")
+    falls = waves.crossings(rst_time, rst_volts, vdd / 2, "fall")
+    if rises.size == 0:
+        raise waves.WaveError("rst_n never rises")
+    windows = []
+    for start in rises:
+        later = falls[falls > start]
+        windows.append((start, later[0] if later.size else stop))
+    return windows
+
+
+def check_divider(clk_rises, ctrl_rises, windows, ratio=RATIO, first_limit=FIRST_EDGE_LIMIT):
+    """Mean clock periods per output period and the count of errors.
+
+    An error is an output period that does not hold exactly `ratio` clock
+    rising edges or differs from `ratio` periods by more than SPAN_TOLERANCE,
+    an output edge while reset is held, or a reset release with no output
+    edge within `first_limit` clock periods."""
+    clk_rises = np.asarray(clk_rises, dtype=float)
+    ctrl_rises = np.asarray(ctrl_rises, dtype=float)
+    if clk_rises.size < 2:
+        raise waves.WaveError("fewer than two clock edges")
+    period = float(np.median(np.diff(clk_rises)))
+    errors = 0
+    ratios = []
+
+    inside = np.zeros(ctrl_rises.shape, dtype=bool)
+    for start, end in windows:
+        held = (ctrl_rises >= start) & (ctrl_rises < end)
+        inside |= held
+        edges = ctrl_rises[held]
+        if edges.size == 0 or edges[0] - start > first_limit * period:
+            errors += 1
+            continue
+        for left, right in zip(edges[:-1], edges[1:]):
+            count = np.count_nonzero((clk_rises > left) & (clk_rises <= right))
+            span = (right - left) / period
+            ratios.append(span)
+            if count != ratio or abs(span - ratio) > SPAN_TOLERANCE:
+                errors += 1
+    errors += int(np.count_nonzero(~inside & (ctrl_rises > clk_rises[0])))
+
+    if not ratios:
+        raise waves.WaveError("no complete output period")
+    return float(np.mean(ratios)), errors
+
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+
+def body(where, mhz, name):
+    period = 1e-6 / mhz
+    points = []
+    for at, level in RESET_PLAN:
+        time = at * period
+        if points:
+            points.append(f"{time - EDGE:.6e} {points[-1].split()[1]}")
+        points.append(f"{time:.6e} {level * where.vdd:.4f}")
+    stop = STOP_PERIODS * period
+    return f"""
+vsup   vdd  0    {where.vdd}
+vclk   src  0    pulse(0 {where.vdd} {period / 2:.6e} {EDGE} {EDGE} {period / 2 - EDGE:.6e} {period:.6e})
+rsrc   src  clk  50
+vrst   rin  0    pwl({' '.join(points)})
+xrst   rin  0 0 vdd vdd rst_n  sky130_fd_sc_hd__buf_2
+
+xdut   clk  rst_n clk_ctrl vdd 0 dll_div8
+
+* control logic clock root and wire
+xload  clk_ctrl dload 0 0 vdd vdd qload sky130_fd_sc_hd__dfxtp_1
+cdload dload 0 1f
+cwire  clk_ctrl 0 20f
+
+.options method=trap
+.tran {STEP} {stop:.6e}
+.control
+run
+wrdata {name}.txt v(clk) v(rst_n) v(clk_ctrl)
+.endc
+"""
+
+
+def measure(where, folder, name, mhz):
+    table = waves.read_table(folder / f"{name}.txt")
+    time = table["time"]
+    half = where.vdd / 2
+    clk_rises = waves.crossings(time, table["v(clk)"], half, "rise")
+    ctrl_rises = waves.crossings(time, table["v(clk_ctrl)"], half, "rise")
+    windows = reset_windows(time, table["v(rst_n)"], where.vdd, time[-1])
+    ratio, errors = check_divider(clk_rises, ctrl_rises, windows)
+    errors += waves.runts(time, table["v(clk_ctrl)"], where.vdd)
+    return ratio, errors
+
+
+def main():
+    where = spice.corner()
+    runs = []
+    for mhz in CLOCKS_MHZ:
+        name = f"div8_{mhz}"
+        text = spice.deck(where, f"* div8 bench, {mhz} MHz", body(where, mhz, name))
+        runs.append((mhz, name) + spice.start(where, name, text))
+
+    figures = {}
+    ratios = []
+    errors = 0
+    for mhz, name, process, folder in runs:
+        spice.finish(process, folder, name)
+        ratio, count = measure(where, folder, name, mhz)
+        figures[f"div8.ratio_{mhz}"] = ratio
+        figures[f"div8.errors_{mhz}"] = count
+        ratios.append(ratio)
+        errors += count
+
+    worst = max(ratios, key=lambda value: abs(value - RATIO))
+    spice.report({"div8.ratio": worst, "div8.errors": errors, **figures})
+
+
+if __name__ == "__main__":
+    main()

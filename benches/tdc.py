@@ -1,0 +1,397 @@
+# ------------------------------------------------------------------------------
+# tdc.py : TDC one-shot, thermometer and replica offset bench
+# ------------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spice  # noqa: E402
+import waves  # noqa: E402
+
+TAPS = 11
+LINE_CODES = 10
+FREQUENCIES = {400: 2.5e-9, 533: 1.875e-9}
+HOLDS = (8, 16)
+EN_PHASES = (0.25, 0.75)
+LEAD_PERIODS = 3
+GAP_PERIODS = 6
+TAIL_PERIODS = 4
+EDGE = 60e-12
+STEP = 20e-12
+SETTLE = 0.9
+LINE_STOP = 14e-9
+SAMPLE_WIRE = "5f"
+
+# setup probes: flops on one strobe net, D edges swept against it
+PROBES = 11
+PROBE_STEP = 2e-12
+PROBE_OFFSETS = (-500e-12, 250e-12)
+PROBE_PERIOD = 2e-9
+
+
+class TdcError(waves.WaveError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Code reading
+# ------------------------------------------------------------------------------
+
+def logic_level(volts, vdd):
+    """0 or 1 for a settled output; an output between 20 % and 80 % of vdd fails."""
+    volts = float(volts)
+    if not np.isfinite(volts) or vdd <= 0:
+        raise TdcError(f"no logic level from {volts} V at vdd {vdd} V")
+    if volts <= 0.2 * vdd:
+        return 0
+    if volts >= 0.8 * vdd:
+        return 1
+    raise TdcError(f"output at {volts:.3f} V is neither low nor high")
+
+
+def thermometer(bits):
+    """Highest set tap (-1 when none is set) and the clear taps below it."""
+    bits = list(bits)
+    if len(bits) != TAPS or any(bit not in (0, 1) or isinstance(bit, bool) for bit in bits):
+        raise TdcError(f"a code is {TAPS} bits of 0 or 1, not {bits!r}")
+    set_taps = [index for index, bit in enumerate(bits) if bit]
+    if not set_taps:
+        return -1, 0
+    code = set_taps[-1]
+    return code, code + 1 - len(set_taps)
+
+
+def count_changes(time, volts, start, stop, vdd):
+    """Crossings of half vdd, either way, in the window (start, stop]."""
+    time = np.asarray(time, dtype=float)
+    volts = np.asarray(volts, dtype=float)
+    if not start < stop:
+        raise TdcError(f"empty window {start} to {stop}")
+    if time.size < 2 or start < time[0] or stop > time[-1]:
+        raise TdcError(f"window {start} to {stop} lies outside the trace")
+    edges = np.concatenate([waves.crossings(time, volts, vdd / 2, "rise"),
+                            waves.crossings(time, volts, vdd / 2, "fall")])
+    return int(np.count_nonzero((edges > start) & (edges <= stop)))
+
+
+def pass_edges(clock_rises, en_rise, en_fall):
+    """Launch and capture edges of one pass: the first two clock rises after en."""
+    clock_rises = np.sort(np.asarray(clock_rises, dtype=float))
+    if not en_rise < en_fall:
+        raise TdcError(f"en falls at {en_fall} before it rises at {en_rise}")
+    after = clock_rises[clock_rises > en_rise]
+    if after.size < 2:
+        raise TdcError("fewer than two clock rises follow en")
+    launch, capture = after[0], after[1]
+    if capture >= en_fall:
+        raise TdcError("en falls before the capture edge")
+    return launch, capture
+
+
+# ------------------------------------------------------------------------------
+# Replica offset
+# ------------------------------------------------------------------------------
+
+def setup_time(margins, captured):
+    """Data-to-strobe margin at which the flop turns from missing to capturing."""
+    margins = np.asarray(margins, dtype=float)
+    captured = np.asarray(captured)
+    if margins.ndim != 1 or margins.shape != captured.shape or margins.size < 2:
+        raise TdcError("margins and results must be equal lists of two or more")
+    if not np.all(np.isin(captured, (0, 1))):
+        raise TdcError("results must be 0 or 1")
+    order = np.argsort(margins)
+    margins, captured = margins[order], captured[order]
+    if captured[0] != 0 or captured[-1] != 1:
+        raise TdcError("the sweep does not reach both a miss and a capture")
+    first = int(np.argmax(captured == 1))
+    if not np.all(captured[first:] == 1):
+        raise TdcError("a miss follows a capture at a larger margin")
+    return 0.5 * (margins[first - 1] + margins[first])
+
+
+def boundary_period(tap, launch, sample, capture, setup):
+    """Shortest launch-to-capture period at which the tap reads set."""
+    return (tap - launch) - (sample - capture) + setup
+
+
+def expected_code(line_delays, period):
+    """Highest coarse code whose line delay is shorter than the period."""
+    line_delays = np.asarray(line_delays, dtype=float)
+    if line_delays.ndim != 1 or line_delays.size == 0 or np.any(np.diff(line_delays) <= 0):
+        raise TdcError("line delays must rise with the code")
+    shorter = np.nonzero(line_delays < period)[0]
+    return int(shorter[-1]) if shorter.size else -1
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+def control(table, vectors, stop):
+    """Transient of the saved vectors only, written to one table."""
+    vectors = " ".join(vectors)
+    return (f".options method=trap\n.tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}\n"
+            f".control\nsave {vectors}\nrun\nwrdata {table} {vectors}\n.endc")
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.6e} {v:.4g}" for t, v in points) + ")"
+
+
+def en_plan(period):
+    """Rise and fall times of the en source: one pass of each hold length."""
+    plan, rise_edge = [], LEAD_PERIODS
+    for hold, phase in zip(HOLDS, EN_PHASES):
+        rise = (rise_edge + phase) * period
+        plan.append((rise, rise + hold * period))
+        rise_edge += hold + GAP_PERIODS
+    stop = plan[-1][1] + TAIL_PERIODS * period
+    return plan, stop
+
+
+def tdc_deck(where, mhz):
+    period = FREQUENCIES[mhz]
+    vdd = where.vdd
+    plan, stop = en_plan(period)
+    points = [(0.0, 0.0)]
+    for rise, fall in plan:
+        points += [(rise, 0.0), (rise + EDGE, vdd), (fall, vdd), (fall + EDGE, 0.0)]
+    probes = ["clk", "en", "xtdc.start", "xtdc.sample"]
+    probes += [f"xtdc.tap{j}" for j in range(TAPS)] + [f"q{j}" for j in range(TAPS)]
+    q_ports = " ".join(f"q{j}" for j in range(TAPS))
+    q_loads = "\n".join(f"cq{j} q{j} 0 5f $ wire to the logic, estimate" for j in range(TAPS))
+    body = f"""
+* ------------------------------------------------------------------------------
+* Supply and stimulus
+* ------------------------------------------------------------------------------
+vdd   vdd 0 {vdd}
+vclk  clk_src 0 pulse(0 {vdd} 0 {EDGE} {EDGE} {period / 2 - EDGE:.6e} {period:.6e})
+rclk  clk_src clk 50
+ven   en_src 0 {pwl(points)}
+xben  en_src 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
+
+* ------------------------------------------------------------------------------
+* TDC and logic loads
+* ------------------------------------------------------------------------------
+xtdc  clk en {q_ports} vdd 0 dll_tdc
+{q_loads}
+
+{control(f"tdc_{mhz}.txt", [f"v({name})" for name in probes], stop)}
+"""
+    return spice.deck(where, f"* tdc bench, {mhz} MHz, {where.name}", body, parents=["dll_cell"])
+
+
+def line_deck(where):
+    vdd = where.vdd
+    blocks = []
+    for code in range(LINE_CODES):
+        bank = " ".join("vdd" if k < code else "0" for k in range(9)) + " " + " ".join(["0"] * 31)
+        blocks.append(f"xdrv{code} clk 0 0 vdd vdd in{code} sky130_fd_sc_hd__buf_2\n"
+                      f"xline{code} in{code} 0 {bank} {bank} "
+                      f"c90_{code} c180_{code} c270_{code} out{code} o0_{code} o90_{code} vdd vdd 0 dll_line")
+    probes = [f"v({node}{code})" for code in range(LINE_CODES) for node in ("in", "out")]
+    body = f"""
+* ------------------------------------------------------------------------------
+* One edge into the line at every coarse code, fine 0
+* ------------------------------------------------------------------------------
+vdd   vdd 0 {vdd}
+vclk  clk_src 0 pwl(0 0 1n 0 {1e-9 + EDGE:.6e} {vdd})
+rclk  clk_src clk 50
+{chr(10).join(blocks)}
+
+{control("line.txt", probes, LINE_STOP)}
+"""
+    return spice.deck(where, f"* tdc bench, reference line, {where.name}", body, parents=["dll_cell", "dll_line"])
+
+
+def probe_plan():
+    """Source offsets of the D edges against the strobe source, trial by probe."""
+    offsets = np.arange(PROBE_OFFSETS[0], PROBE_OFFSETS[1], PROBE_STEP)
+    trials = int(np.ceil(offsets.size / PROBES))
+    offsets = np.resize(offsets, (trials, PROBES))
+    return offsets
+
+
+def setup_deck(where):
+    vdd = where.vdd
+    offsets = probe_plan()
+    trials = offsets.shape[0]
+    first = 2e-9
+    clock = [(0.0, 0.0)]
+    for trial in range(2 * trials):
+        edge = first + trial * PROBE_PERIOD
+        clock += [(edge, 0.0), (edge + EDGE, vdd),
+                  (edge + PROBE_PERIOD / 2, vdd), (edge + PROBE_PERIOD / 2 + EDGE, 0.0)]
+    lines = []
+    for probe in range(PROBES):
+        points = [(0.0, 0.0)]
+        for trial in range(trials):
+            edge = first + 2 * trial * PROBE_PERIOD
+            rise = edge + offsets[trial, probe]
+            points += [(rise, 0.0), (rise + EDGE, vdd),
+                       (edge + PROBE_PERIOD / 2, vdd), (edge + PROBE_PERIOD / 2 + EDGE, 0.0)]
+        lines.append(f"vd{probe} dsrc{probe} 0 {pwl(points)}\n"
+                     f"xbd{probe} dsrc{probe} 0 0 vdd vdd da{probe} sky130_fd_sc_hd__buf_2\n"
+                     f"xgd{probe}a da{probe} vdd db{probe} vdd 0 dll_nand2\n"
+                     f"xgd{probe}b db{probe} vdd d{probe} vdd 0 dll_nand2\n"
+                     f"xld{probe} d{probe} vdd ld{probe} vdd 0 dll_nand2\n"
+                     f"xff{probe} sample d{probe} 0 0 vdd vdd q{probe} sky130_fd_sc_hd__dfxtp_1")
+    stop = first + 2 * trials * PROBE_PERIOD
+    probes = ["v(sample)"] + [f"v({node}{probe})" for probe in range(PROBES) for node in ("d", "q")]
+    body = f"""
+* ------------------------------------------------------------------------------
+* Strobe net as in the TDC, eleven probe flops
+* ------------------------------------------------------------------------------
+vdd   vdd 0 {vdd}
+vclk  clk_src 0 {pwl(clock)}
+xbc1  clk_src 0 0 vdd vdd strobe sky130_fd_sc_hd__buf_2
+xbc2  strobe 0 0 vdd vdd sample sky130_fd_sc_hd__buf_2
+cwsample sample 0 {SAMPLE_WIRE} $ wire, estimate
+
+* ------------------------------------------------------------------------------
+* D edges through two replica gates, loaded like a tap
+* ------------------------------------------------------------------------------
+{chr(10).join(lines)}
+
+{control("setup.txt", probes, stop)}
+"""
+    return spice.deck(where, f"* tdc bench, flop setup probes, {where.name}", body)
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def read_passes(table, mhz, vdd):
+    """Code, output changes and tap boundaries of every pass in one run."""
+    period = FREQUENCIES[mhz]
+    time = table["time"]
+    clock_rises = waves.crossings(time, table["v(clk)"], vdd / 2, "rise")
+    en_rises = waves.crossings(time, table["v(en)"], vdd / 2, "rise")
+    en_falls = waves.crossings(time, table["v(en)"], vdd / 2, "fall")
+    if en_rises.size != len(HOLDS) or en_falls.size != len(HOLDS):
+        raise TdcError(f"{mhz} MHz: en made {en_rises.size} passes, not {len(HOLDS)}")
+    passes = []
+    for number, (en_rise, en_fall) in enumerate(zip(en_rises, en_falls)):
+        launch, capture = pass_edges(clock_rises, en_rise, en_fall)
+        start = waves.next_after([launch], waves.crossings(time, table["v(xtdc.start)"], vdd / 2))[0]
+        sample = waves.next_after([capture], waves.crossings(time, table["v(xtdc.sample)"], vdd / 2))[0]
+        if not launch < start < capture or not capture < sample < capture + period / 2:
+            raise TdcError(f"{mhz} MHz pass {number}: launch or strobe outside its period")
+        settled = capture + SETTLE * period
+        index = int(np.searchsorted(time, settled))
+        bits = [logic_level(table[f"v(q{j})"][index], vdd) for j in range(TAPS)]
+        code, bubbles = thermometer(bits)
+        changes = sum(count_changes(time, table[f"v(q{j})"], settled, en_fall, vdd)
+                      for j in range(TAPS))
+        taps = []
+        for j in range(TAPS):
+            arrival = waves.next_after([launch], waves.crossings(time, table[f"v(xtdc.tap{j})"], vdd / 2))[0]
+            if not np.isfinite(arrival) or arrival > en_fall:
+                raise TdcError(f"{mhz} MHz pass {number}: tap {j} never rose while en was high")
+            taps.append(arrival)
+        passes.append({"code": code, "bubbles": bubbles, "changes": changes, "launch": launch,
+                       "capture": capture, "sample": sample, "taps": taps, "en_fall": en_fall})
+    return passes
+
+
+def idle_toggles(table, passes, vdd, period):
+    """Edges on the replica, strobe and outputs while en is low and settled."""
+    time = table["time"]
+    windows = [(time[0] + period, passes[0]["launch"] - period / 2)]
+    windows += [(passes[k]["en_fall"] + 3 * period, passes[k + 1]["launch"] - period / 2)
+                for k in range(len(passes) - 1)]
+    windows.append((passes[-1]["en_fall"] + 3 * period, time[-1]))
+    names = ["v(xtdc.start)", "v(xtdc.sample)"] + [f"v(q{j})" for j in range(TAPS)]
+    names += [f"v(xtdc.tap{j})" for j in range(TAPS)]
+    count = 0
+    for start, stop in windows:
+        count += sum(count_changes(time, table[name], start, stop, vdd) for name in names)
+    return count
+
+
+def read_setup(table, vdd):
+    time = table["time"]
+    strobes = waves.crossings(time, table["v(sample)"], vdd / 2, "rise")
+    margins, captured = [], []
+    for probe in range(PROBES):
+        data = waves.crossings(time, table[f"v(d{probe})"], vdd / 2, "rise")
+        for rise in data:
+            strobe = waves.next_after([rise], strobes)[0]
+            if not np.isfinite(strobe):
+                raise TdcError(f"probe {probe}: no strobe after a data edge")
+            index = int(np.searchsorted(time, strobe + 0.45 * PROBE_PERIOD))
+            margins.append(strobe - rise)
+            captured.append(logic_level(table[f"v(q{probe})"][index], vdd))
+    if len(margins) != probe_plan().size:
+        raise TdcError(f"{len(margins)} probe edges, not {probe_plan().size}")
+    return setup_time(margins, captured)
+
+
+def read_line(table, vdd):
+    time = table["time"]
+    delays = []
+    for code in range(LINE_CODES):
+        start = waves.crossings(time, table[f"v(in{code})"], vdd / 2, "rise")
+        end = waves.crossings(time, table[f"v(out{code})"], vdd / 2, "rise")
+        if start.size != 1 or end.size != 1:
+            raise TdcError(f"line at code {code}: no single edge through")
+        delays.append(end[0] - start[0])
+    return np.array(delays)
+
+
+# ------------------------------------------------------------------------------
+# Run
+# ------------------------------------------------------------------------------
+
+def run_pair(where, jobs):
+    started = [(name,) + spice.start(where, name, text) for name, text in jobs]
+    folders = {}
+    for name, process, folder in started:
+        spice.finish(process, folder, name)
+        folders[name] = folder
+    return folders
+
+
+def main():
+    where = spice.corner()
+    vdd = where.vdd
+    folders = run_pair(where, [(f"tdc_{mhz}", tdc_deck(where, mhz)) for mhz in FREQUENCIES])
+    folders.update(run_pair(where, [("line", line_deck(where)), ("setup", setup_deck(where))]))
+
+    line = read_line(waves.read_table(folders["line"] / "line.txt"), vdd)
+    setup = read_setup(waves.read_table(folders["setup"] / "setup.txt"), vdd)
+
+    figures = {"tdc.q_changes": 0, "tdc.bubbles": 0}
+    offsets, misses, idle, disagreements = [], [], 0, 0
+    for mhz, period in FREQUENCIES.items():
+        table = waves.read_table(folders[f"tdc_{mhz}"] / f"tdc_{mhz}.txt")
+        passes = read_passes(table, mhz, vdd)
+        figures["tdc.q_changes"] += sum(item["changes"] for item in passes)
+        figures["tdc.bubbles"] += sum(item["bubbles"] for item in passes)
+        figures[f"tdc.code_{mhz}"] = passes[0]["code"]
+        disagreements += sum(item["code"] != passes[0]["code"] for item in passes)
+        misses.append(abs(passes[0]["code"] - expected_code(line, period)))
+        idle += idle_toggles(table, passes, vdd, period)
+        for item in passes:
+            for j in range(LINE_CODES):
+                boundary = boundary_period(item["taps"][j], item["launch"], item["sample"],
+                                           item["capture"], setup)
+                offsets.append(boundary - line[j])
+
+    figures["tdc.code_disagreements"] = disagreements
+    figures["tdc.code_miss"] = max(misses)
+    figures["tdc.idle_toggles"] = idle
+    figures["tdc.offset_min_ps"] = min(offsets) * 1e12
+    figures["tdc.offset_max_ps"] = max(offsets) * 1e12
+    figures["tdc.setup_ps"] = setup * 1e12
+    for code in (0, LINE_CODES - 1):
+        figures[f"tdc.line_{code}_ps"] = line[code] * 1e12
+    spice.report(figures)
+
+
+if __name__ == "__main__":
+    main()

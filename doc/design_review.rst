@@ -1,0 +1,142 @@
+=======================================
+Livqs master DLL: design review record
+=======================================
+
+1. Scope
+========
+
+The plan (architecture revision 2) was reviewed against the specification before design work. Each finding below gives its
+failing case, its severity, the fix that is now in the design, and the test or run that covers it. Findings R1 to R12
+came from the first review of the plan. Findings S1 to S6 came from a second review of the same plan, which worked the
+cases by reading alone; each was then checked against the design as built. "Pending" names the part that the covering
+test waits for, and every such part is listed in ``signoff/pending``.
+
+2. First review (R1 to R12)
+===========================
+
+The first review found the following faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A TDC enable from the control clock launches and samples eight times, so no corner reads the right code.
+     - blocker
+     - A CLK0-domain one-shot in ``dll_tdc`` launches on the first CLK0 edge after ``en`` rises, samples on the next
+       and holds ``q`` until ``en`` falls.
+     - ``tdc`` bench, rows ``tdc_one_shot`` and ``tdc_thermometer`` at tt and ss_hot (``en`` held 8 and 16 periods at
+       400 and 533 MHz); ``loop.tdc_miss_coarse``.
+   * - R2
+     - The d_cosim output vector is corrupted from bit 31 up.
+     - blocker
+     - Every wrapper port is at most 31 bits wide, and the pin order is taken from the Verilator header.
+     - ``make walk``: a d_cosim deck that walks a one through every wrapper bit, run by ``make`` before the tests.
+   * - R3
+     - A held code with a two-state detector cannot see drift, and a strict alternation rule never calls lock.
+     - blocker
+     - The line keeps dithering in lock and only the published code is held. Lock counts reversals, and four
+       same-sign decisions clear it. ``early`` is sampled on the falling edge of the control clock, so the latency
+       is one control cycle and the dither is two codes (see S2 and S5).
+     - ``loop.locked`` over the last 64 cycles; the behavioural loop (``make behav``). The cocotb drift case is
+       pending with the logic bench.
+   * - R4
+     - A code update while an edge is in the line can split a pulse or move CLK90 by a coarse step.
+     - serious
+     - ``dll_codereg`` updates cells 1 and 3 on CLK90 and cells 2 and 4 on CLK180, each in its idle quarter, and
+       only in a cycle with an update.
+     - ``update`` bench (rows ``update_idle_runts`` and ``update_idle_delay``); the ``agree`` rows are pending.
+   * - R5
+     - The planned gate delay was 1.8 times too fast, so the minimum delay missed 430 ps at ss_hot.
+     - blocker
+     - Four-gate minimum path, lvt nmos, nine coarse stages, sizes taken from the cell bench.
+     - ``cell`` rows at every corner; ``model.bringup_failures`` is pending with the model.
+   * - R6
+     - The CLK90 budget left out the receiver branch skew and the load of cell 1.
+     - serious
+     - One clk0 node with four load-matched branches, and every cell output loaded by a cell input and a buffer
+       input (dummies on cells 2 to 4, a dummy cell input on cell 4).
+     - ``rx`` bench (rows ``rx_skew_line_out`` and ``rx_skew_pd_line``) at every corner; ``loop.clk90_error_ps``.
+   * - R7
+     - A stopped clock freezes lock detection and the registers with LOCK high.
+     - serious
+     - Register block on ``pclk`` and a no-clock watchdog.
+     - Pending with the register block.
+   * - R8
+     - The power row judged the analog part alone.
+     - serious
+     - ``loop.power_mw`` adds the logic's power from OpenSTA on the synthesised logic.
+     - The loop bench prints the transistor part as ``power_analog_mw``; the power row stays pending until the
+       synthesised logic exists.
+   * - R9
+     - The ripple budget took a supply sensitivity below the kit's.
+     - serious
+     - lvt nmos in the cells and buffers.
+     - Pending with the ``line`` bench.
+   * - R10
+     - The CPU-time budget was shorter than the loop's own sequence.
+     - serious
+     - Gear-shifted search, two parallel starts, the rate measured on the first loop.
+     - The wall time of one loop start at tt is recorded in ``doc/loop_runtime.rst``.
+   * - R11
+     - The agreement figures measured code rounding, not agreement.
+     - serious
+     - Codes averaged over two control cycles, aligned on the divider phase.
+     - Pending with the ``agree`` bench.
+   * - R12
+     - The lock-code table broke the plan's own TDC rule.
+     - minor
+     - Table recomputed.
+     - The TDC codes measured by the ``tdc`` and ``loop`` benches; the datasheet table is pending.
+
+3. Second review (S1 to S6)
+===========================
+
+The second review found the following cases. Each line says whether the case held for the design as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - An upward coarse carry can put a runt on a cell output if the turn-around NAND closes before the new return
+       path has settled.
+     - serious
+     - Pending. The code registers update in the idle quarter, where the cell carries no edge.
+     - ``update`` bench, which sweeps a carry over the whole period and reports runts in and outside the idle quarter.
+   * - S2
+     - With two control cycles of latency the normal dither has runs of three, so a drift of one unit clears LOCK.
+     - serious
+     - Fixed by the one-cycle latency of R3: ``early`` is sampled on the falling edge of the control clock.
+     - Behavioural loop; the cocotb drift case is pending with the logic bench.
+   * - S3
+     - The code registers can capture a mix of old and new codes from the control-clock domain.
+     - serious
+     - Pending. ``d`` is stable for a whole control cycle and ``upd`` spans one, but no synchroniser or flow
+       constraint exists yet.
+     - Pending with the flow constraints and the ``agree`` bench.
+   * - S4
+     - At ss_hot the new codes could reach the cells after their idle quarter has ended.
+     - serious
+     - Pending. The settling time from CLK90 to the code lines is measured by the ``codereg`` bench.
+     - ``codereg`` bench.
+   * - S5
+     - Two cycles of latency give a four-code dither, which breaks the 25 ps CLK90 budget.
+     - serious
+     - Fixed as S2: one cycle of latency gives a two-code dither.
+     - ``loop.clk90_error_ps``.
+   * - S6
+     - One typical FPC value makes carries jump at other corners while in lock.
+     - serious
+     - Pending. FPC keeps its reset value of 22; a per-corner table waits for the model.
+     - Pending with the model and the ``agree`` bench.

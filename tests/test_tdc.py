@@ -1,0 +1,138 @@
+# ------------------------------------------------------------------------------
+# test_tdc.py : TDC code reading and offset arithmetic
+# ------------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from benches import tdc
+
+VDD = 1.8
+
+
+def square(edges, stop, step=1e-12, rise=50e-12):
+    """Trace that toggles at each edge time, starting low."""
+    time = np.arange(0.0, stop, step)
+    volts = np.zeros_like(time)
+    level = 0.0
+    for start, end in zip(edges, list(edges[1:]) + [stop]):
+        ramp = np.clip((time - start) / rise, 0, 1)
+        target = VDD - level
+        inside = (time >= start) & (time < end)
+        volts[inside] = level + (target - level) * ramp[inside]
+        level = target
+    return time, volts
+
+
+# ------------------------------------------------------------------------------
+# Levels and codes
+# ------------------------------------------------------------------------------
+
+def test_logic_level_reads_rails():
+    assert tdc.logic_level(0.1, VDD) == 0
+    assert tdc.logic_level(1.7, VDD) == 1
+
+
+@pytest.mark.parametrize("volts", [0.9, 0.5, 1.3, float("nan")])
+def test_logic_level_rejects_middle(volts):
+    with pytest.raises(tdc.TdcError):
+        tdc.logic_level(volts, VDD)
+
+
+def test_thermometer_known_codes():
+    assert tdc.thermometer([1, 1, 1] + [0] * 8) == (2, 0)
+    assert tdc.thermometer([1] + [0] * 10) == (0, 0)
+    assert tdc.thermometer([1] * 11) == (10, 0)
+    assert tdc.thermometer([0] * 11) == (-1, 0)
+
+
+def test_thermometer_counts_bubbles():
+    assert tdc.thermometer([1, 0, 1] + [0] * 8) == (2, 1)
+    assert tdc.thermometer([0, 1, 1, 1] + [0] * 7) == (3, 1)
+    assert tdc.thermometer([0, 0, 0, 1] + [0] * 7) == (3, 3)
+
+
+@pytest.mark.parametrize("bits", [[1] * 10, [1] * 12, [1, 2] + [0] * 9, [True] + [0] * 10, []])
+def test_thermometer_rejects_garbled(bits):
+    with pytest.raises(tdc.TdcError):
+        tdc.thermometer(bits)
+
+
+# ------------------------------------------------------------------------------
+# Output changes and pass edges
+# ------------------------------------------------------------------------------
+
+def test_count_changes_in_window():
+    time, volts = square([1e-9, 2e-9, 3e-9, 4e-9], 5e-9)
+    assert tdc.count_changes(time, volts, 0.5e-9, 4.9e-9, VDD) == 4
+    assert tdc.count_changes(time, volts, 1.5e-9, 3.5e-9, VDD) == 2
+    assert tdc.count_changes(time, volts, 4.2e-9, 4.9e-9, VDD) == 0
+
+
+def test_count_changes_ignores_a_dip_that_stays_high():
+    time = np.arange(0.0, 2e-9, 1e-12)
+    volts = np.full_like(time, VDD)
+    volts[(time > 0.8e-9) & (time < 0.9e-9)] = 1.2
+    assert tdc.count_changes(time, volts, 0.1e-9, 1.9e-9, VDD) == 0
+
+
+def test_count_changes_rejects_bad_window():
+    time, volts = square([1e-9], 2e-9)
+    with pytest.raises(tdc.TdcError):
+        tdc.count_changes(time, volts, 1.5e-9, 1.0e-9, VDD)
+    with pytest.raises(tdc.TdcError):
+        tdc.count_changes(time, volts, 0.5e-9, 3e-9, VDD)
+
+
+def test_pass_edges_first_two_rises_after_en():
+    rises = np.arange(10) * 2e-9
+    assert tdc.pass_edges(rises, 4.5e-9, 20e-9) == pytest.approx((6e-9, 8e-9))
+    # en just before a rise launches on that rise
+    assert tdc.pass_edges(rises, 5.9e-9, 20e-9) == pytest.approx((6e-9, 8e-9))
+
+
+def test_pass_edges_rejects_short_or_swapped_en():
+    rises = np.arange(10) * 2e-9
+    with pytest.raises(tdc.TdcError):
+        tdc.pass_edges(rises, 4.5e-9, 7e-9)
+    with pytest.raises(tdc.TdcError):
+        tdc.pass_edges(rises, 20e-9, 4.5e-9)
+    with pytest.raises(tdc.TdcError):
+        tdc.pass_edges(rises, 17e-9, 30e-9)
+
+
+# ------------------------------------------------------------------------------
+# Setup, boundary and expected code
+# ------------------------------------------------------------------------------
+
+def test_setup_time_midpoint_in_either_order():
+    margins = [50e-12, 100e-12, 110e-12, 150e-12]
+    assert tdc.setup_time(margins, [0, 0, 1, 1]) == pytest.approx(105e-12)
+    assert tdc.setup_time(margins[::-1], [1, 1, 0, 0]) == pytest.approx(105e-12)
+
+
+@pytest.mark.parametrize("captured", [[0, 1, 0, 1], [1, 1, 1, 1], [0, 0, 0, 0], [0, 0, 2, 1], [0, 1]])
+def test_setup_time_rejects_unclean_sweep(captured):
+    with pytest.raises(tdc.TdcError):
+        tdc.setup_time([50e-12, 100e-12, 110e-12, 150e-12], captured)
+
+
+def test_boundary_period_known_answer():
+    # tap 4.0 ns after launch, strobe 0.4 ns after capture, setup 0.1 ns
+    assert tdc.boundary_period(5e-9, 1e-9, 3.4e-9, 3e-9, 0.1e-9) == pytest.approx(3.7e-9)
+    # a later strobe shortens the boundary, a longer setup lengthens it
+    assert tdc.boundary_period(5e-9, 1e-9, 3.6e-9, 3e-9, 0.1e-9) == pytest.approx(3.5e-9)
+    assert tdc.boundary_period(5e-9, 1e-9, 3.4e-9, 3e-9, 0.3e-9) == pytest.approx(3.9e-9)
+
+
+def test_expected_code_known_answers():
+    delays = [1.0e-9, 1.4e-9, 1.8e-9, 2.2e-9]
+    assert tdc.expected_code(delays, 1.875e-9) == 2
+    assert tdc.expected_code(delays, 2.5e-9) == 3
+    assert tdc.expected_code(delays, 0.9e-9) == -1
+
+
+def test_expected_code_rejects_unordered_delays():
+    with pytest.raises(tdc.TdcError):
+        tdc.expected_code([1.4e-9, 1.0e-9], 2e-9)
+    with pytest.raises(tdc.TdcError):
+        tdc.expected_code([], 2e-9)
