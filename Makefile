@@ -5,12 +5,31 @@
 BUILD   := build
 PYTHON  ?= python3
 
-.PHONY: all test cosim walk behav clean
+.PHONY: all test signoff loop cosim walk behav clean
 
 all: cosim walk
 
+JOBS    ?= $(shell nproc)
+
 test: all
 	$(PYTHON) -m pytest -q tests
+	$(MAKE) signoff
+
+# every configuration in signoff/, whole
+signoff: all
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+		signoff run $$config -j $(JOBS) || exit 1; \
+	done
+
+# ------------------------------------------------------------------------------
+# Main job: the locked loop at the typical corner, and its lock plot
+# ------------------------------------------------------------------------------
+
+LOOP_RUN := $(BUILD)/signoff/dll.sim.loop/spec/loop/tt
+
+loop: all
+	signoff sim signoff/dll.toml loop --corner tt
+	$(PYTHON) benches/plot_lock.py $(LOOP_RUN) doc/lock_tt_533.png
 
 # ------------------------------------------------------------------------------
 # Control logic co-simulation

@@ -77,7 +77,7 @@ def wrong_decisions(dts, bits, sure=SURE_PS * 1e-12):
 
 
 def early_delay(time, ref, early, vdd):
-    """Longest time from a ref rising edge to an early transition (s)."""
+    """Shortest and longest time from a ref rising edge to an early transition (s)."""
     half = vdd / 2
     ref_rises = waves.crossings(time, ref, half, "rise")
     moves = np.sort(np.concatenate([waves.crossings(time, early, half, "rise"),
@@ -87,7 +87,8 @@ def early_delay(time, ref, early, vdd):
     index = np.searchsorted(ref_rises, moves) - 1
     if np.any(index < 0):
         raise waves.WaveError("early moves before the first ref edge")
-    return float(np.max(moves - ref_rises[index]))
+    delays = moves - ref_rises[index]
+    return float(np.min(delays)), float(np.max(delays))
 
 
 # ------------------------------------------------------------------------------
@@ -146,12 +147,16 @@ def main():
     if dts.size != len(SWEEP_PS):
         raise waves.WaveError(f"{dts.size} decisions for {len(SWEEP_PS)} ref edges")
     rising = np.arange(dts.size) < len(UP_PS)
+    shortest, longest = early_delay(time, ref, early, where.vdd)
+
+    # a runt on early is a wrong decision for the logic that samples it
     spice.report({
-        "bbpd.offset_ps": offset(dts, bits) * 1e12,
-        "bbpd.wrong_decisions": wrong_decisions(dts, bits) + waves.runts(time, early, where.vdd),
-        "bbpd.offset_up_ps": offset(dts[rising], bits[rising]) * 1e12,
-        "bbpd.offset_down_ps": offset(dts[~rising], bits[~rising]) * 1e12,
-        "bbpd.early_delay_ps": early_delay(time, ref, early, where.vdd) * 1e12,
+        "offset_ps": offset(dts, bits) * 1e12,
+        "wrong_decisions": wrong_decisions(dts, bits) + waves.runts(time, early, where.vdd),
+        "offset_up_ps": offset(dts[rising], bits[rising]) * 1e12,
+        "offset_down_ps": offset(dts[~rising], bits[~rising]) * 1e12,
+        "early_delay_min_ps": shortest * 1e12,
+        "early_delay_max_ps": longest * 1e12,
     })
 
 

@@ -15,11 +15,19 @@ FINE_CODES = 31
 EDGE = 60e-12
 CODE_EDGE = 100e-12
 SETTLE = 250e-12
-HALVES_PER_CODE = 4
+LEAD = 100e-12
+PULSE = 600e-12
+GUARD = 150e-12
 STEP = 10e-12
 
-# clock half period by corner, longer than half the longest cell delay
-HALF_PERIOD = {"tt": 1.0e-9, "ss_hot": 1.3e-9, "ff_cold": 0.8e-9}
+# Expected delay at tt is 210 ps + 87 ps a coarse code + 5.5 ps a fine code,
+# scaled by corner. Each code window holds one clock pulse and lasts long
+# enough for both edges to leave the cell under test with 15 % to spare.
+# A corner run away from its own supply or temperature takes the slow scale.
+TYPICAL_DELAY = (210e-12, 87e-12, 5.5e-12)
+CORNER_SCALE = {("tt", 1.8, 27): 1.0, ("ss_hot", 1.71, 125): 1.4, ("ff_cold", 1.89, -40): 0.8}
+SLOW_SCALE = 1.4
+SPARE = 1.15
 
 
 # ------------------------------------------------------------------------------
@@ -33,6 +41,28 @@ def code_plan():
         plan += [(coarse, 0), (coarse, FINE_CODES)]
     plan += [(COARSE_CODES, fine) for fine in range(FINE_CODES + 1)]
     return plan
+
+
+def windows(plan, scale):
+    """Start of each code window and the end of the last one."""
+    base, coarse_step, fine_step = TYPICAL_DELAY
+    starts, time = [], 2 * LEAD
+    for coarse, fine in plan:
+        expected = scale * (base + coarse * coarse_step + fine * fine_step)
+        starts.append(time)
+        time += LEAD + PULSE + 2 * SPARE * expected + GUARD
+    return np.array(starts), time
+
+
+def clock_source(starts, vdd):
+    """One clock pulse a code window, rising LEAD after the window opens."""
+    points = ["0 0"]
+    for start in starts:
+        rise = start + LEAD
+        fall = rise + PULSE
+        points += [f"{rise:.4e} 0", f"{rise + EDGE:.4e} {vdd}",
+                   f"{fall:.4e} {vdd}", f"{fall + EDGE:.4e} 0"]
+    return f"vclk clk 0 pwl({' '.join(points)})"
 
 
 def code_levels(code, vdd):
@@ -149,15 +179,13 @@ def cell_line(name, a, b):
     return f"{name} {a} {b} {codes} {fines} vdd 0 dll_cell"
 
 
-def build(where, half):
+def build(where):
     plan = code_plan()
-    first = 2 * half
-    span = HALVES_PER_CODE * half
-    starts = [first + 0.25 * half + k * span for k in range(len(plan))]
-    stop = starts[-1] + span
+    scale = CORNER_SCALE.get((where.name, where.vdd, where.temp), SLOW_SCALE)
+    starts, stop = windows(plan, scale)
     body = [
         f"vdd vdd 0 {where.vdd}",
-        f"vclk clk 0 pulse(0 {where.vdd} {half:.4e} {EDGE} {EDGE} {half - EDGE:.4e} {2 * half:.4e})",
+        clock_source(starts, where.vdd),
         "rsource clk drive 50",
         "",
         cell_line("xdrive", "drive", "dut_in"),
@@ -169,21 +197,27 @@ def build(where, half):
         "",
         *pwl_sources(plan, starts, where.vdd),
         "",
-        ".options method=trap",
-        f".temp {where.temp}",
+        ".options method=trap klu",
         f".tran {STEP / 4:.3e} {stop:.4e} 0 {STEP:.3e}",
         ".control",
         "run",
         "wrdata cell.txt v(dut_in) v(dut_out)",
         ".endc",
     ]
-    return plan, np.array(starts), stop, "\n".join(body)
+    return plan, starts, stop, "\n".join(body)
+
+
+def write_table(path, plan, delays):
+    rows = ["coarse,fine,rise_ps,fall_ps"]
+    for code in plan:
+        rows.append(f"{code[0]},{code[1]},{delays['rise'][code] * 1e12:.2f},"
+                    f"{delays['fall'][code] * 1e12:.2f}")
+    path.write_text("\n".join(rows) + "\n")
 
 
 def main():
     where = spice.corner()
-    half = HALF_PERIOD[where.name]
-    plan, starts, stop, body = build(where, half)
+    plan, starts, stop, body = build(where)
     text = spice.deck(where, "* delay cell over coarse and fine codes", body, parents=["dll_cell"])
     folder, _ = spice.simulate(where, "cell", text)
 
@@ -195,6 +229,7 @@ def main():
         t_out = waves.crossings(table["time"], table["v(dut_out)"], level, edge)
         found = window_delays(t_in, t_out, starts, stop)
         delays[edge] = dict(zip(plan, found))
+    write_table(folder / "cell_delays.csv", plan, delays)
     spice.report(cell_figures(delays))
 
 

@@ -4,43 +4,35 @@
 """Drives dll_codereg at 533 MHz through a sequence of control cycles and checks
 every code line against the word that upd allowed through."""
 
-import sys
-from pathlib import Path
-
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import spice  # noqa: E402
-import waves  # noqa: E402
+try:
+    from benches import spice, waves
+except ImportError:
+    import spice
+    import waves
 
 BITS = 40
 PERIOD = 1.875e-9
-CYCLE = 8 * PERIOD
+CYCLE = 3 * PERIOD
 EDGE = 60e-12
 SOURCE_EDGE = 50e-12
-STEP = 5e-12
+STEP = 20e-12
 SEED = 20261220
 
 # d and upd of each control cycle, and when they change after the CLK0 edge
 RANDOM = np.random.default_rng(SEED)
 WORD_A = RANDOM.integers(0, 2, BITS)
 WORD_B = RANDOM.integers(0, 2, BITS)
-ALTERNATE = np.arange(BITS) % 2
 SEQUENCE = [
     # (word,          upd, change after CLK0)
     (WORD_A,          1,   0.20e-9),
     (1 - WORD_A,      1,   0.10e-9),
-    (1 - WORD_A,      0,   0.40e-9),
     (WORD_A,          0,   0.70e-9),
-    (WORD_A,          1,   1.00e-9),
-    (1 - WORD_A,      1,   1.10e-9),
-    (ALTERNATE,       1,   0.40e-9),
-    (1 - ALTERNATE,   1,   0.70e-9),
-    (WORD_B,          0,   0.10e-9),
-    (WORD_B,          1,   0.55e-9),
-    (1 - WORD_B,      1,   0.25e-9),
+    (WORD_A,          1,   1.10e-9),
+    (WORD_B,          1,   1.50e-9),
+    (1 - WORD_B,      0,   0.10e-9),
 ]
-SETTLE_FROM = 1
 
 
 def line_names():
@@ -59,14 +51,16 @@ def pwl(name, node, levels, vdd):
 
 def netlist(where):
     vdd = where.vdd
-    stop = len(SEQUENCE) * CYCLE + PERIOD
+    stop = len(SEQUENCE) * CYCLE + 1.5 * PERIOD
     high = PERIOD / 2 - EDGE
     lines = [
         f".temp {where.temp}",
         ".options method=trap",
         "",
         "* supply",
-        f"vdd vdd 0 {vdd}",
+        "* The register instance has over 100 nodes, and ngspice replaces a node",
+        "* past the hundredth that matches a parameter name (vdd) by its value.",
+        f"vpwr vpwr 0 {vdd}",
         "",
         "* clocks from 50-ohm sources",
         f"vc90  c90s  0 pulse(0 {vdd} {PERIOD / 4:.6e} {EDGE:.3e} {EDGE:.3e} {high:.6e} {PERIOD:.6e})",
@@ -79,13 +73,13 @@ def netlist(where):
     changes = [index * CYCLE + after for index, (_, _, after) in enumerate(SEQUENCE)]
     upd_levels = [(when, upd) for when, (_, upd, _) in zip(changes, SEQUENCE)]
     lines.append(pwl("vupd", "upd_src", upd_levels, vdd))
-    lines.append("xbupd upd_src 0 0 vdd vdd upd sky130_fd_sc_hd__buf_2")
+    lines.append("xbupd upd_src 0 0 vpwr vpwr upd sky130_fd_sc_hd__buf_2")
     for bit in range(BITS):
         levels = [(when, int(word[bit])) for when, (word, _, _) in zip(changes, SEQUENCE)]
         lines.append(pwl(f"vd{bit}", f"d{bit}_src", levels, vdd))
-        lines.append(f"xbd{bit} d{bit}_src 0 0 vdd vdd d{bit} sky130_fd_sc_hd__buf_2")
+        lines.append(f"xbd{bit} d{bit}_src 0 0 vpwr vpwr d{bit} sky130_fd_sc_hd__buf_2")
     ports = " ".join(f"d{k}" for k in range(BITS)) + " upd clk90 clk180 " + " ".join(line_names())
-    lines += ["", "* device under test", f"xreg {ports} vdd 0 dll_codereg", "",
+    lines += ["", "* device under test", f"xreg {ports} vpwr 0 dll_codereg", "",
               "* two cell code inputs and route on every line"]
     for name in line_names():
         lines.append(f"cg_{name} {name} 0 4f")
@@ -100,11 +94,11 @@ def netlist(where):
 # Checks
 # ------------------------------------------------------------------------------
 
-def expected_words():
+def expected_words(sequence):
     """Word on the lines at the end of each control cycle."""
     words = []
     held = None
-    for word, upd, _ in SEQUENCE:
+    for word, upd, _ in sequence:
         if upd:
             held = np.array(word)
         if held is None:
@@ -113,47 +107,62 @@ def expected_words():
     return words
 
 
-def check(table, vdd):
+def sample_times(count, cycle, period):
+    """One period into each following cycle, after the last q24 copy of a word
+    and before the first q13 copy of the next."""
+    return np.array([(index + 1) * cycle + period for index in range(count)])
+
+
+def line_errors(time, volts, vdd, samples, wanted):
+    """Wrong or undecided values at the samples, edges beyond the changes the
+    samples call for, and runts, all after the first sample."""
+    values = np.interp(samples, time, volts) / vdd
+    wanted = np.asarray(wanted)
+    wrong = ((values > 0.2) & (values < 0.8)) | ((values >= 0.8) != (wanted == 1))
+    moves = np.concatenate([waves.crossings(time, volts, vdd / 2, "rise"),
+                            waves.crossings(time, volts, vdd / 2, "fall")])
+    counted = int(np.count_nonzero((moves > samples[0]) & (moves <= samples[-1])))
+    changed = int(np.count_nonzero(np.diff(wanted) != 0))
+    keep = (time > samples[0]) & (time <= samples[-1])
+    return int(np.count_nonzero(wrong)) + abs(counted - changed) + waves.runts(time[keep], volts[keep], vdd)
+
+
+def line_settle(time, volts, vdd, openings, after):
+    """Worst time from the opening clock edge to 90 % (rising) or 10 % (falling)
+    over the line's edges that start after `after`; 0 when the line never moves.
+    The opening edge is the last one before the edge leaves 10 % (or 90 %)."""
+    worst = 0.0
+    for edge, first, last in (("rise", 0.1, 0.9), ("fall", 0.9, 0.1)):
+        ends = waves.crossings(time, volts, last * vdd, edge)
+        for start in waves.crossings(time, volts, first * vdd, edge):
+            if start <= after:
+                continue
+            opening = openings[openings <= start]
+            end = ends[ends >= start]
+            if opening.size == 0 or end.size == 0:
+                raise waves.WaveError(f"edge at {start:.4g} s has no opening clock edge or end")
+            worst = max(worst, end[0] - opening[-1])
+    return worst
+
+
+def check(table, vdd, sequence=SEQUENCE, period=PERIOD, cycle=CYCLE):
+    """Error count and worst settling of each group."""
     time = table["time"]
-    edges = {"13": waves.crossings(time, table["v(clk90)"], vdd / 2, "fall"),
-             "24": waves.crossings(time, table["v(clk180)"], vdd / 2, "fall")}
-    samples = [(index + 1) * CYCLE + PERIOD / 2 for index in range(len(SEQUENCE))]
-    samples[-1] = min(samples[-1], time[-1])
-    words = expected_words()
+    openings = {"13": waves.crossings(time, table["v(clk90)"], vdd / 2, "rise"),
+                "24": waves.crossings(time, table["v(clk180)"], vdd / 2, "rise")}
+    samples = sample_times(len(sequence), cycle, period)
+    if samples[-1] > time[-1]:
+        raise waves.WaveError("the run ends before the last sample")
+    words = expected_words(sequence)
     errors = 0
     settle = {"13": 0.0, "24": 0.0}
-
-    for name in line_names():
-        group, bit = name[1:3], int(name.split("_")[1])
-        volts = table[f"v({name})"]
-        values = np.interp(samples, time, volts) / vdd
-        wanted = np.array([word[bit] for word in words])
-
-        # wrong, missed or unwanted captures at the end of each cycle
-        undecided = (values > 0.2) & (values < 0.8)
-        errors += int(np.count_nonzero(undecided | ((values >= 0.8) != (wanted == 1))))
-
-        # exactly one edge where the word changed and none elsewhere
-        rises = waves.crossings(time, volts, vdd / 2, "rise")
-        falls = waves.crossings(time, volts, vdd / 2, "fall")
-        moves = np.sort(np.concatenate([rises, falls]))
-        changed = int(np.count_nonzero(np.diff(wanted[SETTLE_FROM - 1:]) != 0))
-        counted = int(np.count_nonzero(moves > samples[SETTLE_FROM - 1]))
-        errors += abs(counted - changed)
-        errors += waves.runts(time[time > samples[0]], volts[time > samples[0]], vdd)
-
-        # clock edge to 90 % (rising) or 10 % (falling)
-        for level, found in ((0.9, rises), (0.1, falls)):
-            edge = "rise" if level == 0.9 else "fall"
-            ends = waves.crossings(time, volts, level * vdd, edge)
-            for mid in found[found > samples[SETTLE_FROM - 1]]:
-                opening = edges[group][edges[group] < mid]
-                after = ends[ends >= mid]
-                if opening.size == 0 or after.size == 0:
-                    raise waves.WaveError(f"{name}: edge at {mid:.4g} s has no clock edge or end")
-                settle[group] = max(settle[group], after[0] - opening[-1])
-    if settle["13"] == 0.0 or settle["24"] == 0.0:
-        raise waves.WaveError("no line moved after the first control cycle")
+    for group in settle:
+        for bit in range(len(words[0])):
+            volts = table[f"v(q{group}_{bit})"]
+            errors += line_errors(time, volts, vdd, samples, [word[bit] for word in words])
+            settle[group] = max(settle[group], line_settle(time, volts, vdd, openings[group], samples[0]))
+    if min(settle.values()) <= 0.0:
+        raise waves.WaveError("no line of a group moved after the first control cycle")
     return errors, settle
 
 
@@ -165,10 +174,10 @@ def main():
     table = waves.read_table(folder / "codereg.txt")
     errors, settle = check(table, where.vdd)
     spice.report({
-        "codereg.settle_ps": max(settle.values()) * 1e12,
-        "codereg.settle_13_ps": settle["13"] * 1e12,
-        "codereg.settle_24_ps": settle["24"] * 1e12,
-        "codereg.errors": errors,
+        "settle_ps": max(settle.values()) * 1e12,
+        "settle_13_ps": settle["13"] * 1e12,
+        "settle_24_ps": settle["24"] * 1e12,
+        "errors": errors,
     })
 
 

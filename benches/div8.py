@@ -15,7 +15,7 @@ EDGE = 80e-12
 STEP = 5e-12
 CLOCKS_MHZ = (533, 400)
 
-# reset low, high, low again, high again, in clock periods
+# rst_n levels by clock period, released once with clk low and once with clk high
 RESET_PLAN = ((0.0, 0.0), (3.25, 1.0), (100.0, 0.0), (110.75, 1.0))
 STOP_PERIODS = 190
 FIRST_EDGE_LIMIT = 9
@@ -75,6 +75,16 @@ def check_divider(clk_rises, ctrl_rises, windows, ratio=RATIO, first_limit=FIRST
     return float(np.mean(ratios)), errors
 
 
+def latency(clk_rises, ctrl_edges):
+    """Longest time from a clock rising edge to the next output edge (s)."""
+    clk_rises = np.asarray(clk_rises, dtype=float)
+    ctrl_edges = np.asarray(ctrl_edges, dtype=float)
+    index = np.searchsorted(clk_rises, ctrl_edges) - 1
+    if ctrl_edges.size == 0 or np.any(index < 0):
+        raise waves.WaveError("no output edge after a clock edge")
+    return float(np.max(ctrl_edges - clk_rises[index]))
+
+
 # ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
@@ -111,7 +121,7 @@ wrdata {name}.txt v(clk) v(rst_n) v(clk_ctrl)
 """
 
 
-def measure(where, folder, name, mhz):
+def measure(where, folder, name):
     table = waves.read_table(folder / f"{name}.txt")
     time = table["time"]
     half = where.vdd / 2
@@ -120,7 +130,13 @@ def measure(where, folder, name, mhz):
     windows = reset_windows(time, table["v(rst_n)"], where.vdd, time[-1])
     ratio, errors = check_divider(clk_rises, ctrl_rises, windows)
     errors += waves.runts(time, table["v(clk_ctrl)"], where.vdd)
-    return ratio, errors
+
+    # latency after the first release, while clk_ctrl runs freely
+    start, end = windows[0]
+    falls = waves.crossings(time, table["v(clk_ctrl)"], half, "fall")
+    rise_delay = latency(clk_rises, ctrl_rises[(ctrl_rises > start) & (ctrl_rises < end)])
+    fall_delay = latency(clk_rises, falls[(falls > start) & (falls < end)])
+    return ratio, errors, rise_delay, fall_delay
 
 
 def main():
@@ -136,14 +152,16 @@ def main():
     errors = 0
     for mhz, name, process, folder in runs:
         spice.finish(process, folder, name)
-        ratio, count = measure(where, folder, name, mhz)
-        figures[f"div8.ratio_{mhz}"] = ratio
-        figures[f"div8.errors_{mhz}"] = count
+        ratio, count, rise_delay, fall_delay = measure(where, folder, name)
+        figures[f"ratio_{mhz}"] = ratio
+        figures[f"errors_{mhz}"] = count
+        figures[f"rise_delay_{mhz}_ps"] = rise_delay * 1e12
+        figures[f"fall_delay_{mhz}_ps"] = fall_delay * 1e12
         ratios.append(ratio)
         errors += count
 
     worst = max(ratios, key=lambda value: abs(value - RATIO))
-    spice.report({"div8.ratio": worst, "div8.errors": errors, **figures})
+    spice.report({"ratio": worst, "errors": errors, **figures})
 
 
 if __name__ == "__main__":

@@ -17,7 +17,7 @@ except ImportError:
     import waves
 
 FREQUENCY = 533e6
-CYCLES = 320
+CYCLES = 256
 LOCKED_CYCLES = 64
 RESET_CYCLES = 8
 STEP = 20e-12
@@ -59,12 +59,12 @@ def loop_deck(where, preset):
     d_ports = " ".join(f"d{k}" for k in range(40))
     q_ports = " ".join(f"q{k}" for k in range(11))
     body = [f".param vdd={vdd}",
-            f"vdd vdd 0 {vdd}",
+            f"vdd vpwr 0 {vdd}",
             f"vline vdd_line 0 {vdd}",
             clock_source(vdd),
             "* power-on reset through a kit buffer",
             f"vreset reset_source 0 pwl(0 0 {release:.4e} 0 {release + 100e-12:.4e} {vdd})",
-            "xbreset reset_source 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_1",
+            "xbreset reset_source 0 0 vpwr vpwr rst_n sky130_fd_sc_hd__buf_1",
             f"vpreset preset_high 0 {vdd * PRESETS[preset]}",
             "vtest test_en 0 0",
             ]
@@ -88,13 +88,14 @@ def loop_deck(where, preset):
         if target is None:
             index = int(name[1:]) + (0 if name[0] == "c" else 9)
             target = f"d{index}"
-        body.append(f"xdrv_{name} logic_{name} 0 0 vdd vdd {target} sky130_fd_sc_hd__buf_1")
+        body.append(f"xdrv_{name} logic_{name} 0 0 vpwr vpwr {target} sky130_fd_sc_hd__buf_1")
     body += ["",
              "* analog top",
              f"xcore pad {d_ports} upd tdc_en rst_n early clk {q_ports} clk0_o clk90_o "
-             "vdd vdd_line 0 dll_core",
+             "vpwr vdd_line 0 dll_core",
              "",
-             ".options method=trap",
+             "* KLU factors this matrix about six times faster than the default solver",
+             ".options method=trap klu reltol=2e-3",
              ".save v(clk0_o) v(clk90_o) v(xcore.clk0_line) v(xcore.clk360) v(clk) v(early) "
              "v(logic_lock) v(logic_tdc_en) v(logic_underflow) v(logic_overflow) "
              + " ".join(f"v(q{k})" for k in range(11)) + " "
@@ -109,7 +110,6 @@ def loop_deck(where, preset):
              f"meas tran i_line avg i(vline) from={stop - LOCKED_CYCLES * t:.6e} to={stop:.6e}",
              "echo \"power_core_mw = $&i_vdd\"",
              "echo \"power_line_mw = $&i_line\"",
-             "linearize",
              "wrdata loop.txt v(clk0_o) v(clk90_o) v(xcore.clk0_line) v(xcore.clk360) "
              "v(logic_lock) v(logic_tdc_en) v(logic_underflow) v(logic_overflow) "
              + " ".join(f"v(q{k})" for k in range(11)) + " "
@@ -129,26 +129,32 @@ def single_edge_deck(where, coarse, fine):
     code = [1] * coarse + [0] * (9 - coarse) + [1] * fine + [0] * (31 - fine)
     a_ports = " ".join(f"a{k}" for k in range(40))
     b_ports = " ".join(f"b{k}" for k in range(40))
-    body = [f"vdd vdd 0 {vdd}",
+    body = [f"vdd vpwr 0 {vdd}",
             f"vline vdd_line 0 {vdd}",
             f"vedge edge_source 0 pwl(0 0 1n 0 {1e-9 + 60e-12:.4e} {vdd})",
             "rsource edge_source pad 50",
             "* pad and bond wire, estimate",
             "cpad pad 0 0.4p",
-            "xrx pad clk0_line clk0_out clk0_pd clk0_aux vdd 0 dll_rx",
-            "* receiver loads other than the line: idle detector, divider and TDC",
-            "xpd clk0_pd clk360 clk360_b early vdd 0 dll_bbpd",
-            "xdiv clk0_aux vdd clk_ctrl vdd 0 dll_div8",
-            "xtdc clk0_aux 0 " + " ".join(f"q{k}" for k in range(11)) + " vdd 0 dll_tdc",
+            "xrx pad clk0_line clk0_out clk0_pd clk0_aux vpwr 0 dll_rx",
+            "* receiver loads as in dll_core, with an idle divider and TDC",
+            "xdummy_line_buf clk0_line dummy_line_o vdd_line 0 dll_obuf",
+            "xdummy_out_turn clk0_out vdd_line dummy_out_turn vdd_line 0 dll_nand2",
+            "xdummy_out_fwd clk0_out 0 dummy_out_fwd vdd_line 0 dll_nand2",
+            "xdummy_pd_turn clk0_pd vdd_line dummy_pd_turn vdd_line 0 dll_nand2",
+            "xdummy_pd_fwd clk0_pd 0 dummy_pd_fwd vdd_line 0 dll_nand2",
+            "xdummy_pd_buf clk0_pd dummy_pd_o vdd_line 0 dll_obuf",
+            "xpd clk0_pd clk360 clk360_b early vpwr 0 dll_bbpd",
+            "xdiv clk0_aux vpwr clk_ctrl vpwr 0 dll_div8",
+            "xtdc clk0_aux 0 " + " ".join(f"q{k}" for k in range(11)) + " vpwr 0 dll_tdc",
             "* code lines, held",
             ]
     for k, bit in enumerate(code):
         level = vdd if bit else 0
         body.append(f"vcode{k} code_source{k} 0 {level}")
-        body.append(f"xbufa{k} code_source{k} 0 0 vdd vdd a{k} sky130_fd_sc_hd__buf_2")
-        body.append(f"xbufb{k} code_source{k} 0 0 vdd vdd b{k} sky130_fd_sc_hd__buf_2")
+        body.append(f"xbufa{k} code_source{k} 0 0 vpwr vpwr a{k} sky130_fd_sc_hd__buf_2")
+        body.append(f"xbufb{k} code_source{k} 0 0 vpwr vpwr b{k} sky130_fd_sc_hd__buf_2")
     body += [f"xline clk0_line clk0_out {a_ports} {b_ports} clk90 clk180 clk270 clk360 "
-             "clk0_o clk90_o vdd vdd_line 0 dll_line",
+             "clk360_b clk0_o clk90_o vpwr vdd_line 0 dll_line",
              ".options method=trap",
              ".save v(clk0_line) v(clk360)",
              f".tran {STEP / 4:.3e} {1e-9 + 3 * t:.6e}",

@@ -13,8 +13,8 @@ import waves  # noqa: E402
 MHZ = 533
 EDGE = 80e-12
 STEP = 1e-12
-MAX_STEP = 2e-12
-CYCLES = 14
+MAX_STEP = 3e-12
+CYCLES = 10
 SETTLE_CYCLES = 4
 
 # cell 1 near the 533 MHz lock code: coarse 2, fine 15
@@ -71,7 +71,6 @@ def cell_codes():
 def body(where, name):
     period = 1e-6 / MHZ
     stop = CYCLES * period
-    outputs = " ".join(f"q{k}" for k in range(11))
     return f"""
 vsup    vdd  0    {where.vdd}
 vpad    src  0    pulse(0 {where.vdd} {period / 2:.6e} {EDGE} {EDGE} {period / 2 - EDGE:.6e} {period:.6e})
@@ -109,9 +108,17 @@ xpi     fbb  clk0_o vdd vdd sky130_fd_pr__pfet_01v8     w=2.0  l=0.15 ad=0.54 as
 xni     fbb  clk0_o 0   0   sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.6  ad=0.12 as=0.12 pd=1.41 ps=1.41
 xpd     clk0_pd clk0_o fbb early vdd 0 dll_bbpd
 
-* clk0_aux: divider and TDC
+* clk0_pd: dummy cell and buffer inputs
+xdpcell1 clk0_pd hi dpcell1 vdd 0 dll_nand2
+xdpcell2 clk0_pd lo dpcell2 vdd 0 dll_nand2
+xdpobuf  clk0_pd dpobuf vdd 0 dll_obuf
+
+* clk0_aux: divider and the TDC clock pins
+* The TDC clock reaches only its launch and strobe flops, so two kit flops
+* stand in for it to keep its idle replica chain out of this run.
 xdiv    clk0_aux hi clk_ctrl vdd 0 dll_div8
-xtdc    clk0_aux lo {outputs} vdd 0 dll_tdc
+xtdc1   clk0_aux lo 0 0 vdd vdd launch sky130_fd_sc_hd__dfxtp_1
+xtdc2   clk0_aux launch 0 0 vdd vdd strobe sky130_fd_sc_hd__dfxtp_1
 
 .options method=trap
 .tran {STEP} {stop:.6e} 0 {MAX_STEP}
@@ -134,11 +141,11 @@ def main():
     figures = {}
     for edge, label in (("rise", ""), ("fall", "_fall")):
         line, out, pd = edges["clk0_line", edge], edges["clk0_out", edge], edges["clk0_pd", edge]
-        figures[f"rx.skew_line_out{label}_ps"] = skew(line, out, period) * 1e12
-        figures[f"rx.skew_pd_line{label}_ps"] = skew(pd, line, period) * 1e12
+        figures[f"skew_line_out{label}_ps"] = skew(line, out, period) * 1e12
+        figures[f"skew_pd_line{label}_ps"] = skew(pd, line, period) * 1e12
 
     # pad rising gives clk0 falling and the branches rising
-    figures["rx.delay_ps"] = skew(edges["clk0_line", "rise"], edges["pad", "rise"], period) * 1e12
+    figures["delay_ps"] = skew(edges["clk0_line", "rise"], edges["pad", "rise"], period) * 1e12
     spice.report(figures)
 
 

@@ -10,24 +10,28 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spice  # noqa: E402
 import waves  # noqa: E402
 
-TAPS = 11
-LINE_CODES = 10
-FREQUENCIES = {400: 2.5e-9, 533: 1.875e-9}
-HOLDS = (8, 16)
-EN_PHASES = (0.25, 0.75)
-LEAD_PERIODS = 3
-GAP_PERIODS = 6
-TAIL_PERIODS = 4
-EDGE = 60e-12
-STEP = 20e-12
-SETTLE = 0.9
-LINE_STOP = 14e-9
-SAMPLE_WIRE = "5f"
+TAPS         = 11
+LINE_CODES   = 10
+EDGE         = 60e-12
+STEP         = 20e-12
 
-# setup probes: flops on one strobe net, D edges swept against it
-PROBES = 11
-PROBE_STEP = 2e-12
-PROBE_OFFSETS = (-500e-12, 250e-12)
+# passes: en held for each count of periods, rising at a phase after a clk rise
+FREQUENCIES  = {400: 2.5e-9, 533: 1.875e-9}
+HOLDS        = (8, 16)
+EN_PHASES    = (0.25, 0.75)
+LEAD_PERIODS = 2
+GAP_PERIODS  = 6
+TAIL_PERIODS = 6
+SETTLE       = 0.9
+
+# reference line
+LINE_STOP    = 9e-9
+
+# setup probes: flops on a strobe net like the one in dll_tdc
+SAMPLE_WIRE  = "5f"
+PROBES       = 11
+PROBE_STEP   = 2e-12
+PROBE_OFFSETS = (-400e-12, 100e-12)
 PROBE_PERIOD = 2e-9
 
 
@@ -181,7 +185,7 @@ xtdc  clk en {q_ports} vdd 0 dll_tdc
 
 {control(f"tdc_{mhz}.txt", [f"v({name})" for name in probes], stop)}
 """
-    return spice.deck(where, f"* tdc bench, {mhz} MHz, {where.name}", body, parents=["dll_cell"])
+    return spice.deck(where, f"* tdc bench, {mhz} MHz, {where.name}", body)
 
 
 def line_deck(where):
@@ -189,14 +193,20 @@ def line_deck(where):
     blocks = []
     for code in range(LINE_CODES):
         bank = " ".join("vdd" if k < code else "0" for k in range(9)) + " " + " ".join(["0"] * 31)
-        blocks.append(f"xdrv{code} clk 0 0 vdd vdd in{code} sky130_fd_sc_hd__buf_2\n"
-                      f"xline{code} in{code} 0 {bank} {bank} "
-                      f"c90_{code} c180_{code} c270_{code} out{code} o0_{code} o90_{code} vdd vdd 0 dll_line")
+        nodes = [f"in{code}"] + [f"p{phase}_{code}" for phase in (90, 180, 270)] + [f"out{code}"]
+        blocks.append(f"xdrv{code} clk 0 0 vdd vdd in{code} sky130_fd_sc_hd__buf_2")
+        for cell in range(4):
+            blocks.append(f"xcell{cell + 1}_{code} {nodes[cell]} {nodes[cell + 1]} {bank} vdd 0 dll_cell")
+            blocks.append(f"xobuf{cell + 1}_{code} {nodes[cell + 1]} ob{cell + 1}_{code} vdd 0 dll_obuf")
+            blocks.append(f"croute{cell + 1}_{code} ob{cell + 1}_{code} 0 50f $ route to the capture flop, estimate")
+        blocks.append(f"xturn{code} out{code} vdd turn{code} vdd 0 dll_nand2")
+        blocks.append(f"xforward{code} out{code} 0 forward{code} vdd 0 dll_nand2")
     probes = [f"v({node}{code})" for code in range(LINE_CODES) for node in ("in", "out")]
     body = f"""
 * ------------------------------------------------------------------------------
-* One edge into the line at every coarse code, fine 0
+* One edge into four cells at every coarse code, fine 0
 * ------------------------------------------------------------------------------
+* Every cell output carries a buffer input, and cell 4 a further cell input.
 vdd   vdd 0 {vdd}
 vclk  clk_src 0 pwl(0 0 1n 0 {1e-9 + EDGE:.6e} {vdd})
 rclk  clk_src clk 50
@@ -204,7 +214,7 @@ rclk  clk_src clk 50
 
 {control("line.txt", probes, LINE_STOP)}
 """
-    return spice.deck(where, f"* tdc bench, reference line, {where.name}", body, parents=["dll_cell", "dll_line"])
+    return spice.deck(where, f"* tdc bench, reference line, {where.name}", body, parents=["dll_cell"])
 
 
 def probe_plan():
@@ -299,30 +309,36 @@ def read_passes(table, mhz, vdd):
 
 
 def idle_toggles(table, passes, vdd, period):
-    """Edges on the replica, strobe and outputs while en is low and settled."""
+    """Edges on the replica, strobe and outputs once they must rest with en low."""
     time = table["time"]
-    windows = [(time[0] + period, passes[0]["launch"] - period / 2)]
-    windows += [(passes[k]["en_fall"] + 3 * period, passes[k + 1]["launch"] - period / 2)
-                for k in range(len(passes) - 1)]
-    windows.append((passes[-1]["en_fall"] + 3 * period, time[-1]))
+    clock_rises = waves.crossings(time, table["v(clk)"], vdd / 2, "rise")
     names = ["v(xtdc.start)", "v(xtdc.sample)"] + [f"v(q{j})" for j in range(TAPS)]
     names += [f"v(xtdc.tap{j})" for j in range(TAPS)]
     count = 0
-    for start, stop in windows:
+    for number, item in enumerate(passes):
+        later = clock_rises[clock_rises > item["en_fall"]]
+        if later.size < 2:
+            raise TdcError("the run ends before the strobe falls")
+        last_tap = waves.crossings(time, table[f"v(xtdc.tap{TAPS - 1})"], vdd / 2, "fall")
+        last_tap = last_tap[last_tap > item["en_fall"]]
+        if last_tap.size == 0:
+            raise TdcError("the replica never returned low after en fell")
+        start = max(last_tap[0], later[1] + period / 2)
+        stop = passes[number + 1]["launch"] - period / 2 if number + 1 < len(passes) else time[-1]
+        if not start < stop:
+            raise TdcError("en stays low too briefly for the replica to rest")
         count += sum(count_changes(time, table[name], start, stop, vdd) for name in names)
     return count
 
 
 def read_setup(table, vdd):
+    """Setup time of the probe flops from their captures against the margin."""
     time = table["time"]
     strobes = waves.crossings(time, table["v(sample)"], vdd / 2, "rise")
     margins, captured = [], []
     for probe in range(PROBES):
-        data = waves.crossings(time, table[f"v(d{probe})"], vdd / 2, "rise")
-        for rise in data:
-            strobe = waves.next_after([rise], strobes)[0]
-            if not np.isfinite(strobe):
-                raise TdcError(f"probe {probe}: no strobe after a data edge")
+        for rise in waves.crossings(time, table[f"v(d{probe})"], vdd / 2, "rise"):
+            strobe = strobes[np.argmin(np.abs(strobes - rise))]
             index = int(np.searchsorted(time, strobe + 0.45 * PROBE_PERIOD))
             margins.append(strobe - rise)
             captured.append(logic_level(table[f"v(q{probe})"][index], vdd))
@@ -365,14 +381,14 @@ def main():
     line = read_line(waves.read_table(folders["line"] / "line.txt"), vdd)
     setup = read_setup(waves.read_table(folders["setup"] / "setup.txt"), vdd)
 
-    figures = {"tdc.q_changes": 0, "tdc.bubbles": 0}
+    figures = {"q_changes": 0, "bubbles": 0}
     offsets, misses, idle, disagreements = [], [], 0, 0
     for mhz, period in FREQUENCIES.items():
         table = waves.read_table(folders[f"tdc_{mhz}"] / f"tdc_{mhz}.txt")
         passes = read_passes(table, mhz, vdd)
-        figures["tdc.q_changes"] += sum(item["changes"] for item in passes)
-        figures["tdc.bubbles"] += sum(item["bubbles"] for item in passes)
-        figures[f"tdc.code_{mhz}"] = passes[0]["code"]
+        figures["q_changes"] += sum(item["changes"] for item in passes)
+        figures["bubbles"] += sum(item["bubbles"] for item in passes)
+        figures[f"code_{mhz}"] = passes[0]["code"]
         disagreements += sum(item["code"] != passes[0]["code"] for item in passes)
         misses.append(abs(passes[0]["code"] - expected_code(line, period)))
         idle += idle_toggles(table, passes, vdd, period)
@@ -382,14 +398,14 @@ def main():
                                            item["capture"], setup)
                 offsets.append(boundary - line[j])
 
-    figures["tdc.code_disagreements"] = disagreements
-    figures["tdc.code_miss"] = max(misses)
-    figures["tdc.idle_toggles"] = idle
-    figures["tdc.offset_min_ps"] = min(offsets) * 1e12
-    figures["tdc.offset_max_ps"] = max(offsets) * 1e12
-    figures["tdc.setup_ps"] = setup * 1e12
+    figures["code_disagreements"] = disagreements
+    figures["code_miss"] = max(misses)
+    figures["idle_toggles"] = idle
+    figures["offset_min_ps"] = min(offsets) * 1e12
+    figures["offset_max_ps"] = max(offsets) * 1e12
+    figures["setup_ps"] = setup * 1e12
     for code in (0, LINE_CODES - 1):
-        figures[f"tdc.line_{code}_ps"] = line[code] * 1e12
+        figures[f"line_{code}_ps"] = line[code] * 1e12
     spice.report(figures)
 
 

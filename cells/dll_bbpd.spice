@@ -1,8 +1,9 @@
 * ------------------------------------------------------------------------------
 * dll_bbpd.spice : StrongARM bang-bang phase detector with retiming
 * ------------------------------------------------------------------------------
-* fbb must be the complement of fb, taken from the same node through one
-* inverter, so the pair crosses within a few ps of fb's own mid-swing.
+* fbb must come from one inverter on the fb node, placed beside the detector
+* (pfet_01v8 2.0/0.15, nfet_01v8_lvt 0.42/0.6, under 0.5 fF of wire). Its late
+* fall cancels the late sampling of the StrongARM, so it sets the offset.
 .subckt dll_bbpd ref fb fbb early vdd vss
 
 * ------------------------------------------------------------------------------

@@ -1,13 +1,11 @@
 * ------------------------------------------------------------------------------
 * dll_line.spice : four cells, output buffers and matched loads
 * ------------------------------------------------------------------------------
-* Every cell output sees one cell input and one buffer input. Cells 2 to 4
-* drive dummy buffers and cell 4 a dummy cell input beside the detector.
 .subckt dll_line clk0_line clk0_out a0 a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 a11 a12 a13 a14 a15 a16 a17 a18 a19 a20 a21 a22 a23 a24 a25 a26 a27 a28 a29 a30 a31 a32 a33 a34 a35 a36 a37 a38 a39
 + b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 b15 b16 b17 b18 b19 b20 b21 b22 b23 b24 b25 b26 b27 b28 b29 b30 b31 b32 b33 b34 b35 b36 b37 b38 b39
-+ clk90 clk180 clk270 clk360 clk0_o clk90_o vdd vdd_line vss
++ clk90 clk180 clk270 clk360 clk360_b clk0_o clk90_o vcc vdd_line vss
 
-* four cells, a bank on cells 1 and 3, b bank on cells 2 and 4
+* four cells, bank a on cells 1 and 3, bank b on cells 2 and 4
 xcell1 clk0_line clk90 a0 a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 a11 a12 a13 a14 a15 a16 a17 a18 a19 a20 a21 a22 a23 a24 a25 a26 a27 a28 a29 a30 a31 a32 a33 a34 a35 a36 a37 a38 a39 vdd_line vss dll_cell
 xcell2 clk90 clk180 b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 b15 b16 b17 b18 b19 b20 b21 b22 b23 b24 b25 b26 b27 b28 b29 b30 b31 b32 b33 b34 b35 b36 b37 b38 b39 vdd_line vss dll_cell
 xcell3 clk180 clk270 a0 a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 a11 a12 a13 a14 a15 a16 a17 a18 a19 a20 a21 a22 a23 a24 a25 a26 a27 a28 a29 a30 a31 a32 a33 a34 a35 a36 a37 a38 a39 vdd_line vss dll_cell
@@ -16,8 +14,8 @@ xcell4 clk270 clk360 b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 b15 b16 b
 * CLK0 and CLK90 buffers into capture flops
 xobuf0 clk0_out clk0_o vdd_line vss dll_obuf
 xobuf90 clk90 clk90_o vdd_line vss dll_obuf
-xcap0 clk0_o vss vss vss vdd vdd cap0_q sky130_fd_sc_hd__dfxtp_1
-xcap90 clk90_o vss vss vss vdd vdd cap90_q sky130_fd_sc_hd__dfxtp_1
+xcap0 clk0_o vss vss vss vcc vcc cap0_q sky130_fd_sc_hd__dfxtp_1
+xcap90 clk90_o vss vss vss vcc vcc cap90_q sky130_fd_sc_hd__dfxtp_1
 * route to the capture flops, estimate
 croute0 clk0_o vss 50f
 croute90 clk90_o vss 50f
@@ -30,7 +28,9 @@ cdummy180 dummy180_o vss 50f
 cdummy270 dummy270_o vss 50f
 cdummy360 dummy360_o vss 50f
 
-* dummy cell input on cell 4: turn and forward NANDs of stage 0
-xdummyturn clk360 vdd_line dummy_turn vdd_line vss dll_nand2
-xdummyfwd clk360 vss dummy_fwd vdd_line vss dll_nand2
+* complement of CLK360 for the detector
+* The long nmos delays the falling fbb edge, which sets the detector offset
+* near zero. Detector fb and this inverter stand in for the next cell input.
+xfbn clk360_b clk360 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.6 ad=0.113 as=0.113 pd=1.38 ps=1.38
+xfbp clk360_b clk360 vcc vcc sky130_fd_pr__pfet_01v8     w=2.0  l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
 .ends dll_line

@@ -1,0 +1,123 @@
+=================================
+dll_tdc replica and one-shot
+=================================
+
+1. Design
+=========
+
+``dll_tdc`` measures the line once at start-up. It launches one rising edge
+into a replica of the line and samples eleven taps of the replica exactly one
+CLK0 period later. Tap j sits at the delay of four cells at coarse code j and
+fine code 0, so the highest set tap is the largest coarse code whose line
+delay is still shorter than one period. A clear tap 0 reads as underflow and a
+set tap 10 as overflow.
+
+The replica starts with four cells at coarse 0 and fine 0, each built from
+``dll_coarse``, ``dll_fine`` and a copy of the output stage of ``dll_cell``
+with every code tied low. Every cell output carries a ``dll_obuf`` input, as
+in the line. Ten segments of eight ``dll_nand2`` gates follow, each standing
+for four coarse steps (a forward and a return gate per step). Dummy turn-gate
+inputs load the segment nodes as the forward nodes of the line are loaded.
+Eleven kit ``dfxtp_1`` flops sample the taps.
+
+The ports are listed in the table below.
+
+======== === ==============================================================
+Port     Dir Function
+======== === ==============================================================
+``clk``  in  CLK0 from the ``clk0_aux`` branch of ``dll_rx``
+``en``   in  ``tdc_en`` from the control logic, high for 8 periods or more
+``q[k]`` out tap k, held from the capture edge until the next pass
+======== === ==============================================================
+
+The block contains 1496 transistors: 684 in the four replica cells, 8 in
+their output stages, 16 in the dummy buffer inputs, 464 in 116 NAND gates
+(80 in the segments, 35 dummies and one trim), 312 in 13 kit flops and 12 in
+two kit buffers. The ``clk`` pin loads the rx branch with two ``dfxtp_1``
+clock pins.
+
+2. One-shot
+===========
+
+Two kit flops on ``clk`` form the one-shot. ``launch`` samples ``en`` and
+rises on the first ``clk`` rise after ``en``. ``strobe`` samples ``launch``
+and rises one period later. ``launch`` drives the replica through a
+``buf_2`` (``start``) and ``strobe`` drives the eleven sampling clocks
+through another (``sample``). While ``en`` stays high both flops hold 1, so
+the sampling flops see exactly one rising clock edge per pass and ``q`` is
+held. When ``en`` falls, ``launch`` returns low and the replica carries one
+falling edge, and ``strobe`` falls a period later, which the sampling flops
+ignore. With ``en`` low the replica, the strobe net and ``q`` are static.
+Only the clock pins of the two one-shot flops toggle.
+
+``en`` must meet the setup and hold time of one ``dfxtp_1`` against ``clk``.
+It comes from the control logic a fixed delay after a CLK0 edge, and that
+delay must keep it clear of the ``clk`` rise. The bench raises ``en`` a
+quarter period after a ``clk`` rise for the 8-period pass and three quarters
+of a period after it for the 16-period pass. Other delays were not run.
+
+3. Matching to the line
+=======================
+
+The launch and the strobe leave the same kit flop type on the same ``clk``
+edge with the same load, so their clock-to-q delays cancel. What remains
+between the two paths is the ``buf_2`` delay into a cell input against the
+``buf_2`` delay into eleven clock pins, the flop setup time and one trim gate
+input on ``start``. The boundary period of tap j, the shortest period at
+which the tap reads set, is
+
+``T_j = (t_tap_j - t_launch) - (t_sample - t_capture) + t_setup``
+
+where the times are half-supply crossings of the ``clk`` rises, the tap, the
+``sample`` net, and ``t_setup`` is the data-to-clock margin at which a
+``dfxtp_1`` on the ``sample`` net turns from missing to capturing. The
+residual offset of tap j is ``T_j`` less the delay of four ``dll_cell``
+instances at coarse j and fine 0 with the line loads (a buffer input on every
+output and a cell input on cell 4), driven by a ``buf_2``.
+
+The line takes a shorter step to an odd coarse code than to an even one,
+because the turn gate and the return gate that takes the turn see opposite
+edges on alternate codes. The segments to odd taps therefore carry three
+dummies and those to even taps four.
+
+4. Results
+==========
+
+The figures below come from ``signoff sim signoff/dll.toml tdc --corner
+CORNER`` (schematic, cells as in the project at the time of the run). Both
+passes at each frequency read the same code, no ``q`` output changed after a
+capture edge, no code held a bubble and nothing toggled with ``en`` low. The
+offset range covers taps 0 to 9 over all four passes.
+
+========= ======= ======= ============== ========= ========== ==========
+Corner    Code at Code at Offset range   Setup     Line at    Line at
+          400 MHz 533 MHz (ps)           (ps)      code 0 (ps) code 9 (ps)
+========= ======= ======= ============== ========= ========== ==========
+tt        TT400   TT533   TTOFF          TTSU      TTL0       TTL9
+ss_hot    3       1       -19 to +25     43.7      1008.5     5025.3
+ff_cold   FF400   FF533   FFOFF          FFSU      FFL0       FFL9
+========= ======= ======= ============== ========= ========== ==========
+
+5. Design notes
+===============
+
+The first cut instantiated ``dll_cell`` four times. ``signoff sim`` refused
+it (the schematic of ``dll_tdc`` has no ``.subckt dll_cell``), because a
+listed leaf may use only listed leaves and kit cells. The replica cells are
+now built from ``dll_coarse`` and ``dll_fine`` with a copy of the output
+stage, which must follow any change to the output stage of ``dll_cell``.
+
+With eight equal segments (a dummy on every other node) the tt run read
+offsets from -62 to +23 ps. The line alternated steps of 282 and 362 ps per
+code, and the replica took 318 ps on every step with its dummies on falling
+nodes only. Light and heavy segments matched that line, but the NAND pull-up
+was then widened, the alternation fell to 319 and 344 ps, and the offsets
+swung to -31 to +21 ps. The segments now carry dummies on rising and falling
+nodes alike and drop one on the way to each odd tap, which tracks the
+alternation without tuning to one cell revision.
+
+The bench first took its reference from the ``dll_line`` parent. That
+subcircuit changed its ports during the work and the ss_hot run failed
+(too few parameters for ``dll_line``). The bench now builds its own four-cell
+reference from ``dll_cell``, ``dll_obuf`` and ``dll_nand2``, whose ports are
+fixed.

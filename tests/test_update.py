@@ -1,0 +1,155 @@
+# ------------------------------------------------------------------------------
+# test_update.py : runt and outside-delay judgement of code updates
+# ------------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from benches import update
+
+PS = 1e-12
+NS = 1e-9
+
+
+# ------------------------------------------------------------------------------
+# Outside distance and idle windows
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("old, new", [(400, 450), (450, 400)])
+def test_outside_distance_either_order(old, new):
+    assert update.outside_distance(425 * PS, old * PS, new * PS) == 0.0
+    assert update.outside_distance(460 * PS, old * PS, new * PS) == pytest.approx(9 * PS)
+    assert update.outside_distance(380 * PS, old * PS, new * PS) == pytest.approx(19 * PS)
+
+
+def test_outside_distance_tolerance_is_one_picosecond():
+    assert update.outside_distance(450.9 * PS, 400 * PS, 450 * PS) == 0.0
+    assert update.outside_distance(453 * PS, 400 * PS, 450 * PS) == pytest.approx(2 * PS)
+
+
+def test_outside_distance_rejects_missing_delay():
+    with pytest.raises(ValueError):
+        update.outside_distance(np.nan, 400 * PS, 450 * PS)
+
+
+def test_classify_idle_busy_and_setup():
+    t_in = np.array([1.0, 2.0, 3.0]) * NS
+    t_out = np.array([1.4, 2.4, 3.4]) * NS
+    assert update.classify(1.5 * NS, t_in, t_out) == (True, pytest.approx(0.5 * NS))
+    assert update.classify(1.3 * NS, t_in, t_out)[0] is False
+    # output has left, but the next input edge is only 100 ps away
+    state, lead = update.classify(1.9 * NS, t_in, t_out, setup=150 * PS)
+    assert state is False and lead == pytest.approx(100 * PS)
+    assert update.classify(1.9 * NS, t_in, t_out, setup=50 * PS)[0] is True
+    assert update.classify(0.5 * NS, t_in, t_out)[0] is False
+
+
+def test_owner_is_last_change_before():
+    changes = np.array([0.0, 5.0, 9.0])
+    assert update.owner(4.9, changes) == 0
+    assert update.owner(5.0, changes) == 1
+    assert update.owner(12.0, changes) == 2
+    assert update.owner(-1.0, changes) == -1
+
+
+# ------------------------------------------------------------------------------
+# Steady delays and the judgement
+# ------------------------------------------------------------------------------
+
+def steady_case():
+    """Code A until 10 ns, B until 20 ns, then A; one rise every 2 ns."""
+    changes = np.array([0.0, 10.0, 20.0]) * NS
+    codes = ["A", "B", "A"]
+    rows = []
+    for start in np.arange(1.0, 30.0, 2.0) * NS:
+        delay = 400 * PS if start < 10 * NS or start > 20 * NS else 450 * PS
+        rows.append((start, start + delay, "rise"))
+    return rows, changes, codes
+
+
+def test_steady_delays_by_code():
+    rows, changes, codes = steady_case()
+    steady = update.steady_delays(rows, changes, codes)
+    assert steady[("A", "rise")] == pytest.approx(400 * PS)
+    assert steady[("B", "rise")] == pytest.approx(450 * PS)
+
+
+def judged(rows, strays, runt_counts, changes, codes, idle, steady):
+    runts, outside = update.judge_changes(rows, strays, runt_counts, changes, codes, steady)
+    return update.summary(runts, outside, idle)
+
+
+def test_judgement_of_clean_updates_is_zero():
+    rows, changes, codes = steady_case()
+    steady = update.steady_delays(rows, changes, codes)
+    figures = judged(rows, [], [0, 0, 0], changes, codes, [False, True, True], steady)
+    assert figures == {"runts_idle": 0, "outside_idle_ps": 0.0, "runts_busy": 0,
+                       "outside_busy_ps": 0.0, "changes_idle": 2, "changes_busy": 0}
+
+
+def test_judgement_finds_late_edge_in_busy_change():
+    rows, changes, codes = steady_case()
+    steady = update.steady_delays(rows, changes, codes)
+    # edge in flight across the change at 10 ns comes out 30 ps past B,
+    # which is 29 ps outside the span with its 1 ps tolerance
+    rows.append((9.8 * NS, 9.8 * NS + 480 * PS, "rise"))
+    figures = judged(rows, [], [0, 0, 0], changes, codes, [False, False, True], steady)
+    assert figures["outside_busy_ps"] == pytest.approx(29, abs=1e-6)
+    assert figures["outside_idle_ps"] == 0.0
+    assert figures["changes_busy"] == 1
+
+
+def test_judgement_counts_runts_strays_and_lost_edges():
+    rows, changes, codes = steady_case()
+    steady = update.steady_delays(rows, changes, codes)
+    rows.append((20.3 * NS, np.nan, "rise"))
+    figures = judged(rows, [10.2 * NS], [0, 0, 2], changes, codes,
+                     [False, True, False], steady)
+    assert figures["runts_idle"] == 1
+    assert figures["runts_busy"] == 3
+
+
+def test_steady_delay_missing_code_fails_judgement():
+    rows, changes, codes = steady_case()
+    steady = update.steady_delays(rows, changes, codes)
+    del steady[("B", "rise")]
+    with pytest.raises(KeyError):
+        update.judge_changes(rows, [], [0, 0, 0], changes, codes, steady)
+
+
+def test_setup_needed_is_largest_bad_lead_after_output():
+    runts = np.array([0, 0, 1, 0, 0])
+    outside = np.array([0.0, 3e-12, 0.0, 0.0, 9e-12])
+    passed = [True, True, True, True, False]
+    leads = np.array([900, 60, 120, 500, 700]) * PS
+    assert update.setup_needed(runts, outside, passed, leads) == pytest.approx(120 * PS)
+    assert update.setup_needed(np.zeros(5), np.zeros(5), passed, leads) == 0.0
+
+
+# ------------------------------------------------------------------------------
+# Schedule
+# ------------------------------------------------------------------------------
+
+def test_schedule_sweeps_whole_period_both_ways():
+    plan, times, kinds, stop = update.schedule()
+    assert len(plan) == 1 + 2 * 2 * update.PHASES
+    assert plan[0] == update.START
+    phases = np.mod(times[1:], update.PERIOD) / update.PERIOD
+    for kind in update.CHANGES:
+        chosen = np.array([k == kind for k in kinds[1:]])
+        assert np.ptp(phases[chosen]) > 0.9
+    assert all(plan[k] == update.START for k in range(2, len(plan), 2))
+    assert stop > times[-1] + update.PERIOD
+
+
+def test_change_times_follow_watched_lines():
+    time = np.linspace(0, 10 * NS, 1001)
+    fine = np.where((time > 2 * NS) & (time < 4 * NS), 1.8, 0.0)
+    carry = np.where((time > 6 * NS) & (time < 8 * NS), 1.8, 0.0)
+    table = {"time": time, "v(f27)": fine, "v(c1)": carry}
+    kinds = [None, "fine", "fine", "carry", "carry"]
+    found = update.change_times(table, kinds, 0.9)
+    assert np.allclose(found, [0.0, 2.005 * NS, 4.005 * NS, 6.005 * NS, 8.005 * NS], atol=0.01 * NS)
+    with pytest.raises(update.waves.WaveError):
+        update.change_times(table, kinds + ["fine"], 0.9)
+    with pytest.raises(update.waves.WaveError):
+        update.change_times(table, kinds[:-1], 0.9)
