@@ -14,6 +14,9 @@ except ImportError:
 
 BITS = 40
 PERIOD = 1.875e-9
+
+# Control cycles of three periods, not eight: every capture after the first
+# repeats it, and the run stays within a few minutes.
 CYCLE = 3 * PERIOD
 EDGE = 60e-12
 SOURCE_EDGE = 50e-12
@@ -80,14 +83,14 @@ def netlist(where):
         lines.append(f"xbd{bit} d{bit}_src 0 0 vpwr vpwr d{bit} sky130_fd_sc_hd__buf_2")
     ports = " ".join(f"d{k}" for k in range(BITS)) + " upd clk90 clk180 " + " ".join(line_names())
     lines += ["", "* device under test", f"xreg {ports} vpwr 0 dll_codereg", "",
-              "* two cell code inputs and route on every line"]
+              "* code inputs of two cells, gate, estimate, and route, wire, estimate"]
     for name in line_names():
         lines.append(f"cg_{name} {name} 0 4f")
         lines.append(f"cw_{name} {name} 0 10f")
     vectors = " ".join(f"v({name})" for name in ["clk90", "clk180"] + line_names())
     lines += ["", ".control", f"tran {STEP:.1e} {stop:.6e} 0 {STEP:.1e}",
               f"wrdata codereg.txt {vectors}", ".endc"]
-    return "\n".join(lines), changes
+    return "\n".join(lines)
 
 
 # ------------------------------------------------------------------------------
@@ -168,7 +171,7 @@ def check(table, vdd, sequence=SEQUENCE, period=PERIOD, cycle=CYCLE):
 
 def main():
     where = spice.corner()
-    body, _ = netlist(where)
+    body = netlist(where)
     text = spice.deck(where, "* codereg bench: gated code registers at 533 MHz", body)
     folder, _ = spice.simulate(where, "codereg", text)
     table = waves.read_table(folder / "codereg.txt")

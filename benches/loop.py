@@ -22,6 +22,7 @@ LOCKED_CYCLES = 64
 RESET_CYCLES = 8
 STEP = 20e-12
 PRESETS = {"low": 0, "high": 1}
+WHOLE_LOOP_CORNERS = ("tt",)
 COSIM = spice.ROOT / "build" / "cosim" / "dll_cosim.so"
 
 PARENTS = ["dll_cell", "dll_line", "dll_core"]
@@ -154,7 +155,7 @@ def single_edge_deck(where, coarse, fine):
         body.append(f"xbufa{k} code_source{k} 0 0 vpwr vpwr a{k} sky130_fd_sc_hd__buf_2")
         body.append(f"xbufb{k} code_source{k} 0 0 vpwr vpwr b{k} sky130_fd_sc_hd__buf_2")
     body += [f"xline clk0_line clk0_out {a_ports} {b_ports} clk90 clk180 clk270 clk360 "
-             "clk360_b clk0_o clk90_o vpwr vdd_line 0 dll_line",
+             "clk360_b clk0_o clk90_o clk90_reg clk180_reg vpwr vdd_line 0 dll_line",
              ".options method=trap",
              ".save v(clk0_line) v(clk360)",
              f".tran {STEP / 4:.3e} {1e-9 + 3 * t:.6e}",
@@ -262,6 +263,11 @@ def write_trace(where, folder, preset):
 
 def main():
     where = spice.corner()
+    if where.name not in WHOLE_LOOP_CORNERS:
+        raise spice.SimError(
+            f"no loop figures at {where.name}: one start of the whole transistor loop costs over "
+            "30 minutes of one ngspice thread, and the two-run form that serves in its place "
+            "(behavioural settling run and ten transistor cycles from lock) is not built yet")
     if not COSIM.is_file():
         raise spice.SimError(f"missing {COSIM}: run make first")
 

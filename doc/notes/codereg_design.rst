@@ -102,15 +102,16 @@ consecutive updates. ``settle_ps`` is the worst time from the opening clock
 edge at the pin to a line at 90 % (rising) or 10 % (falling). ``errors``
 counts wrong, missed and unwanted captures, extra line edges and runts.
 
-=========  ==============  =================  =================  ======
-Corner     ``settle_ps``   ``settle_13_ps``   ``settle_24_ps``   errors
-=========  ==============  =================  =================  ======
-tt         RESULT_TT
-ss_hot     RESULT_SS
-ff_cold    RESULT_FF
-=========  ==============  =================  =================  ======
+=========  ===============  ==================  ==================  ======
+Corner     settle_ps (ps)   settle_13_ps (ps)   settle_24_ps (ps)   errors
+=========  ===============  ==================  ==================  ======
+tt         316.8            311.2               316.8               0
+ss_hot     417.5            394.4               417.5               0
+ff_cold    268.3            267.4               268.3               0
+=========  ===============  ==================  ==================  ======
 
-The idle quarter at 533 MHz is 469 ps.
+The idle quarter at 533 MHz is 469 ps, so the slowest line settles with 52 ps
+to spare at ss_hot.
 
 6. Not covered
 --------------

@@ -2,8 +2,8 @@ Code register design failures
 =============================
 
 The notes below record circuits and benches of ``dll_codereg`` that did not
-work, with the cause and the fix. Runs are schematic runs of the ``codereg``
-bench deck (``benches/codereg.py``) unless a note says otherwise.
+work, with the cause and the fix. Each run is a schematic run of the
+``codereg`` bench deck (``benches/codereg.py``) at the corner named.
 
 1. Supply node lost on the register instance
 --------------------------------------------
@@ -12,47 +12,60 @@ Every internal node of the block sat at 0 V and no line ever moved. ngspice
 printed a top-level node named ``{vdd}``. The instance line of ``dll_codereg``
 has 125 nodes, and ngspice replaces any token past about the hundredth that
 matches a ``.param`` name by the parameter, so the node ``vdd`` became a new
-floating node. The signoff header defines ``.param vdd``. A 102-port test
-subcircuit shows the same with no project cell involved, while 100 ports work.
-The bench now names its supply node ``vpwr``. Any deck that instantiates
+floating node. The signoff header defines ``.param vdd``. A test subcircuit
+with 102 ports shows the same with no project cell involved, while 100 ports
+work. The bench now names its supply node ``vpwr``. Any deck that places
 ``dll_codereg`` (``dll_core`` included) must connect its supply through a node
 whose name is not a parameter.
 
-2. Slow master window at ss_hot
--------------------------------
+2. Slaves on falling edges, too slow
+------------------------------------
 
-The first two-latch version failed with 58 errors at tt and 366 at ss_hot.
-The master enable ``mb`` rose through a 1.0 um pmos into about 80 fF, so the
-master closed some 300 ps after clk180 fell and took d and upd changes that
-arrive just after the CLK0 edge. Group 13 then captured a word that came
-without upd. The clk180 pmos of the master NAND is now 4.0 um and the ``m``
-inverter has a 2.0 um nmos, which brought both corners to 0 errors.
+The first version copied into the slaves on clk90 and clk180 falling, with a
+master open in the third quarter. At tt it settled in 668 ps and made 58
+errors, and at ss_hot 823 ps and 366 errors. The gating needed an inversion
+of the clock before a NOR with a series pmos, and a slave with a 0.42/1.0 um
+keeper nmos took about 450 ps to write a one through minimum pass gates. The
+slaves now copy on clk90 and clk180 rising, where one NAND stage opens them,
+and the master samples at the CLK0 edge.
 
-3. q24 slave shut too late
---------------------------
+3. Master closed late
+---------------------
 
-With the master fixed, q24 lines still changed about 150 ps after clk180 fell
-at tt. The ``g24`` enable took 700 ps to close after clk90 fell, because the
-NAND3 pmos was 1.0 um, while the master opened three inverters after the same
-edge and sent the next word into the q24 slave during the busy quarter of cells
-2 and 4. The clk90 pmos of the NAND3 is now 3.0 um and the ``g24`` inverter
-nmos 2.0 um, so the slave is shut well before the master opens.
+In the second version group 13 captured words that came without ``upd`` (204
+errors at tt). The master enable ``mb`` rose through a 1.0 um pmos into about
+80 fF, so the master closed some 300 ps after clk180 fell and took the ``d``
+and ``upd`` changes that follow the CLK0 edge. The clk180 pmos of that NAND is
+now 5.0 um and the enable inverter has a 3.0 um nmos.
 
-4. Slave write too weak against its keeper
+4. Update master left metastable at ss_hot
 ------------------------------------------
 
-In the first version the slaves took up to 500 ps at tt to write a one. The
-minimum pass gate in series with the master output could hardly overcome a
-keeper nmos of 0.42/1.0 um. The keeper nmos is now 0.42/2.0 um, the slave pass
-pmos 1.28 um and the master output pmos 2.0 um.
+With faster slaves, ss_hot made 240 errors: group 13 captured after ``upd``
+had fallen. The master window was about 300 ps at ss_hot, and the write of the
+update master fought its keeper, so the latch was left at 0.82 V and stayed
+there for more than 500 ps. The masters now have clocked feedback that is off
+while they are open and at full strength once they close.
 
-5. Bench run time
+5. q24 slaves shut after the master opened
+------------------------------------------
+
+A debug run with inner nodes showed the master opening 150 ps after clk90 fell
+at ss_hot while the ``g24`` enable reached 10 % only after 470 ps. At ff_cold
+the new word reached the q24 slave input while its nmos pass gate was still
+on, and the slave node dipped to 1.74 V before its keeper restored it. The
+clk90 pmos of the group 24 NAND3 is now 9.0 um, the ``g24`` inverter nmos
+5.0 um, and the master delay five inverters. The slaves are now shut 180 ps
+after clk90 falls at ss_hot (142 ps at ff_cold), and the new word reaches the
+master output after 477 ps (274 ps).
+
+6. Bench run time
 -----------------
 
 The first bench, with eight reference periods a control cycle, eleven cycles
 and a 5 ps step, was stopped by signoff after ten minutes without a figure.
 About 100 s of every run goes to ngspice's subcircuit expansion, which grows
 faster than linearly with the device count (25 kit buffers 1 s, 100 buffers
-18 s, 200 buffers 59 s). The bench now runs six control cycles of three periods
-at a 20 ps step, which keeps every behaviour of an eight-period cycle (the
-second and later captures of a word repeat the first).
+18 s, 200 buffers 59 s). The bench now runs six control cycles of three
+periods at a 20 ps step, which keeps every behaviour of an eight-period cycle
+(the later captures of a word repeat the first).

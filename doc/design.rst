@@ -1,0 +1,77 @@
+=================================
+Livqs master DLL: design as built
+=================================
+
+1. Design
+=========
+
+Livqs locks a line of four equal delay cells to one period of the controller clock, so that each cell delays by a
+quarter period. The receiver drives one clk0 node with four load-matched branches: the line, the CLK0 output buffer, the
+detector reference and an auxiliary branch for the divider and the TDC. After reset the control logic runs one TDC pass,
+loads the coarse code with the fine code at 0, and then moves the fine code on every decision of the bang-bang detector,
+four units a step until the first reversal and one unit after it. The fine code carries into the coarse code at the ends
+of its range. LOCK is asserted after four reversals and cleared by four decisions of one sign. The line keeps dithering
+in lock, and only the published code is held.
+
+This document describes where the design as built departs from the plan (architecture revision 2) and why. Each
+block has its own note in ``doc/notes/``.
+
+2. Changes from the plan
+========================
+
+The changes below were made while building the first loop. Each gives the reason and the bench that measures it.
+
+2.1 Decision latency of one control cycle
+-----------------------------------------
+
+``early`` is sampled on the falling edge of ``clk_ctrl`` and acted on at the next rising edge, where the plan used one
+rising-edge flop followed by the code register. Each decision therefore sees the code set by the previous one, the
+latency is one control cycle, and the dither in lock is two codes. The plan's two-cycle latency gave a four-code dither
+with runs of three decisions of one sign, so a drift of one unit could clear LOCK and the dither could exceed the CLK90
+budget. The half-cycle path from the detector's retiming flop to the falling-edge flop is timed in the flow.
+
+2.2 Code registers with one master and two slaves
+-------------------------------------------------
+
+Every code bit has one master latch and one slave latch per cell pair. The master samples ``d`` and ``upd`` at the
+CLK0 edge (the falling edge of CLK180, three quarters of a period after the words change). The slaves of cells 1 and 3
+are transparent from CLK90 rising to CLK180 rising, and those of cells 2 and 4 from CLK180 rising to CLK90 falling, so
+each pair changes only in its idle quarter, and only in a period whose ``upd`` was sampled high. The register clocks
+come from buffers on the cell outputs, because the clock pins carry about 30 um of gate. Every cell output then drives
+one cell input and two buffer inputs, real or dummy.
+
+2.3 Fine unit of single-transistor capacitors
+---------------------------------------------
+
+Each of the 31 fine units is one pmos whose source and drain sit on its own code line, so a unit needs no switch and
+adds no node. A pmos capacitor holds its channel only while its gate is low, so it loads falling edges more than rising
+ones. Twenty-one units sit on the fine driver's input and ten on its output, which balances the rising and falling
+range of the cell.
+
+2.4 Regular pmos with lvt nmos
+------------------------------
+
+The cells, buffers and receiver use ``nfet_01v8_lvt`` with the regular ``pfet_01v8``. The kit's ``pfet_01v8_lvt`` has a
+minimum length of 0.35 um, which made a NAND2 about 40 % slower than with the regular pmos at 0.15 um.
+
+2.5 Detector complement input
+-----------------------------
+
+The StrongARM detector compares CLK360 with its complement, made by one inverter on the CLK360 node whose long nmos
+delays the falling complement and sets the detector offset near zero. The detector input and this inverter stand in
+for the next cell input on cell 4.
+
+2.6 Supply node names
+---------------------
+
+ngspice replaces a node name past about the hundredth token of an instance line by a parameter of the same name, and
+the signoff header defines ``vdd``. The parents ``dll_line`` and ``dll_core`` therefore name their supply ``vcc``, and
+the benches name the top-level supply ``vpwr``.
+
+3. Simulation cost
+==================
+
+The whole loop holds about 3,900 transistors. At tt a nanosecond of simulated time costs roughly 10 s of one ngspice
+thread with KLU (measured on a 7.5 ns start of the loop deck while other runs shared the machine), and a start that
+locks and then holds lock for 64 reference cycles needs about 256 reference cycles (480 ns). The code registers and
+the TDC hold three quarters of the transistors.
