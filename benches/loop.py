@@ -188,6 +188,9 @@ def analyse_start(where, folder, log):
     table = waves.read_table(folder / "loop.txt")
     codes = waves.read_table(folder / "codes.txt")
     time = table["time"]
+    if time[-1] < stop - 2 * STEP:
+        raise loopmeasure.MeasureError(f"run ended at {time[-1]:.4e} s, before {stop:.4e} s")
+    stop = min(stop, time[-1], codes["time"][-1])
 
     # lock over the last cycles
     locked = loopmeasure.locked(time, table["v(logic_lock)"], vdd, stop, t, LOCKED_CYCLES)

@@ -89,14 +89,14 @@ passes at each frequency read the same code, no ``q`` output changed after a
 capture edge, no code held a bubble and nothing toggled with ``en`` low. The
 offset range covers taps 0 to 9 over all four passes.
 
-========= ======= ======= ============== ========= ========== ==========
-Corner    Code at Code at Offset range   Setup     Line at    Line at
-          400 MHz 533 MHz (ps)           (ps)      code 0 (ps) code 9 (ps)
-========= ======= ======= ============== ========= ========== ==========
-tt        TT400   TT533   TTOFF          TTSU      TTL0       TTL9
-ss_hot    3       1       -19 to +25     43.7      1008.5     5025.3
-ff_cold   FF400   FF533   FFOFF          FFSU      FFL0       FFL9
-========= ======= ======= ============== ========= ========== ==========
+========= ======== ======== ============ ======== ============ ============
+Corner    Code,    Code,    Offset       Setup    Line at      Line at
+          400 MHz  533 MHz  range (ps)   (ps)     code 0 (ps)  code 9 (ps)
+========= ======== ======== ============ ======== ============ ============
+tt        5        3        -18 to +11   25.6     779.6        3732.8
+ss_hot    3        1        -19 to +25   43.7     1008.5       5025.3
+ff_cold   7        4        -19 to +6    19.4     622.6        2904.8
+========= ======== ======== ============ ======== ============ ============
 
 5. Design notes
 ===============

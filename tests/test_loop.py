@@ -1,0 +1,126 @@
+# ------------------------------------------------------------------------------
+# test_loop.py : figures of one loop start from its tables
+# ------------------------------------------------------------------------------
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from benches import loop, loopmeasure, waves
+
+VDD = 1.8
+T = loop.period()
+STOP = loop.CYCLES * T
+
+
+def clock(time, delay):
+    phase = np.mod(time - delay, T)
+    rise = np.clip(phase / 50e-12, 0, 1)
+    fall = np.clip((phase - T / 2) / 50e-12, 0, 1)
+    return VDD * (rise - fall)
+
+
+def step(time, at, rising=True):
+    level = np.clip((time - at) / 40e-12, 0, 1)
+    return VDD * (level if rising else 1 - level)
+
+
+def write(path, columns):
+    names = list(columns)
+    data = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, data, fmt="%.9e")
+
+
+def make_start(folder, clk90_late=0.0, tdc_taps=3, coarse=2, fine=7, lock_at=100 * T):
+    time = np.linspace(0.0, STOP, int(round(STOP / 10e-12)) + 1)
+    tdc_fall = 40 * T
+    table = {"time": time,
+             "v(clk0_o)": clock(time, 0.3e-9),
+             "v(clk90_o)": clock(time, 0.3e-9 + T / 4 + clk90_late),
+             "v(xcore.clk0_line)": clock(time, 0.2e-9),
+             "v(xcore.clk360)": clock(time, 0.2e-9 + T),
+             "v(logic_lock)": step(time, lock_at),
+             "v(logic_tdc_en)": step(time, 30 * T) * (time < tdc_fall),
+             "v(logic_underflow)": 0 * time, "v(logic_overflow)": 0 * time}
+    for k in range(11):
+        table[f"v(q{k})"] = VDD * np.ones_like(time) * (k < tdc_taps)
+    for k in range(4):
+        table[f"v(logic_coarse{k})"] = VDD * np.ones_like(time) * ((coarse >> k) & 1)
+    for k in range(5):
+        table[f"v(logic_fine{k})"] = VDD * np.ones_like(time) * ((fine >> k) & 1)
+    write(folder / "loop.txt", table)
+    code = [1] * coarse + [0] * (9 - coarse) + [1] * fine + [0] * (31 - fine)
+    codes = {"time": time[::50] if (time.size - 1) % 50 == 0 else np.append(time[::50], time[-1])}
+    for bank in "ab":
+        for k, bit in enumerate(code):
+            codes[f"v(xcore.{bank}{k})"] = VDD * bit * np.ones_like(codes["time"])
+    write(folder / "codes.txt", codes)
+    return "power_core_mw = -1.0e-3\npower_line_mw = -0.5e-3\n"
+
+
+def test_start_figures_known_answer(tmp_path):
+    log = make_start(tmp_path, clk90_late=12e-12)
+    where = SimpleNamespace(vdd=VDD, folder=tmp_path)
+    result = loop.analyse_start(where, tmp_path, log)
+    assert result["locked"] == 1
+    assert result["tdc_code"] == 2
+    assert (result["coarse"], result["fine"]) == (2, 7)
+    assert result["clk90_error_ps"] == pytest.approx(12.0, abs=0.5)
+    assert result["power_mw"] == pytest.approx(1.5 * VDD, rel=1e-6)
+    assert result["lock_cycles"] == pytest.approx(100, abs=1)
+
+
+def test_early_clk90_counts_as_error(tmp_path):
+    log = make_start(tmp_path, clk90_late=-20e-12)
+    result = loop.analyse_start(SimpleNamespace(vdd=VDD, folder=tmp_path), tmp_path, log)
+    assert result["clk90_error_ps"] == pytest.approx(20.0, abs=0.5)
+
+
+def test_late_lock_is_not_locked(tmp_path):
+    log = make_start(tmp_path, lock_at=STOP - 10 * T)
+    result = loop.analyse_start(SimpleNamespace(vdd=VDD, folder=tmp_path), tmp_path, log)
+    assert result["locked"] == 0
+
+
+def test_tdc_out_of_range_has_no_code(tmp_path):
+    log = make_start(tmp_path, tdc_taps=0)
+    result = loop.analyse_start(SimpleNamespace(vdd=VDD, folder=tmp_path), tmp_path, log)
+    assert result["tdc_code"] is None
+
+
+def test_missing_power_fails(tmp_path):
+    make_start(tmp_path)
+    with pytest.raises(loopmeasure.MeasureError):
+        loop.analyse_start(SimpleNamespace(vdd=VDD, folder=tmp_path), tmp_path, "no figures")
+
+
+def test_missing_table_fails(tmp_path):
+    log = make_start(tmp_path)
+    (tmp_path / "codes.txt").unlink()
+    with pytest.raises(waves.WaveError):
+        loop.analyse_start(SimpleNamespace(vdd=VDD, folder=tmp_path), tmp_path, log)
+
+
+def test_binary_monitor_bits():
+    time = np.array([0.0, 1.0])
+    table = {"time": time}
+    for k, bit in enumerate([1, 0, 1, 1]):
+        table[f"v(logic_coarse{k})"] = np.array([0.0, VDD * bit])
+    assert loop.binary(table, "coarse", 4, VDD, 1.0) == 13
+    assert loop.binary(table, "coarse", 4, VDD, 0.0) == 0
+    with pytest.raises(KeyError):
+        loop.binary(table, "coarse", 5, VDD, 1.0)
+
+
+def test_trace_rows(tmp_path):
+    make_start(tmp_path)
+    where = SimpleNamespace(vdd=VDD, folder=tmp_path)
+    path = loop.write_trace(where, tmp_path, "low")
+    rows = path.read_text().splitlines()
+    assert rows[0] == "time_ns,coarse,fine,phase_error_ps,lock"
+    assert len(rows) > 200
+    last = rows[-1].split(",")
+    assert (int(last[1]), int(last[2])) == (2, 7)
+    assert abs(float(last[3])) < 1.0
