@@ -12,8 +12,8 @@ xp  out in vdd vdd sky130_fd_pr__pfet_01v8     w=3.0 l=0.15 ad=0.81  as=0.81  pd
 * ------------------------------------------------------------------------------
 * Each unit is one pmos with source and drain on its own code line, so it
 * needs no switch and adds no node. With the line high the channel forms only
-* while the gate is below vdd - |Vtp|, so a unit on out loads the falling edge
-* of out about twice as much as the rising one. Units 2, 5, 8 ... 29 sit on
+* while the gate is below vdd - |Vtp|, so a unit on out loads the rising edge
+* of out about twice as much as the falling one. Units 2, 5, 8 ... 29 sit on
 * out and the other 21 on in, which swings the other way. The mix keeps the
 * fine ranges of rising and falling cell edges within about 10 % of each other.
 * Units on in are smaller because the mirror gate driving in is weaker.

@@ -26,32 +26,43 @@ xtrim    start  vss    trim   vdd    vss    dll_nand2
 * ------------------------------------------------------------------------------
 * Replica of the line at coarse 0, fine 0
 * ------------------------------------------------------------------------------
-* Each cell repeats the coarse line, fine unit and output stage of dll_cell
-* with every code low. A leaf block cannot instantiate the dll_cell parent, so
-* a change to the output stage of dll_cell must be repeated here.
+* Each cell repeats the code-0 path of dll_cell: the forward gate of stage 0
+* as a load on the input, the turn and return gates of stage 0, the fine unit
+* with every code low and a copy of the output stage. At code 0 every other
+* coarse gate is static, so it is left out to keep the loop deck small. A
+* leaf block cannot instantiate the dll_cell parent, so a change to its
+* output stage or to stage 0 of dll_coarse must be made here too.
 * cell 1, output stage sized as in dll_cell
-xcoarse1 start mid1 vss vss vss vss vss vss vss vss vss vdd vss dll_coarse
+xfwd1  start vss fwd1  vdd vss dll_nand2
+xturn1 start vdd turn1 vdd vss dll_nand2
+xret1  vdd turn1 mid1 vdd vss dll_nand2
 xfine1   mid1 load1 vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vdd vss dll_fine
 xn1 rep1  load1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 xp1 rep1  load1 vdd vdd sky130_fd_pr__pfet_01v8     w=2.0 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
 cw1 rep1  vss   1f $ wire, estimate
 
 * cell 2, output stage sized as in dll_cell
-xcoarse2 rep1 mid2 vss vss vss vss vss vss vss vss vss vdd vss dll_coarse
+xfwd2  rep1 vss fwd2  vdd vss dll_nand2
+xturn2 rep1 vdd turn2 vdd vss dll_nand2
+xret2  vdd turn2 mid2 vdd vss dll_nand2
 xfine2   mid2 load2 vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vdd vss dll_fine
 xn2 rep2  load2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 xp2 rep2  load2 vdd vdd sky130_fd_pr__pfet_01v8     w=2.0 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
 cw2 rep2  vss   1f $ wire, estimate
 
 * cell 3, output stage sized as in dll_cell
-xcoarse3 rep2 mid3 vss vss vss vss vss vss vss vss vss vdd vss dll_coarse
+xfwd3  rep2 vss fwd3  vdd vss dll_nand2
+xturn3 rep2 vdd turn3 vdd vss dll_nand2
+xret3  vdd turn3 mid3 vdd vss dll_nand2
 xfine3   mid3 load3 vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vdd vss dll_fine
 xn3 rep3  load3 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 xp3 rep3  load3 vdd vdd sky130_fd_pr__pfet_01v8     w=2.0 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
 cw3 rep3  vss   1f $ wire, estimate
 
 * cell 4, output stage sized as in dll_cell
-xcoarse4 rep3 mid4 vss vss vss vss vss vss vss vss vss vdd vss dll_coarse
+xfwd4  rep3 vss fwd4  vdd vss dll_nand2
+xturn4 rep3 vdd turn4 vdd vss dll_nand2
+xret4  vdd turn4 mid4 vdd vss dll_nand2
 xfine4   mid4 load4 vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vdd vss dll_fine
 xn4 tap0  load4 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 xp4 tap0  load4 vdd vdd sky130_fd_pr__pfet_01v8     w=2.0 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54

@@ -44,9 +44,9 @@ one cell input and two buffer inputs, real or dummy.
 ---------------------------------------------
 
 Each of the 31 fine units is one pmos whose source and drain sit on its own code line, so a unit needs no switch and
-adds no node. A pmos capacitor holds its channel only while its gate is low, so it loads falling edges more than rising
-ones. Twenty-one units sit on the fine driver's input and ten on its output, which balances the rising and falling
-range of the cell.
+adds no node. A pmos capacitor holds its channel only while its gate is below ``vdd - |Vtp|``, so it loads the rising
+edge of its node more than the falling one. Twenty-one units sit on the fine driver's input and ten on its output, a
+split taken from the cell bench, which balances the rising and falling range of the cell.
 
 2.4 Regular pmos with lvt nmos
 ------------------------------

@@ -112,8 +112,10 @@ The second review found the following cases. Each line says whether the case hel
      - An upward coarse carry can put a runt on a cell output if the turn-around NAND closes before the new return
        path has settled.
      - serious
-     - Pending. The code registers update in the idle quarter, where the cell carries no edge.
-     - ``update`` bench, which sweeps a carry over the whole period and reports runts in and outside the idle quarter.
+     - Did not hold as built. The ``update`` bench sweeps a carry (coarse +1, fine -22) and a fine step across the
+       whole period at tt, ss_hot and ff_cold and finds no runt at any update time, because the turn gate of the
+       new stage and the return gate above it switch within one gate delay of each other.
+     - ``update`` bench, rows ``update_idle_runts`` (in the idle quarter) and the printed busy-quarter runts.
    * - S2
      - With two control cycles of latency the normal dither has runs of three, so a drift of one unit clears LOCK.
      - serious
@@ -122,14 +124,19 @@ The second review found the following cases. Each line says whether the case hel
    * - S3
      - The code registers can capture a mix of old and new codes from the control-clock domain.
      - serious
-     - Pending. ``d`` is stable for a whole control cycle and ``upd`` spans one, but no synchroniser or flow
-       constraint exists yet.
-     - Pending with the flow constraints and the ``agree`` bench.
+     - Fixed in the code registers: one master latch a bit samples ``d`` and ``upd`` together at the CLK0 edge,
+       about 1.2 ns after they change at 533 MHz, and both slave banks copy that one word. The flow constraint on
+       the ``d`` paths waits for the flow.
+     - ``codereg`` bench (``d`` and ``upd`` changing 0.1 to 1.5 ns after CLK0, row ``codereg_capture``); the flow
+       constraint is pending.
    * - S4
      - At ss_hot the new codes could reach the cells after their idle quarter has ended.
      - serious
-     - Pending. The settling time from CLK90 to the code lines is measured by the ``codereg`` bench.
-     - ``codereg`` bench.
+     - Still open at ss_hot and listed. The register settles 417.5 ps after its clock pin at ss_hot (316.8 ps at
+       tt), and the clock buffer on the cell output adds to that, so at 533 MHz a carry can land just after the
+       idle quarter ends. See N1.
+     - ``codereg`` bench (row ``codereg_settle``, from the clock pin); ``update`` bench (row ``update_idle_delay``,
+       3.2 ps outside at ss_hot, pending).
    * - S5
      - Two cycles of latency give a four-code dither, which breaks the 25 ps CLK90 budget.
      - serious
@@ -140,3 +147,62 @@ The second review found the following cases. Each line says whether the case hel
      - serious
      - Pending. FPC keeps its reset value of 22; a per-corner table waits for the model.
      - Pending with the model and the ``agree`` bench.
+
+4. Review of the changes (N1 to N5)
+===================================
+
+The changes in ``doc/design.rst`` were reviewed in the same way, by a reviewer who read only the specification, the plan
+and that document and worked its cases with kit cells and small decks of its own. Each finding is given below with the
+answer in the design as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - With kit latches, gated kit clock buffers and kit line drivers, the register path from the window opening to
+       the code line took 583 to 801 ps (cells 1 and 3) and 690 to 942 ps (cells 2 and 4) at tt and ss_hot, longer
+       than the 469 ps idle quarter at 533 MHz.
+     - serious
+     - The registers as built are custom latches with one kit buffer a line and settle 316.8 ps (tt), 417.5 ps
+       (ss_hot) and 268.3 ps (ff_cold) after the clock pin. With the clock buffer on the cell output the ss_hot path
+       still ends just after the idle quarter, so the case stays open at ss_hot (S4).
+     - ``codereg`` and ``update`` benches; ``update_idle_delay`` pending at ss_hot.
+   * - N2
+     - One start of the whole transistor loop costs about 80 minutes of one thread at tt, over the 30 minutes a
+       corner for which the specification allows the whole loop, and the ``agree`` deck has no cheaper form.
+     - serious
+     - The whole loop runs at tt only, as the first locked loop, and its wall time is recorded. ss_hot and ff_cold
+       wait for the two-run form, and the ``agree`` bench for a CPU budget, both pending.
+     - ``doc/loop_runtime.rst``; pending rows ``loop_two_run_form`` and ``agree_bench``.
+   * - N3
+     - Single-transistor pmos units load the node even with their code low, which could push the minimum delay at
+       ss_hot over 430 ps.
+     - serious
+     - Did not hold as built. The ``cell`` bench measures the minimum delay with every unit in place, 257.1 ps at
+       ss_hot. The TDC replica carries the same ``dll_fine`` with its codes low.
+     - ``cell`` row ``cell_delay_min`` at every corner; ``tdc`` bench offsets.
+   * - N4
+     - Register clocks toggling every period could draw about 1.4 mW at tt, over the 0.6 mW budget row.
+     - minor
+     - The analog power of the loop in lock is printed as ``power_analog_mw``. The power row stays pending until the
+       logic's share is added (R8).
+     - ``loop`` bench at tt.
+   * - N5
+     - The design notes stated that a pmos unit loads the falling edge of its node more, the reverse of the physics.
+     - minor
+     - Text corrected in ``doc/design.rst``, ``doc/notes/cell_delay.rst`` and ``cells/dll_fine.spice``. The 21/10
+       split comes from the cell bench.
+     - ``cell`` bench (rise and fall delays of every code in ``cell_delays.csv``).
+
+The reviewer also worked the following cases and found that they held: the one-cycle decision latency at ss_hot, the
+master opening after the slave of cells 1 and 3 closes, the coupling of a 22-line carry into a quiet node, the carry
+landing within one unit across corners with a fixed FPC, the ripple row with regular pmos (67 ps estimated against
+90 ps), the fine step with unequal units, and the lock time with four reversals (200 reference cycles against 512).
+The detector offset with the complement inverter across corners, the slew matching of the receiver branches to the cell
+outputs, start-up with unknown latch contents and the flow constraint on ``early`` were not examined by the reviewer.

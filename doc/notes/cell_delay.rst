@@ -113,7 +113,8 @@ It stays below the 833 ps a cell that a 300 MHz input would need.
 
 The first fine unit put all 31 capacitors on the driver output. A pmos unit
 holds its channel only while its gate is below ``vdd - |Vtp|``, so it loaded the
-falling edge of that node far more than the rising one. At ss_hot the rising
+rising edge of that node (the falling cell edge) far more than the falling one.
+At ss_hot the rising
 cell edge gained 112 ps over the fine range and the falling edge 208 ps
 (single-code ngspice decks on the cell with the bench loads, schematic). The
 fine step of one edge and the range of the other could not both be met, and
