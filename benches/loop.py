@@ -90,6 +90,8 @@ def loop_deck(where, preset):
             index = int(name[1:]) + (0 if name[0] == "c" else 9)
             target = f"d{index}"
         body.append(f"xdrv_{name} logic_{name} 0 0 vpwr vpwr {target} sky130_fd_sc_hd__buf_1")
+    body += ["", "* code registers start at the preset code, as the logic holds it from reset"]
+    body += preset_state(preset, vdd)
     body += ["",
              "* analog top",
              f"xcore pad {d_ports} upd tdc_en rst_n early clk {q_ports} clk0_o clk90_o "
@@ -121,6 +123,22 @@ def loop_deck(where, preset):
              "quit",
              ".endc"]
     return spice.deck(where, f"Livqs loop from the {preset} preset", "\n".join(body), PARENTS)
+
+
+def preset_state(preset, vdd):
+    """Initial register state at the preset code.
+
+    The register clocks come from the line, and some codes that are not a
+    thermometer stop the line, so the bench starts the latches at the code
+    that the logic holds from reset."""
+    level = vdd * PRESETS[preset]
+    lines = []
+    for bit in range(40):
+        node = f"xcore.xreg.xbit{bit}"
+        lines.append(f".ic v({node}.mq)={level} v({node}.mx)={vdd - level} "
+                     f"v({node}.s13)={level} v({node}.s13b)={vdd - level} "
+                     f"v({node}.s24)={level} v({node}.s24b)={vdd - level}")
+    return lines
 
 
 def single_edge_deck(where, coarse, fine):
