@@ -2,7 +2,9 @@
 # codereg.py : code register settling and capture bench
 # ------------------------------------------------------------------------------
 """Drives dll_codereg at 533 MHz through a sequence of control cycles and checks
-every code line against the word that upd allowed through."""
+every code line against the word that upd allowed through: with the cell
+outputs a quarter period apart, as in lock, and at the corner's shortest and
+longest cell delays, which the line passes through from its preset codes."""
 
 import numpy as np
 
@@ -37,6 +39,16 @@ SEQUENCE = [
     (1 - WORD_B,      0,   0.10e-9),
 ]
 
+# The same words at the shortest and longest cell delay of each corner, from
+# the cell bench (every unit in place), rounded outwards to 5 ps. There the
+# sampling edge falls anywhere in the period, so the words change where the
+# logic changes them, shortly after the CLK0 edge, and the lines are read
+# just before the next change.
+SPACINGS = {"tt": (190e-12, 1055e-12), "ss_hot": (255e-12, 1405e-12),
+            "ff_cold": (150e-12, 815e-12)}
+SWEEP = [(word, upd, 0.30e-9) for word, upd, _ in SEQUENCE]
+SWEEP_OFFSET = 0.25e-9
+
 
 def line_names():
     return [f"q13_{k}" for k in range(BITS)] + [f"q24_{k}" for k in range(BITS)]
@@ -52,9 +64,10 @@ def pwl(name, node, levels, vdd):
     return f"{name} {node} 0 pwl({text})"
 
 
-def netlist(where):
+def netlist(where, spacing=PERIOD / 4, sequence=SEQUENCE):
+    """Bench deck with clk90 and clk180 `spacing` and twice that after CLK0."""
     vdd = where.vdd
-    stop = len(SEQUENCE) * CYCLE + 1.5 * PERIOD
+    stop = len(sequence) * CYCLE + 1.5 * PERIOD
     high = PERIOD / 2 - EDGE
     lines = [
         f".temp {where.temp}",
@@ -66,19 +79,19 @@ def netlist(where):
         f"vpwr vpwr 0 {vdd}",
         "",
         "* clocks from 50-ohm sources",
-        f"vc90  c90s  0 pulse(0 {vdd} {PERIOD / 4:.6e} {EDGE:.3e} {EDGE:.3e} {high:.6e} {PERIOD:.6e})",
-        f"vc180 c180s 0 pulse(0 {vdd} {PERIOD / 2:.6e} {EDGE:.3e} {EDGE:.3e} {high:.6e} {PERIOD:.6e})",
+        f"vc90  c90s  0 pulse(0 {vdd} {spacing:.6e} {EDGE:.3e} {EDGE:.3e} {high:.6e} {PERIOD:.6e})",
+        f"vc180 c180s 0 pulse(0 {vdd} {2 * spacing:.6e} {EDGE:.3e} {EDGE:.3e} {high:.6e} {PERIOD:.6e})",
         "rc90  c90s  clk90  50",
         "rc180 c180s clk180 50",
         "",
         "* d and upd through kit buffers",
     ]
-    changes = [index * CYCLE + after for index, (_, _, after) in enumerate(SEQUENCE)]
-    upd_levels = [(when, upd) for when, (_, upd, _) in zip(changes, SEQUENCE)]
+    changes = [index * CYCLE + after for index, (_, _, after) in enumerate(sequence)]
+    upd_levels = [(when, upd) for when, (_, upd, _) in zip(changes, sequence)]
     lines.append(pwl("vupd", "upd_src", upd_levels, vdd))
     lines.append("xbupd upd_src 0 0 vpwr vpwr upd sky130_fd_sc_hd__buf_2")
     for bit in range(BITS):
-        levels = [(when, int(word[bit])) for when, (word, _, _) in zip(changes, SEQUENCE)]
+        levels = [(when, int(word[bit])) for when, (word, _, _) in zip(changes, sequence)]
         lines.append(pwl(f"vd{bit}", f"d{bit}_src", levels, vdd))
         lines.append(f"xbd{bit} d{bit}_src 0 0 vpwr vpwr d{bit} sky130_fd_sc_hd__buf_2")
     ports = " ".join(f"d{k}" for k in range(BITS)) + " upd clk90 clk180 " + " ".join(line_names())
@@ -110,10 +123,11 @@ def expected_words(sequence):
     return words
 
 
-def sample_times(count, cycle, period):
-    """One period into each following cycle, after the last q24 copy of a word
-    and before the first q13 copy of the next."""
-    return np.array([(index + 1) * cycle + period for index in range(count)])
+def sample_times(count, cycle, offset):
+    """`offset` into each following cycle: one period, after the last q24 copy
+    of a word and before the first q13 copy of the next, or just before the
+    next change."""
+    return np.array([(index + 1) * cycle + offset for index in range(count)])
 
 
 def line_errors(time, volts, vdd, samples, wanted):
@@ -148,12 +162,13 @@ def line_settle(time, volts, vdd, openings, after):
     return worst
 
 
-def check(table, vdd, sequence=SEQUENCE, period=PERIOD, cycle=CYCLE):
-    """Error count and worst settling of each group."""
+def check(table, vdd, sequence=SEQUENCE, period=PERIOD, cycle=CYCLE, offset=None):
+    """Error count and worst settling of each group, reading the lines `offset`
+    (one period unless given) into each following control cycle."""
     time = table["time"]
     openings = {"13": waves.crossings(time, table["v(clk90)"], vdd / 2, "rise"),
                 "24": waves.crossings(time, table["v(clk180)"], vdd / 2, "rise")}
-    samples = sample_times(len(sequence), cycle, period)
+    samples = sample_times(len(sequence), cycle, period if offset is None else offset)
     if samples[-1] > time[-1]:
         raise waves.WaveError("the run ends before the last sample")
     words = expected_words(sequence)
@@ -171,16 +186,31 @@ def check(table, vdd, sequence=SEQUENCE, period=PERIOD, cycle=CYCLE):
 
 def main():
     where = spice.corner()
-    body = netlist(where)
-    text = spice.deck(where, "* codereg bench: gated code registers at 533 MHz", body)
-    folder, _ = spice.simulate(where, "codereg", text)
-    table = waves.read_table(folder / "codereg.txt")
-    errors, settle = check(table, where.vdd)
+    if where.name not in SPACINGS:
+        raise spice.SimError(f"no cell delays for corner {where.name}")
+    shortest, longest = SPACINGS[where.name]
+    runs = {"codereg": (PERIOD / 4, SEQUENCE), "codereg_short": (shortest, SWEEP),
+            "codereg_long": (longest, SWEEP)}
+    started = {}
+    for name, (spacing, sequence) in runs.items():
+        text = spice.deck(where, f"* codereg bench: gated code registers at 533 MHz, "
+                          f"cells {spacing * 1e12:.0f} ps", netlist(where, spacing, sequence))
+        started[name] = spice.start(where, name, text)
+    tables = {}
+    for name, (process, folder) in started.items():
+        spice.finish(process, folder, name)
+        tables[name] = waves.read_table(folder / "codereg.txt")
+    errors, settle = check(tables["codereg"], where.vdd)
+    short_errors, _ = check(tables["codereg_short"], where.vdd, SWEEP, offset=SWEEP_OFFSET)
+    long_errors, _ = check(tables["codereg_long"], where.vdd, SWEEP, offset=SWEEP_OFFSET)
     spice.report({
         "settle_ps": max(settle.values()) * 1e12,
         "settle_13_ps": settle["13"] * 1e12,
         "settle_24_ps": settle["24"] * 1e12,
-        "errors": errors,
+        "errors": errors + short_errors + long_errors,
+        "errors_quarter": errors,
+        "errors_shortest": short_errors,
+        "errors_longest": long_errors,
     })
 
 

@@ -1,20 +1,32 @@
 * ------------------------------------------------------------------------------
 * dll_codereg.spice : upd-gated code registers, one group per cell pair
 * ------------------------------------------------------------------------------
-* Each bit has one master, shared by both groups, that samples d and upd when
-* clk180 falls (the CLK0 edge), far from the d and upd changes that follow
-* clk_ctrl. The q13 slaves copy it from clk90 rising to clk180 rising and the
-* q24 slaves from clk180 rising to clk90 falling, only when upd was sampled
-* high. The master opens five inverters after clk90 falls, once the q24
-* slaves are shut, so that a new word never reaches them in the busy quarter.
+* Each bit has one front latch and one master, shared by both groups. The
+* front latch is open while clk180 is high and samples d and upd when clk180
+* falls (the CLK0 edge in lock), far from the d and upd changes that follow
+* clk_ctrl. The master copies it over the whole low half of clk90: it opens
+* five inverters after clk90 falls, once the q24 slaves are shut, so that a
+* new word never reaches them in the busy quarter, and shuts one inverter
+* after clk90 rises. The q13 slaves copy the master from clk90 rising to
+* clk180 rising and the q24 slaves from clk180 rising to clk90 falling, only
+* when upd was sampled high. A master window between clk90 and clk180 alone
+* lasts one cell delay and was too short at the line's shortest codes.
 
 * ------------------------------------------------------------------------------
 * One bit
 * ------------------------------------------------------------------------------
-.subckt dll_codereg_bit d m mb g13 g13b g24 g24b q13 q24 vdd vss
-* master input, minimum, keeps latch charge off the d line
-xmin     din    d       vss    vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
-xmip     din    d       vdd    vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22
+.subckt dll_codereg_bit d k kb m mb g13 g13b g24 g24b q13 q24 vdd vss
+* front pass gate, minimum, the d line is a kit buffer
+xfpn     d      k       fx     vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
+xfpp     d      kb      fx     vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
+* front output and master input, minimum, one pass gate to drive
+xmin     din    fx      vss    vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
+xmip     din    fx      vdd    vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22
+* front clocked feedback, minimum, off while the front latch is open
+xffp1    ffp    din     vdd    vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+xffp2    fx     k       ffp    vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+xffn2    fx     kb      ffn    vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+xffn1    ffn    din     vss    vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
 * master pass gate, minimum, no keeper to fight
 xmtn     din    m       mx     vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
 xmtp     din    mb      mx     vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
@@ -52,9 +64,15 @@ xq24     s24 vss vss vdd vdd q24 sky130_fd_sc_hd__buf_2
 * ------------------------------------------------------------------------------
 .subckt dll_codereg d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19 d20 d21 d22 d23 d24 d25 d26 d27 d28 d29 d30 d31 d32 d33 d34 d35 d36 d37 d38 d39 upd clk90 clk180 q13_0 q13_1 q13_2 q13_3 q13_4 q13_5 q13_6 q13_7 q13_8 q13_9 q13_10 q13_11 q13_12 q13_13 q13_14 q13_15 q13_16 q13_17 q13_18 q13_19 q13_20 q13_21 q13_22 q13_23 q13_24 q13_25 q13_26 q13_27 q13_28 q13_29 q13_30 q13_31 q13_32 q13_33 q13_34 q13_35 q13_36 q13_37 q13_38 q13_39 q24_0 q24_1 q24_2 q24_3 q24_4 q24_5 q24_6 q24_7 q24_8 q24_9 q24_10 q24_11 q24_12 q24_13 q24_14 q24_15 q24_16 q24_17 q24_18 q24_19 q24_20 q24_21 q24_22 q24_23 q24_24 q24_25 q24_26 q24_27 q24_28 q24_29 q24_30 q24_31 q24_32 q24_33 q24_34 q24_35 q24_36 q24_37 q24_38 q24_39 vdd vss
 
-* update master, as a data bit
-xuin     uin    upd     vss    vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
-xuip     uin    upd     vdd    vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22
+* update front latch and master, as a data bit
+xufpn    upd    k       ufx    vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
+xufpp    upd    kb      ufx    vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
+xuin     uin    ufx     vss    vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
+xuip     uin    ufx     vdd    vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22
+xuffp1   uffp   uin     vdd    vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+xuffp2   ufx    k       uffp   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+xuffn2   ufx    kb      uffn   vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+xuffn1   uffn   uin     vss    vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
 xutn     uin    m       ux     vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
 xutp     uin    mb      ux     vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
 * wider output: upd_s drives the bottom nmos of the group 24 enable
@@ -67,9 +85,16 @@ xufn1    ufn    upd_s   vss    vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=
 xubn     upd_sb upd_s   vss    vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22
 xubp     upd_sb upd_s   vdd    vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.454 as=0.454 pd=3.9 ps=3.9
 
-* master window delay, five stages so it opens after the q24 slaves close
-xd1n     c90d1  clk90   vss    vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
-xd1p     c90d1  clk90   vdd    vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22
+* front latch enable drivers, 41 pass gates and feedback gates each
+xkbn     kb     clk180  vss    vss sky130_fd_pr__nfet_01v8_lvt w=3.0 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=6.54
+xkbp     kb     clk180  vdd    vdd sky130_fd_pr__pfet_01v8 w=5.0 l=0.15 ad=1.35 as=1.35 pd=10.5 ps=10.5
+xkn      k      kb      vss    vss sky130_fd_pr__nfet_01v8_lvt w=3.0 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=6.54
+xkp      k      kb      vdd    vdd sky130_fd_pr__pfet_01v8 w=5.0 l=0.15 ad=1.35 as=1.35 pd=10.5 ps=10.5
+
+* master window delay, five stages so it opens after the q24 slaves close;
+* the first stage also drives the wide closing pmos of the window
+xd1n     c90d1  clk90   vss    vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
+xd1p     c90d1  clk90   vdd    vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
 xd2n     c90d2  c90d1   vss    vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
 xd2p     c90d2  c90d1   vdd    vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22
 xd3n     c90d3  c90d2   vss    vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
@@ -78,12 +103,13 @@ xd4n     c90d4  c90d3   vss    vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=
 xd4p     c90d4  c90d3   vdd    vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22
 xd5n     c90d5  c90d4   vss    vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22
 xd5p     c90d5  c90d4   vdd    vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.454 as=0.454 pd=3.9 ps=3.9
-* master window, delayed clk90 low and clk180 high
+* master window, clk90 low: opens on the delayed and shuts on the prompt
+* inversion of clk90
 xman     mb     c90d5   mmid   vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=0.15 ad=0.58 as=0.58 pd=4.29 ps=4.29
-xmbn     mmid   clk180  vss    vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=0.15 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xmbn     mmid   c90d1   vss    vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=0.15 ad=0.58 as=0.58 pd=4.29 ps=4.29
 xmap     mb     c90d5   vdd    vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-* wide pmos: clk180 falling closes the master, the sampling edge
-xmbp     mb     clk180  vdd    vdd sky130_fd_pr__pfet_01v8 w=5.0 l=0.15 ad=1.35 as=1.35 pd=10.5 ps=10.5
+* wide pmos: clk90 rising shuts the master as the q13 slaves open
+xmbp     mb     c90d1   vdd    vdd sky130_fd_pr__pfet_01v8 w=5.0 l=0.15 ad=1.35 as=1.35 pd=10.5 ps=10.5
 * master enable driver, 41 pass gates and feedback gates
 xmwn     m      mb      vss    vss sky130_fd_pr__nfet_01v8_lvt w=3.0 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=6.54
 xmwp     m      mb      vdd    vdd sky130_fd_pr__pfet_01v8 w=5.0 l=0.15 ad=1.35 as=1.35 pd=10.5 ps=10.5
@@ -118,6 +144,8 @@ xg24in   g24    g24b    vss    vss sky130_fd_pr__nfet_01v8_lvt w=5.0 l=0.15 ad=1
 xg24ip   g24    g24b    vdd    vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.62 as=1.62 pd=12.5 ps=12.5
 
 * enable lines along the 40 bits, wire, estimate
+cwk      k    vss 20f
+cwkb     kb   vss 20f
 cwm      m    vss 20f
 cwmb     mb   vss 20f
 cwg13    g13  vss 20f
@@ -126,44 +154,44 @@ cwg24    g24  vss 20f
 cwg24b   g24b vss 20f
 
 * bits 0 to 8 coarse, 9 to 39 fine
-xbit0   d0 m mb g13 g13b g24 g24b q13_0 q24_0 vdd vss dll_codereg_bit
-xbit1   d1 m mb g13 g13b g24 g24b q13_1 q24_1 vdd vss dll_codereg_bit
-xbit2   d2 m mb g13 g13b g24 g24b q13_2 q24_2 vdd vss dll_codereg_bit
-xbit3   d3 m mb g13 g13b g24 g24b q13_3 q24_3 vdd vss dll_codereg_bit
-xbit4   d4 m mb g13 g13b g24 g24b q13_4 q24_4 vdd vss dll_codereg_bit
-xbit5   d5 m mb g13 g13b g24 g24b q13_5 q24_5 vdd vss dll_codereg_bit
-xbit6   d6 m mb g13 g13b g24 g24b q13_6 q24_6 vdd vss dll_codereg_bit
-xbit7   d7 m mb g13 g13b g24 g24b q13_7 q24_7 vdd vss dll_codereg_bit
-xbit8   d8 m mb g13 g13b g24 g24b q13_8 q24_8 vdd vss dll_codereg_bit
-xbit9   d9 m mb g13 g13b g24 g24b q13_9 q24_9 vdd vss dll_codereg_bit
-xbit10  d10 m mb g13 g13b g24 g24b q13_10 q24_10 vdd vss dll_codereg_bit
-xbit11  d11 m mb g13 g13b g24 g24b q13_11 q24_11 vdd vss dll_codereg_bit
-xbit12  d12 m mb g13 g13b g24 g24b q13_12 q24_12 vdd vss dll_codereg_bit
-xbit13  d13 m mb g13 g13b g24 g24b q13_13 q24_13 vdd vss dll_codereg_bit
-xbit14  d14 m mb g13 g13b g24 g24b q13_14 q24_14 vdd vss dll_codereg_bit
-xbit15  d15 m mb g13 g13b g24 g24b q13_15 q24_15 vdd vss dll_codereg_bit
-xbit16  d16 m mb g13 g13b g24 g24b q13_16 q24_16 vdd vss dll_codereg_bit
-xbit17  d17 m mb g13 g13b g24 g24b q13_17 q24_17 vdd vss dll_codereg_bit
-xbit18  d18 m mb g13 g13b g24 g24b q13_18 q24_18 vdd vss dll_codereg_bit
-xbit19  d19 m mb g13 g13b g24 g24b q13_19 q24_19 vdd vss dll_codereg_bit
-xbit20  d20 m mb g13 g13b g24 g24b q13_20 q24_20 vdd vss dll_codereg_bit
-xbit21  d21 m mb g13 g13b g24 g24b q13_21 q24_21 vdd vss dll_codereg_bit
-xbit22  d22 m mb g13 g13b g24 g24b q13_22 q24_22 vdd vss dll_codereg_bit
-xbit23  d23 m mb g13 g13b g24 g24b q13_23 q24_23 vdd vss dll_codereg_bit
-xbit24  d24 m mb g13 g13b g24 g24b q13_24 q24_24 vdd vss dll_codereg_bit
-xbit25  d25 m mb g13 g13b g24 g24b q13_25 q24_25 vdd vss dll_codereg_bit
-xbit26  d26 m mb g13 g13b g24 g24b q13_26 q24_26 vdd vss dll_codereg_bit
-xbit27  d27 m mb g13 g13b g24 g24b q13_27 q24_27 vdd vss dll_codereg_bit
-xbit28  d28 m mb g13 g13b g24 g24b q13_28 q24_28 vdd vss dll_codereg_bit
-xbit29  d29 m mb g13 g13b g24 g24b q13_29 q24_29 vdd vss dll_codereg_bit
-xbit30  d30 m mb g13 g13b g24 g24b q13_30 q24_30 vdd vss dll_codereg_bit
-xbit31  d31 m mb g13 g13b g24 g24b q13_31 q24_31 vdd vss dll_codereg_bit
-xbit32  d32 m mb g13 g13b g24 g24b q13_32 q24_32 vdd vss dll_codereg_bit
-xbit33  d33 m mb g13 g13b g24 g24b q13_33 q24_33 vdd vss dll_codereg_bit
-xbit34  d34 m mb g13 g13b g24 g24b q13_34 q24_34 vdd vss dll_codereg_bit
-xbit35  d35 m mb g13 g13b g24 g24b q13_35 q24_35 vdd vss dll_codereg_bit
-xbit36  d36 m mb g13 g13b g24 g24b q13_36 q24_36 vdd vss dll_codereg_bit
-xbit37  d37 m mb g13 g13b g24 g24b q13_37 q24_37 vdd vss dll_codereg_bit
-xbit38  d38 m mb g13 g13b g24 g24b q13_38 q24_38 vdd vss dll_codereg_bit
-xbit39  d39 m mb g13 g13b g24 g24b q13_39 q24_39 vdd vss dll_codereg_bit
+xbit0   d0 k kb m mb g13 g13b g24 g24b q13_0 q24_0 vdd vss dll_codereg_bit
+xbit1   d1 k kb m mb g13 g13b g24 g24b q13_1 q24_1 vdd vss dll_codereg_bit
+xbit2   d2 k kb m mb g13 g13b g24 g24b q13_2 q24_2 vdd vss dll_codereg_bit
+xbit3   d3 k kb m mb g13 g13b g24 g24b q13_3 q24_3 vdd vss dll_codereg_bit
+xbit4   d4 k kb m mb g13 g13b g24 g24b q13_4 q24_4 vdd vss dll_codereg_bit
+xbit5   d5 k kb m mb g13 g13b g24 g24b q13_5 q24_5 vdd vss dll_codereg_bit
+xbit6   d6 k kb m mb g13 g13b g24 g24b q13_6 q24_6 vdd vss dll_codereg_bit
+xbit7   d7 k kb m mb g13 g13b g24 g24b q13_7 q24_7 vdd vss dll_codereg_bit
+xbit8   d8 k kb m mb g13 g13b g24 g24b q13_8 q24_8 vdd vss dll_codereg_bit
+xbit9   d9 k kb m mb g13 g13b g24 g24b q13_9 q24_9 vdd vss dll_codereg_bit
+xbit10  d10 k kb m mb g13 g13b g24 g24b q13_10 q24_10 vdd vss dll_codereg_bit
+xbit11  d11 k kb m mb g13 g13b g24 g24b q13_11 q24_11 vdd vss dll_codereg_bit
+xbit12  d12 k kb m mb g13 g13b g24 g24b q13_12 q24_12 vdd vss dll_codereg_bit
+xbit13  d13 k kb m mb g13 g13b g24 g24b q13_13 q24_13 vdd vss dll_codereg_bit
+xbit14  d14 k kb m mb g13 g13b g24 g24b q13_14 q24_14 vdd vss dll_codereg_bit
+xbit15  d15 k kb m mb g13 g13b g24 g24b q13_15 q24_15 vdd vss dll_codereg_bit
+xbit16  d16 k kb m mb g13 g13b g24 g24b q13_16 q24_16 vdd vss dll_codereg_bit
+xbit17  d17 k kb m mb g13 g13b g24 g24b q13_17 q24_17 vdd vss dll_codereg_bit
+xbit18  d18 k kb m mb g13 g13b g24 g24b q13_18 q24_18 vdd vss dll_codereg_bit
+xbit19  d19 k kb m mb g13 g13b g24 g24b q13_19 q24_19 vdd vss dll_codereg_bit
+xbit20  d20 k kb m mb g13 g13b g24 g24b q13_20 q24_20 vdd vss dll_codereg_bit
+xbit21  d21 k kb m mb g13 g13b g24 g24b q13_21 q24_21 vdd vss dll_codereg_bit
+xbit22  d22 k kb m mb g13 g13b g24 g24b q13_22 q24_22 vdd vss dll_codereg_bit
+xbit23  d23 k kb m mb g13 g13b g24 g24b q13_23 q24_23 vdd vss dll_codereg_bit
+xbit24  d24 k kb m mb g13 g13b g24 g24b q13_24 q24_24 vdd vss dll_codereg_bit
+xbit25  d25 k kb m mb g13 g13b g24 g24b q13_25 q24_25 vdd vss dll_codereg_bit
+xbit26  d26 k kb m mb g13 g13b g24 g24b q13_26 q24_26 vdd vss dll_codereg_bit
+xbit27  d27 k kb m mb g13 g13b g24 g24b q13_27 q24_27 vdd vss dll_codereg_bit
+xbit28  d28 k kb m mb g13 g13b g24 g24b q13_28 q24_28 vdd vss dll_codereg_bit
+xbit29  d29 k kb m mb g13 g13b g24 g24b q13_29 q24_29 vdd vss dll_codereg_bit
+xbit30  d30 k kb m mb g13 g13b g24 g24b q13_30 q24_30 vdd vss dll_codereg_bit
+xbit31  d31 k kb m mb g13 g13b g24 g24b q13_31 q24_31 vdd vss dll_codereg_bit
+xbit32  d32 k kb m mb g13 g13b g24 g24b q13_32 q24_32 vdd vss dll_codereg_bit
+xbit33  d33 k kb m mb g13 g13b g24 g24b q13_33 q24_33 vdd vss dll_codereg_bit
+xbit34  d34 k kb m mb g13 g13b g24 g24b q13_34 q24_34 vdd vss dll_codereg_bit
+xbit35  d35 k kb m mb g13 g13b g24 g24b q13_35 q24_35 vdd vss dll_codereg_bit
+xbit36  d36 k kb m mb g13 g13b g24 g24b q13_36 q24_36 vdd vss dll_codereg_bit
+xbit37  d37 k kb m mb g13 g13b g24 g24b q13_37 q24_37 vdd vss dll_codereg_bit
+xbit38  d38 k kb m mb g13 g13b g24 g24b q13_38 q24_38 vdd vss dll_codereg_bit
+xbit39  d39 k kb m mb g13 g13b g24 g24b q13_39 q24_39 vdd vss dll_codereg_bit
 .ends dll_codereg

@@ -30,15 +30,19 @@ latency is one control cycle, and the dither in lock is two codes. The plan's tw
 with runs of three decisions of one sign, so a drift of one unit could clear LOCK and the dither could exceed the CLK90
 budget. The half-cycle path from the detector's retiming flop to the falling-edge flop is timed in the flow.
 
-2.2 Code registers with one master and two slaves
--------------------------------------------------
+2.2 Code registers with a front latch, one master and two slaves
+----------------------------------------------------------------
 
-Every code bit has one master latch and one slave latch per cell pair. The master samples ``d`` and ``upd`` at the
-CLK0 edge (the falling edge of CLK180, three quarters of a period after the words change). The slaves of cells 1 and 3
-are transparent from CLK90 rising to CLK180 rising, and those of cells 2 and 4 from CLK180 rising to CLK90 falling, so
-each pair changes only in its idle quarter, and only in a period whose ``upd`` was sampled high. The register clocks
-come from buffers on the cell outputs, because the clock pins carry about 30 um of gate. Every cell output then drives
-one cell input and two buffer inputs, real or dummy.
+Every code bit has one front latch, one master latch and one slave latch per cell pair. The front latch samples ``d``
+and ``upd`` at the CLK0 edge (the falling edge of CLK180 in lock). The master is open over the low half of CLK90 and
+passes the sample on. The slaves of cells 1 and 3 are transparent from CLK90 rising to CLK180 rising, and those of
+cells 2 and 4 from CLK180 rising to CLK90 falling, so each pair changes only in its idle quarter, and only in a period
+whose ``upd`` was sampled high. The register clocks come from buffers on the cell outputs, because the clock pins
+carry about 30 um of gate. Every cell output then drives one cell input and two buffer inputs, real or dummy. All the
+register windows follow the line, so they shrink and grow with the code: a master open only between CLK90 falling and
+CLK180 falling never opened at the shortest codes, and the loop could not leave the low preset (``codereg_failures.rst``,
+failure 7). The ``codereg`` bench runs at the shortest and longest cell delay of each corner as well as at a quarter
+period.
 
 2.3 Fine unit of single-transistor capacitors
 ---------------------------------------------

@@ -124,8 +124,8 @@ The second review found the following cases. Each line says whether the case hel
    * - S3
      - The code registers can capture a mix of old and new codes from the control-clock domain.
      - serious
-     - Fixed in the code registers: one master latch a bit samples ``d`` and ``upd`` together at the CLK0 edge,
-       about 1.2 ns after they change at 533 MHz, and both slave banks copy that one word. The flow constraint on
+     - Fixed in the code registers: one front latch a bit samples ``d`` and ``upd`` together at the CLK0 edge,
+       about 1.2 ns after they change at 533 MHz, and both slave banks copy that one word through one master. The flow constraint on
        the ``d`` paths waits for the flow.
      - ``codereg`` bench (``d`` and ``upd`` changing 0.1 to 1.5 ns after CLK0, row ``codereg_capture``); the flow
        constraint is pending.

@@ -48,6 +48,11 @@ def test_sample_times():
                        [CYCLE + PERIOD, 2 * CYCLE + PERIOD, 3 * CYCLE + PERIOD])
 
 
+def test_sample_times_with_offset():
+    assert np.allclose(codereg.sample_times(2, CYCLE, 0.25e-9),
+                       [CYCLE + 0.25e-9, 2 * CYCLE + 0.25e-9])
+
+
 # ------------------------------------------------------------------------------
 # Line errors
 # ------------------------------------------------------------------------------
@@ -200,3 +205,31 @@ def test_check_short_run_raises():
     short = {name: values[keep] for name, values in table.items()}
     with pytest.raises(waves.WaveError):
         codereg.check(short, VDD, sequence, PERIOD, CYCLE)
+
+
+def early_table():
+    """Lines that copy each word 1.2 ns after it changes, within its own
+    period, as at cell delays over half a period."""
+    sequence = [([1, 0], 1, 0.3e-9), ([0, 1], 1, 0.3e-9), ([1, 1], 1, 0.3e-9)]
+    time = np.arange(0.0, 3 * CYCLE + 1.5 * PERIOD, STEP)
+    table = {"time": time,
+             "v(clk90)": clock(time, 0.25 * PERIOD),
+             "v(clk180)": clock(time, 0.5 * PERIOD)}
+    for group in ("13", "24"):
+        for bit in range(2):
+            steps = [(index * CYCLE + 1.2e-9, word[bit])
+                     for index, (word, _, _) in enumerate(sequence) if index]
+            table[f"v(q{group}_{bit})"] = ramps(time, steps, start=sequence[0][0][bit])
+    return table, sequence
+
+
+def test_check_offset_reads_before_the_next_change():
+    table, sequence = early_table()
+    errors, _ = codereg.check(table, VDD, sequence, PERIOD, CYCLE, offset=0.25e-9)
+    assert errors == 0
+
+
+def test_check_one_period_offset_sees_the_next_word():
+    table, sequence = early_table()
+    errors, _ = codereg.check(table, VDD, sequence, PERIOD, CYCLE)
+    assert errors > 0

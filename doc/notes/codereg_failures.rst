@@ -69,3 +69,23 @@ faster than linearly with the device count (25 kit buffers 1 s, 100 buffers
 18 s, 200 buffers 59 s). The bench now runs six control cycles of three
 periods at a 20 ps step, which keeps every behaviour of an eight-period cycle
 (the later captures of a word repeat the first).
+
+7. Master window closed at the shortest codes
+---------------------------------------------
+
+The first whole-loop run from the low preset (90 cycles at tt, codes all zero)
+never changed the line: the logic loaded coarse code 3 from the TDC and then
+carried down, while the code lines stayed at zero and the phase error stayed
+at 811 ps. The master was open from five inverters after clk90 fell until
+clk180 fell, a window of one cell delay less about 140 ps of gate delay. The
+``codereg`` bench had clk90 and clk180 a quarter period apart only, where that
+window is 330 ps wide. With the clocks 191 ps apart, the shortest cell delay at
+tt, a bench run showed the master enable ``m`` never above 0.03 V and no line
+moving; with one delay inverter in place of five, ``m`` reached 1.52 V in
+pulses of 146 ps and the update master still did not write. Each bit now has
+a front latch, transparent while clk180 is high, that samples at clk180
+falling as the master did, and the master is open over the whole low half of
+clk90 (about 780 ps at 533 MHz, from the same bench at every spacing). At tt
+the bench then made no error with the clocks 152, 191, 469 and 1050 ps apart.
+The ``codereg`` bench now runs the quarter-period spacing and the shortest and
+longest cell delay of its corner, and counts the errors of all three.
