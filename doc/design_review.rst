@@ -206,3 +206,64 @@ landing within one unit across corners with a fixed FPC, the ripple row with reg
 90 ps), the fine step with unequal units, and the lock time with four reversals (200 reference cycles against 512).
 The detector offset with the complement inverter across corners, the slew matching of the receiver branches to the cell
 outputs, start-up with unknown latch contents and the flow constraint on ``early`` were not examined by the reviewer.
+
+5. Review of the code register change (N6 to N10)
+=================================================
+
+The front latch of section 2.2 in ``doc/design.rst`` was reviewed by a reviewer who read only the specification, the
+plan and that document. The reviewer stood kit cells in for the register's custom latches and buffers (``clkbuf_4``
+into 30 um of gate, ``dlxtp_1``, ``buf_2``) in decks of its own, so its delays are those of kit parts, not of
+``dll_codereg``. Each finding is given below with the answer in the design as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N6
+     - The latches have no reset and every register clock comes from the line. 502 of the 512 nine-bit coarse words
+       are not thermometer codes, and a word that stops cell 1 or cell 2 stops the clocks that could replace it, so
+       a power-up word can freeze the loop. The loop bench starts the latches at the preset code and does not see it.
+     - critical
+     - Open. Proposed: an AND chain on the coarse lines (a line is high only if the line below it is high), so
+       every word the cells see is a thermometer code, and a power-up case in the ``codereg`` bench.
+     - Pending as ``codereg_reset``.
+   * - N7
+     - The front latch closes one register clock buffer delay after CLK180 falls, and at some codes that instant lands
+       0.2 to 0.5 ns after CLK0, where ``d`` changes. Worked by hand with kit-buffer delays: at ff_cold and 400 MHz
+       from the high preset (cell delay 690 to 750 ps) a multi-bit coarse load can be captured half done.
+     - serious
+     - Open. Single-step coarse changes in the search change one bit and cannot tear. The AND chain of N6 makes a
+       torn load a legal code that the next period corrects.
+     - Pending as ``codereg_reset``; the ``codereg`` bench runs at 533 MHz only.
+   * - N8
+     - The window of the cells 2 and 4 slaves (CLK90 and CLK180 high) is the difference between half a period and
+       the cell delay. At ss_hot and 400 MHz from the high preset (1400 ps cells) it is 150 ps, against 200 ps that
+       the reviewer's kit latch needs, and a window that does not write keeps cells 2 and 4 at their old code.
+     - serious
+     - Open at 400 MHz. At 533 MHz the ``codereg`` bench writes every word at the longest cell delay of each corner
+       (1055 ps at tt, a 117 ps window, no error). A window that does not shrink near half a period is to be drawn
+       from other phases.
+     - ``codereg`` bench (``errors_longest``); the 400 MHz case is pending with the ``codereg_window_400`` row.
+   * - N9
+     - With kit parts the cells 1 and 3 lines settle 521 ps (tt) and 878 ps (ss_hot) after CLK90, after the falling
+       edge has entered cell 1.
+     - minor
+     - As built the lines settle 316.8 ps after the clock pin at tt. The ss_hot case is S4, still open.
+     - ``codereg`` and ``update`` benches; ``update_idle_delay`` pending at ss_hot.
+   * - N10
+     - A start of the whole loop costs about 80 minutes of one thread, over 30 minutes at tt as well, so the
+       two-run form is needed at every corner, and CI runs longer than its 30-minute aim.
+     - serious
+     - The whole loop runs at tt only, as the first transistor lock, with its wall time recorded; the two-run form
+       for every corner is pending.
+     - ``doc/loop_runtime.rst``; pending ``loop_two_run_form``.
+
+The reviewer also worked the following cases and found that they held: the one-inverter overlap of the master and
+the cells 1 and 3 slaves, the five-inverter gap before the cells 2 and 4 slaves close, the low preset at every corner
+and both frequencies, a code change at code 0, the high preset at 533 MHz, the hold margin in lock at ff_cold, and the
+step to 493 MHz.
