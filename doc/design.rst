@@ -75,7 +75,9 @@ the benches name the top-level supply ``vpwr``.
 3. Simulation cost
 ==================
 
-The whole loop holds about 3,900 transistors. At tt a nanosecond of simulated time costs roughly 10 s of one ngspice
-thread with KLU (measured on a 7.5 ns start of the loop deck while other runs shared the machine), and a start that
-locks and then holds lock for 64 reference cycles needs about 256 reference cycles (480 ns). The code registers and
-the TDC hold three quarters of the transistors.
+The analog top ``dll_core`` holds 3,558 transistors, and the loop deck adds 43 kit buffers that drive the code, control and
+reset lines. The code registers (1,656) and the TDC (992) hold three quarters of them. At tt a nanosecond of
+simulated time costs 10 to 12 s of one ngspice thread with KLU, and a start that locks and then holds lock for 64
+reference cycles needs 256 reference cycles (480 ns), so one start took 83 minutes in the final CI run. That is over the
+30 minutes a corner for which the whole loop may stand, at tt as well, so the two-run form is needed at every corner.
+The whole loop stays at tt as the first transistor lock. ``doc/loop_runtime.rst`` records the runs.

@@ -109,8 +109,8 @@ The figures below come from the schematic of ``dll_codereg`` with the kit
 ``buf_2`` netlist. The tt row was run by
 ``signoff sim signoff/dll.toml codereg --corner tt``; the ss_hot and ff_cold
 rows come from the whole ``signoff run signoff/dll.toml`` of ``.ci/run``
-(RESULTS-CI). The bench feeds clk90 and clk180 at 533 MHz from 50-ohm sources
-with 60 ps edges, drives ``d`` and ``upd`` through kit buffers and loads every
+(the tt figures of that run are the same). The bench feeds clk90 and clk180
+at 533 MHz from 50-ohm sources with 60 ps edges, drives ``d`` and ``upd`` through kit buffers and loads every
 line with 4 fF of code inputs and 10 fF of wire, both estimates. It runs six
 control cycles of three reference periods, with the changes listed in
 ``SEQUENCE``: a capture of every line in both directions, changes of ``d``
@@ -128,6 +128,8 @@ runts over the three runs.
 Corner     settle_ps (ps)   settle_13_ps (ps)   settle_24_ps (ps)   errors_quarter  errors_shortest  errors_longest
 =========  ===============  ==================  ==================  ==============  ===============  ==============
 tt         316.8            310.9               316.8               0               0                0
+ss_hot     417.5            394.2               417.5               0               0                0
+ff_cold    268.6            267.4               268.6               0               0                0
 =========  ===============  ==================  ==================  ==============  ===============  ==============
 
 The idle quarter at 533 MHz is 469 ps.

@@ -25,7 +25,54 @@ NAND mirror coarse line (nine stages) and a fine unit of 31 switched MOS capacit
                                         [dll_codereg: cells 1, 3 on CLK90 | cells 2, 4 on CLK180] --> cells
 ```
 
-PLACEHOLDER-RESULTS
+## 2. Results
+
+The figures below come from the schematic (no layout is drawn yet), in the `signoff run signoff/dll.toml` of one
+`.ci/run` on a clean clone. Each row gives the worst value over the corners its bench runs (tt, ss_hot at 1.71 V and
+125 °C, ff_cold at 1.89 V and -40 °C) and names the bench. The whole loop runs at tt only (section 2.1). What is not met
+or not built is listed in `signoff/pending`.
+
+| Row                  | Limit          | Bench    | Worst corner | Value      | Status  |
+|----------------------|----------------|----------|--------------|------------|---------|
+| cell_delay_min       | ≤ 430 ps       | cell     | ss_hot       | 257.1 ps   | met     |
+| cell_delay_max       | ≥ 690 ps       | cell     | ff_cold      | 811.8 ps   | met     |
+| fine_step            | ≤ 12 ps        | cell     | ss_hot       | 7.31 ps    | met     |
+| fine_range           | ≥ 1.2 coarse   | cell     | ss_hot       | 1.40       | met     |
+| lock_typical         | locked         | loop     | tt           | 1          | met     |
+| tdc_landing          | ≤ 1 coarse     | loop     | tt           | 0          | met at tt |
+| one_period           | 0.95 to 1.05 T | loop     | tt           | 0.997 T    | met at tt |
+| clk90_error          | ≤ 25 ps        | loop     | tt           | 2.35 ps    | met at tt |
+| power                | ≤ 8 mW         | loop     | tt           | 3.16 mW, analog part | pending |
+| tdc_one_shot         | 0 changes      | tdc      | tt, ss_hot   | 0          | met     |
+| tdc_thermometer      | 0 bubbles      | tdc      | tt, ss_hot   | 0          | met     |
+| rx_skew_line_out     | ±4 ps          | rx       | ff_cold      | -0.11 ps   | met     |
+| rx_skew_pd_line      | ±2 ps          | rx       | ss_hot       | -0.44 ps   | met     |
+| update_idle_runts    | 0              | update   | all          | 0          | met     |
+| update_idle_delay    | 0 ps outside   | update   | ss_hot       | 3.2 ps     | pending |
+| bbpd_decisions       | 0 wrong        | bbpd     | all          | 0          | met     |
+| bbpd_offset          | ±10 ps         | bbpd     | ff_cold      | -4.1 ps    | met     |
+| div8_count           | 0 errors       | div8     | all          | 0          | met     |
+| codereg_capture      | 0 errors       | codereg  | all          | 0          | met     |
+| codereg_settle       | ≤ 469 ps       | codereg  | ss_hot       | 417.5 ps   | met     |
+
+The rows from `tdc_one_shot` down are the project's own block rows. The phases, line, jitter, model, agree, logic and
+flow rows wait for their benches.
+
+### 2.1 Lock at tt
+
+The `loop` bench runs `dll_core` on transistors with `dll_ctrl` in d_cosim at 533 MHz, fed through 50 ohms with
+60 ps edges, from the low preset (all codes zero) and the high preset (all codes one) in two parallel ngspice runs of
+256 reference cycles. In the final `.ci/run` both starts loaded coarse code 3 from the TDC, which is also the code
+they locked on, raised LOCK after 128.5 reference cycles and held it to the end, dithering between fine codes 5 and 6.
+The line delay in lock was 0.997 of a period, the worst CLK90 error over the last 64 cycles was 2.35 ps, and the
+transistor part of the power in lock was 3.16 mW (the logic's own share is not in it yet, so the power row stays
+pending). The code latches start at the preset code, because they have no reset (`codereg_reset` in the pending
+list). One start took 83 minutes of wall time on one ngspice thread (`doc/loop_runtime.rst`), so the loop at ss_hot and ff_cold
+waits for the two-run form. The plot below comes from that run's traces (`benches/plot_lock.py`). The two starts
+overlap from the TDC load onwards.
+
+![Lock transient at tt, 533 MHz](doc/lock_tt_533.png)
+
 
 ## 3. Quick start
 
