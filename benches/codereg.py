@@ -162,13 +162,13 @@ def line_settle(time, volts, vdd, openings, after):
     return worst
 
 
-def check(table, vdd, sequence=SEQUENCE, period=PERIOD, cycle=CYCLE, offset=None):
+def check(table, vdd, sequence=SEQUENCE, offset=PERIOD, cycle=CYCLE):
     """Error count and worst settling of each group, reading the lines `offset`
-    (one period unless given) into each following control cycle."""
+    into each following control cycle."""
     time = table["time"]
     openings = {"13": waves.crossings(time, table["v(clk90)"], vdd / 2, "rise"),
                 "24": waves.crossings(time, table["v(clk180)"], vdd / 2, "rise")}
-    samples = sample_times(len(sequence), cycle, period if offset is None else offset)
+    samples = sample_times(len(sequence), cycle, offset)
     if samples[-1] > time[-1]:
         raise waves.WaveError("the run ends before the last sample")
     words = expected_words(sequence)

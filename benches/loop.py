@@ -129,8 +129,9 @@ def preset_state(preset, vdd):
     """Initial register state at the preset code.
 
     The register clocks come from the line, and some codes that are not a
-    thermometer stop the line, so the bench starts the latches at the code
-    that the logic holds from reset."""
+    thermometer stop the line, so the bench starts the master and slave
+    latches at the code that the logic holds from reset. The front latches
+    and the upd latches start where the operating point leaves them."""
     level = vdd * PRESETS[preset]
     lines = []
     for bit in range(40):

@@ -225,7 +225,7 @@ def early_table():
 
 def test_check_offset_reads_before_the_next_change():
     table, sequence = early_table()
-    errors, _ = codereg.check(table, VDD, sequence, PERIOD, CYCLE, offset=0.25e-9)
+    errors, _ = codereg.check(table, VDD, sequence, 0.25e-9, CYCLE)
     assert errors == 0
 
 
