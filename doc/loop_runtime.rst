@@ -22,3 +22,11 @@ more than that at tt, so the two-run form (a behavioural settling run and ten tr
 every corner, and is pending as ``loop_two_run_form``. The whole loop stays at tt as the first lock on transistors.
 The register and TDC blocks hold three quarters of the devices, and they are the first place to look for a cheaper
 deck.
+
+4. Failures
+-----------
+
+The first full start at tt was stopped by the bench's 60-minute time-out in ``signoff/dll.toml`` and gave no figure.
+The time-out now stands at 180 minutes, so a start on a machine shared with the other benches still finishes. The
+first starts that did finish, at 90 cycles, showed the register failure recorded as failure 7 in
+``notes/codereg_failures.rst``.

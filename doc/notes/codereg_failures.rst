@@ -80,12 +80,13 @@ at 811 ps. The master was open from five inverters after clk90 fell until
 clk180 fell, a window of one cell delay less about 140 ps of gate delay. The
 ``codereg`` bench had clk90 and clk180 a quarter period apart only, where that
 window is 330 ps wide. With the clocks 191 ps apart, the shortest cell delay at
-tt, a bench run showed the master enable ``m`` never above 0.03 V and no line
+tt, the same deck showed the master enable ``m`` never above 0.03 V and no line
 moving; with one delay inverter in place of five, ``m`` reached 1.52 V in
 pulses of 146 ps and the update master still did not write. Each bit now has
 a front latch, transparent while clk180 is high, that samples at clk180
 falling as the master did, and the master is open over the whole low half of
 clk90 (about 780 ps at 533 MHz, from the same bench at every spacing). At tt
-the bench then made no error with the clocks 152, 191, 469 and 1050 ps apart.
+the bench deck, run on the schematic from a script outside the repository,
+then made no error with the clocks 152, 191, 469 and 1050 ps apart.
 The ``codereg`` bench now runs the quarter-period spacing and the shortest and
 longest cell delay of its corner, and counts the errors of all three.
