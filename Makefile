@@ -28,7 +28,7 @@ signoff: all
 LOOP_RUN := $(BUILD)/signoff/dll.sim.loop/spec/loop/tt
 
 loop: all
-	signoff sim signoff/dll.toml loop --corner tt
+	LOOP_FORM=whole signoff sim signoff/dll.toml loop --corner tt
 	$(PYTHON) benches/plot_lock.py $(LOOP_RUN) doc/lock_tt_533.png
 
 # ------------------------------------------------------------------------------

@@ -179,8 +179,8 @@ def cell_line(name, a, b):
     return f"{name} {a} {b} {codes} {fines} vdd 0 dll_cell"
 
 
-def build(where):
-    plan = code_plan()
+def build(where, plan=None):
+    plan = code_plan() if plan is None else plan
     scale = CORNER_SCALE.get((where.name, where.vdd, where.temp), SLOW_SCALE)
     starts, stop = windows(plan, scale)
     body = [

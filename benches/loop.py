@@ -1,20 +1,35 @@
 # ------------------------------------------------------------------------------
 # loop.py : whole transistor loop with co-simulated control logic
 # ------------------------------------------------------------------------------
-"""Runs the analog top (dll_core) with dll_ctrl in d_cosim at 533 MHz from
-both preset ends, then a single edge through the line at each final code."""
+"""The loop check at 533 MHz from both preset ends, in one of two forms.
+
+The two-run form, the default and the one at every corner: cell delays and a
+TDC pass on transistors, a settling run of dll_ctrl around a behavioural line
+fitted to those delays, then ten reference cycles of dll_core on transistors at
+the codes of that lock and two fine units outside them.
+
+The whole form (LOOP_FORM=whole, make loop): dll_core with dll_ctrl in d_cosim
+from both preset ends, then a single edge through the line at each final code."""
 
 import csv
+import os
+import subprocess
 import sys
 
 import numpy as np
 
 try:
-    from benches import loopmeasure, spice, waves
+    from benches import cell, loopmeasure, spice, tdc, tworun, waves
 except ImportError:
+    import cell
     import loopmeasure
     import spice
+    import tdc
+    import tworun
     import waves
+
+sys.path.insert(0, str(spice.ROOT / "tb"))
+import behav_loop  # noqa: E402
 
 FREQUENCY = 533e6
 CYCLES = 256
@@ -22,8 +37,24 @@ LOCKED_CYCLES = 64
 RESET_CYCLES = 8
 STEP = 20e-12
 PRESETS = {"low": 0, "high": 1}
-WHOLE_LOOP_CORNERS = ("tt",)
+PRESET_CODES = {"low": (0, 0), "high": (9, 31)}
 COSIM = spice.ROOT / "build" / "cosim" / "dll_cosim.so"
+
+# two-run form
+MHZ = 533
+TEN_CYCLES = 10
+OUTER_UNITS = 2
+FIT_PLAN = [(coarse, fine) for coarse in range(10) for fine in (0, 31)]
+LINE_CODES = ((1, 16), (6, 16))
+LINE_CYCLES = 3
+
+# The cycle runs skip the operating point, whose solution with the code
+# latches forced took minutes, and start from the preset voltages. The clock
+# stays low until the line has flushed whatever that start left in it.
+QUIET = 6e-9
+REST = 1e-9
+BEHAV_SOURCES = ["tb/behav_loop.sv", "rtl/dll_reset_sync.sv", "rtl/dll_tdc_encode.sv",
+                 "rtl/dll_ctrl.sv"]
 
 PARENTS = ["dll_cell", "dll_line", "dll_core"]
 
@@ -42,10 +73,11 @@ def period():
     return 1.0 / FREQUENCY
 
 
-def clock_source(vdd, edge=60e-12):
-    """Reference through 50 ohms, with a real edge time."""
+def clock_source(vdd, edge=60e-12, start=None):
+    """Reference through 50 ohms, with a real edge time, first rising at `start`."""
     t = period()
-    return (f"vclk clk_source 0 pulse(0 {vdd} {t / 4:.4e} {edge:.3e} {edge:.3e} "
+    start = t / 4 if start is None else start
+    return (f"vclk clk_source 0 pulse(0 {vdd} {start:.4e} {edge:.3e} {edge:.3e} "
             f"{t / 2 - edge:.4e} {t:.6e})\n"
             "rsource clk_source pad 50\n"
             "* pad and bond wire, estimate\n"
@@ -91,7 +123,7 @@ def loop_deck(where, preset):
             target = f"d{index}"
         body.append(f"xdrv_{name} logic_{name} 0 0 vpwr vpwr {target} sky130_fd_sc_hd__buf_1")
     body += ["", "* code registers start at the preset code, as the logic holds it from reset"]
-    body += preset_state(preset, vdd)
+    body += preset_state(code_bits(*PRESET_CODES[preset]), vdd)
     body += ["",
              "* analog top",
              f"xcore pad {d_ports} upd tdc_en rst_n early clk {q_ports} clk0_o clk90_o "
@@ -125,17 +157,22 @@ def loop_deck(where, preset):
     return spice.deck(where, f"Livqs loop from the {preset} preset", "\n".join(body), PARENTS)
 
 
-def preset_state(preset, vdd):
-    """Initial register state at the preset code.
+def code_bits(coarse, fine):
+    """Code lines d0..d39: coarse thermometer, then fine thermometer."""
+    return [1] * coarse + [0] * (9 - coarse) + [1] * fine + [0] * (31 - fine)
+
+
+def preset_state(bits, vdd):
+    """Initial register state at a code.
 
     The register clocks come from the line, and some codes that are not a
     thermometer stop the line, so the bench starts the master and slave
-    latches at the code that the logic holds from reset. The front latches
-    and the upd latches start where the operating point leaves them."""
-    level = vdd * PRESETS[preset]
+    latches at the code that the logic holds. The front latches and the upd
+    latches start where the operating point leaves them."""
     lines = []
-    for bit in range(40):
-        node = f"xcore.xreg.xbit{bit}"
+    for index, bit in enumerate(bits):
+        level = vdd * bit
+        node = f"xcore.xreg.xbit{index}"
         lines.append(f".ic v({node}.mq)={level} v({node}.mx)={vdd - level} "
                      f"v({node}.s13)={level} v({node}.s13b)={vdd - level} "
                      f"v({node}.s24)={level} v({node}.s24b)={vdd - level}")
@@ -146,7 +183,7 @@ def single_edge_deck(where, coarse, fine):
     """The line alone at fixed codes, one rising edge from the receiver."""
     t = period()
     vdd = where.vdd
-    code = [1] * coarse + [0] * (9 - coarse) + [1] * fine + [0] * (31 - fine)
+    code = code_bits(coarse, fine)
     a_ports = " ".join(f"a{k}" for k in range(40))
     b_ports = " ".join(f"b{k}" for k in range(40))
     body = [f"vdd vpwr 0 {vdd}",
@@ -186,6 +223,19 @@ def single_edge_deck(where, coarse, fine):
              ".endc"]
     return spice.deck(where, f"Livqs line at coarse {coarse} fine {fine}, single edge",
                       "\n".join(body), ["dll_cell", "dll_line"])
+
+
+def edge_delay(where, folder):
+    """Line delay of the single edge deck in `folder`."""
+    table = waves.read_table(folder / "edge.txt")
+    start = waves.crossings(table["time"], table["v(clk0_line)"], where.vdd / 2, "rise")
+    end = waves.crossings(table["time"], table["v(clk360)"], where.vdd / 2, "rise")
+    if start.size == 0:
+        raise loopmeasure.MeasureError(f"{folder.name}: no edge into the line")
+    out = waves.next_after(start[:1], end)[0]
+    if not np.isfinite(out):
+        raise loopmeasure.MeasureError(f"{folder.name}: no edge out of the line")
+    return out - start[0]
 
 
 def binary(table, prefix, bits, vdd, at):
@@ -283,16 +333,229 @@ def write_trace(where, folder, preset):
     return path
 
 
-def main():
-    where = spice.corner()
-    if where.name not in WHOLE_LOOP_CORNERS:
-        raise spice.SimError(
-            f"no loop figures at {where.name}: one start of the whole transistor loop costs over "
-            "30 minutes of one ngspice thread, and the two-run form that serves in its place "
-            "(behavioural settling run and ten transistor cycles from lock) is not built yet")
+# ------------------------------------------------------------------------------
+# Two-run form
+# ------------------------------------------------------------------------------
+
+def cycle_deck(where, coarse, fine, cycles=TEN_CYCLES):
+    """dll_core on transistors for some reference cycles at a held code."""
+    t = period()
+    stop = QUIET + t / 4 + cycles * t
+    average = min(4, cycles - 1) * t
+    release = QUIET + 2 * t
+    vdd = where.vdd
+    d_ports = " ".join(f"d{k}" for k in range(40))
+    q_ports = " ".join(f"q{k}" for k in range(11))
+    body = [f"vdd vpwr 0 {vdd}",
+            f"vline vdd_line 0 {vdd}",
+            clock_source(vdd, start=QUIET + t / 4),
+            f"vreset reset_source 0 pwl(0 0 {release:.4e} 0 {release + 100e-12:.4e} {vdd})",
+            "xbreset reset_source 0 0 vpwr vpwr rst_n sky130_fd_sc_hd__buf_1",
+            "",
+            "* code lines held by the buffers that the logic drives them with",
+            ]
+    for index, bit in enumerate(code_bits(coarse, fine)):
+        body.append(f"vcode{index} code_source{index} 0 {vdd * bit}")
+        body.append(f"xdrv{index} code_source{index} 0 0 vpwr vpwr d{index} "
+                    "sky130_fd_sc_hd__buf_1")
+    body += [f"vupd upd_source 0 {vdd}",
+             "xdrv_upd upd_source 0 0 vpwr vpwr upd sky130_fd_sc_hd__buf_1",
+             "vtdc tdc_source 0 0",
+             "xdrv_tdc tdc_source 0 0 vpwr vpwr tdc_en sky130_fd_sc_hd__buf_1",
+             "", "* code registers start at the held code, every other node at 0 V"]
+    body += preset_state(code_bits(coarse, fine), vdd)
+    body += ["",
+             f"xcore pad {d_ports} upd tdc_en rst_n early clk {q_ports} clk0_o clk90_o "
+             "vpwr vdd_line 0 dll_core",
+             "* capture flop input of the logic on early and its clock, estimate",
+             "cearly early 0 5f",
+             "cclk clk 0 5f",
+             "",
+             ".options method=trap klu reltol=2e-3",
+             ".save v(clk0_o) v(clk90_o) v(xcore.clk0_line) v(xcore.clk0_pd) v(xcore.clk360) "
+             "v(early) i(vdd) i(vline)",
+             f".tran {STEP:.3e} {stop:.6e} uic",
+             ".control",
+             "run",
+             f"meas tran i_vdd avg i(vdd) from={stop - average:.6e} to={stop:.6e}",
+             f"meas tran i_line avg i(vline) from={stop - average:.6e} to={stop:.6e}",
+             "echo \"power_core_mw = $&i_vdd\"",
+             "echo \"power_line_mw = $&i_line\"",
+             "wrdata cycles.txt v(clk0_o) v(clk90_o) v(xcore.clk0_line) v(xcore.clk0_pd) "
+             "v(xcore.clk360) v(early)",
+             "quit",
+             ".endc"]
+    return spice.deck(where, f"Livqs core, {cycles} cycles at coarse {coarse} fine {fine}",
+                      "\n".join(body), PARENTS)
+
+
+def line_edges(where, table):
+    """Rising edges into and out of the line, once it has rested before the clock."""
+    time = table["time"]
+    rises0 = waves.crossings(time, table["v(xcore.clk0_line)"], where.vdd / 2, "rise")
+    rises360 = waves.crossings(time, table["v(xcore.clk360)"], where.vdd / 2, "rise")
+    edges360 = np.concatenate([rises360, waves.crossings(time, table["v(xcore.clk360)"],
+                                                         where.vdd / 2, "fall")])
+    start = QUIET + period() / 4
+    high = np.interp(start, time, table["v(xcore.clk360)"]) > where.vdd / 2
+    tworun.check_rest(rises0, edges360, high, QUIET - REST, start)
+    return rises0, rises360
+
+
+def first_edge_delay(where, folder):
+    """Line delay of the first edge of a cycle run."""
+    rises0, rises360 = line_edges(where, waves.read_table(folder / "cycles.txt"))
+    return tworun.first_edge_periods(rises0, rises360, period()) * period()
+
+
+def analyse_cycles(where, folder, log):
+    """Count, CLK90 error, detector decisions and power of one cycle run."""
+    vdd = where.vdd
+    t = period()
+    table = waves.read_table(folder / "cycles.txt")
+    time = table["time"]
+    stop = QUIET + t / 4 + TEN_CYCLES * t
+    if time[-1] < stop - 2 * STEP:
+        raise loopmeasure.MeasureError(f"run ended at {time[-1]:.4e} s, before {stop:.4e} s")
+    rises0, rises360 = line_edges(where, table)
+    periods = tworun.first_edge_periods(rises0, rises360, t)
+    out0 = waves.crossings(time, table["v(clk0_o)"], vdd / 2, "rise")
+    out90 = waves.crossings(time, table["v(clk90_o)"], vdd / 2, "rise")
+    error = loopmeasure.clk90_error_ps(out0, out90, t, QUIET + 2 * t, stop - t)
+    dts, bits = tworun.decisions(time, table["v(xcore.clk0_pd)"], table["v(xcore.clk360)"],
+                                 table["v(early)"], vdd, t, QUIET + t / 4)
+    power = {}
+    for line in log.splitlines():
+        for name in ("power_core_mw", "power_line_mw"):
+            if line.startswith(name + " ="):
+                power[name] = -float(line.split("=")[1]) * vdd * 1e3
+    if len(power) != 2:
+        raise loopmeasure.MeasureError("supply currents missing from the log")
+    return {"periods": periods, "clk90_error_ps": error, "dts": dts, "bits": bits,
+            "power_mw": power["power_core_mw"] + power["power_line_mw"]}
+
+
+def fit_line(where):
+    """Cell delays at both fine ends of every coarse code, and one TDC pass."""
+    plan, starts, stop, body = cell.build(where, FIT_PLAN)
+    cell_text = spice.deck(where, "* delay cell at both fine ends of each coarse code", body,
+                           parents=["dll_cell"])
+    jobs = {"fit_cells": cell_text, "fit_tdc": tdc.tdc_deck(where, MHZ)}
+    for coarse, fine in LINE_CODES:
+        jobs[f"fit_line_{coarse}_{fine}"] = cycle_deck(where, coarse, fine, LINE_CYCLES)
+    started = {name: spice.start(where, name, text) for name, text in jobs.items()}
+    folders = {}
+    for name, (process, folder) in started.items():
+        spice.finish(process, folder, name)
+        folders[name] = folder
+
+    table = waves.read_table(folders["fit_cells"] / "cell.txt")
+    t_in = waves.crossings(table["time"], table["v(dut_in)"], where.vdd / 2, "rise")
+    t_out = waves.crossings(table["time"], table["v(dut_out)"], where.vdd / 2, "rise")
+    rows = tworun.fit_cells(dict(zip(plan, cell.window_delays(t_in, t_out, starts, stop))))
+    lines = {code: first_edge_delay(where, folders[f"fit_line_{code[0]}_{code[1]}"])
+             for code in LINE_CODES}
+    rows = tworun.scale_to_line(rows, lines)
+
+    table = waves.read_table(folders["fit_tdc"] / f"tdc_{MHZ}.txt")
+    first = tdc.read_passes(table, MHZ, where.vdd)[0]
+    return rows, first["bits"]
+
+
+def settle(where, rows, bits):
+    """Behavioural settling runs of dll_ctrl from both presets."""
+    folder = where.folder / "settle"
+    folder.mkdir(parents=True, exist_ok=True)
+    cells_file = folder / "cells.txt"
+    cells_file.write_text(tworun.cells_text(rows))
+    image = folder / "behav_loop.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-s", "behav_loop", "-o", str(image)]
+                              + [str(spice.ROOT / name) for name in BEHAV_SOURCES],
+                              capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise spice.SimError("iverilog did not compile the settling run: "
+                             + (compiled.stdout + compiled.stderr).strip()[:300])
+    taps = "".join(str(bit) for bit in reversed(bits))
+    results = {}
+    for preset, high in PRESETS.items():
+        run = subprocess.run(["vvp", "-n", str(image), f"+freq_mhz={MHZ}",
+                              f"+preset_high={high}", f"+cells={cells_file}", f"+taps={taps}"],
+                             capture_output=True, text=True)
+        (folder / f"settle_{preset}.log").write_text(run.stdout + run.stderr)
+        if run.returncode != 0:
+            raise spice.SimError(f"settling run from the {preset} preset: vvp exit {run.returncode}")
+        try:
+            results[preset] = behav_loop.parse(run.stdout)
+        except behav_loop.LoopError as error:
+            raise spice.SimError(f"settling run from the {preset} preset: {error}") from error
+    return results
+
+
+def two_run(where):
+    rows, bits = fit_line(where)
+    settling = settle(where, rows, bits)
+    for preset, result in settling.items():
+        print(f"# settling run, {preset} preset: " + ", ".join(
+            f"{key} {int(result[key])}" for key in ("tdc_code", "lock_cycles", "drops",
+                                                     "low_coarse", "low_fine", "high_coarse",
+                                                     "high_fine")))
+
+    # transistor cycles at the dither codes of both starts and two units outside them
+    codes = {}
+    for preset, result in settling.items():
+        low, high = tworun.dither_codes(result)
+        for name, code in ((f"dither_{preset}_low", low), (f"dither_{preset}_high", high)):
+            if code not in codes.values():
+                codes[name] = code
+    low, high = tworun.dither_codes(settling["low"])
+    codes["outer_low"] = tworun.offset_code(*low, -OUTER_UNITS)
+    codes["outer_high"] = tworun.offset_code(*high, OUTER_UNITS)
+    started = {name: spice.start(where, name, cycle_deck(where, *code))
+               for name, code in codes.items()}
+    cycles = {}
+    for name, (process, folder) in started.items():
+        log = spice.finish(process, folder, name)
+        cycles[name] = analyse_cycles(where, folder, log)
+
+    wrong, early, late = 0, 0, 0
+    for name, result in cycles.items():
+        counts = tworun.judge_decisions(result["dts"], result["bits"])
+        wrong += counts[0]
+        early += counts[1]
+        late += counts[2]
+        print(f"# transistor cycles, {name} {codes[name][0]}/{codes[name][1]}: "
+              f"periods {result['periods']:.4f}, clk90 error {result['clk90_error_ps']:.2f} ps, "
+              f"phase error {np.mean(result['dts']) * 1e12:+.1f} ps, early "
+              + "".join(str(int(bit)) for bit in result["bits"])
+              + f", power {result['power_mw']:.3f} mW")
+
+    settled = min(tworun.settled(result) for result in settling.values())
+    counted = all(round(result["periods"]) == 1 for result in cycles.values())
+    corrected = wrong == 0 and early > 0 and late > 0
+    dither = [result for name, result in cycles.items() if name.startswith("dither")]
+    print(f"# locked from the settling runs ({settled}), the count of every transistor run "
+          f"({int(counted)}) and {early} early and {late} late judged decisions, {wrong} wrong")
+    print("# tdc_miss_coarse from the TDC pass on transistors and the settling runs; "
+          "lock_periods, clk90_error_ps and power_analog_mw from the transistor cycles "
+          "at the dither codes")
+    spice.report({
+        "locked": int(settled and counted and corrected),
+        "tdc_miss_coarse": max(tworun.tdc_miss(result) for result in settling.values()),
+        "lock_periods": max((r["periods"] for r in dither), key=lambda p: abs(p - 1.0)),
+        "clk90_error_ps": max(r["clk90_error_ps"] for r in dither),
+        "power_analog_mw": max(r["power_mw"] for r in dither),
+        "settle_cycles_low": 8 * settling["low"]["lock_cycles"],
+        "settle_cycles_high": 8 * settling["high"]["lock_cycles"],
+    })
+
+
+# ------------------------------------------------------------------------------
+# Whole form
+# ------------------------------------------------------------------------------
+
+def whole_loop(where):
     if not COSIM.is_file():
         raise spice.SimError(f"missing {COSIM}: run make first")
-
     # two starts in parallel
     runs = {}
     for preset in PRESETS:
@@ -313,11 +576,7 @@ def main():
     periods = []
     for preset, (name, process, folder) in edges.items():
         spice.finish(process, folder, name)
-        table = waves.read_table(folder / "edge.txt")
-        start = waves.crossings(table["time"], table["v(clk0_line)"], where.vdd / 2, "rise")
-        end = waves.crossings(table["time"], table["v(clk360)"], where.vdd / 2, "rise")
-        delay = waves.delays(start[:1], end)[0]
-        periods.append(loopmeasure.lock_periods(delay, period()))
+        periods.append(loopmeasure.lock_periods(edge_delay(where, folder), period()))
 
     for preset, result in results.items():
         print(f"# start {preset}: " + ", ".join(f"{k} {v}" for k, v in result.items()))
@@ -338,6 +597,17 @@ def main():
         "lock_cycles_low": results["low"]["lock_cycles"],
         "lock_cycles_high": results["high"]["lock_cycles"],
     })
+
+
+def main():
+    where = spice.corner()
+    form = os.environ.get("LOOP_FORM", "two_run")
+    if form == "two_run":
+        two_run(where)
+    elif form == "whole":
+        whole_loop(where)
+    else:
+        raise spice.SimError(f"LOOP_FORM is two_run or whole, not {form!r}")
 
 
 if __name__ == "__main__":

@@ -303,7 +303,8 @@ def read_passes(table, mhz, vdd):
             if not np.isfinite(arrival) or arrival > en_fall:
                 raise TdcError(f"{mhz} MHz pass {number}: tap {j} never rose while en was high")
             taps.append(arrival)
-        passes.append({"code": code, "bubbles": bubbles, "changes": changes, "launch": launch,
+        passes.append({"code": code, "bubbles": bubbles, "bits": bits, "changes": changes,
+                       "launch": launch,
                        "capture": capture, "sample": sample, "taps": taps, "en_fall": en_fall})
     return passes
 

@@ -75,9 +75,45 @@ the benches name the top-level supply ``vpwr``.
 3. Simulation cost
 ==================
 
-The analog top ``dll_core`` holds 3,558 transistors, and the loop deck adds 43 kit buffers that drive the code, control and
-reset lines. The code registers (1,656) and the TDC (992) hold three quarters of them. At tt a nanosecond of
+The analog top ``dll_core`` holds 3,558 transistors, and the loop deck adds 43 kit buffers that drive the code,
+control and reset lines. The code registers (1,656) and the TDC (992) hold three quarters of them. At tt a nanosecond of
 simulated time costs 10 to 12 s of one ngspice thread with KLU, and a start that locks and then holds lock for 64
-reference cycles needs 256 reference cycles (480 ns), so one start took 83 minutes in the final CI run. That is over the
-30 minutes a corner for which the whole loop may stand, at tt as well, so the two-run form is needed at every corner.
-The whole loop stays at tt as the first transistor lock. ``doc/loop_runtime.rst`` records the runs.
+reference cycles needs 256 reference cycles (480 ns), so one start of the whole loop took 83 minutes. That is over the
+30 minutes a corner for which the whole loop may stand, at tt as well, so the ``loop`` bench takes the two-run form at
+every corner (section 4). The whole loop is ``make loop`` at tt. ``doc/loop_runtime.rst`` records the runs.
+
+4. Loop check
+=============
+
+The ``loop`` bench (``benches/loop.py``) checks the loop at each corner in two runs. It first measures the blocks that
+the settling run stands in for, on transistors at that corner and in parallel ngspice runs: one cell at both fine ends
+of every coarse code (the cell deck of the ``cell`` bench), the first edge through the line of ``dll_core`` at coarse
+1 and 6, fine 16, and one TDC pass at 533 MHz. The cell table is mapped onto the line by the offset and slope of the
+two line delays (``doc/notes/loop_check.rst``, failure 2).
+
+The settling run is ``dll_ctrl`` under Icarus around the behavioural loop of ``tb/behav_loop.sv``. Its line
+interpolates the fitted table between the two fine ends, its TDC returns the taps that the transistor TDC captured,
+and its divider and detector are ideal. It starts from the low and the high preset and runs until lock, then 64
+control cycles more, and gives the TDC code, the cycle of lock, any drop of LOCK, and the shortest and longest code of
+the hold, which is the dither pair.
+
+Ten reference cycles of ``dll_core`` on transistors then run at each code of the dither pair and at two fine units
+below and above it, with the code registers started at that code and the code lines held by the kit buffers that the
+logic drives them with. These runs start from the preset voltages without an operating point, and the reference
+starts after 6 ns of rest (``doc/notes/loop_check.rst``, failure 3). Each run gives the line delay of the first edge in periods (a line that holds two periods
+reads 2), the CLK90 error of every cycle, the detector decision of every cycle against the phase error at the
+detector, and the supply power over the last four cycles.
+
+The figures are taken as follows.
+
+=================== ================================================================================================
+Figure              Run and rule
+=================== ================================================================================================
+``locked``          1 when both settling runs lock and hold without a drop or a range flag, every transistor run
+                    counts one period, and no detector decision has the wrong sign where the phase error is 10 ps or
+                    more, with at least one such decision of each sign
+``tdc_miss_coarse`` settling runs: the TDC code against the published coarse code in lock
+``lock_periods``    transistor runs at the dither pair, the value furthest from 1
+``clk90_error_ps``  transistor runs at the dither pair, the worst cycle
+``power_analog_mw`` transistor runs at the dither pair, the larger; the logic's share is not in it
+=================== ================================================================================================

@@ -81,8 +81,10 @@ The first review found the following faults.
    * - R10
      - The CPU-time budget was shorter than the loop's own sequence.
      - serious
-     - Gear-shifted search, two parallel starts, the rate measured on the first loop.
-     - The wall time of one loop start at tt is recorded in ``doc/loop_runtime.rst``.
+     - Gear-shifted search, two parallel starts, the rate measured on the first loop. A start took 83 minutes at
+       tt, so the ``loop`` bench takes the two-run form at every corner.
+     - The wall time of one whole loop start at tt and of the two-run form at each corner is recorded in
+       ``doc/loop_runtime.rst``.
    * - R11
      - The agreement figures measured code rounding, not agreement.
      - serious
@@ -177,9 +179,10 @@ answer in the design as built.
      - One start of the whole transistor loop costs about 80 minutes of one thread at tt, over the 30 minutes a
        corner for which the specification allows the whole loop, and the ``agree`` deck has no cheaper form.
      - serious
-     - The whole loop runs at tt only, as the first locked loop, and its wall time is recorded. ss_hot and ff_cold
-       wait for the two-run form, and the ``agree`` bench for a CPU budget, both pending.
-     - ``doc/loop_runtime.rst``; pending rows ``loop_two_run_form`` and ``agree_bench``.
+     - The ``loop`` bench takes the two-run form at every corner, tt included: a settling run of the logic around a
+       line fitted to transistor decks at that corner, and ten reference cycles on transistors at its codes. The
+       whole loop is ``make loop`` at tt, with its runs recorded. The ``agree`` bench waits for a CPU budget.
+     - ``loop`` bench at every corner; ``doc/loop_runtime.rst``; pending row ``agree_bench``.
    * - N3
      - Single-transistor pmos units load the node even with their code low, which could push the minimum delay at
        ss_hot over 430 ps.

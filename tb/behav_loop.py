@@ -29,7 +29,8 @@ CASES = [
 
 FIELDS = ("freq_mhz", "step_mhz", "preset_high", "tdc_code", "lock_cycles", "lost",
           "relock_cycles", "drops", "coarse", "fine", "coarse_pub", "fine_pub",
-          "line_pub_ps", "period_ps", "underflow", "overflow")
+          "line_pub_ps", "period_ps", "underflow", "overflow", "low_coarse", "low_fine",
+          "high_coarse", "high_fine")
 
 
 class LoopError(RuntimeError):

@@ -10,7 +10,10 @@ module behav_loop;
     // Run settings
     // -------------------------------------------------------------------------
 
-    // Cell delay is D0 + coarse * STEP + fine * FSTEP, with typical numbers.
+    // Without +cells the cell delay is D0 + coarse * STEP + fine * FSTEP, with
+    // typical numbers. A +cells file gives the delay at fine 0 and fine 31 for
+    // each coarse code, one line "coarse delay0_ps delay31_ps" each, and fine
+    // codes between are interpolated.
     localparam real D0          = 250.0;
     localparam real STEP        = 100.0;
     localparam real FSTEP       = 4.5;
@@ -18,18 +21,52 @@ module behav_loop;
     localparam int  LOCK_LIMIT  = 64;
     localparam int  HOLD_CYCLES = 64;
 
-    int  freq_mhz;
-    int  preset;
-    int  step_mhz;
-    int  trace;
-    real period;
+    int          freq_mhz;
+    int          preset;
+    int          step_mhz;
+    int          trace;
+    real         period;
+    real         fine0  [0:10];
+    real         fine31 [0:10];
+    logic [10:0] taps_given;
+    bit          taps_fixed;
 
     initial begin
+        string path;
+        int    file;
+        int    coarse;
+        real   delay0;
+        real   delay31;
+
         if (!$value$plusargs("freq_mhz=%d", freq_mhz)) freq_mhz = 533;
         if (!$value$plusargs("preset_high=%d", preset)) preset = 0;
         if (!$value$plusargs("step_mhz=%d", step_mhz)) step_mhz = 0;
         if (!$value$plusargs("trace=%d", trace)) trace = 0;
+        taps_fixed = $value$plusargs("taps=%b", taps_given);
         period = 1.0e6 / freq_mhz;
+
+        for (int k = 0; k <= 10; k++) begin
+            fine0[k]  = D0 + STEP * k;
+            fine31[k] = fine0[k] + 31.0 * FSTEP;
+        end
+        if ($value$plusargs("cells=%s", path)) begin
+            file = $fopen(path, "r");
+            if (file == 0) begin
+                $display("behav: error, cannot open %0s", path);
+                $finish;
+            end
+            for (int k = 0; k <= 9; k++) begin
+                if ($fscanf(file, "%d %f %f", coarse, delay0, delay31) != 3 || coarse != k) begin
+                    $display("behav: error, line %0d of %0s is not coarse %0d", k + 1, path, k);
+                    $finish;
+                end
+                fine0[k]  = delay0;
+                fine31[k] = delay31;
+            end
+            $fclose(file);
+            fine0[10]  = 2.0 * fine0[9] - fine0[8];
+            fine31[10] = 2.0 * fine31[9] - fine31[8];
+        end
     end
 
     // -------------------------------------------------------------------------
@@ -108,8 +145,12 @@ module behav_loop;
     // Code registers and line
     // -------------------------------------------------------------------------
 
+    function automatic real code_delay(input int coarse_code, input int fine_code);
+        return fine0[coarse_code] + (fine31[coarse_code] - fine0[coarse_code]) * fine_code / 31.0;
+    endfunction
+
     function automatic real cell_delay(input logic [8:0] therm_c, input logic [30:0] therm_f);
-        return D0 + STEP * $countones(therm_c) + FSTEP * $countones(therm_f);
+        return code_delay($countones(therm_c), $countones(therm_f));
     endfunction
 
     logic [8:0]  c13, c24;
@@ -140,7 +181,8 @@ module behav_loop;
         early   <= decided;
     end
 
-    // Tap j sits at the line delay of coarse j and fine 0.
+    // Tap j sits at the line delay of coarse j and fine 0, unless +taps gives
+    // the taps that the transistor TDC captured.
     logic launched;
     logic sampled;
     real  launch_time;
@@ -156,7 +198,7 @@ module behav_loop;
         end else if (!sampled) begin
             sampled <= 1'b1;
             for (int j = 0; j < 11; j++)
-                q[j] <= (4.0 * (D0 + STEP * j) < $realtime - launch_time);
+                q[j] <= taps_fixed ? taps_given[j] : (4.0 * fine0[j] < $realtime - launch_time);
         end
     end
 
@@ -172,6 +214,22 @@ module behav_loop;
     int  drops;
     int  tdc_code;
     real line_pub;
+    int  low_coarse;
+    int  low_fine;
+    int  high_coarse;
+    int  high_fine;
+
+    // shortest and longest line codes of the hold, the dither pair in lock
+    task automatic note_code();
+        if (low_coarse < 0 || code_delay(coarse, fine) < code_delay(low_coarse, low_fine)) begin
+            low_coarse = coarse;
+            low_fine   = fine;
+        end
+        if (high_coarse < 0 || code_delay(coarse, fine) > code_delay(high_coarse, high_fine)) begin
+            high_coarse = coarse;
+            high_fine   = fine;
+        end
+    endtask
 
     task automatic control_cycle();
         @(posedge clk_ctrl);
@@ -192,6 +250,8 @@ module behav_loop;
         lost         = 0;
         drops        = 0;
         tdc_code     = -1;
+        low_coarse   = -1;
+        high_coarse  = -1;
         @(posedge rst_n);
 
         // lock from reset
@@ -214,12 +274,14 @@ module behav_loop;
             repeat (HOLD_CYCLES) begin
                 control_cycle();
                 if (!lock) drops++;
+                note_code();
             end
 
-        line_pub = 4.0 * (D0 + STEP * coarse_pub + FSTEP * fine_pub);
-        $display("behav: freq_mhz=%0d step_mhz=%0d preset_high=%0d tdc_code=%0d lock_cycles=%0d lost=%0d relock_cycles=%0d drops=%0d coarse=%0d fine=%0d coarse_pub=%0d fine_pub=%0d line_pub_ps=%0.1f period_ps=%0.1f underflow=%0d overflow=%0d",
+        line_pub = 4.0 * code_delay(coarse_pub, fine_pub);
+        $display("behav: freq_mhz=%0d step_mhz=%0d preset_high=%0d tdc_code=%0d lock_cycles=%0d lost=%0d relock_cycles=%0d drops=%0d coarse=%0d fine=%0d coarse_pub=%0d fine_pub=%0d line_pub_ps=%0.1f period_ps=%0.1f underflow=%0d overflow=%0d low_coarse=%0d low_fine=%0d high_coarse=%0d high_fine=%0d",
                  freq_mhz, step_mhz, preset, tdc_code, lock_cycle, lost, relock_cycle, drops,
-                 coarse, fine, coarse_pub, fine_pub, line_pub, period, underflow, overflow);
+                 coarse, fine, coarse_pub, fine_pub, line_pub, period, underflow, overflow,
+                 low_coarse, low_fine, high_coarse, high_fine);
         $finish;
     end
 

@@ -226,7 +226,8 @@ def test_short_table_fails():
 
 LOCKED = ("behav: freq_mhz=533 step_mhz=0 preset_high=0 tdc_code=2 lock_cycles=17 lost=0 "
           "relock_cycles=-1 drops=0 coarse=2 fine=4 coarse_pub=2 fine_pub=4 "
-          "line_pub_ps=1872.0 period_ps=1876.2 underflow=0 overflow=0")
+          "line_pub_ps=1872.0 period_ps=1876.2 underflow=0 overflow=0 low_coarse=2 "
+          "low_fine=4 high_coarse=2 high_fine=5")
 
 
 def test_locked_run_passes():

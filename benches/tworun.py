@@ -1,0 +1,198 @@
+# ------------------------------------------------------------------------------
+# tworun.py : settling run and transistor cycles of the loop check
+# ------------------------------------------------------------------------------
+"""Figures of the two-run form of the loop check: the settling run with a
+behavioural line fitted to transistor cell delays, and ten reference cycles on
+transistors at codes from its lock. Every function raises MeasureError on
+missing or malformed input."""
+
+import numpy as np
+
+try:
+    from benches import bbpd, loopmeasure, waves
+except ImportError:
+    import bbpd
+    import loopmeasure
+    import waves
+
+MeasureError = loopmeasure.MeasureError
+
+COARSE_TOP = 9
+FINE_TOP = 31
+
+# carry as dll_ctrl makes it from reset, FPC_RESET
+FPC = 22
+
+# a detector decision is judged where the phase error is at least this large,
+# as in the bbpd_decisions row
+SURE = 10e-12
+
+
+# ------------------------------------------------------------------------------
+# Line fit
+# ------------------------------------------------------------------------------
+
+def fit_cells(delays):
+    """Rows (coarse, delay at fine 0 in ps, delay at fine 31 in ps) from cell
+    delays in s keyed by (coarse, fine), for every coarse code."""
+    rows = []
+    for coarse in range(COARSE_TOP + 1):
+        try:
+            low, high = (float(delays[(coarse, fine)]) for fine in (0, FINE_TOP))
+        except KeyError as error:
+            raise MeasureError(f"no cell delay at code {error.args[0]}") from error
+        except (TypeError, ValueError) as error:
+            raise MeasureError(f"cell delay at coarse {coarse} is not a number") from error
+        if not (np.isfinite(low) and np.isfinite(high)) or low <= 0:
+            raise MeasureError(f"cell delay at coarse {coarse} is not a positive number")
+        if high <= low:
+            raise MeasureError(f"fine 31 is not slower than fine 0 at coarse {coarse}")
+        if rows and low <= rows[-1][1] * 1e-12:
+            raise MeasureError(f"coarse {coarse} is not slower than coarse {coarse - 1}")
+        rows.append((coarse, low * 1e12, high * 1e12))
+    return rows
+
+
+def scale_to_line(rows, line_points):
+    """Rows moved onto the line: each four-cell delay d becomes a + b * d, with
+    a and b from the line delays measured at two codes.
+
+    line_points maps two (coarse, fine) codes to the line delay in s."""
+    if len(line_points) != 2:
+        raise MeasureError("the line is measured at two codes")
+    table = {coarse: (low, high) for coarse, low, high in rows}
+    cells, lines = [], []
+    for (coarse, fine), line in line_points.items():
+        if coarse not in table or not 0 <= fine <= FINE_TOP:
+            raise MeasureError(f"line code {coarse}/{fine} is outside the table")
+        line = float(line)
+        if not np.isfinite(line) or line <= 0:
+            raise MeasureError(f"line delay at {coarse}/{fine} is not a positive number")
+        low, high = table[coarse]
+        cells.append(4 * (low + (high - low) * fine / FINE_TOP))
+        lines.append(line * 1e12)
+    if abs(cells[1] - cells[0]) < 1.0:
+        raise MeasureError("the two line codes have the same cell delay")
+    slope = (lines[1] - lines[0]) / (cells[1] - cells[0])
+    if not 0.5 < slope < 2.0:
+        raise MeasureError(f"the line grows {slope:.2f} times as fast as four cells")
+    offset = lines[0] - slope * cells[0]
+    return [(coarse, (offset + slope * 4 * low) / 4, (offset + slope * 4 * high) / 4)
+            for coarse, low, high in rows]
+
+
+def cells_text(rows):
+    """The +cells file of the behavioural loop."""
+    return "".join(f"{coarse} {low:.3f} {high:.3f}\n" for coarse, low, high in rows)
+
+
+def offset_code(coarse, fine, units):
+    """The code `units` fine steps away, carried into coarse as dll_ctrl does."""
+    for value, top in ((coarse, COARSE_TOP), (fine, FINE_TOP)):
+        if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or not 0 <= value <= top:
+            raise MeasureError(f"code {coarse}/{fine} is outside the line")
+    moved = fine + units
+    if moved > FINE_TOP and coarse < COARSE_TOP:
+        return coarse + 1, max(0, min(FINE_TOP, moved - FPC))
+    if moved < 0 and coarse > 0:
+        return coarse - 1, max(0, min(FINE_TOP, moved + FPC))
+    return coarse, max(0, min(FINE_TOP, moved))
+
+
+# ------------------------------------------------------------------------------
+# Settling run
+# ------------------------------------------------------------------------------
+
+def settled(result):
+    """1 when a settling run locked, held lock and raised no range flag."""
+    try:
+        lock_cycles = result["lock_cycles"]
+        ok = (lock_cycles > 0 and result["drops"] == 0
+              and not result["underflow"] and not result["overflow"])
+    except KeyError as error:
+        raise MeasureError(f"settling result lacks {error.args[0]}") from error
+    return int(ok)
+
+
+def dither_codes(result):
+    """Shortest and longest code of the hold, as (coarse, fine) pairs."""
+    try:
+        low = (int(result["low_coarse"]), int(result["low_fine"]))
+        high = (int(result["high_coarse"]), int(result["high_fine"]))
+    except KeyError as error:
+        raise MeasureError(f"settling result lacks {error.args[0]}") from error
+    for coarse, fine in (low, high):
+        if not (0 <= coarse <= COARSE_TOP and 0 <= fine <= FINE_TOP):
+            raise MeasureError("the settling run held no code")
+    return low, high
+
+
+def tdc_miss(result):
+    """Coarse steps between the code the TDC loaded and the published code in lock."""
+    try:
+        return abs(int(result["tdc_code"]) - int(result["coarse_pub"]))
+    except KeyError as error:
+        raise MeasureError(f"settling result lacks {error.args[0]}") from error
+
+
+# ------------------------------------------------------------------------------
+# Transistor cycles
+# ------------------------------------------------------------------------------
+
+def check_rest(clk0_rises, clk360_edges, clk360_high, rest_from, clock_from):
+    """Fails unless the line output rests low from rest_from and nothing
+    enters the line before clock_from, when the reference starts."""
+    clk0 = np.asarray(clk0_rises, dtype=float)
+    clk360 = np.asarray(clk360_edges, dtype=float)
+    if not rest_from < clock_from:
+        raise MeasureError("the rest window is empty")
+    if clk360_high:
+        raise MeasureError("the line output is high when the reference starts")
+    if np.any(clk0 < clock_from):
+        raise MeasureError("an edge entered the line before the reference started")
+    moving = clk360[(clk360 >= rest_from) & (clk360 < clock_from)]
+    if moving.size:
+        raise MeasureError(f"the line output moved at {moving[0]:.4e} s, after it should rest")
+
+
+def first_edge_periods(clk0_rises, clk360_rises, period):
+    """Delay from the first CLK0 edge into the line to the first edge out of
+    it, in periods: a line that holds two periods reads 2."""
+    clk0 = np.sort(np.asarray(clk0_rises, dtype=float))
+    clk360 = np.asarray(clk360_rises, dtype=float)
+    if clk0.size == 0 or clk360.size == 0:
+        raise MeasureError("no edge into or out of the line")
+    out = waves.next_after(clk0[:1], clk360)[0]
+    if not np.isfinite(out):
+        raise MeasureError("no edge left the line after the first one went in")
+    return loopmeasure.lock_periods(out - clk0[0], period)
+
+
+def decisions(time, ref, fb, early, vdd, period, after=0.0):
+    """Phase error (fb minus ref, s) and detector bit for each reference edge
+    from the first one that has a line edge near it, after time `after`."""
+    time = np.asarray(time, dtype=float)
+    fb_rises = waves.crossings(time, fb, vdd / 2, "rise")
+    fb_rises = fb_rises[fb_rises > after]
+    if fb_rises.size == 0:
+        raise MeasureError("no edge out of the line")
+    keep = time >= fb_rises[0] - period / 8
+    if np.count_nonzero(keep) < 2:
+        raise MeasureError("the run ends at the first edge out of the line")
+    try:
+        return bbpd.decisions(time[keep], np.asarray(ref)[keep], np.asarray(fb)[keep],
+                              np.asarray(early)[keep], vdd)
+    except bbpd.waves.WaveError as error:
+        raise MeasureError(str(error)) from error
+
+
+def judge_decisions(dts, bits, sure=SURE):
+    """Wrong decisions, and the judged decisions of each sign (early, late)."""
+    dts = np.asarray(dts, dtype=float)
+    bits = np.asarray(bits)
+    if dts.size == 0 or dts.shape != bits.shape:
+        raise MeasureError("decisions and phase errors must be equal, non-empty lists")
+    if not set(np.unique(bits)) <= {0, 1}:
+        raise MeasureError("a decision is not 0 or 1")
+    wrong = bbpd.wrong_decisions(dts, bits, sure)
+    return wrong, int(np.count_nonzero(dts <= -sure)), int(np.count_nonzero(dts >= sure))

@@ -1,0 +1,42 @@
+Loop check failures
+===================
+
+The loop check runs in one of two forms (``benches/loop.py``). The two-run form is the ``loop`` bench of
+``signoff/dll.toml`` at every corner. The whole form, ``dll_core`` with ``dll_ctrl`` in d_cosim from both presets,
+is ``make loop`` at tt. The notes below record what did not work, with the cause and the fix.
+
+1. CI over its time limit
+-------------------------
+
+With the whole form as the ``loop`` bench at tt, one start took 83 minutes of one ngspice thread and a whole
+``.ci/run`` about 100 minutes on this machine. On the CI machine the run was stopped at 7,200 s, during the planted
+fault runs that follow the main run, so it gave no verdict. The specification lets the whole loop stand only where a
+start takes 30 minutes or less a corner. The ``loop`` bench now takes the two-run form at every corner, tt included,
+and the whole form stays as ``make loop``, a make target whose results are recorded in ``doc/loop_runtime.rst``.
+
+2. Settling run off by up to three fine units
+---------------------------------------------
+
+The first two-run check at tt fitted the behavioural line with four times the delay of one cell from the cell deck
+(a cell driven by a cell, loaded by a cell and a buffer). The settling run locked on coarse 3, fine 8 and 9, and on
+transistors those codes put CLK360 59 ps and 70 ps after CLK0. The cells of ``dll_core`` carry the register clock
+taps and the receiver branch that the lone cell lacks, and four of them are about 47 ps slower than four lone cells,
+at nearly the same slope. The fit then took the line delay from two single-edge decks of ``dll_line`` with kit
+buffers on the code lines, at coarse 1 and 6, fine 16, and mapped the cell table onto the line with their offset and
+slope. That centred the dither pair at tt (coarse 3, fine 5 and 6, as in the whole loop) and at ss_hot, but at ff_cold
+the pair 4/15 and 4/16 still sat 20 ps and 37 ps late on transistors. The line in ``dll_core`` takes its codes from
+the code registers, not from kit buffers, and is slower again at ff_cold. The two line points now come from the first
+edge of a short ``dll_core`` run at those codes, the same deck as the ten-cycle runs, and at ff_cold the pair 4/13 and
+4/14 then read -10.2 ps and +8.3 ps.
+
+3. Operating point of the cycle runs
+------------------------------------
+
+With the code latches forced by ``.ic``, the initial solution of each ``dll_core`` run took minutes before the first
+time step, and a run of three reference cycles cost as much as one of ten (about 10 minutes at ff_cold, four runs
+sharing the machine). The operating point alone, without the forced nodes, takes 30 s. The cycle runs now skip the
+operating point (``uic``) and start from the preset voltages, with every node not named at 0 V, and hold the
+reference low while the line flushes what that start leaves in it. The bench fails a run whose line output moves in
+the last nanosecond before the reference starts, or is high then. A first hold of 3 ns failed that check at ff_cold,
+where a transition left over from the start came out of the line at coarse 6 after 2.0 ns, so the hold is now 6 ns,
+more than the line delay at coarse 6 at ss_hot.

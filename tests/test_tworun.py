@@ -1,0 +1,320 @@
+# ------------------------------------------------------------------------------
+# test_tworun.py : settling run and transistor cycle figures
+# ------------------------------------------------------------------------------
+import subprocess
+
+import numpy as np
+import pytest
+
+from benches import loop, tworun
+from tb import behav_loop
+
+VDD = 1.8
+T = 1.0 / 533e6
+ROOT = loop.spice.ROOT
+
+
+def cell_delays(base=180e-12, coarse_step=90e-12, fine_range=110e-12):
+    delays = {}
+    for coarse in range(10):
+        delays[(coarse, 0)] = base + coarse * coarse_step
+        delays[(coarse, 31)] = base + coarse * coarse_step + fine_range
+    return delays
+
+
+# ------------------------------------------------------------------------------
+# Line fit
+# ------------------------------------------------------------------------------
+
+def test_fit_rows_in_ps():
+    rows = tworun.fit_cells(cell_delays())
+    assert rows[0] == (0, pytest.approx(180.0), pytest.approx(290.0))
+    assert rows[9] == (9, pytest.approx(990.0), pytest.approx(1100.0))
+    assert tworun.cells_text(rows).splitlines()[3] == "3 450.000 560.000"
+
+
+def test_fit_missing_code_fails():
+    delays = cell_delays()
+    del delays[(4, 31)]
+    with pytest.raises(tworun.MeasureError, match="no cell delay"):
+        tworun.fit_cells(delays)
+
+
+@pytest.mark.parametrize("code, value", [((5, 0), 300e-12), ((5, 31), 600e-12),
+                                         ((2, 0), float("nan")), ((2, 0), "x"), ((0, 0), -1e-12)])
+def test_fit_rejects_bad_delays(code, value):
+    delays = cell_delays()
+    delays[code] = value
+    with pytest.raises(tworun.MeasureError):
+        tworun.fit_cells(delays)
+
+
+# ------------------------------------------------------------------------------
+# Codes
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("code, units, moved", [
+    ((3, 10), 2, (3, 12)), ((3, 10), -2, (3, 8)),
+    ((3, 30), 2, (4, 10)), ((3, 1), -2, (2, 21)),
+    ((9, 31), 2, (9, 31)), ((0, 0), -2, (0, 0)),
+])
+def test_offset_code_carries_as_the_logic(code, units, moved):
+    assert tworun.offset_code(*code, units) == moved
+
+
+@pytest.mark.parametrize("code", [(10, 0), (0, 32), (-1, 3), (2.0, 3), (True, 3)])
+def test_offset_code_outside_line_fails(code):
+    with pytest.raises(tworun.MeasureError):
+        tworun.offset_code(*code, 1)
+
+
+def test_code_bits_order():
+    bits = loop.code_bits(2, 3)
+    assert len(bits) == 40
+    assert bits[:9] == [1, 1, 0, 0, 0, 0, 0, 0, 0]
+    assert bits[9:13] == [1, 1, 1, 0] and sum(bits[9:]) == 3
+
+
+# ------------------------------------------------------------------------------
+# Settling results
+# ------------------------------------------------------------------------------
+
+SETTLED = {"tdc_code": 3, "lock_cycles": 16, "drops": 0, "underflow": 0, "overflow": 0,
+           "coarse_pub": 3, "low_coarse": 3, "low_fine": 5, "high_coarse": 3, "high_fine": 6}
+
+
+def test_settled_run_counts():
+    assert tworun.settled(SETTLED) == 1
+    assert tworun.dither_codes(SETTLED) == ((3, 5), (3, 6))
+    assert tworun.tdc_miss(SETTLED) == 0
+
+
+@pytest.mark.parametrize("change", [{"drops": 1}, {"lock_cycles": -1}, {"underflow": 1},
+                                    {"overflow": 1}])
+def test_unsettled_runs(change):
+    assert tworun.settled({**SETTLED, **change}) == 0
+
+
+@pytest.mark.parametrize("tdc_code, pub, miss", [(3, 5, 2), (5, 3, 2), (4, 3, 1)])
+def test_tdc_miss_both_signs(tdc_code, pub, miss):
+    assert tworun.tdc_miss({**SETTLED, "tdc_code": tdc_code, "coarse_pub": pub}) == miss
+
+
+@pytest.mark.parametrize("function", [tworun.settled, tworun.dither_codes, tworun.tdc_miss])
+def test_missing_settling_fields_fail(function):
+    with pytest.raises(tworun.MeasureError):
+        function({"lock_cycles": 3})
+
+
+def test_no_held_code_fails():
+    with pytest.raises(tworun.MeasureError, match="held no code"):
+        tworun.dither_codes({**SETTLED, "low_coarse": -1})
+
+
+# ------------------------------------------------------------------------------
+# Transistor cycles
+# ------------------------------------------------------------------------------
+
+def clock(time, delay):
+    phase = np.mod(time - delay, T)
+    level = np.clip(phase / 50e-12, 0, 1) - np.clip((phase - T / 2) / 50e-12, 0, 1)
+    return VDD * level * (time >= delay)
+
+
+@pytest.mark.parametrize("held, expected", [(1, 1.0), (2, 2.0)])
+def test_first_edge_counts_periods(held, expected):
+    clk0 = 0.3e-9 + T * np.arange(10)
+    clk360 = 0.3e-9 + held * T + 5e-12 + T * np.arange(10 - held)
+    assert tworun.first_edge_periods(clk0, clk360, T) == pytest.approx(expected, abs=0.01)
+
+
+def test_first_edge_without_output_fails():
+    with pytest.raises(tworun.MeasureError):
+        tworun.first_edge_periods([0.3e-9], [], T)
+    with pytest.raises(tworun.MeasureError):
+        tworun.first_edge_periods([0.3e-9], [0.1e-9], T)
+
+
+@pytest.mark.parametrize("error, bit", [(-20e-12, 1), (25e-12, 0)])
+def test_decisions_known_sign(error, bit):
+    time = np.arange(0, 12 * T, 2e-12)
+    ref = clock(time, 0.3e-9)
+    fb = clock(time, 0.3e-9 + T + error)
+    early = VDD * bit * np.ones_like(time)
+    dts, bits = tworun.decisions(time, ref, fb, early, VDD, T)
+    assert dts.size >= 8
+    assert np.allclose(dts, error, atol=2e-12)
+    assert set(bits) == {bit}
+
+
+def test_decisions_without_line_edge_fail():
+    time = np.arange(0, 12 * T, 2e-12)
+    with pytest.raises(tworun.MeasureError):
+        tworun.decisions(time, clock(time, 0.3e-9), 0 * time, 0 * time, VDD, T)
+
+
+def test_judge_counts_each_sign():
+    dts = np.array([-30e-12, -12e-12, -4e-12, 3e-12, 15e-12])
+    bits = np.array([1, 1, 0, 1, 0])
+    assert tworun.judge_decisions(dts, bits) == (0, 2, 1)
+    assert tworun.judge_decisions(dts[::-1], bits[::-1]) == (0, 2, 1)
+
+
+def test_judge_finds_wrong_sign_either_way():
+    assert tworun.judge_decisions(np.array([-30e-12, 15e-12]), np.array([0, 0]))[0] == 1
+    assert tworun.judge_decisions(np.array([15e-12, -30e-12]), np.array([1, 1]))[0] == 1
+
+
+@pytest.mark.parametrize("dts, bits", [([], []), ([1e-12], [0, 1]), ([1e-12], [2])])
+def test_judge_garbled_fails(dts, bits):
+    with pytest.raises(tworun.MeasureError):
+        tworun.judge_decisions(np.array(dts), np.array(bits))
+
+
+# ------------------------------------------------------------------------------
+# Behavioural settling run with a fitted table
+# ------------------------------------------------------------------------------
+
+def run_behav(tmp_path, text, taps="00000001111", preset=0):
+    cells = tmp_path / "cells.txt"
+    cells.write_text(text)
+    image = tmp_path / "behav.vvp"
+    subprocess.run(["iverilog", "-g2012", "-s", "behav_loop", "-o", str(image)]
+                   + [str(ROOT / name) for name in loop.BEHAV_SOURCES], check=True)
+    run = subprocess.run(["vvp", "-n", str(image), "+freq_mhz=533", f"+preset_high={preset}",
+                          f"+cells={cells}", f"+taps={taps}"], capture_output=True, text=True)
+    return run.stdout
+
+
+@pytest.mark.parametrize("preset", [0, 1])
+def test_behav_locks_on_the_fitted_line(tmp_path, preset):
+    # the period, 1876.2 ps, is four cells at coarse 3 and fine 5.4
+    rows = tworun.fit_cells(cell_delays())
+    result = behav_loop.parse(run_behav(tmp_path, tworun.cells_text(rows), preset=preset))
+    assert tworun.settled(result) == 1
+    assert result["tdc_code"] == 3
+    low, high = tworun.dither_codes(result)
+    assert low == (3, 5) and high == (3, 6)
+
+
+def test_behav_takes_the_given_taps(tmp_path):
+    rows = tworun.fit_cells(cell_delays())
+    result = behav_loop.parse(run_behav(tmp_path, tworun.cells_text(rows), taps="00000011111"))
+    assert result["tdc_code"] == 4
+    assert tworun.tdc_miss(result) == 1
+
+
+def test_behav_garbled_table_fails(tmp_path):
+    output = run_behav(tmp_path, "0 250 360\n2 300 400\n")
+    assert "behav: error" in output
+    with pytest.raises(behav_loop.LoopError):
+        behav_loop.parse(output)
+
+
+# ------------------------------------------------------------------------------
+# Line scaling
+# ------------------------------------------------------------------------------
+
+def test_scale_to_line_known_offset_and_slope():
+    rows = tworun.fit_cells(cell_delays())
+    # four cells at 1/16 read 4 * (270 + 110 * 16 / 31) ps; the line is 40 ps
+    # longer there and grows 1.1 times as fast
+    four = {code: 4 * (180 + 90 * code[0] + 110 * code[1] / 31) for code in ((1, 16), (6, 16))}
+    lines = {code: (40 + 1.1 * (value - four[(1, 16)]) + four[(1, 16)]) * 1e-12
+             for code, value in four.items()}
+    scaled = tworun.scale_to_line(rows, lines)
+    for code, line in lines.items():
+        low, high = scaled[code[0]][1:]
+        assert 4 * (low + (high - low) * code[1] / 31) == pytest.approx(line * 1e12, abs=1e-6)
+    assert scaled[1][1] < scaled[6][1]
+
+
+def test_scale_to_line_in_either_order():
+    rows = tworun.fit_cells(cell_delays())
+    lines = {(1, 16): 1.30e-9, (6, 16): 2.95e-9}
+    forward = tworun.scale_to_line(rows, lines)
+    backward = tworun.scale_to_line(rows, dict(reversed(list(lines.items()))))
+    assert np.allclose(np.array(forward), np.array(backward))
+
+
+@pytest.mark.parametrize("lines", [{(1, 16): 1.3e-9}, {(1, 16): 1.3e-9, (1, 17): float("nan")},
+                                   {(1, 16): 1.3e-9, (12, 16): 3e-9},
+                                   {(1, 16): 1.3e-9, (6, 16): 1.3e-9},
+                                   {(1, 16): 1.3e-9, (1, 16.0): 1.3e-9}])
+def test_scale_to_line_garbled_fails(lines):
+    with pytest.raises(tworun.MeasureError):
+        tworun.scale_to_line(tworun.fit_cells(cell_delays()), lines)
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+def where_at(tmp_path):
+    from types import SimpleNamespace
+    header = tmp_path / "header.spice"
+    header.write_text("* models\n")
+    return SimpleNamespace(name="tt", vdd=VDD, temp=27.0, header=header, netlist=header,
+                           folder=tmp_path)
+
+
+def test_preset_state_follows_the_code():
+    lines = loop.preset_state(loop.code_bits(1, 2), VDD)
+    assert len(lines) == 40
+    assert f"v(xcore.xreg.xbit0.mq)={VDD}" in lines[0]
+    assert "v(xcore.xreg.xbit1.mq)=0.0" in lines[1]
+    assert f"v(xcore.xreg.xbit10.s24)={VDD}" in lines[10]
+    assert "v(xcore.xreg.xbit11.s13)=0.0" in lines[11]
+
+
+def test_cycle_deck_holds_the_code(tmp_path):
+    text = loop.cycle_deck(where_at(tmp_path), 3, 5)
+    assert f"vcode2 code_source2 0 {VDD}" in text and "vcode3 code_source3 0 0.0" in text
+    assert f"vcode13 code_source13 0 {VDD}" in text and "vcode14 code_source14 0 0.0" in text
+    assert f"vupd upd_source 0 {VDD}" in text and "vtdc tdc_source 0 0" in text
+    stop = loop.QUIET + T / 4 + loop.TEN_CYCLES * T
+    assert f".tran {loop.STEP:.3e} {stop:.6e} uic" in text
+    assert f"pulse(0 {VDD} {loop.QUIET + T / 4:.4e}" in text
+
+
+@pytest.mark.parametrize("preset, level", [("low", 0.0), ("high", VDD)])
+def test_whole_loop_deck_starts_at_the_preset(tmp_path, preset, level):
+    text = loop.loop_deck(where_at(tmp_path), preset)
+    assert f"v(xcore.xreg.xbit39.mq)={level}" in text
+    assert f"v(xcore.xreg.xbit0.s13)={level}" in text
+
+
+# ------------------------------------------------------------------------------
+# Rest before the reference
+# ------------------------------------------------------------------------------
+
+def test_rest_passes_a_quiet_line():
+    tworun.check_rest([3.5e-9, 5.4e-9], [0.4e-9, 0.9e-9, 5.3e-9], False, 2e-9, 3.4e-9)
+
+
+@pytest.mark.parametrize("clk0, clk360, high", [
+    ([3.5e-9], [2.5e-9], False),
+    ([3.0e-9, 3.5e-9], [], False),
+    ([3.5e-9], [], True),
+])
+def test_rest_fails_a_moving_line(clk0, clk360, high):
+    with pytest.raises(tworun.MeasureError):
+        tworun.check_rest(clk0, clk360, high, 2e-9, 3.4e-9)
+
+
+def test_rest_window_must_be_open():
+    with pytest.raises(tworun.MeasureError):
+        tworun.check_rest([3.5e-9], [], False, 3.4e-9, 3.4e-9)
+
+
+def test_decisions_skip_edges_before_the_reference():
+    time = np.arange(0, 14 * T, 2e-12)
+    start = 2 * T
+    ref = clock(time, start)
+    fb = clock(time, start + T - 15e-12)
+    # a pulse left over from the start, before the reference runs
+    fb = np.where((time > 0.1e-9) & (time < 0.4e-9), VDD, fb)
+    dts, bits = tworun.decisions(time, ref, fb, VDD * np.ones_like(time), VDD, T, start)
+    assert np.allclose(dts, -15e-12, atol=2e-12) and set(bits) == {1}
+    with pytest.raises(tworun.MeasureError, match="from ref"):
+        tworun.decisions(time, ref, fb, VDD * np.ones_like(time), VDD, T)
