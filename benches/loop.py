@@ -19,9 +19,11 @@ import sys
 import numpy as np
 
 try:
-    from benches import cell, loopmeasure, spice, tdc, tworun, waves
+    from benches import bbpd, cell, div8, loopmeasure, spice, tdc, tworun, waves
 except ImportError:
+    import bbpd
     import cell
+    import div8
     import loopmeasure
     import spice
     import tdc
@@ -52,7 +54,8 @@ LINE_CYCLES = 3
 # latches forced took minutes, and start from the preset voltages. The clock
 # stays low until the line has flushed whatever that start left in it.
 QUIET = 6e-9
-REST = 1e-9
+REST = 1.5e-9
+TAPS = ("clk90", "clk180", "clk270", "clk360")
 BEHAV_SOURCES = ["tb/behav_loop.sv", "rtl/dll_reset_sync.sv", "rtl/dll_tdc_encode.sv",
                  "rtl/dll_ctrl.sv"]
 
@@ -372,8 +375,8 @@ def cycle_deck(where, coarse, fine, cycles=TEN_CYCLES):
              "cclk clk 0 5f",
              "",
              ".options method=trap klu reltol=2e-3",
-             ".save v(clk0_o) v(clk90_o) v(xcore.clk0_line) v(xcore.clk0_pd) v(xcore.clk360) "
-             "v(early) i(vdd) i(vline)",
+             ".save v(clk0_o) v(clk90_o) v(xcore.clk0_line) v(xcore.clk0_pd) "
+             + " ".join(f"v(xcore.{tap})" for tap in TAPS) + " v(early) i(vdd) i(vline)",
              f".tran {STEP:.3e} {stop:.6e} uic",
              ".control",
              "run",
@@ -382,7 +385,7 @@ def cycle_deck(where, coarse, fine, cycles=TEN_CYCLES):
              "echo \"power_core_mw = $&i_vdd\"",
              "echo \"power_line_mw = $&i_line\"",
              "wrdata cycles.txt v(clk0_o) v(clk90_o) v(xcore.clk0_line) v(xcore.clk0_pd) "
-             "v(xcore.clk360) v(early)",
+             + " ".join(f"v(xcore.{tap})" for tap in TAPS) + " v(early)",
              "quit",
              ".endc"]
     return spice.deck(where, f"Livqs core, {cycles} cycles at coarse {coarse} fine {fine}",
@@ -390,15 +393,18 @@ def cycle_deck(where, coarse, fine, cycles=TEN_CYCLES):
 
 
 def line_edges(where, table):
-    """Rising edges into and out of the line, once it has rested before the clock."""
+    """Rising edges into and out of the line, once every cell output has
+    rested low for longer than a cell delay before the clock."""
     time = table["time"]
-    rises0 = waves.crossings(time, table["v(xcore.clk0_line)"], where.vdd / 2, "rise")
-    rises360 = waves.crossings(time, table["v(xcore.clk360)"], where.vdd / 2, "rise")
-    edges360 = np.concatenate([rises360, waves.crossings(time, table["v(xcore.clk360)"],
-                                                         where.vdd / 2, "fall")])
+    half = where.vdd / 2
     start = QUIET + period() / 4
-    high = np.interp(start, time, table["v(xcore.clk360)"]) > where.vdd / 2
-    tworun.check_rest(rises0, edges360, high, QUIET - REST, start)
+    rises0 = waves.crossings(time, table["v(xcore.clk0_line)"], half, "rise")
+    for tap in TAPS:
+        volts = table[f"v(xcore.{tap})"]
+        edges = np.concatenate([waves.crossings(time, volts, half, "rise"),
+                                waves.crossings(time, volts, half, "fall")])
+        tworun.check_rest(rises0, edges, np.interp(start, time, volts) > half, QUIET - REST, start)
+    rises360 = waves.crossings(time, table["v(xcore.clk360)"], half, "rise")
     return rises0, rises360
 
 
@@ -440,14 +446,15 @@ def fit_line(where):
     plan, starts, stop, body = cell.build(where, FIT_PLAN)
     cell_text = spice.deck(where, "* delay cell at both fine ends of each coarse code", body,
                            parents=["dll_cell"])
-    jobs = {"fit_cells": cell_text, "fit_tdc": tdc.tdc_deck(where, MHZ)}
-    for coarse, fine in LINE_CODES:
-        jobs[f"fit_line_{coarse}_{fine}"] = cycle_deck(where, coarse, fine, LINE_CYCLES)
-    started = {name: spice.start(where, name, text) for name, text in jobs.items()}
-    folders = {}
-    for name, (process, folder) in started.items():
-        spice.finish(process, folder, name)
-        folders[name] = folder
+    jobs = {f"fit_line_{coarse}_{fine}": cycle_deck(where, coarse, fine, LINE_CYCLES)
+            for coarse, fine in LINE_CODES}
+    jobs.update({"fit_cells": cell_text, "fit_tdc": tdc.tdc_deck(where, MHZ),
+                 "fit_div": spice.deck(where, "* divider at 533 MHz",
+                                       div8.body(where, MHZ, "fit_div")),
+                 "fit_detector": spice.deck(where, "* detector sweep",
+                                            bbpd.body(where, "fit_detector"))})
+    runs = spice.run_jobs(where, jobs, heavy=[name for name in jobs if name.startswith("fit_line")])
+    folders = {name: folder for name, (folder, _) in runs.items()}
 
     table = waves.read_table(folders["fit_cells"] / "cell.txt")
     t_in = waves.crossings(table["time"], table["v(dut_in)"], where.vdd / 2, "rise")
@@ -458,11 +465,21 @@ def fit_line(where):
     rows = tworun.scale_to_line(rows, lines)
 
     table = waves.read_table(folders["fit_tdc"] / f"tdc_{MHZ}.txt")
-    first = tdc.read_passes(table, MHZ, where.vdd)[0]
-    return rows, first["bits"]
+    passes = tdc.read_passes(table, MHZ, where.vdd)
+    if any(item["bits"] != passes[0]["bits"] for item in passes):
+        raise loopmeasure.MeasureError("the TDC passes at 533 MHz captured different taps")
+
+    # divider delay, the later of its edges, and detector offset
+    _, _, rise_delay, fall_delay = div8.measure(where, folders["fit_div"], "fit_div")
+    table = waves.read_table(folders["fit_detector"] / "fit_detector.txt")
+    dts, decided = bbpd.decisions(table["time"], table["v(ref)"], table["v(fb)"],
+                                  table["v(early)"], where.vdd)
+    blocks = {"div_delay_ps": max(rise_delay, fall_delay) * 1e12,
+              "offset_ps": bbpd.offset(dts, decided) * 1e12}
+    return rows, passes[0]["bits"], blocks
 
 
-def settle(where, rows, bits):
+def settle(where, rows, bits, blocks):
     """Behavioural settling runs of dll_ctrl from both presets."""
     folder = where.folder / "settle"
     folder.mkdir(parents=True, exist_ok=True)
@@ -479,7 +496,9 @@ def settle(where, rows, bits):
     results = {}
     for preset, high in PRESETS.items():
         run = subprocess.run(["vvp", "-n", str(image), f"+freq_mhz={MHZ}",
-                              f"+preset_high={high}", f"+cells={cells_file}", f"+taps={taps}"],
+                              f"+preset_high={high}", f"+cells={cells_file}", f"+taps={taps}",
+                              f"+div_delay_ps={blocks['div_delay_ps']:.2f}",
+                              f"+offset_ps={blocks['offset_ps']:.2f}"],
                              capture_output=True, text=True)
         (folder / f"settle_{preset}.log").write_text(run.stdout + run.stderr)
         if run.returncode != 0:
@@ -492,8 +511,10 @@ def settle(where, rows, bits):
 
 
 def two_run(where):
-    rows, bits = fit_line(where)
-    settling = settle(where, rows, bits)
+    rows, bits, blocks = fit_line(where)
+    print(f"# fitted: divider delay {blocks['div_delay_ps']:.1f} ps, detector offset "
+          f"{blocks['offset_ps']:+.1f} ps, TDC taps " + "".join(str(bit) for bit in reversed(bits)))
+    settling = settle(where, rows, bits, blocks)
     for preset, result in settling.items():
         print(f"# settling run, {preset} preset: " + ", ".join(
             f"{key} {int(result[key])}" for key in ("tdc_code", "lock_cycles", "drops",
@@ -510,43 +531,25 @@ def two_run(where):
     low, high = tworun.dither_codes(settling["low"])
     codes["outer_low"] = tworun.offset_code(*low, -OUTER_UNITS)
     codes["outer_high"] = tworun.offset_code(*high, OUTER_UNITS)
-    started = {name: spice.start(where, name, cycle_deck(where, *code))
-               for name, code in codes.items()}
-    cycles = {}
-    for name, (process, folder) in started.items():
-        log = spice.finish(process, folder, name)
-        cycles[name] = analyse_cycles(where, folder, log)
+    runs = spice.run_jobs(where, {name: cycle_deck(where, *code) for name, code in codes.items()},
+                          heavy=list(codes))
+    cycles = {name: analyse_cycles(where, folder, log) for name, (folder, log) in runs.items()}
 
-    wrong, early, late = 0, 0, 0
     for name, result in cycles.items():
-        counts = tworun.judge_decisions(result["dts"], result["bits"])
-        wrong += counts[0]
-        early += counts[1]
-        late += counts[2]
         print(f"# transistor cycles, {name} {codes[name][0]}/{codes[name][1]}: "
               f"periods {result['periods']:.4f}, clk90 error {result['clk90_error_ps']:.2f} ps, "
               f"phase error {np.mean(result['dts']) * 1e12:+.1f} ps, early "
               + "".join(str(int(bit)) for bit in result["bits"])
               + f", power {result['power_mw']:.3f} mW")
-
-    settled = min(tworun.settled(result) for result in settling.values())
-    counted = all(round(result["periods"]) == 1 for result in cycles.values())
-    corrected = wrong == 0 and early > 0 and late > 0
-    dither = [result for name, result in cycles.items() if name.startswith("dither")]
-    print(f"# locked from the settling runs ({settled}), the count of every transistor run "
-          f"({int(counted)}) and {early} early and {late} late judged decisions, {wrong} wrong")
+    values, counts = tworun.figures(settling, cycles)
+    print(f"# locked from the settling runs ({counts['settled']}), the count of every transistor "
+          f"run ({counts['counted']}), {counts['early']} early and {counts['late']} late judged "
+          f"decisions, {counts['wrong']} wrong, {counts['unbracketed']} dither codes judged "
+          "on the wrong side")
     print("# tdc_miss_coarse from the TDC pass on transistors and the settling runs; "
           "lock_periods, clk90_error_ps and power_analog_mw from the transistor cycles "
           "at the dither codes")
-    spice.report({
-        "locked": int(settled and counted and corrected),
-        "tdc_miss_coarse": max(tworun.tdc_miss(result) for result in settling.values()),
-        "lock_periods": max((r["periods"] for r in dither), key=lambda p: abs(p - 1.0)),
-        "clk90_error_ps": max(r["clk90_error_ps"] for r in dither),
-        "power_analog_mw": max(r["power_mw"] for r in dither),
-        "settle_cycles_low": 8 * settling["low"]["lock_cycles"],
-        "settle_cycles_high": 8 * settling["high"]["lock_cycles"],
-    })
+    spice.report(values)
 
 
 # ------------------------------------------------------------------------------

@@ -7,6 +7,7 @@ corner), SIGNOFF_NETLIST (the listed cells) and SIGNOFF_DIR (the run folder)."""
 import os
 import subprocess
 import sys
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -83,6 +84,42 @@ def finish(process, folder, name):
     if code != 0 or errors:
         raise SimError(f"{name}: ngspice exit {code}: " + "; ".join(errors[:3]))
     return log
+
+
+def run_jobs(where, jobs, heavy=(), limit=3):
+    """Runs decks by name, at most `limit` at a time and one of the `heavy`
+    ones at a time, and returns each run's folder and log.
+
+    A dll_core deck holds over 2 GB on the kit's continuous models, so the
+    benches of three corners running together must not start many at once."""
+    waiting = list(jobs)
+    running = {}
+    done = {}
+    failures = []
+    while waiting or running:
+        busy = any(name in heavy for name in running)
+        for name in list(waiting):
+            if len(running) >= limit:
+                break
+            if name in heavy and busy:
+                continue
+            running[name] = start(where, name, jobs[name])
+            waiting.remove(name)
+            busy = busy or name in heavy
+        for name, (process, folder) in list(running.items()):
+            if process.poll() is None:
+                continue
+            del running[name]
+            try:
+                done[name] = (folder, finish(process, folder, name))
+            except SimError as error:
+                failures.append(str(error))
+                waiting.clear()
+        if running:
+            time.sleep(1)
+    if failures:
+        raise SimError("; ".join(failures))
+    return done
 
 
 def simulate(where, name, text):

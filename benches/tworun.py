@@ -63,7 +63,7 @@ def scale_to_line(rows, line_points):
     table = {coarse: (low, high) for coarse, low, high in rows}
     cells, lines = [], []
     for (coarse, fine), line in line_points.items():
-        if coarse not in table or not 0 <= fine <= FINE_TOP:
+        if coarse not in table or not isinstance(fine, int) or not 0 <= fine <= FINE_TOP:
             raise MeasureError(f"line code {coarse}/{fine} is outside the table")
         line = float(line)
         if not np.isfinite(line) or line <= 0:
@@ -196,3 +196,57 @@ def judge_decisions(dts, bits, sure=SURE):
         raise MeasureError("a decision is not 0 or 1")
     wrong = bbpd.wrong_decisions(dts, bits, sure)
     return wrong, int(np.count_nonzero(dts <= -sure)), int(np.count_nonzero(dts >= sure))
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def figures(settling, cycles):
+    """Figures of the check, and the decision counts behind `locked`.
+
+    settling maps each preset (low, high) to its settling result. cycles maps
+    each transistor run to its result: dither_<preset>_low and _high at the
+    shorter and longer code of a dither pair, outer_low and outer_high two
+    units outside the pair of the low start."""
+    if set(settling) != {"low", "high"}:
+        raise MeasureError("settling runs from the low and the high preset are needed")
+    dither = {name: result for name, result in cycles.items() if name.startswith("dither_")}
+    if not dither or not {"outer_low", "outer_high"} <= set(cycles):
+        raise MeasureError("cycle runs at a dither pair and outside it are needed")
+
+    # The shorter code of a pair must never be judged late, nor the longer one
+    # early, or the pair was not in lock on transistors.
+    counts = {"wrong": 0, "early": 0, "late": 0, "unbracketed": 0}
+    for name, result in cycles.items():
+        try:
+            wrong, early, late = judge_decisions(result["dts"], result["bits"])
+        except KeyError as error:
+            raise MeasureError(f"cycle run {name} lacks {error.args[0]}") from error
+        counts["wrong"] += wrong
+        counts["early"] += early
+        counts["late"] += late
+        if name in dither and name.endswith("_low") and late:
+            counts["unbracketed"] += 1
+        if name in dither and name.endswith("_high") and early:
+            counts["unbracketed"] += 1
+
+    try:
+        counted = all(round(result["periods"]) == 1 for result in cycles.values())
+        periods = max((result["periods"] for result in dither.values()), key=lambda p: abs(p - 1.0))
+        error = max(result["clk90_error_ps"] for result in dither.values())
+        power = max(result["power_mw"] for result in dither.values())
+    except KeyError as error:
+        raise MeasureError(f"a cycle run lacks {error.args[0]}") from error
+    settled_both = min(settled(result) for result in settling.values())
+    corrected = counts["wrong"] == 0 and counts["early"] > 0 and counts["late"] > 0
+    locked = settled_both and counted and corrected and not counts["unbracketed"]
+    return {
+        "locked": int(locked),
+        "tdc_miss_coarse": max(tdc_miss(result) for result in settling.values()),
+        "lock_periods": periods,
+        "clk90_error_ps": error,
+        "power_analog_mw": power,
+        "settle_cycles_low": 8 * settling["low"]["lock_cycles"],
+        "settle_cycles_high": 8 * settling["high"]["lock_cycles"],
+    }, {**counts, "settled": settled_both, "counted": int(counted)}

@@ -88,32 +88,36 @@ every corner (section 4). The whole loop is ``make loop`` at tt. ``doc/loop_runt
 The ``loop`` bench (``benches/loop.py``) checks the loop at each corner in two runs. It first measures the blocks that
 the settling run stands in for, on transistors at that corner and in parallel ngspice runs: one cell at both fine ends
 of every coarse code (the cell deck of the ``cell`` bench), the first edge through the line of ``dll_core`` at coarse
-1 and 6, fine 16, and one TDC pass at 533 MHz. The cell table is mapped onto the line by the offset and slope of the
-two line delays (``doc/notes/loop_check.rst``, failure 2).
+1 and 6, fine 16, the divider at 533 MHz (the deck of the ``div8`` bench), the detector over a phase sweep (the deck
+of the ``bbpd`` bench) and one TDC deck at 533 MHz, whose two passes must capture the same taps. The cell table is
+mapped onto the line by the offset and slope of the two line delays (``doc/notes/loop_check.rst``, failure 2).
 
 The settling run is ``dll_ctrl`` under Icarus around the behavioural loop of ``tb/behav_loop.sv``. Its line
 interpolates the fitted table between the two fine ends, its TDC returns the taps that the transistor TDC captured,
-and its divider and detector are ideal. It starts from the low and the high preset and runs until lock, then 64
-control cycles more, and gives the TDC code, the cycle of lock, any drop of LOCK, and the shortest and longest code of
-the hold, which is the dither pair.
+its divider has the later of the measured divider edge delays, and its detector flips at the measured offset. It
+starts from the low and the high preset and runs until lock, then 64 control cycles more, and gives the TDC code,
+the cycle of lock, any drop of LOCK, and the shortest and longest code of the hold, which is the dither pair.
 
-Ten reference cycles of ``dll_core`` on transistors then run at each code of the dither pair and at two fine units
-below and above it, with the code registers started at that code and the code lines held by the kit buffers that the
-logic drives them with. These runs start from the preset voltages without an operating point, and the reference
-starts after 6 ns of rest (``doc/notes/loop_check.rst``, failure 3). Each run gives the line delay of the first edge in periods (a line that holds two periods
-reads 2), the CLK90 error of every cycle, the detector decision of every cycle against the phase error at the
-detector, and the supply power over the last four cycles.
+Ten reference cycles of ``dll_core`` on transistors then run at each code of the dither pairs of both starts, and at
+two fine units below and above the pair of the low start, with the code registers started at that code and the code
+lines held by the kit buffers that the logic drives them with. These runs start from the preset voltages without an
+operating point. The reference starts after 6 ns of rest, and a run fails if any cell output moves in the last
+1.5 ns of it (``doc/notes/loop_check.rst``, failure 3). Each run gives the line delay of the first edge in periods (a
+line that holds two periods reads 2), the CLK90 error of cycles 2 to 8, the detector decision of every cycle against
+the phase error at the detector, and the supply power over the last four cycles.
 
-The figures are taken as follows.
+The figures are taken as follows (``tworun.figures``). A decision is judged where the phase error is 10 ps or more,
+as in the ``bbpd_decisions`` row.
 
 =================== ================================================================================================
 Figure              Run and rule
 =================== ================================================================================================
 ``locked``          1 when both settling runs lock and hold without a drop or a range flag, every transistor run
-                    counts one period, and no detector decision has the wrong sign where the phase error is 10 ps or
-                    more, with at least one such decision of each sign
-``tdc_miss_coarse`` settling runs: the TDC code against the published coarse code in lock
-``lock_periods``    transistor runs at the dither pair, the value furthest from 1
-``clk90_error_ps``  transistor runs at the dither pair, the worst cycle
-``power_analog_mw`` transistor runs at the dither pair, the larger; the logic's share is not in it
+                    counts one period, no judged decision has the wrong sign, at least one judged decision of each
+                    sign was made, and the shorter code of each dither pair is never judged late nor the longer one
+                    early
+``tdc_miss_coarse`` settling runs: the TDC code against the published coarse code in lock, the larger
+``lock_periods``    transistor runs at the dither pairs, the value furthest from 1
+``clk90_error_ps``  transistor runs at the dither pairs, the worst cycle
+``power_analog_mw`` transistor runs at the dither pairs, the larger; the logic's share is not in it
 =================== ================================================================================================

@@ -262,11 +262,70 @@ into 30 um of gate, ``dlxtp_1``, ``buf_2``) in decks of its own, so its delays a
      - A start of the whole loop costs about 80 minutes of one thread, over 30 minutes at tt as well, so the
        two-run form is needed at every corner, and CI runs longer than its 30-minute aim.
      - serious
-     - The whole loop runs at tt only, as the first transistor lock, with its wall time recorded; the two-run form
-       for every corner is pending.
-     - ``doc/loop_runtime.rst``; pending ``loop_two_run_form``.
+     - The ``loop`` bench takes the two-run form at every corner, tt included, and the whole loop is ``make loop``.
+     - ``loop`` bench at every corner; ``doc/loop_runtime.rst``.
 
 The reviewer also worked the following cases and found that they held: the one-inverter overlap of the master and
 the cells 1 and 3 slaves, the five-inverter gap before the cells 2 and 4 slaves close, the low preset at every corner
 and both frequencies, a code change at code 0, the high preset at 533 MHz, the hold margin in lock at ff_cold, and the
 step to 493 MHz.
+
+6. Review of the two-run loop check (L1 to L7)
+==============================================
+
+The two-run form of the loop check (``doc/design.rst``, section 4) was read by a reviewer who had the specification
+and the change, and who ran the unit tests and short Python cases against the figure code but no simulation. The
+table lists what was found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - Nothing required the dither pair to be in lock on transistors. A pair one fine unit long (both codes judged
+       late) still gave ``locked`` = 1 when the outer runs gave one judged decision of each sign.
+     - serious
+     - The shorter code of each dither pair must never be judged late, nor the longer one early.
+     - ``tests/test_tworun.py`` (``test_figures_not_locked``); ``loop`` bench at every corner.
+   * - L2
+     - The behavioural divider had a fixed 150 ps delay and the detector no offset, so they were not fitted to their
+       benches at the corner.
+     - minor
+     - The bench runs the ``div8`` and ``bbpd`` decks at the corner and passes the divider delay and the detector
+       offset to the settling run.
+     - ``tests/test_tworun.py`` (``test_behav_offset_moves_the_lock``); ``loop`` bench.
+   * - L3
+     - The code that composes the figures had no tests, so a test suite that passed would not catch ``or`` for
+       ``and`` in the lock rule, a dropped supply factor or a moved window.
+     - minor
+     - The composition is ``tworun.figures``, and the analysis of one cycle run has a known-answer test.
+     - ``tests/test_tworun.py``.
+   * - L4
+     - Only the first of the two TDC passes was read, so a second pass with other taps went unseen.
+     - minor
+     - Both passes must capture the same taps, or the bench fails.
+     - ``loop`` bench.
+   * - L5
+     - Short or long ``+taps`` strings, an eleventh table line and a fractional fine code were accepted.
+     - minor
+     - The settling run rejects them, and the line scaling takes integer fine codes only.
+     - ``tests/test_tworun.py`` (``test_behav_rejects_*``, ``test_scale_to_line_garbled_fails``).
+   * - L6
+     - The rest check watched the line output for 1 ns, less than the line delay, so an edge still inside the line
+       could pass it and be counted as the first edge.
+     - minor
+     - All four cell outputs must rest low for the last 1.5 ns before the reference, longer than one cell delay.
+     - ``tests/test_tworun.py`` (``test_cycle_run_with_a_stray_edge_fails``).
+   * - L7
+     - The design text claimed the CLK90 error of every cycle and outer codes around both pairs.
+     - minor
+     - The text now says cycles 2 to 8 and the pair of the low start.
+     - ``doc/design.rst``, section 4.
+
+The reviewer found no swap of sign between the detector, the logic and the behavioural detector, found the carry of
+``tworun.offset_code`` equal to two steps of ``dll_ctrl`` for every code, and found the tap order of ``+taps`` right.

@@ -1,32 +1,44 @@
 Loop run time
-======================================  ======  =========  =========  ==============================
-Run                                     Cycles  Simulated  Wall time  Sharing the machine
-======================================  ======  =========  =========  ==============================
-Diagnostic start, both presets          90      168.9 ns   33.3 min   two loop starts, short benches
-Full start, both presets, final CI run  256     480.3 ns   83.0 min   other benches, first 25 min
-======================================  ======  =========  =========  ==============================
+=============
+
+1. Runs
+-------
+
+The table below gives the wall time of the loop runs made so far, on one ngspice thread a run. The whole form is
+``make loop``. The two-run form is the ``loop`` bench of ``signoff/dll.toml``, and its rows below are single-corner
+``signoff sim`` runs of the committed bench (ec21e19), each alone on the machine with no other bench.
+
+================================================  ======  ========================  =========
+Run                                               Corner  Simulated                 Wall time
+================================================  ======  ========================  =========
+Whole form, both presets, 90 cycles, diagnostic   tt      168.9 ns a start          33.3 min
+Whole form, both presets, 256 cycles, CI f577ca4  tt      480.3 ns a start          83.0 min
+Two-run form, ``signoff sim``                     ff_cold 25.2 ns a cycle run           6.5 min
+================================================  ======  ========================  =========
 
 2. Rate
 -------
 
-The full start of the final ``.ci/run`` ran from 19:05 to 20:28 UTC, 10.4 s of wall time for
-each nanosecond of simulated time, against 11.8 s in the diagnostic start, which shared the machine with more runs.
-The single-edge decks that measure the line delay at the final codes took 2.2 minutes more. The wall time of one start
-is over the 30 minutes a corner for which the specification lets the whole loop stand.
+The whole start of the ``.ci/run`` of f577ca4 ran from 19:05 to 20:28 UTC, 10.4 s of wall time for each nanosecond of
+simulated time, against 11.8 s in the diagnostic start, which shared the machine with more runs. The single-edge decks
+that measure the line delay at the final codes took 2.2 minutes more.
+
+In the two-run form at ff_cold the four fitting runs (cell, TDC pass and two first-edge runs of ``dll_core``) took 92
+to 137 s in parallel, the settling runs under Icarus a few seconds, and the four ten-cycle runs of ``dll_core`` 226 to
+237 s in parallel. A ten-cycle run simulates 6 ns of rest and 10.25 reference periods, 25.2 ns in all.
 
 3. Corner plan
 --------------
 
 The specification lets the whole loop stand for a corner only where a start takes 30 minutes or less. A start takes
-more than that at tt, so the two-run form (a behavioural settling run and ten transistor cycles from lock) is needed at
-every corner, and is pending as ``loop_two_run_form``. The whole loop stays at tt as the first lock on transistors.
-The register and TDC blocks hold three quarters of the devices, and they are the first place to look for a cheaper
-deck.
+more than that at tt, so the ``loop`` bench takes the two-run form at every corner, and the whole loop stays at tt as
+``make loop``, the first lock on transistors.
 
 4. Failures
 -----------
 
-The first full start at tt was stopped by the bench's 60-minute time-out in ``signoff/dll.toml`` and gave no figure.
-The time-out now stands at 180 minutes, so a start on a machine shared with the other benches still finishes. The
-first starts that did finish, at 90 cycles, showed the register failure recorded as failure 7 in
-``notes/codereg_failures.rst``.
+The first whole start at tt was stopped by the bench's 60-minute time-out in ``signoff/dll.toml`` and gave no figure,
+so the time-out stands at 180 minutes for ``make loop``. With the whole form as the CI bench, a ``.ci/run`` took about
+100 minutes here and overran the 7,200 s limit of CI (``notes/loop_check.rst``, failure 1). The first two-run runs
+forced the code latches by ``.ic`` through the operating point, which took minutes a run (failure 3). The first runs
+that did finish at 90 cycles showed the register failure recorded as failure 7 in ``notes/codereg_failures.rst``.

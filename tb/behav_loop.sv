@@ -13,11 +13,14 @@ module behav_loop;
     // Without +cells the cell delay is D0 + coarse * STEP + fine * FSTEP, with
     // typical numbers. A +cells file gives the delay at fine 0 and fine 31 for
     // each coarse code, one line "coarse delay0_ps delay31_ps" each, and fine
-    // codes between are interpolated.
+    // codes between are interpolated. +div_delay_ps and +offset_ps set the
+    // divider delay and the detector offset, the phase error at which its
+    // decision flips.
     localparam real D0          = 250.0;
     localparam real STEP        = 100.0;
     localparam real FSTEP       = 4.5;
     localparam real DIV_DELAY   = 150.0;
+    localparam real BIAS        = 50.0;
     localparam int  LOCK_LIMIT  = 64;
     localparam int  HOLD_CYCLES = 64;
 
@@ -30,9 +33,12 @@ module behav_loop;
     real         fine31 [0:10];
     logic [10:0] taps_given;
     bit          taps_fixed;
+    real         div_delay;
+    real         offset;
 
     initial begin
         string path;
+        string taps;
         int    file;
         int    coarse;
         real   delay0;
@@ -42,8 +48,30 @@ module behav_loop;
         if (!$value$plusargs("preset_high=%d", preset)) preset = 0;
         if (!$value$plusargs("step_mhz=%d", step_mhz)) step_mhz = 0;
         if (!$value$plusargs("trace=%d", trace)) trace = 0;
-        taps_fixed = $value$plusargs("taps=%b", taps_given);
+        if (!$value$plusargs("div_delay_ps=%f", div_delay)) div_delay = DIV_DELAY;
+        if (!$value$plusargs("offset_ps=%f", offset)) offset = 0.0;
+        if (div_delay <= 0.0 || offset <= -BIAS || offset >= BIAS) begin
+            $display("behav: error, divider delay %0.1f ps or offset %0.1f ps out of range",
+                     div_delay, offset);
+            $finish;
+        end
         period = 1.0e6 / freq_mhz;
+
+        // taps, tap 10 first
+        taps_fixed = $value$plusargs("taps=%s", taps);
+        if (taps_fixed) begin
+            if (taps.len() != 11) begin
+                $display("behav: error, +taps has %0d bits, not 11", taps.len());
+                $finish;
+            end
+            for (int j = 0; j < 11; j++) begin
+                if (taps[10 - j] != "0" && taps[10 - j] != "1") begin
+                    $display("behav: error, +taps=%0s is not binary", taps);
+                    $finish;
+                end
+                taps_given[j] = (taps[10 - j] == "1");
+            end
+        end
 
         for (int k = 0; k <= 10; k++) begin
             fine0[k]  = D0 + STEP * k;
@@ -62,6 +90,10 @@ module behav_loop;
                 end
                 fine0[k]  = delay0;
                 fine31[k] = delay31;
+            end
+            if ($fscanf(file, "%d", coarse) == 1) begin
+                $display("behav: error, %0s has more than ten lines", path);
+                $finish;
             end
             $fclose(file);
             fine0[10]  = 2.0 * fine0[9] - fine0[8];
@@ -96,7 +128,7 @@ module behav_loop;
             clk_ctrl  <= 1'b0;
         end else begin
             div_count <= div_count + 2'd1;
-            if (div_count == 2'd3) clk_ctrl <= #(DIV_DELAY) ~clk_ctrl;
+            if (div_count == 2'd3) clk_ctrl <= #(div_delay) ~clk_ctrl;
         end
     end
 
@@ -174,12 +206,17 @@ module behav_loop;
     // Detector and TDC
     // -------------------------------------------------------------------------
 
+    // CLK360 and the sampling strobe are both delayed, so that an offset of
+    // either sign reads CLK360 at CLK0 plus the offset.
     logic decided;
+    logic clk360_late;
+    logic strobe;
 
-    always @(posedge clk0) begin
-        decided <= clk360;
-        early   <= decided;
-    end
+    always @(clk360) clk360_late <= #(BIAS) clk360;
+    always @(clk0)   strobe      <= #(BIAS + offset) clk0;
+
+    always @(posedge strobe) decided <= clk360_late;
+    always @(posedge clk0)   early   <= decided;
 
     // Tap j sits at the line delay of coarse j and fine 0, unless +taps gives
     // the taps that the transistor TDC captured.

@@ -240,7 +240,7 @@ def test_scale_to_line_in_either_order():
 @pytest.mark.parametrize("lines", [{(1, 16): 1.3e-9}, {(1, 16): 1.3e-9, (1, 17): float("nan")},
                                    {(1, 16): 1.3e-9, (12, 16): 3e-9},
                                    {(1, 16): 1.3e-9, (6, 16): 1.3e-9},
-                                   {(1, 16): 1.3e-9, (1, 16.0): 1.3e-9}])
+                                   {(1, 16): 1.3e-9, (6, 16.5): 3e-9}])
 def test_scale_to_line_garbled_fails(lines):
     with pytest.raises(tworun.MeasureError):
         tworun.scale_to_line(tworun.fit_cells(cell_delays()), lines)
@@ -318,3 +318,158 @@ def test_decisions_skip_edges_before_the_reference():
     assert np.allclose(dts, -15e-12, atol=2e-12) and set(bits) == {1}
     with pytest.raises(tworun.MeasureError, match="from ref"):
         tworun.decisions(time, ref, fb, VDD * np.ones_like(time), VDD, T)
+
+
+# ------------------------------------------------------------------------------
+# Behavioural settling run inputs
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("taps", ["1111", "100000001111", "0000000111x"])
+def test_behav_rejects_garbled_taps(tmp_path, taps):
+    output = run_behav(tmp_path, tworun.cells_text(tworun.fit_cells(cell_delays())), taps=taps)
+    assert "behav: error" in output
+    with pytest.raises(behav_loop.LoopError):
+        behav_loop.parse(output)
+
+
+def test_behav_rejects_a_long_table(tmp_path):
+    text = tworun.cells_text(tworun.fit_cells(cell_delays())) + "10 1100 1200\n"
+    with pytest.raises(behav_loop.LoopError):
+        behav_loop.parse(run_behav(tmp_path, text))
+
+
+@pytest.mark.parametrize("offset, low", [(-30.0, (3, 3)), (30.0, (3, 7)), (0.0, (3, 5))])
+def test_behav_offset_moves_the_lock(tmp_path, offset, low):
+    # An offset of -30 ps reads CLK360 early only when it leads by 30 ps, so
+    # the line settles 30 ps (two units) short of the period, and +30 ps long.
+    rows = tworun.fit_cells(cell_delays())
+    cells = tmp_path / "cells.txt"
+    cells.write_text(tworun.cells_text(rows))
+    image = tmp_path / "behav.vvp"
+    subprocess.run(["iverilog", "-g2012", "-s", "behav_loop", "-o", str(image)]
+                   + [str(ROOT / name) for name in loop.BEHAV_SOURCES], check=True)
+    run = subprocess.run(["vvp", "-n", str(image), "+freq_mhz=533", f"+cells={cells}",
+                          "+taps=00000001111", f"+offset_ps={offset}"],
+                         capture_output=True, text=True)
+    result = behav_loop.parse(run.stdout)
+    assert tworun.settled(result) == 1
+    assert tworun.dither_codes(result)[0] == low
+
+
+# ------------------------------------------------------------------------------
+# Figures of the check
+# ------------------------------------------------------------------------------
+
+def run(error_ps, bit, periods=1.0, clk90=2.0, power=3.0, count=8):
+    return {"dts": np.full(count, error_ps * 1e-12), "bits": np.full(count, bit),
+            "periods": periods, "clk90_error_ps": clk90, "power_mw": power}
+
+
+def good_cycles():
+    return {"dither_low_low": run(-5, 1, 0.997, 1.5, 3.1), "dither_low_high": run(8, 0, 1.004, 2.5, 3.2),
+            "outer_low": run(-30, 1, 0.98, 9.0, 3.0), "outer_high": run(40, 0, 1.02, 11.0, 3.3)}
+
+
+def test_figures_of_a_locked_check():
+    values, counts = tworun.figures({"low": SETTLED, "high": SETTLED}, good_cycles())
+    assert values["locked"] == 1
+    assert values["lock_periods"] == pytest.approx(1.004)
+    assert values["clk90_error_ps"] == pytest.approx(2.5)
+    assert values["power_analog_mw"] == pytest.approx(3.2)
+    assert values["settle_cycles_low"] == 128 and values["tdc_miss_coarse"] == 0
+    assert (counts["early"], counts["late"], counts["wrong"]) == (8, 8, 0)
+
+
+def test_figures_take_the_worst_in_either_order():
+    cycles = good_cycles()
+    cycles["dither_low_low"] = run(-5, 1, 0.97, 4.0, 3.6)
+    for order in (list(cycles.items()), list(reversed(cycles.items()))):
+        values, _ = tworun.figures({"low": SETTLED, "high": SETTLED}, dict(order))
+        assert values["lock_periods"] == pytest.approx(0.97)
+        assert values["clk90_error_ps"] == pytest.approx(4.0)
+        assert values["power_analog_mw"] == pytest.approx(3.6)
+
+
+@pytest.mark.parametrize("change", [
+    {"dither_low_low": run(12, 0), "dither_low_high": run(26, 0), "outer_low": run(-16, 1)},
+    {"dither_low_low": run(-26, 1), "dither_low_high": run(-12, 1), "outer_high": run(16, 0)},
+    {"outer_low": run(-30, 0)},
+    {"outer_low": run(-8, 1)},
+    {"dither_low_high": run(8, 0, periods=2.0)},
+])
+def test_figures_not_locked(change):
+    values, _ = tworun.figures({"low": SETTLED, "high": SETTLED}, {**good_cycles(), **change})
+    assert values["locked"] == 0
+
+
+def test_figures_not_locked_without_settling():
+    values, _ = tworun.figures({"low": SETTLED, "high": {**SETTLED, "drops": 2}}, good_cycles())
+    assert values["locked"] == 0
+
+
+def test_figures_tdc_miss_takes_the_worse_start():
+    values, _ = tworun.figures({"low": SETTLED, "high": {**SETTLED, "tdc_code": 5}}, good_cycles())
+    assert values["tdc_miss_coarse"] == 2
+
+
+@pytest.mark.parametrize("drop", ["outer_low", "outer_high", "dither_low_low"])
+def test_figures_missing_run_fails(drop):
+    cycles = good_cycles()
+    del cycles[drop]
+    if drop.startswith("dither"):
+        del cycles["dither_low_high"]
+    with pytest.raises(tworun.MeasureError):
+        tworun.figures({"low": SETTLED, "high": SETTLED}, cycles)
+
+
+def test_figures_missing_start_fails():
+    with pytest.raises(tworun.MeasureError):
+        tworun.figures({"low": SETTLED}, good_cycles())
+
+
+# ------------------------------------------------------------------------------
+# One cycle run from its table
+# ------------------------------------------------------------------------------
+
+def write_cycles(folder, late=10e-12, clk90_late=3e-12, stray=None):
+    from tests.test_loop import write
+    stop = loop.QUIET + T / 4 + loop.TEN_CYCLES * T
+    time = np.arange(0.0, stop + 1e-12, 2e-12)
+    first = loop.QUIET + T / 4 + 0.1e-9
+    line = clock(time, first)
+    table = {"time": time, "v(clk0_o)": clock(time, first + 50e-12),
+             "v(clk90_o)": clock(time, first + 50e-12 + T / 4 + clk90_late),
+             "v(xcore.clk0_line)": line, "v(xcore.clk0_pd)": line,
+             "v(xcore.clk90)": clock(time, first + T / 4),
+             "v(xcore.clk180)": clock(time, first + T / 2),
+             "v(xcore.clk270)": clock(time, first + 3 * T / 4),
+             "v(xcore.clk360)": clock(time, first + T + late),
+             "v(early)": VDD * np.ones_like(time) * (late < 0)}
+    if stray is not None:
+        table["v(xcore.clk180)"] = np.where(np.abs(time - stray) < 0.1e-9, VDD,
+                                            table["v(xcore.clk180)"])
+    write(folder / "cycles.txt", table)
+    return "power_core_mw = -1.0e-3\npower_line_mw = -0.5e-3\n"
+
+
+@pytest.mark.parametrize("late", [10e-12, -25e-12])
+def test_cycle_run_known_answer(tmp_path, late):
+    log = write_cycles(tmp_path, late=late)
+    result = loop.analyse_cycles(where_at(tmp_path), tmp_path, log)
+    assert result["periods"] == pytest.approx(1 + late / T, abs=2e-3)
+    assert result["clk90_error_ps"] == pytest.approx(3.0, abs=0.5)
+    assert np.allclose(result["dts"], late, atol=2e-12)
+    assert set(result["bits"]) == {int(late < 0)}
+    assert result["power_mw"] == pytest.approx(1.5 * VDD, rel=1e-6)
+
+
+def test_cycle_run_with_a_stray_edge_fails(tmp_path):
+    log = write_cycles(tmp_path, stray=loop.QUIET - 0.5e-9)
+    with pytest.raises(tworun.MeasureError, match="moved"):
+        loop.analyse_cycles(where_at(tmp_path), tmp_path, log)
+
+
+def test_cycle_run_without_power_fails(tmp_path):
+    write_cycles(tmp_path)
+    with pytest.raises(tworun.MeasureError, match="supply"):
+        loop.analyse_cycles(where_at(tmp_path), tmp_path, "")

@@ -39,4 +39,6 @@ operating point (``uic``) and start from the preset voltages, with every node no
 reference low while the line flushes what that start leaves in it. The bench fails a run whose line output moves in
 the last nanosecond before the reference starts, or is high then. A first hold of 3 ns failed that check at ff_cold,
 where a transition left over from the start came out of the line at coarse 6 after 2.0 ns, so the hold is now 6 ns,
-more than the line delay at coarse 6 at ss_hot.
+more than the line delay at coarse 6 at ss_hot. A check on the line output alone could miss an edge still inside the
+line, so the bench now requires all four cell outputs to rest low for the last 1.5 ns, longer than one cell delay at
+the codes it runs.

@@ -1,0 +1,56 @@
+# ------------------------------------------------------------------------------
+# test_spice.py : run scheduling of bench decks
+# ------------------------------------------------------------------------------
+from types import SimpleNamespace
+
+import pytest
+
+from benches import spice
+
+
+class FakeRun:
+    def __init__(self, name, log, steps, code):
+        self.name, self.log, self.steps, self.code = name, log, steps, code
+
+    def poll(self):
+        self.steps -= 1
+        return None if self.steps > 0 else self.code
+
+
+def fake(monkeypatch, tmp_path, steps, codes=None):
+    running, log = set(), []
+    codes = codes or {}
+
+    def start(where, name, text):
+        running.add(name)
+        log.append(sorted(running))
+        return FakeRun(name, log, steps[name], codes.get(name, 0)), tmp_path / name
+
+    def finish(process, folder, name):
+        running.discard(name)
+        if process.code:
+            raise spice.SimError(f"{name}: ngspice exit {process.code}")
+        return f"log of {name}"
+
+    monkeypatch.setattr(spice, "start", start)
+    monkeypatch.setattr(spice, "finish", finish)
+    monkeypatch.setattr(spice.time, "sleep", lambda seconds: None)
+    return log
+
+
+def test_heavy_runs_one_at_a_time(monkeypatch, tmp_path):
+    steps = {"core_a": 3, "core_b": 2, "cell": 1, "tdc": 5, "div": 1}
+    log = fake(monkeypatch, tmp_path, steps)
+    done = spice.run_jobs(SimpleNamespace(), {name: "" for name in steps},
+                          heavy=["core_a", "core_b"], limit=3)
+    assert set(done) == set(steps) and done["tdc"][1] == "log of tdc"
+    assert all(len(state) <= 3 for state in log)
+    assert not any({"core_a", "core_b"} <= set(state) for state in log)
+    assert log[0] == ["core_a"]
+
+
+def test_a_failed_run_fails_after_the_others_end(monkeypatch, tmp_path):
+    steps = {"a": 1, "b": 4, "c": 1, "d": 1}
+    fake(monkeypatch, tmp_path, steps, codes={"a": 137})
+    with pytest.raises(spice.SimError, match="a: ngspice exit 137"):
+        spice.run_jobs(SimpleNamespace(), {name: "" for name in steps}, limit=2)
