@@ -42,3 +42,12 @@ where a transition left over from the start came out of the line at coarse 6 aft
 more than the line delay at coarse 6 at ss_hot. A check on the line output alone could miss an edge still inside the
 line, so the bench now requires all four cell outputs to rest low for the last 1.5 ns, longer than one cell delay at
 the codes it runs.
+
+4. Out of memory in CI
+----------------------
+
+In the first ``.ci/run`` of the two-run form, ngspice runs of the loop bench at tt ended with exit -9, killed by the
+kernel for want of memory. Each ``dll_core`` run holds about 2.2 GB on the kit's continuous models, the TDC bench's line
+deck about 4 GB, and the bench started four ``dll_core`` runs at once at each of three corners, beside the other
+benches, on a machine of 23 GB. The bench now runs at most three decks at once at a corner and only one ``dll_core``
+run among them (``spice.run_jobs``). In the next ``.ci/run`` the machine's used memory peaked at 19.1 GB.

@@ -28,9 +28,9 @@ NAND mirror coarse line (nine stages) and a fine unit of 31 switched MOS capacit
 ## 2. Results
 
 The figures below come from the schematic (no layout is drawn yet), in the `signoff run signoff/dll.toml` of one
-`.ci/run` on a clean clone. Each row gives the worst value over the corners its bench runs (tt, ss_hot at 1.71 V and
-125 °C, ff_cold at 1.89 V and -40 °C) and names the bench. The whole loop runs at tt only (section 2.1). What is not met
-or not built is listed in `signoff/pending`.
+`.ci/run` on a clean clone of commit d3cb3b2. Each row gives the worst value over the corners its bench runs (tt, ss_hot at 1.71 V and
+125 °C, ff_cold at 1.89 V and -40 °C) and names the bench. The loop rows come from the two-run form of the loop check
+at every corner (section 2.1). What is not met or not built is listed in `signoff/pending`.
 
 | Row                  | Limit          | Bench    | Worst corner | Value      | Status  |
 |----------------------|----------------|----------|--------------|------------|---------|
@@ -39,9 +39,10 @@ or not built is listed in `signoff/pending`.
 | fine_step            | ≤ 12 ps        | cell     | ss_hot       | 7.31 ps    | met     |
 | fine_range           | ≥ 1.2 coarse   | cell     | ss_hot       | 1.40       | met     |
 | lock_typical         | locked         | loop     | tt           | 1          | met     |
-| tdc_landing          | ≤ 1 coarse     | loop     | tt           | 0          | met at tt |
-| one_period           | 0.95 to 1.05 T | loop     | tt           | 0.997 T    | met at tt |
-| clk90_error          | ≤ 25 ps        | loop     | tt           | 2.35 ps    | met at tt |
+| lock_every_corner    | locked         | loop     | all          | 1          | met     |
+| tdc_landing          | ≤ 1 coarse     | loop     | all          | 0          | met     |
+| one_period           | 0.95 to 1.05 T | loop     | tt           | 1.011 T    | met     |
+| clk90_error          | ≤ 25 ps        | loop     | tt           | 5.12 ps    | met     |
 | power                | ≤ 8 mW         | loop     | tt           | 3.16 mW, analog part | pending |
 | tdc_one_shot         | 0 changes      | tdc      | tt, ss_hot   | 0          | met     |
 | tdc_thermometer      | 0 bubbles      | tdc      | tt, ss_hot   | 0          | met     |
@@ -58,27 +59,50 @@ or not built is listed in `signoff/pending`.
 The rows from `tdc_one_shot` down are the project's own block rows. The phases, line, jitter, model, agree, logic and
 flow rows wait for their benches.
 
-### 2.1 Lock at tt
+### 2.1 Loop check at every corner
 
-The `loop` bench runs `dll_core` on transistors with `dll_ctrl` in d_cosim at 533 MHz, fed through 50 ohms with
-60 ps edges, from the low preset (all codes zero) and the high preset (all codes one) in two parallel ngspice runs of
-256 reference cycles. In the final `.ci/run` both starts loaded coarse code 3 from the TDC, which is also the code
-they locked on, raised LOCK after 128.5 reference cycles and held it to the end, dithering between fine codes 5 and 6.
-The line delay in lock was 0.997 of a period, the worst CLK90 error over the last 64 cycles was 2.35 ps, and the
-transistor part of the power in lock was 3.16 mW (the logic's own share is not in it yet, so the power row stays
-pending). The code latches start at the preset code, because they have no reset (`codereg_reset` in the pending
-list). One start took 83 minutes of wall time on one ngspice thread (`doc/loop_runtime.rst`), so the loop at ss_hot and ff_cold
-waits for the two-run form. The plot below comes from that run's traces (`benches/plot_lock.py`). The two starts
-overlap from the TDC load onwards.
+One start of the whole transistor loop takes over 80 minutes of one ngspice thread, and the specification lets the
+whole loop stand only where that takes 30 minutes or less a corner. The `loop` bench therefore checks the loop in two
+runs at each corner (`doc/design.rst`, section 4). A settling run of `dll_ctrl` under Icarus starts from both presets
+and locks. Its line is fitted to transistor runs of the cell and of `dll_core` at that corner, its divider delay and
+detector offset come from the decks of the `div8` and `bbpd` benches, and its TDC returns the taps of a transistor TDC
+pass. Ten reference cycles of `dll_core` on transistors then run at the two codes the settling run dithers between and
+at two fine units outside them. They show that the line holds one period, not two, and that the detector asks for a
+longer line where CLK360 is early and a shorter one where it is late. The table below gives the figures of each corner
+from the same `.ci/run`. The phase errors are those of the transistor runs at the two dither codes, and the settling
+time counts reference cycles from the release of reset in the settling run.
+
+| Corner  | TDC code | Dither pair | Settling, low / high preset | Phase error at the pair | Line delay | CLK90 error | Analog power |
+|---------|----------|-------------|-----------------------------|-------------------------|------------|-------------|--------------|
+| tt      | 3        | 3/5, 3/6    | 128 / 128 cycles            | +5.2, +21.2 ps          | 1.011 T    | 5.12 ps     | 3.16 mW      |
+| ss_hot  | 1        | 1/18, 1/19  | 144 / 144 cycles            | -7.3, +18.6 ps          | 1.008 T    | 4.62 ps     | 2.79 mW      |
+| ff_cold | 4        | 4/13, 4/14  | 144 / 144 cycles            | -9.7, +8.6 ps           | 0.995 T    | 2.66 ps     | 3.68 mW      |
+
+At tt both dither codes read late on transistors, the shorter one by 5.2 ps, inside the 10 ps band in which the check
+judges no decision, so the pair that the transistors settle on may lie one fine code lower. The fitted divider
+delays were 371, 495 and 295 ps and the detector offsets -2.1, -1.1 and -4.1 ps (tt, ss_hot, ff_cold).
+
+### 2.2 Whole loop at tt
+
+`make loop` runs `dll_core` on transistors with `dll_ctrl` in d_cosim at 533 MHz, fed through 50 ohms with 60 ps
+edges, from the low preset (all codes zero) and the high preset (all codes one) in two parallel ngspice runs of 256
+reference cycles. It ran as the `loop` bench in the `.ci/run` of commit f577ca4, with the circuits and logic of this
+release. Its script has been reorganised since (the preset and edge functions are now shared with the two-run form and
+covered by unit tests), and `make loop` has not been run after that. Both starts loaded coarse code 3 from the TDC, which is also the code they locked on, raised LOCK after 128.5
+reference cycles and held it to the end, dithering between fine codes 5 and 6. The line delay in lock was 0.997 of a
+period, the worst CLK90 error over the last 64 cycles was 2.35 ps, and the transistor part of the power in lock was
+3.16 mW. The code latches start at the preset code, because they have no reset (`codereg_reset` in the pending list).
+One start took 83 minutes of wall time on one ngspice thread (`doc/loop_runtime.rst`). The plot below comes from that
+run's traces (`benches/plot_lock.py`). The two starts overlap from the TDC load onwards.
 
 ![Lock transient at tt, 533 MHz](doc/lock_tt_533.png)
 
 
 ## 3. Quick start
 
-Two commands set up a fresh machine and run the work. The first runs the main job, the locked loop at the typical
-corner, and writes the lock plot `doc/lock_tt_533.png`. The second builds everything from source and runs the tests and
-the sign-off.
+Two commands set up a fresh machine and run the work. The first runs the main job, the whole locked loop at the
+typical corner (about 85 minutes), and writes the lock plot `doc/lock_tt_533.png`. The second builds everything from
+source and runs the tests and the sign-off.
 
 ```
 python3 -m pip install -r requirements.txt && make loop
@@ -105,7 +129,7 @@ The table below lists the folders.
 | `cells/`   | SPICE subcircuits, one block a file, leaves and the parents `dll_cell`, `dll_line`, `dll_core` |
 | `rtl/`     | `dll_ctrl` and its submodules, the d_cosim wrapper `dll_cosim`             |
 | `benches/` | bench scripts that `signoff` runs, measurement code, the walking-ones deck |
-| `tb/`      | behavioural loop for debugging (`make behav`), never a sign-off bench     |
+| `tb/`      | behavioural loop: typical numbers for debugging (`make behav`), a line fitted at the corner in the settling run of the `loop` bench |
 | `signoff/` | `dll.toml`, the locked `dll.limits.toml`, `pending`                       |
 | `doc/`     | design review record, design notes, plots                                  |
 | `tests/`   | pytest suite, `cases/`, `fixtures/` and `faults/` (planted test bugs)      |
