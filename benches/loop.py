@@ -292,6 +292,15 @@ def analyse_start(where, folder, log):
     rises90 = waves.crossings(time, table["v(clk90_o)"], vdd / 2, "rise")
     error = loopmeasure.clk90_error_ps(rises0, rises90, t, stop - LOCKED_CYCLES * t, stop - t)
 
+
+    return {"locked": locked, "tdc_code": tdc_code, "coarse": coarse_a, "fine": fine_a,
+            "coarse_b": coarse_b, "fine_b": fine_b, "clk90_error_ps": error,
+            "power_mw": log_power(log, vdd),
+            "lock_cycles": lock_cycles(time, table["v(logic_lock)"], vdd, t)}
+
+
+def log_power(log, vdd):
+    """Core plus line supply power in mW from the averaged currents in a run log."""
     power = {}
     for line in log.splitlines():
         for name in ("power_core_mw", "power_line_mw"):
@@ -299,11 +308,7 @@ def analyse_start(where, folder, log):
                 power[name] = -float(line.split("=")[1]) * vdd * 1e3
     if len(power) != 2:
         raise loopmeasure.MeasureError("supply currents missing from the log")
-
-    return {"locked": locked, "tdc_code": tdc_code, "coarse": coarse_a, "fine": fine_a,
-            "coarse_b": coarse_b, "fine_b": fine_b, "clk90_error_ps": error,
-            "power_mw": power["power_core_mw"] + power["power_line_mw"],
-            "lock_cycles": lock_cycles(time, table["v(logic_lock)"], vdd, t)}
+    return power["power_core_mw"] + power["power_line_mw"]
 
 
 def lock_cycles(time, lock, vdd, t):
@@ -430,15 +435,8 @@ def analyse_cycles(where, folder, log):
     error = loopmeasure.clk90_error_ps(out0, out90, t, QUIET + 2 * t, stop - t)
     dts, bits = tworun.decisions(time, table["v(xcore.clk0_pd)"], table["v(xcore.clk360)"],
                                  table["v(early)"], vdd, t, QUIET + t / 4)
-    power = {}
-    for line in log.splitlines():
-        for name in ("power_core_mw", "power_line_mw"):
-            if line.startswith(name + " ="):
-                power[name] = -float(line.split("=")[1]) * vdd * 1e3
-    if len(power) != 2:
-        raise loopmeasure.MeasureError("supply currents missing from the log")
     return {"periods": periods, "clk90_error_ps": error, "dts": dts, "bits": bits,
-            "power_mw": power["power_core_mw"] + power["power_line_mw"]}
+            "power_mw": log_power(log, vdd)}
 
 
 def fit_line(where):
