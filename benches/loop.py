@@ -451,7 +451,9 @@ def fit_line(where):
                                        div8.body(where, MHZ, "fit_div")),
                  "fit_detector": spice.deck(where, "* detector sweep",
                                             bbpd.body(where, "fit_detector"))})
-    runs = spice.run_jobs(where, jobs, heavy=[name for name in jobs if name.startswith("fit_line")])
+    sizes = {name: spice.CORE_GB for name in jobs if name.startswith("fit_line")}
+    sizes["fit_tdc"] = spice.TDC_GB
+    runs = spice.run_jobs(where, jobs, sizes)
     folders = {name: folder for name, (folder, _) in runs.items()}
 
     table = waves.read_table(folders["fit_cells"] / "cell.txt")
@@ -530,7 +532,7 @@ def two_run(where):
     codes["outer_low"] = tworun.offset_code(*low, -OUTER_UNITS)
     codes["outer_high"] = tworun.offset_code(*high, OUTER_UNITS)
     runs = spice.run_jobs(where, {name: cycle_deck(where, *code) for name, code in codes.items()},
-                          heavy=list(codes))
+                          {name: spice.CORE_GB for name in codes})
     cycles = {name: analyse_cycles(where, folder, log) for name, (folder, log) in runs.items()}
 
     for name, result in cycles.items():

@@ -11,6 +11,11 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
+try:
+    from benches import memory
+except ImportError:
+    import memory
+
 ROOT = Path(__file__).resolve().parent.parent
 
 SPICEINIT = """\
@@ -22,6 +27,11 @@ set ngbehavior=hsa
 set wr_singlescale
 set wr_vecnames
 """
+
+
+# peak memory of the large decks on the kit's continuous models, GB
+CORE_GB = 2.4
+TDC_GB = 4.2
 
 
 class SimError(RuntimeError):
@@ -86,46 +96,50 @@ def finish(process, folder, name):
     return log
 
 
-def run_jobs(where, jobs, heavy=(), limit=3):
-    """Runs decks by name, at most `limit` at a time and one of the `heavy`
-    ones at a time, and returns each run's folder and log.
+def run_jobs(where, jobs, gigabytes=None, limit=3):
+    """Runs decks by name, at most `limit` at a time, and returns each run's
+    folder and log.
 
-    A dll_core deck holds over 2 GB on the kit's continuous models, so the
-    benches of three corners running together must not start many at once."""
+    `gigabytes` gives the peak memory of the large decks. Each deck of
+    memory.HEAVY_GB or more starts only once it holds that much of the
+    machine-wide pool, which it gives back when it ends."""
+    gigabytes = gigabytes or {}
     waiting = list(jobs)
     running = {}
     done = {}
     failures = []
     while waiting or running:
-        busy = any(name in heavy for name in running)
         for name in list(waiting):
             if len(running) >= limit:
                 break
-            if name in heavy and busy:
-                continue
-            running[name] = start(where, name, jobs[name])
+            token = None
+            if gigabytes.get(name, 0) >= memory.HEAVY_GB:
+                token = memory.Token(gigabytes[name])
+                if not token.try_acquire():
+                    continue
+            running[name] = start(where, name, jobs[name]) + (token,)
             waiting.remove(name)
-            busy = busy or name in heavy
-        for name, (process, folder) in list(running.items()):
+        for name, (process, folder, token) in list(running.items()):
             if process.poll() is None:
                 continue
             del running[name]
+            if token is not None:
+                token.release()
             try:
                 done[name] = (folder, finish(process, folder, name))
             except SimError as error:
                 failures.append(str(error))
                 waiting.clear()
-        if running:
+        if running or waiting:
             time.sleep(1)
     if failures:
         raise SimError("; ".join(failures))
     return done
 
 
-def simulate(where, name, text):
+def simulate(where, name, text, gigabytes=0.0):
     """One ngspice run to completion; returns the folder and log."""
-    process, folder = start(where, name, text)
-    return folder, finish(process, folder, name)
+    return run_jobs(where, {name: text}, {name: gigabytes}, limit=1)[name]
 
 
 def report(figures):

@@ -364,20 +364,18 @@ def read_line(table, vdd):
 # Run
 # ------------------------------------------------------------------------------
 
-def run_pair(where, jobs):
-    started = [(name,) + spice.start(where, name, text) for name, text in jobs]
-    folders = {}
-    for name, process, folder in started:
-        spice.finish(process, folder, name)
-        folders[name] = folder
-    return folders
+def run_pair(where, jobs, gigabytes):
+    runs = spice.run_jobs(where, dict(jobs), {name: gigabytes for name, _ in jobs}, limit=2)
+    return {name: folder for name, (folder, _) in runs.items()}
 
 
 def main():
     where = spice.corner()
     vdd = where.vdd
-    folders = run_pair(where, [(f"tdc_{mhz}", tdc_deck(where, mhz)) for mhz in FREQUENCIES])
-    folders.update(run_pair(where, [("line", line_deck(where)), ("setup", setup_deck(where))]))
+    folders = run_pair(where, [(f"tdc_{mhz}", tdc_deck(where, mhz)) for mhz in FREQUENCIES],
+                       spice.TDC_GB)
+    folders.update(run_pair(where, [("line", line_deck(where)), ("setup", setup_deck(where))],
+                            spice.TDC_GB))
 
     line = read_line(waves.read_table(folders["line"] / "line.txt"), vdd)
     setup = read_setup(waves.read_table(folders["setup"] / "setup.txt"), vdd)

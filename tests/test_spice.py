@@ -38,11 +38,13 @@ def fake(monkeypatch, tmp_path, steps, codes=None):
     return log
 
 
-def test_heavy_runs_one_at_a_time(monkeypatch, tmp_path):
+def test_large_decks_share_the_pool(monkeypatch, tmp_path):
+    monkeypatch.setattr(spice.memory, "POOL", tmp_path / "pool")
+    monkeypatch.setattr(spice.memory, "CAP_GB", 4.0)
     steps = {"core_a": 3, "core_b": 2, "cell": 1, "tdc": 5, "div": 1}
     log = fake(monkeypatch, tmp_path, steps)
     done = spice.run_jobs(SimpleNamespace(), {name: "" for name in steps},
-                          heavy=["core_a", "core_b"], limit=3)
+                          {"core_a": 2.4, "core_b": 2.4, "cell": 0.3}, limit=3)
     assert set(done) == set(steps) and done["tdc"][1] == "log of tdc"
     assert all(len(state) <= 3 for state in log)
     assert not any({"core_a", "core_b"} <= set(state) for state in log)
@@ -54,3 +56,23 @@ def test_a_failed_run_fails_after_the_others_end(monkeypatch, tmp_path):
     fake(monkeypatch, tmp_path, steps, codes={"a": 137})
     with pytest.raises(spice.SimError, match="a: ngspice exit 137"):
         spice.run_jobs(SimpleNamespace(), {name: "" for name in steps}, limit=2)
+
+
+def test_large_decks_wait_for_the_memory_pool(monkeypatch, tmp_path):
+    pool = tmp_path / "pool"
+    monkeypatch.setattr(spice.memory, "POOL", pool)
+    other = spice.memory.Token(17.0, pool).acquire()
+    steps = {"core": 2, "cell": 3}
+    log = fake(monkeypatch, tmp_path, steps)
+    waits = []
+
+    def sleep(seconds):
+        waits.append(seconds)
+        if len(waits) == 3:
+            other.release()
+
+    monkeypatch.setattr(spice.time, "sleep", sleep)
+    done = spice.run_jobs(SimpleNamespace(), {name: "" for name in steps}, {"core": 4.0})
+    assert set(done) == {"core", "cell"}
+    assert log[0] == ["cell"] and ["cell", "core"] not in log
+    assert not list(pool.glob("*.hold"))
