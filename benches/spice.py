@@ -29,6 +29,11 @@ set wr_vecnames
 """
 
 
+# solver settings of every deck that measures time, provisional until the
+# convergence study sets them (doc/notes/solver_study.rst)
+OPTIONS = ".options method=trap klu reltol=1e-3 bypass=1"
+MAX_STEP = 5e-12
+
 # peak memory of the large decks on the kit's continuous models, GB
 CORE_GB = 2.4
 TDC_GB = 4.2
@@ -70,6 +75,12 @@ def deck(where, title, body, parents=()):
     lines += [f".include {ROOT / 'cells' / (name + '.spice')}" for name in parents]
     lines += [body.strip(), ".end", ""]
     return "\n".join(lines)
+
+
+def tran(stop, max_step=None, uic=False):
+    """The .tran line of a timing deck, on the project's solver settings."""
+    step = MAX_STEP if max_step is None else max_step
+    return f".tran {step:.4e} {stop:.6e} 0 {step:.4e}" + (" uic" if uic else "")
 
 
 def start(where, name, text):
