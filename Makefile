@@ -5,7 +5,7 @@
 BUILD   := build
 PYTHON  ?= python3
 
-.PHONY: all test signoff loop cosim walk behav clean
+.PHONY: all test signoff loop cosim walk synth reset-test clean
 
 all: cosim walk
 
@@ -36,6 +36,7 @@ loop: all
 # ------------------------------------------------------------------------------
 
 CTRL_RTL  := rtl/dll_reset_sync.sv rtl/dll_tdc_encode.sv rtl/dll_ctrl.sv
+LOGIC_RTL := $(CTRL_RTL) rtl/dll_regs.sv rtl/dll_logic.sv
 COSIM_TOP := rtl/dll_cosim.sv
 COSIM_DIR := $(BUILD)/cosim
 COSIM_LIB := $(COSIM_DIR)/dll_cosim.so
@@ -44,20 +45,63 @@ cosim: $(COSIM_LIB)
 
 # vlnggen names the library after the first .v argument, so the wrapper is
 # linked in under that name. A failed build leaves no library behind.
-$(COSIM_LIB): $(CTRL_RTL) $(COSIM_TOP)
+$(COSIM_LIB): $(LOGIC_RTL) $(COSIM_TOP)
 	rm -rf $(COSIM_DIR)
 	mkdir -p $(COSIM_DIR)
 	ln -s $(abspath $(COSIM_TOP)) $(COSIM_DIR)/dll_cosim.v
 	cd $(COSIM_DIR) && ngspice vlnggen -- --top-module dll_cosim \
-		dll_cosim.v $(abspath $(CTRL_RTL)) > vlnggen.log 2>&1 \
+		dll_cosim.v $(abspath $(LOGIC_RTL)) > vlnggen.log 2>&1 \
 		|| { cat vlnggen.log; exit 1; }
 	@test -f $@ || { cat $(COSIM_DIR)/vlnggen.log; echo "cosim: no $@" >&2; exit 1; }
 
 walk: $(COSIM_LIB)
 	$(PYTHON) benches/cosim_walk.py $(BUILD)
 
-behav:
-	$(PYTHON) tb/behav_loop.py $(BUILD)
+# ------------------------------------------------------------------------------
+# Control logic synthesis and reset test
+# ------------------------------------------------------------------------------
+
+synth: $(LOGIC_RTL)
+	$(PYTHON) benches/synth.py $(BUILD)/synth $(LOGIC_RTL)
+
+reset-test: $(LOGIC_RTL)
+	$(PYTHON) tb/reset_test.py $(BUILD)/reset_test
 
 clean:
 	rm -rf $(BUILD)
+
+# ------------------------------------------------------------------------------
+# Solver study: maximum step and options of the timing decks
+# ------------------------------------------------------------------------------
+
+# The study runs on a frozen copy of cells/ and of the header and netlist of
+# signoff run folders (a loop bench run at tt, any bench at ss_hot), made once
+# by its snapshot step.
+.PHONY: convergence
+
+convergence:
+	$(PYTHON) benches/convergence.py snapshot tt ss_hot
+	$(PYTHON) benches/convergence.py run
+
+# ------------------------------------------------------------------------------
+# Analog model at tt for the benches without a corner
+# ------------------------------------------------------------------------------
+
+MODEL_RUN := $(BUILD)/signoff/dll.sim.model/spec/model/tt
+
+.PHONY: model-table
+
+# signoff sim exits non-zero while a row of the bench is pending, so the
+# rule goes on when the run left its fit behind.
+model-table:
+	signoff sim signoff/dll.toml model --corner tt || test -f $(MODEL_RUN)/fit/fit.json
+	$(PYTHON) -m model.analog $(MODEL_RUN)/fit/fit.json model/tt_table.json
+
+# ------------------------------------------------------------------------------
+# Logic bench: cocotb cases around the analog model at tt, and the reset test
+# ------------------------------------------------------------------------------
+
+.PHONY: logic
+
+logic: $(LOGIC_RTL)
+	$(PYTHON) benches/logic.py $(BUILD)/logic

@@ -12,8 +12,6 @@ import waves  # noqa: E402
 
 MHZ = 533
 EDGE = 80e-12
-STEP = 1e-12
-MAX_STEP = 2e-12
 SURE_PS = 10.0
 WARMUP_PS = (-40.0, 40.0, -40.0, 40.0)
 COARSE_PS = (-40.0, -30.0, -25.0)
@@ -127,8 +125,8 @@ xload  clk_ctrl early 0 0 vdd vdd qload sky130_fd_sc_hd__dfxtp_1
 vctrl  clk_ctrl 0 0
 cwire  early 0 10f
 
-.options method=trap
-.tran {STEP} {stop:.6e} 0 {MAX_STEP}
+{spice.OPTIONS}
+{spice.tran(stop)}
 .control
 run
 wrdata {name}.txt v(ref) v(fb) v(early)
@@ -136,10 +134,8 @@ wrdata {name}.txt v(ref) v(fb) v(early)
 """
 
 
-def main():
-    where = spice.corner()
-    name = "bbpd"
-    folder, _ = spice.simulate(where, name, spice.deck(where, "* bbpd bench", body(where, name)))
+def measure(where, folder, name):
+    """Figures of a run of the bench deck in `folder`."""
     table = waves.read_table(folder / f"{name}.txt")
     time, ref, fb, early = table["time"], table["v(ref)"], table["v(fb)"], table["v(early)"]
 
@@ -150,14 +146,21 @@ def main():
     shortest, longest = early_delay(time, ref, early, where.vdd)
 
     # a runt on early is a wrong decision for the logic that samples it
-    spice.report({
+    return {
         "offset_ps": offset(dts, bits) * 1e12,
         "wrong_decisions": wrong_decisions(dts, bits) + waves.runts(time, early, where.vdd),
         "offset_up_ps": offset(dts[rising], bits[rising]) * 1e12,
         "offset_down_ps": offset(dts[~rising], bits[~rising]) * 1e12,
         "early_delay_min_ps": shortest * 1e12,
         "early_delay_max_ps": longest * 1e12,
-    })
+    }
+
+
+def main():
+    where = spice.corner()
+    name = "bbpd"
+    folder, _ = spice.simulate(where, name, spice.deck(where, "* bbpd bench", body(where, name)))
+    spice.report(measure(where, folder, name))
 
 
 if __name__ == "__main__":

@@ -18,7 +18,6 @@ SETTLE = 250e-12
 LEAD = 100e-12
 PULSE = 600e-12
 GUARD = 150e-12
-STEP = 10e-12
 
 # Expected delay at tt is 210 ps + 87 ps a coarse code + 5.5 ps a fine code,
 # scaled by corner. Each code window holds one clock pulse and lasts long
@@ -28,6 +27,11 @@ TYPICAL_DELAY = (210e-12, 87e-12, 5.5e-12)
 CORNER_SCALE = {("tt", 1.8, 27): 1.0, ("ss_hot", 1.71, 125): 1.4, ("ff_cold", 1.89, -40): 0.8}
 SLOW_SCALE = 1.4
 SPARE = 1.15
+
+# The plan runs as this many decks side by side, so that the bench stays
+# within its time-out at the long step.
+PARTS = 3
+CELL_GB = 1.0
 
 
 # ------------------------------------------------------------------------------
@@ -197,8 +201,9 @@ def build(where, plan=None):
         "",
         *pwl_sources(plan, starts, where.vdd),
         "",
-        ".options method=trap klu",
-        f".tran {STEP / 4:.3e} {stop:.4e} 0 {STEP:.3e}",
+        spice.OPTIONS,
+        ".save v(dut_in) v(dut_out)",
+        spice.tran(stop, spice.LONG_STEP),
         ".control",
         "run",
         "wrdata cell.txt v(dut_in) v(dut_out)",
@@ -215,12 +220,8 @@ def write_table(path, plan, delays):
     path.write_text("\n".join(rows) + "\n")
 
 
-def main():
-    where = spice.corner()
-    plan, starts, stop, body = build(where)
-    text = spice.deck(where, "* delay cell over coarse and fine codes", body, parents=["dll_cell"])
-    folder, _ = spice.simulate(where, "cell", text)
-
+def measure(where, folder, plan, starts, stop):
+    """Delays by edge and code from a run of the cell deck in `folder`."""
     table = waves.read_table(folder / "cell.txt")
     level = where.vdd / 2
     delays = {}
@@ -229,7 +230,39 @@ def main():
         t_out = waves.crossings(table["time"], table["v(dut_out)"], level, edge)
         found = window_delays(t_in, t_out, starts, stop)
         delays[edge] = dict(zip(plan, found))
-    write_table(folder / "cell_delays.csv", plan, delays)
+    return delays
+
+
+def split(plan, parts=PARTS):
+    """The code plan dealt into `parts` decks of about equal length; every
+    code window starts from its own settle time, so order does not matter."""
+    if parts < 1 or not plan:
+        raise ValueError("a plan of codes and one part or more are needed")
+    return [plan[k::parts] for k in range(min(parts, len(plan)))]
+
+
+def main():
+    where = spice.corner()
+    plan = code_plan()
+
+    # one deck a part, run side by side
+    jobs, timing = {}, {}
+    for number, part in enumerate(split(plan)):
+        name = f"cell_{number}"
+        _, starts, stop, body = build(where, part)
+        jobs[name] = spice.deck(where, "* delay cell over coarse and fine codes", body,
+                                parents=["dll_cell"])
+        timing[name] = (part, starts, stop)
+    # Without its .save list one deck held 1.4 GB at 5 ps, so each part
+    # still takes a token of the memory pool.
+    runs = spice.run_jobs(where, jobs, {name: CELL_GB for name in jobs})
+
+    delays = {"rise": {}, "fall": {}}
+    for name, (folder, _) in runs.items():
+        found = measure(where, folder, *timing[name])
+        for edge in delays:
+            delays[edge].update(found[edge])
+    write_table(where.folder / "cell_delays.csv", plan, delays)
     spice.report(cell_figures(delays))
 
 

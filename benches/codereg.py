@@ -1,11 +1,6 @@
 # ------------------------------------------------------------------------------
 # codereg.py : code register settling and capture bench
 # ------------------------------------------------------------------------------
-"""Drives dll_codereg at 533 MHz through a sequence of control cycles and checks
-every code line against the word that upd allowed through: with the cell
-outputs a quarter period apart, as in lock, and at the corner's shortest and
-longest cell delays, which the line passes through from its preset codes."""
-
 import numpy as np
 
 try:
@@ -15,14 +10,15 @@ except ImportError:
     import waves
 
 BITS = 40
-PERIOD = 1.875e-9
+FAST = 533e6
+SLOW = 400e6
 
-# Control cycles of three periods, not eight: every capture after the first
-# repeats it, and the run stays within a few minutes.
-CYCLE = 3 * PERIOD
+# Control cycles of two periods, not eight: a word is copied within the two
+# periods after it changes, every later capture repeats the first, and the
+# run stays within a few minutes.
+CYCLE_PERIODS = 2
 EDGE = 60e-12
 SOURCE_EDGE = 50e-12
-STEP = 20e-12
 SEED = 20261220
 
 # d and upd of each control cycle, and when they change after the CLK0 edge
@@ -40,12 +36,14 @@ SEQUENCE = [
 ]
 
 # The same words at the shortest and longest cell delay of each corner, from
-# the cell bench (every unit in place), rounded outwards to 5 ps. There the
-# sampling edge falls anywhere in the period, so the words change where the
-# logic changes them, shortly after the CLK0 edge, and the lines are read
-# just before the next change.
+# the cell bench (every unit in place), rounded outwards to 5 ps, and at half
+# a period and 60 ps either side of it where the corner's cells reach that
+# far. There the sampling edge falls anywhere
+# in the period, so the words change where the logic changes them, shortly
+# after the CLK0 edge, and the lines are read just before the next change.
 SPACINGS = {"tt": (190e-12, 1055e-12), "ss_hot": (255e-12, 1405e-12),
             "ff_cold": (150e-12, 815e-12)}
+HALF_OFFSETS = {"below_half": -60e-12, "half": 0.0, "above_half": 60e-12}
 SWEEP = [(word, upd, 0.30e-9) for word, upd, _ in SEQUENCE]
 SWEEP_OFFSET = 0.25e-9
 
@@ -64,14 +62,22 @@ def pwl(name, node, levels, vdd):
     return f"{name} {node} 0 pwl({text})"
 
 
-def netlist(where, spacing=PERIOD / 4, sequence=SEQUENCE):
-    """Bench deck with clk90 and clk180 `spacing` and twice that after CLK0."""
+def clock(name, node, vdd, delay, period):
+    """A 50-ohm clock rising `delay` after CLK0 (taken modulo the period)."""
+    high = period / 2 - EDGE
+    return [f"v{name} {name}s 0 pulse(0 {vdd} {delay % period:.6e} {EDGE:.3e} {EDGE:.3e} "
+            f"{high:.6e} {period:.6e})",
+            f"r{name} {name}s {node} 50"]
+
+
+def netlist(where, spacing, sequence=SEQUENCE, period=1 / FAST):
+    """Bench deck with clk90, clk180 and clk270 one `spacing` apart, the
+    first one `spacing` after CLK0."""
     vdd = where.vdd
-    stop = len(sequence) * CYCLE + 1.5 * PERIOD
-    high = PERIOD / 2 - EDGE
+    cycle = CYCLE_PERIODS * period
+    stop = len(sequence) * cycle + 1.5 * period
     lines = [
         f".temp {where.temp}",
-        ".options method=trap",
         "",
         "* supply",
         "* The register instance has over 100 nodes, and ngspice replaces a node",
@@ -79,14 +85,11 @@ def netlist(where, spacing=PERIOD / 4, sequence=SEQUENCE):
         f"vpwr vpwr 0 {vdd}",
         "",
         "* clocks from 50-ohm sources",
-        f"vc90  c90s  0 pulse(0 {vdd} {spacing:.6e} {EDGE:.3e} {EDGE:.3e} {high:.6e} {PERIOD:.6e})",
-        f"vc180 c180s 0 pulse(0 {vdd} {2 * spacing:.6e} {EDGE:.3e} {EDGE:.3e} {high:.6e} {PERIOD:.6e})",
-        "rc90  c90s  clk90  50",
-        "rc180 c180s clk180 50",
-        "",
-        "* d and upd through kit buffers",
     ]
-    changes = [index * CYCLE + after for index, (_, _, after) in enumerate(sequence)]
+    for index, name in enumerate(("clk90", "clk180", "clk270")):
+        lines += clock(name, name, vdd, (index + 1) * spacing, period)
+    lines += ["", "* d and upd through kit buffers"]
+    changes = [index * cycle + after for index, (_, _, after) in enumerate(sequence)]
     upd_levels = [(when, upd) for when, (_, upd, _) in zip(changes, sequence)]
     lines.append(pwl("vupd", "upd_src", upd_levels, vdd))
     lines.append("xbupd upd_src 0 0 vpwr vpwr upd sky130_fd_sc_hd__buf_2")
@@ -94,15 +97,16 @@ def netlist(where, spacing=PERIOD / 4, sequence=SEQUENCE):
         levels = [(when, int(word[bit])) for when, (word, _, _) in zip(changes, sequence)]
         lines.append(pwl(f"vd{bit}", f"d{bit}_src", levels, vdd))
         lines.append(f"xbd{bit} d{bit}_src 0 0 vpwr vpwr d{bit} sky130_fd_sc_hd__buf_2")
-    ports = " ".join(f"d{k}" for k in range(BITS)) + " upd clk90 clk180 " + " ".join(line_names())
+    ports = (" ".join(f"d{k}" for k in range(BITS)) + " upd clk90 clk180 clk270 "
+             + " ".join(line_names()))
     lines += ["", "* device under test", f"xreg {ports} vpwr 0 dll_codereg", "",
               "* code inputs of two cells, gate, estimate, and route, wire, estimate"]
     for name in line_names():
         lines.append(f"cg_{name} {name} 0 4f")
         lines.append(f"cw_{name} {name} 0 10f")
     vectors = " ".join(f"v({name})" for name in ["clk90", "clk180"] + line_names())
-    lines += ["", ".control", f"tran {STEP:.1e} {stop:.6e} 0 {STEP:.1e}",
-              f"wrdata codereg.txt {vectors}", ".endc"]
+    lines += ["", spice.OPTIONS, f".save {vectors}", spice.tran(stop), ".control", "run",
+              f"wrdata codereg.txt {vectors}", "quit", ".endc"]
     return "\n".join(lines)
 
 
@@ -162,12 +166,13 @@ def line_settle(time, volts, vdd, openings, after):
     return worst
 
 
-def check(table, vdd, sequence=SEQUENCE, offset=PERIOD, cycle=CYCLE):
+def check(table, vdd, sequence, offset, cycle):
     """Error count and worst settling of each group, reading the lines `offset`
-    into each following control cycle."""
+    into each following control cycle. Group 13 opens on clk90 rising and
+    group 24 on clk180 falling."""
     time = table["time"]
     openings = {"13": waves.crossings(time, table["v(clk90)"], vdd / 2, "rise"),
-                "24": waves.crossings(time, table["v(clk180)"], vdd / 2, "rise")}
+                "24": waves.crossings(time, table["v(clk180)"], vdd / 2, "fall")}
     samples = sample_times(len(sequence), cycle, offset)
     if samples[-1] > time[-1]:
         raise waves.WaveError("the run ends before the last sample")
@@ -184,34 +189,51 @@ def check(table, vdd, sequence=SEQUENCE, offset=PERIOD, cycle=CYCLE):
     return errors, settle
 
 
+def plan(corner):
+    """Runs by name: frequency, spacing of the clocks, sequence and read offset.
+
+    In the quarter-period run a word is copied in the first period after it
+    is sampled, half a period after CLK0 at the latest, and the next word is
+    sampled one period after CLK0, so the lines are read in between."""
+    if corner not in SPACINGS:
+        raise spice.SimError(f"no cell delays for corner {corner}")
+    shortest, longest = SPACINGS[corner]
+    runs = {"quarter": (FAST, 1 / FAST / 4, SEQUENCE, 0.5 / FAST)}
+    for label, frequency in (("533", FAST), ("400", SLOW)):
+        spacings = {"shortest": shortest, "longest": longest}
+        spacings.update({name: 0.5 / frequency + offset
+                         for name, offset in HALF_OFFSETS.items()
+                         if 0.5 / frequency + offset <= longest})
+        for name, spacing in spacings.items():
+            runs[f"{name}_{label}"] = (frequency, spacing, SWEEP, SWEEP_OFFSET)
+    return runs
+
+
 def main():
     where = spice.corner()
-    if where.name not in SPACINGS:
-        raise spice.SimError(f"no cell delays for corner {where.name}")
-    shortest, longest = SPACINGS[where.name]
-    runs = {"codereg": (PERIOD / 4, SEQUENCE), "codereg_short": (shortest, SWEEP),
-            "codereg_long": (longest, SWEEP)}
-    started = {}
-    for name, (spacing, sequence) in runs.items():
-        text = spice.deck(where, f"* codereg bench: gated code registers at 533 MHz, "
-                          f"cells {spacing * 1e12:.0f} ps", netlist(where, spacing, sequence))
-        started[name] = spice.start(where, name, text)
-    tables = {}
-    for name, (process, folder) in started.items():
-        spice.finish(process, folder, name)
-        tables[name] = waves.read_table(folder / "codereg.txt")
-    errors, settle = check(tables["codereg"], where.vdd)
-    short_errors, _ = check(tables["codereg_short"], where.vdd, SWEEP, offset=SWEEP_OFFSET)
-    long_errors, _ = check(tables["codereg_long"], where.vdd, SWEEP, offset=SWEEP_OFFSET)
-    spice.report({
+    runs = plan(where.name)
+    jobs = {}
+    for name, (frequency, spacing, sequence, _) in runs.items():
+        title = (f"* codereg bench: gated code registers at {frequency / 1e6:.0f} MHz, "
+                 f"cells {spacing * 1e12:.0f} ps")
+        jobs[f"codereg_{name}"] = spice.deck(where, title,
+                                             netlist(where, spacing, sequence, 1 / frequency))
+    done = spice.run_jobs(where, jobs, limit=2)
+    errors, settle = {}, None
+    for name, (frequency, _, sequence, offset) in runs.items():
+        table = waves.read_table(done[f"codereg_{name}"][0] / "codereg.txt")
+        errors[name], found = check(table, where.vdd, sequence, offset,
+                                    CYCLE_PERIODS / frequency)
+        if name == "quarter":
+            settle = found
+    figures = {
         "settle_ps": max(settle.values()) * 1e12,
         "settle_13_ps": settle["13"] * 1e12,
         "settle_24_ps": settle["24"] * 1e12,
-        "errors": errors + short_errors + long_errors,
-        "errors_quarter": errors,
-        "errors_shortest": short_errors,
-        "errors_longest": long_errors,
-    })
+        "errors": sum(errors.values()),
+    }
+    figures.update({f"errors_{name}": count for name, count in errors.items()})
+    spice.report(figures)
 
 
 if __name__ == "__main__":

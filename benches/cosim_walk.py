@@ -14,90 +14,37 @@ HERE = Path(__file__).resolve().parent
 if str(HERE.parent) not in sys.path:
     sys.path.insert(0, str(HERE.parent))
 
-from benches import waves  # noqa: E402
+from benches import cosim, waves  # noqa: E402
 
 DECK = HERE / "cosim_walk.cir"
 VDD = 1.8
 STEP = 1e-9
 EDGE = 50e-12
 SAMPLE = 0.8e-9
-MAX_WIDTH = 31
 
 
-class WalkError(RuntimeError):
+class WalkError(cosim.CosimError):
     pass
 
 
-# ------------------------------------------------------------------------------
-# Wrapper ports, bit by bit
-# ------------------------------------------------------------------------------
+read_ports = cosim.read_ports
+pin_order = cosim.pin_order
+MODELS = cosim.MODELS
 
-def _bits(names):
-    return {bit: name for bit, name in enumerate(names)}
+# test_index selects one bit of the outputs counted from fine_out bit 0, and
+# from 128 up the outputs echo the inputs counted from pins_in bit 0
+FLAT = (cosim.PORT_BITS["fine_out"] + cosim.PORT_BITS["ctrl_out"] + cosim.PORT_BITS["mon_out"]
+        + cosim.PORT_BITS["apb_out"] + cosim.PORT_BITS["rdata_high_out"])
+ECHOED = (cosim.PORT_BITS["pins_in"] + cosim.PORT_BITS["wdata_low_in"]
+          + cosim.PORT_BITS["wdata_high_in"] + cosim.PORT_BITS["test_in"])
+INPUTS = list(ECHOED)
 
-
-PORT_BITS = {
-    "pins_in": _bits([f"test_index{k}" for k in range(7)] + ["test_en", "preset_high"]
-                     + [f"q{k}" for k in range(11)] + ["early", "rst_n", "clk"]),
-    "fine_out": _bits([f"f{k}" for k in range(31)]),
-    "ctrl_out": _bits([f"c{k}" for k in range(9)] + ["upd", "tdc_en", "line_en", "lock"]),
-    "mon_out": _bits([f"fine_pub{k}" for k in range(5)] + [f"coarse_pub{k}" for k in range(4)]
-                     + [f"fine{k}" for k in range(5)] + [f"coarse{k}" for k in range(4)]
-                     + ["overflow", "underflow"]),
-}
-
-# test_index selects one bit of {mon_out, ctrl_out, fine_out}
-FLAT = ([PORT_BITS["fine_out"][k] for k in range(31)]
-        + [PORT_BITS["ctrl_out"][k] for k in range(13)]
-        + [PORT_BITS["mon_out"][k] for k in range(20)])
-
-ECHO_BASE = {"test_en": 1, "test_index6": 1}
+ECHO_BASE = {"test_en": 1, "test_index7": 1}
 
 
 # ------------------------------------------------------------------------------
-# Pin order
+# Pin order of the deck
 # ------------------------------------------------------------------------------
-
-PORT_LINE = re.compile(r"VL_(IN|OUT|INOUT)(\d*|W)\(&(\w+),(\d+),(\d+)(?:,\d+)?\);")
-
-
-def read_ports(header):
-    """Top-level ports in the order of Verilator's class header."""
-    try:
-        text = Path(header).read_text()
-    except OSError as error:
-        raise WalkError(f"no Verilator header {header}: {error}") from error
-    ports = []
-    for line in text.splitlines():
-        if not re.search(r"\bVL_(IN|OUT|INOUT)", line):
-            continue
-        found = PORT_LINE.search(line)
-        if not found:
-            raise WalkError(f"{header}: unparsed port line: {line.strip()}")
-        kind, _, name, msb, lsb = found.groups()
-        msb, lsb = int(msb), int(lsb)
-        if lsb != 0 or msb < lsb:
-            raise WalkError(f"{header}: port {name} is [{msb}:{lsb}], expected [n:0]")
-        if msb + 1 > MAX_WIDTH:
-            raise WalkError(f"{header}: port {name} is {msb + 1} bits, "
-                            f"more than the shim's {MAX_WIDTH}")
-        ports.append((kind.lower(), name, msb))
-    if not ports:
-        raise WalkError(f"{header}: no ports found")
-    return ports
-
-
-def pin_order(ports):
-    """d_cosim input and output node names, each port from its top bit down."""
-    order = {"in": [], "out": []}
-    for kind, name, msb in ports:
-        if kind == "inout":
-            raise WalkError(f"port {name}: inout ports are not expected")
-        if name not in PORT_BITS or len(PORT_BITS[name]) != msb + 1:
-            raise WalkError(f"port {name}[{msb}:0] does not match the wrapper layout")
-        order[kind] += [PORT_BITS[name][bit] for bit in range(msb, -1, -1)]
-    return order["in"], order["out"]
-
 
 def _bracket_lists(deck_text, instance):
     """The bracketed node lists of one instance in a deck."""
@@ -126,110 +73,85 @@ def deck_order(deck_text):
 
 
 # ------------------------------------------------------------------------------
-# Bridges and instance for bench decks
-# ------------------------------------------------------------------------------
-
-MODELS = """\
-.model cosim_ctrl d_cosim simulation="{library}" delay=20p
-.model bridge_in  adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=20p fall_delay=20p
-.model bridge_out dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=20p t_fall=20p
-"""
-
-TEST_PINS = {"test_en"} | {f"test_index{k}" for k in range(7)}
-
-
-def _card(head, groups, tail, width=8):
-    lines = [head]
-    for group in groups:
-        lines.append("+ [")
-        for start in range(0, len(group), width):
-            lines.append("+  " + " ".join(group[start:start + width]))
-        lines.append("+ ]")
-    lines.append(f"+ {tail}")
-    return "\n".join(lines)
-
-
-def cosim_block(library, header, inputs, outputs):
-    """Model cards, input bridge, d_cosim instance and output bridge for a deck.
-
-    inputs maps every input pin except the test pins (tied to ground) to its
-    analog node. outputs maps the output pins that the bench bridges to the
-    node that drives the pin's kit buffer. The deck defines the parameter vdd."""
-    pins_in, pins_out = pin_order(read_ports(header))
-    missing = [pin for pin in pins_in if pin not in inputs and pin not in TEST_PINS]
-    unknown = [pin for pin in list(inputs) + list(outputs)
-               if pin not in pins_in + pins_out]
-    if missing or unknown:
-        raise WalkError("cosim_block: " + ", ".join(
-            [f"input {pin} not connected" for pin in missing]
-            + [f"no pin {pin}" for pin in unknown]))
-    analog_in = [inputs.get(pin, "0") for pin in pins_in]
-    digital_in = [f"d_{pin}" for pin in pins_in]
-    digital_out = [f"d_{pin}" for pin in pins_out]
-    bridged = [pin for pin in pins_out if pin in outputs]
-    cards = [MODELS.format(library=library).rstrip(),
-             _card("actrl_in", [analog_in, digital_in], "bridge_in"),
-             _card("actrl", [digital_in, digital_out], "cosim_ctrl")]
-    if bridged:
-        cards.append(_card("actrl_out", [[f"d_{pin}" for pin in bridged],
-                                         [outputs[pin] for pin in bridged]], "bridge_out"))
-    return "\n".join(cards) + "\n"
-
-
-# ------------------------------------------------------------------------------
 # Schedule
 # ------------------------------------------------------------------------------
 
+def _bits(prefix, value, width):
+    return {f"{prefix}{k}" for k in range(width) if value >> k & 1}
+
+
 def logic_outputs(coarse, fine, coarse_pub, fine_pub, upd=0, tdc_en=0, line_en=0,
-                  lock=0, underflow=0, overflow=0):
-    """Output pins that are high for one state of dll_ctrl."""
+                  lock=0, underflow=0, overflow=0, loss=0, mode=0, fpc=22, prdata=0,
+                  pslverr=0):
+    """Output pins that are high for one state of dll_logic."""
     high = {f"c{k}" for k in range(coarse)} | {f"f{k}" for k in range(fine)}
     for name, value, width in (("coarse", coarse, 4), ("fine", fine, 5),
-                               ("coarse_pub", coarse_pub, 4), ("fine_pub", fine_pub, 5)):
-        high |= {f"{name}{k}" for k in range(width) if value >> k & 1}
+                               ("coarse_pub", coarse_pub, 4), ("fine_pub", fine_pub, 5),
+                               ("mode", mode, 3), ("fpc", fpc, 5), ("prdata", prdata, 32)):
+        high |= _bits(name, value, width)
     flags = {"upd": upd, "tdc_en": tdc_en, "line_en": line_en, "lock": lock,
-             "underflow": underflow, "overflow": overflow}
+             "underflow": underflow, "overflow": overflow, "loss": loss, "pslverr": pslverr,
+             "pready": 1}
     return high | {name for name, value in flags.items() if value}
 
 
 # Start-up with taps 0 to 2 set and early high, then low from edge 9. The state
-# after each rising edge of clk counted from reset release.
+# after each rising edge of clk_ctrl counted from reset release.
 SEQUENCE = [
     dict(coarse=9, fine=31, coarse_pub=9, fine_pub=31, upd=1),
     dict(coarse=9, fine=31, coarse_pub=9, fine_pub=31, upd=1),
     dict(coarse=9, fine=31, coarse_pub=9, fine_pub=31, upd=1, line_en=1),
-    dict(coarse=9, fine=31, coarse_pub=9, fine_pub=31, tdc_en=1, line_en=1),
-    dict(coarse=9, fine=31, coarse_pub=9, fine_pub=31, tdc_en=1, line_en=1),
-    dict(coarse=9, fine=31, coarse_pub=9, fine_pub=31, tdc_en=1, line_en=1),
-    dict(coarse=2, fine=0, coarse_pub=2, fine_pub=0, upd=1, line_en=1),
-    dict(coarse=2, fine=4, coarse_pub=2, fine_pub=0, upd=1, line_en=1),
-    dict(coarse=2, fine=8, coarse_pub=2, fine_pub=4, upd=1, line_en=1),
-    dict(coarse=2, fine=7, coarse_pub=2, fine_pub=7, upd=1, line_en=1),
+    dict(coarse=9, fine=31, coarse_pub=9, fine_pub=31, tdc_en=1, line_en=1, mode=1),
+    dict(coarse=9, fine=31, coarse_pub=9, fine_pub=31, tdc_en=1, line_en=1, mode=1),
+    dict(coarse=9, fine=31, coarse_pub=9, fine_pub=31, tdc_en=1, line_en=1, mode=1),
+    dict(coarse=2, fine=0, coarse_pub=2, fine_pub=0, upd=1, line_en=1, mode=2),
+    dict(coarse=2, fine=4, coarse_pub=2, fine_pub=0, upd=1, line_en=1, mode=2),
+    dict(coarse=2, fine=8, coarse_pub=2, fine_pub=4, upd=1, line_en=1, mode=2),
+    dict(coarse=2, fine=7, coarse_pub=2, fine_pub=7, upd=1, line_en=1, mode=2),
 ]
 EARLY_LOW_FROM = 9
+
+# Bus cycles after the start-up, one pclk level a step: two edges release the
+# bus reset, FPC is written with 5 and read back, and a read of an unmapped
+# address ends in PSLVERR. Each entry gives the inputs that change and the
+# read data and error that the step shows.
+BUS = [
+    (dict(pclk=1), 0, 0),
+    (dict(pclk=0), 0, 0),
+    (dict(pclk=1), 0, 0),
+    (dict(pclk=0, psel=1, pwrite=1, paddr3=1, pwdata0=1, pwdata2=1), 0, 0),
+    (dict(pclk=1), 0, 0),
+    (dict(pclk=0, penable=1), 0, 0),
+    (dict(pclk=1), 0, 0),
+    (dict(pclk=0, psel=0, penable=0, pwrite=0, paddr3=0, pwdata0=0, pwdata2=0), 0, 0),
+    (dict(pclk=0, psel=1, paddr3=1), 0, 0),
+    (dict(pclk=1), 0, 0),
+    (dict(pclk=0, penable=1), 5, 0),
+    (dict(pclk=0, psel=0, penable=0), 0, 0),
+    (dict(pclk=0, psel=1, **{f"paddr{k}": 1 for k in range(2, 6)}), 0, 0),
+    (dict(pclk=1), 0, 0),
+    (dict(pclk=0, penable=1), 0, 1),
+    (dict(pclk=0, psel=0, penable=0, **{f"paddr{k}": 0 for k in range(6)}), 0, 0),
+]
 
 
 def schedule():
     """Input levels and expected output levels for every step of the walk."""
-    inputs = [name for name in PORT_BITS["pins_in"].values()]
     steps = []
 
     # each output alone
     for bit, name in enumerate(FLAT):
         drive = {"test_en": 1}
-        for k in range(6):
-            if bit >> k & 1:
-                drive[f"test_index{k}"] = 1
+        drive.update({f"test_index{k}": 1 for k in range(7) if bit >> k & 1})
         steps.append((drive, {name}))
 
     # each input echoed
-    walked = [name for name in inputs if name not in ECHO_BASE]
+    walked = [name for name in INPUTS if name not in ECHO_BASE]
     for name in [None] + walked:
         drive = dict(ECHO_BASE)
         if name:
             drive[name] = 1
-        echo = {PORT_BITS["fine_out"][bit] for bit, pin in PORT_BITS["pins_in"].items()
-                if drive.get(pin)}
+        echo = {FLAT[bit] for bit, pin in enumerate(ECHOED) if drive.get(pin)}
         steps.append((drive, echo))
 
     # start-up through the co-simulated logic
@@ -239,10 +161,16 @@ def schedule():
     steps.append((dict(held, rst_n=1), reset))
     for edge, state in enumerate(SEQUENCE, start=1):
         drive = dict(held, rst_n=1, early=int(edge < EARLY_LOW_FROM))
-        steps.append((dict(drive, clk=1), logic_outputs(**state)))
+        steps.append((dict(drive, clk_ctrl=1), logic_outputs(**state)))
         steps.append((drive, logic_outputs(**state)))
 
-    return [({name: drive.get(name, 0) for name in inputs}, high) for drive, high in steps]
+    # register writes and reads on pclk
+    drive = dict(steps[-1][0])
+    for change, prdata, pslverr in BUS:
+        drive = dict(drive, **change)
+        steps.append((drive, logic_outputs(**SEQUENCE[-1], prdata=prdata, pslverr=pslverr)))
+
+    return [({name: drive.get(name, 0) for name in INPUTS}, high) for drive, high in steps]
 
 
 def stimulus(steps, vdd=VDD):
@@ -343,7 +271,7 @@ def main(argv):
         return 2
     try:
         steps, inputs, outputs, misses = run(argv[1])
-    except (WalkError, waves.WaveError, subprocess.TimeoutExpired) as error:
+    except (cosim.CosimError, waves.WaveError, subprocess.TimeoutExpired) as error:
         print(f"walk: FAIL: {error}", file=sys.stderr)
         return 1
     for line in misses:

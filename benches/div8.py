@@ -12,7 +12,6 @@ import waves  # noqa: E402
 
 RATIO = 8
 EDGE = 80e-12
-STEP = 5e-12
 CLOCKS_MHZ = (533, 400)
 
 # rst_n levels by clock period, released once with clk low and once with clk high
@@ -112,8 +111,8 @@ xload  clk_ctrl dload 0 0 vdd vdd qload sky130_fd_sc_hd__dfxtp_1
 cdload dload 0 1f
 cwire  clk_ctrl 0 20f
 
-.options method=trap
-.tran {STEP} {stop:.6e}
+{spice.OPTIONS}
+{spice.tran(stop)}
 .control
 run
 wrdata {name}.txt v(clk) v(rst_n) v(clk_ctrl)

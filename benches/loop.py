@@ -3,35 +3,44 @@
 # ------------------------------------------------------------------------------
 """The loop check at 533 MHz from both preset ends, in one of two forms.
 
-The two-run form, the default and the one at every corner: cell delays and a
-TDC pass on transistors, a settling run of dll_ctrl around a behavioural line
-fitted to those delays, then ten reference cycles of dll_core on transistors at
-the codes of that lock and two fine units outside them.
+The two-run form, the default and the one at every corner: the analog model
+fitted at the corner (benches/fit.py), settling runs of dll_logic under
+Icarus around it, then ten reference cycles of dll_core on transistors at the
+codes of that lock and two fine units outside them, and the logic's power
+from OpenSTA.
 
 The whole form (LOOP_FORM=whole, make loop): dll_core with dll_ctrl in d_cosim
 from both preset ends, then a single edge through the line at each final code."""
 
 import csv
+import json
 import os
-import subprocess
+import resource
 import sys
+import time
 
 import numpy as np
 
 try:
-    from benches import bbpd, cell, div8, loopmeasure, spice, tdc, tworun, waves
+    from benches import cosim, loopmeasure, spice, tworun, waves
 except ImportError:
-    import bbpd
-    import cell
-    import div8
+    import cosim
     import loopmeasure
     import spice
-    import tdc
     import tworun
     import waves
 
-sys.path.insert(0, str(spice.ROOT / "tb"))
-import behav_loop  # noqa: E402
+# The model package goes in front, because benches/model.py shares its name.
+sys.path.insert(0, str(spice.ROOT))
+sys.path.insert(1, str(spice.ROOT / "tb"))
+import logic_run  # noqa: E402
+
+try:
+    from benches import logic_power
+except ImportError:
+    import logic_power
+
+BEGAN = time.monotonic()
 
 FREQUENCY = 533e6
 CYCLES = 256
@@ -40,15 +49,12 @@ RESET_CYCLES = 8
 STEP = 20e-12
 PRESETS = {"low": 0, "high": 1}
 PRESET_CODES = {"low": (0, 0), "high": (9, 31)}
-COSIM = spice.ROOT / "build" / "cosim" / "dll_cosim.so"
+COSIM = cosim.LIBRARY
 
 # two-run form
-MHZ = 533
 TEN_CYCLES = 10
 OUTER_UNITS = 2
-FIT_PLAN = [(coarse, fine) for coarse in range(10) for fine in (0, 31)]
-LINE_CODES = ((1, 16), (6, 16))
-LINE_CYCLES = 3
+PARALLEL = 2
 
 # The cycle runs skip the operating point, whose solution with the code
 # latches forced took minutes, and start from the preset voltages. The clock
@@ -56,21 +62,8 @@ LINE_CYCLES = 3
 QUIET = 6e-9
 REST = 1.5e-9
 TAPS = ("clk90", "clk180", "clk270", "clk360")
-BEHAV_SOURCES = ["tb/behav_loop.sv", "rtl/dll_reset_sync.sv", "rtl/dll_tdc_encode.sv",
-                 "rtl/dll_ctrl.sv"]
 
 PARENTS = ["dll_cell", "dll_line", "dll_core"]
-
-INPUT_PINS = (["clk", "rst_n", "early"] + [f"q{k}" for k in range(10, -1, -1)]
-              + ["preset_high", "test_en"] + [f"test_index{k}" for k in range(6, -1, -1)])
-OUTPUT_PINS = (["lock", "line_en", "tdc_en", "upd"]
-               + [f"c{k}" for k in range(8, -1, -1)] + [f"f{k}" for k in range(30, -1, -1)]
-               + ["underflow", "overflow"] + [f"coarse{k}" for k in range(3, -1, -1)]
-               + [f"fine{k}" for k in range(4, -1, -1)]
-               + [f"coarse_pub{k}" for k in range(3, -1, -1)]
-               + [f"fine_pub{k}" for k in range(4, -1, -1)])
-DRIVEN = [f"c{k}" for k in range(9)] + [f"f{k}" for k in range(31)] + ["upd", "tdc_en"]
-
 
 def period():
     return 1.0 / FREQUENCY
@@ -101,30 +94,8 @@ def loop_deck(where, preset):
             "* power-on reset through a kit buffer",
             f"vreset reset_source 0 pwl(0 0 {release:.4e} 0 {release + 100e-12:.4e} {vdd})",
             "xbreset reset_source 0 0 vpwr vpwr rst_n sky130_fd_sc_hd__buf_1",
-            f"vpreset preset_high 0 {vdd * PRESETS[preset]}",
-            "vtest test_en 0 0",
-            ]
-    body += [f"vindex{k} test_index{k} 0 0" for k in range(7)]
-    body += ["",
-             "* logic, co-simulated",
-             f".model cosim_ctrl d_cosim simulation=\"{COSIM}\" delay=20p",
-             f".model bridge_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} "
-             "rise_delay=20p fall_delay=20p",
-             f".model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} "
-             "t_rise=20p t_fall=20p",
-             "ain [" + " ".join(INPUT_PINS) + "] [" + " ".join("d_" + p for p in INPUT_PINS)
-             + "] bridge_in",
-             "actrl [" + " ".join("d_" + p for p in INPUT_PINS) + "] ["
-             + " ".join("d_" + p for p in OUTPUT_PINS) + "] cosim_ctrl",
-             "aout [" + " ".join("d_" + p for p in OUTPUT_PINS) + "] ["
-             + " ".join("logic_" + p for p in OUTPUT_PINS) + "] bridge_out",
-             "* logic output drivers into the analog top"]
-    for name in DRIVEN:
-        target = {"upd": "upd", "tdc_en": "tdc_en"}.get(name)
-        if target is None:
-            index = int(name[1:]) + (0 if name[0] == "c" else 9)
-            target = f"d{index}"
-        body.append(f"xdrv_{name} logic_{name} 0 0 vpwr vpwr {target} sky130_fd_sc_hd__buf_1")
+            ""]
+    body += cosim.logic_block(vdd, PRESETS[preset])
     body += ["", "* code registers start at the preset code, as the logic holds it from reset"]
     body += preset_state(code_bits(*PRESET_CODES[preset]), vdd)
     body += ["",
@@ -133,7 +104,7 @@ def loop_deck(where, preset):
              "vpwr vdd_line 0 dll_core",
              "",
              "* KLU factors this matrix about six times faster than the default solver",
-             ".options method=trap klu reltol=2e-3",
+             spice.OPTIONS,
              ".save v(clk0_o) v(clk90_o) v(xcore.clk0_line) v(xcore.clk360) v(clk) v(early) "
              "v(logic_lock) v(logic_tdc_en) v(logic_underflow) v(logic_overflow) "
              + " ".join(f"v(q{k})" for k in range(11)) + " "
@@ -141,7 +112,7 @@ def loop_deck(where, preset):
              + " ".join(f"v(logic_fine{k})" for k in range(5)) + " "
              + " ".join(f"v(xcore.a{k})" for k in range(40)) + " "
              + " ".join(f"v(xcore.b{k})" for k in range(40)) + " i(vdd) i(vline)",
-             f".tran {STEP:.3e} {stop:.6e}",
+             spice.tran(stop),
              ".control",
              "run",
              f"meas tran i_vdd avg i(vdd) from={stop - LOCKED_CYCLES * t:.6e} to={stop:.6e}",
@@ -214,10 +185,10 @@ def single_edge_deck(where, coarse, fine):
         body.append(f"xbufa{k} code_source{k} 0 0 vpwr vpwr a{k} sky130_fd_sc_hd__buf_2")
         body.append(f"xbufb{k} code_source{k} 0 0 vpwr vpwr b{k} sky130_fd_sc_hd__buf_2")
     body += [f"xline clk0_line clk0_out {a_ports} {b_ports} clk90 clk180 clk270 clk360 "
-             "clk360_b clk0_o clk90_o clk90_reg clk180_reg vpwr vdd_line 0 dll_line",
-             ".options method=trap",
+             "clk360_b clk0_o clk90_o clk90_reg clk180_reg clk270_reg vpwr vdd_line 0 dll_line",
+             spice.OPTIONS,
              ".save v(clk0_line) v(clk360)",
-             f".tran {STEP / 4:.3e} {1e-9 + 3 * t:.6e}",
+             spice.tran(1e-9 + 3 * t),
              ".control",
              "run",
              "linearize",
@@ -379,10 +350,10 @@ def cycle_deck(where, coarse, fine, cycles=TEN_CYCLES):
              "cearly early 0 5f",
              "cclk clk 0 5f",
              "",
-             ".options method=trap klu reltol=2e-3",
+             spice.OPTIONS,
              ".save v(clk0_o) v(clk90_o) v(xcore.clk0_line) v(xcore.clk0_pd) "
              + " ".join(f"v(xcore.{tap})" for tap in TAPS) + " v(early) i(vdd) i(vline)",
-             f".tran {STEP:.3e} {stop:.6e} uic",
+             spice.tran(stop, uic=True),
              ".control",
              "run",
              f"meas tran i_vdd avg i(vdd) from={stop - average:.6e} to={stop:.6e}",
@@ -413,12 +384,6 @@ def line_edges(where, table):
     return rises0, rises360
 
 
-def first_edge_delay(where, folder):
-    """Line delay of the first edge of a cycle run."""
-    rises0, rises360 = line_edges(where, waves.read_table(folder / "cycles.txt"))
-    return tworun.first_edge_periods(rises0, rises360, period()) * period()
-
-
 def analyse_cycles(where, folder, log):
     """Count, CLK90 error, detector decisions and power of one cycle run."""
     vdd = where.vdd
@@ -439,87 +404,49 @@ def analyse_cycles(where, folder, log):
             "power_mw": log_power(log, vdd)}
 
 
-def fit_line(where):
-    """Cell delays at both fine ends of every coarse code, and one TDC pass."""
-    plan, starts, stop, body = cell.build(where, FIT_PLAN)
-    cell_text = spice.deck(where, "* delay cell at both fine ends of each coarse code", body,
-                           parents=["dll_cell"])
-    jobs = {f"fit_line_{coarse}_{fine}": cycle_deck(where, coarse, fine, LINE_CYCLES)
-            for coarse, fine in LINE_CODES}
-    jobs.update({"fit_cells": cell_text, "fit_tdc": tdc.tdc_deck(where, MHZ),
-                 "fit_div": spice.deck(where, "* divider at 533 MHz",
-                                       div8.body(where, MHZ, "fit_div")),
-                 "fit_detector": spice.deck(where, "* detector sweep",
-                                            bbpd.body(where, "fit_detector"))})
-    sizes = {name: spice.CORE_GB for name in jobs if name.startswith("fit_line")}
-    sizes["fit_tdc"] = spice.TDC_GB
-    runs = spice.run_jobs(where, jobs, sizes)
-    folders = {name: folder for name, (folder, _) in runs.items()}
-
-    table = waves.read_table(folders["fit_cells"] / "cell.txt")
-    t_in = waves.crossings(table["time"], table["v(dut_in)"], where.vdd / 2, "rise")
-    t_out = waves.crossings(table["time"], table["v(dut_out)"], where.vdd / 2, "rise")
-    rows = tworun.fit_cells(dict(zip(plan, cell.window_delays(t_in, t_out, starts, stop))))
-    lines = {code: first_edge_delay(where, folders[f"fit_line_{code[0]}_{code[1]}"])
-             for code in LINE_CODES}
-    rows = tworun.scale_to_line(rows, lines)
-
-    table = waves.read_table(folders["fit_tdc"] / f"tdc_{MHZ}.txt")
-    passes = tdc.read_passes(table, MHZ, where.vdd)
-    if any(item["bits"] != passes[0]["bits"] for item in passes):
-        raise loopmeasure.MeasureError("the TDC passes at 533 MHz captured different taps")
-
-    # divider delay, the later of its edges, and detector offset
-    _, _, rise_delay, fall_delay = div8.measure(where, folders["fit_div"], "fit_div")
-    table = waves.read_table(folders["fit_detector"] / "fit_detector.txt")
-    dts, decided = bbpd.decisions(table["time"], table["v(ref)"], table["v(fb)"],
-                                  table["v(early)"], where.vdd)
-    blocks = {"div_delay_ps": max(rise_delay, fall_delay) * 1e12,
-              "offset_ps": bbpd.offset(dts, decided) * 1e12}
-    return rows, passes[0]["bits"], blocks
-
-
-def settle(where, rows, bits, blocks):
-    """Behavioural settling runs of dll_ctrl from both presets."""
+def settle(where, analog_path):
+    """Settling runs of dll_logic around the fitted model, from both presets."""
     folder = where.folder / "settle"
-    folder.mkdir(parents=True, exist_ok=True)
-    cells_file = folder / "cells.txt"
-    cells_file.write_text(tworun.cells_text(rows))
-    image = folder / "behav_loop.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-s", "behav_loop", "-o", str(image)]
-                              + [str(spice.ROOT / name) for name in BEHAV_SOURCES],
-                              capture_output=True, text=True)
-    if compiled.returncode != 0:
-        raise spice.SimError("iverilog did not compile the settling run: "
-                             + (compiled.stdout + compiled.stderr).strip()[:300])
-    taps = "".join(str(bit) for bit in reversed(bits))
-    results = {}
-    for preset, high in PRESETS.items():
-        run = subprocess.run(["vvp", "-n", str(image), f"+freq_mhz={MHZ}",
-                              f"+preset_high={high}", f"+cells={cells_file}", f"+taps={taps}",
-                              f"+div_delay_ps={blocks['div_delay_ps']:.2f}",
-                              f"+offset_ps={blocks['offset_ps']:.2f}"],
-                             capture_output=True, text=True)
-        (folder / f"settle_{preset}.log").write_text(run.stdout + run.stderr)
-        if run.returncode != 0:
-            raise spice.SimError(f"settling run from the {preset} preset: vvp exit {run.returncode}")
-        try:
-            results[preset] = behav_loop.parse(run.stdout)
-        except behav_loop.LoopError as error:
-            raise spice.SimError(f"settling run from the {preset} preset: {error}") from error
+    try:
+        simulator = logic_run.build(folder)
+        results = {}
+        for preset in PRESETS:
+            record = logic_run.run(folder, simulator, ["settle"], analog_path,
+                                   {"LOGIC_SETTLE": preset})[0]
+            (folder / f"settle_{preset}.json").write_text(json.dumps(record, indent=1) + "\n")
+            if record.get("edges") is None:
+                raise spice.SimError(f"settling run from the {preset} preset: "
+                                     + "; ".join(record["failures"]))
+            results[preset] = {**record["figures"], "mismatches": record["mismatches"]}
+    except logic_run.RunError as error:
+        raise spice.SimError(f"settling run: {error}") from error
     return results
 
 
+def power_figures(analog_mw, logic_mw):
+    """The power row and its two parts, in mW."""
+    for name, value in (("analog", analog_mw), ("logic", logic_mw)):
+        if not np.isfinite(value) or value < 0:
+            raise loopmeasure.MeasureError(f"{name} power {value} is not a power")
+    return {"power_mw": analog_mw + logic_mw, "power_analog_mw": analog_mw,
+            "power_logic_mw": logic_mw}
+
+
 def two_run(where):
-    rows, bits, blocks = fit_line(where)
-    print(f"# fitted: divider delay {blocks['div_delay_ps']:.1f} ps, detector offset "
-          f"{blocks['offset_ps']:+.1f} ps, TDC taps " + "".join(str(bit) for bit in reversed(bits)))
-    settling = settle(where, rows, bits, blocks)
+    import fit
+
+    analog = fit.fit(where)
+    analog_path = where.folder / "fit" / "fit.json"
+    print(f"# fitted: divider delay {analog.divider_delay * 1e12:.1f} ps, detector offset "
+          f"{analog.detector_offset * 1e12:+.1f} ps, sign {analog.detector_sign:+d}, TDC word "
+          f"{analog.notes.get('tdc_word_533', 0):011b} at 533 MHz, new code in cells "
+          + ",".join(str(cell) for cell in analog.new_cells))
+    settling = settle(where, analog_path)
     for preset, result in settling.items():
         print(f"# settling run, {preset} preset: " + ", ".join(
-            f"{key} {int(result[key])}" for key in ("tdc_code", "lock_cycles", "drops",
-                                                     "low_coarse", "low_fine", "high_coarse",
-                                                     "high_fine")))
+            f"{key} {result[key]}" for key in ("tdc_code", "lock_cycles", "drops", "low_coarse",
+                                               "low_fine", "high_coarse", "high_fine",
+                                               "coarse_pub", "fine_pub", "mismatches")))
 
     # transistor cycles at the dither codes of both starts and two units outside them
     codes = {}
@@ -532,7 +459,7 @@ def two_run(where):
     codes["outer_low"] = tworun.offset_code(*low, -OUTER_UNITS)
     codes["outer_high"] = tworun.offset_code(*high, OUTER_UNITS)
     runs = spice.run_jobs(where, {name: cycle_deck(where, *code) for name, code in codes.items()},
-                          {name: spice.CORE_GB for name in codes})
+                          {name: spice.CORE_GB for name in codes}, limit=PARALLEL)
     cycles = {name: analyse_cycles(where, folder, log) for name, (folder, log) in runs.items()}
 
     for name, result in cycles.items():
@@ -546,9 +473,22 @@ def two_run(where):
           f"run ({counts['counted']}), {counts['early']} early and {counts['late']} late judged "
           f"decisions, {counts['wrong']} wrong, {counts['unbracketed']} dither codes judged "
           "on the wrong side")
-    print("# tdc_miss_coarse from the TDC pass on transistors and the settling runs; "
-          "lock_periods, clk90_error_ps and power_analog_mw from the transistor cycles "
-          "at the dither codes")
+
+    try:
+        logic = logic_power.logic_power(where.folder / "power", analog_path, FREQUENCY)
+    except logic_power.PowerError as error:
+        raise spice.SimError(f"logic power: {error}") from error
+    print(f"# logic power: {logic['total_mw']:.4f} mW from OpenSTA on the synthesised dll_logic "
+          f"(tt_025C_1v80), clk_ctrl {logic['control_mhz']:.1f} MHz, pclk "
+          f"{logic['pclk_mhz']:.0f} MHz, activity of a gate-level lock around the fitted model: "
+          f"internal {logic['internal_mw']:.4f}, switching {logic['switching_mw']:.4f}, "
+          f"leakage {logic['leakage_mw']:.2e} mW")
+    print("# tdc_miss_coarse and the settling cycles from the settling runs of dll_logic around "
+          "the model fitted at this corner; lock_periods, clk90_error_ps and power_analog_mw "
+          "from the transistor cycles at the dither codes; power_logic_mw from OpenSTA")
+    values.update(power_figures(values.pop("power_analog_mw"), logic["total_mw"]))
+    values["bench_wall_s"] = time.monotonic() - BEGAN
+    values["peak_memory_gb"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1e6
     spice.report(values)
 
 
@@ -616,6 +556,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimError, waves.WaveError) as error:
+    except (spice.SimError, waves.WaveError, cosim.CosimError, loopmeasure.MeasureError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

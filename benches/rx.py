@@ -12,8 +12,6 @@ import waves  # noqa: E402
 
 MHZ = 533
 EDGE = 80e-12
-STEP = 1e-12
-MAX_STEP = 3e-12
 CYCLES = 10
 SETTLE_CYCLES = 4
 
@@ -120,8 +118,8 @@ xdiv    clk0_aux hi clk_ctrl vdd 0 dll_div8
 xtdc1   clk0_aux lo 0 0 vdd vdd launch sky130_fd_sc_hd__dfxtp_1
 xtdc2   clk0_aux launch 0 0 vdd vdd strobe sky130_fd_sc_hd__dfxtp_1
 
-.options method=trap
-.tran {STEP} {stop:.6e} 0 {MAX_STEP}
+{spice.OPTIONS}
+{spice.tran(stop)}
 .control
 run
 wrdata {name}.txt v(pad) v(clk0_line) v(clk0_out) v(clk0_pd)
@@ -129,11 +127,8 @@ wrdata {name}.txt v(pad) v(clk0_line) v(clk0_out) v(clk0_pd)
 """
 
 
-def main():
-    where = spice.corner()
-    name = "rx"
-    text = spice.deck(where, "* rx bench", body(where, name), parents=["dll_cell"])
-    folder, _ = spice.simulate(where, name, text)
+def measure(where, folder, name):
+    """Figures of a run of the bench deck in `folder`."""
     table = waves.read_table(folder / f"{name}.txt")
 
     period = 1e-6 / MHZ
@@ -146,7 +141,15 @@ def main():
 
     # pad rising gives clk0 falling and the branches rising
     figures["delay_ps"] = skew(edges["clk0_line", "rise"], edges["pad", "rise"], period) * 1e12
-    spice.report(figures)
+    return figures
+
+
+def main():
+    where = spice.corner()
+    name = "rx"
+    text = spice.deck(where, "* rx bench", body(where, name), parents=["dll_cell"])
+    folder, _ = spice.simulate(where, name, text)
+    spice.report(measure(where, folder, name))
 
 
 if __name__ == "__main__":

@@ -29,10 +29,23 @@ set wr_vecnames
 """
 
 
-# solver settings of every deck that measures time, provisional until the
-# convergence study sets them (doc/notes/solver_study.rst)
-OPTIONS = ".options method=trap klu reltol=1e-3 bypass=1"
-MAX_STEP = 5e-12
+# ------------------------------------------------------------------------------
+# Solver settings of every deck that measures time (doc/notes/solver_study.rst)
+# ------------------------------------------------------------------------------
+
+OPTIONS    = ".options method=trap klu reltol=1e-3 bypass=1"
+
+# Edge times: halving 2.5 ps moves the detector phase of the ten-cycle
+# dll_core deck by 0.8 ps, a sixteenth of its margin to the judged band.
+MAX_STEP   = 2.5e-12
+
+# Long block decks (the cell bench, 195 ns), whose delays and fine steps move
+# by less than a tenth of their margins when 5 ps is halved.
+LONG_STEP  = 5e-12
+
+# TDC bench, whose rows count output changes and bubbles and hold at half
+# this step. The edge times it prints at this step are not converged.
+COUNT_STEP = 20e-12
 
 # peak memory of the large decks on the kit's continuous models, GB
 CORE_GB = 2.4

@@ -13,7 +13,6 @@ import waves  # noqa: E402
 TAPS         = 11
 LINE_CODES   = 10
 EDGE         = 60e-12
-STEP         = 20e-12
 
 # passes: en held for each count of periods, rising at a phase after a clk rise
 FREQUENCIES  = {400: 2.5e-9, 533: 1.875e-9}
@@ -134,10 +133,10 @@ def expected_code(line_delays, period):
 # Decks
 # ------------------------------------------------------------------------------
 
-def control(table, vectors, stop):
+def control(table, vectors, stop, step=None):
     """Transient of the saved vectors only, written to one table."""
     vectors = " ".join(vectors)
-    return (f".options method=trap\n.tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}\n"
+    return (f"{spice.OPTIONS}\n{spice.tran(stop, step)}\n"
             f".control\nsave {vectors}\nrun\nwrdata {table} {vectors}\n.endc")
 
 
@@ -156,7 +155,7 @@ def en_plan(period):
     return plan, stop
 
 
-def tdc_deck(where, mhz):
+def tdc_deck(where, mhz, step=None):
     period = FREQUENCIES[mhz]
     vdd = where.vdd
     plan, stop = en_plan(period)
@@ -183,12 +182,12 @@ xben  en_src 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 xtdc  clk en {q_ports} vdd 0 dll_tdc
 {q_loads}
 
-{control(f"tdc_{mhz}.txt", [f"v({name})" for name in probes], stop)}
+{control(f"tdc_{mhz}.txt", [f"v({name})" for name in probes], stop, step)}
 """
     return spice.deck(where, f"* tdc bench, {mhz} MHz, {where.name}", body)
 
 
-def line_deck(where):
+def line_deck(where, step=None):
     vdd = where.vdd
     blocks = []
     for code in range(LINE_CODES):
@@ -212,7 +211,7 @@ vclk  clk_src 0 pwl(0 0 1n 0 {1e-9 + EDGE:.6e} {vdd})
 rclk  clk_src clk 50
 {chr(10).join(blocks)}
 
-{control("line.txt", probes, LINE_STOP)}
+{control("line.txt", probes, LINE_STOP, step)}
 """
     return spice.deck(where, f"* tdc bench, reference line, {where.name}", body, parents=["dll_cell"])
 
@@ -225,7 +224,7 @@ def probe_plan():
     return offsets
 
 
-def setup_deck(where):
+def setup_deck(where, step=None):
     vdd = where.vdd
     offsets = probe_plan()
     trials = offsets.shape[0]
@@ -266,7 +265,7 @@ cwsample sample 0 {SAMPLE_WIRE} $ wire, estimate
 * ------------------------------------------------------------------------------
 {chr(10).join(lines)}
 
-{control("setup.txt", probes, stop)}
+{control("setup.txt", probes, stop, step)}
 """
     return spice.deck(where, f"* tdc bench, flop setup probes, {where.name}", body)
 
@@ -372,10 +371,13 @@ def run_pair(where, jobs, gigabytes):
 def main():
     where = spice.corner()
     vdd = where.vdd
-    folders = run_pair(where, [(f"tdc_{mhz}", tdc_deck(where, mhz)) for mhz in FREQUENCIES],
+    # The rows of this bench are counts, so its decks take the count step,
+    # and the edge times it prints come from that step too.
+    step = spice.COUNT_STEP
+    folders = run_pair(where, [(f"tdc_{mhz}", tdc_deck(where, mhz, step)) for mhz in FREQUENCIES],
                        spice.TDC_GB)
-    folders.update(run_pair(where, [("line", line_deck(where)), ("setup", setup_deck(where))],
-                            spice.TDC_GB))
+    folders.update(run_pair(where, [("line", line_deck(where, step)),
+                                    ("setup", setup_deck(where, step))], spice.TDC_GB))
 
     line = read_line(waves.read_table(folders["line"] / "line.txt"), vdd)
     setup = read_setup(waves.read_table(folders["setup"] / "setup.txt"), vdd)

@@ -1,10 +1,10 @@
 # ------------------------------------------------------------------------------
 # tworun.py : settling run and transistor cycles of the loop check
 # ------------------------------------------------------------------------------
-"""Figures of the two-run form of the loop check: the settling run with a
-behavioural line fitted to transistor cell delays, and ten reference cycles on
-transistors at codes from its lock. Every function raises MeasureError on
-missing or malformed input."""
+"""Figures of the two-run form of the loop check: the settling runs of
+dll_logic around the analog model fitted at the corner, and ten reference
+cycles on transistors at codes from their lock. Every function raises
+MeasureError on missing or malformed input."""
 
 import numpy as np
 
@@ -29,62 +29,8 @@ SURE = 10e-12
 
 
 # ------------------------------------------------------------------------------
-# Line fit
+# Codes
 # ------------------------------------------------------------------------------
-
-def fit_cells(delays):
-    """Rows (coarse, delay at fine 0 in ps, delay at fine 31 in ps) from cell
-    delays in s keyed by (coarse, fine), for every coarse code."""
-    rows = []
-    for coarse in range(COARSE_TOP + 1):
-        try:
-            low, high = (float(delays[(coarse, fine)]) for fine in (0, FINE_TOP))
-        except KeyError as error:
-            raise MeasureError(f"no cell delay at code {error.args[0]}") from error
-        except (TypeError, ValueError) as error:
-            raise MeasureError(f"cell delay at coarse {coarse} is not a number") from error
-        if not (np.isfinite(low) and np.isfinite(high)) or low <= 0:
-            raise MeasureError(f"cell delay at coarse {coarse} is not a positive number")
-        if high <= low:
-            raise MeasureError(f"fine 31 is not slower than fine 0 at coarse {coarse}")
-        if rows and low <= rows[-1][1] * 1e-12:
-            raise MeasureError(f"coarse {coarse} is not slower than coarse {coarse - 1}")
-        rows.append((coarse, low * 1e12, high * 1e12))
-    return rows
-
-
-def scale_to_line(rows, line_points):
-    """Rows moved onto the line: each four-cell delay d becomes a + b * d, with
-    a and b from the line delays measured at two codes.
-
-    line_points maps two (coarse, fine) codes to the line delay in s."""
-    if len(line_points) != 2:
-        raise MeasureError("the line is measured at two codes")
-    table = {coarse: (low, high) for coarse, low, high in rows}
-    cells, lines = [], []
-    for (coarse, fine), line in line_points.items():
-        if coarse not in table or not isinstance(fine, int) or not 0 <= fine <= FINE_TOP:
-            raise MeasureError(f"line code {coarse}/{fine} is outside the table")
-        line = float(line)
-        if not np.isfinite(line) or line <= 0:
-            raise MeasureError(f"line delay at {coarse}/{fine} is not a positive number")
-        low, high = table[coarse]
-        cells.append(4 * (low + (high - low) * fine / FINE_TOP))
-        lines.append(line * 1e12)
-    if abs(cells[1] - cells[0]) < 1.0:
-        raise MeasureError("the two line codes have the same cell delay")
-    slope = (lines[1] - lines[0]) / (cells[1] - cells[0])
-    if not 0.5 < slope < 2.0:
-        raise MeasureError(f"the line grows {slope:.2f} times as fast as four cells")
-    offset = lines[0] - slope * cells[0]
-    return [(coarse, (offset + slope * 4 * low) / 4, (offset + slope * 4 * high) / 4)
-            for coarse, low, high in rows]
-
-
-def cells_text(rows):
-    """The +cells file of the behavioural loop."""
-    return "".join(f"{coarse} {low:.3f} {high:.3f}\n" for coarse, low, high in rows)
-
 
 def offset_code(coarse, fine, units):
     """The code `units` fine steps away, carried into coarse as dll_ctrl does."""

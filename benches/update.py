@@ -15,7 +15,6 @@ PERIOD = 1 / 533e6
 PHASES = 24
 WARMUP_PERIODS = 3
 TOLERANCE = 1e-12
-STEP = 10e-12
 
 # The new code must reach the cell pins this long before the next input edge,
 # because the edge reaches the first turn gate about two gate delays after it
@@ -26,7 +25,6 @@ CODE_SETUP = 150e-12
 # undone one period later at the same phase, so carries are swept both ways.
 START = (1, 27)
 CHANGES = {"fine": (1, 28), "carry": (2, 5)}
-WATCHED = {"fine": "f27", "carry": "c1"}
 
 
 # ------------------------------------------------------------------------------
@@ -60,14 +58,16 @@ def outside_distance(delay, old, new, tolerance=TOLERANCE):
     return max(0.0, low - delay, delay - high)
 
 
-def classify(time, t_in, t_out, setup=CODE_SETUP):
-    """Whether a change at `time` finds the cell idle, and its lead on the
-    next input edge. Idle means the output of the last input edge has left
-    and the next input edge is at least `setup` away."""
+def classify(time, t_in, t_out, setup=CODE_SETUP, end=None):
+    """Whether a change that starts at `time` and ends at `end` finds the
+    cell idle, and its lead on the next input edge from its end. Idle means
+    the output of the last input edge has left before the change starts and
+    the next input edge is at least `setup` after it ends."""
+    end = time if end is None else end
     t_in = np.sort(np.asarray(t_in, dtype=float))
     before = np.nonzero(t_in <= time)[0]
-    after = t_in[t_in > time]
-    lead = float(after[0] - time) if after.size else np.inf
+    after = t_in[t_in > end]
+    lead = float(after[0] - end) if after.size else np.inf
     if before.size == 0:
         return False, lead
     arrival = waves.next_after(t_in[before[-1:]], t_out)[0]
@@ -161,6 +161,7 @@ def setup_needed(runts, outside, passed, leads):
 def build(where):
     plan, times, kinds, stop = schedule()
     half = PERIOD / 2
+    vectors = "v(dut_in) v(dut_out) " + " ".join(f"v({line})" for line in moving_lines())
     body = [
         f"vdd vdd 0 {where.vdd}",
         f"vclk clk 0 pulse(0 {where.vdd} {half:.4e} {cell.EDGE} {cell.EDGE} "
@@ -176,43 +177,71 @@ def build(where):
         "",
         *cell.pwl_sources(plan, times, where.vdd),
         "",
-        ".options method=trap klu",
-        f".tran {STEP / 4:.3e} {stop:.4e} 0 {STEP:.3e}",
+        spice.OPTIONS,
+        f".save {vectors}",
+        spice.tran(stop),
         ".control",
         "run",
-        "wrdata update.txt v(dut_in) v(dut_out) " + " ".join(
-            f"v({line})" for line in sorted(set(WATCHED.values()))),
+        f"wrdata update.txt {vectors}",
+        "quit",
         ".endc",
     ]
     return plan, times, kinds, "\n".join(body)
 
 
-def change_times(table, kinds, level):
-    """Times at which each change reaches the cell, from its watched line."""
-    found = [0.0]
+def changed_lines(old, new, vdd=1.0):
+    """Code lines whose level differs between two codes."""
+    lines = []
+    for prefix, index in (("c", 0), ("f", 1)):
+        before, after = cell.code_levels(old, vdd)[index], cell.code_levels(new, vdd)[index]
+        lines += [f"{prefix}{k}" for k, (a, b) in enumerate(zip(before, after)) if a != b]
+    return lines
+
+
+def moving_lines():
+    plan, _, _, _ = schedule()
+    found = set()
+    for old, new in zip(plan, plan[1:]):
+        found.update(changed_lines(old, new))
+    return sorted(found)
+
+
+def change_spans(table, plan, level):
+    """First and last crossing of half the supply by the lines that each
+    change moves, at the cell."""
+    first, last = [0.0], [0.0]
     crossings = {}
-    for kind in kinds[1:]:
-        line = WATCHED[kind]
-        if line not in crossings:
-            column = table[f"v({line})"]
-            crossings[line] = list(np.sort(np.concatenate([
-                waves.crossings(table["time"], column, level, "rise"),
-                waves.crossings(table["time"], column, level, "fall")])))
-        if not crossings[line]:
-            raise waves.WaveError(f"{line} has fewer changes than scheduled")
-        found.append(crossings[line].pop(0))
+    for old, new in zip(plan, plan[1:]):
+        found = []
+        for line in changed_lines(old, new):
+            if line not in crossings:
+                column = table[f"v({line})"]
+                crossings[line] = list(np.sort(np.concatenate([
+                    waves.crossings(table["time"], column, level, "rise"),
+                    waves.crossings(table["time"], column, level, "fall")])))
+            if not crossings[line]:
+                raise waves.WaveError(f"{line} has fewer changes than scheduled")
+            found.append(crossings[line].pop(0))
+        first.append(min(found))
+        last.append(max(found))
     if any(crossings.values()):
-        raise waves.WaveError("a watched line changed more often than scheduled")
-    return np.array(found)
+        raise waves.WaveError("a code line changed more often than scheduled")
+    return np.array(first), np.array(last)
+
+
+def change_times(table, plan, level):
+    """Time at which each change reaches the cell, the first crossing of half
+    the supply by any line that it moves."""
+    return change_spans(table, plan, level)[0]
 
 
 def analyse(path, vdd):
     """Figures from the table of one run."""
-    plan, _, kinds, _ = schedule()
+    plan, _, _, _ = schedule()
     table = waves.read_table(path)
     time, volts = table["time"], table["v(dut_out)"]
     level = vdd / 2
-    changes = change_times(table, kinds, level)
+    changes, ends = change_spans(table, plan, level)
     last = time[-1] - PERIOD / 2
 
     # edges of both directions, paired input to output
@@ -237,10 +266,11 @@ def analyse(path, vdd):
         keep = (time >= begin) & (time < end)
         runt_counts.append(waves.runts(time[keep], volts[keep], vdd))
 
-    found = [classify(moment, t_in, t_out) for moment in changes]
+    found = [classify(moment, t_in, t_out, end=end) for moment, end in zip(changes, ends)]
     idle = [state for state, _ in found]
     leads = [lead for _, lead in found]
-    passed = [classify(moment, t_in, t_out, setup=0.0)[0] for moment in changes]
+    passed = [classify(moment, t_in, t_out, setup=0.0, end=end)[0]
+              for moment, end in zip(changes, ends)]
     steady = steady_delays(rows, changes, plan)
     for code in set(plan):
         for edge in ("rise", "fall"):

@@ -85,18 +85,20 @@ every corner (section 4). The whole loop is ``make loop`` at tt. ``doc/loop_runt
 4. Loop check
 =============
 
-The ``loop`` bench (``benches/loop.py``) checks the loop at each corner in two runs. It first measures the blocks that
-the settling run stands in for, on transistors at that corner and in parallel ngspice runs: one cell at both fine ends
-of every coarse code (the cell deck of the ``cell`` bench), the first edge through the line of ``dll_core`` at coarse
-1 and 6, fine 16, the divider at 533 MHz (the deck of the ``div8`` bench), the detector over a phase sweep (the deck
-of the ``bbpd`` bench) and one TDC deck at 533 MHz, whose two passes must capture the same taps. The cell table is
-mapped onto the line by the offset and slope of the two line delays (``doc/notes/loop_check.rst``, failure 2).
+The ``loop`` bench (``benches/loop.py``) checks the loop at each corner in two runs. It first fits the analog model
+of the loop at that corner with ``fit(where)`` of ``benches/fit.py`` (``doc/notes/model.rst``), from transistor runs
+of one cell over the fit codes, of ``dll_core`` with the TDC pass inside it and at every code that the model walks
+around lock, of the divider at 533 MHz and of the detector over a phase sweep. The fit runs two ngspice processes at
+a time.
 
-The settling run is ``dll_ctrl`` under Icarus around the behavioural loop of ``tb/behav_loop.sv``. Its line
-interpolates the fitted table between the two fine ends, its TDC returns the taps that the transistor TDC captured,
-its divider has the later of the measured divider edge delays, and its detector flips at the measured offset. It
-starts from the low and the high preset and runs until lock, then 64 control cycles more, and gives the TDC code,
-the cycle of lock, any drop of LOCK, and the shortest and longest code of the hold, which is the dither pair.
+The settling run is ``dll_logic`` under Icarus, closed around that fitted model by the cocotb harness of the
+``logic`` bench (``tb/logic_harness.py``, ``doc/notes/logic_bench.rst``). ``model/loop.py`` gives the reference
+edges, the ``clk_ctrl`` edges with the fitted divider delays, the detector decision with the fitted offset and sign,
+the TDC word of the pass inside the core and the code registers, and the RTL takes every decision. The cycle model
+``model/control.py`` runs beside it on the same inputs and every difference is printed. Each run starts from reset
+at 533 MHz, from the low and then from the high preset, runs until LOCK and then 64 control cycles more, and gives
+the TDC code that was loaded, the cycle of LOCK, any drop of LOCK, the published code, and the shortest and longest
+code of the hold, which is the dither pair.
 
 Ten reference cycles of ``dll_core`` on transistors then run at each code of the dither pairs of both starts, and at
 two fine units below and above the pair of the low start, with the code registers started at that code and the code
@@ -105,6 +107,12 @@ operating point. The reference starts after 6 ns of rest, and a run fails if any
 1.5 ns of it (``doc/notes/loop_check.rst``, failure 3). Each run gives the line delay of the first edge in periods (a
 line that holds two periods reads 2), the CLK90 error of cycles 2 to 8, the detector decision of every cycle against
 the phase error at the detector, and the supply power over the last four cycles.
+
+The logic's power comes from OpenSTA on ``dll_logic`` synthesised on ``sky130_fd_sc_hd`` (``benches/synth.py``),
+with the ``tt_025C_1v80`` Liberty at every corner. The activity is the VCD of a gate-level simulation of the
+netlist, closed around the fitted model by the same harness, from the first rise of LOCK at 533 MHz for 256 control
+cycles, so ``clk_ctrl`` runs at 66.6 MHz. The bus is idle in lock and ``pclk`` runs at 100 MHz, since the
+specification names no bus clock (``benches/logic_power.py``).
 
 The figures are taken as follows (``tworun.figures``). A decision is judged where the phase error is 10 ps or more,
 as in the ``bbpd_decisions`` row.
@@ -119,5 +127,7 @@ Figure              Run and rule
 ``tdc_miss_coarse`` settling runs: the TDC code against the published coarse code in lock, the larger
 ``lock_periods``    transistor runs at the dither pairs, the value furthest from 1
 ``clk90_error_ps``  transistor runs at the dither pairs, the worst cycle
-``power_analog_mw`` transistor runs at the dither pairs, the larger; the logic's share is not in it
+``power_mw``        ``power_analog_mw`` plus ``power_logic_mw``
+``power_analog_mw`` transistor runs at the dither pairs, the larger
+``power_logic_mw``  OpenSTA on the synthesised logic with the activity of the gate-level lock
 =================== ================================================================================================

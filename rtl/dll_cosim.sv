@@ -1,5 +1,5 @@
 // -----------------------------------------------------------------------------
-// dll_cosim.sv : dll_ctrl wrapper for ngspice d_cosim
+// dll_cosim.sv : dll_logic wrapper for ngspice d_cosim
 // -----------------------------------------------------------------------------
 
 // Every port stays at or under 31 bits because the ngspice Verilator shim
@@ -7,36 +7,56 @@
 // from its top bit down, in the port order of the generated header.
 
 module dll_cosim (
-    input  logic [22:0] pins_in,
+    input  logic [24:0] pins_in,
+    input  logic [15:0] wdata_low_in,
+    input  logic [15:0] wdata_high_in,
+    input  logic [8:0]  test_in,
     output logic [30:0] fine_out,
     output logic [12:0] ctrl_out,
-    output logic [19:0] mon_out
+    output logic [28:0] mon_out,
+    output logic [17:0] apb_out,
+    output logic [15:0] rdata_high_out
 );
 
     // -------------------------------------------------------------------------
     // Input fields
     // -------------------------------------------------------------------------
 
-    logic        clk;
+    logic        clk_ctrl;
     logic        rst_n;
     logic        early;
     logic [10:0] q;
     logic        preset_high;
+    logic        pclk;
+    logic        psel;
+    logic        penable;
+    logic        pwrite;
+    logic [5:0]  paddr;
+    logic [31:0] pwdata;
     logic        test_en;
-    logic [6:0]  test_index;
+    logic [7:0]  test_index;
 
-    assign clk         = pins_in[22];
-    assign rst_n       = pins_in[21];
-    assign early       = pins_in[20];
-    assign q           = pins_in[19:9];
-    assign preset_high = pins_in[8];
-    assign test_en     = pins_in[7];
-    assign test_index  = pins_in[6:0];
+    assign clk_ctrl    = pins_in[24];
+    assign rst_n       = pins_in[23];
+    assign early       = pins_in[22];
+    assign q           = pins_in[21:11];
+    assign preset_high = pins_in[10];
+    assign pclk        = pins_in[9];
+    assign psel        = pins_in[8];
+    assign penable     = pins_in[7];
+    assign pwrite      = pins_in[6];
+    assign paddr       = pins_in[5:0];
+    assign pwdata      = {wdata_high_in, wdata_low_in};
+    assign test_en     = test_in[8];
+    assign test_index  = test_in[7:0];
 
     // -------------------------------------------------------------------------
     // Control logic
     // -------------------------------------------------------------------------
 
+    logic [31:0] prdata;
+    logic        pready;
+    logic        pslverr;
     logic [8:0]  c;
     logic [30:0] f;
     logic        upd;
@@ -47,17 +67,27 @@ module dll_cosim (
     logic [4:0]  fine;
     logic [3:0]  coarse_pub;
     logic [4:0]  fine_pub;
+    logic        loss;
     logic        underflow;
     logic        overflow;
+    logic [2:0]  mode;
+    logic [4:0]  fpc;
 
-    dll_ctrl ctrl (
-        .clk         (clk),
+    dll_logic logic_top (
+        .clk_ctrl    (clk_ctrl),
         .rst_n       (rst_n),
         .early       (early),
         .q           (q),
         .preset_high (preset_high),
-        .fpc_load    (1'b0),
-        .fpc_value   (5'd0),
+        .pclk        (pclk),
+        .psel        (psel),
+        .penable     (penable),
+        .pwrite      (pwrite),
+        .paddr       (paddr),
+        .pwdata      (pwdata),
+        .prdata      (prdata),
+        .pready      (pready),
+        .pslverr     (pslverr),
         .c           (c),
         .f           (f),
         .upd         (upd),
@@ -68,31 +98,43 @@ module dll_cosim (
         .fine        (fine),
         .coarse_pub  (coarse_pub),
         .fine_pub    (fine_pub),
+        .loss        (loss),
         .underflow   (underflow),
-        .overflow    (overflow)
+        .overflow    (overflow),
+        .mode        (mode),
+        .fpc         (fpc)
     );
 
     // -------------------------------------------------------------------------
     // Pin test
     // -------------------------------------------------------------------------
 
-    // With test_en high, test_index below 64 raises exactly that bit of
-    // {mon_out, ctrl_out, fine_out}, and from 64 up fine_out echoes pins_in.
-    // The walking-ones deck uses both to check every bridge node by name.
-    logic [63:0] functional;
-    logic [63:0] walked;
+    // With test_en high, a test_index below 107 raises exactly that bit of
+    // the outputs counted from fine_out bit 0, and a test_index of 128 or more
+    // echoes the inputs from pins_in bit 0 upwards. The walking-ones deck uses
+    // both to check every bridge node by name.
+    localparam int OUTPUTS = 107;
+    localparam int INPUTS  = 66;
 
-    assign functional = {underflow, overflow, coarse, fine, coarse_pub, fine_pub,
+    logic [OUTPUTS-1:0] functional;
+    logic [OUTPUTS-1:0] walked;
+    logic [INPUTS-1:0]  echoed;
+
+    assign functional = {prdata[31:16], pready, pslverr, prdata[15:0],
+                         fpc, mode, loss, underflow, overflow, coarse, fine, coarse_pub, fine_pub,
                          lock, line_en, tdc_en, upd, c, f};
+    assign echoed     = {test_in, wdata_high_in, wdata_low_in, pins_in};
 
     always_comb begin
         if (!test_en)           walked = functional;
-        else if (test_index[6]) walked = {41'd0, pins_in};
-        else                    walked = 64'd1 << test_index[5:0];
+        else if (test_index[7]) walked = {{(OUTPUTS - INPUTS){1'b0}}, echoed};
+        else                    walked = {{(OUTPUTS - 1){1'b0}}, 1'b1} << test_index[6:0];
     end
 
-    assign fine_out = walked[30:0];
-    assign ctrl_out = walked[43:31];
-    assign mon_out  = walked[63:44];
+    assign fine_out       = walked[30:0];
+    assign ctrl_out       = walked[43:31];
+    assign mon_out        = walked[72:44];
+    assign apb_out        = walked[90:73];
+    assign rdata_high_out = walked[106:91];
 
 endmodule

@@ -1,5 +1,5 @@
 // -----------------------------------------------------------------------------
-// dll_ctrl.sv : DLL sequencer, code search and lock detection
+// dll_ctrl.sv : DLL sequencer, modes, code search and lock detection
 // -----------------------------------------------------------------------------
 
 module dll_ctrl (
@@ -10,6 +10,13 @@ module dll_ctrl (
     input  logic        preset_high,
     input  logic        fpc_load,
     input  logic [4:0]  fpc_value,
+    input  logic        enable,
+    input  logic        standby,
+    input  logic        recalibrate,
+    input  logic        loss_clear,
+    input  logic        code_load,
+    input  logic [3:0]  load_coarse,
+    input  logic [4:0]  load_fine,
     output logic [8:0]  c,
     output logic [30:0] f,
     output logic        upd,
@@ -21,7 +28,11 @@ module dll_ctrl (
     output logic [3:0]  coarse_pub,
     output logic [4:0]  fine_pub,
     output logic        underflow,
-    output logic        overflow
+    output logic        overflow,
+    output logic        loss,
+    output logic [2:0]  mode,
+    output logic [4:0]  fpc,
+    output logic        ctrl_rst_n
 );
 
     // -------------------------------------------------------------------------
@@ -36,12 +47,54 @@ module dll_ctrl (
     localparam logic [2:0] LOCK_COUNT    = 3'd4;
     localparam logic [2:0] LOSS_RUN      = 3'd4;
 
-    typedef enum logic [1:0] {
-        PRESET = 2'd0,
-        TDC    = 2'd1,
-        TRACK  = 2'd2,
-        FAULT  = 2'd3
+    localparam logic [2:0] MODE_PRESET      = 3'd0;
+    localparam logic [2:0] MODE_CALIBRATE   = 3'd1;
+    localparam logic [2:0] MODE_SEARCH      = 3'd2;
+    localparam logic [2:0] MODE_LOCKED      = 3'd3;
+    localparam logic [2:0] MODE_STANDBY     = 3'd4;
+    localparam logic [2:0] MODE_FAULT       = 3'd5;
+    localparam logic [2:0] MODE_RECALIBRATE = 3'd6;
+    localparam logic [2:0] MODE_OFF         = 3'd7;
+
+    typedef enum logic [2:0] {
+        PRESET    = 3'd0,
+        CALIBRATE = 3'd1,
+        TRACK     = 3'd2,
+        STANDBY   = 3'd3,
+        FAULT     = 3'd4
     } state_t;
+
+    typedef struct packed {
+        state_t      state;
+        logic        off;
+        logic        recal;
+        logic [1:0]  phase;
+        logic        preset_active;
+        logic [3:0]  coarse;
+        logic [4:0]  fine;
+        logic [3:0]  pub_coarse;
+        logic [4:0]  pub_fine;
+        logic [4:0]  fpc;
+        logic [10:0] taps;
+        logic        upd;
+        logic        tdc_en;
+        logic        line_en;
+        logic        lock;
+        logic        loss;
+        logic        underflow;
+        logic        overflow;
+        logic        seen;
+        logic        last;
+        logic        geared;
+        logic        held_lock;
+        logic [2:0]  reversals;
+        logic [2:0]  run;
+    } regs_t;
+
+    // state at reset, field order as in regs_t
+    localparam regs_t RESET = {PRESET, 1'b0, 1'b0, 2'd0, 1'b1, 4'd0, 5'd0, 4'd0, 5'd0,
+                               FPC_RESET, 11'd0, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0,
+                               1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 3'd0, 3'd0};
 
     // -------------------------------------------------------------------------
     // Reset and detector sampling
@@ -54,6 +107,8 @@ module dll_ctrl (
         .rst_n      (rst_n),
         .rst_sync_n (rst_sync_n)
     );
+
+    assign ctrl_rst_n = rst_sync_n;
 
     // The detector is sampled half a control cycle after the code update, so a
     // decision always sees the code set by the one before it.
@@ -68,35 +123,18 @@ module dll_ctrl (
     // TDC code
     // -------------------------------------------------------------------------
 
-    logic [10:0] taps;
+    regs_t       r;
+    regs_t       n;
     logic [3:0]  tdc_code;
     logic        tdc_underflow;
     logic        tdc_overflow;
 
     dll_tdc_encode tdc_encode (
-        .q         (taps),
+        .q         (r.taps),
         .code      (tdc_code),
         .underflow (tdc_underflow),
         .overflow  (tdc_overflow)
     );
-
-    // -------------------------------------------------------------------------
-    // State
-    // -------------------------------------------------------------------------
-
-    state_t      state;
-    logic [1:0]  phase;
-    logic        preset_active;
-    logic [3:0]  coarse_q;
-    logic [4:0]  fine_q;
-    logic [3:0]  pub_coarse_q;
-    logic [4:0]  pub_fine_q;
-    logic [4:0]  fpc;
-    logic        seen;
-    logic        last_decision;
-    logic        geared;
-    logic [2:0]  reversals;
-    logic [2:0]  run;
 
     // -------------------------------------------------------------------------
     // Next code from one decision
@@ -119,147 +157,188 @@ module dll_ctrl (
     endfunction
 
     always_comb begin
-        reversal = seen && (early_sample != last_decision);
-        step     = (geared || reversal) ? 8'sd1 : 8'(STEP_WIDE);
+        reversal = r.seen && (early_sample != r.last);
+        step     = (r.geared || reversal) ? 8'sd1 : 8'(STEP_WIDE);
 
-        coarse_next = coarse_q;
-        if (early_sample) moved = $signed({3'b000, fine_q}) + step;
-        else              moved = $signed({3'b000, fine_q}) - step;
+        coarse_next = r.coarse;
+        if (early_sample) moved = $signed({3'b000, r.fine}) + step;
+        else              moved = $signed({3'b000, r.fine}) - step;
         carried = moved;
 
         // carry and clamp
         if (moved > $signed({3'b000, FINE_MAX})) begin
-            if (coarse_q < COARSE_MAX) begin
-                coarse_next = coarse_q + 4'd1;
-                carried     = moved - $signed({3'b000, fpc});
+            if (r.coarse < COARSE_MAX) begin
+                coarse_next = r.coarse + 4'd1;
+                carried     = moved - $signed({3'b000, r.fpc});
             end
         end else if (moved < 0) begin
-            if (coarse_q > 4'd0) begin
-                coarse_next = coarse_q - 4'd1;
-                carried     = moved + $signed({3'b000, fpc});
+            if (r.coarse > 4'd0) begin
+                coarse_next = r.coarse - 4'd1;
+                carried     = moved + $signed({3'b000, r.fpc});
             end
         end
         fine_next = fine_clamp(carried);
-        changed   = (coarse_next != coarse_q) || (fine_next != fine_q);
+        changed   = (coarse_next != r.coarse) || (fine_next != r.fine);
 
         // reversal and run counts
-        reversals_next = reversals;
-        if (reversal && geared && reversals < LOCK_COUNT)
-            reversals_next = reversals + 3'd1;
-        if (!seen || reversal)    run_next = 3'd1;
-        else if (run < LOSS_RUN)  run_next = run + 3'd1;
-        else                      run_next = run;
+        reversals_next = r.reversals;
+        if (reversal && r.geared && r.reversals < LOCK_COUNT)
+            reversals_next = r.reversals + 3'd1;
+        if (!r.seen || reversal)   run_next = 3'd1;
+        else if (r.run < LOSS_RUN) run_next = r.run + 3'd1;
+        else                       run_next = r.run;
     end
 
     // -------------------------------------------------------------------------
-    // Sequencer, search and lock
+    // Modes, search and lock
     // -------------------------------------------------------------------------
 
-    always_ff @(posedge clk or negedge rst_sync_n) begin
-        if (!rst_sync_n) begin
-            state         <= PRESET;
-            phase         <= 2'd0;
-            preset_active <= 1'b1;
-            coarse_q      <= 4'd0;
-            fine_q        <= 5'd0;
-            pub_coarse_q  <= 4'd0;
-            pub_fine_q    <= 5'd0;
-            fpc           <= FPC_RESET;
-            taps          <= 11'd0;
-            upd           <= 1'b1;
-            tdc_en        <= 1'b0;
-            line_en       <= 1'b0;
-            lock          <= 1'b0;
-            underflow     <= 1'b0;
-            overflow      <= 1'b0;
-            seen          <= 1'b0;
-            last_decision <= 1'b0;
-            geared        <= 1'b0;
-            reversals     <= 3'd0;
-            run           <= 3'd0;
-        end else begin
-            line_en <= 1'b1;
-            if (fpc_load) fpc <= fpc_value;
+    logic [4:0] fpc_next;
+    logic       loss_kept;
 
-            case (state)
+    always_comb begin
+        fpc_next  = fpc_load ? fpc_value : r.fpc;
+        loss_kept = r.loss;
+        if (loss_clear) loss_kept = 1'b0;
+
+        n         = r;
+        n.line_en = 1'b1;
+        n.fpc     = fpc_next;
+        n.loss    = loss_kept;
+
+        if (!enable) begin
+            n     = RESET;
+            n.off = 1'b1;
+            n.fpc = fpc_next;
+
+        end else if (recalibrate) begin
+            n         = RESET;
+            n.recal   = 1'b1;
+            n.line_en = 1'b1;
+            n.fpc     = fpc_next;
+            n.loss    = loss_kept;
+
+        end else begin
+            n.off = 1'b0;
+            case (r.state)
 
                 // preset code, loaded into the code registers by upd
                 PRESET: begin
-                    upd   <= 1'b1;
-                    phase <= phase + 2'd1;
-                    if (phase == PRESET_CYCLES - 2'd1) begin
-                        upd    <= 1'b0;
-                        tdc_en <= 1'b1;
-                        phase  <= 2'd0;
-                        state  <= TDC;
+                    n.upd   = 1'b1;
+                    n.phase = r.phase + 2'd1;
+                    if (r.phase == PRESET_CYCLES - 2'd1) begin
+                        n.upd    = 1'b0;
+                        n.tdc_en = 1'b1;
+                        n.phase  = 2'd0;
+                        n.recal  = 1'b0;
+                        n.state  = CALIBRATE;
                     end
                 end
 
                 // one TDC pass, taps read a cycle before tdc_en falls
-                TDC: begin
-                    phase <= phase + 2'd1;
-                    if (phase == 2'd1) taps <= q;
-                    if (phase == 2'd2) begin
-                        tdc_en        <= 1'b0;
-                        upd           <= 1'b1;
-                        preset_active <= 1'b0;
-                        underflow     <= tdc_underflow;
-                        overflow      <= tdc_overflow;
-                        fine_q        <= 5'd0;
-                        pub_fine_q    <= 5'd0;
-                        if (tdc_underflow) begin
-                            coarse_q     <= 4'd0;
-                            pub_coarse_q <= 4'd0;
-                            state        <= FAULT;
+                CALIBRATE: begin
+                    n.phase = r.phase + 2'd1;
+                    if (r.phase == 2'd1) n.taps = q;
+                    if (r.phase == 2'd2) begin
+                        n.phase         = 2'd0;
+                        n.tdc_en        = 1'b0;
+                        n.upd           = 1'b1;
+                        n.preset_active = 1'b0;
+                        n.fine          = 5'd0;
+                        n.pub_fine      = 5'd0;
+                        n.underflow     = tdc_underflow;
+                        n.overflow      = tdc_overflow;
+                        if (code_load) begin
+                            // software code in place of the TDC result
+                            n.coarse     = (load_coarse > COARSE_MAX) ? COARSE_MAX : load_coarse;
+                            n.fine       = load_fine;
+                            n.pub_coarse = n.coarse;
+                            n.pub_fine   = load_fine;
+                            n.underflow  = 1'b0;
+                            n.overflow   = 1'b0;
+                            n.geared     = 1'b1;
+                            n.reversals  = LOCK_COUNT - 3'd1;
+                            n.state      = TRACK;
+                        end else if (tdc_underflow) begin
+                            n.coarse     = 4'd0;
+                            n.pub_coarse = 4'd0;
+                            n.state      = FAULT;
                         end else if (tdc_overflow) begin
-                            coarse_q     <= COARSE_MAX;
-                            pub_coarse_q <= COARSE_MAX;
-                            state        <= FAULT;
+                            n.coarse     = COARSE_MAX;
+                            n.pub_coarse = COARSE_MAX;
+                            n.state      = FAULT;
                         end else begin
-                            coarse_q     <= tdc_code;
-                            pub_coarse_q <= tdc_code;
-                            state        <= TRACK;
+                            n.coarse     = tdc_code;
+                            n.pub_coarse = tdc_code;
+                            n.state      = TRACK;
                         end
                     end
                 end
 
                 // bang-bang search, dither in lock
                 TRACK: begin
-                    coarse_q      <= coarse_next;
-                    fine_q        <= fine_next;
-                    upd           <= changed;
-                    seen          <= 1'b1;
-                    last_decision <= early_sample;
-                    reversals     <= reversals_next;
-                    run           <= run_next;
-                    if (reversal) geared <= 1'b1;
-
-                    // Publish the lower code of the last two. While the line
-                    // dithers between two codes this value stays put.
-                    if (changed && early_sample) begin
-                        pub_coarse_q <= coarse_q;
-                        pub_fine_q   <= fine_q;
+                    if (standby) begin
+                        n.upd       = 1'b0;
+                        n.line_en   = 1'b0;
+                        n.lock      = 1'b0;
+                        n.held_lock = r.lock;
+                        n.state     = STANDBY;
                     end else begin
-                        pub_coarse_q <= coarse_next;
-                        pub_fine_q   <= fine_next;
-                    end
+                        n.coarse    = coarse_next;
+                        n.fine      = fine_next;
+                        n.upd       = changed;
+                        n.seen      = 1'b1;
+                        n.last      = early_sample;
+                        n.reversals = reversals_next;
+                        n.run       = run_next;
+                        if (reversal) n.geared = 1'b1;
 
-                    if (run_next >= LOSS_RUN) begin
-                        lock      <= 1'b0;
-                        reversals <= 3'd0;
-                    end else if (reversals_next >= LOCK_COUNT) begin
-                        lock <= 1'b1;
+                        // Publish the lower code of the last two. While the
+                        // line dithers between two codes this value stays put.
+                        if (changed && early_sample) begin
+                            n.pub_coarse = r.coarse;
+                            n.pub_fine   = r.fine;
+                        end else begin
+                            n.pub_coarse = coarse_next;
+                            n.pub_fine   = fine_next;
+                        end
+
+                        if (run_next >= LOSS_RUN) begin
+                            n.lock      = 1'b0;
+                            n.reversals = 3'd0;
+                            if (r.lock) n.loss = 1'b1;
+                        end else if (reversals_next >= LOCK_COUNT) begin
+                            n.lock = 1'b1;
+                        end
+                    end
+                end
+
+                // line off, codes and search state held
+                STANDBY: begin
+                    n.upd     = 1'b0;
+                    n.line_en = 1'b0;
+                    if (!standby) begin
+                        n.line_en = 1'b1;
+                        n.state   = TRACK;
+                        if (r.held_lock) n.reversals = LOCK_COUNT - 3'd1;
                     end
                 end
 
                 // TDC out of range, code held and lock never asserted
                 FAULT: begin
-                    upd  <= 1'b0;
-                    lock <= 1'b0;
+                    n.upd  = 1'b0;
+                    n.lock = 1'b0;
                 end
+
+                default: n = RESET;
 
             endcase
         end
+    end
+
+    always_ff @(posedge clk or negedge rst_sync_n) begin
+        if (!rst_sync_n) r <= RESET;
+        else             r <= n;
     end
 
     // -------------------------------------------------------------------------
@@ -267,18 +346,47 @@ module dll_ctrl (
     // -------------------------------------------------------------------------
 
     always_comb begin
-        if (preset_active) begin
+        if (r.preset_active) begin
             coarse     = preset_high ? COARSE_MAX : 4'd0;
             fine       = preset_high ? FINE_MAX   : 5'd0;
             coarse_pub = coarse;
             fine_pub   = fine;
         end else begin
-            coarse     = coarse_q;
-            fine       = fine_q;
-            coarse_pub = pub_coarse_q;
-            fine_pub   = pub_fine_q;
+            coarse     = r.coarse;
+            fine       = r.fine;
+            coarse_pub = r.pub_coarse;
+            fine_pub   = r.pub_fine;
         end
     end
+
+    always_comb begin
+        if (r.off) mode = MODE_OFF;
+        else begin
+            case (r.state)
+                PRESET:    mode = r.recal ? MODE_RECALIBRATE : MODE_PRESET;
+                CALIBRATE: mode = MODE_CALIBRATE;
+                TRACK:     mode = r.lock ? MODE_LOCKED : MODE_SEARCH;
+                STANDBY:   mode = MODE_STANDBY;
+                default:   mode = MODE_FAULT;
+            endcase
+        end
+    end
+
+    // names that benches probe inside the block
+    state_t state;
+    logic   preset_active;
+
+    assign state         = r.state;
+    assign preset_active = r.preset_active;
+
+    assign upd       = r.upd;
+    assign tdc_en    = r.tdc_en;
+    assign line_en   = r.line_en;
+    assign lock      = r.lock;
+    assign loss      = r.loss;
+    assign underflow = r.underflow;
+    assign overflow  = r.overflow;
+    assign fpc       = r.fpc;
 
     // thermometer codes
     always_comb begin

@@ -152,3 +152,21 @@ def test_code_levels_are_thermometer():
     coarse, fine = cell.code_levels((3, 5), 1.8)
     assert coarse == [1.8] * 3 + [0.0] * 6
     assert fine == [1.8] * 5 + [0.0] * 26
+
+
+def test_split_keeps_every_code_once_in_equal_parts():
+    plan = cell.code_plan()
+    parts = cell.split(plan, 3)
+    assert len(parts) == 3
+    assert sorted(code for part in parts for code in part) == sorted(plan)
+    assert len({code for part in parts for code in part}) == len(plan)
+    lengths = [cell.windows(part, 1.0)[1] for part in parts]
+    assert max(lengths) < 1.1 * min(lengths)
+    assert cell.split(plan[:2], 3) == [[plan[0]], [plan[1]]]
+
+
+def test_split_fails_without_codes_or_parts():
+    with pytest.raises(ValueError):
+        cell.split([], 3)
+    with pytest.raises(ValueError):
+        cell.split(cell.code_plan(), 0)

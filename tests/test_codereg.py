@@ -151,14 +151,15 @@ def test_settle_without_opening_edge_raises():
 # ------------------------------------------------------------------------------
 
 def synthetic_table(delay13=200e-12, delay24=250e-12, slow_bit=None):
-    """Two-bit registers that copy each word in the period after it arrives."""
+    """Two-bit registers that copy each word in the period after it arrives,
+    group 13 from clk90 rising and group 24 from clk180 falling."""
     sequence = [([1, 0], 1, 0.3e-9), ([0, 1], 1, 0.3e-9), ([1, 1], 0, 0.3e-9)]
     time = np.arange(0.0, 3 * CYCLE + 1.5 * PERIOD, STEP)
-    clk90_rise, clk180_rise = 0.25 * PERIOD, 0.5 * PERIOD
+    clk90_rise, clk180_fall = 0.25 * PERIOD, 0.0
     table = {"time": time,
              "v(clk90)": clock(time, clk90_rise),
-             "v(clk180)": clock(time, clk180_rise)}
-    for group, rise, delay in (("13", clk90_rise, delay13), ("24", clk180_rise, delay24)):
+             "v(clk180)": clock(time, 0.5 * PERIOD)}
+    for group, rise, delay in (("13", clk90_rise, delay13), ("24", clk180_fall, delay24)):
         for bit in range(2):
             steps = []
             for index, (word, upd, _) in enumerate(sequence):
@@ -233,3 +234,33 @@ def test_check_one_period_offset_sees_the_next_word():
     table, sequence = early_table()
     errors, _ = codereg.check(table, VDD, sequence, PERIOD, CYCLE)
     assert errors > 0
+
+
+# ------------------------------------------------------------------------------
+# Run plan
+# ------------------------------------------------------------------------------
+
+def test_plan_crosses_half_a_period_where_the_cells_reach_it():
+    runs = codereg.plan("ss_hot")
+    for frequency in (codereg.FAST, codereg.SLOW):
+        spacings = [spacing for rate, spacing, _, _ in runs.values() if rate == frequency]
+        half = 0.5 / frequency
+        assert min(spacings) < half < max(spacings)
+        assert any(abs(spacing - half) < 1e-15 for spacing in spacings)
+    rate, spacing, sequence, offset = runs["quarter"]
+    assert rate == codereg.FAST and spacing == pytest.approx(0.25 / codereg.FAST)
+    assert sequence is codereg.SEQUENCE and 0 < offset < 1 / codereg.FAST
+
+
+def test_plan_leaves_out_spacings_beyond_the_longest_cell():
+    shortest, longest = codereg.SPACINGS["ff_cold"]
+    spacings = [spacing for _, spacing, _, _ in codereg.plan("ff_cold").values()]
+    assert max(spacings) == pytest.approx(longest) and min(spacings) == pytest.approx(shortest)
+    assert len(codereg.plan("ff_cold")) == 5
+    assert len(codereg.plan("tt")) == 8
+    assert len(codereg.plan("ss_hot")) == 11
+
+
+def test_plan_unknown_corner_fails():
+    with pytest.raises(codereg.spice.SimError):
+        codereg.plan("nokit")

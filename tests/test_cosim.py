@@ -9,8 +9,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from benches import cosim
 from benches import cosim_walk as walk
-from tb import behav_loop as behav
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -36,13 +36,17 @@ def perfect_table(steps, outputs, vdd=walk.VDD, points=4):
 
 def test_header_order_gives_pins_msb_first():
     inputs, outputs = walk.pin_order(walk.read_ports(CASES / "cosim_ports.h"))
-    assert inputs[:4] == ["clk", "rst_n", "early", "q10"]
-    assert inputs[-3:] == ["test_index2", "test_index1", "test_index0"]
+    assert inputs[:2] == ["pwdata15", "pwdata14"] and inputs[15:17] == ["pwdata0", "pwdata31"]
+    assert inputs[32:35] == ["test_en", "test_index7", "test_index6"]
+    assert inputs[41:45] == ["clk_ctrl", "rst_n", "early", "q10"]
+    assert inputs[-11:-6] == ["preset_high", "pclk", "psel", "penable", "pwrite"]
+    assert inputs[-3:] == ["paddr2", "paddr1", "paddr0"]
     assert outputs[:5] == ["lock", "line_en", "tdc_en", "upd", "c8"]
-    assert outputs[12:14] == ["c0", "f30"]
-    assert outputs[44:46] == ["underflow", "overflow"]
-    assert outputs[-1] == "fine_pub0"
-    assert len(inputs) == 23 and len(outputs) == 64
+    assert outputs[12:14] == ["c0", "prdata31"]
+    assert outputs[29:31] == ["f30", "f29"]
+    assert outputs[60:63] == ["fpc4", "fpc3", "fpc2"]
+    assert outputs[-3:] == ["prdata2", "prdata1", "prdata0"]
+    assert len(inputs) == 66 and len(outputs) == 107
 
 
 def test_deck_matches_header_sample():
@@ -52,26 +56,28 @@ def test_deck_matches_header_sample():
 
 def test_port_wider_than_31_bits_fails(tmp_path):
     header = tmp_path / "Vlng.h"
-    header.write_text("VL_IN(&pins_in,22,0);\nVL_OUT64(&wide_out,45,0);\n")
-    with pytest.raises(walk.WalkError, match="46 bits"):
-        walk.read_ports(header)
+    header.write_text("VL_IN(&pins_in,24,0);\nVL_OUT64(&wide_out,45,0);\n")
+    with pytest.raises(cosim.CosimError, match="46 bits"):
+        cosim.read_ports(header)
 
 
 def test_unparsed_port_line_fails(tmp_path):
     header = tmp_path / "Vlng.h"
-    header.write_text("VL_IN(&pins_in,22,0);\nVL_OUT(fine_out 30 0);\n")
-    with pytest.raises(walk.WalkError, match="unparsed"):
-        walk.read_ports(header)
+    header.write_text("VL_IN(&pins_in,24,0);\nVL_OUT(fine_out 30 0);\n")
+    with pytest.raises(cosim.CosimError, match="unparsed"):
+        cosim.read_ports(header)
 
 
 def test_missing_header_fails(tmp_path):
-    with pytest.raises(walk.WalkError):
-        walk.read_ports(tmp_path / "Vlng.h")
+    with pytest.raises(cosim.CosimError):
+        cosim.read_ports(tmp_path / "Vlng.h")
 
 
 def test_port_of_wrong_width_fails():
-    with pytest.raises(walk.WalkError, match="ctrl_out"):
-        walk.pin_order([("out", "ctrl_out", 13)])
+    with pytest.raises(cosim.CosimError, match="ctrl_out"):
+        cosim.pin_order([("out", "ctrl_out", 14)])
+    with pytest.raises(cosim.CosimError, match="pins_in"):
+        cosim.pin_order([("in", "pins_in", 22)])
 
 
 def test_bridge_out_of_step_with_instance_fails():
@@ -86,74 +92,175 @@ def _lists(card):
     return [group.split() for group in re.findall(r"\[([^\]]*)\]", joined)]
 
 
-def test_cosim_block_orders_pins_from_header():
-    inputs = {pin: f"n_{pin}" for pin in ["clk", "rst_n", "early", "preset_high"]
+def _core_inputs():
+    inputs = {pin: f"n_{pin}" for pin in ["clk_ctrl", "rst_n", "early", "preset_high", "pclk"]
               + [f"q{k}" for k in range(11)]}
-    text = walk.cosim_block("/lib/dll_cosim.so", CASES / "cosim_ports.h", inputs,
-                            {"c0": "c0_drv", "lock": "lock_drv"})
+    inputs.update({pin: f"n_{pin}" for pin in cosim.BUS_PINS})
+    return inputs
+
+
+def test_cosim_block_orders_pins_from_header():
+    text = cosim.cosim_block("/lib/dll_cosim.so", CASES / "cosim_ports.h", _core_inputs(),
+                             {"c0": "c0_drv", "lock": "lock_drv"})
     cards = text.split("\nactrl")
     assert 'simulation="/lib/dll_cosim.so" delay=20p' in cards[0]
     analog, digital = _lists(cards[1])
-    assert analog[:3] == ["n_clk", "n_rst_n", "n_early"] and analog[15:] == ["0"] * 8
-    assert digital[0] == "d_clk" and digital[-1] == "d_test_index0"
+    assert analog[:2] == ["n_pwdata15", "n_pwdata14"] and analog[32:41] == ["0"] * 9
+    assert analog[41:44] == ["n_clk_ctrl", "n_rst_n", "n_early"]
+    assert digital[0] == "d_pwdata15" and digital[-1] == "d_paddr0"
     pins_in, pins_out = _lists(cards[2])
-    assert pins_in == digital and pins_out[0] == "d_lock" and pins_out[13] == "d_f30"
+    assert pins_in == digital and pins_out[0] == "d_lock" and pins_out[13] == "d_prdata31"
     assert _lists(cards[3]) == [["d_lock", "d_c0"], ["lock_drv", "c0_drv"]]
 
 
 def test_cosim_block_rejects_open_and_unknown_pins():
-    with pytest.raises(walk.WalkError, match="input early not connected"):
-        walk.cosim_block("x.so", CASES / "cosim_ports.h", {"clk": "a"}, {})
-    inputs = {pin: pin for pin in ["clk", "rst_n", "early", "preset_high"]
-              + [f"q{k}" for k in range(11)]}
-    with pytest.raises(walk.WalkError, match="no pin c9"):
-        walk.cosim_block("x.so", CASES / "cosim_ports.h", inputs, {"c9": "c9_drv"})
+    with pytest.raises(cosim.CosimError, match="input early not connected"):
+        cosim.cosim_block("x.so", CASES / "cosim_ports.h", {"clk_ctrl": "a"}, {})
+    with pytest.raises(cosim.CosimError, match="no pin c9"):
+        cosim.cosim_block("x.so", CASES / "cosim_ports.h", _core_inputs(), {"c9": "c9_drv"})
+
+
+# ------------------------------------------------------------------------------
+# Logic lines of the loop decks
+# ------------------------------------------------------------------------------
+
+def _pwl(lines, pin):
+    line = next(line for line in lines if line.startswith(f"vbus_{pin} "))
+    values = [float(word) for word in line[line.index("(") + 1:-1].split()]
+    return list(zip(values[::2], values[1::2]))
+
+
+def test_bus_write_sets_lines_for_two_pclk_cycles():
+    period = cosim.PCLK_PERIOD
+    lines = cosim.bus_sources(1.8, [(0x08, 5)], start=4 * period)
+    assert len(lines) == len(cosim.BUS_PINS)
+    psel = _pwl(lines, "psel")
+    assert [round(time / period, 3) for time, _ in psel[1:]] == [4, 4.01, 6, 6.01]
+    assert [level for _, level in psel] == [0, 0, 1.8, 1.8, 0]
+    penable = _pwl(lines, "penable")
+    assert [round(time / period, 3) for time, _ in penable[1:]] == [5, 5.01, 6, 6.01]
+    assert len(_pwl(lines, "paddr3")) == 5 and len(_pwl(lines, "paddr2")) == 1
+    assert len(_pwl(lines, "pwdata2")) == 5 and len(_pwl(lines, "pwdata1")) == 1
+
+
+def test_bus_writes_follow_each_other():
+    period = cosim.PCLK_PERIOD
+    lines = cosim.bus_sources(1.8, [(0x00, 5), (0x04, 1)])
+    psel = _pwl(lines, "psel")
+    assert [round(time / period, 3) for time, _ in psel[1:]] == [0, 0.01, 2, 2.01, 3, 3.01,
+                                                                    5, 5.01]
+    assert [round(time / period, 3) for time, _ in _pwl(lines, "paddr2")[1:]] == [3, 3.01, 5,
+                                                                                  5.01]
+
+
+def test_bad_bus_write_fails():
+    with pytest.raises(cosim.CosimError, match="address"):
+        cosim.bus_sources(1.8, [(0x06, 1)])
+    with pytest.raises(cosim.CosimError, match="address"):
+        cosim.bus_sources(1.8, [(0x40, 1)])
+    with pytest.raises(cosim.CosimError, match="falling edge"):
+        cosim.bus_sources(1.8, [(0x08, 1)], start=cosim.PCLK_PERIOD / 3)
+    with pytest.raises(cosim.CosimError, match="before the one ahead"):
+        cosim.bus_sources(1.8, [(0x08, 1, 0.0), (0x08, 2, cosim.PCLK_PERIOD)])
+
+
+def test_bus_writes_at_their_own_times():
+    period = cosim.PCLK_PERIOD
+    lines = cosim.bus_sources(1.8, [(0x08, 1, 2 * period), (0x00, 3, 10 * period)])
+    psel = _pwl(lines, "psel")
+    assert [round(time / period, 3) for time, _ in psel[1:]] == [2, 2.01, 4, 4.01, 10, 10.01,
+                                                                    12, 12.01]
+
+
+def test_logic_block_bridges_and_buffers(tmp_path):
+    library = tmp_path / "dll_cosim.so"
+    library.write_bytes(b"")
+    lines = cosim.logic_block(1.8, True, library=library, header=CASES / "cosim_ports.h")
+    text = "\n".join(lines)
+    assert "vpreset preset_high 0 1.8" in text
+    assert "xbpclk pclk_source 0 0 vpwr vpwr pclk sky130_fd_sc_hd__buf_1" in text
+    buffers = [line for line in lines if line.startswith("xdrv_")]
+    assert len(buffers) == 42
+    assert "xdrv_c0 logic_c0 0 0 vpwr vpwr d0 sky130_fd_sc_hd__buf_1" in buffers
+    assert "xdrv_f30 logic_f30 0 0 vpwr vpwr d39 sky130_fd_sc_hd__buf_1" in buffers
+    cards = text.split("\nactrl")
+    analog, _ = _lists(cards[1])
+    assert analog[41:44] == ["clk", "rst_n", "early"] and analog[0] == "bus_pwdata15"
+    assert analog.count("0") == 9 and "pclk" in analog
+    outputs, nodes = _lists(cards[3])
+    assert len(outputs) == 107 and nodes[0] == "logic_lock" and nodes[-1] == "logic_prdata0"
+
+
+def test_logic_block_without_library_fails(tmp_path):
+    with pytest.raises(cosim.CosimError, match="make cosim"):
+        cosim.logic_block(1.8, False, library=tmp_path / "dll_cosim.so",
+                          header=CASES / "cosim_ports.h")
 
 
 # ------------------------------------------------------------------------------
 # Schedule and stimulus
 # ------------------------------------------------------------------------------
 
+OUTPUTS = 107
+ECHOES = 1 + 66 - 2
+
+
 def test_every_output_walked_once_alone():
     steps = walk.schedule()
-    singles = [high for _, high in steps[:64]]
+    singles = [high for _, high in steps[:OUTPUTS]]
     assert all(len(high) == 1 for high in singles)
     assert sorted(name for high in singles for name in high) == sorted(walk.FLAT)
-    assert len(steps) == 64 + 1 + 21 + 2 + 2 * len(walk.SEQUENCE)
+    assert len(steps) == OUTPUTS + ECHOES + 2 + 2 * len(walk.SEQUENCE) + len(walk.BUS)
 
 
-def test_input_walk_echoes_on_fine():
-    steps = walk.schedule()
-    drive, high = next(step for step in steps[64:] if step[0]["clk"])
-    assert high == {"f22", "f7", "f6"}
+def test_input_walk_echoes_on_outputs():
+    steps = walk.schedule()[OUTPUTS:]
+    drive, high = next(step for step in steps if step[0]["clk_ctrl"])
+    assert high == {"f24", "mode0", "loss"}
     assert sum(drive.values()) == 3
-    drive, high = next(step for step in steps[64:] if step[0]["q0"])
-    assert high == {"f9", "f7", "f6"}
+    drive, high = next(step for step in steps if step[0]["q0"])
+    assert high == {"f11", "mode0", "loss"}
+    drive, high = next(step for step in steps if step[0]["pwdata31"])
+    assert high == {"fine3", "mode0", "loss"}
 
 
 def test_logic_outputs_known_state():
-    high = walk.logic_outputs(coarse=2, fine=5, coarse_pub=9, fine_pub=16, upd=1)
+    high = walk.logic_outputs(coarse=2, fine=5, coarse_pub=9, fine_pub=16, upd=1, mode=3,
+                              prdata=0x80000001)
     assert high == {"c0", "c1", "f0", "f1", "f2", "f3", "f4", "coarse1", "fine0", "fine2",
-                    "coarse_pub0", "coarse_pub3", "fine_pub4", "upd"}
+                    "coarse_pub0", "coarse_pub3", "fine_pub4", "upd", "mode0", "mode1",
+                    "fpc1", "fpc2", "fpc4", "pready", "prdata0", "prdata31"}
 
 
 def test_start_up_steps_clock_once_per_state():
-    steps = walk.schedule()[86:]
+    steps = walk.schedule()[OUTPUTS + ECHOES:]
     rises = [index for index in range(1, len(steps))
-             if steps[index][0]["clk"] and not steps[index - 1][0]["clk"]]
+             if steps[index][0]["clk_ctrl"] and not steps[index - 1][0]["clk_ctrl"]]
     assert len(rises) == len(walk.SEQUENCE)
     assert all(drive["test_en"] == 0 and drive["q2"] and not drive["q3"] for drive, _ in steps)
     load = walk.logic_outputs(**walk.SEQUENCE[6])
-    assert steps[rises[6]][1] == load and {"c0", "c1"} <= load and "c2" not in load
+    assert steps[rises[6]][1] == load and {"c0", "c1", "mode1"} <= load
+    assert "c2" not in load and "mode0" not in load
+
+
+def test_bus_steps_read_back_the_written_fpc():
+    steps = walk.schedule()[-len(walk.BUS):]
+    pclk_rises = [index for index in range(1, len(steps))
+                  if steps[index][0]["pclk"] and not steps[index - 1][0]["pclk"]]
+    assert len(pclk_rises) == 5
+    reads = [high & {f"prdata{k}" for k in range(32)} for _, high in steps]
+    assert [read for read in reads if read] == [{"prdata0", "prdata2"}]
+    assert [index for index, (_, high) in enumerate(steps) if "pslverr" in high] == [14]
+    assert all("pready" in high for _, high in steps)
 
 
 def test_stimulus_edges_at_step_times():
     steps = walk.schedule()
     text = walk.stimulus(steps)
-    line = next(line for line in text.splitlines() if line.startswith("vclk "))
+    line = next(line for line in text.splitlines() if line.startswith("vclk_ctrl "))
     values = [float(word) for word in line[line.index("(") + 1:-1].split()]
     points = list(zip(values[::2], values[1::2]))
-    rise = next(index for index, (drive, _) in enumerate(steps) if drive["clk"])
+    rise = next(index for index, (drive, _) in enumerate(steps) if drive["clk_ctrl"])
     assert points[1] == pytest.approx(((rise + 1) * walk.STEP, 0.0))
     assert points[2] == pytest.approx(((rise + 1) * walk.STEP + walk.EDGE, walk.VDD))
     assert text.strip().endswith(f".tran 5p {(len(steps) + 1) * walk.STEP:.6g} 0 5p")
@@ -186,7 +293,9 @@ def test_stuck_node_is_reported():
     table = perfect_table(steps, outputs)
     table["v(lock)"] = np.zeros_like(table["v(lock)"])
     misses = walk.check(table, steps, outputs)
-    assert len(misses) == 1 and "lock reads 0, expected 1" in misses[0]
+    high = [index for index, (_, pins) in enumerate(steps) if "lock" in pins]
+    assert len(high) == 2 and len(misses) == 2
+    assert all("lock reads 0, expected 1" in line for line in misses)
 
 
 def test_threshold_is_half_supply():
@@ -218,53 +327,6 @@ def test_short_table_fails():
     short = {name: values[keep] for name, values in table.items()}
     with pytest.raises(walk.WalkError, match="before the last step"):
         walk.check(short, steps, outputs)
-
-
-# ------------------------------------------------------------------------------
-# Behavioural loop verdict
-# ------------------------------------------------------------------------------
-
-LOCKED = ("behav: freq_mhz=533 step_mhz=0 preset_high=0 tdc_code=2 lock_cycles=17 lost=0 "
-          "relock_cycles=-1 drops=0 coarse=2 fine=4 coarse_pub=2 fine_pub=4 "
-          "line_pub_ps=1872.0 period_ps=1876.2 underflow=0 overflow=0 low_coarse=2 "
-          "low_fine=4 high_coarse=2 high_fine=5")
-
-
-def test_locked_run_passes():
-    result = behav.parse("noise\n" + LOCKED + "\n")
-    assert result["lock_cycles"] == 17 and result["fine_pub"] == 4
-    assert behav.judge(result, True) == []
-
-
-def test_published_line_above_period_fails():
-    result = behav.parse(LOCKED.replace("line_pub_ps=1872.0", "line_pub_ps=1880.2"))
-    assert any("from the period" in problem for problem in behav.judge(result, True))
-
-
-def test_published_line_two_units_short_fails():
-    result = behav.parse(LOCKED.replace("line_pub_ps=1872.0", "line_pub_ps=1836.2"))
-    assert any("from the period" in problem for problem in behav.judge(result, True))
-
-
-def test_late_lock_and_drops_fail():
-    result = behav.parse(LOCKED.replace("lock_cycles=17", "lock_cycles=65")
-                         .replace("drops=0", "drops=2"))
-    problems = behav.judge(result, True)
-    assert len(problems) == 2
-
-
-def test_lock_on_out_of_range_case_fails():
-    result = behav.parse(LOCKED.replace("overflow=0", "overflow=1"))
-    assert behav.judge(result, False) == ["locked although the TDC is out of range"]
-
-
-def test_garbled_result_line_fails():
-    with pytest.raises(behav.LoopError):
-        behav.parse(LOCKED.replace("drops=0", "drops=x"))
-    with pytest.raises(behav.LoopError):
-        behav.parse(LOCKED.replace(" drops=0", ""))
-    with pytest.raises(behav.LoopError):
-        behav.parse("behav: cycle 3\n")
 
 
 # ------------------------------------------------------------------------------

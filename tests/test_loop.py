@@ -124,3 +124,23 @@ def test_trace_rows(tmp_path):
     last = rows[-1].split(",")
     assert (int(last[1]), int(last[2])) == (2, 7)
     assert abs(float(last[3])) < 1.0
+
+
+# ------------------------------------------------------------------------------
+# Power row
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("analog, logic", [(3.16, 0.75), (0.75, 3.16), (2.0, 0.0)])
+def test_printed_power_is_the_sum_of_its_parts(capsys, analog, logic):
+    loop.spice.report(loop.power_figures(analog, logic))
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    parts = float(printed["power_analog_mw"]) + float(printed["power_logic_mw"])
+    assert float(printed["power_mw"]) == pytest.approx(parts, rel=1e-5)
+    assert float(printed["power_analog_mw"]) == pytest.approx(analog)
+    assert float(printed["power_logic_mw"]) == pytest.approx(logic)
+
+
+@pytest.mark.parametrize("analog, logic", [(float("nan"), 0.5), (3.0, -0.1), (3.0, float("inf"))])
+def test_power_without_a_part_fails(analog, logic):
+    with pytest.raises(loopmeasure.MeasureError):
+        loop.power_figures(analog, logic)

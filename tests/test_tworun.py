@@ -1,52 +1,16 @@
 # ------------------------------------------------------------------------------
 # test_tworun.py : settling run and transistor cycle figures
 # ------------------------------------------------------------------------------
-import subprocess
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
 from benches import loop, tworun
-from tb import behav_loop
+from tests import model_tables
 
 VDD = 1.8
 T = 1.0 / 533e6
-ROOT = loop.spice.ROOT
-
-
-def cell_delays(base=180e-12, coarse_step=90e-12, fine_range=110e-12):
-    delays = {}
-    for coarse in range(10):
-        delays[(coarse, 0)] = base + coarse * coarse_step
-        delays[(coarse, 31)] = base + coarse * coarse_step + fine_range
-    return delays
-
-
-# ------------------------------------------------------------------------------
-# Line fit
-# ------------------------------------------------------------------------------
-
-def test_fit_rows_in_ps():
-    rows = tworun.fit_cells(cell_delays())
-    assert rows[0] == (0, pytest.approx(180.0), pytest.approx(290.0))
-    assert rows[9] == (9, pytest.approx(990.0), pytest.approx(1100.0))
-    assert tworun.cells_text(rows).splitlines()[3] == "3 450.000 560.000"
-
-
-def test_fit_missing_code_fails():
-    delays = cell_delays()
-    del delays[(4, 31)]
-    with pytest.raises(tworun.MeasureError, match="no cell delay"):
-        tworun.fit_cells(delays)
-
-
-@pytest.mark.parametrize("code, value", [((5, 0), 300e-12), ((5, 31), 600e-12),
-                                         ((2, 0), float("nan")), ((2, 0), "x"), ((0, 0), -1e-12)])
-def test_fit_rejects_bad_delays(code, value):
-    delays = cell_delays()
-    delays[code] = value
-    with pytest.raises(tworun.MeasureError):
-        tworun.fit_cells(delays)
 
 
 # ------------------------------------------------------------------------------
@@ -172,78 +136,42 @@ def test_judge_garbled_fails(dts, bits):
 
 
 # ------------------------------------------------------------------------------
-# Behavioural settling run with a fitted table
+# Settling runs of dll_logic around a model
 # ------------------------------------------------------------------------------
 
-def run_behav(tmp_path, text, taps="00000001111", preset=0):
-    cells = tmp_path / "cells.txt"
-    cells.write_text(text)
-    image = tmp_path / "behav.vvp"
-    subprocess.run(["iverilog", "-g2012", "-s", "behav_loop", "-o", str(image)]
-                   + [str(ROOT / name) for name in loop.BEHAV_SOURCES], check=True)
-    run = subprocess.run(["vvp", "-n", str(image), "+freq_mhz=533", f"+preset_high={preset}",
-                          f"+cells={cells}", f"+taps={taps}"], capture_output=True, text=True)
-    return run.stdout
+def settle(tmp_path, **changes):
+    # the synthetic line is 1840 ps + 18 ps a fine unit at coarse 2, so the
+    # period of 1876.2 ps lies between fine 2 and 3 with no offset
+    path = tmp_path / "analog.json"
+    model_tables.analog(**changes).to_json(path)
+    return loop.settle(SimpleNamespace(folder=tmp_path), path)
 
 
-@pytest.mark.parametrize("preset", [0, 1])
-def test_behav_locks_on_the_fitted_line(tmp_path, preset):
-    # the period, 1876.2 ps, is four cells at coarse 3 and fine 5.4
-    rows = tworun.fit_cells(cell_delays())
-    result = behav_loop.parse(run_behav(tmp_path, tworun.cells_text(rows), preset=preset))
+def test_settling_runs_lock_on_the_model(tmp_path, monkeypatch):
+    # as under the loop bench, whose path holds benches/ ahead of the project
+    monkeypatch.syspath_prepend(str(loop.spice.ROOT / "benches"))
+    results = settle(tmp_path, offset=0.0)
+    for preset in ("low", "high"):
+        result = results[preset]
+        assert tworun.settled(result) == 1
+        assert result["tdc_code"] == 2 and tworun.tdc_miss(result) == 0
+        assert tworun.dither_codes(result) == ((2, 2), (2, 3))
+        assert result["mismatches"] == 0
+        assert 8 * result["lock_cycles"] < 512
+
+
+@pytest.mark.parametrize("offset, low", [(-30e-12, (2, 0)), (30e-12, (2, 3))])
+def test_settling_offset_moves_the_lock(tmp_path, offset, low):
+    # An offset of -30 ps reads CLK360 early only when it leads by 30 ps, so
+    # the line settles about 30 ps short of the period, and +30 ps long.
+    result = settle(tmp_path, offset=offset)["low"]
     assert tworun.settled(result) == 1
-    assert result["tdc_code"] == 3
-    low, high = tworun.dither_codes(result)
-    assert low == (3, 5) and high == (3, 6)
+    assert tworun.dither_codes(result)[0] == low
 
 
-def test_behav_takes_the_given_taps(tmp_path):
-    rows = tworun.fit_cells(cell_delays())
-    result = behav_loop.parse(run_behav(tmp_path, tworun.cells_text(rows), taps="00000011111"))
-    assert result["tdc_code"] == 4
-    assert tworun.tdc_miss(result) == 1
-
-
-def test_behav_garbled_table_fails(tmp_path):
-    output = run_behav(tmp_path, "0 250 360\n2 300 400\n")
-    assert "behav: error" in output
-    with pytest.raises(behav_loop.LoopError):
-        behav_loop.parse(output)
-
-
-# ------------------------------------------------------------------------------
-# Line scaling
-# ------------------------------------------------------------------------------
-
-def test_scale_to_line_known_offset_and_slope():
-    rows = tworun.fit_cells(cell_delays())
-    # four cells at 1/16 read 4 * (270 + 110 * 16 / 31) ps; the line is 40 ps
-    # longer there and grows 1.1 times as fast
-    four = {code: 4 * (180 + 90 * code[0] + 110 * code[1] / 31) for code in ((1, 16), (6, 16))}
-    lines = {code: (40 + 1.1 * (value - four[(1, 16)]) + four[(1, 16)]) * 1e-12
-             for code, value in four.items()}
-    scaled = tworun.scale_to_line(rows, lines)
-    for code, line in lines.items():
-        low, high = scaled[code[0]][1:]
-        assert 4 * (low + (high - low) * code[1] / 31) == pytest.approx(line * 1e12, abs=1e-6)
-    assert scaled[1][1] < scaled[6][1]
-
-
-def test_scale_to_line_in_either_order():
-    rows = tworun.fit_cells(cell_delays())
-    lines = {(1, 16): 1.30e-9, (6, 16): 2.95e-9}
-    forward = tworun.scale_to_line(rows, lines)
-    backward = tworun.scale_to_line(rows, dict(reversed(list(lines.items()))))
-    assert np.allclose(np.array(forward), np.array(backward))
-
-
-@pytest.mark.parametrize("lines", [{(1, 16): 1.3e-9}, {(1, 16): 1.3e-9, (1, 17): float("nan")},
-                                   {(1, 16): 1.3e-9, (12, 16): 3e-9},
-                                   {(1, 16): 1.3e-9, (6, 16): 1.3e-9},
-                                   {(1, 16): 1.3e-9, (6, 16.5): 3e-9}])
-def test_scale_to_line_garbled_fails(lines):
-    with pytest.raises(tworun.MeasureError):
-        tworun.scale_to_line(tworun.fit_cells(cell_delays()), lines)
+def test_settling_run_without_a_model_fails(tmp_path):
+    with pytest.raises(loop.spice.SimError):
+        loop.settle(SimpleNamespace(folder=tmp_path), tmp_path / "missing.json")
 
 
 # ------------------------------------------------------------------------------
@@ -251,7 +179,6 @@ def test_scale_to_line_garbled_fails(lines):
 # ------------------------------------------------------------------------------
 
 def where_at(tmp_path):
-    from types import SimpleNamespace
     header = tmp_path / "header.spice"
     header.write_text("* models\n")
     return SimpleNamespace(name="tt", vdd=VDD, temp=27.0, header=header, netlist=header,
@@ -273,7 +200,8 @@ def test_cycle_deck_holds_the_code(tmp_path):
     assert f"vcode13 code_source13 0 {VDD}" in text and "vcode14 code_source14 0 0.0" in text
     assert f"vupd upd_source 0 {VDD}" in text and "vtdc tdc_source 0 0" in text
     stop = loop.QUIET + T / 4 + loop.TEN_CYCLES * T
-    assert f".tran {loop.STEP:.3e} {stop:.6e} uic" in text
+    assert loop.spice.tran(stop, uic=True) in text.splitlines()
+    assert loop.spice.OPTIONS in text.splitlines()
     assert f"pulse(0 {VDD} {loop.QUIET + T / 4:.4e}" in text
 
 
@@ -318,42 +246,6 @@ def test_decisions_skip_edges_before_the_reference():
     assert np.allclose(dts, -15e-12, atol=2e-12) and set(bits) == {1}
     with pytest.raises(tworun.MeasureError, match="from ref"):
         tworun.decisions(time, ref, fb, VDD * np.ones_like(time), VDD, T)
-
-
-# ------------------------------------------------------------------------------
-# Behavioural settling run inputs
-# ------------------------------------------------------------------------------
-
-@pytest.mark.parametrize("taps", ["1111", "100000001111", "0000000111x"])
-def test_behav_rejects_garbled_taps(tmp_path, taps):
-    output = run_behav(tmp_path, tworun.cells_text(tworun.fit_cells(cell_delays())), taps=taps)
-    assert "behav: error" in output
-    with pytest.raises(behav_loop.LoopError):
-        behav_loop.parse(output)
-
-
-def test_behav_rejects_a_long_table(tmp_path):
-    text = tworun.cells_text(tworun.fit_cells(cell_delays())) + "10 1100 1200\n"
-    with pytest.raises(behav_loop.LoopError):
-        behav_loop.parse(run_behav(tmp_path, text))
-
-
-@pytest.mark.parametrize("offset, low", [(-30.0, (3, 3)), (30.0, (3, 7)), (0.0, (3, 5))])
-def test_behav_offset_moves_the_lock(tmp_path, offset, low):
-    # An offset of -30 ps reads CLK360 early only when it leads by 30 ps, so
-    # the line settles 30 ps (two units) short of the period, and +30 ps long.
-    rows = tworun.fit_cells(cell_delays())
-    cells = tmp_path / "cells.txt"
-    cells.write_text(tworun.cells_text(rows))
-    image = tmp_path / "behav.vvp"
-    subprocess.run(["iverilog", "-g2012", "-s", "behav_loop", "-o", str(image)]
-                   + [str(ROOT / name) for name in loop.BEHAV_SOURCES], check=True)
-    run = subprocess.run(["vvp", "-n", str(image), "+freq_mhz=533", f"+cells={cells}",
-                          "+taps=00000001111", f"+offset_ps={offset}"],
-                         capture_output=True, text=True)
-    result = behav_loop.parse(run.stdout)
-    assert tworun.settled(result) == 1
-    assert tworun.dither_codes(result)[0] == low
 
 
 # ------------------------------------------------------------------------------

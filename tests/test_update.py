@@ -141,15 +141,50 @@ def test_schedule_sweeps_whole_period_both_ways():
     assert stop > times[-1] + update.PERIOD
 
 
-def test_change_times_follow_watched_lines():
-    time = np.linspace(0, 10 * NS, 1001)
-    fine = np.where((time > 2 * NS) & (time < 4 * NS), 1.8, 0.0)
-    carry = np.where((time > 6 * NS) & (time < 8 * NS), 1.8, 0.0)
-    table = {"time": time, "v(f27)": fine, "v(c1)": carry}
-    kinds = [None, "fine", "fine", "carry", "carry"]
-    found = update.change_times(table, kinds, 0.9)
-    assert np.allclose(found, [0.0, 2.005 * NS, 4.005 * NS, 6.005 * NS, 8.005 * NS], atol=0.01 * NS)
+def test_changed_lines_of_a_carry_and_a_fine_step():
+    assert update.changed_lines((1, 27), (1, 28)) == ["f27"]
+    carry = update.changed_lines((1, 27), (2, 5))
+    assert carry == ["c1"] + [f"f{k}" for k in range(5, 27)]
+    assert update.changed_lines((2, 5), (1, 27)) == carry
+
+
+def test_change_times_take_the_first_moving_line():
+    time = np.linspace(0, 10 * NS, 10001)
+    table = {"time": time, "v(f27)": np.where((time > 2 * NS) & (time < 4 * NS), 1.8, 0.0)}
+    for line in update.changed_lines((1, 27), (2, 5)):
+        rise = 0.5 if line == "c1" else 0.1
+        level = np.where((time > (6 + rise) * NS) & (time < (8 + rise) * NS), 1.8, 0.0)
+        table[f"v({line})"] = level if line == "c1" else 1.8 - level
+    # f9 leads the other lines by 50 ps both ways
+    table["v(f9)"] = 1.8 - np.where((time > 6.05 * NS) & (time < 8.05 * NS), 1.8, 0.0)
+    plan = [(1, 27), (1, 28), (1, 27), (2, 5), (1, 27)]
+    found = update.change_times(table, plan, 0.9)
+    assert np.allclose(found, [0.0, 2.0 * NS, 4.0 * NS, 6.05 * NS, 8.05 * NS], atol=0.002 * NS)
     with pytest.raises(update.waves.WaveError):
-        update.change_times(table, kinds + ["fine"], 0.9)
+        update.change_times(table, plan + [(1, 28)], 0.9)
     with pytest.raises(update.waves.WaveError):
-        update.change_times(table, kinds[:-1], 0.9)
+        update.change_times(table, plan[:-1], 0.9)
+
+
+def test_classify_measures_the_lead_from_the_end_of_the_change():
+    t_in = np.array([1.0, 2.0, 3.0]) * NS
+    t_out = np.array([1.4, 2.4, 3.4]) * NS
+    state, lead = update.classify(1.5 * NS, t_in, t_out, setup=150 * PS, end=1.9 * NS)
+    assert state is False and lead == pytest.approx(100 * PS)
+    state, lead = update.classify(1.5 * NS, t_in, t_out, setup=150 * PS, end=1.8 * NS)
+    assert state is True and lead == pytest.approx(200 * PS)
+    # a change that starts before the output has left is busy however it ends
+    assert update.classify(1.3 * NS, t_in, t_out, end=1.5 * NS)[0] is False
+
+
+def test_change_spans_give_the_first_and_last_moving_line():
+    time = np.linspace(0, 10 * NS, 10001)
+    table = {"time": time, "v(f27)": np.where((time > 2 * NS) & (time < 4 * NS), 1.8, 0.0)}
+    for line in update.changed_lines((1, 27), (2, 5)):
+        late = 0.3 if line == "c1" else 0.0
+        level = np.where((time > (6 + late) * NS) & (time < (8 + late) * NS), 1.8, 0.0)
+        table[f"v({line})"] = level if line == "c1" else 1.8 - level
+    plan = [(1, 27), (1, 28), (1, 27), (2, 5), (1, 27)]
+    first, last = update.change_spans(table, plan, 0.9)
+    assert np.allclose(first, [0.0, 2.0 * NS, 4.0 * NS, 6.0 * NS, 8.0 * NS], atol=0.002 * NS)
+    assert np.allclose(last, [0.0, 2.0 * NS, 4.0 * NS, 6.3 * NS, 8.3 * NS], atol=0.002 * NS)

@@ -14,8 +14,10 @@ and runs it at 533 MHz. From code (1, 27) it makes two kinds of change:
 
 Each change is made at one of 24 phases spread over the period and undone one
 period later at the same phase, so carries are swept in both directions. The
-update time is where the watched line at the cell (``f27`` or ``c1``) crosses
-half the supply. A change finds the cell idle when the output edge of the last
+update time is where the first of the lines that the change moves crosses
+half the supply at the cell (``f27`` for the fine step, ``c1`` and ``f5`` to
+``f26`` for the carry). The deck runs on the project's shared solver settings
+(``spice.OPTIONS`` and ``spice.tran``, 5 ps maximum step). A change finds the cell idle when the output edge of the last
 input edge has left and the next input edge is at least 150 ps away, and busy
 otherwise.
 
@@ -77,3 +79,45 @@ edge. At 533 MHz the idle quarter is 469 ps, and at ss_hot the landing must
 lead the next edge by about 350 ps to stay within 1 ps. The largest lead
 found disturbed at ss_hot (576 ps) belongs to an edge whose driving cell was
 changed in flight, so its input edge was itself disturbed.
+
+4. Idle delay at ss_hot
+=======================
+
+The ``update_idle_delay`` row stays missed at ss_hot. Its cause lies in the
+cell, whose fine units disturb the coarse line output when a carry lands
+about 350 ps or less before the next edge, and the code registers only set
+when a carry lands. Three changes were tried on a reduced form of the update
+deck at ss_hot: carries only, at the 6 of the 24 phases (12, 13, 14, 21, 22
+and 23) that land in or near the idle quarter, judged by the bench's own code.
+The deck, its variants and the runs were made by scripts outside the
+repository, on the schematic.
+
+=========================================================  ==================
+Change                                                     Idle outside, ps
+=========================================================  ==================
+None (kit ``buf_2`` code line drivers, as the bench)        3.2
+1. Register line driver (one 0.84/1.68 um inverter after    10.9
+   a minimum inverter) in place of ``buf_2``
+2. The same driver twice as wide                            10.6
+3. Coarse line output gate of ``dll_coarse`` doubled, on    2.0
+   a copy of the cell (outside the register)
+=========================================================  ==================
+
+The best figure is 2.0 ps, with change 3, which is a change of the cell and is
+not made. The design as it stands gives 3.2 ps, from a carry that lands 221 ps
+before the next input edge. Faster code line edges do not help, because the
+charge that the units take from their node is the same however fast the line
+moves, and it leaves with the time constant of the gate that drives the node.
+The doubled output gate shortens that time constant, but it also loads the
+return path, and in the same deck it moved a busy carry by 107 ps against 36
+ps without it.
+
+The full bench at ss_hot on the shared solver settings, with the update time
+taken from the ``c1`` and ``f27`` lines alone (``signoff sim
+signoff/dll.toml update --corner ss_hot``), gave 13.9 ps. That figure came
+from an edge that left the cell 0.1 ps before ``c1`` of the next change
+crossed half the supply, while that change's fine lines had already moved,
+so it was charged to an idle change. The bench now takes each change from
+the first to the last of the lines it moves, charges an edge to the last
+change that had started when the edge left, and measures the lead from the
+last line. The full bench has not been rerun with it at any corner.

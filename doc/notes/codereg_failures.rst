@@ -90,3 +90,54 @@ the bench deck, run on the schematic from a script outside the repository,
 then made no error with the clocks 152, 191, 469 and 1050 ps apart.
 The ``codereg`` bench now runs the quarter-period spacing and the shortest and
 longest cell delay of its corner, and counts the errors of all three.
+
+8. Group 24 took words without upd at the shortest codes
+--------------------------------------------------------
+
+The first version with the group 24 window between clk180 falling and clk270
+falling sampled ``upd`` in a latch on the master window (clk90 low and clk180
+high), as a data bit. With the clocks 190 ps apart, the shortest cell delay at
+tt, the ``codereg`` bench deck at 533 MHz (run with the schematic at tt, from
+``signoff sim signoff/dll.toml codereg --corner tt``) made 120 errors, all on
+the group 24 lines, which took the two words that came without ``upd``. The
+master window is one cell delay wide there, and the group 24 window opens on
+the clk180 edge that closes it, so a falling ``upd`` still had to pass the
+latch, two inverters and the window gate when the slaves opened. The ``upd``
+latch is now open over all of clk180 high. It closes on the same edge as the
+master whenever the cell delay is under half a period, and both group windows
+lie in clk180 low, so their enables have half a period to settle. The same
+deck, run from a script outside the repository at tt (190 ps) and ss_hot
+(255 ps), then made no error.
+
+9. A word paired with an older upd at 400 MHz, ff_cold
+------------------------------------------------------
+
+With the ``upd`` latch switched directly by clk180, the ``codereg`` bench at
+ff_cold (``signoff sim signoff/dll.toml codereg --corner ff_cold``) made 240
+errors in its 400 MHz run at the longest cell delay (815 ps), and none in the
+other runs. Both groups took the two words that came without ``upd``. At that
+spacing clk180 falls 380 ps after CLK0, just as the bench changes ``d`` and
+``upd``. The ``upd`` latch shut one or two gate delays before the master,
+whose enable passes a NAND and an inverter, so the master took the new word
+while the ``upd`` latch kept the old, high ``upd``. The ``upd`` latch is now
+switched through three more inverters and shuts after the master, so a word
+is only ever paired with an ``upd`` sampled at the same time or later. Either
+such pair is harmless, because the logic changes ``d`` only with ``upd``
+high.
+
+10. Group 24 still takes a word torn at its sampling edge (open)
+----------------------------------------------------------------
+
+With the ``upd`` latch shutting after the master (failure 9), the same 400 MHz
+deck at ff_cold, run from a script outside the repository, made 120 errors,
+all on the group 24 lines, and group 13 made none. The group 24 window opens
+on the clk180 edge that shuts the master and the ``upd`` latch. When ``d`` and
+``upd`` change at that edge, the new word reaches the master output within
+two gate delays, while the new, low ``upd`` needs the latch, two inverters
+and the window gate, so the slaves copy the new word before their enable
+falls. The case needs a change of ``d`` with ``upd`` falling, which the logic
+never makes, but the bench counts it. The fix still to be made and run is to
+open the group 24 window only once the ``upd`` path has settled, either by
+taking its gate from the ``upd`` latch's storage node or by opening it on
+clk180 delayed past the ``upd`` latch, while keeping the window at least one
+short cell delay wide at ff_cold.

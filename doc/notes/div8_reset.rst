@@ -56,7 +56,10 @@ ff_cold     8.000             0                 266                    295
 
 The delays run from a ``clk`` rising edge to the ``clk_ctrl`` edge that it
 causes (``div8.rise_delay_533_ps``, ``div8.fall_delay_533_ps``), and are the
-same at 400 MHz to within 1 ps.
+same at 400 MHz to within 1 ps. The rows above ran at a 5 ps maximum step. The
+bench now runs on the solver settings of ``benches/spice.py`` (2.5 ps), and
+its tt run on them read 326.6 ps and 370.9 ps with no errors, 0.3 ps from the
+row above. The ss_hot and ff_cold rows were not rerun.
 
 4. Corner crossings
 ===================

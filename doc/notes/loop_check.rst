@@ -51,3 +51,42 @@ kernel for want of memory. Each ``dll_core`` run holds about 2.2 GB on the kit's
 deck about 4 GB, and the bench started four ``dll_core`` runs at once at each of three corners, beside the other
 benches, on a machine of 23 GB. The bench now runs at most three decks at once at a corner and only one ``dll_core``
 run among them (``spice.run_jobs``). In the next ``.ci/run`` the machine's used memory peaked at 19.1 GB.
+
+5. Settling run without the register block
+------------------------------------------
+
+The first two-run form ran ``dll_ctrl`` alone in ``tb/behav_loop.sv``, around a behavioural line that the loop bench
+fitted from the cell deck at both fine ends of every coarse code and from two first-edge runs of ``dll_core``, with
+the taps of a standalone TDC deck. The register block, its crossings and the reset of ``dll_logic`` were never in
+the settling run, and the project held a second behavioural line beside ``model/loop.py``, fitted another way. The
+standalone TDC deck also read code 4 at ff_cold where the TDC inside ``dll_core`` loads 5 (V3). The settling run is
+now ``dll_logic`` closed around the model that ``benches/fit.py`` fits at the corner, whose TDC pass is the one
+inside ``dll_core`` and whose line near lock is measured code by code in ``dll_core`` (T3). ``tb/behav_loop.sv``
+and ``make behav`` are gone.
+
+The first full run of the new form, ``signoff sim signoff/dll.toml loop --corner tt`` on the schematic, gave the
+figures in the table below. It took 64 minutes of wall time on a loaded machine (the fit about 40, the four
+transistor cycle runs about 25, two at a time), and its largest ngspice run held 1.8 GB. Both settling runs loaded
+TDC code 3, raised LOCK after 112.7 reference cycles with no difference from the cycle model, and dithered between
+3/6 and 3/7, one fine code above the pair of the old behavioural line (3/5 and 3/6). On transistors the pair reads
+-9.4 ps and +12.3 ps at the detector, so it straddles lock.
+
+=================== ===============
+Figure              tt
+=================== ===============
+``locked``          1
+``tdc_miss_coarse`` 0
+``lock_periods``    0.9941
+``clk90_error_ps``  2.64 ps
+``power_mw``        3.660 mW
+``power_analog_mw`` 2.875 mW
+``power_logic_mw``  0.785 mW
+=================== ===============
+
+6. Settling run could not import the model
+------------------------------------------
+
+In the first run of the new form at tt the fit finished after 48 minutes and the settling run stopped at once. The
+simulator takes its Python path from the bench, which puts ``benches/`` ahead of the project root, so
+``import model.control`` found ``benches/model.py``. The cocotb module now puts the project root first, and
+``tests/test_tworun.py`` runs the settling runs from a path that holds ``benches/`` ahead of the root.

@@ -12,13 +12,15 @@ fine code 0, so the highest set tap is the largest coarse code whose line
 delay is still shorter than one period. A clear tap 0 reads as underflow and a
 set tap 10 as overflow.
 
-The replica starts with four cells at coarse 0 and fine 0, each built from
-``dll_coarse``, ``dll_fine`` and a copy of the output stage of ``dll_cell``
-with every code tied low. Every cell output carries a ``dll_obuf`` input, as
-in the line. Ten segments of eight ``dll_nand2`` gates follow, each standing
-for four coarse steps (a forward and a return gate per step). Dummy turn-gate
-inputs load the segment nodes as the forward nodes of the line are loaded.
-Eleven kit ``dfxtp_1`` flops sample the taps.
+The replica starts with four cells at coarse 0 and fine 0. Each repeats the
+code-0 path of ``dll_cell``: the forward gate of coarse stage 0 as a load on
+the cell input, the turn and return gates of stage 0, a copy of ``dll_fine``
+with every code line low and a copy of the output stage. Every cell output
+carries a ``dll_obuf`` input, as in the line. Ten segments of eight
+``dll_nand2`` gates follow, each standing for four coarse steps (a forward
+and a return gate per step). Dummy turn-gate inputs load the segment nodes as
+the forward nodes of the line are loaded. Eleven kit ``dfxtp_1`` flops sample
+the taps.
 
 The ports are listed in the table below.
 
@@ -30,11 +32,18 @@ Port     Dir Function
 ``q[k]`` out tap k, held from the capture edge until the next pass
 ======== === ==============================================================
 
-The block contains 1496 transistors: 684 in the four replica cells, 8 in
-their output stages, 16 in the dummy buffer inputs, 464 in 116 NAND gates
-(80 in the segments, 35 dummies and one trim), 312 in 13 kit flops and 12 in
-two kit buffers. The ``clk`` pin loads the rx branch with two ``dfxtp_1``
-clock pins.
+The block contains 992 transistors: 188 in the four replica cells, 16 in the
+dummy buffer inputs, 464 in 116 NAND gates (80 in the segments, 35 dummies and
+one trim), 312 in 13 kit flops and 12 in two kit buffers. The ``clk`` pin
+loads the rx branch with two ``dfxtp_1`` clock pins.
+
+The 124 capacitor units of the four fine copies are idle at code 0, and the
+units of one copy on one node share their gate, their code line (``vss``) and
+their well. Each group is therefore one kit pmos of the unit size with
+``m=21`` on the driver input and ``m=10`` on its output, which ngspice
+evaluates once. The charge of a multiplied unit matched that of 21 separate
+units to six digits in a ramp deck at tt. ngspice simulates 876 devices for
+the 992 transistors.
 
 2. One-shot
 ===========
@@ -97,6 +106,26 @@ tt        5        3        -18 to +11   25.6     779.6        3732.8
 ss_hot    3        1        -19 to +25   43.7     1008.5       5025.3
 ff_cold   7        4        -19 to +6    19.4     622.6        2904.8
 ========= ======== ======== ============ ======== ============ ============
+
+The bench now runs at the count step of ``benches/spice.py`` (20 ps) on the
+project's solver options, with the idle capacitor units multiplied (section
+1). The table below gives its rows at tt and ss_hot on those settings, from
+the same command. Both corners read the codes above, with no output change, no
+bubble and no idle toggle, and the offsets moved by at most 0.2 ps.
+
+========= ======== ======== ================ ======== ============ ============
+Corner    Code,    Code,    Offset           Setup    Line at      Line at
+          400 MHz  533 MHz  range (ps)       (ps)     code 0 (ps)  code 9 (ps)
+========= ======== ======== ================ ======== ============ ============
+tt        5        3        -17.9 to +10.9   25.6     779.6        3732.9
+ss_hot    3        1        -19.1 to +25.2   43.7     1008.5       5025.1
+========= ======== ======== ================ ======== ============ ============
+
+The edge times of this bench come from the 20 ps step. A 2.5 ps step moves
+the delay of a ``dll_core`` line by about 27 ps against 20 ps
+(``solver_study.rst``), so the offsets here are not converged in the step,
+and the replica offset that the loop check needs must come from a run at the
+edge step.
 
 5. Design notes
 ===============

@@ -1,0 +1,515 @@
+# ------------------------------------------------------------------------------
+# line.py : line and output buffers under supply ripple
+# ------------------------------------------------------------------------------
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import cell  # noqa: E402
+import spice  # noqa: E402
+import waves  # noqa: E402
+
+FREQUENCIES = (400e6, 533e6)
+DCD_FREQUENCY = 533e6
+COARSE_TOP = 9
+FINE_TOP = 31
+EDGE = 60e-12
+CODE_EDGE = 100e-12
+SETTLE = 250e-12
+
+# ripple on vdd_line
+RIPPLE_VOLTS = 50e-3
+RIPPLE_FREQUENCY = 20e6
+RIPPLE_PERIODS = 2
+
+# Skews and spacings are differences of edges through equal stages, so their
+# step errors cancel and they hold at twice the project's edge step
+# (doc/notes/line_ripple.rst, section 5).
+STEP = 5e-12
+
+# held-code run: rest, warm-up cycles, quiet cycles for the duty cycle, ripple
+REST = 1e-9
+WARM_CYCLES = 2
+QUIET_CYCLES = 6
+
+# lock code search: the cell deck at both fine ends of the coarse codes near
+# the guess, then the line at the target frequency over fine codes around the
+# estimate, two reference cycles a code
+SEARCH_SPAN = 2
+SWEEP_UNITS = 3
+
+# A line cell drives a cell and two buffer inputs, the cell deck's measured
+# cell a cell and one, so the line's cells are slower than the estimate. The
+# sweep is centred this many fine units below it (3 at tt, both frequencies).
+SWEEP_BIAS = 3
+WINDOW_CYCLES = 2
+
+# peak memory of a line deck on the kit's models
+DECK_GB = 1.0
+
+TAPS = ("clk0_line", "clk90", "clk180", "clk270", "clk360")
+LINE_FILE = spice.ROOT / "cells" / "dll_line.spice"
+CODEREG_FILE = spice.ROOT / "cells" / "dll_codereg.spice"
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def period(frequency):
+    return 1.0 / frequency
+
+
+def mhz(frequency):
+    return int(round(frequency / 1e6))
+
+
+# ------------------------------------------------------------------------------
+# Deck parts
+# ------------------------------------------------------------------------------
+
+def line_ports(path=LINE_FILE):
+    """Port names of dll_line, read from its subcircuit line."""
+    text = Path(path).read_text().replace("\n+", " ")
+    found = re.search(r"(?im)^\.subckt\s+dll_line\s+(.*)$", text)
+    if not found:
+        raise MeasureError(f"{path}: no .subckt dll_line")
+    return found[1].split()
+
+
+def line_instance(ports):
+    """dll_line placed on nodes of its own port names, supplies mapped."""
+    supplies = {"vcc": "vpwr", "vss": "0", "vdd_line": "vdd_line"}
+    for needed in ("clk0_line", "clk0_out", "clk90", "clk360", "clk0_o", "clk90_o"):
+        if needed not in ports:
+            raise MeasureError(f"dll_line has no port {needed}")
+    return "xline " + " ".join(supplies.get(port, port) for port in ports) + " dll_line"
+
+
+def gate_widths(path=CODEREG_FILE):
+    """Width and length in um of every MOSFET gate on each port of the
+    dll_codereg subcircuit itself (its bit cells are not searched)."""
+    text = Path(path).read_text().replace("\n+", " ")
+    found = re.search(r"(?ims)^\.subckt\s+dll_codereg\s+([^\n]*)\n(.*?)^\.ends", text)
+    if not found:
+        raise MeasureError(f"{path}: no .subckt dll_codereg")
+    ports = found[1].split()
+    gates = {port: [] for port in ports}
+    for row in found[2].splitlines():
+        words = row.split()
+        if len(words) < 6 or not words[0].lower().startswith("x") or "fet" not in words[5]:
+            continue
+        sizes = dict(word.split("=", 1) for word in words[6:] if "=" in word)
+        if words[2] in gates and "w" in sizes and "l" in sizes:
+            gates[words[2]].append((float(sizes["w"]), float(sizes["l"])))
+    return gates
+
+
+def register_clock_loads(ports, gates):
+    # The register clock pins of dll_codereg carry tens of um of gate. The
+    # bench holds them as capacitors, 8.4 fF/um2 of channel and 0.5 fF/um of
+    # overlap, to keep the register devices out of the deck.
+    loads = []
+    for port in ports:
+        if not port.endswith("_reg"):
+            continue
+        pin = port[:-len("_reg")]
+        if not gates.get(pin):
+            raise MeasureError(f"dll_line drives {port}, and dll_codereg has no gate on {pin}")
+        farads = sum(width * (8.4 * length + 0.5) for width, length in gates[pin]) * 1e-15
+        loads.append(f"creg_{port} {port} 0 {farads:.4g} $ register clock pins, estimate")
+    return loads
+
+
+def clock_source(vdd, frequency, start):
+    t = period(frequency)
+    return [f"vclk clk_source 0 pulse(0 {vdd} {start:.4e} {EDGE:.3e} {EDGE:.3e} "
+            f"{t / 2 - EDGE:.5e} {t:.6e})",
+            "rsource clk_source pad 50",
+            "cpad pad 0 0.4p $ pad and bond wire, estimate"]
+
+
+def fixture(vdd, vline):
+    """Receiver, its branch loads as in dll_core, detector, divider and TDC."""
+    return [
+        f"vdd vpwr 0 {vdd}",
+        vline,
+        "xrx pad clk0_line clk0_out clk0_pd clk0_aux vpwr 0 dll_rx",
+        "xdummy_line_buf clk0_line dummy_line_o vdd_line 0 dll_obuf",
+        "xdummy_out_turn clk0_out vdd_line dummy_out_turn vdd_line 0 dll_nand2",
+        "xdummy_out_fwd clk0_out 0 dummy_out_fwd vdd_line 0 dll_nand2",
+        "xdummy_pd_turn clk0_pd vdd_line dummy_pd_turn vdd_line 0 dll_nand2",
+        "xdummy_pd_fwd clk0_pd 0 dummy_pd_fwd vdd_line 0 dll_nand2",
+        "xdummy_pd_buf clk0_pd dummy_pd_o vdd_line 0 dll_obuf",
+        "xpd clk0_pd clk360 clk360_b early vpwr 0 dll_bbpd",
+        "cearly early 0 5f $ logic capture flop, estimate",
+        "xdiv clk0_aux vpwr clk_ctrl vpwr 0 dll_div8",
+        "cclk clk_ctrl 0 5f $ logic clock pin, estimate",
+        *tdc_clock_load(),
+    ]
+
+
+def tdc_clock_load():
+    # While en is low the TDC is idle behind its launch and strobe flops, so
+    # the bench keeps the two flops that load clk0_aux and leaves out the 992
+    # devices of the replica, which would double the cost of the deck.
+    return [f"xtdc_{name} clk0_aux 0 0 0 vpwr vpwr tdc_{name} sky130_fd_sc_hd__dfxtp_1"
+            for name in ("launch", "strobe")]
+
+
+def code_bits(coarse, fine):
+    """Levels of code lines 0..39: coarse thermometer, then fine thermometer."""
+    if not (0 <= coarse <= COARSE_TOP and 0 <= fine <= FINE_TOP):
+        raise MeasureError(f"code {coarse}/{fine} is outside the line's range")
+    return [1] * coarse + [0] * (COARSE_TOP - coarse) + [1] * fine + [0] * (FINE_TOP - fine)
+
+
+def code_drivers(codes, starts, vdd):
+    """Code lines of both banks through kit buffers, one code a window."""
+    lines = []
+    levels = np.array([code_bits(*code) for code in codes])
+    for k in range(levels.shape[1]):
+        points = [f"0 {vdd * levels[0, k]:g}"]
+        for j in range(1, len(codes)):
+            if levels[j, k] != levels[j - 1, k]:
+                points += [f"{starts[j]:.5e} {vdd * levels[j - 1, k]:g}",
+                           f"{starts[j] + CODE_EDGE:.5e} {vdd * levels[j, k]:g}"]
+        source = f"pwl({' '.join(points)})" if len(points) > 1 else points[0].split()[1]
+        lines.append(f"vcode{k} code_source{k} 0 {source}")
+        lines.append(f"xbufa{k} code_source{k} 0 0 vpwr vpwr a{k} sky130_fd_sc_hd__buf_2")
+        lines.append(f"xbufb{k} code_source{k} 0 0 vpwr vpwr b{k} sky130_fd_sc_hd__buf_2")
+    return lines
+
+
+def line_body(where, frequency, codes, starts, stop, vline, saved, table):
+    ports = line_ports()
+    body = fixture(where.vdd, vline)
+    body += clock_source(where.vdd, frequency, REST)
+    body += code_drivers(codes, starts, where.vdd)
+    body += [line_instance(ports), *register_clock_loads(ports, gate_widths()),
+             spice.OPTIONS,
+             ".save " + " ".join(f"v({node})" for node in saved),
+             spice.tran(stop, STEP),
+             ".control",
+             "run",
+             f"wrdata {table} " + " ".join(f"v({node})" for node in saved),
+             "quit",
+             ".endc"]
+    return "\n".join(body)
+
+
+def sweep_plan(frequency, coarse, fines):
+    """Code windows of a fine sweep: starts, the stop time and the codes.
+    The first window also holds the warm-up cycles."""
+    t = period(frequency)
+    first = REST + WARM_CYCLES * t
+    starts = [0.0] + [first + j * WINDOW_CYCLES * t for j in range(1, len(fines))]
+    stop = first + len(fines) * WINDOW_CYCLES * t + t / 2
+    return np.array(starts), stop, [(coarse, fine) for fine in fines]
+
+
+def sweep_deck(where, frequency, coarse, fines, name):
+    starts, stop, codes = sweep_plan(frequency, coarse, fines)
+    body = line_body(where, frequency, codes, starts, stop, f"vline vdd_line 0 {where.vdd}",
+                     TAPS, f"{name}.txt")
+    text = spice.deck(where, f"* line at {mhz(frequency)} MHz, coarse {coarse}, fine sweep",
+                      body, parents=["dll_cell", "dll_line"])
+    return text, starts, stop, codes
+
+
+def ripple_times(frequency, quiet_cycles):
+    t = period(frequency)
+    begin = REST + (WARM_CYCLES + quiet_cycles) * t
+    end = begin + RIPPLE_PERIODS / RIPPLE_FREQUENCY
+    return begin, end, end + t
+
+
+def ripple_deck(where, frequency, code, name):
+    quiet = QUIET_CYCLES if frequency == DCD_FREQUENCY else 2
+    begin, _, stop = ripple_times(frequency, quiet)
+    vline = (f"vline vdd_line 0 sin({where.vdd} {RIPPLE_VOLTS:g} {RIPPLE_FREQUENCY:g} "
+             f"{begin:.6e} 0 0)")
+    body = line_body(where, frequency, [code], [0.0], stop, vline,
+                     ("clk0_line", "clk90", "clk0_o", "clk90_o", "vdd_line"), f"{name}.txt")
+    return spice.deck(where, f"* line at {mhz(frequency)} MHz, code {code[0]}/{code[1]}, "
+                      "ripple on vdd_line", body, parents=["dll_cell", "dll_line"])
+
+
+# ------------------------------------------------------------------------------
+# Lock code
+# ------------------------------------------------------------------------------
+
+def estimate_code(delays, target):
+    """Code whose cell delay reaches target, from rising delays at both fine
+    ends of each coarse code: the highest coarse code whose fine 0 delay is at
+    or below target, as the TDC loads it, and the fine code by interpolation."""
+    coarses = sorted({coarse for coarse, _ in delays})
+    if not coarses or coarses != list(range(coarses[0], coarses[-1] + 1)):
+        raise MeasureError("cell delays are needed at consecutive coarse codes")
+    try:
+        rows = [(coarse, float(delays[(coarse, 0)]), float(delays[(coarse, FINE_TOP)]))
+                for coarse in coarses]
+    except KeyError as error:
+        raise MeasureError(f"no cell delay at code {error.args[0]}") from error
+    for coarse, low, high in rows:
+        if not (np.isfinite(low) and np.isfinite(high)) or low <= 0 or high <= low:
+            raise MeasureError(f"cell delays at coarse {coarse} are not ordered positive numbers")
+    below = [row for row in rows if row[1] <= target]
+    if not below:
+        raise MeasureError(f"the shortest code is longer than {target * 1e12:.1f} ps")
+    coarse, low, high = below[-1]
+    if coarse == rows[-1][0] and high < target:
+        raise MeasureError(f"code {coarse}/{FINE_TOP} is shorter than {target * 1e12:.1f} ps")
+    fine = int(round(FINE_TOP * (target - low) / (high - low)))
+    return coarse, min(max(fine, 0), FINE_TOP)
+
+
+def sweep_fines(fine, units=SWEEP_UNITS):
+    """Fine codes of a sweep around an estimate, kept inside the range."""
+    low = min(max(fine - units, 0), FINE_TOP - 2 * units)
+    return list(range(low, low + 2 * units + 1))
+
+
+def window_cell_delays(table, starts, stop, vdd, edge="rise"):
+    """Delay of each cell in each code window: array [window, cell], from the
+    last edge that enters the cell SETTLE after the window opens and leaves
+    it before the window closes."""
+    time = table["time"]
+    ends = np.append(np.asarray(starts[1:], dtype=float), stop)
+    found = np.full((len(starts), len(TAPS) - 1), np.nan)
+    for index in range(len(TAPS) - 1):
+        t_in = waves.crossings(time, table[f"v({TAPS[index]})"], vdd / 2, edge)
+        t_out = waves.crossings(time, table[f"v({TAPS[index + 1]})"], vdd / 2, edge)
+        delay = cell.paired_delays(t_in, t_out)
+        for window, (start, end) in enumerate(zip(starts, ends)):
+            clean = (t_in >= start + SETTLE) & np.isfinite(delay) & (t_in + delay <= end)
+            if not np.any(clean):
+                raise MeasureError(f"code window {window} has no clean edge through cell "
+                                   f"{index + 1}")
+            found[window, index] = delay[np.nonzero(clean)[0][-1]]
+    return found
+
+
+def nearest_period(codes, cell_delays, target):
+    """Index of the code whose line delay is nearest target. Fails unless
+    the sweep brackets target or ends at a fine end of the range."""
+    line = np.sum(np.asarray(cell_delays, dtype=float), axis=1)
+    if line.size != len(codes) or line.size < 2 or not np.all(np.isfinite(line)):
+        raise MeasureError("a sweep needs a finite line delay for each of two or more codes")
+    if np.any(np.diff(line) <= 0):
+        raise MeasureError("line delay does not grow with the fine code")
+    index = int(np.argmin(np.abs(line - target)))
+    bracketed = line[0] <= target <= line[-1]
+    at_end = (index == 0 and codes[0][1] == 0) or (index == line.size - 1
+                                                   and codes[-1][1] == FINE_TOP)
+    if not (bracketed or at_end):
+        raise MeasureError(f"the sweep {codes[0]} to {codes[-1]} spans {line[0] * 1e12:.1f} to "
+                           f"{line[-1] * 1e12:.1f} ps, not one period of {target * 1e12:.1f} ps")
+    return index
+
+
+def search_plan(targets, scale, span=SEARCH_SPAN):
+    """Both fine ends of the coarse codes around those that the typical cell
+    table, scaled to the corner, gives for the target delays: span - 1 codes
+    below the lowest guess and span above the highest."""
+    base, step, _ = cell.TYPICAL_DELAY
+    guesses = [int(np.clip(round((target / scale - base) / step), 0, COARSE_TOP))
+               for target in targets]
+    low, high = max(min(guesses) - span + 1, 0), min(max(guesses) + span, COARSE_TOP)
+    return [(coarse, fine) for coarse in range(low, high + 1) for fine in (0, FINE_TOP)]
+
+
+def inside(plan, code):
+    """True when a higher coarse code of the plan starts above the target,
+    so that the estimate is the one the TDC would load."""
+    top = max(coarse for coarse, _ in plan)
+    return code[0] < top or top == COARSE_TOP
+
+
+def cell_delays(where, plan, name):
+    plan, starts, stop, body = cell.build(where, plan)
+    text = spice.deck(where, "* delay cell at both fine ends of some coarse codes", body,
+                      parents=["dll_cell"])
+    folder, _ = spice.simulate(where, name, text)
+    table = waves.read_table(folder / "cell.txt")
+    t_in = waves.crossings(table["time"], table["v(dut_in)"], where.vdd / 2, "rise")
+    t_out = waves.crossings(table["time"], table["v(dut_out)"], where.vdd / 2, "rise")
+    return dict(zip(plan, cell.window_delays(t_in, t_out, starts, stop)))
+
+
+def estimates(where, targets, prefix, span=SEARCH_SPAN):
+    """Estimated lock code of each target cell delay. A short cell deck runs
+    near the typical guess, and all coarse codes run where it misses."""
+    scale = cell.CORNER_SCALE.get((where.name, where.vdd, where.temp), cell.SLOW_SCALE)
+    plan = search_plan(targets, scale, span)
+    delays = cell_delays(where, plan, f"{prefix}_cells")
+    found = {}
+    for target in targets:
+        try:
+            code = estimate_code(delays, target)
+        except MeasureError:
+            code = None
+        if code is None or not inside(plan, code):
+            full = [(coarse, fine) for coarse in range(COARSE_TOP + 1) for fine in (0, FINE_TOP)]
+            delays = cell_delays(where, full, f"{prefix}_cells_all")
+            return {target: estimate_code(delays, target) for target in targets}
+        found[target] = code
+    return found
+
+
+def search_codes(where, frequencies, prefix, units=SWEEP_UNITS, span=SEARCH_SPAN):
+    """Lock code of each frequency: cell deck estimate, then a fine sweep of
+    the line. Returns codes, the cell delays in the chosen window, and the
+    line delays of each sweep."""
+    guesses = estimates(where, [period(frequency) / 4 for frequency in frequencies], prefix,
+                        span)
+    jobs, plans = {}, {}
+    for frequency in frequencies:
+        coarse, fine = guesses[period(frequency) / 4]
+        name = f"{prefix}_sweep_{mhz(frequency)}"
+        text, starts, stop, codes = sweep_deck(where, frequency, coarse,
+                                               sweep_fines(fine - SWEEP_BIAS, units), name)
+        jobs[name] = text
+        plans[name] = (frequency, starts, stop, codes)
+    runs = spice.run_jobs(where, jobs, {name: DECK_GB for name in jobs}, limit=2)
+
+    found = {}
+    for name, (frequency, starts, stop, codes) in plans.items():
+        table = waves.read_table(runs[name][0] / f"{name}.txt")
+        rises = window_cell_delays(table, starts, stop, where.vdd, "rise")
+        falls = window_cell_delays(table, starts, stop, where.vdd, "fall")
+        index = nearest_period(codes, rises, period(frequency))
+        found[frequency] = {"code": codes[index], "rise": rises[index], "fall": falls[index],
+                            "line": np.sum(rises, axis=1), "codes": codes}
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Ripple and duty cycle
+# ------------------------------------------------------------------------------
+
+def skews(t_ref, t_out, t_from, t_to):
+    """For each reference edge in [t_from, t_to], the next output edge after it
+    less the reference edge."""
+    t_ref = np.asarray(t_ref, dtype=float)
+    t_ref = t_ref[(t_ref >= t_from) & (t_ref <= t_to)]
+    if t_ref.size < 2:
+        raise MeasureError("fewer than two reference edges in the window")
+    arrival = waves.next_after(t_ref, t_out)
+    if not np.all(np.isfinite(arrival)):
+        raise MeasureError("a reference edge has no output edge after it")
+    return arrival - t_ref
+
+
+def peak_to_peak(values):
+    values = np.asarray(values, dtype=float)
+    if values.size < 2 or not np.all(np.isfinite(values)):
+        raise MeasureError("peak to peak needs two or more finite values")
+    return float(np.max(values) - np.min(values))
+
+
+def duty_cycles(rises, falls, t_from, t_to):
+    """High time over period for each whole cycle starting in [t_from, t_to]."""
+    rises = np.sort(np.asarray(rises, dtype=float))
+    falls = np.sort(np.asarray(falls, dtype=float))
+    starts = rises[(rises >= t_from) & (rises <= t_to)]
+    found = []
+    for start in starts:
+        later = rises[rises > start]
+        fall = waves.next_after([start], falls)[0]
+        if later.size == 0 or not np.isfinite(fall) or fall >= later[0]:
+            continue
+        found.append((fall - start) / (later[0] - start))
+    if len(found) < 2:
+        raise MeasureError("fewer than two whole cycles in the window")
+    return np.array(found)
+
+
+def dcd_pct(duty_in, duty_out):
+    """Duty-cycle distortion added between two nodes, in percent of a period:
+    the largest change of mean duty cycle, taken from both edges' means."""
+    duty_in = np.asarray(duty_in, dtype=float)
+    duty_out = np.asarray(duty_out, dtype=float)
+    if duty_in.size < 2 or duty_out.size < 2:
+        raise MeasureError("duty cycles of two or more cycles are needed on each node")
+    if not (np.all((duty_in > 0) & (duty_in < 1)) and np.all((duty_out > 0) & (duty_out < 1))):
+        raise MeasureError("a duty cycle is outside 0 to 1")
+    return float(abs(np.mean(duty_out) - np.mean(duty_in)) * 100)
+
+
+def ripple_figures(where, table, frequency):
+    """Peak-to-peak CLK90_OUT against CLK0_OUT over the ripple, the same over
+    the quiet cycles, and the duty cycles before the ripple."""
+    quiet = QUIET_CYCLES if frequency == DCD_FREQUENCY else 2
+    begin, end, _ = ripple_times(frequency, quiet)
+    t = period(frequency)
+    time, half = table["time"], where.vdd / 2
+    if time[-1] < end:
+        raise MeasureError(f"run ended at {time[-1]:.4e} s, before the ripple did")
+    edges = {node: {edge: waves.crossings(time, table[f"v({node})"], half, edge)
+                    for edge in ("rise", "fall")}
+             for node in ("clk0_line", "clk90", "clk0_o", "clk90_o")}
+    figures = {
+        "djpp_ps": peak_to_peak(skews(edges["clk0_o"]["rise"], edges["clk90_o"]["rise"],
+                                      begin, end - t)) * 1e12,
+        "djpp_fall_ps": peak_to_peak(skews(edges["clk0_o"]["fall"], edges["clk90_o"]["fall"],
+                                           begin, end - t)) * 1e12,
+    }
+    quiet_from = REST + WARM_CYCLES * t
+    figures["djpp_quiet_ps"] = peak_to_peak(skews(edges["clk0_o"]["rise"],
+                                                  edges["clk90_o"]["rise"],
+                                                  quiet_from, begin - t / 2)) * 1e12
+    if frequency == DCD_FREQUENCY:
+        duty = {node: duty_cycles(edges[node]["rise"], edges[node]["fall"], quiet_from,
+                                  begin - t)
+                for node in ("clk0_line", "clk90_o")}
+        figures["dcd_pct"] = dcd_pct(duty["clk0_line"], duty["clk90_o"])
+        figures["duty_in_pct"] = float(np.mean(duty["clk0_line"]) * 100)
+        figures["duty_out_pct"] = float(np.mean(duty["clk90_o"]) * 100)
+    return figures
+
+
+def main():
+    where = spice.corner()
+    found = search_codes(where, FREQUENCIES, "search")
+    for frequency, item in found.items():
+        line_ps = ", ".join(f"{code[1]}:{value * 1e12:.1f}"
+                            for code, value in zip(item["codes"], item["line"]))
+        print(f"# {mhz(frequency)} MHz: lock code {item['code'][0]}/{item['code'][1]}, "
+              f"line delay by fine code (ps) {line_ps}")
+
+    jobs = {f"ripple_{mhz(frequency)}": ripple_deck(where, frequency, item["code"],
+                                                     f"ripple_{mhz(frequency)}")
+            for frequency, item in found.items()}
+    runs = spice.run_jobs(where, jobs, {name: DECK_GB for name in jobs}, limit=2)
+    figures = {}
+    for frequency in FREQUENCIES:
+        name = f"ripple_{mhz(frequency)}"
+        table = waves.read_table(runs[name][0] / f"{name}.txt")
+        figures[frequency] = ripple_figures(where, table, frequency)
+        print(f"# {mhz(frequency)} MHz: CLK90_OUT against CLK0_OUT, peak to peak "
+              f"{figures[frequency]['djpp_ps']:.2f} ps under ripple (falling edges "
+              f"{figures[frequency]['djpp_fall_ps']:.2f} ps), "
+              f"{figures[frequency]['djpp_quiet_ps']:.2f} ps without")
+
+    dcd = figures[DCD_FREQUENCY]
+    print(f"# {mhz(DCD_FREQUENCY)} MHz without ripple: duty cycle {dcd['duty_in_pct']:.2f} % "
+          f"at clk0_line, {dcd['duty_out_pct']:.2f} % at CLK90_OUT")
+    report = {"clk90_djpp_ps": max(item["djpp_ps"] for item in figures.values()),
+              "dcd_pct": dcd["dcd_pct"]}
+    for frequency in FREQUENCIES:
+        report[f"clk90_djpp_{mhz(frequency)}_ps"] = figures[frequency]["djpp_ps"]
+        report[f"lock_coarse_{mhz(frequency)}"] = found[frequency]["code"][0]
+        report[f"lock_fine_{mhz(frequency)}"] = found[frequency]["code"][1]
+    spice.report(report)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimError, waves.WaveError, MeasureError) as error:
+        print(f"line bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

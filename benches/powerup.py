@@ -1,0 +1,214 @@
+# ------------------------------------------------------------------------------
+# powerup.py : dll_core from a hostile register state
+# ------------------------------------------------------------------------------
+import numpy as np
+
+try:
+    from benches import spice, waves
+except ImportError:
+    import spice
+    import waves
+
+FREQUENCY = 533e6
+BITS = 40
+CYCLES = 8
+STEADY_CYCLES = 2
+QUIET = 1e-9
+EDGE = 60e-12
+TAPS = ("clk0_line", "clk90", "clk180", "clk270", "clk360")
+PARENTS = ["dll_cell", "dll_line", "dll_core"]
+
+# low preset as the logic holds it from reset: every code line low, upd high
+PRESET = [0] * BITS
+
+# Every coarse word on the coarse line of a cell, loaded by its fine unit,
+# at both input levels. The line turns at its first low bit and holds every
+# stage above it static, so the output must follow the input for every word.
+COARSE = 9
+WORDS = [[(number >> bit) & 1 for bit in range(COARSE)] for number in range(2 ** COARSE)]
+
+
+def period():
+    return 1.0 / FREQUENCY
+
+
+def hostile_state(vdd):
+    """Alternating bits along every latch column, and the two slaves of a bit
+    opposite, so both banks start off the preset and off each other."""
+    lines = []
+    for bit in range(BITS):
+        master = vdd * (bit % 2 == 0)
+        slave13 = vdd - master
+        slave24 = master
+        node = f"xcore.xreg.xbit{bit}"
+        lines.append(f".ic v({node}.mq)={master} v({node}.mx)={vdd - master} "
+                     f"v({node}.s13)={slave13} v({node}.s13b)={vdd - slave13} "
+                     f"v({node}.s24)={slave24} v({node}.s24b)={vdd - slave24}")
+    lines.append(f".ic v(xcore.xreg.uq)=0 v(xcore.xreg.ux)={vdd}")
+    return lines
+
+
+def latch_targets():
+    """Latch nodes of the d polarity and their level at the preset."""
+    found = [(f"xcore.xreg.xbit{bit}.{name}", PRESET[bit])
+             for bit in range(BITS) for name in ("mq", "s13", "s24")]
+    return found + [("xcore.xreg.uq", 1)]
+
+
+def line_targets():
+    """Code lines at the cell pins and their level at the preset."""
+    return [(f"xcore.{bank}{bit}", PRESET[bit]) for bank in "ab" for bit in range(BITS)]
+
+
+def deck(where):
+    t = period()
+    stop = QUIET + CYCLES * t
+    vdd = where.vdd
+    d_ports = " ".join(f"d{k}" for k in range(BITS))
+    q_ports = " ".join(f"q{k}" for k in range(11))
+    vectors = " ".join(f"v(xcore.{tap})" for tap in TAPS) + " " + " ".join(
+        f"v({node})" for node, _ in line_targets() + latch_targets())
+    body = [f"vdd vpwr 0 {vdd}",
+            f"vline vdd_line 0 {vdd}",
+            "",
+            "* reference through 50 ohms, pad and bond wire estimated",
+            f"vclk clk_source 0 pulse(0 {vdd} {QUIET:.4e} {EDGE:.3e} {EDGE:.3e} "
+            f"{t / 2 - EDGE:.4e} {t:.6e})",
+            "rsource clk_source pad 50",
+            "cpad pad 0 0.4p",
+            "",
+            "* logic outputs after reset, through the kit buffers the logic drives",
+            f"vreset reset_source 0 pwl(0 0 {QUIET:.4e} 0 {QUIET + 100e-12:.4e} {vdd})",
+            "xbreset reset_source 0 0 vpwr vpwr rst_n sky130_fd_sc_hd__buf_1"]
+    for index, bit in enumerate(PRESET):
+        body.append(f"vcode{index} code_source{index} 0 {vdd * bit}")
+        body.append(f"xdrv{index} code_source{index} 0 0 vpwr vpwr d{index} "
+                    "sky130_fd_sc_hd__buf_1")
+    body += [f"vupd upd_source 0 {vdd}",
+             "xdrv_upd upd_source 0 0 vpwr vpwr upd sky130_fd_sc_hd__buf_1",
+             "vtdc tdc_source 0 0",
+             "xdrv_tdc tdc_source 0 0 vpwr vpwr tdc_en sky130_fd_sc_hd__buf_1",
+             "",
+             "* The latches are held at a hostile state through the operating point,",
+             "* so the line rests with its taps low and no edge reaches the registers",
+             "* before the reference starts."]
+    body += hostile_state(vdd)
+    body += ["",
+             f"xcore pad {d_ports} upd tdc_en rst_n early clk {q_ports} clk0_o clk90_o "
+             "vpwr vdd_line 0 dll_core",
+             "* capture flop input of the logic on early and its clock, estimate",
+             "cearly early 0 5f",
+             "cclk clk 0 5f",
+             "",
+             spice.OPTIONS,
+             f".save {vectors}",
+             spice.tran(stop),
+             ".control",
+             "run",
+             f"wrdata powerup.txt {vectors}",
+             "quit",
+             ".endc"]
+    return spice.deck(where, "Livqs core from a hostile register state at the low preset",
+                      "\n".join(body), PARENTS)
+
+
+def word_deck(where, words=WORDS):
+    """Operating points of the coarse line at every word, input low and high."""
+    vdd = where.vdd
+    codes = " ".join(f"c{bit}" for bit in range(COARSE))
+    body = [f"vdd vdd 0 {vdd}",
+            "vin in_source 0 dc 0",
+            "rsource in_source line_in 50",
+            f"xdut line_in line_out {codes} vdd 0 dll_coarse",
+            "xfine line_out fine_out " + " ".join(["fine_low"] * 31) + " vdd 0 dll_fine",
+            "cnext fine_out 0 5f $ cell output stage, estimate",
+            "",
+            "* coarse words and the low fine lines through kit buffers",
+            "vfine fine_source 0 dc 0",
+            "xbf fine_source 0 0 vdd vdd fine_low sky130_fd_sc_hd__buf_2"]
+    for bit in range(COARSE):
+        body.append(f"vc{bit} c{bit}_source 0 dc 0")
+        body.append(f"xbc{bit} c{bit}_source 0 0 vdd vdd c{bit} sky130_fd_sc_hd__buf_2")
+    body += ["", ".control"]
+    for number, word in enumerate(words):
+        body += [f"alter vc{bit} dc = {vdd * level}" for bit, level in enumerate(word)]
+        for name, level in (("low", 0.0), ("high", vdd)):
+            body += [f"alter vin dc = {level}", "op", "let level = v(line_out)",
+                     f'echo "word {number} {name} $&level"']
+    body += ["quit", ".endc"]
+    return spice.deck(where, "Livqs coarse line at every coarse word", "\n".join(body))
+
+
+def word_figures(log, vdd, count=len(WORDS)):
+    """Words whose coarse line output does not follow its input."""
+    levels = {}
+    for line in log.splitlines():
+        parts = line.split()
+        if len(parts) == 4 and parts[0] == "word" and parts[2] in ("low", "high"):
+            levels[(int(parts[1]), parts[2])] = float(parts[3])
+    missing = [number for number in range(count)
+               if (number, "low") not in levels or (number, "high") not in levels]
+    if missing:
+        raise waves.WaveError(f"no operating point for {len(missing)} words, first {missing[0]}")
+    blocked = sum(1 for number in range(count)
+                  if levels[(number, "low")] > 0.2 * vdd or levels[(number, "high")] < 0.8 * vdd)
+    return {"blocking_words": blocked}
+
+
+# ------------------------------------------------------------------------------
+# Checks
+# ------------------------------------------------------------------------------
+
+def tap_edges(time, volts, vdd, start):
+    """Rising edges of a tap after `start`."""
+    rises = waves.crossings(time, volts, vdd / 2, "rise")
+    return rises[rises > start]
+
+
+def wrong_levels(time, table, targets, vdd, start):
+    """Nodes that leave their wanted level (0 or 1) by more than a fifth of
+    the supply anywhere from `start` to the end."""
+    keep = time >= start
+    if np.count_nonzero(keep) < 2:
+        raise waves.WaveError("no samples in the steady window")
+    wrong = 0
+    for node, wanted in targets:
+        levels = table[f"v({node})"][keep] / vdd
+        wrong += int(np.min(levels) < 0.8) if wanted else int(np.max(levels) > 0.2)
+    return wrong
+
+
+def figures(table, vdd, t=None, quiet=QUIET, cycles=CYCLES, steady=STEADY_CYCLES):
+    """Stopped taps, wrong latches and wrong code lines at the end of the run."""
+    t = period() if t is None else t
+    time = table["time"]
+    stop = quiet + cycles * t
+    if time[-1] < stop - t / 4:
+        raise waves.WaveError(f"run ended at {time[-1]:.4e} s, before {stop:.4e} s")
+    start = stop - steady * t
+
+    # every tap must keep running to the end
+    stopped = 0
+    for tap in TAPS:
+        rises = tap_edges(time, table[f"v(xcore.{tap})"], vdd, start - t)
+        stopped += int(rises.size < steady)
+
+    # latches and code lines at the preset over the last cycles
+    wrong_latches = wrong_levels(time, table, latch_targets(), vdd, start)
+    wrong_lines = wrong_levels(time, table, line_targets(), vdd, start)
+    return {"stopped_taps": stopped, "wrong_latches": wrong_latches, "wrong_lines": wrong_lines,
+            "errors": stopped + wrong_latches + wrong_lines}
+
+
+def main():
+    where = spice.corner()
+    done = spice.run_jobs(where, {"powerup": deck(where), "words": word_deck(where)},
+                          {"powerup": spice.CORE_GB}, limit=2)
+    found = figures(waves.read_table(done["powerup"][0] / "powerup.txt"), where.vdd)
+    found.update(word_figures(done["words"][1], where.vdd))
+    found["errors"] += found["blocking_words"]
+    spice.report(found)
+
+
+if __name__ == "__main__":
+    main()

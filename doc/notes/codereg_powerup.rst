@@ -1,0 +1,102 @@
+Code register power-up
+======================
+
+1. Design
+---------
+
+The code latches have no reset and take any value at power-up. The line
+still runs for every word they can hold, so the register clocks, which come
+from the line, load the preset code in the first periods after the reference
+starts. No decoding and no reset is added for it.
+
+The coarse line of a cell turns at its first low code bit. If bit k is the
+first low bit, the forward gate of stage k holds the next forward node high
+and every stage above k is static. The return input of stage k is then high
+for every word. Stage k + 1 either turns, which drives its return output high,
+or passes, in which case its forward output is low, stage k + 2 is held, and
+the return output of stage k + 1 repeats that of stage k + 2. The top stage
+always turns. Any word therefore passes both edges with the delay of the
+thermometer code of its leading ones, and no word stops the line. A coarse
+load captured while ``d`` changes is such a word too, and the next period
+replaces it while ``upd`` stays high.
+
+The one power-up state that could hold the loop was a group 24 word whose cell
+delay is half a period, where the first design never opened the group 24
+window (``codereg_design.rst``). Every window is now at least one short cell
+delay wide.
+
+2. Testbench
+------------
+
+The ``powerup`` bench (``benches/powerup.py``) holds ``dll_core`` on
+transistors at 533 MHz, with the code lines, ``upd`` and ``tdc_en`` driven
+through the kit ``buf_1`` buffers that the logic drives them with, at the
+levels the logic holds after reset: the low preset (every code line low) with
+``upd`` high. The latches are held in the state below through the operating
+point, so the line rests with every tap low, and the reference starts 1 ns
+into the run.
+
+========================  =============================================
+Latch                     Start level of bit k
+========================  =============================================
+Master                    high for even k, low for odd k
+Group 13 slave            low for even k, high for odd k
+Group 24 slave            high for even k, low for odd k
+``upd`` latch             low (no update sampled)
+========================  =============================================
+
+After eight reference cycles every line tap (``clk0_line`` to ``clk360``) must
+still rise in each of the last two cycles, and every master, slave and code
+line at the cell pins must stay within a fifth of the supply of the preset
+level over those two cycles, with the ``upd`` latch high.
+
+A run that starts from 0 V on every node but the latches (``uic``) is no
+test. The line and the clock buffers settle through one or two false edges in
+the first 0.5 ns, which load the preset before the reference starts.
+
+Beside that run, a second deck holds the coarse line of one cell, loaded by
+its fine unit at code 0, with its codes and fine lines driven through kit
+``buf_2`` buffers. It takes the operating point at all 512 coarse words, with
+the input low and then high, and the output must follow the input for each.
+A word that blocks the return path would hold the output at one level.
+
+The figures are given in the table below. The ``powerup_preset`` row holds
+``errors`` at 0 at every corner.
+
+==================  ==============================================================
+Figure              Meaning
+==================  ==============================================================
+``stopped_taps``    line taps without a rising edge in each of the last two cycles
+``wrong_latches``   latches away from the preset level (``upd`` latch high)
+``wrong_lines``     code lines at the cell pins away from the preset level
+``blocking_words``  coarse words at which the coarse line output does not follow
+                    its input
+``errors``          sum of the counts
+==================  ==============================================================
+
+3. Results
+----------
+
+The figures below come from the schematic, with the register before the last
+change of failures 9 and 10 in ``codereg_failures.rst``. The ss_hot row is
+``signoff sim signoff/dll.toml powerup --corner ss_hot`` (12.6 minutes of
+wall time on a loaded machine). The tt row combines the ``dll_core`` run of a
+``signoff sim`` at tt, read by the bench's own check after its other run was
+stopped, with the word deck run alone from a script outside the repository.
+ff_cold has not been run.
+
+=========  ============  =============  ===========  ==============  ======
+Corner     stopped_taps  wrong_latches  wrong_lines  blocking_words  errors
+=========  ============  =============  ===========  ==============  ======
+tt         0             0              0            0               0
+ss_hot     0             0              0            0               0
+=========  ============  =============  ===========  ==============  ======
+
+At both corners the first reference edge passed the line at the start codes
+(cells 1 and 3 at coarse 0, cells 2 and 4 at coarse 1, half the fine units
+on), and every code line was at the preset 1.4 reference cycles after the
+first edge at ss_hot.
+
+The first form of the bench ran a transient of one cell through all 512
+words, one pulse a word, and did not finish within the 30-minute limit of the
+bench at tt, so the word check is now made on operating points.

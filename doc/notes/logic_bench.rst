@@ -1,0 +1,144 @@
+=================================
+Logic bench and logic power
+=================================
+
+1. Design
+=========
+
+The ``logic`` bench closes ``dll_logic`` around the loop model and checks it against the cycle model edge by
+edge. ``dll_logic`` runs under Icarus through cocotb, built and started from Python by the runner of
+``cocotb_tools`` (``tb/logic_run.py``), so ``pip install -r requirements.txt`` is the whole set-up. The reference
+clock, the divider, the detector, the TDC and the code registers come from ``model/loop.py`` with the analog model
+fitted at tt (``model/tt_table.json``), and the RTL takes the place of ``model/control.py``.
+
+``tb/logic_harness.py`` gives the RTL the interface of ``Control``. ``Loop.run()`` goes on in a cocotb bridge
+thread, and every ``clk_ctrl`` edge that it asks for is made in the simulator at the loop's own time: the rising
+edge at the reference edge plus the fitted divider delay, with ``q`` set just before it, and the falling edge at
+the fitted fall delay, with ``early`` set just before it. A ``Control`` object is fed the same ``early`` and ``q``
+at the same edges, and after every edge the bench compares every output of ``dll_logic`` with it (``c``, ``f``,
+``coarse``, ``fine``, both published codes, ``upd``, ``tdc_en``, ``line_en``, ``lock``, ``loss``, the range flags,
+``mode`` and ``fpc``). Every register read made by a case is compared with the model's read too. A difference fails
+the case.
+
+The APB bus runs on ``pclk`` with twelve ``pclk`` cycles in the longest control cycle of a case. This keeps
+``pclk`` fast enough for the bus side of the cycle model (four cycles or more a control cycle) and slow enough that
+the watchdog, which counts 16 ``pclk`` cycles, stays quiet while ``clk_ctrl`` runs. Software acts in a slot one
+reference cycle after a falling ``clk_ctrl`` edge, one access a slot, so every write ends more than one ``pclk``
+cycle before the next rising edge. The harness counts an access that would end later as a failure of the case.
+Bring-up software writes FPC by the rule of ``model/fpc.py`` for the loaded code once MODE reads Search.
+
+``benches/logic.py`` runs every case and then the reset test of ``tb/reset_test.py`` from both presets. It prints
+``failures`` (the cases that failed, a case that left no result included) and ``reset_unknown_outputs``, and exits
+non-zero only when it cannot run (a missing tool, model or source, or a build that fails). It is the ``logic``
+command bench of ``signoff/dll.toml`` with no corners, and ``make logic`` runs it into ``build/logic``.
+
+2. Cases
+========
+
+Every case starts from reset. The cases and their pass rules are listed in the table below. A lock passes when
+LOCK rises within 512 reference cycles of the release of ``rst_n`` (or of the event named), never falls in the hold
+of 64 control cycles that follows, no range flag is set, LOSS reads as expected and the line holds 0.95 to 1.05
+periods over the hold.
+
+======================= ==========================================================================================
+Case                    Stimulus and pass rule
+======================= ==========================================================================================
+``lock_533_low``        533 MHz from the low preset: a lock, and the TDC code within one step of the published
+                        coarse code
+``lock_533_high``       the same from the high preset
+``lock_400_low``        400 MHz from the low preset, as ``lock_533_low``
+``lock_400_high``       400 MHz from the high preset
+``high_preset_476``     476 MHz from the high preset, where a cell at the high preset delays half a period (T4)
+``drift_longer``        lock at 533 MHz, 200 control cycles with no drift and LOCK held, then the period grows by
+                        40 fine steps of the locked code, one step in 128 reference cycles. LOCK and LOSS never
+                        change, and the line ends within 1 % of the period
+``drift_shorter``       the same with the period shrinking
+``step_533_493``        lock at 533 MHz, then 493 MHz: a lock after the step, LOSS set
+``standby_relock``      lock, STANDBY for 64 reference cycles, then cleared: MODE reads Standby, ``line_en`` is
+                        low, the codes and the published code hold, and LOCK returns within 32 reference cycles
+                        of the write that ends standby
+``recalibrate``         lock at 533 MHz, the reference moves to 400 MHz and RECALIBRATE is written: MODE passes
+                        through Recalibrate, the TDC code of 400 MHz is loaded, and a lock follows
+``no_clock``            lock, then the reference stops for 40 ``pclk`` cycles: STATUS reads NO_CLOCK 1 and LOCK 0.
+                        After eight control cycles of running it reads NO_CLOCK 0 and LOCK 1
+``reset_in_lock``       lock, then ``rst_n`` low for two ``pclk`` cycles: LOCK 0, the low preset, mode Preset and
+                        ``upd`` high at once, and a new lock
+``reads_while_moving``  LIVE and PUB read back to back over the search from the high preset and a step from 533
+                        to 493 MHz in lock. Every read gives a code that the logic held, as one word, at a rising
+                        edge up to five control cycles before it, and ten or more codes are read while they move
+``tdc_overflow_100``    100 MHz: STATUS reads OVERFLOW and mode Fault, LOCK never rises, coarse code 9
+``tdc_underflow_1600``  1600 MHz: STATUS reads UNDERFLOW and mode Fault, LOCK never rises, coarse code 0
+======================= ==========================================================================================
+
+At tt the TDC finds a code in range from about 250 to 1290 MHz, since tap 10 reads set above a period of
+about 3.99 ns and tap 0 above about 0.78 ns. A 300 MHz input loads coarse 7 there and locks, so the calibration
+failures are taken at 100 and 1600 MHz. The model has no code register windows, so ``high_preset_476`` shows
+the lock of the logic from the high preset at that frequency, while the window itself is the ``codereg`` bench's.
+
+The cycle model is compared in every case, so every case also fails on any difference from it.
+
+3. Results
+==========
+
+The results below come from ``signoff sim signoff/dll.toml logic`` on the ``model/tt_table.json`` generated by
+``make model-table``. All 15 cases passed with no difference from the cycle model and no late bus access
+(``failures = 0``), and the reset test read ``reset_unknown_outputs = 0``. Lock counts are in reference cycles.
+
+======================= ====================================================================================
+Case                    Result
+======================= ====================================================================================
+``lock_533_low``        TDC code 3, LOCK after 112.7 cycles, hold 3/6 and 3/7, published 3/6, 1.0007 periods
+``lock_533_high``       the same as from the low preset, since the TDC pass does not depend on the preset
+``lock_400_low``        TDC code 5, LOCK after 120.6 cycles, hold 5/5 and 5/6, 1.0017 periods
+``lock_400_high``       the same as from the low preset
+``high_preset_476``     TDC code 4, LOCK after 104.7 cycles, hold 3/19 and 3/20 after a carry down,
+                        1.0016 periods
+``drift_longer``        LOCK held over 200 quiet control cycles and the whole ramp, 3/6 to 4/27 across one
+                        carry, 1.0023 periods at the end
+``drift_shorter``       LOCK held, 3/6 to 1/2 across two carries, 0.9967 periods at the end
+``step_533_493``        LOCK back 120.2 cycles after the step, hold 3/15 and 3/16, LOSS set
+``standby_relock``      codes held in standby, LOCK 27.2 cycles after the exit write
+``recalibrate``         Recalibrate seen, TDC code 5 loaded at 400 MHz, LOCK 174.7 cycles after the command
+``no_clock``            NO_CLOCK 1 and LOCK 0 while stopped, NO_CLOCK 0 and LOCK 1 after the restart
+``reset_in_lock``       LOCK 0 and the low preset at once, LOCK again 115.7 cycles after the reset
+``reads_while_moving``  507 reads, none foreign, 18 codes read while the codes moved
+``tdc_overflow_100``    taps 11111111111, OVERFLOW, Fault, coarse 9
+``tdc_underflow_1600``  taps 00000000000, UNDERFLOW, Fault, coarse 0
+======================= ====================================================================================
+
+With the planted fault of section 5 applied to a copy of the project, ``benches/logic.py`` printed
+``failures = 13``. Every case failed on its differences from the cycle model except the two calibration failures,
+which never reach the search.
+
+4. Logic power
+==============
+
+``benches/logic_power.py`` gives the logic's share of ``loop.power_mw``. It synthesises ``dll_logic`` with
+``benches/synth.py`` on ``sky130_fd_sc_hd``, simulates the netlist at gate level with the kit's functional cell
+models under the same harness (``power_lock``, the low preset at the run's frequency), and writes a VCD of the
+whole netlist from the first rise of LOCK for 256 control cycles (``tb/logic_dump.sv``). OpenSTA reads the netlist,
+the ``tt_025C_1v80`` Liberty and the VCD, with ``clk_ctrl`` at eight reference periods and ``pclk`` at 100 MHz, and
+``report_power`` gives the total. The specification names no bus clock, so 100 MHz stands for the APB clock, with
+the bus idle in lock. The reader fails on a missing netlist, Liberty or VCD, on a report without its Total line or
+activity annotation, and on any pin that the VCD left without activity.
+
+The figures below come from the ``loop`` bench at tt (``signoff sim signoff/dll.toml loop --corner tt``), whose
+activity run locks around the model fitted in that run. The netlist has 950 cells and 187 flip-flops, and the
+flip-flops take 0.645 mW of the total, nearly all of it internal power at their clock pins. Of them, 77 run on
+``pclk``, so the figure depends on the bus clock that the system gives.
+
+=============================== ============
+Part                            Power
+=============================== ============
+Internal                        0.704 mW
+Switching                       0.081 mW
+Leakage                         0.000004 mW
+Total (``power_logic_mw``)      0.785 mW
+=============================== ============
+
+5. Planted fault
+================
+
+``tests/faults/ctrl_first_reversal_wide.patch`` makes the step of ``dll_ctrl`` look only at the geared flag, which
+the first reversal sets one decision late, so the search overshoots once by four fine units at the first
+reversal. The ``[[fault]]`` entry ``ctrl_first_reversal_wide`` expects it to fail ``logic_bench``.

@@ -1,0 +1,463 @@
+# ------------------------------------------------------------------------------
+# control.py : cycle model of the DLL control logic
+# ------------------------------------------------------------------------------
+"""Cycle model of dll_logic: dll_ctrl edge by edge on clk_ctrl, and dll_regs
+with its crossings, the bus side at transaction level.
+
+Call negedge(early) on every falling edge of clk_ctrl and posedge(q) on every
+rising edge. The output attributes then hold what the RTL drives after that
+edge. A new object stands just after the release of rst_n, with the two flops
+of each reset synchroniser still low.
+
+The bus side is modelled as if pclk ran fast against clk_ctrl: a write lands
+before the next rising edge of clk_ctrl, and an acknowledge that crosses back
+is seen before the edge after it. The RTL behaves so when a write ends more
+than one pclk cycle before a rising edge of clk_ctrl and pclk runs at least
+four times as fast as clk_ctrl. idle(cycles) stands for pclk cycles without a
+clk_ctrl edge, for the no-clock watchdog."""
+
+from dataclasses import dataclass, replace
+
+# ------------------------------------------------------------------------------
+# Constants of dll_ctrl and dll_regs
+# ------------------------------------------------------------------------------
+
+COARSE_MAX = 9
+FINE_MAX = 31
+FPC_RESET = 22
+PRESET_CYCLES = 2
+STEP_WIDE = 4
+LOCK_COUNT = 4
+LOSS_RUN = 4
+WATCHDOG_LIMIT = 16
+
+# sequencer states
+PRESET, CALIBRATE, TRACK, STANDBY, FAULT = range(5)
+
+# mode field of the status register
+MODE_PRESET = 0
+MODE_CALIBRATE = 1
+MODE_SEARCH = 2
+MODE_LOCKED = 3
+MODE_STANDBY = 4
+MODE_FAULT = 5
+MODE_RECALIBRATE = 6
+MODE_OFF = 7
+
+# ------------------------------------------------------------------------------
+# Register map
+# ------------------------------------------------------------------------------
+
+CTRL = 0x00
+COMMAND = 0x04
+FPC = 0x08
+CODE = 0x0C
+STATUS = 0x10
+LIVE = 0x14
+PUB = 0x18
+
+READ_ONLY = (LIVE, PUB)
+
+# field name: register, lowest bit, width
+FIELDS = {
+    "enable":      (CTRL, 0, 1),
+    "standby":     (CTRL, 1, 1),
+    "recalibrate": (COMMAND, 0, 1),
+    "fpc":         (FPC, 0, 5),
+    "load_coarse": (CODE, 0, 4),
+    "load_fine":   (CODE, 8, 5),
+    "code_load":   (CODE, 15, 1),
+    "lock":        (STATUS, 0, 1),
+    "loss":        (STATUS, 1, 1),
+    "underflow":   (STATUS, 2, 1),
+    "overflow":    (STATUS, 3, 1),
+    "no_clock":    (STATUS, 4, 1),
+    "busy":        (STATUS, 5, 1),
+    "mode":        (STATUS, 8, 3),
+    "coarse":      (LIVE, 0, 4),
+    "fine":        (LIVE, 8, 5),
+    "coarse_pub":  (PUB, 0, 4),
+    "fine_pub":    (PUB, 8, 5),
+}
+
+
+def tdc_encode(q):
+    """Coarse code, underflow and overflow of an 11-bit tap word."""
+    tap = [(q >> k) & 1 for k in range(11)]
+    cleaned = [tap[0] | tap[1]]
+    for k in range(1, 10):
+        cleaned.append((tap[k - 1] & tap[k]) | (tap[k] & tap[k + 1]) | (tap[k - 1] & tap[k + 1]))
+    code = 0
+    for k in range(10):
+        if cleaned[k]:
+            code = k
+    return code, int(not tap[0]), tap[10]
+
+
+def step_code(coarse, fine, early, step, fpc):
+    """Code after one decision, with carry and clamp."""
+    moved = fine + step if early else fine - step
+    carried = moved
+    if moved > FINE_MAX and coarse < COARSE_MAX:
+        coarse, carried = coarse + 1, moved - fpc
+    elif moved < 0 and coarse > 0:
+        coarse, carried = coarse - 1, moved + fpc
+    return coarse, min(max(carried, 0), FINE_MAX)
+
+
+# ------------------------------------------------------------------------------
+# Register contents
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class State:
+    """Flops of dll_ctrl clocked on the rising edge."""
+    state: int = PRESET
+    off: int = 0
+    recal: int = 0
+    phase: int = 0
+    preset_active: int = 1
+    coarse: int = 0
+    fine: int = 0
+    pub_coarse: int = 0
+    pub_fine: int = 0
+    fpc: int = FPC_RESET
+    taps: int = 0
+    upd: int = 1
+    tdc_en: int = 0
+    line_en: int = 0
+    lock: int = 0
+    loss: int = 0
+    underflow: int = 0
+    overflow: int = 0
+    seen: int = 0
+    last: int = 0
+    geared: int = 0
+    held_lock: int = 0
+    reversals: int = 0
+    run: int = 0
+
+
+@dataclass(frozen=True)
+class Word:
+    """Word that crosses from pclk into clk_ctrl."""
+    code_load: int = 0
+    coarse: int = 0
+    fine: int = 0
+    fpc: int = FPC_RESET
+    recal: int = 0
+    clear: int = 0
+
+
+RESET = State()
+
+
+def next_state(r, early, q, enable, standby, recalibrate, loss_clear, fpc_load, fpc_value,
+               code_load, load_coarse, load_fine):
+    """dll_ctrl flops after one rising edge."""
+    fpc = fpc_value if fpc_load else r.fpc
+    loss = 0 if loss_clear else r.loss
+
+    if not enable:
+        return replace(RESET, off=1, fpc=fpc)
+    if recalibrate:
+        return replace(RESET, recal=1, line_en=1, fpc=fpc, loss=loss)
+
+    n = dict(line_en=1, fpc=fpc, loss=loss, off=0)
+
+    if r.state == PRESET:
+        n.update(upd=1, phase=(r.phase + 1) & 3)
+        if r.phase == PRESET_CYCLES - 1:
+            n.update(upd=0, tdc_en=1, phase=0, recal=0, state=CALIBRATE)
+
+    elif r.state == CALIBRATE:
+        n["phase"] = (r.phase + 1) & 3
+        if r.phase == 1:
+            n["taps"] = q
+        if r.phase == 2:
+            code, underflow, overflow = tdc_encode(r.taps)
+            n.update(phase=0, tdc_en=0, upd=1, preset_active=0, fine=0, pub_fine=0,
+                     underflow=underflow, overflow=overflow)
+            if code_load:
+                coarse = min(load_coarse, COARSE_MAX)
+                n.update(coarse=coarse, fine=load_fine, pub_coarse=coarse, pub_fine=load_fine,
+                         underflow=0, overflow=0, geared=1, reversals=LOCK_COUNT - 1,
+                         state=TRACK)
+            elif underflow:
+                n.update(coarse=0, pub_coarse=0, state=FAULT)
+            elif overflow:
+                n.update(coarse=COARSE_MAX, pub_coarse=COARSE_MAX, state=FAULT)
+            else:
+                n.update(coarse=code, pub_coarse=code, state=TRACK)
+
+    elif r.state == TRACK:
+        if standby:
+            n.update(upd=0, line_en=0, lock=0, held_lock=r.lock, state=STANDBY)
+        else:
+            reversal = bool(r.seen and early != r.last)
+            step = 1 if (r.geared or reversal) else STEP_WIDE
+            coarse, fine = step_code(r.coarse, r.fine, early, step, r.fpc)
+            changed = (coarse, fine) != (r.coarse, r.fine)
+            reversals = r.reversals
+            if reversal and r.geared and reversals < LOCK_COUNT:
+                reversals += 1
+            if not r.seen or reversal:
+                run = 1
+            elif r.run < LOSS_RUN:
+                run = r.run + 1
+            else:
+                run = r.run
+            n.update(coarse=coarse, fine=fine, upd=int(changed), seen=1, last=early,
+                     reversals=reversals, run=run)
+            if reversal:
+                n["geared"] = 1
+
+            # lower code of the last two
+            if changed and early:
+                n.update(pub_coarse=r.coarse, pub_fine=r.fine)
+            else:
+                n.update(pub_coarse=coarse, pub_fine=fine)
+
+            if run >= LOSS_RUN:
+                n.update(lock=0, reversals=0)
+                if r.lock:
+                    n["loss"] = 1
+            elif reversals >= LOCK_COUNT:
+                n["lock"] = 1
+
+    elif r.state == STANDBY:
+        n.update(upd=0, line_en=0)
+        if not standby:
+            n.update(line_en=1, state=TRACK)
+            if r.held_lock:
+                n["reversals"] = LOCK_COUNT - 1
+
+    elif r.state == FAULT:
+        n.update(upd=0, lock=0)
+
+    return replace(r, **n)
+
+
+# ------------------------------------------------------------------------------
+# Model
+# ------------------------------------------------------------------------------
+
+class Control:
+    """dll_logic from the release of rst_n."""
+
+    def __init__(self, preset_high=False):
+        self.preset_high = bool(preset_high)
+
+        # clk_ctrl side
+        self._reset_sync = [0, 0]
+        self._early = 0
+        self._r = RESET
+        self._enable_sync = [1, 1]
+        self._standby_sync = [0, 0]
+        self._word_request_sync = [0, 0]
+        self._word_ack = 0
+        self._held = Word()
+        self._snap_request_sync = [0, 0]
+        self._snap_ack = 0
+        self._snapshot = 0
+
+        # pclk side
+        self._reg = {"enable": 1, "standby": 0, "code_load": 0, "fpc": FPC_RESET,
+                     "load_coarse": 0, "load_fine": 0}
+        self._recal_pending = 0
+        self._clear_pending = 0
+        self._sent = Word()
+        self._word_request = 0
+        self._snap_request = 0
+        self._shadow = 0
+        self._idle_count = 0
+
+        self._bus()
+        self._outputs()
+
+    # --------------------------------------------------------------------------
+    # Clock edges
+    # --------------------------------------------------------------------------
+
+    def negedge(self, early):
+        """Falling edge of clk_ctrl: the detector decision is sampled."""
+        if self._reset_sync[1]:
+            self._early = int(bool(early))
+
+    def posedge(self, q):
+        """Rising edge of clk_ctrl with the TDC taps as they stand."""
+        if self._reset_sync[1]:
+            self._rising(int(q) & 0x7FF)
+        self._idle_count = 0
+        self._reset_sync = [1, self._reset_sync[0]]
+        self._outputs()
+        self._bus()
+
+    def idle(self, cycles):
+        """pclk cycles that pass with clk_ctrl stopped."""
+        self._idle_count = min(WATCHDOG_LIMIT, self._idle_count + int(cycles))
+
+    # --------------------------------------------------------------------------
+    # Register access
+    # --------------------------------------------------------------------------
+
+    def write_register(self, address, data):
+        """One APB write; returns PSLVERR."""
+        if address not in (CTRL, COMMAND, FPC, CODE, STATUS, LIVE, PUB) or address in READ_ONLY:
+            return True
+        for name, (where, low, width) in FIELDS.items():
+            if where == address and name in self._reg:
+                self._reg[name] = (data >> low) & ((1 << width) - 1)
+        if address == COMMAND and data & 1:
+            self._recal_pending = 1
+        if address == STATUS and data & 2:
+            self._clear_pending = 1
+        self._bus()
+        return False
+
+    def read_register(self, address):
+        """One APB read; returns PRDATA and PSLVERR."""
+        if address not in (CTRL, COMMAND, FPC, CODE, STATUS, LIVE, PUB):
+            return 0, True
+        values = self._register_fields()
+        data = 0
+        for name, (where, low, _) in FIELDS.items():
+            if where == address:
+                data |= values[name] << low
+        return data, False
+
+    def write(self, name, value):
+        """Writes one register field, the rest of its register kept."""
+        if name not in FIELDS or FIELDS[name][0] in READ_ONLY:
+            raise KeyError(f"no writable register field {name!r}")
+        address, low, width = FIELDS[name]
+        if address in (COMMAND, STATUS):
+            if name not in ("recalibrate", "loss"):
+                raise KeyError(f"no writable register field {name!r}")
+            data = 0
+        else:
+            data, _ = self.read_register(address)
+            data &= ~(((1 << width) - 1) << low)
+        self.write_register(address, data | ((int(value) & ((1 << width) - 1)) << low))
+
+    def read(self, name):
+        """One register field as the bus reads it."""
+        if name not in FIELDS:
+            raise KeyError(f"no readable register field {name!r}")
+        address, low, width = FIELDS[name]
+        data, _ = self.read_register(address)
+        return (data >> low) & ((1 << width) - 1)
+
+    # --------------------------------------------------------------------------
+    # clk_ctrl side
+    # --------------------------------------------------------------------------
+
+    def _rising(self, q):
+        r = self._r
+
+        # crossings as they stand before the edge
+        arrive = self._word_request_sync[1] != self._word_ack
+        current = self._sent if arrive else self._held
+        recalibrate = arrive and self._sent.recal != self._held.recal
+        loss_clear = arrive and self._sent.clear != self._held.clear
+        status = self._status_word()
+
+        self._r = next_state(r, self._early, q, self._enable_sync[1], self._standby_sync[1],
+                             recalibrate, loss_clear, arrive, current.fpc, current.code_load,
+                             current.coarse, current.fine)
+
+        self._enable_sync = [self._reg["enable"], self._enable_sync[0]]
+        self._standby_sync = [self._reg["standby"], self._standby_sync[0]]
+        if arrive:
+            self._word_ack = self._word_request_sync[1]
+            self._held = self._sent
+        self._word_request_sync = [self._word_request, self._word_request_sync[0]]
+        if self._snap_request_sync[1] != self._snap_ack:
+            self._snap_ack = self._snap_request_sync[1]
+            self._snapshot = status
+        self._snap_request_sync = [self._snap_request, self._snap_request_sync[0]]
+
+    def _status_word(self):
+        """Snapshot of the status and codes as the outputs stand."""
+        fields = [(self.lock, 1), (self.loss, 1), (self.underflow, 1), (self.overflow, 1),
+                  (self.mode, 3), (self.coarse, 4), (self.fine, 5), (self.coarse_pub, 4),
+                  (self.fine_pub, 5)]
+        word = 0
+        for value, width in fields:
+            word = (word << width) | value
+        return word
+
+    def _outputs(self):
+        r = self._r
+        if r.preset_active:
+            self.coarse = COARSE_MAX if self.preset_high else 0
+            self.fine = FINE_MAX if self.preset_high else 0
+            self.coarse_pub, self.fine_pub = self.coarse, self.fine
+        else:
+            self.coarse, self.fine = r.coarse, r.fine
+            self.coarse_pub, self.fine_pub = r.pub_coarse, r.pub_fine
+        self.upd = r.upd
+        self.tdc_en = r.tdc_en
+        self.line_en = r.line_en
+        self.lock = r.lock
+        self.loss = r.loss
+        self.underflow = r.underflow
+        self.overflow = r.overflow
+        self.fpc = r.fpc
+        if r.off:
+            self.mode = MODE_OFF
+        elif r.state == PRESET:
+            self.mode = MODE_RECALIBRATE if r.recal else MODE_PRESET
+        elif r.state == CALIBRATE:
+            self.mode = MODE_CALIBRATE
+        elif r.state == TRACK:
+            self.mode = MODE_LOCKED if r.lock else MODE_SEARCH
+        elif r.state == STANDBY:
+            self.mode = MODE_STANDBY
+        else:
+            self.mode = MODE_FAULT
+        self.c = (1 << self.coarse) - 1
+        self.f = (1 << self.fine) - 1
+
+    # --------------------------------------------------------------------------
+    # pclk side, settled between two clk_ctrl edges
+    # --------------------------------------------------------------------------
+
+    def _changed(self):
+        sent = self._sent
+        return (self._reg["code_load"], self._reg["load_coarse"], self._reg["load_fine"],
+                self._reg["fpc"]) != (sent.code_load, sent.coarse, sent.fine, sent.fpc)
+
+    def _bus(self):
+        idle = self._word_ack == self._word_request
+        if idle and (self._changed() or self._recal_pending or self._clear_pending):
+            self._sent = Word(self._reg["code_load"], self._reg["load_coarse"],
+                              self._reg["load_fine"], self._reg["fpc"],
+                              self._sent.recal ^ self._recal_pending,
+                              self._sent.clear ^ self._clear_pending)
+            self._recal_pending = 0
+            self._clear_pending = 0
+            self._word_request ^= 1
+        if self._snap_ack == self._snap_request:
+            self._shadow = self._snapshot
+            self._snap_request ^= 1
+
+    def _register_fields(self):
+        shadow = self._shadow
+        no_clock = int(self._idle_count >= WATCHDOG_LIMIT)
+        values = dict(self._reg)
+        values.update(
+            recalibrate=0,
+            lock=(shadow >> 24 & 1) & (1 - no_clock),
+            loss=shadow >> 23 & 1,
+            underflow=shadow >> 22 & 1,
+            overflow=shadow >> 21 & 1,
+            mode=shadow >> 18 & 7,
+            coarse=shadow >> 14 & 15,
+            fine=shadow >> 9 & 31,
+            coarse_pub=shadow >> 5 & 15,
+            fine_pub=shadow & 31,
+            no_clock=no_clock,
+            busy=int(self._word_ack != self._word_request or self._changed()
+                     or bool(self._recal_pending) or bool(self._clear_pending)))
+        return values

@@ -1,0 +1,201 @@
+# ------------------------------------------------------------------------------
+# loop.py : edge-by-edge model of the closed loop
+# ------------------------------------------------------------------------------
+import bisect
+from dataclasses import dataclass
+
+RATIO = 8
+NEGEDGE_EDGE = 4
+
+
+class LoopError(RuntimeError):
+    pass
+
+
+@dataclass
+class Cycle:
+    """One reference cycle n, from its CLK0 rising edge at `time`."""
+
+    n: int
+    time: float
+    period: float
+    coarse: int
+    fine: int
+    line_delay: float
+    phase_error: float
+    decision: int
+    lock: int
+    logic_coarse: int
+    logic_fine: int
+
+
+class Loop:
+    """The analog model of one corner around a control model.
+
+    CLK0 edge n rises at t(n), half a period after the release of rst_n for
+    n = 0. `period` is the reference period in s, or a function of n for a
+    frequency step or ramp. The code registers start at the code that the
+    logic holds at release, as the benches start them, and the front latch
+    samples the logic's code and upd at every CLK0 rising edge."""
+
+    def __init__(self, analog, control, period):
+        self.analog = analog
+        self.control = control
+        self.period_of = period if callable(period) else (lambda n, value=float(period): value)
+        self.n = 0
+        self.release = -0.5 * self._period(0)
+        self.time = 0.0
+
+        # code of each cell, 1 to 4
+        self.cells = [(control.coarse, control.fine)] * 4
+
+        # line output edges and detector decisions
+        self.rises = []
+        self.falls = []
+        self.decisions = []
+
+        # TDC one-shot
+        self.tdc_state = "idle"
+        self.launch_period = None
+        self.q = 0
+
+        self.lock_time = None
+        self.lock_rises = []
+        self.writes = []
+        self.cycles = []
+
+    def _period(self, n):
+        value = float(self.period_of(n))
+        if not value > 0:
+            raise LoopError(f"period {value} at cycle {n} is not positive")
+        return value
+
+    # --------------------------------------------------------------------------
+    # Blocks
+    # --------------------------------------------------------------------------
+
+    def _fb_high(self, at):
+        """Level of CLK360 at a time, from the line output edges so far."""
+        k = bisect.bisect_right(self.rises, at)
+        if k == 0:
+            return False
+        last_rise = self.rises[k - 1]
+        j = bisect.bisect_right(self.falls, at)
+        return j == 0 or self.falls[j - 1] < last_rise
+
+    def _decide(self, at):
+        """Detector at a CLK0 rising edge: CLK360 high at the edge plus the offset."""
+        ahead = self._fb_high(at + self.analog.detector_offset)
+        return int(ahead) if self.analog.detector_sign > 0 else int(not ahead)
+
+    def _early_at(self, at):
+        """The retimed early output as it stands at a time."""
+        settled = [bit for valid, bit in self.decisions if valid <= at]
+        return settled[-1] if settled else 0
+
+    def _traverse(self, start, period, sampled):
+        """Rising and falling arrivals of one CLK0 period through the line.
+
+        A code sampled with upd at this CLK0 edge reaches the cells of
+        analog.new_cells before the rising edge does, and the others behind
+        it, so only the next edge crosses every cell at the new code."""
+        rise = start
+        for number in range(1, 5):
+            late = sampled is None or number not in self.analog.new_cells
+            rise += self.analog.cell_delay(*(self.cells[number - 1] if late else sampled))
+        if sampled is not None:
+            self.cells = [sampled] * 4
+        fall = start + period / 2 + sum(self.analog.cell_delay(*code, edge="fall")
+                                        for code in self.cells)
+        return rise, fall
+
+    def _tdc(self, period):
+        """One-shot TDC at a CLK0 rising edge: launch, then capture an edge later."""
+        enabled = self.control.tdc_en
+        if not enabled:
+            self.tdc_state = "idle"
+        elif self.tdc_state == "idle":
+            self.tdc_state = "launched"
+        elif self.tdc_state == "launched":
+            self.q = self.analog.tdc_taps(self.launch_period)
+            self.tdc_state = "held"
+        self.launch_period = period
+
+    # --------------------------------------------------------------------------
+    # One reference cycle
+    # --------------------------------------------------------------------------
+
+    def step(self):
+        n = self.n
+        start = self.time
+        period = self._period(n)
+
+        # front latch and one-shot sample the logic outputs at the CLK0 edge;
+        # with the line off the register clocks stop too
+        running = bool(self.control.line_en)
+        sampled = (self.control.coarse, self.control.fine) if self.control.upd else None
+        self._tdc(period)
+
+        decision = self._decide(start)
+        self.decisions.append((start + self.analog.early_delay, decision))
+
+        # divided clock
+        if n % RATIO == NEGEDGE_EDGE:
+            edge = start + self.analog.divider_fall_delay
+            self.control.negedge(self._early_at(edge))
+        if n % RATIO == 0:
+            if self.analog.divider_delay >= period:
+                raise LoopError("the divider delay reaches the next CLK0 edge")
+            locked = self.control.lock
+            self.control.posedge(self.q)
+            if self.control.lock and not locked:
+                self.lock_rises.append(start + self.analog.divider_delay)
+                if self.lock_time is None:
+                    self.lock_time = self.lock_rises[0]
+
+        if running:
+            rise, fall = self._traverse(start, period, sampled)
+            self.rises.append(rise)
+            self.falls.append(fall)
+            delay = rise - start
+        else:
+            delay = float("nan")
+        coarse, fine = self.cells[0]
+
+        self.time = start + period
+        self.n = n + 1
+        record = Cycle(n=n, time=start, period=period, coarse=coarse, fine=fine,
+                       line_delay=delay, phase_error=start + delay - self.time,
+                       decision=decision, lock=int(self.control.lock),
+                       logic_coarse=self.control.coarse, logic_fine=self.control.fine)
+        self.cycles.append(record)
+        return record
+
+    def write(self, name, value):
+        """Register write between this CLK0 edge and the next."""
+        self.writes.append((self.time, name, value))
+        self.control.write(name, value)
+
+    def read(self, name):
+        return self.control.read(name)
+
+    def run(self, cycles, stop=None):
+        """Steps up to `cycles` reference cycles, or until stop(self) is true."""
+        for _ in range(int(cycles)):
+            self.step()
+            if stop is not None and stop(self):
+                break
+        return self.cycles
+
+    def lock_cycles(self):
+        """Reference cycles from the release of rst_n to LOCK, or None."""
+        if self.lock_time is None:
+            return None
+        return (self.lock_time - self.release) / self._period(0)
+
+    def relock_cycles(self, since):
+        """Reference cycles from a time to the next rise of LOCK, or None."""
+        later = [rise for rise in self.lock_rises if rise > since]
+        if not later:
+            return None
+        return (later[0] - since) / self._period(0)

@@ -1,0 +1,642 @@
+# ------------------------------------------------------------------------------
+# logic_cases.py : cocotb cases of dll_logic around the loop model
+# ------------------------------------------------------------------------------
+import json
+import os
+import sys
+from pathlib import Path
+
+import cocotb
+from cocotb.simtime import get_sim_time
+from cocotb.task import bridge
+
+# The model package and this folder go in front, because the caller's path
+# may hold benches/, where model.py shares the package's name.
+HERE = Path(__file__).resolve().parent
+sys.path[:0] = [str(HERE.parent), str(HERE)]
+from logic_harness import RtlControl, apb  # noqa: E402
+from model import fpc as fpc_rule  # noqa: E402
+from model.analog import Analog  # noqa: E402
+from model.control import (COARSE_MAX, FINE_MAX, LIVE, MODE_CALIBRATE, MODE_FAULT,  # noqa: E402
+                           MODE_PRESET, MODE_RECALIBRATE, MODE_SEARCH, MODE_STANDBY, PUB,
+                           STATUS)
+from model.loop import Loop  # noqa: E402
+
+LOCK_LIMIT = 512
+RUN_LIMIT = 1024
+HOLD_CONTROL = 64
+QUIET_CONTROL = 200
+RELOCK_LIMIT = 32
+POWER_CONTROL = 256
+STANDBY_CYCLES = 64
+STOP_PCLK = 40
+
+# drift: one fine step of the line in this many reference cycles, over this
+# many fine steps, so the ramps cross a carry of the fine range
+DRIFT_CYCLES = 128
+DRIFT_STEPS = 40
+
+# A read returns the snapshot taken at a rising edge, of the code set at
+# the edge before, and the next snapshot follows two edges later.
+WORD_AGE = 5
+RESET_WORD_EDGES = 6
+
+# software acts one reference cycle after a falling clk_ctrl edge, where the
+# next rising edge is furthest away
+SLOT = 5
+
+
+# ------------------------------------------------------------------------------
+# Run set-up
+# ------------------------------------------------------------------------------
+
+def analog():
+    path = os.environ.get("LOGIC_ANALOG")
+    if not path:
+        raise RuntimeError("LOGIC_ANALOG names no analog model")
+    return Analog.from_json(path)
+
+
+def record(name, failures, rtl, figures=None):
+    """One line of the results file, which benches/logic.py counts."""
+    path = os.environ.get("LOGIC_RESULTS")
+    if not path:
+        raise RuntimeError("LOGIC_RESULTS names no results file")
+    entry = {"case": name, "failures": failures, **rtl.report(), "figures": figures or {}}
+    with open(path, "a") as handle:
+        handle.write(json.dumps(entry) + "\n")
+
+
+async def closed(dut, model, preset_high, period, longest=None, pclk_ps=None):
+    """dll_logic from reset, closed around the analog model."""
+    first = period(0) if callable(period) else period
+    rtl = RtlControl(dut, preset_high, longest or first, pclk_ps)
+    await rtl.start(first)
+    loop = Loop(model, rtl, period)
+    rtl.loop = loop
+    return rtl, loop
+
+
+async def finish(name, rtl, failures, figures=None):
+    if rtl.mismatches:
+        failures.append(f"{rtl.mismatches} differences from the cycle model: "
+                        + "; ".join(rtl.details[:3]))
+    if rtl.bus_late:
+        failures.append(f"{rtl.bus_late} bus accesses too close to a clk_ctrl edge")
+    record(name, failures, rtl, figures)
+    assert not failures, "; ".join(failures)
+
+
+# ------------------------------------------------------------------------------
+# Software and checks, run in the loop thread
+# ------------------------------------------------------------------------------
+
+class Software:
+    """Bring-up steps made in the bus slots: once the mode reads search, FPC
+    by the carry rule for the loaded code, written in the next slot."""
+
+    def __init__(self, loop, frequency):
+        self.loop = loop
+        self.frequency = frequency
+        self.restart()
+
+    def restart(self, frequency=None):
+        self.frequency = frequency or self.frequency
+        self.fpc = None
+        self.pending = None
+
+    def slot(self):
+        if self.pending is not None:
+            self.loop.write("fpc", self.pending)
+            self.fpc, self.pending = self.pending, None
+            return
+        if self.fpc is not None or self.loop.read("mode") != MODE_SEARCH:
+            return
+        model = self.loop.analog
+        bounds = fpc_rule.boundaries(model, 1 / self.frequency)
+        if bounds:
+            self.pending = fpc_rule.best_fpc([model] * len(bounds), bounds)
+        else:
+            self.fpc = "kept"
+
+
+def run(loop, cycles, software=None, stop=None):
+    """Steps the loop, with the software in its slots."""
+    for _ in range(int(cycles)):
+        loop.step()
+        if loop.n % 8 == SLOT and software is not None:
+            software.slot()
+        if stop is not None and stop(loop):
+            break
+
+
+def to_slot(loop):
+    """Steps to the next bus slot, where one access fits."""
+    run(loop, 1)
+    while loop.n % 8 != SLOT:
+        run(loop, 1)
+
+
+def lock_from_reset(loop, software):
+    """Runs until LOCK and then the hold; returns reference cycles to LOCK."""
+    run(loop, RUN_LIMIT, software, stop=lambda item: item.lock_time is not None)
+    if loop.lock_time is None:
+        return None
+    run(loop, 8 * HOLD_CONTROL, software)
+    return loop.lock_cycles()
+
+
+def drops(cycles):
+    """Falls of LOCK in a list of cycle records."""
+    return sum(1 for before, after in zip(cycles[:-1], cycles[1:]) if before.lock and not after.lock)
+
+
+def line_periods(cycles):
+    values = [cycle.line_delay / cycle.period for cycle in cycles if cycle.line_delay == cycle.line_delay]
+    return sum(values) / len(values) if values else float("nan")
+
+
+def held_codes(cycles):
+    return sorted({(cycle.coarse, cycle.fine) for cycle in cycles})
+
+
+def foreign_reads(reads, history, window_ps):
+    """Reads of LIVE or PUB whose code the logic did not hold, as one word,
+    at a rising edge up to window_ps before the read, and the count of
+    distinct codes read while the codes moved.
+
+    reads holds (time ps, address, coarse, fine) and history (time ps,
+    coarse, fine, coarse_pub, fine_pub) after each rising edge."""
+    bad = 0
+    moving = set()
+    for at, address, coarse, fine in reads:
+        if address not in (LIVE, PUB):
+            raise ValueError(f"read of 0x{address:02x} is not of a code register")
+        column = 1 if address == LIVE else 3
+        codes = {(entry[column], entry[column + 1]) for entry in history
+                 if at - window_ps <= entry[0] <= at}
+
+        # The shadow holds its reset word until the first snapshot, which
+        # waits for the reset and request synchronisers (two edges each).
+        if sum(1 for entry in history if entry[0] <= at) < RESET_WORD_EDGES:
+            codes.add((0, 0))
+        if (coarse, fine) not in codes:
+            bad += 1
+        if len(codes) > 1:
+            moving.add((address, coarse, fine))
+    return bad, len(moving)
+
+
+def tdc_loaded(rtl):
+    """Coarse code of the first edge that left Calibrate."""
+    for (_, coarse, fine, _, _), mode in zip(rtl.history, rtl.modes):
+        if mode not in (MODE_PRESET, MODE_CALIBRATE, MODE_RECALIBRATE):
+            return coarse
+    return None
+
+
+def check_lock(loop, rtl, since, limit=LOCK_LIMIT, loss=False):
+    """Failures of a lock from `since` (s) and its hold; `loss` when the
+    sticky LOSS flag is expected from a lock lost before."""
+    failures = []
+    later = [rise for rise in loop.lock_rises if rise > since]
+    if not later:
+        return ["no LOCK"], None
+    cycles = (later[0] - since) / loop._period(0)
+    if cycles > limit:
+        failures.append(f"LOCK after {cycles:.0f} reference cycles, over {limit}")
+    after = [cycle for cycle in loop.cycles if cycle.time > later[0]]
+    if drops(after):
+        failures.append(f"LOCK fell {drops(after)} times in the hold")
+    if rtl.underflow or rtl.overflow:
+        failures.append("a range flag is set")
+    if rtl.loss != int(loss):
+        failures.append(f"LOSS reads {rtl.loss}")
+    periods = line_periods(after[-8 * HOLD_CONTROL:])
+    if not 0.95 <= periods <= 1.05:
+        failures.append(f"line holds {periods:.3f} periods")
+    return failures, cycles
+
+
+# ------------------------------------------------------------------------------
+# Cases
+# ------------------------------------------------------------------------------
+
+async def lock_case(dut, name, frequency, preset_high):
+    model = analog()
+    rtl, loop = await closed(dut, model, preset_high, 1 / frequency)
+    software = Software(loop, frequency)
+
+    def body():
+        lock_from_reset(loop, software)
+
+    await bridge(body)()
+    failures, cycles = check_lock(loop, rtl, loop.release)
+    expected = fpc_rule.tdc_code(model, 1 / frequency)
+    if rtl.coarse_pub is not None and expected is not None and abs(expected - rtl.coarse_pub) > 1:
+        failures.append(f"TDC code {expected} is {abs(expected - rtl.coarse_pub)} steps from "
+                        f"the published coarse code")
+    await finish(name, rtl, failures, {
+        "lock_cycles": cycles, "tdc_code": expected, "published": [rtl.coarse_pub, rtl.fine_pub],
+        "hold": held_codes(loop.cycles[-8 * HOLD_CONTROL:]),
+        "periods": line_periods(loop.cycles[-8 * HOLD_CONTROL:]), "fpc": rtl.fpc})
+
+
+@cocotb.test()
+async def lock_533_low(dut):
+    await lock_case(dut, "lock_533_low", 533e6, False)
+
+
+@cocotb.test()
+async def lock_533_high(dut):
+    await lock_case(dut, "lock_533_high", 533e6, True)
+
+
+@cocotb.test()
+async def lock_400_low(dut):
+    await lock_case(dut, "lock_400_low", 400e6, False)
+
+
+@cocotb.test()
+async def lock_400_high(dut):
+    await lock_case(dut, "lock_400_high", 400e6, True)
+
+
+@cocotb.test()
+async def high_preset_476(dut):
+    await lock_case(dut, "high_preset_476", 476e6, True)
+
+
+async def drift_case(dut, name, sign):
+    """Lock at 533 MHz, 200 control cycles with no drift, then a slow ramp
+    of the period by DRIFT_STEPS fine steps of the locked code."""
+    model = analog()
+    base = 1 / 533e6
+    code = fpc_rule.tdc_code(model, base)
+    step = model.fine_step(code if code is not None else 0)
+    span = DRIFT_STEPS * step * sign
+    state = {"start": None}
+
+    def period(n):
+        start = state["start"]
+        if start is None or n < start:
+            return base
+        return base + span * min(1.0, (n - start) / (DRIFT_CYCLES * DRIFT_STEPS))
+
+    longest = base + max(span, 0.0)
+    rtl, loop = await closed(dut, model, False, period, longest)
+    software = Software(loop, 533e6)
+    figures = {}
+
+    def body():
+        run(loop, RUN_LIMIT, software, stop=lambda item: item.lock_time is not None)
+        if loop.lock_time is None:
+            return
+        run(loop, 8 * QUIET_CONTROL, software)
+        figures["quiet_drops"] = drops([c for c in loop.cycles if c.time > loop.lock_time])
+        state["start"] = loop.n
+        run(loop, DRIFT_CYCLES * DRIFT_STEPS + 8 * HOLD_CONTROL, software)
+
+    await bridge(body)()
+    failures = []
+    if loop.lock_time is None:
+        failures.append("no LOCK before the drift")
+    else:
+        if figures["quiet_drops"]:
+            failures.append(f"LOCK fell {figures['quiet_drops']} times with no drift")
+        ramp = loop.cycles[state["start"]:]
+        figures["ramp_drops"] = drops(ramp)
+        figures["carries"] = len({cycle.coarse for cycle in ramp}) - 1
+        figures["periods_end"] = line_periods(loop.cycles[-8 * HOLD_CONTROL:])
+        figures["codes"] = [held_codes(ramp[:8])[0], held_codes(loop.cycles[-16:])[0]]
+        if figures["ramp_drops"] or not all(cycle.lock for cycle in ramp):
+            failures.append(f"LOCK fell {figures['ramp_drops']} times in the drift")
+        if rtl.loss:
+            failures.append("LOSS set in the drift")
+        if not 0.99 <= figures["periods_end"] <= 1.01:
+            failures.append(f"line holds {figures['periods_end']:.4f} periods after the drift")
+    await finish(name, rtl, failures, figures)
+
+
+@cocotb.test()
+async def drift_longer(dut):
+    await drift_case(dut, "drift_longer", +1)
+
+
+@cocotb.test()
+async def drift_shorter(dut):
+    await drift_case(dut, "drift_shorter", -1)
+
+
+@cocotb.test()
+async def step_533_493(dut):
+    model = analog()
+    state = {"at": None}
+
+    def period(n):
+        return 1 / 533e6 if state["at"] is None or n < state["at"] else 1 / 493e6
+
+    rtl, loop = await closed(dut, model, False, period, 1 / 493e6)
+    software = Software(loop, 533e6)
+
+    def body():
+        lock_from_reset(loop, software)
+        state["at"] = loop.n
+        state["time"] = loop.time
+        run(loop, RUN_LIMIT, software)
+
+    await bridge(body)()
+    failures = ["no LOCK at 533 MHz"] if state.get("time") is None else []
+    figures = {}
+    if not failures:
+        failures, cycles = check_lock(loop, rtl, state["time"], loss=True)
+        figures = {"relock_cycles": cycles, "published": [rtl.coarse_pub, rtl.fine_pub],
+                   "hold": held_codes(loop.cycles[-8 * HOLD_CONTROL:])}
+    await finish("step_533_493", rtl, failures, figures)
+
+
+@cocotb.test()
+async def standby_relock(dut):
+    model = analog()
+    rtl, loop = await closed(dut, model, False, 1 / 533e6)
+    software = Software(loop, 533e6)
+    figures = {}
+
+    def body():
+        if lock_from_reset(loop, software) is None:
+            return
+        to_slot(loop)
+        loop.write("standby", 1)
+        entered = loop.n
+        run(loop, STANDBY_CYCLES)
+        to_slot(loop)
+        figures["mode"] = loop.read("mode")
+        figures["line_en"] = rtl.line_en
+        standby = [cycle for cycle in loop.cycles[entered:] if cycle.n >= entered + 24]
+        figures["held"] = len({(cycle.logic_coarse, cycle.logic_fine) for cycle in standby}) == 1
+        figures["published_held"] = rtl.history[-1][3:] == rtl.history[-6][3:]
+        to_slot(loop)
+        figures["exit"] = loop.time
+        loop.write("standby", 0)
+        run(loop, 8 * HOLD_CONTROL)
+
+    await bridge(body)()
+    failures = []
+    if "exit" not in figures:
+        failures.append("no LOCK before standby")
+    else:
+        if figures["mode"] != MODE_STANDBY or figures["line_en"]:
+            failures.append(f"standby reads mode {figures['mode']}, line_en {figures['line_en']}")
+        if not (figures["held"] and figures["published_held"]):
+            failures.append("a code moved in standby")
+        relock = loop.relock_cycles(figures["exit"])
+        figures["relock_cycles"] = relock
+        if relock is None or relock > RELOCK_LIMIT:
+            failures.append(f"LOCK {relock} reference cycles after the exit write, "
+                            f"over {RELOCK_LIMIT}")
+    await finish("standby_relock", rtl, failures, figures)
+
+
+@cocotb.test()
+async def recalibrate(dut):
+    """Lock at 533 MHz, change to 400 MHz and recalibrate."""
+    model = analog()
+    state = {"at": None}
+
+    def period(n):
+        return 1 / 533e6 if state["at"] is None or n < state["at"] else 1 / 400e6
+
+    rtl, loop = await closed(dut, model, False, period, 1 / 400e6)
+    software = Software(loop, 533e6)
+    figures = {}
+
+    def body():
+        if lock_from_reset(loop, software) is None:
+            return
+        state["at"] = loop.n
+        run(loop, 8)
+        to_slot(loop)
+        figures["command"] = loop.time
+        loop.write("recalibrate", 1)
+        software.restart(400e6)
+        start = len(rtl.history)
+        run(loop, RUN_LIMIT, software,
+            stop=lambda item: any(rise > figures["command"] for rise in item.lock_rises))
+        figures["modes"] = sorted(set(rtl.modes[start:]))
+        figures["loaded"] = next((entry[1] for entry, mode in zip(rtl.history[start:],
+                                                                  rtl.modes[start:])
+                                  if mode == MODE_SEARCH), None)
+        run(loop, 8 * HOLD_CONTROL, software)
+
+    await bridge(body)()
+    failures = []
+    if "command" not in figures:
+        failures.append("no LOCK at 533 MHz")
+    else:
+        expected = fpc_rule.tdc_code(model, 1 / 400e6)
+        figures["tdc_code_400"] = expected
+        if MODE_RECALIBRATE not in figures["modes"]:
+            failures.append("mode never read Recalibrate")
+        if figures["loaded"] != expected:
+            failures.append(f"loaded coarse {figures['loaded']}, TDC code at 400 MHz {expected}")
+        more, cycles = check_lock(loop, rtl, figures["command"])
+        failures += more
+        figures["lock_cycles"] = cycles
+    await finish("recalibrate", rtl, failures, figures)
+
+
+@cocotb.test()
+async def no_clock(dut):
+    """The reference stops in lock for STOP_PCLK pclk cycles, then runs on."""
+    model = analog()
+    rtl, loop = await closed(dut, model, False, 1 / 533e6)
+    software = Software(loop, 533e6)
+    figures = {}
+
+    def body():
+        if lock_from_reset(loop, software) is None:
+            return
+        to_slot(loop)
+        rtl.stop(STOP_PCLK)
+        status = rtl.read_fields(STATUS)
+        figures["stopped"] = {name: status[name] for name in ("no_clock", "lock")}
+        run(loop, 8 * 8)
+        to_slot(loop)
+        status = rtl.read_fields(STATUS)
+        figures["running"] = {name: status[name] for name in ("no_clock", "lock")}
+
+    await bridge(body)()
+    failures = []
+    if "stopped" not in figures:
+        failures.append("no LOCK before the stop")
+    else:
+        if figures["stopped"] != {"no_clock": 1, "lock": 0}:
+            failures.append(f"stopped clock reads {figures['stopped']}")
+        if figures["running"] != {"no_clock": 0, "lock": 1}:
+            failures.append(f"restarted clock reads {figures['running']}")
+    await finish("no_clock", rtl, failures, figures)
+
+
+@cocotb.test()
+async def reset_in_lock(dut):
+    model = analog()
+    rtl, loop = await closed(dut, model, False, 1 / 533e6)
+    software = Software(loop, 533e6)
+    figures = {}
+
+    def body():
+        if lock_from_reset(loop, software) is None:
+            return
+        to_slot(loop)
+        rtl.reset()
+        figures["after_reset"] = [rtl.lock, rtl.coarse, rtl.fine, rtl.mode, rtl.upd]
+        figures["reset"] = loop.time - loop._period(0) / 2
+        software.restart()
+        run(loop, RUN_LIMIT, software,
+            stop=lambda item: any(rise > figures["reset"] for rise in item.lock_rises))
+        run(loop, 8 * HOLD_CONTROL, software)
+
+    await bridge(body)()
+    failures = []
+    if "reset" not in figures:
+        failures.append("no LOCK before the reset")
+    else:
+        if figures["after_reset"] != [0, 0, 0, MODE_PRESET, 1]:
+            failures.append(f"after reset LOCK, coarse, fine, mode, upd read "
+                            f"{figures['after_reset']}")
+        more, cycles = check_lock(loop, rtl, figures["reset"])
+        failures += more
+        figures["lock_cycles"] = cycles
+    await finish("reset_in_lock", rtl, failures, figures)
+
+
+@cocotb.test()
+async def reads_while_moving(dut):
+    """LIVE and PUB read back to back while the codes move: the search
+    from the high preset and a step from 533 to 493 MHz in lock."""
+    model = analog()
+    state = {"at": None, "reading": True}
+
+    def period(n):
+        return 1 / 533e6 if state["at"] is None or n < state["at"] else 1 / 493e6
+
+    rtl, loop = await closed(dut, model, True, period, 1 / 493e6)
+    reads = []
+
+    async def reader():
+        address = LIVE
+        while state["reading"]:
+            data, _ = await apb(dut, address)
+            reads.append((get_sim_time("ps"), address, data & 0xF, (data >> 8) & 0x1F))
+            address = PUB if address == LIVE else LIVE
+
+    task = cocotb.start_soon(reader())
+
+    def body():
+        run(loop, RUN_LIMIT, stop=lambda item: item.lock_time is not None)
+        run(loop, 8 * 8)
+        state["at"] = loop.n
+        run(loop, 8 * 64)
+
+    await bridge(body)()
+    state["reading"] = False
+    await task
+
+    bad, moving = foreign_reads(reads, rtl.history, WORD_AGE * 8 * loop._period(0) * 1e12)
+    failures = []
+    figures = {"reads": len(reads), "bad_reads": bad, "codes_read_while_moving": moving}
+    if bad:
+        failures.append(f"{bad} reads gave a code the logic never held")
+    if moving < 10:
+        failures.append(f"only {moving} codes were read while the codes moved")
+    await finish("reads_while_moving", rtl, failures, figures)
+
+
+async def fault_case(dut, name, frequency, flag):
+    model = analog()
+    rtl, loop = await closed(dut, model, False, 1 / frequency)
+    figures = {}
+
+    def body():
+        run(loop, 8 * 8)
+        to_slot(loop)
+        status = rtl.read_fields(STATUS)
+        figures["status"] = {field: status[field]
+                             for field in ("underflow", "overflow", "mode", "lock")}
+        run(loop, RUN_LIMIT)
+        figures["code"] = [rtl.coarse, rtl.fine]
+
+    await bridge(body)()
+    failures = []
+    status = figures["status"]
+    if not status[flag] or status["mode"] != MODE_FAULT:
+        failures.append(f"{frequency / 1e6:.0f} MHz reads {status}")
+    if loop.lock_time is not None:
+        failures.append("LOCK rose with the TDC out of range")
+    bound = [COARSE_MAX, FINE_MAX] if flag == "overflow" else [0, 0]
+    if figures["code"][0] != bound[0]:
+        failures.append(f"code {figures['code']} is not held at the bound")
+    figures["tdc_taps"] = f"{model.tdc_taps(1 / frequency):011b}"
+    await finish(name, rtl, failures, figures)
+
+
+@cocotb.test()
+async def tdc_overflow_100(dut):
+    await fault_case(dut, "tdc_overflow_100", 100e6, "overflow")
+
+
+@cocotb.test()
+async def tdc_underflow_1600(dut):
+    await fault_case(dut, "tdc_underflow_1600", 1600e6, "underflow")
+
+
+# ------------------------------------------------------------------------------
+# Runs for other benches
+# ------------------------------------------------------------------------------
+
+@cocotb.test(skip=os.environ.get("LOGIC_SETTLE") is None)
+async def settle(dut):
+    """The loop bench's settling run: 533 MHz from one preset until LOCK and
+    HOLD_CONTROL control cycles more, around the fitted model."""
+    model = analog()
+    preset_high = os.environ["LOGIC_SETTLE"] == "high"
+    rtl, loop = await closed(dut, model, preset_high, 1 / 533e6)
+
+    def body():
+        lock_from_reset(loop, None)
+
+    await bridge(body)()
+    hold = loop.cycles[-8 * HOLD_CONTROL:] if loop.lock_time is not None else []
+    after = [cycle for cycle in loop.cycles if loop.lock_time and cycle.time > loop.lock_time]
+    codes = sorted({(cycle.coarse, cycle.fine) for cycle in hold},
+                   key=lambda code: model.line_delay(*code))
+    low, high = (codes[0], codes[-1]) if codes else ((-1, -1), (-1, -1))
+    loaded = tdc_loaded(rtl)
+    figures = {
+        "tdc_code": -1 if loaded is None else loaded,
+        "lock_cycles": (loop.lock_cycles() or 0) / 8,
+        "drops": drops(after),
+        "low_coarse": low[0], "low_fine": low[1], "high_coarse": high[0], "high_fine": high[1],
+        "coarse_pub": rtl.coarse_pub, "fine_pub": rtl.fine_pub,
+        "underflow": rtl.underflow, "overflow": rtl.overflow,
+    }
+    failures = [] if loop.lock_time is not None else ["no LOCK"]
+    await finish(f"settle_{os.environ['LOGIC_SETTLE']}", rtl, failures, figures)
+
+
+@cocotb.test(skip=os.environ.get("LOGIC_FREQUENCY") is None)
+async def power_lock(dut):
+    """Lock from the low preset with the bus idle, held POWER_CONTROL
+    control cycles, for the activity of the power figure."""
+    model = analog()
+    period = 1 / float(os.environ["LOGIC_FREQUENCY"])
+    rtl, loop = await closed(dut, model, False, period, pclk_ps=int(os.environ["LOGIC_PCLK_PS"]))
+
+    def body():
+        run(loop, RUN_LIMIT, stop=lambda item: item.lock_time is not None)
+        if loop.lock_time is not None:
+            run(loop, 8 * POWER_CONTROL)
+
+    await bridge(body)()
+    failures, _ = check_lock(loop, rtl, loop.release)
+    await finish("power_lock", rtl, failures, {"lock_cycles": loop.lock_cycles()})

@@ -1,0 +1,265 @@
+# ------------------------------------------------------------------------------
+# logic_harness.py : dll_logic closed around the loop model
+# ------------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+from cocotb.clock import Clock
+from cocotb.simtime import get_sim_time
+from cocotb.task import resume
+from cocotb.triggers import ClockCycles, FallingEdge, RisingEdge, Timer
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from model.control import COMMAND, FIELDS, READ_ONLY, STATUS, Control  # noqa: E402
+
+# pclk cycles in the longest control cycle of a run. The watchdog counts
+# 16, and the cycle model needs four or more.
+PCLK_PER_CONTROL = 12
+RESET_PCLK = 8
+
+# a bus access from its first falling pclk edge to the end of its access
+# phase, and the margin it keeps to the next clk_ctrl rising edge
+ACCESS_PCLK = 2.5
+MARGIN_PCLK = 1.0
+
+# the shadow of the status crossing is copied on pclk within this many
+# cycles of the clk_ctrl edge that took the snapshot
+SHADOW_PCLK = 2
+
+COMPARED = ("coarse", "fine", "coarse_pub", "fine_pub", "upd", "tdc_en", "line_en", "lock",
+            "loss", "underflow", "overflow", "mode", "fpc", "c", "f")
+KEPT_MISMATCHES = 20
+
+
+class HarnessError(RuntimeError):
+    pass
+
+
+def pclk_period_ps(longest_reference_period):
+    """pclk period for a run whose slowest reference period is given (s)."""
+    control = 8 * longest_reference_period * 1e12
+    return 2 * max(1, int(control / PCLK_PER_CONTROL / 2))
+
+
+class RtlControl:
+    """dll_logic with the interface of model.control.Control.
+
+    Loop.run() must go on in a cocotb bridge thread: each edge, bus access
+    and reset it asks for blocks that thread until the simulator has made it
+    at the loop's own time."""
+
+    def __init__(self, dut, preset_high, longest_period, pclk_ps=None):
+        self.dut = dut
+        self.preset_high = int(bool(preset_high))
+        self.model = Control(preset_high=self.preset_high)
+        self.pclk_ps = pclk_ps or pclk_period_ps(longest_period)
+        self.loop = None
+        self.offset_ps = 0
+        self.last_rise_ps = None
+        self.edges = 0
+        self.mismatches = 0
+        self.details = []
+        self.bus_late = 0
+        self.history = []
+        self.modes = []
+        for name in COMPARED:
+            setattr(self, name, None)
+
+    # --------------------------------------------------------------------------
+    # Start
+    # --------------------------------------------------------------------------
+
+    async def start(self, first_period):
+        """Reset with clk_ctrl low, released half a reference period before
+        the loop's first CLK0 edge, as Loop assumes. The loop is attached
+        after this, since it takes its first code from the outputs."""
+        dut = self.dut
+        Clock(dut.pclk, self.pclk_ps, unit="ps").start()
+        dut.clk_ctrl.value = 0
+        dut.rst_n.value = 0
+        dut.early.value = 0
+        dut.q.value = 0
+        dut.preset_high.value = self.preset_high
+        for name in ("psel", "penable", "pwrite", "paddr", "pwdata"):
+            getattr(dut, name).value = 0
+        await ClockCycles(dut.pclk, RESET_PCLK)
+        await FallingEdge(dut.pclk)
+        dut.rst_n.value = 1
+        await Timer(1, "ps")
+        self.offset_ps = get_sim_time("ps") - 1 + round(first_period / 2 * 1e12)
+        self._sample()
+        self._compare("release")
+
+    # --------------------------------------------------------------------------
+    # Clock edges, called from the loop
+    # --------------------------------------------------------------------------
+
+    def negedge(self, early):
+        at = self.loop.time + self.loop.analog.divider_fall_delay
+        self._edge(0, round(at * 1e12), int(bool(early)), None)
+        self.model.negedge(early)
+        self._compare("falling")
+
+    def posedge(self, q):
+        at = self.loop.time + self.loop.analog.divider_delay
+        self._edge(1, round(at * 1e12), None, int(q))
+        self.model.posedge(q)
+        self._compare("rising")
+        self.history.append((get_sim_time("ps"), self.coarse, self.fine, self.coarse_pub,
+                             self.fine_pub))
+        self.modes.append(self.mode)
+
+    @resume
+    async def _edge(self, level, at_ps, early, q):
+        target = at_ps + self.offset_ps
+        now = get_sim_time("ps")
+        if target < now + 2:
+            raise HarnessError(f"clk_ctrl edge at {target} ps is due before {now} ps")
+        await Timer(target - now - 1, "ps")
+        if early is not None:
+            self.dut.early.value = early
+        if q is not None:
+            self.dut.q.value = q
+        await Timer(1, "ps")
+        self.dut.clk_ctrl.value = level
+        await Timer(1, "ps")
+        if level:
+            self.last_rise_ps = get_sim_time("ps")
+        self.edges += 1
+        self._sample()
+
+    def _sample(self):
+        for name in COMPARED:
+            signal = getattr(self.dut, name)
+            value = signal.value
+            setattr(self, name, int(value) if value.is_resolvable else None)
+
+    def _compare(self, label):
+        for name in COMPARED:
+            rtl, expected = getattr(self, name), getattr(self.model, name)
+            if rtl != expected:
+                self.mismatches += 1
+                cycle = self.loop.n if self.loop is not None else 0
+                if len(self.details) < KEPT_MISMATCHES:
+                    self.details.append(f"edge {self.edges} ({label}, cycle {cycle}): "
+                                        f"{name} is {rtl}, model {expected}")
+
+    # --------------------------------------------------------------------------
+    # Bus, reset and a stopped clock, called from the loop thread
+    # --------------------------------------------------------------------------
+
+    def _next_rise_ps(self):
+        """Simulator time of the next clk_ctrl rising edge the loop will make."""
+        loop = self.loop
+        ahead = (-loop.n) % 8
+        at = loop.time + ahead * loop._period(loop.n) + loop.analog.divider_delay
+        return round(at * 1e12) + self.offset_ps
+
+    def _check_room(self, accesses):
+        end = get_sim_time("ps") + (accesses * ACCESS_PCLK + MARGIN_PCLK) * self.pclk_ps
+        if end > self._next_rise_ps():
+            self.bus_late += 1
+
+    def write(self, name, value):
+        """One field write to both. The rest of the register is written as
+        software last left it, which the model's bus side holds."""
+        if name not in FIELDS or FIELDS[name][0] in READ_ONLY:
+            raise KeyError(f"no writable register field {name!r}")
+        address, low, width = FIELDS[name]
+        mask = ((1 << width) - 1) << low
+        data = 0
+        if address not in (COMMAND, STATUS):
+            data = self.model.read_register(address)[0] & ~mask
+        self._check_room(1)
+        self.bus(address, data | ((int(value) << low) & mask))
+        self.model.write(name, value)
+
+    def read(self, name):
+        """One field as the bus reads it from the RTL."""
+        if name not in FIELDS:
+            raise KeyError(f"no readable register field {name!r}")
+        address, low, width = FIELDS[name]
+        return (self.read_word(address) >> low) & ((1 << width) - 1)
+
+    def read_fields(self, address):
+        """Every field of one register from a single read."""
+        data = self.read_word(address)
+        return {name: (data >> low) & ((1 << width) - 1)
+                for name, (where, low, width) in FIELDS.items() if where == address}
+
+    def read_word(self, address):
+        """One register read from the RTL; a read that differs from the
+        model's counts as a mismatch."""
+        self._check_room(1)
+        data, error = self.bus(address, settle=True)
+        expected, expected_error = self.model.read_register(address)
+        if (data, error) != (expected, int(expected_error)):
+            self.mismatches += 1
+            if len(self.details) < KEPT_MISMATCHES:
+                self.details.append(f"read of 0x{address:02x} at cycle {self.loop.n}: "
+                                    f"0x{data:08x}, model 0x{expected:08x}")
+        return data
+
+    @resume
+    async def bus(self, address, data=None, settle=False):
+        """One APB access; returns PRDATA and PSLVERR."""
+        if settle and self.last_rise_ps is not None:
+            ready = self.last_rise_ps + SHADOW_PCLK * self.pclk_ps
+            now = get_sim_time("ps")
+            if ready > now:
+                await Timer(ready - now, "ps")
+        return await apb(self.dut, address, data)
+
+    @resume
+    async def reset(self, pclk_cycles=2):
+        """rst_n low for some pclk cycles; the model restarts at the release."""
+        await FallingEdge(self.dut.pclk)
+        self.dut.rst_n.value = 0
+        await ClockCycles(self.dut.pclk, pclk_cycles, rising=False)
+        self.dut.rst_n.value = 1
+        await Timer(1, "ps")
+        self.model = Control(preset_high=self.preset_high)
+        self._sample()
+        self._compare("reset")
+
+    @resume
+    async def stop(self, pclk_cycles):
+        """The reference stops for some pclk cycles, which every later edge
+        of the loop waits out."""
+        start = get_sim_time("ps")
+        await ClockCycles(self.dut.pclk, pclk_cycles)
+        self.offset_ps += get_sim_time("ps") - start
+        self.model.idle(pclk_cycles)
+
+    @resume
+    async def wait(self, pclk_cycles):
+        await ClockCycles(self.dut.pclk, pclk_cycles)
+
+    def report(self):
+        return {"edges": self.edges, "mismatches": self.mismatches, "details": self.details,
+                "bus_late": self.bus_late}
+
+
+async def apb(dut, address, data=None):
+    """APB access on pclk, changed on the falling edges; a read takes PRDATA
+    in its access phase."""
+    await FallingEdge(dut.pclk)
+    dut.psel.value = 1
+    dut.penable.value = 0
+    dut.pwrite.value = int(data is not None)
+    dut.paddr.value = address
+    dut.pwdata.value = 0 if data is None else data
+    await FallingEdge(dut.pclk)
+    dut.penable.value = 1
+    await Timer(1, "ps")
+    read = dut.prdata.value
+    error = dut.pslverr.value
+    await RisingEdge(dut.pclk)
+    await Timer(1, "ps")
+    dut.psel.value = 0
+    dut.penable.value = 0
+    dut.pwrite.value = 0
+    if not (read.is_resolvable and error.is_resolvable):
+        raise HarnessError(f"PRDATA or PSLVERR unknown at 0x{address:02x}")
+    return int(read), int(error)

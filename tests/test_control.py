@@ -1,0 +1,284 @@
+# ------------------------------------------------------------------------------
+# test_control.py : cycle model of the control logic
+# ------------------------------------------------------------------------------
+import pytest
+
+from model import control
+
+
+def start(model, q=0b111, edges=7):
+    """Rising edges from reset release to the coarse load."""
+    for _ in range(edges):
+        model.posedge(q)
+        model.negedge(0)
+
+
+def run(model, decisions, q=0b111):
+    """One decision a control cycle, and the code after each."""
+    codes = []
+    for early in decisions:
+        model.negedge(early)
+        model.posedge(q)
+        codes.append((model.coarse, model.fine))
+    return codes
+
+
+# ------------------------------------------------------------------------------
+# Encoder and carry
+# ------------------------------------------------------------------------------
+
+def test_tdc_code_is_highest_clean_tap():
+    assert control.tdc_encode(0b00000000111) == (2, 0, 0)
+    assert control.tdc_encode(0b00000101111) == (4, 0, 0)
+    assert control.tdc_encode(0b00001001111) == (3, 0, 0)
+    assert control.tdc_encode(0b00000011011) == (4, 0, 0)
+    assert control.tdc_encode(0b00000000110) == (2, 1, 0)
+    assert control.tdc_encode(0b11111111111) == (9, 0, 1)
+
+
+def test_carry_moves_by_fpc_both_ways():
+    assert control.step_code(3, 30, 1, 4, 22) == (4, 12)
+    assert control.step_code(3, 2, 0, 4, 22) == (2, 20)
+    assert control.step_code(9, 30, 1, 4, 22) == (9, 31)
+    assert control.step_code(0, 2, 0, 4, 22) == (0, 0)
+    assert control.step_code(3, 31, 1, 1, 10) == (4, 22)
+
+
+# ------------------------------------------------------------------------------
+# Start-up
+# ------------------------------------------------------------------------------
+
+def test_start_up_sequence_from_high_preset():
+    model = control.Control(preset_high=True)
+    seen = []
+    for edge in range(1, 11):
+        model.posedge(0b111)
+        seen.append((edge, model.coarse, model.fine, model.upd, model.tdc_en, model.line_en))
+        model.negedge(1 if edge < 9 else 0)
+    assert seen[:3] == [(1, 9, 31, 1, 0, 0), (2, 9, 31, 1, 0, 0), (3, 9, 31, 1, 0, 1)]
+    assert seen[3][3:] == (0, 1, 1) and seen[5][3:] == (0, 1, 1)
+    assert seen[6] == (7, 2, 0, 1, 0, 1)
+    assert [row[1:3] for row in seen[7:]] == [(2, 4), (2, 8), (2, 7)]
+    assert model.coarse_pub == 2 and model.fine_pub == 7
+
+
+def test_out_of_range_taps_hold_the_bound():
+    low = control.Control()
+    start(low, q=0)
+    run(low, [1] * 5, q=0)
+    assert (low.coarse, low.fine, low.underflow, low.lock, low.upd) == (0, 0, 1, 0, 0)
+    assert low.mode == control.MODE_FAULT
+    high = control.Control()
+    start(high, q=0x7FF)
+    run(high, [1] * 5, q=0x7FF)
+    assert (high.coarse, high.overflow, high.underflow) == (9, 1, 0)
+
+
+def test_dither_locks_after_four_reversals_and_holds_published_code():
+    model = control.Control()
+    start(model)
+    assert (model.coarse, model.fine) == (2, 0)
+    codes = run(model, [1, 1, 0] + [1, 0] * 6)
+    assert codes[:4] == [(2, 4), (2, 8), (2, 7), (2, 8)]
+    assert model.lock == 1 and model.mode == control.MODE_LOCKED
+    assert (model.coarse_pub, model.fine_pub) == (2, 7)
+
+
+def test_four_decisions_of_one_sign_drop_lock():
+    model = control.Control()
+    start(model)
+    run(model, [1, 1, 0] + [1, 0] * 6)
+    assert model.lock == 1
+    run(model, [1, 1, 1])
+    assert model.lock == 1
+    run(model, [1])
+    assert model.lock == 0 and model.mode == control.MODE_SEARCH
+
+
+def test_unknown_register_field_fails():
+    with pytest.raises(KeyError):
+        control.Control().write("nokit", 1)
+    with pytest.raises(KeyError):
+        control.Control().read("nokit")
+
+
+# ------------------------------------------------------------------------------
+# Modes
+# ------------------------------------------------------------------------------
+
+def locked():
+    model = control.Control()
+    start(model)
+    run(model, [1, 1, 0] + [1, 0] * 6)
+    assert model.lock == 1
+    return model
+
+
+def test_register_write_acts_at_third_rising_edge():
+    model = locked()
+    model.write("standby", 1)
+    run(model, [1, 0])
+    assert model.mode == control.MODE_LOCKED
+    run(model, [1])
+    assert model.mode == control.MODE_STANDBY
+
+
+def test_standby_holds_codes_and_relocks_at_first_reversal():
+    model = locked()
+    model.write("standby", 1)
+    run(model, [1, 0, 1])
+    held = (model.coarse, model.fine, model.coarse_pub, model.fine_pub)
+    assert (model.line_en, model.upd, model.lock, model.tdc_en) == (0, 0, 0, 0)
+    last = model._r.last
+    run(model, [1, 1, 1, 0, 0, 0, 1])
+    assert (model.coarse, model.fine, model.coarse_pub, model.fine_pub) == held
+    assert model.mode == control.MODE_STANDBY and model.loss == 0
+
+    model.write("standby", 0)
+    run(model, [1, 1])
+    assert model.mode == control.MODE_STANDBY
+    run(model, [1])
+    assert model.mode == control.MODE_SEARCH and model.line_en == 1
+    assert (model.coarse, model.fine) == held[:2]
+    run(model, [1 - last])
+    assert model.lock == 1 and model.mode == control.MODE_LOCKED
+
+
+def test_standby_exit_without_reversal_needs_full_count():
+    model = locked()
+    model.write("standby", 1)
+    run(model, [1, 0, 1])
+    last = model._r.last
+    model.write("standby", 0)
+    run(model, [last] * 3)
+    run(model, [last] * 4 + [1 - last, last, 1 - last])
+    assert model.lock == 0
+    run(model, [last])
+    assert model.lock == 1
+
+
+def test_fault_held_until_recalibrate():
+    model = control.Control()
+    start(model, q=0)
+    run(model, [1] * 6, q=0)
+    assert model.mode == control.MODE_FAULT and model.underflow == 1
+    model.write("standby", 1)
+    run(model, [1] * 4, q=0)
+    assert model.mode == control.MODE_FAULT
+    model.write("standby", 0)
+    model.write("recalibrate", 1)
+    assert model.read("recalibrate") == 0
+    run(model, [1, 1], q=0b111)
+    assert model.mode == control.MODE_FAULT
+    run(model, [1], q=0b111)
+    assert model.mode == control.MODE_RECALIBRATE and model.underflow == 0
+    assert (model.coarse, model.fine, model.upd, model.line_en) == (0, 0, 1, 1)
+    run(model, [1], q=0b111)
+    assert model.mode == control.MODE_RECALIBRATE
+    run(model, [1], q=0b111)
+    assert model.mode == control.MODE_CALIBRATE and model.tdc_en == 1
+    codes = run(model, [1, 1, 1], q=0b111)
+    assert codes[-1] == (2, 0) and model.mode == control.MODE_SEARCH
+
+
+def test_code_load_replaces_tdc_result_and_steps_by_one():
+    model = control.Control()
+    model.write_register(control.CODE, 1 << 15 | 17 << 8 | 3)
+    assert model.read("code_load") == 1 and model.read("load_fine") == 17
+    start(model, q=0)
+    assert (model.coarse, model.fine, model.coarse_pub, model.fine_pub) == (3, 17, 3, 17)
+    assert model.underflow == 0 and model.mode == control.MODE_SEARCH
+    assert run(model, [1, 0]) == [(3, 18), (3, 17)]
+    assert model.lock == 1
+
+
+def test_code_load_clamps_coarse_to_nine():
+    model = control.Control()
+    model.write_register(control.CODE, 1 << 15 | 15)
+    start(model)
+    assert model.coarse == 9
+
+
+def test_loss_is_sticky_until_written_one():
+    model = locked()
+    run(model, [1] * 4)
+    assert (model.lock, model.loss) == (0, 1)
+    run(model, [1, 0] * 6)
+    assert (model.lock, model.loss) == (1, 1)
+    assert model.read("loss") == 1
+    model.write("loss", 1)
+    run(model, [1, 0])
+    assert model.loss == 1
+    run(model, [1])
+    assert model.loss == 0
+    run(model, [0, 1, 0])
+    assert model.read("loss") == 0
+
+
+def test_enable_low_turns_logic_off_and_high_restarts():
+    model = locked()
+    model.write("enable", 0)
+    run(model, [1, 1, 1])
+    assert model.mode == control.MODE_OFF and model.line_en == 0
+    assert (model.coarse, model.fine, model.upd) == (0, 0, 1)
+    model.write("enable", 1)
+    run(model, [1, 1])
+    assert model.mode == control.MODE_OFF
+    run(model, [1])
+    assert model.mode == control.MODE_PRESET and model.line_en == 1
+    run(model, [1])
+    assert model.mode == control.MODE_CALIBRATE and model.tdc_en == 1
+
+
+def test_fpc_write_reaches_the_carry():
+    model = control.Control()
+    model.write("fpc", 10)
+    assert model.read("fpc") == 10 and model.read("busy") == 1
+    model.posedge(0)
+    model.posedge(0)
+    assert model.fpc == control.FPC_RESET
+    for _ in range(3):
+        model.posedge(0)
+    assert model.fpc == 10 and model.read("busy") == 0
+
+
+def test_status_reads_lag_the_outputs():
+    model = locked()
+    assert model.read("lock") == 1 and model.read("mode") == control.MODE_LOCKED
+    assert (model.read("coarse"), model.read("fine_pub")) == (2, 7)
+    run(model, [1] * 4)
+    assert model.lock == 0 and model.read("lock") == 1
+    run(model, [0, 1, 0])
+    assert model.read("lock") == 0 and model.read("loss") == 1
+
+
+def test_no_clock_after_sixteen_pclk_cycles_masks_lock():
+    model = locked()
+    model.idle(15)
+    assert model.read("no_clock") == 0 and model.read("lock") == 1
+    model.idle(1)
+    assert model.read("no_clock") == 1 and model.read("lock") == 0
+    model.posedge(0b111)
+    assert model.read("no_clock") == 0
+
+
+def test_bus_errors():
+    model = control.Control()
+    assert model.write_register(control.LIVE, 1) is True
+    assert model.write_register(control.PUB, 1) is True
+    assert model.write_register(0x1C, 1) is True
+    assert model.write_register(0x02, 1) is True
+    assert model.read_register(0x1C) == (0, True)
+    assert model.write_register(control.CTRL, 0b111) is False
+    assert model.read_register(control.CTRL) == (0b011, False)
+    assert model.read_register(control.CODE) == (0, False)
+    with pytest.raises(KeyError):
+        model.write("coarse", 1)
+
+
+def test_code_written_in_two_words_misses_the_first_load():
+    model = control.Control()
+    model.write("load_coarse", 3)
+    model.write("code_load", 1)
+    start(model)
+    assert model.coarse == 2

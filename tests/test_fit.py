@@ -1,0 +1,294 @@
+# ------------------------------------------------------------------------------
+# test_fit.py : measurements of the model fit
+# ------------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from benches import fit, spice
+
+VDD = 1.8
+T = fit.PERIOD
+
+
+# ------------------------------------------------------------------------------
+# Deck settings
+# ------------------------------------------------------------------------------
+
+DECK = """* block
+x1 a b c
+.options method=trap
+.save v(a)
+.tran 1e-12 5e-09 0 2e-12
+.control
+run
+.endc
+"""
+
+
+def test_retime_takes_the_project_settings():
+    text = fit.retime(DECK)
+    assert spice.OPTIONS in text and spice.tran(5e-9) in text
+    assert "method=trap\n" not in text and "2e-12" not in text
+    assert text.index(spice.OPTIONS) < text.index(spice.tran(5e-9))
+    assert ".save v(a)" in text
+
+
+@pytest.mark.parametrize("deck", [DECK.replace(".tran 1e-12 5e-09 0 2e-12\n", ""),
+                                  DECK + ".tran 1e-12 1e-09\n",
+                                  DECK.replace("5e-09", "long")])
+def test_retime_garbled_deck_fails(deck):
+    with pytest.raises(fit.FitError):
+        fit.retime(deck)
+
+
+def test_code_source_steps():
+    # d9 is fine line 0: low at 1/0, high at 1/1
+    text = fit.code_source(9, [(0.0, (1, 0)), (2e-9, (1, 1)), (4e-9, (1, 1))], VDD)
+    assert text == "pwl(0 0 2.000000e-09 0 2.100000e-09 1.8)"
+    # d0 is coarse line 0, high throughout
+    assert fit.code_source(0, [(0.0, (1, 0)), (2e-9, (1, 1))], VDD) == "pwl(0 1.8)"
+
+
+# ------------------------------------------------------------------------------
+# Line delay per code
+# ------------------------------------------------------------------------------
+
+def walk_edges(codes, cell_delay, first=5e-9):
+    """Edges of a run that sets codes[k] for edge k: an edge after a change
+    crosses cell 1 at the old code and the others at the new one."""
+    edges = {node: [] for node in fit.TAPS_LINE}
+    for k, new in enumerate(codes):
+        old = codes[max(k - 1, 0)]
+        at = first + k * T
+        times = [at]
+        for code in (old, new, new, new):
+            at += cell_delay[code]
+            times.append(at)
+        for node, when in zip(fit.TAPS_LINE, times):
+            edges[node].append(when)
+    return {node: np.array(value) for node, value in edges.items()}
+
+
+def test_walk_delays_known_answer():
+    cell_delay = {(3, 4): 460e-12, (3, 5): 465e-12, (3, 6): 471e-12}
+    for order in ([(3, 4), (3, 5), (3, 6)], [(3, 6), (3, 5), (3, 4)]):
+        codes = fit.held(order)
+        assert codes[:3] == [order[0], order[0], order[1]]
+        delays = fit.walk_delays(walk_edges(codes, cell_delay), codes)
+        for code in order:
+            assert delays[code] == pytest.approx(4 * cell_delay[code])
+
+
+def test_new_cells_of_the_first_edge():
+    cell_delay = {(3, 4): 460e-12, (3, 5): 465e-12, (3, 6): 471e-12}
+    for order in ([(3, 4), (3, 5), (3, 6)], [(3, 6), (3, 5), (3, 4)]):
+        codes = fit.held(order)
+        assert fit.new_cells(walk_edges(codes, cell_delay), codes) == (2, 3, 4)
+
+
+def test_new_cells_needs_a_change_that_shows():
+    cell_delay = {(3, 4): 460e-12, (3, 5): 460e-12}
+    codes = fit.held([(3, 4), (3, 5)])
+    with pytest.raises(fit.FitError):
+        fit.new_cells(walk_edges(codes, cell_delay), codes)
+
+
+def test_walk_delays_from_first_edges():
+    cell_delay = {(3, f): (460 + 5 * (f - 4)) * 1e-12 for f in range(4, 10)}
+    for order in ([(3, f) for f in range(4, 10)], [(3, f) for f in range(9, 3, -1)]):
+        codes = fit.walk_plan(order)
+        assert len(codes) == len(order) + 3
+        edges = walk_edges(codes, cell_delay)
+        new = fit.new_cells(edges, codes)
+        assert new == (2, 3, 4)
+        delays = fit.walk_delays(edges, codes, new)
+        for code in order:
+            assert delays[code] == pytest.approx(4 * cell_delay[code])
+        # a cell taken as early that took the code late shows on the held code
+        with pytest.raises(fit.FitError, match="held"):
+            fit.walk_delays(edges, codes, (1, 2, 3, 4))
+
+
+def test_walk_delays_need_a_held_edge():
+    cell_delay = {(3, 4): 460e-12, (3, 5): 465e-12}
+    codes = [(3, 4), (3, 4), (3, 5)]
+    with pytest.raises(fit.FitError, match="3/5"):
+        fit.walk_delays(walk_edges(codes, cell_delay), codes)
+
+
+def test_walk_delays_too_few_edges_fail():
+    cell_delay = {(3, 4): 460e-12, (3, 5): 465e-12}
+    codes = fit.held([(3, 4), (3, 5)])
+    edges = walk_edges(codes, cell_delay)
+    edges["clk360"] = edges["clk360"][:-1]
+    with pytest.raises(fit.FitError):
+        fit.walk_delays(edges, codes)
+
+
+def test_ordered_edges():
+    inputs = np.array([1e-9, 3e-9, 5e-9])
+    outputs = np.array([3.2e-9, 5.2e-9, 7.2e-9])
+    assert np.allclose(fit.ordered_edges(inputs, outputs, 3), outputs)
+    with pytest.raises(fit.FitError):
+        fit.ordered_edges(inputs, np.array([0.5e-9, 3.2e-9, 5.2e-9]), 3)
+    with pytest.raises(fit.FitError):
+        fit.ordered_edges(inputs, outputs[:2], 3)
+
+
+def square(time, edges, vdd=VDD, rise=40e-12):
+    """Waveform from (time, level) steps with linear edges."""
+    volts = np.zeros_like(time)
+    level = 0
+    for at, new in edges:
+        volts = volts + (new - level) * vdd * np.clip((time - at) / rise, 0.0, 1.0)
+        level = new
+    return volts
+
+
+def clock(time, first, period, count):
+    steps = []
+    for k in range(count):
+        steps += [(first + k * period, 1), (first + k * period + period / 2, 0)]
+    return square(time, steps)
+
+
+def test_cell_edges_rest_check():
+    time = np.arange(0, 12e-9, 1e-12)
+    first = 5e-9
+    table = {"time": time}
+    for number, node in enumerate(fit.TAPS_LINE):
+        table[f"v(xcore.{node})"] = clock(time, first + number * 470e-12, T, 3)
+    edges = fit.cell_edges(table, VDD, 3, first)
+    assert np.allclose(np.diff(edges["clk0_line"]), T, atol=1e-12)
+    assert edges["clk360"][0] - edges["clk0_line"][0] == pytest.approx(4 * 470e-12, abs=1e-12)
+
+    table["v(xcore.clk270)"] = table["v(xcore.clk270)"] + square(time, [(4.0e-9, 1), (4.2e-9, 0)])
+    with pytest.raises(fit.FitError):
+        fit.cell_edges(table, VDD, 3, first)
+
+
+# ------------------------------------------------------------------------------
+# Cell table and line map
+# ------------------------------------------------------------------------------
+
+def test_interpolate_fine():
+    row = fit.interpolate_fine({0: 300e-12, 16: 380e-12, 31: 455e-12})
+    assert row.shape == (32,)
+    assert row[8] == pytest.approx(340e-12)
+    assert row[31] == pytest.approx(455e-12)
+    with pytest.raises(fit.FitError):
+        fit.interpolate_fine({0: 300e-12, 16: 380e-12})
+    with pytest.raises(fit.FitError):
+        fit.interpolate_fine({0: 300e-12, 16: 290e-12, 31: 455e-12})
+
+
+def test_line_map_known_answer():
+    cells = {(1, 16): 400e-12, (4, 16): 700e-12}
+    lines = {(1, 16): 50e-12 + 1.1 * 1600e-12, (4, 16): 50e-12 + 1.1 * 2800e-12}
+    offset, slope = fit.line_map(cells, lines)
+    assert slope == pytest.approx(1.1)
+    assert offset == pytest.approx(50e-12)
+
+
+def test_line_map_fails_on_a_bad_pair():
+    with pytest.raises(fit.FitError):
+        fit.line_map({(1, 16): 400e-12, (1, 17): 400e-12},
+                     {(1, 16): 1.7e-9, (1, 17): 1.8e-9})
+    with pytest.raises(fit.FitError):
+        fit.line_map({(1, 16): 400e-12, (4, 16): 700e-12},
+                     {(1, 16): 1.7e-9, (4, 16): 9.0e-9})
+
+
+def test_line_tables_put_measured_codes_in_place():
+    cells = {edge: {(coarse, fine): (200e-12 + 100e-12 * coarse + 4e-12 * fine) * scale
+                    for coarse in range(10) for fine in fit.CELL_FINE}
+             for edge, scale in (("rise", 1.0), ("fall", 1.05))}
+    tables = fit.line_tables(cells, 20e-12, 1.0, {(2, 5): 1.5e-9})
+    assert tables["rise"][2, 5] == 1.5e-9
+    assert tables["rise"][2, 4] == pytest.approx(20e-12 + 4 * (400e-12 + 16e-12))
+    assert tables["fall"][2, 5] == pytest.approx(20e-12 + 4 * 1.05 * 420e-12)
+
+
+# ------------------------------------------------------------------------------
+# Detector
+# ------------------------------------------------------------------------------
+
+def test_detector_sign_and_offset():
+    dts = np.arange(-20, 21) * 1e-12
+    bits = (dts < -3.5e-12).astype(int)
+    offset, sign = fit.detector_from(dts, bits)
+    assert sign == 1 and offset == pytest.approx(-3.5e-12)
+    offset, sign = fit.detector_from(dts[::-1], 1 - bits[::-1])
+    assert sign == -1 and offset == pytest.approx(-3.5e-12)
+
+
+def test_detector_that_never_flips_fails():
+    dts = np.arange(-20, 21) * 1e-12
+    with pytest.raises(fit.FitError):
+        fit.detector_from(dts, np.ones(dts.size, dtype=int))
+    with pytest.raises(fit.FitError):
+        fit.detector_from(dts, np.full(dts.size, 2))
+    with pytest.raises(fit.FitError):
+        fit.detector_from(dts[:-1], np.ones(dts.size, dtype=int))
+
+
+# ------------------------------------------------------------------------------
+# TDC pass
+# ------------------------------------------------------------------------------
+
+def tdc_table(tap_times, launch, capture, sample_delay=150e-12, q_bits=None):
+    time = np.arange(0, capture + 2 * T, 1e-12)
+    table = {"time": time,
+             "v(xcore.clk0_aux)": clock(time, launch, capture - launch, 4),
+             "v(tdc_en)": square(time, [(launch - T / 2, 1)]),
+             "v(xcore.xtdc.sample)": square(time, [(capture + sample_delay, 1)])}
+    for j, at in enumerate(tap_times):
+        table[f"v(xcore.xtdc.tap{j})"] = square(time, [(at, 1)])
+    for j, bit in enumerate(q_bits):
+        table[f"v(q{j})"] = square(time, [(capture + 300e-12, bit)])
+    return table
+
+
+def test_tdc_pass_known_answer():
+    launch = 2e-9
+    capture = launch + T
+    tap_times = [launch + 1.0e-9 + 0.4e-9 * j for j in range(11)]
+    bits = [1, 1, 1] + [0] * 8
+    table = tdc_table(tap_times, launch, capture, q_bits=bits)
+    found = fit.tdc_pass(table, VDD, setup=30e-12)
+    assert found["code"] == 2 and found["bubbles"] == 0
+    assert found["word"] == 0b111
+    # boundary = tap - launch - strobe delay + setup, crossings at mid-edge
+    assert found["bounds"][0] == pytest.approx(1.0e-9 - 150e-12 + 30e-12, abs=2e-12)
+    assert found["bounds"][4] - found["bounds"][3] == pytest.approx(0.4e-9, abs=2e-12)
+    assert fit.predicted_word(found["bounds"], T) == 0b111
+
+
+def test_tdc_pass_taps_beyond_the_run_read_clear():
+    launch = 2e-9
+    capture = launch + T
+    tap_times = [launch + 1.0e-9 + 0.4e-9 * j for j in range(11)]
+    tap_times[9] = tap_times[10] = 1.0
+    table = tdc_table(tap_times, launch, capture, q_bits=[1, 1, 1] + [0] * 8)
+    found = fit.tdc_pass(table, VDD, setup=30e-12)
+    assert found["reached"] == 9
+    assert found["bounds"][8] < found["bounds"][9] < found["bounds"][10]
+    assert fit.predicted_word(found["bounds"], table["time"][-1] - launch - 0.2e-9) < 1 << 9
+
+
+def test_tdc_pass_missing_inner_tap_fails():
+    launch = 2e-9
+    capture = launch + T
+    tap_times = [launch + 1.0e-9 + 0.4e-9 * j for j in range(11)]
+    tap_times[5] = 1.0
+    table = tdc_table(tap_times, launch, capture, q_bits=[1, 1, 1] + [0] * 8)
+    with pytest.raises(fit.FitError):
+        fit.tdc_pass(table, VDD, setup=30e-12)
+
+
+def test_run_length_covers_every_edge():
+    delays = {(4, 16): 2.4e-9, (1, 16): 1.5e-9}
+    codes = [(4, 16), (4, 16), (1, 16), (1, 16)]
+    # edge 2 may still take the longer code, edge 3 leaves last
+    assert fit.run_length(codes, delays, spare=1.0) == pytest.approx(3 * T + 1.5e-9)
+    assert fit.run_length(codes[:3], delays, spare=1.0) == pytest.approx(2 * T + 2.4e-9)

@@ -1,0 +1,308 @@
+# ------------------------------------------------------------------------------
+# test_line.py : lock code search, ripple jitter and duty-cycle figures
+# ------------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from benches import line
+
+PS = 1e-12
+VDD = 1.8
+
+
+def cell_table(base, coarse_step, span):
+    return {(coarse, fine): (base + coarse * coarse_step + span * fine / line.FINE_TOP) * PS
+            for coarse in range(line.COARSE_TOP + 1) for fine in (0, line.FINE_TOP)}
+
+
+def square(time, rises, high_time, edge=40e-12):
+    """Clock with rising edges at `rises`, each high for `high_time`."""
+    volts = np.zeros_like(time)
+    for rise in rises:
+        up = np.clip((time - rise) / edge, 0, 1)
+        down = np.clip((time - rise - high_time) / edge, 0, 1)
+        volts += VDD * (up - down)
+    return volts
+
+
+def tap_table(delays, period, cycles, start=1e-9, step=5e-12):
+    """Taps of a line whose cells delay by `delays` (one row a window)."""
+    time = np.arange(0.0, start + (cycles + 2) * period, step)
+    rises = start + period * np.arange(cycles)
+    table = {"time": time}
+    offset = np.zeros(rises.size)
+    for index, tap in enumerate(line.TAPS):
+        table[f"v({tap})"] = square(time, rises + offset, period / 2)
+        if index < 4:
+            offset = offset + delays[index]
+    return table
+
+
+# ------------------------------------------------------------------------------
+# Code estimate and sweep
+# ------------------------------------------------------------------------------
+
+def test_estimate_code_known_answer():
+    table = cell_table(200, 80, 120)
+    # 469 ps: coarse 3 starts at 440 ps and the fine range adds 120 ps
+    assert line.estimate_code(table, 469 * PS) == (3, round(31 * 29 / 120))
+
+
+def test_estimate_code_takes_highest_coarse_below_target():
+    table = cell_table(200, 80, 120)
+    coarse, _ = line.estimate_code(table, 625 * PS)
+    assert coarse == 5
+
+
+def test_estimate_code_out_of_range_fails():
+    table = cell_table(200, 80, 120)
+    with pytest.raises(line.MeasureError):
+        line.estimate_code(table, 150 * PS)
+    with pytest.raises(line.MeasureError):
+        line.estimate_code(table, 2000 * PS)
+
+
+def test_estimate_code_garbled_table_fails():
+    table = cell_table(200, 80, 120)
+    del table[(4, 0)]
+    with pytest.raises(line.MeasureError):
+        line.estimate_code(table, 469 * PS)
+    table = cell_table(200, 80, 120)
+    table[(2, 31)] = np.nan
+    with pytest.raises(line.MeasureError):
+        line.estimate_code(table, 469 * PS)
+
+
+def test_sweep_fines_stays_in_range():
+    assert line.sweep_fines(10, 4) == list(range(6, 15))
+    assert line.sweep_fines(1, 4) == list(range(0, 9))
+    assert line.sweep_fines(30, 4) == list(range(23, 32))
+    assert line.sweep_fines(-2, 2) == list(range(0, 5))
+
+
+def test_nearest_period_known_answer():
+    codes = [(3, fine) for fine in range(4, 9)]
+    cells = np.array([[450, 451, 452, 453]] * 5, dtype=float) * PS
+    cells += np.arange(5)[:, None] * 5 * PS
+    # line delays 1806, 1826, 1846, 1866, 1886 ps
+    assert line.nearest_period(codes, cells, 1870 * PS) == 3
+    assert line.nearest_period(codes, cells, 1830 * PS) == 1
+
+
+def test_nearest_period_unbracketed_fails():
+    codes = [(3, fine) for fine in range(4, 9)]
+    cells = (np.full((5, 4), 450.0) + np.arange(5)[:, None] * 5) * PS
+    with pytest.raises(line.MeasureError):
+        line.nearest_period(codes, cells, 2000 * PS)
+
+
+def test_nearest_period_at_fine_end_is_accepted():
+    codes = [(3, fine) for fine in range(0, 5)]
+    cells = (np.full((5, 4), 450.0) + np.arange(5)[:, None] * 5) * PS
+    assert line.nearest_period(codes, cells, 1700 * PS) == 0
+
+
+def test_nearest_period_garbled_fails():
+    codes = [(3, fine) for fine in range(4, 9)]
+    cells = (np.full((5, 4), 450.0) + np.arange(5)[:, None] * 5) * PS
+    cells[2, 1] = np.nan
+    with pytest.raises(line.MeasureError):
+        line.nearest_period(codes, cells, 1846 * PS)
+    with pytest.raises(line.MeasureError):
+        line.nearest_period(codes[:3], cells, 1846 * PS)
+
+
+def test_window_cell_delays_known_answer():
+    period = 1.876e-9
+    delays = np.array([460, 470, 480, 490]) * PS
+    table = tap_table(delays, period, 8)
+    starts = np.array([0.0, 1e-9 + 4 * period])
+    stop = 1e-9 + 8 * period
+    found = line.window_cell_delays(table, starts, stop, VDD)
+    assert np.allclose(found, np.tile(delays, (2, 1)), atol=0.1 * PS)
+
+
+def test_window_cell_delays_swapped_taps_fail():
+    period = 1.876e-9
+    delays = np.array([460, 470, 480, 490]) * PS
+    table = tap_table(delays, period, 8)
+    table["v(clk90)"], table["v(clk180)"] = table["v(clk180)"], table["v(clk90)"]
+    starts = np.array([0.0, 1e-9 + 4 * period])
+    found = line.window_cell_delays(table, starts, 1e-9 + 8 * period, VDD)
+    # cell 1 now reads two cells, cell 2 a negative step that pairs with the next period
+    assert abs(found[0, 0] - 930 * PS) < 1 * PS
+    assert not np.allclose(found, np.tile(delays, (2, 1)), atol=10 * PS)
+
+
+def test_window_cell_delays_empty_window_fails():
+    period = 1.876e-9
+    delays = np.array([460, 470, 480, 490]) * PS
+    table = tap_table(delays, period, 3)
+    starts = np.array([0.0, 1e-9 + 2.9 * period])
+    with pytest.raises(line.MeasureError):
+        line.window_cell_delays(table, starts, 1e-9 + 3 * period, VDD)
+
+
+# ------------------------------------------------------------------------------
+# Skew, peak to peak and duty cycle
+# ------------------------------------------------------------------------------
+
+def test_skews_known_answer():
+    t_ref = np.arange(10) * 1.876e-9
+    t_out = t_ref + 469 * PS + np.array([0, 3, -2, 5, 0, 0, 1, -4, 0, 2]) * PS
+    found = line.skews(t_ref, t_out, 0.0, 20e-9)
+    assert np.isclose(line.peak_to_peak(found), 9 * PS)
+    assert np.isclose(np.mean(found), 469.5 * PS)
+
+
+def test_skews_missing_output_fails():
+    t_ref = np.arange(5) * 1.876e-9
+    with pytest.raises(line.MeasureError):
+        line.skews(t_ref, t_ref[:3] + 469 * PS, 0.0, 10e-9)
+    with pytest.raises(line.MeasureError):
+        line.skews(t_ref, t_ref + 469 * PS, 20e-9, 30e-9)
+
+
+def test_peak_to_peak_order_free_and_garbled():
+    assert line.peak_to_peak([1.0, 4.0, 2.0]) == 3.0
+    assert line.peak_to_peak([4.0, 1.0, 2.0]) == 3.0
+    with pytest.raises(line.MeasureError):
+        line.peak_to_peak([1.0])
+    with pytest.raises(line.MeasureError):
+        line.peak_to_peak([1.0, np.nan])
+
+
+def test_duty_cycles_known_answer():
+    period = 2e-9
+    rises = np.arange(6) * period
+    falls = rises + 0.8e-9
+    found = line.duty_cycles(rises, falls, 0.0, 10e-9)
+    assert np.allclose(found, 0.4)
+    assert found.size == 5
+
+
+def test_duty_cycles_swapped_edges_read_complement():
+    period = 2e-9
+    rises = np.arange(6) * period
+    falls = rises + 0.8e-9
+    found = line.duty_cycles(falls, rises + period, 0.0, 12e-9)
+    assert np.allclose(found, 0.6)
+
+
+def test_dcd_known_answer_and_sign_free():
+    assert np.isclose(line.dcd_pct([0.50, 0.50], [0.48, 0.48]), 2.0)
+    assert np.isclose(line.dcd_pct([0.48, 0.48], [0.50, 0.50]), 2.0)
+    assert np.isclose(line.dcd_pct([0.50, 0.50], [0.54, 0.54]), 4.0)
+
+
+def test_dcd_garbled_fails():
+    with pytest.raises(line.MeasureError):
+        line.dcd_pct([0.5], [0.5, 0.5])
+    with pytest.raises(line.MeasureError):
+        line.dcd_pct([0.5, 1.2], [0.5, 0.5])
+
+
+def test_ripple_figures_known_answer():
+    frequency = 533e6
+    period = 1 / frequency
+    quiet = line.QUIET_CYCLES
+    begin, end, stop = line.ripple_times(frequency, quiet)
+    step = 5e-12
+    time = np.arange(0.0, stop, step)
+    rises = line.REST + period * np.arange(int((stop - line.REST) / period))
+    # CLK90_OUT wanders 20 ps peak to peak with the ripple, CLK0_OUT holds
+    wander = 10e-12 * np.sin(2 * np.pi * line.RIPPLE_FREQUENCY * (rises - begin))
+    wander[rises < begin] = 0.0
+    table = {"time": time,
+             "v(clk0_line)": square(time, rises, period / 2),
+             "v(clk0_o)": square(time, rises + 80 * PS, period / 2),
+             "v(clk90)": square(time, rises + period / 4, period / 2),
+             "v(clk90_o)": square(time, rises + period / 4 + 80 * PS + wander, 0.48 * period)}
+
+    class Where:
+        vdd = VDD
+
+    figures = line.ripple_figures(Where, table, frequency)
+    assert abs(figures["djpp_ps"] - 20.0) < 0.5
+    assert figures["djpp_quiet_ps"] < 0.1
+    assert abs(figures["dcd_pct"] - 2.0) < 0.1
+
+
+# ------------------------------------------------------------------------------
+# Deck parts
+# ------------------------------------------------------------------------------
+
+def test_line_ports_read_from_subcircuit(tmp_path):
+    path = tmp_path / "dll_line.spice"
+    path.write_text(".subckt dll_line clk0_line clk0_out a0\n+ clk90 clk360 clk0_o clk90_o "
+                    "clk90_reg vcc vdd_line vss\n.ends\n")
+    ports = line.line_ports(path)
+    assert ports[-3:] == ["vcc", "vdd_line", "vss"]
+    placed = line.line_instance(ports)
+    assert placed.endswith("vpwr vdd_line 0 dll_line")
+    loads = line.register_clock_loads(ports, {"clk90": [(10.0, 0.15), (2.0, 0.15)]})
+    assert [load.split()[1] for load in loads] == ["clk90_reg"]
+    # 12 um at 0.15 um: 12 * (8.4 * 0.15 + 0.5) = 21.12 fF
+    assert abs(float(loads[0].split()[3]) - 21.12e-15) < 0.01e-15
+    with pytest.raises(line.MeasureError):
+        line.register_clock_loads(ports, {"clk180": [(10.0, 0.15)]})
+
+
+def test_gate_widths_read_from_register(tmp_path):
+    path = tmp_path / "dll_codereg.spice"
+    path.write_text(".subckt dll_codereg d upd clk90 clk180 q vdd vss\n"
+                    "xa n1 clk90 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15 ad=1 as=1\n"
+                    "xb n1 clk90 vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=1 as=1\n"
+                    "xc n2 clk180 vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=1 as=1\n"
+                    "xbit d n1 n2 q vdd vss dll_codereg_bit\n"
+                    ".ends dll_codereg\n")
+    gates = line.gate_widths(path)
+    assert gates["clk90"] == [(1.0, 0.15), (2.0, 0.15)]
+    assert gates["clk180"] == [(3.0, 0.15)]
+    path.write_text("* empty\n")
+    with pytest.raises(line.MeasureError):
+        line.gate_widths(path)
+
+
+def test_line_ports_missing_subcircuit_fails(tmp_path):
+    path = tmp_path / "dll_line.spice"
+    path.write_text("* nothing here\n")
+    with pytest.raises(line.MeasureError):
+        line.line_ports(path)
+    with pytest.raises(line.MeasureError):
+        line.line_instance(["clk0_line", "vcc", "vss"])
+
+
+def test_code_bits_and_drivers():
+    assert line.code_bits(3, 5) == [1, 1, 1] + [0] * 6 + [1] * 5 + [0] * 26
+    with pytest.raises(line.MeasureError):
+        line.code_bits(10, 0)
+    drivers = line.code_drivers([(3, 5), (3, 6)], np.array([0.0, 10e-9]), VDD)
+    # fine line 5 (code line 14) is the only one that moves
+    moving = [text for text in drivers if text.startswith("vcode") and "pwl" in text]
+    assert len(moving) == 1 and moving[0].startswith("vcode14 ")
+
+
+def test_estimate_code_on_part_of_the_table():
+    table = {code: value for code, value in cell_table(200, 80, 120).items() if 1 <= code[0] <= 5}
+    assert line.estimate_code(table, 469 * PS) == (3, round(31 * 29 / 120))
+    with pytest.raises(line.MeasureError):
+        line.estimate_code(table, 800 * PS)
+    with pytest.raises(line.MeasureError):
+        line.estimate_code(table, 250 * PS)
+    del table[(3, 0)], table[(3, 31)]
+    with pytest.raises(line.MeasureError):
+        line.estimate_code(table, 469 * PS)
+
+
+def test_search_plan_and_inside():
+    # typical guesses 3 and 5 for a quarter period at 533 and 400 MHz
+    plan = line.search_plan([469 * PS, 625 * PS], 1.0)
+    assert sorted({coarse for coarse, _ in plan}) == list(range(2, 8))
+    assert {fine for _, fine in plan} == {0, line.FINE_TOP}
+    plan = line.search_plan([469 * PS], 1.0, 1)
+    assert sorted({coarse for coarse, _ in plan}) == [3, 4]
+    assert line.inside(plan, (3, 10))
+    assert not line.inside(plan, (4, 10))
+    plan = line.search_plan([2000 * PS], 1.0, 1)
+    assert line.inside(plan, (9, 10))

@@ -1,0 +1,201 @@
+# ------------------------------------------------------------------------------
+# test_logic_model.py : dll_logic under Icarus against the cycle model
+# ------------------------------------------------------------------------------
+import random
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from model import control
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCH = ROOT / "tests" / "cases" / "logic_compare.sv"
+SOURCES = [ROOT / "rtl" / f"{name}.sv" for name in
+           ("dll_logic", "dll_regs", "dll_ctrl", "dll_reset_sync", "dll_tdc_encode")]
+ADDRESSES = [control.CTRL, control.COMMAND, control.FPC, control.CODE, control.STATUS,
+             control.LIVE, control.PUB]
+
+
+@pytest.fixture(scope="module")
+def image(tmp_path_factory):
+    if shutil.which("iverilog") is None:
+        pytest.fail("iverilog is not installed")
+    folder = tmp_path_factory.mktemp("logic_compare")
+    path = folder / "logic_compare.vvp"
+    result = subprocess.run(["iverilog", "-g2012", "-s", "logic_compare", "-o", str(path),
+                             str(BENCH)] + [str(source) for source in SOURCES],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    return path
+
+
+# ------------------------------------------------------------------------------
+# Both sides of one run
+# ------------------------------------------------------------------------------
+
+def outputs(model):
+    return "E " + " ".join(str(value) for value in (
+        model.coarse, model.fine, model.coarse_pub, model.fine_pub, model.upd, model.tdc_en,
+        model.line_en, model.lock, model.loss, model.underflow, model.overflow, model.mode,
+        model.fpc, model.c, model.f, 0))
+
+
+def model_lines(steps, preset_high):
+    model = control.Control(preset_high)
+    lines = []
+    for kind, value, data in steps:
+        if kind == "p":
+            model.posedge(value)
+        elif kind == "n":
+            model.negedge(value)
+        elif kind == "i":
+            model.idle(value)
+            continue
+        elif kind == "w":
+            lines.append(f"W {int(model.write_register(value, data))}")
+            continue
+        else:
+            data, error = model.read_register(value)
+            lines.append(f"R {data} {int(error)}")
+            continue
+        lines.append(outputs(model))
+    return lines
+
+
+def rtl_lines(image, folder, steps, preset_high):
+    text = [f"s {int(preset_high)} 0"] + [f"{kind} {value} {data}" for kind, value, data in steps]
+    (folder / "stimulus.txt").write_text("\n".join(text) + "\n")
+    result = subprocess.run(["vvp", "-n", str(image)], cwd=folder, capture_output=True,
+                            text=True, timeout=300)
+    assert result.returncode == 0, result.stderr
+    return [line for line in result.stdout.splitlines() if line[:2] in ("E ", "W ", "R ")]
+
+
+def first_difference(expected, seen):
+    for index, (want, got) in enumerate(zip(expected, seen)):
+        if want != got:
+            return f"line {index}: model {want!r}, RTL {got!r}"
+    if len(expected) != len(seen):
+        return f"model gave {len(expected)} lines, RTL {len(seen)}"
+    return None
+
+
+# ------------------------------------------------------------------------------
+# Stimulus
+# ------------------------------------------------------------------------------
+
+def random_steps(seed, cycles=400):
+    """A loop around a target code, with register traffic between the edges."""
+    rng = random.Random(seed)
+    model = control.Control(seed % 2)
+    taps = rng.choice([0b111, 0b11111, 0b1111111, 0, 0x7FF])
+    target = rng.randint(20, 250)
+    steps = []
+    for cycle in range(cycles):
+        q = taps if rng.random() < 0.95 else rng.getrandbits(11)
+        steps.append(("p", q, 0))
+        model.posedge(q)
+        if rng.random() < 0.9:
+            early = int(model.coarse * 22 + model.fine < target + rng.choice([0, 0, 1, -1]))
+        else:
+            early = rng.getrandbits(1)
+        if 150 < cycle < 250:
+            target += rng.choice([0, 0, 0, 1])
+        steps.append(("n", early, 0))
+        model.negedge(early)
+        if rng.random() < 0.08:
+            address = rng.choice(ADDRESSES + [control.CTRL, control.STATUS, 2, 0x3C])
+            data = rng.getrandbits(32) & rng.choice([0xFFFFFFFF, 0x7, 0x3, 0x1, 0x1F1F])
+            if address == control.CTRL and rng.random() < 0.7:
+                data = (data & 2) | 1
+            steps.append(("w", address, data))
+            model.write_register(address, data)
+        elif rng.random() < 0.1:
+            steps.append(("r", rng.choice(ADDRESSES + [1, 0x1C]), 0))
+        elif rng.random() < 0.01:
+            steps.append(("i", 40, 0))
+    return steps
+
+
+def scripted_steps():
+    """Lock, standby and relock, loss and its clear, a fault and a recalibrate."""
+    steps = []
+
+    def cycles(decisions, q=0b111):
+        for early in decisions:
+            steps.append(("p", q, 0))
+            steps.append(("n", early, 0))
+
+    cycles([1] * 8)
+    cycles([1, 1, 0] + [1, 0] * 6)
+    steps.append(("w", control.CTRL, 0b011))
+    cycles([1, 0] * 4)
+    steps.append(("r", control.STATUS, 0))
+    steps.append(("w", control.CTRL, 0b001))
+    cycles([1, 0] * 3)
+    cycles([1] * 6)
+    steps.append(("r", control.STATUS, 0))
+    steps.append(("w", control.STATUS, 0b10))
+    cycles([0, 1] * 3)
+    steps.append(("r", control.STATUS, 0))
+    steps.append(("w", control.COMMAND, 1))
+    cycles([1] * 10, q=0)
+    steps.append(("r", control.STATUS, 0))
+    steps.append(("w", control.CODE, 0x9103))
+    steps.append(("w", control.COMMAND, 1))
+    cycles([1] * 12, q=0)
+    steps.append(("r", control.LIVE, 0))
+    steps.append(("i", 40, 0))
+    steps.append(("r", control.STATUS, 0))
+    cycles([0, 1] * 4)
+    steps.append(("w", control.CTRL, 0))
+    cycles([1] * 4)
+    steps.append(("r", control.STATUS, 0))
+    return steps
+
+
+# ------------------------------------------------------------------------------
+# Comparison
+# ------------------------------------------------------------------------------
+
+def test_scripted_modes_match(image, tmp_path):
+    steps = scripted_steps()
+    expected = model_lines(steps, False)
+    modes = {int(line.split()[12]) for line in expected if line.startswith("E ")}
+    assert modes == set(range(8))
+    assert first_difference(expected, rtl_lines(image, tmp_path, steps, False)) is None
+
+
+@pytest.mark.parametrize("seed", range(8))
+def test_random_runs_match(image, tmp_path, seed):
+    steps = random_steps(seed)
+    expected = model_lines(steps, seed % 2)
+    assert first_difference(expected, rtl_lines(image, tmp_path, steps, seed % 2)) is None
+
+
+def test_comparison_catches_a_one_unit_slip(image, tmp_path):
+    steps = scripted_steps()
+    expected = model_lines(steps, False)
+    index = next(k for k, line in enumerate(expected) if line.startswith("E 2 4 "))
+    slipped = list(expected)
+    slipped[index] = slipped[index].replace("E 2 4 ", "E 2 5 ", 1)
+    assert "line" in first_difference(slipped, rtl_lines(image, tmp_path, steps, False))
+
+
+def test_short_rtl_listing_is_a_difference():
+    assert first_difference(["E 1", "E 2"], ["E 1"]) == "model gave 2 lines, RTL 1"
+
+
+def test_watchdog_sets_no_clock_and_masks_lock(image, tmp_path):
+    steps = [step for step in scripted_steps()[:2 * (8 + 15)]]
+    for cycles in (4, 20):
+        steps += [("i", cycles, 0), ("r", control.STATUS, 0), ("p", 0b111, 0), ("n", 1, 0),
+                  ("p", 0b111, 0), ("n", 0, 0), ("r", control.STATUS, 0)]
+    expected = model_lines(steps, False)
+    seen = rtl_lines(image, tmp_path, steps, False)
+    assert first_difference(expected, seen) is None
+    reads = [int(line.split()[1]) for line in seen if line.startswith("R ")]
+    no_clock, lock = [(data >> 4 & 1) for data in reads], [data & 1 for data in reads]
+    assert no_clock == [0, 0, 1, 0] and lock == [1, 1, 0, 1]

@@ -1,0 +1,97 @@
+# ------------------------------------------------------------------------------
+# test_model_bench.py : figures of the model bench
+# ------------------------------------------------------------------------------
+import pytest
+
+from benches import model as bench
+from model.loop import Cycle
+from tests import model_tables
+
+ROWS = [(code, 400, 533, 22) for code in range(10)]
+
+
+def cycle(n, coarse, fine, lock=1):
+    return Cycle(n=n, time=n * 1.8e-9, period=1.8e-9, coarse=coarse, fine=fine,
+                 line_delay=1.8e-9, phase_error=0.0, decision=0, lock=lock,
+                 logic_coarse=coarse, logic_fine=fine)
+
+
+def test_carry_jumps_known_answer_both_ways():
+    analog = model_tables.analog()
+    cycles = [cycle(0, 2, 1), cycle(1, 2, 0), cycle(2, 1, 21), cycle(3, 1, 22),
+              cycle(4, 1, 31), cycle(5, 2, 10)]
+    moves = bench.carry_jumps(cycles, analog)
+    assert moves == [pytest.approx(-22 / 18), pytest.approx(22 / 18)]
+
+
+def test_carry_jumps_skip_carries_out_of_lock():
+    analog = model_tables.analog()
+    cycles = [cycle(0, 2, 0, lock=0), cycle(1, 1, 21), cycle(2, 1, 31), cycle(3, 2, 0)]
+    assert bench.carry_jumps(cycles, analog) == [pytest.approx((400 - 31 * 18) / 18)]
+
+
+def test_ramp_follows_its_points():
+    period, length = bench.ramp(2.0e-9, 10e-12, points=((0, 0), (2, -2), (4, 0)), start=100,
+                                cycles=10)
+    assert period(0) == period(100) == pytest.approx(2.0e-9)
+    assert period(120) == pytest.approx(1.98e-9)
+    assert period(130) == pytest.approx(1.99e-9)
+    assert period(500) == pytest.approx(2.0e-9)
+    assert length == 150
+
+
+def test_worst_picks_in_either_order():
+    assert bench.worst_cycles([120.5, 300.0]) == bench.worst_cycles([300.0, 120.5]) == 300.0
+    assert bench.worst_cycles([120.5, None]) == bench.RUN_CYCLES
+    assert bench.furthest_from_one([0.99, 1.03]) == bench.furthest_from_one([1.03, 0.99]) == 1.03
+    assert bench.furthest_from_one([0.5, 1.01]) == 0.5
+    with pytest.raises(bench.ModelError):
+        bench.worst_cycles([])
+    with pytest.raises(bench.ModelError):
+        bench.furthest_from_one([])
+
+
+def test_carry_codes():
+    # fine 0 of the line: 1040 + 400 c ps; 533 MHz loads 2, 400 MHz loads 3
+    assert bench.carry_codes(model_tables.analog()) == [2, 3]
+
+
+def test_figures_of_a_synthetic_line():
+    values, notes = bench.figures(model_tables.analog(), ROWS)
+    assert values["lock_cycles_533"] < 512 and values["lock_cycles_400"] < 512
+    assert values["lock_periods"] == pytest.approx(1.0, abs=0.01)
+    assert values["carry_jump_steps"] == pytest.approx(22 / 18)
+    assert 0 < values["relock_cycles"] < bench.RELOCK_LIMIT
+    assert len(notes) == 10
+    assert values["tdc_miss_533"] == 0
+
+
+def test_figures_of_a_crossed_detector():
+    values, _ = bench.figures(model_tables.analog(sign=-1), ROWS)
+    assert values["lock_cycles_533"] == bench.RUN_CYCLES
+    assert values["lock_periods"] < 0.7
+    assert values["relock_cycles"] == bench.RELOCK_LIMIT
+    assert "carry_jump_steps" not in values
+
+
+def test_tuning_plot_reads_cell_tables(tmp_path):
+    from benches import plot_tuning
+    path = tmp_path / "cells.csv"
+    path.write_text("coarse,fine,rise_ps,fall_ps\n1,31,420.5,430.0\n1,0,300.0,310.0\n")
+    assert plot_tuning.read_cells(path) == {1: [(0, 300.0, 310.0), (31, 420.5, 430.0)]}
+    path.write_text("coarse,delay\n1,300\n")
+    with pytest.raises(ValueError):
+        plot_tuning.read_cells(path)
+
+
+def test_landing_known_answer():
+    # bounds 1050 + 400 k ps; at 533 MHz (1876 ps) the TDC reads code 2
+    analog = model_tables.analog()
+    code, miss, margin = bench.landing(analog, 2, 1 / 533e6)
+    assert (code, miss) == (2, 0)
+    # tap 4 at 2650 ps would have to read set, or tap 1 at 1450 ps clear
+    assert margin == pytest.approx(min(2650e-12 - 1 / 533e6, 1 / 533e6 - 1450e-12))
+    code, miss, _ = bench.landing(analog, 3, 1 / 533e6)
+    assert miss == 1
+    assert bench.code_flip(analog, 1 / 533e6) == pytest.approx(1 / 533e6 - 1850e-12)
+    assert bench.replica_offset(analog, 2) == pytest.approx(10e-12)
