@@ -5,7 +5,7 @@
 BUILD   := build
 PYTHON  ?= python3
 
-.PHONY: all test signoff loop cosim walk synth reset-test clean
+.PHONY: all test signoff loop cosim walk synth reset-test clean agree
 
 all: cosim walk
 
@@ -22,7 +22,21 @@ signoff: all
 	done
 
 # ------------------------------------------------------------------------------
-# Main job: the locked loop at the typical corner, and its lock plot
+# Main job: the loop at the typical corner in its two-run form, and its lock plot
+# ------------------------------------------------------------------------------
+
+MAIN_RUN := $(BUILD)/signoff/dll.sim.loop/spec/loop/tt
+
+.PHONY: main
+
+# signoff sim exits non-zero while a row of the bench is pending, so the
+# plot is drawn whenever the run left its fit behind.
+main: all
+	signoff sim signoff/dll.toml loop --corner tt || test -f $(MAIN_RUN)/fit/fit.json
+	$(PYTHON) benches/plot_model_lock.py $(MAIN_RUN)/fit/fit.json doc/model_lock.png
+
+# ------------------------------------------------------------------------------
+# Whole transistor loop at the typical corner, and its lock plot
 # ------------------------------------------------------------------------------
 
 LOOP_RUN := $(BUILD)/signoff/dll.sim.loop/spec/loop/tt
@@ -105,3 +119,17 @@ model-table:
 
 logic: $(LOGIC_RTL)
 	$(PYTHON) benches/logic.py $(BUILD)/logic
+
+# ------------------------------------------------------------------------------
+# Agreement of the model with the transistors after a 533 to 493 MHz step
+# ------------------------------------------------------------------------------
+
+# One corner a run (AGREE_CORNER), each longer than CI gives a bench, so the
+# bench has its own configuration and its results are kept in
+# doc/notes/agree.rst. AGREE_MAX_STEP sets the maximum step of the fit and the
+# core run for the convergence runs.
+AGREE_CORNER ?= tt
+
+agree: all
+	signoff sim signoff/agree/dll.toml agree --corner $(AGREE_CORNER) \
+		--out $(BUILD)/agree/$(AGREE_CORNER)

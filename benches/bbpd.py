@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import cost  # noqa: E402
 import spice  # noqa: E402
 import waves  # noqa: E402
 
@@ -129,6 +130,7 @@ cwire  early 0 10f
 {spice.tran(stop)}
 .control
 run
+{cost.RUSAGE}
 wrdata {name}.txt v(ref) v(fb) v(early)
 .endc
 """
@@ -158,9 +160,13 @@ def measure(where, folder, name):
 
 def main():
     where = spice.corner()
+    meter = cost.Meter()
     name = "bbpd"
-    folder, _ = spice.simulate(where, name, spice.deck(where, "* bbpd bench", body(where, name)))
-    spice.report(measure(where, folder, name))
+    folder, log = spice.simulate(where, name, spice.deck(where, "* bbpd bench", body(where, name)))
+    meter.add(log)
+    figures = measure(where, folder, name)
+    print(meter.line())
+    spice.report(figures)
 
 
 if __name__ == "__main__":

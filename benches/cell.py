@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import cost  # noqa: E402
 import spice  # noqa: E402
 import waves  # noqa: E402
 
@@ -23,14 +24,16 @@ GUARD = 150e-12
 # scaled by corner. Each code window holds one clock pulse and lasts long
 # enough for both edges to leave the cell under test with 15 % to spare.
 # A corner run away from its own supply or temperature takes the slow scale.
+# The cell runs at 0.70 to 0.72 of the model at ff_cold, and a scale of 0.8
+# put the 533 MHz lock code at the top of a one-code search plan.
 TYPICAL_DELAY = (210e-12, 87e-12, 5.5e-12)
-CORNER_SCALE = {("tt", 1.8, 27): 1.0, ("ss_hot", 1.71, 125): 1.4, ("ff_cold", 1.89, -40): 0.8}
+CORNER_SCALE = {("tt", 1.8, 27): 1.0, ("ss_hot", 1.71, 125): 1.4, ("ff_cold", 1.89, -40): 0.72}
 SLOW_SCALE = 1.4
 SPARE = 1.15
 
-# The plan runs as this many decks side by side, so that the bench stays
-# within its time-out at the long step.
-PARTS = 3
+# The plan runs as two decks side by side, which halves the wall time and
+# keeps a bench run at two ngspice processes.
+PARTS = 2
 CELL_GB = 1.0
 
 
@@ -183,6 +186,18 @@ def cell_line(name, a, b):
     return f"{name} {a} {b} {codes} {fines} vdd 0 dll_cell"
 
 
+def next_input(node, prefix):
+    """The input stage of the next cell on `node`: its first forward and turn
+    gates and the c0 inverter, outputs open. The rest of that cell is not
+    seen from `node` and would double the cost of the deck."""
+    return [f"x{prefix}_fwd {node} c0 {prefix}_x1 vdd 0 dll_nand2",
+            f"x{prefix}_turn {node} {prefix}_cb0 {prefix}_t0 vdd 0 dll_nand2",
+            f"x{prefix}_cp {prefix}_cb0 c0 vdd vdd sky130_fd_pr__pfet_01v8 "
+            "w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38",
+            f"x{prefix}_cn {prefix}_cb0 c0 0 0 sky130_fd_pr__nfet_01v8_lvt "
+            "w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38"]
+
+
 def build(where, plan=None):
     plan = code_plan() if plan is None else plan
     scale = CORNER_SCALE.get((where.name, where.vdd, where.temp), SLOW_SCALE)
@@ -194,7 +209,7 @@ def build(where, plan=None):
         "",
         cell_line("xdrive", "drive", "dut_in"),
         cell_line("xdut", "dut_in", "dut_out"),
-        cell_line("xnext", "dut_out", "next_out"),
+        *next_input("dut_out", "next"),
         "xbuf dut_out buf_out vdd 0 dll_obuf",
         "xflop buf_out 0 0 0 vdd vdd flop_q sky130_fd_sc_hd__dfxtp_1",
         "croute buf_out 0 50f",
@@ -206,6 +221,7 @@ def build(where, plan=None):
         spice.tran(stop, spice.LONG_STEP),
         ".control",
         "run",
+        cost.RUSAGE,
         "wrdata cell.txt v(dut_in) v(dut_out)",
         ".endc",
     ]
@@ -243,6 +259,7 @@ def split(plan, parts=PARTS):
 
 def main():
     where = spice.corner()
+    meter = cost.Meter()
     plan = code_plan()
 
     # one deck a part, run side by side
@@ -255,7 +272,8 @@ def main():
         timing[name] = (part, starts, stop)
     # Without its .save list one deck held 1.4 GB at 5 ps, so each part
     # still takes a token of the memory pool.
-    runs = spice.run_jobs(where, jobs, {name: CELL_GB for name in jobs})
+    runs = meter.add_runs(spice.run_jobs(where, jobs, {name: CELL_GB for name in jobs},
+                                         limit=PARTS))
 
     delays = {"rise": {}, "fall": {}}
     for name, (folder, _) in runs.items():
@@ -263,7 +281,9 @@ def main():
         for edge in delays:
             delays[edge].update(found[edge])
     write_table(where.folder / "cell_delays.csv", plan, delays)
-    spice.report(cell_figures(delays))
+    figures = cell_figures(delays)
+    print(meter.line())
+    spice.report(figures)
 
 
 if __name__ == "__main__":

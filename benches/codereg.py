@@ -1,11 +1,14 @@
 # ------------------------------------------------------------------------------
 # codereg.py : code register settling and capture bench
 # ------------------------------------------------------------------------------
+import resource
+
 import numpy as np
 
 try:
-    from benches import spice, waves
+    from benches import cost, spice, waves
 except ImportError:
+    import cost
     import spice
     import waves
 
@@ -47,6 +50,15 @@ HALF_OFFSETS = {"below_half": -60e-12, "half": 0.0, "above_half": 60e-12}
 SWEEP = [(word, upd, 0.30e-9) for word, upd, _ in SEQUENCE]
 SWEEP_OFFSET = 0.25e-9
 
+# The run ends this long after the last read.
+TAIL = 0.1e-9
+
+# Steps. The settle figure comes from the quarter-period run on the long
+# step. The other runs print only counts, which hold at half the count step
+# (doc/notes/codereg_design.rst, section 7).
+QUARTER_STEP = spice.LONG_STEP
+SWEEP_STEP = spice.COUNT_STEP
+
 
 def line_names():
     return [f"q13_{k}" for k in range(BITS)] + [f"q24_{k}" for k in range(BITS)]
@@ -70,12 +82,13 @@ def clock(name, node, vdd, delay, period):
             f"r{name} {name}s {node} 50"]
 
 
-def netlist(where, spacing, sequence=SEQUENCE, period=1 / FAST):
+def netlist(where, spacing, sequence=SEQUENCE, period=1 / FAST, offset=None, step=None):
     """Bench deck with clk90, clk180 and clk270 one `spacing` apart, the
-    first one `spacing` after CLK0."""
+    first one `spacing` after CLK0, ending just after the last read."""
     vdd = where.vdd
     cycle = CYCLE_PERIODS * period
-    stop = len(sequence) * cycle + 1.5 * period
+    offset = period / 2 if offset is None else offset
+    stop = len(sequence) * cycle + offset + TAIL
     lines = [
         f".temp {where.temp}",
         "",
@@ -88,15 +101,15 @@ def netlist(where, spacing, sequence=SEQUENCE, period=1 / FAST):
     ]
     for index, name in enumerate(("clk90", "clk180", "clk270")):
         lines += clock(name, name, vdd, (index + 1) * spacing, period)
-    lines += ["", "* d and upd through kit buffers"]
+    lines += ["", "* d and upd through the kit buffers of the logic"]
     changes = [index * cycle + after for index, (_, _, after) in enumerate(sequence)]
     upd_levels = [(when, upd) for when, (_, upd, _) in zip(changes, sequence)]
     lines.append(pwl("vupd", "upd_src", upd_levels, vdd))
-    lines.append("xbupd upd_src 0 0 vpwr vpwr upd sky130_fd_sc_hd__buf_2")
+    lines.append("xbupd upd_src 0 0 vpwr vpwr upd sky130_fd_sc_hd__buf_1")
     for bit in range(BITS):
         levels = [(when, int(word[bit])) for when, (word, _, _) in zip(changes, sequence)]
         lines.append(pwl(f"vd{bit}", f"d{bit}_src", levels, vdd))
-        lines.append(f"xbd{bit} d{bit}_src 0 0 vpwr vpwr d{bit} sky130_fd_sc_hd__buf_2")
+        lines.append(f"xbd{bit} d{bit}_src 0 0 vpwr vpwr d{bit} sky130_fd_sc_hd__buf_1")
     ports = (" ".join(f"d{k}" for k in range(BITS)) + " upd clk90 clk180 clk270 "
              + " ".join(line_names()))
     lines += ["", "* device under test", f"xreg {ports} vpwr 0 dll_codereg", "",
@@ -105,8 +118,8 @@ def netlist(where, spacing, sequence=SEQUENCE, period=1 / FAST):
         lines.append(f"cg_{name} {name} 0 4f")
         lines.append(f"cw_{name} {name} 0 10f")
     vectors = " ".join(f"v({name})" for name in ["clk90", "clk180"] + line_names())
-    lines += ["", spice.OPTIONS, f".save {vectors}", spice.tran(stop), ".control", "run",
-              f"wrdata codereg.txt {vectors}", "quit", ".endc"]
+    lines += ["", spice.OPTIONS, f".save {vectors}", spice.tran(stop, step), ".control", "run",
+              cost.RUSAGE, f"wrdata codereg.txt {vectors}", "quit", ".endc"]
     return "\n".join(lines)
 
 
@@ -190,7 +203,8 @@ def check(table, vdd, sequence, offset, cycle):
 
 
 def plan(corner):
-    """Runs by name: frequency, spacing of the clocks, sequence and read offset.
+    """Runs by name: frequency, spacing of the clocks, sequence, read offset
+    and maximum step.
 
     In the quarter-period run a word is copied in the first period after it
     is sampled, half a period after CLK0 at the latest, and the next word is
@@ -198,29 +212,30 @@ def plan(corner):
     if corner not in SPACINGS:
         raise spice.SimError(f"no cell delays for corner {corner}")
     shortest, longest = SPACINGS[corner]
-    runs = {"quarter": (FAST, 1 / FAST / 4, SEQUENCE, 0.5 / FAST)}
+    runs = {"quarter": (FAST, 1 / FAST / 4, SEQUENCE, 0.5 / FAST, QUARTER_STEP)}
     for label, frequency in (("533", FAST), ("400", SLOW)):
         spacings = {"shortest": shortest, "longest": longest}
         spacings.update({name: 0.5 / frequency + offset
                          for name, offset in HALF_OFFSETS.items()
                          if 0.5 / frequency + offset <= longest})
         for name, spacing in spacings.items():
-            runs[f"{name}_{label}"] = (frequency, spacing, SWEEP, SWEEP_OFFSET)
+            runs[f"{name}_{label}"] = (frequency, spacing, SWEEP, SWEEP_OFFSET, SWEEP_STEP)
     return runs
 
 
 def main():
     where = spice.corner()
+    meter = cost.Meter()
     runs = plan(where.name)
     jobs = {}
-    for name, (frequency, spacing, sequence, _) in runs.items():
+    for name, (frequency, spacing, sequence, offset, step) in runs.items():
         title = (f"* codereg bench: gated code registers at {frequency / 1e6:.0f} MHz, "
                  f"cells {spacing * 1e12:.0f} ps")
-        jobs[f"codereg_{name}"] = spice.deck(where, title,
-                                             netlist(where, spacing, sequence, 1 / frequency))
-    done = spice.run_jobs(where, jobs, limit=2)
+        jobs[f"codereg_{name}"] = spice.deck(where, title, netlist(where, spacing, sequence,
+                                                                   1 / frequency, offset, step))
+    done = meter.add_runs(spice.run_jobs(where, jobs, limit=2))
     errors, settle = {}, None
-    for name, (frequency, _, sequence, offset) in runs.items():
+    for name, (frequency, _, sequence, offset, _) in runs.items():
         table = waves.read_table(done[f"codereg_{name}"][0] / "codereg.txt")
         errors[name], found = check(table, where.vdd, sequence, offset,
                                     CYCLE_PERIODS / frequency)
@@ -234,6 +249,8 @@ def main():
     }
     figures.update({f"errors_{name}": count for name, count in errors.items()})
     spice.report(figures)
+    print(meter.line())
+    print(f"# peak memory {resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1e6:.2f} GB")
 
 
 if __name__ == "__main__":

@@ -20,6 +20,7 @@ import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
+from datetime import datetime, timezone
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -57,6 +58,7 @@ EDGE_LIMITS = {"offset_ps": 10.0, "skew_line_out_ps": 4.0, "skew_pd_line_ps": 2.
 # a figure is converged where halving the step moves it by less than this
 # share of its margin to the limit
 SHARE = 0.1
+TIMING = ("line_delay_ps", "phase_ps", "clk90_error_ps")
 
 
 class StudyError(RuntimeError):
@@ -154,10 +156,14 @@ def plan():
 
 # Each variant swaps one block of dll_core for the load it puts on its
 # neighbours, or splices in changed leaf blocks: cut takes the TDC and divider
-# of cells/, current every leaf and parent of cells/ as they stand. The
-# register clock loads are the gate widths on clk90 (37 um) and clk180 (26 um)
-# at about 1.8 fF/um. CPU time moves with the load of the machine, so a
-# variant is compared with a whole run made beside it (whole, whole_again).
+# of cells/, current every leaf and parent of cells/ as they stand, and lean
+# the same core without its resting TDC but its clock pins (fit.lean_core),
+# as the cycle runs of the loop check hold it. The lean_bare variants swap a
+# block of that lean core. The register clock loads are the gate widths on
+# clk90 (37 um) and clk180 (26 um) at about 1.8 fF/um, and for the current
+# registers on clk90 (15 um), clk180 (32 um) and clk270 (8 um). CPU time
+# moves with the load of the machine, so a variant is compared with a run
+# made beside it (whole, whole_again, lean_again).
 COST_SETTING = Setting(2.5e-12)
 BARE_TDC = ["xtdc_launch clk0_aux tdc_en vss vss vcc vcc tdc_launch sky130_fd_sc_hd__dfxtp_1",
             "xtdc_strobe clk0_aux tdc_launch vss vss vcc vcc tdc_strobe sky130_fd_sc_hd__dfxtp_1"]
@@ -166,11 +172,19 @@ BARE_CODEREG = ([f"xhold_a{k} d{k} vss vss vcc vcc a{k} sky130_fd_sc_hd__buf_2" 
                 + [f"xhold_b{k} d{k} vss vss vcc vcc b{k} sky130_fd_sc_hd__buf_2" for k in range(40)]
                 + ["* register clock pins, estimate", "creg90 clk90_reg vss 65f",
                    "creg180 clk180_reg vss 47f"])
+LIVE_CODEREG = (BARE_CODEREG[:80]
+                + ["* register clock pins, estimate", "creg90 clk90_reg vss 27f",
+                   "creg180 clk180_reg vss 58f", "creg270 clk270_reg vss 14f"])
 VARIANTS = {"whole": {}, "whole_again": {}, "bare_tdc": {"xtdc": BARE_TDC},
             "bare_div8": {"xdiv": BARE_DIV8}, "bare_codereg": {"xreg": BARE_CODEREG},
-            "cut": {}, "current": {}}
+            "cut": {}, "current": {}, "lean": {}, "lean_again": {},
+            "lean_bare_codereg": {"xreg": LIVE_CODEREG}, "lean_bare_div8": {"xdiv": BARE_DIV8}}
 CUT_CELLS = ("dll_tdc", "dll_div8")
 CURRENT_CELLS = ("dll_tdc", "dll_div8", "dll_codereg")
+LEAN = ("lean", "lean_again", "lean_bare_codereg", "lean_bare_div8")
+LIVE_CELLS = {"cut": CUT_CELLS, "current": CURRENT_CELLS,
+              **{variant: CURRENT_CELLS for variant in LEAN}}
+LIVE_PARENTS = ("current",) + LEAN
 
 
 def swap_instance(text, instance, lines):
@@ -186,16 +200,19 @@ def swap_instance(text, instance, lines):
     return "\n".join(source[:starts[0]] + list(lines) + source[end:]) + "\n"
 
 
-def splice_subckt(netlist, name, text):
+def splice_subckt(netlist, name, text, add=False):
     """The netlist with every definition of subcircuit `name` replaced by the
-    one in `text`."""
+    one in `text`. With `add`, a subcircuit that the netlist lacks is
+    appended."""
     pattern = re.compile(rf"^\.subckt {re.escape(name)} .*?^\.ends[^\n]*\n", re.M | re.S | re.I)
     found = pattern.findall(text)
     if len(found) != 1:
         raise StudyError(f"{name}: {len(found)} definitions in the new text")
     spliced, count = pattern.subn(lambda _: found[0], netlist)
     if count == 0:
-        raise StudyError(f"{name} is not in the netlist")
+        if not add:
+            raise StudyError(f"{name} is not in the netlist")
+        spliced = netlist.rstrip("\n") + "\n" + found[0]
     return spliced
 
 
@@ -203,15 +220,16 @@ def variant_files(variant, snapshot, folder):
     """Netlist and dll_core of a variant, written into its run folder."""
     netlist = (snapshot / "cells.spice").read_text()
     core = (snapshot / "cells" / "dll_core.spice").read_text()
-    for instance, lines in VARIANTS[variant].items():
-        core = swap_instance(core, instance, lines)
-    live = {"cut": CUT_CELLS, "current": CURRENT_CELLS}.get(variant, ())
-    for name in live:
+    if variant not in LEAN:
+        for instance, lines in VARIANTS[variant].items():
+            core = swap_instance(core, instance, lines)
+    # leaf parts new since the snapshot (the TDC latch) are appended
+    for name in LIVE_CELLS.get(variant, ()):
         text = (spice.ROOT / "cells" / f"{name}.spice").read_text()
         for part in re.findall(r"^\.subckt (\S+)", text, re.M):
-            netlist = splice_subckt(netlist, part, text)
+            netlist = splice_subckt(netlist, part, text, add=True)
     folder.mkdir(parents=True, exist_ok=True)
-    if variant == "current":
+    if variant in LIVE_PARENTS:
         core = (spice.ROOT / "cells" / "dll_core.spice").read_text()
         for parent in ("dll_cell", "dll_line"):
             shutil.copy(spice.ROOT / "cells" / f"{parent}.spice", folder / f"{parent}.spice")
@@ -272,9 +290,38 @@ def frozen(text, snapshot):
     return text.replace(live, str(snapshot / "cells") + "/")
 
 
-def core_deck(where, snapshot, setting):
-    text = loop.cycle_deck(where, *CORE_CODE)
-    return frozen(retime(text, setting), snapshot)
+def core_deck(where, snapshot, setting, live=False, lean=False):
+    """The ten-cycle deck. On the snapshot's registers (`live` false) the
+    preset takes the form that their latches need."""
+    text = retime(loop.cycle_deck(where, *CORE_CODE, lean=lean), setting)
+    if not live:
+        text = snapshot_preset(text, where.vdd)
+    return frozen(text, snapshot)
+
+
+def snapshot_preset(text, vdd):
+    """The deck with its register preset in the form that the study's runs
+    took, for the latches of the snapshot.
+
+    The snapshot's slaves hold their bit on both s13 and s13b (s24, s24b),
+    and the runs of the study preset both, so decks on those registers keep
+    that form and stay equal to the runs. The preset of loop.py names the
+    current registers, whose slaves have no s13 node."""
+    pattern = re.compile(r"^\.ic v\(xcore\.xreg\.xbit(\d+)\.mq\)=(\S+) ")
+    lines, count = [], 0
+    for line in text.splitlines():
+        found = pattern.match(line)
+        if found:
+            node = f"xcore.xreg.xbit{found.group(1)}"
+            level = float(found.group(2))
+            line = (f".ic v({node}.mq)={level} v({node}.mx)={vdd - level} "
+                    f"v({node}.s13)={level} v({node}.s13b)={vdd - level} "
+                    f"v({node}.s24)={level} v({node}.s24b)={vdd - level}")
+            count += 1
+        lines.append(line)
+    if count != 40:
+        raise StudyError(f"{count} register preset lines in the deck, 40 expected")
+    return "\n".join(lines) + "\n"
 
 
 def smooth_clock(text, vdd):
@@ -310,11 +357,15 @@ def edge_deck(deck, where, snapshot, setting, name):
 
 
 def with_usage(text):
-    """Adds the run statistics of ngspice after the first run command."""
+    """Puts the whole run statistics of ngspice after the first run command,
+    in place of a shorter rusage line there, so the log holds one set."""
     lines = text.splitlines()
     for k, line in enumerate(lines):
         if line.strip().lower() == "run":
-            lines.insert(k + 1, "rusage everything")
+            if k + 1 < len(lines) and lines[k + 1].split()[:1] == ["rusage"]:
+                lines[k + 1] = "rusage everything"
+            else:
+                lines.insert(k + 1, "rusage everything")
             return "\n".join(lines) + "\n"
     raise StudyError("the deck has no run command")
 
@@ -324,17 +375,30 @@ def with_usage(text):
 # ------------------------------------------------------------------------------
 
 def usage(log):
-    """CPU seconds of the analysis and accepted time points from a run log."""
+    """CPU seconds of the analysis, time points, Newton iterations and
+    equations from a run log."""
     found = {}
     for key, pattern in (("cpu_s", r"Total analysis time \(seconds\) = ([-+.\deE]+)"),
                          ("points", r"Accepted timepoints = (\d+)"),
                          ("rejected", r"Rejected timepoints = (\d+)"),
+                         ("iterations", r"Transient iterations = (\d+)"),
+                         ("equations", r"Circuit Equations = (\d+)"),
                          ("size_mb", r"Maximum ngspice program size =\s+([-+.\deE]+) MB")):
-        match = re.search(pattern, log)
-        if not match:
-            raise StudyError(f"the run log lacks {key}")
-        found[key] = float(match.group(1))
+        matches = re.findall(pattern, log)
+        if len(matches) != 1:
+            raise StudyError(f"the run log holds {len(matches)} values of {key}, one expected")
+        found[key] = float(matches[0])
     return found
+
+
+def run_times(folder, name):
+    """Start and end of a run in UTC, from its setup file and its log."""
+    stamps = []
+    for path in (folder / ".spiceinit", folder / f"{name}.log"):
+        if not path.exists():
+            raise StudyError(f"missing {path}")
+        stamps.append(datetime.fromtimestamp(path.stat().st_mtime, timezone.utc))
+    return [stamp.strftime("%Y-%m-%d %H:%M:%S") for stamp in stamps]
 
 
 def core_figures(where, folder, log):
@@ -456,6 +520,26 @@ def device_count(text, top, multiplied=False):
     return count(top, ())
 
 
+def core_devices(deck, header):
+    """Simulated devices and transistors of the core instance xcore in a
+    deck, through the files it includes other than the model header."""
+    text = deck.read_text()
+    parts = []
+    for path in re.findall(r"^\.include\s+(\S+)", text, re.M | re.I):
+        if Path(path) == Path(header):
+            continue
+        if not Path(path).is_file():
+            raise StudyError(f"missing include {path}")
+        parts.append(Path(path).read_text())
+    parts.append(text)
+    joined = re.sub(r"\n\+", " ", "\n".join(parts))
+    tops = [line.split() for line in joined.splitlines() if line.split()[:1] == ["xcore"]]
+    if len(tops) != 1:
+        raise StudyError(f"{len(tops)} core instances in {deck.name}")
+    model = [word for word in tops[0] if "=" not in word][-1]
+    return device_count(joined, model), device_count(joined, model, multiplied=True)
+
+
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
@@ -467,10 +551,16 @@ def prepare(name, deck, corner, setting, snapshot, runs, variant=None):
     if variant is not None:
         netlist, core = variant_files(variant, snapshot, runs / name)
         where = spice.Corner(where.name, where.vdd, where.temp, where.header, netlist, runs)
-        text = core_deck(where, snapshot, setting).replace(
+        live = variant in LIVE_PARENTS
+        text = core_deck(where, snapshot, setting, live, lean=variant in LEAN).replace(
             str(snapshot / "cells" / "dll_core.spice"), str(core))
-        if variant == "current":
+        if live:
             text = text.replace(str(snapshot / "cells") + "/", str(runs / name) + "/")
+
+        # the lean core is written into the deck itself, so it is swapped there
+        if variant in LEAN:
+            for instance, lines in VARIANTS[variant].items():
+                text = swap_instance(text, instance, lines)
         if "xreg" in VARIANTS[variant]:
             text = "\n".join(line for line in text.splitlines()
                               if not line.startswith(".ic v(xcore.xreg.")) + "\n"
@@ -500,6 +590,10 @@ def measure_one(name, deck, corner, setting, where, timing, folder, log, variant
             found = EDGE_BENCHES[deck].measure(where, folder, name)
             figures = {key: found[key] for key in EDGE_LIMITS if key in found}
         result = {"name": name, "figures": figures, **usage(log)}
+        result["began"], result["ended"] = run_times(folder, name)
+        if deck == "core":
+            result["devices"], result["transistors"] = core_devices(folder / f"{name}.sp",
+                                                                    where.header)
     except (waves.WaveError, StudyError, ValueError) as error:
         result = {"name": name, "failed": f"measure: {error}"}
     result.update({"deck": deck, "corner": corner, "variant": variant,
@@ -617,15 +711,19 @@ def core_nanoseconds():
     return (loop.QUIET + t / 4 + loop.TEN_CYCLES * t) * 1e9
 
 
-# whole run made beside each variant; the TDC swap ran beside none
+# run made beside each variant, whole or lean; the TDC swap and the lean
+# repeat ran beside none
 BESIDE = {"bare_tdc": None, "bare_div8": "whole", "bare_codereg": "whole",
-          "cut": "whole_again", "current": "whole_again"}
+          "cut": "whole_again", "current": "whole_again", "lean": "whole_again",
+          "lean_again": None, "lean_bare_codereg": "lean_again",
+          "lean_bare_div8": "lean_again"}
 
 
 def cost_rows(done):
     """Rate (CPU s a simulated ns) of each whole run and of each variant, with
-    the share of the rate that the variant saved against the whole run made
-    beside it, or against the study run at the cost setting."""
+    the share of the rate that the variant saved against the run made beside
+    it. A variant of the whole deck without that run is compared with the
+    study run at the cost setting, and a lean swap with none."""
     study_run = done.get(name_of("core", "tt", COST_SETTING))
     rows = []
     for variant in VARIANTS:
@@ -640,12 +738,28 @@ def cost_rows(done):
         if BESIDE[variant] is None:
             rows.append((variant, rate, None))
             continue
-        base = done.get(f"cost_{BESIDE[variant]}", study_run)
+        base = done.get(f"cost_{BESIDE[variant]}")
+        if base is None and BESIDE[variant].startswith("whole"):
+            base = study_run
         if base is not None:
             rows.append((variant, rate, 1.0 - item["cpu_s"] / base["cpu_s"]))
     if study_run is not None:
         rows.insert(0, ("whole deck, study run", study_run["cpu_s"] / core_nanoseconds(), None))
     return rows
+
+
+def variant_moves(done):
+    """Moves of the timing figures of each variant against the run made
+    beside it, as (variant, moves). The supply power is left out,
+    because a swap changes it by design."""
+    found = []
+    for variant, base in BESIDE.items():
+        item, whole = done.get(f"cost_{variant}"), done.get(f"cost_{base}")
+        if base is None or item is None or whole is None:
+            continue
+        moves = shifts(whole["figures"], item["figures"])
+        found.append((variant, {key: move for key, move in moves.items() if key in TIMING}))
+    return found
 
 
 def table(runs):
@@ -668,9 +782,20 @@ def table(runs):
             verdict = "converged" if converged(moves) else "moves"
             print(f"{first:40s} {second:40s} {verdict:9s} " + ", ".join(
                 f"{key} {move:.3g} ({used:.2f})" for key, (move, used) in moves.items()))
-    print(f"\n# cost at {COST_SETTING.label()}: CPU s a simulated ns, and the share of the whole deck")
+    print(f"\n# cost at {COST_SETTING.label()}: CPU s a simulated ns, the share saved against "
+          "the run beside, devices, equations, iterations, points and run times (UTC)")
     for label, rate, share in cost_rows(done):
-        print(f"{label:40s} {rate:8.2f}" + ("" if share is None else f" {share:+.1%}"))
+        item = done.get(f"cost_{label}", {})
+        counts = " ".join(f"{item[key]:8.0f}" if key in item else f"{'':8s}"
+                          for key in ("devices", "equations", "iterations", "points"))
+        times = f"{item['began']} to {item['ended'][11:]}" if "began" in item else ""
+        print(f"{label:40s} {rate:8.2f} " + (f"{'':7s}" if share is None else f"{share:+7.1%}")
+              + f" {counts}  {times}")
+    print("\n# timing figures of each variant against the run beside it")
+    for variant, moves in variant_moves(done):
+        verdict = "same" if converged(moves) else "moves"
+        print(f"{variant:40s} {verdict:9s} " + ", ".join(
+            f"{key} {move:.3g} ({used:.2f})" for key, (move, used) in moves.items()))
 
 
 # ------------------------------------------------------------------------------
@@ -707,6 +832,9 @@ def main():
     parser.add_argument("--runs", type=Path, default=RUNS)
     parser.add_argument("--parallel", type=int, default=PARALLEL)
     args = parser.parse_args()
+
+    # decks include their run folder's files by absolute path
+    args.snapshot, args.runs = args.snapshot.resolve(), args.runs.resolve()
     if args.action == "snapshot":
         snapshot(args.snapshot, args.names or ["tt"])
         return 0

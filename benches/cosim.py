@@ -25,7 +25,7 @@ class CosimError(RuntimeError):
 PORT_BITS = {
     "pins_in": ([f"paddr{k}" for k in range(6)] + ["pwrite", "penable", "psel", "pclk",
                                                     "preset_high"]
-                + [f"q{k}" for k in range(11)] + ["early", "rst_n", "clk_ctrl"]),
+                + [f"q{k}" for k in range(11)] + ["early", "rst_n", "clk_ctrl", "presetn"]),
     "wdata_low_in": [f"pwdata{k}" for k in range(16)],
     "wdata_high_in": [f"pwdata{k}" for k in range(16, 32)],
     "test_in": [f"test_index{k}" for k in range(8)] + ["test_en"],
@@ -184,10 +184,22 @@ def bus_sources(vdd, writes=(), start=0.0, period=PCLK_PERIOD, edge=PCLK_EDGE):
     return lines
 
 
-def pclk_source(vdd, period=PCLK_PERIOD, edge=PCLK_EDGE):
-    """Bus clock from a bench source through a kit buffer; first rise at period / 2."""
-    return [f"vpclk pclk_source 0 pulse(0 {vdd} {period / 2:.4e} {edge:.3e} {edge:.3e} "
-            f"{period / 2 - edge:.4e} {period:.4e})",
+def pclk_source(vdd, period=PCLK_PERIOD, edge=PCLK_EDGE, cycles=None):
+    """Bus clock from a bench source through a kit buffer; first rise at
+    period / 2, and low after `cycles` periods if given."""
+    if cycles is None:
+        source = (f"pulse(0 {vdd} {period / 2:.4e} {edge:.3e} {edge:.3e} "
+                  f"{period / 2 - edge:.4e} {period:.4e})")
+    else:
+        if cycles < 1:
+            raise CosimError(f"pclk for {cycles} cycles")
+        points = ["0 0"]
+        for cycle in range(int(cycles)):
+            rise = period / 2 + cycle * period
+            points += [f"{rise:.4e} 0", f"{rise + edge:.4e} {vdd}",
+                       f"{rise + period / 2:.4e} {vdd}", f"{rise + period / 2 + edge:.4e} 0"]
+        source = f"pwl({' '.join(points)})"
+    return [f"vpclk pclk_source 0 {source}",
             "xbpclk pclk_source 0 0 vpwr vpwr pclk sky130_fd_sc_hd__buf_1"]
 
 
@@ -203,22 +215,43 @@ CORE_DRIVEN = {**{f"c{k}": f"d{k}" for k in range(9)},
                "upd": "upd", "tdc_en": "tdc_en"}
 
 
-def logic_block(vdd, preset_high, writes=(), write_start=0.0, library=LIBRARY, header=HEADER):
+def presetn_source(vdd, period=PCLK_PERIOD, edge=PCLK_EDGE):
+    """APB reset, released a quarter of a pclk period after the start."""
+    return [f"vpresetn presetn 0 pwl(0 0 {period / 4:.4e} 0 {period / 4 + edge:.4e} {vdd})"]
+
+
+def first_write(period=PCLK_PERIOD):
+    """Earliest start of a register write: the falling pclk edge after the
+    two rising edges that release the register reset."""
+    return 2 * period
+
+
+def logic_block(vdd, preset_high, writes=(), write_start=None, library=LIBRARY, header=HEADER,
+                pclk_period=PCLK_PERIOD, pclk_cycles=None):
     """Deck lines of dll_logic in d_cosim around dll_core.
 
     Every output pin is bridged onto a node logic_<pin> for the benches to
     read, and the code, upd and tdc_en lines reach dll_core through kit
-    buffers. pclk runs from the start. `writes` are (address, data) register
-    writes made from `write_start`. The deck defines vdd and the supply vpwr."""
+    buffers. pclk runs from the start and presetn rises in its first period.
+    `writes` are (address, data) register writes made from `write_start`,
+    by default the first slot after the register reset. With `pclk_cycles`
+    the bus clock stops after that many periods. The deck defines vdd and
+    the supply vpwr."""
     if not Path(library).is_file():
         raise CosimError(f"missing {library}: run make cosim first")
+    if write_start is None:
+        write_start = first_write(pclk_period)
+    if writes and write_start < first_write(pclk_period) - 1e-15:
+        raise CosimError(f"register writes from {write_start:.3e} s start before the "
+                         "register reset ends")
     _, pins_out = pin_order(read_ports(header))
-    inputs = dict(CORE_INPUTS, preset_high="preset_high", pclk="pclk")
+    inputs = dict(CORE_INPUTS, preset_high="preset_high", pclk="pclk", presetn="presetn")
     inputs.update({pin: f"bus_{pin}" for pin in BUS_PINS})
     lines = ["* logic, co-simulated",
              f"vpreset preset_high 0 {vdd * int(bool(preset_high))}"]
-    lines += pclk_source(vdd)
-    lines += bus_sources(vdd, writes, write_start)
+    lines += presetn_source(vdd, pclk_period)
+    lines += pclk_source(vdd, pclk_period, cycles=pclk_cycles)
+    lines += bus_sources(vdd, writes, write_start, pclk_period)
     lines.append(cosim_block(library, header, inputs,
                              {pin: f"logic_{pin}" for pin in pins_out}).rstrip())
     lines.append("* logic output drivers into the analog top")

@@ -22,7 +22,7 @@ ain [pwdata15 pwdata14 pwdata13 pwdata12 pwdata11 pwdata10 pwdata9 pwdata8 pwdat
 +    pwdata31 pwdata30 pwdata29 pwdata28 pwdata27 pwdata26 pwdata25 pwdata24 pwdata23 pwdata22 pwdata21
 +    pwdata20 pwdata19 pwdata18 pwdata17 pwdata16
 +    test_en test_index7 test_index6 test_index5 test_index4 test_index3 test_index2 test_index1 test_index0
-+    clk_ctrl rst_n early q10 q9 q8 q7 q6 q5 q4 q3
++    presetn clk_ctrl rst_n early q10 q9 q8 q7 q6 q5 q4 q3
 +    q2 q1 q0 preset_high pclk psel penable pwrite paddr5 paddr4 paddr3
 +    paddr2 paddr1 paddr0]
 +   [d_pwdata15 d_pwdata14 d_pwdata13 d_pwdata12 d_pwdata11 d_pwdata10 d_pwdata9 d_pwdata8 d_pwdata7 d_pwdata6 d_pwdata5
@@ -30,7 +30,7 @@ ain [pwdata15 pwdata14 pwdata13 pwdata12 pwdata11 pwdata10 pwdata9 pwdata8 pwdat
 +    d_pwdata31 d_pwdata30 d_pwdata29 d_pwdata28 d_pwdata27 d_pwdata26 d_pwdata25 d_pwdata24 d_pwdata23 d_pwdata22 d_pwdata21
 +    d_pwdata20 d_pwdata19 d_pwdata18 d_pwdata17 d_pwdata16
 +    d_test_en d_test_index7 d_test_index6 d_test_index5 d_test_index4 d_test_index3 d_test_index2 d_test_index1 d_test_index0
-+    d_clk_ctrl d_rst_n d_early d_q10 d_q9 d_q8 d_q7 d_q6 d_q5 d_q4 d_q3
++    d_presetn d_clk_ctrl d_rst_n d_early d_q10 d_q9 d_q8 d_q7 d_q6 d_q5 d_q4 d_q3
 +    d_q2 d_q1 d_q0 d_preset_high d_pclk d_psel d_penable d_pwrite d_paddr5 d_paddr4 d_paddr3
 +    d_paddr2 d_paddr1 d_paddr0]
 +   bridge_in
@@ -44,7 +44,7 @@ actrl [d_pwdata15 d_pwdata14 d_pwdata13 d_pwdata12 d_pwdata11 d_pwdata10 d_pwdat
 +      d_pwdata31 d_pwdata30 d_pwdata29 d_pwdata28 d_pwdata27 d_pwdata26 d_pwdata25 d_pwdata24 d_pwdata23 d_pwdata22 d_pwdata21
 +      d_pwdata20 d_pwdata19 d_pwdata18 d_pwdata17 d_pwdata16
 +      d_test_en d_test_index7 d_test_index6 d_test_index5 d_test_index4 d_test_index3 d_test_index2 d_test_index1 d_test_index0
-+      d_clk_ctrl d_rst_n d_early d_q10 d_q9 d_q8 d_q7 d_q6 d_q5 d_q4 d_q3
++      d_presetn d_clk_ctrl d_rst_n d_early d_q10 d_q9 d_q8 d_q7 d_q6 d_q5 d_q4 d_q3
 +      d_q2 d_q1 d_q0 d_preset_high d_pclk d_psel d_penable d_pwrite d_paddr5 d_paddr4 d_paddr3
 +      d_paddr2 d_paddr1 d_paddr0]
 +     [d_lock d_line_en d_tdc_en d_upd d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2

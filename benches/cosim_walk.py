@@ -155,7 +155,7 @@ def schedule():
         steps.append((drive, echo))
 
     # start-up through the co-simulated logic
-    held = {"preset_high": 1, "q0": 1, "q1": 1, "q2": 1, "early": 1}
+    held = {"presetn": 1, "preset_high": 1, "q0": 1, "q1": 1, "q2": 1, "early": 1}
     reset = logic_outputs(**SEQUENCE[0])
     steps.append((dict(held), reset))
     steps.append((dict(held, rst_n=1), reset))

@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import cost  # noqa: E402
 import spice  # noqa: E402
 import waves  # noqa: E402
 
@@ -14,9 +15,10 @@ RATIO = 8
 EDGE = 80e-12
 CLOCKS_MHZ = (533, 400)
 
-# rst_n levels by clock period, released once with clk low and once with clk high
-RESET_PLAN = ((0.0, 0.0), (3.25, 1.0), (100.0, 0.0), (110.75, 1.0))
-STOP_PERIODS = 190
+# rst_n levels by clock period, released once with clk low and once with clk
+# high, each release followed by five control periods
+RESET_PLAN = ((0.0, 0.0), (3.25, 1.0), (44.0, 0.0), (54.75, 1.0))
+STOP_PERIODS = 96
 FIRST_EDGE_LIMIT = 9
 SPAN_TOLERANCE = 0.02
 
@@ -115,6 +117,7 @@ cwire  clk_ctrl 0 20f
 {spice.tran(stop)}
 .control
 run
+{cost.RUSAGE}
 wrdata {name}.txt v(clk) v(rst_n) v(clk_ctrl)
 .endc
 """
@@ -140,6 +143,7 @@ def measure(where, folder, name):
 
 def main():
     where = spice.corner()
+    meter = cost.Meter()
     runs = []
     for mhz in CLOCKS_MHZ:
         name = f"div8_{mhz}"
@@ -150,7 +154,7 @@ def main():
     ratios = []
     errors = 0
     for mhz, name, process, folder in runs:
-        spice.finish(process, folder, name)
+        meter.add(spice.finish(process, folder, name))
         ratio, count, rise_delay, fall_delay = measure(where, folder, name)
         figures[f"ratio_{mhz}"] = ratio
         figures[f"errors_{mhz}"] = count
@@ -160,6 +164,7 @@ def main():
         errors += count
 
     worst = max(ratios, key=lambda value: abs(value - RATIO))
+    print(meter.line())
     spice.report({"ratio": worst, "errors": errors, **figures})
 
 

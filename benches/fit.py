@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # fit.py : analog model of the loop fitted at one corner
 # ------------------------------------------------------------------------------
+import contextlib
 import csv
 import dataclasses
 import re
@@ -23,6 +24,7 @@ from model.loop import Loop  # noqa: E402
 sys.path.insert(0, str(ROOT / "benches"))
 import bbpd  # noqa: E402
 import cell  # noqa: E402
+import cost  # noqa: E402
 import div8  # noqa: E402
 import loop  # noqa: E402
 import spice  # noqa: E402
@@ -34,21 +36,27 @@ MHZ = 533
 STEP_MHZ = 493
 PERIOD = 1e-6 / MHZ
 
-# cell deck: every coarse code at these fine codes
+# cell deck: the coarse codes of the anchors and of the loop's range at these
+# fine codes (cell_rows)
 CELL_FINE = (0, 16, 31)
-CELL_PLAN = [(coarse, fine) for coarse in range(COARSE_CODES) for fine in CELL_FINE]
 
-# first core run: the TDC pass at the two anchor codes of the line. The
-# kit flops of the one-shot come out of the quiet start set, so two CLK0
-# edges with tdc_en low clear them before the pass, and the run ends once
-# the replica edge has passed every tap up to TDC_SPAN.
+# first core run: the TDC pass and the two anchor codes of the line, each
+# held for two cycles. The run ends once the replica edge has passed every
+# tap up to TDC_SPAN.
 ANCHORS = ((1, 16), (4, 16))
+ANCHOR_CYCLES = 2
 ANCHOR_QUIET = 6e-9
 
 # The long anchor code holds the first edge in the line past the middle of
 # the next period, so the short one goes onto the d lines later.
 ANCHOR_CHANGE = 0.75
-TDC_CLEAR = 2
+
+# The kit flops of the one-shot come out of the quiet start set and send a
+# high level into the replica until the first CLK0 edge clears them. At
+# ss_hot that level left tap 10 5.9 ns after that edge, later than the
+# capture of a pass launched on the third edge (a bubble), so the pass
+# launches on the fourth edge and captures on the fifth, 7.5 ns after it.
+TDC_CLEAR = 3
 TDC_SPAN = 3.6e-9
 
 # second core run: one code a reference cycle over the walk from the 533 MHz
@@ -56,6 +64,23 @@ TDC_SPAN = 3.6e-9
 WALK_QUIET = 4.5e-9
 WALK_MARGIN = 1
 REST = 1.5e-9
+
+# Setup probes of the tap boundaries: the tdc bench sweeps the D edge from
+# -300 to +200 ps against the sample source, and its latches turn near
+# +50 ps at tt, so the fit sweeps a window 100 ps either side of that.
+SETUP_OFFSETS = (-50e-12, 150e-12)
+
+# divider deck: the release at 3.25 periods and four whole control periods
+DIVIDER_PERIODS = 40
+
+# frequencies of the model bench, which runs without a walk
+MODEL_MHZ = (400, 533)
+
+# Cells that take a new code on the edge at which the registers sample it,
+# for a fit without a walk. The walk measured these at every corner with the
+# line near one period; the anchor run cannot, because its long code holds
+# the line near two periods at ss_hot.
+NEW_CELLS = (2, 3, 4)
 
 # a code measured held and from its first edges must agree this well
 AGREE = 2e-12
@@ -75,27 +100,67 @@ class FitError(waves.WaveError):
 # Solver settings of the block decks
 # ------------------------------------------------------------------------------
 
-def retime(text):
+def retime(text, max_step=None, stop=None):
     """A block deck moved onto the project's solver settings: its one .tran
-    line and any .options line that sets the method are replaced."""
+    line and any .options line that sets the method are replaced, the run
+    ends at `stop` when given, and ngspice reports its analysis time."""
     lines = text.splitlines()
     trans = [k for k, line in enumerate(lines) if line.strip().lower().startswith(".tran")]
     if len(trans) != 1:
         raise FitError(f"a block deck holds {len(trans)} .tran lines, not one")
     words = lines[trans[0]].split()
     try:
-        stop = float(words[2])
+        length = float(words[2])
     except (IndexError, ValueError):
         raise FitError(f"unparsed .tran line {lines[trans[0]]!r}") from None
-    lines[trans[0]] = spice.tran(stop)
+    lines[trans[0]] = spice.tran(length if stop is None else stop, max_step)
     kept = [line for line in lines if not re.match(r"\s*\.options?\s.*\bmethod\s*=", line, re.I)]
-    kept.insert(kept.index(spice.tran(stop)), spice.OPTIONS)
+    kept.insert(kept.index(lines[trans[0]]), spice.OPTIONS)
+    if not any(line.strip().lower().startswith("rusage") for line in kept):
+        runs = [k for k, line in enumerate(kept) if line.strip().lower() == "run"]
+        if len(runs) != 1:
+            raise FitError(f"a block deck holds {len(runs)} run lines, not one")
+        kept.insert(runs[0] + 1, cost.RUSAGE)
     return "\n".join(kept)
 
 
 # ------------------------------------------------------------------------------
 # Core decks
 # ------------------------------------------------------------------------------
+
+# TDC clock pins on clk0_aux, which stay when the idle TDC leaves a deck
+TDC_CLOCK_LOAD = (
+    "* clock pins of the TDC one-shot, the only load of the idle TDC on clk0_aux\n"
+    "xtdc_launch clk0_aux vss vss vss vcc vcc tdc_launch sky130_fd_sc_hd__dfxtp_1\n"
+    "xtdc_strobe clk0_aux vss vss vss vcc vcc tdc_strobe sky130_fd_sc_hd__dfxtp_1")
+
+
+def preset_missed(log):
+    """Fails a core run whose log shows an initial condition that found no node."""
+    try:
+        return loop.preset_missed(log)
+    except loop.loopmeasure.MeasureError as error:
+        raise FitError(str(error)) from error
+
+
+def lean_core(text):
+    """dll_core as dll_core_lean, with the TDC left out but its clock pins
+    kept, for decks that hold tdc_en low and read no TDC output.
+
+    The TDC is a third of the core's devices and, with tdc_en low, only its
+    two one-shot flops see a clock. The q ports go with it."""
+    joined = re.sub(r"\n\+", " ", text)
+    lines = joined.splitlines()
+    tdc = [k for k, line in enumerate(lines) if re.match(r"\s*xtdc\s+clk0_aux\s", line)]
+    heads = [k for k, line in enumerate(lines) if re.match(r"\s*\.subckt\s+dll_core\s", line, re.I)]
+    if len(tdc) != 1 or len(heads) != 1 or not lines[tdc[0]].split()[-1] == "dll_tdc":
+        raise FitError("dll_core does not hold one dll_tdc instance on clk0_aux")
+    words = lines[heads[0]].split()
+    words[1] = "dll_core_lean"
+    lines[heads[0]] = " ".join(word for word in words if not re.fullmatch(r"q\d+", word))
+    lines[tdc[0]] = TDC_CLOCK_LOAD
+    lines = [line.replace(".ends dll_core", ".ends dll_core_lean") for line in lines]
+    return "\n".join(lines)
 
 def code_source(index, points, vdd):
     """PWL of code line d<index> from (time, code) steps."""
@@ -110,13 +175,14 @@ def code_source(index, points, vdd):
     return f"pwl({' '.join(text)})"
 
 
-def core_deck(where, name, codes, quiet, stop_after, tdc_pass, change=0.5):
+def core_deck(where, name, codes, quiet, stop_after, tdc_pass, change=0.5, max_step=None):
     """dll_core at 533 MHz, one code a reference cycle through the code
     registers, codes[0] held from the start.
 
     Code k goes onto the d lines `change` of a period after CLK0 edge k - 1,
     so the code registers take it at CLK0 edge k. stop_after is the time
-    after the first reference edge at which the run ends."""
+    after the first reference edge at which the run ends. Without the TDC
+    pass the deck holds the core without its TDC (lean_core)."""
     t = PERIOD
     vdd = where.vdd
     first = quiet + t / 4
@@ -151,18 +217,24 @@ def core_deck(where, name, codes, quiet, stop_after, tdc_pass, change=0.5):
         probes += ["v(xcore.clk0_aux)", "v(tdc_en)", "v(xcore.xtdc.start)",
                    "v(xcore.xtdc.sample)"]
         probes += [f"v(xcore.xtdc.tap{j})" for j in range(TAPS)] + [f"v(q{j})" for j in range(TAPS)]
-    body += ["",
-             f"xcore pad {d_ports} upd tdc_en rst_n early clk {q_ports} clk0_o clk90_o "
-             "vpwr vdd_line 0 dll_core",
+    if tdc_pass:
+        core = [f"xcore pad {d_ports} upd tdc_en rst_n early clk {q_ports} clk0_o clk90_o "
+                "vpwr vdd_line 0 dll_core"]
+    else:
+        core = [lean_core((spice.ROOT / "cells" / "dll_core.spice").read_text()), "",
+                f"xcore pad {d_ports} upd tdc_en rst_n early clk clk0_o clk90_o "
+                "vpwr vdd_line 0 dll_core_lean"]
+    body += [""] + core + [
              "* capture flop input of the logic on early and its clock, estimate",
              "cearly early 0 5f",
              "cclk clk 0 5f",
              "",
              spice.OPTIONS,
              ".save " + " ".join(probes),
-             spice.tran(first + stop_after, uic=True),
+             spice.tran(first + stop_after, max_step, uic=True),
              ".control",
              "run",
+             cost.RUSAGE,
              f"wrdata {name}.txt " + " ".join(probes),
              "quit",
              ".endc"]
@@ -362,6 +434,32 @@ def detector_from(dts, bits):
 
 
 # ------------------------------------------------------------------------------
+# Setup time of the sampling latch
+# ------------------------------------------------------------------------------
+
+@contextlib.contextmanager
+def setup_window(window=SETUP_OFFSETS):
+    """The tdc bench's setup probes over a narrower sweep. Both its deck and
+    its reading take the sweep from tdc.PROBE_OFFSETS."""
+    kept = tdc.PROBE_OFFSETS
+    tdc.PROBE_OFFSETS = window
+    try:
+        yield
+    finally:
+        tdc.PROBE_OFFSETS = kept
+
+
+def setup_deck(where, max_step=None):
+    with setup_window():
+        return tdc.setup_deck(where, max_step)
+
+
+def read_setup(table, vdd):
+    with setup_window():
+        return tdc.read_setup(table, vdd)
+
+
+# ------------------------------------------------------------------------------
 # TDC pass inside the core
 # ------------------------------------------------------------------------------
 
@@ -419,6 +517,54 @@ def predicted_word(bounds, period):
 # Line table and walk
 # ------------------------------------------------------------------------------
 
+def tdc_code_at(bounds, period):
+    """Highest tap whose boundary is shorter than the period (-1 for none)."""
+    below = np.nonzero(np.asarray(bounds) < period)[0]
+    return int(below[-1]) if below.size else -1
+
+
+def cell_rows(bounds, low_mhz=400, high_mhz=MHZ):
+    """Coarse codes whose cells the fit measures: those of the anchors, and
+    one either side of the TDC codes from low_mhz to high_mhz, which hold
+    every lock and carry of a loop run over that range."""
+    high = tdc_code_at(bounds, 1e-6 / high_mhz)
+    low = tdc_code_at(bounds, 1e-6 / low_mhz)
+    if high < 0 or low < high:
+        raise FitError(f"TDC codes {high} at {high_mhz} MHz and {low} at {low_mhz} MHz")
+    rows = {coarse for coarse, _ in ANCHORS}
+    rows |= set(range(max(high - 1, 0), min(low + 1, COARSE_CODES - 1) + 1))
+    return sorted(rows)
+
+
+def fill_rows(cells):
+    """Cell delays at every coarse code from those of the measured rows.
+
+    A row between measured rows is interpolated, and one outside them is
+    extrapolated by the mean coarse step of the measured rows at the same
+    fine code. Such rows only stand where the loop does not act on the line
+    (the preset codes before the TDC pass), so the model runs through them."""
+    filled = {}
+    for edge, table in cells.items():
+        rows = sorted({coarse for coarse, _ in table})
+        if len(rows) < 2:
+            raise FitError("the cell table needs two coarse codes or more")
+        filled[edge] = dict(table)
+        for fine in CELL_FINE:
+            values = np.array([table[(coarse, fine)] for coarse in rows])
+            step = (values[-1] - values[0]) / (rows[-1] - rows[0])
+            for coarse in range(COARSE_CODES):
+                if coarse in rows:
+                    continue
+                if rows[0] < coarse < rows[-1]:
+                    value = np.interp(coarse, rows, values)
+                elif coarse < rows[0]:
+                    value = values[0] - (rows[0] - coarse) * step
+                else:
+                    value = values[-1] + (coarse - rows[-1]) * step
+                filled[edge][(coarse, fine)] = float(value)
+    return filled
+
+
 def line_tables(cells, offset, slope, measured):
     """Rising and falling line tables, 10 x 32 (s): four cells mapped onto
     the line, with the codes measured in the core in place."""
@@ -434,16 +580,17 @@ def line_tables(cells, offset, slope, measured):
     return tables
 
 
-def walk_codes(analog, fpc, margin=WALK_MARGIN):
-    """Codes the model walks from lock at 533 MHz to lock at 493 MHz, with
-    `margin` fine codes either side of each, in order of line delay."""
+def walk_codes(analog, fpc, walk=(MHZ, STEP_MHZ), margin=WALK_MARGIN):
+    """Codes the model walks from lock at walk[0] MHz to lock at walk[1] MHz,
+    with `margin` fine codes either side of each, in order of line delay."""
+    start, end = walk
     control = Control()
-    run = Loop(analog, control, lambda n: PERIOD if n < 1024 else 1e-6 / STEP_MHZ)
+    run = Loop(analog, control, lambda n: 1e-6 / start if n < 1024 else 1e-6 / end)
     control.write("fpc", fpc)
     run.run(1024 + 768)
     walked = {(cycle.coarse, cycle.fine) for cycle in run.cycles[768:]}
     if not any(cycle.lock for cycle in run.cycles[900:1024]):
-        raise FitError("the model from the anchor fit does not lock at 533 MHz")
+        raise FitError(f"the model from the anchor fit does not lock at {start} MHz")
     codes = set(walked)
     for coarse, fine in walked:
         for step in range(-margin, margin + 1):
@@ -480,36 +627,25 @@ def cpu_seconds(since):
     return (now.ru_utime + now.ru_stime) - (since.ru_utime + since.ru_stime)
 
 
-def run_cost(folder, name):
-    """Wall time of one ngspice run, from its deck and log files (s)."""
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    return log.stat().st_mtime - deck.stat().st_mtime
-
-
-def read_cells(folders, where, plan, starts, stop):
-    table = waves.read_table(folders["fit_cells"] / "cell.txt")
-    return cell_table(table, where.vdd, plan, starts, stop)
-
-
 def write_cells(path, cells):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["coarse", "fine", "rise_ps", "fall_ps"])
-        for code in CELL_PLAN:
+        for code in sorted(cells["rise"]):
             writer.writerow([code[0], code[1], f"{cells['rise'][code] * 1e12:.2f}",
                              f"{cells['fall'][code] * 1e12:.2f}"])
 
 
-def write_line(path, analog, measured):
+def write_line(path, analog, measured, rows):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["coarse", "fine", "rise_ps", "fall_ps", "source"])
         for coarse in range(COARSE_CODES):
             for fine in range(FINE_CODES):
+                source = ("core" if (coarse, fine) in measured else
+                          "cells" if coarse in rows else "filled")
                 writer.writerow([coarse, fine, f"{analog.rise[coarse, fine] * 1e12:.2f}",
-                                 f"{analog.fall[coarse, fine] * 1e12:.2f}",
-                                 "core" if (coarse, fine) in measured else "cells"])
+                                 f"{analog.fall[coarse, fine] * 1e12:.2f}", source])
 
 
 def in_core_decisions(table, vdd, first, offset, sign):
@@ -524,9 +660,15 @@ def in_core_decisions(table, vdd, first, offset, sign):
     return int(np.count_nonzero(judged & (bits != expected))), int(np.count_nonzero(judged))
 
 
-def fit(where):
+def fit(where, walk=(MHZ, STEP_MHZ), max_step=None):
     """Analog model of the loop at the corner of `where`, from transistor
-    runs of the blocks and of dll_core; files go to where.folder / fit."""
+    runs of the blocks and of dll_core; files go to where.folder / fit.
+
+    walk is None for no walk in dll_core, or a pair of frequencies in MHz:
+    the walk then measures every code that the model walks from the lock at
+    the first to the lock at the second, one fine code either side. Every
+    deck runs at max_step, spice.MAX_STEP by default."""
+    max_step = spice.MAX_STEP if max_step is None else max_step
     folder = where.folder / "fit"
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
@@ -537,45 +679,45 @@ def fit(where):
     # ------------------------------------------------------------------
     # Block decks and the TDC pass in the core, in parallel
     # ------------------------------------------------------------------
-    plan, starts, stop, body = cell.build(here, CELL_PLAN)
-    anchor_codes = held([ANCHORS[1], ANCHORS[0]], TDC_CLEAR)
+    anchor_codes = held([ANCHORS[1], ANCHORS[0]], ANCHOR_CYCLES)
     estimates = {code: expected_line(here, *code) for code in anchor_codes}
-    anchor_stop = max(run_length(anchor_codes, estimates), TDC_CLEAR * PERIOD + TDC_SPAN)
+    # The TDC outputs are read 0.9 periods after the capture edge, which
+    # the receiver delays past its reference edge.
+    anchor_stop = max(run_length(anchor_codes, estimates), TDC_CLEAR * PERIOD + TDC_SPAN,
+                      (TDC_CLEAR + 2) * PERIOD)
     jobs = {
         "fit_anchor": core_deck(here, "fit_anchor", anchor_codes, ANCHOR_QUIET, anchor_stop,
-                                tdc_pass=True, change=ANCHOR_CHANGE),
-        "fit_cells": retime(spice.deck(here, "* delay cell over the fit codes", body,
-                                       parents=["dll_cell"])),
+                                tdc_pass=True, change=ANCHOR_CHANGE, max_step=max_step),
         "fit_div": retime(spice.deck(here, "* divider at 533 MHz",
-                                     div8.body(here, MHZ, "fit_div"))),
+                                     div8.body(here, MHZ, "fit_div")), max_step,
+                          stop=DIVIDER_PERIODS * PERIOD),
         "fit_detector": retime(spice.deck(here, "* detector sweep",
-                                          bbpd.body(here, "fit_detector"))),
-        "fit_setup": retime(tdc.setup_deck(here)),
+                                          bbpd.body(here, "fit_detector")), max_step),
+        "fit_setup": setup_deck(here, max_step),
     }
     sizes = {"fit_anchor": spice.CORE_GB}
     runs = spice.run_jobs(here, jobs, sizes, limit=PARALLEL)
+    preset_missed(runs["fit_anchor"][1])
     folders = {name: run_folder for name, (run_folder, _) in runs.items()}
-    costs = {name: run_cost(folders[name], name) for name in jobs}
+    costs = {name: cost.analysis_seconds(log) for name, (_, log) in runs.items()}
 
-    cells = read_cells(folders, here, plan, starts, stop)
-    write_cells(folder / "cells.csv", cells)
     ratio, errors, rise_delay, fall_delay = div8.measure(here, folders["fit_div"], "fit_div")
     if errors:
         raise FitError(f"the divider made {errors} errors at 533 MHz")
     table = waves.read_table(folders["fit_detector"] / "fit_detector.txt")
     offset, sign, early_delay = detector(table, here.vdd)
-    setup = tdc.read_setup(waves.read_table(folders["fit_setup"] / "setup.txt"), here.vdd)
+    setup = read_setup(waves.read_table(folders["fit_setup"] / "setup.txt"), here.vdd)
 
     anchor_table = waves.read_table(folders["fit_anchor"] / "fit_anchor.txt")
     first = ANCHOR_QUIET + PERIOD / 4
-    anchors = walk_delays(cell_edges(anchor_table, here.vdd, len(anchor_codes), first),
-                          anchor_codes)
+    anchor_edges = cell_edges(anchor_table, here.vdd, len(anchor_codes), first)
+    anchors = walk_delays(anchor_edges, anchor_codes)
     passed = tdc_pass(anchor_table, here.vdd, setup, after=first - PERIOD)
     if passed["bubbles"]:
         raise FitError(f"the TDC pass in the core read a bubble: {passed['bits']}")
 
     # ------------------------------------------------------------------
-    # Provisional model from the anchors, then the walk in the core
+    # Tap boundaries, held to the word that the core captured
     # ------------------------------------------------------------------
     bounds = passed["bounds"].copy()
     for j, bit in enumerate(passed["bits"]):
@@ -584,6 +726,22 @@ def fit(where):
         if not bit and bounds[j] <= PERIOD:
             bounds[j] = PERIOD + 0.1e-12
     adjusted = int(np.count_nonzero(bounds != passed["bounds"]))
+
+    # ------------------------------------------------------------------
+    # Cells at the coarse codes that the TDC codes call for
+    # ------------------------------------------------------------------
+    rows = cell_rows(bounds, *((MODEL_MHZ[0], MODEL_MHZ[-1]) if walk is None else
+                               (min(walk), max(walk))))
+    plan, starts, stop, body = cell.build(here, [(coarse, fine) for coarse in rows
+                                                 for fine in CELL_FINE])
+    cell_deck = retime(spice.deck(here, "* delay cell over the fit codes", body,
+                                  parents=["dll_cell"]), max_step)
+    run_folder, log = spice.simulate(here, "fit_cells", cell_deck, gigabytes=cell.CELL_GB)
+    costs["fit_cells"] = cost.analysis_seconds(log)
+    measured_cells = cell_table(waves.read_table(run_folder / "cell.txt"), here.vdd, plan,
+                                starts, stop)
+    write_cells(folder / "cells.csv", measured_cells)
+    cells = fill_rows(measured_cells)
 
     def model(measured):
         cell_rows = {}
@@ -597,23 +755,35 @@ def fit(where):
                       divider_delay=rise_delay, divider_fall_delay=fall_delay,
                       early_delay=early_delay, new_cells=(3, 4)), (line_offset, slope)
 
+    # ------------------------------------------------------------------
+    # Walk in the core, planned on a model from the anchors
+    # ------------------------------------------------------------------
     # The walk is planned on a detector of the right sign, so a crossed
     # detector is still fitted over the codes where the loop should lock.
-    provisional, _ = model(anchors)
-    planning = dataclasses.replace(provisional, detector_sign=1)
-    edges = fpc_rule.boundaries(planning, PERIOD)
-    walk_fpc = fpc_rule.best_fpc([planning] * len(edges), edges) if edges else FPC_RESET
-    codes = walk_plan(walk_codes(planning, walk_fpc))
-    walk_stop = run_length(codes, {code: provisional.line_delay(*code) for code in codes})
-    walk_deck = core_deck(here, "fit_walk", codes, WALK_QUIET, walk_stop, tdc_pass=False)
-    run_folder, _ = spice.simulate(here, "fit_walk", walk_deck, gigabytes=spice.CORE_GB)
-    costs["fit_walk"] = run_cost(run_folder, "fit_walk")
-    walk_table = waves.read_table(run_folder / "fit_walk.txt")
-    first = WALK_QUIET + PERIOD / 4
-    walk_edges = cell_edges(walk_table, here.vdd, len(codes), first)
-    updated = new_cells(walk_edges, codes)
-    measured = walk_delays(walk_edges, codes, updated)
-    wrong, judged = in_core_decisions(walk_table, here.vdd, first, offset, sign)
+    measured, walk_fpc = {}, None
+    if walk is None:
+        # The anchor codes hold the line far from one period, where no
+        # detector decision is near its offset, so none is judged.
+        updated = NEW_CELLS
+        wrong, judged = None, None
+    else:
+        provisional, _ = model(anchors)
+        planning = dataclasses.replace(provisional, detector_sign=1)
+        edges = fpc_rule.boundaries(planning, PERIOD)
+        walk_fpc = fpc_rule.best_fpc([planning] * len(edges), edges) if edges else FPC_RESET
+        codes = walk_plan(walk_codes(planning, walk_fpc, walk))
+        walk_stop = run_length(codes, {code: provisional.line_delay(*code) for code in codes})
+        walk_deck = core_deck(here, "fit_walk", codes, WALK_QUIET, walk_stop, tdc_pass=False,
+                              max_step=max_step)
+        run_folder, log = spice.simulate(here, "fit_walk", walk_deck, gigabytes=spice.CORE_GB)
+        preset_missed(log)
+        costs["fit_walk"] = cost.analysis_seconds(log)
+        walk_table = waves.read_table(run_folder / "fit_walk.txt")
+        first = WALK_QUIET + PERIOD / 4
+        walk_edges = cell_edges(walk_table, here.vdd, len(codes), first)
+        updated = new_cells(walk_edges, codes)
+        measured = walk_delays(walk_edges, codes, updated)
+        wrong, judged = in_core_decisions(walk_table, here.vdd, first, offset, sign)
 
     # ------------------------------------------------------------------
     # Final model
@@ -623,7 +793,7 @@ def fit(where):
     analog, (line_offset, slope) = model(both)
     analog.new_cells = updated
     replica = {j: float(bounds[j] - analog.line_delay(j, 0))
-               for j in range(min(COARSE_CODES, passed["reached"]))}
+               for j in rows if j < passed["reached"]}
     code_533 = passed["code"]
     analog.notes = {
         "tdc_word_533": passed["word"],
@@ -636,7 +806,11 @@ def fit(where):
         "line_slope": float(slope),
         "anchors_s": {f"{c}/{f}": d for (c, f), d in anchors.items()},
         "walk_s": {f"{c}/{f}": d for (c, f), d in measured.items()},
+        "cell_rows": rows,
         "walk_fpc": walk_fpc,
+        "new_cells_measured": walk is not None,
+        "walk_mhz": None if walk is None else list(walk),
+        "max_step_s": max_step,
         "divider_ratio": ratio,
         "in_core_decisions_judged": judged,
         "in_core_decisions_wrong": wrong,
@@ -646,5 +820,5 @@ def fit(where):
         "wall_seconds": time.monotonic() - began,
     }
     analog.to_json(folder / "fit.json", header=f"benches/fit.py at {here.name}")
-    write_line(folder / "line.csv", analog, both)
+    write_line(folder / "line.csv", analog, both, rows)
     return analog

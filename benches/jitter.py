@@ -8,21 +8,28 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import cell  # noqa: E402
+import cost  # noqa: E402
 import line  # noqa: E402
 import spice  # noqa: E402
 import waves  # noqa: E402
 
 FREQUENCY = 533e6
 EDGE = 60e-12
-WARM_CYCLES = 3
-REFERENCE_CYCLES = 3
+# The reference cycles of the first runs agreed within 0.02 ps against kick
+# shifts of 0.03 to 0.45 ps, so two of each are enough.
+WARM_CYCLES = 2
+REFERENCE_CYCLES = 2
+SEARCH_SPAN = 1
 
-# charge kicks: a current pulse of 2 ps edges and 4 ps top, 0.12 fC in all
+# Charge kicks: a current pulse of 2 ps edges and 4 ps top, 0.12 fC in all,
+# one a node at mid-swing. Kicks at 30 and 70 % of each swing need twice the
+# cycles, which is over the bench's budget (doc/notes/jitter.rst).
 KICK_AMPS = 20e-6
 KICK_RISE = 2e-12
 KICK_WIDTH = 4e-12
 KICK_CHARGE = KICK_AMPS * (KICK_WIDTH + KICK_RISE)
-KICK_POINTS = (0.3, 0.7)
+KICK_POINTS = (0.5,)
 
 # the edge path is searched until this long after the output edge, so that the
 # last nodes reach 90 % of their swing inside it
@@ -130,8 +137,9 @@ def code_lines(code, vdd, buffered):
 # ------------------------------------------------------------------------------
 
 def kick_deck(where, code, kicks, cycles, name):
-    """The cell under test between a driver cell and a load cell, its output
-    into the CLK90 buffer, flop and route; `kicks` are (node, time) pairs."""
+    """The cell under test between a driver cell and the next cell's input, its
+    output into the CLK90 buffer, flop and route; `kicks` are (node, time)
+    pairs."""
     t = 1 / FREQUENCY
     lines, nodes = path_circuit(where, code)
     stop = line.REST + cycles * t + t / 2
@@ -143,8 +151,7 @@ def kick_deck(where, code, kicks, cycles, name):
             "xdrive drive dut_in " + " ".join(f"c{k}" for k in range(line.COARSE_TOP)) + " "
             + " ".join(f"f{k}" for k in range(line.FINE_TOP)) + " vdd 0 dll_cell",
             *lines,
-            "xnext dut_out next_out " + " ".join(f"c{k}" for k in range(line.COARSE_TOP)) + " "
-            + " ".join(f"f{k}" for k in range(line.FINE_TOP)) + " vdd 0 dll_cell",
+            *cell.next_input("dut_out", "next"),
             "xflop buf_out 0 0 0 vdd vdd flop_q sky130_fd_sc_hd__dfxtp_1",
             "croute buf_out 0 50f $ route to the capture flop, estimate"]
     for index, (node, time) in enumerate(kicks):
@@ -154,7 +161,7 @@ def kick_deck(where, code, kicks, cycles, name):
     body += [spice.OPTIONS,
              ".save " + " ".join(f"v({node})" for node in saved),
              spice.tran(stop),
-             ".control", "run",
+             ".control", "run", cost.RUSAGE,
              f"wrdata {name}.txt " + " ".join(f"v({node})" for node in saved),
              "quit", ".endc"]
     text = spice.deck(where, f"* cell and buffer at {code[0]}/{code[1]}, charge kicks",
@@ -230,7 +237,7 @@ def noise_deck(where, code, volts, node, name):
     body += [".options method=trap reltol=1e-3",
              f".noise v({node},pin{target}) vpin_in dec 10 {NOISE_BAND[0] / 10:g} "
              f"{NOISE_BAND[1]:g}",
-             ".control", "run", "setplot noise1",
+             ".control", "run", cost.RUSAGE, "setplot noise1",
              f"wrdata {name}.txt onoise_spectrum", "quit", ".endc"]
     return spice.deck(where, f"* noise current of {node}", "\n".join(body), parents=["dll_cell"])
 
@@ -292,15 +299,17 @@ def total_rms(cell_variances, buffer_variances):
 
 def main():
     where = spice.corner()
+    meter = cost.Meter()
     t = 1 / FREQUENCY
-    code = line.estimates(where, [t / 4], "jitter")[t / 4]
+    code = line.estimates(where, [t / 4], "jitter", SEARCH_SPAN, meter)[t / 4]
     print(f"# estimate, not a transient: cell and buffer at code {code[0]}/{code[1]}, "
           f"the {FREQUENCY / 1e6:.0f} MHz lock code of the cell deck")
 
     # edge path and its bias points
     cycles = WARM_CYCLES + 1
     text, _ = kick_deck(where, code, [], cycles, "path")
-    folder, _ = spice.simulate(where, "path", text)
+    folder, log = spice.simulate(where, "path", text)
+    meter.add(log)
     table = waves.read_table(folder / "path.txt")
     _, nodes = path_circuit(where, code)
     t_in, delays = edge_delays(table, where.vdd)
@@ -317,7 +326,8 @@ def main():
             kicks.append((node, start + (first + len(kicks) - WARM_CYCLES + 1) * t + moment))
             owners.append(node)
     text, _ = kick_deck(where, code, kicks, first + len(kicks) + 1, "kicks")
-    folder_kicks, _ = spice.simulate(where, "kicks", text)
+    folder_kicks, log = spice.simulate(where, "kicks", text)
+    meter.add(log)
     _, kicked = edge_delays(waves.read_table(folder_kicks / "kicks.txt"), where.vdd)
     shifts = sensitivities(kicked, first, len(kicks), REFERENCE_CYCLES)
     gammas = {node: shifts[[k for k, owner in enumerate(owners) if owner == node]] / KICK_CHARGE
@@ -331,7 +341,7 @@ def main():
         volts.update({other: float(np.interp(instant, table["time"], table[f"v({other})"]))
                       for other in marks})
         jobs[f"noise{index}"] = noise_deck(where, code, volts, node, f"noise{index}")
-    runs = spice.run_jobs(where, jobs, limit=2)
+    runs = meter.add_runs(spice.run_jobs(where, jobs, limit=2))
     cell_parts, buffer_parts = [], []
     for index, (node, times) in enumerate(marks.items()):
         density = white_density(read_spectrum(runs[f"noise{index}"][0] / f"noise{index}.txt"))
@@ -343,6 +353,7 @@ def main():
     print("# estimate: white channel noise at the mid-swing bias of each switching node, "
           "weighted by the edge shift of charge kicks; flicker noise and the receiver "
           "branches are left out")
+    print(meter.line())
     spice.report({"clk90_rj_rms_fs": total_rms(cell_parts, buffer_parts) * 1e15,
                   "cell_rj_rms_fs": np.sqrt(np.sum(cell_parts)) * 1e15,
                   "buffer_rj_rms_fs": np.sqrt(np.sum(buffer_parts)) * 1e15,
@@ -352,6 +363,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimError, waves.WaveError, MeasureError, line.MeasureError) as error:
+    except (spice.SimError, waves.WaveError, MeasureError, line.MeasureError,
+            cost.CostError) as error:
         print(f"jitter bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -9,6 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import cell  # noqa: E402
+import cost  # noqa: E402
 import spice  # noqa: E402
 import waves  # noqa: E402
 
@@ -20,32 +21,48 @@ EDGE = 60e-12
 CODE_EDGE = 100e-12
 SETTLE = 250e-12
 
-# ripple on vdd_line
+# Ripple on vdd_line. The supply sits at the crest from the start and the
+# ripple starts there (phase 90 degrees), so that half a ripple period holds
+# both extremes.
 RIPPLE_VOLTS = 50e-3
 RIPPLE_FREQUENCY = 20e6
-RIPPLE_PERIODS = 2
+RIPPLE_PHASE = 90
+RIPPLE_SPAN = 0.5
 
 # Skews and spacings are differences of edges through equal stages, so their
 # step errors cancel and they hold at twice the project's edge step
 # (doc/notes/line_ripple.rst, section 5).
 STEP = 5e-12
 
-# held-code run: rest, warm-up cycles, quiet cycles for the duty cycle, ripple
-REST = 1e-9
-WARM_CYCLES = 2
-QUIET_CYCLES = 6
+# held-code run: rest, warm-up cycle, quiet cycles, ripple
+REST = 0.3e-9
+WARM_CYCLES = 1
+QUIET_CYCLES = 2
 
 # lock code search: the cell deck at both fine ends of the coarse codes near
 # the guess, then the line at the target frequency over fine codes around the
-# estimate, two reference cycles a code
-SEARCH_SPAN = 2
-SWEEP_UNITS = 3
+# estimate, one code a reference cycle after one warm-up cycle
+SEARCH_SPAN = 1
+SWEEP_UNITS = 2
+SWEEP_WARM_CYCLES = 1
+
+# A sweep that does not bracket the period moves by its own width, at most
+# this many times, and overlaps the last sweep by one code.
+SWEEP_MOVES = 2
 
 # A line cell drives a cell and two buffer inputs, the cell deck's measured
 # cell a cell and one, so the line's cells are slower than the estimate. The
 # sweep is centred this many fine units below it (3 at tt, both frequencies).
 SWEEP_BIAS = 3
-WINDOW_CYCLES = 2
+
+# Each bank changes code in its own idle quarter, as the code registers do:
+# bank a (cells 1 and 3) before the cycle's clk0_line edge, bank b (cells 2
+# and 4) after it, so every rising edge crosses the whole line at one code.
+# The times hold for a line within about 100 ps of a period.
+RX_DELAY = 100e-12
+BANK_A_LEAD = 320e-12
+BANK_B_LAG = 130e-12
+BANKS = ("a", "b", "a", "b")
 
 # peak memory of a line deck on the kit's models
 DECK_GB = 1.0
@@ -167,8 +184,8 @@ def code_bits(coarse, fine):
     return [1] * coarse + [0] * (COARSE_TOP - coarse) + [1] * fine + [0] * (FINE_TOP - fine)
 
 
-def code_drivers(codes, starts, vdd):
-    """Code lines of both banks through kit buffers, one code a window."""
+def bank_drivers(bank, codes, starts, vdd):
+    """Code lines of one bank through kit buffers, each code from its start."""
     lines = []
     levels = np.array([code_bits(*code) for code in codes])
     for k in range(levels.shape[1]):
@@ -178,23 +195,29 @@ def code_drivers(codes, starts, vdd):
                 points += [f"{starts[j]:.5e} {vdd * levels[j - 1, k]:g}",
                            f"{starts[j] + CODE_EDGE:.5e} {vdd * levels[j, k]:g}"]
         source = f"pwl({' '.join(points)})" if len(points) > 1 else points[0].split()[1]
-        lines.append(f"vcode{k} code_source{k} 0 {source}")
-        lines.append(f"xbufa{k} code_source{k} 0 0 vpwr vpwr a{k} sky130_fd_sc_hd__buf_2")
-        lines.append(f"xbufb{k} code_source{k} 0 0 vpwr vpwr b{k} sky130_fd_sc_hd__buf_2")
+        lines.append(f"vcode{bank}{k} code_{bank}{k} 0 {source}")
+        lines.append(f"xbuf{bank}{k} code_{bank}{k} 0 0 vpwr vpwr {bank}{k} "
+                     "sky130_fd_sc_hd__buf_2")
     return lines
 
 
-def line_body(where, frequency, codes, starts, stop, vline, saved, table):
+def code_drivers(codes, changes, vdd):
+    """Both banks, each with its own change times (the first at 0)."""
+    return [row for bank in ("a", "b") for row in bank_drivers(bank, codes, changes[bank], vdd)]
+
+
+def line_body(where, frequency, codes, changes, stop, vline, saved, table):
     ports = line_ports()
     body = fixture(where.vdd, vline)
     body += clock_source(where.vdd, frequency, REST)
-    body += code_drivers(codes, starts, where.vdd)
+    body += code_drivers(codes, changes, where.vdd)
     body += [line_instance(ports), *register_clock_loads(ports, gate_widths()),
              spice.OPTIONS,
              ".save " + " ".join(f"v({node})" for node in saved),
              spice.tran(stop, STEP),
              ".control",
              "run",
+             cost.RUSAGE,
              f"wrdata {table} " + " ".join(f"v({node})" for node in saved),
              "quit",
              ".endc"]
@@ -202,37 +225,42 @@ def line_body(where, frequency, codes, starts, stop, vline, saved, table):
 
 
 def sweep_plan(frequency, coarse, fines):
-    """Code windows of a fine sweep: starts, the stop time and the codes.
-    The first window also holds the warm-up cycles."""
+    """Code cycles of a fine sweep: the expected clk0_line edge of each code's
+    cycle, the change times of each bank, the stop time and the codes. The
+    warm-up cycle runs at the first code."""
     t = period(frequency)
-    first = REST + WARM_CYCLES * t
-    starts = [0.0] + [first + j * WINDOW_CYCLES * t for j in range(1, len(fines))]
-    stop = first + len(fines) * WINDOW_CYCLES * t + t / 2
-    return np.array(starts), stop, [(coarse, fine) for fine in fines]
+    edges = REST + RX_DELAY + t * np.arange(SWEEP_WARM_CYCLES, SWEEP_WARM_CYCLES + len(fines))
+    changes = {"a": np.concatenate([[0.0], edges[1:] - BANK_A_LEAD]),
+               "b": np.concatenate([[0.0], edges[1:] + BANK_B_LAG])}
+    stop = edges[-1] + t + t / 8
+    return edges, changes, stop, [(coarse, fine) for fine in fines]
 
 
 def sweep_deck(where, frequency, coarse, fines, name):
-    starts, stop, codes = sweep_plan(frequency, coarse, fines)
-    body = line_body(where, frequency, codes, starts, stop, f"vline vdd_line 0 {where.vdd}",
-                     TAPS, f"{name}.txt")
+    edges, changes, stop, codes = sweep_plan(frequency, coarse, fines)
+    body = line_body(where, frequency, codes, changes, stop, f"vline vdd_line 0 {where.vdd}",
+                     TAPS + ("clk90_o",), f"{name}.txt")
     text = spice.deck(where, f"* line at {mhz(frequency)} MHz, coarse {coarse}, fine sweep",
                       body, parents=["dll_cell", "dll_line"])
-    return text, starts, stop, codes
+    return text, edges, changes, stop, codes
 
 
 def ripple_times(frequency, quiet_cycles):
+    """Start of the ripple, end of the window that holds its crest and trough
+    with one reference cycle to spare, and the stop time, a quarter period
+    after the window's last CLK90_OUT edge."""
     t = period(frequency)
     begin = REST + (WARM_CYCLES + quiet_cycles) * t
-    end = begin + RIPPLE_PERIODS / RIPPLE_FREQUENCY
-    return begin, end, end + t
+    end = begin + RIPPLE_SPAN / RIPPLE_FREQUENCY + t
+    return begin, end, end + t / 4
 
 
 def ripple_deck(where, frequency, code, name):
-    quiet = QUIET_CYCLES if frequency == DCD_FREQUENCY else 2
-    begin, _, stop = ripple_times(frequency, quiet)
+    begin, _, stop = ripple_times(frequency, QUIET_CYCLES)
     vline = (f"vline vdd_line 0 sin({where.vdd} {RIPPLE_VOLTS:g} {RIPPLE_FREQUENCY:g} "
-             f"{begin:.6e} 0 0)")
-    body = line_body(where, frequency, [code], [0.0], stop, vline,
+             f"{begin:.6e} 0 {RIPPLE_PHASE})")
+    codes = [code]
+    body = line_body(where, frequency, codes, {"a": [0.0], "b": [0.0]}, stop, vline,
                      ("clk0_line", "clk90", "clk0_o", "clk90_o", "vdd_line"), f"{name}.txt")
     return spice.deck(where, f"* line at {mhz(frequency)} MHz, code {code[0]}/{code[1]}, "
                       "ripple on vdd_line", body, parents=["dll_cell", "dll_line"])
@@ -273,24 +301,46 @@ def sweep_fines(fine, units=SWEEP_UNITS):
     return list(range(low, low + 2 * units + 1))
 
 
-def window_cell_delays(table, starts, stop, vdd, edge="rise"):
-    """Delay of each cell in each code window: array [window, cell], from the
-    last edge that enters the cell SETTLE after the window opens and leaves
-    it before the window closes."""
+def cycle_cell_delays(table, edges, changes, stop, vdd, settle=SETTLE):
+    """Rising delay of each cell in each code cycle: array [cycle, cell].
+
+    A cycle's edge is the clk0_line rise nearest its expected time, followed
+    tap by tap. Each cell's input edge must come `settle` after its bank took
+    the cycle's code, and its output edge before the bank's next change."""
     time = table["time"]
-    ends = np.append(np.asarray(starts[1:], dtype=float), stop)
-    found = np.full((len(starts), len(TAPS) - 1), np.nan)
-    for index in range(len(TAPS) - 1):
-        t_in = waves.crossings(time, table[f"v({TAPS[index]})"], vdd / 2, edge)
-        t_out = waves.crossings(time, table[f"v({TAPS[index + 1]})"], vdd / 2, edge)
-        delay = cell.paired_delays(t_in, t_out)
-        for window, (start, end) in enumerate(zip(starts, ends)):
-            clean = (t_in >= start + SETTLE) & np.isfinite(delay) & (t_in + delay <= end)
-            if not np.any(clean):
-                raise MeasureError(f"code window {window} has no clean edge through cell "
-                                   f"{index + 1}")
-            found[window, index] = delay[np.nonzero(clean)[0][-1]]
+    rises = [waves.crossings(time, table[f"v({tap})"], vdd / 2, "rise") for tap in TAPS]
+    spacing = float(np.min(np.diff(edges))) if len(edges) > 1 else np.inf
+    found = np.full((len(edges), len(TAPS) - 1), np.nan)
+    for cycle, expected in enumerate(edges):
+        if rises[0].size == 0:
+            raise MeasureError("clk0_line never rises")
+        edge = rises[0][np.argmin(np.abs(rises[0] - expected))]
+        if abs(edge - expected) > min(spacing / 4, 200e-12):
+            raise MeasureError(f"cycle {cycle} has no clk0_line edge near {expected:.4e} s")
+        for index, bank in enumerate(BANKS):
+            after = waves.next_after([edge], rises[index + 1])[0]
+            begin = changes[bank][cycle] + settle
+            end = changes[bank][cycle + 1] if cycle + 1 < len(edges) else stop
+            if not np.isfinite(after) or edge < begin or after > end:
+                raise MeasureError(f"the edge of cycle {cycle} does not cross cell {index + 1} "
+                                   "inside its bank's code window")
+            found[cycle, index] = after - edge
+            edge = after
     return found
+
+
+def sweep_move(codes, cell_delays, target):
+    """Fine units to move a sweep that does not bracket target and does not
+    end at the fine end on that side: 0 when none is needed."""
+    line = np.sum(np.asarray(cell_delays, dtype=float), axis=1)
+    if line.size != len(codes) or line.size < 2 or not np.all(np.isfinite(line)):
+        raise MeasureError("a sweep needs a finite line delay for each of two or more codes")
+    width = len(codes) - 1
+    if line[-1] < target and codes[-1][1] < FINE_TOP:
+        return width
+    if line[0] > target and codes[0][1] > 0:
+        return -width
+    return 0
 
 
 def nearest_period(codes, cell_delays, target):
@@ -329,23 +379,25 @@ def inside(plan, code):
     return code[0] < top or top == COARSE_TOP
 
 
-def cell_delays(where, plan, name):
+def cell_delays(where, plan, name, meter):
     plan, starts, stop, body = cell.build(where, plan)
     text = spice.deck(where, "* delay cell at both fine ends of some coarse codes", body,
                       parents=["dll_cell"])
-    folder, _ = spice.simulate(where, name, text)
+    folder, log = spice.simulate(where, name, text, cell.CELL_GB)
+    meter.add(log)
     table = waves.read_table(folder / "cell.txt")
     t_in = waves.crossings(table["time"], table["v(dut_in)"], where.vdd / 2, "rise")
     t_out = waves.crossings(table["time"], table["v(dut_out)"], where.vdd / 2, "rise")
     return dict(zip(plan, cell.window_delays(t_in, t_out, starts, stop)))
 
 
-def estimates(where, targets, prefix, span=SEARCH_SPAN):
+def estimates(where, targets, prefix, span=SEARCH_SPAN, meter=None):
     """Estimated lock code of each target cell delay. A short cell deck runs
     near the typical guess, and all coarse codes run where it misses."""
     scale = cell.CORNER_SCALE.get((where.name, where.vdd, where.temp), cell.SLOW_SCALE)
+    meter = meter or cost.Meter()
     plan = search_plan(targets, scale, span)
-    delays = cell_delays(where, plan, f"{prefix}_cells")
+    delays = cell_delays(where, plan, f"{prefix}_cells", meter)
     found = {}
     for target in targets:
         try:
@@ -354,36 +406,55 @@ def estimates(where, targets, prefix, span=SEARCH_SPAN):
             code = None
         if code is None or not inside(plan, code):
             full = [(coarse, fine) for coarse in range(COARSE_TOP + 1) for fine in (0, FINE_TOP)]
-            delays = cell_delays(where, full, f"{prefix}_cells_all")
+            delays = cell_delays(where, full, f"{prefix}_cells_all", meter)
             return {target: estimate_code(delays, target) for target in targets}
         found[target] = code
     return found
 
 
-def search_codes(where, frequencies, prefix, units=SWEEP_UNITS, span=SEARCH_SPAN):
-    """Lock code of each frequency: cell deck estimate, then a fine sweep of
-    the line. Returns codes, the cell delays in the chosen window, and the
-    line delays of each sweep."""
-    guesses = estimates(where, [period(frequency) / 4 for frequency in frequencies], prefix,
-                        span)
-    jobs, plans = {}, {}
-    for frequency in frequencies:
-        coarse, fine = guesses[period(frequency) / 4]
-        name = f"{prefix}_sweep_{mhz(frequency)}"
-        text, starts, stop, codes = sweep_deck(where, frequency, coarse,
-                                               sweep_fines(fine - SWEEP_BIAS, units), name)
-        jobs[name] = text
-        plans[name] = (frequency, starts, stop, codes)
-    runs = spice.run_jobs(where, jobs, {name: DECK_GB for name in jobs}, limit=2)
+def search_codes(where, frequencies, prefix, units=SWEEP_UNITS, span=SEARCH_SPAN, meter=None,
+                 start=None):
+    """Lock code of each frequency: a cell deck estimate (or the fine code
+    `start` gives, already centred), then fine sweeps of the line. Returns
+    codes, the cell delays of the chosen cycle and the line delays of the
+    last sweep."""
+    meter = meter or cost.Meter()
+    if start is None:
+        guesses = estimates(where, [period(frequency) / 4 for frequency in frequencies], prefix,
+                            span, meter)
+        centres = {frequency: (guesses[period(frequency) / 4][0],
+                               guesses[period(frequency) / 4][1] - SWEEP_BIAS)
+                   for frequency in frequencies}
+    else:
+        centres = dict(start)
 
     found = {}
-    for name, (frequency, starts, stop, codes) in plans.items():
-        table = waves.read_table(runs[name][0] / f"{name}.txt")
-        rises = window_cell_delays(table, starts, stop, where.vdd, "rise")
-        falls = window_cell_delays(table, starts, stop, where.vdd, "fall")
-        index = nearest_period(codes, rises, period(frequency))
-        found[frequency] = {"code": codes[index], "rise": rises[index], "fall": falls[index],
-                            "line": np.sum(rises, axis=1), "codes": codes}
+    pending = {frequency: sweep_fines(centres[frequency][1], units) for frequency in frequencies}
+    for attempt in range(SWEEP_MOVES + 1):
+        jobs, plans = {}, {}
+        for frequency, fines in pending.items():
+            name = f"{prefix}_sweep_{mhz(frequency)}" + (f"_{attempt}" if attempt else "")
+            text, edges, changes, stop, codes = sweep_deck(where, frequency,
+                                                           centres[frequency][0], fines, name)
+            jobs[name] = text
+            plans[name] = (frequency, edges, changes, stop, codes)
+        runs = meter.add_runs(spice.run_jobs(where, jobs, {name: DECK_GB for name in jobs},
+                                             limit=2))
+        pending = {}
+        for name, (frequency, edges, changes, stop, codes) in plans.items():
+            table = waves.read_table(runs[name][0] / f"{name}.txt")
+            rises = cycle_cell_delays(table, edges, changes, stop, where.vdd)
+            move = sweep_move(codes, rises, period(frequency))
+            if move and attempt < SWEEP_MOVES:
+                pending[frequency] = sweep_fines(codes[0][1] + units + move, units)
+                continue
+            index = nearest_period(codes, rises, period(frequency))
+            found[frequency] = {"code": codes[index], "rise": rises[index],
+                                "line": np.sum(rises, axis=1), "codes": codes,
+                                "duty": cycle_duties(table, edges[index], period(frequency),
+                                                     where.vdd)}
+        if not pending:
+            break
     return found
 
 
@@ -411,70 +482,68 @@ def peak_to_peak(values):
     return float(np.max(values) - np.min(values))
 
 
-def duty_cycles(rises, falls, t_from, t_to):
-    """High time over period for each whole cycle starting in [t_from, t_to]."""
-    rises = np.sort(np.asarray(rises, dtype=float))
-    falls = np.sort(np.asarray(falls, dtype=float))
-    starts = rises[(rises >= t_from) & (rises <= t_to)]
-    found = []
-    for start in starts:
-        later = rises[rises > start]
-        fall = waves.next_after([start], falls)[0]
-        if later.size == 0 or not np.isfinite(fall) or fall >= later[0]:
-            continue
-        found.append((fall - start) / (later[0] - start))
-    if len(found) < 2:
-        raise MeasureError("fewer than two whole cycles in the window")
-    return np.array(found)
+def cycle_duties(table, line_edge, period, vdd):
+    """High time over the period of clk0_line and of CLK90_OUT in the cycle
+    whose clk0_line edge is nearest `line_edge`."""
+    time, half = table["time"], vdd / 2
+    edges = {(node, edge): waves.crossings(time, table[f"v({node})"], half, edge)
+             for node in ("clk0_line", "clk90_o") for edge in ("rise", "fall")}
+    rises = edges["clk0_line", "rise"]
+    if rises.size == 0:
+        raise MeasureError("clk0_line never rises")
+    rise_in = rises[np.argmin(np.abs(rises - line_edge))]
+    fall_in = waves.next_after([rise_in], edges["clk0_line", "fall"])[0]
+    rise_out = waves.next_after([rise_in], edges["clk90_o", "rise"])[0]
+    fall_out = waves.next_after([rise_out], edges["clk90_o", "fall"])[0]
+    if not np.all(np.isfinite([fall_in, rise_out, fall_out])):
+        raise MeasureError("the cycle has no whole pulse at clk0_line or CLK90_OUT")
+    if abs(rise_in - line_edge) > period / 4 or rise_out - rise_in > period / 2:
+        raise MeasureError("the cycle's edges are not where its code put them")
+    high_in, high_out = fall_in - rise_in, fall_out - rise_out
+    if not (0 < high_in < period and 0 < high_out < period):
+        raise MeasureError("a high time is not inside one period")
+    return high_in / period, high_out / period
 
 
 def dcd_pct(duty_in, duty_out):
-    """Duty-cycle distortion added between two nodes, in percent of a period:
-    the largest change of mean duty cycle, taken from both edges' means."""
-    duty_in = np.asarray(duty_in, dtype=float)
-    duty_out = np.asarray(duty_out, dtype=float)
-    if duty_in.size < 2 or duty_out.size < 2:
-        raise MeasureError("duty cycles of two or more cycles are needed on each node")
-    if not (np.all((duty_in > 0) & (duty_in < 1)) and np.all((duty_out > 0) & (duty_out < 1))):
+    """Duty-cycle distortion added between two nodes, in percent of a period."""
+    duties = np.array([duty_in, duty_out], dtype=float)
+    if not np.all((duties > 0) & (duties < 1)):
         raise MeasureError("a duty cycle is outside 0 to 1")
-    return float(abs(np.mean(duty_out) - np.mean(duty_in)) * 100)
+    return float(abs(duties[1] - duties[0]) * 100)
 
 
 def ripple_figures(where, table, frequency):
-    """Peak-to-peak CLK90_OUT against CLK0_OUT over the ripple, the same over
-    the quiet cycles, and the duty cycles before the ripple."""
-    quiet = QUIET_CYCLES if frequency == DCD_FREQUENCY else 2
-    begin, end, _ = ripple_times(frequency, quiet)
+    """Peak-to-peak CLK90_OUT against CLK0_OUT over the ripple, and the same
+    over the quiet cycles before it."""
+    begin, end, _ = ripple_times(frequency, QUIET_CYCLES)
     t = period(frequency)
     time, half = table["time"], where.vdd / 2
     if time[-1] < end:
         raise MeasureError(f"run ended at {time[-1]:.4e} s, before the ripple did")
     edges = {node: {edge: waves.crossings(time, table[f"v({node})"], half, edge)
                     for edge in ("rise", "fall")}
-             for node in ("clk0_line", "clk90", "clk0_o", "clk90_o")}
+             for node in ("clk0_o", "clk90_o")}
+
+    # The window reaches half a cycle past the trough, because CLK0_OUT lags
+    # the source edge that the ripple phase is counted from.
     figures = {
         "djpp_ps": peak_to_peak(skews(edges["clk0_o"]["rise"], edges["clk90_o"]["rise"],
-                                      begin, end - t)) * 1e12,
+                                      begin, end - t / 2)) * 1e12,
         "djpp_fall_ps": peak_to_peak(skews(edges["clk0_o"]["fall"], edges["clk90_o"]["fall"],
-                                           begin, end - t)) * 1e12,
+                                           begin, end - t / 2)) * 1e12,
     }
     quiet_from = REST + WARM_CYCLES * t
     figures["djpp_quiet_ps"] = peak_to_peak(skews(edges["clk0_o"]["rise"],
                                                   edges["clk90_o"]["rise"],
                                                   quiet_from, begin - t / 2)) * 1e12
-    if frequency == DCD_FREQUENCY:
-        duty = {node: duty_cycles(edges[node]["rise"], edges[node]["fall"], quiet_from,
-                                  begin - t)
-                for node in ("clk0_line", "clk90_o")}
-        figures["dcd_pct"] = dcd_pct(duty["clk0_line"], duty["clk90_o"])
-        figures["duty_in_pct"] = float(np.mean(duty["clk0_line"]) * 100)
-        figures["duty_out_pct"] = float(np.mean(duty["clk90_o"]) * 100)
     return figures
 
 
 def main():
     where = spice.corner()
-    found = search_codes(where, FREQUENCIES, "search")
+    meter = cost.Meter()
+    found = search_codes(where, FREQUENCIES, "search", meter=meter)
     for frequency, item in found.items():
         line_ps = ", ".join(f"{code[1]}:{value * 1e12:.1f}"
                             for code, value in zip(item["codes"], item["line"]))
@@ -484,7 +553,8 @@ def main():
     jobs = {f"ripple_{mhz(frequency)}": ripple_deck(where, frequency, item["code"],
                                                      f"ripple_{mhz(frequency)}")
             for frequency, item in found.items()}
-    runs = spice.run_jobs(where, jobs, {name: DECK_GB for name in jobs}, limit=2)
+    runs = meter.add_runs(spice.run_jobs(where, jobs, {name: DECK_GB for name in jobs},
+                                         limit=2))
     figures = {}
     for frequency in FREQUENCIES:
         name = f"ripple_{mhz(frequency)}"
@@ -493,13 +563,14 @@ def main():
         print(f"# {mhz(frequency)} MHz: CLK90_OUT against CLK0_OUT, peak to peak "
               f"{figures[frequency]['djpp_ps']:.2f} ps under ripple (falling edges "
               f"{figures[frequency]['djpp_fall_ps']:.2f} ps), "
-              f"{figures[frequency]['djpp_quiet_ps']:.2f} ps without")
+              f"{figures[frequency]['djpp_quiet_ps']:.2f} ps before it, at the crest")
 
-    dcd = figures[DCD_FREQUENCY]
-    print(f"# {mhz(DCD_FREQUENCY)} MHz without ripple: duty cycle {dcd['duty_in_pct']:.2f} % "
-          f"at clk0_line, {dcd['duty_out_pct']:.2f} % at CLK90_OUT")
+    duty_in, duty_out = found[DCD_FREQUENCY]["duty"]
+    print(f"# {mhz(DCD_FREQUENCY)} MHz without ripple, lock code cycle of the sweep: duty cycle "
+          f"{duty_in * 100:.2f} % at clk0_line, {duty_out * 100:.2f} % at CLK90_OUT")
+    print(meter.line())
     report = {"clk90_djpp_ps": max(item["djpp_ps"] for item in figures.values()),
-              "dcd_pct": dcd["dcd_pct"]}
+              "dcd_pct": dcd_pct(duty_in, duty_out)}
     for frequency in FREQUENCIES:
         report[f"clk90_djpp_{mhz(frequency)}_ps"] = figures[frequency]["djpp_ps"]
         report[f"lock_coarse_{mhz(frequency)}"] = found[frequency]["code"][0]
@@ -510,6 +581,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimError, waves.WaveError, MeasureError) as error:
+    except (spice.SimError, waves.WaveError, MeasureError, cost.CostError) as error:
         print(f"line bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -22,9 +22,10 @@ import time
 import numpy as np
 
 try:
-    from benches import cosim, loopmeasure, spice, tworun, waves
+    from benches import cosim, cost, loopmeasure, spice, tworun, waves
 except ImportError:
     import cosim
+    import cost
     import loopmeasure
     import spice
     import tworun
@@ -56,10 +57,20 @@ TEN_CYCLES = 10
 OUTER_UNITS = 2
 PARALLEL = 2
 
+# The runs two units outside the pair give the period count on their first
+# edge and judged decisions of one sign on the edges after it. Four cycles
+# give two decisions, read at the third and fourth reference edges.
+OUTER_CYCLES = 4
+
 # The cycle runs skip the operating point, whose solution with the code
 # latches forced took minutes, and start from the preset voltages. The clock
-# stays low until the line has flushed whatever that start left in it.
+# stays low until the line has flushed whatever that start left in it:
+# 6 ns in the first cycle runs and the solver study's decks, which holds a
+# line at coarse 6. At codes near one period the flush ends within 3 ns at
+# every corner (the walk of benches/fit.py rests from 3 ns after the same
+# start, WALK_QUIET), so the two-run form holds the clock low for 4.5 ns.
 QUIET = 6e-9
+CYCLE_QUIET = 4.5e-9
 REST = 1.5e-9
 TAPS = ("clk90", "clk180", "clk270", "clk360")
 
@@ -140,17 +151,28 @@ def preset_state(bits, vdd):
     """Initial register state at a code.
 
     The register clocks come from the line, and some codes that are not a
-    thermometer stop the line, so the bench starts the master and slave
-    latches at the code that the logic holds. The front latches and the upd
-    latches start where the operating point leaves them."""
+    thermometer stop the line, so the bench starts the master latches, the
+    slaves and the code lines they drive at the code that the logic holds.
+    The front latches and the upd latches start where the operating point
+    leaves them. A node named here that the registers lack fails the run
+    (preset_missed)."""
     lines = []
     for index, bit in enumerate(bits):
         level = vdd * bit
         node = f"xcore.xreg.xbit{index}"
         lines.append(f".ic v({node}.mq)={level} v({node}.mx)={vdd - level} "
-                     f"v({node}.s13)={level} v({node}.s13b)={vdd - level} "
-                     f"v({node}.s24)={level} v({node}.s24b)={vdd - level}")
+                     f"v({node}.s13b)={vdd - level} v({node}.s24b)={vdd - level} "
+                     f"v(xcore.a{index})={level} v(xcore.b{index})={level}")
     return lines
+
+
+def preset_missed(log):
+    """Fails a run whose log shows an initial condition that found no node."""
+    missed = [line for line in log.splitlines() if "IC on non-existent node" in line]
+    if missed:
+        raise loopmeasure.MeasureError(f"{len(missed)} preset nodes not in the deck: "
+                                       + missed[0].split("-", 1)[-1].strip())
+    return log
 
 
 def single_edge_deck(where, coarse, fine):
@@ -316,18 +338,20 @@ def write_trace(where, folder, preset):
 # Two-run form
 # ------------------------------------------------------------------------------
 
-def cycle_deck(where, coarse, fine, cycles=TEN_CYCLES):
-    """dll_core on transistors for some reference cycles at a held code."""
+def cycle_deck(where, coarse, fine, cycles=TEN_CYCLES, lean=False, quiet=QUIET):
+    """dll_core on transistors for some reference cycles at a held code.
+    A lean deck leaves out the resting TDC but its clock pins
+    (fit.lean_core)."""
     t = period()
-    stop = QUIET + t / 4 + cycles * t
+    stop = quiet + t / 4 + cycles * t
     average = min(4, cycles - 1) * t
-    release = QUIET + 2 * t
+    release = quiet + 2 * t
     vdd = where.vdd
     d_ports = " ".join(f"d{k}" for k in range(40))
     q_ports = " ".join(f"q{k}" for k in range(11))
     body = [f"vdd vpwr 0 {vdd}",
             f"vline vdd_line 0 {vdd}",
-            clock_source(vdd, start=QUIET + t / 4),
+            clock_source(vdd, start=quiet + t / 4),
             f"vreset reset_source 0 pwl(0 0 {release:.4e} 0 {release + 100e-12:.4e} {vdd})",
             "xbreset reset_source 0 0 vpwr vpwr rst_n sky130_fd_sc_hd__buf_1",
             "",
@@ -343,9 +367,16 @@ def cycle_deck(where, coarse, fine, cycles=TEN_CYCLES):
              "xdrv_tdc tdc_source 0 0 vpwr vpwr tdc_en sky130_fd_sc_hd__buf_1",
              "", "* code registers start at the held code, every other node at 0 V"]
     body += preset_state(code_bits(coarse, fine), vdd)
-    body += ["",
-             f"xcore pad {d_ports} upd tdc_en rst_n early clk {q_ports} clk0_o clk90_o "
-             "vpwr vdd_line 0 dll_core",
+    if lean:
+        import fit
+
+        core = [fit.lean_core((spice.ROOT / "cells" / "dll_core.spice").read_text()), "",
+                f"xcore pad {d_ports} upd tdc_en rst_n early clk clk0_o clk90_o "
+                "vpwr vdd_line 0 dll_core_lean"]
+    else:
+        core = [f"xcore pad {d_ports} upd tdc_en rst_n early clk {q_ports} clk0_o clk90_o "
+                "vpwr vdd_line 0 dll_core"]
+    body += [""] + core + [
              "* capture flop input of the logic on early and its clock, estimate",
              "cearly early 0 5f",
              "cclk clk 0 5f",
@@ -356,6 +387,7 @@ def cycle_deck(where, coarse, fine, cycles=TEN_CYCLES):
              spice.tran(stop, uic=True),
              ".control",
              "run",
+             cost.RUSAGE,
              f"meas tran i_vdd avg i(vdd) from={stop - average:.6e} to={stop:.6e}",
              f"meas tran i_line avg i(vline) from={stop - average:.6e} to={stop:.6e}",
              "echo \"power_core_mw = $&i_vdd\"",
@@ -368,40 +400,86 @@ def cycle_deck(where, coarse, fine, cycles=TEN_CYCLES):
                       "\n".join(body), PARENTS)
 
 
-def line_edges(where, table):
+def tdc_idle_deck(where):
+    """dll_tdc alone at its operating point with clk and en low, as it rests
+    in the cycle runs, for the supply current of its parts that the lean
+    core leaves out."""
+    q_ports = " ".join(f"q{k}" for k in range(11))
+    body = [f"vsup vdd 0 {where.vdd}",
+            f"vtdc vtdc 0 {where.vdd}",
+            "vclk clk_source 0 0",
+            "rclk clk_source clk 50",
+            "ven en_source 0 0",
+            "xbuf en_source 0 0 vdd vdd en sky130_fd_sc_hd__buf_1",
+            f"xtdc clk en {q_ports} vtdc 0 dll_tdc",
+            "",
+            spice.OPTIONS,
+            ".control",
+            "op",
+            cost.RUSAGE,
+            "let idle = -i(vtdc)",
+            'echo "tdc_idle_a = $&idle"',
+            "quit",
+            ".endc"]
+    return spice.deck(where, "Livqs TDC at rest, clk and en low", "\n".join(body))
+
+
+def tdc_idle_mw(log, vdd):
+    """Supply power of the resting TDC from its run log, mW."""
+    found = [line for line in log.splitlines() if line.startswith("tdc_idle_a =")]
+    if len(found) != 1:
+        raise loopmeasure.MeasureError("the TDC supply current is missing from its log")
+    try:
+        current = float(found[0].split("=")[1])
+    except ValueError:
+        raise loopmeasure.MeasureError(f"unparsed TDC supply current {found[0]!r}") from None
+    if not current >= 0:
+        raise loopmeasure.MeasureError(f"TDC supply current {current} A is not a load")
+    return current * vdd * 1e3
+
+
+def line_edges(where, table, quiet=QUIET):
     """Rising edges into and out of the line, once every cell output has
     rested low for longer than a cell delay before the clock."""
     time = table["time"]
     half = where.vdd / 2
-    start = QUIET + period() / 4
+    start = quiet + period() / 4
     rises0 = waves.crossings(time, table["v(xcore.clk0_line)"], half, "rise")
     for tap in TAPS:
         volts = table[f"v(xcore.{tap})"]
         edges = np.concatenate([waves.crossings(time, volts, half, "rise"),
                                 waves.crossings(time, volts, half, "fall")])
-        tworun.check_rest(rises0, edges, np.interp(start, time, volts) > half, QUIET - REST, start)
+        tworun.check_rest(rises0, edges, np.interp(start, time, volts) > half, quiet - REST, start)
     rises360 = waves.crossings(time, table["v(xcore.clk360)"], half, "rise")
     return rises0, rises360
 
 
-def analyse_cycles(where, folder, log):
-    """Count, CLK90 error, detector decisions and power of one cycle run."""
+def analyse_cycles(where, folder, log, cycles=TEN_CYCLES, quiet=QUIET):
+    """Count, CLK90 error, detector decisions and power of one cycle run;
+    a run shorter than ten cycles gives the count and decisions alone."""
     vdd = where.vdd
     t = period()
     table = waves.read_table(folder / "cycles.txt")
     time = table["time"]
-    stop = QUIET + t / 4 + TEN_CYCLES * t
+    stop = quiet + t / 4 + cycles * t
     if time[-1] < stop - 2 * STEP:
         raise loopmeasure.MeasureError(f"run ended at {time[-1]:.4e} s, before {stop:.4e} s")
-    rises0, rises360 = line_edges(where, table)
+    rises0, rises360 = line_edges(where, table, quiet)
     periods = tworun.first_edge_periods(rises0, rises360, t)
-    out0 = waves.crossings(time, table["v(clk0_o)"], vdd / 2, "rise")
-    out90 = waves.crossings(time, table["v(clk90_o)"], vdd / 2, "rise")
-    error = loopmeasure.clk90_error_ps(out0, out90, t, QUIET + 2 * t, stop - t)
     dts, bits = tworun.decisions(time, table["v(xcore.clk0_pd)"], table["v(xcore.clk360)"],
-                                 table["v(early)"], vdd, t, QUIET + t / 4)
-    return {"periods": periods, "clk90_error_ps": error, "dts": dts, "bits": bits,
-            "power_mw": log_power(log, vdd)}
+                                 table["v(early)"], vdd, t, quiet + t / 4)
+    result = {"periods": periods, "dts": dts, "bits": bits}
+    if cycles >= TEN_CYCLES:
+        out0 = waves.crossings(time, table["v(clk0_o)"], vdd / 2, "rise")
+        out90 = waves.crossings(time, table["v(clk90_o)"], vdd / 2, "rise")
+        result["clk90_error_ps"] = loopmeasure.clk90_error_ps(out0, out90, t, quiet + 2 * t,
+                                                              stop - t)
+        result["power_mw"] = log_power(log, vdd)
+    try:
+        result["thread_s"] = cost.analysis_seconds(log)
+    except cost.CostError as error:
+        raise loopmeasure.MeasureError(f"cycle run: {error}") from error
+    return result
 
 
 def settle(where, analog_path):
@@ -435,7 +513,9 @@ def power_figures(analog_mw, logic_mw):
 def two_run(where):
     import fit
 
-    analog = fit.fit(where)
+    # The dither pair needs the line near the 533 MHz lock alone, so the walk
+    # in the core starts and ends there.
+    analog = fit.fit(where, walk=(fit.MHZ, fit.MHZ))
     analog_path = where.folder / "fit" / "fit.json"
     print(f"# fitted: divider delay {analog.divider_delay * 1e12:.1f} ps, detector offset "
           f"{analog.detector_offset * 1e12:+.1f} ps, sign {analog.detector_sign:+d}, TDC word "
@@ -458,16 +538,30 @@ def two_run(where):
     low, high = tworun.dither_codes(settling["low"])
     codes["outer_low"] = tworun.offset_code(*low, -OUTER_UNITS)
     codes["outer_high"] = tworun.offset_code(*high, OUTER_UNITS)
-    runs = spice.run_jobs(where, {name: cycle_deck(where, *code) for name, code in codes.items()},
-                          {name: spice.CORE_GB for name in codes}, limit=PARALLEL)
-    cycles = {name: analyse_cycles(where, folder, log) for name, (folder, log) in runs.items()}
+    lengths = {name: OUTER_CYCLES if name.startswith("outer") else TEN_CYCLES for name in codes}
+    decks = {name: cycle_deck(where, *code, cycles=lengths[name], lean=True, quiet=CYCLE_QUIET)
+             for name, code in codes.items()}
+    decks["tdc_idle"] = tdc_idle_deck(where)
+    runs = spice.run_jobs(where, decks, {name: spice.CORE_GB for name in codes}, limit=PARALLEL)
+    idle_log = runs.pop("tdc_idle")[1]
+    idle = tdc_idle_mw(idle_log, where.vdd)
+    cycles = {name: analyse_cycles(where, folder, preset_missed(log), lengths[name], CYCLE_QUIET)
+              for name, (folder, log) in runs.items()}
+    for result in cycles.values():
+        if "power_mw" in result:
+            result["power_mw"] += idle
+    print(f"# TDC at rest: {idle * 1e3:.2f} uW from its operating point with clk and en low "
+          "(tdc_idle), added to the power of each dither run, which leaves the resting TDC "
+          "out but keeps its clock pins on clk0_aux")
 
     for name, result in cycles.items():
-        print(f"# transistor cycles, {name} {codes[name][0]}/{codes[name][1]}: "
-              f"periods {result['periods']:.4f}, clk90 error {result['clk90_error_ps']:.2f} ps, "
-              f"phase error {np.mean(result['dts']) * 1e12:+.1f} ps, early "
+        print(f"# transistor cycles, {name} {codes[name][0]}/{codes[name][1]}, "
+              f"{lengths[name]} cycles: periods {result['periods']:.4f}, phase error "
+              + " ".join(f"{dt * 1e12:+.1f}" for dt in result["dts"]) + " ps, early "
               + "".join(str(int(bit)) for bit in result["bits"])
-              + f", power {result['power_mw']:.3f} mW")
+              + (f", clk90 error {result['clk90_error_ps']:.2f} ps, power "
+                 f"{result['power_mw']:.3f} mW" if "power_mw" in result else "")
+              + f", {result['thread_s']:.0f} s of analysis")
     values, counts = tworun.figures(settling, cycles)
     print(f"# locked from the settling runs ({counts['settled']}), the count of every transistor "
           f"run ({counts['counted']}), {counts['early']} early and {counts['late']} late judged "
@@ -487,6 +581,10 @@ def two_run(where):
           "the model fitted at this corner; lock_periods, clk90_error_ps and power_analog_mw "
           "from the transistor cycles at the dither codes; power_logic_mw from OpenSTA")
     values.update(power_figures(values.pop("power_analog_mw"), logic["total_mw"]))
+    values["fit_thread_s"] = analog.notes["thread_seconds"]
+    values["cycles_thread_s"] = sum(result["thread_s"] for result in cycles.values())
+    values["thread_min"] = (values["fit_thread_s"] + values["cycles_thread_s"]
+                            + cost.analysis_seconds(idle_log)) / 60
     values["bench_wall_s"] = time.monotonic() - BEGAN
     values["peak_memory_gb"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1e6
     spice.report(values)

@@ -120,6 +120,12 @@ def carry_jumps(cycles, analog):
     return moves
 
 
+def lock_drops(cycles, start=RAMP_START):
+    """Falls of LOCK from cycle `start` on."""
+    held = [cycle.lock for cycle in cycles[start:]]
+    return sum(1 for before, after in zip(held[:-1], held[1:]) if before and not after)
+
+
 def carry_run(analog, coarse, rows):
     """Carries in lock across the boundaries below and above `coarse`."""
     step = analog.fine_step(coarse)
@@ -130,7 +136,8 @@ def carry_run(analog, coarse, rows):
         loop.step()
         software(loop, 1 / period(0), rows)
     locked = bool(loop.cycles[RAMP_START].lock)
-    return carry_jumps(loop.cycles, analog), locked, getattr(loop, "fpc", None)
+    return (carry_jumps(loop.cycles, analog), locked, getattr(loop, "fpc", None),
+            lock_drops(loop.cycles))
 
 
 # ------------------------------------------------------------------------------
@@ -217,16 +224,18 @@ def figures(analog, rows):
                                                  if relock is not None else
                                                  f"no LOCK in {RELOCK_LIMIT} reference cycles"))
 
-    jumps = []
+    jumps, drops = [], 0
     for coarse in carry_codes(analog):
-        moves, locked, fpc = carry_run(analog, coarse, rows)
+        moves, locked, fpc, fell = carry_run(analog, coarse, rows)
         notes.append(f"carries around coarse {coarse}: FPC {fpc}, "
                      + ("locked" if locked else "not locked") + " before the drift, moves "
-                     + ", ".join(f"{move:+.2f}" for move in moves) + " steps")
+                     + ", ".join(f"{move:+.2f}" for move in moves) + f" steps, LOCK fell {fell} times")
         if locked:
             jumps += moves
+            drops += fell
     if jumps:
         values["carry_jump_steps"] = max(abs(move) for move in jumps)
+        values["carry_lock_drops"] = drops
     else:
         notes.append("no carry in lock: carry_jump_steps not measured")
     return values, notes
@@ -235,7 +244,9 @@ def figures(analog, rows):
 def main():
     began = time.monotonic()
     where = spice.corner()
-    analog = fit.fit(where)
+    # The model runs hold no walk in the core: they take the line from the
+    # cells mapped onto the anchors.
+    analog = fit.fit(where, walk=None)
     notes = analog.notes
     rows = fpc_rule.load_table()
     values, lines = figures(analog, rows)
@@ -243,6 +254,9 @@ def main():
     print(f"# model fitted at {where.name}: detector sign {analog.detector_sign:+d}, offset "
           f"{analog.detector_offset * 1e12:+.1f} ps; divider {analog.divider_delay * 1e12:.1f} ps; "
           f"TDC word {notes['tdc_word_533']:011b} at 533 MHz (code {notes['tdc_code_533']})")
+    print(f"# cells measured at coarse codes {', '.join(str(row) for row in notes['cell_rows'])}, "
+          "the other rows filled from them; fit runs "
+          + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in notes["run_seconds"].items()))
     for line in lines:
         print("# " + line)
     tdc_400 = fpc_rule.tdc_code(analog, 1 / 400e6)
@@ -254,6 +268,7 @@ def main():
         "detector_offset_ps": analog.detector_offset * 1e12,
         "divider_delay_ps": analog.divider_delay * 1e12,
         "fit_thread_s": notes["thread_seconds"],
+        "thread_min": notes["thread_seconds"] / 60,
         "fit_cpu_s": notes["cpu_seconds"],
         "fit_wall_s": notes["wall_seconds"],
         "bench_wall_s": time.monotonic() - began,

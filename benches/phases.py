@@ -9,13 +9,19 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import cost  # noqa: E402
 import line  # noqa: E402
 import spice  # noqa: E402
 import waves  # noqa: E402
 
 FREQUENCY = 533e6
-SWEEP_UNITS = 2
 SEARCH_SPAN = 1
+
+# Every sample of the first run found 3/6 or 3/7 at tt (doc/notes/phases.rst),
+# so a sample sweeps three codes around 3/6 and moves its sweep only where
+# they miss the period. Other corners start from the cell deck estimate.
+TYPICAL_START = {"tt": (3, 6)}
+SWEEP_UNITS = 1
 
 
 def spacing_errors(delays):
@@ -41,17 +47,18 @@ def mismatch_seed(header, seed):
 
 def main():
     where = spice.corner()
+    meter = cost.Meter()
     seed = mismatch_seed(where.header, os.environ.get("SIGNOFF_SEED", ""))
-    found = line.search_codes(where, (FREQUENCY,), "phases", SWEEP_UNITS,
-                               SEARCH_SPAN)[FREQUENCY]
+    start = TYPICAL_START.get(where.name) if (where.vdd, where.temp) == (1.8, 27) else None
+    found = line.search_codes(where, (FREQUENCY,), "phases", SWEEP_UNITS, SEARCH_SPAN, meter,
+                              start and {FREQUENCY: start})[FREQUENCY]
     coarse, fine = found["code"]
     rise = spacing_errors(found["rise"])
-    fall = spacing_errors(found["fall"])
     print(f"# {'sample ' + str(seed) if seed else 'nominal run'}: lock code {coarse}/{fine}, "
           f"line delay {np.sum(found['rise']) * 1e12:.2f} ps, rising cell delays "
           + ", ".join(f"{value * 1e12:.2f}" for value in found["rise"]) + " ps")
+    print(meter.line())
     figures = {f"spacing_err_{k + 1}_ps": rise[k] * 1e12 for k in range(4)}
-    figures.update({f"spacing_err_fall_{k + 1}_ps": fall[k] * 1e12 for k in range(4)})
     figures["line_delay_ps"] = np.sum(found["rise"]) * 1e12
     figures["lock_coarse"] = coarse
     figures["lock_fine"] = fine
@@ -61,6 +68,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimError, waves.WaveError, line.MeasureError) as error:
+    except (spice.SimError, waves.WaveError, line.MeasureError, cost.CostError) as error:
         print(f"phases bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,11 +1,14 @@
 # ------------------------------------------------------------------------------
 # powerup.py : dll_core from a hostile register state
 # ------------------------------------------------------------------------------
+import resource
+
 import numpy as np
 
 try:
-    from benches import spice, waves
+    from benches import cost, spice, waves
 except ImportError:
+    import cost
     import spice
     import waves
 
@@ -17,6 +20,10 @@ QUIET = 1e-9
 EDGE = 60e-12
 TAPS = ("clk0_line", "clk90", "clk180", "clk270", "clk360")
 PARENTS = ["dll_cell", "dll_line", "dll_core"]
+
+# Every figure is a count of taps or of levels, which holds at half this step
+# (doc/notes/codereg_powerup.rst).
+STEP = spice.COUNT_STEP
 
 # low preset as the logic holds it from reset: every code line low, upd high
 PRESET = [0] * BITS
@@ -34,7 +41,8 @@ def period():
 
 def hostile_state(vdd):
     """Alternating bits along every latch column, and the two slaves of a bit
-    opposite, so both banks start off the preset and off each other."""
+    opposite, so both banks start off the preset and off each other. A slave
+    is held on its storage node, which carries the inverse of its bit."""
     lines = []
     for bit in range(BITS):
         master = vdd * (bit % 2 == 0)
@@ -42,16 +50,17 @@ def hostile_state(vdd):
         slave24 = master
         node = f"xcore.xreg.xbit{bit}"
         lines.append(f".ic v({node}.mq)={master} v({node}.mx)={vdd - master} "
-                     f"v({node}.s13)={slave13} v({node}.s13b)={vdd - slave13} "
-                     f"v({node}.s24)={slave24} v({node}.s24b)={vdd - slave24}")
+                     f"v({node}.s13b)={vdd - slave13} v({node}.s24b)={vdd - slave24}")
     lines.append(f".ic v(xcore.xreg.uq)=0 v(xcore.xreg.ux)={vdd}")
     return lines
 
 
 def latch_targets():
-    """Latch nodes of the d polarity and their level at the preset."""
-    found = [(f"xcore.xreg.xbit{bit}.{name}", PRESET[bit])
-             for bit in range(BITS) for name in ("mq", "s13", "s24")]
+    """Latch nodes and their level at the preset: the master of the d
+    polarity, the slave storage nodes inverted, the upd latch high."""
+    found = [(f"xcore.xreg.xbit{bit}.mq", PRESET[bit]) for bit in range(BITS)]
+    found += [(f"xcore.xreg.xbit{bit}.{name}", 1 - PRESET[bit])
+              for bit in range(BITS) for name in ("s13b", "s24b")]
     return found + [("xcore.xreg.uq", 1)]
 
 
@@ -102,9 +111,10 @@ def deck(where):
              "",
              spice.OPTIONS,
              f".save {vectors}",
-             spice.tran(stop),
+             spice.tran(stop, STEP),
              ".control",
              "run",
+             cost.RUSAGE,
              f"wrdata powerup.txt {vectors}",
              "quit",
              ".endc"]
@@ -112,8 +122,16 @@ def deck(where):
                       "\n".join(body), PARENTS)
 
 
-def word_deck(where, words=WORDS):
-    """Operating points of the coarse line at every word, input low and high."""
+def gray(number):
+    """Word at step `number` of the sweep, one bit from the word before."""
+    return number ^ (number >> 1)
+
+
+def word_deck(where, count=len(WORDS)):
+    """Operating points of the coarse line at every word, input low and high.
+
+    One DC sweep steps through the words in Gray order for each input level,
+    so each point moves one code line and starts from the point before."""
     vdd = where.vdd
     codes = " ".join(f"c{bit}" for bit in range(COARSE))
     body = [f"vdd vdd 0 {vdd}",
@@ -124,28 +142,44 @@ def word_deck(where, words=WORDS):
             "cnext fine_out 0 5f $ cell output stage, estimate",
             "",
             "* coarse words and the low fine lines through kit buffers",
+            "vword step 0 dc 0",
             "vfine fine_source 0 dc 0",
             "xbf fine_source 0 0 vdd vdd fine_low sky130_fd_sc_hd__buf_2"]
+    bits = [f"(floor((v(step) + 0.5) / {2 ** bit}) - 2 * floor((v(step) + 0.5) / {2 ** (bit + 1)}))"
+            for bit in range(COARSE + 1)]
     for bit in range(COARSE):
-        body.append(f"vc{bit} c{bit}_source 0 dc 0")
+        body.append(f"bc{bit} c{bit}_source 0 v = {vdd} * abs({bits[bit]} - {bits[bit + 1]})")
         body.append(f"xbc{bit} c{bit}_source 0 0 vdd vdd c{bit} sky130_fd_sc_hd__buf_2")
-    body += ["", ".control"]
-    for number, word in enumerate(words):
-        body += [f"alter vc{bit} dc = {vdd * level}" for bit, level in enumerate(word)]
-        for name, level in (("low", 0.0), ("high", vdd)):
-            body += [f"alter vin dc = {level}", "op", "let level = v(line_out)",
-                     f'echo "word {number} {name} $&level"']
-    body += ["quit", ".endc"]
+    body += ["", ".control",
+             f"dc vword 0 {count - 1} 1 vin 0 {vdd} {vdd}",
+             cost.RUSAGE,
+             "wrdata words.txt v(in_source) v(line_out)",
+             "quit", ".endc"]
     return spice.deck(where, "Livqs coarse line at every coarse word", "\n".join(body))
 
 
-def word_figures(log, vdd, count=len(WORDS)):
-    """Words whose coarse line output does not follow its input."""
+def word_levels(path, vdd):
+    """Output level by (word, input level) from the table of the word deck,
+    whose first column is the sweep step."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = np.array([line.split() for line in handle if line.strip()], dtype=float)
+    except (OSError, ValueError) as error:
+        raise waves.WaveError(f"unreadable word table {path}: {error}") from error
+    names = [name.lower() for name in header]
+    if "v(in_source)" not in names or "v(line_out)" not in names or rows.ndim != 2 \
+            or rows.shape[1] != len(names):
+        raise waves.WaveError(f"{path}: not a word table")
     levels = {}
-    for line in log.splitlines():
-        parts = line.split()
-        if len(parts) == 4 and parts[0] == "word" and parts[2] in ("low", "high"):
-            levels[(int(parts[1]), parts[2])] = float(parts[3])
+    for row in rows:
+        name = "low" if row[names.index("v(in_source)")] < 0.5 * vdd else "high"
+        levels[(gray(int(round(row[0]))), name)] = row[names.index("v(line_out)")]
+    return levels
+
+
+def word_figures(levels, vdd, count=len(WORDS)):
+    """Words whose coarse line output does not follow its input."""
     missing = [number for number in range(count)
                if (number, "low") not in levels or (number, "high") not in levels]
     if missing:
@@ -202,12 +236,16 @@ def figures(table, vdd, t=None, quiet=QUIET, cycles=CYCLES, steady=STEADY_CYCLES
 
 def main():
     where = spice.corner()
+    meter = cost.Meter()
     done = spice.run_jobs(where, {"powerup": deck(where), "words": word_deck(where)},
                           {"powerup": spice.CORE_GB}, limit=2)
+    meter.add_runs(done)
     found = figures(waves.read_table(done["powerup"][0] / "powerup.txt"), where.vdd)
-    found.update(word_figures(done["words"][1], where.vdd))
+    found.update(word_figures(word_levels(done["words"][0] / "words.txt", where.vdd), where.vdd))
     found["errors"] += found["blocking_words"]
     spice.report(found)
+    print(meter.line())
+    print(f"# peak memory {resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1e6:.2f} GB")
 
 
 if __name__ == "__main__":

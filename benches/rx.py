@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import cost  # noqa: E402
 import spice  # noqa: E402
 import waves  # noqa: E402
 
@@ -122,6 +123,7 @@ xtdc2   clk0_aux launch 0 0 vdd vdd strobe sky130_fd_sc_hd__dfxtp_1
 {spice.tran(stop)}
 .control
 run
+{cost.RUSAGE}
 wrdata {name}.txt v(pad) v(clk0_line) v(clk0_out) v(clk0_pd)
 .endc
 """
@@ -146,10 +148,14 @@ def measure(where, folder, name):
 
 def main():
     where = spice.corner()
+    meter = cost.Meter()
     name = "rx"
     text = spice.deck(where, "* rx bench", body(where, name), parents=["dll_cell"])
-    folder, _ = spice.simulate(where, name, text)
-    spice.report(measure(where, folder, name))
+    folder, log = spice.simulate(where, name, text)
+    meter.add(log)
+    figures = measure(where, folder, name)
+    print(meter.line())
+    spice.report(figures)
 
 
 if __name__ == "__main__":

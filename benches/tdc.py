@@ -1,12 +1,14 @@
 # ------------------------------------------------------------------------------
 # tdc.py : TDC one-shot, thermometer and replica offset bench
 # ------------------------------------------------------------------------------
+import resource
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import cost  # noqa: E402
 import spice  # noqa: E402
 import waves  # noqa: E402
 
@@ -23,14 +25,20 @@ GAP_PERIODS  = 6
 TAIL_PERIODS = 6
 SETTLE       = 0.9
 
-# reference line
+# reference line, in decks of a few codes each, because every code holds
+# four cells and their buffers (about 0.4 GB)
 LINE_STOP    = 9e-9
+LINE_DECKS   = ((0, 1, 2), (3, 4, 5), (6, 7), (8, 9))
 
-# setup probes: flops on a strobe net like the one in dll_tdc
+# peak memory of each deck, GB, for the pool
+DECK_GB      = {"tdc_400": 0.6, "tdc_533": 0.6, "setup": 0.4}
+DECK_GB.update({f"line_{codes[0]}": 0.15 + 0.45 * len(codes) for codes in LINE_DECKS})
+
+# setup probes: sampling latches on a sample net like the one in dll_tdc
 SAMPLE_WIRE  = "5f"
 PROBES       = 11
 PROBE_STEP   = 2e-12
-PROBE_OFFSETS = (-400e-12, 100e-12)
+PROBE_OFFSETS = (-300e-12, 200e-12)
 PROBE_PERIOD = 2e-9
 
 
@@ -44,6 +52,14 @@ class TdcError(waves.WaveError):
 
 def logic_level(volts, vdd):
     """0 or 1 for a settled output; an output between 20 % and 80 % of vdd fails."""
+    level = probe_level(volts, vdd)
+    if level is None:
+        raise TdcError(f"output at {float(volts):.3f} V is neither low nor high")
+    return level
+
+
+def probe_level(volts, vdd):
+    """0, 1, or None for a probe latch still resolving between 20 % and 80 % of vdd."""
     volts = float(volts)
     if not np.isfinite(volts) or vdd <= 0:
         raise TdcError(f"no logic level from {volts} V at vdd {vdd} V")
@@ -51,7 +67,7 @@ def logic_level(volts, vdd):
         return 0
     if volts >= 0.8 * vdd:
         return 1
-    raise TdcError(f"output at {volts:.3f} V is neither low nor high")
+    return None
 
 
 def thermometer(bits):
@@ -98,21 +114,33 @@ def pass_edges(clock_rises, en_rise, en_fall):
 # ------------------------------------------------------------------------------
 
 def setup_time(margins, captured):
-    """Data-to-strobe margin at which the flop turns from missing to capturing."""
-    margins = np.asarray(margins, dtype=float)
-    captured = np.asarray(captured)
-    if margins.ndim != 1 or margins.shape != captured.shape or margins.size < 2:
+    """Data-to-sample margin at which the latch turns from missing to capturing.
+
+    A probe still resolving (None) was sampled at the latch's balance point, so
+    such probes give the margin where they lie between the last miss and the
+    first capture."""
+    if len(margins) != len(captured) or len(margins) < 2:
         raise TdcError("margins and results must be equal lists of two or more")
-    if not np.all(np.isin(captured, (0, 1))):
-        raise TdcError("results must be 0 or 1")
+    if not all(result in (0, 1, None) for result in captured):
+        raise TdcError("results must be 0, 1 or None")
+    margins = np.asarray(margins, dtype=float)
     order = np.argsort(margins)
-    margins, captured = margins[order], captured[order]
-    if captured[0] != 0 or captured[-1] != 1:
+    margins = margins[order]
+    captured = [captured[index] for index in order]
+    resolved = np.array([result is not None for result in captured])
+    levels = np.array([-1 if result is None else result for result in captured])
+    if not resolved.any() or levels[resolved][0] != 0 or levels[resolved][-1] != 1:
         raise TdcError("the sweep does not reach both a miss and a capture")
-    first = int(np.argmax(captured == 1))
-    if not np.all(captured[first:] == 1):
+    last_miss = margins[np.flatnonzero(levels == 0)[-1]]
+    first_capture = margins[np.flatnonzero(levels == 1)[0]]
+    if last_miss > first_capture:
         raise TdcError("a miss follows a capture at a larger margin")
-    return 0.5 * (margins[first - 1] + margins[first])
+    hanging = margins[~resolved]
+    if hanging.size:
+        if np.any(hanging <= last_miss) or np.any(hanging >= first_capture):
+            raise TdcError("a probe still resolving lies outside the turn from miss to capture")
+        return float(hanging.mean())
+    return 0.5 * (last_miss + first_capture)
 
 
 def boundary_period(tap, launch, sample, capture, setup):
@@ -137,7 +165,7 @@ def control(table, vectors, stop, step=None):
     """Transient of the saved vectors only, written to one table."""
     vectors = " ".join(vectors)
     return (f"{spice.OPTIONS}\n{spice.tran(stop, step)}\n"
-            f".control\nsave {vectors}\nrun\nwrdata {table} {vectors}\n.endc")
+            f".control\nsave {vectors}\nrun\n{cost.RUSAGE}\nwrdata {table} {vectors}\n.endc")
 
 
 def pwl(points):
@@ -187,25 +215,29 @@ xtdc  clk en {q_ports} vdd 0 dll_tdc
     return spice.deck(where, f"* tdc bench, {mhz} MHz, {where.name}", body)
 
 
-def line_deck(where, step=None):
+def line_deck(where, codes, step=None):
+    """One edge into four cells at each of the codes, fine 0."""
     vdd = where.vdd
     blocks = []
-    for code in range(LINE_CODES):
+    for code in codes:
         bank = " ".join("vdd" if k < code else "0" for k in range(9)) + " " + " ".join(["0"] * 31)
         nodes = [f"in{code}"] + [f"p{phase}_{code}" for phase in (90, 180, 270)] + [f"out{code}"]
         blocks.append(f"xdrv{code} clk 0 0 vdd vdd in{code} sky130_fd_sc_hd__buf_2")
         for cell in range(4):
             blocks.append(f"xcell{cell + 1}_{code} {nodes[cell]} {nodes[cell + 1]} {bank} vdd 0 dll_cell")
-            blocks.append(f"xobuf{cell + 1}_{code} {nodes[cell + 1]} ob{cell + 1}_{code} vdd 0 dll_obuf")
-            blocks.append(f"croute{cell + 1}_{code} ob{cell + 1}_{code} 0 50f $ route to the capture flop, estimate")
+            for branch in "ab":
+                name = f"{cell + 1}{branch}_{code}"
+                blocks.append(f"xobuf{name} {nodes[cell + 1]} ob{name} vdd 0 dll_obuf")
+                blocks.append(f"croute{name} ob{name} 0 50f $ route to a flop or register, estimate")
         blocks.append(f"xturn{code} out{code} vdd turn{code} vdd 0 dll_nand2")
         blocks.append(f"xforward{code} out{code} 0 forward{code} vdd 0 dll_nand2")
-    probes = [f"v({node}{code})" for code in range(LINE_CODES) for node in ("in", "out")]
+    probes = [f"v({node}{code})" for code in codes for node in ("in", "out")]
     body = f"""
 * ------------------------------------------------------------------------------
-* One edge into four cells at every coarse code, fine 0
+* One edge into four cells at each code, fine 0
 * ------------------------------------------------------------------------------
-* Every cell output carries a buffer input, and cell 4 a further cell input.
+* Every cell output carries two buffer inputs, as in dll_line, and cell 4 a
+* further cell input.
 vdd   vdd 0 {vdd}
 vclk  clk_src 0 pwl(0 0 1n 0 {1e-9 + EDGE:.6e} {vdd})
 rclk  clk_src clk 50
@@ -247,18 +279,25 @@ def setup_deck(where, step=None):
                      f"xgd{probe}a da{probe} vdd db{probe} vdd 0 dll_nand2\n"
                      f"xgd{probe}b db{probe} vdd d{probe} vdd 0 dll_nand2\n"
                      f"xld{probe} d{probe} vdd ld{probe} vdd 0 dll_nand2\n"
-                     f"xff{probe} sample d{probe} 0 0 vdd vdd q{probe} sky130_fd_sc_hd__dfxtp_1")
+                     f"xff{probe} d{probe} q{probe} sample sampleb vdd 0 dll_tdc_latch")
     stop = first + 2 * trials * PROBE_PERIOD
     probes = ["v(sample)"] + [f"v({node}{probe})" for probe in range(PROBES) for node in ("d", "q")]
     body = f"""
 * ------------------------------------------------------------------------------
-* Strobe net as in the TDC, eleven probe flops
+* Sample gate as in dll_tdc, launch held high, eleven probe latches
 * ------------------------------------------------------------------------------
 vdd   vdd 0 {vdd}
 vclk  clk_src 0 {pwl(clock)}
 xbc1  clk_src 0 0 vdd vdd strobe sky130_fd_sc_hd__buf_2
-xbc2  strobe 0 0 vdd vdd sample sky130_fd_sc_hd__buf_2
+xsd1  strobe vdd sd1 vdd 0 dll_nand2
+xsd2  sd1 vdd sd2 vdd 0 dll_nand2
+xsin  strobeb sd2 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
+xsip  strobeb sd2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22
+xsgate vdd strobeb sample vdd 0 dll_nand2
+xsbn  sampleb sample 0 0 sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
+xsbp  sampleb sample vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
 cwsample sample 0 {SAMPLE_WIRE} $ wire, estimate
+cwsampleb sampleb 0 {SAMPLE_WIRE} $ wire, estimate
 
 * ------------------------------------------------------------------------------
 * D edges through two replica gates, loaded like a tap
@@ -267,7 +306,7 @@ cwsample sample 0 {SAMPLE_WIRE} $ wire, estimate
 
 {control("setup.txt", probes, stop, step)}
 """
-    return spice.deck(where, f"* tdc bench, flop setup probes, {where.name}", body)
+    return spice.deck(where, f"* tdc bench, latch setup probes, {where.name}", body)
 
 
 # ------------------------------------------------------------------------------
@@ -341,16 +380,16 @@ def read_setup(table, vdd):
             strobe = strobes[np.argmin(np.abs(strobes - rise))]
             index = int(np.searchsorted(time, strobe + 0.45 * PROBE_PERIOD))
             margins.append(strobe - rise)
-            captured.append(logic_level(table[f"v(q{probe})"][index], vdd))
+            captured.append(probe_level(table[f"v(q{probe})"][index], vdd))
     if len(margins) != probe_plan().size:
         raise TdcError(f"{len(margins)} probe edges, not {probe_plan().size}")
     return setup_time(margins, captured)
 
 
-def read_line(table, vdd):
+def read_line(table, vdd, codes=range(LINE_CODES)):
     time = table["time"]
     delays = []
-    for code in range(LINE_CODES):
+    for code in codes:
         start = waves.crossings(time, table[f"v(in{code})"], vdd / 2, "rise")
         end = waves.crossings(time, table[f"v(out{code})"], vdd / 2, "rise")
         if start.size != 1 or end.size != 1:
@@ -363,23 +402,21 @@ def read_line(table, vdd):
 # Run
 # ------------------------------------------------------------------------------
 
-def run_pair(where, jobs, gigabytes):
-    runs = spice.run_jobs(where, dict(jobs), {name: gigabytes for name, _ in jobs}, limit=2)
-    return {name: folder for name, (folder, _) in runs.items()}
-
-
 def main():
     where = spice.corner()
     vdd = where.vdd
+    meter = cost.Meter()
     # The rows of this bench are counts, so its decks take the count step,
     # and the edge times it prints come from that step too.
     step = spice.COUNT_STEP
-    folders = run_pair(where, [(f"tdc_{mhz}", tdc_deck(where, mhz, step)) for mhz in FREQUENCIES],
-                       spice.TDC_GB)
-    folders.update(run_pair(where, [("line", line_deck(where, step)),
-                                    ("setup", setup_deck(where, step))], spice.TDC_GB))
+    jobs = {f"tdc_{mhz}": tdc_deck(where, mhz, step) for mhz in FREQUENCIES}
+    jobs.update({f"line_{codes[0]}": line_deck(where, codes, step) for codes in LINE_DECKS})
+    jobs["setup"] = setup_deck(where, step)
+    done = meter.add_runs(spice.run_jobs(where, jobs, DECK_GB, limit=2))
+    folders = {name: folder for name, (folder, _) in done.items()}
 
-    line = read_line(waves.read_table(folders["line"] / "line.txt"), vdd)
+    line = np.concatenate([read_line(waves.read_table(folders[f"line_{codes[0]}"] / "line.txt"),
+                                     vdd, codes) for codes in LINE_DECKS])
     setup = read_setup(waves.read_table(folders["setup"] / "setup.txt"), vdd)
 
     figures = {"q_changes": 0, "bubbles": 0}
@@ -408,6 +445,8 @@ def main():
     for code in (0, LINE_CODES - 1):
         figures[f"line_{code}_ps"] = line[code] * 1e12
     spice.report(figures)
+    print(meter.line())
+    print(f"# peak memory {resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1e6:.2f} GB")
 
 
 if __name__ == "__main__":

@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # update.py : code updates swept across the period of one cell
 # ------------------------------------------------------------------------------
+import resource
 import sys
 from pathlib import Path
 
@@ -8,6 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import cell  # noqa: E402
+import cost  # noqa: E402
 import spice  # noqa: E402
 import waves  # noqa: E402
 
@@ -21,6 +23,11 @@ TOLERANCE = 1e-12
 # enters and the turn gate follows its line through a local inverter.
 CODE_SETUP = 150e-12
 
+# Twice the long step. The figures are delays of one cell against its own
+# steady delays in the same run, and halving this step moves them by less
+# than the tolerance (doc/notes/cell_update.rst, section 5).
+STEP = 2 * spice.LONG_STEP
+
 # Codes near the 533 MHz lock point. Each change is applied at a phase and
 # undone one period later at the same phase, so carries are swept both ways.
 START = (1, 27)
@@ -31,11 +38,12 @@ CHANGES = {"fine": (1, 28), "carry": (2, 5)}
 # Schedule
 # ------------------------------------------------------------------------------
 
-def schedule():
+def schedule(chosen=tuple(CHANGES)):
     """Codes in force and the source time of each change, with its kind."""
     plan, times, kinds = [START], [0.0], [None]
     period = WARMUP_PERIODS
-    for kind, target in CHANGES.items():
+    for kind in chosen:
+        target = CHANGES[kind]
         for index in range(PHASES):
             phase = (index + 0.37) / PHASES * PERIOD
             for code in (target, START):
@@ -66,7 +74,8 @@ def classify(time, t_in, t_out, setup=CODE_SETUP, end=None):
     end = time if end is None else end
     t_in = np.sort(np.asarray(t_in, dtype=float))
     before = np.nonzero(t_in <= time)[0]
-    after = t_in[t_in > end]
+    # An input edge inside the change gives a negative lead, so it is busy.
+    after = t_in[t_in > time]
     lead = float(after[0] - end) if after.size else np.inf
     if before.size == 0:
         return False, lead
@@ -158,10 +167,10 @@ def setup_needed(runts, outside, passed, leads):
 # Deck
 # ------------------------------------------------------------------------------
 
-def build(where):
-    plan, times, kinds, stop = schedule()
+def build(where, chosen=tuple(CHANGES)):
+    plan, times, kinds, stop = schedule(chosen)
     half = PERIOD / 2
-    vectors = "v(dut_in) v(dut_out) " + " ".join(f"v({line})" for line in moving_lines())
+    vectors = "v(dut_in) v(dut_out) " + " ".join(f"v({line})" for line in moving_lines(chosen))
     body = [
         f"vdd vdd 0 {where.vdd}",
         f"vclk clk 0 pulse(0 {where.vdd} {half:.4e} {cell.EDGE} {cell.EDGE} "
@@ -170,7 +179,7 @@ def build(where):
         "",
         cell.cell_line("xdrive", "drive", "dut_in"),
         cell.cell_line("xdut", "dut_in", "dut_out"),
-        cell.cell_line("xnext", "dut_out", "next_out"),
+        *cell.next_input("dut_out", "next"),
         "xbuf dut_out buf_out vdd 0 dll_obuf",
         "xflop buf_out 0 0 0 vdd vdd flop_q sky130_fd_sc_hd__dfxtp_1",
         "croute buf_out 0 50f",
@@ -179,9 +188,10 @@ def build(where):
         "",
         spice.OPTIONS,
         f".save {vectors}",
-        spice.tran(stop),
+        spice.tran(stop, STEP),
         ".control",
         "run",
+        cost.RUSAGE,
         f"wrdata update.txt {vectors}",
         "quit",
         ".endc",
@@ -198,8 +208,8 @@ def changed_lines(old, new, vdd=1.0):
     return lines
 
 
-def moving_lines():
-    plan, _, _, _ = schedule()
+def moving_lines(chosen=tuple(CHANGES)):
+    plan, _, _, _ = schedule(chosen)
     found = set()
     for old, new in zip(plan, plan[1:]):
         found.update(changed_lines(old, new))
@@ -235,9 +245,9 @@ def change_times(table, plan, level):
     return change_spans(table, plan, level)[0]
 
 
-def analyse(path, vdd):
+def analyse(path, vdd, chosen=tuple(CHANGES)):
     """Figures from the table of one run."""
-    plan, _, _, _ = schedule()
+    plan, _, _, _ = schedule(chosen)
     table = waves.read_table(path)
     time, volts = table["time"], table["v(dut_out)"]
     level = vdd / 2
@@ -283,12 +293,29 @@ def analyse(path, vdd):
     return figures
 
 
+def combine(parts):
+    """Figures of the whole bench from the figures of its decks."""
+    figures = {}
+    for name in ("runts_idle", "runts_busy", "changes_idle", "changes_busy"):
+        figures[name] = sum(part[name] for part in parts)
+    for name in ("outside_idle_ps", "outside_busy_ps", "setup_needed_ps"):
+        figures[name] = max(part[name] for part in parts)
+    return {name: figures[name] for name in parts[0]}
+
+
 def main():
     where = spice.corner()
-    _, _, _, body = build(where)
-    text = spice.deck(where, "* delay cell under code updates", body, parents=["dll_cell"])
-    folder, _ = spice.simulate(where, "update", text)
-    spice.report(analyse(folder / "update.txt", where.vdd))
+    meter = cost.Meter()
+    jobs = {}
+    for kind in CHANGES:
+        _, _, _, body = build(where, (kind,))
+        jobs[f"update_{kind}"] = spice.deck(where, f"* delay cell under code updates, {kind}", body,
+                                            parents=["dll_cell"])
+    done = meter.add_runs(spice.run_jobs(where, jobs, limit=2))
+    parts = [analyse(done[f"update_{kind}"][0] / "update.txt", where.vdd, (kind,)) for kind in CHANGES]
+    spice.report(combine(parts))
+    print(meter.line())
+    print(f"# peak memory {resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1e6:.2f} GB")
 
 
 if __name__ == "__main__":

@@ -1,26 +1,66 @@
 * ------------------------------------------------------------------------------
 * dll_tdc.spice : replica line TDC with CLK0 one-shot
 * ------------------------------------------------------------------------------
+
+* ------------------------------------------------------------------------------
+* Sampling latch, transparent while sample is low
+* ------------------------------------------------------------------------------
+.subckt dll_tdc_latch d q sample sampleb vdd vss
+* clocked input inverter, data on the rail side, a light load on the tap
+* The pmos pair is twice the nmos width so that it overcomes the keeper nmos
+* at ff_cold, where a 0.42 um pair left y at 0.6 V and the latch held a 1.
+xip1 ip  d       vdd vdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22
+xip2 y   sample  ip  vdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22
+xin2 y   sampleb in  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
+xin1 in  d       vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
+* output to the logic
+xon  q   y       vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
+xop  q   y       vdd vdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22
+* keeper, long so that the input stack wins
+xkn  y   q       vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2.0  ad=0.113 as=0.113 pd=1.38 ps=1.38
+xkp  y   q       vdd vdd sky130_fd_pr__pfet_01v8     w=0.42 l=1.0  ad=0.113 as=0.113 pd=1.38 ps=1.38
+.ends dll_tdc_latch
+
+* ------------------------------------------------------------------------------
+* Turn-gate input of a held gate, as a segment load
+* ------------------------------------------------------------------------------
+* The a-input pair of dll_nand2 with its b input low. The output of such a
+* gate is held at vdd, so only the a pair loads the segment node.
+.subckt dll_tdc_dummy a vdd vss
+xn vdd a mid vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15 ad=0.27 as=0.145 pd=2.54 ps=1.29
+xp vdd a vdd vdd sky130_fd_pr__pfet_01v8     w=1.8 l=0.15 ad=0.486 as=0.486 pd=4.14 ps=4.14
+.ends dll_tdc_dummy
+
 .subckt dll_tdc clk en q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 vdd vss
 
 * ------------------------------------------------------------------------------
 * One-shot
 * ------------------------------------------------------------------------------
 * launch rises on the first clk rise after en and strobe on the next. Both are
-* the same kit flop on the same clk edge and load, so their clock-to-q delays cancel.
+* the same kit flop on the same clk edge, so their clock-to-q delays cancel.
 xlaunch  clk    en     vss    vss    vdd    vdd    launch sky130_fd_sc_hd__dfxtp_1
 xstrobe  clk    launch vss    vss    vdd    vdd    strobe sky130_fd_sc_hd__dfxtp_1
 
 * drivers
-* The strobe buffer carries eleven clock pins and the start buffer one cell
-* input. The difference in their delays stands in for the flop setup time.
 xbstart  launch vss    vss    vdd    vdd    start  sky130_fd_sc_hd__buf_2
-xbstrobe strobe vss    vss    vdd    vdd    sample sky130_fd_sc_hd__buf_2
 cwstart  start  vss    1f $ wire, estimate
-cwsample sample vss    5f $ wire, estimate
 
-* launch trim
-* One turn-gate input on start centres the tap boundaries on the line delays.
+* sample gate
+* sample rises at the capture edge and falls only at the next launch, so the
+* latches hold q from the capture edge until the next pass. The two gates
+* ahead of the strobe inverter delay the capture by about two line gates,
+* which centres the tap boundaries on the line in dll_core.
+xsd1     strobe  vdd    sd1    vdd vss dll_nand2
+xsd2     sd1     vdd    sd2    vdd vss dll_nand2
+xsin     strobeb sd2    vss   vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
+xsip     strobeb sd2    vdd   vdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22
+xsgate   launch strobeb sample vdd vss dll_nand2
+xsbn     sampleb sample vss   vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
+xsbp     sampleb sample vdd   vdd sky130_fd_pr__pfet_01v8     w=2.0 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
+cwsample sample vss    5f $ wire, estimate
+cwsampleb sampleb vss  5f $ wire, estimate
+
+* launch trim, one turn-gate input on start
 xtrim    start  vss    trim   vdd    vss    dll_nand2
 
 * ------------------------------------------------------------------------------
@@ -90,11 +130,15 @@ xn4 tap0  load4 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15 ad=0.27 as=0.27
 xp4 tap0  load4 vdd vdd sky130_fd_pr__pfet_01v8     w=2.0 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
 cw4 tap0  vss   1f $ wire, estimate
 
-* buffer inputs on every cell output, as in the line
-xobuf1   rep1   obuf1  vdd    vss    dll_obuf
-xobuf2   rep2   obuf2  vdd    vss    dll_obuf
-xobuf3   rep3   obuf3  vdd    vss    dll_obuf
-xobuf4   tap0   obuf4  vdd    vss    dll_obuf
+* two buffer inputs on every cell output, as in dll_line
+xobuf1a  rep1   obuf1a vdd    vss    dll_obuf
+xobuf1b  rep1   obuf1b vdd    vss    dll_obuf
+xobuf2a  rep2   obuf2a vdd    vss    dll_obuf
+xobuf2b  rep2   obuf2b vdd    vss    dll_obuf
+xobuf3a  rep3   obuf3a vdd    vss    dll_obuf
+xobuf3b  rep3   obuf3b vdd    vss    dll_obuf
+xobuf4a  tap0   obuf4a vdd    vss    dll_obuf
+xobuf4b  tap0   obuf4b vdd    vss    dll_obuf
 
 * ------------------------------------------------------------------------------
 * Taps, four coarse steps apart
@@ -107,150 +151,150 @@ xobuf4   tap0   obuf4  vdd    vss    dll_obuf
 * tap 1
 xg1_1    tap0   vdd    s1_1   vdd    vss    dll_nand2
 xg1_2    s1_1   vdd    s1_2   vdd    vss    dll_nand2
-xd1_2    s1_2   vss    dummy1_2 vdd    vss    dll_nand2
+xd1_2    s1_2   vdd    vss    dll_tdc_dummy
 xg1_3    s1_2   vdd    s1_3   vdd    vss    dll_nand2
-xd1_3    s1_3   vss    dummy1_3 vdd    vss    dll_nand2
+xd1_3    s1_3   vdd    vss    dll_tdc_dummy
 xg1_4    s1_3   vdd    s1_4   vdd    vss    dll_nand2
 xg1_5    s1_4   vdd    s1_5   vdd    vss    dll_nand2
 xg1_6    s1_5   vdd    s1_6   vdd    vss    dll_nand2
-xd1_6    s1_6   vss    dummy1_6 vdd    vss    dll_nand2
+xd1_6    s1_6   vdd    vss    dll_tdc_dummy
 xg1_7    s1_6   vdd    s1_7   vdd    vss    dll_nand2
 xg1_8    s1_7   vdd    tap1   vdd    vss    dll_nand2
 
 * tap 2
 xg2_1    tap1   vdd    s2_1   vdd    vss    dll_nand2
 xg2_2    s2_1   vdd    s2_2   vdd    vss    dll_nand2
-xd2_2    s2_2   vss    dummy2_2 vdd    vss    dll_nand2
+xd2_2    s2_2   vdd    vss    dll_tdc_dummy
 xg2_3    s2_2   vdd    s2_3   vdd    vss    dll_nand2
-xd2_3    s2_3   vss    dummy2_3 vdd    vss    dll_nand2
+xd2_3    s2_3   vdd    vss    dll_tdc_dummy
 xg2_4    s2_3   vdd    s2_4   vdd    vss    dll_nand2
 xg2_5    s2_4   vdd    s2_5   vdd    vss    dll_nand2
 xg2_6    s2_5   vdd    s2_6   vdd    vss    dll_nand2
-xd2_6    s2_6   vss    dummy2_6 vdd    vss    dll_nand2
+xd2_6    s2_6   vdd    vss    dll_tdc_dummy
 xg2_7    s2_6   vdd    s2_7   vdd    vss    dll_nand2
-xd2_7    s2_7   vss    dummy2_7 vdd    vss    dll_nand2
+xd2_7    s2_7   vdd    vss    dll_tdc_dummy
 xg2_8    s2_7   vdd    tap2   vdd    vss    dll_nand2
 
 * tap 3
 xg3_1    tap2   vdd    s3_1   vdd    vss    dll_nand2
 xg3_2    s3_1   vdd    s3_2   vdd    vss    dll_nand2
-xd3_2    s3_2   vss    dummy3_2 vdd    vss    dll_nand2
+xd3_2    s3_2   vdd    vss    dll_tdc_dummy
 xg3_3    s3_2   vdd    s3_3   vdd    vss    dll_nand2
-xd3_3    s3_3   vss    dummy3_3 vdd    vss    dll_nand2
+xd3_3    s3_3   vdd    vss    dll_tdc_dummy
 xg3_4    s3_3   vdd    s3_4   vdd    vss    dll_nand2
 xg3_5    s3_4   vdd    s3_5   vdd    vss    dll_nand2
 xg3_6    s3_5   vdd    s3_6   vdd    vss    dll_nand2
-xd3_6    s3_6   vss    dummy3_6 vdd    vss    dll_nand2
+xd3_6    s3_6   vdd    vss    dll_tdc_dummy
 xg3_7    s3_6   vdd    s3_7   vdd    vss    dll_nand2
 xg3_8    s3_7   vdd    tap3   vdd    vss    dll_nand2
 
 * tap 4
 xg4_1    tap3   vdd    s4_1   vdd    vss    dll_nand2
 xg4_2    s4_1   vdd    s4_2   vdd    vss    dll_nand2
-xd4_2    s4_2   vss    dummy4_2 vdd    vss    dll_nand2
+xd4_2    s4_2   vdd    vss    dll_tdc_dummy
 xg4_3    s4_2   vdd    s4_3   vdd    vss    dll_nand2
-xd4_3    s4_3   vss    dummy4_3 vdd    vss    dll_nand2
+xd4_3    s4_3   vdd    vss    dll_tdc_dummy
 xg4_4    s4_3   vdd    s4_4   vdd    vss    dll_nand2
 xg4_5    s4_4   vdd    s4_5   vdd    vss    dll_nand2
 xg4_6    s4_5   vdd    s4_6   vdd    vss    dll_nand2
-xd4_6    s4_6   vss    dummy4_6 vdd    vss    dll_nand2
+xd4_6    s4_6   vdd    vss    dll_tdc_dummy
 xg4_7    s4_6   vdd    s4_7   vdd    vss    dll_nand2
-xd4_7    s4_7   vss    dummy4_7 vdd    vss    dll_nand2
+xd4_7    s4_7   vdd    vss    dll_tdc_dummy
 xg4_8    s4_7   vdd    tap4   vdd    vss    dll_nand2
 
 * tap 5
 xg5_1    tap4   vdd    s5_1   vdd    vss    dll_nand2
 xg5_2    s5_1   vdd    s5_2   vdd    vss    dll_nand2
-xd5_2    s5_2   vss    dummy5_2 vdd    vss    dll_nand2
+xd5_2    s5_2   vdd    vss    dll_tdc_dummy
 xg5_3    s5_2   vdd    s5_3   vdd    vss    dll_nand2
-xd5_3    s5_3   vss    dummy5_3 vdd    vss    dll_nand2
+xd5_3    s5_3   vdd    vss    dll_tdc_dummy
 xg5_4    s5_3   vdd    s5_4   vdd    vss    dll_nand2
 xg5_5    s5_4   vdd    s5_5   vdd    vss    dll_nand2
 xg5_6    s5_5   vdd    s5_6   vdd    vss    dll_nand2
-xd5_6    s5_6   vss    dummy5_6 vdd    vss    dll_nand2
+xd5_6    s5_6   vdd    vss    dll_tdc_dummy
 xg5_7    s5_6   vdd    s5_7   vdd    vss    dll_nand2
 xg5_8    s5_7   vdd    tap5   vdd    vss    dll_nand2
 
 * tap 6
 xg6_1    tap5   vdd    s6_1   vdd    vss    dll_nand2
 xg6_2    s6_1   vdd    s6_2   vdd    vss    dll_nand2
-xd6_2    s6_2   vss    dummy6_2 vdd    vss    dll_nand2
+xd6_2    s6_2   vdd    vss    dll_tdc_dummy
 xg6_3    s6_2   vdd    s6_3   vdd    vss    dll_nand2
-xd6_3    s6_3   vss    dummy6_3 vdd    vss    dll_nand2
+xd6_3    s6_3   vdd    vss    dll_tdc_dummy
 xg6_4    s6_3   vdd    s6_4   vdd    vss    dll_nand2
 xg6_5    s6_4   vdd    s6_5   vdd    vss    dll_nand2
 xg6_6    s6_5   vdd    s6_6   vdd    vss    dll_nand2
-xd6_6    s6_6   vss    dummy6_6 vdd    vss    dll_nand2
+xd6_6    s6_6   vdd    vss    dll_tdc_dummy
 xg6_7    s6_6   vdd    s6_7   vdd    vss    dll_nand2
-xd6_7    s6_7   vss    dummy6_7 vdd    vss    dll_nand2
+xd6_7    s6_7   vdd    vss    dll_tdc_dummy
 xg6_8    s6_7   vdd    tap6   vdd    vss    dll_nand2
 
 * tap 7
 xg7_1    tap6   vdd    s7_1   vdd    vss    dll_nand2
 xg7_2    s7_1   vdd    s7_2   vdd    vss    dll_nand2
-xd7_2    s7_2   vss    dummy7_2 vdd    vss    dll_nand2
+xd7_2    s7_2   vdd    vss    dll_tdc_dummy
 xg7_3    s7_2   vdd    s7_3   vdd    vss    dll_nand2
-xd7_3    s7_3   vss    dummy7_3 vdd    vss    dll_nand2
+xd7_3    s7_3   vdd    vss    dll_tdc_dummy
 xg7_4    s7_3   vdd    s7_4   vdd    vss    dll_nand2
 xg7_5    s7_4   vdd    s7_5   vdd    vss    dll_nand2
 xg7_6    s7_5   vdd    s7_6   vdd    vss    dll_nand2
-xd7_6    s7_6   vss    dummy7_6 vdd    vss    dll_nand2
+xd7_6    s7_6   vdd    vss    dll_tdc_dummy
 xg7_7    s7_6   vdd    s7_7   vdd    vss    dll_nand2
 xg7_8    s7_7   vdd    tap7   vdd    vss    dll_nand2
 
 * tap 8
 xg8_1    tap7   vdd    s8_1   vdd    vss    dll_nand2
 xg8_2    s8_1   vdd    s8_2   vdd    vss    dll_nand2
-xd8_2    s8_2   vss    dummy8_2 vdd    vss    dll_nand2
+xd8_2    s8_2   vdd    vss    dll_tdc_dummy
 xg8_3    s8_2   vdd    s8_3   vdd    vss    dll_nand2
-xd8_3    s8_3   vss    dummy8_3 vdd    vss    dll_nand2
+xd8_3    s8_3   vdd    vss    dll_tdc_dummy
 xg8_4    s8_3   vdd    s8_4   vdd    vss    dll_nand2
 xg8_5    s8_4   vdd    s8_5   vdd    vss    dll_nand2
 xg8_6    s8_5   vdd    s8_6   vdd    vss    dll_nand2
-xd8_6    s8_6   vss    dummy8_6 vdd    vss    dll_nand2
+xd8_6    s8_6   vdd    vss    dll_tdc_dummy
 xg8_7    s8_6   vdd    s8_7   vdd    vss    dll_nand2
-xd8_7    s8_7   vss    dummy8_7 vdd    vss    dll_nand2
+xd8_7    s8_7   vdd    vss    dll_tdc_dummy
 xg8_8    s8_7   vdd    tap8   vdd    vss    dll_nand2
 
 * tap 9
 xg9_1    tap8   vdd    s9_1   vdd    vss    dll_nand2
 xg9_2    s9_1   vdd    s9_2   vdd    vss    dll_nand2
-xd9_2    s9_2   vss    dummy9_2 vdd    vss    dll_nand2
+xd9_2    s9_2   vdd    vss    dll_tdc_dummy
 xg9_3    s9_2   vdd    s9_3   vdd    vss    dll_nand2
-xd9_3    s9_3   vss    dummy9_3 vdd    vss    dll_nand2
+xd9_3    s9_3   vdd    vss    dll_tdc_dummy
 xg9_4    s9_3   vdd    s9_4   vdd    vss    dll_nand2
 xg9_5    s9_4   vdd    s9_5   vdd    vss    dll_nand2
 xg9_6    s9_5   vdd    s9_6   vdd    vss    dll_nand2
-xd9_6    s9_6   vss    dummy9_6 vdd    vss    dll_nand2
+xd9_6    s9_6   vdd    vss    dll_tdc_dummy
 xg9_7    s9_6   vdd    s9_7   vdd    vss    dll_nand2
 xg9_8    s9_7   vdd    tap9   vdd    vss    dll_nand2
 
 * tap 10
 xg10_1   tap9   vdd    s10_1  vdd    vss    dll_nand2
 xg10_2   s10_1  vdd    s10_2  vdd    vss    dll_nand2
-xd10_2   s10_2  vss    dummy10_2 vdd    vss    dll_nand2
+xd10_2   s10_2  vdd    vss    dll_tdc_dummy
 xg10_3   s10_2  vdd    s10_3  vdd    vss    dll_nand2
-xd10_3   s10_3  vss    dummy10_3 vdd    vss    dll_nand2
+xd10_3   s10_3  vdd    vss    dll_tdc_dummy
 xg10_4   s10_3  vdd    s10_4  vdd    vss    dll_nand2
 xg10_5   s10_4  vdd    s10_5  vdd    vss    dll_nand2
 xg10_6   s10_5  vdd    s10_6  vdd    vss    dll_nand2
-xd10_6   s10_6  vss    dummy10_6 vdd    vss    dll_nand2
+xd10_6   s10_6  vdd    vss    dll_tdc_dummy
 xg10_7   s10_6  vdd    s10_7  vdd    vss    dll_nand2
-xd10_7   s10_7  vss    dummy10_7 vdd    vss    dll_nand2
+xd10_7   s10_7  vdd    vss    dll_tdc_dummy
 xg10_8   s10_7  vdd    tap10  vdd    vss    dll_nand2
 
 * ------------------------------------------------------------------------------
-* Sampling flops
+* Sampling latches
 * ------------------------------------------------------------------------------
-xq0      sample tap0   vss    vss    vdd    vdd    q0     sky130_fd_sc_hd__dfxtp_1
-xq1      sample tap1   vss    vss    vdd    vdd    q1     sky130_fd_sc_hd__dfxtp_1
-xq2      sample tap2   vss    vss    vdd    vdd    q2     sky130_fd_sc_hd__dfxtp_1
-xq3      sample tap3   vss    vss    vdd    vdd    q3     sky130_fd_sc_hd__dfxtp_1
-xq4      sample tap4   vss    vss    vdd    vdd    q4     sky130_fd_sc_hd__dfxtp_1
-xq5      sample tap5   vss    vss    vdd    vdd    q5     sky130_fd_sc_hd__dfxtp_1
-xq6      sample tap6   vss    vss    vdd    vdd    q6     sky130_fd_sc_hd__dfxtp_1
-xq7      sample tap7   vss    vss    vdd    vdd    q7     sky130_fd_sc_hd__dfxtp_1
-xq8      sample tap8   vss    vss    vdd    vdd    q8     sky130_fd_sc_hd__dfxtp_1
-xq9      sample tap9   vss    vss    vdd    vdd    q9     sky130_fd_sc_hd__dfxtp_1
-xq10     sample tap10  vss    vss    vdd    vdd    q10    sky130_fd_sc_hd__dfxtp_1
+xq0       tap0   q0    sample sampleb vdd vss dll_tdc_latch
+xq1       tap1   q1    sample sampleb vdd vss dll_tdc_latch
+xq2       tap2   q2    sample sampleb vdd vss dll_tdc_latch
+xq3       tap3   q3    sample sampleb vdd vss dll_tdc_latch
+xq4       tap4   q4    sample sampleb vdd vss dll_tdc_latch
+xq5       tap5   q5    sample sampleb vdd vss dll_tdc_latch
+xq6       tap6   q6    sample sampleb vdd vss dll_tdc_latch
+xq7       tap7   q7    sample sampleb vdd vss dll_tdc_latch
+xq8       tap8   q8    sample sampleb vdd vss dll_tdc_latch
+xq9       tap9   q9    sample sampleb vdd vss dll_tdc_latch
+xq10      tap10  q10   sample sampleb vdd vss dll_tdc_latch
 .ends dll_tdc

@@ -24,35 +24,128 @@ Corner           Process Supply   Temp.   Passives        Crossing
 --at temp=-40`` gives ``ss_cold``), but the passive corner of the kit is a
 property of a ``[[corner]]`` entry and cannot be set with ``--at``. The four
 crossings are therefore corners of their own in ``signoff/crossings/dll.toml``,
-which includes ``signoff/dll.toml`` and is not read by ``make signoff``. A
-crossing of bench BENCH runs with the command below.
+which includes ``signoff/dll.toml`` and is not read by ``make signoff``. The
+crossings of bench BENCH run with the command below, all four in one call.
 
 ::
 
-    signoff sim signoff/crossings/dll.toml BENCH --corner CROSSING --out build/crossings/BENCH_CROSSING
+    signoff sim signoff/crossings/dll.toml BENCH --corner ss_cold,ff_hot_low,ss_rc_low,ff_rc_high --out build/crossings/BENCH
 
-The benches that run at a crossing on a cell deck size their code windows
-from the corner's name, supply and temperature, and take the slow scale at a
-crossing, so their windows are longer there and no shorter than at ss_hot.
+``rx`` and ``bbpd`` ran with ``-j 2`` (one ngspice run a crossing), and
+``div8``, ``cell``, ``line`` and ``codereg`` with ``-j 1``, because these
+benches run two decks at a time and the machine's share was three ngspice
+runs. The benches that run at a crossing on a cell deck size their code
+windows from the corner's name, supply and temperature, and take the slow
+scale at a crossing, so their windows are longer there and no shorter than at
+ss_hot.
 
-2. Results
+``update`` and ``tdc`` ran outside ``signoff`` with the command below, one
+ngspice run at a time, beside the ``line`` call. It runs the bench's
+``main()`` on the header that ``signoff`` wrote for the crossing in the
+``cell`` run (``build/crossings/cell/spec/cell/CORNER/header.spice``) and on
+the netlist that ``signoff`` wrote for the ``tdc`` bench at tt, with the
+``dll_codereg`` subcircuits of the ``codereg`` run added for ``update``. The
+netlist of a schematic does not depend on the corner.
+
+::
+
+    python3 build/f1/cross.py BENCH CORNER
+
+2. Passive corners
+==================
+
+No block on the schematic holds a resistor or capacitor of the kit. The
+fine units are MOSFETs, and the wire loads are plain capacitors. The passive
+corner of a run changes only the kit's resistor and capacitor models in the
+header, so ``ss_rc_low`` reads the figures of ``ss_hot`` and ``ff_rc_high``
+those of ``ff_cold`` wherever the bench measures in the same way at both.
+``rx``, ``bbpd`` and ``div8`` gave the same figures to the last printed digit,
+and ``cell`` at ``ss_rc_low`` gave those of ``ss_hot``, against an earlier
+``signoff sim signoff/dll.toml cell --corner ss_hot`` on the same files
+(``build/r2d/cell_ss_hot``). ``cell`` at ``ff_rc_high`` takes the slow window
+scale where ``ff_cold`` takes its own, and against the ``ff_cold`` run of the
+same kind (``build/r2d/cell_ff_cold``) it read 0.005 ps more on the longest
+delay, 0.005 ps less on the largest fine step and 0.0002 more on the fine
+range. The passive
+crossings will differ once an extracted layout with its wiring enters the
+benches.
+
+3. Results
 ==========
 
-The table below holds one entry a crossing and bench. No crossing has been run
-yet, so every entry reads not run, and no block is known to work or to fail at
-a crossing. The ``cell`` bench was run at the two supply and temperature
-crossings before (``doc/notes/cell_delay.rst``, section 3), on the cell of
-that time.
+The table below gives the figures of each bench at each crossing, on the
+schematic. The ``rx``, ``bbpd`` and ``div8`` rows come from the commands of
+section 1 on the circuits of commit 43a9a6c, and the other rows on the final
+code register and TDC, with ``update`` and ``tdc`` run outside ``signoff``
+as section 1 gives. The limits are those of the bench's rows at the three
+corners. A figure outside its limit is marked "miss".
 
-============ ============= ============== ============= ==============
-Bench        ``ss_cold``   ``ff_hot_low`` ``ss_rc_low`` ``ff_rc_high``
-============ ============= ============== ============= ==============
-``cell``     not run       not run        not run       not run
-``tdc``      not run       not run        not run       not run
-``rx``       not run       not run        not run       not run
-``update``   not run       not run        not run       not run
-``bbpd``     not run       not run        not run       not run
-``div8``     not run       not run        not run       not run
-``codereg``  not run       not run        not run       not run
-``line``     not run       not run        not run       not run
-============ ============= ============== ============= ==============
+============ ======================= ============================================== ============== ============== ============== ==============
+Bench        Row figures             Limit                                          ``ss_cold``    ``ff_hot_low`` ``ss_rc_low``  ``ff_rc_high``
+============ ======================= ============================================== ============== ============== ============== ==============
+``rx``       ``skew_line_out_ps``    -4 to 4                                        +0.08          -0.09          +0.01          -0.11
+``rx``       ``skew_pd_line_ps``     -2 to 2                                        -0.43          +0.16          -0.44          +0.34
+``bbpd``     ``offset_ps``           -10 to 10                                      +1.44          -4.60          -1.59          -4.13
+``bbpd``     ``wrong_decisions``     0                                              0              0              0              0
+``div8``     ``errors``              0                                              0              0              0              0
+``div8``     ``ratio``               (no row)                                       8.000          8.000          8.000          8.000
+``cell``     ``delay_min_ps``        at most 430                                    253.0          181.3          256.8          151.9
+``cell``     ``delay_max_ps``        at least 690                                   1302.9         1020.4         1401.1         808.0
+``cell``     ``fine_step_max_ps``    at most 12                                     6.41           5.79           7.40           4.72
+``cell``     ``fine_range_coarse``   at least 1.2                                   1.24           1.63           1.41           1.53
+``line``     ``clk90_djpp_ps``       at most 90                                     bench failed   45.8           57.2           48.9
+``line``     ``dcd_pct``             under 3 (stretch)                              bench failed   0.16           0.60           0.51
+``codereg``  ``errors``, settle      0, at most 469 ps                              bench failed   bench failed   bench failed   bench failed
+``update``   ``runts_idle``          0                                              0              0              0              0
+``update``   ``outside_idle_ps``     0                                              2.45 (miss)    0              1.79 (miss)    0
+``tdc``      changes, bubbles        0, 0 (rows at tt and ss_hot only)              0, 0           0, 0           not run        not run
+============ ======================= ============================================== ============== ============== ============== ==============
+
+The ``tdc`` bench printed the figures below at the crossings where it ran.
+Its rows name only tt and ss_hot, and its edge times are those of the 20 ps
+count step, which does not converge them (``doc/notes/tdc_replica.rst``,
+section 4).
+
+==========================  ============  ==============
+Figure                      ``ss_cold``   ``ff_hot_low``
+==========================  ============  ==============
+``code_400``                3             5
+``code_533``                1             3
+``code_disagreements``      0             0
+``code_miss``               0             0
+``idle_toggles``            0             0
+``offset_min_ps``           +8.57         -9.64
+``offset_max_ps``           +53.44        +18.42
+``setup_ps``                65.99         57.66
+``line_0_ps``               1074.74       769.23
+``line_9_ps``               4751.69       3656.40
+==========================  ============  ==============
+
+Three benches do not hold their rows at every crossing. ``update`` reads a
+delay outside the span of the old and new codes during an idle update of
+2.45 ps at ``ss_cold`` and 1.79 ps at ``ss_rc_low``, against a limit of 0 ps,
+the same kind of miss that ``update_idle_delay`` has at ``ss_hot``. The
+``line`` bench failed at ``ss_cold`` because the edge of cycle 3 did not
+cross cell 4 inside its bank's code window, so the bench's windows do not
+fit the cold slow cells and the line has no figure there. The ``codereg``
+bench stopped at every crossing before any simulation, because its cell
+delays (``SPACINGS`` in ``benches/codereg.py``) are listed for tt, ss_hot
+and ff_cold only, so nothing is known of the code register at the
+crossings. The cell holds every row, and ``ss_cold`` sets its smallest
+fine range (1.24 coarse steps against 1.2), because its coarse step is the
+largest of any corner (94 to 110 ps). The TDC read its codes without a
+bubble, a late change or a miss at ``ss_cold`` and ``ff_hot_low``, and its
+offsets at ``ss_cold`` (+8.6 to +53.4 ps) lie 26 to 36 ps later than at
+ss_hot. The ``tdc`` runs at ``ss_rc_low`` and ``ff_rc_high`` were not made,
+and ``update`` was not run under ``signoff`` at the crossings.
+
+4. Cost
+=======
+
+The ngspice analysis time that each bench prints was, a crossing, 1.06 to
+1.09 thread-minutes for ``rx``, 0.64 to 0.79 for ``bbpd``, 1.56 to 2.00 for ``div8``, 9.9 to 13.5 for
+``cell``, 11.8 to 15.5 for ``line`` where it finished (it printed none at
+``ss_cold``), 4.9 to 5.5 for ``update`` and 3.8 to 4.3 for ``tdc``. The
+``codereg`` bench ran no ngspice. The ``cell`` call took 25 minutes of wall
+time and the ``line`` call 30 minutes, one crossing at a time on a loaded
+machine, and every run stayed under 1.4 GB.

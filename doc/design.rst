@@ -13,7 +13,7 @@ four units a step until the first reversal and one unit after it. The fine code 
 of its range. LOCK is asserted after four reversals and cleared by four decisions of one sign. The line keeps dithering
 in lock, and only the published code is held.
 
-This document describes where the design as built departs from the plan (architecture revision 2) and why. Each
+This document describes where the design as built departs from the plan (architecture revision 3) and why. Each
 block has its own note in ``doc/notes/``.
 
 2. Changes from the plan
@@ -30,19 +30,25 @@ latency is one control cycle, and the dither in lock is two codes. The plan's tw
 with runs of three decisions of one sign, so a drift of one unit could clear LOCK and the dither could exceed the CLK90
 budget. The half-cycle path from the detector's retiming flop to the falling-edge flop is timed in the flow.
 
-2.2 Code registers with a front latch, one master and two slaves
-----------------------------------------------------------------
+2.2 Code registers with windows from line taps
+----------------------------------------------
 
-Every code bit has one front latch, one master latch and one slave latch per cell pair. The front latch samples ``d``
-and ``upd`` at the CLK0 edge (the falling edge of CLK180 in lock). The master is open over the low half of CLK90 and
-passes the sample on. The slaves of cells 1 and 3 are transparent from CLK90 rising to CLK180 rising, and those of
-cells 2 and 4 from CLK180 rising to CLK90 falling, so each pair changes only in its idle quarter, and only in a period
-whose ``upd`` was sampled high. The register clocks come from buffers on the cell outputs, because the clock pins
-carry about 30 um of gate. Every cell output then drives one cell input and two buffer inputs, real or dummy. All the
-register windows follow the line, so they shrink and grow with the code: a master open only between CLK90 falling and
-CLK180 falling never opened at the shortest codes, and the loop could not leave the low preset (``codereg_failures.rst``,
-failure 7). The ``codereg`` bench runs at the shortest and longest cell delay of each corner as well as at a quarter
-period.
+Every code bit has one master latch and one slave latch per cell pair, and each slave drives its code line through
+one inverter. The master is open while CLK90 is low and CLK180 high, the slaves of cells 1 and 3 while CLK90 is high
+and CLK180 low, and those of cells 2 and 4 while CLK180 is low and CLK270 high. Every window is taken from two line taps
+one cell apart, so it lasts one cell delay, or a period less one cell delay, and never closes between the shortest
+code and the high preset at 400 to 533 MHz. One ``upd`` latch, open while CLK180 is high, gates both slave groups, and
+the ``upd`` pin also gates the group of cells 2 and 4. Each pair therefore changes only in its idle quarter and only
+in a period whose ``upd`` was sampled high. The register clocks come from buffers on the cell outputs, because the
+clock pins carry about 30 um of gate, and every cell output drives one cell input and two buffer inputs, real or
+dummy.
+
+The plan's front latch at CLK0 and the first windows, whose cells 2 and 4 closed where a cell delays half a period
+(476 MHz at tt from the high preset), were removed. The master is dynamic and each slave keeps its bit with a keeper
+from its own code line, which cut the block from 1,656 to 688 transistors. ``doc/notes/codereg_design.rst``
+gives the windows and ``codereg_failures.rst`` the failures met. The ``codereg`` bench sweeps the cell delay across
+half a period at 533 and 400 MHz, and the ``powerup`` bench starts ``dll_core`` from alternating latch states in both
+banks.
 
 2.3 Fine unit of single-transistor capacitors
 ---------------------------------------------
@@ -72,24 +78,59 @@ ngspice replaces a node name past about the hundredth token of an instance line 
 the signoff header defines ``vdd``. The parents ``dll_line`` and ``dll_core`` therefore name their supply ``vcc``, and
 the benches name the top-level supply ``vpwr``.
 
+2.7 Start in lock through the software code load
+------------------------------------------------
+
+The bus reset ``presetn`` is separate from the DLL reset ``rst_n``. Software can write FPC and CODE with CODE_LOAD
+while ``rst_n`` holds the DLL in reset, and the code lines take that code from the write on. On release no TDC pass
+runs, Search starts at the loaded code with the one-unit step, and LOCK rises at the first reversal. The ``agree``
+bench starts ``dll_core`` in lock this way (``doc/notes/logic_regs.rst``).
+
+2.8 FPC written by software for each corner
+-------------------------------------------
+
+A carry moves the coarse code by one and the fine code by FPC units the other way. The coarse step differs between the
+corners (about 18 fine units at ff_cold to 21 at ss_hot) and between odd and even codes, so one FPC cannot hold a carry
+within two fine steps at every corner. Software writes FPC from the table of ``model/fpc.py`` (TDC code and frequency)
+once the TDC pass has loaded the coarse code. The ``model`` bench applies the rule at every corner and prints the move
+of a carry as ``carry_jump_steps`` (``doc/notes/model.rst``, section 4).
+
+2.9 TDC replica with sampling latches
+-------------------------------------
+
+The TDC samples its eleven taps with latches of eight transistors in place of kit flops, each replica cell carries two
+buffer inputs as the line does, and two NAND2 gates ahead of the strobe set the replica's offset against the line. The
+block holds 772 transistors. ``doc/notes/tdc_replica.rst`` gives the offsets at each corner.
+
 3. Simulation cost
 ==================
 
-The analog top ``dll_core`` holds 3,558 transistors, and the loop deck adds 43 kit buffers that drive the code,
-control and reset lines. The code registers (1,656) and the TDC (992) hold three quarters of them. At tt a nanosecond of
-simulated time costs 10 to 12 s of one ngspice thread with KLU, and a start that locks and then holds lock for 64
-reference cycles needs 256 reference cycles (480 ns), so one start of the whole loop took 83 minutes. That is over the
-30 minutes a corner for which the whole loop may stand, at tt as well, so the ``loop`` bench takes the two-run form at
-every corner (section 4). The whole loop is ``make loop`` at tt. ``doc/loop_runtime.rst`` records the runs.
+The cost of a transient grows with the devices in the deck, idle or not, and its time points follow the maximum step.
+Every deck that measures time takes its solver settings from ``benches/spice.py`` (``doc/notes/solver_study.rst``):
+trap integration, KLU, reltol 1e-3 and ``bypass=1``, a maximum step of 2.5 ps for the ``dll_core`` cycle decks and
+the detector, receiver and divider decks, 5 ps for the cell, line and phases decks, and 20 ps for the count rows of the
+TDC. A bench on another step records a run at half of it in its note.
+
+With the code registers cut and the TDC's idle units merged, ``dll_core`` holds about 2,800 devices, and a deck that
+never runs a TDC pass takes the core without its TDC but with the TDC's two one-shot flops on ``clk0_aux``
+(``fit.lean_core``). At tt a simulated nanosecond of that deck costs about 7 s of one ngspice thread at the 10 ps step
+of the ``agree`` bench. A start of the whole loop (480 ns) took 83 minutes, over the 30 minutes a corner for which
+the whole loop may stand, so the ``loop`` bench takes the two-run form at every corner and the whole loop is ``make
+loop`` at tt. One ``agree`` run simulates about 370 ns and takes 45 to 50 minutes of one thread a corner, which CI
+cannot give beside the other benches, so it stands in ``signoff/agree/dll.toml`` as ``make agree``.
+``doc/loop_runtime.rst`` records the runs, their wall time and peak memory.
+
+Decks over 1 GB take a share of a machine-wide memory pool of 20 GB (``benches/memory.py``), so the benches that run
+in parallel under ``signoff run -j 8`` never hold more than the machine has.
 
 4. Loop check
 =============
 
 The ``loop`` bench (``benches/loop.py``) checks the loop at each corner in two runs. It first fits the analog model
-of the loop at that corner with ``fit(where)`` of ``benches/fit.py`` (``doc/notes/model.rst``), from transistor runs
-of one cell over the fit codes, of ``dll_core`` with the TDC pass inside it and at every code that the model walks
-around lock, of the divider at 533 MHz and of the detector over a phase sweep. The fit runs two ngspice processes at
-a time.
+of the loop at that corner with ``fit(where, walk=(533, 533))`` of ``benches/fit.py`` (``doc/notes/model.rst``):
+the TDC pass of ``dll_core`` and the line at two anchor codes, the cells of the coarse codes around the 533 MHz TDC
+code, the divider at 533 MHz, the detector over a phase sweep, and ``dll_core`` at the codes of the model's 533 MHz
+lock and one fine code either side. The fit runs two ngspice processes at a time.
 
 The settling run is ``dll_logic`` under Icarus, closed around that fitted model by the cocotb harness of the
 ``logic`` bench (``tb/logic_harness.py``, ``doc/notes/logic_bench.rst``). ``model/loop.py`` gives the reference
@@ -100,13 +141,19 @@ at 533 MHz, from the low and then from the high preset, runs until LOCK and then
 the TDC code that was loaded, the cycle of LOCK, any drop of LOCK, the published code, and the shortest and longest
 code of the hold, which is the dither pair.
 
-Ten reference cycles of ``dll_core`` on transistors then run at each code of the dither pairs of both starts, and at
-two fine units below and above the pair of the low start, with the code registers started at that code and the code
-lines held by the kit buffers that the logic drives them with. These runs start from the preset voltages without an
-operating point. The reference starts after 6 ns of rest, and a run fails if any cell output moves in the last
-1.5 ns of it (``doc/notes/loop_check.rst``, failure 3). Each run gives the line delay of the first edge in periods (a
-line that holds two periods reads 2), the CLK90 error of cycles 2 to 8, the detector decision of every cycle against
-the phase error at the detector, and the supply power over the last four cycles.
+Ten reference cycles of ``dll_core`` on transistors then run at each code of the dither pairs of both starts, and
+four at two fine units below and above the pair of the low start, with the code registers started at that code and
+the code lines held by the kit buffers that the logic drives them with. These runs start from the preset voltages
+without an operating point. The reference starts after 4.5 ns of rest, and a run fails if any cell output moves in
+the last 1.5 ns of it (``doc/notes/loop_check.rst``, failure 3). Each run gives the line delay of the first edge in
+periods (a line that holds two periods reads 2) and the detector decision of every cycle against the phase error at
+the detector. The ten-cycle runs also give the CLK90 error of cycles 2 to 8 and the supply power over the last four
+cycles. The outer runs need only their first edge and the judged decisions of the two edges after it.
+
+``tdc_en`` is low in every cycle run, so the decks take the core without its TDC but with the TDC's two one-shot
+flops on ``clk0_aux`` (``fit.lean_core``), which are the only TDC devices that move. The supply current of the
+resting TDC comes from its operating point with ``clk`` and ``en`` low (``tdc_idle``, 0.08 uW at tt) and is added to
+the power of each ten-cycle run.
 
 The logic's power comes from OpenSTA on ``dll_logic`` synthesised on ``sky130_fd_sc_hd`` (``benches/synth.py``),
 with the ``tt_025C_1v80`` Liberty at every corner. The activity is the VCD of a gate-level simulation of the

@@ -8,8 +8,10 @@ Livqs master DLL: design review record
 The plan (architecture revision 2) was reviewed against the specification before design work. Each finding below gives its
 failing case, its severity, the fix that is now in the design, and the test or run that covers it. Findings R1 to R12
 came from the first review of the plan. Findings S1 to S6 came from a second review of the same plan, which worked the
-cases by reading alone; each was then checked against the design as built. "Pending" names the part that the covering
-test waits for, and every such part is listed in ``signoff/pending``.
+cases by reading alone; each was then checked against the design as built. Later reviews read each change to the
+design: the code registers (N6 to N10), the two-run loop check (L1 to L7), revision 3 of the plan (T1 to T5), the first
+loop as built (V1 to V3) and the changes of revision 3 (W1 to W11). "Pending" names the part that the covering test
+waits for, and every such part is listed in ``signoff/pending``.
 
 2. First review (R1 to R12)
 ===========================
@@ -43,19 +45,20 @@ The first review found the following faults.
      - The line keeps dithering in lock and only the published code is held. Lock counts reversals, and four
        same-sign decisions clear it. ``early`` is sampled on the falling edge of the control clock, so the latency
        is one control cycle and the dither is two codes (see S2 and S5).
-     - ``loop.locked`` over the last 64 cycles; the behavioural loop (``make behav``). The cocotb drift case is
-       pending with the logic bench.
+     - ``loop.locked`` (the settling run holds LOCK for 64 control cycles); the ``logic`` bench cases of slow drift
+       of each sign with LOCK held.
    * - R4
      - A code update while an edge is in the line can split a pulse or move CLK90 by a coarse step.
      - serious
      - ``dll_codereg`` updates cells 1 and 3 on CLK90 and cells 2 and 4 on CLK180, each in its idle quarter, and
        only in a cycle with an update.
-     - ``update`` bench (rows ``update_idle_runts`` and ``update_idle_delay``); the ``agree`` rows are pending.
+     - ``update`` bench (rows ``update_idle_runts`` and ``update_idle_delay``); the ``agree`` bench, run by hand
+       (``make agree``).
    * - R5
      - The planned gate delay was 1.8 times too fast, so the minimum delay missed 430 ps at ss_hot.
      - blocker
      - Four-gate minimum path, lvt nmos, nine coarse stages, sizes taken from the cell bench.
-     - ``cell`` rows at every corner; ``model.bringup_failures`` is pending with the model.
+     - ``cell`` rows at every corner; ``model.bringup_failures`` is pending with the C bring-up code.
    * - R6
      - The CLK90 budget left out the receiver branch skew and the load of cell 1.
      - serious
@@ -65,19 +68,20 @@ The first review found the following faults.
    * - R7
      - A stopped clock freezes lock detection and the registers with LOCK high.
      - serious
-     - Register block on ``pclk`` and a no-clock watchdog.
-     - Pending with the register block.
+     - Register block on ``pclk`` and a no-clock watchdog, which sets NO_CLOCK and clears the reported LOCK after
+       16 ``pclk`` cycles without a ``clk_ctrl`` edge.
+     - ``logic`` bench (stopped-clock case) and ``tests/test_logic_model.py``.
    * - R8
      - The power row judged the analog part alone.
      - serious
      - ``loop.power_mw`` adds the logic's power from OpenSTA on the synthesised logic.
-     - The loop bench prints the transistor part as ``power_analog_mw``; the power row stays pending until the
-       synthesised logic exists.
+     - ``loop.power_mw``, printed with its two parts ``power_analog_mw`` and ``power_logic_mw``
+       (``benches/logic_power.py``), and ``tests/test_loop.py`` for the sum.
    * - R9
      - The ripple budget took a supply sensitivity below the kit's.
      - serious
      - lvt nmos in the cells and buffers.
-     - Pending with the ``line`` bench.
+     - ``line`` bench (row ``ripple_jitter``) at every corner.
    * - R10
      - The CPU-time budget was shorter than the loop's own sequence.
      - serious
@@ -89,12 +93,12 @@ The first review found the following faults.
      - The agreement figures measured code rounding, not agreement.
      - serious
      - Codes averaged over two control cycles, aligned on the divider phase.
-     - Pending with the ``agree`` bench.
+     - ``tests/test_agree.py``; the ``agree`` bench, run by hand (``make agree``).
    * - R12
      - The lock-code table broke the plan's own TDC rule.
      - minor
      - Table recomputed.
-     - The TDC codes measured by the ``tdc`` and ``loop`` benches; the datasheet table is pending.
+     - The TDC codes measured by the ``tdc``, ``model`` and ``loop`` benches; the datasheet table is pending.
 
 3. Second review (S1 to S6)
 ===========================
@@ -122,23 +126,24 @@ The second review found the following cases. Each line says whether the case hel
      - With two control cycles of latency the normal dither has runs of three, so a drift of one unit clears LOCK.
      - serious
      - Fixed by the one-cycle latency of R3: ``early`` is sampled on the falling edge of the control clock.
-     - Behavioural loop; the cocotb drift case is pending with the logic bench.
+     - ``logic`` bench cases of slow drift of each sign with LOCK held.
    * - S3
      - The code registers can capture a mix of old and new codes from the control-clock domain.
      - serious
-     - Fixed in the code registers: one front latch a bit samples ``d`` and ``upd`` together at the CLK0 edge,
-       about 1.2 ns after they change at 533 MHz, and both slave banks copy that one word through one master. The flow constraint on
-       the ``d`` paths waits for the flow.
-     - ``codereg`` bench (``d`` and ``upd`` changing 0.1 to 1.5 ns after CLK0, row ``codereg_capture``); the flow
-       constraint is pending.
+     - Fixed in the code registers: one master latch a bit is shared by both slave groups and shuts with the
+       ``upd`` latch on the same clock edge, so both groups copy one word with the ``upd`` sampled beside it, and the
+       ``upd`` pin also holds the window of cells 2 and 4 shut when it falls (``codereg_design.rst``). The plan's
+       front latch was removed. The flow constraint on the ``d`` paths waits for the flow.
+     - ``codereg`` bench (``d`` and ``upd`` changing across the sampling edge at 533 and 400 MHz, row
+       ``codereg_capture``); the flow constraint is pending (``codereg_crossing``).
    * - S4
      - At ss_hot the new codes could reach the cells after their idle quarter has ended.
      - serious
-     - Still open at ss_hot and listed. The register settles 417.5 ps after its clock pin at ss_hot (316.8 ps at
-       tt), and the clock buffer on the cell output adds to that, so at 533 MHz a carry can land just after the
-       idle quarter ends. See N1.
+     - Still open at ss_hot and listed after three recorded attempts (``notes/cell_update.rst``). With the current
+       registers the coarse-line output of a carry that lands about 220 ps before the next input edge moves 1.79 ps
+       outside the old and new delays at ss_hot, and by nothing at tt and ff_cold.
      - ``codereg`` bench (row ``codereg_settle``, from the clock pin); ``update`` bench (row ``update_idle_delay``,
-       3.2 ps outside at ss_hot, pending).
+       pending with its best figure).
    * - S5
      - Two cycles of latency give a four-code dither, which breaks the 25 ps CLK90 budget.
      - serious
@@ -147,8 +152,9 @@ The second review found the following cases. Each line says whether the case hel
    * - S6
      - One typical FPC value makes carries jump at other corners while in lock.
      - serious
-     - Pending. FPC keeps its reset value of 22; a per-corner table waits for the model.
-     - Pending with the model and the ``agree`` bench.
+     - Fixed by software: FPC is written from the table of ``model/fpc.py`` (TDC code and frequency), built from the
+       fits of the three corners, once the TDC pass has loaded the coarse code (``doc/design.rst``, section 2.8).
+     - ``model`` bench, row ``model_carry_jump`` at every corner.
 
 4. Review of the changes (N1 to N5)
 ===================================
@@ -232,26 +238,27 @@ into 30 um of gate, ``dlxtp_1``, ``buf_2``) in decks of its own, so its delays a
        are not thermometer codes, and a word that stops cell 1 or cell 2 stops the clocks that could replace it, so
        a power-up word can freeze the loop. The loop bench starts the latches at the preset code and does not see it.
      - critical
-     - Open. Proposed: an AND chain on the coarse lines (a line is high only if the line below it is high), so
-       every word the cells see is a thermometer code, and a power-up case in the ``codereg`` bench.
-     - Pending as ``codereg_reset``.
+     - Did not hold as built. The coarse line turns at its first low code bit and its return path passes every
+       word with the delay of the thermometer code of its leading ones, so no word stops the line and the register
+       clocks load the preset in the first periods (``notes/codereg_powerup.rst``). No AND chain was added.
+     - ``powerup`` bench at every corner: ``dll_core`` from alternating latch states in both banks, and the coarse
+       line at all 512 words (row ``powerup_preset``).
    * - N7
      - The front latch closes one register clock buffer delay after CLK180 falls, and at some codes that instant lands
        0.2 to 0.5 ns after CLK0, where ``d`` changes. Worked by hand with kit-buffer delays: at ff_cold and 400 MHz
        from the high preset (cell delay 690 to 750 ps) a multi-bit coarse load can be captured half done.
      - serious
-     - Open. Single-step coarse changes in the search change one bit and cannot tear. The AND chain of N6 makes a
-       torn load a legal code that the next period corrects.
-     - Pending as ``codereg_reset``; the ``codereg`` bench runs at 533 MHz only.
+     - The front latch is gone. A multi-bit load captured while ``d`` changes is a word that runs the line (N6), and
+       the next period replaces it while ``upd`` stays high.
+     - ``codereg`` bench at 533 and 400 MHz; ``powerup`` bench (row ``powerup_preset``).
    * - N8
      - The window of the cells 2 and 4 slaves (CLK90 and CLK180 high) is the difference between half a period and
        the cell delay. At ss_hot and 400 MHz from the high preset (1400 ps cells) it is 150 ps, against 200 ps that
        the reviewer's kit latch needs, and a window that does not write keeps cells 2 and 4 at their old code.
      - serious
-     - Open at 400 MHz. At 533 MHz the ``codereg`` bench writes every word at the longest cell delay of each corner
-       (1055 ps at tt, a 117 ps window, no error). A window that does not shrink near half a period is to be drawn
-       from other phases.
-     - ``codereg`` bench (``errors_longest``); the 400 MHz case is pending with the ``codereg_window_400`` row.
+     - Fixed with T4: every window is taken from two line taps one cell apart, so it lasts one cell delay or a period
+       less one cell delay and never closes (``doc/design.rst``, section 2.2).
+     - ``codereg`` bench at 533 and 400 MHz, swept across a cell delay of half a period (row ``codereg_capture``).
    * - N9
      - With kit parts the cells 1 and 3 lines settle 521 ps (tt) and 878 ps (ss_hot) after CLK90, after the falling
        edge has entered cell 1.
@@ -329,3 +336,208 @@ table lists what was found.
 
 The reviewer found no swap of sign between the detector, the logic and the behavioural detector, found the carry of
 ``tworun.offset_code`` equal to two steps of ``dll_ctrl`` for every code, and found the tap order of ``+taps`` right.
+
+7. Review of revision 3 (T1 to T5)
+==================================
+
+Revision 3 of the plan (modes, register block, model, the corner benches and the CI plan) was read against the
+specification and the design as built by one reviewer who had no part in it. The table gives each finding with the
+fix in the design and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - The planned agree run of 100 reference cycles cannot settle after a 533 to 493 MHz step (up to eleven control
+       cycles of ramp at ff_cold), and a run that settles takes 66 to 102 minutes of one thread, past the CI limit.
+     - blocker
+     - The agree deck starts in lock at its own fit's lock code through the software code load (``presetn`` apart
+       from ``rst_n``, CODE with CODE_LOAD written in reset), steps two control cycles after Search begins, and stops
+       seven control cycles after the model's predicted settling. It holds the core without its TDC
+       (``fit.lean_core``). A run still simulates about 370 ns and takes 45 to 50 minutes of one thread, so the bench
+       runs by hand (``make agree``, ``signoff/agree/dll.toml``) and its two rows stay pending.
+     - ``agree`` bench at every corner (``doc/notes/agree.rst``, with wall time and peak memory);
+       ``tests/test_agree.py``.
+   * - T2
+     - Fits running at the same time under ``signoff run -j 8`` held more than the machine's 23 GB.
+     - blocker
+     - Every deck over 1 GB takes a share of a machine-wide pool of 20 GB (``benches/memory.py``), and decks save
+       only the vectors they read.
+     - ``tests/test_memory.py``; the peak memory of the CI run in ``doc/loop_runtime.rst``.
+   * - T3
+     - The agreement figure flips with the dither phase at the step: a model started two units away from the
+       transistors reads 20 to 31 % where the same circuits read 11 to 15 % one cycle later.
+     - serious
+     - The fit measures the line per code in ``dll_core`` over every code from the 533 MHz lock to the 493 MHz lock
+       (``fit.fit(where, walk=(533, 493))``), and the model starts from the code that the transistors hold at the
+       step, lined up on the divider phase.
+     - ``tests/test_agree.py`` (both dither parities of the same trajectories, a start one unit away); the ``agree``
+       bench.
+   * - T4
+     - The window of cells 2 and 4 closes where a cell delays half a period, which the high preset reaches at
+       476 MHz at tt, and the loop then never loads cells 2 and 4.
+     - serious
+     - Every register window is taken from two line taps one cell apart (``doc/design.rst``, section 2.2).
+     - ``codereg`` bench swept across a cell delay of half a period at 533 and 400 MHz (row
+       ``codereg_capture``); ``logic`` bench case ``high_preset_476``.
+   * - T5
+     - Relock from standby needs 40 to 48 reference cycles against the 32 of the stretch row.
+     - minor
+     - Standby keeps every search flop, the edge that leaves it makes no decision, and with LOCK high on entry the
+       reversal count restarts one short of four, so LOCK returns at the first reversal around the held pair, 24 to
+       32 reference cycles after the write (``doc/notes/logic_ctrl.rst``, section 4).
+     - ``model.relock_cycles`` at every corner (stretch row ``relock_time``); ``logic`` bench standby case.
+
+8. Review of the first loop (V1 to V3)
+======================================
+
+The first loop as built (the CI run of d3cb3b2) was read as a designer reads it, and a ten-cycle ``dll_core`` deck
+was rerun with other solver settings. The table gives the three findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - The detector phase of the ten-cycle deck at tt (coarse 3, fine 5) read +5.2 ps at the loop bench's 20 ps
+       step and -22.3 ps at 2.5 ps, so the transistor figures moved with the solver's step.
+     - serious
+     - A convergence study of that deck and of the cell deck set the solver settings of every timing deck
+       (``doc/notes/solver_study.rst``): 2.5 ps for the ``dll_core`` decks, where the detector phase moves by 0.8 ps
+       when the step is halved. Each bench on another step records a run at half of it in its note, and the model
+       is fitted on the step of the transistor runs it is compared with.
+     - ``make convergence``; the half-step tables in the notes of the ``cell``, ``line``, ``phases``, ``update``,
+       ``codereg``, ``tdc``, ``powerup`` and ``agree`` benches.
+   * - V2
+     - At a converged step a simulated nanosecond of ``dll_core`` cost more than twice as much, so the agree run
+       could not fit.
+     - serious
+     - Not met. The code registers went from 1,656 to 688 transistors and the TDC from 992 to 772 (656 simulated
+       devices), decks that run no TDC pass hold the core without it (``fit.lean_core``), and ``bypass=1`` is in the
+       solver options. At 2.5 ps the ten-cycle deck ran at 32.8 s/ns before, 24.1 s/ns for the whole core after
+       (26 % less) and 19.5 s/ns for the lean core (41 % less), in three runs made side by side. The code registers
+       are now 10 % of the lean rate and the divider 2 %, and the rest is the line that the deck measures, so a
+       further cut needs fewer time points rather than fewer devices. Listed as ``core_rate``.
+     - ``benches/convergence.py`` (``cost_whole_again``, ``cost_current``, ``cost_lean`` and the swaps,
+       ``doc/loop_runtime.rst``, section 5, and ``doc/notes/cost_study.rst``).
+   * - V3
+     - The whole loop at ff_cold loaded TDC code 5 and locked at 4/16, while the two-run form's own TDC deck read 4.
+     - serious
+     - The two-run form takes its TDC pass from the TDC inside ``dll_core`` (the fit's anchor run), and the replica's
+       offset against the line is measured at every corner and given as the TDC's error
+       (``doc/notes/tdc_replica_offset.rst``). The replica now carries the line's buffer loads and two NAND2 gates
+       ahead of the strobe that centre it.
+     - ``loop`` bench (``tdc_miss_coarse`` at every corner); ``tdc`` bench offsets.
+
+9. Review of the changes of revision 3 (W1 to W11)
+==================================================
+
+The changes in ``doc/design.rst`` (sections 2.2, 2.7 to 2.9 and 3) were reviewed by a reviewer who read only the
+specification and that document, and who ran cases of its own on a copy of the sources: ngspice decks one at a time,
+Icarus benches of the logic and Python runs of the model. The table gives each finding with the answer in the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - W1
+     - The TDC's sampling latch could not clear a stored 1 at -40 C: at ff_cold every setup probe read 1, and a lone
+       latch held 1 with its input low at ff, tt and ss at -40 C. A latch that powers up at 1 corrupts the first pass,
+       and a RECALIBRATE after a frequency rise keeps the old taps.
+     - serious
+     - The pmos pair of the latch's input stage is now 0.84 um wide, so it overcomes the keeper nmos. A lone latch
+       writes both levels at ff_cold, tt and ss at -40 C and ff at 1.71 V and -40 C. The ``tdc`` rows now run at
+       ff_cold too (``notes/tdc_replica.rst``, section 5).
+     - ``tdc`` bench at every corner (rows ``tdc_one_shot`` and ``tdc_thermometer``); the ``tdc`` crossings in
+       ``doc/crossings.rst``.
+   * - W2
+     - With FPC from the rule, a carry in lock can move the line by up to a step the wrong way (-0.76 and -0.89
+       steps on carries up at tt), so the decisions that follow take four of one sign and LOCK falls with LOSS set,
+       while ``carry_jump_steps`` reads 1.79 and passes. No FPC at tt both keeps the move within two steps and keeps
+       its sign, because the coarse step alternates between odd and even codes.
+     - serious
+     - A carry restarts the count of decisions of one sign (``rtl/dll_ctrl.sv``, ``model/control.py``), because the
+       coarse step less FPC units can land up to two fine steps either side of the step it replaces. The model bench
+       prints the falls of LOCK in its carry drift runs, and a project row holds them at 0.
+     - ``tests/test_control.py`` (``test_carry_restarts_the_count_of_one_sign``); ``model`` bench, row
+       ``model_carry_lock`` at every corner.
+   * - W3
+     - A bus reset alone (``presetn`` low for three ``pclk`` cycles) after a RECALIBRATE gave a second, spurious
+       RECALIBRATE, and after an FPC write left the register at 22 while the logic kept the written value.
+     - moderate
+     - Open. The ``clk_ctrl`` side of the crossings is reset by ``rst_n`` alone. The software rule in
+       ``notes/logic_regs.rst`` (section 5) asserts ``presetn`` only with ``rst_n``.
+     - Listed as ``logic_bus_reset``.
+   * - W4
+     - With ``pclk`` at 33.3 MHz and a 533 MHz input, or 25 MHz and 400 MHz, the watchdog beat aliased and NO_CLOCK
+       read 1 with the loop locked.
+     - moderate
+     - ``pclk`` must run at 50 MHz or more (``notes/logic_regs.rst``, section 4); the specification names no bus
+       clock, and the datasheet will give the range.
+     - ``logic`` bench (``pclk`` at 250 MHz of simulation time), ``tests/test_logic_model.py``.
+   * - W5
+     - A start in lock from a coarse code far from the lock code (6/16 at tt and 533 MHz) locked the line on two
+       periods with LOCK high, and CODE_LOAD left set makes every later RECALIBRATE skip the TDC pass.
+     - moderate
+     - Software rule: a start in lock loads only a code that a lock at the same frequency and corner published, and
+       CODE_LOAD is cleared once the start is made (``notes/logic_regs.rst``, section 5). The bring-up code will
+       follow it.
+     - Pending with the C bring-up code (``bringup_code``).
+   * - W6
+     - With ENABLE written 0, an ``rst_n`` pulse ran Preset and one control cycle of Calibrate with ``tdc_en`` high
+       before the logic entered Off.
+     - moderate
+     - Open. The synchroniser of ENABLE resets to 1. Resetting it to 0 moves the start of every run by two control
+       cycles, and was not made in this revision.
+     - Listed as ``logic_enable_reset``.
+   * - W7
+     - The fine range at ss with 1.71 V and -40 C is 1.238 coarse steps against 1.2, a margin of 3 %.
+     - moderate
+     - Met. The crossing is recorded in ``doc/crossings.rst``; the drawn fine unit will be checked against it.
+     - ``cell`` bench at the crossings.
+   * - W8
+     - At tt the line and the TDC reach 300 MHz, so a 300 MHz input locks at 7/17 and cannot give the failure that the
+       bring-up case of the specification expects.
+     - moderate
+     - The bring-up code reports any requested frequency outside 400 to 533 MHz as out of specification, and the
+       datasheet gives the lowest frequency at which the TDC finds a code at each corner.
+     - Pending with the C bring-up code (``bringup_code``).
+   * - W9
+     - The agree rows are binding at every corner but do not run in CI.
+     - moderate
+     - One agree run takes 45 to 50 minutes of one thread a corner and signoff starts it after the benches of the
+       rows above it, so it does not fit beside the other benches in the 75 minutes of CI. It runs by hand
+       (``make agree``) and its rows stay pending with their best figures.
+     - ``doc/notes/agree.rst``; ``signoff/pending``.
+   * - W10
+     - ``line_en`` drives nothing, so the line keeps running in Standby, where the plan turns it off.
+     - minor
+     - Open. ``dll_core`` has no gate on the line in this revision; the register note says so.
+     - Listed as ``line_gate``.
+   * - W11
+     - The pending list held rows of the earlier design; STATUS, LIVE and PUB are separate snapshots; FPC 0 is
+       taken without a flag.
+     - minor
+     - The pending list was rewritten. The register note gives the snapshot rule and the FPC rule.
+     - ``signoff/pending``; ``notes/logic_regs.rst``.
+
+The reviewer also suspected, without showing them, that the CI run could pass 75 minutes (an estimate of 60 to 71
+minutes on 8 cores), that the memory pool could let the machine run out of memory because decks under 1 GB take no
+share, that a read of CODE at the end of Preset could be metastable, and that the code registers could fail to write
+at -40 C, where the ``codereg`` bench has no cell spacings.

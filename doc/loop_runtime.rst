@@ -18,6 +18,7 @@ Two-run form, ``signoff sim``, d3cb3b2            tt       25.2 ns a cycle run  
 Two-run form, CI d3cb3b2                          tt       25.2 ns a cycle run     26.5 min
 Two-run form, CI d3cb3b2                          ss_hot   25.2 ns a cycle run     24.3 min
 Two-run form, CI d3cb3b2                          ff_cold  25.2 ns a cycle run     33.0 min
+Two-run form, ``signoff sim``, cut fit            tt       23.7 ns a dither run    23.9 min
 ================================================  =======  ======================  =========
 
 2. Rate
@@ -54,81 +55,148 @@ that did finish at 90 cycles showed the register failure recorded as failure 7 i
 ------------------------------------
 
 The rate is the CPU time of one ngspice thread for each simulated nanosecond of the ten-cycle deck of the loop check
-at tt, coarse 3, fine 5 (25.23 ns, 6 ns of it rest), as ngspice reports it (``rusage``). The runs are those of the
-solver study (``doc/notes/solver_study.rst``), on the snapshot of commit 1a445a8 in ``build/d1/snapshot``. Each was
-started by ``python3 benches/convergence.py run NAME`` and ran as ``ngspice -b NAME.sp`` in ``build/d1/runs/NAME``.
+at tt, coarse 3, fine 5 (25.23 ns, 6 ns of it rest), on ``OPTIONS`` at the 2.5 ps maximum step, as ngspice reports
+it (``rusage``). The runs are those of the solver study (``benches/convergence.py``, ``doc/notes/solver_study.rst``).
+Each was started by ``python3 benches/convergence.py run NAME`` and ran as ``ngspice -b NAME.sp`` in its own folder,
+``build/d1/runs/NAME`` for the runs before 15:00 and ``build/f2/runs/NAME`` (``--runs build/f2/runs``) for those
+after. Every figure comes from the schematic. The deck of commit 1a445a8 is built on the snapshot in
+``build/d1/snapshot`` (its cells, netlist and tt header), and the decks of the current core on ``cells/`` as it stood
+when each run started, copied into its run folder.
 
-The machine ran five to twelve ngspice processes of other work on its eight cores throughout, more after 09:00.
-The same deck on the same settings took 848 s, 1,371 s and 1,198 s of CPU in three runs (``core_tt_2p5ps``,
-``cost_whole``, ``cost_whole_again``) with the same 31,969 Newton iterations, so a rate is only comparable with runs
-made at the same time, and the time points, iterations and equations in the tables are the figures that do not move
-with the load.
+CPU time moves with the load of the machine, which ran five to sixteen ngspice processes of other work on its
+eight cores throughout. The deck of 1a445a8 took 848 s, 1,371 s, 1,198 s and 828 s of CPU in four runs
+(``core_tt_2p5ps``, ``cost_whole``, ``cost_whole_again`` in ``build/d1/runs`` and ``cost_whole_again`` in
+``build/f2/runs``) with the same 31,969 Newton iterations and the same figures. A rate is therefore compared only with
+a run made beside it, and the time points, iterations and equations are the figures that do not move with the load.
 
-The table below gives the rate on the settings of the study. At 2.5 ps it is over four times the rate at the 20 ps
-step of the earlier loop runs, because the time points follow the maximum step and each costs about 3.1 Newton
-iterations.
+5.1 Rate before and after
+~~~~~~~~~~~~~~~~~~~~~~~~~
 
-=================== ========== ======== =========== =========== ========== ===============
-Run                 Max step   Points   Iterations  Equations   Rate       Ran (UTC)
-                    (ps)                                        (s/ns)
-=================== ========== ======== =========== =========== ========== ===============
-``core_tt_20ps``    20         1,461    6,748       20,193      8.0        08:59 to 09:02
-``core_tt_5ps``     5          5,203    18,211      20,193      20.2       08:45 to 08:53
-``core_tt_2p5ps``   2.5        10,239   31,969      20,193      33.6       08:30 to 08:45
-``cost_whole``      2.5        10,239   31,969      20,193      54.3       09:28 to 09:51
-=================== ========== ======== =========== =========== ========== ===============
+The three runs below started together at 15:40 UTC and shared the machine with thirteen to sixteen ngspice
+processes of other work (load average 17). ``cost_whole_again`` is the deck of commit 1a445a8, equal to the earlier
+``cost_whole`` but for its folder. ``cost_current`` is the full ``dll_core`` on the cells as they stand, and
+``cost_lean`` the same core without its resting TDC but with the TDC's two one-shot flops on ``clk0_aux``
+(``fit.lean_core``), as the cycle runs of the loop check now hold it. The devices are the transistor instances that
+ngspice simulates inside the core, without the 43 kit ``buf_1`` drivers of the deck. The pmos widths of the TDC's
+sampling latch changed at 15:43, after ``cost_current`` had started. It ran the latch as it stood at 15:40, which
+rests with the TDC in this deck and has the same device count.
+
+==================== ========= ========== ======= =========== ======== ======== ================ =========
+Run                  Devices   Equations  Points  Iterations  CPU (s)  Rate     Ran (UTC)        Peak size
+                                                                       (s/ns)                    (MB)
+==================== ========= ========== ======= =========== ======== ======== ================ =========
+``cost_whole_again`` 3,558     20,193     10,239  31,969      828      32.8     15:40 to 15:54   2,198
+``cost_current``     2,254     13,248     10,239  31,989      609      24.1     15:40 to 15:51   1,472
+``cost_lean``        1,646     9,909      10,239  31,882      491      19.5     15:40 to 15:49   1,103
+==================== ========= ========== ======= =========== ======== ======== ================ =========
+
+The circuit reads the same in all three, as the table below gives. The largest move of a timing figure against
+``cost_whole_again`` is 0.27 ps of detector phase, 0.02 of its margin to the judged band, where the study takes a
+tenth of the margin as converged. The power falls with the smaller registers, and the lean deck also leaves out the
+resting TDC, whose supply current the loop bench adds from its own operating point (``tdc_idle``).
+
+==================== ========== ================== ========= ===========
+Run                  Line (ps)  Phase (ps)         CLK90     Power
+                                                   (ps)      (mW)
+==================== ========== ================== ========= ===========
+``cost_whole_again`` 1852.67    -23.14 to -22.40   5.85      3.136
+``cost_current``     1852.82    -22.92 to -22.42   5.84      2.844
+``cost_lean``        1852.87    -22.87 to -22.45   5.85      2.843
+==================== ========== ================== ========= ===========
+
+Beside the deck of 1a445a8 at 32.8 s/ns, the full core now runs at 24.1 s/ns, 26 % less, and the lean core at
+19.5 s/ns, 41 % less. The rate is not halved for either. Half would be 16.4 s/ns.
+
+The cuts took 37 % of the devices out of the full core and 54 % out of the lean one, but the iterations and time
+points stayed where they were, and the cost of an iteration fell more slowly than the device count. The matrix load,
+which evaluates the devices, is 70 % of the analysis time in all three runs. Devices that switch on every cycle, such
+as the line's 778, are evaluated at every time point, while ``bypass=1`` skips much of the evaluation of a device
+whose terminal voltages do not move, as in the resting TDC and in register bits that hold their code. The agree run
+(about 290 ns) would take about 94 minutes of one thread on the lean core and 116 minutes on the full core at these
+rates.
+
+5.2 Share of each block
+~~~~~~~~~~~~~~~~~~~~~~~
 
 Each block's share was measured by swapping it in ``dll_core`` for the load it puts on its neighbours
 (``VARIANTS`` in ``benches/convergence.py``): the TDC for its two one-shot flops on ``clk0_aux``, the code registers
-for kit ``buf_2`` drivers on the 80 code lines with 65 fF and 47 fF on the register clocks (estimates of their gate
-load), and the divider for its first stage held in reset. The table below gives the swaps at 2.5 ps on ``OPTIONS``
-beside the whole deck, with the devices that ngspice simulates.
+for kit ``buf_2`` drivers on the 80 code lines with estimates of their gate load on the register clocks, and the
+divider for its first stage held in reset. The table below gives the swaps on the core of 1a445a8 beside its whole
+deck (morning runs in ``build/d1/runs``) and on the lean core beside a second lean run (``build/f2/runs``).
 
-===================== ======== ========== =========== ======== =============== ==================
-Run                   Devices  Equations  Iterations  CPU (s)  Ran (UTC)       Share of the rate
-===================== ======== ========== =========== ======== =============== ==================
-``cost_whole``        3,558    20,193     31,969      1,371    09:28 to 09:51
-``cost_bare_codereg`` 2,382    13,805     32,010      1,105    09:23 to 09:42  19 %
-``cost_bare_tdc``     2,614    15,153     31,799      852      09:08 to 09:23  not resolved
-``cost_bare_div8``    3,526                                    not run
-``cost_whole_again``  3,558    20,193     31,969      1,198    10:39 to 10:59
-``cost_current``      2,786    16,085     32,020      980      10:46 to 11:03  18 % less
-===================== ======== ========== =========== ======== =============== ==================
+=========================== ========= ========== =========== ======== =============== ==================
+Run                         Devices   Equations  Iterations  CPU (s)  Ran (UTC)       Share of the rate
+=========================== ========= ========== =========== ======== =============== ==================
+``cost_whole``              3,558     20,193     31,969      1,371    09:28 to 09:51
+``cost_bare_codereg``       2,382     13,805     32,010      1,105    09:23 to 09:42  19 %
+``cost_bare_tdc``           2,614     15,153     31,799      852      09:08 to 09:23  not resolved
+``cost_whole_again``        3,558     20,193     31,969      1,198    10:39 to 10:59
+``cost_current`` (10:46)    2,786     16,085     32,020      980      10:46 to 11:03  18 %
+``cost_lean_again``         1,646     9,909      31,882      491      15:58 to 16:07
+``cost_lean_bare_codereg``  1,438     8,765      31,805      442      15:58 to 16:06  10 %
+``cost_lean_bare_div8``     1,614     9,730      31,815      483      15:58 to 16:06  2 %
+=========================== ========= ========== =========== ======== =============== ==================
 
-The swap of the code registers ran beside ``cost_whole`` for 14 of its 19 minutes and took 19 % less CPU, which is
-their share within the spread of the machine. Without them the supply power fell from 3.14 mW to 2.20 mW. The swap of
-the TDC ran in neither window, and its CPU time lies between those of the two whole runs, so its share is below what
-these runs resolve. The TDC is idle in the deck (``tdc_en`` low), and removing it took a quarter of the equations and
-none of the iterations away. The divider swap was not run.
+On the lean core the registers take 10 % of the rate and the divider 2 %, and the repeat of the lean deck took the
+same 491 s as ``cost_lean``. The rest of the rate, close to nine tenths, is the line, the receiver, the detector, the
+branch dummies and the deck's drivers. The line is the circuit that the deck measures, so no further cut of the
+other blocks can halve the lean rate. The swaps read the timing figures of ``cost_lean_again`` to 0.24 ps of detector
+phase, and without the registers the supply power fell from 2.84 mW to 2.09 mW. The register clock loads of this
+swap are the gate widths on clk90 (15 um), clk180 (32 um) and clk270 (8 um) at about 1.8 fF/um, estimates.
 
-The device counts of the blocks are given below. The lines of the deck add 43 kit ``buf_1`` drivers.
+On the core of 1a445a8 the register swap ran beside ``cost_whole`` for 14 of its 19 minutes and took 19 % less CPU.
+The TDC swap ran in neither window, and its CPU time lies between those of the two whole runs, so its share is below
+what those runs resolve. ``cost_current`` of 10:46 held the registers at 1,000 devices and the TDC at 876.
 
-================ ============ ===========================================================
-Block            Transistors  Simulated devices after the change
-================ ============ ===========================================================
-``dll_codereg``  1,656        1,656
-``dll_tdc``      992          876 (the idle capacitor units as multiplied kit devices)
-``dll_line``     778          778
-``dll_div8``     45           45
-``dll_bbpd``     45           45
-``dll_rx``       18           18
-branch dummies   24           24
-``dll_core``     3,558        3,442
-================ ============ ===========================================================
+5.3 Device counts
+~~~~~~~~~~~~~~~~~
 
-Three changes were made or tried. The 124 idle capacitor units of the TDC replica are now eight multiplied kit
-devices (``notes/tdc_replica.rst``), which takes 116 devices out of the simulation and leaves the circuit as it was.
-By the swap above the whole TDC costs less than these runs resolve, so that change was not run on its own
-(``cost_cut``). No option that the study shows harmless saves more than 3 % of the iterations (``reltol=2e-3``), so
-``OPTIONS`` is unchanged. The divider was left as it is.
+The table below gives the transistors of each block in the core of 1a445a8 and now, and the devices that ngspice
+simulates now. The TDC's idle capacitor units are multiplied kit devices (``notes/tdc_replica.rst``), so it
+simulates 656 devices for its 772 transistors.
 
-``cost_current`` is the deck with every leaf and parent of ``cells/`` as they stood at 10:46 (copied into its run
-folder): the code registers at 1,000 devices, the TDC change, and the parents that go with them. It ran beside
-``cost_whole_again`` for 13 of its 17 minutes and took 18 % less CPU, 38.8 s/ns against 47.5 s/ns, with the same
-figures to 0.1 ps and an analog power of 2.86 mW in place of 3.14 mW.
+================== ============= ============= ==================
+Block              1a445a8       Now           Now, simulated
+================== ============= ============= ==================
+``dll_codereg``    1,656         688           688
+``dll_tdc``        992           772           656
+``dll_line``       778           778           778
+``dll_div8``       45            45            45
+``dll_bbpd``       45            45            45
+``dll_rx``         18            18            18
+branch dummies     24            24            24
+``dll_core``       3,558         2,370         2,254
+lean core                        1,646         1,646
+================== ============= ============= ==================
 
-The rate is therefore not halved. At 2.5 ps the whole deck runs at 33.6 s/ns on the quieter machine, and the time
-points that the detector phase needs set it. Half of that needs the code registers cut further in their clocked
-devices, which move on every cycle in all 40 bits, and a second measure of about a third that this study did not find
-among the solver options. The agree run (about 290 ns) would take 2.7 hours of one thread at 33.6 s/ns.
+The lean core holds the two ``dfxtp_1`` flops (48 transistors) in place of the TDC. No option that the study shows
+harmless saves more than 3 % of the iterations (``reltol=2e-3``), so ``OPTIONS`` is unchanged.
 
+
+6. Runs of the cut bench
+------------------------
+
+The two-run form now reads only what its figures need (``notes/loop_check.rst``, failure 8). The table below gives
+the ngspice analysis time of each run (``rusage``, one thread, on a machine shared with the benches of other work)
+in ``signoff sim signoff/dll.toml loop --corner CORNER``, with the bench's wall time and the largest resident memory
+of its ngspice runs. The tt run took the setup probes over the whole sweep of the ``tdc`` bench and launched the TDC
+pass on the third reference edge, before the narrower sweep and the later pass of ``benches/fit.py``.
+
+=====================  ==========  ==========  ==========
+Run (s)                tt          ss_hot      ff_cold
+=====================  ==========  ==========  ==========
+``fit_anchor``         316
+``fit_setup``          190
+``fit_div``            22
+``fit_detector``       54
+``fit_cells``          133
+``fit_walk``           318
+dither, low code       407
+dither, high code      411
+outer, low             201
+outer, high            203
+``tdc_idle``           0.6
+Thread-minutes         37.6
+Wall time (min)        23.9
+Peak memory (GB)       1.5
+=====================  ==========  ==========  ==========

@@ -6,8 +6,9 @@ with its crossings, the bus side at transaction level.
 
 Call negedge(early) on every falling edge of clk_ctrl and posedge(q) on every
 rising edge. The output attributes then hold what the RTL drives after that
-edge. A new object stands just after the release of rst_n, with the two flops
-of each reset synchroniser still low.
+edge. A new object stands just after the release of presetn and rst_n, with
+the two flops of each reset synchroniser still low. reset() asserts and
+releases rst_n alone, which keeps the register contents.
 
 The bus side is modelled as if pclk ran fast against clk_ctrl: a write lands
 before the next rising edge of clk_ctrl, and an acknowledge that crosses back
@@ -141,9 +142,6 @@ class State:
 @dataclass(frozen=True)
 class Word:
     """Word that crosses from pclk into clk_ctrl."""
-    code_load: int = 0
-    coarse: int = 0
-    fine: int = 0
     fpc: int = FPC_RESET
     recal: int = 0
     clear: int = 0
@@ -152,8 +150,15 @@ class Word:
 RESET = State()
 
 
+def start_code(preset_high, code_load, load_coarse, load_fine):
+    """Code of the lines from reset to the end of Preset."""
+    if code_load:
+        return min(load_coarse, COARSE_MAX), load_fine
+    return (COARSE_MAX, FINE_MAX) if preset_high else (0, 0)
+
+
 def next_state(r, early, q, enable, standby, recalibrate, loss_clear, fpc_load, fpc_value,
-               code_load, load_coarse, load_fine):
+               code_load, load_coarse, load_fine, preset_high=0):
     """dll_ctrl flops after one rising edge."""
     fpc = fpc_value if fpc_load else r.fpc
     loss = 0 if loss_clear else r.loss
@@ -168,7 +173,14 @@ def next_state(r, early, q, enable, standby, recalibrate, loss_clear, fpc_load, 
     if r.state == PRESET:
         n.update(upd=1, phase=(r.phase + 1) & 3)
         if r.phase == PRESET_CYCLES - 1:
-            n.update(upd=0, tdc_en=1, phase=0, recal=0, state=CALIBRATE)
+            n.update(phase=0, recal=0)
+            if code_load:
+                coarse, fine = start_code(preset_high, code_load, load_coarse, load_fine)
+                n.update(preset_active=0, coarse=coarse, fine=fine, pub_coarse=coarse,
+                         pub_fine=fine, underflow=0, overflow=0, geared=1,
+                         reversals=LOCK_COUNT - 1, state=TRACK)
+            else:
+                n.update(upd=0, tdc_en=1, state=CALIBRATE)
 
     elif r.state == CALIBRATE:
         n["phase"] = (r.phase + 1) & 3
@@ -178,12 +190,7 @@ def next_state(r, early, q, enable, standby, recalibrate, loss_clear, fpc_load, 
             code, underflow, overflow = tdc_encode(r.taps)
             n.update(phase=0, tdc_en=0, upd=1, preset_active=0, fine=0, pub_fine=0,
                      underflow=underflow, overflow=overflow)
-            if code_load:
-                coarse = min(load_coarse, COARSE_MAX)
-                n.update(coarse=coarse, fine=load_fine, pub_coarse=coarse, pub_fine=load_fine,
-                         underflow=0, overflow=0, geared=1, reversals=LOCK_COUNT - 1,
-                         state=TRACK)
-            elif underflow:
+            if underflow:
                 n.update(coarse=0, pub_coarse=0, state=FAULT)
             elif overflow:
                 n.update(coarse=COARSE_MAX, pub_coarse=COARSE_MAX, state=FAULT)
@@ -207,6 +214,8 @@ def next_state(r, early, q, enable, standby, recalibrate, loss_clear, fpc_load, 
                 run = r.run + 1
             else:
                 run = r.run
+            if coarse != r.coarse:
+                run = 0
             n.update(coarse=coarse, fine=fine, upd=int(changed), seen=1, last=early,
                      reversals=reversals, run=run)
             if reversal:
@@ -243,11 +252,26 @@ def next_state(r, early, q, enable, standby, recalibrate, loss_clear, fpc_load, 
 # ------------------------------------------------------------------------------
 
 class Control:
-    """dll_logic from the release of rst_n."""
+    """dll_logic from the release of presetn and rst_n."""
 
     def __init__(self, preset_high=False):
         self.preset_high = bool(preset_high)
+        self._reg = {"enable": 1, "standby": 0, "code_load": 0, "fpc": FPC_RESET,
+                     "load_coarse": 0, "load_fine": 0}
+        self.reset()
 
+    @classmethod
+    def loaded(cls, coarse, fine, fpc=None, preset_high=False):
+        """Started in lock: CODE (and FPC) written while rst_n was held low."""
+        model = cls(preset_high)
+        if fpc is not None:
+            model.write("fpc", fpc)
+        model.write_register(CODE, (int(coarse) & 15) | (int(fine) & 31) << 8 | 1 << 15)
+        return model
+
+    def reset(self):
+        """rst_n asserted and released with presetn high. The registers keep
+        their contents, and a changed FPC crosses again."""
         # clk_ctrl side
         self._reset_sync = [0, 0]
         self._early = 0
@@ -261,9 +285,7 @@ class Control:
         self._snap_ack = 0
         self._snapshot = 0
 
-        # pclk side
-        self._reg = {"enable": 1, "standby": 0, "code_load": 0, "fpc": FPC_RESET,
-                     "load_coarse": 0, "load_fine": 0}
+        # pclk side of the crossings
         self._recal_pending = 0
         self._clear_pending = 0
         self._sent = Word()
@@ -313,6 +335,9 @@ class Control:
         if address == STATUS and data & 2:
             self._clear_pending = 1
         self._bus()
+
+        # the start code reaches the code lines without a clock edge
+        self._outputs()
         return False
 
     def read_register(self, address):
@@ -363,8 +388,8 @@ class Control:
         status = self._status_word()
 
         self._r = next_state(r, self._early, q, self._enable_sync[1], self._standby_sync[1],
-                             recalibrate, loss_clear, arrive, current.fpc, current.code_load,
-                             current.coarse, current.fine)
+                             recalibrate, loss_clear, arrive, current.fpc, self._reg["code_load"],
+                             self._reg["load_coarse"], self._reg["load_fine"], self.preset_high)
 
         self._enable_sync = [self._reg["enable"], self._enable_sync[0]]
         self._standby_sync = [self._reg["standby"], self._standby_sync[0]]
@@ -390,8 +415,8 @@ class Control:
     def _outputs(self):
         r = self._r
         if r.preset_active:
-            self.coarse = COARSE_MAX if self.preset_high else 0
-            self.fine = FINE_MAX if self.preset_high else 0
+            self.coarse, self.fine = start_code(self.preset_high, self._reg["code_load"],
+                                                self._reg["load_coarse"], self._reg["load_fine"])
             self.coarse_pub, self.fine_pub = self.coarse, self.fine
         else:
             self.coarse, self.fine = r.coarse, r.fine
@@ -424,16 +449,12 @@ class Control:
     # --------------------------------------------------------------------------
 
     def _changed(self):
-        sent = self._sent
-        return (self._reg["code_load"], self._reg["load_coarse"], self._reg["load_fine"],
-                self._reg["fpc"]) != (sent.code_load, sent.coarse, sent.fine, sent.fpc)
+        return self._reg["fpc"] != self._sent.fpc
 
     def _bus(self):
         idle = self._word_ack == self._word_request
         if idle and (self._changed() or self._recal_pending or self._clear_pending):
-            self._sent = Word(self._reg["code_load"], self._reg["load_coarse"],
-                              self._reg["load_fine"], self._reg["fpc"],
-                              self._sent.recal ^ self._recal_pending,
+            self._sent = Word(self._reg["fpc"], self._sent.recal ^ self._recal_pending,
                               self._sent.clear ^ self._clear_pending)
             self._recal_pending = 0
             self._clear_pending = 0

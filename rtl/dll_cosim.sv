@@ -7,7 +7,7 @@
 // from its top bit down, in the port order of the generated header.
 
 module dll_cosim (
-    input  logic [24:0] pins_in,
+    input  logic [25:0] pins_in,
     input  logic [15:0] wdata_low_in,
     input  logic [15:0] wdata_high_in,
     input  logic [8:0]  test_in,
@@ -28,6 +28,7 @@ module dll_cosim (
     logic [10:0] q;
     logic        preset_high;
     logic        pclk;
+    logic        presetn;
     logic        psel;
     logic        penable;
     logic        pwrite;
@@ -36,6 +37,7 @@ module dll_cosim (
     logic        test_en;
     logic [7:0]  test_index;
 
+    assign presetn     = pins_in[25];
     assign clk_ctrl    = pins_in[24];
     assign rst_n       = pins_in[23];
     assign early       = pins_in[22];
@@ -80,6 +82,7 @@ module dll_cosim (
         .q           (q),
         .preset_high (preset_high),
         .pclk        (pclk),
+        .presetn     (presetn),
         .psel        (psel),
         .penable     (penable),
         .pwrite      (pwrite),
@@ -114,7 +117,7 @@ module dll_cosim (
     // echoes the inputs from pins_in bit 0 upwards. The walking-ones deck uses
     // both to check every bridge node by name.
     localparam int OUTPUTS = 107;
-    localparam int INPUTS  = 66;
+    localparam int INPUTS  = 67;
 
     logic [OUTPUTS-1:0] functional;
     logic [OUTPUTS-1:0] walked;

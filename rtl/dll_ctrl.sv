@@ -137,6 +137,27 @@ module dll_ctrl (
     );
 
     // -------------------------------------------------------------------------
+    // Start code
+    // -------------------------------------------------------------------------
+
+    // The software code comes straight from the register block, without a
+    // synchroniser. It is written only while the logic is held in reset or
+    // Off, or before a RECALIBRATE command, so it is static whenever it is
+    // read here: in reset, Off, Preset and Recalibrate.
+    logic [3:0] start_coarse;
+    logic [4:0] start_fine;
+
+    always_comb begin
+        if (code_load) begin
+            start_coarse = (load_coarse > COARSE_MAX) ? COARSE_MAX : load_coarse;
+            start_fine   = load_fine;
+        end else begin
+            start_coarse = preset_high ? COARSE_MAX : 4'd0;
+            start_fine   = preset_high ? FINE_MAX   : 5'd0;
+        end
+    end
+
+    // -------------------------------------------------------------------------
     // Next code from one decision
     // -------------------------------------------------------------------------
 
@@ -187,6 +208,12 @@ module dll_ctrl (
         if (!r.seen || reversal)   run_next = 3'd1;
         else if (r.run < LOSS_RUN) run_next = r.run + 3'd1;
         else                       run_next = r.run;
+
+        // A carry trades one fine step for a coarse step less FPC units, which
+        // can land up to two fine steps either side of it, so the decisions
+        // that follow may take a few more of the same sign. It restarts the
+        // count of one sign rather than clear LOCK.
+        if (coarse_next != r.coarse) run_next = 3'd0;
     end
 
     // -------------------------------------------------------------------------
@@ -222,16 +249,30 @@ module dll_ctrl (
             n.off = 1'b0;
             case (r.state)
 
-                // preset code, loaded into the code registers by upd
+                // preset or software code, loaded into the code registers by upd
                 PRESET: begin
                     n.upd   = 1'b1;
                     n.phase = r.phase + 2'd1;
                     if (r.phase == PRESET_CYCLES - 2'd1) begin
-                        n.upd    = 1'b0;
-                        n.tdc_en = 1'b1;
-                        n.phase  = 2'd0;
-                        n.recal  = 1'b0;
-                        n.state  = CALIBRATE;
+                        n.phase = 2'd0;
+                        n.recal = 1'b0;
+                        if (code_load) begin
+                            // search from the software code, no TDC pass
+                            n.preset_active = 1'b0;
+                            n.coarse        = start_coarse;
+                            n.fine          = start_fine;
+                            n.pub_coarse    = start_coarse;
+                            n.pub_fine      = start_fine;
+                            n.underflow     = 1'b0;
+                            n.overflow      = 1'b0;
+                            n.geared        = 1'b1;
+                            n.reversals     = LOCK_COUNT - 3'd1;
+                            n.state         = TRACK;
+                        end else begin
+                            n.upd    = 1'b0;
+                            n.tdc_en = 1'b1;
+                            n.state  = CALIBRATE;
+                        end
                     end
                 end
 
@@ -248,18 +289,7 @@ module dll_ctrl (
                         n.pub_fine      = 5'd0;
                         n.underflow     = tdc_underflow;
                         n.overflow      = tdc_overflow;
-                        if (code_load) begin
-                            // software code in place of the TDC result
-                            n.coarse     = (load_coarse > COARSE_MAX) ? COARSE_MAX : load_coarse;
-                            n.fine       = load_fine;
-                            n.pub_coarse = n.coarse;
-                            n.pub_fine   = load_fine;
-                            n.underflow  = 1'b0;
-                            n.overflow   = 1'b0;
-                            n.geared     = 1'b1;
-                            n.reversals  = LOCK_COUNT - 3'd1;
-                            n.state      = TRACK;
-                        end else if (tdc_underflow) begin
+                        if (tdc_underflow) begin
                             n.coarse     = 4'd0;
                             n.pub_coarse = 4'd0;
                             n.state      = FAULT;
@@ -347,8 +377,8 @@ module dll_ctrl (
 
     always_comb begin
         if (r.preset_active) begin
-            coarse     = preset_high ? COARSE_MAX : 4'd0;
-            fine       = preset_high ? FINE_MAX   : 5'd0;
+            coarse     = start_coarse;
+            fine       = start_fine;
             coarse_pub = coarse;
             fine_pub   = fine;
         end else begin

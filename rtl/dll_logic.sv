@@ -10,6 +10,7 @@ module dll_logic (
     input  logic        preset_high,
 
     input  logic        pclk,
+    input  logic        presetn,
     input  logic        psel,
     input  logic        penable,
     input  logic        pwrite,
@@ -53,6 +54,7 @@ module dll_logic (
 
     dll_regs regs (
         .pclk        (pclk),
+        .presetn     (presetn),
         .rst_n       (rst_n),
         .psel        (psel),
         .penable     (penable),

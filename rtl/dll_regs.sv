@@ -4,6 +4,7 @@
 
 module dll_regs (
     input  logic        pclk,
+    input  logic        presetn,
     input  logic        rst_n,
     input  logic        psel,
     input  logic        penable,
@@ -52,15 +53,25 @@ module dll_regs (
     localparam logic [4:0] WATCHDOG_LIMIT = 5'd16;
 
     // -------------------------------------------------------------------------
-    // Bus reset
+    // Bus resets
     // -------------------------------------------------------------------------
 
-    logic bus_rst_n;
+    // The registers keep their contents through rst_n, so software can set
+    // them while the DLL is held in reset. The pclk side of the crossings
+    // restarts with the clk_ctrl side, on either reset.
+    logic reg_rst_n;
+    logic link_rst_n;
 
-    dll_reset_sync bus_reset_sync (
+    dll_reset_sync reg_reset_sync (
         .clk        (pclk),
-        .rst_n      (rst_n),
-        .rst_sync_n (bus_rst_n)
+        .rst_n      (presetn),
+        .rst_sync_n (reg_rst_n)
+    );
+
+    dll_reset_sync link_reset_sync (
+        .clk        (pclk),
+        .rst_n      (presetn & rst_n),
+        .rst_sync_n (link_rst_n)
     );
 
     // -------------------------------------------------------------------------
@@ -95,14 +106,34 @@ module dll_regs (
     logic       clear_pending;
     logic       send;
 
-    always_ff @(posedge pclk or negedge bus_rst_n) begin
-        if (!bus_rst_n) begin
+    always_ff @(posedge pclk or negedge reg_rst_n) begin
+        if (!reg_rst_n) begin
             reg_enable    <= 1'b1;
             reg_standby   <= 1'b0;
             reg_code_load <= 1'b0;
             reg_fpc       <= FPC_RESET;
             reg_coarse    <= 4'd0;
             reg_fine      <= 5'd0;
+        end else if (write_ok) begin
+            case (index)
+                ADDR_CTRL: begin
+                    reg_enable  <= pwdata[0];
+                    reg_standby <= pwdata[1];
+                end
+                ADDR_FPC: reg_fpc <= pwdata[4:0];
+                ADDR_CODE: begin
+                    reg_coarse    <= pwdata[3:0];
+                    reg_fine      <= pwdata[12:8];
+                    reg_code_load <= pwdata[15];
+                end
+                default: ;
+            endcase
+        end
+    end
+
+    // commands wait for the word crossing, which restarts with rst_n
+    always_ff @(posedge pclk or negedge link_rst_n) begin
+        if (!link_rst_n) begin
             recal_pending <= 1'b0;
             clear_pending <= 1'b0;
         end else begin
@@ -110,23 +141,8 @@ module dll_regs (
                 recal_pending <= 1'b0;
                 clear_pending <= 1'b0;
             end
-            if (write_ok) begin
-                case (index)
-                    ADDR_CTRL: begin
-                        reg_enable  <= pwdata[0];
-                        reg_standby <= pwdata[1];
-                    end
-                    ADDR_COMMAND: if (pwdata[0]) recal_pending <= 1'b1;
-                    ADDR_FPC:     reg_fpc <= pwdata[4:0];
-                    ADDR_CODE: begin
-                        reg_coarse    <= pwdata[3:0];
-                        reg_fine      <= pwdata[12:8];
-                        reg_code_load <= pwdata[15];
-                    end
-                    ADDR_STATUS:  if (pwdata[1]) clear_pending <= 1'b1;
-                    default: ;
-                endcase
-            end
+            if (write_ok && index == ADDR_COMMAND && pwdata[0]) recal_pending <= 1'b1;
+            if (write_ok && index == ADDR_STATUS && pwdata[1])  clear_pending <= 1'b1;
         end
     end
 
@@ -154,24 +170,21 @@ module dll_regs (
     // Word crossing into clk_ctrl
     // -------------------------------------------------------------------------
 
-    // FPC, the software code and the commands cross as one word with a
-    // request and acknowledge toggle. The word is held until the acknowledge
-    // returns, and a write made meanwhile is sent after it, so the bus never
-    // waits on clk_ctrl and a stopped clock cannot hang a transfer.
+    // FPC and the commands cross as one word with a request and acknowledge
+    // toggle. The word is held until the acknowledge returns, and a write
+    // made meanwhile is sent after it, so the bus never waits on clk_ctrl and
+    // a stopped clock cannot hang a transfer.
     typedef struct packed {
-        logic       code_load;
-        logic [3:0] coarse;
-        logic [4:0] fine;
         logic [4:0] fpc;
         logic       recal;
         logic       clear;
     } word_t;
 
-    localparam word_t WORD_RESET = {1'b0, 4'd0, 5'd0, FPC_RESET, 1'b0, 1'b0};
+    localparam word_t WORD_RESET = {FPC_RESET, 1'b0, 1'b0};
 
     word_t      sent;
-    word_t      held;
-    word_t      current;
+    logic       held_recal;
+    logic       held_clear;
     logic       word_request;
     logic       word_ack;
     logic [1:0] word_ack_sync;
@@ -179,26 +192,22 @@ module dll_regs (
     logic       arrive;
     logic       changed;
 
-    assign changed = (reg_code_load != sent.code_load) || (reg_coarse != sent.coarse)
-                  || (reg_fine != sent.fine) || (reg_fpc != sent.fpc);
+    assign changed = reg_fpc != sent.fpc;
     assign send    = (word_ack_sync[1] == word_request)
                   && (changed || recal_pending || clear_pending);
 
-    always_ff @(posedge pclk or negedge bus_rst_n) begin
-        if (!bus_rst_n) begin
+    always_ff @(posedge pclk or negedge link_rst_n) begin
+        if (!link_rst_n) begin
             sent          <= WORD_RESET;
             word_request  <= 1'b0;
             word_ack_sync <= 2'b00;
         end else begin
             word_ack_sync <= {word_ack_sync[0], word_ack};
             if (send) begin
-                sent.code_load <= reg_code_load;
-                sent.coarse    <= reg_coarse;
-                sent.fine      <= reg_fine;
-                sent.fpc       <= reg_fpc;
-                sent.recal     <= sent.recal ^ recal_pending;
-                sent.clear     <= sent.clear ^ clear_pending;
-                word_request   <= !word_request;
+                sent.fpc     <= reg_fpc;
+                sent.recal   <= sent.recal ^ recal_pending;
+                sent.clear   <= sent.clear ^ clear_pending;
+                word_request <= !word_request;
             end
         end
     end
@@ -207,25 +216,33 @@ module dll_regs (
         if (!ctrl_rst_n) begin
             word_request_sync <= 2'b00;
             word_ack          <= 1'b0;
-            held              <= WORD_RESET;
+            held_recal        <= 1'b0;
+            held_clear        <= 1'b0;
         end else begin
             word_request_sync <= {word_request_sync[0], word_request};
             if (arrive) begin
-                word_ack <= word_request_sync[1];
-                held     <= sent;
+                word_ack   <= word_request_sync[1];
+                held_recal <= sent.recal;
+                held_clear <= sent.clear;
             end
         end
     end
 
     assign arrive      = word_request_sync[1] != word_ack;
-    assign current     = arrive ? sent : held;
-    assign recalibrate = arrive && (sent.recal != held.recal);
-    assign loss_clear  = arrive && (sent.clear != held.clear);
+    assign recalibrate = arrive && (sent.recal != held_recal);
+    assign loss_clear  = arrive && (sent.clear != held_clear);
     assign fpc_load    = arrive;
-    assign fpc_value   = current.fpc;
-    assign code_load   = current.code_load;
-    assign load_coarse = current.coarse;
-    assign load_fine   = current.fine;
+    assign fpc_value   = sent.fpc;
+
+    // -------------------------------------------------------------------------
+    // Software start code into clk_ctrl
+    // -------------------------------------------------------------------------
+
+    // Static while dll_ctrl reads it (doc/notes/logic_regs.rst, section 4),
+    // so it goes across without a synchroniser.
+    assign code_load   = reg_code_load;
+    assign load_coarse = reg_coarse;
+    assign load_fine   = reg_fine;
 
     // -------------------------------------------------------------------------
     // Status crossing into pclk
@@ -258,8 +275,8 @@ module dll_regs (
         end
     end
 
-    always_ff @(posedge pclk or negedge bus_rst_n) begin
-        if (!bus_rst_n) begin
+    always_ff @(posedge pclk or negedge link_rst_n) begin
+        if (!link_rst_n) begin
             snap_request  <= 1'b0;
             snap_ack_sync <= 2'b00;
             shadow        <= '0;
@@ -289,8 +306,8 @@ module dll_regs (
         else        beat <= !beat;
     end
 
-    always_ff @(posedge pclk or negedge bus_rst_n) begin
-        if (!bus_rst_n) begin
+    always_ff @(posedge pclk or negedge link_rst_n) begin
+        if (!link_rst_n) begin
             beat_sync  <= 3'b000;
             idle_count <= 5'd0;
         end else begin

@@ -18,8 +18,8 @@ from logic_harness import RtlControl, apb  # noqa: E402
 from model import fpc as fpc_rule  # noqa: E402
 from model.analog import Analog  # noqa: E402
 from model.control import (COARSE_MAX, FINE_MAX, LIVE, MODE_CALIBRATE, MODE_FAULT,  # noqa: E402
-                           MODE_PRESET, MODE_RECALIBRATE, MODE_SEARCH, MODE_STANDBY, PUB,
-                           STATUS)
+                           MODE_LOCKED, MODE_PRESET, MODE_RECALIBRATE, MODE_SEARCH,
+                           MODE_STANDBY, PUB, STATUS, Control)
 from model.loop import Loop  # noqa: E402
 
 LOCK_LIMIT = 512
@@ -27,6 +27,10 @@ RUN_LIMIT = 1024
 HOLD_CONTROL = 64
 QUIET_CONTROL = 200
 RELOCK_LIMIT = 32
+
+# started in lock, LOCK rises at the first reversal: the first decision
+# comes on the fifth control edge and a reversal by the seventh
+START_LOCK_CONTROL = 8
 POWER_CONTROL = 256
 STANDBY_CYCLES = 64
 STOP_PCLK = 40
@@ -67,11 +71,13 @@ def record(name, failures, rtl, figures=None):
         handle.write(json.dumps(entry) + "\n")
 
 
-async def closed(dut, model, preset_high, period, longest=None, pclk_ps=None):
-    """dll_logic from reset, closed around the analog model."""
+async def closed(dut, model, preset_high, period, longest=None, pclk_ps=None, code=None,
+                 fpc=None):
+    """dll_logic from reset, closed around the analog model; with `code`,
+    started in lock there through the software code load."""
     first = period(0) if callable(period) else period
     rtl = RtlControl(dut, preset_high, longest or first, pclk_ps)
-    await rtl.start(first)
+    await rtl.start(first, code, fpc)
     loop = Loop(model, rtl, period)
     rtl.loop = loop
     return rtl, loop
@@ -316,6 +322,62 @@ async def drift_case(dut, name, sign):
         if not 0.99 <= figures["periods_end"] <= 1.01:
             failures.append(f"line holds {figures['periods_end']:.4f} periods after the drift")
     await finish(name, rtl, failures, figures)
+
+
+def model_lock_code(model, frequency):
+    """Published code and FPC of the analog model alone in lock from reset."""
+    bounds = fpc_rule.boundaries(model, 1 / frequency)
+    fpc = fpc_rule.best_fpc([model] * len(bounds), bounds) if bounds else None
+    control = Control()
+    if fpc is not None:
+        control.write("fpc", fpc)
+    alone = Loop(model, control, 1 / frequency)
+    alone.run(RUN_LIMIT, stop=lambda item: item.lock_time is not None)
+    alone.run(8 * HOLD_CONTROL)
+    if alone.lock_time is None:
+        return None, fpc
+    return (control.coarse_pub, control.fine_pub), fpc
+
+
+@cocotb.test()
+async def start_in_lock(dut):
+    """CODE written in reset: no excursion from the load code, no TDC pass,
+    LOCK at the first reversal and held."""
+    model = analog()
+    code, fpc = model_lock_code(model, 533e6)
+    assert code is not None, "the analog model alone does not lock at 533 MHz"
+    rtl, loop = await closed(dut, model, False, 1 / 533e6, code=code, fpc=fpc)
+    released = (rtl.coarse, rtl.fine, rtl.upd)
+
+    def body():
+        run(loop, 8 * START_LOCK_CONTROL, stop=lambda item: item.lock_time is not None)
+        if loop.lock_time is not None:
+            run(loop, 8 * HOLD_CONTROL)
+
+    await bridge(body)()
+    searching = [index for index, mode in enumerate(rtl.modes)
+                 if mode in (MODE_SEARCH, MODE_LOCKED)]
+    first = searching[0] if searching else len(rtl.modes)
+    before = {(entry[1], entry[2]) for entry in rtl.history[:first + 1]}
+    line = {(cycle.coarse, cycle.fine) for cycle in loop.cycles[:8 * (first + 1) + 1]}
+    figures = {"code": list(code), "fpc": fpc, "search_edge": first + 1,
+               "lock_cycles": loop.lock_cycles(), "modes": sorted(set(rtl.modes))}
+    failures = []
+    if released != (code[0], code[1], 1):
+        failures.append(f"at release the logic drives {released[:2]} with upd {released[2]}")
+    if before != {tuple(code)} or line != {tuple(code)}:
+        failures.append(f"codes before the first decision: logic {sorted(before)}, "
+                        f"line {sorted(line)}")
+    if MODE_CALIBRATE in rtl.modes or any(mode == MODE_FAULT for mode in rtl.modes):
+        failures.append("the logic ran a TDC pass or entered Fault")
+    if first + 1 != 4:
+        failures.append(f"Search began on control edge {first + 1}, not 4")
+    if loop.lock_time is None:
+        failures.append(f"no LOCK in {START_LOCK_CONTROL} control cycles")
+    else:
+        more, _ = check_lock(loop, rtl, loop.release, limit=8 * START_LOCK_CONTROL)
+        failures += more
+    await finish("start_in_lock", rtl, failures, figures)
 
 
 @cocotb.test()

@@ -11,7 +11,7 @@ from cocotb.triggers import ClockCycles, FallingEdge, RisingEdge, Timer
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from model.control import COMMAND, FIELDS, READ_ONLY, STATUS, Control  # noqa: E402
+from model.control import CODE, COMMAND, FIELDS, FPC, READ_ONLY, STATUS, Control  # noqa: E402
 
 # pclk cycles in the longest control cycle of a run. The watchdog counts
 # 16, and the cycle model needs four or more.
@@ -70,13 +70,17 @@ class RtlControl:
     # Start
     # --------------------------------------------------------------------------
 
-    async def start(self, first_period):
-        """Reset with clk_ctrl low, released half a reference period before
-        the loop's first CLK0 edge, as Loop assumes. The loop is attached
-        after this, since it takes its first code from the outputs."""
+    async def start(self, first_period, code=None, fpc=None):
+        """Both resets with clk_ctrl low. presetn is released first, and
+        with `code` software writes FPC and CODE (coarse, fine) with
+        CODE_LOAD while rst_n is still low. rst_n is released half a
+        reference period before the loop's first CLK0 edge, as Loop assumes.
+        The loop is attached after this, since it takes its first code from
+        the outputs."""
         dut = self.dut
         Clock(dut.pclk, self.pclk_ps, unit="ps").start()
         dut.clk_ctrl.value = 0
+        dut.presetn.value = 0
         dut.rst_n.value = 0
         dut.early.value = 0
         dut.q.value = 0
@@ -84,6 +88,17 @@ class RtlControl:
         for name in ("psel", "penable", "pwrite", "paddr", "pwdata"):
             getattr(dut, name).value = 0
         await ClockCycles(dut.pclk, RESET_PCLK)
+        await FallingEdge(dut.pclk)
+        dut.presetn.value = 1
+        await ClockCycles(dut.pclk, RESET_PCLK)
+        writes = []
+        if fpc is not None:
+            writes.append((FPC, int(fpc)))
+        if code is not None:
+            writes.append((CODE, int(code[0]) | int(code[1]) << 8 | 1 << 15))
+        for address, data in writes:
+            await apb(dut, address, data)
+            self.model.write_register(address, data)
         await FallingEdge(dut.pclk)
         dut.rst_n.value = 1
         await Timer(1, "ps")
@@ -213,13 +228,14 @@ class RtlControl:
 
     @resume
     async def reset(self, pclk_cycles=2):
-        """rst_n low for some pclk cycles; the model restarts at the release."""
+        """rst_n alone low for some pclk cycles; the model restarts at the
+        release with its registers kept."""
         await FallingEdge(self.dut.pclk)
         self.dut.rst_n.value = 0
         await ClockCycles(self.dut.pclk, pclk_cycles, rising=False)
         self.dut.rst_n.value = 1
         await Timer(1, "ps")
-        self.model = Control(preset_high=self.preset_high)
+        self.model.reset()
         self._sample()
         self._compare("reset")
 

@@ -11,6 +11,7 @@ module reset_test;
     localparam int OUTPUTS   = 107;
 
     logic        clk_ctrl = 1'b0;
+    logic        presetn  = 1'b1;
     logic        rst_n    = 1'b1;
     logic        early    = 1'b0;
     logic [10:0] q        = 11'b00000000111;
@@ -75,9 +76,12 @@ module reset_test;
 
     initial begin
         if (!$value$plusargs("preset_high=%d", preset_high)) preset_high = 1'b0;
-        #3 rst_n = 1'b0;
+        #3 presetn = 1'b0;
+        rst_n = 1'b0;
         #1 sample();
-        repeat (4) @(negedge clk_ctrl) sample();
+        repeat (2) @(negedge clk_ctrl) sample();
+        presetn = 1'b1;
+        repeat (2) @(negedge clk_ctrl) sample();
         rst_n = 1'b1;
         repeat (12) begin
             @(negedge clk_ctrl) sample();

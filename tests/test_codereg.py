@@ -243,18 +243,20 @@ def test_check_one_period_offset_sees_the_next_word():
 def test_plan_crosses_half_a_period_where_the_cells_reach_it():
     runs = codereg.plan("ss_hot")
     for frequency in (codereg.FAST, codereg.SLOW):
-        spacings = [spacing for rate, spacing, _, _ in runs.values() if rate == frequency]
+        spacings = [spacing for rate, spacing, _, _, _ in runs.values() if rate == frequency]
         half = 0.5 / frequency
         assert min(spacings) < half < max(spacings)
         assert any(abs(spacing - half) < 1e-15 for spacing in spacings)
-    rate, spacing, sequence, offset = runs["quarter"]
+    rate, spacing, sequence, offset, step = runs["quarter"]
     assert rate == codereg.FAST and spacing == pytest.approx(0.25 / codereg.FAST)
     assert sequence is codereg.SEQUENCE and 0 < offset < 1 / codereg.FAST
+    assert step == codereg.spice.LONG_STEP
+    assert all(run[4] == codereg.spice.COUNT_STEP for name, run in runs.items() if name != "quarter")
 
 
 def test_plan_leaves_out_spacings_beyond_the_longest_cell():
     shortest, longest = codereg.SPACINGS["ff_cold"]
-    spacings = [spacing for _, spacing, _, _ in codereg.plan("ff_cold").values()]
+    spacings = [spacing for _, spacing, _, _, _ in codereg.plan("ff_cold").values()]
     assert max(spacings) == pytest.approx(longest) and min(spacings) == pytest.approx(shortest)
     assert len(codereg.plan("ff_cold")) == 5
     assert len(codereg.plan("tt")) == 8
@@ -264,3 +266,17 @@ def test_plan_leaves_out_spacings_beyond_the_longest_cell():
 def test_plan_unknown_corner_fails():
     with pytest.raises(codereg.spice.SimError):
         codereg.plan("nokit")
+
+
+def test_deck_ends_just_after_the_last_read():
+    where = codereg.spice.Corner("tt", 1.8, 27.0, None, None, None)
+    period = 1 / codereg.SLOW
+    text = codereg.netlist(where, 400e-12, codereg.SWEEP, period, codereg.SWEEP_OFFSET,
+                           codereg.spice.COUNT_STEP)
+    tran = [line for line in text.splitlines() if line.startswith(".tran")]
+    stop = float(tran[0].split()[2])
+    last = codereg.sample_times(len(codereg.SWEEP), codereg.CYCLE_PERIODS * period,
+                                codereg.SWEEP_OFFSET)[-1]
+    assert last < stop <= last + 2 * codereg.TAIL
+    assert f"{codereg.spice.COUNT_STEP:.4e}" in tran[0]
+    assert "sky130_fd_sc_hd__buf_1" in text and "rusage" in text

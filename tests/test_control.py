@@ -95,6 +95,18 @@ def test_four_decisions_of_one_sign_drop_lock():
     assert model.lock == 0 and model.mode == control.MODE_SEARCH
 
 
+def test_carry_restarts_the_count_of_one_sign():
+    model = control.Control.loaded(2, 29, fpc=10)
+    start(model, edges=4)
+    run(model, [1, 0])
+    assert model.lock == 1
+    assert run(model, [1, 1, 1]) == [(2, 30), (2, 31), (3, 22)]
+    assert run(model, [1, 1, 1]) == [(3, 23), (3, 24), (3, 25)]
+    assert model.lock == 1 and model.loss == 0
+    run(model, [1])
+    assert model.lock == 0 and model.loss == 1
+
+
 def test_unknown_register_field_fails():
     with pytest.raises(KeyError):
         control.Control().write("nokit", 1)
@@ -181,22 +193,81 @@ def test_fault_held_until_recalibrate():
     assert codes[-1] == (2, 0) and model.mode == control.MODE_SEARCH
 
 
-def test_code_load_replaces_tdc_result_and_steps_by_one():
+def load(model, coarse, fine):
+    return model.write_register(control.CODE, 1 << 15 | fine << 8 | coarse)
+
+
+def test_start_in_lock_holds_the_load_code_from_reset():
     model = control.Control()
-    model.write_register(control.CODE, 1 << 15 | 17 << 8 | 3)
+    load(model, 3, 17)
     assert model.read("code_load") == 1 and model.read("load_fine") == 17
-    start(model, q=0)
     assert (model.coarse, model.fine, model.coarse_pub, model.fine_pub) == (3, 17, 3, 17)
-    assert model.underflow == 0 and model.mode == control.MODE_SEARCH
+    seen = []
+    for _ in range(4):
+        model.posedge(0)
+        seen.append((model.coarse, model.fine, model.upd, model.tdc_en, model.mode))
+        model.negedge(1)
+    preset = [(3, 17, 1, 0, control.MODE_PRESET)] * 3
+    assert seen == preset + [(3, 17, 1, 0, control.MODE_SEARCH)]
+    assert model.underflow == 0 and model.overflow == 0
     assert run(model, [1, 0]) == [(3, 18), (3, 17)]
+    assert model.lock == 1 and model.mode == control.MODE_LOCKED
+
+
+def test_start_in_lock_from_high_preset_and_clamped_coarse():
+    model = control.Control(preset_high=True)
+    load(model, 15, 4)
+    assert (model.coarse, model.fine) == (9, 4)
+    start(model, edges=4)
+    assert (model.coarse, model.fine, model.mode) == (9, 4, control.MODE_SEARCH)
+
+
+def test_start_in_lock_steps_by_one_and_locks_at_first_reversal():
+    model = control.Control.loaded(2, 30, fpc=10)
+    start(model, edges=4)
+    assert run(model, [1, 1, 1]) == [(2, 31), (3, 22), (3, 23)]
+    assert model.lock == 0
+    assert run(model, [0]) == [(3, 22)]
     assert model.lock == 1
 
 
-def test_code_load_clamps_coarse_to_nine():
+def test_reset_keeps_the_registers():
+    model = control.Control.loaded(4, 9, fpc=12)
+    start(model, edges=4)
+    run(model, [1, 0, 1, 1])
+    model.reset()
+    assert (model.coarse, model.fine, model.mode) == (4, 9, control.MODE_PRESET)
+    assert model.read("fpc") == 12 and model.read("code_load") == 1
+    start(model, edges=4)
+    assert (model.coarse, model.fine, model.mode) == (4, 9, control.MODE_SEARCH)
+    assert model.fpc == control.FPC_RESET
+    run(model, [1])
+    assert model.fpc == 12
+
+
+def test_code_written_in_search_waits_for_recalibrate():
+    model = locked()
+    held = (model.coarse, model.fine)
+    load(model, 5, 11)
+    assert (model.coarse, model.fine) == held
+    run(model, [1, 0])
+    assert model.coarse == 2
+    model.write("recalibrate", 1)
+    run(model, [1, 1, 1])
+    assert model.mode == control.MODE_RECALIBRATE
+    assert (model.coarse, model.fine, model.upd) == (5, 11, 1)
+    run(model, [1, 1])
+    assert (model.coarse, model.fine, model.mode) == (5, 11, control.MODE_SEARCH)
+    assert model.tdc_en == 0
+
+
+def test_code_cleared_restores_the_tdc_pass():
     model = control.Control()
-    model.write_register(control.CODE, 1 << 15 | 15)
-    start(model)
-    assert model.coarse == 9
+    load(model, 5, 11)
+    model.write("code_load", 0)
+    assert (model.coarse, model.fine) == (0, 0)
+    start(model, q=0b11111)
+    assert (model.coarse, model.fine, model.mode) == (4, 0, control.MODE_SEARCH)
 
 
 def test_loss_is_sticky_until_written_one():
@@ -276,9 +347,9 @@ def test_bus_errors():
         model.write("coarse", 1)
 
 
-def test_code_written_in_two_words_misses_the_first_load():
+def test_code_written_in_two_words_before_release_loads():
     model = control.Control()
     model.write("load_coarse", 3)
     model.write("code_load", 1)
-    start(model)
-    assert model.coarse == 2
+    start(model, edges=4)
+    assert (model.coarse, model.fine, model.mode) == (3, 0, control.MODE_SEARCH)

@@ -38,7 +38,7 @@ def test_header_order_gives_pins_msb_first():
     inputs, outputs = walk.pin_order(walk.read_ports(CASES / "cosim_ports.h"))
     assert inputs[:2] == ["pwdata15", "pwdata14"] and inputs[15:17] == ["pwdata0", "pwdata31"]
     assert inputs[32:35] == ["test_en", "test_index7", "test_index6"]
-    assert inputs[41:45] == ["clk_ctrl", "rst_n", "early", "q10"]
+    assert inputs[41:46] == ["presetn", "clk_ctrl", "rst_n", "early", "q10"]
     assert inputs[-11:-6] == ["preset_high", "pclk", "psel", "penable", "pwrite"]
     assert inputs[-3:] == ["paddr2", "paddr1", "paddr0"]
     assert outputs[:5] == ["lock", "line_en", "tdc_en", "upd", "c8"]
@@ -46,7 +46,7 @@ def test_header_order_gives_pins_msb_first():
     assert outputs[29:31] == ["f30", "f29"]
     assert outputs[60:63] == ["fpc4", "fpc3", "fpc2"]
     assert outputs[-3:] == ["prdata2", "prdata1", "prdata0"]
-    assert len(inputs) == 66 and len(outputs) == 107
+    assert len(inputs) == 67 and len(outputs) == 107
 
 
 def test_deck_matches_header_sample():
@@ -93,7 +93,8 @@ def _lists(card):
 
 
 def _core_inputs():
-    inputs = {pin: f"n_{pin}" for pin in ["clk_ctrl", "rst_n", "early", "preset_high", "pclk"]
+    inputs = {pin: f"n_{pin}" for pin in ["clk_ctrl", "rst_n", "early", "preset_high", "pclk",
+                                          "presetn"]
               + [f"q{k}" for k in range(11)]}
     inputs.update({pin: f"n_{pin}" for pin in cosim.BUS_PINS})
     return inputs
@@ -106,7 +107,7 @@ def test_cosim_block_orders_pins_from_header():
     assert 'simulation="/lib/dll_cosim.so" delay=20p' in cards[0]
     analog, digital = _lists(cards[1])
     assert analog[:2] == ["n_pwdata15", "n_pwdata14"] and analog[32:41] == ["0"] * 9
-    assert analog[41:44] == ["n_clk_ctrl", "n_rst_n", "n_early"]
+    assert analog[41:45] == ["n_presetn", "n_clk_ctrl", "n_rst_n", "n_early"]
     assert digital[0] == "d_pwdata15" and digital[-1] == "d_paddr0"
     pins_in, pins_out = _lists(cards[2])
     assert pins_in == digital and pins_out[0] == "d_lock" and pins_out[13] == "d_prdata31"
@@ -178,6 +179,8 @@ def test_logic_block_bridges_and_buffers(tmp_path):
     lines = cosim.logic_block(1.8, True, library=library, header=CASES / "cosim_ports.h")
     text = "\n".join(lines)
     assert "vpreset preset_high 0 1.8" in text
+    assert next(line for line in lines if line.startswith("vpresetn ")).startswith(
+        "vpresetn presetn 0 pwl(0 0 2.5000e-09 0")
     assert "xbpclk pclk_source 0 0 vpwr vpwr pclk sky130_fd_sc_hd__buf_1" in text
     buffers = [line for line in lines if line.startswith("xdrv_")]
     assert len(buffers) == 42
@@ -185,7 +188,8 @@ def test_logic_block_bridges_and_buffers(tmp_path):
     assert "xdrv_f30 logic_f30 0 0 vpwr vpwr d39 sky130_fd_sc_hd__buf_1" in buffers
     cards = text.split("\nactrl")
     analog, _ = _lists(cards[1])
-    assert analog[41:44] == ["clk", "rst_n", "early"] and analog[0] == "bus_pwdata15"
+    assert analog[41:45] == ["presetn", "clk", "rst_n", "early"]
+    assert analog[0] == "bus_pwdata15"
     assert analog.count("0") == 9 and "pclk" in analog
     outputs, nodes = _lists(cards[3])
     assert len(outputs) == 107 and nodes[0] == "logic_lock" and nodes[-1] == "logic_prdata0"
@@ -197,12 +201,36 @@ def test_logic_block_without_library_fails(tmp_path):
                           header=CASES / "cosim_ports.h")
 
 
+def test_pclk_stops_after_its_cycles():
+    line = cosim.pclk_source(1.8, 2e-9, cycles=3)[0]
+    values = [float(word) for word in line[line.index("(") + 1:-1].split()]
+    points = list(zip(values[::2], values[1::2]))
+    assert len(points) == 1 + 4 * 3 and points[-1] == pytest.approx((6.1e-9, 0.0))
+    rises = [time for (time, level), (_, before) in zip(points[1:], points) if level > before]
+    assert rises == pytest.approx([1.1e-9, 3.1e-9, 5.1e-9])
+    with pytest.raises(cosim.CosimError):
+        cosim.pclk_source(1.8, 2e-9, cycles=0)
+
+
+def test_logic_block_writes_after_the_register_reset(tmp_path):
+    library = tmp_path / "dll_cosim.so"
+    library.write_bytes(b"")
+    header = CASES / "cosim_ports.h"
+    lines = cosim.logic_block(1.8, False, [(0x0C, 1 << 15 | 6 << 8 | 3)], library=library,
+                              header=header, pclk_period=2e-9)
+    assert [time for time, _ in _pwl(lines, "psel")[1:3]] == pytest.approx([4e-9, 4.1e-9])
+    assert "vpclk pclk_source 0 pulse(0 1.8 1.0000e-09" in "\n".join(lines)
+    with pytest.raises(cosim.CosimError, match="register reset"):
+        cosim.logic_block(1.8, False, [(0x0C, 1)], write_start=2e-9, library=library,
+                          header=header, pclk_period=2e-9)
+
+
 # ------------------------------------------------------------------------------
 # Schedule and stimulus
 # ------------------------------------------------------------------------------
 
 OUTPUTS = 107
-ECHOES = 1 + 66 - 2
+ECHOES = 1 + 67 - 2
 
 
 def test_every_output_walked_once_alone():
@@ -216,12 +244,14 @@ def test_every_output_walked_once_alone():
 def test_input_walk_echoes_on_outputs():
     steps = walk.schedule()[OUTPUTS:]
     drive, high = next(step for step in steps if step[0]["clk_ctrl"])
-    assert high == {"f24", "mode0", "loss"}
+    assert high == {"f24", "mode0", "mode1"}
     assert sum(drive.values()) == 3
+    drive, high = next(step for step in steps if step[0]["presetn"])
+    assert high == {"f25", "mode0", "mode1"}
     drive, high = next(step for step in steps if step[0]["q0"])
-    assert high == {"f11", "mode0", "loss"}
+    assert high == {"f11", "mode0", "mode1"}
     drive, high = next(step for step in steps if step[0]["pwdata31"])
-    assert high == {"fine3", "mode0", "loss"}
+    assert high == {"fine4", "mode0", "mode1"}
 
 
 def test_logic_outputs_known_state():

@@ -15,35 +15,43 @@ CTRL_PERIOD = 15e-9
 MONITORS = ([f"coarse{k}" for k in range(4)] + [f"fine{k}" for k in range(5)]
             + [f"mode{k}" for k in range(3)] + ["line_en", "tdc_en"])
 
-# register writes from their start time
-WRITES = [(30e-9, control.CODE, 1 << 15 | 17 << 8 | 3),
+# register writes from their start time. presetn rises at 1 ns and rst_n at
+# 40 ns, so the code is written with the DLL held in reset.
+WRITES = [(20e-9, control.CODE, 1 << 15 | 17 << 8 | 3),
           (150e-9, control.CTRL, 0b11),
           (250e-9, control.CTRL, 0b01),
           (300e-9, control.COMMAND, 1)]
+RELEASE = 40e-9
 
 # state after the rising edge of clk_ctrl at 7.5 ns + 15 ns * (edge - 1), with
-# early held high: the code load at edge 7, unit steps up, standby from edge 14
-# to 21, and the recalibrate that lands at edge 25
-EXPECTED = [(7, dict(coarse=3, fine=17, mode=2, line_en=1)),
+# early held high: the preset until the code write lands, the load code from
+# then on and Search from edge 7, unit steps up, standby from edge 14 to 21,
+# and the recalibrate that lands at edge 25 and restarts from the load code
+EXPECTED = [(1, dict(coarse=9, fine=31, mode=0, line_en=0)),
+            (3, dict(coarse=3, fine=17, mode=0, line_en=0)),
+            (6, dict(coarse=3, fine=17, mode=0, line_en=1, tdc_en=0)),
+            (7, dict(coarse=3, fine=17, mode=2, line_en=1, tdc_en=0)),
             (13, dict(coarse=3, fine=23, mode=2, line_en=1)),
             (14, dict(coarse=3, fine=23, mode=4, line_en=0)),
             (20, dict(coarse=3, fine=23, mode=4, line_en=0)),
             (21, dict(coarse=3, fine=23, mode=2, line_en=1)),
             (22, dict(coarse=3, fine=24, mode=2, line_en=1)),
-            (25, dict(coarse=9, fine=31, mode=6, line_en=1)),
-            (27, dict(coarse=9, fine=31, mode=1, tdc_en=1)),
-            (30, dict(coarse=3, fine=17, mode=2, tdc_en=0))]
+            (25, dict(coarse=3, fine=17, mode=6, line_en=1)),
+            (26, dict(coarse=3, fine=17, mode=6, tdc_en=0)),
+            (27, dict(coarse=3, fine=17, mode=2, tdc_en=0)),
+            (30, dict(coarse=3, fine=20, mode=2, tdc_en=0))]
 
 
 def deck():
-    inputs = dict(cosim.CORE_INPUTS, preset_high="preset_high", pclk="pclk")
+    inputs = dict(cosim.CORE_INPUTS, preset_high="preset_high", pclk="pclk", presetn="presetn")
     inputs.update({pin: f"bus_{pin}" for pin in cosim.BUS_PINS})
     _, outputs = cosim.pin_order(cosim.read_ports(cosim.HEADER))
     lines = ["* dll_logic register writes in d_cosim", ".param vdd=1.8",
              f"vclk clk 0 pulse(0 {VDD} 7.5n 60p 60p {CTRL_PERIOD / 2 - 60e-12:.4e} "
              f"{CTRL_PERIOD:.4e})",
              f"vpclk pclk 0 pulse(0 {VDD} 5n 100p 100p 4.9n 10n)",
-             f"vrst rst_n 0 pwl(0 0 5n 0 5.1n {VDD})",
+             f"vpresetn presetn 0 pwl(0 0 1n 0 1.1n {VDD})",
+             f"vrst rst_n 0 pwl(0 0 {RELEASE:.4e} 0 {RELEASE + 100e-12:.4e} {VDD})",
              f"vearly early 0 {VDD}", f"vpreset preset_high 0 {VDD}"]
     lines += [f"vq{k} q{k} 0 {VDD if k < 3 else 0}" for k in range(11)]
 
@@ -94,4 +102,4 @@ def test_bus_lines_change_once_per_write():
     values = [float(word) for word in psel[psel.index("(") + 1:-1].split()]
     rises = [time for time, level in zip(values[::2], values[1::2]) if level == VDD]
     assert len(rises) == 2 * len(WRITES)
-    assert np.isclose(rises[0], 30.1e-9) and np.isclose(rises[-1], 320e-9)
+    assert np.isclose(rises[0], 20.1e-9) and np.isclose(rises[-1], 320e-9)

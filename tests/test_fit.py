@@ -1,6 +1,8 @@
 # ------------------------------------------------------------------------------
 # test_fit.py : measurements of the model fit
 # ------------------------------------------------------------------------------
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -39,6 +41,95 @@ def test_retime_takes_the_project_settings():
 def test_retime_garbled_deck_fails(deck):
     with pytest.raises(fit.FitError):
         fit.retime(deck)
+
+
+def test_retime_takes_a_step_a_stop_and_reports_its_cost():
+    text = fit.retime(DECK, max_step=10e-12, stop=2e-9)
+    assert spice.tran(2e-9, 10e-12) in text and "5e-09" not in text
+    lines = text.splitlines()
+    assert lines[lines.index("run") + 1] == fit.cost.RUSAGE
+
+
+def test_retime_keeps_a_deck_that_reports_its_cost():
+    text = fit.retime(DECK.replace("run\n", "run\nrusage time\n"))
+    assert fit.cost.RUSAGE not in text and "rusage time" in text
+
+
+CORE = """* core
+.subckt dll_core pad d0 upd q0 q1
++ vcc vss
+xrx pad clk0_line clk0_aux vcc vss dll_rx
+xtdc clk0_aux tdc_en q0 q1 vcc vss dll_tdc
+.ends dll_core
+"""
+
+
+def test_lean_core_keeps_the_tdc_clock_pins_alone():
+    text = fit.lean_core(CORE)
+    assert ".subckt dll_core_lean pad d0 upd vcc vss" in text
+    assert ".ends dll_core_lean" in text and "dll_tdc" not in text
+    assert text.count("clk0_aux vss vss vss vcc vcc") == 2
+    assert "xrx pad clk0_line clk0_aux vcc vss dll_rx" in text
+
+
+@pytest.mark.parametrize("core", [CORE.replace("xtdc", "* xtdc"), CORE.replace("dll_core", "dll_top"),
+                                  CORE.replace("dll_tdc", "dll_other")])
+def test_lean_core_of_a_changed_core_fails(core):
+    with pytest.raises(fit.FitError):
+        fit.lean_core(core)
+
+
+def test_lean_core_of_the_project_core():
+    text = fit.lean_core((spice.ROOT / "cells" / "dll_core.spice").read_text())
+    head = [line for line in text.splitlines() if line.startswith(".subckt")][0]
+    assert head.split()[1] == "dll_core_lean" and " q0 " not in head and "clk90_o" in head
+
+
+BOUNDS = np.array([0.5, 1.0, 1.5, 1.8, 2.0, 2.2, 2.4, 2.6, 2.8, 3.0, 3.2]) * 1e-9
+
+
+def test_tdc_code_at_periods():
+    assert fit.tdc_code_at(BOUNDS, 1.9e-9) == 3
+    assert fit.tdc_code_at(BOUNDS, 2.5e-9) == 6
+    assert fit.tdc_code_at(BOUNDS, 0.4e-9) == -1
+
+
+def test_cell_rows_hold_the_anchors_and_the_range():
+    assert fit.cell_rows(BOUNDS) == [1, 2, 3, 4, 5, 6, 7]
+    assert fit.cell_rows(BOUNDS, 533, 533) == [1, 2, 3, 4]
+    with pytest.raises(fit.FitError):
+        fit.cell_rows(BOUNDS * 10)
+
+
+def test_fill_rows_known_answer():
+    cells = {edge: {(coarse, fine): 100e-12 + coarse * 80e-12 + fine * 4e-12 + shift
+                    for coarse in (2, 3, 5) for fine in fit.CELL_FINE}
+             for edge, shift in (("rise", 0.0), ("fall", 3e-12))}
+    filled = fit.fill_rows(cells)
+    for coarse in range(10):
+        for fine in fit.CELL_FINE:
+            assert filled["rise"][(coarse, fine)] == pytest.approx(
+                100e-12 + coarse * 80e-12 + fine * 4e-12)
+            assert filled["fall"][(coarse, fine)] == pytest.approx(
+                103e-12 + coarse * 80e-12 + fine * 4e-12)
+
+
+def test_fill_rows_needs_two_rows():
+    with pytest.raises(fit.FitError):
+        fit.fill_rows({"rise": {(3, fine): 1e-10 for fine in fit.CELL_FINE}})
+
+
+def test_setup_deck_sweeps_the_fit_window_and_restores_the_bench():
+    where = spice.Corner("tt", VDD, 27.0, Path("h"), Path("n"), Path("."))
+    kept = fit.tdc.PROBE_OFFSETS
+    short = fit.setup_deck(where).count("vd0 ")
+    assert fit.tdc.PROBE_OFFSETS == kept
+    with fit.setup_window((-300e-12, 200e-12)):
+        full = fit.tdc.setup_deck(where)
+    assert short == 1 and fit.tdc.PROBE_OFFSETS == kept
+    def stop(text):
+        return float([line for line in text.splitlines() if line.startswith(".tran")][0].split()[2])
+    assert stop(fit.setup_deck(where)) < 0.5 * stop(full)
 
 
 def test_code_source_steps():

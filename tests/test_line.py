@@ -112,35 +112,87 @@ def test_nearest_period_garbled_fails():
         line.nearest_period(codes[:3], cells, 1846 * PS)
 
 
-def test_window_cell_delays_known_answer():
+def cycle_taps(delays, period, start=1e-9, step=2e-12):
+    """Taps of a line whose cells delay by delays[cycle] in each cycle."""
+    delays = np.asarray(delays, dtype=float)
+    time = np.arange(0.0, start + (len(delays) + 1.5) * period, step)
+    rises = start + period * np.arange(len(delays))
+    table = {"time": time}
+    offset = np.zeros(rises.size)
+    for index, tap in enumerate(line.TAPS):
+        table[f"v({tap})"] = square(time, rises + offset, period / 2)
+        if index < 4:
+            offset = offset + delays[:, index]
+    return table, rises
+
+
+def test_cycle_cell_delays_known_answer():
     period = 1.876e-9
-    delays = np.array([460, 470, 480, 490]) * PS
-    table = tap_table(delays, period, 8)
-    starts = np.array([0.0, 1e-9 + 4 * period])
-    stop = 1e-9 + 8 * period
-    found = line.window_cell_delays(table, starts, stop, VDD)
-    assert np.allclose(found, np.tile(delays, (2, 1)), atol=0.1 * PS)
+    delays = np.array([[460, 470, 480, 490], [465, 470, 475, 490], [470, 471, 490, 480]]) * PS
+    table, edges = cycle_taps(delays, period)
+    changes = {"a": np.concatenate([[0.0], edges[1:] - line.BANK_A_LEAD]),
+               "b": np.concatenate([[0.0], edges[1:] + line.BANK_B_LAG])}
+    found = line.cycle_cell_delays(table, edges + 20 * PS, changes, edges[-1] + 1.25 * period,
+                                  VDD)
+    assert np.allclose(found, delays, atol=0.1 * PS)
 
 
-def test_window_cell_delays_swapped_taps_fail():
+def test_cycle_cell_delays_edge_past_the_bank_change_fails():
     period = 1.876e-9
-    delays = np.array([460, 470, 480, 490]) * PS
-    table = tap_table(delays, period, 8)
-    table["v(clk90)"], table["v(clk180)"] = table["v(clk180)"], table["v(clk90)"]
-    starts = np.array([0.0, 1e-9 + 4 * period])
-    found = line.window_cell_delays(table, starts, 1e-9 + 8 * period, VDD)
-    # cell 1 now reads two cells, cell 2 a negative step that pairs with the next period
-    assert abs(found[0, 0] - 930 * PS) < 1 * PS
-    assert not np.allclose(found, np.tile(delays, (2, 1)), atol=10 * PS)
-
-
-def test_window_cell_delays_empty_window_fails():
-    period = 1.876e-9
-    delays = np.array([460, 470, 480, 490]) * PS
-    table = tap_table(delays, period, 3)
-    starts = np.array([0.0, 1e-9 + 2.9 * period])
+    delays = np.array([[460, 470, 480, 490], [460, 470, 480, 490]]) * PS
+    table, edges = cycle_taps(delays, period)
+    # bank b moves before cell 4 of the first cycle has finished
+    changes = {"a": np.array([0.0, edges[1] - line.BANK_A_LEAD]),
+               "b": np.array([0.0, edges[1] - 200 * PS])}
     with pytest.raises(line.MeasureError):
-        line.window_cell_delays(table, starts, 1e-9 + 3 * period, VDD)
+        line.cycle_cell_delays(table, edges, changes, edges[-1] + period, VDD)
+    # bank a moves too late for cell 1 of the second cycle to settle
+    changes = {"a": np.array([0.0, edges[1] - 100 * PS]),
+               "b": np.array([0.0, edges[1] + line.BANK_B_LAG])}
+    with pytest.raises(line.MeasureError):
+        line.cycle_cell_delays(table, edges, changes, edges[-1] + period, VDD)
+
+
+def test_cycle_cell_delays_missing_edge_fails():
+    period = 1.876e-9
+    delays = np.array([[460, 470, 480, 490], [460, 470, 480, 490]]) * PS
+    table, edges = cycle_taps(delays, period)
+    changes = {"a": np.array([0.0, edges[1] - line.BANK_A_LEAD]),
+               "b": np.array([0.0, edges[1] + line.BANK_B_LAG])}
+    table["v(clk270)"] = np.zeros_like(table["time"])
+    with pytest.raises(line.MeasureError):
+        line.cycle_cell_delays(table, edges, changes, edges[-1] + period, VDD)
+    table, _ = cycle_taps(delays, period)
+    with pytest.raises(line.MeasureError):
+        line.cycle_cell_delays(table, edges + period / 2, changes, edges[-1] + period, VDD)
+
+
+def test_sweep_plan_changes_in_idle_quarters():
+    frequency = 533e6
+    edges, changes, stop, codes = line.sweep_plan(frequency, 3, [5, 6, 7])
+    assert codes == [(3, 5), (3, 6), (3, 7)]
+    assert np.allclose(np.diff(edges), 1 / frequency)
+    assert changes["a"][0] == changes["b"][0] == 0.0
+    # bank a before each cycle's edge, bank b after it, both inside a quarter period
+    assert np.all((edges[1:] - changes["a"][1:] > line.SETTLE)
+                  & (edges[1:] - changes["a"][1:] < 0.25 / frequency))
+    assert np.all((changes["b"][1:] > edges[1:]) & (changes["b"][1:] - edges[1:] < 0.25 / frequency))
+    assert stop > edges[-1] + 1 / frequency
+
+
+def test_sweep_move_direction():
+    codes = [(3, fine) for fine in range(4, 9)]
+    cells = (np.full((5, 4), 450.0) + np.arange(5)[:, None] * 5) * PS
+    # line delays 1800 to 1880 ps
+    assert line.sweep_move(codes, cells, 1840 * PS) == 0
+    assert line.sweep_move(codes, cells, 1900 * PS) == 4
+    assert line.sweep_move(codes, cells, 1700 * PS) == -4
+    low = [(3, fine) for fine in range(0, 5)]
+    assert line.sweep_move(low, cells, 1700 * PS) == 0
+    high = [(3, fine) for fine in range(27, 32)]
+    assert line.sweep_move(high, cells, 1900 * PS) == 0
+    with pytest.raises(line.MeasureError):
+        line.sweep_move(codes[:3], cells, 1840 * PS)
 
 
 # ------------------------------------------------------------------------------
@@ -172,60 +224,79 @@ def test_peak_to_peak_order_free_and_garbled():
         line.peak_to_peak([1.0, np.nan])
 
 
-def test_duty_cycles_known_answer():
-    period = 2e-9
-    rises = np.arange(6) * period
-    falls = rises + 0.8e-9
-    found = line.duty_cycles(rises, falls, 0.0, 10e-9)
-    assert np.allclose(found, 0.4)
-    assert found.size == 5
+def duty_table(period, high_in, high_out, delay=480e-12, cycles=4, step=2e-12):
+    time = np.arange(0.0, (cycles + 1) * period, step)
+    rises = 1e-9 + period * np.arange(cycles)
+    return {"time": time,
+            "v(clk0_line)": square(time, rises, high_in),
+            "v(clk90_o)": square(time, rises + delay, high_out)}, rises
 
 
-def test_duty_cycles_swapped_edges_read_complement():
-    period = 2e-9
-    rises = np.arange(6) * period
-    falls = rises + 0.8e-9
-    found = line.duty_cycles(falls, rises + period, 0.0, 12e-9)
-    assert np.allclose(found, 0.6)
+def test_cycle_duties_known_answer():
+    period = 1.876e-9
+    table, rises = duty_table(period, 0.50 * period, 0.48 * period)
+    duty_in, duty_out = line.cycle_duties(table, rises[2] + 30 * PS, period, VDD)
+    assert duty_in == pytest.approx(0.50, abs=2e-3)
+    assert duty_out == pytest.approx(0.48, abs=2e-3)
+    assert line.dcd_pct(duty_in, duty_out) == pytest.approx(2.0, abs=0.2)
+
+
+def test_cycle_duties_swapped_nodes_read_their_own_duty():
+    period = 1.876e-9
+    table, rises = duty_table(period, 0.46 * period, 0.52 * period)
+    duty_in, duty_out = line.cycle_duties(table, rises[1], period, VDD)
+    assert duty_in == pytest.approx(0.46, abs=2e-3) and duty_out == pytest.approx(0.52, abs=2e-3)
+    assert line.dcd_pct(duty_in, duty_out) == pytest.approx(6.0, abs=0.2)
+
+
+def test_cycle_duties_missing_pulse_fails():
+    period = 1.876e-9
+    table, rises = duty_table(period, 0.5 * period, 0.5 * period)
+    table["v(clk90_o)"] = np.zeros_like(table["time"])
+    with pytest.raises(line.MeasureError):
+        line.cycle_duties(table, rises[1], period, VDD)
+    table, rises = duty_table(period, 0.5 * period, 0.5 * period)
+    with pytest.raises(line.MeasureError):
+        line.cycle_duties(table, rises[1] + period / 2, period, VDD)
 
 
 def test_dcd_known_answer_and_sign_free():
-    assert np.isclose(line.dcd_pct([0.50, 0.50], [0.48, 0.48]), 2.0)
-    assert np.isclose(line.dcd_pct([0.48, 0.48], [0.50, 0.50]), 2.0)
-    assert np.isclose(line.dcd_pct([0.50, 0.50], [0.54, 0.54]), 4.0)
+    assert np.isclose(line.dcd_pct(0.50, 0.48), 2.0)
+    assert np.isclose(line.dcd_pct(0.48, 0.50), 2.0)
+    assert np.isclose(line.dcd_pct(0.50, 0.54), 4.0)
 
 
 def test_dcd_garbled_fails():
     with pytest.raises(line.MeasureError):
-        line.dcd_pct([0.5], [0.5, 0.5])
+        line.dcd_pct(0.5, 1.2)
     with pytest.raises(line.MeasureError):
-        line.dcd_pct([0.5, 1.2], [0.5, 0.5])
+        line.dcd_pct(0.0, 0.5)
 
 
-def test_ripple_figures_known_answer():
-    frequency = 533e6
+@pytest.mark.parametrize("frequency, wander_ps", [(533e6, 10.0), (400e6, 15.0)])
+def test_ripple_figures_known_answer(frequency, wander_ps):
     period = 1 / frequency
-    quiet = line.QUIET_CYCLES
-    begin, end, stop = line.ripple_times(frequency, quiet)
-    step = 5e-12
-    time = np.arange(0.0, stop, step)
+    begin, end, stop = line.ripple_times(frequency, line.QUIET_CYCLES)
+    # half a ripple period from the crest, and one reference cycle to spare
+    assert end - begin == pytest.approx(line.RIPPLE_SPAN / line.RIPPLE_FREQUENCY + period)
+    time = np.arange(0.0, stop, 5e-12)
     rises = line.REST + period * np.arange(int((stop - line.REST) / period))
-    # CLK90_OUT wanders 20 ps peak to peak with the ripple, CLK0_OUT holds
-    wander = 10e-12 * np.sin(2 * np.pi * line.RIPPLE_FREQUENCY * (rises - begin))
-    wander[rises < begin] = 0.0
+    # CLK90_OUT wanders with the ripple from its crest, CLK0_OUT holds
+    phase = 2 * np.pi * line.RIPPLE_FREQUENCY * np.maximum(rises - begin, 0.0)
+    wander = wander_ps * PS * np.cos(phase)
     table = {"time": time,
              "v(clk0_line)": square(time, rises, period / 2),
              "v(clk0_o)": square(time, rises + 80 * PS, period / 2),
              "v(clk90)": square(time, rises + period / 4, period / 2),
-             "v(clk90_o)": square(time, rises + period / 4 + 80 * PS + wander, 0.48 * period)}
+             "v(clk90_o)": square(time, rises + period / 4 + 80 * PS + wander, period / 2)}
 
     class Where:
         vdd = VDD
 
     figures = line.ripple_figures(Where, table, frequency)
-    assert abs(figures["djpp_ps"] - 20.0) < 0.5
+    # 533 MHz samples the ripple 27 degrees apart, so the trough may be missed by 13.5
+    assert 2 * wander_ps * 0.985 < figures["djpp_ps"] < 2 * wander_ps + 0.1
     assert figures["djpp_quiet_ps"] < 0.1
-    assert abs(figures["dcd_pct"] - 2.0) < 0.1
 
 
 # ------------------------------------------------------------------------------
@@ -277,10 +348,12 @@ def test_code_bits_and_drivers():
     assert line.code_bits(3, 5) == [1, 1, 1] + [0] * 6 + [1] * 5 + [0] * 26
     with pytest.raises(line.MeasureError):
         line.code_bits(10, 0)
-    drivers = line.code_drivers([(3, 5), (3, 6)], np.array([0.0, 10e-9]), VDD)
-    # fine line 5 (code line 14) is the only one that moves
+    drivers = line.code_drivers([(3, 5), (3, 6)], {"a": [0.0, 10e-9], "b": [0.0, 11e-9]}, VDD)
+    # fine line 5 (code line 14) of each bank is the only one that moves, at its own time
     moving = [text for text in drivers if text.startswith("vcode") and "pwl" in text]
-    assert len(moving) == 1 and moving[0].startswith("vcode14 ")
+    assert [text.split()[0] for text in moving] == ["vcodea14", "vcodeb14"]
+    assert "1.00000e-08 0" in moving[0] and "1.10000e-08 0" in moving[1]
+    assert sum(text.startswith("xbufa") for text in drivers) == 40
 
 
 def test_estimate_code_on_part_of_the_table():
@@ -297,7 +370,7 @@ def test_estimate_code_on_part_of_the_table():
 
 def test_search_plan_and_inside():
     # typical guesses 3 and 5 for a quarter period at 533 and 400 MHz
-    plan = line.search_plan([469 * PS, 625 * PS], 1.0)
+    plan = line.search_plan([469 * PS, 625 * PS], 1.0, 2)
     assert sorted({coarse for coarse, _ in plan}) == list(range(2, 8))
     assert {fine for _, fine in plan} == {0, line.FINE_TOP}
     plan = line.search_plan([469 * PS], 1.0, 1)

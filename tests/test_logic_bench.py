@@ -57,6 +57,14 @@ def test_a_case_passes_on_the_rtl(tmp_path, table):
     assert records[0]["mismatches"] == 0 and records[0]["edges"] > 100
 
 
+def test_start_in_lock_passes_on_the_rtl(tmp_path, table):
+    records = logic.run_cases(tmp_path / "run", table, ["start_in_lock"])
+    assert logic.failures(records, ["start_in_lock"]) == []
+    figures = records[0]["figures"]
+    assert figures["search_edge"] == 4 and figures["lock_cycles"] < 64
+    assert records[0]["mismatches"] == 0
+
+
 def test_the_planted_fault_fails_a_case(tmp_path, table):
     copy = tmp_path / "copy"
     shutil.copytree(ROOT / "rtl", copy / "rtl")

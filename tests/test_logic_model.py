@@ -53,6 +53,9 @@ def model_lines(steps, preset_high):
         elif kind == "i":
             model.idle(value)
             continue
+        elif kind == "x":
+            model.reset()
+            continue
         elif kind == "w":
             lines.append(f"W {int(model.write_register(value, data))}")
             continue
@@ -156,6 +159,31 @@ def scripted_steps():
     return steps
 
 
+def start_in_lock_steps():
+    """Start at a load code written in reset, rst_n alone in lock, a new
+    code with RECALIBRATE, then the code load cleared for a TDC pass."""
+    steps = [("w", control.FPC, 9), ("w", control.CODE, 1 << 15 | 30 << 8 | 2)]
+
+    def cycles(decisions, q=0b1111):
+        for early in decisions:
+            steps.append(("p", q, 0))
+            steps.append(("n", early, 0))
+
+    cycles([1] * 6 + [0, 1] * 4)
+    steps.append(("r", control.STATUS, 0))
+    steps.append(("x", 3, 0))
+    cycles([1] * 4 + [0, 1] * 4)
+    steps.append(("r", control.LIVE, 0))
+    steps.append(("w", control.CODE, 1 << 15 | 7 << 8 | 5))
+    steps.append(("w", control.COMMAND, 1))
+    cycles([0] * 8 + [1, 0] * 3)
+    steps.append(("w", control.CODE, 0))
+    steps.append(("w", control.COMMAND, 1))
+    cycles([1] * 12)
+    steps.append(("r", control.PUB, 0))
+    return steps
+
+
 # ------------------------------------------------------------------------------
 # Comparison
 # ------------------------------------------------------------------------------
@@ -166,6 +194,18 @@ def test_scripted_modes_match(image, tmp_path):
     modes = {int(line.split()[12]) for line in expected if line.startswith("E ")}
     assert modes == set(range(8))
     assert first_difference(expected, rtl_lines(image, tmp_path, steps, False)) is None
+
+
+def test_start_in_lock_matches(image, tmp_path):
+    steps = start_in_lock_steps()
+    expected = model_lines(steps, True)
+    codes = [tuple(int(word) for word in line.split()[1:3]) for line in expected
+             if line.startswith("E ")]
+    modes = [int(line.split()[12]) for line in expected if line.startswith("E ")]
+    assert codes[:8] == [(2, 30)] * 8 and modes[6] == control.MODE_SEARCH
+    assert (3, 23) in codes and (5, 7) in codes
+    assert {control.MODE_RECALIBRATE, control.MODE_CALIBRATE} <= set(modes)
+    assert first_difference(expected, rtl_lines(image, tmp_path, steps, True)) is None
 
 
 @pytest.mark.parametrize("seed", range(8))

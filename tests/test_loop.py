@@ -144,3 +144,15 @@ def test_printed_power_is_the_sum_of_its_parts(capsys, analog, logic):
 def test_power_without_a_part_fails(analog, logic):
     with pytest.raises(loopmeasure.MeasureError):
         loop.power_figures(analog, logic)
+
+
+def test_resting_tdc_power_from_its_log():
+    log = "Doing analysis\ntdc_idle_a = 2.0e-06\nTotal analysis time (seconds) = 1.5\n"
+    assert loop.tdc_idle_mw(log, 1.8) == pytest.approx(3.6e-3)
+
+
+@pytest.mark.parametrize("log", ["", "tdc_idle_a = -1e-6\n", "tdc_idle_a = high\n",
+                                 "tdc_idle_a = 1e-6\ntdc_idle_a = 1e-6\n"])
+def test_resting_tdc_power_garbled_fails(log):
+    with pytest.raises(loopmeasure.MeasureError):
+        loop.tdc_idle_mw(log, 1.8)

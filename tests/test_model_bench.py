@@ -30,6 +30,15 @@ def test_carry_jumps_skip_carries_out_of_lock():
     assert bench.carry_jumps(cycles, analog) == [pytest.approx((400 - 31 * 18) / 18)]
 
 
+def test_lock_drops_counts_falls_from_the_start_on():
+    locks = [0, 1, 1, 0, 1, 0, 0, 1]
+    cycles = [cycle(n, 2, 0, lock=held) for n, held in enumerate(locks)]
+    assert bench.lock_drops(cycles, start=0) == 2
+    assert bench.lock_drops(cycles, start=4) == 1
+    assert bench.lock_drops(cycles, start=7) == 0
+    assert bench.lock_drops([], start=0) == 0
+
+
 def test_ramp_follows_its_points():
     period, length = bench.ramp(2.0e-9, 10e-12, points=((0, 0), (2, -2), (4, 0)), start=100,
                                 cycles=10)
@@ -61,6 +70,7 @@ def test_figures_of_a_synthetic_line():
     assert values["lock_cycles_533"] < 512 and values["lock_cycles_400"] < 512
     assert values["lock_periods"] == pytest.approx(1.0, abs=0.01)
     assert values["carry_jump_steps"] == pytest.approx(22 / 18)
+    assert values["carry_lock_drops"] == 0
     assert 0 < values["relock_cycles"] < bench.RELOCK_LIMIT
     assert len(notes) == 10
     assert values["tdc_miss_533"] == 0
@@ -71,7 +81,7 @@ def test_figures_of_a_crossed_detector():
     assert values["lock_cycles_533"] == bench.RUN_CYCLES
     assert values["lock_periods"] < 0.7
     assert values["relock_cycles"] == bench.RELOCK_LIMIT
-    assert "carry_jump_steps" not in values
+    assert "carry_jump_steps" not in values and "carry_lock_drops" not in values
 
 
 def test_tuning_plot_reads_cell_tables(tmp_path):

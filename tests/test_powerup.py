@@ -74,7 +74,7 @@ def test_early_glitch_before_the_steady_window_is_ignored():
 
 def test_latches_and_upd_count():
     table = healthy_table()
-    table["v(xcore.xreg.xbit7.s24)"] = np.full(table["time"].shape, VDD)
+    table["v(xcore.xreg.xbit7.s24b)"] = np.zeros(table["time"].shape)
     table["v(xcore.xreg.uq)"] = np.zeros(table["time"].shape)
     assert figures(table)["wrong_latches"] == 2
 
@@ -97,9 +97,10 @@ def test_hostile_state_alternates_and_splits_the_banks():
     lines = powerup.hostile_state(VDD)
     assert f"v(xcore.xreg.xbit0.mq)={VDD}" in lines[0]
     assert "v(xcore.xreg.xbit1.mq)=0.0" in lines[1]
-    assert "v(xcore.xreg.xbit0.s13)=0.0" in lines[0]
-    assert f"v(xcore.xreg.xbit0.s24)={VDD}" in lines[0]
-    assert f"v(xcore.xreg.xbit1.s13b)={VDD}" not in lines[1]
+    assert f"v(xcore.xreg.xbit0.s13b)={VDD}" in lines[0]
+    assert "v(xcore.xreg.xbit0.s24b)=0.0" in lines[0]
+    assert "v(xcore.xreg.xbit1.s13b)=0.0" in lines[1]
+    assert "s13)" not in lines[0] and "s24)" not in lines[0]
     assert "v(xcore.xreg.uq)=0" in lines[-1]
 
 
@@ -107,14 +108,14 @@ def test_hostile_state_alternates_and_splits_the_banks():
 # Every coarse word on the coarse line
 # ------------------------------------------------------------------------------
 
-def word_log(count=4, low=0.001, high=1.799, bad=None):
-    lines = ["Circuit: words", "Doing analysis at TEMP = 27"]
+def word_levels(count=4, low=0.001, high=1.799, bad=None):
+    levels = {}
     for number in range(count):
         for name, level in (("low", low), ("high", high)):
             if bad == (number, name):
                 level = high if name == "low" else low
-            lines.append(f"word {number} {name} {level:.6g}")
-    return "\n".join(lines)
+            levels[(number, name)] = level
+    return levels
 
 
 def test_every_word_list_is_complete():
@@ -124,31 +125,57 @@ def test_every_word_list_is_complete():
 
 
 def test_words_that_follow_the_input_pass():
-    assert powerup.word_figures(word_log(), VDD, count=4) == {"blocking_words": 0}
+    assert powerup.word_figures(word_levels(), VDD, count=4) == {"blocking_words": 0}
 
 
 @pytest.mark.parametrize("bad", [(2, "low"), (3, "high")])
 def test_word_stuck_at_either_level_counts(bad):
-    assert powerup.word_figures(word_log(bad=bad), VDD, count=4) == {"blocking_words": 1}
+    assert powerup.word_figures(word_levels(bad=bad), VDD, count=4) == {"blocking_words": 1}
 
 
 def test_output_at_mid_supply_counts():
-    log = word_log().replace("word 1 high 1.799", "word 1 high 0.9")
-    assert powerup.word_figures(log, VDD, count=4) == {"blocking_words": 1}
+    levels = word_levels()
+    levels[(1, "high")] = 0.9
+    assert powerup.word_figures(levels, VDD, count=4) == {"blocking_words": 1}
 
 
 def test_missing_word_fails():
-    log = "\n".join(line for line in word_log().splitlines() if not line.startswith("word 3 "))
+    levels = word_levels()
+    del levels[(3, "low")]
     with pytest.raises(waves.WaveError):
-        powerup.word_figures(log, VDD, count=4)
+        powerup.word_figures(levels, VDD, count=4)
 
 
-def test_word_deck_sets_every_bit_of_every_word():
+def test_word_table_reads_both_levels_of_every_word(tmp_path):
+    rows = ["v-sweep v(in_source) v(line_out)"]
+    for level in (0.0, VDD):
+        for step in range(4):
+            out = 0.4 if (step == 3 and level) else (0.001 if level == 0 else VDD - 0.001)
+            rows.append(f"{step} {level} {out}")
+    path = tmp_path / "words.txt"
+    path.write_text("\n".join(rows) + "\n")
+    levels = powerup.word_levels(path, VDD)
+    # step 3 of the sweep is word 2 in Gray order
+    assert levels[(2, "high")] == pytest.approx(0.4) and levels[(3, "low")] == pytest.approx(0.001)
+    assert powerup.word_figures(levels, VDD, count=4) == {"blocking_words": 1}
+    path.write_text("v-sweep v(in_source)\n0 0\n")
+    with pytest.raises(waves.WaveError):
+        powerup.word_levels(path, VDD)
+
+
+def test_gray_order_visits_every_word_once_one_bit_apart():
+    words = [powerup.gray(step) for step in range(512)]
+    assert sorted(words) == list(range(512))
+    assert all(bin(a ^ b).count("1") == 1 for a, b in zip(words, words[1:]))
+
+
+def test_word_deck_gives_each_code_line_its_gray_bit():
     class Where:
         vdd = VDD
         header = "header.spice"
         netlist = "cells.spice"
-    text = powerup.word_deck(Where(), words=[[1, 0, 1, 0, 0, 0, 0, 0, 1]])
-    assert f"alter vc0 dc = {VDD}" in text and "alter vc1 dc = 0.0" in text
-    assert f"alter vc8 dc = {VDD}" in text
-    assert text.count("\nop\n") == 2
+    text = powerup.word_deck(Where(), count=512)
+    assert f"dc vword 0 511 1 vin 0 {VDD} {VDD}" in text
+    for bit in range(powerup.COARSE):
+        line = [row for row in text.splitlines() if row.startswith(f"bc{bit} ")][0]
+        assert f"/ {2 ** bit})" in line and f"/ {2 ** (bit + 2)})" in line

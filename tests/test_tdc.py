@@ -110,6 +110,27 @@ def test_setup_time_midpoint_in_either_order():
     assert tdc.setup_time(margins[::-1], [1, 1, 0, 0]) == pytest.approx(105e-12)
 
 
+def test_setup_time_takes_a_resolving_probe_as_the_balance_point():
+    margins = [50e-12, 100e-12, 104e-12, 110e-12, 150e-12]
+    assert tdc.setup_time(margins, [0, 0, None, 1, 1]) == pytest.approx(104e-12)
+    assert tdc.setup_time(margins[::-1], [1, 1, None, 0, 0]) == pytest.approx(104e-12)
+
+
+@pytest.mark.parametrize("captured", [[None, 0, 0, 1, 1], [0, 0, 1, None, 1], [0, None, 1, 0, 1],
+                                      [None, None, None, None, None]])
+def test_setup_time_rejects_a_resolving_probe_off_the_turn(captured):
+    with pytest.raises(tdc.TdcError):
+        tdc.setup_time([50e-12, 100e-12, 104e-12, 110e-12, 150e-12], captured)
+
+
+def test_probe_level_reads_rails_and_middle():
+    assert tdc.probe_level(0.1, VDD) == 0
+    assert tdc.probe_level(1.7, VDD) == 1
+    assert tdc.probe_level(0.9, VDD) is None
+    with pytest.raises(tdc.TdcError):
+        tdc.probe_level(float("nan"), VDD)
+
+
 @pytest.mark.parametrize("captured", [[0, 1, 0, 1], [1, 1, 1, 1], [0, 0, 0, 0], [0, 0, 2, 1], [0, 1]])
 def test_setup_time_rejects_unclean_sweep(captured):
     with pytest.raises(tdc.TdcError):
@@ -136,3 +157,12 @@ def test_expected_code_rejects_unordered_delays():
         tdc.expected_code([1.4e-9, 1.0e-9], 2e-9)
     with pytest.raises(tdc.TdcError):
         tdc.expected_code([], 2e-9)
+
+
+def test_line_decks_hold_every_code_once_under_two_gigabytes():
+    codes = [code for group in tdc.LINE_DECKS for code in group]
+    assert sorted(codes) == list(range(tdc.LINE_CODES))
+    names = {f"tdc_{mhz}" for mhz in tdc.FREQUENCIES} | {"setup"}
+    names |= {f"line_{group[0]}" for group in tdc.LINE_DECKS}
+    assert set(tdc.DECK_GB) == names
+    assert all(0 < size < 2 for size in tdc.DECK_GB.values())

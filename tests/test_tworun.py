@@ -190,8 +190,8 @@ def test_preset_state_follows_the_code():
     assert len(lines) == 40
     assert f"v(xcore.xreg.xbit0.mq)={VDD}" in lines[0]
     assert "v(xcore.xreg.xbit1.mq)=0.0" in lines[1]
-    assert f"v(xcore.xreg.xbit10.s24)={VDD}" in lines[10]
-    assert "v(xcore.xreg.xbit11.s13)=0.0" in lines[11]
+    assert f"v(xcore.xreg.xbit10.s24b)=0.0" in lines[10] and f"v(xcore.b10)={VDD}" in lines[10]
+    assert f"v(xcore.xreg.xbit11.s13b)={VDD}" in lines[11] and "v(xcore.a11)=0.0" in lines[11]
 
 
 def test_cycle_deck_holds_the_code(tmp_path):
@@ -209,7 +209,15 @@ def test_cycle_deck_holds_the_code(tmp_path):
 def test_whole_loop_deck_starts_at_the_preset(tmp_path, preset, level):
     text = loop.loop_deck(where_at(tmp_path), preset)
     assert f"v(xcore.xreg.xbit39.mq)={level}" in text
-    assert f"v(xcore.xreg.xbit0.s13)={level}" in text
+    assert f"v(xcore.a0)={level}" in text and f"v(xcore.b39)={level}" in text
+    assert f"v(xcore.xreg.xbit0.s13b)={VDD - level}" in text
+
+
+def test_preset_nodes_that_the_registers_lack_fail_the_run():
+    log = "Warning : IC on non-existent node - xcore.xreg.xbit0.s13, ignored\n"
+    with pytest.raises(tworun.MeasureError, match="xbit0.s13"):
+        loop.preset_missed(log)
+    assert loop.preset_missed("ngspice-45 done\n") == "ngspice-45 done\n"
 
 
 # ------------------------------------------------------------------------------
@@ -323,9 +331,9 @@ def test_figures_missing_start_fails():
 # One cycle run from its table
 # ------------------------------------------------------------------------------
 
-def write_cycles(folder, late=10e-12, clk90_late=3e-12, stray=None):
+def write_cycles(folder, late=10e-12, clk90_late=3e-12, stray=None, cycles=loop.TEN_CYCLES):
     from tests.test_loop import write
-    stop = loop.QUIET + T / 4 + loop.TEN_CYCLES * T
+    stop = loop.QUIET + T / 4 + cycles * T
     time = np.arange(0.0, stop + 1e-12, 2e-12)
     first = loop.QUIET + T / 4 + 0.1e-9
     line = clock(time, first)
@@ -341,7 +349,8 @@ def write_cycles(folder, late=10e-12, clk90_late=3e-12, stray=None):
         table["v(xcore.clk180)"] = np.where(np.abs(time - stray) < 0.1e-9, VDD,
                                             table["v(xcore.clk180)"])
     write(folder / "cycles.txt", table)
-    return "power_core_mw = -1.0e-3\npower_line_mw = -0.5e-3\n"
+    return ("power_core_mw = -1.0e-3\npower_line_mw = -0.5e-3\n"
+            "Total analysis time (seconds) = 12.5\n")
 
 
 @pytest.mark.parametrize("late", [10e-12, -25e-12])
@@ -353,6 +362,20 @@ def test_cycle_run_known_answer(tmp_path, late):
     assert np.allclose(result["dts"], late, atol=2e-12)
     assert set(result["bits"]) == {int(late < 0)}
     assert result["power_mw"] == pytest.approx(1.5 * VDD, rel=1e-6)
+
+
+def test_short_outer_run_gives_count_and_decisions(tmp_path):
+    log = write_cycles(tmp_path, late=-25e-12, cycles=loop.OUTER_CYCLES)
+    result = loop.analyse_cycles(where_at(tmp_path), tmp_path, log, loop.OUTER_CYCLES)
+    assert result["periods"] == pytest.approx(1 - 25e-12 / T, abs=2e-3)
+    assert len(result["dts"]) >= 2 and set(result["bits"]) == {1}
+    assert "power_mw" not in result and result["thread_s"] == 12.5
+
+
+def test_cycle_run_without_analysis_time_fails(tmp_path):
+    log = write_cycles(tmp_path).replace("Total analysis time", "Total time")
+    with pytest.raises(tworun.MeasureError, match="analysis"):
+        loop.analyse_cycles(where_at(tmp_path), tmp_path, log)
 
 
 def test_cycle_run_with_a_stray_edge_fails(tmp_path):

@@ -188,3 +188,34 @@ def test_change_spans_give_the_first_and_last_moving_line():
     first, last = update.change_spans(table, plan, 0.9)
     assert np.allclose(first, [0.0, 2.0 * NS, 4.0 * NS, 6.0 * NS, 8.0 * NS], atol=0.002 * NS)
     assert np.allclose(last, [0.0, 2.0 * NS, 4.0 * NS, 6.3 * NS, 8.3 * NS], atol=0.002 * NS)
+
+
+def test_decks_split_by_kind_cover_the_whole_schedule():
+    whole = update.schedule()[0]
+    parts = [update.schedule((kind,))[0] for kind in update.CHANGES]
+    assert sum(len(part) - 1 for part in parts) == len(whole) - 1
+    for kind, part in zip(update.CHANGES, parts):
+        assert set(part) == {update.START, update.CHANGES[kind]}
+
+
+def test_combine_adds_counts_and_takes_the_worst_distance():
+    first = {"runts_idle": 1, "outside_idle_ps": 2.0, "runts_busy": 0, "outside_busy_ps": 50.0,
+             "changes_idle": 10, "changes_busy": 38, "setup_needed_ps": 100.0}
+    second = {"runts_idle": 0, "outside_idle_ps": 3.5, "runts_busy": 2, "outside_busy_ps": 20.0,
+              "changes_idle": 12, "changes_busy": 36, "setup_needed_ps": 400.0}
+    for parts in ([first, second], [second, first]):
+        found = update.combine(parts)
+        assert found["runts_idle"] == 1 and found["runts_busy"] == 2
+        assert found["outside_idle_ps"] == 3.5 and found["outside_busy_ps"] == 50.0
+        assert found["changes_idle"] == 22 and found["setup_needed_ps"] == 400.0
+    with pytest.raises(KeyError):
+        update.combine([first, {"runts_idle": 0}])
+
+
+def test_classify_an_input_edge_inside_the_change_is_busy():
+    t_in = np.array([1.0, 2.0, 3.0]) * NS
+    t_out = np.array([1.4, 2.4, 3.4]) * NS
+    state, lead = update.classify(1.95 * NS, t_in, t_out, setup=150 * PS, end=2.05 * NS)
+    assert state is False and lead == pytest.approx(-50 * PS)
+    state, lead = update.classify(1.5 * NS, t_in, t_out, setup=150 * PS, end=1.7 * NS)
+    assert state is True and lead == pytest.approx(300 * PS)

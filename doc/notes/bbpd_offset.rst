@@ -60,16 +60,25 @@ edges, places the ``fbb`` inverter as above, and loads ``early`` with a kit
 +40 ps, in 1 ps steps from -20 to +20 ps, first upwards and then downwards.
 dt is measured at the pins. The offset is the dt where the decision flips,
 and a wrong decision is one against the sign of dt for abs(dt) of 10 ps or
-more. The table below gives the schematic results of ``signoff sim
-signoff/dll.toml bbpd --corner CORNER``.
+more. The deck holds 99 reference cycles at the edge step of
+``benches/spice.py`` (2.5 ps). The table below gives the schematic results
+of ``signoff sim signoff/dll.toml bbpd --corner tt,ss_hot,ff_cold -j 2``,
+with the ngspice analysis time and the wall time that the bench prints for
+its one run.
 
-=========== ============ ===================== =================
-Corner      Offset, ps   Up and down sweep, ps Wrong decisions
-=========== ============ ===================== =================
-tt          -2.1         -0.6 and -3.6         0
-ss_hot      -1.1         +1.4 and -3.6         0
-ff_cold     -4.1         -2.6 and -5.6         0
-=========== ============ ===================== =================
+=========== ============ ===================== ================= ============== =========
+Corner      Offset, ps   Up and down sweep, ps Wrong decisions   Thread-minutes Wall, min
+=========== ============ ===================== ================= ============== =========
+tt          -2.09        -0.58 and -3.64       0                 1.10           1.15
+ss_hot      -1.59        +0.42 and -3.63       0                 0.82           0.85
+ff_cold     -4.13        -2.60 and -5.64       0                 0.88           0.91
+=========== ============ ===================== ================= ============== =========
+
+The largest ngspice process held 0.22 GB (peak resident size). At ss_hot
+the offset reads 0.5 ps more negative than the -1.1 ps of the first runs,
+which used a 2 ps step on the plain trap settings. The bench runs at the
+project's edge step, so no half-step run is needed, and
+``doc/notes/solver_study.rst`` (section 6) holds its runs at 2 ps and 1 ps.
 
 The up and down sweeps differ by 3 to 4 ps, so a decision leans slightly
 towards the one before it. Every flip point lies within 7 ps of zero, inside
@@ -82,14 +91,6 @@ loop bench sees as part of ``loop.clk90_error_ps``.
 4. Corner crossings
 ===================
 
-The bench was also run once outside CI at the two crossings of the corners,
-with ``signoff sim signoff/dll.toml bbpd --corner ss_hot --at temp=-40`` and
-``--corner ff_cold --at temp=125 --at vdd=1.71`` (schematic). The results are
-listed in the table below.
-
-=================== ============ ===================== =================
-Crossing            Offset, ps   Up and down sweep, ps Wrong decisions
-=================== ============ ===================== =================
-ss, 1.71 V, -40 C   +1.4         +3.4 and -0.6         0
-ff, 1.71 V, 125 C   -4.6         -2.6 and -6.6         0
-=================== ============ ===================== =================
+The bench ran once outside CI at the four crossings of
+``signoff/crossings/dll.toml``. ``doc/crossings.rst`` gives the command and the
+figures.

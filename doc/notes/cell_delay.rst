@@ -54,16 +54,20 @@ and CLK90.
 2. Testbench
 ============
 
-The cell bench holds three cells in series on shared code lines. The first is
-driven from a clock source through 50 ohms with 60 ps edges, the second is
-measured, and the third and a ``dll_obuf`` with its flop and route load the
-measured cell. Every code line is driven from a source through a kit
-``buf_2``. One transient steps through 80 codes: fine 0 to 31 at coarse 0 and
-at coarse 9, and fine 0 and 31 at coarse 1 to 8. Each code gets one clock
-pulse of 600 ps, and a window long enough for both of its edges to leave the
-measured cell. An edge counts only when it enters the cell at least 250 ps
-after the code changed and leaves before the next change, and the bench fails
-when a window has none.
+The cell bench holds two cells in series on shared code lines. The first is
+driven from a clock source through 50 ohms with 60 ps edges, and the second
+is measured. The measured cell drives the input stage of a next cell (its
+first forward and turn gates and the ``c0`` inverter, outputs open) and a
+``dll_obuf`` with its flop and route load. The rest of a next cell is not
+seen from the measured output, and the whole cell cost a fifth of the deck.
+Every code line is driven from a source through a kit ``buf_2``. The code
+plan steps through 80 codes: fine 0 to 31 at coarse 0 and at coarse 9, and
+fine 0 and 31 at coarse 1 to 8. It is dealt into two decks of about equal
+length that run side by side. Each code gets one clock pulse of 600 ps, and a
+window long enough for both of its edges to leave the measured cell. An edge
+counts only when it enters the cell at least 250 ps after the code changed
+and leaves before the next change, and the bench fails when a window has
+none.
 
 Rising and falling edges are measured separately, and each figure takes the
 worse edge. The fine range at coarse code c is held against the step from c to
@@ -74,39 +78,37 @@ c + 1, and at code 9 against the step from 8 to 9. Each run also writes
 ==========
 
 The table below gives the schematic results of ``signoff sim signoff/dll.toml
-cell --corner CORNER``. The specification limits are at most 430 ps, at least
-690 ps, at most 12 ps and at least 1.2 coarse steps.
+cell --corner CORNER`` at the long step of ``benches/spice.py`` (5 ps), with
+the ngspice analysis time of both decks and the wall time that the bench
+prints. The specification limits are at most 430 ps, at least 690 ps, at
+most 12 ps and at least 1.2 coarse steps.
 
-=========== ============= ============= ================ =================== ================= ==================
-Corner      Minimum, ps   Maximum, ps   Fine step, ps    Range, coarse steps Coarse step, ps   Fine units a step
-=========== ============= ============= ================ =================== ================= ==================
-tt          191.2         1050.5        5.92             1.52                75.9 to 86.4      18.8
-ss_hot      257.1         1402.8        7.31             1.40                106.4 to 115.7    20.2
-ff_cold     152.3         811.8         4.95             1.50                57.2 to 67.8      17.7
-=========== ============= ============= ================ =================== ================= ==================
+======= =========== =========== ========== ============ ============== =========== ============== =========
+Corner  Minimum, ps Maximum, ps Fine step, Range,       Coarse step,   Fine units  Thread-minutes Wall, min
+                                ps         coarse steps ps             a step
+======= =========== =========== ========== ============ ============== =========== ============== =========
+tt      190.8       1048.0      5.78       1.53         75.5 to 86.4   18.8        9.20           4.75
+ss_hot  256.8       1401.1      7.40       1.41         106.1 to 115.9 20.2        10.58          5.47
+ff_cold 151.9       808.0       4.72       1.53         56.5 to 67.2   17.6        7.30           3.75
+======= =========== =========== ========== ============ ============== =========== ============== =========
 
 The coarse step alternates between its two values from one code to the next
-(section 5). The last column is the mean coarse step over the mean fine unit.
-Rising and falling delays of one code differ by at most 9 ps at tt, 40 ps at
-ss_hot and 22 ps at ff_cold.
+(section 5). The fine units a step are the mean coarse step over the mean fine
+unit. Each deck held 0.41 GB (peak resident size) on its ``.save`` list. The
+bench keeps its step, so no half-step run is needed: the study of
+``doc/notes/solver_study.rst`` (section 4) moved every figure by less than a
+hundredth of its margin between 5 ps and 2.5 ps at ss_hot. The single deck of
+that study, with a whole next cell, read 256.89 ps, 1400.95 ps, 7.31 ps and
+1.400 at ss_hot, so the input stage in place of the next cell moves the fine
+step by 0.09 ps and the range by 0.011.
 
-The bench was also run once outside CI at the two crossings of the corners,
-with ``--corner ss_hot --at temp=-40`` and ``--corner ff_cold --at temp=125
---at vdd=1.71`` (schematic). The results are given in the table below. The
-fine range at ss process and -40 C has the least margin of any case. There
-the falling edge keeps 136 ps of fine range against its longer coarse step of
-110 ps, where ss_hot gives it 175 ps against 116 ps.
-
-=================== ============= ============= ================ ===================
-Crossing            Minimum, ps   Maximum, ps   Fine step, ps    Range, coarse steps
-=================== ============= ============= ================ ===================
-ss, 1.71 V, -40 C   253.3         1304.7        6.50             1.24
-ff, 1.71 V, 125 C   181.6         1023.2        5.77             1.62
-=================== ============= ============= ================ ===================
-
-The reach at ff_cold is 812 ps, 12 ps above the 800 ps planned for it,
+The reach at ff_cold is 808 ps, 8 ps above the 800 ps planned for it,
 because the gate delay spreads less between ss_hot and ff_cold than planned.
 It stays below the 833 ps a cell that a 300 MHz input would need.
+
+The bench ran once outside CI at the four crossings of
+``signoff/crossings/dll.toml``. ``doc/crossings.rst`` gives the command and the
+figures.
 
 4. Fine unit symmetry
 =====================

@@ -5,21 +5,26 @@ dll_cell code updates
 1. Testbench
 ============
 
-The update bench holds the cell as the cell bench does, three cells in series
-on shared code lines with a buffer, flop and route on the measured output,
-and runs it at 533 MHz. From code (1, 27) it makes two kinds of change:
+The update bench holds the cell as the cell bench does: a driving cell, the
+cell under test and the input stage of a next cell on shared code lines, with
+a buffer, flop and route on the measured output, at 533 MHz. The rest of the
+next cell is not seen from the measured output, and leaving it out saves a
+third of the deck. From code (1, 27) it makes two kinds of change:
 
 - a fine step to (1, 28);
 - a carry to (2, 5), which moves the coarse turn and switches 22 fine units.
 
 Each change is made at one of 24 phases spread over the period and undone one
-period later at the same phase, so carries are swept in both directions. The
-update time is where the first of the lines that the change moves crosses
-half the supply at the cell (``f27`` for the fine step, ``c1`` and ``f5`` to
-``f26`` for the carry). The deck runs on the project's shared solver settings
-(``spice.OPTIONS`` and ``spice.tran``, 5 ps maximum step). A change finds the cell idle when the output edge of the last
-input edge has left and the next input edge is at least 150 ps away, and busy
-otherwise.
+period later at the same phase, so carries are swept in both directions. Each
+kind runs in its own deck, after three periods at the start code, and the two
+decks run side by side. A change spans the time from the first to the last
+crossing of half the supply, at the cell, by the lines that it moves (``f27``
+for the fine step, ``c1`` and ``f5`` to ``f26`` for the carry). The decks take
+twice the long step of ``benches/spice.py`` (10 ps) on the project's solver
+options, and section 5 gives the runs at half of it. A change finds the cell
+idle when the output edge of the last input edge has left before the change
+starts and the next input edge comes at least 150 ps after it ends, and busy
+otherwise. An input edge inside the change makes it busy.
 
 Every edge belongs to the last change before it leaves the cell. Its delay is
 compared with the steady delays of the old and new codes for its direction,
@@ -44,18 +49,35 @@ Figure                 Meaning
 ==========
 
 The table below gives the schematic results of ``signoff sim signoff/dll.toml
-update --corner CORNER``.
+update --corner CORNER`` on the bench of section 1, one corner at a time.
 
-=========== ============== ================= ============== ================= ====================
-Corner      Idle runts     Idle outside, ps  Busy runts     Busy outside, ps  Setup needed, ps
-=========== ============== ================= ============== ================= ====================
-tt          0              0                 0              110               118
-ss_hot      0              3.2               0              161               576
-ff_cold     0              0                 0              72                64
-=========== ============== ================= ============== ================= ====================
+=========== ====== ============== ================= ============== ================= ==================
+Corner      Idle,  Idle runts     Idle outside, ps  Busy runts     Busy outside, ps  Setup needed, ps
+            busy
+=========== ====== ============== ================= ============== ================= ==================
+tt          40, 56 0              0                 0              140.5             70.0
+ss_hot      25, 71 0              1.8               0              147.5             567.6
+ff_cold     50, 46 0              0                 0              79.7              70.6
+=========== ====== ============== ================= ============== ================= ==================
 
-No change produced a runt. A carry in flight moves the edge by up to 161 ps,
-as expected. The idle row is missed at ss_hot.
+No change produced a runt. A carry in flight moves the edge by up to 148 ps,
+as expected. The idle row is missed at ss_hot by 1.8 ps, against 3.2 ps on the
+previous bench (three cells, 2.5 ps step, and the change taken at its first
+line), whose figures were 0, 3.2 and 0 ps idle and 110, 161 and 72 ps busy at
+tt, ss_hot and ff_cold.
+
+The cost of each run is given in the table below, with the bench's own
+count of ngspice analysis time and its peak memory.
+
+=========== ============== =========== ========
+Corner      Thread-minutes Wall (min)  Peak (GB)
+=========== ============== =========== ========
+tt          5.51           2.87        0.41
+ss_hot      5.47           2.86        0.41
+ff_cold     5.37           2.81        0.41
+=========== ============== =========== ========
+
+The previous bench ran 24 minutes of one thread at ss_hot.
 
 3. Setup before the next edge
 =============================
@@ -120,4 +142,41 @@ crossed half the supply, while that change's fine lines had already moved,
 so it was charged to an idle change. The bench now takes each change from
 the first to the last of the lines it moves, charges an edge to the last
 change that had started when the edge left, and measures the lead from the
-last line. The full bench has not been rerun with it at any corner.
+last line.
+
+The first full run of that rule (``signoff sim signoff/dll.toml update
+--corner tt``) gave 74.1 ps idle at tt. A carry back to the start code
+started 9 ps before an input edge reached the cell and ended 41 ps after it,
+and the rule took the lead from its end to the input edge after it, 903 ps
+later, so the change counted as idle. The lead is now taken from the end of
+the change to the first input edge after its start, which is negative for an
+edge inside the change, and the same tables gave 0 ps. The best figure of the
+row is now 1.8 ps at ss_hot (section 2), with the three attempts above still
+its record.
+
+5. Step
+=======
+
+The decks take 10 ps. The runs at 5 ps, half that step, are the same bench
+with ``STEP`` at ``LONG_STEP``, run under ``signoff sim signoff/dll.toml update
+--corner CORNER`` at ss_hot and ff_cold, and at tt read again from the tables
+of such a run with the rule above. The table below gives the figures of both.
+
+=========== ======= ============ ================= ================= ================
+Corner      Step    Idle, busy   Idle outside, ps  Busy outside, ps  Setup needed, ps
+=========== ======= ============ ================= ================= ================
+tt          10 ps   40, 56       0                 140.5             70.0
+tt          5 ps    40, 56       0                 128.1             69.4
+ss_hot      10 ps   25, 71       1.79              147.5             567.6
+ss_hot      5 ps    26, 70       1.88              147.5             567.3
+ff_cold     10 ps   50, 46       0                 79.7              70.6
+ff_cold     5 ps    50, 46       0                 79.3              70.2
+=========== ======= ============ ================= ================= ================
+
+The idle rows, 0 runts and 0 ps at tt and ff_cold, do not move. The missed
+figure at ss_hot moves by 0.09 ps, and one change at ss_hot sits so close to
+the 150 ps bound that it counts as idle at 5 ps and busy at 10 ps. The busy
+figures carry no limit. At 5 ps the bench took 8.5 (tt), 13.0 (ss_hot) and
+9.7 (ff_cold) thread-minutes, the ss_hot run beside another deck of this
+work.
+

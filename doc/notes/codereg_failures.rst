@@ -125,19 +125,50 @@ is only ever paired with an ``upd`` sampled at the same time or later. Either
 such pair is harmless, because the logic changes ``d`` only with ``upd``
 high.
 
-10. Group 24 still takes a word torn at its sampling edge (open)
-----------------------------------------------------------------
+10. Group 24 took a word that came with upd falling
+---------------------------------------------------
 
 With the ``upd`` latch shutting after the master (failure 9), the same 400 MHz
 deck at ff_cold, run from a script outside the repository, made 120 errors,
-all on the group 24 lines, and group 13 made none. The group 24 window opens
-on the clk180 edge that shuts the master and the ``upd`` latch. When ``d`` and
-``upd`` change at that edge, the new word reaches the master output within
-two gate delays, while the new, low ``upd`` needs the latch, two inverters
-and the window gate, so the slaves copy the new word before their enable
-falls. The case needs a change of ``d`` with ``upd`` falling, which the logic
-never makes, but the bench counts it. The fix still to be made and run is to
-open the group 24 window only once the ``upd`` path has settled, either by
-taking its gate from the ``upd`` latch's storage node or by opening it on
-clk180 delayed past the ``upd`` latch, while keeping the window at least one
-short cell delay wide at ff_cold.
+all on the group 24 lines, and group 13 made none. At that spacing clk180
+falls 13 ps after ``d`` and ``upd`` cross half the supply, so the master
+takes the new word cleanly. The group 24 window opens on that clk180 edge,
+56 ps after it, while the new, low ``upd`` still had to pass the latch, two
+inverters and the window NAND, which let ``h24b`` rise only 160 ps after the
+edge. The slaves copied the new word in between. The case needs a change of
+``d`` with ``upd`` falling, which the logic never makes, but the bench counts
+it.
+
+The ``upd`` pin now enters the group 24 NAND beside the latched ``upd``
+(``h24b = NAND3(clk270, upd_s, upd)``), through a 4 um pmos, so a falling
+``upd`` holds the window shut within one gate of the pin, before the word
+it came with has passed the master. A rising ``upd`` still needs the latched
+value, so a window never opens on an ``upd`` that the latch did not take.
+The deck, run with the change on the bench's settings of that time (5 ps,
+first three control cycles, from a script outside the repository), made no
+error at ff_cold, and the settle figures at ss_hot moved from 343.5 and 369.5
+ps to 355.4 and 390.0 ps. The rows of the whole bench are in
+``codereg_design.rst``.
+
+11. Group 24 window gated by the master enable, too slow
+---------------------------------------------------------
+
+The first fix tried for failure 10 opened the group 24 window only once the
+master had shut, with ``mb`` in place of ``upd_s`` in the window NAND and the
+``upd`` pin as its third input. It cleared the ff_cold deck, but the window
+then opened 158 ps later at ss_hot, and the quarter-period deck settled group
+24 in 577.9 ps against the 469 ps limit. The master shuts 140 to 210 ps after
+clk180 falls, because its enable drives the 40 pass gates. That fix was
+dropped for the one in failure 10.
+
+12. Keeper gates on the code line
+---------------------------------
+
+With the slave's keeper taken from the code line, in place of the inverter
+that the line driver made redundant, the long keeper devices (0.42 um wide,
+1 and 2 um long) added 10 to 14 fF of gate to a line of 14 fF. At ss_hot the
+quarter-period deck settled group 13 in 402.3 ps with the keeper sizes of the
+earlier design, and in 422.1 ps (group 24 in 445.3 ps) with both devices
+2 um long, where the group 13 lines rose in 232 ps (10 to 90 %) against 158
+ps before. Both keeper devices are now 0.5 um long, which keeps them ratioed
+against the pass gates and brought the deck to 355.4 and 390.0 ps.

@@ -45,10 +45,15 @@ Group 24 slave            high for even k, low for odd k
 ``upd`` latch             low (no update sampled)
 ========================  =============================================
 
+A slave is held on its storage node (``s13b``, ``s24b``), which carries the
+inverse of its bit, and its code line follows through the line driver.
+
 After eight reference cycles every line tap (``clk0_line`` to ``clk360``) must
-still rise in each of the last two cycles, and every master, slave and code
-line at the cell pins must stay within a fifth of the supply of the preset
-level over those two cycles, with the ``upd`` latch high.
+still rise in each of the last two cycles, and every master, slave storage
+node and code line at the cell pins must stay within a fifth of the supply of
+the preset level (inverted on the storage nodes) over those two cycles, with
+the ``upd`` latch high. The ``dll_core`` deck takes the count step of
+``benches/spice.py`` (20 ps), because every figure is a count.
 
 A run that starts from 0 V on every node but the latches (``uic``) is no
 test. The line and the clock buffers settle through one or two false edges in
@@ -57,8 +62,10 @@ the first 0.5 ns, which load the preset before the reference starts.
 Beside that run, a second deck holds the coarse line of one cell, loaded by
 its fine unit at code 0, with its codes and fine lines driven through kit
 ``buf_2`` buffers. It takes the operating point at all 512 coarse words, with
-the input low and then high, and the output must follow the input for each.
-A word that blocks the return path would hold the output at one level.
+the input low and then high, in one nested DC sweep of the input and of a
+word voltage, from which each code source takes its bit. The output must
+follow the input for each word. A word that blocks the return path would hold
+the output at one level.
 
 The figures are given in the table below. The ``powerup_preset`` row holds
 ``errors`` at 0 at every corner.
@@ -77,13 +84,13 @@ Figure              Meaning
 3. Results
 ----------
 
-The figures below come from the schematic, with the register before the last
-change of failures 9 and 10 in ``codereg_failures.rst``. The ss_hot row is
-``signoff sim signoff/dll.toml powerup --corner ss_hot`` (12.6 minutes of
-wall time on a loaded machine). The tt row combines the ``dll_core`` run of a
-``signoff sim`` at tt, read by the bench's own check after its other run was
-stopped, with the word deck run alone from a script outside the repository.
-ff_cold has not been run.
+The ss_hot row below comes from ``signoff sim signoff/dll.toml powerup
+--corner ss_hot --out build/f1/powerup_ss_hot`` on the schematic of the final
+block. The tt row was taken with the register before the last change of
+failures 9 and 10 in ``codereg_failures.rst``. It combines the ``dll_core``
+run of a ``signoff sim`` at tt, read by the bench's own check after its other
+run was stopped, with the word deck run alone from a script outside the
+repository. The final block has not been run at tt or ff_cold.
 
 =========  ============  =============  ===========  ==============  ======
 Corner     stopped_taps  wrong_latches  wrong_lines  blocking_words  errors
@@ -92,11 +99,32 @@ tt         0             0              0            0               0
 ss_hot     0             0              0            0               0
 =========  ============  =============  ===========  ==============  ======
 
-At both corners the first reference edge passed the line at the start codes
-(cells 1 and 3 at coarse 0, cells 2 and 4 at coarse 1, half the fine units
-on), and every code line was at the preset 1.4 reference cycles after the
-first edge at ss_hot.
+Every figure is a count, so the ss_hot run was made again at half the count
+step with ``python3 build/f1/half.py powerup ss_hot build/f1/powerup_ss_hot``,
+which runs the bench's ``main()`` outside ``signoff`` on the header and
+netlist of that run folder with ``STEP`` halved, one ngspice run at a time.
+The table below compares both runs. Every count stayed at 0.
+
+=========  =====  ============  =============  ===========  ==============  ======  ========  ======  ======
+Corner     Step   stopped_taps  wrong_latches  wrong_lines  blocking_words  errors  Thread-   Wall    Peak
+           (ps)                                                                     minutes   (min)   (GB)
+=========  =====  ============  =============  ===========  ==============  ======  ========  ======  ======
+ss_hot     20     0             0              0            0               0       2.33      1.72    1.50
+ss_hot     10     0             0              0            0               0       4.23      4.49    1.51
+=========  =====  ============  =============  ===========  ==============  ======  ========  ======  ======
+
+The full-step run took two decks at a time under ``signoff`` and the
+half-step run one at a time, so only the thread-minutes compare.
+
+In the runs of the earlier register, at both corners, the first reference
+edge passed the line at the start codes (cells 1 and 3 at coarse 0, cells 2
+and 4 at coarse 1, half the fine units on), and every code line was at the
+preset 1.4 reference cycles after the first edge at ss_hot.
 
 The first form of the bench ran a transient of one cell through all 512
 words, one pulse a word, and did not finish within the 30-minute limit of the
-bench at tt, so the word check is now made on operating points.
+bench at tt, so the word check is made on operating points. The second form
+took each of the 1,024 operating points as its own ``op`` command, about 0.4 s
+each at tt, because ngspice sets up the kit models again for every analysis,
+and the word deck alone took about 7 minutes. One nested sweep sets them up
+once.

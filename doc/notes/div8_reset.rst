@@ -39,35 +39,39 @@ level waits for the next rising edge of ``clk``.
 3. Results
 ==========
 
-The bench runs at 533 and 400 MHz. It drives ``clk`` through 50 ohms with 80
-ps edges, drives ``rst_n`` through a kit ``buf_2``, and loads ``clk_ctrl``
-with a kit ``dfxtp_1`` clock pin and 20 fF. It releases reset once with
-``clk`` low and once with ``clk`` high. ``div8.ratio`` is the one of the two frequencies further from 8, and
+The bench runs at 533 and 400 MHz, one deck each, side by side. It drives
+``clk`` through 50 ohms with 80 ps edges, drives ``rst_n`` through a kit
+``buf_2``, and loads ``clk_ctrl`` with a kit ``dfxtp_1`` clock pin and 20 fF.
+It releases reset once with ``clk`` low (at 3.25 clock periods) and once with
+``clk`` high (at 54.75 periods, after 10.75 periods of reset), and each
+release is followed by five ``clk_ctrl`` periods, 96 clock periods in all.
+``div8.ratio`` is the one of the two frequencies further from 8, and
 ``div8.errors`` is their sum. The table below gives the schematic results of
-``signoff sim signoff/dll.toml div8 --corner CORNER``.
+``signoff sim signoff/dll.toml div8 --corner CORNER`` at the edge step of
+``benches/spice.py`` (2.5 ps), with the ngspice analysis time of both decks
+and the wall time that the bench prints.
 
-=========== ================= ================= ====================== ======================
-Corner      ``div8.ratio``    ``div8.errors``   Rise delay (533), ps   Fall delay (533), ps
-=========== ================= ================= ====================== ======================
-tt          8.000             0                 327                    371
-ss_hot      8.000             0                 425                    495
-ff_cold     8.000             0                 266                    295
-=========== ================= ================= ====================== ======================
+=========== ============ ============ ================= ================= ============== =========
+Corner      div8.ratio   div8.errors  Rise delay (533)  Fall delay (533)  Thread-minutes Wall, min
+=========== ============ ============ ================= ================= ============== =========
+tt          8.000        0            326.6 ps          370.9 ps          2.32           1.44
+ss_hot      8.000        0            424.6 ps          494.2 ps          2.04           1.16
+ff_cold     8.000        0            265.9 ps          294.4 ps          2.38           1.38
+=========== ============ ============ ================= ================= ============== =========
 
 The delays run from a ``clk`` rising edge to the ``clk_ctrl`` edge that it
 causes (``div8.rise_delay_533_ps``, ``div8.fall_delay_533_ps``), and are the
-same at 400 MHz to within 1 ps. The rows above ran at a 5 ps maximum step. The
-bench now runs on the solver settings of ``benches/spice.py`` (2.5 ps), and
-its tt run on them read 326.6 ps and 370.9 ps with no errors, 0.3 ps from the
-row above. The ss_hot and ff_cold rows were not rerun.
+same at 400 MHz to within 0.2 ps. The largest deck held 0.28 GB at tt and
+0.49 GB over the three corners (peak resident size). The earlier plan of 190
+clock periods a deck gave the same figures at tt in 4.02 thread-minutes. The
+bench runs at the project's edge step, so no half-step run is needed.
 
 4. Corner crossings
 ===================
 
-The bench was also run once outside CI at the two crossings of the corners,
-with ``signoff sim signoff/dll.toml div8 --corner ss_hot --at temp=-40`` and
-``--corner ff_cold --at temp=125 --at vdd=1.71`` (schematic). Both read a
-ratio of 8.000 and no errors at 533 and 400 MHz.
+The bench ran once outside CI at the four crossings of
+``signoff/crossings/dll.toml``. ``doc/crossings.rst`` gives the command and the
+figures.
 
 5. Low input frequency
 ======================

@@ -12,28 +12,29 @@ of the edge with the sensitivity of the output edge to charge from charge
 kicks in one transient. The figure is an estimate and is labelled so in the
 bench output and here. It is never the jitter of a noiseless transient.
 
-The bench holds the cell under test between a driver cell and a load cell,
-its output into the CLK90 ``dll_obuf``, flop and 50 fF of route, on shared
-code lines from kit ``buf_2`` at the 533 MHz lock code that the cell deck
-estimates (``doc/notes/line_ripple.rst``, section 2). The cell under test and
-the buffer are flattened by the bench so that their inner nodes can be kicked
-and pinned. The steps are the following.
+The bench holds the cell under test between a driver cell and the input
+stage of a next cell (``doc/notes/cell_delay.rst``, section 2), its output
+into the CLK90 ``dll_obuf``, flop and 50 fF of route, on shared code lines
+from kit ``buf_2`` at the 533 MHz lock code that the cell deck estimates
+(``doc/notes/line_ripple.rst``, section 2). The cell under test and the buffer
+are flattened by the bench so that their inner nodes can be kicked and
+pinned. The steps are the following.
 
-1. A transient of four reference cycles finds every node of the cell and the
+1. A transient of three reference cycles finds every node of the cell and the
    buffer that crosses half the supply exactly once between the cell input
    edge and the buffer output edge, with the times of 10, 30, 50, 70 and 90 %
    of its swing.
-2. One transient kicks each node twice, at 30 and 70 % of its swing, one kick
-   a cycle after three reference cycles. A kick is a current pulse of 20 uA,
-   2 ps edges and 4 ps top (0.12 fC). The sensitivity is the shift of that
-   cycle's rising edge at the buffer output over the kick charge.
+2. One transient kicks each node once, at 50 % of its swing, one kick a cycle
+   after two warm-up and two reference cycles. A kick is a current pulse of
+   20 uA, 2 ps edges and 4 ps top (0.12 fC). The sensitivity is the shift of
+   that cycle's rising edge at the buffer output over the kick charge.
 3. For each node, a ``.noise`` deck holds every switching node at its voltage
    at the instant the node crosses half the supply, each through a noiseless
    1 ohm to a source, and reads the noise current of the node across its pin.
    The white density is the median over 1 to 10 GHz. These decks run on the
    default solver, because KLU breaks ``.noise``.
-4. The edge variance of a node is half its one-sided density times the mean
-   square sensitivity times its 10 to 90 % swing time. The cell's nodes and
+4. The edge variance of a node is half its one-sided density times the square
+   of its sensitivity times its 10 to 90 % swing time. The cell's nodes and
    the buffer's nodes are summed once each, and the buffer's again for the
    CLK0 buffer, which is the same circuit at the same bias.
 
@@ -56,36 +57,41 @@ Figure               Rule
 3. Results
 ==========
 
-The bench ran at tt (``signoff sim signoff/dll.toml jitter --corner tt``,
-schematic), at code 3/9. A first run stopped when it read the ``.noise``
-tables, whose first column is frequency and not time, after every deck had
-finished. With the reader mended the bench ran again from the start and gave
-the figures below, in 10 minutes of wall time with at most 0.54 GB in one
-deck. The twelve switching nodes of
-the path and their parts are given in the table below. The sensitivities are
-those of the kicks at 30 and 70 % of each swing. The three reference cycles
-agree within 0.02 ps, against kick shifts of 0.03 to 0.45 ps.
+The table below gives the estimates of ``signoff sim signoff/dll.toml jitter
+--corner tt,ss_hot,ff_cold -j 1`` (schematic), with the ngspice analysis time
+and the wall time that the bench prints. The ff_cold row comes from ``signoff
+sim signoff/dll.toml jitter --corner ff_cold`` after the change of its cell
+deck scale given below. Every figure is an estimate from ``.noise`` and kick sensitivities,
+not a measured jitter.
 
-============================ =============== ================== ========= =======
-Node                         Density, A2/Hz  Sensitivity, ps/fC Swing     Part
-============================ =============== ================== ========= =======
-``cell_xcoarse_x1``          9.42e-24        +2.87, +2.08       56.4 ps   40.8 fs
-``cell_xcoarse_x2``          1.62e-23        -3.76, -2.43       65.7 ps   72.9 fs
-``cell_xcoarse_x3``          9.22e-24        +2.92, +1.76       58.4 ps   39.6 fs
-``cell_xcoarse_t3``          1.52e-23        -3.63, -1.75       52.6 ps   56.9 fs
-``cell_xcoarse_r3``          1.12e-23        +2.79, +2.40       39.9 ps   38.9 fs
-``cell_xcoarse_r2``          1.61e-23        -3.66, -2.20       47.2 ps   58.9 fs
-``cell_xcoarse_r1``          9.27e-24        +3.04, +1.94       40.3 ps   34.9 fs
-``cell_mid``                 1.71e-23        -3.59, -1.21       150.6 ps  96.2 fs
-``cell_load``                2.41e-23        +1.76, +1.41       68.1 ps   45.6 fs
-``dut_out``                  1.86e-23        -3.15, -1.72       70.8 ps   65.1 fs
-``buf_mid``                  1.46e-23        +3.27, +1.81       55.8 ps   53.3 fs
-``buf_out``                  3.31e-23        -1.56, -0.26       162.7 ps  58.0 fs
-============================ =============== ================== ========= =======
+=========== ====== ===== ================= ================ ================== ============== =========
+Corner      Code   Nodes ``clk90_rj``      ``cell_rj``      ``buffer_rj``      Thread-minutes Wall, min
+=========== ====== ===== ================= ================ ================== ============== =========
+tt          3/9    12    217.0 fs          200.8 fs         58.1 fs            3.21           3.62
+ss_hot      1/22   8     260.6 fs          232.1 fs         83.7 fs            2.85           3.13
+ff_cold     5/3    16    262.5 fs          252.5 fs         50.7 fs            4.06           4.57
+=========== ====== ===== ================= ================ ================== ============== =========
 
-The estimate of CLK90 random jitter against CLK0 is 214 fs rms at tt, of
-which the cell gives 183 fs and each buffer 79 fs. It is an estimate from
-``.noise`` and kick sensitivities, not a measured figure. The largest part
-comes from the coarse line output (``cell_mid``), which carries 21 fine
-capacitor units and swings slowest. The bench has not been run at ss_hot or
-ff_cold.
+The largest deck held 0.43 GB (peak resident size). The largest part comes
+from the coarse line output (``cell_mid``), which carries 21 fine capacitor
+units and swings slowest. ss_hot runs fewer nodes because its lock code has
+one coarse stage, and ff_cold more because it has five.
+
+The first run at tt took two kicks a node, at 30 and 70 % of each swing, on
+the same deck (``signoff sim signoff/dll.toml jitter --corner tt``). It
+estimated 211.8 fs (cell 179.7 fs, each buffer 79.2 fs) in 5.20
+thread-minutes, over the budget of 5. One kick at mid-swing moves the total
+by 2.4 %, the cell part up by 12 % and the buffer part down by 27 %, because
+the sensitivity of ``buf_out`` is smallest at mid-swing (-0.23 ps/fC against
+-1.60 and -0.27 ps/fC at 30 and 70 %). The two reference cycles of every run
+agree within 0.02 ps.
+
+The first run at ff_cold took the lock code from a search plan of coarse 4
+and 5, found the code at the top of the plan and ran the whole cell table,
+which cost 2.1 thread-minutes more (6.30 in all) for the same estimate of
+262.5 fs. The scale of the cell deck at ff_cold is now 0.72 of the typical
+model, as measured, and the plan holds the code.
+
+The bench runs at the project's edge step (2.5 ps), so no half-step run is
+needed. The figure has no limit, and the convergence rule has no margin to
+hold it to.

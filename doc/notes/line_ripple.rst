@@ -27,25 +27,38 @@ all that ``clk0_aux`` sees while ``en`` is low. The logic's capture flop on
 ============
 
 The bench finds its own code for each frequency in two steps. A cell deck of
-the ``cell`` bench runs both fine ends of the coarse codes near the typical
-guess (all ten codes when the guess misses or the highest code of the plan
-still starts below the target), and the estimate is the highest
-coarse code whose fine 0 delay is at most a quarter period, as the TDC loads
-it, with the fine code interpolated. Each line cell drives one more buffer
-input than the cell deck's measured cell, so the line is slower than the
-estimate, and the sweep is centred three fine units below it. The line then
-runs at the target frequency through seven fine codes, two reference cycles a
-code after two cycles of warm-up, and the code whose rising line delay is
-nearest one period is taken. A sweep that neither brackets the period nor ends
-at a fine end fails the run.
+the ``cell`` bench runs both fine ends of the coarse codes from the typical
+guess of the lower target to one code above the guess of the higher one (all
+ten codes when the guess misses or the highest code of the plan still starts
+below the target). The estimate is the highest coarse code whose fine 0 delay
+is at most a quarter period, as the TDC loads it, with the fine code
+interpolated. Each line cell drives one more buffer input than the cell deck's
+measured cell, so the line is slower than the estimate, and the sweep is
+centred three fine units below it.
+
+The line then runs at the target frequency through five fine codes, one code
+a reference cycle after one warm-up cycle at the first code. Each bank takes
+its code in its own idle quarter, as the code registers do. Bank a (cells 1
+and 3) changes 320 ps before the cycle's ``clk0_line`` edge and bank b (cells
+2 and 4) 130 ps after it, so every rising edge crosses the whole line at one
+code. A cell delay counts only when its input edge comes at least 250 ps
+after its bank changed and its output edge before the bank's next change,
+which holds for a line within about 100 ps of a period, and the run fails
+otherwise. The code whose rising line delay is nearest one period is taken.
+A sweep that does not bracket the period moves by its own width, at most
+twice, and a sweep that neither brackets the period nor ends at a fine end
+fails the run. The falling edge of a cycle crosses cells 3 and 4 after their
+bank has moved on, so the sweep gives rising delays alone.
 
 3. Figures
 ==========
 
-The ripple is 50 mV peak at 20 MHz on ``vdd_line`` from a bench supply. It
-starts after the warm-up and the quiet cycles (six at 533 MHz, two at 400 MHz)
-and runs two ripple periods, 100 ns. The figures are listed in the table
-below. Edges are taken at half the supply.
+The ripple is 50 mV peak at 20 MHz on ``vdd_line`` from a bench supply. The
+supply sits at its crest from the start, and the ripple starts there after
+one warm-up cycle and two quiet cycles and runs half a ripple period, from
+the crest to the trough (25 ns). The line follows the supply within a
+reference cycle, so this half period holds the whole peak to peak. The
+figures are listed in the table below. Edges are taken at half the supply.
 
 =========================== ==================================================================
 Figure                      Rule
@@ -53,49 +66,62 @@ Figure                      Rule
 ``clk90_djpp_ps``           peak to peak of CLK90_OUT rising less the CLK0_OUT rising before
                             it, over the ripple, the larger of 400 and 533 MHz
 ``clk90_djpp_400_ps``       the same at 400 MHz alone (``_533_`` at 533 MHz)
-``dcd_pct``                 mean duty cycle of CLK90_OUT less that of ``clk0_line``, in percent
-                            of the period, over the quiet cycles at 533 MHz
+``dcd_pct``                 high time of CLK90_OUT less that of ``clk0_line``, in percent of
+                            the period, in the cycle of the lock code in the 533 MHz sweep
 ``lock_coarse_400`` ...     the code of each frequency
 =========================== ==================================================================
 
 The run log also gives the peak to peak of the falling edges and of the
-quiet cycles, where only the solver's own scatter remains.
+quiet cycles, where only the solver's own scatter remains. Bank a holds the
+cycle's code from 320 ps before its ``clk0_line`` edge to 320 ps before the
+next one, so both edges of CLK90_OUT in the duty cycle cross cell 1 at the
+lock code.
 
 4. Results
 ==========
 
 The table below gives the schematic figures of ``signoff sim signoff/dll.toml
-line --corner CORNER``. The specification holds ``clk90_djpp_ps`` to at most
-90 ps at every corner, and ``dcd_pct`` to under 3 % as a stretch row. The
-budget of the ripple row is 67 ps at ss_hot and 400 MHz.
+line --corner tt,ss_hot,ff_cold -j 1``, with the ngspice analysis time of the
+bench's five runs and the wall time that it prints. The specification holds
+``clk90_djpp_ps`` to at most 90 ps at every corner, and ``dcd_pct`` to under
+3 % as a stretch row. The budget of the ripple row is 67 ps at ss_hot and
+400 MHz.
 
-========= ============= ============= ============ ============ ======= ========= ===========
-Corner    Code, 400 MHz Code, 533 MHz Peak to peak Peak to peak DCD     Wall time Peak memory
-                                      400 MHz      533 MHz
-========= ============= ============= ============ ============ ======= ========= ===========
-tt        5/5           3/6           53.79 ps     41.69 ps     0.39 %  28 min    0.90 GB
-ss_hot    3/6           1/19          57.20 ps     48.06 ps     0.61 %  26 min    0.90 GB
-ff_cold   7/9           5/1           48.88 ps     34.93 ps     0.51 %  25 min    0.90 GB
-========= ============= ============= ============ ============ ======= ========= ===========
+======= ============= ============= ============ ============ ====== ============== =========
+Corner  Code, 400 MHz Code, 533 MHz Peak to peak Peak to peak DCD    Thread-minutes Wall, min
+                                    400 MHz      533 MHz
+======= ============= ============= ============ ============ ====== ============== =========
+tt      5/5           3/6           53.72 ps     41.67 ps     0.39 % 12.32          7.11
+ss_hot  3/6           1/19          57.21 ps     48.03 ps     0.60 % 12.14          7.22
+ff_cold 7/9           5/1           48.86 ps     34.88 ps     0.51 % 12.54          7.36
+======= ============= ============= ============ ============ ====== ============== =========
 
-The peak memory is that of one deck, and two decks run at a time. The wall
-times were taken with the machine loaded to about ten runnable processes. The
-tt row comes from the first version of the bench, on the line as it stood with
-two register clock buffers (before ``clk270_reg`` was added). It ran at the
-5 ps step that was then the project's, swept nine fine codes from the cell
-deck's estimate without the three-unit offset, and held ten quiet cycles at
-533 MHz. Its figures were read from the run's tables after the bench stopped
-on a window of the quiet cycles at 400 MHz that held a single edge, which is
-now mended. The one-period ripple run of section 5, on the present line at tt,
-gives 53.78 ps at 400 MHz. The ss_hot and ff_cold rows come from the bench as
-it stands, and both rows are met there (at most 90 ps, and under 3 % for the
-stretch row). ss_hot keeps 33 ps of margin and lies 10 ps under its budget of
-67 ps.
+Both rows are met at every corner. ss_hot keeps 33 ps of margin and lies
+10 ps under its budget of 67 ps. A line deck held 0.90 GB (peak resident
+size), and two run at a time. The runs shared the machine with seven to nine
+other ngspice runs. The register clock loads were those of the code
+registers as they stood at the time (56.8 fF on ``clk180_reg`` and 14.1 fF on
+``clk270_reg``, against 51.5 fF and 12.3 fF in commit 43a9a6c).
 
 At every corner 400 MHz gives the larger figure, because the ripple moves the
 delay of the longer cell in proportion. The falling edges move more than the
-rising ones at ss_hot (62.19 ps at 400 MHz). The quiet cycles before the
-ripple hold CLK90_OUT against CLK0_OUT within 0.05 ps.
+rising ones at ss_hot (61.56 ps at 400 MHz and 58.08 ps at 533 MHz). The
+quiet cycles before the ripple hold CLK90_OUT against CLK0_OUT within
+0.04 ps.
+
+The bench as it stood before this cut held each code for two reference
+cycles, swept seven codes, ran two whole ripple periods from mid-supply and
+took the duty cycle over six quiet cycles. Its last runs (``signoff sim
+signoff/dll.toml line --corner CORNER``) read 57.20 and 48.06 ps at ss_hot
+and 48.88 and 34.93 ps at ff_cold, in 38.6 thread-minutes at ss_hot. The
+present bench finds the same codes at every corner, its line delays agree
+with the two-cycle windows within 0.3 ps (tt), and every figure lies within
+0.1 ps and 0.01 % of the earlier one. A run at tt with the 400 MHz ripple
+from the crest and the 533 MHz ripple over three quarters of a period from
+mid-supply (``signoff sim signoff/dll.toml line --corner tt`` on an
+intermediate form of the bench) read 53.74 ps at
+400 MHz, so half a period from the crest holds the peak to peak of two
+periods (53.79 ps).
 
 5. Solver step
 ==============
@@ -107,7 +133,9 @@ equal stages and the step error cancels in them. The runs in the table below
 check this at tt on the line as it stands with three register clock buffers.
 They are ngspice runs of the bench's own decks outside signoff, with the
 header and netlist of a ``signoff sim`` run at tt. The ripple run holds one
-ripple period.
+ripple period, and the sweep held each code for two reference cycles. The
+present decks run at the same step on the same circuit, with a code a cycle
+and half a ripple period, and were not run again at 2.5 ps.
 
 =============================== =========================== ========== ==========
 Figure                          Deck                        5 ps       2.5 ps

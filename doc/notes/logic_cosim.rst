@@ -16,8 +16,8 @@ up.
 ================== === ==== ================================================================
 Port               Dir Bits Contents from bit 0
 ================== === ==== ================================================================
-``pins_in``        in  25   paddr0 to paddr5, pwrite, penable, psel, pclk, preset_high, q0 to
-                            q10, early, rst_n, clk_ctrl
+``pins_in``        in  26   paddr0 to paddr5, pwrite, penable, psel, pclk, preset_high, q0 to
+                            q10, early, rst_n, clk_ctrl, presetn
 ``wdata_low_in``   in  16   pwdata0 to pwdata15
 ``wdata_high_in``  in  16   pwdata16 to pwdata31
 ``test_in``        in  9    test_index0 to test_index7, test_en
@@ -31,13 +31,13 @@ Port               Dir Bits Contents from bit 0
 
 Verilator orders the ports in its header by storage size, not by declaration,
 and the shim takes each port from its top bit down. The resulting ``d_cosim``
-pin order (66 inputs, 107 outputs) is given in the table below.
+pin order (67 inputs, 107 outputs) is given in the table below.
 
 ====== ======================================================================================
 Vector Pins in order
 ====== ======================================================================================
 input  pwdata15 ... pwdata0, pwdata31 ... pwdata16, test_en, test_index7 ... test_index0,
-       clk_ctrl, rst_n, early, q10 ... q0, preset_high, pclk, psel, penable, pwrite,
+       presetn, clk_ctrl, rst_n, early, q10 ... q0, preset_high, pclk, psel, penable, pwrite,
        paddr5 ... paddr0
 output lock, line_en, tdc_en, upd, c8 ... c0, prdata31 ... prdata16, f30 ... f0,
        fpc4 ... fpc0, mode2 ... mode0, loss, underflow, overflow, coarse3 ... coarse0,
@@ -50,28 +50,35 @@ check. With ``test_en`` high, a ``test_index`` below 107 raises exactly that bit
 of the outputs counted from ``f0`` (``f0`` to ``f30``, ``c0`` to ``c8``,
 ``upd``, ``tdc_en``, ``line_en``, ``lock``, ``fine_pub0`` up to ``fpc4``,
 ``prdata0`` up to ``prdata15``, ``pslverr``, ``pready``, ``prdata16`` up to
-``prdata31``), and a ``test_index`` of 128 or more echoes the 66 inputs, counted
+``prdata31``), and a ``test_index`` of 128 or more echoes the 67 inputs, counted
 from ``paddr0`` through ``pins_in``, ``wdata_low_in``, ``wdata_high_in`` and
-``test_in``, onto the first 66 of those outputs.
+``test_in``, onto the first 67 of those outputs.
 
 2. Transistor decks
 ===================
 
 ``benches/cosim.py`` holds the wrapper's pin layout, reads the pin order from
 the header of the build, and writes the deck lines of the co-simulated logic.
-``logic_block(vdd, preset_high, writes, write_start)`` gives the model cards,
-the input and output bridges and the ``d_cosim`` instance, the preset source,
-the bus clock and the bus inputs, and the kit ``sky130_fd_sc_hd__buf_1``
+``logic_block(vdd, preset_high, writes, write_start, pclk_period)`` gives the
+model cards, the input and output bridges and the ``d_cosim`` instance, the
+preset source, ``presetn``, the bus clock and the bus inputs, and the kit
+``sky130_fd_sc_hd__buf_1``
 buffers that drive the code lines ``d0`` to ``d39``, ``upd`` and ``tdc_en`` of
 ``dll_core``. Every output is bridged onto a node ``logic_<pin>`` for the bench
-to save. The whole form of ``benches/loop.py`` calls it, and a bench that
-starts in lock passes its register writes (for example CODE with CODE_LOAD
-set) as ``(address, data)`` pairs.
+to save. The whole form of ``benches/loop.py`` and the ``agree`` bench call
+it, and a bench that starts in lock passes its register writes (FPC, and CODE
+with CODE_LOAD set) as ``(address, data)`` pairs, to land while its ``rst_n``
+is still low.
 
-``pclk`` runs at 100 MHz from a pulse source with 100 ps edges through a kit
-buffer. The APB inputs are PWL sources into the input bridges, with each write
-taking a setup and an access cycle and changing the lines on the falling edge
-of ``pclk``, so ``write_start`` must fall on one (a multiple of 10 ns).
+``pclk`` runs at 100 MHz by default (the ``agree`` deck takes 500 MHz and stops
+it after its writes with ``pclk_cycles``) from a source with 100 ps edges
+through a kit buffer, first rising half a period after the start. ``presetn`` rises a quarter of a period after the start, and
+the register reset ends at the second rising edge of ``pclk``. The APB inputs
+are PWL sources into the input bridges, with each write taking a setup and an
+access cycle and changing the lines on the falling edge of ``pclk``, so
+``write_start`` must fall on one (a multiple of the period), no earlier than
+two periods. A write lands at the rising edge one and a half periods after its
+start.
 
 Every bridge has explicit delays. The models are listed in the table below.
 
@@ -108,8 +115,8 @@ itself was not run.
 ``make walk`` runs ``benches/cosim_walk.py``. It reads the port lines of
 Verilator's header, fails on any port over 31 bits, and compares the pin order
 derived from the header with the instance and bridge lines of
-``benches/cosim_walk.cir``. It then simulates the deck in 210 steps of 1 ns.
-The first 107 steps raise each output pin alone, and the next 65 echo the
+``benches/cosim_walk.cir``. It then simulates the deck in 211 steps of 1 ns.
+The first 107 steps raise each output pin alone, and the next 66 echo the
 inputs with one extra input high at a time. The next 22 steps release reset with
 ``preset_high`` high, taps 0 to 2 set and ``early`` high, and clock the logic
 through ten edges, with ``early`` low from edge 9. All 107 outputs are then
@@ -128,12 +135,15 @@ the walk then fails on both pins.
 The pin check drives no register write into ``clk_ctrl``, so
 ``tests/test_cosim_run.py`` runs the library in a small ngspice deck with no
 transistors. ``clk_ctrl`` runs at 66.7 MHz and ``pclk`` at 100 MHz, the taps
-read coarse 2 and ``early`` is held high. Four writes from ``bus_sources``
-load a software code of coarse 3 and fine 17, set and clear STANDBY and issue
-RECALIBRATE, and the codes, the mode, ``line_en`` and ``tdc_en`` are checked
-after nine chosen edges. The code is taken at edge 7, Standby holds fine 23
-from edge 14 to 20, the search resumes at edge 22, and the recalibrate lands
-at edge 25 and loads the software code again at edge 30.
+read coarse 2, ``early`` is held high and the high preset is selected.
+``presetn`` rises at 1 ns and ``rst_n`` at 40 ns. Four writes from
+``bus_sources`` load a software code of coarse 3 and fine 17 in reset, set and
+clear STANDBY and issue RECALIBRATE, and the codes, the mode, ``line_en`` and
+``tdc_en`` are checked after twelve chosen edges. The outputs show the preset
+until the code write lands, the code from then on, Search at that code from
+edge 7 with no TDC pass, Standby holding fine 23 from edge 14 to 20 and the
+search resuming at edge 22. The recalibrate lands at edge 25 and restarts the
+search from the software code at edge 27, again with no TDC pass.
 
 4. Build and deck failures
 ==========================

@@ -14,8 +14,12 @@ fine range, and asserts LOCK once the decisions keep reversing. The line keeps
 dithering in lock. Only the published code, which the slave lines copy, is
 held. Around that loop it runs the modes of section 4.
 
-The reset ``rst_n`` is asynchronous and active low. It is asserted at once in
-both clock domains and released through two flops on each clock.
+The DLL reset ``rst_n`` and the bus reset ``presetn`` are asynchronous and
+active low. ``presetn`` resets the register contents. ``rst_n`` resets
+``dll_ctrl`` and both sides of the clock domain crossings, and leaves the
+registers as software wrote them, so software can set FPC and a start code
+while the DLL is held in reset. Each is asserted at once and released through
+two flops on the clock of the flops it resets.
 
 The ports of ``dll_logic`` are listed in the table below.
 
@@ -28,6 +32,7 @@ Port             Dir Function
 ``q[10:0]``      in  TDC taps
 ``preset_high``  in  preset select, static from reset to the coarse load
 ``pclk``         in  bus clock
+``presetn``      in  bus reset, asynchronous, active low
 ``psel``         in  APB select
 ``penable``      in  APB enable
 ``pwrite``       in  APB write
@@ -58,14 +63,6 @@ Port             Dir Function
 ``load_coarse``, ``load_fine``) on ``clk_ctrl`` and gives ``ctrl_rst_n``, its
 synchronised reset, to the control side of ``dll_regs``.
 
-The behavioural loop ``tb/behav_loop.sv`` places ``dll_ctrl`` alone and leaves
-the register inputs other than ``fpc_load`` and ``fpc_value`` open. Icarus
-reads them as z, and every one of them is only tested by an ``if``, which
-takes the else branch on an unknown condition, so the bench runs the sequence
-from reset as with the register reset values (section 9). That bench should
-tie ``enable`` high and the others low. It also probes ``state`` and
-``preset_active`` inside ``dll_ctrl``, and both names are kept.
-
 2. Start-up sequence
 ====================
 
@@ -88,6 +85,23 @@ Edge Action
 The TDC launches on the first CLK0 edge after ``tdc_en`` rises and samples on
 the next, so the taps are settled long before edge 6.
 
+With CODE_LOAD set, the software code (LOAD_COARSE clamped to 9, LOAD_FINE)
+takes the place of the preset code from reset on, and the TDC pass is left
+out, as shown in the table below. The code lines carry the software code from
+the moment the CODE write lands, so a DLL started with its code registers at
+that code never leaves it before the first decision. The search starts in unit
+steps with the reversal count one short of four, so LOCK rises at the first
+reversal.
+
+==== ==============================================================
+Edge Action with CODE_LOAD set
+==== ==============================================================
+1, 2 reset synchroniser releases, software code on the outputs
+3    ``line_en`` rises, software code held, ``upd`` high
+4    mode Search at the software code, ``upd`` high, ``tdc_en`` low
+5    first search decision
+==== ==============================================================
+
 3. TDC code
 ===========
 
@@ -106,14 +120,14 @@ The modes and the outputs in each are given in the table below.
 ============ ========= ========== ========== ======================================================
 Mode         ``line``  ``tdc_en`` ``upd``    Codes
 ============ ========= ========== ========== ======================================================
-Preset       on        low        high       preset code
-Calibrate    on        high       low        preset code, then the TDC or software code at the end
+Preset       on        low        high       preset or software code
+Calibrate    on        high       low        preset code, then the TDC code at the end
 Search       on        low        on change  gear-shifted bang-bang search, LOCK low
 Locked       on        low        on change  dither between two codes, published code held
 Standby      off       low        low        codes, published code and search state held
 Fault        on        low        low        held at the bound, LOCK low
-Recalibrate  on        low        high       preset code, as Preset
-Off          off       low        high       preset code, all state cleared except FPC
+Recalibrate  on        low        high       preset or software code, as Preset
+Off          off       low        high       preset or software code, all state cleared except FPC
 ============ ========= ========== ========== ======================================================
 
 The transitions, taken at a rising edge of ``clk_ctrl``, are listed in the table
@@ -127,9 +141,10 @@ any              ``rst_n`` low (asynchronous)                   Preset
 any              ENABLE low                                     Off
 Off              ENABLE high                                    Preset, as from reset
 any but Off      RECALIBRATE command                            Recalibrate
+Preset           second cycle, CODE_LOAD set                    Search, software code
 Preset           second cycle                                   Calibrate
+Recalibrate      second cycle, CODE_LOAD set                    Search, software code
 Recalibrate      second cycle                                   Calibrate
-Calibrate        third cycle, CODE_LOAD set                     Search, software code
 Calibrate        third cycle, tap 0 clear or tap 10 set         Fault
 Calibrate        third cycle, otherwise                         Search, TDC code
 Search           fourth reversal counted                        Locked
@@ -153,10 +168,16 @@ reference cycles from the write, since a control cycle is eight reference
 cycles and the write lands 0 to 8 reference cycles before the first edge. A run
 of four decisions of one sign clears the count as in the search.
 
-The software code load (CODE_LOAD) takes LOAD_COARSE (clamped to 9) and
-LOAD_FINE in place of the TDC result at the end of Calibrate, clears the range
-flags and never enters Fault. The search then starts in unit steps, and the
-reversal count starts one short of four, so LOCK rises at the first reversal.
+The software code (CODE_LOAD with LOAD_COARSE and LOAD_FINE) reaches
+``dll_ctrl`` straight from the register flops, without a synchroniser. It is
+read only from reset, Off, Preset and Recalibrate, and software writes it only
+while ``rst_n`` is low, in Off, or before a RECALIBRATE command, so it is
+static whenever it is read (``doc/notes/logic_regs.rst``, section 4). A CODE
+write in Search, Locked, Standby or Fault changes nothing until the next
+reset, ENABLE or RECALIBRATE. The load clears the range flags and never enters
+Fault. FPC written in reset crosses with the word of section 4 of the register
+note and reaches ``dll_ctrl`` at edge 5, so the first decision still carries
+with the FPC it held before.
 
 5. Search and carry
 ===================
@@ -208,16 +229,18 @@ only when the dither pair moves. The load sets it to the loaded code.
 7. Cycle model
 ==============
 
-``model/control.py`` is a cycle model of ``dll_logic``. ``Control(preset_high)``
-stands just after reset release. ``negedge(early)`` and ``posedge(q)`` apply one
+``model/control.py`` is a cycle model of ``dll_logic``.
+``Control(preset_high)`` stands just after the release of both resets,
+``reset()`` asserts and releases ``rst_n`` alone with the registers kept, and
+``Control.loaded(coarse, fine, fpc)`` stands after a start in lock whose FPC
+and CODE were written in reset. ``negedge(early)`` and ``posedge(q)`` apply one
 edge of ``clk_ctrl``, after which the attributes ``coarse``, ``fine``,
 ``coarse_pub``, ``fine_pub``, ``upd``, ``tdc_en``, ``line_en``, ``lock``,
 ``loss``, ``underflow``, ``overflow``, ``mode``, ``fpc``, ``c`` and ``f`` hold
 the RTL outputs. ``write(name, value)`` and ``read(name)`` access one register
 field by the lower-case names of ``doc/notes/logic_regs.rst``, and
 ``write_register`` and ``read_register`` make whole bus accesses and return
-PSLVERR. ``idle(cycles)`` stands for ``pclk`` cycles with ``clk_ctrl``
-stopped.
+PSLVERR. ``idle(cycles)`` stands for ``pclk`` cycles with ``clk_ctrl`` stopped.
 
 The clock-domain side is exact. The bus side assumes that a write lands more
 than one ``pclk`` cycle before the next rising edge of ``clk_ctrl`` and that
@@ -226,10 +249,12 @@ acknowledge is seen before the following edge. ``tests/test_logic_model.py``
 runs ``dll_logic`` under Icarus from the stimulus of
 ``tests/cases/logic_compare.sv`` (``clk_ctrl`` at 25 MHz, ``pclk`` at 250 MHz
 in simulation time) and compares every output after every edge, and every
-read, with the model: one scripted run through all eight modes, eight random
-runs of 400 control cycles with register traffic, and a run that stops the
-clock for 4 and for 20 ``pclk`` cycles. All of them match, and so did 120
-further random runs of 600 control cycles made once outside the test suite.
+read, with the model: one scripted run through all eight modes, a start in
+lock with ``rst_n`` pulsed alone in lock and restarts with and without the
+software code, eight random runs of 400 control cycles with register traffic,
+and a run that stops the clock for 4 and for 20 ``pclk`` cycles. All of them
+match. 120 further random runs of 600 control cycles matched once outside the
+test suite on the logic before the start in lock, and were not repeated.
 The watchdog is compared only well away from its threshold, because the model
 sets NO_CLOCK at 16 counted cycles and the RTL counts from the last beat edge
 seen through its synchroniser, two to three ``pclk`` cycles later.
@@ -248,58 +273,26 @@ is given in the table below (``make synth`` on the RTL as described here).
 =================== ===========
 Figure              Value
 =================== ===========
-Cells               950
-Area                9079 um2
-Flip-flops          187
+Cells               855
+Area                8333 um2
+Flip-flops          169
 Latches             0
 Undriven nets       0
 =================== ===========
 
 ``make reset-test`` runs ``tb/reset_test.sv`` under Icarus from both presets.
-It drives every input to a known level, asserts ``rst_n``, releases it after
-four control cycles, runs twelve control cycles and reads every register, and
+It drives every input to a known level, asserts ``presetn`` and ``rst_n``,
+releases ``presetn`` after two control cycles and ``rst_n`` after four, runs
+twelve control cycles and reads every register, and
 counts the output bits that were ever x or z from the assertion on. It prints
 ``reset_unknown_outputs = 0``. ``tb/reset_test.py`` gives the count to other
 benches through ``run(folder)``.
 
-9. Behavioural loop
-===================
+9. Design failures
+==================
 
-``make behav`` runs ``tb/behav_loop.sv`` under Icarus with behavioural
-stand-ins for the line (cell delay 250 ps + 100 ps per coarse step + 4.5 ps per
-fine unit, codes taken on CLK90 and CLK180 while ``upd`` is high), the detector
-(CLK360 sampled on CLK0, then one retiming flop), the divider (150 ps delay) and
-the TDC. It is a debugging aid for the logic and never a sign-off bench. The
-results of ``make behav`` are given in the table below. Lock is counted in
-control cycles from reset release, relock in control cycles from the frequency
-step, and the last column is the line delay at the published code minus the
-period.
-
-========== ====== ==== =========== ======== ============ ==================
-MHz        Preset TDC  Lock cycles Relock   Published    Line error
-========== ====== ==== =========== ======== ============ ==================
-533        low    2    17                   2/4          -4.2 ps
-533        high   2    17                   2/4          -4.2 ps
-400        low    3    20                   3/16         -12.0 ps
-400        high   3    20                   3/16         -12.0 ps
-533 to 493 low    2    17          13       2/12         -12.4 ps
-400 to 330 low    3    20          34       4/23         -16.3 ps
-330 to 400 low    5    15          33       3/16         -12.0 ps
-100        low    9    none                 9/0          overflow
-========== ====== ==== =========== ======== ============ ==================
-
-The two presets give the same counts because the behavioural TDC does not
-depend on the line state. At 100 MHz the TDC reads overflow, so coarse 9 is
-held and LOCK stays low. The steps to 330 and back to 400 MHz each pass a
-carry. LOCK fell during every frequency step and came back, and never fell in
-the 64 cycles held after lock. The table was reproduced unchanged with the
-``dll_ctrl`` of this note.
-
-10. Design failures
-===================
-
-10.1 Behavioural loop lost its probes
--------------------------------------
+9.1 Behavioural loop lost its probes
+------------------------------------
 
 The first build of ``dll_ctrl`` with its state in one packed structure failed
 to compile under ``tb/behav_loop.sv``, which reads ``dut.state`` and
@@ -307,18 +300,18 @@ to compile under ``tb/behav_loop.sv``, which reads ``dut.state`` and
 so it would have failed at every corner. Both names are now signals of
 ``dll_ctrl`` driven from the structure.
 
-10.2 Code load written in two accesses arrived late
----------------------------------------------------
+9.2 Code load written in two accesses arrived late
+--------------------------------------------------
 
 With CODE_LOAD first placed in CTRL, a start in lock wrote the code and the
 load bit in two accesses. The second waited for the first to cross, reached
 ``clk_ctrl`` at the eighth rising edge after reset release, one after the
-coarse load, and the TDC code was loaded instead. CODE_LOAD is now bit 15 of
-CODE, so one access carries the code and its load bit and reaches ``clk_ctrl``
-at the fifth edge.
+coarse load, and the TDC code was loaded instead. CODE_LOAD then moved to bit 15
+of CODE, so one access carried the code and its load bit. The software code no
+longer crosses in the word at all (section 4), so it is in place from the write.
 
-10.3 Port default values ignored in the co-simulation library
----------------------------------------------------------------
+9.3 Port default values ignored in the co-simulation library
+------------------------------------------------------------
 
 The register inputs of ``dll_ctrl`` first had default values (``enable`` 1,
 the others 0) so that a bench could leave them open. Icarus and the Verilator
@@ -335,8 +328,8 @@ through the bus of the ``d_cosim`` library in ngspice and checks the codes and
 the mode after each. The walking-ones deck had passed with the faulty library,
 because it drives no register write into ``clk_ctrl``.
 
-10.4 Watchdog set during normal running in the comparison bench
----------------------------------------------------------------
+9.4 Watchdog set during normal running in the comparison bench
+--------------------------------------------------------------
 
 In the first comparison runs ``pclk`` ran at 20 times ``clk_ctrl``, so 16
 ``pclk`` cycles passed between two beat edges and NO_CLOCK rose while the clock
@@ -344,3 +337,13 @@ ran. The beat flop was also reset by the synchronised reset, so it stood still
 for the first three control cycles. The bench now runs ``pclk`` at ten times
 ``clk_ctrl``, the register note gives the limit on the ratio, and the beat flop
 is reset by ``rst_n`` directly.
+
+9.5 Held word left undriven after the code left the crossing
+------------------------------------------------------------
+
+Once the software code was taken from the word crossing, the first ``make
+synth`` failed on an undriven net ``regs.held[6:2]``. The copy of the word held
+in ``clk_ctrl`` was read only through a multiplexer whose FPC half was used
+only while a new word arrived, when it selected the word just sent, so Yosys
+removed the held FPC flops and left their net open. Only the command toggles
+are held now, and FPC is taken from the arriving word.

@@ -9,10 +9,13 @@ dll_regs register block
 control and status registers of the DLL. It never inserts wait states
 (``pready`` is tied high), so a bus access completes even when ``clk_ctrl``
 has stopped. The data bus is 32 bits wide and ``paddr`` carries a 64-byte
-window (``paddr[5:0]``). Registers are word aligned. Every flop of the block
-has an asynchronous reset from ``rst_n``, released on ``pclk`` through two
-flops for the bus side and on ``clk_ctrl`` through the synchroniser of
-``dll_ctrl`` for the control side.
+window (``paddr[5:0]``). Registers are word aligned. The register flops are
+reset by the bus reset ``presetn`` alone, released on ``pclk`` through two
+flops, so they keep their contents while the DLL reset ``rst_n`` is low. The
+flops of the crossings are reset by ``rst_n`` on both sides (on the ``pclk``
+side by ``presetn`` and ``rst_n`` together, released through two flops, and on
+the ``clk_ctrl`` side through the synchroniser of ``dll_ctrl``), so every
+handshake restarts with ``dll_ctrl``.
 
 ``pslverr`` is asserted in the access phase of a read or write of an address
 that holds no register or is not word aligned, and of a write to ``LIVE`` or
@@ -36,15 +39,16 @@ Offset Register  Access Bits    Field         Reset Function
 0x08   FPC       RW     4:0     FPC           22    fine units per coarse step of the carry
 0x0C   CODE      RW     3:0     LOAD_COARSE   0     software coarse code, clamped to 9 when loaded
 0x0C   CODE      RW     12:8    LOAD_FINE     0     software fine code
-0x0C   CODE      RW     15      CODE_LOAD     0     1 loads LOAD_COARSE and LOAD_FINE in place of the
-                                                    TDC result at the end of Calibrate
+0x0C   CODE      RW     15      CODE_LOAD     0     1 starts the loop at LOAD_COARSE and LOAD_FINE in
+                                                    place of the preset code and the TDC pass, from
+                                                    reset, ENABLE or RECALIBRATE
 0x10   STATUS    R, W1C 0       LOCK          0     LOCK, forced to 0 while NO_CLOCK is set
 0x10   STATUS    R, W1C 1       LOSS          0     set when LOCK falls after four decisions of one
                                                     sign, sticky. Write 1 to clear
 0x10   STATUS    R, W1C 2       UNDERFLOW     0     TDC tap 0 clear at the last coarse load
 0x10   STATUS    R, W1C 3       OVERFLOW      0     TDC tap 10 set at the last coarse load
 0x10   STATUS    R, W1C 4       NO_CLOCK      0     no ``clk_ctrl`` edge seen for 16 ``pclk`` cycles
-0x10   STATUS    R, W1C 5       BUSY          0     a write to FPC, CODE, COMMAND or LOSS has not yet
+0x10   STATUS    R, W1C 5       BUSY          0     a write to FPC, COMMAND or LOSS has not yet
                                                     reached ``clk_ctrl``
 0x10   STATUS    R, W1C 10:8    MODE          0     mode of ``dll_ctrl`` (section 3)
 0x14   LIVE      R      3:0     COARSE        0     coarse code of the line
@@ -85,23 +89,30 @@ before the first of them.
 Signals              Direction                      Method                           Latency
 ==================== ============================== ================================ ===========================
 ENABLE, STANDBY      ``pclk`` to ``clk_ctrl``       two-flop synchroniser per bit    third rising edge
-FPC, CODE, COMMAND,  ``pclk`` to ``clk_ctrl``       one word with request and        third rising edge, or one
+FPC, COMMAND,        ``pclk`` to ``clk_ctrl``       one word with request and        third rising edge, or one
 LOSS clear                                          acknowledge toggles              round trip later when busy
+CODE                 ``pclk`` to ``clk_ctrl``       none, static while read          at once
 status and codes     ``clk_ctrl`` to ``pclk``       snapshot with request and        one round trip
                                                     acknowledge toggles
 beat of ``clk_ctrl`` ``clk_ctrl`` to ``pclk``       toggle flop, two-flop            three ``pclk`` cycles
                                                     synchroniser, edge detector
 ==================== ============================== ================================ ===========================
 
-The word crossing sends FPC, the CODE register and the pending commands as one
-word and holds it until its acknowledge returns. A write made while a word is
+The word crossing sends FPC and the pending commands as one word and holds it
+until its acknowledge returns. A write made while a word is
 in flight is sent after the acknowledge, so no write is lost and the bus never
 waits on ``clk_ctrl``. RECALIBRATE and the LOSS clear cross as toggles inside
 the word, and each written 1 gives one command. BUSY is set from the write
-until the word that carries it has been taken in ``clk_ctrl``. Note that the
-CODE register is one word, so LOAD_COARSE, LOAD_FINE and CODE_LOAD must be
-written in one access. Written in two, the second waits for the first to cross
-and reaches ``clk_ctrl`` three rising edges later.
+until the word that carries it has been taken in ``clk_ctrl``. After a reset
+of ``rst_n`` alone an FPC that differs from its reset value is sent again and
+reaches ``clk_ctrl`` at the fifth rising edge after the release.
+
+The CODE register goes to ``dll_ctrl`` without a synchroniser. ``dll_ctrl``
+reads it only in reset, Off, Preset and Recalibrate, where it drives the code
+lines and is taken at the end of Preset. Software must therefore write CODE
+only while ``rst_n`` is low, while the logic is Off, or ahead of a RECALIBRATE
+command, and never in the two control cycles of Preset or Recalibrate. The
+flow must treat the path as static (a false path).
 
 The snapshot crossing takes LOCK, LOSS, UNDERFLOW, OVERFLOW, MODE and both
 codes in ``clk_ctrl`` on one edge and copies them to ``pclk`` together, then
@@ -112,7 +123,11 @@ rising edge of ``clk_ctrl``, and it shows the state before that edge.
 The watchdog counts ``pclk`` cycles since the last edge of the beat and sets
 NO_CLOCK at 16. The beat toggles on every rising edge of ``clk_ctrl``, so the
 count restarts once a control period and ``pclk`` must run below 15 times the
-``clk_ctrl`` frequency (1 GHz at 533 MHz). The beat flop is reset by ``rst_n``
+``clk_ctrl`` frequency (1 GHz at 533 MHz). It must also run faster than twice
+the beat, which toggles at half the ``clk_ctrl`` frequency, so ``pclk`` must be
+50 MHz or more over the 400 to 533 MHz range. At 33.3 MHz with a 533 MHz input
+and at 25 MHz with a 400 MHz input the beat aliased in an Icarus run, and
+NO_CLOCK read 1 with the loop locked. The beat flop is reset by ``rst_n``
 directly, so NO_CLOCK is also set when ``clk_ctrl`` never starts after reset.
 While the clock is stopped the snapshot is not refreshed, LOCK reads 0 and the
 other status fields hold their last values.
@@ -128,12 +143,33 @@ The sequences below use only the registers above.
 * FPC: software writes FPC once the coarse code is known (the rule
   ``fpc(tdc_code, frequency)`` is given with the model in ``model/fpc.py``).
   The new value is used from the next carry.
-* Start in lock: CODE is written with CODE_LOAD set and the lock code before
-  the end of Calibrate (within four control cycles of reset release at
-  533 MHz), or at any time followed by RECALIBRATE. The search then steps one
-  fine unit at a time and LOCK rises at the first reversal.
+* Start in lock: with ``presetn`` released and ``rst_n`` still low, software
+  writes FPC and then CODE with CODE_LOAD set and the lock code in one access,
+  and releases ``rst_n``. The code lines hold that code from the write on, no
+  TDC pass runs, Search starts at the fourth rising edge of ``clk_ctrl``, the
+  search steps one fine unit at a time and LOCK rises at the first reversal.
+  The same start follows ENABLE set from Off or a RECALIBRATE command while
+  CODE_LOAD is set. Writing CODE with CODE_LOAD clear restores the TDC pass.
 * Frequency change: RECALIBRATE restarts the sequence, and clears UNDERFLOW,
   OVERFLOW and a Fault.
-* Standby: STANDBY set turns the line off with the codes held. STANDBY clear
-  restarts the line from the held codes, and LOCK rises at the first reversal
-  if the logic was locked when it entered Standby.
+* Standby: STANDBY set holds the codes and lowers ``line_en`` and ``upd``.
+  ``dll_core`` has no gate on the line in this revision, so the line keeps
+  running. STANDBY clear restarts the search from the held codes, and LOCK
+  rises at the first reversal if the logic was locked when it entered Standby.
+
+The rules below keep the logic out of states that it does not flag.
+
+* A start in lock loads only a code that a lock at the same frequency and
+  corner published. A coarse code far from the lock code can lock the line on
+  two periods with LOCK high, because no TDC pass checks it. CODE_LOAD is
+  cleared once the start is made, or every later ENABLE or RECALIBRATE skips
+  the TDC pass too.
+* ``presetn`` is asserted only together with ``rst_n``. The ``clk_ctrl`` side
+  of the crossings is reset by ``rst_n`` alone, so a bus reset by itself can
+  leave a handshake half done (a spurious RECALIBRATE, or an FPC in the logic
+  that differs from the register).
+* ENABLE written 0 does not hold the logic off through an ``rst_n`` pulse: the
+  synchroniser of ENABLE resets to 1, and the logic runs Preset and one control
+  cycle of Calibrate before it reads 0 and enters Off.
+* FPC is written with a value from the rule. The register takes any value,
+  0 included.

@@ -90,3 +90,43 @@ In the first run of the new form at tt the fit finished after 48 minutes and the
 simulator takes its Python path from the bench, which puts ``benches/`` ahead of the project root, so
 ``import model.control`` found ``benches/model.py``. The cocotb module now puts the project root first, and
 ``tests/test_tworun.py`` runs the settling runs from a path that holds ``benches/`` ahead of the root.
+
+7. Register preset on nodes that no longer exist
+------------------------------------------------
+
+The first ``model`` run at tt after the code registers lost their slave inverters (the keepers now take the code
+line, ``notes/codereg_design.rst``) read the long anchor, coarse 4, fine 16, at 1.99 ns where it had read 2.38 ns,
+and the fitted line slope fell from 0.99 to 0.60. ``preset_state`` still set ``s13`` and ``s24`` of every bit,
+which ngspice ignored with a warning, so the slaves and their code lines started at 0 V against the preset word.
+The preset now sets the master, the slave inputs ``s13b`` and ``s24b`` and the code lines ``a`` and ``b`` that the
+slaves drive, and every ``dll_core`` run of the fit and of the loop check fails when its log shows an initial
+condition on a node that does not exist (``preset_missed``).
+
+8. Loop bench over its share of the CI time
+-------------------------------------------
+
+With the fit of the first round, the ``loop`` bench took 64 minutes of wall time at tt, about 40 of them in the fit,
+against 35 minutes at its slowest corner and 40 thread-minutes a corner. Each figure of the bench and what it reads
+is given below, and every run outside those reads was cut.
+
+================== =================================================================================================
+Run                Change, and the reason it leaves the figures as they were
+================== =================================================================================================
+``fit_walk``       the codes of the 533 MHz lock and one either side (four codes, seven cycles), not the walk to
+                   493 MHz, because the settling run only locks at 533 MHz. The deck holds ``dll_core_lean``.
+``fit_cells``      the coarse codes of the anchors and one either side of the 533 MHz TDC code, four rows at tt
+``fit_setup``      the probes of the ``tdc`` bench over -50 to +150 ps, not -300 to +200 ps
+``fit_div``        40 reference periods, four control periods after the release, not 190
+dither runs        ten reference cycles as before, on ``dll_core_lean`` with the resting TDC's supply current
+                   from its operating point added to the power (0.08 uW at tt)
+outer runs         four reference cycles on ``dll_core_lean``: the first edge for the period count and two judged
+                   decisions, of one sign each
+quiet start        4.5 ns in place of 6 ns, because at codes near one period the walk of the fit rests from 3 ns
+================== =================================================================================================
+
+``signoff sim signoff/dll.toml loop --corner tt`` then took 23.9 minutes of wall time and 37.6 thread-minutes, with the
+whole setup sweep (190 s of it, since the narrow sweep came after this run). It gave the same dither pair as failure
+5's run (3/6 and 3/7, -9.3 ps and +12.5 ps at the detector), ``lock_periods`` 0.9942 against 0.9941 and
+``clk90_error_ps`` 2.61 ps against 2.64 ps. The analog power fell from 2.875 mW to 2.857 mW and the logic power from
+0.785 mW to 0.721 mW, with the code registers' device cut and the logic's changes made between the two runs. The runs
+of every corner are listed in ``doc/loop_runtime.rst``.

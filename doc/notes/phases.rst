@@ -15,11 +15,15 @@ section (``MC_MM_SWITCH=1``) and ``.option seed=N``, and sets
 device draws its own mismatch. The bench fails a sample whose header does not
 switch mismatch on or names another seed.
 
-Each sample finds its own lock code, as the ``line`` bench does (section 2 of
-its note), with a sweep of five fine codes. The cell delays of the chosen code
-come from the same transient, each from the last rising edge that enters its
-cell at least 250 ps after the code changed and leaves it before the next
-change. Delays are taken at half the supply.
+Each sample finds its own lock code with the fine sweep of the ``line``
+bench (``doc/notes/line_ripple.rst``, section 2), one code a reference cycle
+with each bank changed in its own idle quarter. At tt the sweep holds three
+fine codes around 3/6, because every sample of the first run found 3/6 or
+3/7, and it moves only where those codes miss the period. At other corners
+the cell deck estimate centres it. The cell delays of the chosen code come
+from the same cycle, each from the rising edge that the cycle's
+``clk0_line`` edge sends through the cell. Delays are taken at half the
+supply.
 
 2. Figures
 ==========
@@ -27,53 +31,56 @@ change. Delays are taken at half the supply.
 The figures of a sample are listed in the table below. signoff takes three
 sigma of each ``spacing_err`` figure about its mean over the 30 samples.
 
-============================ ===================================================================
-Figure                       Rule
-============================ ===================================================================
-``spacing_err_1_ps`` to _4   rising delay of the cell less the mean of the four, at the lock code
-``spacing_err_fall_1_ps`` .. the same for falling edges (not held to a limit)
-``line_delay_ps``            sum of the four rising delays, within half a fine unit of a period
+============================== ===================================================================
+Figure                         Rule
+============================== ===================================================================
+``spacing_err_1_ps`` to ``_4`` rising delay of the cell less the mean of the four, at the lock code
+``line_delay_ps``              sum of the four rising delays, within half a fine unit of a period
 ``lock_coarse``, ``lock_fine`` the code of the sample
-============================ ===================================================================
+============================== ===================================================================
+
+The falling edge of a sweep cycle crosses cells 3 and 4 at the next code, so
+the falling-edge spacings of the first run (not held to a limit) are no
+longer printed.
 
 3. Results
 ==========
 
 The bench ran in ``signoff sim signoff/dll.toml phases --corner tt -j 2``
-(schematic, 533 MHz, samples of seeds 1 to 30). The run was stopped after
-eight samples to free the simulator for the ``line`` bench, so signoff gave no
-verdict on the spacing rows and the three-sigma figures over 30 samples are
-not known yet. The table below gives the mean and the standard deviation of
-the eight finished samples, computed from their printed figures for this note.
-An earlier run of two samples (``--samples 2``) gave different figures for
-the two seeds, which shows that the mismatch is drawn, and signoff judged all
-four rows met on those two samples.
+(schematic, 533 MHz, samples of seeds 1 to 30), and signoff judged all four
+rows met. The table below gives its figures over the 30 samples. signoff
+holds the mean less and plus three sigma to plus and minus 30 ps.
 
-=================== ========= ================== ===================
-Figure              Mean      Standard deviation Three sigma
-=================== ========= ================== ===================
-``spacing_err_1``   +2.92 ps  2.25 ps            6.75 ps
-``spacing_err_2``   +0.17 ps  3.35 ps            10.06 ps
-``spacing_err_3``   +1.03 ps  2.32 ps            6.95 ps
-``spacing_err_4``   -4.11 ps  2.26 ps            6.77 ps
-=================== ========= ================== ===================
+=================== ========= ================== ==========================
+Figure              Mean      Standard deviation Mean less and plus 3 sigma
+=================== ========= ================== ==========================
+``spacing_err_1``   +3.12 ps  1.68 ps            -1.93 to +8.17 ps
+``spacing_err_2``   +0.61 ps  2.42 ps            -6.65 to +7.86 ps
+``spacing_err_3``   +0.37 ps  2.03 ps            -5.70 to +6.45 ps
+``spacing_err_4``   -4.10 ps  2.00 ps            -10.10 to +1.90 ps
+=================== ========= ================== ==========================
 
-Every sample found its code at coarse 3, fine 6 or 7, with a line delay
-within 11 ps of the 1876 ps period. Cell 4 runs about 4 ps short of the mean
-in every sample, because its output carries the detector input and the
-complement inverter in place of a cell input, and cell 1 runs about 3 ps long.
-The offset of cell 1 enters the CLK90 error with weight one. The falling-edge
-spacings have means within 1.3 ps of zero and deviations of 1.0 to 2.4 ps.
+Every sample found its code at coarse 3, fine 6 or 7, inside its first sweep
+of 5 to 7, with a line delay of 1865.5 to 1886.8 ps (sigma 6.9 ps) against
+the 1876.2 ps period. Cell 4 runs about 4 ps short of the mean in every
+sample, because its output carries the detector input and the complement
+inverter in place of a cell input, and cell 1 runs about 3 ps long. The
+offset of cell 1 enters the CLK90 error with weight one.
+
+Sample 2 gave the same figures as in the sweep of two reference cycles a code
+of the first run (``doc/notes/line_ripple.rst``, section 5): +2.85, -0.47,
++1.59 and -3.98 ps against +2.89, -0.45, +1.57 and -4.02 ps, and a line of
+1884.82 ps against 1884.91 ps.
 
 4. Cost
 =======
 
-A sample runs one cell deck of four code windows and one sweep deck of 12
-reference cycles at a 5 ps step (``doc/notes/line_ripple.rst``, section 5).
-With two samples at a time on a machine loaded to about 10, a sample took
-about 5 minutes of wall time, 1.5 of them in the cell deck, so 30 samples take
-about 70 minutes and 150 minutes of one ngspice thread. A sweep deck holds
-0.90 GB (peak resident size) under mismatch. This is far over the 10 minutes
-planned for the bench, and the sweep is the place to cut: one code a
-reference cycle, each bank changed in its idle quarter as the code registers
-do, would halve it.
+A sample runs one sweep deck of four reference cycles (one warm-up cycle and
+three codes) at the line bench's 5 ps step. No sample moved its sweep. Its
+ngspice analysis time was 0.88 to 1.31 thread-minutes and its wall time at
+most 1.42 minutes, 33.2 thread-minutes for the 30 samples against a budget of
+40, and the run took 18.6 minutes of wall time with two samples at a time on
+a machine shared with seven to nine other ngspice runs. A sweep deck holds
+0.90 GB (peak resident size) under mismatch. The first form of the bench ran
+a cell deck and a sweep of five codes held for two cycles each, about 5
+thread-minutes a sample.

@@ -63,36 +63,35 @@ launch and strobe flops, so two kit ``dfxtp_1`` clock pins stand in for it.
 4. Results
 ==========
 
-The bench drives ``pad`` at 533 MHz through 50 ohms with 80 ps edges. Cell 1
-runs at coarse code 2 and fine code 15 and is loaded by the CLK90 buffer and
-the next cell's input gates. The dummies of section 2 are in place, and
-``fb`` of the detector is driven from the CLK0 buffer output so that its input
-pair switches. Skews are taken at mid-supply on rising edges, which the
-detector and the CLK90 error use. Falling-edge skews are printed as well
+The bench drives ``pad`` at 533 MHz through 50 ohms with 80 ps edges for ten
+cycles at the edge step of ``benches/spice.py`` (2.5 ps). Cell 1 runs at
+coarse code 2 and fine code 15 and is loaded by the CLK90 buffer and the next
+cell's input gates. The dummies of section 2 are in place, and ``fb`` of the
+detector is driven from the CLK0 buffer output so that its input pair
+switches. Skews are taken at mid-supply on rising edges, which the detector
+and the CLK90 error use. Falling-edge skews are printed as well
 (``skew_line_out_fall_ps``, ``skew_pd_line_fall_ps``) and stay within 0.3 ps
-at every corner. The table below
-gives the schematic results of ``signoff sim signoff/dll.toml rx --corner
-CORNER``.
+at every corner. The table below gives the schematic results of ``signoff sim
+signoff/dll.toml rx --corner tt,ss_hot,ff_cold -j 2``, with the ngspice
+analysis time and the wall time that the bench prints for its one run.
 
-=========== ======================= ======================= ==================
-Corner      Line minus out, ps      Pd minus line, ps       Pad to line, ps
-=========== ======================= ======================= ==================
-tt          -0.05                   -0.10                   89
-ss_hot      +0.01                   -0.44                   108
-ff_cold     -0.11                   +0.35                   74
-=========== ======================= ======================= ==================
+=========== ================== ================== =============== ============== ==========
+Corner      Line minus out, ps Pd minus line, ps  Pad to line, ps Thread-minutes Wall, min
+=========== ================== ================== =============== ============== ==========
+tt          -0.05              -0.10              89.1            1.08           1.10
+ss_hot      +0.01              -0.44              108.3           1.12           1.15
+ff_cold     -0.11              +0.34              74.0            1.04           1.08
+=========== ================== ================== =============== ============== ==========
+
+The largest ngspice process of the three corners held 0.36 GB (peak resident
+size). The bench is within its budget of 5 thread-minutes and 20 minutes of
+wall time a corner, and its step is the project's edge step, so no half-step
+run is needed. ``doc/notes/solver_study.rst``, section 6, holds the runs at
+2 ps and 1 ps.
 
 5. Corner crossings
 ===================
 
-The bench was also run once outside CI at the two crossings of the corners,
-with ``signoff sim signoff/dll.toml rx --corner ss_hot --at temp=-40`` and
-``--corner ff_cold --at temp=125 --at vdd=1.71`` (schematic). The results are
-listed in the table below.
-
-=================== ======================= ======================= ==================
-Crossing            Line minus out, ps      Pd minus line, ps       Pad to line, ps
-=================== ======================= ======================= ==================
-ss, 1.71 V, -40 C   +0.08                   -0.42                   109
-ff, 1.71 V, 125 C   -0.09                   +0.16                   87
-=================== ======================= ======================= ==================
+The bench ran once outside CI at the four crossings of
+``signoff/crossings/dll.toml``. ``doc/crossings.rst`` gives the command and the
+figures.

@@ -16,11 +16,11 @@ The replica starts with four cells at coarse 0 and fine 0. Each repeats the
 code-0 path of ``dll_cell``: the forward gate of coarse stage 0 as a load on
 the cell input, the turn and return gates of stage 0, a copy of ``dll_fine``
 with every code line low and a copy of the output stage. Every cell output
-carries a ``dll_obuf`` input, as in the line. Ten segments of eight
-``dll_nand2`` gates follow, each standing for four coarse steps (a forward
-and a return gate per step). Dummy turn-gate inputs load the segment nodes as
-the forward nodes of the line are loaded. Eleven kit ``dfxtp_1`` flops sample
-the taps.
+carries two ``dll_obuf`` inputs, as every cell output of ``dll_line`` does.
+Ten segments of eight ``dll_nand2`` gates follow, each standing for four
+coarse steps (a forward and a return gate per step). Dummy turn-gate inputs
+load the segment nodes as the forward nodes of the line are loaded. Eleven
+latches sample the taps.
 
 The ports are listed in the table below.
 
@@ -32,18 +32,29 @@ Port     Dir Function
 ``q[k]`` out tap k, held from the capture edge until the next pass
 ======== === ==============================================================
 
-The block contains 992 transistors: 188 in the four replica cells, 16 in the
-dummy buffer inputs, 464 in 116 NAND gates (80 in the segments, 35 dummies and
-one trim), 312 in 13 kit flops and 12 in two kit buffers. The ``clk`` pin
-loads the rx branch with two ``dfxtp_1`` clock pins.
+The block contains 772 transistors, against 992 in the previous design, as the
+table below gives. ngspice simulates 656 devices for them, against 876 before,
+because the idle capacitor units of each fine copy are one multiplied device
+(section 5).
 
-The 124 capacitor units of the four fine copies are idle at code 0, and the
-units of one copy on one node share their gate, their code line (``vss``) and
-their well. Each group is therefore one kit pmos of the unit size with
-``m=21`` on the driver input and ``m=10`` on its output, which ngspice
-evaluates once. The charge of a multiplied unit matched that of 21 separate
-units to six digits in a ramp deck at tt. ngspice simulates 876 devices for
-the 992 transistors.
+==================================  =====  ===========
+Part                                Count  Transistors
+==================================  =====  ===========
+Replica cells                       4      47 each
+Buffer inputs on the cell outputs   8      4 each
+Segment gates and trim              81     4 each
+Dummy turn-gate inputs              35     2 each
+Sampling latches                    11     8 each
+Sample gate and its inverters       1      16
+Kit flops (launch, strobe)          2      24 each
+Kit buffer (start)                  1      6
+==================================  =====  ===========
+
+The eleven kit flops of the previous design are now latches of eight
+transistors, and each dummy is the a-input pair of ``dll_nand2`` alone,
+because the output of a gate with its b input low is held at vdd and only
+that pair loads the segment node. The ``clk`` pin loads the rx branch with two
+``dfxtp_1`` clock pins.
 
 2. One-shot
 ===========
@@ -51,13 +62,18 @@ the 992 transistors.
 Two kit flops on ``clk`` form the one-shot. ``launch`` samples ``en`` and
 rises on the first ``clk`` rise after ``en``. ``strobe`` samples ``launch``
 and rises one period later. ``launch`` drives the replica through a
-``buf_2`` (``start``) and ``strobe`` drives the eleven sampling clocks
-through another (``sample``). While ``en`` stays high both flops hold 1, so
-the sampling flops see exactly one rising clock edge per pass and ``q`` is
-held. When ``en`` falls, ``launch`` returns low and the replica carries one
-falling edge, and ``strobe`` falls a period later, which the sampling flops
-ignore. With ``en`` low the replica, the strobe net and ``q`` are static.
-Only the clock pins of the two one-shot flops toggle.
+``buf_2`` (``start``). The sample net is ``NAND(launch, not strobe)``, with
+two ``dll_nand2`` gates and an inverter between ``strobe`` and the NAND, and
+an inverter makes ``sampleb``. A latch is transparent while ``sample`` is
+low.
+
+``sample`` falls at the launch, so the latches follow the taps, and rises at
+the capture edge, where they hold. When ``en`` falls, ``launch`` returns low
+first and ``sample`` stays high, so ``q`` is held until the next launch. The
+replica carries one falling edge and ``strobe`` falls a period later, and
+neither reaches ``q``. With ``en`` low the replica, the sample net and ``q``
+are static. Only the clock pins of the two one-shot flops toggle. The logic
+reads the taps one control cycle before it lowers ``en``.
 
 ``en`` must meet the setup and hold time of one ``dfxtp_1`` against ``clk``.
 It comes from the control logic a fixed delay after a CLK0 edge, and that
@@ -65,67 +81,116 @@ delay must keep it clear of the ``clk`` rise. The bench raises ``en`` a
 quarter period after a ``clk`` rise for the 8-period pass and three quarters
 of a period after it for the 16-period pass. Other delays were not run.
 
+At power-up, before the first pass, ``sample`` is high and the latches hold
+whatever state they come up in. The logic does not read ``q`` before its
+first pass, whose launch opens the latches while every tap is low.
+
 3. Matching to the line
 =======================
 
 The launch and the strobe leave the same kit flop type on the same ``clk``
-edge with the same load, so their clock-to-q delays cancel. What remains
-between the two paths is the ``buf_2`` delay into a cell input against the
-``buf_2`` delay into eleven clock pins, the flop setup time and one trim gate
-input on ``start``. The boundary period of tap j, the shortest period at
-which the tap reads set, is
+edge, so their clock-to-q delays cancel. What remains between the two paths
+is the ``buf_2`` delay into a cell input against the sample gate delay into
+eleven latches, and the latch setup time. The boundary period of tap j, the
+shortest period at which the tap reads set, is
 
 ``T_j = (t_tap_j - t_launch) - (t_sample - t_capture) + t_setup``
 
-where the times are half-supply crossings of the ``clk`` rises, the tap, the
-``sample`` net, and ``t_setup`` is the data-to-clock margin at which a
-``dfxtp_1`` on the ``sample`` net turns from missing to capturing. The
-residual offset of tap j is ``T_j`` less the delay of four ``dll_cell``
-instances at coarse j and fine 0 with the line loads (a buffer input on every
-output and a cell input on cell 4), driven by a ``buf_2``.
+where the times are half-supply crossings of the ``clk`` rises, the tap and
+the ``sample`` net, and ``t_setup`` is the data-to-sample margin at which a
+latch on the ``sample`` net turns from missing to capturing. The residual
+offset of tap j is ``T_j`` less the delay of four ``dll_cell`` instances at
+coarse j and fine 0 with the line loads (two buffer inputs on every output and
+a cell input on cell 4), driven by a ``buf_2``.
 
 The line takes a shorter step to an odd coarse code than to an even one,
 because the turn gate and the return gate that takes the turn see opposite
 edges on alternate codes. The segments to odd taps therefore carry three
 dummies and those to even taps four.
 
+The two ``dll_nand2`` gates ahead of the strobe inverter set the centre. The
+previous design was 20 to 56 ps faster than the line in ``dll_core``
+(``tdc_replica_offset.rst``). Its replica carried one buffer input a cell
+where the line carries two, and its sampling flops had a different sample
+path. With the second buffer input and the latches but no delay gates, the
+tap boundaries at tt moved by 112 ps against the previous design, and the
+replica became some 80 ps slower than the line in ``dll_core``. With the two
+gates they moved by 32 to 38 ps (section 4), which puts the offsets against
+the line in ``dll_core`` that ``tdc_replica_offset.rst`` gives for the
+previous design, -30.6 and -41.6 ps around the locked code at tt and 533 MHz,
+at about +3 and -10 ps. That estimate assumes the line in ``dll_core``
+unchanged, which holds for ``dll_line``, and has not been measured in
+``dll_core``.
+
 4. Results
 ==========
 
-The figures below come from ``signoff sim signoff/dll.toml tdc --corner
-CORNER`` (schematic, cells as in the project at the time of the run). Both
-passes at each frequency read the same code, no ``q`` output changed after a
-capture edge, no code held a bubble and nothing toggled with ``en`` low. The
-offset range covers taps 0 to 9 over all four passes.
+The bench (``benches/tdc.py``) runs the TDC at 400 and 533 MHz, two passes
+each, the reference line at every code in four decks, and the latch setup
+probes, each deck in its own folder and two at a time. The decks take the
+count step of ``benches/spice.py`` (20 ps).
 
-========= ======== ======== ============ ======== ============ ============
-Corner    Code,    Code,    Offset       Setup    Line at      Line at
-          400 MHz  533 MHz  range (ps)   (ps)     code 0 (ps)  code 9 (ps)
-========= ======== ======== ============ ======== ============ ============
-tt        5        3        -18 to +11   25.6     779.6        3732.8
-ss_hot    3        1        -19 to +25   43.7     1008.5       5025.3
-ff_cold   7        4        -19 to +6    19.4     622.6        2904.8
-========= ======== ======== ============ ======== ============ ============
+The table below gives the figures of ``signoff sim signoff/dll.toml tdc
+--corner CORNER`` on the schematic, one corner at a time, with the cost of
+each run. The tt row is the run of ``--out build/f1/tdc_tt`` on the final
+block. An earlier tt run of the same command had read offsets of -22.7 to
++18.6 ps and a setup of 48.3 ps, with the same codes and line delays, and was
+not kept, so the cause of the difference is not known. The ss_hot row is an
+earlier run, whose run folder gives the same figures when read again with
+the bench's present measurement code (``build/f1/reread.py``). Both passes at each frequency read the same code, no ``q`` output
+changed after a capture edge, no code held a bubble, nothing toggled with
+``en`` low, and the codes are those of the previous design at both corners.
+The offsets are taken against the reference line with two buffer inputs a
+cell, over taps 0 to 9 of all four passes.
 
-The bench now runs at the count step of ``benches/spice.py`` (20 ps) on the
-project's solver options, with the idle capacitor units multiplied (section
-1). The table below gives its rows at tt and ss_hot on those settings, from
-the same command. Both corners read the codes above, with no output change, no
-bubble and no idle toggle, and the offsets moved by at most 0.2 ps.
+========= ======== ======== ============== ======== ========= ========= ========= ====== ========
+Corner    Code,    Code,    Offset range   Setup    Line at   Line at   Thread-   Wall   Peak
+          400 MHz  533 MHz  (ps)           (ps)     code 0    code 9    minutes   (min)  (GB)
+                                                    (ps)      (ps)
+========= ======== ======== ============== ======== ========= ========= ========= ====== ========
+tt        5        3        -13.2 to +13.4 54.3     812.4     3767.4    4.62      2.86   1.31
+ss_hot    3        1        -27.1 to +27.1 74.8     1047.8    5067.0    4.19      2.64   1.31
+========= ======== ======== ============== ======== ========= ========= ========= ====== ========
 
-========= ======== ======== ================ ======== ============ ============
-Corner    Code,    Code,    Offset           Setup    Line at      Line at
-          400 MHz  533 MHz  range (ps)       (ps)     code 0 (ps)  code 9 (ps)
-========= ======== ======== ================ ======== ============ ============
-tt        5        3        -17.9 to +10.9   25.6     779.6        3732.9
-ss_hot    3        1        -19.1 to +25.2   43.7     1008.5       5025.1
-========= ======== ======== ================ ======== ============ ============
+The previous bench held the reference line in one deck of 4.1 GB and took 4.7
+thread-minutes at tt (the bench of commit 43a9a6c on the previous block, run
+outside ``signoff`` on the same models, ``build/r2c/devtdc.py``). The tap
+boundaries at tt moved by +32 to +38 ps against that block at the taps around
+the codes read at 400 and 533 MHz (3 to 6), from the same runs. At ss_hot the
+offsets fall by about 6 ps a tap against the reference, as they did before.
 
-The edge times of this bench come from the 20 ps step. A 2.5 ps step moves
-the delay of a ``dll_core`` line by about 27 ps against 20 ps
-(``solver_study.rst``), so the offsets here are not converged in the step,
-and the replica offset that the loop check needs must come from a run at the
-edge step.
+The TDC ran again at half the count step, at tt, with
+``python3 build/f1/half.py tdc tt build/f1/tdc_tt``, which runs the bench's
+``main()`` outside ``signoff`` on the header and netlist of the tt run folder
+above with ``COUNT_STEP`` halved, one ngspice run at a time. The table below
+compares both runs. The full-step wall time is that of two decks at a time
+under ``signoff``, the half-step one that of one deck at a time.
+
+==========================  ===========  ===========
+Figure                      20 ps        10 ps
+==========================  ===========  ===========
+``q_changes``               0            0
+``bubbles``                 0            0
+``code_400``                5            5
+``code_533``                3            3
+``code_disagreements``      0            0
+``code_miss``               0            0
+``idle_toggles``            0            0
+``offset_min_ps``           -13.16       -3.38
+``offset_max_ps``           +13.44       +17.51
+``setup_ps``                54.33        54.39
+``line_0_ps``               812.41       806.21
+``line_9_ps``               3767.37      3716.58
+Thread-minutes              4.62         9.23
+Wall time (min)             2.86         10.09
+Peak memory (GB)            1.31         1.31
+==========================  ===========  ===========
+
+Every count, which is what the ``tdc_one_shot`` and ``tdc_thermometer`` rows
+judge, held at half the step. The edge times did not converge. The line
+delays fell by 6.2 ps at code 0 and 50.8 ps at code 9, and the lower end of
+the offset range rose by 9.8 ps, so the offsets and line delays of the table
+above are figures of the 20 ps step only. No row is set on them.
 
 5. Design notes
 ===============
@@ -135,6 +200,13 @@ it (the schematic of ``dll_tdc`` has no ``.subckt dll_cell``), because a
 listed leaf may use only listed leaves and kit cells. The replica cells are
 now built from ``dll_coarse`` and ``dll_fine`` with a copy of the output
 stage, which must follow any change to the output stage of ``dll_cell``.
+
+The 124 capacitor units of the four fine copies are idle at code 0, and the
+units of one copy on one node share their gate, their code line (``vss``) and
+their well. Each group is therefore one kit pmos of the unit size with
+``m=21`` on the driver input and ``m=10`` on its output, which ngspice
+evaluates once. The charge of a multiplied unit matched that of 21 separate
+units to six digits in a ramp deck at tt.
 
 With eight equal segments (a dummy on every other node) the tt run read
 offsets from -62 to +23 ps. The line alternated steps of 282 and 362 ps per
@@ -150,3 +222,21 @@ subcircuit changed its ports during the work and the ss_hot run failed
 (too few parameters for ``dll_line``). The bench now builds its own four-cell
 reference from ``dll_cell``, ``dll_obuf`` and ``dll_nand2``, whose ports are
 fixed.
+
+The first sampling latch never wrote a low tap. Its keeper nmos (0.42/1.0 um
+lvt) matched the two 0.42 um pmos of the clocked input stack, so every probe
+of the setup deck read high at every margin and the bench stopped with no
+setup time. The keeper nmos is now 2 um long.
+
+That latch still held a high tap at ff_cold. In the setup deck of the fit
+at ff_cold every probe read high at every margin, and a lone latch with
+``d`` low and the latch open left ``y`` at 0.6 V against the keeper nmos, so
+``q`` never fell. At tt and ss_hot it wrote a low tap, but slowly (``q`` fell
+0.73 ns and 0.54 ns after the latch opened, against the 0.8 ns at which the
+first tap rises at tt). The pmos pair of the input stage is now 0.84 um wide,
+and the same deck writes a low tap in 0.21 ns at ff_cold, ss_hot and tt. The
+``tdc`` rows, named for tt and ss_hot, would not have seen it, so they now run
+at ff_cold as well.
+
+The reference line of ten codes in one deck held 4.1 GB at tt. The bench now
+runs it in four decks of two or three codes, of 0.9 to 1.3 GB each.

@@ -10,6 +10,7 @@ module logic_compare;
     localparam real PCLK = 4.0;
 
     logic        clk_ctrl = 1'b0;
+    logic        presetn  = 1'b1;
     logic        rst_n    = 1'b1;
     logic        early    = 1'b0;
     logic [10:0] q        = 11'd0;
@@ -68,8 +69,10 @@ module logic_compare;
         file  = $fopen("stimulus.txt", "r");
         count = $fscanf(file, "%s %d %d\n", kind, value, data);
         preset_high = value[0];
-        #1 rst_n = 1'b0;
-        #4 rst_n = 1'b1;
+        #1 presetn = 1'b0;
+        rst_n = 1'b0;
+        #4 presetn = 1'b1;
+        rst_n = 1'b1;
         edge_time = 20.0;
         while (!$feof(file)) begin
             count = $fscanf(file, "%s %d %d\n", kind, value, data);
@@ -92,6 +95,12 @@ module logic_compare;
                 bus(1'b1, value, data);
             end else if (kind == "r") begin
                 bus(1'b0, value, 0);
+            end else if (kind == "x") begin
+                // rst_n alone, for some pclk cycles
+                rst_n = 1'b0;
+                #(value * PCLK);
+                rst_n = 1'b1;
+                edge_time = $realtime + HALF;
             end else if (kind == "i") begin
                 #(value * PCLK);
                 edge_time = edge_time + value * PCLK;

@@ -1,0 +1,486 @@
+# ------------------------------------------------------------------------------
+# agree.py : model against transistors after a frequency step
+# ------------------------------------------------------------------------------
+import json
+import os
+import resource
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+# The model package goes in first, because benches/model.py shares its name.
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from model import fpc as fpc_rule  # noqa: E402
+from model.control import CODE, FPC, MODE_SEARCH, Control  # noqa: E402
+from model.loop import RATIO, Loop  # noqa: E402
+
+sys.path.insert(0, str(ROOT / "benches"))
+import cosim  # noqa: E402
+import cost  # noqa: E402
+import fit  # noqa: E402
+import loop  # noqa: E402
+import spice  # noqa: E402
+import waves  # noqa: E402
+
+START_MHZ = 533
+STEP_MHZ = 493
+EDGE = 60e-12
+
+# Maximum step of the fit and of the core run (doc/notes/agree.rst): at 20 ps
+# the trajectory figure moved by 20 points against 10 ps at tt, so 10 ps. The
+# environment variable AGREE_MAX_STEP overrides it for the convergence runs.
+STEP = 10e-12
+
+# Deck start. The code registers start at the load code and hold it while
+# the clock is stopped, so the preset code that the logic drives until the
+# CODE write lands never reaches the cells. rst_n rises between reference
+# edges RELEASE_EDGE - 1 and RELEASE_EDGE, and the divider gives its first
+# control edge on edge RELEASE_EDGE.
+PCLK_PERIOD = 2e-9
+QUIET = 8e-9
+RELEASE_EDGE = 2
+RELEASE_LEAD = 0.4
+
+# Every pclk edge is a breakpoint of the whole deck, so pclk stops once the
+# link reset has released after rst_n and the FPC word has been sent: two
+# cycles for the release, one to send, three spare.
+PCLK_AFTER_RELEASE = 6
+
+# Control edges counted from reset release: two release the synchroniser,
+# two more end Preset, and the step comes two control cycles later.
+SEARCH_EDGE = 4
+STEP_CONTROL = 2
+
+# run length after the predicted settling, in control cycles
+SETTLED_CONTROL = 4
+MARGIN_CONTROL = 3
+
+# model runs: lock from reset at the start frequency, then the start in lock
+LOCK_RUN = 1024
+HOLD = 64
+
+# codes averaged over this many control cycles (R11)
+AVERAGE = 2
+
+# settled: within half a unit of the final mean, that mean taken over the
+# last SETTLED_CONTROL control cycles
+SETTLE_BAND = 0.5
+
+# logic lines sampled this long after a control edge, once the bridges and
+# the logic have passed it
+SAMPLE_DELAY = 1e-9
+
+LOGIC_BITS = {"coarse": 4, "fine": 5, "mode": 3}
+
+
+class AgreeError(waves.WaveError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Measurement
+# ------------------------------------------------------------------------------
+
+def unit_codes(codes, fpc):
+    """Fine-plus-carry code of (coarse, fine) pairs, in fine units."""
+    codes = list(codes)
+    if not codes:
+        raise AgreeError("no codes")
+    if not 1 <= fpc <= 31:
+        raise AgreeError(f"FPC {fpc} is out of range")
+    values = []
+    for entry in codes:
+        try:
+            coarse, fine = (int(value) for value in entry)
+        except (TypeError, ValueError):
+            raise AgreeError(f"garbled code {entry!r}") from None
+        if not (0 <= coarse <= 9 and 0 <= fine <= 31):
+            raise AgreeError(f"code {coarse}/{fine} is out of range")
+        values.append(coarse * fpc + fine)
+    return np.array(values, dtype=float)
+
+
+def averaged(codes, width=AVERAGE):
+    """Mean of each code with the width - 1 before it; entry k covers
+    control cycles k - width + 1 to k, and the first width - 1 are nan."""
+    codes = np.asarray(codes, dtype=float)
+    if codes.ndim != 1 or codes.size < width:
+        raise AgreeError(f"{codes.size} codes, fewer than the {width} averaged")
+    if not np.all(np.isfinite(codes)):
+        raise AgreeError("a code is not a number")
+    means = np.full(codes.size, np.nan)
+    kernel = np.ones(width) / width
+    means[width - 1:] = np.convolve(codes, kernel, mode="valid")
+    return means
+
+
+def first_after(edges, at):
+    """Index of the first control edge at or after a time."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 2 or np.any(np.diff(edges) <= 0):
+        raise AgreeError("control edges are missing or out of order")
+    index = int(np.searchsorted(edges, at, side="left"))
+    if index >= edges.size:
+        raise AgreeError(f"no control edge after the step at {at:.4e} s")
+    return index
+
+
+def aligned(codes, edges, step_time, before):
+    """Codes from `before` control cycles ahead of the first control edge
+    after the step: entry `before` is the code set by that edge."""
+    codes = np.asarray(codes, dtype=float)
+    if len(codes) != len(edges):
+        raise AgreeError(f"{len(codes)} codes for {len(edges)} control edges")
+    index = first_after(edges, step_time)
+    if index < before:
+        raise AgreeError(f"the step comes {index} control edges into the run, "
+                         f"fewer than the {before} compared before it")
+    return codes[index - before:]
+
+
+def settle_index(means, start, band=SETTLE_BAND, tail=SETTLED_CONTROL):
+    """First entry at or after `start` from which every later mean lies
+    within `band` of the final mean (the mean of the last `tail` entries),
+    and that final mean."""
+    means = np.asarray(means, dtype=float)
+    if means.size < start + tail + 1:
+        raise AgreeError(f"{means.size} control cycles, too few to settle after "
+                         f"entry {start} and hold {tail}")
+    final = float(np.mean(means[-tail:]))
+    outside = np.nonzero(np.abs(means[start:] - final) > band)[0]
+    index = start if outside.size == 0 else start + int(outside[-1]) + 1
+    if index > means.size - tail:
+        raise AgreeError(f"settled only at control cycle {index} of {means.size}, less than "
+                         f"{tail} before the end")
+    return index, final
+
+
+def agreement(model, transistors, before=AVERAGE):
+    """Trajectory and settling errors in % of two aligned code sequences in
+    fine units, entry `before` being the first control cycle after the step.
+
+    Both are averaged over AVERAGE control cycles. The trajectory error is
+    the largest difference over the settling window, from the step until
+    the later of the two has settled, against the transistors' total change
+    (their final mean less their mean before the step). The settling error
+    compares the control cycles from the step until each settles."""
+    model = np.asarray(model, dtype=float)
+    transistors = np.asarray(transistors, dtype=float)
+    length = min(model.size, transistors.size)
+    if before < AVERAGE - 1:
+        raise AgreeError(f"{before} cycles before the step, the average needs {AVERAGE - 1}")
+    ours, theirs = averaged(model[:length]), averaged(transistors[:length])
+    settled_model, final_model = settle_index(ours, before)
+    settled_transistors, final_transistors = settle_index(theirs, before)
+    initial = theirs[before - 1]
+    change = final_transistors - initial
+    if abs(change) < 1.0:
+        raise AgreeError(f"the transistors moved {change:+.2f} fine units, less than one")
+    window = slice(before, max(settled_model, settled_transistors) + 1)
+    difference = float(np.max(np.abs(ours[window] - theirs[window])))
+    cycles_model = settled_model - before + 1
+    cycles_transistors = settled_transistors - before + 1
+    return {
+        "trajectory_error_pct": 100.0 * difference / abs(change),
+        "settling_error_pct": 100.0 * abs(cycles_model - cycles_transistors) / cycles_transistors,
+        "change_units": float(change),
+        "model_change_units": float(final_model - ours[before - 1]),
+        "settling_cycles": float(cycles_transistors),
+        "model_settling_cycles": float(cycles_model),
+        "largest_difference_units": difference,
+    }
+
+
+# ------------------------------------------------------------------------------
+# Reference clock with a step
+# ------------------------------------------------------------------------------
+
+def periods(count, step_edge, first=START_MHZ, second=STEP_MHZ):
+    """Reference periods: cycle n (from edge n) at `second` MHz from step_edge on."""
+    return [1e-6 / (second if n >= step_edge else first) for n in range(count)]
+
+
+def edge_times(start, cycle_periods):
+    """Mid-swing times of the rising edges, the first ramp starting at `start`."""
+    return start + EDGE / 2 + np.concatenate([[0.0], np.cumsum(cycle_periods)[:-1]])
+
+
+def clock_source(vdd, start, cycle_periods, edge=EDGE):
+    """Reference through 50 ohms; every edge keeps its ramp through the step."""
+    points = ["0 0"]
+    at = start
+    for period in cycle_periods:
+        points += [f"{at:.6e} 0", f"{at + edge:.6e} {vdd}",
+                   f"{at + period / 2:.6e} {vdd}", f"{at + period / 2 + edge:.6e} 0"]
+        at += period
+    lines = ["vclk clk_source 0 pwl("]
+    for index in range(0, len(points), 8):
+        lines.append("+ " + " ".join(points[index:index + 8]))
+    lines.append("+ )")
+    return "\n".join(lines) + "\n" + ("rsource clk_source pad 50\n"
+                                      "* pad and bond wire, estimate\n"
+                                      "cpad pad 0 0.4p\n")
+
+
+# ------------------------------------------------------------------------------
+# Model runs
+# ------------------------------------------------------------------------------
+
+def lock_code(analog, rows, mhz=START_MHZ):
+    """Published code of the model in lock from reset, the TDC code and FPC."""
+    period = 1e-6 / mhz
+    tdc = fpc_rule.tdc_code(analog, period)
+    if tdc is None:
+        raise AgreeError(f"the fitted TDC finds no code in range at {mhz} MHz")
+    fpc = fpc_rule.fpc(tdc, mhz * 1e6, rows)
+    control = Control()
+    run = Loop(analog, control, period)
+    control.write("fpc", fpc)
+    held = 0
+    for _ in range(LOCK_RUN):
+        run.step()
+        held += run.lock_time is not None
+        if held > HOLD:
+            break
+    if run.lock_time is None or not control.lock:
+        raise AgreeError(f"the fitted model does not lock from reset at {mhz} MHz")
+    return (control.coarse_pub, control.fine_pub), tdc, fpc
+
+
+def model_from(analog, code, fpc, step_cycle, control_cycles):
+    """The model started in lock at `code`, the step at reference cycle
+    step_cycle (cycle 0 rises half a period after reset release); returns
+    the codes after each control edge and their edge times."""
+    control = Control.loaded(*code, fpc=fpc)
+    run = Loop(analog, control, lambda n: 1e-6 / (STEP_MHZ if n >= step_cycle else START_MHZ))
+    codes, edges = [], []
+    for _ in range(control_cycles * RATIO):
+        cycle = run.step()
+        if cycle.n % RATIO == 0:
+            codes.append((control.coarse, control.fine))
+            edges.append(cycle.time)
+    return codes, np.array(edges), run
+
+
+def model_step_cycle(offset):
+    """Model reference cycle of the step: the model's first decision comes
+    on its control edge SEARCH_EDGE + 1, `offset` reference cycles after the
+    step in the transistor run."""
+    return SEARCH_EDGE * RATIO - offset
+
+
+def predicted(analog, code, fpc, control_cycles=64):
+    """Control cycles from the step until the model settles, started in
+    lock at `code` with the step STEP_CONTROL control cycles after Search."""
+    step_cycle = (SEARCH_EDGE - 1 + STEP_CONTROL) * RATIO
+    codes, edges, _ = model_from(analog, code, fpc, step_cycle, control_cycles)
+    units = unit_codes(codes, fpc)
+    start = first_after(edges, step_cycle * 1e-6 / START_MHZ - 1e-15)
+    index, _ = settle_index(averaged(units), start)
+    return index - start + 1
+
+
+# ------------------------------------------------------------------------------
+# Transistor run
+# ------------------------------------------------------------------------------
+
+def core_deck(where, code, fpc, cycle_periods, step_edge, max_step):
+    vdd = where.vdd
+    first = QUIET
+    edges = edge_times(first, cycle_periods)
+    release = edges[RELEASE_EDGE] - RELEASE_LEAD * cycle_periods[0]
+    stop = edges[-1] + cycle_periods[-1] / 2
+    word = code[0] | code[1] << 8 | 1 << 15
+    writes = [(CODE, word), (FPC, fpc)]
+    d_ports = " ".join(f"d{k}" for k in range(40))
+    monitors = [f"v(logic_{name}{k})" for name, bits in LOGIC_BITS.items() for k in range(bits)]
+    probes = (["v(clk)", "v(pad)", "v(logic_lock)", "v(logic_upd)", "v(logic_tdc_en)", "v(early)",
+               "v(xcore.clk0_pd)", "v(xcore.clk360)"] + monitors)
+    body = [f".param vdd={vdd}",
+            f"vdd vpwr 0 {vdd}",
+            f"vline vdd_line 0 {vdd}",
+            f"* reference, {START_MHZ} MHz to {STEP_MHZ} MHz at edge {step_edge}",
+            clock_source(vdd, first, cycle_periods),
+            "* reset through a kit buffer, after the code write",
+            f"vreset reset_source 0 pwl(0 0 {release:.4e} 0 {release + 100e-12:.4e} {vdd})",
+            "xbreset reset_source 0 0 vpwr vpwr rst_n sky130_fd_sc_hd__buf_1",
+            ""]
+    pclk_cycles = int(np.ceil(release / PCLK_PERIOD)) + PCLK_AFTER_RELEASE
+    body += cosim.logic_block(vdd, False, writes, pclk_period=PCLK_PERIOD,
+                              pclk_cycles=pclk_cycles)
+    body += ["", f"* code registers start at the load code {code[0]}/{code[1]}"]
+    body += loop.preset_state(loop.code_bits(*code), vdd)
+    body += ["", "* the core without its TDC, which rests: a start in lock runs no TDC pass",
+             fit.lean_core((spice.ROOT / "cells" / "dll_core.spice").read_text()), "",
+             f"xcore pad {d_ports} upd tdc_en rst_n early clk clk0_o clk90_o "
+             "vpwr vdd_line 0 dll_core_lean",
+             "* taps of the left-out TDC, low into the logic"]
+    body += [f"vq{k} q{k} 0 0" for k in range(11)]
+    body += ["",
+             spice.OPTIONS,
+             ".save " + " ".join(probes),
+             spice.tran(stop, max_step, uic=True),
+             ".control",
+             "run",
+             cost.RUSAGE,
+             "wrdata agree.txt " + " ".join(probes),
+             "quit",
+             ".endc"]
+    title = f"Livqs agree: dll_core from lock at {code[0]}/{code[1]}, {START_MHZ} to {STEP_MHZ} MHz"
+    return spice.deck(where, title, "\n".join(body), ["dll_cell", "dll_line"]), edges, stop
+
+
+def logic_value(table, name, at, vdd):
+    """Binary value of logic monitor lines at each of the times `at`."""
+    value = np.zeros(len(at), dtype=int)
+    for bit in range(LOGIC_BITS[name]):
+        column = table.get(f"v(logic_{name}{bit})")
+        if column is None:
+            raise AgreeError(f"no column logic_{name}{bit}")
+        levels = np.interp(at, table["time"], column)
+        value |= (levels > vdd / 2).astype(int) << bit
+    return value
+
+
+def transistor_codes(table, vdd):
+    """Control edges of the run and the code and mode set by each."""
+    time_axis = table["time"]
+    edges = waves.crossings(time_axis, table["v(clk)"], vdd / 2, "rise")
+    if edges.size < 2:
+        raise AgreeError("fewer than two control edges in the core run")
+    edges = edges[edges + SAMPLE_DELAY < time_axis[-1]]
+    at = edges + SAMPLE_DELAY
+    codes = list(zip(logic_value(table, "coarse", at, vdd), logic_value(table, "fine", at, vdd)))
+    return edges, codes, logic_value(table, "mode", at, vdd)
+
+
+def trigger_offset(control_edge, reference_edges, step_index):
+    """Reference cycles from the step edge to the edge that clocked a control edge."""
+    earlier = np.nonzero(reference_edges < control_edge)[0]
+    if earlier.size == 0:
+        raise AgreeError("a control edge comes before the first reference edge")
+    return int(earlier[-1]) - step_index
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
+def max_step():
+    text = os.environ.get("AGREE_MAX_STEP")
+    if text is None:
+        return STEP
+    try:
+        value = float(text)
+    except ValueError:
+        raise AgreeError(f"AGREE_MAX_STEP {text!r} is not a time") from None
+    if not 0.5e-12 <= value <= 50e-12:
+        raise AgreeError(f"AGREE_MAX_STEP {value:.3e} s is outside 0.5 to 50 ps")
+    return value
+
+
+def write_trajectories(path, model, transistors, before):
+    rows = ["cycle,transistor_units,model_units,transistor_mean,model_mean"]
+    length = min(len(model), len(transistors))
+    ours, theirs = averaged(model[:length]), averaged(transistors[:length])
+    for index in range(length):
+        rows.append(f"{index - before},{transistors[index]:.0f},{model[index]:.0f},"
+                    f"{theirs[index]:.2f},{ours[index]:.2f}")
+    path.write_text("\n".join(rows) + "\n")
+
+
+def main():
+    began = time.monotonic()
+    where = spice.corner()
+    step = max_step()
+
+    # Benches run side by side by hand can hold the fit to one ngspice run
+    # at a time, so that together they stay within their share of the cores.
+    if os.environ.get("AGREE_FIT_PARALLEL"):
+        fit.PARALLEL = int(os.environ["AGREE_FIT_PARALLEL"])
+    analog = fit.fit(where, walk=(START_MHZ, STEP_MHZ), max_step=step)
+    rows = fpc_rule.load_table()
+    code, tdc, fpc = lock_code(analog, rows)
+    settle = predicted(analog, code, fpc)
+    print(f"# fitted at {where.name}, maximum step {step * 1e12:g} ps: TDC code {tdc}, FPC {fpc}, "
+          f"model lock code {code[0]}/{code[1]}, model settles {settle} control cycles "
+          "after the step")
+
+    # transistor run from lock
+    step_edge = RELEASE_EDGE + (SEARCH_EDGE - 1 + STEP_CONTROL) * RATIO
+    count = step_edge + (settle + SETTLED_CONTROL + MARGIN_CONTROL) * RATIO + 1
+    cycle_periods = periods(count, step_edge)
+    deck, references, stop = core_deck(where, code, fpc, cycle_periods, step_edge, step)
+    meter = cost.Meter()
+    run_folder, log = spice.simulate(where, "agree_core", deck, gigabytes=spice.CORE_GB)
+    meter.add(loop.preset_missed(log))
+    table = waves.read_table(run_folder / "agree.txt")
+    if np.max(table["v(logic_tdc_en)"]) > where.vdd / 2:
+        raise AgreeError("tdc_en rose in a deck whose core holds no TDC")
+    if table["time"][-1] < stop - 2 * step:
+        raise AgreeError(f"the core run ended at {table['time'][-1]:.4e} s, before {stop:.4e} s")
+    edges, codes, modes = transistor_codes(table, where.vdd)
+    step_time = references[step_edge]
+
+    # start in lock: Search from the load code, the step two control cycles on
+    first = first_after(edges, step_time)
+    searching = np.nonzero(modes == MODE_SEARCH)[0]
+    if searching.size == 0 or codes[searching[0]] != tuple(code):
+        raise AgreeError("the logic never entered Search at the load code")
+    if any(tuple(entry) != tuple(code) for entry in codes[:searching[0]]):
+        raise AgreeError("the code moved from the load code before Search")
+    if first - searching[0] != STEP_CONTROL:
+        raise AgreeError(f"the step came {first - searching[0]} control cycles after Search, "
+                         f"not {STEP_CONTROL}")
+    offset = trigger_offset(edges[first], references, step_edge)
+
+    # model from the transistors' code at the step, its first decision on
+    # the same divider phase
+    start_code = tuple(int(value) for value in codes[first - 1])
+    control_cycles = len(edges) - first + AVERAGE
+    model_codes, model_edges, _ = model_from(analog, start_code, fpc, model_step_cycle(offset),
+                                             SEARCH_EDGE + control_cycles)
+    model_units = unit_codes(model_codes[SEARCH_EDGE - AVERAGE:], fpc)
+    transistor_units = unit_codes(aligned(codes, edges, step_time, AVERAGE), fpc)
+    figures = agreement(model_units, transistor_units, AVERAGE)
+    write_trajectories(where.folder / "trajectories.csv", model_units, transistor_units, AVERAGE)
+
+    summary = {"corner": where.name, "max_step_s": step, "lock_code": list(code),
+               "start_code": list(start_code), "fpc": fpc, "tdc_code": tdc,
+               "predicted_settling": settle, "offset": offset,
+               "transistor_units": transistor_units.tolist(), "model_units": model_units.tolist(),
+               **figures}
+    (where.folder / "agree.json").write_text(json.dumps(summary, indent=1) + "\n")
+    print(f"# transistors from {start_code[0]}/{start_code[1]} at the step: "
+          + " ".join(f"{value:.0f}" for value in transistor_units))
+    print("# model from the same code:            "
+          + " ".join(f"{value:.0f}" for value in model_units))
+    print(f"# the transistors settle after {figures['settling_cycles']:.0f} control cycles and "
+          f"move {figures['change_units']:+.1f} fine units, the model after "
+          f"{figures['model_settling_cycles']:.0f} and {figures['model_change_units']:+.1f}")
+    print(meter.line())
+    notes = analog.notes
+    spice.report({
+        "trajectory_error_pct": figures["trajectory_error_pct"],
+        "settling_error_pct": figures["settling_error_pct"],
+        "change_units": figures["change_units"],
+        "settling_cycles": figures["settling_cycles"],
+        "model_settling_cycles": figures["model_settling_cycles"],
+        "max_step_ps": step * 1e12,
+        "core_thread_s": meter.seconds,
+        "fit_thread_s": notes.get("thread_seconds", float("nan")),
+        "bench_wall_s": time.monotonic() - began,
+        "peak_memory_gb": resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1e6,
+    })
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimError, waves.WaveError, cosim.CosimError, cost.CostError,
+            fpc_rule.FpcError, loop.loopmeasure.MeasureError) as error:
+        print(f"agree bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,208 @@
+# ------------------------------------------------------------------------------
+# test_agree.py : agreement figures and the agree deck's clock
+# ------------------------------------------------------------------------------
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import agree  # noqa: E402
+from tests import model_tables  # noqa: E402
+
+LIMIT = 20.0
+
+
+def ramp(before, start, end, hold=8, late=0):
+    """Two codes before the step, then one unit a control cycle from
+    `start` to `end`, `late` cycles behind, then a dither of `hold` cycles."""
+    step = 1 if end >= start else -1
+    codes = list(before) + [before[-1]] * late + list(range(start, end + step, step))
+    codes += [end - (index % 2) * step for index in range(1, hold + 1)]
+    return codes
+
+
+# ------------------------------------------------------------------------------
+# Codes and averages
+# ------------------------------------------------------------------------------
+
+def test_unit_codes_add_the_carry():
+    assert agree.unit_codes([(3, 5), (4, 0)], 19).tolist() == [62.0, 76.0]
+
+
+@pytest.mark.parametrize("codes", [[], [(3,)], [("a", 1)], [(10, 0)], [(3, 32)]])
+def test_unit_codes_refuse_garbled_input(codes):
+    with pytest.raises(agree.AgreeError):
+        agree.unit_codes(codes, 19)
+
+
+def test_average_over_two_control_cycles_hides_the_dither():
+    means = agree.averaged([4, 5, 4, 5, 6])
+    assert np.isnan(means[0])
+    assert means[1:].tolist() == [4.5, 4.5, 4.5, 5.5]
+
+
+@pytest.mark.parametrize("codes", [[4], [4, float("nan"), 5]])
+def test_average_refuses_short_or_garbled_input(codes):
+    with pytest.raises(agree.AgreeError):
+        agree.averaged(codes)
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def test_equal_trajectories_agree_exactly():
+    codes = ramp([5, 6], 7, 13)
+    figures = agree.agreement(codes, codes)
+    assert figures["trajectory_error_pct"] == 0 and figures["settling_error_pct"] == 0
+    assert figures["change_units"] == pytest.approx(7.0)
+    assert figures["settling_cycles"] == 7
+
+
+def test_model_one_cycle_late_on_a_seven_unit_ramp():
+    transistors = ramp([5, 6], 7, 13)
+    model = ramp([5, 6], 7, 13, late=1)
+    figures = agree.agreement(model, transistors)
+    assert figures["trajectory_error_pct"] == pytest.approx(100 / 7)
+    assert figures["settling_error_pct"] == pytest.approx(100 / 7)
+    assert figures["model_settling_cycles"] == 8
+
+
+def test_one_control_cycle_shift_fails_on_a_three_unit_ramp():
+    transistors = ramp([5, 6], 7, 9)
+    for model, other in ((ramp([5, 6], 7, 9, late=1), transistors),
+                         (transistors, ramp([5, 6], 7, 9, late=1))):
+        figures = agree.agreement(model, other)
+        assert figures["trajectory_error_pct"] > LIMIT
+        assert figures["settling_error_pct"] > LIMIT
+
+
+def test_factor_two_error_fails():
+    transistors = ramp([5, 6], 7, 13, hold=16)
+    model = ramp([5, 6], 7, 20)
+    figures = agree.agreement(model, transistors)
+    assert figures["trajectory_error_pct"] == pytest.approx(100.0)
+    assert figures["settling_error_pct"] > LIMIT
+    assert figures["model_change_units"] == pytest.approx(14.0)
+
+
+def test_step_down_reads_like_a_step_up():
+    up = agree.agreement(ramp([5, 6], 7, 10, late=1), ramp([5, 6], 7, 10))
+    down = agree.agreement(ramp([15, 14], 13, 10, late=1), ramp([15, 14], 13, 10))
+    assert down["change_units"] == pytest.approx(-up["change_units"])
+    assert down["trajectory_error_pct"] == pytest.approx(up["trajectory_error_pct"])
+    assert down["settling_error_pct"] == pytest.approx(up["settling_error_pct"])
+
+
+def test_both_dither_parities_give_the_same_figures():
+    """T3: the pair before the step in either order, the ramps from the code
+    standing at the step, the model a unit slow on the way."""
+    results = []
+    for before in ([5, 6], [6, 5]):
+        transistors = ramp(before, before[-1] + 1, 13)
+        model = list(transistors)
+        model[4] -= 1
+        results.append(agree.agreement(model, transistors))
+    assert results[0]["trajectory_error_pct"] == pytest.approx(100 / 7 / 2)
+    assert results[1]["trajectory_error_pct"] == pytest.approx(100 / 7 / 2)
+    assert results[0]["settling_error_pct"] == results[1]["settling_error_pct"] == 0
+
+
+def test_model_on_the_other_parity_is_caught():
+    """T3 without its fix: the model a dither unit away at the step."""
+    transistors = ramp([6, 5], 6, 10)
+    model = ramp([5, 6], 7, 11)
+    figures = agree.agreement(model, transistors)
+    assert figures["trajectory_error_pct"] > LIMIT
+
+
+def test_unsettled_or_short_runs_fail():
+    transistors = ramp([5, 6], 7, 13, hold=2)
+    with pytest.raises(agree.AgreeError):
+        agree.agreement(transistors, transistors)
+    with pytest.raises(agree.AgreeError):
+        agree.agreement([5, 6, 7], [5, 6, 7])
+
+
+def test_no_movement_fails():
+    held = [5, 6] * 8
+    with pytest.raises(agree.AgreeError):
+        agree.agreement(held, held)
+
+
+# ------------------------------------------------------------------------------
+# Alignment on the divider phase
+# ------------------------------------------------------------------------------
+
+def test_alignment_starts_two_cycles_before_the_step():
+    edges = 1e-9 + 15e-9 * np.arange(10)
+    codes = np.arange(10)
+    assert agree.aligned(codes, edges, 46e-9 - 1e-12, 2).tolist() == list(range(1, 10))
+    assert agree.aligned(codes, edges, 46e-9 + 1e-12, 2).tolist() == list(range(2, 10))
+
+
+def test_alignment_refuses_a_step_too_early_or_after_the_run():
+    edges = 1e-9 + 15e-9 * np.arange(10)
+    with pytest.raises(agree.AgreeError):
+        agree.aligned(np.arange(10), edges, 2e-9, 2)
+    with pytest.raises(agree.AgreeError):
+        agree.aligned(np.arange(10), edges, 200e-9, 2)
+    with pytest.raises(agree.AgreeError):
+        agree.aligned(np.arange(9), edges, 46e-9, 2)
+    with pytest.raises(agree.AgreeError):
+        agree.first_after(edges[::-1], 46e-9)
+
+
+def test_trigger_offset_counts_reference_cycles_from_the_step():
+    references = 1.876e-9 * np.arange(60)
+    assert agree.trigger_offset(references[42] + 0.35e-9, references, 42) == 0
+    assert agree.trigger_offset(references[45] + 0.35e-9, references, 42) == 3
+    assert agree.model_step_cycle(0) == 32 and agree.model_step_cycle(3) == 29
+    with pytest.raises(agree.AgreeError):
+        agree.trigger_offset(-1e-9, references, 42)
+
+
+def test_model_started_at_a_code_makes_its_first_decision_on_edge_five():
+    analog = model_tables.analog()
+    codes, edges, run = agree.model_from(analog, (2, 10), 22, 32, 8)
+    assert codes[:4] == [(2, 10)] * 4
+    assert codes[4] != (2, 10)
+    assert edges[4] == pytest.approx(32 / 533e6)
+    assert run.cycles[31].period == pytest.approx(1 / 533e6)
+    assert run.cycles[32].period == pytest.approx(1 / 493e6)
+
+
+def test_model_lock_code_and_prediction():
+    analog = model_tables.analog()
+    code, tdc, fpc = agree.lock_code(analog, None)
+    line = analog.line_delay(*code)
+    assert abs(line - 1 / 533e6) < 2 * 4 * model_tables.FINE_STEP
+    cycles = agree.predicted(analog, code, fpc)
+    change = (1 / 493e6 - 1 / 533e6) / (4 * model_tables.FINE_STEP)
+    assert change - 1 <= cycles <= change + 3
+
+
+# ------------------------------------------------------------------------------
+# Reference with a step
+# ------------------------------------------------------------------------------
+
+def test_clock_keeps_its_edges_through_the_step():
+    periods = agree.periods(12, 5)
+    assert periods[4] == pytest.approx(1 / 533e6) and periods[5] == pytest.approx(1 / 493e6)
+    text = agree.clock_source(1.8, 8e-9, periods)
+    numbers = [float(value) for value in re.findall(r"[-+\d.e]+", " ".join(
+        line.lstrip("+") for line in text.splitlines() if line.startswith("+")))]
+    points = np.array(numbers[2:]).reshape(-1, 2)
+    ramps = np.nonzero(np.diff(points[:, 1]))[0]
+    widths = points[ramps + 1, 0] - points[ramps, 0]
+    assert np.allclose(widths, 60e-12)
+    rises = points[ramps[points[ramps + 1, 1] > points[ramps, 1]], 0]
+    assert np.allclose(np.diff(rises), periods[:-1])
+    edges = agree.edge_times(8e-9, periods)
+    assert edges[0] == pytest.approx(8e-9 + 30e-12)
+    assert np.allclose(np.diff(edges), periods[:-1])
+    assert "rsource clk_source pad 50" in text
