@@ -526,7 +526,7 @@ def two_run(where):
         print(f"# settling run, {preset} preset: " + ", ".join(
             f"{key} {result[key]}" for key in ("tdc_code", "lock_cycles", "drops", "low_coarse",
                                                "low_fine", "high_coarse", "high_fine",
-                                               "coarse_pub", "fine_pub", "mismatches")))
+                                               "coarse_pub", "fine_pub", "fpc", "mismatches")))
 
     # transistor cycles at the dither codes of both starts and two units outside them
     codes = {}
@@ -536,8 +536,9 @@ def two_run(where):
             if code not in codes.values():
                 codes[name] = code
     low, high = tworun.dither_codes(settling["low"])
-    codes["outer_low"] = tworun.offset_code(*low, -OUTER_UNITS)
-    codes["outer_high"] = tworun.offset_code(*high, OUTER_UNITS)
+    fpc = settling["low"]["fpc"]
+    codes["outer_low"] = tworun.offset_code(*low, -OUTER_UNITS, fpc)
+    codes["outer_high"] = tworun.offset_code(*high, OUTER_UNITS, fpc)
     lengths = {name: OUTER_CYCLES if name.startswith("outer") else TEN_CYCLES for name in codes}
     decks = {name: cycle_deck(where, *code, cycles=lengths[name], lean=True, quiet=CYCLE_QUIET)
              for name, code in codes.items()}

@@ -32,16 +32,17 @@ SURE = 10e-12
 # Codes
 # ------------------------------------------------------------------------------
 
-def offset_code(coarse, fine, units):
-    """The code `units` fine steps away, carried into coarse as dll_ctrl does."""
-    for value, top in ((coarse, COARSE_TOP), (fine, FINE_TOP)):
+def offset_code(coarse, fine, units, fpc=FPC):
+    """The code `units` fine steps away, carried into coarse as dll_ctrl does
+    with `fpc` fine units a coarse step."""
+    for value, top in ((coarse, COARSE_TOP), (fine, FINE_TOP), (fpc, FINE_TOP)):
         if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or not 0 <= value <= top:
-            raise MeasureError(f"code {coarse}/{fine} is outside the line")
+            raise MeasureError(f"code {coarse}/{fine} with FPC {fpc} is outside the line")
     moved = fine + units
     if moved > FINE_TOP and coarse < COARSE_TOP:
-        return coarse + 1, max(0, min(FINE_TOP, moved - FPC))
+        return coarse + 1, max(0, min(FINE_TOP, moved - fpc))
     if moved < 0 and coarse > 0:
-        return coarse - 1, max(0, min(FINE_TOP, moved + FPC))
+        return coarse - 1, max(0, min(FINE_TOP, moved + fpc))
     return coarse, max(0, min(FINE_TOP, moved))
 
 

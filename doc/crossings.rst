@@ -49,7 +49,8 @@ netlist of a schematic does not depend on the corner.
 
 ::
 
-    python3 build/f1/cross.py BENCH CORNER
+    python3 benches/outside.py BENCH CORNER build/crossings/cell/spec/cell/CORNER/header.spice \
+        build/f1/tdc_tt/spec/tdc/tt/cells.spice [build/f1/codereg_ss_hot/spec/codereg/ss_hot/cells.spice]
 
 2. Passive corners
 ==================

@@ -116,7 +116,7 @@ never runs a TDC pass takes the core without its TDC but with the TDC's two one-
 (``fit.lean_core``). At tt a simulated nanosecond of that deck costs about 7 s of one ngspice thread at the 10 ps step
 of the ``agree`` bench. A start of the whole loop (480 ns) took 83 minutes, over the 30 minutes a corner for which
 the whole loop may stand, so the ``loop`` bench takes the two-run form at every corner and the whole loop is ``make
-loop`` at tt. One ``agree`` run simulates about 370 ns and takes 45 to 50 minutes of one thread a corner, which CI
+loop`` at tt. One ``agree`` run simulates about 370 ns and takes 50 to 75 minutes of one thread a corner with its fit, which CI
 cannot give beside the other benches, so it stands in ``signoff/agree/dll.toml`` as ``make agree``.
 ``doc/loop_runtime.rst`` records the runs, their wall time and peak memory.
 

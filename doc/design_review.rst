@@ -360,7 +360,7 @@ fix in the design and the test or run that covers it.
      - The agree deck starts in lock at its own fit's lock code through the software code load (``presetn`` apart
        from ``rst_n``, CODE with CODE_LOAD written in reset), steps two control cycles after Search begins, and stops
        seven control cycles after the model's predicted settling. It holds the core without its TDC
-       (``fit.lean_core``). A run still simulates about 370 ns and takes 45 to 50 minutes of one thread, so the bench
+       (``fit.lean_core``). A run still simulates about 370 ns and takes 50 to 75 minutes of one thread with its fit, so the bench
        runs by hand (``make agree``, ``signoff/agree/dll.toml``) and its two rows stay pending.
      - ``agree`` bench at every corner (``doc/notes/agree.rst``, with wall time and peak memory);
        ``tests/test_agree.py``.
@@ -521,7 +521,7 @@ Icarus benches of the logic and Python runs of the model. The table gives each f
    * - W9
      - The agree rows are binding at every corner but do not run in CI.
      - moderate
-     - One agree run takes 45 to 50 minutes of one thread a corner and signoff starts it after the benches of the
+     - One agree run takes 50 to 75 minutes of one thread a corner with its fit and signoff starts it after the benches of the
        rows above it, so it does not fit beside the other benches in the 75 minutes of CI. It runs by hand
        (``make agree``) and its rows stay pending with their best figures.
      - ``doc/notes/agree.rst``; ``signoff/pending``.

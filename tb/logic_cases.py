@@ -659,13 +659,15 @@ async def tdc_underflow_1600(dut):
 @cocotb.test(skip=os.environ.get("LOGIC_SETTLE") is None)
 async def settle(dut):
     """The loop bench's settling run: 533 MHz from one preset until LOCK and
-    HOLD_CONTROL control cycles more, around the fitted model."""
+    HOLD_CONTROL control cycles more, around the fitted model, with FPC
+    written by the bring-up software."""
     model = analog()
     preset_high = os.environ["LOGIC_SETTLE"] == "high"
     rtl, loop = await closed(dut, model, preset_high, 1 / 533e6)
+    software = Software(loop, 533e6)
 
     def body():
-        lock_from_reset(loop, None)
+        lock_from_reset(loop, software)
 
     await bridge(body)()
     hold = loop.cycles[-8 * HOLD_CONTROL:] if loop.lock_time is not None else []
@@ -679,7 +681,7 @@ async def settle(dut):
         "lock_cycles": (loop.lock_cycles() or 0) / 8,
         "drops": drops(after),
         "low_coarse": low[0], "low_fine": low[1], "high_coarse": high[0], "high_fine": high[1],
-        "coarse_pub": rtl.coarse_pub, "fine_pub": rtl.fine_pub,
+        "coarse_pub": rtl.coarse_pub, "fine_pub": rtl.fine_pub, "fpc": rtl.fpc,
         "underflow": rtl.underflow, "overflow": rtl.overflow,
     }
     failures = [] if loop.lock_time is not None else ["no LOCK"]

@@ -26,6 +26,14 @@ def test_offset_code_carries_as_the_logic(code, units, moved):
     assert tworun.offset_code(*code, units) == moved
 
 
+def test_offset_code_carries_with_the_written_fpc():
+    assert tworun.offset_code(5, 0, -2, 17) == (4, 15)
+    assert tworun.offset_code(4, 30, 2, 17) == (5, 15)
+    assert tworun.offset_code(5, 0, -2) == (4, 20)
+    with pytest.raises(tworun.MeasureError):
+        tworun.offset_code(5, 0, -2, 32)
+
+
 @pytest.mark.parametrize("code", [(10, 0), (0, 32), (-1, 3), (2.0, 3), (True, 3)])
 def test_offset_code_outside_line_fails(code):
     with pytest.raises(tworun.MeasureError):

@@ -89,64 +89,87 @@ and motionless input.
 3. Results
 ==========
 
-The runs below were made with ``signoff sim signoff/dll.toml agree --corner CORNER --out build/r2a/runs2/...`` on
-the schematic, with ``AGREE_MAX_STEP`` setting the step. They ran from a copy of the project that held the
-committed cells (``dll_codereg`` and ``dll_tdc`` as in commit 43a9a6c) and the benches of the working tree, because
-the cells of the working tree were being changed at the same time and the walk of the fit failed on them
-(section 5.2). The bench configuration now stands in ``signoff/agree/dll.toml`` (section 4). Each run held the fit
-to one ngspice run at a time (``AGREE_FIT_PARALLEL=1``), so that three runs fitted in three threads. The figures
-are given in the table below, in fine units with the carry, counted in control cycles from the step.
+The bench runs by hand, one corner a call, with ``make agree AGREE_CORNER=CORNER`` or ``signoff sim
+signoff/agree/dll.toml agree --corner CORNER``. The runs below were made that way on the schematic of commit 438a2bc
+(the cells, the fit and the bench of that commit, with the logic before a carry restarted the count of one sign,
+which changes LOCK and LOSS but no code), from a copy of the project in a folder of its own, with
+``AGREE_FIT_PARALLEL=1`` so that each fit held one ngspice run at a time. The machine ran the benches of other work
+at the same time, at a load of 4 to 19 on 8 cores. Every corner meets both rows with no difference at all.
 
-======== ====== ========== ============ =============== ========== ================= =================
-Corner   Step   Lock code  Code at the  Change, units   Settling,  Trajectory        Settling
-                           step         (transistors)   cycles     error             error
-======== ====== ========== ============ =============== ========== ================= =================
-tt       20 ps  3/4        3/5          +10.0           10 and 11  20.0 %            10.0 %
-tt       10 ps  3/6        3/7          +8.0            10 and 10  0.0 %             0.0 %
-======== ====== ========== ============ =============== ========== ================= =================
+======== ====== ========== ============ =============== ============ ============ ============
+Corner   Step   TDC code,  Code at the  Change, units   Settling,    Trajectory   Settling
+                FPC        step         (transistors,   cycles       error        error
+                                        model)          (both)
+======== ====== ========== ============ =============== ============ ============ ============
+tt       10 ps  3, 19      3/7          +8.0, +7.5      10           0 %          0 %
+ss_hot   10 ps  1, 23      1/19         +7.0, +6.5      9            0 %          0 %
+ff_cold  10 ps  4, 19      4/16         +10.0, +9.5     12           0 %          0 %
+======== ====== ========== ============ =============== ============ ============ ============
 
-The settling column gives the transistors first and the model second. FPC was 19 in both runs at tt, and the
-step came on the reference edge that clocked the sixth control edge (offset 0).
+The code sequences are given below, one code a control cycle from two cycles before the step, in fine units
+(coarse times FPC plus fine). The model runs on for the cycles of its own margin.
 
-The code sequences of the two tt runs are given below, one code a control cycle from two cycles before the step,
-in fine units (coarse times 19 plus fine).
+======== =========== ===========================================================================
+Corner   Sequence    Codes
+======== =========== ===========================================================================
+tt       transistors 63 64 63 64 65 66 67 68 69 70 71 72 71 72 71 72 71 72 71
+tt       model       64 64 63 64 65 66 67 68 69 70 71 72 71 72 71 72 71 72 71 72 71
+ss_hot   transistors 41 42 41 42 43 44 45 46 47 48 49 48 49 48 49 48 49 48
+ss_hot   model       42 42 41 42 43 44 45 46 47 48 49 48 49 48 49 48 49 48 49 48
+ff_cold  transistors 91 92 91 92 93 94 95 96 97 98 99 100 101 102 101 102 101 102 101 102 101
+ff_cold  model       92 92 91 92 93 94 95 96 97 98 99 100 101 102 101 102 101 102 101 102 101 102 101
+======== =========== ===========================================================================
 
-======== =========== ======================================================================
+At every corner the model follows the transistors code for code from the step on. The first two codes differ by
+one unit because the model starts from the code that the transistors hold at the step and the transistor sequence
+begins one cycle earlier. The changes of the final means differ by half a unit, the last dither of the model
+falling on the other code.
+
+3.1 Step
+--------
+
+The first runs on the cells of commit 43a9a6c compared a 20 ps and a 10 ps step at tt. At 20 ps the model's first
+decision read late where the transistors read early and the model ended a unit lower, which gave a trajectory error
+of 20.0 % against 0.0 % at 10 ps, so the bench takes 10 ps. On the cells of commit 438a2bc the same tt run was repeated at 5 ps
+(``AGREE_MAX_STEP=5e-12``), with the fit on that step too. The transistors gave the same sequence code for code as
+at 10 ps, so the core run holds at 10 ps. The model fitted at 5 ps ended one unit higher and settled one control
+cycle later, as given below, which read 12.5 % and 10 % against 0 and 0 at 10 ps. Both steps meet the rows, but
+halving the step moved the figures by more than a tenth of their margin, so by the project's rule the agree
+figures are not converged at 10 ps. The move comes from the fit, where one unit of the model's lock code is within
+the step error of the line walk, and one unit or one control cycle is the resolution of both figures.
+
+======== =========== ===========================================================================
 Step     Sequence    Codes
-======== =========== ======================================================================
-20 ps    transistors 61 62 63 64 65 66 67 68 69 70 71 72 71 72 71 72 71 72 71 72
-20 ps    model       62 62 61 62 63 64 65 66 67 68 69 70 71 70 71 70 71 70 71 70 71 70
-10 ps    transistors 63 64 63 64 65 66 67 68 69 70 71 72 71 72 71 72 71 72 71
-10 ps    model       64 64 63 64 65 66 67 68 69 70 71 72 71 72 71 72 71 72 71 72 71
-======== =========== ======================================================================
+======== =========== ===========================================================================
+5 ps     transistors 63 64 63 64 65 66 67 68 69 70 71 72 71 72 71 72 71 72 71 72
+5 ps     model       64 64 63 64 65 66 67 68 69 70 71 72 73 72 73 72 73 72 73 72 73 72
+======== =========== ===========================================================================
 
-At 10 ps the model follows the transistors code for code: both dither once around 3/7, ramp one unit a control
-cycle and dither around 3/14 and 3/15 after the same ten cycles. At 20 ps the model's first decision reads late
-where the transistors read early, and the model ends a unit lower (70.5 against 71.5). The largest difference of
-the averages is two units of a ten-unit change. The 20 ps fit puts the 533 MHz lock at 3/4 and the 10 ps fit at
-3/6, while the transistors end at the same 493 MHz code at both steps, so the model's line moves by about a unit
-more than the transistors' between the two steps.
+The 5 ps run took 21.0 minutes of fit and 80.2 minutes of core thread time, 102 minutes of wall time, with a peak of
+1.50 GB.
 
 4. Cost
 =======
 
 The cost of each run is given in the table below. Thread time is the "Total analysis time" that ``rusage``
 printed for each ngspice run (the fit's runs from its own record), wall time is the bench's own count from start
-to figures, and the peak is the largest resident set of its ngspice runs. The machine ran the benches of other
-work at the same time, at a load of 6 to 8 on 8 cores.
+to figures, and the peak is the largest resident set of its ngspice runs. The machine's load inflates the thread
+times too, since the analysis time is read from the clock.
 
-======== ====== ============ =========== ============ ============ ============= =========
-Corner   Step   Core run     Time points Fit, thread  Core, thread Bench, wall   Peak
-======== ====== ============ =========== ============ ============ ============= =========
-tt       20 ps  380 ns       45,047      4.4 min      45.6 min     50.7 min      1.81 GB
-tt       10 ps  364 ns       43,192      6.9 min      43.3 min     51.0 min      1.81 GB
-======== ====== ============ =========== ============ ============ ============= =========
+======== ====== ============ ============ ============= =========
+Corner   Step   Fit, thread  Core, thread Bench, wall   Peak
+======== ====== ============ ============ ============= =========
+tt       10 ps  13.3 min     40.3 min     54.8 min      1.50 GB
+ss_hot   10 ps  12.6 min     37.0 min     50.7 min      1.50 GB
+ff_cold  10 ps  18.8 min     54.7 min     75.5 min      1.50 GB
+======== ====== ============ ============ ============= =========
 
-The core run takes about 119 time points a nanosecond at either step, 7.1 to 7.2 s of one thread a nanosecond.
-The maximum step is not what sets the points: the edges of the line, the registers and the detector keep the
-solver's own step near 8 ps on average, so halving the maximum step from 20 to 10 ps cost nothing, and the cost
-of the run is fixed by its length. About a quarter of that length (88 ns) comes before the step: the quiet start,
-two control cycles of the reset synchroniser, two of Preset and two of search in lock.
+The core run takes about 119 time points a nanosecond at a 10 or 20 ps step, because the edges of the line, the
+registers and the detector keep the solver's own step near 8 ps. About a quarter of its length (88 ns) comes before
+the step: the quiet start, two control cycles of the reset synchroniser, two of Preset and two of search in lock.
+At 45 to 55 minutes of one thread a corner the bench does not fit beside the other benches in the 75 minutes of CI,
+so it stands in ``signoff/agree/dll.toml``, outside ``make signoff``, and its two rows are listed in
+``signoff/pending`` with these figures.
 
 5. Failures met
 ===============
@@ -177,3 +200,13 @@ The first ss_hot run at 10 ps stopped at 0.1 ps with "Timestep too small" at a s
 registers. The preset state of ``benches/loop.py`` in the working tree sets the inverted slave nodes and the code
 lines of the reworked registers, while the committed registers also hold the true slave nodes, which then
 started at 0 V against their complements. The copy used for the runs sets both, and the run was repeated.
+
+5.4 Setup sweep of the fit
+--------------------------
+
+The first runs of commit 438a2bc's cells stopped in the fit. At ff_cold every setup probe of the TDC latch read 1
+at every margin, because the latch could not write a low tap at -40 C (``tdc_replica.rst``, section 5). With the
+latch mended, the runs at tt and ss_hot stopped on one probe that was still resolving when it was read (1.02 V at
+tt), which the reading took for a level that is neither low nor high. A probe between the levels was sampled at the
+latch's balance point, so ``tdc.setup_time`` now takes such probes as the setup time where they lie between the last
+miss and the first capture, and fails where they lie elsewhere.

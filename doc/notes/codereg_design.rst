@@ -192,7 +192,7 @@ The figures of section 6 were run again at half both steps, at ss_hot, where
 the 400 MHz run at the longest delay has the sampling edge on the word change.
 The full-step rows come from ``signoff sim signoff/dll.toml codereg --corner
 CORNER --out build/f1/codereg_CORNER``. The half-step rows come from
-``python3 build/f1/half.py codereg CORNER build/f1/codereg_CORNER``, which runs
+``python3 benches/halfstep.py codereg CORNER build/f1/codereg_CORNER``, which runs
 the bench's ``main()`` outside ``signoff`` on the header and netlist of that
 run folder with ``QUARTER_STEP`` and ``SWEEP_STEP`` halved, one ngspice run at a
 time. Both are on the schematic of the final block, and the table below

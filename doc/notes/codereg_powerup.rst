@@ -100,7 +100,7 @@ ss_hot     0             0              0            0               0
 =========  ============  =============  ===========  ==============  ======
 
 Every figure is a count, so the ss_hot run was made again at half the count
-step with ``python3 build/f1/half.py powerup ss_hot build/f1/powerup_ss_hot``,
+step with ``python3 benches/halfstep.py powerup ss_hot build/f1/powerup_ss_hot``,
 which runs the bench's ``main()`` outside ``signoff`` on the header and
 netlist of that run folder with ``STEP`` halved, one ngspice run at a time.
 The table below compares both runs. Every count stayed at 0.

@@ -137,7 +137,7 @@ block. An earlier tt run of the same command had read offsets of -22.7 to
 +18.6 ps and a setup of 48.3 ps, with the same codes and line delays, and was
 not kept, so the cause of the difference is not known. The ss_hot row is an
 earlier run, whose run folder gives the same figures when read again with
-the bench's present measurement code (``build/f1/reread.py``). Both passes at each frequency read the same code, no ``q`` output
+the bench's present measurement code . Both passes at each frequency read the same code, no ``q`` output
 changed after a capture edge, no code held a bubble, nothing toggled with
 ``en`` low, and the codes are those of the previous design at both corners.
 The offsets are taken against the reference line with two buffer inputs a
@@ -160,7 +160,7 @@ the codes read at 400 and 533 MHz (3 to 6), from the same runs. At ss_hot the
 offsets fall by about 6 ps a tap against the reference, as they did before.
 
 The TDC ran again at half the count step, at tt, with
-``python3 build/f1/half.py tdc tt build/f1/tdc_tt``, which runs the bench's
+``python3 benches/halfstep.py tdc tt build/f1/tdc_tt``, which runs the bench's
 ``main()`` outside ``signoff`` on the header and netlist of the tt run folder
 above with ``COUNT_STEP`` halved, one ngspice run at a time. The table below
 compares both runs. The full-step wall time is that of two decks at a time

@@ -1,0 +1,52 @@
+# ------------------------------------------------------------------------------
+# outside.py : a bench at a crossing, outside signoff
+# ------------------------------------------------------------------------------
+"""Usage: outside.py BENCH CORNER HEADER NETLIST [REGISTER_NETLIST]
+
+Runs the bench's main() at its own steps on a header that signoff wrote for
+the crossing (the cell bench's crossing run) and the netlist of a signoff run
+of the bench, one ngspice run at a time, in build/crossings/outside. For the
+update bench the code register subcircuits are taken from REGISTER_NETLIST."""
+import os
+import re
+import shutil
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+bench, corner, header_path, netlist_path = sys.argv[1:5]
+registers = sys.argv[5] if len(sys.argv) > 5 else None
+folder = ROOT / "build" / "crossings" / "outside" / f"{bench}_{corner}"
+if folder.exists():
+    shutil.rmtree(folder)
+folder.mkdir(parents=True)
+shutil.copy(header_path, folder / "header.spice")
+
+netlist = Path(netlist_path).read_text()
+if registers:
+    codereg = Path(registers).read_text()
+    found = re.search(r"(?ims)^\.subckt dll_codereg_bit\b.*?^\.ends[^\n]*\n.*?^\.subckt dll_codereg\b.*?^\.ends[^\n]*\n", codereg)
+    if not found:
+        sys.exit(f"no dll_codereg subcircuits in {registers}")
+    netlist += "\n" + found.group(0)
+(folder / "cells.spice").write_text(netlist)
+
+header = (folder / "header.spice").read_text()
+vdd = next(line.split("=")[1] for line in header.splitlines() if line.startswith(".param vdd="))
+temp = next(line.split()[1] for line in header.splitlines() if line.startswith(".temp "))
+os.environ.update(SIGNOFF_CORNER=corner, SIGNOFF_VDD=vdd.strip(), SIGNOFF_TEMP=temp,
+                  SIGNOFF_HEADER=str(folder / "header.spice"),
+                  SIGNOFF_NETLIST=str(folder / "cells.spice"), SIGNOFF_DIR=str(folder),
+                  SIGNOFF_SEED="1")
+import spice
+
+run_jobs = spice.run_jobs
+spice.run_jobs = lambda *args, **keys: run_jobs(*args, **dict(keys, limit=1))
+module = __import__(bench)
+print("# header", folder / "header.spice", flush=True)
+begin = time.time()
+os.chdir(ROOT)
+module.main()
+print(f"# wall {time.time() - begin:.0f} s")
