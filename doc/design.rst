@@ -137,12 +137,13 @@ The settling run is ``dll_logic`` under Icarus, closed around that fitted model 
 edges, the ``clk_ctrl`` edges with the fitted divider delays, the detector decision with the fitted offset and sign,
 the TDC word of the pass inside the core and the code registers, and the RTL takes every decision. The cycle model
 ``model/control.py`` runs beside it on the same inputs and every difference is printed. Each run starts from reset
-at 533 MHz, from the low and then from the high preset, runs until LOCK and then 64 control cycles more, and gives
-the TDC code that was loaded, the cycle of LOCK, any drop of LOCK, the published code, and the shortest and longest
-code of the hold, which is the dither pair.
+at 533 MHz, from the low and then from the high preset, with FPC written by the bring-up rule once the mode reads
+Search, runs until LOCK and then 64 control cycles more, and gives the TDC code that was loaded, the cycle of LOCK,
+any drop of LOCK, the published code, the FPC, and the shortest and longest code of the hold, which is the dither
+pair.
 
 Ten reference cycles of ``dll_core`` on transistors then run at each code of the dither pairs of both starts, and
-four at two fine units below and above the pair of the low start, with the code registers started at that code and
+four at two fine units below and above the pair of the low start (carried with that FPC), with the code registers started at that code and
 the code lines held by the kit buffers that the logic drives them with. These runs start from the preset voltages
 without an operating point. The reference starts after 4.5 ns of rest, and a run fails if any cell output moves in
 the last 1.5 ns of it (``doc/notes/loop_check.rst``, failure 3). Each run gives the line delay of the first edge in

@@ -6,8 +6,8 @@ Loop run time
 
 The table below gives the wall time of the loop runs made so far, on one ngspice thread a run. The whole form is
 ``make loop``. The two-run form is the ``loop`` bench of ``signoff/dll.toml``. Its ``signoff sim`` rows ran alone on the
-machine, and its CI rows shared the machine with the other benches of the ``.ci/run`` of d3cb3b2, all three corners
-starting together.
+machine, and its CI rows shared the machine with the other benches of the ``.ci/run`` named, all three corners
+starting together (section 7).
 
 ================================================  =======  ======================  =========
 Run                                               Corner   Simulated               Wall time
@@ -19,6 +19,9 @@ Two-run form, CI d3cb3b2                          tt       25.2 ns a cycle run  
 Two-run form, CI d3cb3b2                          ss_hot   25.2 ns a cycle run     24.3 min
 Two-run form, CI d3cb3b2                          ff_cold  25.2 ns a cycle run     33.0 min
 Two-run form, ``signoff sim``, cut fit            tt       23.7 ns a dither run    23.9 min
+Two-run form, CI 77cb46d                          tt       23.7 ns a dither run    38.2 min
+Two-run form, CI 77cb46d                          ss_hot   23.7 ns a dither run    33.6 min
+Two-run form, CI 77cb46d                          ff_cold  23.7 ns a dither run    33.6 min
 ================================================  =======  ======================  =========
 
 2. Rate
@@ -28,12 +31,10 @@ The whole start of the ``.ci/run`` of f577ca4 ran from 19:05 to 20:28 UTC, 10.4 
 simulated time, against 11.8 s in the diagnostic start, which shared the machine with more runs. The single-edge decks
 that measure the line delay at the final codes took 2.2 minutes more.
 
-A ``dll_core`` run holds about 2.2 GB on the kit's continuous models, so the bench runs one of them at a time at each
-corner (``notes/loop_check.rst``, failure 4). In the ``signoff sim`` run at tt the fitting runs took 3.5 minutes, the
-two first-edge runs of ``dll_core`` one after the other beside the cell, TDC, divider and detector decks, the settling
-runs under Icarus a few seconds, and the four ten-cycle runs of ``dll_core`` about 3 minutes each, one after the other.
-A ten-cycle run simulates 6 ns of rest and 10.25 reference periods, 25.2 ns in all. The main part of that ``.ci/run``
-took 1,980 s.
+A ``dll_core`` run held about 2.2 GB on the kit's continuous models when that run was made, so the bench then ran one
+of them at a time at each corner (``notes/loop_check.rst``, failure 4). With the code registers and the TDC cut, a
+ten-cycle run now peaks at 1.5 GB, and every deck over 1 GB takes its share of the machine-wide memory pool
+(``benches/memory.py``), so the bench runs two at a time. The runs of the present bench are in sections 6 and 7.
 
 3. Corner plan
 --------------
@@ -200,3 +201,47 @@ Thread-minutes         37.6
 Wall time (min)        23.9
 Peak memory (GB)       1.5
 =====================  ==========  ==========  ==========
+
+7. The whole CI run
+-------------------
+
+The whole ``.ci/run`` ran on a clean clone of commit 77cb46d in ``/tmp``, with HOME empty and nothing beside the
+clone, from 18:11:45 to 19:17:21 UTC on the 8 cores of this machine, with no other simulation running. It took
+3,936 s (65.6 minutes): the installs, the co-simulation build, the walking-ones deck and the pytest suite about 3.5
+minutes, the benches of ``signoff run`` 2,810 s and the planted faults 957 s. It ended SIGNOFF OPEN, with every
+failure on the pending list. The machine's used memory, sampled every 20 s, peaked at 12.6 GB.
+
+The benches run in the order of the rows that name them, eight at a time (``signoff run -j 8``), and each bench runs
+its corners as separate runs, two or three ngspice runs each. The table below gives, for each bench, the minute at
+which its first run started and its last ended, counted from the start of ``signoff run``, the wall time of its
+longest run and the peak memory of its largest ngspice run where the bench prints it.
+
+=========  ====  =====  =====  ==============  =========  =========
+Bench      Runs  Start  End    Longest (min)   Corner     Peak (GB)
+=========  ====  =====  =====  ==============  =========  =========
+cell       3     0.0    9.2    9.2             ss_hot
+phases     30    0.0    13.8   2.3             tt
+loop       3     0.0    38.2   38.2            tt         1.50
+line       3     12.9   29.4   16.0            ff_cold
+jitter     3     13.8   31.6   12.7            ff_cold
+model      3     20.3   40.3   17.6            tt         1.50
+logic      1     29.4   29.8   0.4             tt
+tdc        3     29.8   37.3   4.6             tt
+rx         3     33.6   36.5   1.5             tt
+update     3     35.5   40.2   3.7             ff_cold
+bbpd       3     37.3   39.7   1.5             ss_hot
+div8       3     38.6   41.3   2.2             tt
+codereg    3     39.4   44.9   5.2             ss_hot
+powerup    3     40.2   46.8   6.1             ff_cold
+=========  ====  =====  =====  ==============  =========  =========
+
+The four planted faults run together after the benches. The logic fault took 21 s, the cell fault 7.0 minutes
+(the ``cell`` bench at three corners), and the detector fault 15.9 minutes, because the ``model`` bench it reruns
+took 7.6 to 7.9 minutes a corner and its third corner started only when one of the first two had ended.
+
+The ``.ci/run`` before it, on commit 438a2bc, took 4,642 s (77.4 minutes): 3,336 s of benches and 1,144 s of faults.
+It shared the machine with four runs of the ``agree`` bench for its first 10 to 25 minutes and one for 54 minutes,
+and with the crossing runs of ``doc/crossings.rst`` for its first 5 minutes. The loop bench then took 40.9 to 45.8
+minutes a corner. The model bench's fit and the loop bench's two dither runs are the longest runs of the whole, and
+the fit's TDC pass in the core (6 minutes alone) and its cell deck (4 minutes), which waits for the TDC codes, set
+the model bench's time.

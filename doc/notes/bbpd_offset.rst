@@ -62,19 +62,23 @@ dt is measured at the pins. The offset is the dt where the decision flips,
 and a wrong decision is one against the sign of dt for abs(dt) of 10 ps or
 more. The deck holds 99 reference cycles at the edge step of
 ``benches/spice.py`` (2.5 ps). The table below gives the schematic results
-of ``signoff sim signoff/dll.toml bbpd --corner tt,ss_hot,ff_cold -j 2``,
-with the ngspice analysis time and the wall time that the bench prints for
-its one run.
+of the ``bbpd`` bench in the ``.ci/run`` of commit 438a2bc (``signoff run
+signoff/dll.toml -j 8``), with the ngspice analysis time and the wall time
+that the bench prints for its one run. The offsets are those of the earlier
+runs with ``signoff sim signoff/dll.toml bbpd --corner tt,ss_hot,ff_cold -j 2``
+to the hundredth of a picosecond. The times are longer because the CI run
+shared the machine with up to seven other jobs.
 
 =========== ============ ===================== ================= ============== =========
 Corner      Offset, ps   Up and down sweep, ps Wrong decisions   Thread-minutes Wall, min
 =========== ============ ===================== ================= ============== =========
-tt          -2.09        -0.58 and -3.64       0                 1.10           1.15
-ss_hot      -1.59        +0.42 and -3.63       0                 0.82           0.85
-ff_cold     -4.13        -2.60 and -5.64       0                 0.88           0.91
+tt          -2.09        -0.58 and -3.64       0                 1.71           1.77
+ss_hot      -1.59        +0.42 and -3.63       0                 1.64           1.69
+ff_cold     -4.13        -2.60 and -5.64       0                 1.71           1.77
 =========== ============ ===================== ================= ============== =========
 
-The largest ngspice process held 0.22 GB (peak resident size). At ss_hot
+The CI run folders do not record memory. In the earlier runs the largest
+ngspice process held 0.22 GB (peak resident size). At ss_hot
 the offset reads 0.5 ps more negative than the -1.1 ps of the first runs,
 which used a 2 ps step on the plain trap settings. The bench runs at the
 project's edge step, so no half-step run is needed, and

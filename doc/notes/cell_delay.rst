@@ -77,24 +77,27 @@ c + 1, and at code 9 against the step from 8 to 9. Each run also writes
 3. Results
 ==========
 
-The table below gives the schematic results of ``signoff sim signoff/dll.toml
-cell --corner CORNER`` at the long step of ``benches/spice.py`` (5 ps), with
-the ngspice analysis time of both decks and the wall time that the bench
-prints. The specification limits are at most 430 ps, at least 690 ps, at
-most 12 ps and at least 1.2 coarse steps.
+The table below gives the schematic results of the ``cell`` bench in the
+``.ci/run`` of commit 438a2bc (``signoff run signoff/dll.toml -j 8``, at the
+long step of ``benches/spice.py``, 5 ps), with the ngspice analysis time of
+both decks and the wall time that the bench prints. That run shared the
+machine with up to seven other jobs, so its wall times are longer than those of a
+bench run alone. The specification limits are at most 430 ps, at least
+690 ps, at most 12 ps and at least 1.2 coarse steps.
 
 ======= =========== =========== ========== ============ ============== =========== ============== =========
 Corner  Minimum, ps Maximum, ps Fine step, Range,       Coarse step,   Fine units  Thread-minutes Wall, min
                                 ps         coarse steps ps             a step
 ======= =========== =========== ========== ============ ============== =========== ============== =========
-tt      190.8       1048.0      5.78       1.53         75.5 to 86.4   18.8        9.20           4.75
-ss_hot  256.8       1401.1      7.40       1.41         106.1 to 115.9 20.2        10.58          5.47
-ff_cold 151.9       808.0       4.72       1.53         56.5 to 67.2   17.6        7.30           3.75
+tt      190.8       1048.0      5.78       1.53         75.5 to 86.4   18.8        18.33          9.28
+ss_hot  256.8       1401.1      7.40       1.41         106.1 to 115.9 20.2        21.30          10.81
+ff_cold 151.9       808.0       4.72       1.53         56.5 to 67.2   17.6        16.13          8.22
 ======= =========== =========== ========== ============ ============== =========== ============== =========
 
 The coarse step alternates between its two values from one code to the next
 (section 5). The fine units a step are the mean coarse step over the mean fine
-unit. Each deck held 0.41 GB (peak resident size) on its ``.save`` list. The
+unit. The run folders do not record memory. A run of the bench alone
+measured 0.41 GB peak resident size a deck on its ``.save`` list. The
 bench keeps its step, so no half-step run is needed: the study of
 ``doc/notes/solver_study.rst`` (section 4) moved every figure by less than a
 hundredth of its margin between 5 ps and 2.5 ps at ss_hot. The single deck of

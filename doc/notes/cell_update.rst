@@ -48,8 +48,11 @@ Figure                 Meaning
 2. Results
 ==========
 
-The table below gives the schematic results of ``signoff sim signoff/dll.toml
-update --corner CORNER`` on the bench of section 1, one corner at a time.
+The table below gives the schematic results of the ``update`` bench of
+section 1 in the ``.ci/run`` of commit 438a2bc (``signoff run
+signoff/dll.toml -j 8``). They are the figures of the earlier runs with
+``signoff sim signoff/dll.toml update --corner CORNER``, one corner at a
+time, to the tenth of a picosecond.
 
 =========== ====== ============== ================= ============== ================= ==================
 Corner      Idle,  Idle runts     Idle outside, ps  Busy runts     Busy outside, ps  Setup needed, ps
@@ -66,15 +69,17 @@ previous bench (three cells, 2.5 ps step, and the change taken at its first
 line), whose figures were 0, 3.2 and 0 ps idle and 110, 161 and 72 ps busy at
 tt, ss_hot and ff_cold.
 
-The cost of each run is given in the table below, with the bench's own
-count of ngspice analysis time and its peak memory.
+The cost of each run in the same ``.ci/run`` is given in the table below,
+with the bench's own count of ngspice analysis time and its peak memory. That
+run shared the machine with up to seven other jobs, so its times are 1.5 to 1.7
+times those of the earlier runs (5.37 to 5.51 thread-minutes).
 
 =========== ============== =========== ========
 Corner      Thread-minutes Wall (min)  Peak (GB)
 =========== ============== =========== ========
-tt          5.51           2.87        0.41
-ss_hot      5.47           2.86        0.41
-ff_cold     5.37           2.81        0.41
+tt          8.52           4.38        0.41
+ss_hot      8.65           4.43        0.41
+ff_cold     9.35           4.84        0.41
 =========== ============== =========== ========
 
 The previous bench ran 24 minutes of one thread at ss_hot.

@@ -166,7 +166,9 @@ The figures at half those steps are in section 7.
 
 The table below gives the rows of ``signoff sim signoff/dll.toml codereg
 --corner CORNER`` on the schematic of the final block, one corner at a time.
-Every run of every corner made no error, and both groups settled within the
+The ``codereg`` bench in the ``.ci/run`` of commit 438a2bc (``signoff run
+signoff/dll.toml -j 8``) gave the same figures to the tenth of a picosecond
+and the same run counts at every corner. Every run of every corner made no error, and both groups settled within the
 469 ps idle quarter at 533 MHz.
 
 =========  ============  ===============  ===============  ======  ====

@@ -84,23 +84,31 @@ Figure              Meaning
 3. Results
 ----------
 
-The ss_hot row below comes from ``signoff sim signoff/dll.toml powerup
---corner ss_hot --out build/f1/powerup_ss_hot`` on the schematic of the final
-block. The tt row was taken with the register before the last change of
-failures 9 and 10 in ``codereg_failures.rst``. It combines the ``dll_core``
-run of a ``signoff sim`` at tt, read by the bench's own check after its other
-run was stopped, with the word deck run alone from a script outside the
-repository. The final block has not been run at tt or ff_cold.
+The table below gives the figures of the ``powerup`` bench in the ``.ci/run``
+of commit 438a2bc (``signoff run signoff/dll.toml -j 8``) on the schematic
+of the final block, with the ngspice analysis time and peak memory that the
+bench prints. That run shared the machine with up to seven other jobs. The tt row
+replaces an earlier one taken with the register before the last change of
+failures 9 and 10 in ``codereg_failures.rst``, and the ff_cold row is the
+first run of the final block at that corner.
 
-=========  ============  =============  ===========  ==============  ======
-Corner     stopped_taps  wrong_latches  wrong_lines  blocking_words  errors
-=========  ============  =============  ===========  ==============  ======
-tt         0             0              0            0               0
-ss_hot     0             0              0            0               0
-=========  ============  =============  ===========  ==============  ======
+=========  ============  =============  ===========  ==============  ======  ========  ======  ======
+Corner     stopped_taps  wrong_latches  wrong_lines  blocking_words  errors  Thread-   Wall    Peak
+                                                                             minutes   (min)   (GB)
+=========  ============  =============  ===========  ==============  ======  ========  ======  ======
+tt         0             0              0            0               0       5.20      3.77    1.50
+ss_hot     0             0              0            0               0       4.70      3.35    1.50
+ff_cold    0             0              0            0               0       11.24     7.06    1.50
+=========  ============  =============  ===========  ==============  ======  ========  ======  ======
 
-Every figure is a count, so the ss_hot run was made again at half the count
-step with ``python3 benches/halfstep.py powerup ss_hot build/f1/powerup_ss_hot``,
+The word deck takes most of the extra time at ff_cold, 421 s of analysis
+against 99 to 109 s at the other corners (``words/words.log`` of each run
+folder).
+
+Every figure is a count, so an earlier ss_hot run of the final block
+(``signoff sim signoff/dll.toml powerup --corner ss_hot --out
+build/f1/powerup_ss_hot``) was made again at half the count step with
+``python3 benches/halfstep.py powerup ss_hot build/f1/powerup_ss_hot``,
 which runs the bench's ``main()`` outside ``signoff`` on the header and
 netlist of that run folder with ``STEP`` halved, one ngspice run at a time.
 The table below compares both runs. Every count stayed at 0.

@@ -47,22 +47,27 @@ It releases reset once with ``clk`` low (at 3.25 clock periods) and once with
 release is followed by five ``clk_ctrl`` periods, 96 clock periods in all.
 ``div8.ratio`` is the one of the two frequencies further from 8, and
 ``div8.errors`` is their sum. The table below gives the schematic results of
-``signoff sim signoff/dll.toml div8 --corner CORNER`` at the edge step of
-``benches/spice.py`` (2.5 ps), with the ngspice analysis time of both decks
-and the wall time that the bench prints.
+the ``div8`` bench in the ``.ci/run`` of commit 438a2bc (``signoff run
+signoff/dll.toml -j 8``) at the edge step of ``benches/spice.py`` (2.5 ps),
+with the ngspice analysis time of both decks and the wall time that the bench
+prints. The delays are those of the earlier runs with ``signoff sim
+signoff/dll.toml div8 --corner CORNER`` to the tenth of a picosecond. The
+times are longer because the CI run shared the machine with up to seven other
+jobs.
 
 =========== ============ ============ ================= ================= ============== =========
 Corner      div8.ratio   div8.errors  Rise delay (533)  Fall delay (533)  Thread-minutes Wall, min
 =========== ============ ============ ================= ================= ============== =========
-tt          8.000        0            326.6 ps          370.9 ps          2.32           1.44
-ss_hot      8.000        0            424.6 ps          494.2 ps          2.04           1.16
-ff_cold     8.000        0            265.9 ps          294.4 ps          2.38           1.38
+tt          8.000        0            326.6 ps          370.9 ps          4.54           2.58
+ss_hot      8.000        0            424.6 ps          494.2 ps          4.83           2.73
+ff_cold     8.000        0            265.9 ps          294.4 ps          4.77           2.67
 =========== ============ ============ ================= ================= ============== =========
 
 The delays run from a ``clk`` rising edge to the ``clk_ctrl`` edge that it
 causes (``div8.rise_delay_533_ps``, ``div8.fall_delay_533_ps``), and are the
-same at 400 MHz to within 0.2 ps. The largest deck held 0.28 GB at tt and
-0.49 GB over the three corners (peak resident size). The earlier plan of 190
+same at 400 MHz to within 0.2 ps. The CI run folders do not record memory.
+In the earlier runs the largest deck held 0.28 GB at tt and 0.49 GB over the
+three corners (peak resident size). The earlier plan of 190
 clock periods a deck gave the same figures at tt in 4.02 thread-minutes. The
 bench runs at the project's edge step, so no half-step run is needed.
 

@@ -57,22 +57,26 @@ Figure               Rule
 3. Results
 ==========
 
-The table below gives the estimates of ``signoff sim signoff/dll.toml jitter
---corner tt,ss_hot,ff_cold -j 1`` (schematic), with the ngspice analysis time
-and the wall time that the bench prints. The ff_cold row comes from ``signoff
-sim signoff/dll.toml jitter --corner ff_cold`` after the change of its cell
-deck scale given below. Every figure is an estimate from ``.noise`` and kick sensitivities,
+The table below gives the estimates of the ``jitter`` bench in the
+``.ci/run`` of commit 438a2bc (``signoff run signoff/dll.toml -j 8``,
+schematic), with the ngspice analysis time and the wall time that the bench
+prints. The estimates are those of the earlier runs with ``signoff sim
+signoff/dll.toml jitter --corner CORNER`` to the tenth of a femtosecond. The
+times are longer because the CI run shared the machine with up to seven other jobs,
+and at every corner they exceed the 5 thread-minutes that the earlier runs
+kept within. Every figure is an estimate from ``.noise`` and kick sensitivities,
 not a measured jitter.
 
 =========== ====== ===== ================= ================ ================== ============== =========
 Corner      Code   Nodes ``clk90_rj``      ``cell_rj``      ``buffer_rj``      Thread-minutes Wall, min
 =========== ====== ===== ================= ================ ================== ============== =========
-tt          3/9    12    217.0 fs          200.8 fs         58.1 fs            3.21           3.62
-ss_hot      1/22   8     260.6 fs          232.1 fs         83.7 fs            2.85           3.13
-ff_cold     5/3    16    262.5 fs          252.5 fs         50.7 fs            4.06           4.57
+tt          3/9    12    217.0 fs          200.8 fs         58.1 fs            7.74           8.41
+ss_hot      1/22   8     260.6 fs          232.1 fs         83.7 fs            6.16           6.67
+ff_cold     5/3    16    262.5 fs          252.5 fs         50.7 fs            10.64          11.31
 =========== ====== ===== ================= ================ ================== ============== =========
 
-The largest deck held 0.43 GB (peak resident size). The largest part comes
+The CI run folders do not record memory. In the earlier runs the largest
+deck held 0.43 GB (peak resident size). The largest part comes
 from the coarse line output (``cell_mid``), which carries 21 fine capacitor
 units and swings slowest. ss_hot runs fewer nodes because its lock code has
 one coarse stage, and ff_cold more because it has five.

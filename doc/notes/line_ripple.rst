@@ -80,9 +80,13 @@ lock code.
 4. Results
 ==========
 
-The table below gives the schematic figures of ``signoff sim signoff/dll.toml
-line --corner tt,ss_hot,ff_cold -j 1``, with the ngspice analysis time of the
-bench's five runs and the wall time that it prints. The specification holds
+The table below gives the schematic figures of the ``line`` bench in the
+``.ci/run`` of commit 438a2bc (``signoff run signoff/dll.toml -j 8``), with
+the ngspice analysis time of the bench's five runs and the wall time that it
+prints. The codes and figures are those of the earlier runs with ``signoff sim
+signoff/dll.toml line --corner tt,ss_hot,ff_cold -j 1`` to the hundredth of a
+picosecond. The CI run shared the machine with up to seven other jobs, which
+about doubled the times. The specification holds
 ``clk90_djpp_ps`` to at most 90 ps at every corner, and ``dcd_pct`` to under
 3 % as a stretch row. The budget of the ripple row is 67 ps at ss_hot and
 400 MHz.
@@ -91,16 +95,16 @@ bench's five runs and the wall time that it prints. The specification holds
 Corner  Code, 400 MHz Code, 533 MHz Peak to peak Peak to peak DCD    Thread-minutes Wall, min
                                     400 MHz      533 MHz
 ======= ============= ============= ============ ============ ====== ============== =========
-tt      5/5           3/6           53.72 ps     41.67 ps     0.39 % 12.32          7.11
-ss_hot  3/6           1/19          57.21 ps     48.03 ps     0.60 % 12.14          7.22
-ff_cold 7/9           5/1           48.86 ps     34.88 ps     0.51 % 12.54          7.36
+tt      5/5           3/6           53.72 ps     41.67 ps     0.39 % 23.74          13.21
+ss_hot  3/6           1/19          57.21 ps     48.03 ps     0.60 % 22.38          12.71
+ff_cold 7/9           5/1           48.86 ps     34.88 ps     0.51 % 26.01          14.93
 ======= ============= ============= ============ ============ ====== ============== =========
 
 Both rows are met at every corner. ss_hot keeps 33 ps of margin and lies
-10 ps under its budget of 67 ps. A line deck held 0.90 GB (peak resident
-size), and two run at a time. The runs shared the machine with seven to nine
-other ngspice runs. The register clock loads were those of the code
-registers as they stood at the time (56.8 fF on ``clk180_reg`` and 14.1 fF on
+10 ps under its budget of 67 ps. The CI run folders do not record memory.
+In the earlier runs a line deck held 0.90 GB (peak resident size), and two
+ran at a time. The decks of the CI run load the register clocks with the
+code registers of commit 438a2bc (56.8 fF on ``clk180_reg`` and 14.1 fF on
 ``clk270_reg``, against 51.5 fF and 12.3 fF in commit 43a9a6c).
 
 At every corner 400 MHz gives the larger figure, because the ripple moves the

@@ -130,3 +130,14 @@ whole setup sweep (190 s of it, since the narrow sweep came after this run). It 
 ``clk90_error_ps`` 2.61 ps against 2.64 ps. The analog power fell from 2.875 mW to 2.857 mW and the logic power from
 0.785 mW to 0.721 mW, with the code registers' device cut and the logic's changes made between the two runs. The runs
 of every corner are listed in ``doc/loop_runtime.rst``.
+
+9. Outer run above the pair at ff_cold
+--------------------------------------
+
+In the ``.ci/run`` of commit 438a2bc the settling run at ff_cold held 5/0 and 5/1, at the bottom of coarse 5, and
+the low outer run took 4/20, two units below 5/0 carried with the reset value of FPC (22). The line there is about
+two fine units longer than at 5/1, because the coarse step at ff_cold is about 17.6 fine units, so the run meant to
+read early read late (+58 ps). ``locked`` still held, since the run at 5/0 gave judged early decisions, but the
+outer run did not test what it stands for. The settling run did not write FPC at all, unlike the bring-up software.
+It now writes FPC by the rule once the mode reads Search (17 at ff_cold, 19 at tt, 23 at ss_hot), prints it, and
+the outer codes carry with it (``tworun.offset_code``), so the low outer code at ff_cold is 4/15.

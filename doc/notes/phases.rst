@@ -46,9 +46,12 @@ longer printed.
 3. Results
 ==========
 
-The bench ran in ``signoff sim signoff/dll.toml phases --corner tt -j 2``
-(schematic, 533 MHz, samples of seeds 1 to 30), and signoff judged all four
-rows met. The table below gives its figures over the 30 samples. signoff
+The bench ran in the ``.ci/run`` of commit 438a2bc (``signoff run
+signoff/dll.toml -j 8``, schematic, tt, 533 MHz, samples of seeds 1 to 30),
+and signoff judged all four rows met. The table below gives its figures over
+the 30 samples, which are those of the earlier run with ``signoff sim
+signoff/dll.toml phases --corner tt -j 2`` to the hundredth of a
+picosecond. signoff
 holds the mean less and plus three sigma to plus and minus 30 ps.
 
 =================== ========= ================== ==========================
@@ -76,11 +79,14 @@ of the first run (``doc/notes/line_ripple.rst``, section 5): +2.85, -0.47,
 =======
 
 A sample runs one sweep deck of four reference cycles (one warm-up cycle and
-three codes) at the line bench's 5 ps step. No sample moved its sweep. Its
-ngspice analysis time was 0.88 to 1.31 thread-minutes and its wall time at
-most 1.42 minutes, 33.2 thread-minutes for the 30 samples against a budget of
-40, and the run took 18.6 minutes of wall time with two samples at a time on
-a machine shared with seven to nine other ngspice runs. A sweep deck holds
-0.90 GB (peak resident size) under mismatch. The first form of the bench ran
+three codes) at the line bench's 5 ps step. No sample moved its sweep, so
+each ran one ngspice run. In the ``.ci/run`` of commit 438a2bc, which shared
+the machine with up to seven other jobs, the ngspice analysis time of a sample was
+1.15 to 2.45 thread-minutes and its wall time at most 2.65 minutes. The 30
+samples took 45.1 thread-minutes, over the budget of 40 that the earlier run
+kept within at 33.2 thread-minutes (0.88 to 1.31 a sample). The samples ran
+from 16:53 to 17:10 UTC, about 16 minutes of wall time. The CI run folders do
+not record memory. In the earlier run a sweep deck held 0.90 GB (peak
+resident size) under mismatch. The first form of the bench ran
 a cell deck and a sweep of five codes held for two cycles each, about 5
 thread-minutes a sample.

@@ -71,20 +71,25 @@ detector is driven from the CLK0 buffer output so that its input pair
 switches. Skews are taken at mid-supply on rising edges, which the detector
 and the CLK90 error use. Falling-edge skews are printed as well
 (``skew_line_out_fall_ps``, ``skew_pd_line_fall_ps``) and stay within 0.3 ps
-at every corner. The table below gives the schematic results of ``signoff sim
-signoff/dll.toml rx --corner tt,ss_hot,ff_cold -j 2``, with the ngspice
-analysis time and the wall time that the bench prints for its one run.
+at every corner. The table below gives the schematic results of the ``rx``
+bench in the ``.ci/run`` of commit 438a2bc (``signoff run signoff/dll.toml
+-j 8``), with the ngspice analysis time and the wall time that the bench
+prints for its one run. The skews are those of the earlier runs with
+``signoff sim signoff/dll.toml rx --corner tt,ss_hot,ff_cold -j 2`` to the
+hundredth of a picosecond. The times are longer because the CI run shared the
+machine with up to seven other jobs.
 
 =========== ================== ================== =============== ============== ==========
 Corner      Line minus out, ps Pd minus line, ps  Pad to line, ps Thread-minutes Wall, min
 =========== ================== ================== =============== ============== ==========
-tt          -0.05              -0.10              89.1            1.08           1.10
-ss_hot      +0.01              -0.44              108.3           1.12           1.15
-ff_cold     -0.11              +0.34              74.0            1.04           1.08
+tt          -0.05              -0.10              89.1            1.70           1.75
+ss_hot      +0.01              -0.44              108.3           1.68           1.74
+ff_cold     -0.11              +0.34              74.0            1.85           1.90
 =========== ================== ================== =============== ============== ==========
 
-The largest ngspice process of the three corners held 0.36 GB (peak resident
-size). The bench is within its budget of 5 thread-minutes and 20 minutes of
+The CI run folders do not record memory. In the earlier runs the largest
+ngspice process of the three corners held 0.36 GB (peak resident size). The
+bench is within its budget of 5 thread-minutes and 20 minutes of
 wall time a corner, and its step is the project's edge step, so no half-step
 run is needed. ``doc/notes/solver_study.rst``, section 6, holds the runs at
 2 ps and 1 ps.

@@ -109,18 +109,19 @@ edges on alternate codes. The segments to odd taps therefore carry three
 dummies and those to even taps four.
 
 The two ``dll_nand2`` gates ahead of the strobe inverter set the centre. The
-previous design was 20 to 56 ps faster than the line in ``dll_core``
-(``tdc_replica_offset.rst``). Its replica carried one buffer input a cell
+previous design was 20 to 56 ps faster than the line in ``dll_core`` in the
+earlier ``model`` runs. Its replica carried one buffer input a cell
 where the line carries two, and its sampling flops had a different sample
 path. With the second buffer input and the latches but no delay gates, the
 tap boundaries at tt moved by 112 ps against the previous design, and the
 replica became some 80 ps slower than the line in ``dll_core``. With the two
-gates they moved by 32 to 38 ps (section 4), which puts the offsets against
-the line in ``dll_core`` that ``tdc_replica_offset.rst`` gives for the
-previous design, -30.6 and -41.6 ps around the locked code at tt and 533 MHz,
-at about +3 and -10 ps. That estimate assumes the line in ``dll_core``
-unchanged, which holds for ``dll_line``, and has not been measured in
-``dll_core``.
+gates they moved by 32 to 38 ps (section 4), which was expected to put the
+offsets of the previous design around the locked code at tt and 533 MHz
+(-30.6 and -41.6 ps) at about +3 and -10 ps. Measured in ``dll_core`` in the
+``.ci/run`` of commit 438a2bc, they are +18.1 and +9.1 ps in the fit of the
+``model`` bench and +11.3 and +2.3 ps in that of the ``loop`` bench
+(``tdc_replica_offset.rst``), so the replica came out 8 to 19 ps slower than
+the estimate.
 
 4. Results
 ==========
@@ -130,26 +131,32 @@ each, the reference line at every code in four decks, and the latch setup
 probes, each deck in its own folder and two at a time. The decks take the
 count step of ``benches/spice.py`` (20 ps).
 
-The table below gives the figures of ``signoff sim signoff/dll.toml tdc
---corner CORNER`` on the schematic, one corner at a time, with the cost of
-each run. The tt row is the run of ``--out build/f1/tdc_tt`` on the final
-block. An earlier tt run of the same command had read offsets of -22.7 to
-+18.6 ps and a setup of 48.3 ps, with the same codes and line delays, and was
-not kept, so the cause of the difference is not known. The ss_hot row is an
-earlier run, whose run folder gives the same figures when read again with
-the bench's present measurement code . Both passes at each frequency read the same code, no ``q`` output
-changed after a capture edge, no code held a bubble, nothing toggled with
-``en`` low, and the codes are those of the previous design at both corners.
-The offsets are taken against the reference line with two buffer inputs a
-cell, over taps 0 to 9 of all four passes.
+The table below gives the figures of the ``tdc`` bench in the ``.ci/run`` of
+commit 438a2bc (``signoff run signoff/dll.toml -j 8``) on the schematic, with
+the cost of each run. That run shared the machine with up to seven other jobs. The
+tt row is the same, to the hundredth of a picosecond, as the earlier run of
+``signoff sim signoff/dll.toml tdc --corner tt --out build/f1/tdc_tt`` on the
+final block, and only its cost differs (4.62 thread-minutes and 2.86 minutes
+of wall time in that run). An earlier tt run of the same command had read
+offsets of -22.7 to +18.6 ps and a setup of 48.3 ps, with the same codes and
+line delays, and was not kept, so the cause of the difference is not known.
+The ss_hot row replaces one from a run before the latch change of section 5,
+which read offsets of -27.1 to +27.1 ps and a setup of 74.8 ps with the same
+codes and line delays. The ff_cold row is the first run of the final block at
+that corner. Both passes at each frequency read the same code, no ``q``
+output changed after a capture edge, no code held a bubble and nothing
+toggled with ``en`` low. The codes at tt and ss_hot are those of the previous
+design. The offsets are taken against the reference line with two buffer
+inputs a cell, over taps 0 to 9 of all four passes.
 
 ========= ======== ======== ============== ======== ========= ========= ========= ====== ========
 Corner    Code,    Code,    Offset range   Setup    Line at   Line at   Thread-   Wall   Peak
           400 MHz  533 MHz  (ps)           (ps)     code 0    code 9    minutes   (min)  (GB)
                                                     (ps)      (ps)
 ========= ======== ======== ============== ======== ========= ========= ========= ====== ========
-tt        5        3        -13.2 to +13.4 54.3     812.4     3767.4    4.62      2.86   1.31
-ss_hot    3        1        -27.1 to +27.1 74.8     1047.8    5067.0    4.19      2.64   1.31
+tt        5        3        -13.2 to +13.4 54.3     812.4     3767.4    8.33      5.20   1.31
+ss_hot    3        1        -5.5 to +24.6  89.1     1047.8    5067.0    7.00      5.94   1.31
+ff_cold   7        4        -6.1 to +16.3  40.3     650.4     2933.4    7.14      5.35   1.31
 ========= ======== ======== ============== ======== ========= ========= ========= ====== ========
 
 The previous bench held the reference line in one deck of 4.1 GB and took 4.7
@@ -157,7 +164,15 @@ thread-minutes at tt (the bench of commit 43a9a6c on the previous block, run
 outside ``signoff`` on the same models, ``build/r2c/devtdc.py``). The tap
 boundaries at tt moved by +32 to +38 ps against that block at the taps around
 the codes read at 400 and 533 MHz (3 to 6), from the same runs. At ss_hot the
-offsets fall by about 6 ps a tap against the reference, as they did before.
+offsets fall along the line against the reference, from +23.8 ps at tap 0 to
++0.4 ps at tap 9 (mean of the four passes), about 2.6 ps a tap against about
+6 ps a tap before the latch change. At tt and ff_cold they alternate from
+one tap to the next (+3.0, +9.7, 0.0, +6.8 ps at taps 0 to 3 at tt, and
++1.9, +14.0, +0.9, +11.9 ps at ff_cold). These tap figures were read again
+from the run folders of the ``.ci/run`` with the bench's own measurement
+functions (``read_line``, ``read_setup``, ``read_passes`` and
+``boundary_period`` of ``benches/tdc.py``), which give the printed range
+exactly.
 
 The TDC ran again at half the count step, at tt, with
 ``python3 benches/halfstep.py tdc tt build/f1/tdc_tt``, which runs the bench's
