@@ -110,8 +110,10 @@ a standby exit, and through a slow drift across the carries below and above each
 | ss_hot  | 3, 3/6 and 3/7, 22      | 1, 1/18 and 1/19, 23    | 112.7 / 136.7                | 1.00               |
 | ff_cold | 7, 7/8 and 7/9, 17      | 5, 5/0 and 5/1, 17      | 136.6 / 120.6                | 1.97               |
 
-The plots below come from `benches/plot_tuning.py` (cell delay against code at the three corners, from the cell bench)
-and `benches/plot_model_lock.py` (the model fitted at tt locking at 533 MHz from both presets).
+The plots below come from `benches/plot_tuning.py` (cell delay against code at the three corners, from the cell
+decks of the model bench's fits in the `.ci/run` of 77cb46d, schematic)
+and `benches/plot_model_lock.py` (the model fitted at tt by `make main` on commit ada8c37, locking at 533 MHz from
+both presets).
 
 ![Cell delay against code](doc/tuning_curves.png)
 
@@ -141,8 +143,8 @@ the present code registers, TDC and logic. The plot below comes from that run's 
 ## 3. Quick start
 
 Two commands set up a fresh machine and run the work. The first runs the main job, the loop check at the typical corner
-in its two-run form (about 25 minutes on an idle machine), and draws the model's lock transient at that corner into
-`doc/model_lock.png`. The second builds everything from source and runs the tests and the sign-off (66 minutes
+in its two-run form (24.9 minutes alone on this machine for commit ada8c37, with the figures of section 2.1), and draws
+the lock transient of the model fitted at that corner into `doc/model_lock.png`. The second builds everything from source and runs the tests and the sign-off (66 minutes
 on 8 cores for commit 77cb46d, `doc/loop_runtime.rst`, section 7).
 
 ```
