@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------------------
 import json
 import os
-import resource
 import sys
 import time
 from pathlib import Path
@@ -473,7 +472,7 @@ def main():
         "core_thread_s": meter.seconds,
         "fit_thread_s": notes.get("thread_seconds", float("nan")),
         "bench_wall_s": time.monotonic() - began,
-        "peak_memory_gb": resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1e6,
+        "peak_memory_gb": cost.peak_memory_gb(),
     })
 
 

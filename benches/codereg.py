@@ -1,7 +1,6 @@
 # ------------------------------------------------------------------------------
 # codereg.py : code register settling and capture bench
 # ------------------------------------------------------------------------------
-import resource
 
 import numpy as np
 
@@ -250,7 +249,7 @@ def main():
     figures.update({f"errors_{name}": count for name, count in errors.items()})
     spice.report(figures)
     print(meter.line())
-    print(f"# peak memory {resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1e6:.2f} GB")
+    print(f"# peak memory {cost.peak_memory_gb():.2f} GB")
 
 
 if __name__ == "__main__":

@@ -2,6 +2,7 @@
 # cost.py : ngspice analysis time of a bench's runs
 # ------------------------------------------------------------------------------
 import re
+import resource
 import time
 
 # after `run` in a deck's control block
@@ -34,6 +35,11 @@ def time_points(log):
     if len(found) != 1:
         raise CostError(f"{len(found)} time point counts in the log, one expected")
     return int(found[0])
+
+
+def peak_memory_gb():
+    """Largest resident set of the child processes (the ngspice runs) so far."""
+    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1e6
 
 
 class Meter:

@@ -15,7 +15,6 @@ from both preset ends, then a single edge through the line at each final code.""
 import csv
 import json
 import os
-import resource
 import sys
 import time
 
@@ -587,7 +586,7 @@ def two_run(where):
     values["thread_min"] = (values["fit_thread_s"] + values["cycles_thread_s"]
                             + cost.analysis_seconds(idle_log)) / 60
     values["bench_wall_s"] = time.monotonic() - BEGAN
-    values["peak_memory_gb"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1e6
+    values["peak_memory_gb"] = cost.peak_memory_gb()
     spice.report(values)
 
 

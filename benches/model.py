@@ -1,7 +1,6 @@
 # ------------------------------------------------------------------------------
 # model.py : loop model bench, fitted at the corner
 # ------------------------------------------------------------------------------
-import resource
 import sys
 import time
 from pathlib import Path
@@ -14,9 +13,10 @@ sys.path.insert(0, str(ROOT))
 from model import fpc as fpc_rule  # noqa: E402
 from model.analog import COARSE_CODES, FINE_CODES  # noqa: E402
 from model.control import MODE_SEARCH, Control  # noqa: E402
-from model.loop import Loop  # noqa: E402
+from model.loop import Loop, lock_falls  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "benches"))
+import cost  # noqa: E402
 import fit  # noqa: E402
 import spice  # noqa: E402
 import waves  # noqa: E402
@@ -122,8 +122,7 @@ def carry_jumps(cycles, analog):
 
 def lock_drops(cycles, start=RAMP_START):
     """Falls of LOCK from cycle `start` on."""
-    held = [cycle.lock for cycle in cycles[start:]]
-    return sum(1 for before, after in zip(held[:-1], held[1:]) if before and not after)
+    return lock_falls(cycles[start:])
 
 
 def carry_run(analog, coarse, rows):
@@ -272,7 +271,7 @@ def main():
         "fit_cpu_s": notes["cpu_seconds"],
         "fit_wall_s": notes["wall_seconds"],
         "bench_wall_s": time.monotonic() - began,
-        "peak_memory_gb": resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1e6,
+        "peak_memory_gb": cost.peak_memory_gb(),
     }
     spice.report({**values, **extra})
 

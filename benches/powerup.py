@@ -1,7 +1,6 @@
 # ------------------------------------------------------------------------------
 # powerup.py : dll_core from a hostile register state
 # ------------------------------------------------------------------------------
-import resource
 
 import numpy as np
 
@@ -245,7 +244,7 @@ def main():
     found["errors"] += found["blocking_words"]
     spice.report(found)
     print(meter.line())
-    print(f"# peak memory {resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1e6:.2f} GB")
+    print(f"# peak memory {cost.peak_memory_gb():.2f} GB")
 
 
 if __name__ == "__main__":

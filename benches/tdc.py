@@ -1,7 +1,6 @@
 # ------------------------------------------------------------------------------
 # tdc.py : TDC one-shot, thermometer and replica offset bench
 # ------------------------------------------------------------------------------
-import resource
 import sys
 from pathlib import Path
 
@@ -446,7 +445,7 @@ def main():
         figures[f"line_{code}_ps"] = line[code] * 1e12
     spice.report(figures)
     print(meter.line())
-    print(f"# peak memory {resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1e6:.2f} GB")
+    print(f"# peak memory {cost.peak_memory_gb():.2f} GB")
 
 
 if __name__ == "__main__":

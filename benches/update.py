@@ -1,7 +1,6 @@
 # ------------------------------------------------------------------------------
 # update.py : code updates swept across the period of one cell
 # ------------------------------------------------------------------------------
-import resource
 import sys
 from pathlib import Path
 
@@ -315,7 +314,7 @@ def main():
     parts = [analyse(done[f"update_{kind}"][0] / "update.txt", where.vdd, (kind,)) for kind in CHANGES]
     spice.report(combine(parts))
     print(meter.line())
-    print(f"# peak memory {resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1e6:.2f} GB")
+    print(f"# peak memory {cost.peak_memory_gb():.2f} GB")
 
 
 if __name__ == "__main__":

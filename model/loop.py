@@ -29,6 +29,11 @@ class Cycle:
     logic_fine: int
 
 
+def lock_falls(cycles):
+    """Falls of LOCK in a list of cycle records."""
+    return sum(1 for before, after in zip(cycles[:-1], cycles[1:]) if before.lock and not after.lock)
+
+
 class Loop:
     """The analog model of one corner around a control model.
 

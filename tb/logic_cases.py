@@ -20,7 +20,7 @@ from model.analog import Analog  # noqa: E402
 from model.control import (COARSE_MAX, FINE_MAX, LIVE, MODE_CALIBRATE, MODE_FAULT,  # noqa: E402
                            MODE_LOCKED, MODE_PRESET, MODE_RECALIBRATE, MODE_SEARCH,
                            MODE_STANDBY, PUB, STATUS, Control)
-from model.loop import Loop  # noqa: E402
+from model.loop import Loop, lock_falls  # noqa: E402
 
 LOCK_LIMIT = 512
 RUN_LIMIT = 1024
@@ -97,6 +97,13 @@ async def finish(name, rtl, failures, figures=None):
 # Software and checks, run in the loop thread
 # ------------------------------------------------------------------------------
 
+def rule_fpc(model, frequency):
+    """FPC whose carries in lock stray least on the fitted model, or None
+    where the loop makes no carry in lock at that frequency."""
+    bounds = fpc_rule.boundaries(model, 1 / frequency)
+    return fpc_rule.best_fpc([model] * len(bounds), bounds) if bounds else None
+
+
 class Software:
     """Bring-up steps made in the bus slots: once the mode reads search, FPC
     by the carry rule for the loaded code, written in the next slot."""
@@ -118,10 +125,9 @@ class Software:
             return
         if self.fpc is not None or self.loop.read("mode") != MODE_SEARCH:
             return
-        model = self.loop.analog
-        bounds = fpc_rule.boundaries(model, 1 / self.frequency)
-        if bounds:
-            self.pending = fpc_rule.best_fpc([model] * len(bounds), bounds)
+        fpc = rule_fpc(self.loop.analog, self.frequency)
+        if fpc is not None:
+            self.pending = fpc
         else:
             self.fpc = "kept"
 
@@ -152,9 +158,6 @@ def lock_from_reset(loop, software):
     return loop.lock_cycles()
 
 
-def drops(cycles):
-    """Falls of LOCK in a list of cycle records."""
-    return sum(1 for before, after in zip(cycles[:-1], cycles[1:]) if before.lock and not after.lock)
 
 
 def line_periods(cycles):
@@ -212,8 +215,8 @@ def check_lock(loop, rtl, since, limit=LOCK_LIMIT, loss=False):
     if cycles > limit:
         failures.append(f"LOCK after {cycles:.0f} reference cycles, over {limit}")
     after = [cycle for cycle in loop.cycles if cycle.time > later[0]]
-    if drops(after):
-        failures.append(f"LOCK fell {drops(after)} times in the hold")
+    if lock_falls(after):
+        failures.append(f"LOCK fell {lock_falls(after)} times in the hold")
     if rtl.underflow or rtl.overflow:
         failures.append("a range flag is set")
     if rtl.loss != int(loss):
@@ -299,7 +302,7 @@ async def drift_case(dut, name, sign):
         if loop.lock_time is None:
             return
         run(loop, 8 * QUIET_CONTROL, software)
-        figures["quiet_drops"] = drops([c for c in loop.cycles if c.time > loop.lock_time])
+        figures["quiet_drops"] = lock_falls([c for c in loop.cycles if c.time > loop.lock_time])
         state["start"] = loop.n
         run(loop, DRIFT_CYCLES * DRIFT_STEPS + 8 * HOLD_CONTROL, software)
 
@@ -311,7 +314,7 @@ async def drift_case(dut, name, sign):
         if figures["quiet_drops"]:
             failures.append(f"LOCK fell {figures['quiet_drops']} times with no drift")
         ramp = loop.cycles[state["start"]:]
-        figures["ramp_drops"] = drops(ramp)
+        figures["ramp_drops"] = lock_falls(ramp)
         figures["carries"] = len({cycle.coarse for cycle in ramp}) - 1
         figures["periods_end"] = line_periods(loop.cycles[-8 * HOLD_CONTROL:])
         figures["codes"] = [held_codes(ramp[:8])[0], held_codes(loop.cycles[-16:])[0]]
@@ -326,8 +329,7 @@ async def drift_case(dut, name, sign):
 
 def model_lock_code(model, frequency):
     """Published code and FPC of the analog model alone in lock from reset."""
-    bounds = fpc_rule.boundaries(model, 1 / frequency)
-    fpc = fpc_rule.best_fpc([model] * len(bounds), bounds) if bounds else None
+    fpc = rule_fpc(model, frequency)
     control = Control()
     if fpc is not None:
         control.write("fpc", fpc)
@@ -679,7 +681,7 @@ async def settle(dut):
     figures = {
         "tdc_code": -1 if loaded is None else loaded,
         "lock_cycles": (loop.lock_cycles() or 0) / 8,
-        "drops": drops(after),
+        "drops": lock_falls(after),
         "low_coarse": low[0], "low_fine": low[1], "high_coarse": high[0], "high_fine": high[1],
         "coarse_pub": rtl.coarse_pub, "fine_pub": rtl.fine_pub, "fpc": rtl.fpc,
         "underflow": rtl.underflow, "overflow": rtl.overflow,

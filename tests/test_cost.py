@@ -33,3 +33,9 @@ def test_meter_sums_runs():
     assert meter.runs == 2
     assert meter.seconds == pytest.approx(700.0)
     assert "11.67 thread-minutes" in meter.line()
+
+
+def test_peak_memory_is_a_size_in_gigabytes():
+    import subprocess
+    subprocess.run(["python3", "-c", "bytearray(60 * 1024 * 1024)"], check=True)
+    assert 0.05 < cost.peak_memory_gb() < 64

@@ -128,10 +128,10 @@ def cycles(locks, delay=1.0e-9, period=1.0e-9):
                             coarse=2, fine=k % 2) for k, lock in enumerate(locks)]
 
 
-def test_drops_count_each_fall_of_lock():
+def test_lock_falls_count_each_fall_of_lock():
     cases = cases_module()
-    assert cases.drops(cycles([0, 1, 1, 0, 1, 0, 0])) == 2
-    assert cases.drops(cycles([0, 0, 1, 1])) == 0
+    assert cases.lock_falls(cycles([0, 1, 1, 0, 1, 0, 0])) == 2
+    assert cases.lock_falls(cycles([0, 0, 1, 1])) == 0
 
 
 def test_line_periods_known_answer_and_stopped_line():
