@@ -5,9 +5,9 @@
 BUILD   := build
 PYTHON  ?= python3
 
-.PHONY: all test signoff loop cosim walk synth reset-test clean agree
+.PHONY: all test signoff loop cosim walk synth reset-test clean agree layout
 
-all: cosim walk
+all: cosim walk layout
 
 JOBS    ?= $(shell nproc)
 
@@ -70,6 +70,23 @@ $(COSIM_LIB): $(LOGIC_RTL) $(COSIM_TOP)
 
 walk: $(COSIM_LIB)
 	$(PYTHON) benches/cosim_walk.py $(BUILD)
+
+# ------------------------------------------------------------------------------
+# Drawn fine unit
+# ------------------------------------------------------------------------------
+
+LAYOUT_DIR := $(BUILD)/layout
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+# Magic runs inside the build folder, so the generated cells never land in
+# the source tree. A script error leaves no GDS, which the last line catches.
+layout: layout/dll_fine.tcl
+	mkdir -p $(LAYOUT_DIR)
+	rm -f $(LAYOUT_DIR)/dll_fine.gds
+	cd $(LAYOUT_DIR) && magic -dnull -noconsole -rcfile $(MAGICRC) \
+		$(abspath layout/dll_fine.tcl) < /dev/null > magic.log 2>&1 \
+		|| { cat magic.log; exit 1; }
+	@test -f $(LAYOUT_DIR)/dll_fine.gds || { cat $(LAYOUT_DIR)/magic.log; echo "layout: no dll_fine.gds" >&2; exit 1; }
 
 # ------------------------------------------------------------------------------
 # Control logic synthesis and reset test

@@ -13,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from model import fpc as fpc_rule  # noqa: E402
-from model.control import CODE, FPC, MODE_SEARCH, Control  # noqa: E402
+from model.control import CODE, FPC, MODE_SEARCH, Control, fpc_word  # noqa: E402
 from model.loop import RATIO, Loop  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "benches"))
@@ -83,13 +83,26 @@ class AgreeError(waves.WaveError):
 # Measurement
 # ------------------------------------------------------------------------------
 
+def fpc_fields(fpc):
+    """(FPC_EVEN, FPC_ODD) from one value or the pair, each 1 to 31."""
+    try:
+        fields = (int(fpc), int(fpc)) if np.ndim(fpc) == 0 else tuple(int(value) for value in fpc)
+    except (TypeError, ValueError):
+        raise AgreeError(f"garbled FPC {fpc!r}") from None
+    if len(fields) != 2 or not all(1 <= value <= 31 for value in fields):
+        raise AgreeError(f"FPC {fpc} is out of range")
+    return fields
+
+
 def unit_codes(codes, fpc):
-    """Fine-plus-carry code of (coarse, fine) pairs, in fine units."""
+    """Fine-plus-carry code of (coarse, fine) pairs, in fine units: the FPC
+    field of every boundary below the coarse code, as the carries that
+    reached it used them, plus the fine code."""
     codes = list(codes)
     if not codes:
         raise AgreeError("no codes")
-    if not 1 <= fpc <= 31:
-        raise AgreeError(f"FPC {fpc} is out of range")
+    even, odd = fpc_fields(fpc)
+    below = np.cumsum([0] + [odd if boundary % 2 else even for boundary in range(9)])
     values = []
     for entry in codes:
         try:
@@ -98,7 +111,7 @@ def unit_codes(codes, fpc):
             raise AgreeError(f"garbled code {entry!r}") from None
         if not (0 <= coarse <= 9 and 0 <= fine <= 31):
             raise AgreeError(f"code {coarse}/{fine} is out of range")
-        values.append(coarse * fpc + fine)
+        values.append(below[coarse] + fine)
     return np.array(values, dtype=float)
 
 
@@ -229,7 +242,8 @@ def clock_source(vdd, start, cycle_periods, edge=EDGE):
 # ------------------------------------------------------------------------------
 
 def lock_code(analog, rows, mhz=START_MHZ):
-    """Published code of the model in lock from reset, the TDC code and FPC."""
+    """Published code of the model in lock from reset, the TDC code and the
+    FPC pair."""
     period = 1e-6 / mhz
     tdc = fpc_rule.tdc_code(analog, period)
     if tdc is None:
@@ -293,7 +307,7 @@ def core_deck(where, code, fpc, cycle_periods, step_edge, max_step):
     release = edges[RELEASE_EDGE] - RELEASE_LEAD * cycle_periods[0]
     stop = edges[-1] + cycle_periods[-1] / 2
     word = code[0] | code[1] << 8 | 1 << 15
-    writes = [(CODE, word), (FPC, fpc)]
+    writes = [(CODE, word), (FPC, fpc_word(fpc))]
     d_ports = " ".join(f"d{k}" for k in range(40))
     monitors = [f"v(logic_{name}{k})" for name, bits in LOGIC_BITS.items() for k in range(bits)]
     probes = (["v(clk)", "v(pad)", "v(logic_lock)", "v(logic_upd)", "v(logic_tdc_en)", "v(early)",
@@ -404,9 +418,9 @@ def main():
     rows = fpc_rule.load_table()
     code, tdc, fpc = lock_code(analog, rows)
     settle = predicted(analog, code, fpc)
-    print(f"# fitted at {where.name}, maximum step {step * 1e12:g} ps: TDC code {tdc}, FPC {fpc}, "
-          f"model lock code {code[0]}/{code[1]}, model settles {settle} control cycles "
-          "after the step")
+    print(f"# fitted at {where.name}, maximum step {step * 1e12:g} ps: TDC code {tdc}, "
+          f"FPC {fpc[0]}/{fpc[1]}, model lock code {code[0]}/{code[1]}, model settles {settle} "
+          "control cycles after the step")
 
     # transistor run from lock
     step_edge = RELEASE_EDGE + (SEARCH_EDGE - 1 + STEP_CONTROL) * RATIO
@@ -448,7 +462,7 @@ def main():
     write_trajectories(where.folder / "trajectories.csv", model_units, transistor_units, AVERAGE)
 
     summary = {"corner": where.name, "max_step_s": step, "lock_code": list(code),
-               "start_code": list(start_code), "fpc": fpc, "tdc_code": tdc,
+               "start_code": list(start_code), "fpc": list(fpc), "tdc_code": tdc,
                "predicted_settling": settle, "offset": offset,
                "transistor_units": transistor_units.tolist(), "model_units": model_units.tolist(),
                **figures}

@@ -38,13 +38,22 @@ SEQUENCE = [
 ]
 
 # The same words at the shortest and longest cell delay of each corner, from
-# the cell bench (every unit in place), rounded outwards to 5 ps, and at half
-# a period and 60 ps either side of it where the corner's cells reach that
-# far. There the sampling edge falls anywhere
-# in the period, so the words change where the logic changes them, shortly
-# after the CLK0 edge, and the lines are read just before the next change.
-SPACINGS = {"tt": (190e-12, 1055e-12), "ss_hot": (255e-12, 1405e-12),
-            "ff_cold": (150e-12, 815e-12)}
+# the cell bench on the extracted fine unit (every unit in place), rounded
+# outwards to 5 ps, and at half a period and 60 ps either side of it where the
+# corner's cells reach that far. There the sampling edge falls anywhere in the
+# period, so the words change where the logic changes them, shortly after the
+# CLK0 edge, and the lines are read just before the next change. The crossings
+# take the cell bench's figures at the crossing (doc/crossings.rst).
+SPACINGS = {
+    # corner       shortest  longest
+    "tt":         (240e-12,  1100e-12),
+    "ss_hot":     (330e-12,  1465e-12),
+    "ff_cold":    (190e-12,  850e-12),
+    "ss_cold":    (320e-12,  1375e-12),
+    "ff_hot_low": (230e-12,  1070e-12),
+    "ss_rc_low":  (330e-12,  1465e-12),
+    "ff_rc_high": (190e-12,  850e-12),
+}
 HALF_OFFSETS = {"below_half": -60e-12, "half": 0.0, "above_half": 60e-12}
 SWEEP = [(word, upd, 0.30e-9) for word, upd, _ in SEQUENCE]
 SWEEP_OFFSET = 0.25e-9
@@ -201,6 +210,13 @@ def check(table, vdd, sequence, offset, cycle):
     return errors, settle
 
 
+def cell_delays(corner):
+    """Shortest and longest cell delay of a corner."""
+    if corner not in SPACINGS:
+        raise spice.SimError(f"no cell delays for corner {corner}")
+    return SPACINGS[corner]
+
+
 def plan(corner):
     """Runs by name: frequency, spacing of the clocks, sequence, read offset
     and maximum step.
@@ -208,9 +224,7 @@ def plan(corner):
     In the quarter-period run a word is copied in the first period after it
     is sampled, half a period after CLK0 at the latest, and the next word is
     sampled one period after CLK0, so the lines are read in between."""
-    if corner not in SPACINGS:
-        raise spice.SimError(f"no cell delays for corner {corner}")
-    shortest, longest = SPACINGS[corner]
+    shortest, longest = cell_delays(corner)
     runs = {"quarter": (FAST, 1 / FAST / 4, SEQUENCE, 0.5 / FAST, QUARTER_STEP)}
     for label, frequency in (("533", FAST), ("400", SLOW)):
         spacings = {"shortest": shortest, "longest": longest}

@@ -113,7 +113,9 @@ EARLY_LOW_FROM = 9
 
 # Bus cycles after the start-up, one pclk level a step: two edges release the
 # bus reset, FPC is written with 5 and read back, and a read of an unmapped
-# address ends in PSLVERR. Each entry gives the inputs that change and the
+# address ends in PSLVERR. The write is of one value, so FPC_ODD reads back 0
+# and FPC_EVEN stands in for it once the word crosses, which no clk_ctrl edge
+# of the walk reaches. Each entry gives the inputs that change and the
 # read data and error that the step shows.
 BUS = [
     (dict(pclk=1), 0, 0),

@@ -769,8 +769,7 @@ def fit(where, walk=(MHZ, STEP_MHZ), max_step=None):
     else:
         provisional, _ = model(anchors)
         planning = dataclasses.replace(provisional, detector_sign=1)
-        edges = fpc_rule.boundaries(planning, PERIOD)
-        walk_fpc = fpc_rule.best_fpc([planning] * len(edges), edges) if edges else FPC_RESET
+        walk_fpc = fpc_rule.rule_pair([planning], PERIOD) or (FPC_RESET, FPC_RESET)
         codes = walk_plan(walk_codes(planning, walk_fpc, walk))
         walk_stop = run_length(codes, {code: provisional.line_delay(*code) for code in codes})
         walk_deck = core_deck(here, "fit_walk", codes, WALK_QUIET, walk_stop, tdc_pass=False,

@@ -47,8 +47,8 @@ class ModelError(RuntimeError):
 # ------------------------------------------------------------------------------
 
 def software(loop, frequency, rows):
-    """Bring-up step of the runs: once the mode reads search, FPC from the
-    rule for the coarse code that the TDC loaded."""
+    """Bring-up step of the runs: once the mode reads search, both FPC
+    fields from the rule for the coarse code that the TDC loaded."""
     if getattr(loop, "fpc", None) is not None or loop.read("mode") != MODE_SEARCH:
         return
     loop.fpc = fpc_rule.fpc(loop.read("coarse"), frequency, rows)
@@ -172,6 +172,11 @@ def replica_offset(analog, tap):
     return float(analog.tap_bounds[tap] - analog.line_delay(tap, 0))
 
 
+def fpc_text(fpc):
+    """FPC_EVEN/FPC_ODD as the notes print them."""
+    return "not written" if fpc is None else "%d/%d" % tuple(fpc)
+
+
 def worst_cycles(results):
     """Largest count to LOCK; a run without LOCK counts its whole length."""
     if not results:
@@ -200,7 +205,7 @@ def figures(analog, rows):
                             else f"no LOCK in {RUN_CYCLES} reference cycles")
                          + f", line {line:.4f} periods, hold "
                          + " ".join(f"{c}/{f}" for c, f in dither(loop))
-                         + f", FPC {getattr(loop, 'fpc', None)}")
+                         + f", FPC {fpc_text(getattr(loop, 'fpc', None))}")
         values[f"lock_cycles_{mhz}"] = worst_cycles(counts)
         if analog.detector_sign > 0:
             coarse = min(code[0] for code in dither(loop))
@@ -226,7 +231,7 @@ def figures(analog, rows):
     jumps, drops = [], 0
     for coarse in carry_codes(analog):
         moves, locked, fpc, fell = carry_run(analog, coarse, rows)
-        notes.append(f"carries around coarse {coarse}: FPC {fpc}, "
+        notes.append(f"carries around coarse {coarse}: FPC {fpc_text(fpc)}, "
                      + ("locked" if locked else "not locked") + " before the drift, moves "
                      + ", ".join(f"{move:+.2f}" for move in moves) + f" steps, LOCK fell {fell} times")
         if locked:

@@ -20,8 +20,8 @@ MeasureError = loopmeasure.MeasureError
 COARSE_TOP = 9
 FINE_TOP = 31
 
-# carry as dll_ctrl makes it from reset, FPC_RESET
-FPC = 22
+# carry as dll_ctrl makes it from reset, FPC_RESET in both fields
+FPC = (22, 22)
 
 # a detector decision is judged where the phase error is at least this large,
 # as in the bbpd_decisions row
@@ -32,17 +32,28 @@ SURE = 10e-12
 # Codes
 # ------------------------------------------------------------------------------
 
+def fpc_fields(fpc):
+    """(FPC_EVEN, FPC_ODD) from one value or a pair, as written to FPC."""
+    if isinstance(fpc, (list, tuple)):
+        if len(fpc) != 2:
+            raise MeasureError(f"FPC {fpc} is not one value or a pair")
+        return tuple(fpc)
+    return fpc, fpc
+
+
 def offset_code(coarse, fine, units, fpc=FPC):
-    """The code `units` fine steps away, carried into coarse as dll_ctrl does
-    with `fpc` fine units a coarse step."""
-    for value, top in ((coarse, COARSE_TOP), (fine, FINE_TOP), (fpc, FINE_TOP)):
+    """The code `units` fine steps away, carried into coarse as dll_ctrl does,
+    with the FPC field of the boundary crossed: FPC_EVEN above an even coarse
+    code, FPC_ODD above an odd one. `fpc` is one value or the pair."""
+    even, odd = fpc_fields(fpc)
+    for value, top in ((coarse, COARSE_TOP), (fine, FINE_TOP), (even, FINE_TOP), (odd, FINE_TOP)):
         if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or not 0 <= value <= top:
             raise MeasureError(f"code {coarse}/{fine} with FPC {fpc} is outside the line")
     moved = fine + units
     if moved > FINE_TOP and coarse < COARSE_TOP:
-        return coarse + 1, max(0, min(FINE_TOP, moved - fpc))
+        return coarse + 1, max(0, min(FINE_TOP, moved - (odd if coarse % 2 else even)))
     if moved < 0 and coarse > 0:
-        return coarse - 1, max(0, min(FINE_TOP, moved + fpc))
+        return coarse - 1, max(0, min(FINE_TOP, moved + (even if coarse % 2 else odd)))
     return coarse, max(0, min(FINE_TOP, moved))
 
 

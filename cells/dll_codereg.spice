@@ -18,13 +18,18 @@ xmtn     d       m       mq      vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 a
 xmtp     d       mb      mq      vdd sky130_fd_pr__pfet_01v8     w=0.64 l=0.15 ad=0.173 as=0.173 pd=1.82 ps=1.82
 * master output, sized to write both slaves through their pass gates
 xmon     mx      mq      vss     vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-xmop     mx      mq      vdd     vdd sky130_fd_pr__pfet_01v8     w=2.0 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
+* pmos 3 um, not 2 um, so mx stays near the rail while both slaves are
+* written high against their keepers at ss_cold
+xmop     mx      mq      vdd     vdd sky130_fd_pr__pfet_01v8     w=3.0 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=6.54
 * slave 13, pmos wide for a fast one
 xs13tn   mx      g13     s13b    vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
 xs13tp   mx      g13b    s13b    vdd sky130_fd_pr__pfet_01v8     w=1.28 l=0.15 ad=0.346 as=0.346 pd=3.1 ps=3.1
 * keeper from the code line, whose driver is the latch's forward inverter
-* A keeper gate of 0.5 um, not 2 um, keeps the load on the line small.
-xs13kn   s13b    q13     vss     vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.113 as=0.113 pd=1.38 ps=1.38
+* Short keeper gates keep the load on the line small. The nmos is 1 um long,
+* not 0.5 um, so the regular pmos pass gate beats it at ss_cold. Held
+* against it there, s13b reaches 1.19 V, 0.44 V over the driver's trip
+* point, where 0.5 um left it at 0.55 V.
+xs13kn   s13b    q13     vss     vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.0 ad=0.113 as=0.113 pd=1.38 ps=1.38
 xs13kp   s13b    q13     vdd     vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.5 ad=0.113 as=0.113 pd=1.38 ps=1.38
 * code line driver, two cell inputs and route
 xq13n    q13     s13b    vss     vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22
@@ -32,8 +37,8 @@ xq13p    q13     s13b    vdd     vdd sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 a
 * slave 24, pmos wide for a fast one
 xs24tn   mx      g24     s24b    vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
 xs24tp   mx      g24b    s24b    vdd sky130_fd_pr__pfet_01v8     w=1.28 l=0.15 ad=0.346 as=0.346 pd=3.1 ps=3.1
-* keeper from the code line
-xs24kn   s24b    q24     vss     vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.113 as=0.113 pd=1.38 ps=1.38
+* keeper from the code line, nmos 1 um long as in slave 13
+xs24kn   s24b    q24     vss     vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.0 ad=0.113 as=0.113 pd=1.38 ps=1.38
 xs24kp   s24b    q24     vdd     vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.5 ad=0.113 as=0.113 pd=1.38 ps=1.38
 * code line driver, two cell inputs and route
 xq24n    q24     s24b    vss     vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22

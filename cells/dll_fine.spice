@@ -48,6 +48,4 @@ xc27 f27 in  f27 vdd sky130_fd_pr__pfet_01v8_lvt w=0.58 l=0.35 ad=0.157 as=0.157
 xc28 f28 in  f28 vdd sky130_fd_pr__pfet_01v8_lvt w=0.58 l=0.35 ad=0.157 as=0.157 pd=1.70 ps=1.70
 xc29 f29 out f29 vdd sky130_fd_pr__pfet_01v8_lvt w=0.66 l=0.5  ad=0.178 as=0.178 pd=1.86 ps=1.86
 xc30 f30 in  f30 vdd sky130_fd_pr__pfet_01v8_lvt w=0.58 l=0.35 ad=0.157 as=0.157 pd=1.70 ps=1.70
-
-cw  out vss 2f $ wire, estimate
 .ends dll_fine

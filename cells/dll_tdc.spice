@@ -73,10 +73,12 @@ xtrim    start  vss    trim   vdd    vss    dll_nand2
 * leaf block cannot instantiate the dll_cell parent, so a change to its
 * output stage, to stage 0 of dll_coarse or to dll_fine must be made here too.
 *
-* The fine unit is a copy of dll_fine at code 0. Its idle capacitor units
-* share gate, code line and well, so the 21 units on the driver input are one
-* kit pmos with m=21 and the 10 on its output one with m=10. ngspice evaluates
-* such a device once, and its charge equals that of the separate units.
+* The fine unit is a copy of dll_fine at code 0, with the wiring that Magic
+* extracts from the drawn unit (doc/notes/fine_layout.rst) as two capacitors.
+* Its idle capacitor units share gate, code line and well, so the 21 units on
+* the driver input are one kit pmos with m=21 and the 10 on its output one
+* with m=10. ngspice evaluates such a device once, and its charge equals that
+* of the separate units.
 
 * cell 1, output stage sized as in dll_cell
 xfwd1  start vss fwd1  vdd vss dll_nand2
@@ -86,7 +88,8 @@ xfn1 load1 mid1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5  l=0.15 ad=0.405 as=0.
 xfp1 load1 mid1 vdd vdd sky130_fd_pr__pfet_01v8     w=3.0  l=0.15 ad=0.81  as=0.81  pd=6.54 ps=6.54
 xfi1 vss   mid1  vss vdd sky130_fd_pr__pfet_01v8_lvt w=0.58 l=0.35 ad=0.157 as=0.157 pd=1.70 ps=1.70 m=21
 xfo1 vss   load1 vss vdd sky130_fd_pr__pfet_01v8_lvt w=0.66 l=0.5  ad=0.178 as=0.178 pd=1.86 ps=1.86 m=10
-cwf1 load1 vss 2f $ wire, estimate
+cwi1 mid1  vss 9.5f $ wiring of the drawn fine unit on in, as extracted
+cwf1 load1 vss 6.8f $ wiring of the drawn fine unit on out, as extracted
 xn1 rep1  load1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 xp1 rep1  load1 vdd vdd sky130_fd_pr__pfet_01v8     w=2.0 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
 cw1 rep1  vss   1f $ wire, estimate
@@ -99,7 +102,8 @@ xfn2 load2 mid2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5  l=0.15 ad=0.405 as=0.
 xfp2 load2 mid2 vdd vdd sky130_fd_pr__pfet_01v8     w=3.0  l=0.15 ad=0.81  as=0.81  pd=6.54 ps=6.54
 xfi2 vss   mid2  vss vdd sky130_fd_pr__pfet_01v8_lvt w=0.58 l=0.35 ad=0.157 as=0.157 pd=1.70 ps=1.70 m=21
 xfo2 vss   load2 vss vdd sky130_fd_pr__pfet_01v8_lvt w=0.66 l=0.5  ad=0.178 as=0.178 pd=1.86 ps=1.86 m=10
-cwf2 load2 vss 2f $ wire, estimate
+cwi2 mid2  vss 9.5f $ wiring of the drawn fine unit on in, as extracted
+cwf2 load2 vss 6.8f $ wiring of the drawn fine unit on out, as extracted
 xn2 rep2  load2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 xp2 rep2  load2 vdd vdd sky130_fd_pr__pfet_01v8     w=2.0 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
 cw2 rep2  vss   1f $ wire, estimate
@@ -112,7 +116,8 @@ xfn3 load3 mid3 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5  l=0.15 ad=0.405 as=0.
 xfp3 load3 mid3 vdd vdd sky130_fd_pr__pfet_01v8     w=3.0  l=0.15 ad=0.81  as=0.81  pd=6.54 ps=6.54
 xfi3 vss   mid3  vss vdd sky130_fd_pr__pfet_01v8_lvt w=0.58 l=0.35 ad=0.157 as=0.157 pd=1.70 ps=1.70 m=21
 xfo3 vss   load3 vss vdd sky130_fd_pr__pfet_01v8_lvt w=0.66 l=0.5  ad=0.178 as=0.178 pd=1.86 ps=1.86 m=10
-cwf3 load3 vss 2f $ wire, estimate
+cwi3 mid3  vss 9.5f $ wiring of the drawn fine unit on in, as extracted
+cwf3 load3 vss 6.8f $ wiring of the drawn fine unit on out, as extracted
 xn3 rep3  load3 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 xp3 rep3  load3 vdd vdd sky130_fd_pr__pfet_01v8     w=2.0 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
 cw3 rep3  vss   1f $ wire, estimate
@@ -125,7 +130,8 @@ xfn4 load4 mid4 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5  l=0.15 ad=0.405 as=0.
 xfp4 load4 mid4 vdd vdd sky130_fd_pr__pfet_01v8     w=3.0  l=0.15 ad=0.81  as=0.81  pd=6.54 ps=6.54
 xfi4 vss   mid4  vss vdd sky130_fd_pr__pfet_01v8_lvt w=0.58 l=0.35 ad=0.157 as=0.157 pd=1.70 ps=1.70 m=21
 xfo4 vss   load4 vss vdd sky130_fd_pr__pfet_01v8_lvt w=0.66 l=0.5  ad=0.178 as=0.178 pd=1.86 ps=1.86 m=10
-cwf4 load4 vss 2f $ wire, estimate
+cwi4 mid4  vss 9.5f $ wiring of the drawn fine unit on in, as extracted
+cwf4 load4 vss 6.8f $ wiring of the drawn fine unit on out, as extracted
 xn4 tap0  load4 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 xp4 tap0  load4 vdd vdd sky130_fd_pr__pfet_01v8     w=2.0 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
 cw4 tap0  vss   1f $ wire, estimate

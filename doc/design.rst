@@ -90,10 +90,14 @@ bench starts ``dll_core`` in lock this way (``doc/notes/logic_regs.rst``).
 -------------------------------------------
 
 A carry moves the coarse code by one and the fine code by FPC units the other way. The coarse step differs between the
-corners (about 18 fine units at ff_cold to 21 at ss_hot) and between odd and even codes, so one FPC cannot hold a carry
-within two fine steps at every corner. Software writes FPC from the table of ``model/fpc.py`` (TDC code and frequency)
-once the TDC pass has loaded the coarse code. The ``model`` bench applies the rule at every corner and prints the move
-of a carry as ``carry_jump_steps`` (``doc/notes/model.rst``, section 4).
+corners (about 16 fine units at ff_cold to 23 at ss_hot) and between the boundaries above even and above odd coarse
+codes (at ff_cold 16 units above coarse 4 and 6, 18 to 19 above coarse 3 and 5), so one FPC cannot hold a carry within
+two fine steps at every corner. The FPC register therefore holds two fields, FPC_EVEN for the carries across a boundary
+whose lower coarse code is even and FPC_ODD for those whose lower code is odd, and ``dll_ctrl`` applies the field of the
+boundary it crosses in either direction. Software writes both fields from the table of ``model/fpc.py`` (TDC code and
+frequency) once the TDC pass has loaded the coarse code. The ``model`` bench applies the rule at every corner and
+prints the move of a carry as ``carry_jump_steps`` (``doc/notes/model.rst``, section 4, and
+``doc/notes/carry_parity.rst``).
 
 2.9 TDC replica with sampling latches
 -------------------------------------
@@ -139,11 +143,11 @@ the TDC word of the pass inside the core and the code registers, and the RTL tak
 ``model/control.py`` runs beside it on the same inputs and every difference is printed. Each run starts from reset
 at 533 MHz, from the low and then from the high preset, with FPC written by the bring-up rule once the mode reads
 Search, runs until LOCK and then 64 control cycles more, and gives the TDC code that was loaded, the cycle of LOCK,
-any drop of LOCK, the published code, the FPC, and the shortest and longest code of the hold, which is the dither
-pair.
+any drop of LOCK, the published code, both FPC fields, and the shortest and longest code of the hold, which is the
+dither pair.
 
 Ten reference cycles of ``dll_core`` on transistors then run at each code of the dither pairs of both starts, and
-four at two fine units below and above the pair of the low start (carried with that FPC), with the code registers started at that code and
+four at two fine units below and above the pair of the low start (carried with the FPC field of the boundary crossed), with the code registers started at that code and
 the code lines held by the kit buffers that the logic drives them with. These runs start from the preset voltages
 without an operating point. The reference starts after 4.5 ns of rest, and a run fails if any cell output moves in
 the last 1.5 ns of it (``doc/notes/loop_check.rst``, failure 3). Each run gives the line delay of the first edge in

@@ -481,9 +481,14 @@ Icarus benches of the logic and Python runs of the model. The table gives each f
      - A bus reset alone (``presetn`` low for three ``pclk`` cycles) after a RECALIBRATE gave a second, spurious
        RECALIBRATE, and after an FPC write left the register at 22 while the logic kept the written value.
      - moderate
-     - Open. The ``clk_ctrl`` side of the crossings is reset by ``rst_n`` alone. The software rule in
-       ``notes/logic_regs.rst`` (section 5) asserts ``presetn`` only with ``rst_n``.
-     - Listed as ``logic_bus_reset``.
+     - Both sides of every crossing and the FPC in use are reset by either reset, asserted at once and released
+       through two flops of the side's own clock (a ``clk_ctrl`` synchroniser of ``presetn`` was added). The FPC in
+       use is held in the word crossing, so a bus reset leaves no handshake half done and the FPC in use at 22 with
+       the register (``notes/logic_regs.rst``, sections 1 and 4; ``notes/logic_ctrl.rst``, 9.6). Software asserts
+       ``presetn`` alone only while BUSY reads 0.
+     - ``logic`` bench cases ``bus_reset_recalibrate`` and ``bus_reset_fpc``; ``tests/test_control.py``
+       (``test_bus_reset_after_recalibrate_gives_no_second_command``,
+       ``test_bus_reset_returns_fpc_in_use_to_the_register``, ``test_crossing_waits_two_edges_after_bus_reset``).
    * - W4
      - With ``pclk`` at 33.3 MHz and a 533 MHz input, or 25 MHz and 400 MHz, the watchdog beat aliased and NO_CLOCK
        read 1 with the loop locked.
@@ -503,9 +508,11 @@ Icarus benches of the logic and Python runs of the model. The table gives each f
      - With ENABLE written 0, an ``rst_n`` pulse ran Preset and one control cycle of Calibrate with ``tdc_en`` high
        before the logic entered Off.
      - moderate
-     - Open. The synchroniser of ENABLE resets to 1. Resetting it to 0 moves the start of every run by two control
-       cycles, and was not made in this revision.
-     - Listed as ``logic_enable_reset``.
+     - The ENABLE synchroniser has no reset. The two ``clk_ctrl`` edges that release ``dll_ctrl`` fill it with the
+       register, so an ``rst_n`` pulse with ENABLE 0 goes from reset to Off with ``tdc_en`` and ``line_en`` low, and
+       a start with ENABLE 1 keeps its timeline (``notes/logic_ctrl.rst``, 9.7).
+     - ``logic`` bench case ``enable_off_reset``; ``tests/test_control.py``
+       (``test_reset_with_enable_low_stays_off``, ``test_reset_with_enable_high_keeps_the_start_timeline``).
    * - W7
      - The fine range at ss with 1.71 V and -40 C is 1.238 coarse steps against 1.2, a margin of 3 %.
      - moderate
@@ -541,3 +548,69 @@ The reviewer also suspected, without showing them, that the CI run could pass 75
 minutes on 8 cores), that the memory pool could let the machine run out of memory because decks under 1 GB take no
 share, that a read of CODE at the end of Preset could be metastable, and that the code registers could fail to write
 at -40 C, where the ``codereg`` bench has no cell spacings.
+
+10. Review of the two carry fields (P1 to P6)
+=============================================
+
+With the fine unit drawn, the coarse step of the line alternates between boundaries above even and odd coarse codes,
+and FPC was split into FPC_EVEN and FPC_ODD (``notes/carry_parity.rst``). The change was reviewed by a reviewer who
+read only the specification and the changed notes, and who ran cases on a copy of the sources with the cycle model,
+the loop model on the three fits of the extracted fine unit, stand-in models blended from two fits, and Icarus. No
+ngspice run was made. The RTL took the field of the boundary it crossed in every case tried (every boundary both
+ways, the ends of the coarse range, fields of 1, 0 and 31, and an FPC word landing on a carry edge). The table gives
+the findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - On stand-in models between tt and ss_hot the table of the three corners gave carries of up to 2.79 fine
+       steps (mix@0.8, code 3 at 397 MHz, the pair of tt's band 435 to 507 MHz), against two.
+     - moderate
+     - The table spans 300 to 760 MHz and ``fpc()`` interpolates each field between the two bands of a code. The
+       worst move on the blends fell to 2.27 steps (mix@0.7). A part between corners that reads the same code as a
+       fitted corner cannot be told from it, so the rest stays open.
+     - ``tests/test_model_fpc.py`` (``test_lookup_between_two_bands_interpolates_each_field``); listed as
+       ``carry_between_corners``.
+   * - P2
+     - A part 1.5 % faster than ff_cold read TDC code 7 at 400 MHz, which had no row, took 22/22, moved its line
+       5.85 steps at a carry and dropped LOCK four times.
+     - moderate
+     - The table spans 300 to 760 MHz, so code 7 has a row (16/18), and the part moves 0.49 steps.
+     - ``notes/carry_parity.rst``, section 4; ``model`` bench at every corner.
+   * - P3
+     - A single-value FPC write, the format of the earlier map, left FPC_ODD at 0, and carries at odd boundaries
+       moved 16 to 17 steps.
+     - minor
+     - An FPC_ODD of 0 takes the value of FPC_EVEN in the logic and the cycle model, and the register reads back as
+       written (``notes/logic_regs.rst``, section 5; ``notes/carry_parity.rst``, section 5).
+     - ``logic`` bench case ``carry_single`` (carries at both parities after a write of 18 move as the model gives
+       for 18 in both fields; on the logic before the mend, moves of -19.66 and +20.55 steps); ``tests/test_control.py``;
+       ``tests/test_logic_model.py``.
+   * - P4
+     - A bus reset in lock returns both fields to 22 until software writes FPC again, and the carries that follow
+       move up to 6.2 steps at ff_cold. This was so with one field too.
+     - minor
+     - Software writes FPC first after ``presetn`` is released (``notes/logic_regs.rst``, section 5).
+     - ``logic`` bench cases ``bus_reset_recalibrate`` and ``bus_reset_fpc``.
+   * - P5
+     - The software of the logic cases and of the loop bench's settling run took FPC from the corner's own fit,
+       not from the table that bring-up software reads, so a stale table would pass those benches.
+     - minor
+     - Both take FPC from ``model/fpc_table.json`` by the coarse code read once Search shows, as bring-up software
+       does. The cases ``carry_parity`` and ``carry_single`` keep pairs of their own, since they test the field
+       that the logic takes.
+     - ``tests/test_logic_software.py``; ``logic`` bench; ``loop`` bench settling runs.
+   * - P6
+     - A repeated name in ``notes/logic_ctrl.rst``, section 7.
+     - minor
+     - Mended.
+     - None needed.
+
+The reviewer found no added transistor run: the walk of the fit plans the same number of codes with the pair.

@@ -8,7 +8,8 @@ Call negedge(early) on every falling edge of clk_ctrl and posedge(q) on every
 rising edge. The output attributes then hold what the RTL drives after that
 edge. A new object stands just after the release of presetn and rst_n, with
 the two flops of each reset synchroniser still low. reset() asserts and
-releases rst_n alone, which keeps the register contents.
+releases rst_n alone, which keeps the register contents, and bus_reset()
+asserts and releases presetn alone, which keeps dll_ctrl running.
 
 The bus side is modelled as if pclk ran fast against clk_ctrl: a write lands
 before the next rising edge of clk_ctrl, and an acknowledge that crosses back
@@ -17,6 +18,7 @@ than one pclk cycle before a rising edge of clk_ctrl and pclk runs at least
 four times as fast as clk_ctrl. idle(cycles) stands for pclk cycles without a
 clk_ctrl edge, for the no-clock watchdog."""
 
+import numbers
 from dataclasses import dataclass, replace
 
 # ------------------------------------------------------------------------------
@@ -64,7 +66,8 @@ FIELDS = {
     "enable":      (CTRL, 0, 1),
     "standby":     (CTRL, 1, 1),
     "recalibrate": (COMMAND, 0, 1),
-    "fpc":         (FPC, 0, 5),
+    "fpc_even":    (FPC, 0, 5),
+    "fpc_odd":     (FPC, 8, 5),
     "load_coarse": (CODE, 0, 4),
     "load_fine":   (CODE, 8, 5),
     "code_load":   (CODE, 15, 1),
@@ -95,14 +98,42 @@ def tdc_encode(q):
     return code, int(not tap[0]), tap[10]
 
 
+def fpc_pair(value):
+    """(FPC_EVEN, FPC_ODD) from a pair, or from one value for both fields."""
+    if isinstance(value, numbers.Integral):
+        return int(value), int(value)
+    even, odd = value
+    return int(even), int(odd)
+
+
+def fpc_word(value):
+    """FPC register word from one value or the pair (FPC_EVEN, FPC_ODD)."""
+    even, odd = fpc_pair(value)
+    return (even & 31) | (odd & 31) << 8
+
+
+def fpc_in_use(even, odd):
+    """Pair that crosses to dll_ctrl from the register fields: an FPC_ODD of
+    0 stands for FPC_EVEN, so a write of one value sets both."""
+    return even, odd if odd else even
+
+
+def boundary_fpc(lower, fpc):
+    """FPC field that a carry across the boundary above coarse `lower`
+    uses, in either direction."""
+    even, odd = fpc_pair(fpc)
+    return odd if lower & 1 else even
+
+
 def step_code(coarse, fine, early, step, fpc):
-    """Code after one decision, with carry and clamp."""
+    """Code after one decision, with carry and clamp; `fpc` is the pair
+    (FPC_EVEN, FPC_ODD)."""
     moved = fine + step if early else fine - step
     carried = moved
     if moved > FINE_MAX and coarse < COARSE_MAX:
-        coarse, carried = coarse + 1, moved - fpc
+        coarse, carried = coarse + 1, moved - boundary_fpc(coarse, fpc)
     elif moved < 0 and coarse > 0:
-        coarse, carried = coarse - 1, moved + fpc
+        coarse, carried = coarse - 1, moved + boundary_fpc(coarse - 1, fpc)
     return coarse, min(max(carried, 0), FINE_MAX)
 
 
@@ -122,7 +153,8 @@ class State:
     fine: int = 0
     pub_coarse: int = 0
     pub_fine: int = 0
-    fpc: int = FPC_RESET
+    fpc_even: int = FPC_RESET
+    fpc_odd: int = FPC_RESET
     taps: int = 0
     upd: int = 1
     tdc_en: int = 0
@@ -142,12 +174,16 @@ class State:
 @dataclass(frozen=True)
 class Word:
     """Word that crosses from pclk into clk_ctrl."""
-    fpc: int = FPC_RESET
+    fpc_even: int = FPC_RESET
+    fpc_odd: int = FPC_RESET
     recal: int = 0
     clear: int = 0
 
 
 RESET = State()
+
+REGISTER_RESET = {"enable": 1, "standby": 0, "code_load": 0, "fpc_even": FPC_RESET,
+                  "fpc_odd": FPC_RESET, "load_coarse": 0, "load_fine": 0}
 
 
 def start_code(preset_high, code_load, load_coarse, load_fine):
@@ -159,16 +195,18 @@ def start_code(preset_high, code_load, load_coarse, load_fine):
 
 def next_state(r, early, q, enable, standby, recalibrate, loss_clear, fpc_load, fpc_value,
                code_load, load_coarse, load_fine, preset_high=0):
-    """dll_ctrl flops after one rising edge."""
-    fpc = fpc_value if fpc_load else r.fpc
+    """dll_ctrl flops after one rising edge; `fpc_value` is the pair
+    (FPC_EVEN, FPC_ODD) of the word that arrives."""
+    even, odd = fpc_value if fpc_load else (r.fpc_even, r.fpc_odd)
+    fpc = dict(fpc_even=even, fpc_odd=odd)
     loss = 0 if loss_clear else r.loss
 
     if not enable:
-        return replace(RESET, off=1, fpc=fpc)
+        return replace(RESET, off=1, **fpc)
     if recalibrate:
-        return replace(RESET, recal=1, line_en=1, fpc=fpc, loss=loss)
+        return replace(RESET, recal=1, line_en=1, loss=loss, **fpc)
 
-    n = dict(line_en=1, fpc=fpc, loss=loss, off=0)
+    n = dict(line_en=1, loss=loss, off=0, **fpc)
 
     if r.state == PRESET:
         n.update(upd=1, phase=(r.phase + 1) & 3)
@@ -203,7 +241,7 @@ def next_state(r, early, q, enable, standby, recalibrate, loss_clear, fpc_load, 
         else:
             reversal = bool(r.seen and early != r.last)
             step = 1 if (r.geared or reversal) else STEP_WIDE
-            coarse, fine = step_code(r.coarse, r.fine, early, step, r.fpc)
+            coarse, fine = step_code(r.coarse, r.fine, early, step, (r.fpc_even, r.fpc_odd))
             changed = (coarse, fine) != (r.coarse, r.fine)
             reversals = r.reversals
             if reversal and r.geared and reversals < LOCK_COUNT:
@@ -256,13 +294,18 @@ class Control:
 
     def __init__(self, preset_high=False):
         self.preset_high = bool(preset_high)
-        self._reg = {"enable": 1, "standby": 0, "code_load": 0, "fpc": FPC_RESET,
-                     "load_coarse": 0, "load_fine": 0}
+        self._reg = dict(REGISTER_RESET)
+        self._bus_sync = [0, 0]
+
+        # The ENABLE synchroniser has no reset. The two clk_ctrl edges that
+        # release dll_ctrl fill it with the register value.
+        self._enable_sync = [1, 1]
         self.reset()
 
     @classmethod
     def loaded(cls, coarse, fine, fpc=None, preset_high=False):
-        """Started in lock: CODE (and FPC) written while rst_n was held low."""
+        """Started in lock: CODE (and FPC, one value or the pair) written
+        while rst_n was held low."""
         model = cls(preset_high)
         if fpc is not None:
             model.write("fpc", fpc)
@@ -272,12 +315,28 @@ class Control:
     def reset(self):
         """rst_n asserted and released with presetn high. The registers keep
         their contents, and a changed FPC crosses again."""
-        # clk_ctrl side
         self._reset_sync = [0, 0]
         self._early = 0
         self._r = RESET
-        self._enable_sync = [1, 1]
         self._standby_sync = [0, 0]
+        self._restart_crossings()
+        self._bus()
+        self._outputs()
+
+    def bus_reset(self):
+        """presetn asserted and released with rst_n high, between two rising
+        edges of clk_ctrl. The registers and both sides of the crossings
+        restart, FPC in use returns to its reset value with the register,
+        and dll_ctrl runs on."""
+        self._reg = dict(REGISTER_RESET)
+        self._bus_sync = [0, 0]
+        self._r = replace(self._r, fpc_even=FPC_RESET, fpc_odd=FPC_RESET)
+        self._restart_crossings()
+        self._bus()
+        self._outputs()
+
+    def _restart_crossings(self):
+        # clk_ctrl side
         self._word_request_sync = [0, 0]
         self._word_ack = 0
         self._held = Word()
@@ -285,7 +344,7 @@ class Control:
         self._snap_ack = 0
         self._snapshot = 0
 
-        # pclk side of the crossings
+        # pclk side
         self._recal_pending = 0
         self._clear_pending = 0
         self._sent = Word()
@@ -293,9 +352,6 @@ class Control:
         self._snap_request = 0
         self._shadow = 0
         self._idle_count = 0
-
-        self._bus()
-        self._outputs()
 
     # --------------------------------------------------------------------------
     # Clock edges
@@ -309,9 +365,11 @@ class Control:
     def posedge(self, q):
         """Rising edge of clk_ctrl with the TDC taps as they stand."""
         if self._reset_sync[1]:
-            self._rising(int(q) & 0x7FF)
+            self._rising(int(q) & 0x7FF, crossing=bool(self._bus_sync[1]))
+        self._enable_sync = [self._reg["enable"], self._enable_sync[0]]
         self._idle_count = 0
         self._reset_sync = [1, self._reset_sync[0]]
+        self._bus_sync = [1, self._bus_sync[0]]
         self._outputs()
         self._bus()
 
@@ -352,7 +410,12 @@ class Control:
         return data, False
 
     def write(self, name, value):
-        """Writes one register field, the rest of its register kept."""
+        """Writes one register field, the rest of its register kept. The
+        name "fpc" writes the whole FPC register, from one value for both
+        fields or from the pair (FPC_EVEN, FPC_ODD)."""
+        if name == "fpc":
+            self.write_register(FPC, fpc_word(value))
+            return
         if name not in FIELDS or FIELDS[name][0] in READ_ONLY:
             raise KeyError(f"no writable register field {name!r}")
         address, low, width = FIELDS[name]
@@ -366,7 +429,9 @@ class Control:
         self.write_register(address, data | ((int(value) & ((1 << width) - 1)) << low))
 
     def read(self, name):
-        """One register field as the bus reads it."""
+        """One register field as the bus reads it; "fpc" reads the pair."""
+        if name == "fpc":
+            return self.read("fpc_even"), self.read("fpc_odd")
         if name not in FIELDS:
             raise KeyError(f"no readable register field {name!r}")
         address, low, width = FIELDS[name]
@@ -377,22 +442,25 @@ class Control:
     # clk_ctrl side
     # --------------------------------------------------------------------------
 
-    def _rising(self, q):
+    def _rising(self, q, crossing):
         r = self._r
 
-        # crossings as they stand before the edge
-        arrive = self._word_request_sync[1] != self._word_ack
+        # crossings as they stand before the edge; the clk_ctrl side waits
+        # for its own release after a bus reset
+        arrive = crossing and self._word_request_sync[1] != self._word_ack
         current = self._sent if arrive else self._held
         recalibrate = arrive and self._sent.recal != self._held.recal
         loss_clear = arrive and self._sent.clear != self._held.clear
         status = self._status_word()
 
         self._r = next_state(r, self._early, q, self._enable_sync[1], self._standby_sync[1],
-                             recalibrate, loss_clear, arrive, current.fpc, self._reg["code_load"],
+                             recalibrate, loss_clear, arrive, (current.fpc_even, current.fpc_odd),
+                             self._reg["code_load"],
                              self._reg["load_coarse"], self._reg["load_fine"], self.preset_high)
 
-        self._enable_sync = [self._reg["enable"], self._enable_sync[0]]
         self._standby_sync = [self._reg["standby"], self._standby_sync[0]]
+        if not crossing:
+            return
         if arrive:
             self._word_ack = self._word_request_sync[1]
             self._held = self._sent
@@ -428,7 +496,8 @@ class Control:
         self.loss = r.loss
         self.underflow = r.underflow
         self.overflow = r.overflow
-        self.fpc = r.fpc
+        self.fpc_even = r.fpc_even
+        self.fpc_odd = r.fpc_odd
         if r.off:
             self.mode = MODE_OFF
         elif r.state == PRESET:
@@ -448,13 +517,22 @@ class Control:
     # pclk side, settled between two clk_ctrl edges
     # --------------------------------------------------------------------------
 
+    @property
+    def fpc(self):
+        """FPC in use, the pair (FPC_EVEN, FPC_ODD)."""
+        return self.fpc_even, self.fpc_odd
+
+    def _in_use(self):
+        return fpc_in_use(self._reg["fpc_even"], self._reg["fpc_odd"])
+
     def _changed(self):
-        return self._reg["fpc"] != self._sent.fpc
+        return self._in_use() != (self._sent.fpc_even, self._sent.fpc_odd)
 
     def _bus(self):
         idle = self._word_ack == self._word_request
         if idle and (self._changed() or self._recal_pending or self._clear_pending):
-            self._sent = Word(self._reg["fpc"], self._sent.recal ^ self._recal_pending,
+            self._sent = Word(*self._in_use(),
+                              self._sent.recal ^ self._recal_pending,
                               self._sent.clear ^ self._clear_pending)
             self._recal_pending = 0
             self._clear_pending = 0

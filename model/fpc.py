@@ -2,9 +2,11 @@
 # fpc.py : fine-per-coarse carry setting from TDC code and frequency
 # ------------------------------------------------------------------------------
 """Software sets the FPC register once the TDC pass has loaded the coarse
-code. `fpc(tdc_code, frequency)` is the rule, read from the table in
-fpc_table.json, which `python3 -m model.fpc FIT ...` generates from the
-analog models fitted at the three corners."""
+code. The register holds two fields, FPC_EVEN for the carries across the
+boundaries above even coarse codes and FPC_ODD for those above odd ones.
+`fpc(tdc_code, frequency)` is the rule and gives the pair, read from the
+table in fpc_table.json, which `python3 -m model.fpc FIT ...` generates
+from the analog models fitted at the three corners."""
 
 import json
 import sys
@@ -15,9 +17,14 @@ from model.control import tdc_encode
 
 TABLE = Path(__file__).resolve().parent / "fpc_table.json"
 FPC_RANGE = range(1, FINE_CODES)
-FPC_DEFAULT = 22
-LOW_MHZ = 400
-HIGH_MHZ = 533
+FPC_DEFAULT = (22, 22)
+PARITIES = (0, 1)
+COLUMNS = ["tdc_code", "low_mhz", "high_mhz", "fpc_even", "fpc_odd"]
+# The table spans more than the 400 to 533 MHz of the specification, so that a
+# part faster or slower than the fitted corners still finds a row of its own
+# TDC code, and codes shared by two corners can be interpolated between them.
+LOW_MHZ = 300
+HIGH_MHZ = 760
 GRID_MHZ = 1
 
 
@@ -62,10 +69,7 @@ def best_fpc(analogs, coarse_codes):
     """The FPC whose largest carry move over the models and their
     boundaries is smallest, and of those the one whose carries stray least
     from the step they replace; analogs and coarse_codes are paired lists.
-
-    The line's coarse step alternates between odd and even codes, so one
-    FPC cannot match both boundaries of a TDC code, and the rule holds the
-    larger move down rather than matching one boundary exactly."""
+    The rule calls it once for the even boundaries and once for the odd."""
     if not analogs or len(analogs) != len(coarse_codes):
         raise FpcError("one boundary a model is needed")
     pairs = list(zip(analogs, coarse_codes))
@@ -94,28 +98,69 @@ def boundaries(analog, period):
     return [coarse for coarse in (code - 1, code) if 0 <= coarse < COARSE_CODES - 1]
 
 
+def parity_boundaries(analog, period):
+    """Boundaries of each parity that set its FPC field at a period: those
+    of boundaries(), and for a parity with none there (a TDC code at an end
+    of the line) the nearest boundary of that parity further in."""
+    code = tdc_code(analog, period)
+    if code is None:
+        return {}
+    near = boundaries(analog, period)
+    chosen = {}
+    for parity in PARITIES:
+        mine = [coarse for coarse in near if coarse % 2 == parity]
+        if not mine:
+            inside = [coarse for coarse in range(COARSE_CODES - 1) if coarse % 2 == parity]
+            mine = [min(inside, key=lambda coarse: abs(coarse - code))]
+        chosen[parity] = mine
+    return chosen
+
+
+def best_pair(pairs):
+    """(FPC_EVEN, FPC_ODD) from (analog, boundary) pairs, each field by
+    best_fpc over the boundaries of its parity."""
+    fields = []
+    for parity in PARITIES:
+        mine = [(analog, coarse) for analog, coarse in pairs if coarse % 2 == parity]
+        if not mine:
+            raise FpcError(f"no {'odd' if parity else 'even'} boundary to set its FPC")
+        fields.append(best_fpc([analog for analog, _ in mine], [coarse for _, coarse in mine]))
+    return tuple(fields)
+
+
+def rule_pair(analogs, period):
+    """(FPC_EVEN, FPC_ODD) for the models at a period, None where none of
+    them gives a TDC code in range."""
+    pairs = [(analog, coarse) for analog in analogs
+             for chosen in parity_boundaries(analog, period).values() for coarse in chosen]
+    return best_pair(pairs) if pairs else None
+
+
 # ------------------------------------------------------------------------------
 # Rule
 # ------------------------------------------------------------------------------
 
 def build_table(analogs, low=LOW_MHZ, high=HIGH_MHZ, grid=GRID_MHZ):
-    """Rows (tdc_code, low_mhz, high_mhz, fpc) over the frequency range. At
-    each grid frequency every model gives a TDC code and its boundaries, and
-    the models that share a TDC code share the FPC that suits them all."""
+    """Rows (tdc_code, low_mhz, high_mhz, fpc_even, fpc_odd) over the
+    frequency range. At each grid frequency every model gives a TDC code and
+    its boundaries, and the models that share a TDC code share the pair
+    that suits them all."""
     cells = {}
     for mhz in range(low, high + 1, grid):
         period = 1e-6 / mhz
         for analog in analogs:
             code = tdc_code(analog, period)
-            for coarse in boundaries(analog, period):
-                cells.setdefault((code, mhz), []).append((analog, coarse))
+            for chosen in parity_boundaries(analog, period).values():
+                for coarse in chosen:
+                    cells.setdefault((code, mhz), []).append((analog, coarse))
     rows = []
     for (code, mhz), pairs in sorted(cells.items()):
-        fpc = best_fpc([a for a, _ in pairs], [c for _, c in pairs])
-        if rows and rows[-1][0] == code and rows[-1][3] == fpc and rows[-1][2] == mhz - grid:
+        even, odd = best_pair(pairs)
+        if (rows and rows[-1][0] == code and rows[-1][3:] == [even, odd]
+                and rows[-1][2] == mhz - grid):
             rows[-1][2] = mhz
         else:
-            rows.append([code, mhz, mhz, fpc])
+            rows.append([code, mhz, mhz, even, odd])
     return [tuple(row) for row in rows]
 
 
@@ -125,26 +170,39 @@ def load_table(path=TABLE):
         rows = [tuple(int(value) for value in row) for row in data["rows"]]
     except (OSError, json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
         raise FpcError(f"no FPC table in {path}: {error}") from error
-    if not rows or any(len(row) != 4 for row in rows):
-        raise FpcError(f"{path}: rows are tdc_code, low_mhz, high_mhz, fpc")
+    if not rows or any(len(row) != len(COLUMNS) for row in rows):
+        raise FpcError(f"{path}: rows are " + ", ".join(COLUMNS))
+    if any(not 0 < value < FINE_CODES for row in rows for value in row[3:]):
+        raise FpcError(f"{path}: an FPC field is outside 1 to {FINE_CODES - 1}")
     return rows
 
 
 def fpc(tdc_code, frequency, rows=None):
-    """FPC for a TDC code at a reference frequency (Hz): the row of that code
-    whose band holds the frequency, else the nearest band of that code."""
+    """(FPC_EVEN, FPC_ODD) for a TDC code at a reference frequency (Hz): the
+    row of that code whose band holds the frequency; between two bands of
+    that code, each field interpolated in frequency between their nearest
+    edges and rounded; else the nearest band of that code."""
     rows = load_table() if rows is None else rows
     mhz = frequency / 1e6
-    mine = [row for row in rows if row[0] == tdc_code]
+    mine = sorted((row for row in rows if row[0] == tdc_code), key=lambda row: row[1])
     if not mine:
         return FPC_DEFAULT
-    return min(mine, key=lambda row: max(row[1] - mhz, mhz - row[2], 0.0))[3]
+    for row in mine:
+        if row[1] <= mhz <= row[2]:
+            return tuple(row[3:])
+    below = [row for row in mine if row[2] < mhz]
+    above = [row for row in mine if row[1] > mhz]
+    if below and above:
+        lower, upper = below[-1], above[0]
+        weight = (mhz - lower[2]) / (upper[1] - lower[2])
+        return tuple(int(round(a + (b - a) * weight)) for a, b in zip(lower[3:], upper[3:]))
+    return tuple((below[-1] if below else above[0])[3:])
 
 
 def write_table(rows, sources, path=TABLE):
     data = {"generated": "by python3 -m model.fpc from the analog models "
                          + ", ".join(sources) + "; do not edit",
-            "columns": ["tdc_code", "low_mhz", "high_mhz", "fpc"],
+            "columns": COLUMNS,
             "rows": [list(row) for row in rows]}
     Path(path).write_text(json.dumps(data, indent=1) + "\n")
 
@@ -156,7 +214,7 @@ def main(paths):
     rows = build_table(analogs)
     write_table(rows, [f"{a.corner} ({Path(p).name})" for a, p in zip(analogs, paths)])
     for row in rows:
-        print("tdc %d  %d to %d MHz  fpc %d" % row)
+        print("tdc %d  %d to %d MHz  fpc_even %d  fpc_odd %d" % row)
 
 
 if __name__ == "__main__":

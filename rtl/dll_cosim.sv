@@ -73,7 +73,8 @@ module dll_cosim (
     logic        underflow;
     logic        overflow;
     logic [2:0]  mode;
-    logic [4:0]  fpc;
+    logic [4:0]  fpc_even;
+    logic [4:0]  fpc_odd;
 
     dll_logic logic_top (
         .clk_ctrl    (clk_ctrl),
@@ -105,7 +106,8 @@ module dll_cosim (
         .underflow   (underflow),
         .overflow    (overflow),
         .mode        (mode),
-        .fpc         (fpc)
+        .fpc_even    (fpc_even),
+        .fpc_odd     (fpc_odd)
     );
 
     // -------------------------------------------------------------------------
@@ -116,6 +118,10 @@ module dll_cosim (
     // the outputs counted from fine_out bit 0, and a test_index of 128 or more
     // echoes the inputs from pins_in bit 0 upwards. The walking-ones deck uses
     // both to check every bridge node by name.
+    //
+    // The fpc pins carry FPC_EVEN in use. FPC_ODD stays inside, since a
+    // sixth output port would move every pin of the deck, and the logic
+    // bench compares both fields with the cycle model.
     localparam int OUTPUTS = 107;
     localparam int INPUTS  = 67;
 
@@ -124,7 +130,7 @@ module dll_cosim (
     logic [INPUTS-1:0]  echoed;
 
     assign functional = {prdata[31:16], pready, pslverr, prdata[15:0],
-                         fpc, mode, loss, underflow, overflow, coarse, fine, coarse_pub, fine_pub,
+                         fpc_even, mode, loss, underflow, overflow, coarse, fine, coarse_pub, fine_pub,
                          lock, line_en, tdc_en, upd, c, f};
     assign echoed     = {test_in, wdata_high_in, wdata_low_in, pins_in};
 

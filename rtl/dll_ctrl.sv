@@ -8,8 +8,8 @@ module dll_ctrl (
     input  logic        early,
     input  logic [10:0] q,
     input  logic        preset_high,
-    input  logic        fpc_load,
-    input  logic [4:0]  fpc_value,
+    input  logic [4:0]  fpc_even,
+    input  logic [4:0]  fpc_odd,
     input  logic        enable,
     input  logic        standby,
     input  logic        recalibrate,
@@ -31,7 +31,6 @@ module dll_ctrl (
     output logic        overflow,
     output logic        loss,
     output logic [2:0]  mode,
-    output logic [4:0]  fpc,
     output logic        ctrl_rst_n
 );
 
@@ -41,7 +40,6 @@ module dll_ctrl (
 
     localparam logic [3:0] COARSE_MAX    = 4'd9;
     localparam logic [4:0] FINE_MAX      = 5'd31;
-    localparam logic [4:0] FPC_RESET     = 5'd22;
     localparam logic [1:0] PRESET_CYCLES = 2'd2;
     localparam int         STEP_WIDE     = 4;
     localparam logic [2:0] LOCK_COUNT    = 3'd4;
@@ -74,7 +72,6 @@ module dll_ctrl (
         logic [4:0]  fine;
         logic [3:0]  pub_coarse;
         logic [4:0]  pub_fine;
-        logic [4:0]  fpc;
         logic [10:0] taps;
         logic        upd;
         logic        tdc_en;
@@ -93,7 +90,7 @@ module dll_ctrl (
 
     // state at reset, field order as in regs_t
     localparam regs_t RESET = {PRESET, 1'b0, 1'b0, 2'd0, 1'b1, 4'd0, 5'd0, 4'd0, 5'd0,
-                               FPC_RESET, 11'd0, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0,
+                               11'd0, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0,
                                1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 3'd0, 3'd0};
 
     // -------------------------------------------------------------------------
@@ -170,6 +167,8 @@ module dll_ctrl (
     logic              changed;
     logic [2:0]        reversals_next;
     logic [2:0]        run_next;
+    logic [4:0]        fpc_up;
+    logic [4:0]        fpc_down;
 
     function automatic logic [4:0] fine_clamp(input logic signed [7:0] value);
         if (value < 0)                           return 5'd0;
@@ -186,16 +185,22 @@ module dll_ctrl (
         else              moved = $signed({3'b000, r.fine}) - step;
         carried = moved;
 
+        // A carry takes the FPC field of the boundary it crosses, named by
+        // the lower of its two coarse codes: up from an even code and down
+        // from an odd one both cross an even boundary.
+        fpc_up   = r.coarse[0] ? fpc_odd  : fpc_even;
+        fpc_down = r.coarse[0] ? fpc_even : fpc_odd;
+
         // carry and clamp
         if (moved > $signed({3'b000, FINE_MAX})) begin
             if (r.coarse < COARSE_MAX) begin
                 coarse_next = r.coarse + 4'd1;
-                carried     = moved - $signed({3'b000, r.fpc});
+                carried     = moved - $signed({3'b000, fpc_up});
             end
         end else if (moved < 0) begin
             if (r.coarse > 4'd0) begin
                 coarse_next = r.coarse - 4'd1;
-                carried     = moved + $signed({3'b000, r.fpc});
+                carried     = moved + $signed({3'b000, fpc_down});
             end
         end
         fine_next = fine_clamp(carried);
@@ -220,29 +225,24 @@ module dll_ctrl (
     // Modes, search and lock
     // -------------------------------------------------------------------------
 
-    logic [4:0] fpc_next;
-    logic       loss_kept;
+    logic loss_kept;
 
     always_comb begin
-        fpc_next  = fpc_load ? fpc_value : r.fpc;
         loss_kept = r.loss;
         if (loss_clear) loss_kept = 1'b0;
 
         n         = r;
         n.line_en = 1'b1;
-        n.fpc     = fpc_next;
         n.loss    = loss_kept;
 
         if (!enable) begin
             n     = RESET;
             n.off = 1'b1;
-            n.fpc = fpc_next;
 
         end else if (recalibrate) begin
             n         = RESET;
             n.recal   = 1'b1;
             n.line_en = 1'b1;
-            n.fpc     = fpc_next;
             n.loss    = loss_kept;
 
         end else begin
@@ -416,7 +416,6 @@ module dll_ctrl (
     assign loss      = r.loss;
     assign underflow = r.underflow;
     assign overflow  = r.overflow;
-    assign fpc       = r.fpc;
 
     // thermometer codes
     always_comb begin

@@ -34,7 +34,8 @@ module dll_logic (
     output logic        underflow,
     output logic        overflow,
     output logic [2:0]  mode,
-    output logic [4:0]  fpc
+    output logic [4:0]  fpc_even,
+    output logic [4:0]  fpc_odd
 );
 
     logic       ctrl_rst_n;
@@ -42,8 +43,6 @@ module dll_logic (
     logic       standby;
     logic       recalibrate;
     logic       loss_clear;
-    logic       fpc_load;
-    logic [4:0] fpc_value;
     logic       code_load;
     logic [3:0] load_coarse;
     logic [4:0] load_fine;
@@ -70,8 +69,8 @@ module dll_logic (
         .standby     (standby),
         .recalibrate (recalibrate),
         .loss_clear  (loss_clear),
-        .fpc_load    (fpc_load),
-        .fpc_value   (fpc_value),
+        .fpc_even    (fpc_even),
+        .fpc_odd     (fpc_odd),
         .code_load   (code_load),
         .load_coarse (load_coarse),
         .load_fine   (load_fine),
@@ -96,8 +95,8 @@ module dll_logic (
         .early       (early),
         .q           (q),
         .preset_high (preset_high),
-        .fpc_load    (fpc_load),
-        .fpc_value   (fpc_value),
+        .fpc_even    (fpc_even),
+        .fpc_odd     (fpc_odd),
         .enable      (enable),
         .standby     (standby),
         .recalibrate (recalibrate),
@@ -119,7 +118,6 @@ module dll_logic (
         .overflow    (overflow),
         .loss        (loss),
         .mode        (mode),
-        .fpc         (fpc),
         .ctrl_rst_n  (ctrl_rst_n)
     );
 

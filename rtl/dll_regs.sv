@@ -21,8 +21,8 @@ module dll_regs (
     output logic        standby,
     output logic        recalibrate,
     output logic        loss_clear,
-    output logic        fpc_load,
-    output logic [4:0]  fpc_value,
+    output logic [4:0]  fpc_even,
+    output logic [4:0]  fpc_odd,
     output logic        code_load,
     output logic [3:0]  load_coarse,
     output logic [4:0]  load_fine,
@@ -57,10 +57,13 @@ module dll_regs (
     // -------------------------------------------------------------------------
 
     // The registers keep their contents through rst_n, so software can set
-    // them while the DLL is held in reset. The pclk side of the crossings
-    // restarts with the clk_ctrl side, on either reset.
+    // them while the DLL is held in reset. Both sides of the crossings
+    // restart on either reset, so a bus reset alone leaves no handshake
+    // half done and FPC in use equal to the register.
     logic reg_rst_n;
     logic link_rst_n;
+    logic bus_ctrl_rst_n;
+    logic cross_rst_n;
 
     dll_reset_sync reg_reset_sync (
         .clk        (pclk),
@@ -73,6 +76,15 @@ module dll_regs (
         .rst_n      (presetn & rst_n),
         .rst_sync_n (link_rst_n)
     );
+
+    // clk_ctrl side, released with dll_ctrl after rst_n
+    dll_reset_sync bus_reset_sync (
+        .clk        (clk_ctrl),
+        .rst_n      (presetn),
+        .rst_sync_n (bus_ctrl_rst_n)
+    );
+
+    assign cross_rst_n = ctrl_rst_n & bus_ctrl_rst_n;
 
     // -------------------------------------------------------------------------
     // Decode
@@ -99,7 +111,8 @@ module dll_regs (
     logic       reg_enable;
     logic       reg_standby;
     logic       reg_code_load;
-    logic [4:0] reg_fpc;
+    logic [4:0] reg_fpc_even;
+    logic [4:0] reg_fpc_odd;
     logic [3:0] reg_coarse;
     logic [4:0] reg_fine;
     logic       recal_pending;
@@ -111,7 +124,8 @@ module dll_regs (
             reg_enable    <= 1'b1;
             reg_standby   <= 1'b0;
             reg_code_load <= 1'b0;
-            reg_fpc       <= FPC_RESET;
+            reg_fpc_even  <= FPC_RESET;
+            reg_fpc_odd   <= FPC_RESET;
             reg_coarse    <= 4'd0;
             reg_fine      <= 5'd0;
         end else if (write_ok) begin
@@ -120,7 +134,10 @@ module dll_regs (
                     reg_enable  <= pwdata[0];
                     reg_standby <= pwdata[1];
                 end
-                ADDR_FPC: reg_fpc <= pwdata[4:0];
+                ADDR_FPC: begin
+                    reg_fpc_even <= pwdata[4:0];
+                    reg_fpc_odd  <= pwdata[12:8];
+                end
                 ADDR_CODE: begin
                     reg_coarse    <= pwdata[3:0];
                     reg_fine      <= pwdata[12:8];
@@ -131,7 +148,7 @@ module dll_regs (
         end
     end
 
-    // commands wait for the word crossing, which restarts with rst_n
+    // commands wait for the word crossing, which restarts on either reset
     always_ff @(posedge pclk or negedge link_rst_n) begin
         if (!link_rst_n) begin
             recal_pending <= 1'b0;
@@ -153,14 +170,16 @@ module dll_regs (
     logic [1:0] enable_sync;
     logic [1:0] standby_sync;
 
+    // The ENABLE synchroniser has no reset. dll_ctrl acts only from the
+    // third clk_ctrl edge after rst_n rises, and the two edges before it
+    // fill the synchroniser with the register, so an rst_n pulse with
+    // ENABLE 0 goes straight to Off. A reset value of 1 ran Preset and one
+    // cycle of Calibrate first.
+    always_ff @(posedge clk_ctrl) enable_sync <= {enable_sync[0], reg_enable};
+
     always_ff @(posedge clk_ctrl or negedge ctrl_rst_n) begin
-        if (!ctrl_rst_n) begin
-            enable_sync  <= 2'b11;
-            standby_sync <= 2'b00;
-        end else begin
-            enable_sync  <= {enable_sync[0], reg_enable};
-            standby_sync <= {standby_sync[0], reg_standby};
-        end
+        if (!ctrl_rst_n) standby_sync <= 2'b00;
+        else             standby_sync <= {standby_sync[0], reg_standby};
     end
 
     assign enable  = enable_sync[1];
@@ -170,21 +189,26 @@ module dll_regs (
     // Word crossing into clk_ctrl
     // -------------------------------------------------------------------------
 
-    // FPC and the commands cross as one word with a request and acknowledge
-    // toggle. The word is held until the acknowledge returns, and a write
-    // made meanwhile is sent after it, so the bus never waits on clk_ctrl and
-    // a stopped clock cannot hang a transfer.
+    // Both FPC fields and the commands cross as one word with a request and
+    // acknowledge toggle. The word is held until the acknowledge returns, and
+    // a write made meanwhile is sent after it, so the bus never waits on
+    // clk_ctrl and a stopped clock cannot hang a transfer. FPC in use is the
+    // pair of the last word taken, so a carry never sees one field new and
+    // the other old.
     typedef struct packed {
-        logic [4:0] fpc;
+        logic [4:0] fpc_even;
+        logic [4:0] fpc_odd;
         logic       recal;
         logic       clear;
     } word_t;
 
-    localparam word_t WORD_RESET = {FPC_RESET, 1'b0, 1'b0};
+    localparam word_t WORD_RESET = {FPC_RESET, FPC_RESET, 1'b0, 1'b0};
 
     word_t      sent;
     logic       held_recal;
     logic       held_clear;
+    logic [4:0] held_fpc_even;
+    logic [4:0] held_fpc_odd;
     logic       word_request;
     logic       word_ack;
     logic [1:0] word_ack_sync;
@@ -192,9 +216,16 @@ module dll_regs (
     logic       arrive;
     logic       changed;
 
-    assign changed = reg_fpc != sent.fpc;
-    assign send    = (word_ack_sync[1] == word_request)
-                  && (changed || recal_pending || clear_pending);
+    // An FPC_ODD of 0 stands for FPC_EVEN. The bus has no byte strobes, and
+    // a write of one value in the older format leaves FPC_ODD at 0, which
+    // would make every odd carry a jump of a whole coarse step. The register
+    // reads back as written.
+    logic [4:0] use_fpc_odd;
+
+    assign use_fpc_odd = (reg_fpc_odd == 5'd0) ? reg_fpc_even : reg_fpc_odd;
+    assign changed     = (reg_fpc_even != sent.fpc_even) || (use_fpc_odd != sent.fpc_odd);
+    assign send        = (word_ack_sync[1] == word_request)
+                      && (changed || recal_pending || clear_pending);
 
     always_ff @(posedge pclk or negedge link_rst_n) begin
         if (!link_rst_n) begin
@@ -204,26 +235,31 @@ module dll_regs (
         end else begin
             word_ack_sync <= {word_ack_sync[0], word_ack};
             if (send) begin
-                sent.fpc     <= reg_fpc;
-                sent.recal   <= sent.recal ^ recal_pending;
-                sent.clear   <= sent.clear ^ clear_pending;
-                word_request <= !word_request;
+                sent.fpc_even <= reg_fpc_even;
+                sent.fpc_odd  <= use_fpc_odd;
+                sent.recal    <= sent.recal ^ recal_pending;
+                sent.clear    <= sent.clear ^ clear_pending;
+                word_request  <= !word_request;
             end
         end
     end
 
-    always_ff @(posedge clk_ctrl or negedge ctrl_rst_n) begin
-        if (!ctrl_rst_n) begin
+    always_ff @(posedge clk_ctrl or negedge cross_rst_n) begin
+        if (!cross_rst_n) begin
             word_request_sync <= 2'b00;
             word_ack          <= 1'b0;
             held_recal        <= 1'b0;
             held_clear        <= 1'b0;
+            held_fpc_even     <= FPC_RESET;
+            held_fpc_odd      <= FPC_RESET;
         end else begin
             word_request_sync <= {word_request_sync[0], word_request};
             if (arrive) begin
-                word_ack   <= word_request_sync[1];
-                held_recal <= sent.recal;
-                held_clear <= sent.clear;
+                word_ack      <= word_request_sync[1];
+                held_recal    <= sent.recal;
+                held_clear    <= sent.clear;
+                held_fpc_even <= sent.fpc_even;
+                held_fpc_odd  <= sent.fpc_odd;
             end
         end
     end
@@ -231,8 +267,8 @@ module dll_regs (
     assign arrive      = word_request_sync[1] != word_ack;
     assign recalibrate = arrive && (sent.recal != held_recal);
     assign loss_clear  = arrive && (sent.clear != held_clear);
-    assign fpc_load    = arrive;
-    assign fpc_value   = sent.fpc;
+    assign fpc_even    = held_fpc_even;
+    assign fpc_odd     = held_fpc_odd;
 
     // -------------------------------------------------------------------------
     // Software start code into clk_ctrl
@@ -260,8 +296,8 @@ module dll_regs (
     logic [1:0]            snap_request_sync;
     logic [1:0]            snap_ack_sync;
 
-    always_ff @(posedge clk_ctrl or negedge ctrl_rst_n) begin
-        if (!ctrl_rst_n) begin
+    always_ff @(posedge clk_ctrl or negedge cross_rst_n) begin
+        if (!cross_rst_n) begin
             snap_request_sync <= 2'b00;
             snap_ack          <= 1'b0;
             snapshot          <= '0;
@@ -342,7 +378,7 @@ module dll_regs (
         if (access && !pwrite && mapped) begin
             case (index)
                 ADDR_CTRL:   prdata = {30'd0, reg_standby, reg_enable};
-                ADDR_FPC:    prdata = {27'd0, reg_fpc};
+                ADDR_FPC:    prdata = {19'd0, reg_fpc_odd, 3'd0, reg_fpc_even};
                 ADDR_CODE:   prdata = {16'd0, reg_code_load, 2'd0, reg_fine, 4'd0, reg_coarse};
                 ADDR_STATUS: prdata = {21'd0, status_mode, 2'd0, busy, no_clock,
                                        status_overflow, status_underflow, status_loss,

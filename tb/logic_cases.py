@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 import cocotb
+import numpy as np
 from cocotb.simtime import get_sim_time
 from cocotb.task import bridge
 
@@ -17,9 +18,9 @@ sys.path[:0] = [str(HERE.parent), str(HERE)]
 from logic_harness import RtlControl, apb  # noqa: E402
 from model import fpc as fpc_rule  # noqa: E402
 from model.analog import Analog  # noqa: E402
-from model.control import (COARSE_MAX, FINE_MAX, LIVE, MODE_CALIBRATE, MODE_FAULT,  # noqa: E402
-                           MODE_LOCKED, MODE_PRESET, MODE_RECALIBRATE, MODE_SEARCH,
-                           MODE_STANDBY, PUB, STATUS, Control)
+from model.control import (COARSE_MAX, FINE_MAX, FPC_RESET, LIVE, MODE_CALIBRATE,  # noqa: E402
+                           MODE_FAULT, MODE_LOCKED, MODE_OFF, MODE_PRESET, MODE_RECALIBRATE,
+                           MODE_SEARCH, MODE_STANDBY, PUB, STATUS, Control)
 from model.loop import Loop, lock_falls  # noqa: E402
 
 LOCK_LIMIT = 512
@@ -35,10 +36,28 @@ POWER_CONTROL = 256
 STANDBY_CYCLES = 64
 STOP_PCLK = 40
 
+RESET_FIELDS = (FPC_RESET, FPC_RESET)
+
+# control cycles after a bus reset before FPC is read back, and in Off
+# after an rst_n pulse
+BUS_SETTLE_CONTROL = 8
+OFF_CONTROL = 16
+
 # drift: one fine step of the line in this many reference cycles, over this
 # many fine steps, so the ramps cross a carry of the fine range
 DRIFT_CYCLES = 128
 DRIFT_STEPS = 40
+
+# carries across both parities: from reset at fine steps above the TDC
+# code's fine 0, as (steps of PARITY_CYCLES, fine steps) points from
+# PARITY_START, down across the boundary below and up across the one above
+PARITY_START = 640
+PARITY_CYCLES = 64
+PARITY_RAMP = ((0, 2), (4, -2), (40, 34), (72, 2))
+CARRY_STEPS = 2
+
+# line move of a carry against the analog model, in fine steps
+CARRY_MATCH = 0.01
 
 # A read returns the snapshot taken at a rising edge, of the code set at
 # the edge before, and the next snapshot follows two edges later.
@@ -98,38 +117,41 @@ async def finish(name, rtl, failures, figures=None):
 # ------------------------------------------------------------------------------
 
 def rule_fpc(model, frequency):
-    """FPC whose carries in lock stray least on the fitted model, or None
-    where the loop makes no carry in lock at that frequency."""
-    bounds = fpc_rule.boundaries(model, 1 / frequency)
-    return fpc_rule.best_fpc([model] * len(bounds), bounds) if bounds else None
+    """(FPC_EVEN, FPC_ODD) whose carries in lock stray least on the fitted
+    model, or None where the TDC finds no code at that frequency."""
+    return fpc_rule.rule_pair([model], 1 / frequency)
 
 
 class Software:
-    """Bring-up steps made in the bus slots: once the mode reads search, FPC
-    by the carry rule for the loaded code, written in the next slot."""
+    """Bring-up steps made in the bus slots, one access a slot: once the
+    mode reads search, the coarse code that the TDC loaded is read, and
+    both FPC fields from the table of model/fpc.py for that code and the
+    frequency are written in the next slot."""
 
-    def __init__(self, loop, frequency):
+    def __init__(self, loop, frequency, rows=None):
         self.loop = loop
         self.frequency = frequency
+        self.rows = fpc_rule.load_table() if rows is None else rows
         self.restart()
 
     def restart(self, frequency=None):
         self.frequency = frequency or self.frequency
+        self.searching = False
+        self.code = None
         self.fpc = None
         self.pending = None
 
     def slot(self):
+        if self.fpc is not None:
+            return
         if self.pending is not None:
             self.loop.write("fpc", self.pending)
             self.fpc, self.pending = self.pending, None
-            return
-        if self.fpc is not None or self.loop.read("mode") != MODE_SEARCH:
-            return
-        fpc = rule_fpc(self.loop.analog, self.frequency)
-        if fpc is not None:
-            self.pending = fpc
+        elif self.searching:
+            self.code = self.loop.read("coarse")
+            self.pending = fpc_rule.fpc(self.code, self.frequency, self.rows)
         else:
-            self.fpc = "kept"
+            self.searching = self.loop.read("mode") == MODE_SEARCH
 
 
 def run(loop, cycles, software=None, stop=None):
@@ -248,7 +270,7 @@ async def lock_case(dut, name, frequency, preset_high):
     await finish(name, rtl, failures, {
         "lock_cycles": cycles, "tdc_code": expected, "published": [rtl.coarse_pub, rtl.fine_pub],
         "hold": held_codes(loop.cycles[-8 * HOLD_CONTROL:]),
-        "periods": line_periods(loop.cycles[-8 * HOLD_CONTROL:]), "fpc": rtl.fpc})
+        "periods": line_periods(loop.cycles[-8 * HOLD_CONTROL:]), "fpc": list(rtl.fpc)})
 
 
 @cocotb.test()
@@ -328,8 +350,10 @@ async def drift_case(dut, name, sign):
 
 
 def model_lock_code(model, frequency):
-    """Published code and FPC of the analog model alone in lock from reset."""
-    fpc = rule_fpc(model, frequency)
+    """Published code of the analog model alone in lock from reset, with FPC
+    from the table for its TDC code."""
+    code = fpc_rule.tdc_code(model, 1 / frequency)
+    fpc = None if code is None else fpc_rule.fpc(code, frequency)
     control = Control()
     if fpc is not None:
         control.write("fpc", fpc)
@@ -390,6 +414,108 @@ async def drift_longer(dut):
 @cocotb.test()
 async def drift_shorter(dut):
     await drift_case(dut, "drift_shorter", -1)
+
+
+def parity_ramp(model):
+    """Coarse code, rule pair and period of the carry ramps: the pair has
+    unequal fields, and the period settles two fine steps above the 533 MHz
+    TDC code at fine 0, drifts down across the boundary below and up across
+    the one above, and returns."""
+    coarse = max(1, fpc_rule.tdc_code(model, 1 / 533e6) or 1)
+    step = model.fine_step(coarse)
+    base = model.line_delay(coarse, 0)
+    even, odd = rule_fpc(model, 1 / base) or RESET_FIELDS
+    if even == odd:
+        odd += 1 if odd < FINE_MAX else -1
+    ends = [PARITY_START + at * PARITY_CYCLES for at, _ in PARITY_RAMP]
+    levels = [base + step * level for _, level in PARITY_RAMP]
+
+    def period(n):
+        return float(np.interp(n, ends, levels))
+
+    return coarse, (even, odd), period, max(levels), ends[-1] + PARITY_CYCLES
+
+
+def carries_in_lock(model, cycles):
+    """[lower coarse code, direction, line move in fine steps of the lower
+    code] of every carry made in lock."""
+    carries = []
+    for before, after in zip(cycles[:-1], cycles[1:]):
+        if before.lock and before.coarse != after.coarse:
+            lower = min(before.coarse, after.coarse)
+            move = (model.line_delay(after.coarse, after.fine)
+                    - model.line_delay(before.coarse, before.fine)) / model.fine_step(lower)
+            carries.append([lower, after.coarse - before.coarse, round(move, 3)])
+    return carries
+
+
+def parity_failures(loop, carries):
+    failures = []
+    if not loop.cycles[PARITY_START].lock:
+        failures.append("no LOCK before the drift")
+    crossed = {lower % 2 for lower, _, _ in carries}
+    if crossed != {0, 1}:
+        failures.append("carries in lock crossed boundaries of parity "
+                        f"{sorted(crossed)} alone, both expected")
+    return failures
+
+
+@cocotb.test()
+async def carry_parity(dut):
+    """Carries in lock across an even and an odd boundary with unequal FPC
+    fields, both written in reset. Every edge is compared with the cycle
+    model, and the line must move at most two fine steps at each carry, so
+    a carry that took the other field fails twice over."""
+    model = analog()
+    coarse, (even, odd), period, longest, cycles = parity_ramp(model)
+    rtl, loop = await closed(dut, model, False, period, longest, fpc=(even, odd))
+
+    def body():
+        run(loop, cycles)
+
+    await bridge(body)()
+    carries = carries_in_lock(model, loop.cycles)
+    figures = {"coarse": coarse, "fpc": [even, odd], "carries": carries}
+    failures = parity_failures(loop, carries)
+    wide = [entry for entry in carries if abs(entry[2]) > CARRY_STEPS]
+    if wide:
+        failures.append(f"carries moved the line over {CARRY_STEPS} fine steps: {wide}")
+    await finish("carry_parity", rtl, failures, figures)
+
+
+@cocotb.test()
+async def carry_single(dut):
+    """The carry ramp of carry_parity with FPC written in reset as one value
+    (FPC_EVEN of the rule pair, FPC_ODD left 0), as software of the older
+    format does. Both fields must be in use with that value, and every
+    carry must move the line as the analog model does with it."""
+    model = analog()
+    coarse, (value, _), period, longest, cycles = parity_ramp(model)
+    rtl, loop = await closed(dut, model, False, period, longest, fpc=(value, 0))
+    figures = {"coarse": coarse, "fpc": value}
+
+    def body():
+        run(loop, cycles)
+        to_slot(loop)
+        figures["register"] = loop.read("fpc")
+
+    await bridge(body)()
+    carries = carries_in_lock(model, loop.cycles)
+    figures.update(in_use=rtl.fpc, carries=carries,
+                   drops=lock_falls(loop.cycles[PARITY_START:]))
+    failures = parity_failures(loop, carries)
+    if figures["register"] != (value, 0) or rtl.fpc != (value, value):
+        failures.append(f"FPC reads {figures['register']} with {rtl.fpc} in use, "
+                        f"not ({value}, 0) with ({value}, {value})")
+    strayed = []
+    for lower, direction, move in carries:
+        up, down = fpc_rule.jumps(model, lower, value)
+        expected = up if direction > 0 else down
+        if abs(move - expected) > CARRY_MATCH:
+            strayed.append([lower, direction, move, round(expected, 3)])
+    if strayed:
+        failures.append(f"carries away from the model's move with FPC {value}: {strayed}")
+    await finish("carry_single", rtl, failures, figures)
 
 
 @cocotb.test()
@@ -616,6 +742,135 @@ async def reads_while_moving(dut):
     await finish("reads_while_moving", rtl, failures, figures)
 
 
+async def bus_reset_case(dut, name, recalibrate_first):
+    """Lock at 533 MHz, then a RECALIBRATE and a new lock, or a second FPC
+    write, then presetn alone low for three pclk cycles. Both fields of the
+    register and of the FPC in use must read the reset value, and the table
+    pair that software then writes again must reach the logic with no
+    command behind it."""
+    model = analog()
+    rtl, loop = await closed(dut, model, False, 1 / 533e6)
+    software = Software(loop, 533e6)
+    figures = {}
+
+    def body():
+        if lock_from_reset(loop, software) is None:
+            return
+        to_slot(loop)
+        if recalibrate_first:
+            command = loop.time
+            loop.write("recalibrate", 1)
+            software.restart()
+            run(loop, RUN_LIMIT, software,
+                stop=lambda item: any(rise > command for rise in item.lock_rises))
+            run(loop, 8 * 8, software)
+        else:
+            current = software.fpc if isinstance(software.fpc, tuple) else RESET_FIELDS
+            figures["written"] = tuple(value - 1 if value - 1 != FPC_RESET else value - 2
+                                       for value in current)
+            loop.write("fpc", figures["written"])
+            run(loop, 8 * 8)
+        figures["locked"] = rtl.lock
+        to_slot(loop)
+        figures["reset"] = loop.time
+        start = len(rtl.modes)
+        rtl.bus_reset()
+        run(loop, 8 * BUS_SETTLE_CONTROL)
+        to_slot(loop)
+        figures["after_reset"] = {"register": loop.read("fpc"), "in_use": rtl.fpc}
+        figures["table"] = software.fpc if isinstance(software.fpc, tuple) else RESET_FIELDS
+        loop.write("fpc", figures["table"])
+        run(loop, 8 * HOLD_CONTROL)
+        to_slot(loop)
+        figures["end"] = {"register": loop.read("fpc"), "in_use": rtl.fpc,
+                          "busy": loop.read("busy")}
+        figures["modes"] = sorted(set(rtl.modes[start:]))
+        figures["drops"] = lock_falls([cycle for cycle in loop.cycles
+                                       if cycle.time > figures["reset"]])
+
+    await bridge(body)()
+    failures = []
+    if "reset" not in figures:
+        failures.append("no LOCK before the bus reset")
+    elif not figures["locked"]:
+        failures.append("no LOCK at the bus reset")
+    else:
+        if figures["after_reset"] != {"register": RESET_FIELDS, "in_use": RESET_FIELDS}:
+            failures.append(f"after the bus reset FPC reads {figures['after_reset']}, "
+                            f"not {FPC_RESET} in every field")
+        if figures["end"] != {"register": figures["table"], "in_use": figures["table"], "busy": 0}:
+            failures.append(f"after the FPC write {figures['table']} the logic reads "
+                            f"{figures['end']}")
+        if set(figures["modes"]) - {MODE_LOCKED}:
+            failures.append(f"modes {figures['modes']} after the bus reset, Locked alone expected")
+        if figures["drops"]:
+            failures.append(f"LOCK fell {figures['drops']} times after the bus reset")
+    await finish(name, rtl, failures, figures)
+
+
+@cocotb.test()
+async def bus_reset_recalibrate(dut):
+    await bus_reset_case(dut, "bus_reset_recalibrate", True)
+
+
+@cocotb.test()
+async def bus_reset_fpc(dut):
+    await bus_reset_case(dut, "bus_reset_fpc", False)
+
+
+@cocotb.test()
+async def enable_off_reset(dut):
+    """Lock, ENABLE written 0, rst_n alone pulsed in Off: the logic stays
+    Off with the line and the TDC off, then ENABLE 1 starts a new lock."""
+    model = analog()
+    rtl, loop = await closed(dut, model, False, 1 / 533e6)
+    software = Software(loop, 533e6)
+    figures = {}
+
+    def body():
+        if lock_from_reset(loop, software) is None:
+            return
+        to_slot(loop)
+        loop.write("enable", 0)
+        run(loop, 8 * 8)
+        to_slot(loop)
+        figures["before_reset"] = loop.read("mode")
+        start = len(rtl.modes)
+        rtl.reset()
+        seen = {"tdc_en": rtl.tdc_en, "line_en": rtl.line_en}
+        for _ in range(8 * OFF_CONTROL):
+            run(loop, 1)
+            seen = {name: max(value, getattr(rtl, name)) for name, value in seen.items()}
+        to_slot(loop)
+        figures["after_reset"] = {**seen, "mode": loop.read("mode"),
+                                  "modes": sorted(set(rtl.modes[start:]))}
+        figures["enable"] = loop.time
+        loop.write("enable", 1)
+        software.restart()
+        run(loop, RUN_LIMIT, software,
+            stop=lambda item: any(rise > figures["enable"] for rise in item.lock_rises))
+        run(loop, 8 * HOLD_CONTROL, software)
+
+    await bridge(body)()
+    failures = []
+    if "enable" not in figures:
+        failures.append("no LOCK before ENABLE was written 0")
+    else:
+        after = figures["after_reset"]
+        if figures["before_reset"] != MODE_OFF:
+            failures.append(f"ENABLE 0 reads mode {figures['before_reset']}, not Off")
+        if after["tdc_en"] or after["line_en"]:
+            failures.append(f"after the reset in Off tdc_en reached {after['tdc_en']} and "
+                            f"line_en {after['line_en']}")
+        if after["mode"] != MODE_OFF or set(after["modes"]) - {MODE_PRESET, MODE_OFF}:
+            failures.append(f"after the reset in Off the modes were {after['modes']}, "
+                            f"ending in {after['mode']}")
+        more, cycles = check_lock(loop, rtl, figures["enable"])
+        failures += more
+        figures["lock_cycles"] = cycles
+    await finish("enable_off_reset", rtl, failures, figures)
+
+
 async def fault_case(dut, name, frequency, flag):
     model = analog()
     rtl, loop = await closed(dut, model, False, 1 / frequency)
@@ -661,8 +916,8 @@ async def tdc_underflow_1600(dut):
 @cocotb.test(skip=os.environ.get("LOGIC_SETTLE") is None)
 async def settle(dut):
     """The loop bench's settling run: 533 MHz from one preset until LOCK and
-    HOLD_CONTROL control cycles more, around the fitted model, with FPC
-    written by the bring-up software."""
+    HOLD_CONTROL control cycles more, around the fitted model, with both FPC
+    fields written by the bring-up software."""
     model = analog()
     preset_high = os.environ["LOGIC_SETTLE"] == "high"
     rtl, loop = await closed(dut, model, preset_high, 1 / 533e6)
@@ -683,7 +938,7 @@ async def settle(dut):
         "lock_cycles": (loop.lock_cycles() or 0) / 8,
         "drops": lock_falls(after),
         "low_coarse": low[0], "low_fine": low[1], "high_coarse": high[0], "high_fine": high[1],
-        "coarse_pub": rtl.coarse_pub, "fine_pub": rtl.fine_pub, "fpc": rtl.fpc,
+        "coarse_pub": rtl.coarse_pub, "fine_pub": rtl.fine_pub, "fpc": list(rtl.fpc),
         "underflow": rtl.underflow, "overflow": rtl.overflow,
     }
     failures = [] if loop.lock_time is not None else ["no LOCK"]

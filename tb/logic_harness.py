@@ -11,7 +11,8 @@ from cocotb.triggers import ClockCycles, FallingEdge, RisingEdge, Timer
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from model.control import CODE, COMMAND, FIELDS, FPC, READ_ONLY, STATUS, Control  # noqa: E402
+from model.control import (CODE, COMMAND, FIELDS, FPC, READ_ONLY, STATUS, Control,  # noqa: E402
+                           fpc_word)
 
 # pclk cycles in the longest control cycle of a run. The watchdog counts
 # 16, and the cycle model needs four or more.
@@ -28,7 +29,7 @@ MARGIN_PCLK = 1.0
 SHADOW_PCLK = 2
 
 COMPARED = ("coarse", "fine", "coarse_pub", "fine_pub", "upd", "tdc_en", "line_en", "lock",
-            "loss", "underflow", "overflow", "mode", "fpc", "c", "f")
+            "loss", "underflow", "overflow", "mode", "fpc_even", "fpc_odd", "c", "f")
 KEPT_MISMATCHES = 20
 
 
@@ -66,15 +67,21 @@ class RtlControl:
         for name in COMPARED:
             setattr(self, name, None)
 
+    @property
+    def fpc(self):
+        """FPC in use in the RTL, the pair (FPC_EVEN, FPC_ODD)."""
+        return self.fpc_even, self.fpc_odd
+
     # --------------------------------------------------------------------------
     # Start
     # --------------------------------------------------------------------------
 
     async def start(self, first_period, code=None, fpc=None):
         """Both resets with clk_ctrl low. presetn is released first, and
-        with `code` software writes FPC and CODE (coarse, fine) with
-        CODE_LOAD while rst_n is still low. rst_n is released half a
-        reference period before the loop's first CLK0 edge, as Loop assumes.
+        with `fpc` (one value or the pair) and `code` (coarse, fine)
+        software writes FPC and CODE with CODE_LOAD while rst_n is still
+        low. rst_n is released half a reference period before the loop's
+        first CLK0 edge, as Loop assumes.
         The loop is attached after this, since it takes its first code from
         the outputs."""
         dut = self.dut
@@ -93,7 +100,7 @@ class RtlControl:
         await ClockCycles(dut.pclk, RESET_PCLK)
         writes = []
         if fpc is not None:
-            writes.append((FPC, int(fpc)))
+            writes.append((FPC, fpc_word(fpc)))
         if code is not None:
             writes.append((CODE, int(code[0]) | int(code[1]) << 8 | 1 << 15))
         for address, data in writes:
@@ -178,7 +185,13 @@ class RtlControl:
 
     def write(self, name, value):
         """One field write to both. The rest of the register is written as
-        software last left it, which the model's bus side holds."""
+        software last left it, which the model's bus side holds. "fpc"
+        writes both fields, from one value or the pair."""
+        if name == "fpc":
+            self._check_room(1)
+            self.bus(FPC, fpc_word(value))
+            self.model.write(name, value)
+            return
         if name not in FIELDS or FIELDS[name][0] in READ_ONLY:
             raise KeyError(f"no writable register field {name!r}")
         address, low, width = FIELDS[name]
@@ -191,7 +204,10 @@ class RtlControl:
         self.model.write(name, value)
 
     def read(self, name):
-        """One field as the bus reads it from the RTL."""
+        """One field as the bus reads it from the RTL; "fpc" reads the pair."""
+        if name == "fpc":
+            fields = self.read_fields(FPC)
+            return fields["fpc_even"], fields["fpc_odd"]
         if name not in FIELDS:
             raise KeyError(f"no readable register field {name!r}")
         address, low, width = FIELDS[name]
@@ -238,6 +254,25 @@ class RtlControl:
         self.model.reset()
         self._sample()
         self._compare("reset")
+
+    def bus_reset(self, pclk_cycles=3):
+        """presetn alone low for some pclk cycles, released before the next
+        rising clk_ctrl edge; the model takes the reset at the release."""
+        end = get_sim_time("ps") + (pclk_cycles + 2 * MARGIN_PCLK) * self.pclk_ps
+        if end > self._next_rise_ps():
+            self.bus_late += 1
+        self._bus_reset(pclk_cycles)
+
+    @resume
+    async def _bus_reset(self, pclk_cycles):
+        await FallingEdge(self.dut.pclk)
+        self.dut.presetn.value = 0
+        await ClockCycles(self.dut.pclk, pclk_cycles, rising=False)
+        self.dut.presetn.value = 1
+        await Timer(1, "ps")
+        self.model.bus_reset()
+        self._sample()
+        self._compare("bus reset")
 
     @resume
     async def stop(self, pclk_cycles):

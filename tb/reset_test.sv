@@ -8,7 +8,7 @@ module reset_test;
 
     localparam int CTRL_HALF = 8;
     localparam int PCLK_HALF = 5;
-    localparam int OUTPUTS   = 107;
+    localparam int OUTPUTS   = 112;
 
     logic        clk_ctrl = 1'b0;
     logic        presetn  = 1'b1;
@@ -29,7 +29,7 @@ module reset_test;
     logic [30:0] f;
     logic        upd, tdc_en, line_en, lock, loss, underflow, overflow;
     logic [3:0]  coarse, coarse_pub;
-    logic [4:0]  fine, fine_pub, fpc;
+    logic [4:0]  fine, fine_pub, fpc_even, fpc_odd;
     logic [2:0]  mode;
 
     dll_logic dut (.*);
@@ -46,7 +46,7 @@ module reset_test;
     int                 samples = 0;
 
     assign outputs = {prdata, pready, pslverr, c, f, upd, tdc_en, line_en, lock, loss,
-                      underflow, overflow, coarse, coarse_pub, fine, fine_pub, fpc, mode};
+                      underflow, overflow, coarse, coarse_pub, fine, fine_pub, fpc_even, fpc_odd, mode};
 
     task automatic sample();
         for (int k = 0; k < OUTPUTS; k++)

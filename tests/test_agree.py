@@ -33,6 +33,22 @@ def test_unit_codes_add_the_carry():
     assert agree.unit_codes([(3, 5), (4, 0)], 19).tolist() == [62.0, 76.0]
 
 
+def test_unit_codes_count_each_boundary_by_its_field():
+    # FPC_EVEN 16 above coarse 0, 2, ..., FPC_ODD 19 above coarse 1, 3, ...
+    assert agree.unit_codes([(3, 5), (4, 0), (0, 7)], (16, 19)).tolist() == [56.0, 70.0, 7.0]
+    assert agree.unit_codes([(3, 5), (4, 0)], (19, 16)).tolist() == [59.0, 70.0]
+
+    # one step up from 3/31 carries to 4/13 with FPC_ODD 19: one unit more
+    top, carried = agree.unit_codes([(3, 31), (4, 32 - 19)], [16, 19]).tolist()
+    assert carried - top == 1.0
+
+
+@pytest.mark.parametrize("fpc", [0, 32, (16,), (16, 19, 20), (16, 32), ("a", 19), None])
+def test_unit_codes_refuse_a_garbled_fpc(fpc):
+    with pytest.raises(agree.AgreeError):
+        agree.unit_codes([(3, 5)], fpc)
+
+
 @pytest.mark.parametrize("codes", [[], [(3,)], [("a", 1)], [(10, 0)], [(3, 32)]])
 def test_unit_codes_refuse_garbled_input(codes):
     with pytest.raises(agree.AgreeError):

@@ -268,6 +268,29 @@ def test_plan_unknown_corner_fails():
         codereg.plan("nokit")
 
 
+@pytest.mark.parametrize("corner, shortest, longest", [
+    ("ss_cold", 320e-12, 1375e-12), ("ff_hot_low", 230e-12, 1070e-12),
+    ("ss_rc_low", 330e-12, 1465e-12), ("ff_rc_high", 190e-12, 850e-12)])
+def test_crossing_takes_its_own_cell_delays(corner, shortest, longest):
+    assert codereg.cell_delays(corner) == pytest.approx((shortest, longest), abs=1e-15)
+    spacings = [spacing for name, (_, spacing, _, _, _) in codereg.plan(corner).items()
+                if name != "quarter"]
+    assert min(spacings) == pytest.approx(shortest, abs=1e-15)
+    assert max(spacings) == pytest.approx(longest, abs=1e-15)
+
+
+def test_crossing_runs_cross_half_a_period_where_its_cells_reach_it():
+    counts = {corner: len(codereg.plan(corner))
+              for corner in ("ss_cold", "ff_hot_low", "ss_rc_low", "ff_rc_high")}
+    assert counts == {"ss_cold": 11, "ff_hot_low": 8, "ss_rc_low": 11, "ff_rc_high": 5}
+
+
+@pytest.mark.parametrize("corner", ["nokit", "ss", "SS_COLD", ""])
+def test_cell_delays_unknown_corner_fails(corner):
+    with pytest.raises(codereg.spice.SimError):
+        codereg.cell_delays(corner)
+
+
 def test_deck_ends_just_after_the_last_read():
     where = codereg.spice.Corner("tt", 1.8, 27.0, None, None, None)
     period = 1 / codereg.SLOW

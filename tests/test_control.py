@@ -5,6 +5,8 @@ import pytest
 
 from model import control
 
+RESET_PAIR = (control.FPC_RESET, control.FPC_RESET)
+
 
 def start(model, q=0b111, edges=7):
     """Rising edges from reset release to the coarse load."""
@@ -42,6 +44,18 @@ def test_carry_moves_by_fpc_both_ways():
     assert control.step_code(9, 30, 1, 4, 22) == (9, 31)
     assert control.step_code(0, 2, 0, 4, 22) == (0, 0)
     assert control.step_code(3, 31, 1, 1, 10) == (4, 22)
+
+
+def test_carry_takes_the_field_of_its_boundary():
+    # FPC_EVEN 16, FPC_ODD 19; the boundary is the lower coarse code
+    fields = (16, 19)
+    assert control.step_code(4, 31, 1, 1, fields) == (5, 16)
+    assert control.step_code(5, 0, 0, 1, fields) == (4, 15)
+    assert control.step_code(5, 31, 1, 1, fields) == (6, 13)
+    assert control.step_code(6, 0, 0, 1, fields) == (5, 18)
+    assert control.step_code(5, 31, 1, 1, (19, 16)) == (6, 16)
+    assert control.step_code(6, 0, 0, 1, (19, 16)) == (5, 15)
+    assert control.boundary_fpc(4, fields) == 16 and control.boundary_fpc(5, fields) == 19
 
 
 # ------------------------------------------------------------------------------
@@ -237,12 +251,12 @@ def test_reset_keeps_the_registers():
     run(model, [1, 0, 1, 1])
     model.reset()
     assert (model.coarse, model.fine, model.mode) == (4, 9, control.MODE_PRESET)
-    assert model.read("fpc") == 12 and model.read("code_load") == 1
+    assert model.read("fpc") == (12, 12) and model.read("code_load") == 1
     start(model, edges=4)
     assert (model.coarse, model.fine, model.mode) == (4, 9, control.MODE_SEARCH)
-    assert model.fpc == control.FPC_RESET
+    assert model.fpc == RESET_PAIR
     run(model, [1])
-    assert model.fpc == 12
+    assert model.fpc == (12, 12)
 
 
 def test_code_written_in_search_waits_for_recalibrate():
@@ -304,13 +318,81 @@ def test_enable_low_turns_logic_off_and_high_restarts():
 def test_fpc_write_reaches_the_carry():
     model = control.Control()
     model.write("fpc", 10)
-    assert model.read("fpc") == 10 and model.read("busy") == 1
+    assert model.read("fpc") == (10, 10) and model.read("busy") == 1
     model.posedge(0)
     model.posedge(0)
-    assert model.fpc == control.FPC_RESET
+    assert model.fpc == RESET_PAIR
     for _ in range(3):
         model.posedge(0)
-    assert model.fpc == 10 and model.read("busy") == 0
+    assert model.fpc == (10, 10) and model.read("busy") == 0
+
+
+def test_fpc_fields_cross_together():
+    model = control.Control()
+    model.write_register(control.FPC, 16 | 19 << 8)
+    assert model.read_register(control.FPC) == (16 | 19 << 8, False)
+    assert (model.read("fpc_even"), model.read("fpc_odd")) == (16, 19)
+    for _ in range(5):
+        model.posedge(0)
+    assert (model.fpc_even, model.fpc_odd) == (16, 19)
+
+    # a field written alone keeps the other, and crosses as a new word
+    model.write("fpc_odd", 21)
+    assert model.read("fpc") == (16, 21) and model.read("busy") == 1
+    for _ in range(5):
+        model.posedge(0)
+    assert model.fpc == (16, 21) and model.read("busy") == 0
+    assert control.fpc_word((16, 21)) == 16 | 21 << 8 and control.fpc_word(22) == 22 | 22 << 8
+
+
+def test_fpc_odd_of_zero_takes_fpc_even():
+    assert control.fpc_in_use(16, 0) == (16, 16)
+    assert control.fpc_in_use(16, 19) == (16, 19)
+    assert control.fpc_in_use(0, 19) == (0, 19)
+
+    # one value in the older format: the register reads as written, and
+    # carries at both parities take it
+    model = control.Control()
+    model.write_register(control.FPC, 16)
+    assert model.read("fpc") == (16, 0)
+    for _ in range(5):
+        model.posedge(0)
+    assert model.fpc == (16, 16) and model.read("busy") == 0
+    assert control.step_code(5, 31, 1, 1, model.fpc) == (6, 16)
+    assert control.step_code(6, 0, 0, 1, model.fpc) == (5, 15)
+
+    # FPC_ODD written back to 0 crosses as FPC_EVEN, and a zero that
+    # changes nothing in use sends no word
+    model.write("fpc_odd", 19)
+    for _ in range(5):
+        model.posedge(0)
+    assert model.fpc == (16, 19)
+    model.write("fpc_odd", 0)
+    assert model.read("busy") == 1
+    for _ in range(5):
+        model.posedge(0)
+    assert model.fpc == (16, 16) and model.read("fpc") == (16, 0)
+    model.write("fpc_odd", 16)
+    assert model.read("busy") == 0 and model.fpc == (16, 16)
+
+
+def test_fpc_even_of_zero_is_used_as_written():
+    model = control.Control()
+    model.write_register(control.FPC, 0)
+    for _ in range(5):
+        model.posedge(0)
+    assert model.fpc == (0, 0) and model.read("fpc") == (0, 0)
+    assert control.step_code(4, 31, 1, 1, model.fpc) == (5, 31)
+    assert control.step_code(5, 0, 0, 1, model.fpc) == (4, 0)
+
+
+def test_start_in_lock_carries_with_the_field_of_the_boundary():
+    model = control.Control.loaded(3, 30, fpc=(10, 14))
+    start(model, edges=4)
+    assert run(model, [1, 1, 0, 0]) == [(3, 31), (4, 18), (4, 17), (4, 16)]
+    model = control.Control.loaded(4, 1, fpc=(10, 14))
+    start(model, edges=4)
+    assert run(model, [0, 0, 1]) == [(4, 0), (3, 13), (3, 14)]
 
 
 def test_status_reads_lag_the_outputs():
@@ -353,3 +435,79 @@ def test_code_written_in_two_words_before_release_loads():
     model.write("code_load", 1)
     start(model, edges=4)
     assert (model.coarse, model.fine, model.mode) == (3, 0, control.MODE_SEARCH)
+
+
+# ------------------------------------------------------------------------------
+# Bus reset and ENABLE through rst_n
+# ------------------------------------------------------------------------------
+
+def test_bus_reset_after_recalibrate_gives_no_second_command():
+    model = locked()
+    model.write("fpc", 19)
+    run(model, [1, 0] * 3)
+    model.write("recalibrate", 1)
+    modes = []
+    for _ in range(8):
+        run(model, [1])
+        modes.append(model.mode)
+    assert control.MODE_RECALIBRATE in modes and control.MODE_CALIBRATE in modes
+    run(model, [1, 1, 0] + [1, 0] * 6)
+    assert model.lock == 1 and model.fpc == (19, 19)
+    model.bus_reset()
+    assert model.fpc == RESET_PAIR and model.read("fpc") == RESET_PAIR
+    model.write("fpc", 19)
+    modes = set()
+    for _ in range(8):
+        run(model, [1, 0])
+        modes.add(model.mode)
+    assert modes == {control.MODE_LOCKED}
+    assert model.fpc == (19, 19) and model.read("busy") == 0
+
+
+def test_bus_reset_returns_fpc_in_use_to_the_register():
+    model = locked()
+    for value in ((19, 17), (18, 20)):
+        model.write("fpc", value)
+        run(model, [1, 0] * 3)
+    assert model.fpc == (18, 20)
+    model.bus_reset()
+    run(model, [1, 0] * 4)
+    assert (model.fpc, model.read("fpc"), model.lock) == (RESET_PAIR, RESET_PAIR, 1)
+    assert model.read("enable") == 1 and model.read("busy") == 0
+
+
+def test_crossing_waits_two_edges_after_bus_reset():
+    model = locked()
+    model.bus_reset()
+    model.write("fpc", (9, 11))
+    fpc = []
+    for early in (1, 0, 1, 0, 1):
+        run(model, [early])
+        fpc.append(model.fpc)
+    assert fpc == [RESET_PAIR] * 4 + [(9, 11)]
+
+
+def test_reset_with_enable_low_stays_off():
+    model = locked()
+    model.write("enable", 0)
+    run(model, [1, 1, 1])
+    assert model.mode == control.MODE_OFF
+    model.reset()
+    seen = []
+    for _ in range(8):
+        model.posedge(0b111)
+        seen.append((model.mode, model.tdc_en, model.line_en))
+        model.negedge(1)
+    assert seen[:2] == [(control.MODE_PRESET, 0, 0)] * 2
+    assert seen[2:] == [(control.MODE_OFF, 0, 0)] * 6
+
+
+def test_reset_with_enable_high_keeps_the_start_timeline():
+    model = locked()
+    model.reset()
+    modes = []
+    for _ in range(7):
+        model.posedge(0b111)
+        modes.append(model.mode)
+        model.negedge(1)
+    assert modes == [control.MODE_PRESET] * 3 + [control.MODE_CALIBRATE] * 3 + [control.MODE_SEARCH]

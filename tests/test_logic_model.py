@@ -39,7 +39,7 @@ def outputs(model):
     return "E " + " ".join(str(value) for value in (
         model.coarse, model.fine, model.coarse_pub, model.fine_pub, model.upd, model.tdc_en,
         model.line_en, model.lock, model.loss, model.underflow, model.overflow, model.mode,
-        model.fpc, model.c, model.f, 0))
+        model.fpc_even, model.fpc_odd, model.c, model.f, 0))
 
 
 def model_lines(steps, preset_high):
@@ -184,6 +184,17 @@ def start_in_lock_steps():
     return steps
 
 
+def single_fpc_steps(value=16):
+    """FPC written as one value in reset with the start code 4/30, then
+    carries up across the even and the odd boundary and back down."""
+    steps = [("w", control.FPC, value), ("w", control.CODE, 1 << 15 | 30 << 8 | 4)]
+    for early in [1, 0] * 4 + [1] * 19 + [0] * 34:
+        steps.append(("p", 0b11111, 0))
+        steps.append(("n", early, 0))
+    steps.append(("r", control.FPC, 0))
+    return steps
+
+
 # ------------------------------------------------------------------------------
 # Comparison
 # ------------------------------------------------------------------------------
@@ -206,6 +217,20 @@ def test_start_in_lock_matches(image, tmp_path):
     assert (3, 23) in codes and (5, 7) in codes
     assert {control.MODE_RECALIBRATE, control.MODE_CALIBRATE} <= set(modes)
     assert first_difference(expected, rtl_lines(image, tmp_path, steps, True)) is None
+
+
+def test_single_fpc_value_carries_at_both_parities(image, tmp_path):
+    steps = single_fpc_steps()
+    expected = model_lines(steps, False)
+    states = [line.split() for line in expected if line.startswith("E ")]
+    codes = [(int(words[1]), int(words[2])) for words in states]
+    moves = {(before, after) for before, after in zip(codes, codes[1:])
+             if before[0] != after[0]}
+    assert moves == {((4, 31), (5, 16)), ((5, 31), (6, 16)), ((6, 0), (5, 15)),
+                     ((5, 0), (4, 15))}
+    assert {(int(words[13]), int(words[14])) for words in states[-20:]} == {(16, 16)}
+    assert expected[-1] == "R 16 0"
+    assert first_difference(expected, rtl_lines(image, tmp_path, steps, False)) is None
 
 
 @pytest.mark.parametrize("seed", range(8))

@@ -7,7 +7,7 @@ from benches import model as bench
 from model.loop import Cycle
 from tests import model_tables
 
-ROWS = [(code, 400, 533, 22) for code in range(10)]
+ROWS = [(code, 400, 533, 22, 22) for code in range(10)]
 
 
 def cycle(n, coarse, fine, lock=1):
@@ -74,6 +74,20 @@ def test_figures_of_a_synthetic_line():
     assert 0 < values["relock_cycles"] < bench.RELOCK_LIMIT
     assert len(notes) == 10
     assert values["tdc_miss_533"] == 0
+
+
+@pytest.mark.parametrize("fields, worst", [((24, 22), 6 / 18), ((23, 23), 24 / 18),
+                                           ((22, 24), 42 / 18)])
+def test_carries_take_the_field_of_their_boundary(fields, worst):
+    # coarse steps of 420 ps above even codes and 380 ps above odd ones, fine
+    # step 18 ps: 24 and 22 units match each parity, and the swapped pair
+    # misses both by two units
+    from tests.test_model_fpc import alternating
+    rows = [(code, 400, 533) + fields for code in range(10)]
+    values, notes = bench.figures(alternating(), rows)
+    assert values["carry_jump_steps"] == pytest.approx(worst)
+    assert values["carry_lock_drops"] == 0
+    assert any(f"FPC {fields[0]}/{fields[1]}" in note for note in notes)
 
 
 def test_figures_of_a_crossed_detector():

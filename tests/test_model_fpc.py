@@ -44,19 +44,55 @@ def test_best_fpc_keeps_the_carry_small():
     assert fpc.best_fpc([model_tables.analog(coarse_step=75e-12)], [1]) == 18
 
 
-def test_best_fpc_spreads_an_alternating_step():
-    # coarse steps of 420 and 380 ps alternate; 22 units leave worst moves of
-    # 2.33 steps above coarse 0 and 0.11 above coarse 1, 23 units 1.33 and 0.89
+def alternating():
+    """Coarse steps of 420 ps above even codes and 380 ps above odd ones."""
     analog = model_tables.analog()
     line = analog.rise.copy()
     for coarse in range(10):
         line[coarse] += 4 * 5e-12 * (1 if coarse % 2 else 0)
     analog.rise = line
+    return analog
+
+
+def test_best_fpc_spreads_an_alternating_step():
+    # 22 units leave worst moves of 2.33 steps above coarse 0 and 0.11 above
+    # coarse 1, 23 units 1.33 and 0.89
+    analog = alternating()
     assert fpc.worst_jump(analog, 0, 22) == pytest.approx(42 / 18)
     assert fpc.worst_jump(analog, 1, 22) == pytest.approx(2 / 18)
     assert fpc.worst_jump(analog, 0, 23) == pytest.approx(24 / 18)
     assert fpc.worst_jump(analog, 1, 23) == pytest.approx(16 / 18)
     assert fpc.best_fpc([analog, analog], [0, 1]) == 23
+
+
+def test_best_pair_matches_each_parity():
+    # 420 ps is 23.3 units of 18 ps and 380 ps 21.1: 24 units leave moves of
+    # 0.33 steps above the even codes and 22 units 0.11 above the odd ones,
+    # where the single best FPC of 23 leaves 1.33
+    analog = alternating()
+    assert fpc.best_pair([(analog, 0), (analog, 1)]) == (24, 22)
+    assert fpc.best_pair([(analog, 1), (analog, 2)]) == (24, 22)
+    assert fpc.worst_jump(analog, 0, 24) == pytest.approx(6 / 18)
+    assert fpc.worst_jump(analog, 1, 22) == pytest.approx(2 / 18)
+    assert fpc.best_fpc([analog, analog], [0, 1]) == 23
+    with pytest.raises(fpc.FpcError):
+        fpc.best_pair([(analog, 0), (analog, 2)])
+
+
+def test_rule_pair_at_a_period():
+    analog = alternating()
+    assert fpc.rule_pair([analog], 1 / 533e6) == (24, 22)
+    assert fpc.rule_pair([analog], 1.0e-9) is None
+
+    # steps of 400 ps at every code want 23 units in both fields
+    assert fpc.rule_pair([model_tables.analog()], 1 / 533e6) == (23, 23)
+
+
+def test_parity_boundaries_reach_past_the_end_of_the_line():
+    analog = model_tables.analog()
+    assert fpc.parity_boundaries(analog, 1 / 533e6) == {0: [2], 1: [1]}
+    assert fpc.parity_boundaries(analog, 1.2e-9) == {0: [0], 1: [1]}
+    assert fpc.parity_boundaries(analog, 1.0e-9) == {}
 
 
 def test_best_fpc_serves_the_worse_model_in_either_order():
@@ -88,22 +124,43 @@ def test_table_and_lookup(tmp_path):
     fpc.write_table(rows, ["a", "b"], path)
     again = fpc.load_table(path)
     assert again == rows
-    code, low, high, value = rows[0]
-    assert fpc.fpc(code, (low + high) / 2 * 1e6, again) == value
-    assert fpc.fpc(code, (low - 50) * 1e6, again) == value
+    assert json.loads(path.read_text())["columns"] == fpc.COLUMNS
+    code, low, high, even, odd = rows[0]
+    assert fpc.fpc(code, (low + high) / 2 * 1e6, again) == (even, odd)
+    assert fpc.fpc(code, (low - 50) * 1e6, again) == (even, odd)
     assert fpc.fpc(99, 500e6, again) == fpc.FPC_DEFAULT
 
 
+def test_table_of_an_alternating_step_has_unequal_fields():
+    rows = fpc.build_table([alternating()])
+    assert rows and all(row[3:] == (24, 22) for row in rows if 1 <= row[0] <= 7)
+
+
 def test_lookup_picks_the_band_of_the_frequency():
-    rows = [(3, 400, 450, 20), (3, 451, 533, 24)]
-    assert fpc.fpc(3, 420e6, rows) == 20
-    assert fpc.fpc(3, 500e6, rows) == 24
-    assert fpc.fpc(3, 600e6, rows) == 24
-    assert fpc.fpc(3, 300e6, rows) == 20
+    rows = [(3, 400, 450, 20, 17), (3, 451, 533, 24, 19)]
+    assert fpc.fpc(3, 420e6, rows) == (20, 17)
+    assert fpc.fpc(3, 500e6, rows) == (24, 19)
+    assert fpc.fpc(3, 600e6, rows) == (24, 19)
+    assert fpc.fpc(3, 300e6, rows) == (20, 17)
+
+
+def test_lookup_between_two_bands_interpolates_each_field():
+    # a gap of 100 MHz: a quarter of the way gives a quarter of each move
+    rows = [(3, 300, 400, 16, 24), (3, 500, 533, 24, 16), (4, 300, 533, 30, 30)]
+    assert fpc.fpc(3, 425e6, rows) == (18, 22)
+    assert fpc.fpc(3, 475e6, rows) == (22, 18)
+    assert fpc.fpc(3, 450e6, rows) == (20, 20)
+    assert fpc.fpc(3, 400.5e6, rows) == (16, 24)
+    assert fpc.fpc(3, 499.5e6, rows) == (24, 16)
+    # rows out of order give the same answer, and another code never enters
+    assert fpc.fpc(3, 425e6, list(reversed(rows))) == (18, 22)
 
 
 @pytest.mark.parametrize("text", ["", "{}", json.dumps({"rows": [[1, 2, 3]]}),
-                                  json.dumps({"rows": [["a", 1, 2, 3]]}),
+                                  json.dumps({"rows": [["a", 1, 2, 3, 4]]}),
+                                  json.dumps({"rows": [[1, 400, 533, 22]]}),
+                                  json.dumps({"rows": [[1, 400, 533, 22, 0]]}),
+                                  json.dumps({"rows": [[1, 400, 533, 32, 22]]}),
                                   json.dumps({"rows": []})])
 def test_garbled_table_fails(tmp_path, text):
     path = tmp_path / "fpc_table.json"

@@ -34,6 +34,21 @@ def test_offset_code_carries_with_the_written_fpc():
         tworun.offset_code(5, 0, -2, 32)
 
 
+def test_offset_code_takes_the_field_of_the_boundary():
+    # FPC_EVEN 16, FPC_ODD 19: 4/30 up and 5/0 down cross the even boundary
+    # above coarse 4, 5/30 up and 6/0 down the odd one above coarse 5
+    fields = [16, 19]
+    assert tworun.offset_code(4, 30, 2, fields) == (5, 16)
+    assert tworun.offset_code(5, 0, -2, fields) == (4, 14)
+    assert tworun.offset_code(5, 30, 2, fields) == (6, 13)
+    assert tworun.offset_code(6, 0, -2, fields) == (5, 17)
+    assert tworun.offset_code(5, 0, -2, (19, 16)) == (4, 17)
+    with pytest.raises(tworun.MeasureError):
+        tworun.offset_code(5, 0, -2, [16, 32])
+    with pytest.raises(tworun.MeasureError):
+        tworun.offset_code(5, 0, -2, [16, 19, 20])
+
+
 @pytest.mark.parametrize("code", [(10, 0), (0, 32), (-1, 3), (2.0, 3), (True, 3)])
 def test_offset_code_outside_line_fails(code):
     with pytest.raises(tworun.MeasureError):

@@ -185,3 +185,11 @@ figures carry no limit. At 5 ps the bench took 8.5 (tt), 13.0 (ss_hot) and
 9.7 (ff_cold) thread-minutes, the ss_hot run beside another deck of this
 work.
 
+
+With the fine unit drawn, the ``update`` deck holds its extraction. The run
+``signoff sim signoff/dll.toml update --corner ss_hot`` on the extracted fine
+unit gave 0 idle runts and 9.20 ps outside the old and new delays, against
+1.79 ps on the schematic fine unit, and the same figures with the code
+registers before and after their ss_cold mend, since the deck holds no
+register. Why the extraction moves this figure was not studied. The row
+stays pending with this figure.

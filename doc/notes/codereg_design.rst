@@ -61,8 +61,10 @@ period less one short cell delay, and only the slaves read it. A sample taken
 on a ``d`` edge can leave the master between the rails, and the slaves then
 resolve it, because they regenerate. Each slave stores the inverted bit on
 the gate of its line driver and keeps it with a ratioed keeper driven from the
-code line. The keeper devices are 0.5 um long, so they lose to the pass gates
-and load the line with little gate.
+code line. The keeper pmos is 0.5 um long and the keeper nmos 1 um, so both
+lose to the pass gates and load the line with little gate. The nmos is the
+longer one because a regular pmos pass gate must beat it at ss_cold (section
+4.1).
 
 2. Ports
 --------
@@ -135,6 +137,45 @@ Slave with its line driver      80     6 each
 Window gates and drivers        1      30
 ==============================  =====  ===========
 
+4.1 Write against the keeper at ss_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A slave is written high by the master output pmos and the regular pmos of the
+pass gate, against the keeper nmos, which the high code line holds on until
+the line driver switches. At ss_cold (ss, 1.71 V, -40 C) the regular pmos is
+at its weakest against the lvt nmos. With 0.5 um keepers the slave node
+stopped below the trip point of the line driver in most runs of the bench
+(``crossing_failures.rst``, failure 1). Two fixes were run, and the table
+below compares them with the earlier sizes. The clocked keeper puts a series
+nmos under each keeper nmos, switched off by ``g13b`` or ``g24b`` while its
+group's window is open.
+
+The static level is an operating point of one bit at ss_cold with the master
+open on a low ``d``, both slave windows open and both code lines held high,
+so each keeper nmos is fully on. The trip point of the line driver there is
+0.754 V. The settle figures come from the quarter-period deck of the
+``codereg`` bench, run one deck at a time from a script outside the
+repository (``build/g5/exp``) on the kit headers of ss_cold and ss_hot.
+
+===================================  ============  ==============  ==============  ===========
+Slave keeper and master output       Static level  ss_cold settle  ss_hot settle   Transistors
+                                     (V)           13 / 24 (ps)    13 / 24 (ps)
+===================================  ============  ==============  ==============  ===========
+nmos 0.42/0.5, pmos 2 um (earlier)   0.55          491.8 / 585.2   356.1 / 391.3   688
+clocked nmos 0.42/0.5, pmos 2 um     1.71          380.0 / 395.7   371.0 / 374.0   768
+nmos 0.42/1.0, pmos 3 um (chosen)    1.19          384.4 / 408.9   371.9 / 386.6   688
+===================================  ============  ==============  ==============  ===========
+
+Both fixes write every slave at ss_cold and settle within the 469 ps limit at
+both corners. The longer keeper nmos was chosen. It leaves the write 0.44 V
+over the trip point with the keeper fully on, settles within 14 ps of the
+clocked keeper, and adds no transistor, where the clocked keeper adds one a
+slave (80 in all) to every ``dll_core`` deck and about 20 fF of gate to the
+``g13b`` and ``g24b`` lines. The master output pmos is 3 um, not 2 um, so
+``mx`` stays at 1.54 V, not 1.30 V, while it writes both slaves against their
+keepers. The earlier row at ss_cold is that of the quarter-period run in
+``crossing_failures.rst``, failure 1, which made no error but settled late.
+
 5. Testbench
 ------------
 
@@ -148,7 +189,23 @@ without ``upd``, and consecutive updates. It runs that sequence with the
 clocks a quarter period apart at 533 MHz, as in lock, and at 533 and 400 MHz
 with the clocks at the corner's shortest and longest cell delay and at half a
 period and 60 ps either side of it, where the corner's cells reach that far.
-That is 8 runs at tt, 11 at ss_hot and 5 at ff_cold. In those runs the words
+The shortest and longest delays are those of the ``cell`` bench on the
+extracted fine unit, rounded outwards to 5 ps (``SPACINGS``), listed below.
+That is 8 runs at tt, 11 at ss_hot and 5 at ff_cold.
+
+=========  ========  ========  =====================================================
+Corner     Shortest  Longest   ``cell`` run
+=========  ========  ========  =====================================================
+tt         240 ps    1100 ps   ``signoff sim signoff/dll.toml cell --corner tt,ff_cold``
+ss_hot     330 ps    1465 ps   ``signoff sim signoff/dll.toml cell --corner ss_hot``
+ff_cold    190 ps    850 ps    ``signoff sim signoff/dll.toml cell --corner tt,ff_cold``
+=========  ========  ========  =====================================================
+
+On the extracted fine unit the rounded delays are 40 to 75 ps longer at the
+shortest code and 35 to 60 ps longer at the longest than on the schematic
+(190, 255 and 150 ps, and 1055, 1405 and 815 ps before). The run counts did not change, because no
+longest delay crossed the 1190 ps of the first 400 MHz run at tt nor the 878
+ps of the first 533 MHz run near half a period at ff_cold. In those runs the words
 change 0.3 ns after CLK0 and the lines are read 0.25 ns after CLK0, and every
 run ends 0.1 ns after its last read. The runs go two at a time.
 
@@ -165,57 +222,54 @@ The figures at half those steps are in section 7.
 ----------
 
 The table below gives the rows of ``signoff sim signoff/dll.toml codereg
---corner CORNER`` on the schematic of the final block, one corner at a time.
-The ``codereg`` bench in the ``.ci/run`` of commit 438a2bc (``signoff run
-signoff/dll.toml -j 8``) gave the same figures to the tenth of a picosecond
-and the same run counts at every corner. Every run of every corner made no error, and both groups settled within the
-469 ps idle quarter at 533 MHz.
+--corner tt,ss_hot,ff_cold -j 1 --out build/g5/codereg`` on the final block
+(schematic) with the spacings of section 5. Every run of every corner made no
+error, and both groups settled within the 469 ps idle quarter at 533 MHz.
 
-=========  ============  ===============  ===============  ======  ====
-Corner     settle_ps     settle_13_ps     settle_24_ps     errors  Runs
-=========  ============  ===============  ===============  ======  ====
-tt         326.7         281.9            326.7            0       8
-ss_hot     391.3         356.1            391.3            0       11
-ff_cold    279.8         235.6            279.8            0       5
-=========  ============  ===============  ===============  ======  ====
+=========  ============  ===============  ===============  ======  ====  ========  ======
+Corner     settle_ps     settle_13_ps     settle_24_ps     errors  Runs  Thread-   Wall
+                                                                         minutes   (min)
+=========  ============  ===============  ===============  ======  ====  ========  ======
+tt         306.3         293.8            306.3            0       8     4.65      2.77
+ss_hot     386.6         371.9            386.6            0       11    6.75      4.09
+ff_cold    252.1         240.2            252.1            0       5     3.40      2.07
+=========  ============  ===============  ===============  ======  ====  ========  ======
 
-The previous design settled in 292.5, 370.3 and 237.0 ps (tt, ss_hot,
-ff_cold). Group 24 now settles 21 to 43 ps later and group 13 10 to 15 ps
-later. The keeper gates on the line account for part of it (failure 12), and
-the worst margin is 78 ps at ss_hot. The 400 MHz run at the longest delay at ff_cold, where the
-previous design made 120 errors (``codereg_failures.rst``, failure 10), made
-none.
+The block with 0.5 um keepers and a 2 um master output pmos settled in 326.7,
+391.3 and 279.8 ps (tt, ss_hot, ff_cold). The wider master output pmos brings
+group 24 in 5 to 28 ps earlier, and group 13 now settles 5 to 16 ps later. The worst margin is 82 ps at ss_hot. The call took 9.0 minutes of
+wall time with one corner at a time, and every ngspice run stayed under 0.57
+GB.
 
 7. Step and run time
 --------------------
 
 The figures of section 6 were run again at half both steps, at ss_hot, where
-``settle_ps`` has the least margin to the 469 ps limit, and at ff_cold, where
-the 400 MHz run at the longest delay has the sampling edge on the word change.
-The full-step rows come from ``signoff sim signoff/dll.toml codereg --corner
-CORNER --out build/f1/codereg_CORNER``. The half-step rows come from
-``python3 benches/halfstep.py codereg CORNER build/f1/codereg_CORNER``, which runs
-the bench's ``main()`` outside ``signoff`` on the header and netlist of that
-run folder with ``QUARTER_STEP`` and ``SWEEP_STEP`` halved, one ngspice run at a
-time. Both are on the schematic of the final block, and the table below
-compares them.
+``settle_ps`` has the least margin of the three corners to the 469 ps limit,
+and at ff_cold, where the 400 MHz run at the longest delay has the sampling
+edge near the word change. The full-step rows are those of section 6. The
+half-step rows come from a script outside the repository
+(``build/g5/alone.py``) that, like ``benches/halfstep.py``, runs the bench's
+``main()`` outside ``signoff`` with ``QUARTER_STEP`` and ``SWEEP_STEP``
+halved, one ngspice run at a time, on the kit header of the corner and the
+netlist of the block. The table below compares them.
 
 =========  ==============  =========  ============  ============  ======  ========  ======  ======
 Corner     Steps, quarter  settle_ps  settle_13_ps  settle_24_ps  errors  Thread-   Wall    Peak
            and sweep (ps)                                                 minutes   (min)   (GB)
 =========  ==============  =========  ============  ============  ======  ========  ======  ======
-ss_hot     5 and 20        391.30     356.06        391.30        0       8.78      5.15    0.57
-ss_hot     2.5 and 10      391.13     355.94        391.13        0       13.61     14.69   0.58
-ff_cold    5 and 20        279.78     235.59        279.78        0       5.25      3.10    0.57
-ff_cold    2.5 and 10      279.50     235.29        279.50        0       7.83      8.31    0.58
+ss_hot     5 and 20        386.63     371.87        386.63        0       6.75      4.09    0.57
+ss_hot     2.5 and 10      386.53     371.73        386.53        0       10.07     10.87   0.58
+ff_cold    5 and 20        252.09     240.17        252.09        0       3.40      2.07    0.57
+ff_cold    2.5 and 10      251.90     240.04        251.90        0       8.91      9.40    0.58
 =========  ==============  =========  ============  ============  ======  ========  ======  ======
 
 Every per-run error count (11 runs at ss_hot, 5 at ff_cold) was 0 at both
-steps. Halving the steps moved ``settle_ps`` by 0.17 ps at ss_hot and 0.29 ps
-at ff_cold, against a tenth of its margin of 7.8 and 18.9 ps, and the group
-figures by no more than 0.30 ps. The thread-minutes are the ngspice analysis
+steps. Halving the steps moved ``settle_ps`` by 0.10 ps at ss_hot and 0.19 ps
+at ff_cold, against a tenth of its margin of 8.2 and 21.7 ps, and the group
+figures by no more than 0.19 ps. The thread-minutes are the ngspice analysis
 time that the bench prints, and the wall time of the half-step runs is that
-of one deck at a time on a loaded machine. Peak memory is that of the largest
+of one deck at a time beside other runs. Peak memory is that of the largest
 ngspice run.
 
 8. Not covered
@@ -223,9 +277,11 @@ ngspice run.
 
 The setup and hold limits of the latches are not swept. The clock pin
 capacitance is given from gate width, not from a simulation. A word that comes
-with ``upd`` falling at the sampling edge is covered for group 24 by the 400
-MHz run at the longest delay at ff_cold, where the sampling edge falls on the
-change. Group 13 opens T/2 less one cell delay after the sampling edge (one
+with ``upd`` falling at the sampling edge was covered for group 24 by the 400
+MHz run at the longest delay at ff_cold while that delay was 815 ps, where
+clk180 fell 380 ps after CLK0, on the change. At the 850 ps of the extracted
+fine unit it falls 450 ps after CLK0, about 150 ps after the change, so no run
+now puts the sampling edge on it. Group 13 opens T/2 less one cell delay after the sampling edge (one
 cell delay less T/2 above half a period), so near half a period the same
 race could reach group 13 through the latched ``upd``. In the bench's runs
 near half a period the sampling edge lies 470 ps or more from the change, so
@@ -233,3 +289,6 @@ that case is not covered. Group 13 also relies on the ``upd`` latch shutting
 no earlier than the master, which holds only to within a few picoseconds, so a
 ``d`` change with ``upd`` falling that lands between the two would reach group
 13. The logic never changes ``d`` with ``upd`` falling.
+
+The write margin at ss_cold comes from an operating point of nominal devices.
+Mismatch between the pass gate and the keeper is not run.

@@ -172,3 +172,15 @@ earlier design, and in 422.1 ps (group 24 in 445.3 ps) with both devices
 2 um long, where the group 13 lines rose in 232 ps (10 to 90 %) against 158
 ps before. Both keeper devices are now 0.5 um long, which keeps them ratioed
 against the pass gates and brought the deck to 355.4 and 390.0 ps.
+
+13. Slaves not written high at ss_cold
+--------------------------------------
+
+At ss_cold (ss, 1.71 V, -40 C) the ``codereg`` bench could not write a slave
+from low to high (``crossing_failures.rst``, failure 1). The regular pmos of
+the pass gate and the master output pmos are at their weakest there, and the
+0.5 um keeper nmos of failure 12 held the slave node at 0.55 V, below the
+0.754 V trip point of the line driver. The keeper nmos is now 1 um long and
+the master output pmos 3 um wide, which lifts that node to 1.19 V with the
+keeper fully on (``codereg_design.rst``, section 4.1). A keeper cut off by the
+window was also run and worked, but it costs 80 transistors.

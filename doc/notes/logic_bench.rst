@@ -25,12 +25,17 @@ The APB bus runs on ``pclk`` with twelve ``pclk`` cycles in the longest control 
 the watchdog, which counts 16 ``pclk`` cycles, stays quiet while ``clk_ctrl`` runs. Software acts in a slot one
 reference cycle after a falling ``clk_ctrl`` edge, one access a slot, so every write ends more than one ``pclk``
 cycle before the next rising edge. The harness counts an access that would end later as a failure of the case.
-Bring-up software writes FPC by the rule of ``model/fpc.py`` for the loaded code once MODE reads Search.
+Bring-up software reads MODE until it reads Search, then COARSE, and writes both FPC fields from the table of
+``model/fpc.py`` (``fpc(tdc_code, frequency)`` on ``model/fpc_table.json``) in the next slot, so a table that no
+longer fits the logic or the model fails the cases that lock. The settling run of the loop bench uses the same
+software, and ``start_in_lock`` writes the table pair of its TDC code.
 
 Each case asserts ``presetn`` and ``rst_n`` together and releases ``presetn`` first. A case that starts in lock
 writes FPC and CODE (with CODE_LOAD set) over the bus while ``rst_n`` is still low, and the cycle model takes the
 same writes, before ``rst_n`` is released half a reference period ahead of the loop's first CLK0 edge. A reset in
-a case drives ``rst_n`` alone, and the cycle model restarts with its registers kept.
+a case drives ``rst_n`` alone, and the cycle model restarts with its registers kept. A bus reset in a case drives
+``presetn`` alone low for three ``pclk`` cycles from a bus slot and releases it before the next rising ``clk_ctrl``
+edge, and the cycle model takes it at the release. The harness counts a later release as a late bus access.
 
 ``benches/logic.py`` runs every case and then the reset test of ``tb/reset_test.py`` from both presets. It prints
 ``failures`` (the cases that failed, a case that left no result included) and ``reset_unknown_outputs``, and exits
@@ -45,39 +50,54 @@ LOCK rises within 512 reference cycles of the release of ``rst_n`` (or of the ev
 of 64 control cycles that follows, no range flag is set, LOSS reads as expected and the line holds 0.95 to 1.05
 periods over the hold.
 
-======================= ==========================================================================================
-Case                    Stimulus and pass rule
-======================= ==========================================================================================
-``lock_533_low``        533 MHz from the low preset: a lock, and the TDC code within one step of the published
-                        coarse code
-``lock_533_high``       the same from the high preset
-``lock_400_low``        400 MHz from the low preset, as ``lock_533_low``
-``lock_400_high``       400 MHz from the high preset
-``high_preset_476``     476 MHz from the high preset, where a cell at the high preset delays half a period (T4)
-``start_in_lock``       533 MHz, FPC and the model's own lock code written in reset: the logic drives that code at
-                        release, the code lines and the line hold it until the first decision, Search begins on
-                        the fourth control edge with no TDC pass, and LOCK rises within eight control cycles and
-                        holds as in a lock
-``drift_longer``        lock at 533 MHz, 200 control cycles with no drift and LOCK held, then the period grows by
-                        40 fine steps of the locked code, one step in 128 reference cycles. LOCK and LOSS never
-                        change, and the line ends within 1 % of the period
-``drift_shorter``       the same with the period shrinking
-``step_533_493``        lock at 533 MHz, then 493 MHz: a lock after the step, LOSS set
-``standby_relock``      lock, STANDBY for 64 reference cycles, then cleared: MODE reads Standby, ``line_en`` is
-                        low, the codes and the published code hold, and LOCK returns within 32 reference cycles
-                        of the write that ends standby
-``recalibrate``         lock at 533 MHz, the reference moves to 400 MHz and RECALIBRATE is written: MODE passes
-                        through Recalibrate, the TDC code of 400 MHz is loaded, and a lock follows
-``no_clock``            lock, then the reference stops for 40 ``pclk`` cycles: STATUS reads NO_CLOCK 1 and LOCK 0.
-                        After eight control cycles of running it reads NO_CLOCK 0 and LOCK 1
-``reset_in_lock``       lock, then ``rst_n`` alone low for two ``pclk`` cycles: LOCK 0, the low preset, mode
-                        Preset and ``upd`` high at once, FPC kept, and a new lock
-``reads_while_moving``  LIVE and PUB read back to back over the search from the high preset and a step from 533
-                        to 493 MHz in lock. Every read gives a code that the logic held, as one word, at a rising
-                        edge up to five control cycles before it, and ten or more codes are read while they move
-``tdc_overflow_100``    100 MHz: STATUS reads OVERFLOW and mode Fault, LOCK never rises, coarse code 9
-``tdc_underflow_1600``  1600 MHz: STATUS reads UNDERFLOW and mode Fault, LOCK never rises, coarse code 0
-======================= ==========================================================================================
+========================= ==========================================================================================
+Case                      Stimulus and pass rule
+========================= ==========================================================================================
+``lock_533_low``          533 MHz from the low preset: a lock, and the TDC code within one step of the published
+                          coarse code
+``lock_533_high``         the same from the high preset
+``lock_400_low``          400 MHz from the low preset, as ``lock_533_low``
+``lock_400_high``         400 MHz from the high preset
+``high_preset_476``       476 MHz from the high preset, where a cell at the high preset delays half a period (T4)
+``start_in_lock``         533 MHz, FPC and the model's own lock code written in reset: the logic drives that code at
+                          release, the code lines and the line hold it until the first decision, Search begins on
+                          the fourth control edge with no TDC pass, and LOCK rises within eight control cycles and
+                          holds as in a lock
+``drift_longer``          lock at 533 MHz, 200 control cycles with no drift and LOCK held, then the period grows by
+                          40 fine steps of the locked code, one step in 128 reference cycles. LOCK and LOSS never
+                          change, and the line ends within 1 % of the period
+``drift_shorter``         the same with the period shrinking
+``step_533_493``          lock at 533 MHz, then 493 MHz: a lock after the step, LOSS set
+``standby_relock``        lock, STANDBY for 64 reference cycles, then cleared: MODE reads Standby, ``line_en`` is
+                          low, the codes and the published code hold, and LOCK returns within 32 reference cycles
+                          of the write that ends standby
+``recalibrate``           lock at 533 MHz, the reference moves to 400 MHz and RECALIBRATE is written: MODE passes
+                          through Recalibrate, the TDC code of 400 MHz is loaded, and a lock follows
+``no_clock``              lock, then the reference stops for 40 ``pclk`` cycles: STATUS reads NO_CLOCK 1 and LOCK 0.
+                          After eight control cycles of running it reads NO_CLOCK 0 and LOCK 1
+``reset_in_lock``         lock, then ``rst_n`` alone low for two ``pclk`` cycles: LOCK 0, the low preset, mode
+                          Preset and ``upd`` high at once, FPC kept, and a new lock
+``reads_while_moving``    LIVE and PUB read back to back over the search from the high preset and a step from 533
+                          to 493 MHz in lock. Every read gives a code that the logic held, as one word, at a rising
+                          edge up to five control cycles before it, and ten or more codes are read while they move
+``tdc_overflow_100``      100 MHz: STATUS reads OVERFLOW and mode Fault, LOCK never rises, coarse code 9
+``tdc_underflow_1600``    1600 MHz: STATUS reads UNDERFLOW and mode Fault, LOCK never rises, coarse code 0
+``bus_reset_recalibrate`` lock at 533 MHz, RECALIBRATE and a new lock, then ``presetn`` alone low for three
+                          ``pclk`` cycles, and eight control cycles later the table FPC written again. FPC reads 22 in
+                          the register and in use before that write and the table pair in both after it, BUSY
+                          ends at 0, the mode reads Locked alone from the bus reset on and LOCK never falls
+``bus_reset_fpc``         the same with a second FPC write (the table pair less one) in place of the RECALIBRATE
+``enable_off_reset``      lock, ENABLE written 0, then ``rst_n`` alone low for two ``pclk`` cycles: ``tdc_en``
+                          and ``line_en`` stay low, the mode reads Preset (the reset state) and then Off alone for
+                          16 control cycles, and ENABLE 1 then gives a lock
+``carry_parity``          FPC_EVEN and FPC_ODD written unequal in reset, lock at the 533 MHz TDC code, then the
+                          period drifts down across the boundary below and up across the one above: carries in
+                          lock cross boundaries of both parities and none moves the line by more than two fine
+                          steps
+``carry_single``          the ramp of ``carry_parity`` with FPC written in reset as one value, FPC_ODD left 0: the
+                          register reads back as written, both fields in use hold the value, carries of both
+                          parities occur in lock and each moves the line as the analog model does with that value
+========================= ==========================================================================================
 
 At tt the TDC finds a code in range from about 250 to 1290 MHz, since tap 10 reads set above a period of
 about 3.99 ns and tap 0 above about 0.78 ns. A 300 MHz input loads coarse 7 there and locks, so the calibration
@@ -117,6 +137,24 @@ Case                    Result
 ``tdc_overflow_100``    taps 11111111111, OVERFLOW, Fault, coarse 9
 ``tdc_underflow_1600``  taps 00000000000, UNDERFLOW, Fault, coarse 0
 ======================= ====================================================================================
+
+The last three cases were added with the mends of the bus reset and of ENABLE
+(``doc/notes/logic_ctrl.rst``, sections 9.6 and 9.7). The results below come from ``make logic`` on the
+working tree after the mends, which gave ``failures = 0`` over all 19 cases of that time and
+``reset_unknown_outputs = 0``. Before the mends the same three cases, run alone by ``benches/logic.py``, failed
+as the second column gives.
+
+========================= =============================================== ============================================
+Case                      Result after the mends                          Failure before the mends
+========================= =============================================== ============================================
+``bus_reset_recalibrate`` FPC 22 in both after the reset, 19 in both      FPC in use kept 19 over a register of 22, a
+                          after the write, Locked alone, no fall of LOCK  spurious RECALIBRATE at the FPC write, LOCK
+                                                                          fell once
+``bus_reset_fpc``         FPC 22 in both after the reset (18 written      FPC in use kept 18 over a register of 22
+                          before it), 19 in both after the write
+``enable_off_reset``      ``tdc_en`` and ``line_en`` low, modes Preset    ``tdc_en`` and ``line_en`` high, mode
+                          and Off, LOCK 115.2 cycles after ENABLE 1       Calibrate for one control cycle
+========================= =============================================== ============================================
 
 The planted fault of section 5 ran as a fault of the same ``.ci/run`` (``signoff run signoff/dll.toml --only =spec
 --items=logic_bench -j 2 --seed 0`` on the patched tree), and ``benches/logic.py`` printed ``failures = 13`` of 16
@@ -162,3 +200,9 @@ Liberty with the activity of a lock around the model of their own corner.
 ``tests/faults/ctrl_first_reversal_wide.patch`` makes the step of ``dll_ctrl`` look only at the geared flag, which
 the first reversal sets one decision late, so the search overshoots once by four fine units at the first
 reversal. The ``[[fault]]`` entry ``ctrl_first_reversal_wide`` expects it to fail ``logic_bench``.
+
+The case ``carry_parity`` came with the two carry fields (``doc/notes/carry_parity.rst``). With ``dll_ctrl``
+changed on a copy to take the other field on a carry up, it failed on 1,008 differences from the cycle
+model and moves of +2.75 and -2.85 steps, and ``make logic`` on the working tree gave ``failures = 0`` over the
+20 cases. The case ``carry_single`` came with the rule that an FPC_ODD of 0 uses FPC_EVEN
+(``doc/notes/carry_parity.rst``, section 5), and ``make logic`` then gave ``failures = 0`` over 21 cases.

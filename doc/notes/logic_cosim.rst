@@ -24,7 +24,7 @@ Port               Dir Bits Contents from bit 0
 ``fine_out``       out 31   f0 to f30
 ``ctrl_out``       out 13   c0 to c8, upd, tdc_en, line_en, lock
 ``mon_out``        out 29   fine_pub0 to 4, coarse_pub0 to 3, fine0 to 4, coarse0 to 3,
-                            overflow, underflow, loss, mode0 to 2, fpc0 to 4
+                            overflow, underflow, loss, mode0 to 2, fpc0 to 4 (FPC_EVEN in use)
 ``apb_out``        out 18   prdata0 to prdata15, pslverr, pready
 ``rdata_high_out`` out 16   prdata16 to prdata31
 ================== === ==== ================================================================

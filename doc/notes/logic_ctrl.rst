@@ -15,53 +15,57 @@ dithering in lock. Only the published code, which the slave lines copy, is
 held. Around that loop it runs the modes of section 4.
 
 The DLL reset ``rst_n`` and the bus reset ``presetn`` are asynchronous and
-active low. ``presetn`` resets the register contents. ``rst_n`` resets
-``dll_ctrl`` and both sides of the clock domain crossings, and leaves the
-registers as software wrote them, so software can set FPC and a start code
-while the DLL is held in reset. Each is asserted at once and released through
-two flops on the clock of the flops it resets.
+active low. ``rst_n`` resets ``dll_ctrl`` and both sides of the clock domain
+crossings, and leaves the registers as software wrote them, so software can
+set FPC and a start code while the DLL is held in reset. ``presetn`` resets the
+register contents, both sides of the crossings and FPC in use, and leaves
+``dll_ctrl`` running. Each is asserted at once and released through two flops
+on the clock of the flops it resets (``doc/notes/logic_regs.rst``, section 1).
 
 The ports of ``dll_logic`` are listed in the table below.
 
-================ === =======================================================================
-Port             Dir Function
-================ === =======================================================================
-``clk_ctrl``     in  control clock
-``rst_n``        in  asynchronous reset, active low
-``early``        in  detector decision, 1 when the line is too short
-``q[10:0]``      in  TDC taps
-``preset_high``  in  preset select, static from reset to the coarse load
-``pclk``         in  bus clock
-``presetn``      in  bus reset, asynchronous, active low
-``psel``         in  APB select
-``penable``      in  APB enable
-``pwrite``       in  APB write
-``paddr[5:0]``   in  APB byte address
-``pwdata[31:0]`` in  APB write data
-``prdata[31:0]`` out APB read data, zero outside a read access
-``pready``       out APB ready, always high
-``pslverr``      out APB error
-``c[8:0]``       out coarse thermometer, code n sets c0 to c(n-1)
-``f[30:0]``      out fine thermometer, code n sets f0 to f(n-1)
-``upd``          out code registers capture while high
-``tdc_en``       out TDC enable
-``line_en``      out line enable
-``lock``         out LOCK on ``clk_ctrl``
-``coarse``       out coarse code, binary, 0 to 9 (monitor)
-``fine``         out fine code, binary, 0 to 31 (monitor)
-``coarse_pub``   out published coarse code (monitor)
-``fine_pub``     out published fine code (monitor)
-``loss``         out sticky loss of lock (monitor)
-``underflow``    out TDC tap 0 clear at the coarse load
-``overflow``     out TDC tap 10 set at the coarse load
-``mode[2:0]``    out mode, as in the STATUS register (monitor)
-``fpc[4:0]``     out fine units per coarse step in use (monitor)
-================ === =======================================================================
+================== === =======================================================================
+Port               Dir Function
+================== === =======================================================================
+``clk_ctrl``       in  control clock
+``rst_n``          in  asynchronous reset, active low
+``early``          in  detector decision, 1 when the line is too short
+``q[10:0]``        in  TDC taps
+``preset_high``    in  preset select, static from reset to the coarse load
+``pclk``           in  bus clock
+``presetn``        in  bus reset, asynchronous, active low
+``psel``           in  APB select
+``penable``        in  APB enable
+``pwrite``         in  APB write
+``paddr[5:0]``     in  APB byte address
+``pwdata[31:0]``   in  APB write data
+``prdata[31:0]``   out APB read data, zero outside a read access
+``pready``         out APB ready, always high
+``pslverr``        out APB error
+``c[8:0]``         out coarse thermometer, code n sets c0 to c(n-1)
+``f[30:0]``        out fine thermometer, code n sets f0 to f(n-1)
+``upd``            out code registers capture while high
+``tdc_en``         out TDC enable
+``line_en``        out line enable
+``lock``           out LOCK on ``clk_ctrl``
+``coarse``         out coarse code, binary, 0 to 9 (monitor)
+``fine``           out fine code, binary, 0 to 31 (monitor)
+``coarse_pub``     out published coarse code (monitor)
+``fine_pub``       out published fine code (monitor)
+``loss``           out sticky loss of lock (monitor)
+``underflow``      out TDC tap 0 clear at the coarse load
+``overflow``       out TDC tap 10 set at the coarse load
+``mode[2:0]``      out mode, as in the STATUS register (monitor)
+``fpc_even[4:0]``  out FPC_EVEN in use (monitor)
+``fpc_odd[4:0]``   out FPC_ODD in use (monitor)
+================== === =======================================================================
 
 ``dll_ctrl`` takes the register block's outputs (``enable``, ``standby``,
-``recalibrate``, ``loss_clear``, ``fpc_load``, ``fpc_value``, ``code_load``,
+``recalibrate``, ``loss_clear``, ``fpc_even``, ``fpc_odd``, ``code_load``,
 ``load_coarse``, ``load_fine``) on ``clk_ctrl`` and gives ``ctrl_rst_n``, its
-synchronised reset, to the control side of ``dll_regs``.
+synchronised reset, to the control side of ``dll_regs``. Both FPC fields in use
+are held in the word crossing of ``dll_regs``, so that a bus reset returns them
+to 22 with the register.
 
 2. Start-up sequence
 ====================
@@ -84,6 +88,10 @@ Edge Action
 
 The TDC launches on the first CLK0 edge after ``tdc_en`` rises and samples on
 the next, so the taps are settled long before edge 6.
+
+The synchroniser of ENABLE has no reset and is clocked by edges 1 and 2, so
+edge 3 acts on the register value. With ENABLE 0 the logic goes from reset to
+Off at edge 3, and ``line_en`` and ``tdc_en`` stay low.
 
 With CODE_LOAD set, the software code (LOAD_COARSE clamped to 9, LOAD_FINE)
 takes the place of the preset code from reset on, and the TDC pass is left
@@ -199,7 +207,7 @@ Step before the first reversal 4 fine units
 Step from the first reversal   1 fine unit (kept until the next load)
 Fine range                     0 to 31
 Coarse range                   0 to 9
-FPC at reset                   22, then the FPC register
+FPC_EVEN and FPC_ODD at reset  22 each, then the FPC register
 LOCK set                       4 reversals counted after the first one
 LOCK cleared                   4 decisions of one sign in a row
 ============================== ===========================================
@@ -212,6 +220,21 @@ above 0, the coarse code goes down by one and the fine code becomes
 fine - step + FPC. At coarse 9 or 0 the fine code clamps at 31 or 0, and the
 result of a carry is clamped into 0 to 31 for any FPC value. ``upd`` is high for
 the cycle after every decision that changed the code.
+
+FPC is the field of the boundary that the carry crosses, named by the lower of
+its two coarse codes in both directions, as given in the table below. The
+coarse step of the line differs between boundaries above even and above odd
+coarse codes (``doc/notes/carry_parity.rst``), so each parity has its own
+field.
+
+============================== ========================= ==========
+Carry from coarse code c       Boundary (lower code)     Field
+============================== ========================= ==========
+up, c even                     c, even                   FPC_EVEN
+down, c odd                    c - 1, even               FPC_EVEN
+up, c odd                      c, odd                    FPC_ODD
+down, c even                   c - 1, odd                FPC_ODD
+============================== ========================= ==========
 
 A run of four same-sign decisions also clears the reversal count before LOCK,
 so a slow approach after the gear shift does not count towards lock. LOSS is
@@ -236,11 +259,16 @@ only when the dither pair moves. The load sets it to the loaded code.
 and CODE were written in reset. ``negedge(early)`` and ``posedge(q)`` apply one
 edge of ``clk_ctrl``, after which the attributes ``coarse``, ``fine``,
 ``coarse_pub``, ``fine_pub``, ``upd``, ``tdc_en``, ``line_en``, ``lock``,
-``loss``, ``underflow``, ``overflow``, ``mode``, ``fpc``, ``c`` and ``f`` hold
-the RTL outputs. ``write(name, value)`` and ``read(name)`` access one register
-field by the lower-case names of ``doc/notes/logic_regs.rst``, and
-``write_register`` and ``read_register`` make whole bus accesses and return
-PSLVERR. ``idle(cycles)`` stands for ``pclk`` cycles with ``clk_ctrl`` stopped.
+``loss``, ``underflow``, ``overflow``, ``mode``, ``fpc_even``, ``fpc_odd``,
+``c`` and ``f`` hold the RTL outputs, and ``fpc`` gives the pair in use.
+``write(name, value)`` and ``read(name)`` access one register field by the
+lower-case names of ``doc/notes/logic_regs.rst``. The name ``fpc`` writes the
+whole FPC register from one value for both fields or from the pair
+(FPC_EVEN, FPC_ODD), and reads the pair. ``write_register`` and
+``read_register`` make whole bus accesses and return
+PSLVERR. ``idle(cycles)`` stands for ``pclk`` cycles with ``clk_ctrl`` stopped,
+and ``bus_reset()`` for ``presetn`` alone asserted and released between two
+rising edges of ``clk_ctrl``.
 
 The clock-domain side is exact. The bus side assumes that a write lands more
 than one ``pclk`` cycle before the next rising edge of ``clk_ctrl`` and that
@@ -268,14 +296,19 @@ the power-gating, probe and clock-gate cells. It writes the netlist
 ``build/synth/dll_logic.v`` and fails on any latch (a generic latch after
 ``synth`` or a latch cell after mapping), on a net that Yosys ties to x
 because nothing drives it, and on any problem of its check pass. The result
-is given in the table below (``make synth`` on the RTL as described here).
+is given in the table below (``make synth`` on the RTL as described here, with
+the two FPC fields). The RTL with one FPC field gave 843 cells, 8305 um2 and
+171 flip-flops. The 15 added flip-flops hold FPC_ODD in the register, in the
+word sent and in the word held in ``clk_ctrl``. Before the changes of sections
+9.6 and 9.7 the logic gave 829 cells, 8225 um2 and 169 flip-flops, the two
+flip-flops since then being the ``clk_ctrl`` synchroniser of the bus reset.
 
 =================== ===========
 Figure              Value
 =================== ===========
-Cells               855
-Area                8333 um2
-Flip-flops          169
+Cells               877
+Area                9106 um2
+Flip-flops          186
 Latches             0
 Undriven nets       0
 =================== ===========
@@ -347,3 +380,29 @@ in ``clk_ctrl`` was read only through a multiplexer whose FPC half was used
 only while a new word arrived, when it selected the word just sent, so Yosys
 removed the held FPC flops and left their net open. Only the command toggles
 are held now, and FPC is taken from the arriving word.
+
+9.6 Bus reset alone left a handshake half done
+----------------------------------------------
+
+The ``clk_ctrl`` side of the crossings was reset by ``rst_n`` alone. A bus
+reset restarted the ``pclk`` side only, so the command toggles of the two sides
+no longer agreed. After a RECALIBRATE the next word (the FPC that software
+writes again after the reset) carried a second, spurious RECALIBRATE, and after
+two FPC writes the register read 22 while the logic kept the written value.
+The ``logic`` cases ``bus_reset_recalibrate`` and ``bus_reset_fpc`` showed
+both on that RTL (``benches/logic.py`` cases run alone). Both sides of every
+crossing and FPC in use are now reset by either reset, with a ``clk_ctrl``
+synchroniser for the bus reset, and FPC in use moved from ``dll_ctrl`` into
+the word crossing.
+
+9.7 ENABLE 0 ran Preset and Calibrate after an rst_n pulse
+-----------------------------------------------------------
+
+The synchroniser of ENABLE was reset to 1 by ``rst_n``. With ENABLE written 0,
+an ``rst_n`` pulse ran Preset and one control cycle of Calibrate with
+``tdc_en`` and ``line_en`` high before the logic read 0 and entered Off
+(``logic`` case ``enable_off_reset`` on that RTL). A reset value of 0 would
+have delayed every start with ENABLE 1 by two control cycles, and with them
+the start in lock of the ``agree`` bench. The synchroniser now has no reset.
+The two edges that release ``dll_ctrl`` fill it with the register value, so
+the start timeline is unchanged.

@@ -11,11 +11,27 @@ control and status registers of the DLL. It never inserts wait states
 has stopped. The data bus is 32 bits wide and ``paddr`` carries a 64-byte
 window (``paddr[5:0]``). Registers are word aligned. The register flops are
 reset by the bus reset ``presetn`` alone, released on ``pclk`` through two
-flops, so they keep their contents while the DLL reset ``rst_n`` is low. The
-flops of the crossings are reset by ``rst_n`` on both sides (on the ``pclk``
-side by ``presetn`` and ``rst_n`` together, released through two flops, and on
-the ``clk_ctrl`` side through the synchroniser of ``dll_ctrl``), so every
-handshake restarts with ``dll_ctrl``.
+flops, so they keep their contents while the DLL reset ``rst_n`` is low.
+
+The flops of the crossings are reset by either reset on both sides. Each reset
+is asserted at once and released through two flops on the clock of the side it
+resets, as given in the table below. A bus reset alone therefore restarts every
+handshake in both domains together, and ``dll_ctrl`` runs on.
+
+========================== ======================== ==============================================
+Flops                      Reset                    Release
+========================== ======================== ==============================================
+registers                  ``presetn``              two ``pclk`` flops
+``pclk`` crossing side     ``presetn``, ``rst_n``   two ``pclk`` flops
+``clk_ctrl`` crossing side ``presetn``, ``rst_n``   two ``clk_ctrl`` flops for ``presetn``, the
+                                                    synchroniser of ``dll_ctrl`` for ``rst_n``
+STANDBY synchroniser       ``rst_n``                the synchroniser of ``dll_ctrl``
+ENABLE synchroniser        none                     filled by the two edges that release
+                                                    ``dll_ctrl``
+========================== ======================== ==============================================
+
+The watchdog counter belongs to the ``pclk`` side and FPC in use to the
+``clk_ctrl`` side.
 
 ``pslverr`` is asserted in the access phase of a read or write of an address
 that holds no register or is not word aligned, and of a write to ``LIVE`` or
@@ -36,7 +52,13 @@ Offset Register  Access Bits    Field         Reset Function
 0x00   CTRL      RW     1       STANDBY       0     1 enters Standby from Search or Locked, 0 leaves it
 0x04   COMMAND   W      0       RECALIBRATE   0     write 1 to restart from Preset, as from reset.
                                                     Reads 0
-0x08   FPC       RW     4:0     FPC           22    fine units per coarse step of the carry
+0x08   FPC       RW     4:0     FPC_EVEN      22    fine units per coarse step of a carry across a
+                                                    boundary whose lower coarse code is even (0/1,
+                                                    2/3, ...), in either direction
+0x08   FPC       RW     12:8    FPC_ODD       22    the same for a lower coarse code that is odd
+                                                    (1/2, 3/4, ...). 0 uses FPC_EVEN, so a write of
+                                                    one value sets both. Both fields in use return
+                                                    to 22 with the register on a bus reset
 0x0C   CODE      RW     3:0     LOAD_COARSE   0     software coarse code, clamped to 9 when loaded
 0x0C   CODE      RW     12:8    LOAD_FINE     0     software fine code
 0x0C   CODE      RW     15      CODE_LOAD     0     1 starts the loop at LOAD_COARSE and LOAD_FINE in
@@ -98,14 +120,42 @@ beat of ``clk_ctrl`` ``clk_ctrl`` to ``pclk``       toggle flop, two-flop       
                                                     synchroniser, edge detector
 ==================== ============================== ================================ ===========================
 
-The word crossing sends FPC and the pending commands as one word and holds it
-until its acknowledge returns. A write made while a word is
+The word crossing sends both FPC fields and the pending commands as one word
+and holds it until its acknowledge returns. A write made while a word is
 in flight is sent after the acknowledge, so no write is lost and the bus never
 waits on ``clk_ctrl``. RECALIBRATE and the LOSS clear cross as toggles inside
 the word, and each written 1 gives one command. BUSY is set from the write
-until the word that carries it has been taken in ``clk_ctrl``. After a reset
-of ``rst_n`` alone an FPC that differs from its reset value is sent again and
+until the word that carries it has been taken in ``clk_ctrl``. FPC in use is
+the pair of fields of the last word taken, held on the ``clk_ctrl`` side, so a
+carry never sees one field new and the other old. The word carries FPC_EVEN in
+place of an FPC_ODD of 0, because the bus has no byte strobes and a write of
+one value in the older format leaves FPC_ODD at 0. After a reset of ``rst_n``
+alone an FPC register that differs from its reset value is sent again and
 reaches ``clk_ctrl`` at the fifth rising edge after the release.
+
+A bus reset returns the registers, FPC in use and both sides of every
+handshake to their reset values, so the toggles of the two sides agree again
+and no command is left half sent. A command written but not yet taken is
+dropped. The ``clk_ctrl`` side leaves the bus reset on the second rising edge
+after ``presetn`` rises, so a word written just after it arrives two edges
+later than usual, and STATUS, LIVE and PUB read zero until the first
+snapshot. Note that ``presetn`` falls asynchronously to ``clk_ctrl`` while
+``dll_ctrl`` runs. If it falls within the setup time of a ``clk_ctrl`` edge at
+which a word arrives or the fine code carries, the flops of ``dll_ctrl`` can
+take a mixed result at that edge. Software therefore asserts ``presetn`` alone
+only while BUSY reads 0, which leaves a carry at that edge as the one exposed
+path, and the search corrects a wrong code with its next decisions. This case
+was not simulated.
+
+The ENABLE synchroniser has no reset, because a reset value of either level
+is wrong for one of the starts. The divider stops while ``rst_n`` is low, and
+the two ``clk_ctrl`` edges that release ``dll_ctrl`` fill the synchroniser with
+the register, so ``dll_ctrl`` acts on the written ENABLE from its first
+edge. An ``rst_n`` pulse with ENABLE 0 goes from reset straight to Off with
+``tdc_en`` and ``line_en`` low, and a start with ENABLE 1 keeps its timeline.
+A reset value of 1 ran Preset and one control cycle of Calibrate with
+``tdc_en`` high before Off, and a reset value of 0 would move every start by
+two control cycles.
 
 The CODE register goes to ``dll_ctrl`` without a synchroniser. ``dll_ctrl``
 reads it only in reset, Off, Preset and Recalibrate, where it drives the code
@@ -140,9 +190,10 @@ The sequences below use only the registers above.
 * Start: after reset the logic runs Preset, Calibrate and Search with the
   register reset values. Software polls STATUS for LOCK and reads UNDERFLOW
   and OVERFLOW, which mean that the TDC found no code in range (Fault).
-* FPC: software writes FPC once the coarse code is known (the rule
-  ``fpc(tdc_code, frequency)`` is given with the model in ``model/fpc.py``).
-  The new value is used from the next carry.
+* FPC: software writes both fields of FPC in one access once the coarse code
+  is known (the rule ``fpc(tdc_code, frequency)`` gives the pair and is
+  described with the model in ``doc/notes/model.rst``). The new pair is used
+  from the next carry.
 * Start in lock: with ``presetn`` released and ``rst_n`` still low, software
   writes FPC and then CODE with CODE_LOAD set and the lock code in one access,
   and releases ``rst_n``. The code lines hold that code from the write on, no
@@ -164,12 +215,15 @@ The rules below keep the logic out of states that it does not flag.
   two periods with LOCK high, because no TDC pass checks it. CODE_LOAD is
   cleared once the start is made, or every later ENABLE or RECALIBRATE skips
   the TDC pass too.
-* ``presetn`` is asserted only together with ``rst_n``. The ``clk_ctrl`` side
-  of the crossings is reset by ``rst_n`` alone, so a bus reset by itself can
-  leave a handshake half done (a spurious RECALIBRATE, or an FPC in the logic
-  that differs from the register).
-* ENABLE written 0 does not hold the logic off through an ``rst_n`` pulse: the
-  synchroniser of ENABLE resets to 1, and the logic runs Preset and one control
-  cycle of Calibrate before it reads 0 and enters Off.
-* FPC is written with a value from the rule. The register takes any value,
-  0 included.
+* ``presetn`` is asserted alone only while BUSY reads 0. Afterwards the
+  registers hold their reset values, ENABLE 1 included, so software writes
+  FPC again as its first access, and CTRL where it was changed. Until then
+  both fields are 22, and a carry can move the line by up to 6.2 fine steps
+  (ff_cold, model).
+* FPC is written with a pair from the rule. A write of one value (FPC_ODD
+  left 0) puts that value in use in both fields, as the older single FPC did,
+  and the register still reads back as written. FPC_EVEN of 0 is used as
+  written. A carry across an even boundary then leaves the fine code at its
+  end (31 going up, 0 going down), which is a jump of a whole coarse step, so
+  the loop cannot hold lock at that boundary. The codes stay in range and no
+  mode hangs, and the next FPC write restores the carry.

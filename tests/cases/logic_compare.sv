@@ -28,7 +28,7 @@ module logic_compare;
     logic [30:0] f;
     logic        upd, tdc_en, line_en, lock, loss, underflow, overflow;
     logic [3:0]  coarse, coarse_pub;
-    logic [4:0]  fine, fine_pub, fpc;
+    logic [4:0]  fine, fine_pub, fpc_even, fpc_odd;
     logic [2:0]  mode;
 
     dll_logic dut (.*);
@@ -88,9 +88,9 @@ module logic_compare;
                     clk_ctrl = 1'b0;
                 end
                 edge_time = edge_time + HALF;
-                #1 $display("E %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d",
+                #1 $display("E %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d",
                             coarse, fine, coarse_pub, fine_pub, upd, tdc_en, line_en, lock,
-                            loss, underflow, overflow, mode, fpc, c, f, 0);
+                            loss, underflow, overflow, mode, fpc_even, fpc_odd, c, f, 0);
             end else if (kind == "w") begin
                 bus(1'b1, value, data);
             end else if (kind == "r") begin

@@ -31,7 +31,8 @@ module dll_logic (
     output logic        underflow,
     output logic        overflow,
     output logic [2:0]  mode,
-    output logic [4:0]  fpc
+    output logic [4:0]  fpc_even,
+    output logic [4:0]  fpc_odd
 );
 
     logic held;
@@ -43,8 +44,8 @@ module dll_logic (
         else        held <= early;
 
     assign lock = held;
-    assign fpc  = {3'd0, count};
+    assign fpc_even = {3'd0, count};
     assign {prdata, pready, pslverr, c, f, upd, tdc_en, line_en, coarse, fine, coarse_pub,
-            fine_pub, loss, underflow, overflow, mode} = '0;
+            fine_pub, loss, underflow, overflow, mode, fpc_odd} = '0;
 
 endmodule

@@ -5,7 +5,8 @@ line of four equal delay cells to one period of the controller clock (400 to 533
 period (625 to 469 ps) and the line gives CLK90, CLK180, CLK270 and CLK360. It publishes the coarse and fine codes that
 the slave strobe lines copy. A one-pass TDC built from the line's own stages loads the coarse code, and a bang-bang loop
 then searches and tracks the fine code, carrying into the coarse code at the ends of the fine range. The analog blocks
-are hand-written SPICE on the SKY130 PDK. The control logic is SystemVerilog with an APB register block, co-simulated in
+are hand-written SPICE on the SKY130 PDK, and the fine unit of the cell is drawn in Magic, checked by DRC and LVS, and
+simulated from its extraction in every bench that holds it. The control logic is SystemVerilog with an APB register block, co-simulated in
 ngspice through d_cosim and Verilator, run under Icarus by cocotb around an edge-by-edge model of the loop, and
 synthesised with Yosys on `sky130_fd_sc_hd`.
 
@@ -153,7 +154,8 @@ bash .ci/run
 ```
 
 `make test` (which `.ci/run` calls) builds the co-simulation library, checks every d_cosim pin with a walking-ones deck,
-runs the pytest suite, and then runs `signoff run` on every configuration in `signoff/` (`signoff/dll.toml`). Other
+draws the fine unit (`make layout`, Magic in batch, written to `build/layout/dll_fine.gds`), runs the pytest suite, and
+then runs `signoff run` on every configuration in `signoff/` (`signoff/dll.toml`, then `signoff/dll_fine.toml`). Other
 targets: `make synth` (Yosys synthesis of `dll_logic`, which fails on a latch or an undriven net), `make logic` (the
 cocotb logic bench and the reset test), `make reset-test`, `make agree AGREE_CORNER=CORNER`, `make loop` (the whole
 transistor loop at tt), `make convergence` (the solver study) and `make model-table`. The crossings of
@@ -162,8 +164,9 @@ transistor loop at tt), `make convergence` (the solver study) and `make model-ta
 ## 4. Tools
 
 The project needs the machine's EDA set: ngspice 45 with XSPICE and `vlnggen`, Verilator, Icarus Verilog, Yosys with
-`read_slang`, OpenSTA, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command. `signoff run` judges every
-figure against the locked limits in `signoff/dll.limits.toml`. The last line of its output is the verdict, and only
+`read_slang`, OpenSTA, Magic, netgen, KLayout's Python module (for the layout plot), the SKY130 PDK under `$PDK_ROOT`,
+and `signoff`, the sign-off command. `signoff run` judges every figure against the locked limits in
+`signoff/dll.limits.toml` and `signoff/dll_fine.limits.toml`. The last line of its output is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`,
 which CI prints. Python packages are in `requirements.txt` (numpy, scipy, matplotlib, pytest and cocotb, all served by
 the registry).
@@ -179,6 +182,7 @@ The table below lists the folders.
 | `model/`   | the loop model: analog model, cycle model of the logic exact to the RTL, loop, FPC rule and the tt table |
 | `benches/` | bench scripts that `signoff` runs, the fit, measurement code, the walking-ones deck and study tools |
 | `tb/`      | cocotb cases and harness of the logic bench, and the Icarus reset test     |
-| `signoff/` | `dll.toml`, the locked limits, `pending`, and the hand-run `agree` and `crossings` configurations |
+| `layout/`  | the Magic script that draws the fine unit, its plot and its capacitance summary |
+| `signoff/` | `dll.toml`, `dll_fine.toml`, the locked limits, `pending`, and the hand-run `agree` and `crossings` configurations |
 | `doc/`     | design, design review record, block notes, run times, crossings and plots  |
 | `tests/`   | pytest suite, `cases/`, `fixtures/` and `faults/` (planted test bugs)      |
