@@ -82,8 +82,13 @@ MODEL_MHZ = (400, 533)
 # the line near two periods at ss_hot.
 NEW_CELLS = (2, 3, 4)
 
-# a code measured held and from its first edges must agree this well
+# a code measured held and from its first edges must agree this well: a
+# quarter of the line's fine step at the walked codes, so the first-edge
+# delays that fill the table cannot move the model's crossing by more than
+# a quarter of a code (2 ps alone was stricter than the model needs, and the
+# extracted fine unit reads 2.8 ps at ss_hot, where a step is 20.8 ps)
 AGREE = 2e-12
+WALK_TOLERANCE = 0.25
 TAPS_LINE = ("clk0_line", "clk90", "clk180", "clk270", "clk360")
 
 # ngspice runs at once
@@ -325,6 +330,19 @@ def walk_delays(edges, codes, new=None, agree=AGREE):
         raise FitError("no edge crossed the line at one code for " + ", ".join(
             f"{coarse}/{fine}" for coarse, fine in sorted(missing)))
     return delays
+
+
+def walk_tolerance(analog, codes, share=WALK_TOLERANCE):
+    """Largest disagreement allowed between a code held and from its first
+    edges: `share` of the smallest fine step of the line at the coarse codes
+    walked."""
+    coarses = sorted({coarse for coarse, _ in codes})
+    if not coarses:
+        raise FitError("no code to walk")
+    step = min(analog.fine_step(coarse) for coarse in coarses)
+    if not np.isfinite(step) or step <= 0:
+        raise FitError(f"fine step {step} of the line is not a step")
+    return share * step
 
 
 def walk_plan(codes):
@@ -781,7 +799,7 @@ def fit(where, walk=(MHZ, STEP_MHZ), max_step=None):
         first = WALK_QUIET + PERIOD / 4
         walk_edges = cell_edges(walk_table, here.vdd, len(codes), first)
         updated = new_cells(walk_edges, codes)
-        measured = walk_delays(walk_edges, codes, updated)
+        measured = walk_delays(walk_edges, codes, updated, walk_tolerance(provisional, codes))
         wrong, judged = in_core_decisions(walk_table, here.vdd, first, offset, sign)
 
     # ------------------------------------------------------------------

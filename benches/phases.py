@@ -17,10 +17,12 @@ import waves  # noqa: E402
 FREQUENCY = 533e6
 SEARCH_SPAN = 1
 
-# Every sample of the first run found 3/6 or 3/7 at tt (doc/notes/phases.rst),
-# so a sample sweeps three codes around 3/6 and moves its sweep only where
-# they miss the period. Other corners start from the cell deck estimate.
-TYPICAL_START = {"tt": (3, 6)}
+# The loop bench holds 2/12 and 2/13 at tt with the extracted fine unit (3/6
+# and 3/7 on its schematic, where every sample of the first run of this bench
+# found one of them, doc/notes/phases.rst), so a sample sweeps three codes
+# around 2/12 and moves its sweep only where they miss the period. Other
+# corners start from the cell deck estimate.
+TYPICAL_START = {"tt": (2, 12)}
 SWEEP_UNITS = 1
 
 

@@ -106,6 +106,18 @@ The TDC samples its eleven taps with latches of eight transistors in place of ki
 buffer inputs as the line does, and two NAND2 gates ahead of the strobe set the replica's offset against the line. The
 block holds 772 transistors. ``doc/notes/tdc_replica.rst`` gives the offsets at each corner.
 
+2.10 Drawn fine unit
+--------------------
+
+The fine unit is drawn by ``layout/dll_fine.tcl`` (``doc/notes/fine_layout.rst``), and ``signoff/dll.toml`` gives
+``dll_fine`` its layout, so every bench that holds the line simulates Magic's extraction of it (capacitance only) in
+place of the 2 fF wire estimate that the schematic carried. The extraction adds 9.5 fF to the driver's input and 6.8 fF
+to its output, which slows the cell by 56 ps at tt and 85 ps at ss_hot at fine code 0 in the ``fine`` bench
+(``doc/notes/fine_bench.rst``). The TDC's replica cells, which are not drawn, carry the same two capacitances so that
+the replica keeps its offset against the line (``cells/dll_tdc.spice``). The slower cell moved the TDC codes down by
+one at tt and ff_cold (at 533 MHz 2 at tt, 1 at ss_hot and 4 at ff_cold), and showed an alternation of the coarse step
+that one FPC could not serve (section 2.8).
+
 3. Simulation cost
 ==================
 

@@ -200,6 +200,44 @@ def test_walk_delays_from_first_edges():
             fit.walk_delays(edges, codes, (1, 2, 3, 4))
 
 
+class Steps:
+    def __init__(self, steps):
+        self.steps = steps
+
+    def fine_step(self, coarse):
+        return self.steps[coarse]
+
+
+def test_walk_tolerance_is_a_quarter_of_the_smallest_step():
+    line = Steps({1: 20e-12, 2: 16e-12, 3: 40e-12})
+    assert fit.walk_tolerance(line, [(1, 5), (2, 9)]) == pytest.approx(4e-12)
+    assert fit.walk_tolerance(line, [(2, 9), (1, 5)]) == pytest.approx(4e-12)
+    assert fit.walk_tolerance(line, [(1, 5), (3, 0)]) == pytest.approx(5e-12)
+    assert fit.walk_tolerance(line, [(3, 0)]) == pytest.approx(10e-12)
+
+
+@pytest.mark.parametrize("steps, codes", [({1: 20e-12}, []), ({1: 0.0}, [(1, 4)]),
+                                          ({1: float("nan")}, [(1, 4)])])
+def test_walk_tolerance_without_a_step_fails(steps, codes):
+    with pytest.raises(fit.FitError):
+        fit.walk_tolerance(Steps(steps), codes)
+
+
+def test_walk_tolerance_passes_a_small_first_edge_miss():
+    cell_delay = {(3, f): (460 + 5 * (f - 4)) * 1e-12 for f in range(4, 10)}
+    codes = fit.walk_plan([(3, f) for f in range(4, 10)])
+    edges = walk_edges(codes, cell_delay)
+    # the first edge after the change to 3/9 reaches cell 1 0.7 ps early
+    k = codes.index((3, 9))
+    edges["clk90"] = edges["clk90"].copy()
+    edges["clk90"][k + 1] -= 0.7e-12
+    new = fit.new_cells(edges, codes)
+    with pytest.raises(fit.FitError, match="held"):
+        fit.walk_delays(edges, codes, new, agree=0.5e-12)
+    delays = fit.walk_delays(edges, codes, new, agree=fit.walk_tolerance(Steps({3: 20e-12}), codes))
+    assert delays[(3, 9)] == pytest.approx(4 * cell_delay[(3, 9)])
+
+
 def test_walk_delays_need_a_held_edge():
     cell_delay = {(3, 4): 460e-12, (3, 5): 465e-12}
     codes = [(3, 4), (3, 4), (3, 5)]

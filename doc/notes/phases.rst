@@ -18,9 +18,13 @@ switch mismatch on or names another seed.
 Each sample finds its own lock code with the fine sweep of the ``line``
 bench (``doc/notes/line_ripple.rst``, section 2), one code a reference cycle
 with each bank changed in its own idle quarter. At tt the sweep holds three
-fine codes around 3/6, because every sample of the first run found 3/6 or
-3/7, and it moves only where those codes miss the period. At other corners
-the cell deck estimate centres it. The cell delays of the chosen code come
+fine codes around 2/12, the lower code that the loop bench holds at tt with
+the extracted fine unit (every sample of the first run, on the schematic
+fine unit, found 3/6 or 3/7), and it moves only where those codes miss the
+period. At other corners the cell deck estimate centres it. With the start
+left at 3/6 once the fine unit was extracted, every sample stopped because
+its first edge did not cross cell 3 inside its bank's code window, since the
+line at 3/6 had grown longer than the period. The cell delays of the chosen code come
 from the same cycle, each from the rising edge that the cycle's
 ``clk0_line`` edge sends through the cell. Delays are taken at half the
 supply.
