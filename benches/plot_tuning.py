@@ -49,7 +49,7 @@ def main(output, sources):
         axis.grid(alpha=0.3)
     axes[0][0].set_ylabel("cell delay, ps")
     axes[0][-1].legend(title="coarse", fontsize=6, title_fontsize=7, ncol=2, loc="upper left")
-    figure.suptitle("Cell delay, schematic (solid: rising edge, dotted: falling edge)",
+    figure.suptitle("Cell delay, extracted fine unit (solid: rising edge, dotted: falling edge)",
                     fontsize=9)
     figure.tight_layout()
     figure.savefig(output)

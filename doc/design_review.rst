@@ -516,7 +516,8 @@ Icarus benches of the logic and Python runs of the model. The table gives each f
    * - W7
      - The fine range at ss with 1.71 V and -40 C is 1.238 coarse steps against 1.2, a margin of 3 %.
      - moderate
-     - Met. The crossing is recorded in ``doc/crossings.rst``; the drawn fine unit will be checked against it.
+     - Met. The crossing is recorded in ``doc/crossings.rst``. On the extracted fine unit it reads 1.22 coarse
+       steps, a margin of 2 %.
      - ``cell`` bench at the crossings.
    * - W8
      - At tt the line and the TDC reach 300 MHz, so a 300 MHz input locks at 7/17 and cannot give the failure that the

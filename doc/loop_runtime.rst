@@ -246,3 +246,43 @@ and with the crossing runs of ``doc/crossings.rst`` for its first 5 minutes. The
 minutes a corner. The model bench's fit and the loop bench's two dither runs are the longest runs of the whole, and
 the fit's TDC pass in the core (6 minutes alone) and its cell deck (4 minutes), which waits for the TDC codes, set
 the model bench's time.
+
+8. The whole CI run on the extracted fine unit
+---------------------------------------------
+
+The whole ``.ci/run`` ran on a clean clone of commit 3b36a6c in ``/tmp``, with HOME empty and nothing beside the clone,
+from 00:02 UTC on the 8 cores of this machine, with no other simulation running. The benches of ``signoff run
+signoff/dll.toml`` ended SIGNOFF OPEN on the spec group (33 of 43 items, every failure on the pending list) after
+69.4 minutes, against 46.8 minutes for commit 77cb46d. Its four planted faults took 1,231 s, ``signoff run
+signoff/dll_fine.toml`` then ended SIGNOFF PASS in about 3 minutes, and the whole run took 5,774 s (96.2 minutes). The machine's used memory,
+sampled every 20 s, peaked at 13.9 GB. The run is over the 75 minutes that the project allows a whole CI run, and is
+listed as ``ci_time`` in ``signoff/pending``.
+
+=========  ====  =====  =====  ==============  =========  =========
+Bench      Runs  Start  End    Longest (min)   Corner     Peak (GB)
+=========  ====  =====  =====  ==============  =========  =========
+cell       3     0.0    14.2   14.2            ss_hot
+phases     30    0.0    23.3   4.9             tt
+loop       3     0.0    51.9   51.9            ss_hot     1.50
+line       3     20.6   45.5   24.1            tt
+jitter     3     22.7   47.3   16.9            ff_cold
+model      3     35.7   65.3   21.4            tt         1.50
+logic      1     45.5   46.1   0.6             tt
+tdc        3     46.1   54.0   5.6             tt
+rx         3     51.7   53.3   1.6             tt
+update     3     51.9   57.5   4.2             ff_cold
+bbpd       3     53.3   55.3   1.1             ff_cold
+div8       3     55.0   57.4   2.0             ff_cold
+codereg    3     56.9   64.7   7.7             ss_hot
+powerup    3     57.1   69.4   12.0            ff_cold
+=========  ====  =====  =====  ==============  =========  =========
+
+Every run was slower than in the run of 77cb46d. A dither run of the loop bench took 860 to 940 s of analysis against
+619 to 659 s, while the same run of the extracted fine unit took 388 to 392 s at ss_hot in a ``signoff sim`` with about
+six other runs on the machine. The machine held 12 to 16 ngspice runs on its 8 cores for most of the run, since
+``signoff run -j 8`` starts eight bench jobs and most benches run two decks at a time. The extracted fine unit adds
+about 200 capacitors to each of its instances, many of them between nets, and the phases samples took one or two
+sweeps each (2.6 to 4.9 minutes against 2.3). How much of the slowing each of these causes was not measured. The
+cuts to be tried are the project's own extraction of the fine unit with its coupling to the held code lines taken to
+ground (``extracted`` in ``signoff/dll.toml``, which must hold at least half of Magic's capacitance), fewer jobs at
+once, and the model fault at three corners at once.

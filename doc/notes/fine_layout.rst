@@ -93,7 +93,20 @@ of unit 7 to its code line, a slip that DRC does not see. On a patched copy
 of the project (``make layout``, then ``signoff run signoff/dll_fine.toml
 --only drc,lvs``) DRC stayed clean and LVS failed with port ``f7`` lacking the
 two terminals of its unit and one unmatched net in the layout. The
-``faults`` check of ``signoff run`` has not been run on it.
+``faults`` check of ``signoff run signoff/dll_fine.toml`` caught it (1 of 1
+items passed, 10 s).
+
+The circuit fault of ``signoff/dll.toml``, ``cell_units_on_output``, was a
+patch to ``cells/dll_fine.spice`` while the benches simulated the schematic.
+Once they simulated the extraction, the patch no longer reached them, and the
+``.ci/run`` of commit b486880 reported that no item of ``fine_range`` went
+from pass to fail. The same slip is now planted in the layout script: the
+gate bus of the two rows on ``in`` is wired to the driver drains, with the
+``in`` port moved onto the driver's gate contact, and the fault rebuilds the
+layout (``build = "make layout"``). On a copy with the patch, ``signoff sim
+signoff/dll.toml cell --corner ss_hot`` read ``fine_range`` 0.59 coarse
+steps against 1.2, and ``signoff extract`` refused the layout against the
+schematic (port ``in`` lacking 21 gates, port ``out`` holding 21 more).
 
 5. Layout failures
 ==================

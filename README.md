@@ -30,56 +30,62 @@ take their windows from line taps one cell apart, so each pair of cells changes 
 
 ## 2. Results
 
-The figures below come from the schematic, from the loop model fitted on it, or from the RTL, as the Source column
-says (no layout is drawn yet), in the `signoff run signoff/dll.toml` of the `.ci/run` of a clean clone of commit
-77cb46d, except the agreement rows, which come from `make agree` runs on the same circuits (section 2.3). Each row gives the worst value over the corners its bench runs (tt, ss_hot at 1.71 V and 125 °C, ff_cold at
-1.89 V and -40 °C) and names the bench. The loop rows come from the two-run form of the loop check at every corner, and
-the model rows from the loop model fitted at each corner from transistor runs. What is not met or not built is listed
-in `signoff/pending`.
+The figures below come from the `.ci/run` of a clean clone of commit 3b36a6c (`signoff run signoff/dll.toml` and
+`signoff run signoff/dll_fine.toml`), except the agreement rows, which come from `make agree` runs on earlier circuits
+(section 2.3). The fine unit is drawn, and every bench that holds it simulates its extraction from the layout
+(capacitance only). The other blocks are simulated from their schematics, so the Source column reads "schematic and
+extracted fine unit" for the transistor rows. Each row gives the worst value over the corners its bench runs (tt, ss_hot
+at 1.71 V and 125 °C, ff_cold at 1.89 V and -40 °C) and names the bench. The loop rows come from the two-run form of the
+loop check at every corner, and the model rows from the loop model fitted at each corner from transistor runs. What is
+not met or not built is listed in `signoff/pending`.
 
 | Row                    | Limit            | Bench    | Source    | Worst corner | Value                | Status  |
 |------------------------|------------------|----------|-----------|--------------|----------------------|---------|
-| cell_delay_min         | ≤ 430 ps         | cell     | schematic | ss_hot       | 256.8 ps             | met     |
-| cell_delay_max         | ≥ 690 ps         | cell     | schematic | ff_cold      | 808.0 ps             | met     |
-| fine_step              | ≤ 12 ps          | cell     | schematic | ss_hot       | 7.40 ps              | met     |
-| fine_range             | ≥ 1.2 coarse     | cell     | schematic | ss_hot       | 1.41                 | met     |
-| lock_typical           | locked           | loop     | schematic | tt           | 1                    | met     |
-| lock_every_corner      | locked           | loop     | schematic | all          | 1                    | met     |
-| tdc_landing            | ≤ 1 coarse       | loop     | schematic | all          | 0                    | met     |
-| one_period             | 0.95 to 1.05 T   | loop     | schematic | ss_hot       | 0.989 T              | met     |
-| clk90_error            | ≤ 25 ps          | loop     | schematic | ff_cold      | 4.32 ps              | met     |
-| power                  | ≤ 8 mW           | loop     | schematic and synthesised logic | tt | 3.56 mW (2.86 analog, 0.71 logic) | met |
-| spacing_1 to 4         | ±30 ps, 3σ       | phases   | schematic | tt, 30 samples | -10.1 ps (cell 4)  | met     |
-| ripple_jitter          | ≤ 90 ps          | line     | schematic | ss_hot       | 57.2 ps              | met     |
-| duty_cycle_distortion  | ≤ 3 % (stretch)  | line     | schematic | ss_hot       | 0.60 %               | met     |
-| random_jitter_estimate | none (estimate)  | jitter   | schematic | ff_cold      | 262 fs rms           | printed |
+| cell_delay_min         | ≤ 430 ps         | cell     | schematic and extracted fine unit | ss_hot | 334.4 ps | met |
+| cell_delay_max         | ≥ 690 ps         | cell     | schematic and extracted fine unit | ff_cold | 847.9 ps | met |
+| fine_step              | ≤ 12 ps          | cell     | schematic and extracted fine unit | ss_hot | 7.39 ps | met |
+| fine_range             | ≥ 1.2 coarse     | cell     | schematic and extracted fine unit | ss_hot | 1.40 | met |
+| fine_step_drawn        | ≤ 12 ps          | fine     | extracted fine unit | ss_hot   | 7.24 ps              | met     |
+| lock_typical           | locked           | loop     | schematic and extracted fine unit | tt | 1 | met |
+| lock_every_corner      | locked           | loop     | schematic and extracted fine unit | all | 1 | met |
+| tdc_landing            | ≤ 1 coarse       | loop     | schematic and extracted fine unit | all | 0 | met |
+| one_period             | 0.95 to 1.05 T   | loop     | schematic and extracted fine unit | ss_hot | 0.987 T | met |
+| clk90_error            | ≤ 25 ps          | loop     | schematic and extracted fine unit | ss_hot | 6.08 ps | met |
+| power                  | ≤ 8 mW           | loop     | schematic, extracted fine unit and synthesised logic | tt | 3.65 mW (2.89 analog, 0.77 logic) | met |
+| spacing_1 to 4         | ±30 ps, 3σ       | phases   | schematic and extracted fine unit | tt, 30 samples | -11.8 ps (cell 4) | met |
+| ripple_jitter          | ≤ 90 ps          | line     | schematic and extracted fine unit | ss_hot | 61.2 ps | met |
+| duty_cycle_distortion  | ≤ 3 % (stretch)  | line     | schematic and extracted fine unit | ff_cold | 1.15 % | met |
+| random_jitter_estimate | none (estimate)  | jitter   | schematic and extracted fine unit | ss_hot | 274 fs rms | printed |
 | lock_time_400          | ≤ 512 cycles     | model    | model     | ff_cold      | 136.6                | met     |
-| lock_time_533          | ≤ 512 cycles     | model    | model     | ss_hot       | 136.7                | met     |
+| lock_time_533          | ≤ 512 cycles     | model    | model     | tt           | 144.7                | met     |
 | relock_time            | ≤ 32 (stretch)   | model    | model     | ss_hot       | 31.2                 | met     |
 | bringup                | 0 failures       | model    | model     |              | not measured         | pending |
 | agree_trajectory       | ≤ 20 %           | agree    | schematic and model | all (10 ps) | 0 % (12.5 % at 5 ps) | pending, run by hand |
 | agree_settling         | ≤ 20 %           | agree    | schematic and model | all (10 ps) | 0 % (10 % at 5 ps)   | pending, run by hand |
-| logic_bench            | 0 failures       | logic    | RTL and model | tt       | 0                    | met     |
+| logic_bench            | 0 failures       | logic    | RTL and model | tt       | 0 (21 cases)         | met     |
 | logic_reset            | 0 unknown        | logic    | RTL       | tt           | 0                    | met     |
 | flow_* (six rows)      | slack ≥ 0, 0 violations | flow | |            | not built            | pending |
 | tdc_one_shot           | 0 changes        | tdc      | schematic | all          | 0                    | met     |
 | tdc_thermometer        | 0 bubbles        | tdc      | schematic | all          | 0                    | met     |
 | rx_skew_line_out       | ±4 ps            | rx       | schematic | ff_cold      | -0.11 ps             | met     |
 | rx_skew_pd_line        | ±2 ps            | rx       | schematic | ss_hot       | -0.44 ps             | met     |
-| update_idle_runts      | 0                | update   | schematic | all          | 0                    | met     |
-| update_idle_delay      | 0 ps outside     | update   | schematic | ss_hot       | 1.79 ps              | pending |
+| update_idle_runts      | 0                | update   | schematic and extracted fine unit | all | 0 | met |
+| update_idle_delay      | 0 ps outside     | update   | schematic and extracted fine unit | ss_hot | 9.20 ps | pending |
 | bbpd_decisions         | 0 wrong          | bbpd     | schematic | all          | 0                    | met     |
 | bbpd_offset            | ±10 ps           | bbpd     | schematic | ff_cold      | -4.1 ps              | met     |
 | div8_count             | 0 errors         | div8     | schematic | all          | 0                    | met     |
 | codereg_capture        | 0 errors         | codereg  | schematic | all          | 0                    | met     |
-| codereg_settle         | ≤ 469 ps         | codereg  | schematic | ss_hot       | 391.3 ps             | met     |
-| powerup_preset         | 0 errors         | powerup  | schematic | all          | 0                    | met     |
-| model_one_period       | 0.95 to 1.05 T   | model    | model     | ss_hot       | 0.994 T              | met     |
+| codereg_settle         | ≤ 469 ps         | codereg  | schematic | ss_hot       | 386.6 ps             | met     |
+| powerup_preset         | 0 errors         | powerup  | schematic and extracted fine unit | all | 0 | met |
+| model_one_period       | 0.95 to 1.05 T   | model    | model     | ff_cold      | 0.994 T              | met     |
 | model_carry_lock       | 0 falls of LOCK  | model    | model     | all          | 0                    | met     |
-| model_carry_jump       | ≤ 2 fine steps   | model    | model     | ff_cold      | 1.97                 | met     |
+| model_carry_jump       | ≤ 2 fine steps   | model    | model     | tt           | 0.57                 | met     |
 
 The rows from `tdc_one_shot` down are the project's own rows. The power row is judged at tt; the logic's part comes
-from OpenSTA on the synthesised `dll_logic` with the toggle rates of a gate-level lock (`benches/logic_power.py`).
+from OpenSTA on the synthesised `dll_logic` with the toggle rates of a gate-level lock (`benches/logic_power.py`). The
+model rows come from the model fitted on the transistor runs, which hold the extracted fine unit. Magic DRC, KLayout
+DRC and netgen LVS of the fine unit pass in `signoff run signoff/dll_fine.toml`, and its area is 191.56 µm²
+(section 2.5).
 
 ### 2.1 Loop check at every corner
 
@@ -87,34 +93,39 @@ One start of the whole transistor loop takes over 80 minutes of one ngspice thre
 whole loop stand only where that takes 30 minutes or less a corner. The `loop` bench therefore checks the loop in two
 runs at each corner (`doc/design.rst`, section 4). It fits the loop model at the corner from transistor runs of the
 cell, the divider, the detector and `dll_core` (the TDC pass inside the core and the line near the 533 MHz lock).
-The settling run is `dll_logic` under Icarus closed around that model, from both presets, with FPC written as the
-bring-up software writes it. Ten reference cycles of `dll_core` on transistors then run at each code of the dither pair
-and four at two fine units outside it. The table below gives the figures of each corner from the same `.ci/run`. The
-phase errors are those of the transistor runs at the two dither codes, and the settling time counts reference cycles
-from the release of reset in the settling run.
+The settling run is `dll_logic` under Icarus closed around that model, from both presets, with FPC written from the
+table as the bring-up software writes it. Ten reference cycles of `dll_core` on transistors then run at each code of
+the dither pair and four at two fine units outside it. The table below gives the figures of each corner from the same
+`.ci/run`. The phase errors are those of the transistor runs at the two dither codes, the line delay is the one
+furthest from one period, and the settling time counts reference cycles from the release of reset in the settling run.
 
-| Corner  | TDC code | FPC | Dither pair | Settling   | Phase error at the pair | Line delay | CLK90 error | Analog power |
-|---------|----------|-----|-------------|------------|-------------------------|------------|-------------|--------------|
-| tt      | 3        | 19  | 3/6, 3/7    | 112.7      | -9.3, +12.4 ps          | 0.994 T    | 2.61 ps     | 2.86 mW      |
-| ss_hot  | 1        | 23  | 1/18, 1/19  | 136.7      | -17.2, +7.2 ps          | 0.989 T    | 4.11 ps     | 2.49 mW      |
-| ff_cold | 5        | 17  | 5/0, 5/1    | 120.6      | -18.2, +1.0 ps          | 0.991 T    | 4.32 ps     | 3.32 mW      |
+| Corner  | TDC code | FPC (even/odd) | Dither pair | Settling | Phase error at the pair | Line delay | CLK90 error | Analog power |
+|---------|----------|----------------|-------------|----------|-------------------------|------------|-------------|--------------|
+| tt      | 2        | 18/21          | 2/12, 2/13  | 144.7    | -2.4, +19.0 ps          | 1.008 T    | 4.38 ps     | 2.89 mW      |
+| ss_hot  | 1        | 23/23          | 1/6, 1/7    | 112.7    | -24.1, -0.7 ps          | 0.987 T    | 6.08 ps     | 2.52 mW      |
+| ff_cold | 4        | 16/19          | 4/4, 4/5    | 128.6    | -15.5, +2.9 ps          | 0.992 T    | 3.82 ps     | 3.34 mW      |
 
 ### 2.2 Model at every corner
 
 The `model` bench fits the model at each corner and runs it from reset at 400 and 533 MHz from both presets, through
-a standby exit, and through a slow drift across the carries below and above each TDC code, with FPC from the rule of
-`model/fpc.py`. The table gives the TDC codes, the codes held in lock and the FPC that the rule sets.
+a standby exit, and through a slow drift across the carries below and above each TDC code, with both FPC fields from
+the table of `model/fpc.py`. The table gives the TDC codes, the codes held in lock and the FPC pair that the table
+sets.
 
-| Corner  | 400 MHz: TDC, hold, FPC | 533 MHz: TDC, hold, FPC | Lock, 400 / 533 MHz (cycles) | Carry move (steps) |
-|---------|-------------------------|-------------------------|------------------------------|--------------------|
-| tt      | 5, 5/5 and 5/6, 19      | 3, 3/6 and 3/7, 19      | 120.6 / 112.7                | 1.79               |
-| ss_hot  | 3, 3/6 and 3/7, 22      | 1, 1/18 and 1/19, 23    | 112.7 / 136.7                | 1.00               |
-| ff_cold | 7, 7/8 and 7/9, 17      | 5, 5/0 and 5/1, 17      | 136.6 / 120.6                | 1.97               |
+| Corner  | 400 MHz: TDC, hold, FPC     | 533 MHz: TDC, hold, FPC    | Lock, 400 / 533 MHz (cycles) | Carry move (steps) |
+|---------|-----------------------------|----------------------------|------------------------------|--------------------|
+| tt      | 4, 4/11 and 4/12, 18/20     | 2, 2/12 and 2/13, 18/21    | 112.6 / 144.7                | 0.57               |
+| ss_hot  | 2, 2/15 and 2/16, 21/23     | 1, 1/8 and 1/9, 23/23      | 120.7 / 136.7                | 0.50               |
+| ff_cold | 6, 6/13 and 6/14, 16/18     | 4, 4/4 and 4/5, 16/19      | 136.6 / 128.6                | 0.49               |
+
+The FPC table comes from the three fits and covers 300 to 760 MHz. Between the fitted corners a carry can still move
+the line by more than two fine steps (2.27 on a stand-in model between tt and ss_hot), which is listed as
+`carry_between_corners` (`doc/notes/carry_parity.rst`).
 
 The plots below come from `benches/plot_tuning.py` (cell delay against code at the three corners, from the cell
-decks of the model bench's fits in the `.ci/run` of 77cb46d, schematic)
-and `benches/plot_model_lock.py` (the model fitted at tt by `make main` on commit ada8c37, locking at 533 MHz from
-both presets).
+decks of the model bench's fits in the `.ci/run` of commit b486880, the extracted fine unit with the other blocks from
+their schematics) and `benches/plot_model_lock.py model/tt_table.json` (the model fitted at tt on the extracted fine
+unit, locking at 533 MHz from both presets).
 
 ![Cell delay against code](doc/tuning_curves.png)
 
@@ -129,7 +140,8 @@ One run takes 50 to 75 minutes of one thread a corner, more than CI can give it 
 by hand (`make agree AGREE_CORNER=tt`). At a 10 ps step the model followed the transistors code for code at tt,
 ss_hot and ff_cold (0 % on both rows). At 5 ps the transistors gave the same sequence at tt and the model fitted at
 5 ps ended one unit higher, which reads 12.5 % and 10 %, so the figures are not converged by the project's rule and
-both rows stay pending (`doc/notes/agree.rst`).
+both rows stay pending (`doc/notes/agree.rst`). These runs held the schematic fine unit, one FPC and the logic before
+its bus-reset and ENABLE mends, and they were not repeated on the extracted fine unit.
 
 ### 2.4 Whole loop at tt
 
@@ -141,12 +153,42 @@ the present code registers, TDC and logic. The plot below comes from that run's 
 
 ![Lock transient at tt, 533 MHz](doc/lock_tt_533.png)
 
+### 2.5 Drawn fine unit
+
+The fine unit of the cell (the driver inverter and the 31 capacitor units) is drawn by one Magic script,
+`layout/dll_fine.tcl`, from the kit's device generators, in three rows of units with their code lines on metal2
+(`doc/notes/fine_layout.rst`). It measures 20.3 by 9.4 µm (191.56 µm²) and passes Magic DRC, KLayout DRC and netgen LVS.
+Its extraction adds 9.5 fF of wiring to the driver's input and 6.8 fF to its output. The table below sets the figures
+of the schematic fine unit (the `.ci/run` of commit 77cb46d, with the 2 fF wire estimate) against those of the
+extracted one (the `.ci/run` of commit 3b36a6c). The `fine` bench holds the fine unit alone, and the other rows come
+from the `cell` and `loop` benches, whose other blocks are schematics in both columns.
+
+| Figure                              | tt, schematic | tt, extracted | ss_hot, schematic | ss_hot, extracted | ff_cold, schematic | ff_cold, extracted |
+|-------------------------------------|---------------|---------------|-------------------|-------------------|--------------------|--------------------|
+| Largest fine step, fine unit alone  | 5.85 ps       | 5.60 ps       | 7.55 ps           | 7.24 ps           | 4.71 ps            | 4.45 ps            |
+| Fine unit delay at code 0, alone    | 157.9 ps      | 213.7 ps      | 209.2 ps          | 294.5 ps          | 129.9 ps           | 175.6 ps           |
+| Largest fine step, cell             | 5.78 ps       | 5.71 ps       | 7.40 ps           | 7.39 ps           | 4.72 ps            | 4.59 ps            |
+| Fine range, cell (coarse steps)     | 1.53          | 1.52          | 1.41              | 1.40              | 1.53               | 1.50               |
+| Cell delay, shortest code           | 190.8 ps      | 245.0 ps      | 256.8 ps          | 334.4 ps          | 151.9 ps           | 193.6 ps           |
+| Cell delay, longest code            | 1048.0 ps     | 1097.9 ps     | 1401.1 ps         | 1462.1 ps         | 808.0 ps           | 847.9 ps           |
+| Lock code at 533 MHz (dither pair)  | 3/6, 3/7      | 2/12, 2/13    | 1/18, 1/19        | 1/6, 1/7          | 5/0, 5/1           | 4/4, 4/5           |
+| Mean cell delay at the lower code   | 466.3 ps      | 467.4 ps      | 463.8 ps          | 462.9 ps          | 464.8 ps           | 465.2 ps           |
+
+The fine unit alone runs 56 to 85 ps slower at code 0 once extracted, while its steps and the cell's range hardly
+move, so the lock codes fall by about half a coarse code and the line still spans 400 to 533 MHz at every corner.
+The fine-unit figures come from `signoff sim signoff/dll_fine.toml fine --corner CORNER` with and without
+`--schematic` (`doc/notes/fine_bench.rst`).
+
+![Drawn fine unit](doc/fine_layout.png)
+
 ## 3. Quick start
 
 Two commands set up a fresh machine and run the work. The first runs the main job, the loop check at the typical corner
-in its two-run form (24.9 minutes alone on this machine for commit ada8c37, with the figures of section 2.1), and draws
-the lock transient of the model fitted at that corner into `doc/model_lock.png`. The second builds everything from source and runs the tests and the sign-off (66 minutes
-on 8 cores for commit 77cb46d, `doc/loop_runtime.rst`, section 7).
+in its two-run form (24.9 minutes alone on this machine for commit ada8c37 on the schematic fine unit, and 23.8 minutes
+for the same bench on the extracted fine unit in a `signoff sim` beside one other loop run), and draws the lock
+transient of the model fitted at that corner into `doc/model_lock.png`. The second builds everything from source and
+runs the tests and the sign-off (5,774 s (96.2 minutes) on 8 cores for commit 3b36a6c, over the 75 minutes that the project allows,
+`doc/loop_runtime.rst`, section 8).
 
 ```
 python3 -m pip install -r requirements.txt && make main
