@@ -13,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from model import fpc as fpc_rule  # noqa: E402
-from model.control import CODE, FPC, MODE_SEARCH, Control, fpc_word  # noqa: E402
+from model.control import CODE, FPC, MODE_SEARCH, Control, boundary_fpc, fpc_word  # noqa: E402
 from model.loop import RATIO, Loop  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "benches"))
@@ -101,8 +101,8 @@ def unit_codes(codes, fpc):
     codes = list(codes)
     if not codes:
         raise AgreeError("no codes")
-    even, odd = fpc_fields(fpc)
-    below = np.cumsum([0] + [odd if boundary % 2 else even for boundary in range(9)])
+    fields = fpc_fields(fpc)
+    below = np.cumsum([0] + [boundary_fpc(boundary, fields) for boundary in range(9)])
     values = []
     for entry in codes:
         try:

@@ -128,11 +128,16 @@ def best_pair(pairs):
     return tuple(fields)
 
 
+def boundary_pairs(analog, period):
+    """(analog, boundary) pairs of parity_boundaries() at a period."""
+    return [(analog, coarse) for chosen in parity_boundaries(analog, period).values()
+            for coarse in chosen]
+
+
 def rule_pair(analogs, period):
     """(FPC_EVEN, FPC_ODD) for the models at a period, None where none of
     them gives a TDC code in range."""
-    pairs = [(analog, coarse) for analog in analogs
-             for chosen in parity_boundaries(analog, period).values() for coarse in chosen]
+    pairs = [pair for analog in analogs for pair in boundary_pairs(analog, period)]
     return best_pair(pairs) if pairs else None
 
 
@@ -149,10 +154,9 @@ def build_table(analogs, low=LOW_MHZ, high=HIGH_MHZ, grid=GRID_MHZ):
     for mhz in range(low, high + 1, grid):
         period = 1e-6 / mhz
         for analog in analogs:
-            code = tdc_code(analog, period)
-            for chosen in parity_boundaries(analog, period).values():
-                for coarse in chosen:
-                    cells.setdefault((code, mhz), []).append((analog, coarse))
+            pairs = boundary_pairs(analog, period)
+            if pairs:
+                cells.setdefault((tdc_code(analog, period), mhz), []).extend(pairs)
     rows = []
     for (code, mhz), pairs in sorted(cells.items()):
         even, odd = best_pair(pairs)
