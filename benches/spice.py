@@ -93,7 +93,12 @@ def deck(where, title, body, parents=()):
 def tran(stop, max_step=None, uic=False):
     """The .tran line of a timing deck, on the project's solver settings."""
     step = MAX_STEP if max_step is None else max_step
-    return f".tran {step:.4e} {stop:.6e} 0 {step:.4e}" + (" uic" if uic else "")
+
+    # The first step follows TSTEP. A uic start of dll_core at 1.71 V with
+    # TSTEP at 10 ps stopped at 0.1 ps with the timestep too small, so TSTEP
+    # never exceeds the project's maximum step.
+    first = min(step, MAX_STEP)
+    return f".tran {first:.4e} {stop:.6e} 0 {step:.4e}" + (" uic" if uic else "")
 
 
 def start(where, name, text):

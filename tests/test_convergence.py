@@ -42,7 +42,7 @@ def test_retime_sets_options_and_step_and_keeps_stop_and_uic():
 
 def test_retime_drops_uic_where_the_deck_has_none():
     text = study.retime(DECK.replace(" uic", ""), study.Setting(5e-12))
-    assert ".tran 5.0000e-12 2.523077e-08 0 5.0000e-12" in text.splitlines()
+    assert ".tran 2.5000e-12 2.523077e-08 0 5.0000e-12" in text.splitlines()
 
 
 def test_retime_turns_klu_off_and_changes_the_method():

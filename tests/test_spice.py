@@ -76,3 +76,9 @@ def test_large_decks_wait_for_the_memory_pool(monkeypatch, tmp_path):
     assert set(done) == {"core", "cell"}
     assert log[0] == ["cell"] and ["cell", "core"] not in log
     assert not list(pool.glob("*.hold"))
+
+
+def test_tran_first_step_never_above_the_maximum_step():
+    assert spice.tran(5e-9) == f".tran {spice.MAX_STEP:.4e} 5.000000e-09 0 {spice.MAX_STEP:.4e}"
+    assert spice.tran(5e-9, 1e-11, uic=True) == f".tran {spice.MAX_STEP:.4e} 5.000000e-09 0 1.0000e-11 uic"
+    assert spice.tran(5e-9, 1.25e-12) == ".tran 1.2500e-12 5.000000e-09 0 1.2500e-12"
