@@ -5,11 +5,13 @@
 BUILD   := build
 PYTHON  ?= python3
 
-.PHONY: all test signoff loop cosim walk synth reset-test clean agree layout
+.PHONY: all test signoff loop cosim walk synth reset-test clean agree layout sw
 
-all: cosim walk layout
+all: cosim walk layout sw
 
-JOBS    ?= $(shell nproc)
+# signoff gives each planted fault a quarter of the jobs, so one and a half
+# jobs a core lets every fault run its three corners at once.
+JOBS    ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
 
 test: all
 	$(PYTHON) -m pytest -q tests
@@ -70,6 +72,21 @@ $(COSIM_LIB): $(LOGIC_RTL) $(COSIM_TOP)
 
 walk: $(COSIM_LIB)
 	$(PYTHON) benches/cosim_walk.py $(BUILD)
+
+# ------------------------------------------------------------------------------
+# Bring-up code
+# ------------------------------------------------------------------------------
+
+SW_DIR    := $(BUILD)/sw
+SW_LIB    := $(SW_DIR)/liblivqs_bringup.so
+SW_CC     ?= gcc
+SW_CFLAGS := -std=c99 -O2 -Wall -Wextra -Werror -fPIC
+
+sw: $(SW_LIB)
+
+$(SW_LIB): sw/livqs.c sw/livqs.h sw/livqs_regs.h
+	mkdir -p $(SW_DIR)
+	$(SW_CC) $(SW_CFLAGS) -shared -o $@ sw/livqs.c -lm
 
 # ------------------------------------------------------------------------------
 # Drawn fine unit
@@ -141,12 +158,19 @@ logic: $(LOGIC_RTL)
 # Agreement of the model with the transistors after a 533 to 493 MHz step
 # ------------------------------------------------------------------------------
 
-# One corner a run (AGREE_CORNER), each longer than CI gives a bench, so the
-# bench has its own configuration and its results are kept in
-# doc/notes/agree.rst. AGREE_MAX_STEP sets the maximum step of the fit and the
-# core run for the convergence runs.
+# One corner a run (AGREE_CORNER). AGREE_MAX_STEP sets the maximum step of the
+# fit and the core run for the convergence runs.
 AGREE_CORNER ?= tt
 
 agree: all
-	signoff sim signoff/agree/dll.toml agree --corner $(AGREE_CORNER) \
+	signoff sim signoff/dll.toml agree --corner $(AGREE_CORNER) \
 		--out $(BUILD)/agree/$(AGREE_CORNER)
+
+# ------------------------------------------------------------------------------
+# Control logic through the ORFS flow on sky130hd
+# ------------------------------------------------------------------------------
+
+.PHONY: flow
+
+flow: $(LOGIC_RTL)
+	$(PYTHON) benches/flow.py $(BUILD)/flow

@@ -56,8 +56,11 @@ ANCHOR_CHANGE = 0.75
 # ss_hot that level left tap 10 5.9 ns after that edge, later than the
 # capture of a pass launched on the third edge (a bubble), so the pass
 # launches on the fourth edge and captures on the fifth, 7.5 ns after it.
+# The run goes on until the replica edge has passed tap 10, whose boundary
+# lies near 5.7 ns at ss_hot, so that the model knows the TDC code down to
+# the lowest frequency that the bring-up code reports on.
 TDC_CLEAR = 3
-TDC_SPAN = 3.6e-9
+TDC_SPAN = 6.4e-9
 
 # second core run: one code a reference cycle over the walk from the 533 MHz
 # lock to the 493 MHz lock

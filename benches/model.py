@@ -20,6 +20,8 @@ import cost  # noqa: E402
 import fit  # noqa: E402
 import spice  # noqa: E402
 import waves  # noqa: E402
+from sw import cases as bringup_cases  # noqa: E402
+from sw import livqs  # noqa: E402
 
 FREQUENCIES_MHZ = (400, 533)
 STEP_MHZ = 493
@@ -278,12 +280,25 @@ def main():
         "bench_wall_s": time.monotonic() - began,
         "peak_memory_gb": cost.peak_memory_gb(),
     }
+
+    # bring-up code on the model just fitted
+    outcomes = bringup_cases.run_cases(analog, livqs.Library(), where.name, rows=rows)
+    for outcome in outcomes:
+        print("# bring-up " + outcome.line())
+    lowest = bringup_cases.lowest_in_range_mhz(analog)
+    reached = notes.get("tdc_taps_reached", "?")
+    print(f"# lowest frequency with a TDC code in range at {where.name}: "
+          + ("none at 533 MHz" if lowest is None else f"{lowest} MHz")
+          + f" (the fit's TDC pass reached {reached} of 11 taps"
+          + (")" if reached == 11 else ", and the boundaries of the others stand at the end of its run)"))
+    extra["bringup_failures"] = bringup_cases.failures(outcomes)
     spice.report({**values, **extra})
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimError, waves.WaveError, fpc_rule.FpcError, ModelError) as error:
+    except (spice.SimError, waves.WaveError, fpc_rule.FpcError, ModelError,
+            livqs.BringupError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -132,12 +132,13 @@ never runs a TDC pass takes the core without its TDC but with the TDC's two one-
 (``fit.lean_core``). At tt a simulated nanosecond of that deck costs about 7 s of one ngspice thread at the 10 ps step
 of the ``agree`` bench. A start of the whole loop (480 ns) took 83 minutes, over the 30 minutes a corner for which
 the whole loop may stand, so the ``loop`` bench takes the two-run form at every corner and the whole loop is ``make
-loop`` at tt. One ``agree`` run simulates about 370 ns and takes 50 to 75 minutes of one thread a corner with its fit, which CI
-cannot give beside the other benches, so it stands in ``signoff/agree/dll.toml`` as ``make agree``.
+loop`` at tt. One ``agree`` run simulates about 360 ns, and on the extracted fine unit its fit and core run took
+about 35 minutes of one thread a corner (``notes/agree.rst``), so CI runs it at every corner beside the other
+benches.
 ``doc/loop_runtime.rst`` records the runs, their wall time and peak memory.
 
 Decks over 1 GB take a share of a machine-wide memory pool of 20 GB (``benches/memory.py``), so the benches that run
-in parallel under ``signoff run -j 8`` never hold more than the machine has.
+in parallel under ``signoff run -j 12`` never hold more than the machine has.
 
 4. Loop check
 =============

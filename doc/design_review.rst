@@ -58,7 +58,8 @@ The first review found the following faults.
      - The planned gate delay was 1.8 times too fast, so the minimum delay missed 430 ps at ss_hot.
      - blocker
      - Four-gate minimum path, lvt nmos, nine coarse stages, sizes taken from the cell bench.
-     - ``cell`` rows at every corner; ``model.bringup_failures`` is pending with the C bring-up code.
+     - ``cell`` rows at every corner; ``model.bringup_failures`` at every corner, with 300 MHz read as
+       OVERFLOW at ff_cold and locked out of specification at tt and ss_hot (``notes/bringup.rst``).
    * - R6
      - The CLK90 budget left out the receiver branch skew and the load of cell 1.
      - serious
@@ -70,7 +71,8 @@ The first review found the following faults.
      - serious
      - Register block on ``pclk`` and a no-clock watchdog, which sets NO_CLOCK and clears the reported LOCK after
        16 ``pclk`` cycles without a ``clk_ctrl`` edge.
-     - ``logic`` bench (stopped-clock case) and ``tests/test_logic_model.py``.
+     - ``logic`` bench (stopped-clock case), ``tests/test_logic_model.py`` and the bring-up case ``no_clock_533``
+       of the ``model`` bench at every corner.
    * - R8
      - The power row judged the analog part alone.
      - serious
@@ -133,9 +135,10 @@ The second review found the following cases. Each line says whether the case hel
      - Fixed in the code registers: one master latch a bit is shared by both slave groups and shuts with the
        ``upd`` latch on the same clock edge, so both groups copy one word with the ``upd`` sampled beside it, and the
        ``upd`` pin also holds the window of cells 2 and 4 shut when it falls (``codereg_design.rst``). The plan's
-       front latch was removed. The flow constraint on the ``d`` paths waits for the flow.
+       front latch was removed. The flow constraint on the ``d`` paths is built, and the routed logic misses it
+       (F1, section 11).
      - ``codereg`` bench (``d`` and ``upd`` changing across the sampling edge at 533 and 400 MHz, row
-       ``codereg_capture``); the flow constraint is pending (``codereg_crossing``).
+       ``codereg_capture``); ``flow`` bench, missed and listed as ``codereg_crossing``.
    * - S4
      - At ss_hot the new codes could reach the cells after their idle quarter has ended.
      - serious
@@ -615,3 +618,43 @@ the findings.
      - None needed.
 
 The reviewer found no added transistor run: the walk of the fit plans the same number of codes with the pair.
+
+11. Findings of the routed logic (F1, F2)
+=========================================
+
+The logic was placed and routed by the stock flow with the constraints of ``notes/flow.rst`` (``make flow``), which
+gave the first timing of ``dll_logic`` on the kit's slow and fast Liberty with a 5 % derate. Hold, DRC and antenna
+checks are met, and setup is missed at both corners. The findings come from the flow's final report and from OpenSTA
+run on its final database and parasitics. Neither is mended, so the table gives the fix that each needs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - The code outputs ``c``, ``f`` and ``upd`` leave on a ``clk_ctrl`` edge, 424.6 ps after a CLK0 edge at
+       ss_hot, and the master latches of the code registers shut on the next CLK0 edge, one period later. On the
+       routed logic the clock tree (about 0.9 ns), the flop (1.29 ns) and the thermometer decode (about 2 ns) put
+       the code outputs 2.5 to 4.3 ns after the clock pin at the slow corner, against 1.07 ns, so a word can be
+       copied while it still changes. Even ``upd``, straight from a flop, arrives at 2.54 ns. The fast corner
+       misses by 0.50 ns.
+     - serious
+     - The crossing needs more than a period. Either the word must leave half a control cycle before the ``upd``
+       that lets the registers take it (``upd`` from the falling edge of ``clk_ctrl``, with the model's latency
+       following), or the registers must take the word on a CLK0 edge that the divider marks a set time after the
+       control edge. Both change the decision latency of ``notes/logic_ctrl.rst`` and the model, so they go through
+       a review of their own.
+     - ``flow`` bench (rows ``flow_setup_slow`` and ``flow_setup_fast``); listed as ``codereg_crossing``.
+   * - F2
+     - The path from the falling-edge flop of ``early`` through the step, the carry with its FPC field and the
+       clamp into the code flops takes 8.6 ns at the slow corner against half a control cycle (7.5 ns), so nine
+       state flops miss setup by up to 1.35 ns. The fast corner meets it.
+     - moderate
+     - Compute the next code for both decisions in the first half of the cycle, and let the sampled decision
+       select one of them, which leaves a multiplexer on the half-cycle path. The cycle model does not change.
+     - ``flow`` bench; found behind F1 by OpenSTA on the final database (``notes/flow.rst``, section 5).

@@ -21,6 +21,8 @@ clk_ctrl edge, for the no-clock watchdog."""
 import numbers
 from dataclasses import dataclass, replace
 
+from sw import regmap
+
 # ------------------------------------------------------------------------------
 # Constants of dll_ctrl and dll_regs
 # ------------------------------------------------------------------------------
@@ -61,28 +63,8 @@ PUB = 0x18
 
 READ_ONLY = (LIVE, PUB)
 
-# field name: register, lowest bit, width
-FIELDS = {
-    "enable":      (CTRL, 0, 1),
-    "standby":     (CTRL, 1, 1),
-    "recalibrate": (COMMAND, 0, 1),
-    "fpc_even":    (FPC, 0, 5),
-    "fpc_odd":     (FPC, 8, 5),
-    "load_coarse": (CODE, 0, 4),
-    "load_fine":   (CODE, 8, 5),
-    "code_load":   (CODE, 15, 1),
-    "lock":        (STATUS, 0, 1),
-    "loss":        (STATUS, 1, 1),
-    "underflow":   (STATUS, 2, 1),
-    "overflow":    (STATUS, 3, 1),
-    "no_clock":    (STATUS, 4, 1),
-    "busy":        (STATUS, 5, 1),
-    "mode":        (STATUS, 8, 3),
-    "coarse":      (LIVE, 0, 4),
-    "fine":        (LIVE, 8, 5),
-    "coarse_pub":  (PUB, 0, 4),
-    "fine_pub":    (PUB, 8, 5),
-}
+# field name: register, lowest bit, width, from the one register source
+FIELDS = regmap.fields(regmap.load())
 
 
 def tdc_encode(q):

@@ -1,6 +1,6 @@
-================================
+==================================
 Agreement of model and transistors
-================================
+==================================
 
 1. Design
 =========
@@ -89,8 +89,52 @@ and motionless input.
 3. Results
 ==========
 
-The bench runs by hand, one corner a call, with ``make agree AGREE_CORNER=CORNER`` or ``signoff sim
-signoff/agree/dll.toml agree --corner CORNER``. The runs below were made that way on the schematic of commit 438a2bc
+The bench is part of ``signoff/dll.toml`` and runs in CI at every corner. One corner runs alone with ``make agree
+AGREE_CORNER=CORNER``. The runs of the extracted fine unit come first, and those of the schematic fine unit in section
+3.2.
+
+3.1 Extracted fine unit
+-----------------------
+
+The runs below were made with ``make agree`` on a clean clone of commit 03a1a79, one corner a clone, all three at
+once on a machine that held three to eleven ngspice runs of other work. They hold the extracted fine unit, the FPC
+pair, the logic with its bus-reset and ENABLE mends, and the TDC pass of the fit as it stood before its run was made
+longer for taps 8 to 10 (``notes/bringup.rst``, section 7). Every corner meets both rows.
+
+======== ====== ========== ============ =============== ============== ============ ============
+Corner   Step   TDC code,  Code at the  Change, units   Settling,      Trajectory   Settling
+                FPC        step         (transistors,   cycles         error        error
+                                        model)          (transistors,
+                                                        model)
+======== ====== ========== ============ =============== ============== ============ ============
+tt       10 ps  2, 18/21   2/12         +9.0, +8.5      11, 11         0 %          0 %
+ss_hot   10 ps  1, 23/23   1/7          +7.5, +7.5      9, 10          0 %          11.1 %
+ff_cold  10 ps  4, 16/19   4/5          +10.0, +9.5     12, 12         0 %          0 %
+======== ====== ========== ============ =============== ============== ============ ============
+
+The code sequences are given below, one code a control cycle from two cycles before the step, in fine units with the
+carry (coarse times FPC_EVEN plus fine, the TDC code being the only coarse code in the run).
+
+======== =========== ===========================================================================
+Corner   Sequence    Codes
+======== =========== ===========================================================================
+tt       transistors 50 51 50 51 52 53 54 55 56 57 58 59 60 59 60 59 60 59 60 59
+tt       model       51 51 50 51 52 53 54 55 56 57 58 59 60 59 60 59 60 59 60 59 60 59
+ss_hot   transistors 29 30 29 30 31 32 33 34 35 36 37 38 37 36 37 38 37 36 37
+ss_hot   model       30 30 29 30 31 32 33 34 35 36 37 38 37 38 37 38 37 38 37 38 37
+ff_cold  transistors 74 75 74 75 76 77 78 79 80 81 82 83 84 85 84 85 84 85 84 85 84
+ff_cold  model       75 75 74 75 76 77 78 79 80 81 82 83 84 85 84 85 84 85 84 85 84 85 84
+======== =========== ===========================================================================
+
+The model follows the transistors code for code through the ramp at every corner. At ss_hot the transistors settle
+into a cycle of four codes (36, 37, 38, 37) where the model dithers between 37 and 38, so their average meets half a
+unit of its final mean one control cycle earlier, which gives the 11.1 % of settling error.
+
+3.2 Schematic fine unit
+-----------------------
+
+The runs below were made with ``signoff sim signoff/agree/dll.toml agree --corner CORNER``, a configuration that
+held the bench outside CI at the time, on the schematic of commit 438a2bc
 (the cells, the fit and the bench of that commit, with the logic before a carry restarted the count of one sign,
 which changes LOCK and LOSS but no code), from a copy of the project in a folder of its own, with
 ``AGREE_FIT_PARALLEL=1`` so that each fit held one ngspice run at a time. The machine ran the benches of other work
@@ -125,7 +169,7 @@ one unit because the model starts from the code that the transistors hold at the
 begins one cycle earlier. The changes of the final means differ by half a unit, the last dither of the model
 falling on the other code.
 
-3.1 Step
+3.3 Step
 --------
 
 The first runs on the cells of commit 43a9a6c compared a 20 ps and a 10 ps step at tt. At 20 ps the model's first
@@ -167,9 +211,9 @@ ff_cold  10 ps  18.8 min     54.7 min     75.5 min      1.50 GB
 The core run takes about 119 time points a nanosecond at a 10 or 20 ps step, because the edges of the line, the
 registers and the detector keep the solver's own step near 8 ps. About a quarter of its length (88 ns) comes before
 the step: the quiet start, two control cycles of the reset synchroniser, two of Preset and two of search in lock.
-At 45 to 55 minutes of one thread a corner the bench does not fit beside the other benches in the 75 minutes of CI,
-so it stands in ``signoff/agree/dll.toml``, outside ``make signoff``, and its two rows are listed in
-``signoff/pending`` with these figures.
+Those runs took 45 to 55 minutes of one thread a corner. On the extracted fine unit (commit 03a1a79) the fit took
+4.4 to 4.6 minutes of thread time and the core run 25.3 to 36.6 minutes (tt 30.6, ss_hot 25.3, ff_cold 36.6), each bench 29.5 to 41.5 minutes of wall time, with 1.50 GB at its peak, beside three to eleven
+other ngspice runs. The bench then joined ``signoff/dll.toml``, so CI runs it at every corner.
 
 5. Failures met
 ===============
@@ -210,3 +254,12 @@ latch mended, the runs at tt and ss_hot stopped on one probe that was still reso
 tt), which the reading took for a level that is neither low nor high. A probe between the levels was sampled at the
 latch's balance point, so ``tdc.setup_time`` now takes such probes as the setup time where they lie between the last
 miss and the first capture, and fails where they lie elsewhere.
+
+5.5 Start of the ss_hot deck at 10 ps
+-------------------------------------
+
+On commit e0053e4 the ss_hot core run stopped again at 0.1 ps with "Timestep too small", now at the output nmos of a
+code register slave, while tt and ff_cold started. The same deck started at a 5 and a 2.5 ps maximum step, and at
+10 ps with a first step (TSTEP of ``.tran``) of 2.5 ps, with the same 153 time points in the first nanosecond as
+any other start. ``spice.tran`` now never sets TSTEP above the project's maximum step of 2.5 ps, which changes no
+deck at or below that step, and the three runs of section 3.1 were made after that change.

@@ -59,12 +59,17 @@ not met or not built is listed in `signoff/pending`.
 | lock_time_400          | ≤ 512 cycles     | model    | model     | ff_cold      | 136.6                | met     |
 | lock_time_533          | ≤ 512 cycles     | model    | model     | tt           | 144.7                | met     |
 | relock_time            | ≤ 32 (stretch)   | model    | model     | ss_hot       | 31.2                 | met     |
-| bringup                | 0 failures       | model    | model     |              | not measured         | pending |
-| agree_trajectory       | ≤ 20 %           | agree    | schematic and model | all (10 ps) | 0 % (12.5 % at 5 ps) | pending, run by hand |
-| agree_settling         | ≤ 20 %           | agree    | schematic and model | all (10 ps) | 0 % (10 % at 5 ps)   | pending, run by hand |
+| bringup                | 0 failures       | model    | model     | all          | 0 (7 cases a corner) | met, see note |
+| agree_trajectory       | ≤ 20 %           | agree    | schematic, extracted fine unit and model | all (10 ps) | 0 % (by hand, 03a1a79) | pending, first CI run |
+| agree_settling         | ≤ 20 %           | agree    | schematic, extracted fine unit and model | all (10 ps) | 11.1 % at ss_hot (by hand, 03a1a79) | pending, first CI run |
 | logic_bench            | 0 failures       | logic    | RTL and model | tt       | 0 (21 cases)         | met     |
 | logic_reset            | 0 unknown        | logic    | RTL       | tt           | 0                    | met     |
-| flow_* (six rows)      | slack ≥ 0, 0 violations | flow | |            | not built            | pending |
+| flow_setup_slow        | ≥ 0 ns           | flow     | routed `dll_logic` | slow Liberty | -3.25 ns | pending (F1, F2) |
+| flow_hold_slow         | ≥ 0 ns           | flow     | routed `dll_logic` | slow Liberty | 0.093 ns | met |
+| flow_setup_fast        | ≥ 0 ns           | flow     | routed `dll_logic` | fast Liberty | -0.50 ns | pending (F1) |
+| flow_hold_fast         | ≥ 0 ns           | flow     | routed `dll_logic` | fast Liberty | 0.080 ns | met |
+| flow_drc               | 0 violations     | flow     | routed `dll_logic` |              | 0        | met |
+| flow_antenna           | 0 violations     | flow     | routed `dll_logic` |              | 0        | met |
 | tdc_one_shot           | 0 changes        | tdc      | schematic | all          | 0                    | met     |
 | tdc_thermometer        | 0 bubbles        | tdc      | schematic | all          | 0                    | met     |
 | rx_skew_line_out       | ±4 ps            | rx       | schematic | ff_cold      | -0.11 ps             | met     |
@@ -81,7 +86,9 @@ not met or not built is listed in `signoff/pending`.
 | model_carry_lock       | 0 falls of LOCK  | model    | model     | all          | 0                    | met     |
 | model_carry_jump       | ≤ 2 fine steps   | model    | model     | tt           | 0.57                 | met     |
 
-The rows from `tdc_one_shot` down are the project's own rows. The power row is judged at tt; the logic's part comes
+The bring-up, agree and flow rows come from runs made on this release before its CI run (sections 2.3, 2.6 and 2.7),
+the rest from the CI run of 3b36a6c, whose circuits this release keeps. The rows from `tdc_one_shot` down are the
+project's own rows. The power row is judged at tt; the logic's part comes
 from OpenSTA on the synthesised `dll_logic` with the toggle rates of a gate-level lock (`benches/logic_power.py`). The
 model rows come from the model fitted on the transistor runs, which hold the extracted fine unit. Magic DRC, KLayout
 DRC and netgen LVS of the fine unit pass in `signoff run signoff/dll_fine.toml`, and its area is 191.56 µm²
@@ -136,12 +143,16 @@ unit, locking at 533 MHz from both presets).
 The `agree` bench starts `dll_core` on transistors with `dll_logic` in d_cosim in lock at its own fit's lock code
 through the software code load, steps the reference from 533 to 493 MHz two control cycles later and runs until four
 control cycles after settling, and compares the code trajectory with the model's from the same code and dither phase.
-One run takes 50 to 75 minutes of one thread a corner, more than CI can give it beside the other benches, so it runs
-by hand (`make agree AGREE_CORNER=tt`). At a 10 ps step the model followed the transistors code for code at tt,
-ss_hot and ff_cold (0 % on both rows). At 5 ps the transistors gave the same sequence at tt and the model fitted at
-5 ps ended one unit higher, which reads 12.5 % and 10 %, so the figures are not converged by the project's rule and
-both rows stay pending (`doc/notes/agree.rst`). These runs held the schematic fine unit, one FPC and the logic before
-its bus-reset and ENABLE mends, and they were not repeated on the extracted fine unit.
+It runs in CI at every corner, at a 10 ps maximum step, about 35 minutes of one thread a corner. Before it joined
+CI it ran by hand at every corner on commit 03a1a79 (extracted fine unit, FPC pair), as the table below gives
+(`doc/notes/agree.rst`). The figures at 10 ps are not shown converged: at 5 ps the tt model on the schematic fine unit
+ended one unit higher (12.5 % and 10 % against 0 %), which is listed as `agree_step`.
+
+| Corner  | TDC code, FPC | Code at the step | Change (transistors, model) | Settling cycles (transistors, model) | Trajectory error | Settling error |
+|---------|---------------|------------------|-----------------------------|--------------------------------------|------------------|----------------|
+| tt      | 2, 18/21      | 2/12             | +9.0, +8.5                  | 11, 11                               | 0 %              | 0 %            |
+| ss_hot  | 1, 23/23      | 1/7              | +7.5, +7.5                  | 9, 10                                | 0 %              | 11.1 %         |
+| ff_cold | 4, 16/19      | 4/5              | +10.0, +9.5                 | 12, 12                               | 0 %              | 0 %            |
 
 ### 2.4 Whole loop at tt
 
@@ -181,6 +192,30 @@ The fine-unit figures come from `signoff sim signoff/dll_fine.toml fine --corner
 
 ![Drawn fine unit](doc/fine_layout.png)
 
+### 2.6 Bring-up code
+
+`sw/` holds the bring-up code in C (`make sw` builds `build/sw/liblivqs_bringup.so`), which reaches the DLL through a
+platform's register read, register write and wait, and a ctypes layer (`sw/livqs.py`) that runs it against the model.
+The register map has one source, `sw/registers.toml`, from which `sw/regmap.py` generates the C header
+`sw/livqs_regs.h` and the datasheet's table `doc/registers.rst`; a test fails when either is stale. The `model` bench
+runs seven cases at its corner on the model it has fitted: lock at 400 and 533 MHz, a change from 533 to 400 MHz,
+standby with held codes, 300 MHz (locked out of specification at tt and ss_hot, OVERFLOW at ff_cold), 100 MHz
+(OVERFLOW) and no clock (NO_CLOCK). Each expected result is written in `sw/cases.py`. `signoff sim signoff/dll.toml
+model` at each corner on this release's working tree gave 0 failures at every corner (`doc/notes/bringup.rst`). The
+TDC of the fitted model finds a code down to 237 MHz at tt, 176 MHz at ss_hot and 306 MHz at ff_cold.
+
+### 2.7 Logic through the flow
+
+`flow/` runs `dll_logic` through the machine's stock OpenROAD flow on sky130hd with the slow (`ss_100C_1v60`) and
+fast (`ff_n40C_1v95`) Liberty corners and a 5 % derate (`make flow`, about 9 minutes on two threads). The routed
+block holds 1,736 cells on 14,548 µm² at 50.7 % utilisation, with no DRC or antenna violation and positive hold
+slack at both corners. Setup fails: the code outputs cannot settle before the code registers' next master window,
+one reference period after the control edge (review F1, `codereg_crossing`), and the half-cycle decision path misses
+by 1.35 ns at the slow corner (F2). Both need a change to `dll_ctrl` or to the crossing, listed in `signoff/pending`
+and `doc/design_review.rst`, section 11.
+
+The datasheet is `doc/datasheet.rst`.
+
 ## 3. Quick start
 
 Two commands set up a fresh machine and run the work. The first runs the main job, the loop check at the typical corner
@@ -199,14 +234,14 @@ bash .ci/run
 draws the fine unit (`make layout`, Magic in batch, written to `build/layout/dll_fine.gds`), runs the pytest suite, and
 then runs `signoff run` on every configuration in `signoff/` (`signoff/dll.toml`, then `signoff/dll_fine.toml`). Other
 targets: `make synth` (Yosys synthesis of `dll_logic`, which fails on a latch or an undriven net), `make logic` (the
-cocotb logic bench and the reset test), `make reset-test`, `make agree AGREE_CORNER=CORNER`, `make loop` (the whole
+cocotb logic bench and the reset test), `make reset-test`, `make agree AGREE_CORNER=CORNER`, `make flow`, `make sw`, `make loop` (the whole
 transistor loop at tt), `make convergence` (the solver study) and `make model-table`. The crossings of
 `signoff/crossings/dll.toml` run by hand (`doc/crossings.rst`).
 
 ## 4. Tools
 
 The project needs the machine's EDA set: ngspice 45 with XSPICE and `vlnggen`, Verilator, Icarus Verilog, Yosys with
-`read_slang`, OpenSTA, Magic, netgen, KLayout's Python module (for the layout plot), the SKY130 PDK under `$PDK_ROOT`,
+`read_slang`, OpenSTA, OpenROAD with the stock flow scripts under `$FLOW_HOME`, gcc, Magic, netgen, KLayout's Python module (for the layout plot), the SKY130 PDK under `$PDK_ROOT`,
 and `signoff`, the sign-off command. `signoff run` judges every figure against the locked limits in
 `signoff/dll.limits.toml` and `signoff/dll_fine.limits.toml`. The last line of its output is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`,
@@ -225,6 +260,8 @@ The table below lists the folders.
 | `benches/` | bench scripts that `signoff` runs, the fit, measurement code, the walking-ones deck and study tools |
 | `tb/`      | cocotb cases and harness of the logic bench, and the Icarus reset test     |
 | `layout/`  | the Magic script that draws the fine unit, its plot and its capacitance summary |
-| `signoff/` | `dll.toml`, `dll_fine.toml`, the locked limits, `pending`, and the hand-run `agree` and `crossings` configurations |
-| `doc/`     | design, design review record, block notes, run times, crossings and plots  |
+| `signoff/` | `dll.toml`, `dll_fine.toml`, the locked limits, `pending`, and the hand-run `crossings` configuration |
+| `flow/`    | the OpenROAD flow configuration, constraints and script of `dll_logic` |
+| `sw/`      | C bring-up code, the register map source and its generator, the C header and the ctypes layer |
+| `doc/`     | datasheet, design, design review record, block notes, run times, crossings and plots |
 | `tests/`   | pytest suite, `cases/`, `fixtures/` and `faults/` (planted test bugs)      |
