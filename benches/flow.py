@@ -17,9 +17,6 @@ RUN = ROOT / "flow" / "run.sh"
 STAGES = "sky130hd/dll_logic/base"
 CORNERS = ("slow", "fast")
 
-# limit on one flow run, about twice the usual
-TIMEOUT = 20 * 60
-
 FIGURES = ["setup_slack_slow_ns", "hold_slack_slow_ns", "setup_slack_fast_ns",
            "hold_slack_fast_ns", "drc_violations", "antenna_violations"]
 
@@ -109,12 +106,11 @@ def run(folder):
         raise FlowError("FLOW_HOME is not set")
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
+    # The bench's time-out in signoff/dll.toml bounds the run. Beside the
+    # other CI benches the flow took over twice its 8 to 9 minutes alone.
     with open(folder / "flow.log", "w") as log:
-        try:
-            result = subprocess.run([str(RUN), str(folder / "orfs")], stdout=log,
-                                    stderr=subprocess.STDOUT, timeout=TIMEOUT)
-        except subprocess.TimeoutExpired as error:
-            raise FlowError(f"flow ran over {TIMEOUT // 60} minutes") from error
+        result = subprocess.run([str(RUN), str(folder / "orfs")], stdout=log,
+                                stderr=subprocess.STDOUT)
     if result.returncode != 0:
         tail = (folder / "flow.log").read_text(errors="replace").splitlines()[-20:]
         raise FlowError(f"flow exit {result.returncode}:\n" + "\n".join(tail))
