@@ -60,8 +60,8 @@ not met or not built is listed in `signoff/pending`.
 | lock_time_533          | ≤ 512 cycles     | model    | model     | tt           | 144.7                | met     |
 | relock_time            | ≤ 32 (stretch)   | model    | model     | ss_hot       | 31.2                 | met     |
 | bringup                | 0 failures       | model    | model     | all          | 0 (7 cases a corner) | met, see note |
-| agree_trajectory       | ≤ 20 %           | agree    | schematic, extracted fine unit and model | all (10 ps) | 0 % (by hand, 03a1a79) | pending, first CI run |
-| agree_settling         | ≤ 20 %           | agree    | schematic, extracted fine unit and model | all (10 ps) | 11.1 % at ss_hot (by hand, 03a1a79) | pending, first CI run |
+| agree_trajectory       | ≤ 20 %           | agree    | schematic, extracted fine unit and model | all (10 ps) | 0 % (by hand, 03a1a79) | met by hand, judged in CI |
+| agree_settling         | ≤ 20 %           | agree    | schematic, extracted fine unit and model | all (10 ps) | 11.1 % at ss_hot (by hand, 03a1a79) | met by hand, judged in CI |
 | logic_bench            | 0 failures       | logic    | RTL and model | tt       | 0 (21 cases)         | met     |
 | logic_reset            | 0 unknown        | logic    | RTL       | tt           | 0                    | met     |
 | flow_setup_slow        | ≥ 0 ns           | flow     | routed `dll_logic` | slow Liberty | -3.25 ns | pending (F1, F2) |
