@@ -115,7 +115,7 @@ runs the TDC pass again. The bring-up code of ``sw/`` runs these sequences (sect
 5. Electrical characteristics
 =============================
 
-The figures below come from the ``.ci/run`` of a clean clone of commit 3b36a6c, ``signoff run signoff/dll.toml``, at the
+The figures below come from the ``.ci/run`` of a clean clone of commit ed8b4d8, ``signoff run signoff/dll.toml``, at the
 three corners of the specification: tt at 1.8 V and 27 °C, ss_hot at 1.71 V and 125 °C with resistors and capacitors
 high, and ff_cold at 1.89 V and -40 °C with them low. The transistor figures come from the schematics of every block but
 the fine unit, which is simulated from its extracted layout (capacitance only). The model figures come from the model of
@@ -126,7 +126,7 @@ Parameter                                      Limit            tt         ss_ho
 ============================================== ================ ========== ========== ========== =================
 Cell delay at the shortest code                ≤ 430 ps         245.0 ps   334.4 ps   193.6 ps   transistors
 Cell delay at the longest code                 ≥ 690 ps         1097.9 ps  1462.1 ps  847.9 ps   transistors
-Largest fine step of a cell                    ≤ 12 ps          5.71 ps    7.39 ps    4.59 ps    transistors
+Largest fine step of a cell                    ≤ 12 ps          5.72 ps    7.38 ps    4.59 ps    transistors
 Fine range, in coarse steps                    ≥ 1.2            1.52       1.40       1.50       transistors
 Largest fine step, fine unit alone             ≤ 12 ps          5.60 ps    7.24 ps    4.45 ps    extracted layout
 Line delay in lock at 533 MHz, in periods      0.95 to 1.05     1.008      0.987      0.992      transistors
@@ -167,7 +167,7 @@ ff_cold  4, 4/4 and 4/5, 16/19                           6, 6/13 and 6/14, 16/18
 ======== =============================================== ===============================================
 
 The TDC finds a code in range from 533 MHz down to the frequencies of the table below, in the model fitted at each
-corner by ``signoff sim signoff/dll.toml model`` on the working tree of this release, whose TDC pass reached all 11 taps.
+corner by the ``model`` bench of the same CI run, whose TDC pass reached all 11 taps.
 Below them the pass reads tap 10 set and the logic reports OVERFLOW. The line itself reaches 300 MHz at tt and
 ss_hot, where the loop locks, but 300 MHz lies outside the specification.
 
@@ -235,9 +235,8 @@ A start from reset enables the logic, waits for the coarse load, writes the FPC 
 the frequency, and polls LOCK every control cycle for at most 576 reference cycles (the 512 of the lock-time row and
 64 for the TDC pass). A change of frequency enters Standby, lets the platform change the clock, leaves Standby with a
 RECALIBRATE command and runs the same coarse load and lock. The table below gives the cases that the ``model`` bench
-runs at each corner on the model it has fitted, with the results of ``signoff sim signoff/dll.toml model`` at each
-corner on the working tree of this release. Every case met its expected result, so ``bringup_failures`` read 0 at
-every corner.
+runs at each corner on the model it has fitted, with the results of the same CI run. Every case met its expected
+result, so ``bringup_failures`` read 0 at every corner.
 
 =========================== =================================== ==================================================
 Case                        Expected                            Result (tt / ss_hot / ff_cold)
@@ -257,8 +256,8 @@ No reference clock          NO_CLOCK                            NO_CLOCK at ever
 
 The model of ``model/`` is held to the transistors by the ``agree`` bench at every corner. ``dll_core`` on
 transistors with the logic co-simulated starts in lock at 533 MHz, the reference steps to 493 MHz, and the code
-trajectory is compared with the model's from the same code and dither phase. The table below gives the runs of
-``make agree`` on commit 03a1a79 at a 10 ps maximum step (schematic with the extracted fine unit, and the model).
+trajectory is compared with the model's from the same code and dither phase. The table below gives the same CI run
+at a 10 ps maximum step (schematic with the extracted fine unit, and the model).
 Both figures are within the 20 % of the specification at every corner. At 5 ps the figures have not been shown
 converged on the extracted fine unit (``notes/agree.rst``).
 

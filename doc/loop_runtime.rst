@@ -286,3 +286,51 @@ sweeps each (2.6 to 4.9 minutes against 2.3). How much of the slowing each of th
 cuts to be tried are the project's own extraction of the fine unit with its coupling to the held code lines taken to
 ground (``extracted`` in ``signoff/dll.toml``, which must hold at least half of Magic's capacitance), fewer jobs at
 once, and the model fault at three corners at once.
+
+9. The whole CI run with the agree bench
+----------------------------------------
+
+The ``agree`` bench joined ``signoff/dll.toml``, and ``make signoff`` now runs ``signoff run -j 12``: signoff gives
+each of the four planted faults a quarter of the jobs, so twelve let the fault that reruns the ``model`` bench run its
+three corners at once, where eight ran two and then the third. The whole ``.ci/run`` ran on a clean clone of commit
+ed8b4d8 in ``/tmp``, with HOME empty and nothing beside the clone, from 05:03 UTC on the 8 cores of this machine, with
+no other simulation running. It passed in 5,386 s (89.8 minutes): the installs, the builds and the pytest suite
+about 3.5 minutes, the benches of ``signoff run signoff/dll.toml`` 76.5 minutes, the planted faults 530 s (8.8
+minutes, against 20.5 in section 8) and ``signoff/dll_fine.toml`` about 1.5 minutes. It ended SIGNOFF OPEN on
+``signoff/dll.toml`` (40 of 43 rows met, every failure on the pending list, 4 of 4 faults caught) and SIGNOFF PASS on
+``signoff/dll_fine.toml``. The machine's used memory, sampled every 20 s, peaked at 14.4 GB. The run is over the 75
+minutes that the project allows, which stays listed as ``ci_time``.
+
+The table below gives, for each bench, the minute at which its first run started and its last ended, counted from the
+start of ``signoff run signoff/dll.toml``, the wall time of its longest run and the peak memory of its largest ngspice
+run where the bench prints it.
+
+=========  ====  =====  =====  ==============  =========  =========
+Bench      Runs  Start  End    Longest (min)   Corner     Peak (GB)
+=========  ====  =====  =====  ==============  =========  =========
+cell       3     0.0    10.1   10.1            ss_hot
+phases     30    0.0    12.5   3.8             tt
+loop       3     0.0    47.3   47.3            tt         1.50
+line       3     9.0    26.2   16.6            ff_cold
+jitter     3     10.0   20.5   10.2            ff_cold
+model      3     10.5   29.5   18.0            ss_hot     1.50
+agree      3     15.3   76.5   57.4            ff_cold    1.50
+logic      1     20.6   21.1   0.5             tt
+flow       1     21.1   39.4   18.3            tt
+tdc        3     23.3   31.1   4.8             ff_cold
+rx         3     27.8   31.7   2.3             ss_hot
+update     3     29.8   35.4   4.7             ss_hot
+bbpd       3     31.1   34.0   1.5             tt
+div8       3     33.2   37.0   2.6             ff_cold
+codereg    3     34.6   42.1   6.8             ss_hot
+powerup    3     36.4   45.9   7.5             tt
+=========  ====  =====  =====  ==============  =========  =========
+
+Every bench but ``agree`` had ended after 47.3 minutes, 22 minutes sooner than in the run of section 8, although the
+run held the new ``flow`` bench (18.3 minutes on two threads). The ``agree`` bench is the longest chain of the run: it
+starts only after the 45 jobs of the rows before it in the locked limits (cell, loop, phases, line, jitter, model)
+have been handed out, and a corner took 47.6 to 57.4 minutes beside the other benches (fit 10.5 to 12.5 and core run
+30.0 to 41.6 thread-minutes at its 10 ps step) against 29.5 to 41.5 minutes by hand (``notes/agree.rst``). For the
+last 29 minutes of the benches the machine held only the three agree runs. A run before it, on commit 40f79d8, was
+stopped after 66 minutes, once its ``flow`` bench had failed on a 20-minute time-out of its own (now removed); its
+benches but ``agree`` had ended after 62.6 minutes, and its peak memory was 14.4 GB.

@@ -213,7 +213,10 @@ registers and the detector keep the solver's own step near 8 ps. About a quarter
 the step: the quiet start, two control cycles of the reset synchroniser, two of Preset and two of search in lock.
 Those runs took 45 to 55 minutes of one thread a corner. On the extracted fine unit (commit 03a1a79) the fit took
 4.4 to 4.6 minutes of thread time and the core run 25.3 to 36.6 minutes (tt 30.6, ss_hot 25.3, ff_cold 36.6), each bench 29.5 to 41.5 minutes of wall time, with 1.50 GB at its peak, beside three to eleven
-other ngspice runs. The bench then joined ``signoff/dll.toml``, so CI runs it at every corner.
+other ngspice runs. The bench then joined ``signoff/dll.toml``, so CI runs it at every corner. In the ``.ci/run`` of commit ed8b4d8, whose
+fit runs its TDC pass longer, every corner gave the sequences of section 3.1 code for code and the same figures, and a
+corner took 47.6 to 57.4 minutes of wall time beside the other benches (fit 10.5 to 12.5 and core run 30.0 to 41.6
+thread-minutes, ``loop_runtime.rst``, section 9).
 
 5. Failures met
 ===============

@@ -131,8 +131,8 @@ The figures below come from the model, not from transistor runs. They were made 
 model --corner CORNER`` at each corner on a copy of the working tree after the fit's TDC pass was lengthened (section
 7), each on the model that the bench fitted in that run. Every case met its expected result, so
 ``bringup_failures`` read 0 at every corner, and the bench's other figures were those of the CI run of commit 3b36a6c.
-The pytest cases of ``tests/test_bringup.py`` give the same tt results on ``model/tt_table.json``, which was
-regenerated from that tt fit.
+The ``.ci/run`` of commit ed8b4d8 gave the same results at every corner. The pytest cases of
+``tests/test_bringup.py`` give the same tt results on ``model/tt_table.json``, which was regenerated from that tt fit.
 
 =========================== ============================ ============================ ============================
 Case                        tt                           ss_hot                       ff_cold

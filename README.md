@@ -30,9 +30,9 @@ take their windows from line taps one cell apart, so each pair of cells changes 
 
 ## 2. Results
 
-The figures below come from the `.ci/run` of a clean clone of commit 3b36a6c (`signoff run signoff/dll.toml` and
-`signoff run signoff/dll_fine.toml`), except the agreement rows, which come from `make agree` runs on earlier circuits
-(section 2.3). The fine unit is drawn, and every bench that holds it simulates its extraction from the layout
+The figures below come from the `.ci/run` of a clean clone of commit ed8b4d8 (`signoff run signoff/dll.toml` and
+`signoff run signoff/dll_fine.toml`), which ended SIGNOFF OPEN on `signoff/dll.toml` (40 of 43 rows met, the three
+others on the pending list, 4 of 4 planted faults caught) and SIGNOFF PASS on `signoff/dll_fine.toml`. The fine unit is drawn, and every bench that holds it simulates its extraction from the layout
 (capacitance only). The other blocks are simulated from their schematics, so the Source column reads "schematic and
 extracted fine unit" for the transistor rows. Each row gives the worst value over the corners its bench runs (tt, ss_hot
 at 1.71 V and 125 °C, ff_cold at 1.89 V and -40 °C) and names the bench. The loop rows come from the two-run form of the
@@ -43,7 +43,7 @@ not met or not built is listed in `signoff/pending`.
 |------------------------|------------------|----------|-----------|--------------|----------------------|---------|
 | cell_delay_min         | ≤ 430 ps         | cell     | schematic and extracted fine unit | ss_hot | 334.4 ps | met |
 | cell_delay_max         | ≥ 690 ps         | cell     | schematic and extracted fine unit | ff_cold | 847.9 ps | met |
-| fine_step              | ≤ 12 ps          | cell     | schematic and extracted fine unit | ss_hot | 7.39 ps | met |
+| fine_step              | ≤ 12 ps          | cell     | schematic and extracted fine unit | ss_hot | 7.38 ps | met |
 | fine_range             | ≥ 1.2 coarse     | cell     | schematic and extracted fine unit | ss_hot | 1.40 | met |
 | fine_step_drawn        | ≤ 12 ps          | fine     | extracted fine unit | ss_hot   | 7.24 ps              | met     |
 | lock_typical           | locked           | loop     | schematic and extracted fine unit | tt | 1 | met |
@@ -59,9 +59,9 @@ not met or not built is listed in `signoff/pending`.
 | lock_time_400          | ≤ 512 cycles     | model    | model     | ff_cold      | 136.6                | met     |
 | lock_time_533          | ≤ 512 cycles     | model    | model     | tt           | 144.7                | met     |
 | relock_time            | ≤ 32 (stretch)   | model    | model     | ss_hot       | 31.2                 | met     |
-| bringup                | 0 failures       | model    | model     | all          | 0 (7 cases a corner) | met, see note |
-| agree_trajectory       | ≤ 20 %           | agree    | schematic, extracted fine unit and model | all (10 ps) | 0 % (by hand, 03a1a79) | met by hand, judged in CI |
-| agree_settling         | ≤ 20 %           | agree    | schematic, extracted fine unit and model | all (10 ps) | 11.1 % at ss_hot (by hand, 03a1a79) | met by hand, judged in CI |
+| bringup                | 0 failures       | model    | model     | all          | 0 (7 cases a corner) | met |
+| agree_trajectory       | ≤ 20 %           | agree    | schematic, extracted fine unit and model | all (10 ps) | 0 % | met |
+| agree_settling         | ≤ 20 %           | agree    | schematic, extracted fine unit and model | all (10 ps) | 11.1 % | met |
 | logic_bench            | 0 failures       | logic    | RTL and model | tt       | 0 (21 cases)         | met     |
 | logic_reset            | 0 unknown        | logic    | RTL       | tt           | 0                    | met     |
 | flow_setup_slow        | ≥ 0 ns           | flow     | routed `dll_logic` | slow Liberty | -3.25 ns | pending (F1, F2) |
@@ -86,9 +86,7 @@ not met or not built is listed in `signoff/pending`.
 | model_carry_lock       | 0 falls of LOCK  | model    | model     | all          | 0                    | met     |
 | model_carry_jump       | ≤ 2 fine steps   | model    | model     | tt           | 0.57                 | met     |
 
-The bring-up, agree and flow rows come from runs made on this release before its CI run (sections 2.3, 2.6 and 2.7),
-the rest from the CI run of 3b36a6c, whose circuits this release keeps. The rows from `tdc_one_shot` down are the
-project's own rows. The power row is judged at tt; the logic's part comes
+The rows from `tdc_one_shot` down are the project's own rows. The power row is judged at tt; the logic's part comes
 from OpenSTA on the synthesised `dll_logic` with the toggle rates of a gate-level lock (`benches/logic_power.py`). The
 model rows come from the model fitted on the transistor runs, which hold the extracted fine unit. Magic DRC, KLayout
 DRC and netgen LVS of the fine unit pass in `signoff run signoff/dll_fine.toml`, and its area is 191.56 µm²
@@ -143,9 +141,9 @@ unit, locking at 533 MHz from both presets).
 The `agree` bench starts `dll_core` on transistors with `dll_logic` in d_cosim in lock at its own fit's lock code
 through the software code load, steps the reference from 533 to 493 MHz two control cycles later and runs until four
 control cycles after settling, and compares the code trajectory with the model's from the same code and dither phase.
-It runs in CI at every corner, at a 10 ps maximum step, about 35 minutes of one thread a corner. Before it joined
-CI it ran by hand at every corner on commit 03a1a79 (extracted fine unit, FPC pair), as the table below gives
-(`doc/notes/agree.rst`). The figures at 10 ps are not shown converged: at 5 ps the tt model on the schematic fine unit
+It runs in CI at every corner at a 10 ps maximum step, 48 to 57 minutes a corner beside the other benches. The table
+below gives the CI run of ed8b4d8, which gave the same sequences code for code as the runs of `make agree` on commit
+03a1a79 (`doc/notes/agree.rst`). The figures at 10 ps are not shown converged: at 5 ps the tt model on the schematic fine unit
 ended one unit higher (12.5 % and 10 % against 0 %), which is listed as `agree_step`.
 
 | Corner  | TDC code, FPC | Code at the step | Change (transistors, model) | Settling cycles (transistors, model) | Trajectory error | Settling error |
@@ -200,9 +198,9 @@ The register map has one source, `sw/registers.toml`, from which `sw/regmap.py` 
 `sw/livqs_regs.h` and the datasheet's table `doc/registers.rst`; a test fails when either is stale. The `model` bench
 runs seven cases at its corner on the model it has fitted: lock at 400 and 533 MHz, a change from 533 to 400 MHz,
 standby with held codes, 300 MHz (locked out of specification at tt and ss_hot, OVERFLOW at ff_cold), 100 MHz
-(OVERFLOW) and no clock (NO_CLOCK). Each expected result is written in `sw/cases.py`. `signoff sim signoff/dll.toml
-model` at each corner on this release's working tree gave 0 failures at every corner (`doc/notes/bringup.rst`). The
-TDC of the fitted model finds a code down to 237 MHz at tt, 176 MHz at ss_hot and 306 MHz at ff_cold.
+(OVERFLOW) and no clock (NO_CLOCK). Each expected result is written in `sw/cases.py`. The CI run gave 0 failures at every
+corner (`doc/notes/bringup.rst`). The TDC of the fitted model finds a code down to 237 MHz at tt, 176 MHz at ss_hot
+and 306 MHz at ff_cold.
 
 ### 2.7 Logic through the flow
 
@@ -222,8 +220,8 @@ Two commands set up a fresh machine and run the work. The first runs the main jo
 in its two-run form (24.9 minutes alone on this machine for commit ada8c37 on the schematic fine unit, and 23.8 minutes
 for the same bench on the extracted fine unit in a `signoff sim` beside one other loop run), and draws the lock
 transient of the model fitted at that corner into `doc/model_lock.png`. The second builds everything from source and
-runs the tests and the sign-off (5,774 s (96.2 minutes) on 8 cores for commit 3b36a6c, over the 75 minutes that the project allows,
-`doc/loop_runtime.rst`, section 8).
+runs the tests and the sign-off (5,386 s, 89.8 minutes, on 8 cores for commit ed8b4d8, over the 75 minutes that the
+project allows, with a peak of 14.4 GB, `doc/loop_runtime.rst`, section 9).
 
 ```
 python3 -m pip install -r requirements.txt && make main
