@@ -248,7 +248,7 @@ the fit's TDC pass in the core (6 minutes alone) and its cell deck (4 minutes), 
 the model bench's time.
 
 8. The whole CI run on the extracted fine unit
----------------------------------------------
+----------------------------------------------
 
 The whole ``.ci/run`` ran on a clean clone of commit 3b36a6c in ``/tmp``, with HOME empty and nothing beside the clone,
 from 00:02 UTC on the 8 cores of this machine, with no other simulation running. The benches of ``signoff run
