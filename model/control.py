@@ -39,32 +39,38 @@ WATCHDOG_LIMIT = 16
 # sequencer states
 PRESET, CALIBRATE, TRACK, STANDBY, FAULT = range(5)
 
+# register map, from the one register source
+REGISTERS = regmap.load()
+
 # mode field of the status register
-MODE_PRESET = 0
-MODE_CALIBRATE = 1
-MODE_SEARCH = 2
-MODE_LOCKED = 3
-MODE_STANDBY = 4
-MODE_FAULT = 5
-MODE_RECALIBRATE = 6
-MODE_OFF = 7
+MODES = dict(next(field.values for register in REGISTERS for field in register.fields
+                  if field.name == "MODE"))
+MODE_PRESET = MODES["PRESET"]
+MODE_CALIBRATE = MODES["CALIBRATE"]
+MODE_SEARCH = MODES["SEARCH"]
+MODE_LOCKED = MODES["LOCKED"]
+MODE_STANDBY = MODES["STANDBY"]
+MODE_FAULT = MODES["FAULT"]
+MODE_RECALIBRATE = MODES["RECALIBRATE"]
+MODE_OFF = MODES["OFF"]
 
 # ------------------------------------------------------------------------------
 # Register map
 # ------------------------------------------------------------------------------
 
-CTRL = 0x00
-COMMAND = 0x04
-FPC = 0x08
-CODE = 0x0C
-STATUS = 0x10
-LIVE = 0x14
-PUB = 0x18
+ADDRESSES = regmap.addresses(REGISTERS)
+CTRL = ADDRESSES["CTRL"]
+COMMAND = ADDRESSES["COMMAND"]
+FPC = ADDRESSES["FPC"]
+CODE = ADDRESSES["CODE"]
+STATUS = ADDRESSES["STATUS"]
+LIVE = ADDRESSES["LIVE"]
+PUB = ADDRESSES["PUB"]
 
-READ_ONLY = (LIVE, PUB)
+READ_ONLY = tuple(register.offset for register in REGISTERS if register.access == "R")
 
-# field name: register, lowest bit, width, from the one register source
-FIELDS = regmap.fields(regmap.load())
+# field name: register, lowest bit, width
+FIELDS = regmap.fields(REGISTERS)
 
 
 def tdc_encode(q):
