@@ -291,3 +291,11 @@ The first run wrote its work under ``$FLOW_HOME``, because the work folder
 was given relative to the project and ``make -C`` runs in the flow's own
 folder. That output was removed, and ``flow/run.sh`` now makes the folder
 absolute before it calls the flow.
+
+5.4 Time-out in CI
+------------------
+
+In the ``.ci/run`` of commit 40f79d8 the bench stopped its own flow run after 20 minutes, in detailed routing, with
+the machine at a load of about 18, so the six rows went unmeasured and the run failed. The bench's own time-out was
+removed, and the bench time-out of ``signoff/dll.toml`` (60 minutes) bounds the run. In the ``.ci/run`` of commit
+ed8b4d8 the bench took 18.3 minutes and gave the figures of section 4.
