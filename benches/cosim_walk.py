@@ -95,8 +95,8 @@ def logic_outputs(coarse, fine, coarse_pub, fine_pub, upd=0, tdc_en=0, line_en=0
     return high | {name for name, value in flags.items() if value}
 
 
-# Start-up with taps 0 to 2 set and early high, then low from edge 9. The state
-# after each rising edge of clk_ctrl counted from reset release.
+# Start-up with taps 0 to 2 set and early high, sampled low first by edge 10.
+# The state after each rising edge of clk_ctrl counted from reset release.
 SEQUENCE = [
     dict(coarse=9, fine=31, coarse_pub=9, fine_pub=31, upd=1),
     dict(coarse=9, fine=31, coarse_pub=9, fine_pub=31, upd=1),
@@ -109,7 +109,7 @@ SEQUENCE = [
     dict(coarse=2, fine=8, coarse_pub=2, fine_pub=4, upd=1, line_en=1, mode=2),
     dict(coarse=2, fine=7, coarse_pub=2, fine_pub=7, upd=1, line_en=1, mode=2),
 ]
-EARLY_LOW_FROM = 9
+EARLY_LOW_FROM = 10
 
 # Bus cycles after the start-up, one pclk level a step: two edges release the
 # bus reset, FPC is written with 5 and read back, and a read of an unmapped
@@ -161,10 +161,12 @@ def schedule():
     reset = logic_outputs(**SEQUENCE[0])
     steps.append((dict(held), reset))
     steps.append((dict(held, rst_n=1), reset))
+    # early moves with the falling edge, a step ahead of the rising edge that
+    # samples it, as the detector moves it between two rising edges
     for edge, state in enumerate(SEQUENCE, start=1):
         drive = dict(held, rst_n=1, early=int(edge < EARLY_LOW_FROM))
         steps.append((dict(drive, clk_ctrl=1), logic_outputs(**state)))
-        steps.append((drive, logic_outputs(**state)))
+        steps.append((dict(drive, early=int(edge + 1 < EARLY_LOW_FROM)), logic_outputs(**state)))
 
     # register writes and reads on pclk
     drive = dict(steps[-1][0])

@@ -113,6 +113,10 @@ xload  clk_ctrl dload 0 0 vdd vdd qload sky130_fd_sc_hd__dfxtp_1
 cdload dload 0 1f
 cwire  clk_ctrl 0 20f
 
+* register gate buffer of dll_core, its route and the register's gate input
+xgbuf  clk_ctrl gate_clk vdd 0 dll_obuf
+cgate  gate_clk 0 12f
+
 {spice.OPTIONS}
 {spice.tran(stop)}
 .control

@@ -47,9 +47,15 @@ ANCHORS = ((1, 16), (4, 16))
 ANCHOR_CYCLES = 2
 ANCHOR_QUIET = 6e-9
 
-# The long anchor code holds the first edge in the line past the middle of
-# the next period, so the short one goes onto the d lines later.
-ANCHOR_CHANGE = 0.75
+# The short anchor goes first. At ss_hot the long one holds the line near 1.8
+# periods, so every cell carries a falling edge through most of the window in
+# which its group copies, and a change from the long code to the short one
+# cut the falling edge of the last long edge in cell 2 (group 24 copies until
+# CLK270 rises). A change to the longer code only delays such an edge. The
+# long code goes onto the d lines 0.3 of a period after the edge before it,
+# after the master's closing for that edge (0.11 periods after it at ss_hot)
+# and before its closing for the next (0.7 periods or more at every corner).
+ANCHOR_CHANGE = 0.3
 
 # The kit flops of the one-shot come out of the quiet start set and send a
 # high level into the replica until the first CLK0 edge clears them. At
@@ -79,11 +85,14 @@ DIVIDER_PERIODS = 40
 # frequencies of the model bench, which runs without a walk
 MODEL_MHZ = (400, 533)
 
-# Cells that take a new code on the edge at which the registers sample it,
-# for a fit without a walk. The walk measured these at every corner with the
+# Cells that take a new code on the edge for which the registers copy it,
+# for a fit without a walk and for planning the walk. The master shuts at
+# CLK360 rising near that CLK0 edge, group 13 copies from CLK90 rising to
+# CLK180 rising and group 24 from CLK180 rising to CLK270 rising of the edge,
+# so cells 1 and 2 take the code behind it. The walk measures them with the
 # line near one period; the anchor run cannot, because its long code holds
 # the line near two periods at ss_hot.
-NEW_CELLS = (2, 3, 4)
+NEW_CELLS = (3, 4)
 
 # a code measured held and from its first edges must agree this well: a
 # quarter of the line's fine step at the walked codes, so the first-edge
@@ -220,7 +229,8 @@ def core_deck(where, name, codes, quiet, stop_after, tdc_pass, change=0.5, max_s
              "xdrv_tdc tdc_source 0 0 vpwr vpwr tdc_en sky130_fd_sc_hd__buf_1",
              "", "* code registers start at the first code, every other node at 0 V"]
     body += loop.preset_state(loop.code_bits(*codes[0]), vdd)
-    probes = [f"v(xcore.{node})" for node in TAPS_LINE] + ["v(xcore.clk0_pd)", "v(early)"]
+    probes = ([f"v(xcore.{node})" for node in TAPS_LINE]
+              + ["v(xcore.clk0_pd)", "v(early)", "v(clk)"])
     if tdc_pass:
         probes += ["v(xcore.clk0_aux)", "v(tdc_en)", "v(xcore.xtdc.start)",
                    "v(xcore.xtdc.sample)"]
@@ -253,6 +263,19 @@ def core_deck(where, name, codes, quiet, stop_after, tdc_pass, change=0.5, max_s
 # ------------------------------------------------------------------------------
 # Measurements
 # ------------------------------------------------------------------------------
+
+def control_at_rest(table, vdd):
+    """Fails a core run in which clk_ctrl left its low rest.
+
+    The code registers copy a word only while clk_ctrl is low, and the core
+    decks set a new code every reference cycle, so they hold the divider in
+    reset, where clk_ctrl rests low."""
+    column = table.get("v(clk)")
+    if column is None:
+        raise FitError("the core run saved no clk_ctrl")
+    if np.max(column) > vdd / 2:
+        raise FitError("clk_ctrl rose in a core run whose code registers must copy every cycle")
+
 
 def ordered_edges(inputs, outputs, count):
     """Output edge k for input edge k, for the first `count` input edges, when
@@ -700,7 +723,7 @@ def fit(where, walk=(MHZ, STEP_MHZ), max_step=None):
     # ------------------------------------------------------------------
     # Block decks and the TDC pass in the core, in parallel
     # ------------------------------------------------------------------
-    anchor_codes = held([ANCHORS[1], ANCHORS[0]], ANCHOR_CYCLES)
+    anchor_codes = held(ANCHORS, ANCHOR_CYCLES)
     estimates = {code: expected_line(here, *code) for code in anchor_codes}
     # The TDC outputs are read 0.9 periods after the capture edge, which
     # the receiver delays past its reference edge.
@@ -730,6 +753,7 @@ def fit(where, walk=(MHZ, STEP_MHZ), max_step=None):
     setup = read_setup(waves.read_table(folders["fit_setup"] / "setup.txt"), here.vdd)
 
     anchor_table = waves.read_table(folders["fit_anchor"] / "fit_anchor.txt")
+    control_at_rest(anchor_table, here.vdd)
     first = ANCHOR_QUIET + PERIOD / 4
     anchor_edges = cell_edges(anchor_table, here.vdd, len(anchor_codes), first)
     anchors = walk_delays(anchor_edges, anchor_codes)
@@ -774,7 +798,7 @@ def fit(where, walk=(MHZ, STEP_MHZ), max_step=None):
         return Analog(corner=here.name, rise=tables["rise"], fall=tables["fall"],
                       tap_bounds=bounds, detector_offset=offset, detector_sign=sign,
                       divider_delay=rise_delay, divider_fall_delay=fall_delay,
-                      early_delay=early_delay, new_cells=(3, 4)), (line_offset, slope)
+                      early_delay=early_delay, new_cells=NEW_CELLS), (line_offset, slope)
 
     # ------------------------------------------------------------------
     # Walk in the core, planned on a model from the anchors
@@ -799,6 +823,7 @@ def fit(where, walk=(MHZ, STEP_MHZ), max_step=None):
         preset_missed(log)
         costs["fit_walk"] = cost.analysis_seconds(log)
         walk_table = waves.read_table(run_folder / "fit_walk.txt")
+        control_at_rest(walk_table, here.vdd)
         first = WALK_QUIET + PERIOD / 4
         walk_edges = cell_edges(walk_table, here.vdd, len(codes), first)
         updated = new_cells(walk_edges, codes)

@@ -152,10 +152,13 @@ def preset_state(bits, vdd):
     The register clocks come from the line, and some codes that are not a
     thermometer stop the line, so the bench starts the master latches, the
     slaves and the code lines they drive at the code that the logic holds.
-    The front latches and the upd latches start where the operating point
-    leaves them. A node named here that the registers lack fails the run
-    (preset_missed)."""
-    lines = []
+    The master and slave windows start shut, as every tap low leaves them;
+    left at 0 V with the slave nodes preset, a pmos pass gate started open
+    between them and stopped the ss_hot anchor run at its first time step.
+    The upd latch starts where the start leaves it. A node named here that
+    the registers lack fails the run (preset_missed)."""
+    lines = [f".ic v(xcore.xreg.m)=0 v(xcore.xreg.mb)={vdd} v(xcore.xreg.g13)=0 "
+             f"v(xcore.xreg.g13b)={vdd} v(xcore.xreg.g24)=0 v(xcore.xreg.g24b)={vdd}"]
     for index, bit in enumerate(bits):
         level = vdd * bit
         node = f"xcore.xreg.xbit{index}"
@@ -206,7 +209,7 @@ def single_edge_deck(where, coarse, fine):
         body.append(f"xbufa{k} code_source{k} 0 0 vpwr vpwr a{k} sky130_fd_sc_hd__buf_2")
         body.append(f"xbufb{k} code_source{k} 0 0 vpwr vpwr b{k} sky130_fd_sc_hd__buf_2")
     body += [f"xline clk0_line clk0_out {a_ports} {b_ports} clk90 clk180 clk270 clk360 "
-             "clk360_b clk0_o clk90_o clk90_reg clk180_reg clk270_reg vpwr vdd_line 0 dll_line",
+             "clk360_b clk0_o clk90_o clk90_reg clk180_reg clk270_reg clk360_reg vpwr vdd_line 0 dll_line",
              spice.OPTIONS,
              ".save v(clk0_line) v(clk360)",
              spice.tran(1e-9 + 3 * t),
@@ -568,10 +571,7 @@ def two_run(where):
           f"decisions, {counts['wrong']} wrong, {counts['unbracketed']} dither codes judged "
           "on the wrong side")
 
-    try:
-        logic = logic_power.logic_power(where.folder / "power", analog_path, FREQUENCY)
-    except logic_power.PowerError as error:
-        raise spice.SimError(f"logic power: {error}") from error
+    logic = logic_share(where, analog_path)
     print(f"# logic power: {logic['total_mw']:.4f} mW from OpenSTA on the synthesised dll_logic "
           f"(tt_025C_1v80), clk_ctrl {logic['control_mhz']:.1f} MHz, pclk "
           f"{logic['pclk_mhz']:.0f} MHz, activity of a gate-level lock around the fitted model: "
@@ -594,9 +594,52 @@ def two_run(where):
 # Whole form
 # ------------------------------------------------------------------------------
 
+def logic_share(where, analog_path):
+    """The logic's power from OpenSTA, with the activity of a gate-level lock
+    around the model of analog_path."""
+    try:
+        return logic_power.logic_power(where.folder / "power", analog_path, FREQUENCY)
+    except logic_power.PowerError as error:
+        raise spice.SimError(f"logic power: {error}") from error
+
+
+def whole_figures(results, periods, logic_mw):
+    """Figures of the whole form from the results of both starts, the line
+    delay in periods at each final code and the logic's power in mW."""
+    if set(results) != set(PRESETS) or len(periods) != len(PRESETS):
+        raise loopmeasure.MeasureError("both starts and a single edge at each final code "
+                                       "are needed")
+    misses = [(result["tdc_code"], result["coarse"]) for result in results.values()]
+    if any(code is None for code, _ in misses):
+        tdc_miss = 99.0
+    else:
+        tdc_miss = loopmeasure.tdc_miss_coarse(misses)
+    both_locked = min(result["locked"] for result in results.values())
+    banks_agree = all(result["coarse"] == result["coarse_b"] and result["fine"] == result["fine_b"]
+                      for result in results.values())
+    values = {
+        "locked": both_locked if banks_agree else 0,
+        "tdc_miss_coarse": tdc_miss,
+        "lock_periods": max(periods, key=lambda p: abs(p - 1.0)),
+        "clk90_error_ps": max(result["clk90_error_ps"] for result in results.values()),
+    }
+    values.update(power_figures(max(result["power_mw"] for result in results.values()), logic_mw))
+    values["lock_cycles_low"] = results["low"]["lock_cycles"]
+    values["lock_cycles_high"] = results["high"]["lock_cycles"]
+    return values
+
+
 def whole_loop(where):
+    import fit
+
     if not COSIM.is_file():
         raise spice.SimError(f"missing {COSIM}: run make first")
+
+    # The logic's power takes its toggle rates from a gate-level lock around
+    # the model, so the corner's model is fitted first, without a walk.
+    fit.fit(where, walk=None)
+    analog_path = where.folder / "fit" / "fit.json"
+
     # two starts in parallel
     runs = {}
     for preset in PRESETS:
@@ -621,23 +664,15 @@ def whole_loop(where):
 
     for preset, result in results.items():
         print(f"# start {preset}: " + ", ".join(f"{k} {v}" for k, v in result.items()))
-    misses = [(r["tdc_code"], r["coarse"]) for r in results.values()]
-    if any(code is None for code, _ in misses):
-        tdc_miss = 99.0
-    else:
-        tdc_miss = loopmeasure.tdc_miss_coarse(misses)
-    both_locked = min(r["locked"] for r in results.values())
-    banks_agree = all(r["coarse"] == r["coarse_b"] and r["fine"] == r["fine_b"]
-                      for r in results.values())
-    spice.report({
-        "locked": both_locked if banks_agree else 0,
-        "tdc_miss_coarse": tdc_miss,
-        "lock_periods": max(periods, key=lambda p: abs(p - 1.0)),
-        "clk90_error_ps": max(r["clk90_error_ps"] for r in results.values()),
-        "power_analog_mw": max(r["power_mw"] for r in results.values()),
-        "lock_cycles_low": results["low"]["lock_cycles"],
-        "lock_cycles_high": results["high"]["lock_cycles"],
-    })
+    logic = logic_share(where, analog_path)
+    print(f"# logic power: {logic['total_mw']:.4f} mW from OpenSTA on the synthesised dll_logic "
+          f"(tt_025C_1v80), activity of a gate-level lock around the model fitted at "
+          f"{where.name}; power_analog_mw from the start that draws more over its last "
+          f"{LOCKED_CYCLES} cycles")
+    values = whole_figures(results, periods, logic["total_mw"])
+    values["bench_wall_s"] = time.monotonic() - BEGAN
+    values["peak_memory_gb"] = cost.peak_memory_gb()
+    spice.report(values)
 
 
 def main():

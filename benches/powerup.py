@@ -13,7 +13,10 @@ except ImportError:
 
 FREQUENCY = 533e6
 BITS = 40
-CYCLES = 8
+# The registers copy only while clk_ctrl is low. clk_ctrl rises within the
+# first periods after reset and can hold a group shut until it falls four
+# periods later, so the run lasts twelve cycles.
+CYCLES = 12
 STEADY_CYCLES = 2
 QUIET = 1e-9
 EDGE = 60e-12
@@ -41,26 +44,29 @@ def period():
 def hostile_state(vdd):
     """Alternating bits along every latch column, and the two slaves of a bit
     opposite, so both banks start off the preset and off each other. A slave
-    is held on its storage node, which carries the inverse of its bit."""
+    holds the inverse of its bit on s13b or s24b and the bit on s13 or s24."""
     lines = []
     for bit in range(BITS):
         master = vdd * (bit % 2 == 0)
         slave13 = vdd - master
         slave24 = master
         node = f"xcore.xreg.xbit{bit}"
-        lines.append(f".ic v({node}.mq)={master} v({node}.mx)={vdd - master} "
-                     f"v({node}.s13b)={vdd - slave13} v({node}.s24b)={vdd - slave24}")
+        lines.append(f".ic v({node}.mq)={master} v({node}.mx)={vdd - master} v({node}.my)={master} "
+                     f"v({node}.s13b)={vdd - slave13} v({node}.s13)={slave13} "
+                     f"v({node}.s24b)={vdd - slave24} v({node}.s24)={slave24}")
     lines.append(f".ic v(xcore.xreg.uq)=0 v(xcore.xreg.ux)={vdd}")
     return lines
 
 
 def latch_targets():
     """Latch nodes and their level at the preset: the master of the d
-    polarity, the slave storage nodes inverted, the upd latch high."""
+    polarity and the slave storage nodes inverted. The update latch takes
+    upd gated by clk_ctrl, which is high over the last cycles, so it is not
+    a target."""
     found = [(f"xcore.xreg.xbit{bit}.mq", PRESET[bit]) for bit in range(BITS)]
     found += [(f"xcore.xreg.xbit{bit}.{name}", 1 - PRESET[bit])
               for bit in range(BITS) for name in ("s13b", "s24b")]
-    return found + [("xcore.xreg.uq", 1)]
+    return found
 
 
 def line_targets():

@@ -32,6 +32,11 @@ STEP = 2 * spice.LONG_STEP
 START = (1, 27)
 CHANGES = {"fine": (1, 28), "carry": (2, 5)}
 
+# Input duty of the reference. The register windows follow rising tap edges,
+# so an update lands at the same phase whatever the duty, while the falling
+# edges move through the cells.
+DUTIES = (0.5, 0.4, 0.6)
+
 
 # ------------------------------------------------------------------------------
 # Schedule
@@ -166,14 +171,15 @@ def setup_needed(runts, outside, passed, leads):
 # Deck
 # ------------------------------------------------------------------------------
 
-def build(where, chosen=tuple(CHANGES)):
+def build(where, chosen=tuple(CHANGES), duty=0.5):
     plan, times, kinds, stop = schedule(chosen)
     half = PERIOD / 2
+    high = duty * PERIOD
     vectors = "v(dut_in) v(dut_out) " + " ".join(f"v({line})" for line in moving_lines(chosen))
     body = [
         f"vdd vdd 0 {where.vdd}",
         f"vclk clk 0 pulse(0 {where.vdd} {half:.4e} {cell.EDGE} {cell.EDGE} "
-        f"{half - cell.EDGE:.4e} {PERIOD:.4e})",
+        f"{high - cell.EDGE:.4e} {PERIOD:.4e})",
         "rsource clk drive 50",
         "",
         cell.cell_line("xdrive", "drive", "dut_in"),
@@ -302,17 +308,30 @@ def combine(parts):
     return {name: figures[name] for name in parts[0]}
 
 
+def job_name(kind, duty):
+    """Run name; the 50 % runs keep their earlier names."""
+    return f"update_{kind}" if duty == 0.5 else f"update_{kind}_{duty * 100:.0f}"
+
+
 def main():
     where = spice.corner()
     meter = cost.Meter()
     jobs = {}
-    for kind in CHANGES:
-        _, _, _, body = build(where, (kind,))
-        jobs[f"update_{kind}"] = spice.deck(where, f"* delay cell under code updates, {kind}", body,
-                                            parents=["dll_cell"])
-    done = meter.add_runs(spice.run_jobs(where, jobs, limit=2))
-    parts = [analyse(done[f"update_{kind}"][0] / "update.txt", where.vdd, (kind,)) for kind in CHANGES]
-    spice.report(combine(parts))
+    for duty in DUTIES:
+        for kind in CHANGES:
+            _, _, _, body = build(where, (kind,), duty)
+            jobs[job_name(kind, duty)] = spice.deck(
+                where, f"* delay cell under code updates, {kind}, duty {duty:.0%}", body,
+                parents=["dll_cell"])
+    done = meter.add_runs(spice.run_jobs(where, jobs, limit=3))
+    parts = {duty: [analyse(done[job_name(kind, duty)][0] / "update.txt", where.vdd, (kind,))
+                    for kind in CHANGES] for duty in DUTIES}
+    figures = combine([part for duty in DUTIES for part in parts[duty]])
+    for duty in DUTIES:
+        found = combine(parts[duty])
+        for name in ("runts_idle", "outside_idle_ps"):
+            figures[f"{name}_{duty * 100:.0f}"] = found[name]
+    spice.report(figures)
     print(meter.line())
     print(f"# peak memory {cost.peak_memory_gb():.2f} GB")
 

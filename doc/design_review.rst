@@ -10,8 +10,9 @@ failing case, its severity, the fix that is now in the design, and the test or r
 came from the first review of the plan. Findings S1 to S6 came from a second review of the same plan, which worked the
 cases by reading alone; each was then checked against the design as built. Later reviews read each change to the
 design: the code registers (N6 to N10), the two-run loop check (L1 to L7), revision 3 of the plan (T1 to T5), the first
-loop as built (V1 to V3) and the changes of revision 3 (W1 to W11). "Pending" names the part that the covering test
-waits for, and every such part is listed in ``signoff/pending``.
+loop as built (V1 to V3), the changes of revision 3 (W1 to W11), the two carry fields (P1 to P6), the routed logic
+(F1, F2), revision 4 of the plan (X1 to X7) and the design as built in its third turn (Y1 to Y9). "Pending" names
+the part that the covering test waits for, and every such part is listed in ``signoff/pending``.
 
 2. First review (R1 to R12)
 ===========================
@@ -127,7 +128,9 @@ The second review found the following cases. Each line says whether the case hel
    * - S2
      - With two control cycles of latency the normal dither has runs of three, so a drift of one unit clears LOCK.
      - serious
-     - Fixed by the one-cycle latency of R3: ``early`` is sampled on the falling edge of the control clock.
+     - Fixed by the one-cycle latency of R3. Since revision 4 ``early`` is sampled on the rising edge of the control
+       clock and acts at that edge through two candidate states, and the code registers take the word in the fifth
+       reference period after it, so every decision still sees the code set by the one before it.
      - ``logic`` bench cases of slow drift of each sign with LOCK held.
    * - S3
      - The code registers can capture a mix of old and new codes from the control-clock domain.
@@ -135,10 +138,10 @@ The second review found the following cases. Each line says whether the case hel
      - Fixed in the code registers: one master latch a bit is shared by both slave groups and shuts with the
        ``upd`` latch on the same clock edge, so both groups copy one word with the ``upd`` sampled beside it, and the
        ``upd`` pin also holds the window of cells 2 and 4 shut when it falls (``codereg_design.rst``). The plan's
-       front latch was removed. The flow constraint on the ``d`` paths is built, and the routed logic misses it
-       (F1, section 11).
-     - ``codereg`` bench (``d`` and ``upd`` changing across the sampling edge at 533 and 400 MHz, row
-       ``codereg_capture``); ``flow`` bench, missed and listed as ``codereg_crossing``.
+       front latch was removed. Since revision 4 the registers copy only while ``clk_ctrl`` is low, four reference
+       periods after the word leaves (F1, X5).
+     - ``codereg`` bench (``d`` and ``upd`` changing at their latest and earliest arrival at 533 and 400 MHz, row
+       ``codereg_capture``); ``flow`` rows ``flow_setup_slow`` and ``flow_setup_fast``.
    * - S4
      - At ss_hot the new codes could reach the cells after their idle quarter has ended.
      - serious
@@ -624,8 +627,9 @@ The reviewer found no added transistor run: the walk of the fit plans the same n
 
 The logic was placed and routed by the stock flow with the constraints of ``notes/flow.rst`` (``make flow``), which
 gave the first timing of ``dll_logic`` on the kit's slow and fast Liberty with a 5 % derate. Hold, DRC and antenna
-checks are met, and setup is missed at both corners. The findings come from the flow's final report and from OpenSTA
-run on its final database and parasitics. Neither is mended, so the table gives the fix that each needs.
+checks were met, and setup was missed at both corners. The findings come from the flow's final report and from
+OpenSTA run on its final database and parasitics. Both are mended by revision 4 of the plan (section 12), and the
+last column names the rows that now cover them.
 
 .. list-table::
    :header-rows: 1
@@ -649,7 +653,9 @@ run on its final database and parasitics. Neither is mended, so the table gives 
        following), or the registers must take the word on a CLK0 edge that the divider marks a set time after the
        control edge. Both change the decision latency of ``notes/logic_ctrl.rst`` and the model, so they go through
        a review of their own.
-     - ``flow`` bench (rows ``flow_setup_slow`` and ``flow_setup_fast``); listed as ``codereg_crossing``.
+     - Mended by revision 4 (X5): the code registers copy only while ``clk_ctrl`` is low, and the ports take
+       4T + d_f - d_r - t_su. Covered by the ``flow`` rows ``flow_setup_slow`` and ``flow_setup_fast`` and by
+       ``codereg_capture`` (latest and earliest arrival cases).
    * - F2
      - The path from the falling-edge flop of ``early`` through the step, the carry with its FPC field and the
        clamp into the code flops takes 8.6 ns at the slow corner against half a control cycle (7.5 ns), so nine
@@ -657,4 +663,170 @@ run on its final database and parasitics. Neither is mended, so the table gives 
      - moderate
      - Compute the next code for both decisions in the first half of the cycle, and let the sampled decision
        select one of them, which leaves a multiplexer on the half-cycle path. The cycle model does not change.
-     - ``flow`` bench; found behind F1 by OpenSTA on the final database (``notes/flow.rst``, section 5).
+     - Mended by revision 4: ``early`` is sampled on the rising edge and selects one of two candidate states
+       computed during the cycle before. Covered by the ``flow`` rows ``flow_setup_slow`` and
+       ``flow_setup_fast``, and by ``logic_bench``.
+
+12. Review of revision 4 (X1 to X7)
+===================================
+
+Revision 4 of the plan moves the code word crossing (F1, F2), gates the line in Standby and plans the slave strobe
+line, the duty-cycle corrector and a range mode that follow the specification. It was reviewed by reading and
+arithmetic against the specification, the plan and the design as built, by a reviewer who had no part in it. The
+reviewer found the crossing sound in lock at 400 and 533 MHz at tt, ss_hot and ff_cold, and the stopped state of
+Standby static. The table gives the findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - X1
+     - ss_hot, 533 MHz, lock at 1/6 and 1/7, drift carries the published code from 1/31 to 2/9. ``pub`` settles
+       2.9 to 4.7 ns after the CLK0 edge, and a slave register of the ``dll_codereg`` design samples every period
+       while ``slave_upd`` is high, so it can take 2/31 or 1/9, about 129 ps off, and the next burst reads with
+       DQS90 130 ps from a quarter period.
+     - serious
+     - ``dll_slavereg`` gates ``slave_upd`` with ``not clk_ctrl`` as ``dll_codereg`` gates ``upd``, and the
+       published ports take the code word's budget.
+     - No test until the slave line is built (a slave bench case with ``pub`` changing at its latest arrival
+       while ``slave_upd`` is high); listed as ``slave_line``.
+   * - X2
+     - ss_hot, 533 MHz, input at 60 % duty, in lock. The group 24 window was bounded by the falling edges of
+       CLK180 and CLK270, (d + 0.5)T to (d + 0.75)T after a CLK0 edge, and its lines settled 105 ps into the
+       transit of cell 2's rising edge, so every group 24 update landed under an edge.
+     - serious
+     - Every window of ``dll_codereg`` is bounded by rising taps (``notes/codereg_design.rst``).
+     - ``codereg`` bench at 40 % and 60 % input duty (row ``codereg_capture``); ``update`` bench at 40 % and
+       60 % duty (rows ``update_idle_runts`` and ``update_idle_delay``), every corner.
+   * - X3
+     - 667 MHz, T = 1500 ps, ss_hot. Group 24 settles in 386.6 ps against an idle quarter of 375 ps, and the
+       high preset (1462.1 ps a cell) leaves every window 37.9 ps wide, zero at 684 MHz, so the TDC word never
+       loads and LOCK never rises with no range flag.
+     - serious
+     - The DDR3-1333 mode is not offered until a lower high preset and a group settle under T/4 less the clock
+       buffer are measured at 667 MHz.
+     - No test until the mode is built (``codereg`` at 667 MHz and the high preset in a transistor cycle run).
+   * - X4
+     - In the CI run of ed8b4d8 the work outside the ``dll.toml`` benches took 13.3 minutes and the loop bench
+       47.3 minutes. Started at minute 0, agree at ff_cold runs at about 0.44 of its speed beside the other
+       benches and ends near 68 minutes, so CI ends near 81 minutes.
+     - serious
+     - Cut the agree run's own cost (stop four control cycles after the transistors settle, start in lock as
+       near the step as the model allows), add a CPU token beside the memory token, and claim the time only from
+       a recorded CI run.
+     - The CI time and peak memory of the landing run, recorded in ``loop_runtime.rst``; listed as ``ci_time``.
+   * - X5
+     - ss_hot, 533 MHz. The 8.57 ns budget holds only in lock. At the low preset the first copy shuts at
+       9,111.7 ps, after a software code load of 714 to 938 ps a cell it comes right after ``clk_ctrl`` falls
+       (7.18 to 7.63 ns), and an input at 40 % duty costs another 188 ps.
+     - moderate
+     - The code ports are constrained to 4T + d_f - d_r - t_su, with t_su the master latch's setup time from the
+       ``codereg`` bench (``notes/flow.rst``, section 2.2).
+     - ``flow`` rows ``flow_setup_slow`` and ``flow_setup_fast``; ``codereg`` latest-arrival cases at cell
+       delays from the low preset to the high one.
+   * - X6
+     - The reset state of the RTL holds ``line_en`` low, and Off reuses it. With a gate on the line the line and
+       every code window stop through reset, so the ``powerup`` bench finds every tap stopped and
+       ``powerup_preset`` fails.
+     - moderate
+     - ``line_en`` is high in reset and in Off, and only Standby gates the line.
+     - No test until the Standby gate is built (the ``powerup`` row at every corner with the gate); listed as
+       ``line_gate``.
+   * - X7
+     - ``line_en`` reaches the gate 2.96 ns after a CLK0 edge at ss_hot and under 1.74 ns at ff_cold, so some
+       frequency from 400 to 533 MHz puts it on CLK0 rising, where the gate latch shuts and can pass a runt.
+     - moderate
+     - Two flops on CLK0 falling retime ``line_en`` ahead of the gate latch.
+     - No test until the Standby gate is built (the restart case with the arrival of ``line_en`` swept over one
+       reference period); listed as ``line_gate``.
+
+13. Review of the built design, third turn (Y1 to Y9)
+=====================================================
+
+The design as built at commit ec02079 was read as a designer reads it (every netlist under ``cells/``, the bench
+decks and ``signoff/dll.toml``), and cases were run against the model, the RTL and the C library. The table gives
+the findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Y1
+     - At 533 MHz a bank is idle for T/4 = 469 ps from its tap edge to the next edge into the cell, and the
+       ``update`` bench counts an update clean only when the code reaches the cell pins 150 ps before that edge.
+       ``codereg_settle`` read 386.6 ps at ss_hot from the register pin against a row of 469 ps, so updates and
+       carries at ss_hot landed in the zone that the ``update`` bench excludes: the standing
+       ``update_idle_delay`` miss.
+     - serious
+     - The settle is measured from the tap edge through the register clock buffer and held to T/4 - 150 ps
+       (319 ps), and the window, slave and line-driver path is made faster (``notes/codereg_design.rst``).
+     - ``codereg_settle`` on that definition and ``update_idle_delay``, every corner.
+   * - Y2
+     - CODE_LOAD 15/31 at 533 MHz, tt. The logic clamps to 9/31, skips the TDC, starts one reversal short of
+       LOCK, and LOCK rises at 8/10 with the line at 1.997 periods, in the RTL under Icarus and in the cycle
+       model alike.
+     - serious
+     - The TDC pass runs after a code load too, and a loaded code more than one coarse step from the TDC's code
+       is flagged and replaced by it.
+     - Pending: cocotb cases loading 15/31 and 0/0 at 400 and 533 MHz, failing on LOCK with the line outside
+       0.95 to 1.05 periods; listed as ``code_load_harmonic``.
+   * - Y3
+     - The detector's offset moves several ps per fF on ``fbb``, whose inverter sits in ``dll_line`` with no wire
+       estimate, while the ``bbpd`` bench loads it with 0.5 fF, drives ``fb`` and ``ref`` from 50-ohm sources
+       with 80 ps edges, and runs no skewed process corner.
+     - moderate
+     - The ``fbb`` inverter and its load move inside ``dll_bbpd``, the bench drives ``fb`` from a cell output
+       stage with cell 4's load and ``ref`` from a ``dll_rx`` branch, and the offset is run at sf and fs.
+     - Pending: ``bbpd_offset`` on the new bench and the crossings record; listed as ``bbpd_conditions``.
+   * - Y4
+     - The 80 code lines (two cells each) and the register clock nets (about 30 um of gate each) carried no
+       route in any core bench, while the ``codereg`` bench assumes 10 fF of route a code line; the detector
+       compares ``clk0_pd`` with ``clk360`` across the four-cell line with no floorplan stated.
+     - moderate
+     - Marked wire estimates on the code lines and the register clock nets in ``dll_core`` and ``dll_line``
+       from a stated floorplan. The detector nets are left to the detector's own change (Y3).
+     - Every bench that holds the core, re-measured in CI; the detector nets are listed as
+       ``bbpd_conditions``.
+   * - Y5
+     - A fine unit's p+ junctions sit on a code line driven from ``vcc`` inside a well tied to ``vdd_line``.
+       With ``vdd_line`` 0.5 V below ``vcc`` and a code high, they forward-bias, and every bench ties the two
+       supplies together but for the ripple.
+     - moderate
+     - The Standby gate stops the clock, never ``vdd_line``, and the datasheet says so. The two supplies at
+       opposite ends of their tolerance are run as a crossing.
+     - Pending: the crossings record at 1.71 and 1.89 V; listed as ``supply_split``.
+   * - Y6
+     - With the clock stopped low, node ``o`` of each TSPC stage floats, and at 125 C leakage takes a high
+       ``o`` low within microseconds, which can give a stray ``clk_ctrl`` edge when the reference stops.
+     - minor
+     - A weak keeper on ``o`` or a static last stage.
+     - Pending: a stopped-clock case at 125 C in the ``div8`` bench; listed as ``div8_static``.
+   * - Y7
+     - In the line each cell output drives one cell input and two buffer inputs, while the ``cell`` bench gives
+       the cell under test one cell and one buffer, and its driving cell only the cell under test; ``jitter``
+       lacks the register clock buffer too.
+     - minor
+     - The loads of the line in the ``cell`` and ``jitter`` benches.
+     - Pending: the cell rows at every corner, re-measured; listed as ``cell_bench_load``.
+   * - Y8
+     - The receiver input is benched only at 533 MHz with 60 to 80 ps edges, and the duty-cycle distortion is
+       measured from ``clk0_line`` onward, so the receiver's own distortion is not judged.
+     - minor
+     - ``rx`` cases at 400 MHz and with 300 ps edges, and the duty measured from the pad.
+     - Pending: the ``rx`` rows and ``dcd_pct`` from the pad; listed as ``rx_conditions``.
+   * - Y9
+     - ``dll_div8`` throughout, and parts of ``dll_bbpd``, ``dll_codereg``, ``dll_fine``, ``dll_cell``,
+       ``dll_tdc``, ``dll_nand2`` and ``dll_rx``, carry no reason for the size of their devices.
+     - minor
+     - A short reason beside each device. ``dll_codereg`` has one beside every device.
+     - None; a reading. The other blocks are listed as ``device_reasons``.

@@ -55,30 +55,49 @@ set_load 0.010 $loop_outputs
 # Detector input
 # ------------------------------------------------------------------------------
 
-# early is sampled by the falling-edge flop of dll_ctrl. It moves 1.13 to 1.33
-# ns after each CLK0 rising edge and clk_ctrl falls 0.29 to 0.49 ns after one,
-# so early is stable from 0.99 ns before each falling edge at the clk_ctrl
-# pin to 0.77 ns after it. The maximum counts from the previous falling edge.
-set_input_delay -clock clk_ctrl -clock_fall -max [expr {$ctrl_period - 0.99}] [get_ports early]
-set_input_delay -clock clk_ctrl -clock_fall -min 0.77 [get_ports early]
+# early is sampled on the rising edge of clk_ctrl. It moves 1.13 to 1.33 ns
+# after each CLK0 rising edge (1876.2 ps apart at 533 MHz), and clk_ctrl rises
+# 272.1 to 431.7 ps after one (div8 bench, ff_cold and ss_hot), so early is
+# stable from 0.818 ns before each rising edge at the clk_ctrl pin to 0.698 ns
+# after it. The maximum counts from the previous rising edge. Both signals
+# come from CLK0 edges outside the block, so the delays are taken against the
+# clock port, and the clock tree inside the block delays the sampling edge.
+set early_setup 0.818
+set early_hold  0.698
+set_input_delay -clock clk_ctrl -max [expr {$ctrl_period - $early_setup}] [get_ports early]
+set_input_delay -clock clk_ctrl -min $early_hold [get_ports early]
 
 # ------------------------------------------------------------------------------
 # Code register crossing
 # ------------------------------------------------------------------------------
 
-# A word and its upd leave on a clk_ctrl rising edge, which follows a CLK0
-# rising edge by the divider delay (424.6 ps at ss_hot). In lock the master
-# latches of the code registers sample on the next CLK0 edge, 1876.2 ps after
-# the first at 533 MHz. The latch is allowed the 386.6 ps in which a latch of
-# the block passes a new word to its line at ss_hot, since its own setup time
-# is not measured. That leaves 1065 ps from the clk_ctrl edge at the pin.
-set code_budget 1.065
+# A word and its upd leave on a clk_ctrl rising edge, a divider rise delay
+# d_r after a CLK0 edge, and the code registers copy only while clk_ctrl is
+# low. Away from lock a master latch can shut any time after clk_ctrl falls,
+# four reference periods and a divider fall delay d_f after that CLK0 edge.
+# The update latch shares the master's enable, so a copy needs upd and not
+# clk_ctrl inside the same aperture as d, which runs from t_su to t_h after
+# the closing tap edge (-93.7 and 194.0 ps, codereg bench, ss_hot). The word
+# must therefore settle within 4T + d_f - d_r - (t_su + t_h) of the clk_ctrl
+# edge at the pin, with T, d_f and d_r at 533 MHz, ss_hot. The delay of the
+# register gate behind clk_ctrl is not credited, and the clock tree of the
+# block counts against the budget.
+set reference_period 1.8762
+set divider_fall     0.4994
+set divider_rise     0.4317
+set latch_setup      -0.0937
+set latch_hold       0.1940
+set latch_aperture   [expr {$latch_setup + $latch_hold}]
+set code_budget [expr {4 * $reference_period + $divider_fall - $divider_rise - $latch_aperture}]
 set_output_delay -clock clk_ctrl -max [expr {$ctrl_period - $code_budget}] $code_outputs
 
-# The next word leaves after the CLK0 edge that samples the last one, by at
-# least the divider delay (265.9 ps at ff_cold). The clock buffer of the
-# latches and their hold time must fit in it, which was not simulated.
-set_output_delay -clock clk_ctrl -min 0.0 $code_outputs
+# The last copy is taken by a closing edge whose aperture still sees the gate
+# open, and the gate shuts at most 309 ps after clk_ctrl rises (its buffer and
+# two gates at ss_hot, measured on the 533 MHz codereg deck). A word must
+# therefore hold for that delay and the aperture after the clk_ctrl edge,
+# which is a negative minimum output delay.
+set gate_delay_max 0.309
+set_output_delay -clock clk_ctrl -min [expr {-($gate_delay_max + $latch_aperture)}] $code_outputs
 
 # ------------------------------------------------------------------------------
 # Other ports

@@ -36,7 +36,8 @@ class Analog:
     longer than tap_bounds[k]. The detector reads early when CLK360 leads
     CLK0 by more than the offset, or the opposite with a sign of -1. The
     cells in new_cells (numbered 1 to 4) already carry a new code on the
-    edge at whose CLK0 rise the code registers sample it."""
+    CLK0 edge for which the code registers copy it, the master having shut
+    at CLK360 rising of the edge before."""
 
     corner: str
     rise: np.ndarray

@@ -1,15 +1,17 @@
 # ------------------------------------------------------------------------------
 # control.py : cycle model of the DLL control logic
 # ------------------------------------------------------------------------------
-"""Cycle model of dll_logic: dll_ctrl edge by edge on clk_ctrl, and dll_regs
-with its crossings, the bus side at transaction level.
+"""Cycle model of dll_logic: dll_ctrl edge by edge on clk_ctrl, and dll_regs with
+its crossings, the bus side at transaction level.
 
-Call negedge(early) on every falling edge of clk_ctrl and posedge(q) on every
-rising edge. The output attributes then hold what the RTL drives after that
-edge. A new object stands just after the release of presetn and rst_n, with
-the two flops of each reset synchroniser still low. reset() asserts and
-releases rst_n alone, which keeps the register contents, and bus_reset()
-asserts and releases presetn alone, which keeps dll_ctrl running.
+Call posedge(q, early) on every rising edge of clk_ctrl, with the TDC taps and
+the detector decision as they stand at that edge. The decision acts at the
+edge that samples it, and the output attributes then hold what the RTL drives
+after the edge. Nothing happens on the falling edge. A new object stands just
+after the release of presetn and rst_n, with the two flops of each reset
+synchroniser still low. reset() asserts and releases rst_n alone, which keeps
+the register contents, and bus_reset() asserts and releases presetn alone,
+which keeps dll_ctrl running.
 
 The bus side is modelled as if pclk ran fast against clk_ctrl: a write lands
 before the next rising edge of clk_ctrl, and an acknowledge that crosses back
@@ -304,7 +306,6 @@ class Control:
         """rst_n asserted and released with presetn high. The registers keep
         their contents, and a changed FPC crosses again."""
         self._reset_sync = [0, 0]
-        self._early = 0
         self._r = RESET
         self._standby_sync = [0, 0]
         self._restart_crossings()
@@ -345,15 +346,11 @@ class Control:
     # Clock edges
     # --------------------------------------------------------------------------
 
-    def negedge(self, early):
-        """Falling edge of clk_ctrl: the detector decision is sampled."""
+    def posedge(self, q, early):
+        """Rising edge of clk_ctrl with the TDC taps and the detector
+        decision as they stand; the decision selects the next state here."""
         if self._reset_sync[1]:
-            self._early = int(bool(early))
-
-    def posedge(self, q):
-        """Rising edge of clk_ctrl with the TDC taps as they stand."""
-        if self._reset_sync[1]:
-            self._rising(int(q) & 0x7FF, crossing=bool(self._bus_sync[1]))
+            self._rising(int(q) & 0x7FF, int(bool(early)), crossing=bool(self._bus_sync[1]))
         self._enable_sync = [self._reg["enable"], self._enable_sync[0]]
         self._idle_count = 0
         self._reset_sync = [1, self._reset_sync[0]]
@@ -430,7 +427,7 @@ class Control:
     # clk_ctrl side
     # --------------------------------------------------------------------------
 
-    def _rising(self, q, crossing):
+    def _rising(self, q, early, crossing):
         r = self._r
 
         # crossings as they stand before the edge; the clk_ctrl side waits
@@ -441,7 +438,7 @@ class Control:
         loss_clear = arrive and self._sent.clear != self._held.clear
         status = self._status_word()
 
-        self._r = next_state(r, self._early, q, self._enable_sync[1], self._standby_sync[1],
+        self._r = next_state(r, early, q, self._enable_sync[1], self._standby_sync[1],
                              recalibrate, loss_clear, arrive, (current.fpc_even, current.fpc_odd),
                              self._reg["code_load"],
                              self._reg["load_coarse"], self._reg["load_fine"], self.preset_high)

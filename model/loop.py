@@ -5,7 +5,11 @@ import bisect
 from dataclasses import dataclass
 
 RATIO = 8
-NEGEDGE_EDGE = 4
+
+# CLK0 edges after a rising edge of clk_ctrl on which the code registers copy
+# the logic's word, clk_ctrl being low at the master's closing for each. The
+# last is the next rising edge, whose copy comes before clk_ctrl rises.
+COPY_EDGES = (5, 6, 7, 8)
 
 
 class LoopError(RuntimeError):
@@ -38,10 +42,14 @@ class Loop:
     """The analog model of one corner around a control model.
 
     CLK0 edge n rises at t(n), half a period after the release of rst_n for
-    n = 0. `period` is the reference period in s, or a function of n for a
-    frequency step or ramp. The code registers start at the code that the
-    logic holds at release, as the benches start them, and the front latch
-    samples the logic's code and upd at every CLK0 rising edge."""
+    n = 0, and clk_ctrl rises a divider delay after every edge n that is a
+    multiple of RATIO. `period` is the reference period in s, or a function
+    of n for a frequency step or ramp. The code registers start at the code
+    that the logic holds at release, as the benches start them. They copy
+    the logic's code, when upd is high, only on the CLK0 edges of
+    COPY_EDGES after a rising edge of clk_ctrl, so a word set on the rising
+    edge at edge k reaches the cells of analog.new_cells on edge k + 5 and
+    every cell on edge k + 6."""
 
     def __init__(self, analog, control, period):
         self.analog = analog
@@ -51,8 +59,9 @@ class Loop:
         self.release = -0.5 * self._period(0)
         self.time = 0.0
 
-        # code of each cell, 1 to 4
+        # code of each cell, 1 to 4; the line runs in reset
         self.cells = [(control.coarse, control.fine)] * 4
+        self.line_ran = True
 
         # line output edges and detector decisions
         self.rises = []
@@ -98,12 +107,24 @@ class Loop:
         settled = [bit for valid, bit in self.decisions if valid <= at]
         return settled[-1] if settled else 0
 
+    def _copies(self, n):
+        """True when the code registers copy the logic's word for edge n.
+
+        The master shuts at CLK360 rising of edge n - 1, near CLK0 edge n in
+        lock, so a copy needs the line to have carried that edge, and
+        clk_ctrl low, which holds from edge 5 to edge 8 after its rising
+        edge."""
+        return ((n - 1) % RATIO + 1 in COPY_EDGES and bool(self.control.upd)
+                and self.line_ran)
+
     def _traverse(self, start, period, sampled):
         """Rising and falling arrivals of one CLK0 period through the line.
 
-        A code sampled with upd at this CLK0 edge reaches the cells of
-        analog.new_cells before the rising edge does, and the others behind
-        it, so only the next edge crosses every cell at the new code."""
+        A code copied for this CLK0 edge reaches the cells of
+        analog.new_cells before the rising edge does (cells 3 and 4 in the
+        circuit, whose groups copy while the edge crosses cells 2 and 3),
+        and the others behind it, so only the next edge crosses every cell
+        at the new code."""
         rise = start
         for number in range(1, 5):
             late = sampled is None or number not in self.analog.new_cells
@@ -135,24 +156,22 @@ class Loop:
         start = self.time
         period = self._period(n)
 
-        # front latch and one-shot sample the logic outputs at the CLK0 edge;
-        # with the line off the register clocks stop too
+        # Copy and one-shot take the logic outputs ahead of this edge's
+        # rising edge of clk_ctrl. A stopped line stops the register clocks.
         running = bool(self.control.line_en)
-        sampled = (self.control.coarse, self.control.fine) if self.control.upd else None
+        copied = running and self._copies(n)
+        sampled = (self.control.coarse, self.control.fine) if copied else None
         self._tdc(period)
 
         decision = self._decide(start)
         self.decisions.append((start + self.analog.early_delay, decision))
 
-        # divided clock
-        if n % RATIO == NEGEDGE_EDGE:
-            edge = start + self.analog.divider_fall_delay
-            self.control.negedge(self._early_at(edge))
+        # divided clock, early sampled and acted on at its rising edge
         if n % RATIO == 0:
             if self.analog.divider_delay >= period:
                 raise LoopError("the divider delay reaches the next CLK0 edge")
             locked = self.control.lock
-            self.control.posedge(self.q)
+            self.control.posedge(self.q, self._early_at(start + self.analog.divider_delay))
             if self.control.lock and not locked:
                 self.lock_rises.append(start + self.analog.divider_delay)
                 if self.lock_time is None:
@@ -165,6 +184,7 @@ class Loop:
             delay = rise - start
         else:
             delay = float("nan")
+        self.line_ran = running
         coarse, fine = self.cells[0]
 
         self.time = start + period

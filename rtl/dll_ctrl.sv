@@ -88,13 +88,20 @@ module dll_ctrl (
         logic [2:0]  run;
     } regs_t;
 
+    // next state with the code words that leave for the code registers
+    typedef struct packed {
+        regs_t       regs;
+        logic [8:0]  c;
+        logic [30:0] f;
+    } word_t;
+
     // state at reset, field order as in regs_t
     localparam regs_t RESET = {PRESET, 1'b0, 1'b0, 2'd0, 1'b1, 4'd0, 5'd0, 4'd0, 5'd0,
                                11'd0, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0,
                                1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 3'd0, 3'd0};
 
     // -------------------------------------------------------------------------
-    // Reset and detector sampling
+    // Reset
     // -------------------------------------------------------------------------
 
     logic rst_sync_n;
@@ -107,21 +114,11 @@ module dll_ctrl (
 
     assign ctrl_rst_n = rst_sync_n;
 
-    // The detector is sampled half a control cycle after the code update, so a
-    // decision always sees the code set by the one before it.
-    logic early_sample;
-
-    always_ff @(negedge clk or negedge rst_sync_n) begin
-        if (!rst_sync_n) early_sample <= 1'b0;
-        else             early_sample <= early;
-    end
-
     // -------------------------------------------------------------------------
     // TDC code
     // -------------------------------------------------------------------------
 
     regs_t       r;
-    regs_t       n;
     logic [3:0]  tdc_code;
     logic        tdc_underflow;
     logic        tdc_overflow;
@@ -155,20 +152,8 @@ module dll_ctrl (
     end
 
     // -------------------------------------------------------------------------
-    // Next code from one decision
+    // Next state for either decision
     // -------------------------------------------------------------------------
-
-    logic              reversal;
-    logic signed [7:0] step;
-    logic signed [7:0] moved;
-    logic signed [7:0] carried;
-    logic [3:0]        coarse_next;
-    logic [4:0]        fine_next;
-    logic              changed;
-    logic [2:0]        reversals_next;
-    logic [2:0]        run_next;
-    logic [4:0]        fpc_up;
-    logic [4:0]        fpc_down;
 
     function automatic logic [4:0] fine_clamp(input logic signed [7:0] value);
         if (value < 0)                           return 5'd0;
@@ -176,200 +161,250 @@ module dll_ctrl (
         return value[4:0];
     endfunction
 
-    always_comb begin
-        reversal = r.seen && (early_sample != r.last);
-        step     = (r.geared || reversal) ? 8'sd1 : 8'(STEP_WIDE);
-
-        coarse_next = r.coarse;
-        if (early_sample) moved = $signed({3'b000, r.fine}) + step;
-        else              moved = $signed({3'b000, r.fine}) - step;
-        carried = moved;
-
-        // A carry takes the FPC field of the boundary it crosses, named by
-        // the lower of its two coarse codes: up from an even code and down
-        // from an odd one both cross an even boundary.
-        fpc_up   = r.coarse[0] ? fpc_odd  : fpc_even;
-        fpc_down = r.coarse[0] ? fpc_even : fpc_odd;
-
-        // carry and clamp
-        if (moved > $signed({3'b000, FINE_MAX})) begin
-            if (r.coarse < COARSE_MAX) begin
-                coarse_next = r.coarse + 4'd1;
-                carried     = moved - $signed({3'b000, fpc_up});
-            end
-        end else if (moved < 0) begin
-            if (r.coarse > 4'd0) begin
-                coarse_next = r.coarse - 4'd1;
-                carried     = moved + $signed({3'b000, fpc_down});
-            end
-        end
-        fine_next = fine_clamp(carried);
-        changed   = (coarse_next != r.coarse) || (fine_next != r.fine);
-
-        // reversal and run counts
-        reversals_next = r.reversals;
-        if (reversal && r.geared && r.reversals < LOCK_COUNT)
-            reversals_next = r.reversals + 3'd1;
-        if (!r.seen || reversal)   run_next = 3'd1;
-        else if (r.run < LOSS_RUN) run_next = r.run + 3'd1;
-        else                       run_next = r.run;
-
-        // A carry trades one fine step for a coarse step less FPC units, which
-        // can land up to two fine steps either side of it, so the decisions
-        // that follow may take a few more of the same sign. It restarts the
-        // count of one sign rather than clear LOCK.
-        if (coarse_next != r.coarse) run_next = 3'd0;
-    end
-
-    // -------------------------------------------------------------------------
-    // Modes, search and lock
-    // -------------------------------------------------------------------------
-
     logic loss_kept;
 
-    always_comb begin
-        loss_kept = r.loss;
-        if (loss_clear) loss_kept = 1'b0;
+    assign loss_kept = loss_clear ? 1'b0 : r.loss;
 
-        n         = r;
-        n.line_en = 1'b1;
-        n.loss    = loss_kept;
+    // Both candidates are worked out from the present state during the cycle
+    // and held in flops. The decision sampled at the next rising edge only
+    // selects one, so the step, carry and clamp get a whole control cycle.
+    for (genvar d = 0; d < 2; d++) begin : candidate
+        localparam logic decided = 1'(d);
 
-        if (!enable) begin
-            n     = RESET;
-            n.off = 1'b1;
+        regs_t n;
+        word_t word;
 
-        end else if (recalibrate) begin
-            n         = RESET;
-            n.recal   = 1'b1;
+        logic              reversal;
+        logic signed [7:0] step;
+        logic signed [7:0] moved;
+        logic signed [7:0] carried;
+        logic [3:0]        coarse_next;
+        logic [4:0]        fine_next;
+        logic              changed;
+        logic [2:0]        reversals_next;
+        logic [2:0]        run_next;
+        logic [4:0]        fpc_up;
+        logic [4:0]        fpc_down;
+
+        always_comb begin
+            reversal = r.seen && (decided != r.last);
+            step     = (r.geared || reversal) ? 8'sd1 : 8'(STEP_WIDE);
+
+            coarse_next = r.coarse;
+            if (decided) moved = $signed({3'b000, r.fine}) + step;
+            else         moved = $signed({3'b000, r.fine}) - step;
+            carried = moved;
+
+            // A carry takes the FPC field of the boundary it crosses, named
+            // by the lower of its two coarse codes: up from an even code and
+            // down from an odd one both cross an even boundary.
+            fpc_up   = r.coarse[0] ? fpc_odd  : fpc_even;
+            fpc_down = r.coarse[0] ? fpc_even : fpc_odd;
+
+            // carry and clamp
+            if (moved > $signed({3'b000, FINE_MAX})) begin
+                if (r.coarse < COARSE_MAX) begin
+                    coarse_next = r.coarse + 4'd1;
+                    carried     = moved - $signed({3'b000, fpc_up});
+                end
+            end else if (moved < 0) begin
+                if (r.coarse > 4'd0) begin
+                    coarse_next = r.coarse - 4'd1;
+                    carried     = moved + $signed({3'b000, fpc_down});
+                end
+            end
+            fine_next = fine_clamp(carried);
+            changed   = (coarse_next != r.coarse) || (fine_next != r.fine);
+
+            // reversal and run counts
+            reversals_next = r.reversals;
+            if (reversal && r.geared && r.reversals < LOCK_COUNT)
+                reversals_next = r.reversals + 3'd1;
+            if (!r.seen || reversal)   run_next = 3'd1;
+            else if (r.run < LOSS_RUN) run_next = r.run + 3'd1;
+            else                       run_next = r.run;
+
+            // A carry trades one fine step for a coarse step less FPC units,
+            // which can land up to two fine steps either side of it, so the
+            // decisions that follow may take a few more of the same sign. It
+            // restarts the count of one sign rather than clear LOCK.
+            if (coarse_next != r.coarse) run_next = 3'd0;
+        end
+
+        // modes, search and lock
+        always_comb begin
+            n         = r;
             n.line_en = 1'b1;
             n.loss    = loss_kept;
 
-        end else begin
-            n.off = 1'b0;
-            case (r.state)
+            if (!enable) begin
+                n     = RESET;
+                n.off = 1'b1;
 
-                // preset or software code, loaded into the code registers by upd
-                PRESET: begin
-                    n.upd   = 1'b1;
-                    n.phase = r.phase + 2'd1;
-                    if (r.phase == PRESET_CYCLES - 2'd1) begin
-                        n.phase = 2'd0;
-                        n.recal = 1'b0;
-                        if (code_load) begin
-                            // search from the software code, no TDC pass
+            end else if (recalibrate) begin
+                n         = RESET;
+                n.recal   = 1'b1;
+                n.line_en = 1'b1;
+                n.loss    = loss_kept;
+
+            end else begin
+                n.off = 1'b0;
+                case (r.state)
+
+                    // preset or software code, taken by the code registers on upd
+                    PRESET: begin
+                        n.upd   = 1'b1;
+                        n.phase = r.phase + 2'd1;
+                        if (r.phase == PRESET_CYCLES - 2'd1) begin
+                            n.phase = 2'd0;
+                            n.recal = 1'b0;
+                            if (code_load) begin
+                                // search from the software code, no TDC pass
+                                n.preset_active = 1'b0;
+                                n.coarse        = start_coarse;
+                                n.fine          = start_fine;
+                                n.pub_coarse    = start_coarse;
+                                n.pub_fine      = start_fine;
+                                n.underflow     = 1'b0;
+                                n.overflow      = 1'b0;
+                                n.geared        = 1'b1;
+                                n.reversals     = LOCK_COUNT - 3'd1;
+                                n.state         = TRACK;
+                            end else begin
+                                n.upd    = 1'b0;
+                                n.tdc_en = 1'b1;
+                                n.state  = CALIBRATE;
+                            end
+                        end
+                    end
+
+                    // one TDC pass, taps read a cycle before tdc_en falls
+                    CALIBRATE: begin
+                        n.phase = r.phase + 2'd1;
+                        if (r.phase == 2'd1) n.taps = q;
+                        if (r.phase == 2'd2) begin
+                            n.phase         = 2'd0;
+                            n.tdc_en        = 1'b0;
+                            n.upd           = 1'b1;
                             n.preset_active = 1'b0;
-                            n.coarse        = start_coarse;
-                            n.fine          = start_fine;
-                            n.pub_coarse    = start_coarse;
-                            n.pub_fine      = start_fine;
-                            n.underflow     = 1'b0;
-                            n.overflow      = 1'b0;
-                            n.geared        = 1'b1;
-                            n.reversals     = LOCK_COUNT - 3'd1;
-                            n.state         = TRACK;
-                        end else begin
-                            n.upd    = 1'b0;
-                            n.tdc_en = 1'b1;
-                            n.state  = CALIBRATE;
+                            n.fine          = 5'd0;
+                            n.pub_fine      = 5'd0;
+                            n.underflow     = tdc_underflow;
+                            n.overflow      = tdc_overflow;
+                            if (tdc_underflow) begin
+                                n.coarse     = 4'd0;
+                                n.pub_coarse = 4'd0;
+                                n.state      = FAULT;
+                            end else if (tdc_overflow) begin
+                                n.coarse     = COARSE_MAX;
+                                n.pub_coarse = COARSE_MAX;
+                                n.state      = FAULT;
+                            end else begin
+                                n.coarse     = tdc_code;
+                                n.pub_coarse = tdc_code;
+                                n.state      = TRACK;
+                            end
                         end
                     end
-                end
 
-                // one TDC pass, taps read a cycle before tdc_en falls
-                CALIBRATE: begin
-                    n.phase = r.phase + 2'd1;
-                    if (r.phase == 2'd1) n.taps = q;
-                    if (r.phase == 2'd2) begin
-                        n.phase         = 2'd0;
-                        n.tdc_en        = 1'b0;
-                        n.upd           = 1'b1;
-                        n.preset_active = 1'b0;
-                        n.fine          = 5'd0;
-                        n.pub_fine      = 5'd0;
-                        n.underflow     = tdc_underflow;
-                        n.overflow      = tdc_overflow;
-                        if (tdc_underflow) begin
-                            n.coarse     = 4'd0;
-                            n.pub_coarse = 4'd0;
-                            n.state      = FAULT;
-                        end else if (tdc_overflow) begin
-                            n.coarse     = COARSE_MAX;
-                            n.pub_coarse = COARSE_MAX;
-                            n.state      = FAULT;
-                        end else begin
-                            n.coarse     = tdc_code;
-                            n.pub_coarse = tdc_code;
-                            n.state      = TRACK;
-                        end
-                    end
-                end
-
-                // bang-bang search, dither in lock
-                TRACK: begin
-                    if (standby) begin
-                        n.upd       = 1'b0;
-                        n.line_en   = 1'b0;
-                        n.lock      = 1'b0;
-                        n.held_lock = r.lock;
-                        n.state     = STANDBY;
-                    end else begin
-                        n.coarse    = coarse_next;
-                        n.fine      = fine_next;
-                        n.upd       = changed;
-                        n.seen      = 1'b1;
-                        n.last      = early_sample;
-                        n.reversals = reversals_next;
-                        n.run       = run_next;
-                        if (reversal) n.geared = 1'b1;
-
-                        // Publish the lower code of the last two. While the
-                        // line dithers between two codes this value stays put.
-                        if (changed && early_sample) begin
-                            n.pub_coarse = r.coarse;
-                            n.pub_fine   = r.fine;
-                        end else begin
-                            n.pub_coarse = coarse_next;
-                            n.pub_fine   = fine_next;
-                        end
-
-                        if (run_next >= LOSS_RUN) begin
+                    // bang-bang search, dither in lock
+                    TRACK: begin
+                        if (standby) begin
+                            n.upd       = 1'b0;
+                            n.line_en   = 1'b0;
                             n.lock      = 1'b0;
-                            n.reversals = 3'd0;
-                            if (r.lock) n.loss = 1'b1;
-                        end else if (reversals_next >= LOCK_COUNT) begin
-                            n.lock = 1'b1;
+                            n.held_lock = r.lock;
+                            n.state     = STANDBY;
+                        end else begin
+                            n.coarse    = coarse_next;
+                            n.fine      = fine_next;
+                            n.upd       = changed;
+                            n.seen      = 1'b1;
+                            n.last      = decided;
+                            n.reversals = reversals_next;
+                            n.run       = run_next;
+                            if (reversal) n.geared = 1'b1;
+
+                            // Publish the lower code of the last two. While
+                            // the line dithers between two codes it stays put.
+                            if (changed && decided) begin
+                                n.pub_coarse = r.coarse;
+                                n.pub_fine   = r.fine;
+                            end else begin
+                                n.pub_coarse = coarse_next;
+                                n.pub_fine   = fine_next;
+                            end
+
+                            if (run_next >= LOSS_RUN) begin
+                                n.lock      = 1'b0;
+                                n.reversals = 3'd0;
+                                if (r.lock) n.loss = 1'b1;
+                            end else if (reversals_next >= LOCK_COUNT) begin
+                                n.lock = 1'b1;
+                            end
                         end
                     end
-                end
 
-                // line off, codes and search state held
-                STANDBY: begin
-                    n.upd     = 1'b0;
-                    n.line_en = 1'b0;
-                    if (!standby) begin
-                        n.line_en = 1'b1;
-                        n.state   = TRACK;
-                        if (r.held_lock) n.reversals = LOCK_COUNT - 3'd1;
+                    // line off, codes and search state held
+                    STANDBY: begin
+                        n.upd     = 1'b0;
+                        n.line_en = 1'b0;
+                        if (!standby) begin
+                            n.line_en = 1'b1;
+                            n.state   = TRACK;
+                            if (r.held_lock) n.reversals = LOCK_COUNT - 3'd1;
+                        end
                     end
-                end
 
-                // TDC out of range, code held and lock never asserted
-                FAULT: begin
-                    n.upd  = 1'b0;
-                    n.lock = 1'b0;
-                end
+                    // TDC out of range, code held and lock never asserted
+                    FAULT: begin
+                        n.upd  = 1'b0;
+                        n.lock = 1'b0;
+                    end
 
-                default: n = RESET;
+                    default: n = RESET;
 
-            endcase
+                endcase
+            end
+        end
+
+        // thermometer codes of the next state
+        logic [8:0]  c_next;
+        logic [30:0] f_next;
+
+        always_comb begin
+            for (int k = 0; k < 9; k++)  c_next[k] = (n.coarse > 4'(k));
+            for (int k = 0; k < 31; k++) f_next[k] = (n.fine > 5'(k));
+        end
+
+        assign word = {n, c_next, f_next};
+    end
+
+    // -------------------------------------------------------------------------
+    // Candidate flops and decision select
+    // -------------------------------------------------------------------------
+
+    localparam word_t WORD_RESET = {RESET, 9'd0, 31'd0};
+
+    word_t word_up;
+    word_t word_down;
+    word_t word_now;
+    logic  decision;
+
+    always_ff @(posedge clk or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
+            word_up   <= WORD_RESET;
+            word_down <= WORD_RESET;
+            decision  <= 1'b0;
+        end else begin
+            word_up   <= candidate[1].word;
+            word_down <= candidate[0].word;
+            decision  <= early;
         end
     end
 
-    always_ff @(posedge clk or negedge rst_sync_n) begin
-        if (!rst_sync_n) r <= RESET;
-        else             r <= n;
-    end
+    assign word_now = decision ? word_up : word_down;
+    assign r        = word_now.regs;
 
     // -------------------------------------------------------------------------
     // Outputs
@@ -417,10 +452,18 @@ module dll_ctrl (
     assign underflow = r.underflow;
     assign overflow  = r.overflow;
 
-    // thermometer codes
+    // Code words. The start code reaches the ports without a clock edge, so
+    // the code registers hold it from reset on. It is static while it is
+    // selected (see the start code above).
+    logic [8:0]  start_c;
+    logic [30:0] start_f;
+
     always_comb begin
-        for (int k = 0; k < 9; k++)  c[k] = (coarse > 4'(k));
-        for (int k = 0; k < 31; k++) f[k] = (fine > 5'(k));
+        for (int k = 0; k < 9; k++)  start_c[k] = (start_coarse > 4'(k));
+        for (int k = 0; k < 31; k++) start_f[k] = (start_fine > 5'(k));
     end
+
+    assign c = r.preset_active ? start_c : word_now.c;
+    assign f = r.preset_active ? start_f : word_now.f;
 
 endmodule

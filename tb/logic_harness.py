@@ -31,6 +31,7 @@ SHADOW_PCLK = 2
 COMPARED = ("coarse", "fine", "coarse_pub", "fine_pub", "upd", "tdc_en", "line_en", "lock",
             "loss", "underflow", "overflow", "mode", "fpc_even", "fpc_odd", "c", "f")
 KEPT_MISMATCHES = 20
+RATIO = 8
 
 
 class HarnessError(RuntimeError):
@@ -58,6 +59,7 @@ class RtlControl:
         self.loop = None
         self.offset_ps = 0
         self.last_rise_ps = None
+        self.fall = None
         self.edges = 0
         self.mismatches = 0
         self.details = []
@@ -117,39 +119,52 @@ class RtlControl:
     # Clock edges, called from the loop
     # --------------------------------------------------------------------------
 
-    def negedge(self, early):
-        at = self.loop.time + self.loop.analog.divider_fall_delay
-        self._edge(0, round(at * 1e12), int(bool(early)), None)
-        self.model.negedge(early)
-        self._compare("falling")
-
-    def posedge(self, q):
-        at = self.loop.time + self.loop.analog.divider_delay
-        self._edge(1, round(at * 1e12), None, int(q))
-        self.model.posedge(q)
+    def posedge(self, q, early):
+        """Rising clk_ctrl edge with the taps and the decision at the pins.
+        The falling edge is made when the simulation next passes its time."""
+        loop = self.loop
+        at = loop.time + loop.analog.divider_delay
+        self._edge(round(at * 1e12), int(bool(early)), int(q))
+        self.fall = loop.time + sum(loop._period(loop.n + k) for k in range(RATIO // 2))
+        self.fall += loop.analog.divider_fall_delay
+        self.model.posedge(q, early)
         self._compare("rising")
         self.history.append((get_sim_time("ps"), self.coarse, self.fine, self.coarse_pub,
                              self.fine_pub))
         self.modes.append(self.mode)
 
     @resume
-    async def _edge(self, level, at_ps, early, q):
+    async def _edge(self, at_ps, early, q):
+        await self._lower()
         target = at_ps + self.offset_ps
         now = get_sim_time("ps")
         if target < now + 2:
             raise HarnessError(f"clk_ctrl edge at {target} ps is due before {now} ps")
         await Timer(target - now - 1, "ps")
-        if early is not None:
-            self.dut.early.value = early
-        if q is not None:
-            self.dut.q.value = q
+        self.dut.early.value = early
+        self.dut.q.value = q
         await Timer(1, "ps")
-        self.dut.clk_ctrl.value = level
+        self.dut.clk_ctrl.value = 1
         await Timer(1, "ps")
-        if level:
-            self.last_rise_ps = get_sim_time("ps")
+        self.last_rise_ps = get_sim_time("ps")
         self.edges += 1
         self._sample()
+
+    async def _lower(self, until=None):
+        """Makes the pending falling edge if the loop has passed its time
+        (`until`, s), or at once without a time."""
+        if self.fall is None or (until is not None and self.fall > until):
+            return
+        target = round(self.fall * 1e12) + self.offset_ps
+        now = get_sim_time("ps")
+        if target > now:
+            await Timer(target - now, "ps")
+        self.fall = None
+        self.dut.clk_ctrl.value = 0
+        await Timer(1, "ps")
+        self.edges += 1
+        self._sample()
+        self._compare("falling")
 
     def _sample(self):
         for name in COMPARED:
@@ -178,8 +193,16 @@ class RtlControl:
         at = loop.time + ahead * loop._period(loop.n) + loop.analog.divider_delay
         return round(at * 1e12) + self.offset_ps
 
+    def _start_ps(self):
+        """Simulator time at which an access asked for now begins, after
+        the falling edge that the loop has passed."""
+        now = get_sim_time("ps")
+        if self.fall is not None and self.loop is not None and self.fall <= self.loop.time:
+            now = max(now, round(self.fall * 1e12) + self.offset_ps)
+        return now
+
     def _check_room(self, accesses):
-        end = get_sim_time("ps") + (accesses * ACCESS_PCLK + MARGIN_PCLK) * self.pclk_ps
+        end = self._start_ps() + (accesses * ACCESS_PCLK + MARGIN_PCLK) * self.pclk_ps
         if end > self._next_rise_ps():
             self.bus_late += 1
 
@@ -235,6 +258,7 @@ class RtlControl:
     @resume
     async def bus(self, address, data=None, settle=False):
         """One APB access; returns PRDATA and PSLVERR."""
+        await self._lower(self.loop.time if self.loop is not None else None)
         if settle and self.last_rise_ps is not None:
             ready = self.last_rise_ps + SHADOW_PCLK * self.pclk_ps
             now = get_sim_time("ps")
@@ -258,13 +282,14 @@ class RtlControl:
     def bus_reset(self, pclk_cycles=3):
         """presetn alone low for some pclk cycles, released before the next
         rising clk_ctrl edge; the model takes the reset at the release."""
-        end = get_sim_time("ps") + (pclk_cycles + 2 * MARGIN_PCLK) * self.pclk_ps
+        end = self._start_ps() + (pclk_cycles + 2 * MARGIN_PCLK) * self.pclk_ps
         if end > self._next_rise_ps():
             self.bus_late += 1
         self._bus_reset(pclk_cycles)
 
     @resume
     async def _bus_reset(self, pclk_cycles):
+        await self._lower(self.loop.time)
         await FallingEdge(self.dut.pclk)
         self.dut.presetn.value = 0
         await ClockCycles(self.dut.pclk, pclk_cycles, rising=False)
@@ -278,6 +303,7 @@ class RtlControl:
     async def stop(self, pclk_cycles):
         """The reference stops for some pclk cycles, which every later edge
         of the loop waits out."""
+        await self._lower(self.loop.time)
         start = get_sim_time("ps")
         await ClockCycles(self.dut.pclk, pclk_cycles)
         self.offset_ps += get_sim_time("ps") - start
@@ -285,6 +311,7 @@ class RtlControl:
 
     @resume
     async def wait(self, pclk_cycles):
+        await self._lower(self.loop.time)
         await ClockCycles(self.dut.pclk, pclk_cycles)
 
     def report(self):

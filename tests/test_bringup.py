@@ -187,7 +187,8 @@ def test_tt_cases(tt_outcomes):
     assert set(tt_outcomes) == set(PASSING_AT_TT) | {"out_of_spec_300"}
     for name in PASSING_AT_TT:
         assert tt_outcomes[name].passed, tt_outcomes[name].line()
-    assert tt_outcomes["standby_533"].message.count("2/12") == 3
+    # published code of the tt table at 533 MHz, the lower of its dither pair
+    assert tt_outcomes["standby_533"].message.count("2/11") == 3
 
 
 def test_tt_300_mhz_locks_out_of_spec(tt_outcomes):

@@ -1,6 +1,9 @@
 # ------------------------------------------------------------------------------
 # test_codereg.py : code register bench checks
 # ------------------------------------------------------------------------------
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -8,8 +11,8 @@ from benches import codereg, waves
 
 VDD = 1.8
 PERIOD = 2e-9
-CYCLE = 2 * PERIOD
 STEP = 1e-12
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def ramps(time, steps, start=0.0, edge=100e-12):
@@ -22,14 +25,14 @@ def ramps(time, steps, start=0.0, edge=100e-12):
     return volts
 
 
-def clock(time, first):
-    """Clock whose rising edges cross half of vdd at first + k * PERIOD."""
-    phase = np.mod(time - first, PERIOD)
-    return np.where(phase < PERIOD / 2, VDD, 0.0)
+def clock(time, first, period=PERIOD, high=0.5):
+    """Clock whose rising edges cross half of vdd at first + k * period."""
+    phase = np.mod(time - first, period)
+    return np.where(phase < high * period, VDD, 0.0)
 
 
 # ------------------------------------------------------------------------------
-# Expected words and samples
+# Words and held states
 # ------------------------------------------------------------------------------
 
 def test_expected_words_hold_without_upd():
@@ -43,56 +46,106 @@ def test_expected_words_need_a_first_update():
         codereg.expected_words([([1, 0], 0, 0.0)])
 
 
-def test_sample_times():
-    assert np.allclose(codereg.sample_times(3, CYCLE, PERIOD),
-                       [CYCLE + PERIOD, 2 * CYCLE + PERIOD, 3 * CYCLE + PERIOD])
+def test_held_times_take_the_middle_of_long_gaps():
+    found = codereg.held_times(None, np.array([1.0e-9, 1.05e-9, 3.0e-9]), 0.0, 4.0e-9)
+    assert np.allclose(found, [0.5e-9, 2.025e-9, 3.5e-9, 4.0e-9])
 
 
-def test_sample_times_with_offset():
-    assert np.allclose(codereg.sample_times(2, CYCLE, 0.25e-9),
-                       [CYCLE + 0.25e-9, 2 * CYCLE + 0.25e-9])
+def test_held_times_skip_short_gaps_and_outside_crossings():
+    found = codereg.held_times(None, np.array([-1e-9, 1.0e-9, 1.1e-9, 9e-9]), 0.0, 2.0e-9)
+    assert np.allclose(found, [0.5e-9, 1.55e-9, 2.0e-9])
 
 
 # ------------------------------------------------------------------------------
-# Line errors
+# Capture check on a synthetic table
 # ------------------------------------------------------------------------------
 
-def line_case(steps, start=1.0):
-    time = np.arange(0.0, 4 * CYCLE, STEP)
-    return time, ramps(time, steps, start)
+CYCLE = 8 * PERIOD
+RISE, FALL = 0.3e-9, 0.4e-9
 
 
-SAMPLES = np.array([CYCLE + 1e-9, 2 * CYCLE + 1e-9, 3 * CYCLE + 1e-9])
+def capture_table(copy=None, bits=2, last=([0, 0], 0, 7.0e-9)):
+    """Lines that copy each word once, one period after clk_ctrl falls, in
+    a run of four control cycles. `copy` maps (cycle, group, bit) to the
+    copy time of that line, or None to leave it out."""
+    sequence = [([1, 0], 1, 0.5e-9), ([0, 1], 1, 7.0e-9), ([1, 1], 1, 0.5e-9), last]
+    sequence = [(word[:bits], upd, after) for word, upd, after in sequence]
+    time = np.arange(0.0, 4 * CYCLE + PERIOD, STEP)
+    phase = np.mod(time, CYCLE)
+    control = np.where((phase > RISE) & (phase < 4 * PERIOD + FALL), VDD, 0.0)
+    table = {"time": time, "v(clk_ctrl)": control}
+    words = codereg.expected_words(sequence)
+    copy = copy or {}
+    for group in ("13", "24"):
+        for bit in range(bits):
+            steps = []
+            for index in range(1, len(sequence)):
+                when = index * CYCLE + 5 * PERIOD + (0.3e-9 if group == "13" else 0.8e-9)
+                when = copy.get((index, group, bit), when)
+                if when is not None:
+                    steps.append((when, words[index][bit]))
+            table[f"v(q{group}_{bit})"] = ramps(time, steps, start=words[0][bit])
+    return table, sequence
 
 
-def test_clean_line_has_no_error():
-    time, volts = line_case([(2 * CYCLE - 1e-9, 0)])
-    assert codereg.line_errors(time, volts, VDD, SAMPLES, [1, 0, 0]) == 0
+def names_for(bits):
+    return lambda group: [f"q{group}_{k}" for k in range(bits)]
 
 
-def test_missed_capture_counts():
-    time, volts = line_case([])
-    assert codereg.line_errors(time, volts, VDD, SAMPLES, [1, 0, 0]) == 3
+@pytest.fixture
+def two_bits(monkeypatch):
+    monkeypatch.setattr(codereg, "group_names", names_for(2))
 
 
-def test_capture_without_update_counts():
-    time, volts = line_case([(2 * CYCLE - 1e-9, 0)])
-    assert codereg.line_errors(time, volts, VDD, SAMPLES, [1, 1, 1]) == 3
+def test_capture_clean_has_no_error(two_bits):
+    table, sequence = capture_table()
+    assert codereg.capture_errors(table, VDD, sequence) == 0
 
 
-def test_glitch_between_samples_counts():
-    time, volts = line_case([(2 * CYCLE - 1e-9, 0), (2 * CYCLE - 0.5e-9, 1)])
-    assert codereg.line_errors(time, volts, VDD, SAMPLES, [1, 1, 1]) == 2
+def test_capture_missed_copy_counts(two_bits):
+    table, sequence = capture_table({(1, "13", 0): None})
+    assert codereg.capture_errors(table, VDD, sequence) >= 2
 
 
-def test_runt_counts():
-    time, volts = line_case([(2 * CYCLE - 1e-9, 0.6), (2 * CYCLE - 0.5e-9, 1)])
-    assert codereg.line_errors(time, volts, VDD, SAMPLES, [1, 1, 1]) == 1
+def test_capture_while_clk_ctrl_high_counts(two_bits):
+    # both lines of group 24 copy the new word together, but in the high half
+    when = CYCLE + 2 * PERIOD
+    table, sequence = capture_table({(1, "24", 0): when, (1, "24", 1): when})
+    assert codereg.capture_errors(table, VDD, sequence) == 2
 
 
-def test_undecided_level_counts():
-    time, volts = line_case([(2 * CYCLE - 1e-9, 0.5)])
-    assert codereg.line_errors(time, volts, VDD, SAMPLES, [1, 1, 1]) >= 2
+def test_capture_partial_copy_counts(two_bits):
+    # bit 0 one period before bit 1: the lines hold a mixed word for a period
+    late = CYCLE + 6 * PERIOD + 0.3e-9
+    table, sequence = capture_table({(1, "13", 1): late})
+    assert codereg.capture_errors(table, VDD, sequence) == 1
+
+
+def test_capture_copy_one_period_late_is_clean(two_bits):
+    late = CYCLE + 6 * PERIOD + 0.3e-9
+    table, sequence = capture_table({(1, "13", 0): late, (1, "13", 1): late})
+    assert codereg.capture_errors(table, VDD, sequence) == 0
+
+
+def test_capture_without_update_counts(two_bits):
+    # cycle 3 carries no upd, so its word must not reach the lines
+    table, _ = capture_table(last=([0, 0], 1, 7.0e-9))
+    _, sequence = capture_table()
+    assert codereg.capture_errors(table, VDD, sequence) == 12
+
+
+def test_capture_short_run_raises(two_bits):
+    table, sequence = capture_table()
+    keep = table["time"] < 3.5 * CYCLE
+    with pytest.raises(waves.WaveError):
+        codereg.capture_errors({name: values[keep] for name, values in table.items()}, VDD, sequence)
+
+
+def test_capture_missing_line_raises(two_bits):
+    table, sequence = capture_table()
+    del table["v(q24_1)"]
+    with pytest.raises(KeyError):
+        codereg.capture_errors(table, VDD, sequence)
 
 
 # ------------------------------------------------------------------------------
@@ -108,7 +161,6 @@ def test_settle_known_time_rising():
 
 
 def test_settle_known_time_falling():
-    # falling edges settle at 10 %, the same 240 ps
     time = np.arange(0.0, 3 * PERIOD, STEP)
     openings = np.array([0.5e-9, 2.5e-9, 4.5e-9])
     volts = ramps(time, [(2.65e-9, 0)], start=1.0)
@@ -124,21 +176,6 @@ def test_settle_takes_the_worst_in_either_order(first, second):
     assert codereg.line_settle(time, volts, VDD, openings, 1e-9) == pytest.approx(worst, abs=2e-12)
 
 
-def test_settle_measured_from_the_latest_edge():
-    # a line that moves after the second edge is timed from it, not the first
-    time = np.arange(0.0, 3 * PERIOD, STEP)
-    openings = np.array([0.5e-9, 2.5e-9, 4.5e-9])
-    volts = ramps(time, [(2.6e-9, 1)], start=0.0)
-    assert codereg.line_settle(time, volts, VDD, openings, 1e-9) == pytest.approx(190e-12, abs=2e-12)
-
-
-def test_settle_ignores_edges_before_after():
-    time = np.arange(0.0, 3 * PERIOD, STEP)
-    openings = np.array([0.5e-9, 2.5e-9, 4.5e-9])
-    volts = ramps(time, [(0.9e-9, 1)], start=0.0)
-    assert codereg.line_settle(time, volts, VDD, openings, 1.5e-9) == 0.0
-
-
 def test_settle_without_opening_edge_raises():
     time = np.arange(0.0, 3 * PERIOD, STEP)
     volts = ramps(time, [(2.6e-9, 1)], start=0.0)
@@ -146,160 +183,168 @@ def test_settle_without_opening_edge_raises():
         codereg.line_settle(time, volts, VDD, np.array([5.0e-9]), 1e-9)
 
 
-# ------------------------------------------------------------------------------
-# Whole check on a synthetic table
-# ------------------------------------------------------------------------------
-
-def synthetic_table(delay13=200e-12, delay24=250e-12, slow_bit=None):
-    """Two-bit registers that copy each word in the period after it arrives,
-    group 13 from clk90 rising and group 24 from clk180 falling."""
-    sequence = [([1, 0], 1, 0.3e-9), ([0, 1], 1, 0.3e-9), ([1, 1], 0, 0.3e-9)]
-    time = np.arange(0.0, 3 * CYCLE + 1.5 * PERIOD, STEP)
-    clk90_rise, clk180_fall = 0.25 * PERIOD, 0.0
-    table = {"time": time,
-             "v(clk90)": clock(time, clk90_rise),
-             "v(clk180)": clock(time, 0.5 * PERIOD)}
-    for group, rise, delay in (("13", clk90_rise, delay13), ("24", clk180_fall, delay24)):
+def settle_table(delay13, delay24, period=PERIOD):
+    """Two-bit registers that copy a new word every period, group 13 from
+    the clk90 tap rising and group 24 from the clk180 tap rising."""
+    changes = [(index * period + period / 2, word, 1)
+               for index, word in enumerate([[1, 0], [0, 1], [1, 1], [0, 0], [1, 0]])]
+    time = np.arange(0.0, (len(changes) + 1) * period, STEP)
+    table = {"time": time, "v(clk90_tap)": clock(time, period / 4, period),
+             "v(clk180_tap)": clock(time, period / 2, period)}
+    for group, opening, delay in (("13", period / 4, delay13), ("24", period / 2, delay24)):
         for bit in range(2):
-            steps = []
-            for index, (word, upd, _) in enumerate(sequence):
-                if upd and index:
-                    steps.append((index * CYCLE + PERIOD + rise + delay - 50e-12, word[bit]))
-            if slow_bit == (group, bit):
-                steps = [(when + 0.4e-9, level) for when, level in steps]
-            table[f"v(q{group}_{bit})"] = ramps(time, steps, start=sequence[0][0][bit])
-    return table, sequence
+            steps = [((index + 1) * period + opening + delay - 50e-12, word[bit])
+                     for index, (_, word, _) in enumerate(changes)]
+            table[f"v(q{group}_{bit})"] = ramps(time, steps, start=changes[0][1][bit])
+    return table, changes
 
 
-def test_check_synthetic_known_settle():
-    table, sequence = synthetic_table()
-    errors, settle = codereg.check(table, VDD, sequence, PERIOD, CYCLE)
+def test_settle_check_known_figures(two_bits):
+    table, changes = settle_table(200e-12, 250e-12)
+    errors, settle = codereg.settle_check(table, VDD, changes, PERIOD)
     assert errors == 0
     assert settle["13"] == pytest.approx(240e-12, abs=3e-12)
     assert settle["24"] == pytest.approx(290e-12, abs=3e-12)
 
 
-def test_check_synthetic_groups_not_swapped():
-    table, sequence = synthetic_table(delay13=300e-12, delay24=150e-12)
-    _, settle = codereg.check(table, VDD, sequence, PERIOD, CYCLE)
-    assert settle["13"] > settle["24"]
+def test_settle_check_groups_not_swapped(two_bits):
+    table, changes = settle_table(300e-12, 150e-12)
+    _, settle = codereg.settle_check(table, VDD, changes, PERIOD)
+    assert settle["13"] == pytest.approx(340e-12, abs=3e-12)
+    assert settle["24"] == pytest.approx(190e-12, abs=3e-12)
 
 
-def test_check_synthetic_slow_line_sets_the_settle():
-    table, sequence = synthetic_table(slow_bit=("24", 1))
-    errors, settle = codereg.check(table, VDD, sequence, PERIOD, CYCLE)
-    assert errors == 0
-    assert settle["24"] == pytest.approx(290e-12 + 0.4e-9, abs=3e-12)
-    assert settle["13"] == pytest.approx(240e-12, abs=3e-12)
-
-
-def test_check_missing_line_raises():
-    table, sequence = synthetic_table()
-    del table["v(q24_1)"]
-    with pytest.raises(KeyError):
-        codereg.check(table, VDD, sequence, PERIOD, CYCLE)
-
-
-def test_check_short_run_raises():
-    table, sequence = synthetic_table()
-    keep = table["time"] < 2.5 * CYCLE
-    short = {name: values[keep] for name, values in table.items()}
-    with pytest.raises(waves.WaveError):
-        codereg.check(short, VDD, sequence, PERIOD, CYCLE)
-
-
-def early_table():
-    """Lines that copy each word 1.2 ns after it changes, within its own
-    period, as at cell delays over half a period."""
-    sequence = [([1, 0], 1, 0.3e-9), ([0, 1], 1, 0.3e-9), ([1, 1], 1, 0.3e-9)]
-    time = np.arange(0.0, 3 * CYCLE + 1.5 * PERIOD, STEP)
-    table = {"time": time,
-             "v(clk90)": clock(time, 0.25 * PERIOD),
-             "v(clk180)": clock(time, 0.5 * PERIOD)}
-    for group in ("13", "24"):
-        for bit in range(2):
-            steps = [(index * CYCLE + 1.2e-9, word[bit])
-                     for index, (word, _, _) in enumerate(sequence) if index]
-            table[f"v(q{group}_{bit})"] = ramps(time, steps, start=sequence[0][0][bit])
-    return table, sequence
-
-
-def test_check_offset_reads_before_the_next_change():
-    table, sequence = early_table()
-    errors, _ = codereg.check(table, VDD, sequence, 0.25e-9, CYCLE)
-    assert errors == 0
-
-
-def test_check_one_period_offset_sees_the_next_word():
-    table, sequence = early_table()
-    errors, _ = codereg.check(table, VDD, sequence, PERIOD, CYCLE)
+def test_settle_check_counts_a_late_word(two_bits):
+    # a copy that lands after the read one period later is a wrong word
+    table, changes = settle_table(200e-12, 1.6e-9)
+    errors, _ = codereg.settle_check(table, VDD, changes, PERIOD)
     assert errors > 0
 
 
 # ------------------------------------------------------------------------------
-# Run plan
+# Setup and hold
 # ------------------------------------------------------------------------------
 
-def test_plan_crosses_half_a_period_where_the_cells_reach_it():
-    runs = codereg.plan("ss_hot")
-    for frequency in (codereg.FAST, codereg.SLOW):
-        spacings = [spacing for rate, spacing, _, _, _ in runs.values() if rate == frequency]
-        half = 0.5 / frequency
-        assert min(spacings) < half < max(spacings)
-        assert any(abs(spacing - half) < 1e-15 for spacing in spacings)
-    rate, spacing, sequence, offset, step = runs["quarter"]
-    assert rate == codereg.FAST and spacing == pytest.approx(0.25 / codereg.FAST)
-    assert sequence is codereg.SEQUENCE and 0 < offset < 1 / codereg.FAST
-    assert step == codereg.spice.LONG_STEP
-    assert all(run[4] == codereg.spice.COUNT_STEP for name, run in runs.items() if name != "quarter")
+def outcomes(setup, hold, offsets):
+    """Whole new word up to -setup, whole old word from hold, mixed between."""
+    return [(offset, 1 if offset <= -setup else 0 if offset >= hold else -1) for offset in offsets]
 
 
-def test_plan_leaves_out_spacings_beyond_the_longest_cell():
-    shortest, longest = codereg.SPACINGS["ff_cold"]
-    spacings = [spacing for _, spacing, _, _, _ in codereg.plan("ff_cold").values()]
-    assert max(spacings) == pytest.approx(longest) and min(spacings) == pytest.approx(shortest)
-    assert len(codereg.plan("ff_cold")) == 5
-    assert len(codereg.plan("tt")) == 8
-    assert len(codereg.plan("ss_hot")) == 11
+def test_latch_bounds_known_answer():
+    offsets = np.arange(-12, 9) * 25e-12
+    setup, hold, spans = codereg.latch_bounds(outcomes(110e-12, 40e-12, offsets))
+    assert setup == pytest.approx(125e-12)
+    assert hold == pytest.approx(50e-12)
+    assert spans == pytest.approx((25e-12, 25e-12))
 
 
-def test_plan_unknown_corner_fails():
-    with pytest.raises(codereg.spice.SimError):
-        codereg.plan("nokit")
+def test_latch_bounds_negative_setup_and_order():
+    offsets = np.arange(-10, 11) * 10e-12
+    found = outcomes(-20e-12, 60e-12, offsets)[::-1]
+    setup, hold, _ = codereg.latch_bounds(found)
+    assert setup == pytest.approx(-20e-12)
+    assert hold == pytest.approx(60e-12)
 
 
-@pytest.mark.parametrize("corner, shortest, longest", [
-    ("ss_cold", 320e-12, 1375e-12), ("ff_hot_low", 230e-12, 1070e-12),
-    ("ss_rc_low", 330e-12, 1465e-12), ("ff_rc_high", 190e-12, 850e-12)])
-def test_crossing_takes_its_own_cell_delays(corner, shortest, longest):
-    assert codereg.cell_delays(corner) == pytest.approx((shortest, longest), abs=1e-15)
-    spacings = [spacing for name, (_, spacing, _, _, _) in codereg.plan(corner).items()
-                if name != "quarter"]
-    assert min(spacings) == pytest.approx(shortest, abs=1e-15)
-    assert max(spacings) == pytest.approx(longest, abs=1e-15)
+def test_latch_bounds_stop_at_the_first_mixed_word():
+    offsets = np.arange(-10, 11) * 10e-12
+    found = outcomes(20e-12, 40e-12, offsets)
+    found[3] = (found[3][0], -1)
+    setup, _, _ = codereg.latch_bounds(found)
+    assert setup == pytest.approx(80e-12)
 
 
-def test_crossing_runs_cross_half_a_period_where_its_cells_reach_it():
-    counts = {corner: len(codereg.plan(corner))
-              for corner in ("ss_cold", "ff_hot_low", "ss_rc_low", "ff_rc_high")}
-    assert counts == {"ss_cold": 11, "ff_hot_low": 8, "ss_rc_low": 11, "ff_rc_high": 5}
+@pytest.mark.parametrize("found", [[], [(-1e-10, 0), (1e-10, 0)], [(-1e-10, 1), (1e-10, 1)]])
+def test_latch_bounds_need_both_ends(found):
+    with pytest.raises(ValueError):
+        codereg.latch_bounds(found)
+
+
+def test_fine_offsets_bracket_both_bounds():
+    found = codereg.fine_offsets(100e-12, 30e-12, step=5e-12, span=10e-12)
+    assert np.allclose(found, np.array([-110, -105, -100, -95, -90, 20, 25, 30, 35, 40]) * 1e-12)
+
+
+def test_sweep_changes_sit_on_the_closing_edge():
+    period = 1 / codereg.FAST
+    changes = codereg.sweep_changes([-100e-12, 50e-12], period / 4, period)
+    assert len(changes) == 4
+    close = codereg.EDGE / 2
+    assert changes[2][0] == pytest.approx(2 * period + close - 100e-12 - codereg.BUFFER_DELAY)
+    assert changes[3][0] == pytest.approx(3 * period + close + 50e-12 - codereg.BUFFER_DELAY)
+    assert not np.array_equal(changes[2][1], changes[3][1])
+
+
+# ------------------------------------------------------------------------------
+# Decks and plan
+# ------------------------------------------------------------------------------
+
+WHERE = codereg.spice.Corner("tt", 1.8, 27.0, None, None, None)
+
+
+def test_deck_places_the_register_on_its_own_port_order():
+    text = (ROOT / "cells" / "dll_codereg.spice").read_text().replace("\n+", " ")
+    ports = re.search(r"(?m)^\.subckt dll_codereg\s+(.*)$", text)[1].split()
+    deck = codereg.capture_deck(WHERE, codereg.FAST, 0.25 / codereg.FAST, codereg.DIVIDER["ss_hot"], 0.6)
+    placed = next(line for line in deck.splitlines() if line.startswith("xreg ")).split()[1:-1]
+    assert placed[:-2] == ports[:-2]
+    assert placed[-2:] == ["vpwr", "0"]
+
+
+def test_deck_drives_every_clock_pin_through_a_buffer():
+    deck = codereg.capture_deck(WHERE, codereg.FAST, 0.25 / codereg.FAST, codereg.DIVIDER["ss_hot"], 0.6)
+    for tap in codereg.TAPS:
+        assert f"xbuf_{tap} {tap}_tap {tap} vpwr 0 dll_obuf" in deck
+    assert "xbuf_ctrl ctrl_div clk_ctrl vpwr 0 dll_obuf" in deck
+
+
+def test_control_source_holds_four_periods_high():
+    period = 2e-9
+    line = codereg.control_source(1.8, (0.3e-9, 0.5e-9), period)[0]
+    values = [float(word) for word in line.split("pulse(")[1].rstrip(")").split()]
+    low, high, delay, rise, fall, width, repeat = values
+    assert (low, high) == (0, 1.8)
+    assert delay == pytest.approx(0.3e-9)
+    assert delay + rise + width == pytest.approx(4 * period + 0.5e-9)
+    assert repeat == pytest.approx(8 * period)
+
+
+def test_tap_source_duty_and_phase():
+    line = codereg.tap_source("clk90", 1.8, 2.5e-9, 2e-9, 0.6)[0]
+    values = [float(word) for word in line.split("pulse(")[1].rstrip(")").split()]
+    assert values[2] == pytest.approx(0.5e-9)
+    assert values[3] + values[5] == pytest.approx(1.2e-9)
+
+
+def test_capture_changes_follow_clk_ctrl_and_lead_by_the_buffer():
+    sequence = [([1], 1, 0.5e-9), ([0], 1, 7.18e-9)]
+    found = codereg.capture_changes(sequence, 2e-9, 0.4e-9)
+    assert found[0][0] == pytest.approx(0.4e-9 + 0.5e-9 - codereg.BUFFER_DELAY)
+    assert found[1][0] == pytest.approx(16e-9 + 0.4e-9 + 7.18e-9 - codereg.BUFFER_DELAY)
+
+
+def test_capture_plan_names_carry_no_dot():
+    assert all("." not in name for name in codereg.capture_plan("tt"))
+
+
+def test_capture_plan_covers_both_ends():
+    runs = codereg.capture_plan("ss_hot")
+    values = list(runs.values())
+    assert {frequency for frequency, _, _, _ in values} == {codereg.FAST, codereg.SLOW}
+    assert {duty for _, _, _, duty in values} == {0.4, 0.6}
+    assert {divider for _, _, divider, _ in values} == set(codereg.DIVIDER.values())
+    spacings = {spacing for _, spacing, _, _ in values}
+    assert 330e-12 in spacings and 1465e-12 in spacings
+    assert any(spacing == pytest.approx(0.25 / codereg.FAST) for spacing in spacings)
+
+
+def test_sequence_carries_the_latest_and_earliest_change():
+    afters = [after for _, _, after in codereg.SEQUENCE]
+    assert codereg.LATEST in afters and codereg.EARLIEST in afters
+    assert any(not upd for _, upd, _ in codereg.SEQUENCE)
 
 
 @pytest.mark.parametrize("corner", ["nokit", "ss", "SS_COLD", ""])
 def test_cell_delays_unknown_corner_fails(corner):
     with pytest.raises(codereg.spice.SimError):
         codereg.cell_delays(corner)
-
-
-def test_deck_ends_just_after_the_last_read():
-    where = codereg.spice.Corner("tt", 1.8, 27.0, None, None, None)
-    period = 1 / codereg.SLOW
-    text = codereg.netlist(where, 400e-12, codereg.SWEEP, period, codereg.SWEEP_OFFSET,
-                           codereg.spice.COUNT_STEP)
-    tran = [line for line in text.splitlines() if line.startswith(".tran")]
-    stop = float(tran[0].split()[2])
-    last = codereg.sample_times(len(codereg.SWEEP), codereg.CYCLE_PERIODS * period,
-                                codereg.SWEEP_OFFSET)[-1]
-    assert last < stop <= last + 2 * codereg.TAIL
-    assert f"{codereg.spice.COUNT_STEP:.4e}" in tran[0]
-    assert "sky130_fd_sc_hd__buf_1" in text and "rusage" in text

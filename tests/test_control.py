@@ -11,16 +11,14 @@ RESET_PAIR = (control.FPC_RESET, control.FPC_RESET)
 def start(model, q=0b111, edges=7):
     """Rising edges from reset release to the coarse load."""
     for _ in range(edges):
-        model.posedge(q)
-        model.negedge(0)
+        model.posedge(q, 0)
 
 
 def run(model, decisions, q=0b111):
     """One decision a control cycle, and the code after each."""
     codes = []
     for early in decisions:
-        model.negedge(early)
-        model.posedge(q)
+        model.posedge(q, early)
         codes.append((model.coarse, model.fine))
     return codes
 
@@ -66,9 +64,8 @@ def test_start_up_sequence_from_high_preset():
     model = control.Control(preset_high=True)
     seen = []
     for edge in range(1, 11):
-        model.posedge(0b111)
+        model.posedge(0b111, int(2 <= edge <= 9))
         seen.append((edge, model.coarse, model.fine, model.upd, model.tdc_en, model.line_en))
-        model.negedge(1 if edge < 9 else 0)
     assert seen[:3] == [(1, 9, 31, 1, 0, 0), (2, 9, 31, 1, 0, 0), (3, 9, 31, 1, 0, 1)]
     assert seen[3][3:] == (0, 1, 1) and seen[5][3:] == (0, 1, 1)
     assert seen[6] == (7, 2, 0, 1, 0, 1)
@@ -218,9 +215,8 @@ def test_start_in_lock_holds_the_load_code_from_reset():
     assert (model.coarse, model.fine, model.coarse_pub, model.fine_pub) == (3, 17, 3, 17)
     seen = []
     for _ in range(4):
-        model.posedge(0)
+        model.posedge(0, 1)
         seen.append((model.coarse, model.fine, model.upd, model.tdc_en, model.mode))
-        model.negedge(1)
     preset = [(3, 17, 1, 0, control.MODE_PRESET)] * 3
     assert seen == preset + [(3, 17, 1, 0, control.MODE_SEARCH)]
     assert model.underflow == 0 and model.overflow == 0
@@ -319,11 +315,11 @@ def test_fpc_write_reaches_the_carry():
     model = control.Control()
     model.write("fpc", 10)
     assert model.read("fpc") == (10, 10) and model.read("busy") == 1
-    model.posedge(0)
-    model.posedge(0)
+    model.posedge(0, 0)
+    model.posedge(0, 0)
     assert model.fpc == RESET_PAIR
     for _ in range(3):
-        model.posedge(0)
+        model.posedge(0, 0)
     assert model.fpc == (10, 10) and model.read("busy") == 0
 
 
@@ -333,14 +329,14 @@ def test_fpc_fields_cross_together():
     assert model.read_register(control.FPC) == (16 | 19 << 8, False)
     assert (model.read("fpc_even"), model.read("fpc_odd")) == (16, 19)
     for _ in range(5):
-        model.posedge(0)
+        model.posedge(0, 0)
     assert (model.fpc_even, model.fpc_odd) == (16, 19)
 
     # a field written alone keeps the other, and crosses as a new word
     model.write("fpc_odd", 21)
     assert model.read("fpc") == (16, 21) and model.read("busy") == 1
     for _ in range(5):
-        model.posedge(0)
+        model.posedge(0, 0)
     assert model.fpc == (16, 21) and model.read("busy") == 0
     assert control.fpc_word((16, 21)) == 16 | 21 << 8 and control.fpc_word(22) == 22 | 22 << 8
 
@@ -356,7 +352,7 @@ def test_fpc_odd_of_zero_takes_fpc_even():
     model.write_register(control.FPC, 16)
     assert model.read("fpc") == (16, 0)
     for _ in range(5):
-        model.posedge(0)
+        model.posedge(0, 0)
     assert model.fpc == (16, 16) and model.read("busy") == 0
     assert control.step_code(5, 31, 1, 1, model.fpc) == (6, 16)
     assert control.step_code(6, 0, 0, 1, model.fpc) == (5, 15)
@@ -365,12 +361,12 @@ def test_fpc_odd_of_zero_takes_fpc_even():
     # changes nothing in use sends no word
     model.write("fpc_odd", 19)
     for _ in range(5):
-        model.posedge(0)
+        model.posedge(0, 0)
     assert model.fpc == (16, 19)
     model.write("fpc_odd", 0)
     assert model.read("busy") == 1
     for _ in range(5):
-        model.posedge(0)
+        model.posedge(0, 0)
     assert model.fpc == (16, 16) and model.read("fpc") == (16, 0)
     model.write("fpc_odd", 16)
     assert model.read("busy") == 0 and model.fpc == (16, 16)
@@ -380,7 +376,7 @@ def test_fpc_even_of_zero_is_used_as_written():
     model = control.Control()
     model.write_register(control.FPC, 0)
     for _ in range(5):
-        model.posedge(0)
+        model.posedge(0, 0)
     assert model.fpc == (0, 0) and model.read("fpc") == (0, 0)
     assert control.step_code(4, 31, 1, 1, model.fpc) == (5, 31)
     assert control.step_code(5, 0, 0, 1, model.fpc) == (4, 0)
@@ -411,7 +407,7 @@ def test_no_clock_after_sixteen_pclk_cycles_masks_lock():
     assert model.read("no_clock") == 0 and model.read("lock") == 1
     model.idle(1)
     assert model.read("no_clock") == 1 and model.read("lock") == 0
-    model.posedge(0b111)
+    model.posedge(0b111, 0)
     assert model.read("no_clock") == 0
 
 
@@ -487,6 +483,18 @@ def test_crossing_waits_two_edges_after_bus_reset():
     assert fpc == [RESET_PAIR] * 4 + [(9, 11)]
 
 
+def test_decision_acts_at_the_edge_that_samples_it():
+    model = control.Control.loaded(3, 17)
+    start(model, edges=4)
+    assert model.mode == control.MODE_SEARCH and (model.coarse, model.fine) == (3, 17)
+    model.posedge(0, 1)
+    assert (model.coarse, model.fine, model.upd) == (3, 18, 1)
+    assert (model.c, model.f) == (0b111, (1 << 18) - 1)
+    model.posedge(0, 0)
+    assert (model.coarse, model.fine) == (3, 17) and model.lock == 1
+    assert not hasattr(model, "negedge")
+
+
 def test_reset_with_enable_low_stays_off():
     model = locked()
     model.write("enable", 0)
@@ -495,9 +503,8 @@ def test_reset_with_enable_low_stays_off():
     model.reset()
     seen = []
     for _ in range(8):
-        model.posedge(0b111)
+        model.posedge(0b111, 1)
         seen.append((model.mode, model.tdc_en, model.line_en))
-        model.negedge(1)
     assert seen[:2] == [(control.MODE_PRESET, 0, 0)] * 2
     assert seen[2:] == [(control.MODE_OFF, 0, 0)] * 6
 
@@ -507,7 +514,6 @@ def test_reset_with_enable_high_keeps_the_start_timeline():
     model.reset()
     modes = []
     for _ in range(7):
-        model.posedge(0b111)
+        model.posedge(0b111, 1)
         modes.append(model.mode)
-        model.negedge(1)
     assert modes == [control.MODE_PRESET] * 3 + [control.MODE_CALIBRATE] * 3 + [control.MODE_SEARCH]

@@ -119,3 +119,10 @@ def test_reset_never_released_fails():
     time = np.linspace(0, 100e-9, 101)
     with pytest.raises(div8.waves.WaveError):
         div8.reset_windows(time, np.zeros_like(time), VDD, time[-1])
+
+
+def test_deck_loads_clk_ctrl_with_the_register_gate_buffer():
+    where = div8.spice.Corner("ss_hot", 1.71, 125.0, None, None, None)
+    text = div8.body(where, 533, "div8_533")
+    assert "xgbuf  clk_ctrl gate_clk vdd 0 dll_obuf" in text
+    assert "xload  clk_ctrl" in text

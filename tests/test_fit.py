@@ -140,6 +140,20 @@ def test_code_source_steps():
     assert fit.code_source(0, [(0.0, (1, 0)), (2e-9, (1, 1))], VDD) == "pwl(0 1.8)"
 
 
+def test_control_clock_at_rest_passes():
+    time = np.linspace(0, 10e-9, 11)
+    fit.control_at_rest({"time": time, "v(clk)": 0.02 * np.ones_like(time)}, VDD)
+
+
+@pytest.mark.parametrize("table", [
+    {"v(clk)": np.array([0.0, 0.0, 1.2, 1.8, 0.0])},
+    {"v(early)": np.zeros(5)},
+])
+def test_control_clock_that_rises_or_is_missing_fails(table):
+    with pytest.raises(fit.FitError):
+        fit.control_at_rest(table, VDD)
+
+
 # ------------------------------------------------------------------------------
 # Line delay per code
 # ------------------------------------------------------------------------------

@@ -155,3 +155,57 @@ def test_run_script_refuses_a_missing_flow(tmp_path):
                             text=True, env={"PATH": "/usr/bin:/bin", "FLOW_HOME": str(tmp_path)})
     assert result.returncode != 0
     assert "FLOW_HOME" in result.stderr
+
+
+# ------------------------------------------------------------------------------
+# Constraint values
+# ------------------------------------------------------------------------------
+
+SDC = flow.ROOT / "flow" / "constraint.sdc"
+
+
+def sdc_numbers():
+    values = {}
+    for line in SDC.read_text().splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] == "set":
+            try:
+                values[words[1]] = float(words[2])
+            except ValueError:
+                pass
+    return values
+
+
+def test_code_budget_is_four_periods_and_the_divider_edges():
+    values = sdc_numbers()
+    assert values["reference_period"] == pytest.approx(1 / 533e6 * 1e9, abs=1e-4)
+    assert values["ctrl_period"] == pytest.approx(8 * values["reference_period"], abs=1e-3)
+
+    # ss_hot fall and rise delays of the divider at 533 MHz
+    assert (values["divider_fall"], values["divider_rise"]) == (0.4994, 0.4317)
+    assert -0.5 < values["latch_setup"] < values["latch_hold"] < 0.5
+    text = SDC.read_text()
+    assert "set latch_aperture   [expr {$latch_setup + $latch_hold}]" in text
+    assert "set code_budget [expr {4 * $reference_period + $divider_fall - $divider_rise" \
+        " - $latch_aperture}]" in text
+    assert "-max [expr {$ctrl_period - $code_budget}] $code_outputs" in text
+    aperture = values["latch_setup"] + values["latch_hold"]
+    budget = 7.5048 + 0.4994 - 0.4317 - aperture
+    assert 0 < aperture < 0.3 and 7.0 < budget < 8.0
+
+
+def test_code_hold_is_the_gate_delay_and_the_latch_aperture():
+    values = sdc_numbers()
+    assert 0 < values["gate_delay_max"] < 0.5
+    text = SDC.read_text()
+    assert "-min [expr {-($gate_delay_max + $latch_aperture)}] $code_outputs" in text
+
+
+def test_early_window_is_taken_against_the_rising_edge():
+    values = sdc_numbers()
+    period = values["reference_period"]
+    assert values["early_setup"] == pytest.approx(period - 1.33 + 0.2721, abs=1e-3)
+    assert values["early_hold"] == pytest.approx(1.13 - 0.4317, abs=1e-3)
+    early = [line for line in SDC.read_text().splitlines()
+             if "set_input_delay" in line and "early" in line]
+    assert len(early) == 2 and not any("-clock_fall" in line for line in early)

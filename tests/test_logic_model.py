@@ -45,11 +45,12 @@ def outputs(model):
 def model_lines(steps, preset_high):
     model = control.Control(preset_high)
     lines = []
+    early = 0
     for kind, value, data in steps:
         if kind == "p":
-            model.posedge(value)
+            model.posedge(value, early)
         elif kind == "n":
-            model.negedge(value)
+            early = value
         elif kind == "i":
             model.idle(value)
             continue
@@ -96,10 +97,11 @@ def random_steps(seed, cycles=400):
     taps = rng.choice([0b111, 0b11111, 0b1111111, 0, 0x7FF])
     target = rng.randint(20, 250)
     steps = []
+    early = 0
     for cycle in range(cycles):
         q = taps if rng.random() < 0.95 else rng.getrandbits(11)
         steps.append(("p", q, 0))
-        model.posedge(q)
+        model.posedge(q, early)
         if rng.random() < 0.9:
             early = int(model.coarse * 22 + model.fine < target + rng.choice([0, 0, 1, -1]))
         else:
@@ -107,7 +109,6 @@ def random_steps(seed, cycles=400):
         if 150 < cycle < 250:
             target += rng.choice([0, 0, 0, 1])
         steps.append(("n", early, 0))
-        model.negedge(early)
         if rng.random() < 0.08:
             address = rng.choice(ADDRESSES + [control.CTRL, control.STATUS, 2, 0x3C])
             data = rng.getrandbits(32) & rng.choice([0xFFFFFFFF, 0x7, 0x3, 0x1, 0x1F1F])

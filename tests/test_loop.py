@@ -156,3 +156,42 @@ def test_resting_tdc_power_from_its_log():
 def test_resting_tdc_power_garbled_fails(log):
     with pytest.raises(loopmeasure.MeasureError):
         loop.tdc_idle_mw(log, 1.8)
+
+
+# ------------------------------------------------------------------------------
+# Whole form
+# ------------------------------------------------------------------------------
+
+def start_result(power, coarse=2, fine=7, locked=1, tdc_code=2):
+    return {"locked": locked, "tdc_code": tdc_code, "coarse": coarse, "fine": fine,
+            "coarse_b": coarse, "fine_b": fine, "clk90_error_ps": 4.0, "power_mw": power,
+            "lock_cycles": 120.0}
+
+
+@pytest.mark.parametrize("low, high", [(2.9, 3.1), (3.1, 2.9)])
+def test_whole_form_prints_the_power_row(capsys, low, high):
+    results = {"low": start_result(low), "high": start_result(high)}
+    loop.spice.report(loop.whole_figures(results, [1.01, 0.98], 0.77))
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["power_mw"]) == pytest.approx(3.1 + 0.77, rel=1e-5)
+    assert float(printed["power_analog_mw"]) == pytest.approx(3.1)
+    assert float(printed["power_logic_mw"]) == pytest.approx(0.77)
+    assert float(printed["lock_periods"]) == pytest.approx(0.98)
+    assert int(float(printed["locked"])) == 1
+
+
+def test_whole_form_banks_apart_is_not_locked():
+    results = {"low": start_result(3.0), "high": {**start_result(3.0), "fine_b": 8}}
+    assert loop.whole_figures(results, [1.0, 1.0], 0.7)["locked"] == 0
+
+
+@pytest.mark.parametrize("logic", [float("nan"), -0.2])
+def test_whole_form_without_the_logic_power_fails(logic):
+    results = {"low": start_result(3.0), "high": start_result(3.0)}
+    with pytest.raises(loopmeasure.MeasureError):
+        loop.whole_figures(results, [1.0, 1.0], logic)
+
+
+def test_whole_form_without_a_start_fails():
+    with pytest.raises(loopmeasure.MeasureError):
+        loop.whole_figures({"low": start_result(3.0)}, [1.0], 0.7)

@@ -230,3 +230,107 @@ def test_relock_from_standby():
     relock = loop.relock_cycles(since)
     assert relock is not None and 0 < relock < 128
     assert loop.relock_cycles(loop.time) is None
+
+
+# ------------------------------------------------------------------------------
+# Code crossing and decision timing
+# ------------------------------------------------------------------------------
+
+class Scripted:
+    """Control stand-in whose word changes on chosen rising edges of
+    clk_ctrl, recording the decision that each rising edge samples."""
+
+    def __init__(self, words, code=(1, 0)):
+        self.words = dict(words)
+        self.coarse, self.fine = code
+        self.upd, self.line_en, self.tdc_en, self.lock = 1, 1, 0, 0
+        self.rising = 0
+        self.sampled = []
+
+    def posedge(self, q, early):
+        self.sampled.append(early)
+        if self.rising in self.words:
+            self.coarse, self.fine = self.words[self.rising]
+        self.rising += 1
+
+
+def scripted_loop(words, new_cells=(2, 3, 4)):
+    analog = model_tables.analog()
+    analog.new_cells = new_cells
+    control = Scripted(words)
+    return Loop(analog, control, T533), control, analog
+
+
+@pytest.mark.parametrize("rising", [1, 2])
+def test_word_reaches_the_cells_on_the_fifth_and_sixth_edge(rising):
+    loop, _, analog = scripted_loop({rising: (2, 0)})
+    loop.run(8 * rising + 12)
+    edge = 8 * rising
+    old, new = analog.line_delay(1, 0), analog.line_delay(2, 0)
+    delays = [cycle.line_delay for cycle in loop.cycles]
+    for n in range(edge, edge + 5):
+        assert delays[n] == pytest.approx(old)
+    assert delays[edge + 5] == pytest.approx((old + 3 * new) / 4)
+    for n in range(edge + 6, edge + 12):
+        assert delays[n] == pytest.approx(new)
+
+
+def test_word_set_on_consecutive_edges_each_lands_five_edges_on():
+    loop, _, analog = scripted_loop({1: (2, 0), 2: (3, 0)})
+    loop.run(32)
+    codes = [(cycle.coarse, cycle.fine) for cycle in loop.cycles]
+    assert codes[12] == (1, 0) and codes[13] == (2, 0)
+    assert codes[20] == (2, 0) and codes[21] == (3, 0)
+    assert loop.cycles[21].line_delay == pytest.approx(
+        (analog.line_delay(2, 0) + 3 * analog.line_delay(3, 0)) / 4)
+
+
+def test_no_copy_without_upd():
+    loop, control, analog = scripted_loop({1: (2, 0)})
+    loop.run(9)
+    control.upd = 0
+    loop.run(16)
+    assert {(cycle.coarse, cycle.fine) for cycle in loop.cycles} == {(1, 0)}
+
+
+def test_stopped_line_takes_no_copy_and_restarts_on_its_held_code():
+    loop, control, analog = scripted_loop({1: (2, 0)})
+    loop.run(9)
+    control.line_en = 0
+    loop.run(5)
+    assert loop.cells == [(1, 0)] * 4
+    assert all(np.isnan(cycle.line_delay) for cycle in loop.cycles[-5:])
+
+    # edge 14 is the first after the restart, whose master never shut
+    control.line_en = 1
+    loop.run(3)
+    old, new = analog.line_delay(1, 0), analog.line_delay(2, 0)
+    assert loop.cycles[14].line_delay == pytest.approx(old)
+    assert loop.cycles[15].line_delay == pytest.approx((old + 3 * new) / 4)
+    assert loop.cycles[16].line_delay == pytest.approx(new)
+
+
+@pytest.mark.parametrize("pattern", [lambda n: int(n % 8 == 7), lambda n: int(n % 8 != 7)])
+def test_rising_edge_takes_the_decision_of_the_edge_before(pattern):
+    loop, control, _ = scripted_loop({})
+    loop._decide = lambda at: pattern(loop.n)
+    loop.run(8 * 6 + 1)
+    assert control.sampled[1:] == [pattern(8 * k - 1) for k in range(1, 7)]
+    assert control.sampled[1:] != [pattern(8 * k) for k in range(1, 7)]
+
+
+def test_decision_sees_the_whole_word_it_follows():
+    # with every cell new on edge k + 6, the decision of edge k + 7 that the
+    # next rising edge samples compares that edge's line with the new code
+    analog = model_tables.analog()
+    control = Control()
+    loop = Loop(analog, control, T533)
+    loop.run(400)
+    for k in range(8, 392, 8):
+        before, after = loop.cycles[k - 1], loop.cycles[k]
+        if (after.logic_coarse, after.logic_fine) == (before.logic_coarse, before.logic_fine):
+            continue
+        word = (after.logic_coarse, after.logic_fine)
+        assert (loop.cycles[k + 4].coarse, loop.cycles[k + 4].fine) != word
+        assert (loop.cycles[k + 6].coarse, loop.cycles[k + 6].fine) == word
+        assert loop.cycles[k + 7].decision == analog.decide(loop.cycles[k + 6].phase_error)

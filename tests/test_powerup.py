@@ -72,11 +72,16 @@ def test_early_glitch_before_the_steady_window_is_ignored():
     assert figures(table)["errors"] == 0
 
 
-def test_latches_and_upd_count():
+def test_latches_count():
     table = healthy_table()
     table["v(xcore.xreg.xbit7.s24b)"] = np.zeros(table["time"].shape)
-    table["v(xcore.xreg.uq)"] = np.zeros(table["time"].shape)
+    table["v(xcore.xreg.xbit8.mq)"] = np.full(table["time"].shape, VDD)
     assert figures(table)["wrong_latches"] == 2
+
+
+def test_update_latch_is_no_target():
+    # the update latch follows clk_ctrl, which is high over the last cycles
+    assert "xcore.xreg.uq" not in [node for node, _ in powerup.latch_targets()]
 
 
 def test_short_run_fails():
@@ -100,7 +105,9 @@ def test_hostile_state_alternates_and_splits_the_banks():
     assert f"v(xcore.xreg.xbit0.s13b)={VDD}" in lines[0]
     assert "v(xcore.xreg.xbit0.s24b)=0.0" in lines[0]
     assert "v(xcore.xreg.xbit1.s13b)=0.0" in lines[1]
-    assert "s13)" not in lines[0] and "s24)" not in lines[0]
+    assert "v(xcore.xreg.xbit0.s13)=0.0" in lines[0]
+    assert f"v(xcore.xreg.xbit0.s24)={VDD}" in lines[0]
+    assert f"v(xcore.xreg.xbit0.my)={VDD}" in lines[0]
     assert "v(xcore.xreg.uq)=0" in lines[-1]
 
 

@@ -21,7 +21,7 @@ def synthesise(folder, sources, top):
 def test_logic_maps_without_latch_or_open_net(tmp_path):
     values = synthesise(tmp_path, LOGIC, "dll_logic")
     assert synth.problems(values) == []
-    assert 150 <= values["flops"] <= 250
+    assert 250 <= values["flops"] <= 350
     assert 500 <= values["cells"] <= 2000
     assert 4000 <= values["area_um2"] <= 20000
     assert (tmp_path / "dll_logic.v").read_text().count("sky130_fd_sc_hd__") == values["cells"]

@@ -209,12 +209,19 @@ def where_at(tmp_path):
 
 
 def test_preset_state_follows_the_code():
-    lines = loop.preset_state(loop.code_bits(1, 2), VDD)
+    windows, *lines = loop.preset_state(loop.code_bits(1, 2), VDD)
     assert len(lines) == 40
     assert f"v(xcore.xreg.xbit0.mq)={VDD}" in lines[0]
     assert "v(xcore.xreg.xbit1.mq)=0.0" in lines[1]
     assert f"v(xcore.xreg.xbit10.s24b)=0.0" in lines[10] and f"v(xcore.b10)={VDD}" in lines[10]
     assert f"v(xcore.xreg.xbit11.s13b)={VDD}" in lines[11] and "v(xcore.a11)=0.0" in lines[11]
+
+
+def test_preset_state_starts_every_window_shut():
+    windows = loop.preset_state(loop.code_bits(4, 16), VDD)[0].split()
+    assert set(windows) == {".ic", "v(xcore.xreg.m)=0", f"v(xcore.xreg.mb)={VDD}",
+                            "v(xcore.xreg.g13)=0", f"v(xcore.xreg.g13b)={VDD}",
+                            "v(xcore.xreg.g24)=0", f"v(xcore.xreg.g24b)={VDD}"}
 
 
 def test_cycle_deck_holds_the_code(tmp_path):

@@ -219,3 +219,22 @@ def test_classify_an_input_edge_inside_the_change_is_busy():
     assert state is False and lead == pytest.approx(-50 * PS)
     state, lead = update.classify(1.5 * NS, t_in, t_out, setup=150 * PS, end=1.7 * NS)
     assert state is True and lead == pytest.approx(300 * PS)
+
+
+@pytest.mark.parametrize("duty", [0.4, 0.6])
+def test_build_sets_the_input_duty(duty):
+    where = update.spice.Corner("tt", 1.8, 27.0, None, None, None)
+    _, _, _, body = update.build(where, ("fine",), duty)
+    line = next(row for row in body.splitlines() if row.startswith("vclk "))
+    values = [float(word) for word in line.split("pulse(")[1].rstrip(")").split()]
+    delay, rise, fall, width, period = values[2:]
+    assert period == pytest.approx(update.PERIOD)
+    assert (rise + width) / period == pytest.approx(duty, abs=1e-3)
+    assert delay == pytest.approx(update.PERIOD / 2)
+
+
+def test_every_duty_has_its_own_runs():
+    names = {update.job_name(kind, duty) for kind in update.CHANGES for duty in update.DUTIES}
+    assert len(names) == len(update.CHANGES) * len(update.DUTIES)
+    assert update.job_name("carry", 0.5) == "update_carry"
+    assert {0.4, 0.6} <= set(update.DUTIES)

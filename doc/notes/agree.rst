@@ -44,6 +44,12 @@ predicted settling + 7 control      end of the run
 cycles
 =================================== ===============================================================
 
+With the crossing of revision 4 the logic samples ``early`` at each rising edge of ``clk_ctrl`` and acts on it
+there, and the code registers copy the new word on the four reference edges that follow while ``clk_ctrl`` is low,
+so the word of control edge j is in the whole line six reference edges after it, and the decision that control edge
+j + 1 takes compares that line. The model (``model/loop.py``) follows the same timing, so the two are still lined up
+code for code on the divider phase, and the bench is unchanged but for the register preset.
+
 The code registers start at the lock code by initial conditions, as in the two-run form of the loop bench
 (``benches/loop.py``, ``preset_state``), and hold it while the reference is stopped. The logic drives the preset
 code until the CODE write lands at 7 ns, before the first reference edge, so the code lines never leave the lock
@@ -90,10 +96,47 @@ and motionless input.
 ==========
 
 The bench is part of ``signoff/dll.toml`` and runs in CI at every corner. One corner runs alone with ``make agree
-AGREE_CORNER=CORNER``. The runs of the extracted fine unit come first, and those of the schematic fine unit in section
-3.2.
+AGREE_CORNER=CORNER``. The runs on the crossing of revision 4 come first, then the earlier runs of the extracted fine unit, and
+those of the schematic fine unit in section 3.3.
 
-3.1 Extracted fine unit
+3.1 Revision 4 crossing
+-----------------------
+
+``signoff sim signoff/dll.toml agree --corner tt`` on the working tree with the registers and the logic of revision
+4 (schematic with the extracted fine unit, ``d_cosim`` of ``make cosim`` on the new ``dll_ctrl``) met both rows. The
+fit's walk measured cells 3 and 4 as those that take a new code first. The transistors and the model gave the
+sequences below. At tt they are code for code those of section 3.2 on the registers before it, with the same
+figures. At ss_hot the transistors now settle into the dither between 36 and 37 that the model makes, where they made
+a cycle of four codes before, so the settling error fell from 11.1 % to 0 %.
+
+======== =========== ===========================================================================
+Corner   Sequence    Codes
+======== =========== ===========================================================================
+tt       transistors 50 51 50 51 52 53 54 55 56 57 58 59 60 59 60 59 60 59 60 59
+tt       model       51 51 50 51 52 53 54 55 56 57 58 59 60 59 60 59 60 59 60 59 60 59
+ss_hot   transistors 29 30 29 30 31 32 33 34 35 36 37 36 37 36 37 36 37 36
+ss_hot   model       30 30 29 30 31 32 33 34 35 36 37 36 37 36 37 36 37 36 37 36
+======== =========== ===========================================================================
+
+======== ====== ========== ============ =============== ============== ============ ============
+Corner   Step   TDC code,  Code at the  Change, units   Settling,      Trajectory   Settling
+                FPC        step         (transistors,   cycles         error (old)  error (old)
+                                        model)          (transistors,
+                                                        model)
+======== ====== ========== ============ =============== ============== ============ ============
+tt       10 ps  2, 18/21   2/12         +9.0, +8.5      11, 11         0 % (0 %)    0 % (0 %)
+ss_hot   10 ps  1, 23/23   1/7          +7.0, +6.5      9, 9           0 % (0 %)    0 % (11.1 %)
+======== ====== ========== ============ =============== ============== ============ ============
+
+The tt run took 28.4 minutes of wall time, 5.1 thread-minutes of fit and 23.4 of core run, with a peak of 1.63 GB,
+beside the code register benches of other work and a ``model`` bench. The model locked at 2/11 from reset and
+predicted settling in 11 control cycles. ``signoff sim signoff/dll.toml agree --corner ss_hot --out
+build/signoff/dll.sim.agree.ss_hot``, with ``AGREE_FIT_PARALLEL=1``, ran on the final netlist of ``dll_codereg``
+(reworked after the tt run) and took 26.0 minutes of wall time, 5.0 thread-minutes of fit and 20.5 of core run,
+with a peak of 1.63 GB. The model locked at 1/6 and predicted settling in 9 control cycles. No run was made at
+ff_cold, and no run at 5 ps.
+
+3.2 Extracted fine unit
 -----------------------
 
 The runs below were made with ``make agree`` on a clean clone of commit 03a1a79, one corner a clone, all three at
@@ -130,7 +173,7 @@ The model follows the transistors code for code through the ramp at every corner
 into a cycle of four codes (36, 37, 38, 37) where the model dithers between 37 and 38, so their average meets half a
 unit of its final mean one control cycle earlier, which gives the 11.1 % of settling error.
 
-3.2 Schematic fine unit
+3.3 Schematic fine unit
 -----------------------
 
 The runs below were made with ``signoff sim signoff/agree/dll.toml agree --corner CORNER``, a configuration that
@@ -169,7 +212,7 @@ one unit because the model starts from the code that the transistors hold at the
 begins one cycle earlier. The changes of the final means differ by half a unit, the last dither of the model
 falling on the other code.
 
-3.3 Step
+3.4 Step
 --------
 
 The first runs on the cells of commit 43a9a6c compared a 20 ps and a 10 ps step at tt. At 20 ps the model's first
@@ -214,7 +257,7 @@ the step: the quiet start, two control cycles of the reset synchroniser, two of 
 Those runs took 45 to 55 minutes of one thread a corner. On the extracted fine unit (commit 03a1a79) the fit took
 4.4 to 4.6 minutes of thread time and the core run 25.3 to 36.6 minutes (tt 30.6, ss_hot 25.3, ff_cold 36.6), each bench 29.5 to 41.5 minutes of wall time, with 1.50 GB at its peak, beside three to eleven
 other ngspice runs. The bench then joined ``signoff/dll.toml``, so CI runs it at every corner. In the ``.ci/run`` of commit ed8b4d8, whose
-fit runs its TDC pass longer, every corner gave the sequences of section 3.1 code for code and the same figures, and a
+fit runs its TDC pass longer, every corner gave the sequences of section 3.2 code for code and the same figures, and a
 corner took 47.6 to 57.4 minutes of wall time beside the other benches (fit 10.5 to 12.5 and core run 30.0 to 41.6
 thread-minutes, ``loop_runtime.rst``, section 9).
 
@@ -265,4 +308,4 @@ On commit e0053e4 the ss_hot core run stopped again at 0.1 ps with "Timestep too
 code register slave, while tt and ff_cold started. The same deck started at a 5 and a 2.5 ps maximum step, and at
 10 ps with a first step (TSTEP of ``.tran``) of 2.5 ps, with the same 153 time points in the first nanosecond as
 any other start. ``spice.tran`` now never sets TSTEP above the project's maximum step of 2.5 ps, which changes no
-deck at or below that step, and the three runs of section 3.1 were made after that change.
+deck at or below that step, and the three runs of section 3.2 were made after that change.

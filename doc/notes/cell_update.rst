@@ -193,3 +193,34 @@ unit gave 0 idle runts and 9.20 ps outside the old and new delays, against
 registers before and after their ss_cold mend, since the deck holds no
 register. Why the extraction moves this figure was not studied. The row
 stays pending with this figure.
+
+6. Input duty
+=============
+
+The code registers now open their windows on rising tap edges only, so an
+update lands at the same phase of the rising edges whatever the input duty,
+while the falling edges move through the cells. The bench therefore runs
+each kind of change at 40 and 60 % input duty as well as at 50 %, six decks
+in all, and the rows take the worst over the three. The figures of each
+duty are printed beside them (``outside_idle_ps_40`` and so on). The table
+below gives the runs of ``signoff sim signoff/dll.toml update --corner
+CORNER`` on the extracted fine unit.
+
+=========== ============ ============ ============ ============ ================ ======== ========
+Corner      Idle runts   Idle outside Idle outside Idle outside Thread-minutes   Wall     Peak
+                         40 %, ps     50 %, ps     60 %, ps                      (min)    (GB)
+=========== ============ ============ ============ ============ ================ ======== ========
+ss_hot      0            10.62        9.20         6.82         4.65             1.69     0.41
+ff_cold     0            0            0            0            6.85             2.44     0.41
+tt          0            0            0.40         0            8.23             2.93     0.41
+=========== ============ ============ ============ ============ ================ ======== ========
+
+At 50 % the figure is the 9.20 ps of the earlier run, as the deck did not
+change. At 40 % it grows to 10.62 ps, and ``update_idle_delay`` stays
+pending with that figure. At tt the 50 % runs left one idle edge 0.40 ps
+outside its delays, which this deck had not been run to see on the extracted
+fine unit before. The bench drives the code lines from sources at
+24 phases, not from the registers, so the register settling of Y1 does not
+enter this figure. The registers settle in ``settle_ps`` of the ``codereg``
+bench, and a change that lands later than 150 ps before the next edge
+counts as busy here.

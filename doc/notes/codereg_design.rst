@@ -6,289 +6,275 @@ dll_codereg code registers
 
 ``dll_codereg`` holds the 40-bit code of the delay line in two groups. Group 13
 (``q13_*``) drives cells 1 and 3 and group 24 (``q24_*``) drives cells 2 and 4.
-A group copies a new word only in a reference period in which ``upd`` was
-sampled high, and in lock only in an idle quarter of its cells, so a carry
-never reaches a cell while an edge is in it.
+The logic changes ``d`` and ``upd`` only after a rising edge of ``clk_ctrl``,
+and the block copies a word only while ``clk_ctrl`` is low, four reference
+periods of the eight, the same word each time. In lock a group copies only in
+a quarter in which no rising edge passes its cells.
 
 Every bit has one master latch, shared by both groups, and one slave latch per
-group, which drives its code line through one inverter. The master is dynamic
-and the slave's keeper takes its input from the code line, so the line driver
-is also the forward inverter of the slave. One ``upd`` latch gates both
-groups, and the ``upd`` pin itself also gates group 24. Every window is taken from two line taps one cell apart, so
-it lasts one cell delay, or a period less one cell delay where the cell delay
-is over half a period. It never closes for any cell delay from the shortest
-code to the high preset at 400 to 533 MHz. The windows are listed below.
+group. The master is dynamic and has two output inverters (``mx`` and ``my``),
+so a slave is written from both sides through nmos pass gates, the low side
+pulling its node down. Each slave is a pair of cross-coupled inverters
+(``s13b`` and ``s13``), and ``s13b`` drives its code line through one
+inverter. The update latch (``uq``, ``ux``) shares the master's enable, so a
+word and its ``upd`` are sampled together.
 
-=================  ===========================  ==========================================
-Latch              Transparent while            Width
-=================  ===========================  ==========================================
-Master             clk90 low and clk180 high    cell 2 delay, or T less it
-``upd`` latch      clk180 high                  T/2
-Group 13 slaves    clk90 high and clk180 low    cell 2 delay, or T less it
-Group 24 slaves    clk180 low and clk270 high   cell 3 delay, or T less it
-=================  ===========================  ==========================================
+The gate ``gu`` is ``upd`` and not ``clk_ctrl``. It is the input of the update
+latch, and its complement ``gub`` holds both slave windows shut directly, so
+no window opens while ``clk_ctrl`` is high whatever the update latch holds.
+The latched ``upd`` reaches each slave window through an enable latch
+(``e13x``, ``e24x``) that is open while the window's opening tap is low. A
+window therefore opens only on its tap edge, with an enable that was settled
+before that edge.
 
-The master and the group 13 window are complements in both clocks, and the
-master, the ``upd`` latch and the group 24 window are separated by clk180, so
-no slave is ever open while the master or the ``upd`` latch is. A word moves
-from the master to the slaves in every period, whatever the delays. The
-master and the ``upd`` latch sample on clk180 falling, which is the CLK0 edge
-in lock, while the cell delay is under half a period. Above half a period
-(the high preset) the master samples on clk90 rising, one cell delay after
-CLK0, and the ``upd`` latch half a period later. A word and its ``upd``
-can then be taken from either side of a change, which gives either an extra
-copy of the old word or a word that the next period repeats, because the
-logic changes ``d`` only with ``upd`` high.
+Every window is bounded by the rising edges of two taps one cell apart, as
+listed below, so none moves with the input duty cycle.
 
-The windows of the first design, whose group 24 slaves were open while clk90
-and clk180 were high, lasted half a period less one cell delay and closed
-where a cell delays half a period. The high preset reaches that at 476 MHz at
-tt, and the cells 2 and 4 then never loaded a new word.
+=================  ==================================  ===========================
+Latch              Transparent while                    Bounded by
+=================  ==================================  ===========================
+Master, ``upd``    clk270 high and clk360 low           clk270 and clk360 rising
+Group 13 slaves    clk90 high and clk180 low, enabled   clk90 and clk180 rising
+Group 24 slaves    clk180 high and clk270 low, enabled  clk180 and clk270 rising
+``e13x`` latch     clk90 low                            clk90 rising
+``e24x`` latch     clk180 low                           clk180 rising
+=================  ==================================  ===========================
 
-The ``upd`` latch shuts four inverters after clk180 falls. Its enable falls
-with that of the master, within 6 ps at ss_hot and ff_cold in the bench's
-runs, so a word is paired with an ``upd`` sampled at about the same time. It has clocked
-feedback, so a sample taken close to an ``upd`` edge resolves at full loop
-gain. The group 24 window opens on the clk180 edge that shuts the master, so
-a word that comes with ``upd`` falling just before that edge would reach the
-slaves before the latched ``upd`` has shut the window. The ``upd`` pin is
-therefore a third input of the group 24 window NAND, beside clk270 and the
-latched ``upd``. A falling ``upd`` shuts the window within one gate, and a
-rising one opens it only once the latch has taken it.
+The master and the group 24 window are complements in clk270, and the master
+closes on clk360 rising through one NOR gate. The group 24 window suggested
+for revision 4 (clk360 high and clk90 low) was not taken. Its taps are three
+cells apart, so it shuts where three cell delays make a whole period (625 ps
+at 533 MHz and 833 ps at 400 MHz), and a software code load of 714 to 938 ps
+a cell reaches that.
 
-The master holds its word on the gate of its output inverter for at most a
-period less one short cell delay, and only the slaves read it. A sample taken
-on a ``d`` edge can leave the master between the rails, and the slaves then
-resolve it, because they regenerate. Each slave stores the inverted bit on
-the gate of its line driver and keeps it with a ratioed keeper driven from the
-code line. The keeper pmos is 0.5 um long and the keeper nmos 1 um, so both
-lose to the pass gates and load the line with little gate. The nmos is the
-longer one because a regular pmos pass gate must beat it at ss_cold (section
-4.1).
+1.1 Window widths
+~~~~~~~~~~~~~~~~~
+
+A window "tap k high and tap k+1 low" of taps one cell delay D apart, at
+period T and input duty d, is min(D mod T, T - D mod T, dT, (1 - d)T) wide,
+and it is bounded by the two rising edges while D mod T is below dT and
+(1 - d)T. The table below gives the narrowest window over every cell delay
+from the shortest to the longest of the ``cell`` bench (section 5) and duty
+40 to 60 %. The narrowest is at the shortest delay at every corner, and no
+window closes.
+
+=========  ==================  ==================  ===================
+Corner     Delays (ps)         533 MHz, min (ps)   400 MHz, min (ps)
+=========  ==================  ==================  ===================
+tt         240 to 1100         240                 240
+ss_hot     330 to 1465         330 (411 at 1465)   330
+ff_cold    190 to 850          190                 190
+=========  ==================  ==================  ===================
 
 2. Ports
 --------
 
 The ports are listed below in subcircuit order.
 
-=================  =========  ==============================================
+=================  =========  ==================================================
 Port               Direction  Function
-=================  =========  ==============================================
+=================  =========  ==================================================
 ``d0`` to ``d8``   in         Coarse code ``c0`` to ``c8`` from the logic
 ``d9`` to ``d39``  in         Fine code ``f0`` to ``f30`` from the logic
-``upd``            in         High for the control cycle after a code change
-``clk90``          in         Cell 1 output phase, through a clock buffer
-``clk180``         in         Cell 2 output phase, through a clock buffer
-``clk270``         in         Cell 3 output phase, through a clock buffer
+``upd``            in         High for a control cycle that carries a new word
+``clk_ctrl``       in         Control clock through its own buffer in ``dll_core``
+``clk90``          in         Cell 1 output, through its register clock buffer
+``clk180``         in         Cell 2 output, through its register clock buffer
+``clk270``         in         Cell 3 output, through its register clock buffer
+``clk360``         in         Cell 4 output, through its register clock buffer
 ``q13_0`` to 39    out        Code lines of cells 1 and 3, same order as ``d``
 ``q24_0`` to 39    out        Code lines of cells 2 and 4, same order as ``d``
 ``vdd``, ``vss``   supply
-=================  =========  ==============================================
+=================  =========  ==================================================
 
-An instance of ``dll_codereg`` has 126 nodes. ngspice replaces a node past
-about the hundredth whose name matches a ``.param`` (the signoff header defines
-``vdd``) by the parameter, which leaves the block unpowered. A deck that places
-the block must name its supply node otherwise (the bench uses ``vpwr``).
+An instance of ``dll_codereg`` has 129 nodes. ngspice replaces a node past
+about the hundredth whose name matches a ``.param`` (the signoff header
+defines ``vdd``) by the parameter, which leaves the block unpowered. A deck
+that places the block must name its supply node otherwise (the bench uses
+``vpwr``).
 
-The clock pins carry 15 um (``clk90``), 28 um (``clk180``) and 7 um
-(``clk270``) of gate, counted from the netlist. ``dll_line`` feeds each from a
-``dll_obuf`` on its cell output, in place of a dummy buffer, so every cell
-output still drives one cell input and two buffer inputs.
+``dll_line`` feeds each tap pin from a ``dll_obuf`` on its cell output. The
+clk360 buffer replaces one of the two dummy buffers on that output, so every
+cell output still drives one cell input and two buffer inputs. ``dll_core``
+feeds ``clk_ctrl`` from the divider through a ``dll_obuf`` of its own, so the
+logic's clock pin and the register gate do not load each other.
+
+The wire estimates of ``dll_line`` and ``dll_core`` assume the registers
+beside the line, level with cells 2 and 3. Each code line then runs about
+50 um to its two cells (10 fF), and each register clock net about 60 um from
+its buffer (10 fF).
 
 3. Timing in lock
 -----------------
 
-Times below are in quarters of the reference period T, counted from the CLK0
-rising edge, with every cell delaying a quarter period.
+Times below are in quarters of the reference period T from a CLK0 rising edge
+at the line input, with every cell delaying a quarter period. ``clk_ctrl``
+rises 265.9 to 424.6 ps after a CLK0 edge and falls 0.29 to 0.49 ns after the
+edge four periods later.
 
-=======================  ==================  ==========================================
+=======================  ==================  =============================================
 Event                    Time                Condition
-=======================  ==================  ==========================================
-``upd`` latch open       T/2 to T            every period
-Master open              3T/4 to T           every period
-Master samples           T (clk180 falls)    every period
-q24 slaves transparent   T to 5T/4           ``upd`` sampled high at that CLK0
-q13 slaves transparent   5T/4 to 3T/2        ``upd`` sampled high at that CLK0
-=======================  ==================  ==========================================
+=======================  ==================  =============================================
+Master, update latch     3T/4 to T           every period
+Enable latches take      T to 5T/4, 3T/2     every period
+Group 13 copies          5T/4 to 3T/2        ``upd`` and ``clk_ctrl`` low sampled at T
+Group 24 copies          3T/2 to 7T/4        the same
+=======================  ==================  =============================================
 
-A word and its ``upd`` must therefore be settled at the latches a setup time
-before the CLK0 edge and held until just after it. Both groups copy the word
-in the period that follows the CLK0 edge at which it was sampled, group 24 in
-the first quarter (cells 2 and 4 idle) and group 13 in the second (cells 1
-and 3 idle). Every clock-to-line figure counts from the clock pin, so the
-clock buffer of ``dll_line`` adds to it.
+The update latch is shut at both ``clk_ctrl`` edges in lock, at 400 and 533
+MHz and any duty, because it is open only in the last quarter before a CLK0
+edge and the gate moves ``gu`` three gates after the ``clk_ctrl`` pin. The
+first copy of a word follows the first CLK0 edge after ``clk_ctrl`` falls by
+a period, and the last is cut by ``gub`` when ``clk_ctrl`` rises. That copy
+can only repeat a word that the slaves already hold.
+
+3.1 The race at the falling edge of clk_ctrl
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Away from lock the update latch can shut at any phase of CLK0, so for some
+cell delays it shuts as ``gu`` rises, with the new word already whole in the
+master (the port constraint holds ``d`` a setup time before that edge). The
+latch then resolves high, and both groups copy the new word, or low, and the
+copy waits a period. If it resolves late, ``ux`` passes an enable latch only
+while that latch's tap is low. A late ``ux`` that misses the opening tap edge
+leaves the window shut for that period, and the copy waits a period, which
+is harmless. A partial copy would need the enable latch itself to be caught
+between the rails at its closing edge and to resolve within a window. The
+time between the two closing edges, (-3D) mod T for group 13 and (-2D) mod T
+for group 24 less a few gate delays, is the update latch's resolution time
+before the enable latch decides. It vanishes at D = T/3 for group 13 and
+D = T/2 for group 24, where the bound rests on the enable latch's own
+regeneration. The capture runs at those two delays made no error (section
+6), but a run cannot place an edge within the aperture, and the
+resolution time constant of the two latches was not measured.
 
 4. Devices
 ----------
 
-The block has 688 transistors, against 1,006 in the previous design and 1,656
-in the first, counted from the netlist as the table below gives. The master
-has lost its clocked feedback (4 transistors a bit) and each slave its
-forward inverter (2 a slave), 320 transistors in all, and the group 24 window
-NAND has a third input. A deck's run time follows its device count, and the
-block sits in every ``dll_core`` deck.
+The block has 948 transistors, counted from the netlist as listed below,
+against 688 before. The differential write costs two transistors a master
+and two a slave, and the gate and the enable latches 28.
 
 ==============================  =====  ===========
 Part                            Count  Transistors
 ==============================  =====  ===========
-Master                          40     4 each
-Slave with its line driver      80     6 each
-``upd`` latch and its buffers   1      18
-Window gates and drivers        1      30
+Master                          40     6 each
+Slave with its line driver      80     8 each
+Gate, update latch, enables     1      36
+Window gates and drivers        1      32
 ==============================  =====  ===========
 
-4.1 Write against the keeper at ss_cold
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-A slave is written high by the master output pmos and the regular pmos of the
-pass gate, against the keeper nmos, which the high code line holds on until
-the line driver switches. At ss_cold (ss, 1.71 V, -40 C) the regular pmos is
-at its weakest against the lvt nmos. With 0.5 um keepers the slave node
-stopped below the trip point of the line driver in most runs of the bench
-(``crossing_failures.rst``, failure 1). Two fixes were run, and the table
-below compares them with the earlier sizes. The clocked keeper puts a series
-nmos under each keeper nmos, switched off by ``g13b`` or ``g24b`` while its
-group's window is open.
-
-The static level is an operating point of one bit at ss_cold with the master
-open on a low ``d``, both slave windows open and both code lines held high,
-so each keeper nmos is fully on. The trip point of the line driver there is
-0.754 V. The settle figures come from the quarter-period deck of the
-``codereg`` bench, run one deck at a time from a script outside the
-repository (``build/g5/exp``) on the kit headers of ss_cold and ss_hot.
-
-===================================  ============  ==============  ==============  ===========
-Slave keeper and master output       Static level  ss_cold settle  ss_hot settle   Transistors
-                                     (V)           13 / 24 (ps)    13 / 24 (ps)
-===================================  ============  ==============  ==============  ===========
-nmos 0.42/0.5, pmos 2 um (earlier)   0.55          491.8 / 585.2   356.1 / 391.3   688
-clocked nmos 0.42/0.5, pmos 2 um     1.71          380.0 / 395.7   371.0 / 374.0   768
-nmos 0.42/1.0, pmos 3 um (chosen)    1.19          384.4 / 408.9   371.9 / 386.6   688
-===================================  ============  ==============  ==============  ===========
-
-Both fixes write every slave at ss_cold and settle within the 469 ps limit at
-both corners. The longer keeper nmos was chosen. It leaves the write 0.44 V
-over the trip point with the keeper fully on, settles within 14 ps of the
-clocked keeper, and adds no transistor, where the clocked keeper adds one a
-slave (80 in all) to every ``dll_core`` deck and about 20 fF of gate to the
-``g13b`` and ``g24b`` lines. The master output pmos is 3 um, not 2 um, so
-``mx`` stays at 1.54 V, not 1.30 V, while it writes both slaves against their
-keepers. The earlier row at ss_cold is that of the quarter-period run in
-``crossing_failures.rst``, failure 1, which made no error but settled late.
+Every device carries the reason for its size beside it in the netlist.
 
 5. Testbench
 ------------
 
-The ``codereg`` bench (``benches/codereg.py``) feeds clk90, clk180 and clk270
-from 50-ohm sources with 60 ps edges, one spacing apart, drives ``d`` and
-``upd`` through the kit ``buf_1`` buffers that the logic drives them with and
-loads every line with 4 fF of code inputs and 10 fF of wire, both estimates.
-It runs six control cycles of two reference periods with the changes listed
-in ``SEQUENCE``: a capture of every line in both directions, changes of ``d``
-without ``upd``, and consecutive updates. It runs that sequence with the
-clocks a quarter period apart at 533 MHz, as in lock, and at 533 and 400 MHz
-with the clocks at the corner's shortest and longest cell delay and at half a
-period and 60 ps either side of it, where the corner's cells reach that far.
+The ``codereg`` bench (``benches/codereg.py``) drives the four taps from
+50-ohm sources with 60 ps edges through a ``dll_obuf`` each, with 10 fF of
+route on each pin, and ``clk_ctrl`` from a source at the divider's delays
+after CLK0 through its own ``dll_obuf``. ``d`` and ``upd`` come through the
+kit ``buf_1`` buffers that stand for the logic, and every line carries 4 fF
+of code inputs and 10 fF of route, both estimates. It makes three kinds of
+run.
+
+* Latch timing at 533 MHz in lock: ``clk_ctrl`` low, ``upd`` high and a new
+  random word every period, changed at a sweep of offsets from the clk360 tap
+  edge. A coarse sweep (25 ps) and a fine sweep (2.5 ps) around each of its
+  bounds give ``setup_ps``, the least lead of the last ``d`` change at the
+  pins on that edge for which both groups take the new word whole, and
+  ``hold_ps``, the least delay after it for which both keep the old word
+  whole. A negative setup means that ``d`` may change after the tap edge.
+* Settling at 533 MHz in lock at duty 40, 50 and 60 %: a new word every
+  period, half a period after CLK0. ``settle_ps`` is the worst time from the
+  opening tap edge (clk90 for group 13, clk180 for group 24, at the buffer
+  input) to a line at 90 % (rising) or 10 % (falling).
+* Captures: four control cycles of eight periods. The first sets the lines,
+  and the next carry a word at the latest arrival (7.18 ns after
+  ``clk_ctrl`` rises at the divider), one at the earliest (0.5 ns), and one
+  without ``upd``. The ten runs pair 533 and 400 MHz, the divider delays of
+  ff_cold and ss_hot, input duty 40 and 60 %, and cell delays of a quarter
+  period, the shortest, the longest, a third and a half of a period.
+
+``errors`` counts, in every run: a held state of a group (a gap of 150 ps or
+more between line crossings) other than the old or the new word, a line edge
+while ``clk_ctrl`` is high, a line other than its word at the end of a
+cycle, extra line edges and runts.
+
 The shortest and longest delays are those of the ``cell`` bench on the
-extracted fine unit, rounded outwards to 5 ps (``SPACINGS``), listed below.
-That is 8 runs at tt, 11 at ss_hot and 5 at ff_cold.
+extracted fine unit, rounded outwards to 5 ps (``SPACINGS``): 240 and 1100
+ps at tt, 330 and 1465 ps at ss_hot, 190 and 850 ps at ff_cold.
 
-=========  ========  ========  =====================================================
-Corner     Shortest  Longest   ``cell`` run
-=========  ========  ========  =====================================================
-tt         240 ps    1100 ps   ``signoff sim signoff/dll.toml cell --corner tt,ff_cold``
-ss_hot     330 ps    1465 ps   ``signoff sim signoff/dll.toml cell --corner ss_hot``
-ff_cold    190 ps    850 ps    ``signoff sim signoff/dll.toml cell --corner tt,ff_cold``
-=========  ========  ========  =====================================================
-
-On the extracted fine unit the rounded delays are 40 to 75 ps longer at the
-shortest code and 35 to 60 ps longer at the longest than on the schematic
-(190, 255 and 150 ps, and 1055, 1405 and 815 ps before). The run counts did not change, because no
-longest delay crossed the 1190 ps of the first 400 MHz run at tt nor the 878
-ps of the first 533 MHz run near half a period at ff_cold. In those runs the words
-change 0.3 ns after CLK0 and the lines are read 0.25 ns after CLK0, and every
-run ends 0.1 ns after its last read. The runs go two at a time.
-
-``settle_ps`` is the worst time, in the quarter-period run, from the opening
-clock edge at the pin (clk90 rising for group 13, clk180 falling for group
-24) to a line at 90 % (rising) or 10 % (falling). ``errors`` counts wrong,
-missed and unwanted captures, extra line edges and runts over every run.
-
-The quarter-period run takes the long step of ``benches/spice.py`` (5 ps) and
-the other runs the count step (20 ps), because they print only error counts.
-The figures at half those steps are in section 7.
+The timing runs take the long step of ``benches/spice.py`` (5 ps) and the
+capture runs the count step (20 ps), because they print only counts.
 
 6. Results
 ----------
 
 The table below gives the rows of ``signoff sim signoff/dll.toml codereg
---corner tt,ss_hot,ff_cold -j 1 --out build/g5/codereg`` on the final block
-(schematic) with the spacings of section 5. Every run of every corner made no
-error, and both groups settled within the 469 ps idle quarter at 533 MHz.
+--corner CORNER``, one corner at a time, on the schematic, for the block
+before the master window change of ``codereg_failures.rst``, failure 16,
+which speeds only the master's opening edge, and for the final block. The
+settle figures are
+the worst of the three settling runs, and the setup and hold figures are at
+the pins, against the clk360 tap edge at the input of its buffer.
 
-=========  ============  ===============  ===============  ======  ====  ========  ======
-Corner     settle_ps     settle_13_ps     settle_24_ps     errors  Runs  Thread-   Wall
-                                                                         minutes   (min)
-=========  ============  ===============  ===============  ======  ====  ========  ======
-tt         306.3         293.8            306.3            0       8     4.65      2.77
-ss_hot     386.6         371.9            386.6            0       11    6.75      4.09
-ff_cold    252.1         240.2            252.1            0       5     3.40      2.07
-=========  ============  ===============  ===============  ======  ====  ========  ======
+=================  =========  ============  ============  ========  =======  ======  ====  ========  ======  ======
+Corner, block      settle_ps  settle_13_ps  settle_24_ps  setup_ps  hold_ps  errors  Runs  Thread-   Wall    Peak
+                                                                                           minutes   (min)   (GB)
+=================  =========  ============  ============  ========  =======  ======  ====  ========  ======  ======
+ss_hot, before     377.87     371.12        377.87        -67.8     167.3    0       16    22.54     9.01    0.73
+ff_cold, before    227.24     220.61        227.24        -75.0     128.8    2       16    25.94     10.50   0.73
+ff_cold, final     227.28     220.61        227.28        -75.2     135.3    0       16    23.38     9.46    0.73
+ss_hot, final      377.87     370.38        377.87        -93.7     194.0    0       16    24.70     9.94    0.73
+=================  =========  ============  ============  ========  =======  ======  ====  ========  ======  ======
 
-The block with 0.5 um keepers and a 2 um master output pmos settled in 326.7,
-391.3 and 279.8 ps (tt, ss_hot, ff_cold). The wider master output pmos brings
-group 24 in 5 to 28 ps earlier, and group 13 now settles 5 to 16 ps later. The worst margin is 82 ps at ss_hot. The call took 9.0 minutes of
-wall time with one corner at a time, and every ngspice run stayed under 0.57
-GB.
+The settle row of 319 ps is missed at ss_hot by 59 ps, and the row stays
+pending (``codereg_failures.rst``, failure 14). At ff_cold the settling runs
+at 40, 50 and 60 % duty gave 226.3, 226.3 and 227.3 ps for group 24, so the
+duty moves the figure by about 1 ps. Every capture run at ss_hot was clean,
+among them the cell delays of a third and a half of a period, where the
+master's closing edge falls on the opening edge of a group, and so was every
+capture run of the final block there. tt was not run.
 
-7. Step and run time
---------------------
+At ss_hot the divider with the register gate buffer on ``clk_ctrl`` (``div8``
+bench) rises 431.7 ps and falls 499.4 ps after its clock edge at 533 MHz,
+7 and 9 ps later than without it. The update latch shares the master's
+enable, so a copy needs ``upd`` and not ``clk_ctrl`` inside the same aperture
+as ``d``, 100.3 ps wide on the final block at ss_hot. With these the ports'
+budget 4T + d_f - d_r less the aperture at 533 MHz is 7,504.7 + 499.4 - 431.7
+- 100.3 = 7,472 ps (``notes/flow.rst``, section 2.2), which leaves the delay
+of the gate behind ``clk_ctrl`` (251 ps falling, 277 to 309 ps rising at
+ss_hot) uncredited.
 
-The figures of section 6 were run again at half both steps, at ss_hot, where
-``settle_ps`` has the least margin of the three corners to the 469 ps limit,
-and at ff_cold, where the 400 MHz run at the longest delay has the sampling
-edge near the word change. The full-step rows are those of section 6. The
-half-step rows come from a script outside the repository
-(``build/g5/alone.py``) that, like ``benches/halfstep.py``, runs the bench's
-``main()`` outside ``signoff`` with ``QUARTER_STEP`` and ``SWEEP_STEP``
-halved, one ngspice run at a time, on the kit header of the corner and the
-netlist of the block. The table below compares them.
+7. Step
+-------
 
-=========  ==============  =========  ============  ============  ======  ========  ======  ======
-Corner     Steps, quarter  settle_ps  settle_13_ps  settle_24_ps  errors  Thread-   Wall    Peak
-           and sweep (ps)                                                 minutes   (min)   (GB)
-=========  ==============  =========  ============  ============  ======  ========  ======  ======
-ss_hot     5 and 20        386.63     371.87        386.63        0       6.75      4.09    0.57
-ss_hot     2.5 and 10      386.53     371.73        386.53        0       10.07     10.87   0.58
-ff_cold    5 and 20        252.09     240.17        252.09        0       3.40      2.07    0.57
-ff_cold    2.5 and 10      251.90     240.04        251.90        0       8.91      9.40    0.58
-=========  ==============  =========  ============  ============  ======  ========  ======  ======
+The settling run at 50 % duty and the fine sweeps at ss_hot were run again
+on the final block at 5 ps and at 2.5 ps, from a script outside the
+repository (``/tmp`` work folder) that calls the bench's own deck and check
+functions on the kit header of ss_hot, one corner and up to three ngspice
+runs at a time. The table below compares them.
 
-Every per-run error count (11 runs at ss_hot, 5 at ff_cold) was 0 at both
-steps. Halving the steps moved ``settle_ps`` by 0.10 ps at ss_hot and 0.19 ps
-at ff_cold, against a tenth of its margin of 8.2 and 21.7 ps, and the group
-figures by no more than 0.19 ps. The thread-minutes are the ngspice analysis
-time that the bench prints, and the wall time of the half-step runs is that
-of one deck at a time beside other runs. Peak memory is that of the largest
-ngspice run.
+=========  ============  ============  ====================================================
+Step       settle_13_ps  settle_24_ps  Sweep outcomes, 42 offsets
+=========  ============  ============  ====================================================
+5 ps       361.69        371.51        whole new to -33.3 ps, mixed from 142.2 to 192.2 ps
+2.5 ps     361.36        371.23        the same at every offset (offsets within 0.1 ps)
+=========  ============  ============  ====================================================
+
+Halving the step moved the settle figures by 0.33 and 0.28 ps, under a
+tenth of their 52 and 60 ps distance from the 319 ps row, and changed no
+sweep outcome. The fine sweeps of that script were centred on the ss_hot
+bounds of the earlier block with the sign of the setup taken wrongly, so
+they did not bracket the setup of the final block, and they show that its
+hold at ss_hot is above 192 ps, where the earlier block's was 167.3 ps. The
+larger pmos of the enable NOR (failure 16) load the master enable and slow
+its closing edge. The bench run of the final block at ss_hot in section 6
+measured them (-93.7 and 194.0 ps).
 
 8. Not covered
 --------------
 
-The setup and hold limits of the latches are not swept. The clock pin
-capacitance is given from gate width, not from a simulation. A word that comes
-with ``upd`` falling at the sampling edge was covered for group 24 by the 400
-MHz run at the longest delay at ff_cold while that delay was 815 ps, where
-clk180 fell 380 ps after CLK0, on the change. At the 850 ps of the extracted
-fine unit it falls 450 ps after CLK0, about 150 ps after the change, so no run
-now puts the sampling edge on it. Group 13 opens T/2 less one cell delay after the sampling edge (one
-cell delay less T/2 above half a period), so near half a period the same
-race could reach group 13 through the latched ``upd``. In the bench's runs
-near half a period the sampling edge lies 470 ps or more from the change, so
-that case is not covered. Group 13 also relies on the ``upd`` latch shutting
-no earlier than the master, which holds only to within a few picoseconds, so a
-``d`` change with ``upd`` falling that lands between the two would reach group
-13. The logic never changes ``d`` with ``upd`` falling.
-
-The write margin at ss_cold comes from an operating point of nominal devices.
-Mismatch between the pass gate and the keeper is not run.
+The resolution of the update and enable latches at the race of section 3.1
+is not simulated. The write of a slave against its cross-coupled pair at
+ss_cold and mismatch between the pass gate and the slave pmos are not run.

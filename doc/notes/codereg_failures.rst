@@ -184,3 +184,70 @@ the pass gate and the master output pmos are at their weakest there, and the
 the master output pmos 3 um wide, which lifts that node to 1.19 V with the
 keeper fully on (``codereg_design.rst``, section 4.1). A keeper cut off by the
 window was also run and worked, but it costs 80 transistors.
+
+14. Settling over the idle quarter less the code setup
+------------------------------------------------------
+
+With the settle taken from the tap edge through the register clock buffer,
+the limit is T/4 - 150 ps = 319 ps at 533 MHz. The first block of the
+``clk_ctrl`` gate, with the earlier bit cell (pmos and nmos pass gates into
+a slave kept from its code line), settled in 457 ps at ss_hot. Its path is
+six gates: the two of the buffer (120 to 130 ps with the register pin and 10
+fF of route), the window NAND and inverter (57 and 62 ps), the pass gate and
+the line driver. The nmos pass gate needs the second gate, and a falling
+slave node drives the slow rising edge of the line, so the two slow parts
+add. The slave is now written from both sides through nmos only (``mx`` and
+``my`` from the master), which drops the pmos enable line and lets the window
+NAND drive only the enable inverter, and the sizes were balanced along the
+path. The table below gives the runs, each the 50 % settling deck of the
+bench at ss_hot on the schematic, run one deck at a time by scripts outside
+the repository.
+
+=====================================================================  ===============
+Block                                                                  settle_ps
+=====================================================================  ===============
+pmos and nmos pass, driver 1.26/2.52 um, NAND 12 um, inverter 10/3 um  456.7
+the same, driver 1.68/3.36 um                                          439.2
+the same as the first, NAND 16 um, inverter 16/4 um                    440.1
+both changes                                                           422.5
+nmos write from both sides, pass 0.84 um, NAND 4 um, inverter 16/4 um  423.1
+pass 1.26 um, NAND 6 um, inverter 24/6 um                              407.4
+pass 1.68 um, master outputs 2 um, driver 1.68/3.36 um, inverter 32/8  388.2
+pass 2 um, master outputs 3 um, driver 2.1/4.2 um, inverter 48/12      374.3
+the same, NAND 14 um, inverter 40/10 um (chosen)                       363.5
+=====================================================================  ===============
+
+The chosen block misses the row by about 45 ps. Of its path, the register
+clock buffer takes about 120 ps and the window NAND and enable inverter
+about 110 ps. The buffer is the line's output buffer, kept for the load
+matching of the cell outputs, so the remaining gain would have to come from
+a window that opens through one gate, which the polarity of the tap and of
+an nmos pass gate does not allow with static gates. The row stays at 319 ps
+on the pending list.
+
+15. Group 24 window three cells wide
+------------------------------------
+
+The group 24 window suggested for the new crossing, clk360 high and clk90
+low, is bounded by taps three cell delays apart. Its width is
+min(3D mod T, T - 3D mod T) and vanishes where 3D is a whole period, at 625
+ps a cell at 533 MHz and 833 ps at 400 MHz, both inside the range from the
+low to the high preset. Group 24 now copies while clk180 is high and clk270
+low, one cell delay wide like the other windows.
+
+16. Master half written in a 190 ps window
+------------------------------------------
+
+At ff_cold, 533 MHz, with the cells at their shortest delay (190 ps), the
+``clk_ctrl`` edges of ss_hot and 40 % duty, the capture run made 2 errors.
+The word at its latest arrival came 0.5 ns before the first master window
+after ``clk_ctrl`` fell, and that window, which also took ``upd`` high, is
+only 190 ps wide. The master enable rose through two stacked 6 um pmos after
+the clk270 inverter, so the master was open for too short a time to write
+every ``mq`` node, and both groups copied 12 of the 24 changed bits, then
+the rest one period later. With an earlier word the master had many such
+windows to settle in, and no other run failed. The stacked pmos of the enable
+NOR are now 12 um and the clk270 inverter 1.68/3.36 um, which opens the
+master about twice as fast. The failing deck, run alone from a script
+outside the repository on the kit header of ff_cold, gave 2 errors before
+the change and 0 after it.

@@ -136,3 +136,19 @@ took each of the 1,024 operating points as its own ``op`` command, about 0.4 s
 each at tt, because ngspice sets up the kit models again for every analysis,
 and the word deck alone took about 7 minutes. One nested sweep sets them up
 once.
+
+4. Copies gated by clk_ctrl
+===========================
+
+The registers now copy only while ``clk_ctrl`` is low. At ss_hot the first
+run of the gated block (eight cycles, ``signoff sim signoff/dll.toml powerup
+--corner ss_hot``, schematic) made 40 errors: group 13 took the preset at
+3.8 ns, in the first period after the first master window, but group 24
+took it only at 13.6 ns, inside the judged last two cycles. ``clk_ctrl``
+rose after the second reference edge and held the group 24 window shut from
+its first opening until it fell four periods later. The bench now runs
+twelve cycles and judges the last two, while ``clk_ctrl`` is high again and
+the lines are held. The update latch is no longer a target, because it
+takes ``upd`` gated by ``clk_ctrl`` and is low over those cycles. The run on
+that bench made no error at ss_hot (2.41 thread-minutes, 2.10 minutes of
+wall time, 1.64 GB). The other corners were not run.

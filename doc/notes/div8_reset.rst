@@ -90,3 +90,15 @@ A weak keeper on the output node of each stage did not cure it (ratio 4, 43
 errors) and slowed the stage, so it was not kept. The operating range of 400
 to 533 MHz and the 300 MHz bring-up case are clear of this limit, but a
 100 MHz input at the fast and hot corner gives a wrong ``clk_ctrl`` period.
+
+6. Register gate load
+=====================
+
+``dll_core`` now feeds the register gate from ``clk_ctrl`` through a
+``dll_obuf`` of its own, and the bench loads ``clk_ctrl`` with that buffer
+and 12 fF on its output (route and the register's gate input), beside the
+logic's clock root. ``signoff sim signoff/dll.toml div8 --corner ss_hot``
+(schematic) counted no error at 400 and 533 MHz, and the delays from the
+clock edge became 431.7 ps rising and 499.4 ps falling at 533 MHz, against
+424.6 and 494.2 ps before (section 3). The run took 1.41 thread-minutes and 0.84 minutes
+of wall time. tt and ff_cold were not run.

@@ -96,13 +96,13 @@ a kit ``buf_2``, an estimate of the two-inverter buffer that drives
 the ``dfxtp_1`` that retimes it in ``dll_bbpd``.
 
 The constraints on the ports are given in the table below. Delays count from
-the rising edge of the clock named unless a falling edge is given.
+the rising edge of the clock named.
 
 ==================================== ============ ============ ============ ==============================
 Ports                                Clock        Max (ns)     Min (ns)     Reference
 ==================================== ============ ============ ============ ==============================
-``early``                            ``clk_ctrl`` 14.02        0.77         falling edge at the port
-``c``, ``f``, ``upd`` (out)          ``clk_ctrl`` 13.945       0            rising edge at the port
+``early``                            ``clk_ctrl`` 14.192       0.698        rising edge at the port
+``c``, ``f``, ``upd`` (out)          ``clk_ctrl`` 7.538        -0.409       rising edge at the port
 ``rst_n``, ``q``, ``preset_high``    ``clk_ctrl`` 3.002        0            mean register arrival
 monitors, ``tdc_en``, ``line_en``    ``clk_ctrl`` 3.002        0            mean register arrival
 APB inputs and outputs               ``pclk``     2.0          0            mean register arrival
@@ -114,40 +114,71 @@ master latches of the code registers, and every other output 10 fF.
 2.1 Detector input
 ------------------
 
-``early`` is sampled by the falling-edge flop of ``dll_ctrl``. It moves 1.13
-to 1.33 ns after each CLK0 rising edge, and ``clk_ctrl`` falls 0.29 to 0.49 ns
-after one (``doc/notes/bbpd_offset.rst``), so ``early`` is stable from 0.99 ns
-before each falling edge at the ``clk_ctrl`` pin to 0.77 ns after it. The
-input delay counts from the previous falling edge, so its maximum is the
-period less 0.99 ns. It is given against the clock port and not the mean
-arrival, because both ``early`` and ``clk_ctrl`` come from the same CLK0 edge
+``early`` is sampled by the rising-edge flop ``decision`` of ``dll_ctrl``. It
+moves 1.13 to 1.33 ns after each CLK0 rising edge, once a reference period
+(1876.2 ps at 533 MHz), and ``clk_ctrl`` rises 272.1 to 431.7 ps after one,
+with the register gate's buffer on it (``doc/notes/bbpd_offset.rst``, ``div8``
+bench at ff_cold and ss_hot). Taking the extremes of both ranges together,
+``early`` is stable from 1876.2 - 1330 + 272.1 = 818 ps before each rising edge
+at the ``clk_ctrl`` pin to 1130 - 431.7 = 698 ps after it. The input delay
+counts from the previous rising edge, so its maximum is the period less 0.818
+ns and its minimum 0.698 ns. It is given against the clock port and not the
+mean arrival, because both ``early`` and ``clk_ctrl`` come from CLK0 edges
 outside the block, and the clock tree inside the block delays the sampling
-edge.
+edge. The branch skew between ``clk0_pd`` and ``clk0_aux`` and the bridge
+delays of the co-simulation are not included.
 
 2.2 Code register crossing
 --------------------------
 
 The code outputs ``c[8:0]`` and ``f[30:0]`` drive ``d[39:0]`` of
 ``dll_codereg`` and ``upd`` its ``upd`` pin. A word and its ``upd`` leave on a
-``clk_ctrl`` rising edge, which follows a CLK0 rising edge by the divider
-delay, 424.6 ps at ss_hot (``div8.rise_delay_533_ps``). In lock the master
-latches sample on the next CLK0 edge, one period (1876.2 ps at 533 MHz)
-after the first, and ``upd`` is high in every control cycle in which the
-code moves, so a word that is still changing there is copied mixed. The
-setup time of the master latch is not measured (``codereg_design.rst``,
-section 8). It is allowed the 386.6 ps of ``codereg_settle`` at ss_hot, in
-which a latch of the same block passes a new word onto its loaded code line,
-which bounds the master latch that drives only one gate. The budget from the
-``clk_ctrl`` edge at the port is thus 1876.2 - 424.6 - 386.6 = 1065 ps, set as
-an output delay of 15.01 - 1.065 = 13.945 ns against the clock port, so the
-clock tree of the block counts against it. The clock buffer between the line
-and the latch pins is not credited.
+``clk_ctrl`` rising edge, which follows a CLK0 rising edge by the divider rise
+delay d_r. The code registers copy a word only while ``clk_ctrl`` is low, so
+the first copy can come four reference periods and the divider fall delay d_f
+after that CLK0 edge. In lock the first copy comes a period later, but away
+from lock (the TDC word at the low preset, a software code load, an input duty
+off 50 %) a master latch can shut at any time after ``clk_ctrl`` falls.
 
-The next word leaves after the CLK0 edge that samples the last one, by at
-least the divider delay (265.9 ps at ff_cold), so the minimum output delay is
-0. That rests on the clock buffer of the code registers and the hold time
-of their master latches together being shorter than 265.9 ps, which was not
-simulated.
+The ``codereg`` bench measures the aperture of the master latch at the register
+pins against its closing tap edge (CLK360 rising at the input of the register
+clock buffer), at 533 MHz on the schematic, in sweeps of the time at which
+``d`` changes with a final step of 2.5 ps. A word is taken whole when it is
+settled from t_su = -93.7 ps to t_h = 194.0 ps after that edge at ss_hot. The
+setup time is negative because the master shuts through the buffer and one NOR
+gate after the tap edge. The update latch shares the master's enable, and
+``upd`` gated by ``not clk_ctrl`` reaches it through the gate's own buffer and
+two gates, 251 ps after ``clk_ctrl`` falls and 277 to 309 ps after it rises at
+ss_hot (the bench's 533 MHz deck with the gate output saved, run outside the
+bench). A copy is taken only by a closing edge whose aperture sees the gated
+``upd`` high. The earliest such edge can shut t_h before the gated ``upd``
+rises, so a word settled t_su + t_h (the aperture, 100.3 ps) before ``clk_ctrl``
+falls is settled in its aperture, the gate's delay not credited. The budget
+from the ``clk_ctrl`` edge at the port is therefore 4T + d_f - d_r - (t_su +
+t_h), with the values given in the table below.
+
+=========================== ============ =====================================
+Term                        Value        Source
+=========================== ============ =====================================
+T, reference period         1876.2 ps    533 MHz
+d_f, divider fall delay     499.4 ps     ``div8.fall_delay_533_ps``, ss_hot
+d_r, divider rise delay     431.7 ps     ``div8.rise_delay_533_ps``, ss_hot
+t_su + t_h, latch aperture  100.3 ps     ``codereg`` bench, ss_hot
+Budget                      7472.2 ps
+=========================== ============ =====================================
+
+The budget is set as an output delay of 15.01 - 7.472 = 7.538 ns against the
+clock port, so the clock tree of the block counts against it. The same budget
+is applied at the fast corner, where the latch and the divider are faster.
+
+The last copy is taken by a closing edge whose aperture still sees the gated
+``upd`` high, which it can do until the gate shuts, at most 309 ps after
+``clk_ctrl`` rises. A word must therefore hold for that delay and the aperture,
+0.409 ns after the ``clk_ctrl`` edge at the port, which is set as a minimum
+output delay of -0.409 ns. It does not count on the divider delay between the last CLK0
+edge and ``clk_ctrl``. The gate delay was measured at ss_hot only, where its
+gates are slowest, and the aperture there is the wider of the two corners run
+(ff_cold: t_su -75.2 ps, t_h 135.3 ps, 60.1 ps).
 
 2.3 Crossings and static inputs
 -------------------------------
@@ -191,20 +222,22 @@ because it fails as installed.
 4. Results
 ==========
 
-The figures below come from the routed layout of ``dll_logic``, run by ``make
-flow`` (``benches/flow.py build/flow``), with the slow and fast Liberty
-corners of section 1. The run took 8 minutes 43 s of wall time on two threads
-beside other jobs (load average 8), and its largest step held 714 MB. ``signoff
-sim signoff/dll.toml flow`` gave the same six figures in 7 minutes 56 s and
-713 MB, and judges the two setup rows missed.
+The figures below come from the routed layout of ``dll_logic`` with ``early``
+sampled on the rising edge and the candidate flops of
+``doc/notes/logic_ctrl.rst`` (section 5), run by ``make flow``
+(``benches/flow.py build/flow``) on the working tree with the constraints of
+section 2 (budget 7472.2 ps, minimum output delay -0.409 ns) and the second
+hold pass of section 5.2, with the slow and fast Liberty corners of section 1.
+The run took 5 minutes 10 s of wall time on two threads beside two ``dll_core``
+runs, and its largest step held 726 MB.
 
 =================================  ============  =========
 Figure                             Value         Limit
 =================================  ============  =========
-``setup_slack_slow_ns``            -3.2506       0 or more
-``hold_slack_slow_ns``             0.0933        0 or more
-``setup_slack_fast_ns``            -0.5031       0 or more
-``hold_slack_fast_ns``             0.0801        0 or more
+``setup_slack_slow_ns``            0.0725        0 or more
+``hold_slack_slow_ns``             0.2809        0 or more
+``setup_slack_fast_ns``            0.6101        0 or more
+``hold_slack_fast_ns``             0.0919        0 or more
 ``drc_violations``                 0             0
 ``antenna_violations``             0             0
 =================================  ============  =========
@@ -214,75 +247,84 @@ The layout is summarised in the table below.
 =============================  =================================================
 Quantity                       Value
 =============================  =================================================
-Die                            31,957 um2 (178.8 um square)
-Core                           28,703 um2
-Cells other than fill          1,736 (186 flops, 779 gates, 51 inverters, 304
-                               repair buffers, 32 clock buffers and inverters,
-                               384 taps)
-Cell area other than fill      14,548 um2
-Utilisation                    50.7 %
-Synthesised cells              1,065 (10,206 um2)
+Die                            47,557 um2 (218.1 um square)
+Core                           43,362 um2
+Cells other than fill          2,281
+Cell area other than fill      18,610 um2
+Utilisation                    43.0 %
+Synthesised cells              1,512 (15,446 um2)
 =============================  =================================================
 
-The time of each step is given in the table below. Global routing includes
-the repair after it, which spends most of its time on the code outputs.
+The time of each step is given in the table below.
 
 =================  ==========  ===========
 Step               Wall time   Peak memory
 =================  ==========  ===========
-Synthesis          7 s         135 MB
-Floorplan          17 s        160 MB
-Placement          20 s        252 MB
-Clock tree         22 s        185 MB
-Global route       2 min 47 s  280 MB
-Detailed route     4 min 9 s   714 MB
-Fill and report    15 s        399 MB
+Synthesis          9 s         136 MB
+Floorplan          8 s         161 MB
+Placement          22 s        256 MB
+Clock tree         9 s         186 MB
+Global route       1 min 20 s  285 MB
+Detailed route     3 min 15 s  726 MB
+Fill and report    10 s        402 MB
 =================  ==========  ===========
 
-Every hold check and every setup check away from the two failures of section
-5 is met at both corners. At the slow corner the least setup slack elsewhere
-is 1.33 ns (``prdata``), ``early`` meets setup by 0.89 ns and hold by 0.09
-ns, and the crossings meet their bound by 2.97 ns or more. These come from
-OpenSTA on the final database and parasitics of the same run, read by hand.
+The least setup slack at the slow corner is that of ``early`` into the
+``decision`` flop, which carries the hold cell of section 5.2 and meets setup
+by 0.07 ns and hold by 0.75 ns. The code ports meet their budget by 0.91 ns at
+the slow corner (``c[4]``, 6.47 ns from the ``clk_ctrl`` edge at the port) and
+by 5.15 ns at the fast one, and their hold by 2.29 and 0.53 ns. The worst code
+port path starts at the flop of ``preset_active``, which selects between the
+start code and the selected candidate, and passes three gates before its
+output buffer. These come from OpenSTA on the final database and parasitics of
+the same run, read by hand. The table of steps below is that of the run on
+the constraint of section 5.5, which gave the same cells within five.
+
+The run before it, on a budget of 7187.8 ps (t_su standing at 386.6 ps) and a
+minimum output delay of 0, gave setup slacks of 0.0729 and 0.6049 ns, hold
+slacks of 0.2735 and 0.0854 ns, no violation, 2,282 cells and 18,608 um2, in
+6 minutes 24 s. Its code ports met the smaller budget by 0.62 ns at the slow
+corner.
 
 5. Failures
 ===========
 
-5.1 Code outputs
-----------------
+5.1 Code outputs and decision path
+----------------------------------
 
-All 41 code outputs miss the budget of section 2.2 at both corners, by up to
-3.25 ns at the slow corner and 0.50 ns at the fast one. The code outputs are
-decoded after the flops: ``c`` and ``f`` are thermometer codes of the binary
-codes, selected by ``preset_active`` between the start code and the state.
-At the slow corner the path of ``f[0]`` is 0.90 ns of clock tree, 1.29 ns of
-clock-to-Q of the ``dfstp_2`` that holds ``preset_active``, and 2.0 ns of
-decoding and buffers. Even ``upd``, which leaves its flop straight through
-an output buffer, arrives 2.54 ns after the ``clk_ctrl`` edge at the port
-against the 0.97 ns that the budget leaves after uncertainty.
+On the logic that sampled ``early`` on the falling edge of ``clk_ctrl``, the
+routed layout missed setup by 3.25 ns at the slow corner and 0.50 ns at the
+fast one. All 41 code outputs missed a budget of 1065 ps, which allowed one
+reference period from the ``clk_ctrl`` edge to the next CLK0 edge, because
+they were decoded to thermometer form after the state flops (0.9 ns of clock
+tree, 1.3 ns of clock-to-Q and 2 ns of decoding at the slow corner). Nine
+state flops missed setup by up to 1.35 ns on the half-cycle path from the
+falling-edge sample through the step, carry and clamp. Both were mended in the
+design and not in the flow. The code registers now copy only while
+``clk_ctrl`` is low, which gives the budget of section 2.2, and ``dll_ctrl``
+holds the next state for both decisions in flops, code words included, so a
+code port is a flop and a multiplexer after the clock tree and the decision
+path has a whole control cycle (``doc/notes/logic_ctrl.rst``, section 5).
 
-The flow cannot close this. The outputs must leave flops of their own that
-hold the thermometer code of the next state, placed near the root of the
-clock tree, which is a change of ``dll_ctrl``. Even then, a ``dfxtp`` and an
-output buffer take about 0.9 ns at the slow corner before any clock tree, so
-the budget itself must grow too. The 386.6 ps allowed for the latch is the
-largest part that is not measured, and the setup time of the master latch at
-ss_hot from the ``codereg`` bench would replace it. If the code registers
-could sample on the second CLK0 edge after a ``clk_ctrl`` edge, the budget
-would grow by one period. Neither was changed here.
-
-5.2 Decision path
+5.2 Hold on early
 -----------------
 
-Nine flops of the state of ``dll_ctrl`` (``upd`` and eight bits of ``r``) miss
-setup at the slow corner by up to 1.35 ns on the half-cycle path from the
-falling-edge flop of ``early`` to the next rising edge. The decision is
-applied through the step, the fine adder, the carry with FPC and the clamp,
-which take 8.6 ns at the slow corner against the 7.5 ns of half a control
-cycle. The fast corner meets it. This needs a change of ``dll_ctrl`` too:
-both next states can be computed from the state during the first half cycle
-and the sampled decision then selects one, which leaves a multiplexer on the
-half-cycle path.
+The first run on the new logic (``make flow``, working tree, 5 minutes 57 s,
+728 MB, with t_su still
+standing at 386.6 ps) met every setup check, but missed hold on
+``early`` at the slow corner by 0.245 ns (hold at the fast corner 0.086 ns,
+setup 0.642 and 0.986 ns). The clock tree delays the ``decision`` flop by
+1.31 ns there, later than the 0.705 ns for which ``early`` is held, and the
+resizer left the path with only the input buffer. Its hold repair inserts
+only its largest delay cell (``dlygate4sd3_1``, 1.17 ns at the slow corner)
+and refused it because the setup slack of the path, about 1.05 ns, was
+shorter than that delay. Run again on the database of the clock tree stage
+with ``-allow_setup_violations`` (placement parasitics, OpenROAD alone), it
+inserted the cell, which left setup slacks of 0.26 and 0.67 ns and hold slacks
+of 0.55 and 0.54 ns at the slow and fast corners.
+``flow/post_cts.tcl`` therefore runs a second hold pass with that option after
+the stock repair, and the final report judges both checks on the routed
+layout.
 
 5.3 First run
 -------------
@@ -299,3 +341,21 @@ In the ``.ci/run`` of commit 40f79d8 the bench stopped its own flow run after 20
 the machine at a load of about 18, so the six rows went unmeasured and the run failed. The bench's own time-out was
 removed, and the bench time-out of ``signoff/dll.toml`` (60 minutes) bounds the run. In the ``.ci/run`` of commit
 ed8b4d8 the bench took 18.3 minutes and gave the figures of section 4.
+
+5.5 Code port constraint taken from lock
+----------------------------------------
+
+The first constraint of the new crossing took the master latch's setup time
+alone as t_su (-69.5 ps, budget 7643.9 ps) and a minimum output delay of
++0.088 ns, the divider rise delay less the latch hold. Both counted on the
+lock case, where the last copy's latches shut on a CLK0 edge a divider delay
+before ``clk_ctrl`` rises. Away from lock the closing edge can fall anywhere,
+and a copy is taken by any edge whose aperture sees the gated ``upd`` high, so
+the word must be settled for the whole aperture before ``clk_ctrl`` falls and
+held for the gate's delay and the aperture after it rises. A positive minimum
+output delay also allows the word to change before the edge, the opposite of
+what was meant. The constraint now takes the aperture and the gate delay
+(section 2.2), and the routed block of that first constraint (setup slacks
+0.0811 and 0.6074 ns, hold slacks 0.2813 and 0.0929 ns, 2,276 cells, 5 minutes
+51 s) met it as well, its code ports holding 0.53 ns at the fast corner.
+

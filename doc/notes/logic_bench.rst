@@ -12,10 +12,12 @@ clock, the divider, the detector, the TDC and the code registers come from ``mod
 fitted at tt (``model/tt_table.json``), and the RTL takes the place of ``model/control.py``.
 
 ``tb/logic_harness.py`` gives the RTL the interface of ``Control``. ``Loop.run()`` goes on in a cocotb bridge
-thread, and every ``clk_ctrl`` edge that it asks for is made in the simulator at the loop's own time: the rising
-edge at the reference edge plus the fitted divider delay, with ``q`` set just before it, and the falling edge at
-the fitted fall delay, with ``early`` set just before it. A ``Control`` object is fed the same ``early`` and ``q``
-at the same edges, and after every edge the bench compares every output of ``dll_logic`` with it (``c``, ``f``,
+thread, and every rising ``clk_ctrl`` edge that it asks for is made in the simulator at the loop's own time, the
+reference edge plus the fitted divider delay, with ``early`` and ``q`` set just before it. The harness makes the
+falling edge itself, four reference periods and the fitted fall delay after the same reference edge, as soon as the
+loop has passed that time (at the next bus access, reset, stop or rising edge), so a slot sees the clock low as it
+does in the circuit. A ``Control`` object is fed the same ``early`` and ``q`` at the same rising edges, and after
+every edge the bench compares every output of ``dll_logic`` with it (``c``, ``f``,
 ``coarse``, ``fine``, both published codes, ``upd``, ``tdc_en``, ``line_en``, ``lock``, ``loss``, the range flags,
 ``mode`` and ``fpc``). Every register read made by a case is compared with the model's read too. A difference fails
 the case.
@@ -163,6 +165,30 @@ the first at the rising ``clk_ctrl`` edge 17 or 19, where the logic's fine code 
 except the two calibration failures, which never reach the search, and ``start_in_lock``, whose search starts in
 unit steps and never takes the wide step that the fault keeps.
 
+With ``early`` sampled on the rising edge (``doc/notes/logic_ctrl.rst``, section 5) and the code registers
+copying in the four reference periods with ``clk_ctrl`` low (``model/loop.py`` of the same working tree),
+``signoff sim signoff/dll.toml logic`` gave ``failures = 0`` over all 21 cases, with no difference from the cycle
+model and no late bus access, and ``reset_unknown_outputs = 0`` (14 s of wall time, 104 MB). The lock figures
+from that run are given in the table below, in reference cycles, around the ``model/tt_table.json`` of the working
+tree.
+
+======================= ====================================================================================
+Case                    Result with the rising-edge sample
+======================= ====================================================================================
+``lock_533_low``        TDC code 2, LOCK after 144.7 cycles, 0.9997 periods (the same from the high preset)
+``lock_400_low``        TDC code 4, LOCK after 112.6 cycles, 1.0020 periods (the same from the high preset)
+``high_preset_476``     TDC code 3, LOCK after 104.7 cycles, 0.9974 periods
+``start_in_lock``       Search on the fourth control edge, LOCK after 40.7 cycles
+``drift_longer``        LOCK held, two carries, 0.9973 periods at the end
+``drift_shorter``       LOCK held, two carries, 0.9931 periods at the end
+``step_533_493``        LOCK back 111.5 cycles after the step
+``standby_relock``      codes held, LOCK 27.2 cycles after the exit write
+``recalibrate``         TDC code 4 loaded at 400 MHz, LOCK 164.1 cycles after the command
+``reset_in_lock``       LOCK again 147.7 cycles after the reset
+``reads_while_moving``  529 reads, none foreign, 19 codes read while the codes moved
+``enable_off_reset``    LOCK 147.2 cycles after ENABLE 1
+======================= ====================================================================================
+
 4. Logic power
 ==============
 
@@ -194,12 +220,24 @@ Total (``power_logic_mw``)      0.707 mW
 The ``loop`` benches at ss_hot and ff_cold in the same run gave 0.690 and 0.717 mW, on the same ``tt_025C_1v80``
 Liberty with the activity of a lock around the model of their own corner.
 
+The logic with the rising-edge sample (1304 cells, 291 flip-flops) was run through ``logic_power(folder,
+"model/tt_table.json", 533e6)`` of ``benches/logic_power.py`` on the working tree, outside the ``loop`` bench. It
+gave 1.144 mW (1.039 mW internal, 0.105 mW switching) at a control clock of 66.6 MHz, with all 5126 pins annotated
+from the VCD of a lock held 256 control cycles (5 s of wall time, 83 MB), against 0.707 mW for the logic with
+186 flip-flops. The figure stays within the 1.5 mW that the power budget gives the logic. The ``loop`` bench was not
+run on this logic.
+
 5. Planted fault
 ================
 
 ``tests/faults/ctrl_first_reversal_wide.patch`` makes the step of ``dll_ctrl`` look only at the geared flag, which
 the first reversal sets one decision late, so the search overshoots once by four fine units at the first
 reversal. The ``[[fault]]`` entry ``ctrl_first_reversal_wide`` expects it to fail ``logic_bench``.
+
+The patch was made again for the rising-edge sample. Applied to a copy of the working tree, it gave ``failures =
+18`` of 21 cases in ``signoff sim signoff/dll.toml logic``, which fails ``logic_bench``. Every case that searches
+failed on its differences from the cycle model, the first at the ninth to twelfth rising edge with the fine code
+three units below the model's. ``start_in_lock`` and the two calibration failures passed, as before.
 
 The case ``carry_parity`` came with the two carry fields (``doc/notes/carry_parity.rst``). With ``dll_ctrl``
 changed on a copy to take the other field on a carry up, it failed on 1,008 differences from the cycle

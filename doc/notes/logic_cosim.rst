@@ -119,7 +119,8 @@ derived from the header with the instance and bridge lines of
 The first 107 steps raise each output pin alone, and the next 66 echo the
 inputs with one extra input high at a time. The next 22 steps release reset with
 ``preset_high`` high, taps 0 to 2 set and ``early`` high, and clock the logic
-through ten edges, with ``early`` low from edge 9. All 107 outputs are then
+through ten edges, with ``early`` moved low after edge 9 so that edge 10
+samples it low. All 107 outputs are then
 expected to show the preset, the TDC pass, the load of coarse 2, three search
 steps (fine 4, 8 and 7), the mode and FPC 22. The last 16 steps clock ``pclk``
 through the bus reset, write 5 into FPC, read it back, and read an unmapped

@@ -44,7 +44,7 @@ Port               Dir Function
 ``pslverr``        out APB error
 ``c[8:0]``         out coarse thermometer, code n sets c0 to c(n-1)
 ``f[30:0]``        out fine thermometer, code n sets f0 to f(n-1)
-``upd``            out code registers capture while high
+``upd``            out code registers copy while high and ``clk_ctrl`` is low
 ``tdc_en``         out TDC enable
 ``line_en``        out line enable
 ``lock``           out LOCK on ``clk_ctrl``
@@ -190,13 +190,35 @@ with the FPC it held before.
 5. Search and carry
 ===================
 
-``early`` is sampled on the falling edge of ``clk_ctrl``, half a cycle after the
-code update, and the decision is applied on the next rising edge. Each decision
+``early`` is sampled on the rising edge of ``clk_ctrl`` and acts at that same
+edge. During each control cycle ``dll_ctrl`` works out, from the present state,
+the next state for a decision of 1 and for a decision of 0, and holds both in
+candidate flops (``word_up`` and ``word_down``). Each candidate is the whole next
+state, with the code words ``c[8:0]`` and ``f[30:0]`` already in thermometer form
+and its own ``upd``. At the rising edge the flop ``decision`` samples ``early``,
+and a row of two-input multiplexers after the flops selects one candidate. The
+selected state drives the ports and is the present state of the next cycle, from
+which the next pair of candidates is worked out. The step, carry and clamp thus
+have a whole control cycle, and a code port is reached through the clock tree,
+one flop and the multiplexer, followed by the select that puts the start code
+on the ports from reset to the load (section 2). Outside Search and Locked the next state does not
+depend on the decision, so both candidates hold the same word, and synthesis
+merges the flops of every field that never depends on it.
+
+The code registers copy a word only while ``clk_ctrl`` is low. In lock the
+word of one rising edge is in all four cells for the sixth CLK0 edge after it,
+the detector compares it at the seventh, and ``early`` carries that decision
+1.13 to 1.33 ns later, before the next rising edge samples it. Each decision
 therefore sees the code set by the previous one. The latency is one control
-cycle and the loop dithers between two adjacent codes in lock. Note that the
-falling edge of ``clk_ctrl`` comes from the same CLK0 edge that can update
-``early`` at the detector's retiming flop, so the flow must time this path with
-the divider delay included.
+cycle and the loop dithers between two adjacent codes in lock. ``early`` and
+the rising edge of ``clk_ctrl`` come from CLK0 edges outside the block, so the
+flow times this input against the clock port (``doc/notes/flow.rst``,
+section 2.1).
+
+The timeline of the modes is counted in rising edges and is the same as with
+the earlier falling-edge sample. Only the moment at which ``early`` is read has
+moved, from the falling edge before a decision to the rising edge of the
+decision, four reference periods later.
 
 The search constants are given in the table below.
 
@@ -256,19 +278,21 @@ only when the dither pair moves. The load sets it to the loaded code.
 ``Control(preset_high)`` stands just after the release of both resets,
 ``reset()`` asserts and releases ``rst_n`` alone with the registers kept, and
 ``Control.loaded(coarse, fine, fpc)`` stands after a start in lock whose FPC
-and CODE were written in reset. ``negedge(early)`` and ``posedge(q)`` apply one
-edge of ``clk_ctrl``, after which the attributes ``coarse``, ``fine``,
-``coarse_pub``, ``fine_pub``, ``upd``, ``tdc_en``, ``line_en``, ``lock``,
-``loss``, ``underflow``, ``overflow``, ``mode``, ``fpc_even``, ``fpc_odd``,
-``c`` and ``f`` hold the RTL outputs, and ``fpc`` gives the pair in use.
-``write(name, value)`` and ``read(name)`` access one register field by the
-lower-case names of ``doc/notes/logic_regs.rst``. The name ``fpc`` writes the
-whole FPC register from one value for both fields or from the pair
+and CODE were written in reset. ``posedge(q, early)`` applies one rising edge
+of ``clk_ctrl`` with the TDC taps and the detector decision as they stand at
+that edge, and the decision acts at once. Nothing happens on the falling edge,
+so the model has no call for it. After each edge the attributes ``coarse``,
+``fine``, ``coarse_pub``, ``fine_pub``, ``upd``, ``tdc_en``, ``line_en``,
+``lock``, ``loss``, ``underflow``, ``overflow``, ``mode``, ``fpc_even``,
+``fpc_odd``, ``c`` and ``f`` hold the RTL outputs, and ``fpc`` gives the pair
+in use. ``write(name, value)`` and ``read(name)`` access one register field by
+the lower-case names of ``doc/notes/logic_regs.rst``. The name ``fpc`` writes
+the whole FPC register from one value for both fields or from the pair
 (FPC_EVEN, FPC_ODD), and reads the pair. ``write_register`` and
-``read_register`` make whole bus accesses and return
-PSLVERR. ``idle(cycles)`` stands for ``pclk`` cycles with ``clk_ctrl`` stopped,
-and ``bus_reset()`` for ``presetn`` alone asserted and released between two
-rising edges of ``clk_ctrl``.
+``read_register`` make whole bus accesses and return PSLVERR. ``idle(cycles)``
+stands for ``pclk`` cycles with ``clk_ctrl`` stopped, and ``bus_reset()`` for
+``presetn`` alone asserted and released between two rising edges of
+``clk_ctrl``.
 
 The clock-domain side is exact. The bus side assumes that a write lands more
 than one ``pclk`` cycle before the next rising edge of ``clk_ctrl`` and that
@@ -276,16 +300,18 @@ than one ``pclk`` cycle before the next rising edge of ``clk_ctrl`` and that
 acknowledge is seen before the following edge. ``tests/test_logic_model.py``
 runs ``dll_logic`` under Icarus from the stimulus of
 ``tests/cases/logic_compare.sv`` (``clk_ctrl`` at 25 MHz, ``pclk`` at 250 MHz
-in simulation time) and compares every output after every edge, and every
-read, with the model: one scripted run through all eight modes, a start in
-lock with ``rst_n`` pulsed alone in lock and restarts with and without the
-software code, eight random runs of 400 control cycles with register traffic,
-and a run that stops the clock for 4 and for 20 ``pclk`` cycles. All of them
-match. 120 further random runs of 600 control cycles matched once outside the
-test suite on the logic before the start in lock, and were not repeated.
-The watchdog is compared only well away from its threshold, because the model
-sets NO_CLOCK at 16 counted cycles and the RTL counts from the last beat edge
-seen through its synchroniser, two to three ``pclk`` cycles later.
+in simulation time) and compares every output after every edge, and every read,
+with the model: one scripted run through all eight modes, a start in lock with
+``rst_n`` pulsed alone in lock and restarts with and without the software code,
+eight random runs of 400 control cycles with register traffic, and a run that
+stops the clock for 4 and for 20 ``pclk`` cycles. The stimulus moves ``early``
+with each falling edge, as the detector moves it between two rising edges, and
+the next rising edge samples it. All of them match. 120 further random runs of
+600 control cycles matched once outside the test suite on the logic before the
+start in lock, and were not repeated. The watchdog is compared only well away
+from its threshold, because the model sets NO_CLOCK at 16 counted cycles and
+the RTL counts from the last beat edge seen through its synchroniser, two to
+three ``pclk`` cycles later.
 
 8. Synthesis and reset test
 ===========================
@@ -296,22 +322,22 @@ the power-gating, probe and clock-gate cells. It writes the netlist
 ``build/synth/dll_logic.v`` and fails on any latch (a generic latch after
 ``synth`` or a latch cell after mapping), on a net that Yosys ties to x
 because nothing drives it, and on any problem of its check pass. The result
-is given in the table below (``make synth`` on the RTL as described here, with
-the two FPC fields). The RTL with one FPC field gave 843 cells, 8305 um2 and
-171 flip-flops. The 15 added flip-flops hold FPC_ODD in the register, in the
-word sent and in the word held in ``clk_ctrl``. Before the changes of sections
-9.6 and 9.7 the logic gave 829 cells, 8225 um2 and 169 flip-flops, the two
-flip-flops since then being the ``clk_ctrl`` synchroniser of the bus reset.
+is given in the table below (``make synth`` on the RTL as described here).
 
 =================== ===========
 Figure              Value
 =================== ===========
-Cells               877
-Area                9106 um2
-Flip-flops          186
+Cells               1304
+Area                13637 um2
+Flip-flops          291
 Latches             0
 Undriven nets       0
 =================== ===========
+
+The candidate flops of section 5 cost 105 flip-flops and 427 cells against the
+logic with the falling-edge sample (877 cells, 9106 um2, 186 flip-flops). Of
+the 155 candidate flops, 67 are doubled: the codes, the published codes, the
+thermometer words, ``upd``, LOCK, LOSS and the search counters.
 
 ``make reset-test`` runs ``tb/reset_test.sv`` under Icarus from both presets.
 It drives every input to a known level, asserts ``presetn`` and ``rst_n``,
@@ -406,3 +432,16 @@ have delayed every start with ENABLE 1 by two control cycles, and with them
 the start in lock of the ``agree`` bench. The synchroniser now has no reset.
 The two edges that release ``dll_ctrl`` fill it with the register value, so
 the start timeline is unchanged.
+
+9.8 Decision path longer than half a control cycle
+---------------------------------------------------
+
+With ``early`` sampled on the falling edge of ``clk_ctrl`` and applied on the
+rising edge, the step, the fine adder, the carry with FPC and the clamp had half
+a control cycle. The routed logic took 8.6 ns for them at the slow corner
+against 7.5 ns, and the code ports, decoded to thermometer form after the state
+flops, missed the code register budget by up to 3.25 ns
+(``doc/notes/flow.rst``, section 5). ``dll_ctrl`` now computes the next state
+for both decisions a cycle ahead and selects one at the rising edge that
+samples ``early`` (section 5), and the code registers copy only while
+``clk_ctrl`` is low, which gives the ports four reference periods.

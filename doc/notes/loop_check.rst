@@ -141,3 +141,52 @@ read early read late (+58 ps). ``locked`` still held, since the run at 5/0 gave 
 outer run did not test what it stands for. The settling run did not write FPC at all, unlike the bring-up software.
 It now writes FPC by the rule once the mode reads Search (17 at ff_cold, 19 at tt, 23 at ss_hot), prints it, and
 the outer codes carry with it (``tworun.offset_code``), so the low outer code at ff_cold is 4/15.
+
+10. Whole form without the power row
+------------------------------------
+
+The whole form printed ``power_analog_mw`` alone, so the ``power`` row found no ``power_mw`` and ``make loop`` exited
+non-zero on a locked loop. The whole form now fits the model at its corner without a walk (``fit.fit(where,
+walk=None)``), takes the logic's power from OpenSTA on the synthesised ``dll_logic`` with the activity of a
+gate-level lock around that model, as the two-run form does, and prints ``power_mw`` with both parts
+(``loop.whole_figures``). The analog part is the larger of the two starts over their last 64 cycles.
+``tests/test_loop.py`` checks the sum in both orders of the starts and fails a missing start or logic power. The
+whole form was not run after this change.
+
+11. Revision 4 crossing
+-----------------------
+
+With the crossing of revision 4 the code registers copy a word on the four reference edges on which ``clk_ctrl`` is
+low, so a word set at a rising edge of ``clk_ctrl`` reaches cells 3 and 4 five edges later and the whole line six
+edges later, and ``dll_logic`` samples ``early`` at the rising edge and acts on it there. The transistor cycle runs
+hold one code with ``upd`` high and release the divider, so they copy the same word while ``clk_ctrl`` is low, and the
+fit's ``dll_core`` runs hold the divider in reset, where ``clk_ctrl`` rests low and the registers copy on every edge
+(``doc/notes/model.rst``, section 3). The walk of the fit measured cells 3 and 4 as those that take a new code on its
+copying edge, where the registers before revision 4 gave cells 2, 3 and 4.
+
+``signoff sim signoff/dll.toml loop --corner tt`` on the working tree with the registers and the logic of revision 4
+(schematic with the extracted fine unit) met every row. It took 18.4 minutes of wall time and 26.9 thread-minutes,
+with a peak of 1.63 GB, beside the code register benches of other work. The figures are given below against those of
+the CI run of commit ed8b4d8.
+
+=========================== ========================== ==========================
+Figure                      Revision 4, tt             ed8b4d8, tt
+=========================== ========================== ==========================
+``locked``                  1                          1
+``tdc_miss_coarse``         0                          0
+Dither pair                 2/12, 2/13                 2/12, 2/13
+Settling, reference cycles  144.7 (both presets)       144.7
+Phase error at the pair     -2.1, +19.4 ps             -2.4, +19.0 ps
+``lock_periods``            1.0095 T                   1.008 T
+``clk90_error_ps``          4.40 ps                    4.38 ps
+``power_mw``                4.297 mW                   3.65 mW
+``power_analog_mw``         3.153 mW                   2.89 mW
+``power_logic_mw``          1.144 mW                   0.77 mW
+=========================== ========================== ==========================
+
+The ten cycles at 2/12 read early on every judged edge and those at 2/13 late, the outer runs (2/10 and 2/15) read
+-36.6 ps and +52.6 ps with early and late decisions, and the period count is one in every run. The settling runs
+matched the cycle model with no difference. The analog power rose by 0.26 mW with the register clock buffer on
+CLK360, the ``clk_ctrl`` buffer and the window enable latches, which switch on every edge, and the logic's by 0.37
+mW with the candidate words and the decision multiplexer. ``dll_codereg`` was reworked again after this run, and
+the bench was not rerun on the later netlist, nor run at ss_hot or ff_cold.

@@ -84,6 +84,7 @@ module logic_compare;
                     q        = value[10:0];
                     clk_ctrl = 1'b1;
                 end else begin
+                    // early moves between rising edges, as from the detector
                     early    = value[0];
                     clk_ctrl = 1'b0;
                 end
