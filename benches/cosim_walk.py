@@ -105,11 +105,12 @@ SEQUENCE = [
     dict(coarse=9, fine=31, coarse_pub=9, fine_pub=31, tdc_en=1, line_en=1, mode=1),
     dict(coarse=9, fine=31, coarse_pub=9, fine_pub=31, tdc_en=1, line_en=1, mode=1),
     dict(coarse=2, fine=0, coarse_pub=2, fine_pub=0, upd=1, line_en=1, mode=2),
+    dict(coarse=2, fine=0, coarse_pub=2, fine_pub=0, line_en=1, mode=2),
     dict(coarse=2, fine=4, coarse_pub=2, fine_pub=0, upd=1, line_en=1, mode=2),
     dict(coarse=2, fine=8, coarse_pub=2, fine_pub=4, upd=1, line_en=1, mode=2),
     dict(coarse=2, fine=7, coarse_pub=2, fine_pub=7, upd=1, line_en=1, mode=2),
 ]
-EARLY_LOW_FROM = 10
+EARLY_LOW_FROM = 11
 
 # Bus cycles after the start-up, one pclk level a step: two edges release the
 # bus reset, FPC is written with 5 and read back, and a read of an unmapped

@@ -81,7 +81,10 @@ Pin                                   Dir    Domain       Function
 =====================
 
 ``dll_ctrl`` moves between the modes of the table below at rising edges of ``clk_ctrl``. ``line`` is the line enable,
-``upd`` lets the code registers capture.
+and ``upd`` lets the code registers copy the code word. The detector decision is sampled on the rising edge of
+``clk_ctrl`` and acts at that edge, which selects one of two next states computed during the cycle before. The code
+registers copy a word only while ``clk_ctrl`` is low, in the fifth to eighth reference periods after the edge that set
+it, so the word has four reference periods to reach them and every decision sees the code set by the one before it.
 
 ============ ========= ========== ========== ======================================================
 Mode         ``line``  ``tdc_en`` ``upd``    Codes
@@ -97,7 +100,7 @@ Off          off       low        high       preset or software code, all state 
 ============ ========= ========== ========== ======================================================
 
 After ``rst_n`` rises the logic spends two control cycles in Preset, runs one TDC pass in Calibrate and loads its coarse
-code, then searches. It raises LOCK at the fourth reversal of the detector's decisions and drops it, setting LOSS, after
+code, waits one control cycle for the line to carry it, then searches. It raises LOCK at the fourth reversal of the detector's decisions and drops it, setting LOSS, after
 four decisions of one sign. A TDC pass with tap 0 clear (the line longer than a period at the shortest code) sets
 UNDERFLOW, and one with tap 10 set sets OVERFLOW. Either leaves the logic in Fault until a RECALIBRATE command or a
 reset. A watchdog on ``pclk`` sets NO_CLOCK and clears the reported LOCK after 16 ``pclk`` cycles without a
@@ -184,11 +187,9 @@ ff_cold  306 MHz
 
 The fine unit of the cell is drawn (``layout/dll_fine.tcl``) and measures 20.3 by 9.4 µm, 191.56 µm², so the four
 cells hold 766 µm² of fine units. The other analog blocks are not drawn yet. The logic, placed and routed by
-``make flow`` on sky130hd, holds 1,736 cells (186 flip-flops) on 14,548 µm² of a 31,957 µm² block at 50.7 %
-utilisation. Its hold slack is positive and it has no DRC or antenna violation, but its setup slack is -3.25 ns at the
-slow corner and -0.50 ns at the fast one, because the code outputs cannot reach the code registers within one
-reference period of the control edge (``design_review.rst``, findings F1 and F2). The logic is therefore not yet
-timing-clean.
+``make flow`` on sky130hd, holds 2,281 cells (291 flip-flops) on 18,610 µm² of a 47,557 µm² block at 43 %
+utilisation, with no DRC or antenna violation. Its setup slack is 0.07 ns at the slow corner and 0.61 ns at the fast
+one, and its hold slack 0.28 and 0.09 ns (``notes/flow.rst``, section 4).
 
 8. Power
 ========

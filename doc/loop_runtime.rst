@@ -334,3 +334,26 @@ have been handed out, and a corner took 47.6 to 57.4 minutes beside the other be
 last 29 minutes of the benches the machine held only the three agree runs. A run before it, on commit 40f79d8, was
 stopped after 66 minutes, once its ``flow`` bench had failed on a 20-minute time-out of its own (now removed); its
 benches but ``agree`` had ended after 62.6 minutes, and its peak memory was 14.4 GB.
+
+10. Runs of the revision 4 crossing
+-----------------------------------
+
+The code registers that copy only while ``clk_ctrl`` is low, the rising-edge decision of ``dll_ctrl`` and the loop
+model on the new timing were measured one bench and one corner at a time with ``signoff sim``, beside at most two
+other such runs on the 8 cores. The table below gives the heavy runs, on the schematic with the extracted fine unit
+(the flow on the routed logic). The ``loop`` run at tt and the ``agree`` run at tt held an intermediate
+``dll_codereg`` (before failure 16 of ``notes/codereg_failures.rst``), and the others the final one.
+
+==================  ========  ===========  ==============  =========
+Bench               Corner    Wall (min)   Thread-minutes  Peak (GB)
+==================  ========  ===========  ==============  =========
+codereg             ss_hot    9.94         24.70           0.73
+codereg             ff_cold   9.46         23.38           0.73
+model               tt        5.14         5.98            1.63
+model               ss_hot    6.27                         1.63
+model               ff_cold   5.82                         1.63
+loop (two-run)      tt        18.4         26.9            1.63
+agree               tt        28.4                         1.63
+agree               ss_hot    26.0                         1.63
+flow                none      5.17         (two threads)   0.73
+==================  ========  ===========  ==============  =========

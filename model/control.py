@@ -223,11 +223,14 @@ def next_state(r, early, q, enable, standby, recalibrate, loss_clear, fpc_load, 
             elif overflow:
                 n.update(coarse=COARSE_MAX, pub_coarse=COARSE_MAX, state=FAULT)
             else:
-                n.update(coarse=code, pub_coarse=code, state=TRACK)
+                n.update(coarse=code, pub_coarse=code, phase=1, state=TRACK)
 
     elif r.state == TRACK:
         if standby:
             n.update(upd=0, line_en=0, lock=0, held_lock=r.lock, state=STANDBY)
+        elif r.phase:
+            # first cycle after the TDC word: the line still carries preset edges
+            n.update(phase=0, upd=0)
         else:
             reversal = bool(r.seen and early != r.last)
             step = 1 if (r.geared or reversal) else STEP_WIDE

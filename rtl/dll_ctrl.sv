@@ -302,6 +302,7 @@ module dll_ctrl (
                             end else begin
                                 n.coarse     = tdc_code;
                                 n.pub_coarse = tdc_code;
+                                n.phase      = 2'd1;
                                 n.state      = TRACK;
                             end
                         end
@@ -315,6 +316,14 @@ module dll_ctrl (
                             n.lock      = 1'b0;
                             n.held_lock = r.lock;
                             n.state     = STANDBY;
+
+                        // A line at the preset code can still carry edges
+                        // launched before the TDC word, up to three periods
+                        // long, when the word reaches the cells, so the first
+                        // control cycle in Search skips its decision.
+                        end else if (r.phase != 2'd0) begin
+                            n.phase = 2'd0;
+                            n.upd   = 1'b0;
                         end else begin
                             n.coarse    = coarse_next;
                             n.fine      = fine_next;

@@ -8,8 +8,9 @@ from model import control
 RESET_PAIR = (control.FPC_RESET, control.FPC_RESET)
 
 
-def start(model, q=0b111, edges=7):
-    """Rising edges from reset release to the coarse load."""
+def start(model, q=0b111, edges=8):
+    """Rising edges from reset release to the coarse load and the control
+    cycle after it, which takes no decision."""
     for _ in range(edges):
         model.posedge(q, 0)
 
@@ -63,13 +64,16 @@ def test_carry_takes_the_field_of_its_boundary():
 def test_start_up_sequence_from_high_preset():
     model = control.Control(preset_high=True)
     seen = []
-    for edge in range(1, 11):
-        model.posedge(0b111, int(2 <= edge <= 9))
+    for edge in range(1, 12):
+        model.posedge(0b111, int(2 <= edge <= 10))
         seen.append((edge, model.coarse, model.fine, model.upd, model.tdc_en, model.line_en))
     assert seen[:3] == [(1, 9, 31, 1, 0, 0), (2, 9, 31, 1, 0, 0), (3, 9, 31, 1, 0, 1)]
     assert seen[3][3:] == (0, 1, 1) and seen[5][3:] == (0, 1, 1)
     assert seen[6] == (7, 2, 0, 1, 0, 1)
-    assert [row[1:3] for row in seen[7:]] == [(2, 4), (2, 8), (2, 7)]
+
+    # the cycle after the coarse load ignores the decision and sends no copy
+    assert seen[7] == (8, 2, 0, 0, 0, 1)
+    assert [row[1:3] for row in seen[8:]] == [(2, 4), (2, 8), (2, 7)]
     assert model.coarse_pub == 2 and model.fine_pub == 7
 
 

@@ -445,3 +445,22 @@ flops, missed the code register budget by up to 3.25 ns
 for both decisions a cycle ahead and selects one at the rising edge that
 samples ``early`` (section 5), and the code registers copy only while
 ``clk_ctrl`` is low, which gives the ports four reference periods.
+
+9.9 First decision after the coarse load taken on a line still in flight
+------------------------------------------------------------------------
+
+With the copy four reference periods after the control edge, the TDC word
+reaches every cell for the CLK0 edge six periods after it, and the decision
+sampled at the next control edge compares the edge launched then. At ss_hot
+the high preset holds the line at 3.17 periods, so edges launched at the
+preset code were still in the line when the word landed, and that first
+decision was not one of the new code. The whole CI run of commit bc810df
+showed it: the settling run from the high preset at ss_hot stepped down from
+1/0, carried to coarse 0 and held 0/28 and 0/29, a pair that the transistor
+cycles judged both late (phase errors of +10 and +34 ps), so
+``lock_every_corner`` failed at ss_hot. The old crossing copied the word one
+period after the control edge, which left the line six periods to flush.
+``dll_ctrl`` and the cycle model now spend the first control cycle of Search
+after a coarse load without a decision and without ``upd``, so the first
+decision comes a whole control cycle after the word reached the cells. Lock
+from reset takes one control cycle more.

@@ -14,7 +14,10 @@ synthesised with Yosys on `sky130_fd_sc_hd`.
 
 The receiver feeds one clk0 node that drives four load-matched branches. The line is four `dll_cell` instances, each a
 NAND mirror coarse line (nine stages) and a fine unit of 31 MOS capacitors on their own code lines. The code registers
-take their windows from line taps one cell apart, so each pair of cells changes only in its idle quarter.
+take their windows between the rising edges of line taps one cell apart, so each pair of cells changes only in its idle
+quarter whatever the input's duty cycle. They copy a word only while `clk_ctrl` is low, so a word that the logic sets
+on a rising edge of `clk_ctrl` has four reference periods to reach them, and the detector's decision, sampled on that
+same edge, selects one of two next states that the logic computed during the cycle before.
 
 ```
  CLK_P --50R--> [dll_rx] --clk0_line--> [cell 1] -CLK90-> [cell 2] -CLK180-> [cell 3] -CLK270-> [cell 4] -CLK360-+
@@ -24,8 +27,9 @@ take their windows from line taps one cell apart, so each pair of cells changes 
                    +--clk0_aux--> [dll_div8] -> clk_ctrl            |  early
                    +--clk0_aux--> [dll_tdc]  -> q[10:0]             v
      APB (pclk, presetn) --> [dll_logic: dll_regs (registers, synchronisers, watchdog) + dll_ctrl (clk_ctrl)]
-                                                    | c[8:0], f[30:0], upd, tdc_en
-                                        [dll_codereg: cells 1, 3 | cells 2, 4, windows from line taps] --> cells
+                                                    | c[8:0], f[30:0], upd, tdc_en         clk_ctrl
+                                        [dll_codereg: copies while clk_ctrl is low; cells 1, 3 | cells 2, 4,
+                                         windows between rising line taps] --> cells
 ```
 
 ## 2. Results
@@ -205,12 +209,12 @@ and 306 MHz at ff_cold.
 ### 2.7 Logic through the flow
 
 `flow/` runs `dll_logic` through the machine's stock OpenROAD flow on sky130hd with the slow (`ss_100C_1v60`) and
-fast (`ff_n40C_1v95`) Liberty corners and a 5 % derate (`make flow`, about 9 minutes on two threads). The routed
-block holds 1,736 cells on 14,548 µm² at 50.7 % utilisation, with no DRC or antenna violation and positive hold
-slack at both corners. Setup fails: the code outputs cannot settle before the code registers' next master window,
-one reference period after the control edge (review F1, `codereg_crossing`), and the half-cycle decision path misses
-by 1.35 ns at the slow corner (F2). Both need a change to `dll_ctrl` or to the crossing, listed in `signoff/pending`
-and `doc/design_review.rst`, section 11.
+fast (`ff_n40C_1v95`) Liberty corners and a 5 % derate (`make flow`, about 6 minutes on two threads). The code ports
+are constrained to four reference periods and the divider's edges less the aperture of the code registers' master
+latch, 7,472 ps at 533 MHz, ss_hot, and `early` against the rising edge of `clk_ctrl` (`doc/notes/flow.rst`,
+section 2). The routed block of `make flow` on commit bc810df holds 2,281 cells on 18,610 µm² at 43 % utilisation,
+with setup slacks of 0.07 ns (slow) and 0.61 ns (fast), hold slacks of 0.28 and 0.09 ns, and no DRC or antenna
+violation. The code ports meet their budget by 0.91 ns at the slow corner.
 
 The datasheet is `doc/datasheet.rst`.
 
