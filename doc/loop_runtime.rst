@@ -357,3 +357,12 @@ agree               tt        28.4                         1.63
 agree               ss_hot    26.0                         1.63
 flow                none      5.17         (two threads)   0.73
 ==================  ========  ===========  ==============  =========
+
+The whole ``.ci/run`` of a clean clone of commit bc810df in ``/tmp``, with HOME empty and nothing beside the clone,
+ran from 18:46 UTC beside the whole transistor loop of ``make loop`` (two ``dll_core`` runs) on the same 8 cores, so
+its time is not a measure of CI alone. It took 5,043 s (84.0 minutes): ``signoff run signoff/dll.toml`` 4,457 s for
+the benches and 484 s for the planted faults. It ended SIGNOFF FAIL on ``signoff/dll.toml`` (40 of 43 rows met, 4 of 4
+faults caught), on ``lock_every_corner`` at ss_hot (``notes/logic_ctrl.rst``, section 9.9), so
+``signoff/dll_fine.toml`` did not run. The largest process held 1.64 GB; the machine's used memory, read by hand,
+stood at 15 to 16 GB while both ran. The ``codereg`` bench now takes about 25 thread-minutes a corner, against about
+7 before, in three ngspice runs at once.

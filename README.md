@@ -34,9 +34,12 @@ same edge, selects one of two next states that the logic computed during the cyc
 
 ## 2. Results
 
-The figures below come from the `.ci/run` of a clean clone of commit ed8b4d8 (`signoff run signoff/dll.toml` and
-`signoff run signoff/dll_fine.toml`), which ended SIGNOFF OPEN on `signoff/dll.toml` (40 of 43 rows met, the three
-others on the pending list, 4 of 4 planted faults caught) and SIGNOFF PASS on `signoff/dll_fine.toml`. The fine unit is drawn, and every bench that holds it simulates its extraction from the layout
+The figures below come from the `.ci/run` of a clean clone of commit bc810df (`signoff run signoff/dll.toml` and
+`signoff run signoff/dll_fine.toml`), which ran beside the whole transistor loop of `make loop` and ended SIGNOFF FAIL on
+`signoff/dll.toml`: 40 of 43 rows met, `lock_every_corner` missed at ss_hot, the two other misses on the pending list,
+4 of 4 planted faults caught. The miss at ss_hot came from the first decision after the coarse load, which commit
+99cbebb mends (`doc/notes/logic_ctrl.rst`, section 9.9); that commit has not had a whole CI run here, and its loop
+figures at ss_hot come from the bench run named in section 2.1. The fine unit is drawn, and every bench that holds it simulates its extraction from the layout
 (capacitance only). The other blocks are simulated from their schematics, so the Source column reads "schematic and
 extracted fine unit" for the transistor rows. Each row gives the worst value over the corners its bench runs (tt, ss_hot
 at 1.71 V and 125 °C, ff_cold at 1.89 V and -40 °C) and names the bench. The loop rows come from the two-run form of the
@@ -51,27 +54,27 @@ not met or not built is listed in `signoff/pending`.
 | fine_range             | ≥ 1.2 coarse     | cell     | schematic and extracted fine unit | ss_hot | 1.40 | met |
 | fine_step_drawn        | ≤ 12 ps          | fine     | extracted fine unit | ss_hot   | 7.24 ps              | met     |
 | lock_typical           | locked           | loop     | schematic and extracted fine unit | tt | 1 | met |
-| lock_every_corner      | locked           | loop     | schematic and extracted fine unit | all | 1 | met |
+| lock_every_corner      | locked           | loop     | schematic and extracted fine unit | ss_hot | 0 (bc810df) | missed, mended in 99cbebb |
 | tdc_landing            | ≤ 1 coarse       | loop     | schematic and extracted fine unit | all | 0 | met |
-| one_period             | 0.95 to 1.05 T   | loop     | schematic and extracted fine unit | ss_hot | 0.987 T | met |
-| clk90_error            | ≤ 25 ps          | loop     | schematic and extracted fine unit | ss_hot | 6.08 ps | met |
-| power                  | ≤ 8 mW           | loop     | schematic, extracted fine unit and synthesised logic | tt | 3.65 mW (2.89 analog, 0.77 logic) | met |
+| one_period             | 0.95 to 1.05 T   | loop     | schematic and extracted fine unit | tt | 1.010 T (tt and ff_cold) | met |
+| clk90_error            | ≤ 25 ps          | loop     | schematic and extracted fine unit | tt | 4.39 ps (tt and ff_cold) | met |
+| power                  | ≤ 8 mW           | loop     | schematic, extracted fine unit and synthesised logic | tt | 4.34 mW (3.20 analog, 1.14 logic) | met |
 | spacing_1 to 4         | ±30 ps, 3σ       | phases   | schematic and extracted fine unit | tt, 30 samples | -11.8 ps (cell 4) | met |
 | ripple_jitter          | ≤ 90 ps          | line     | schematic and extracted fine unit | ss_hot | 61.2 ps | met |
 | duty_cycle_distortion  | ≤ 3 % (stretch)  | line     | schematic and extracted fine unit | ff_cold | 1.15 % | met |
 | random_jitter_estimate | none (estimate)  | jitter   | schematic and extracted fine unit | ss_hot | 274 fs rms | printed |
-| lock_time_400          | ≤ 512 cycles     | model    | model     | ff_cold      | 136.6                | met     |
-| lock_time_533          | ≤ 512 cycles     | model    | model     | tt           | 144.7                | met     |
+| lock_time_400          | ≤ 512 cycles     | model    | model     | ff_cold      | 144.6                | met     |
+| lock_time_533          | ≤ 512 cycles     | model    | model     | ss_hot       | 176.7                | met     |
 | relock_time            | ≤ 32 (stretch)   | model    | model     | ss_hot       | 31.2                 | met     |
 | bringup                | 0 failures       | model    | model     | all          | 0 (7 cases a corner) | met |
-| agree_trajectory       | ≤ 20 %           | agree    | schematic, extracted fine unit and model | all (10 ps) | 0 % | met |
-| agree_settling         | ≤ 20 %           | agree    | schematic, extracted fine unit and model | all (10 ps) | 11.1 % | met |
+| agree_trajectory       | ≤ 20 %           | agree    | schematic, extracted fine unit and model | ff_cold (10 ps) | 10 % | met |
+| agree_settling         | ≤ 20 %           | agree    | schematic, extracted fine unit and model | ff_cold (10 ps) | 8.3 % | met |
 | logic_bench            | 0 failures       | logic    | RTL and model | tt       | 0 (21 cases)         | met     |
 | logic_reset            | 0 unknown        | logic    | RTL       | tt           | 0                    | met     |
-| flow_setup_slow        | ≥ 0 ns           | flow     | routed `dll_logic` | slow Liberty | -3.25 ns | pending (F1, F2) |
-| flow_hold_slow         | ≥ 0 ns           | flow     | routed `dll_logic` | slow Liberty | 0.093 ns | met |
-| flow_setup_fast        | ≥ 0 ns           | flow     | routed `dll_logic` | fast Liberty | -0.50 ns | pending (F1) |
-| flow_hold_fast         | ≥ 0 ns           | flow     | routed `dll_logic` | fast Liberty | 0.080 ns | met |
+| flow_setup_slow        | ≥ 0 ns           | flow     | routed `dll_logic` | slow Liberty | 0.0725 ns | met |
+| flow_hold_slow         | ≥ 0 ns           | flow     | routed `dll_logic` | slow Liberty | 0.281 ns | met |
+| flow_setup_fast        | ≥ 0 ns           | flow     | routed `dll_logic` | fast Liberty | 0.610 ns | met |
+| flow_hold_fast         | ≥ 0 ns           | flow     | routed `dll_logic` | fast Liberty | 0.092 ns | met |
 | flow_drc               | 0 violations     | flow     | routed `dll_logic` |              | 0        | met |
 | flow_antenna           | 0 violations     | flow     | routed `dll_logic` |              | 0        | met |
 | tdc_one_shot           | 0 changes        | tdc      | schematic | all          | 0                    | met     |
@@ -79,14 +82,14 @@ not met or not built is listed in `signoff/pending`.
 | rx_skew_line_out       | ±4 ps            | rx       | schematic | ff_cold      | -0.11 ps             | met     |
 | rx_skew_pd_line        | ±2 ps            | rx       | schematic | ss_hot       | -0.44 ps             | met     |
 | update_idle_runts      | 0                | update   | schematic and extracted fine unit | all | 0 | met |
-| update_idle_delay      | 0 ps outside     | update   | schematic and extracted fine unit | ss_hot | 9.20 ps | pending |
+| update_idle_delay      | 0 ps outside     | update   | schematic and extracted fine unit | ss_hot (40 % duty) | 10.62 ps | pending |
 | bbpd_decisions         | 0 wrong          | bbpd     | schematic | all          | 0                    | met     |
 | bbpd_offset            | ±10 ps           | bbpd     | schematic | ff_cold      | -4.1 ps              | met     |
 | div8_count             | 0 errors         | div8     | schematic | all          | 0                    | met     |
-| codereg_capture        | 0 errors         | codereg  | schematic | all          | 0                    | met     |
-| codereg_settle         | ≤ 469 ps         | codereg  | schematic | ss_hot       | 386.6 ps             | met     |
+| codereg_capture        | 0 errors         | codereg  | schematic | all (40 and 60 % duty) | 0   | met     |
+| codereg_settle         | ≤ 319 ps         | codereg  | schematic | ss_hot       | 377.9 ps             | pending |
 | powerup_preset         | 0 errors         | powerup  | schematic and extracted fine unit | all | 0 | met |
-| model_one_period       | 0.95 to 1.05 T   | model    | model     | ff_cold      | 0.994 T              | met     |
+| model_one_period       | 0.95 to 1.05 T   | model    | model     | tt           | 0.994 T              | met     |
 | model_carry_lock       | 0 falls of LOCK  | model    | model     | all          | 0                    | met     |
 | model_carry_jump       | ≤ 2 fine steps   | model    | model     | tt           | 0.57                 | met     |
 
@@ -149,6 +152,10 @@ It runs in CI at every corner at a 10 ps maximum step, 48 to 57 minutes a corner
 below gives the CI run of ed8b4d8, which gave the same sequences code for code as the runs of `make agree` on commit
 03a1a79 (`doc/notes/agree.rst`). The figures at 10 ps are not shown converged: at 5 ps the tt model on the schematic fine unit
 ended one unit higher (12.5 % and 10 % against 0 %), which is listed as `agree_step`.
+
+In the CI run of bc810df, on the crossing of revision 4, the trajectory and settling errors were 0 % and 0 % at tt,
+0 % and 0 % at ss_hot, and 10 % and 8.3 % at ff_cold. The table below gives the earlier CI run of ed8b4d8 with its
+sequences.
 
 | Corner  | TDC code, FPC | Code at the step | Change (transistors, model) | Settling cycles (transistors, model) | Trajectory error | Settling error |
 |---------|---------------|------------------|-----------------------------|--------------------------------------|------------------|----------------|
