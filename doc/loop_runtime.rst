@@ -366,3 +366,8 @@ faults caught), on ``lock_every_corner`` at ss_hot (``notes/logic_ctrl.rst``, se
 ``signoff/dll_fine.toml`` did not run. The largest process held 1.64 GB; the machine's used memory, read by hand,
 stood at 15 to 16 GB while both ran. The ``codereg`` bench now takes about 25 thread-minutes a corner, against about
 7 before, in three ngspice runs at once.
+
+``make loop`` (the whole transistor loop at tt from both presets) was started on commit bc810df at 18:00 UTC beside
+the other runs and had used 127 thread-minutes in each of its two ``dll_core`` runs, without finishing, when it was
+stopped at 20:52 UTC, so the whole loop has no result on the new crossing. The ``loop`` bench at ss_hot on commit
+99cbebb took 20.7 minutes of wall time and 1.63 GB.

@@ -464,3 +464,11 @@ period after the control edge, which left the line six periods to flush.
 after a coarse load without a decision and without ``upd``, so the first
 decision comes a whole control cycle after the word reached the cells. Lock
 from reset takes one control cycle more.
+
+On commit 99cbebb the ``loop`` bench at ss_hot (``signoff sim signoff/dll.toml
+loop --corner ss_hot``, 20.7 minutes of wall time beside one other run, 1.63
+GB) settled from both presets on 1/6 and 1/7 with TDC code 1, and its
+transistor cycles bracketed lock: locked, TDC miss 0, line 0.988 of a period,
+CLK90 error 5.84 ps, power 3.96 mW. The model and agree benches were not run
+again on it.
+

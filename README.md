@@ -54,7 +54,7 @@ not met or not built is listed in `signoff/pending`.
 | fine_range             | ≥ 1.2 coarse     | cell     | schematic and extracted fine unit | ss_hot | 1.40 | met |
 | fine_step_drawn        | ≤ 12 ps          | fine     | extracted fine unit | ss_hot   | 7.24 ps              | met     |
 | lock_typical           | locked           | loop     | schematic and extracted fine unit | tt | 1 | met |
-| lock_every_corner      | locked           | loop     | schematic and extracted fine unit | ss_hot | 0 (bc810df) | missed, mended in 99cbebb |
+| lock_every_corner      | locked           | loop     | schematic and extracted fine unit | ss_hot | 0 in bc810df, 1 in 99cbebb (bench run) | met on 99cbebb, no whole CI run |
 | tdc_landing            | ≤ 1 coarse       | loop     | schematic and extracted fine unit | all | 0 | met |
 | one_period             | 0.95 to 1.05 T   | loop     | schematic and extracted fine unit | tt | 1.010 T (tt and ff_cold) | met |
 | clk90_error            | ≤ 25 ps          | loop     | schematic and extracted fine unit | tt | 4.39 ps (tt and ff_cold) | met |
@@ -115,6 +115,11 @@ furthest from one period, and the settling time counts reference cycles from the
 |---------|----------|----------------|-------------|----------|-------------------------|------------|-------------|--------------|
 | tt      | 2        | 18/21          | 2/12, 2/13  | 144.7    | -2.4, +19.0 ps          | 1.008 T    | 4.38 ps     | 2.89 mW      |
 | ss_hot  | 1        | 23/23          | 1/6, 1/7    | 112.7    | -24.1, -0.7 ps          | 0.987 T    | 6.08 ps     | 2.52 mW      |
+
+On commit 99cbebb the ss_hot row above was measured again by the `loop` bench alone at that corner, with the same dither
+pair, phase errors (-23.0 and +0.5 ps), line delay (0.988 T) and CLK90 error (5.84 ps) as in the table, analog power
+2.79 mW, both presets settling on 1/6 and 1/7. In the CI run of bc810df, before that commit, the high preset at ss_hot
+settled on 0/28 and 0/29, which the transistor cycles judged both late (`doc/notes/logic_ctrl.rst`, section 9.9).
 | ff_cold | 4        | 16/19          | 4/4, 4/5    | 128.6    | -15.5, +2.9 ps          | 0.992 T    | 3.82 ps     | 3.34 mW      |
 
 ### 2.2 Model at every corner
