@@ -371,3 +371,28 @@ stood at 15 to 16 GB while both ran. The ``codereg`` bench now takes about 25 th
 the other runs and had used 127 thread-minutes in each of its two ``dll_core`` runs, without finishing, when it was
 stopped at 20:52 UTC, so the whole loop has no result on the new crossing. The ``loop`` bench at ss_hot on commit
 99cbebb took 20.7 minutes of wall time and 1.63 GB.
+
+11. Whole loop on the revision 4 crossing
+-----------------------------------------
+
+``make loop`` ran once on a clean clone of commit b559015 (the crossing of revision 4 with the mended start of
+Search) from 22:00 to 00:00 UTC, beside the runs of five other simulation jobs (load average 5 to 10 on the 8 cores).
+The table below gives its result. Both presets loaded the same TDC code and settled on the same dither pair, and the
+lock cycle counts reference cycles from the start of the run.
+
+================================  ======================  ======================
+Figure                            Low preset              High preset
+================================  ======================  ======================
+TDC code, coarse miss             2, 0                    2, 0
+Final codes (dither pair)         2/12, 2/13              2/12, 2/13
+LOCK rises                        160.49 cycles           160.49 cycles
+CLK90 error                       4.35 ps                 4.36 ps
+Analog power, last 64 cycles      2.800 mW                2.801 mW
+================================  ======================  ======================
+
+The bench printed ``locked=1``, ``lock_periods=1.0058``, ``clk90_error_ps=4.3647`` and ``power_mw=3.9268`` (2.8005 mW
+analog and 1.1263 mW for the logic from OpenSTA on the synthesised ``dll_logic``), and ``make loop`` exited 0. The
+bench took 7,165 s (119.4 minutes) of wall time, ``make loop`` with its builds 119.7 minutes, 13,111 s of CPU, and a
+peak of 2.06 GB. On commit ec02079 the same run took 99 minutes with less beside it and locked at 152.5 cycles; the
+eight cycles more are the control cycle without a decision after the coarse load (``notes/logic_ctrl.rst``,
+section 9.9). The Standby gate and the logic's ``line_en`` came after this commit, so this run holds no gate.

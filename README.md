@@ -115,12 +115,12 @@ furthest from one period, and the settling time counts reference cycles from the
 |---------|----------|----------------|-------------|----------|-------------------------|------------|-------------|--------------|
 | tt      | 2        | 18/21          | 2/12, 2/13  | 144.7    | -2.4, +19.0 ps          | 1.008 T    | 4.38 ps     | 2.89 mW      |
 | ss_hot  | 1        | 23/23          | 1/6, 1/7    | 112.7    | -24.1, -0.7 ps          | 0.987 T    | 6.08 ps     | 2.52 mW      |
+| ff_cold | 4        | 16/19          | 4/4, 4/5    | 128.6    | -15.5, +2.9 ps          | 0.992 T    | 3.82 ps     | 3.34 mW      |
 
 On commit 99cbebb the ss_hot row above was measured again by the `loop` bench alone at that corner, with the same dither
 pair, phase errors (-23.0 and +0.5 ps), line delay (0.988 T) and CLK90 error (5.84 ps) as in the table, analog power
 2.79 mW, both presets settling on 1/6 and 1/7. In the CI run of bc810df, before that commit, the high preset at ss_hot
 settled on 0/28 and 0/29, which the transistor cycles judged both late (`doc/notes/logic_ctrl.rst`, section 9.9).
-| ff_cold | 4        | 16/19          | 4/4, 4/5    | 128.6    | -15.5, +2.9 ps          | 0.992 T    | 3.82 ps     | 3.34 mW      |
 
 ### 2.2 Model at every corner
 
@@ -171,10 +171,12 @@ sequences.
 ### 2.4 Whole loop at tt
 
 `make loop` runs `dll_core` on transistors with the logic in d_cosim at 533 MHz from both presets for 256 reference
-cycles. It last ran in the `.ci/run` of commit f577ca4, on the circuits and logic of that time: both starts loaded
-coarse code 3, raised LOCK after 128.5 reference cycles and held it, at a line delay of 0.997 of a period and a CLK90
-error of 2.35 ps, and one start took 83 minutes of one ngspice thread (`doc/loop_runtime.rst`). It has not been run on
-the present code registers, TDC and logic. The plot below comes from that run's traces (`benches/plot_lock.py`).
+cycles. On commit b559015, the crossing of revision 4, both starts loaded TDC code 2 (no miss), searched to the dither
+pair 2/12 and 2/13 and raised LOCK 160.5 reference cycles after the start of the run. The line delay was 1.006 of a
+period, the CLK90 error 4.35 ps from the low preset and 4.36 ps from the high one, and the power 3.93 mW (2.80 mW of
+analog power and 1.13 mW for the logic from OpenSTA). `make loop` took 119.7 minutes of wall time and 2.06 GB beside
+other simulations on the machine (`doc/loop_runtime.rst`, section 11). The plot below comes from that run's traces
+(`benches/plot_lock.py`).
 
 ![Lock transient at tt, 533 MHz](doc/lock_tt_533.png)
 
