@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 import json
 import os
+import subprocess
 import sys
 import time
 from pathlib import Path
@@ -49,13 +50,36 @@ RELEASE_LEAD = 0.4
 PCLK_AFTER_RELEASE = 6
 
 # Control edges counted from reset release: two release the synchroniser,
-# two more end Preset, and the step comes two control cycles later.
+# two more end Preset, and the first decision in Search, where the model's
+# own start in lock makes its first decision too, follows the step.
 SEARCH_EDGE = 4
-STEP_CONTROL = 2
+STEP_CONTROL = 1
 
-# run length after the predicted settling, in control cycles
+# The step comes this many reference edges ahead of that decision. A control
+# edge samples the detector's decision of the CLK0 edge before it, which
+# compared the line with the period before that, so two edges make the first
+# decision compare a period at the new frequency, and the third is to spare.
+# With the step on the decision's own edge, the first decision compared the
+# old period at the lock code, where a picosecond of model error flips it.
+STEP_LEAD = 3
+
+# The run stops once both sequences have settled and held SETTLED_CONTROL
+# control cycles. Its .tran ends SETTLED_CONTROL + MARGIN_CONTROL cycles
+# after the model's predicted settling, so a run that never settles ends
+# there, by count.
 SETTLED_CONTROL = 4
 MARGIN_CONTROL = 3
+
+# The first pause comes this many control cycles before the earliest stop
+# that the model's prediction allows. Every pause of ngspice leaves memory
+# behind, about 40 MB a pause 20 ns into the deck and 1.5 GB over nine pauses
+# of a 276 ns run, so the run pauses only where it can stop.
+EARLY_CONTROL = 2
+
+# peak memory of the paused core run at the bench's step, GB: 3.60 at
+# ff_cold and 2.86 at ss_hot with three or four pauses, far above the 1.63 of
+# the same deck in batch mode; a smaller step holds more points
+PAUSED_GB = 4.0
 
 # model runs: lock from reset at the start frequency, then the start in lock
 LOCK_RUN = 1024
@@ -73,6 +97,10 @@ SETTLE_BAND = 0.5
 SAMPLE_DELAY = 1e-9
 
 LOGIC_BITS = {"coarse": 4, "fine": 5, "mode": 3}
+
+PROBES = (["v(clk)", "v(pad)", "v(logic_lock)", "v(logic_upd)", "v(logic_tdc_en)", "v(early)",
+           "v(xcore.clk0_pd)", "v(xcore.clk360)"]
+          + [f"v(logic_{name}{k})" for name, bits in LOGIC_BITS.items() for k in range(bits)])
 
 
 class AgreeError(waves.WaveError):
@@ -170,6 +198,21 @@ def settle_index(means, start, band=SETTLE_BAND, tail=SETTLED_CONTROL):
     return index, final
 
 
+def settled(model, transistors, before=AVERAGE):
+    """Stopping rule of the core run: True once both aligned sequences,
+    cut to their common length, have settled and held SETTLED_CONTROL
+    control cycles, which is the least that agreement() needs."""
+    length = min(len(model), len(transistors))
+    if length < before + SETTLED_CONTROL + 1:
+        return False
+    for means in (averaged(model[:length]), averaged(transistors[:length])):
+        try:
+            settle_index(means, before)
+        except AgreeError:
+            return False
+    return True
+
+
 def agreement(model, transistors, before=AVERAGE):
     """Trajectory and settling errors in % of two aligned code sequences in
     fine units, entry `before` being the first control cycle after the step.
@@ -220,14 +263,23 @@ def edge_times(start, cycle_periods):
     return start + EDGE / 2 + np.concatenate([[0.0], np.cumsum(cycle_periods)[:-1]])
 
 
+def source_corners(start, cycle_periods, edge=EDGE):
+    """Corner times of each reference cycle as the source prints them:
+    rise start, rise end, fall start, fall end."""
+    corners = []
+    at = start
+    for period in cycle_periods:
+        corners.append([f"{at:.6e}", f"{at + edge:.6e}", f"{at + period / 2:.6e}",
+                        f"{at + period / 2 + edge:.6e}"])
+        at += period
+    return corners
+
+
 def clock_source(vdd, start, cycle_periods, edge=EDGE):
     """Reference through 50 ohms; every edge keeps its ramp through the step."""
     points = ["0 0"]
-    at = start
-    for period in cycle_periods:
-        points += [f"{at:.6e} 0", f"{at + edge:.6e} {vdd}",
-                   f"{at + period / 2:.6e} {vdd}", f"{at + period / 2 + edge:.6e} 0"]
-        at += period
+    for rise, high, fall, low in source_corners(start, cycle_periods, edge):
+        points += [f"{rise} 0", f"{high} {vdd}", f"{fall} {vdd}", f"{low} 0"]
     lines = ["vclk clk_source 0 pwl("]
     for index in range(0, len(points), 8):
         lines.append("+ " + " ".join(points[index:index + 8]))
@@ -287,8 +339,9 @@ def model_step_cycle(offset):
 
 def predicted(analog, code, fpc, control_cycles=64):
     """Control cycles from the step until the model settles, started in
-    lock at `code` with the step STEP_CONTROL control cycles after Search."""
-    step_cycle = (SEARCH_EDGE - 1 + STEP_CONTROL) * RATIO
+    lock at `code` with the step STEP_LEAD reference cycles ahead of its
+    first decision."""
+    step_cycle = model_step_cycle(STEP_LEAD)
     codes, edges, _ = model_from(analog, code, fpc, step_cycle, control_cycles)
     units = unit_codes(codes, fpc)
     start = first_after(edges, step_cycle * 1e-6 / START_MHZ - 1e-15)
@@ -309,9 +362,6 @@ def core_deck(where, code, fpc, cycle_periods, step_edge, max_step):
     word = code[0] | code[1] << 8 | 1 << 15
     writes = [(CODE, word), (FPC, fpc_word(fpc))]
     d_ports = " ".join(f"d{k}" for k in range(40))
-    monitors = [f"v(logic_{name}{k})" for name, bits in LOGIC_BITS.items() for k in range(bits)]
-    probes = (["v(clk)", "v(pad)", "v(logic_lock)", "v(logic_upd)", "v(logic_tdc_en)", "v(early)",
-               "v(xcore.clk0_pd)", "v(xcore.clk360)"] + monitors)
     body = [f".param vdd={vdd}",
             f"vdd vpwr 0 {vdd}",
             f"vline vdd_line 0 {vdd}",
@@ -328,20 +378,14 @@ def core_deck(where, code, fpc, cycle_periods, step_edge, max_step):
     body += loop.preset_state(loop.code_bits(*code), vdd)
     body += ["", "* the core without its TDC, which rests: a start in lock runs no TDC pass",
              fit.lean_core((spice.ROOT / "cells" / "dll_core.spice").read_text()), "",
-             f"xcore pad {d_ports} upd tdc_en rst_n early clk clk0_o clk90_o "
+             f"xcore pad {d_ports} upd tdc_en line_en rst_n early clk clk0_o clk90_o "
              "vpwr vdd_line 0 dll_core_lean",
              "* taps of the left-out TDC, low into the logic"]
     body += [f"vq{k} q{k} 0 0" for k in range(11)]
     body += ["",
              spice.OPTIONS,
-             ".save " + " ".join(probes),
-             spice.tran(stop, max_step, uic=True),
-             ".control",
-             "run",
-             cost.RUSAGE,
-             "wrdata agree.txt " + " ".join(probes),
-             "quit",
-             ".endc"]
+             ".save " + " ".join(PROBES),
+             spice.tran(stop, max_step, uic=True)]
     title = f"Livqs agree: dll_core from lock at {code[0]}/{code[1]}, {START_MHZ} to {STEP_MHZ} MHz"
     return spice.deck(where, title, "\n".join(body), ["dll_cell", "dll_line"]), edges, stop
 
@@ -376,6 +420,171 @@ def trigger_offset(control_edge, reference_edges, step_index):
     if earlier.size == 0:
         raise AgreeError("a control edge comes before the first reference edge")
     return int(earlier[-1]) - step_index
+
+
+def compare(table, where, analog, code, fpc, references, step_edge):
+    """Aligned transistor and model sequences of a core run's table, which
+    may end before the deck's stop, after the checks of the start in lock."""
+    if np.max(table["v(logic_tdc_en)"]) > where.vdd / 2:
+        raise AgreeError("tdc_en rose in a deck whose core holds no TDC")
+    edges, codes, modes = transistor_codes(table, where.vdd)
+    step_time = references[step_edge]
+
+    # start in lock: Search from the load code, the step ahead of its first decision
+    first = first_after(edges, step_time)
+    searching = np.nonzero(modes == MODE_SEARCH)[0]
+    if searching.size == 0 or codes[searching[0]] != tuple(code):
+        raise AgreeError("the logic never entered Search at the load code")
+    if any(tuple(entry) != tuple(code) for entry in codes[:searching[0]]):
+        raise AgreeError("the code moved from the load code before Search")
+    if first - searching[0] != STEP_CONTROL:
+        raise AgreeError(f"the step came {first - searching[0]} control cycles after Search, "
+                         f"not {STEP_CONTROL}")
+    offset = trigger_offset(edges[first], references, step_edge)
+
+    # model from the transistors' code at the step, its first decision on
+    # the same divider phase
+    start_code = tuple(int(value) for value in codes[first - 1])
+    control_cycles = len(edges) - first + AVERAGE
+    model_codes, _, _ = model_from(analog, start_code, fpc, model_step_cycle(offset),
+                                   SEARCH_EDGE + control_cycles)
+    model_units = unit_codes(model_codes[SEARCH_EDGE - AVERAGE:], fpc)
+    transistor_units = unit_codes(aligned(codes, edges, step_time, AVERAGE), fpc)
+    return transistor_units, model_units, start_code, offset
+
+
+def check_times(cycle_periods, decision_edge, first_control=SETTLED_CONTROL, start=QUIET):
+    """Times at which the run pauses for the stopping rule: halfway through
+    each control cycle after the first decision on reference edge
+    decision_edge, from control cycle first_control on, so that the code of
+    the cycle's edge has been set.
+
+    Each falls on a corner of the reference source, which is a breakpoint of
+    the solver already. A pause anywhere else adds a breakpoint and restarts
+    the step there, so the run would leave the time points of a run without
+    pauses."""
+    corners = source_corners(start, cycle_periods)
+    first_control = max(first_control, SETTLED_CONTROL)
+    indices = range(decision_edge + first_control * RATIO + RATIO // 2, len(corners), RATIO)
+    return [float(corners[index][2]) for index in indices]
+
+
+# ------------------------------------------------------------------------------
+# Core run, paused at each control cycle
+# ------------------------------------------------------------------------------
+
+class Paused:
+    """ngspice in pipe mode on one deck, run on from pause to pause."""
+
+    def __init__(self, where, name, text, gigabytes):
+        self.name = name
+        self.folder = where.folder / name
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / ".spiceinit").write_text(spice.SPICEINIT + "set noaskquit\n")
+        (self.folder / f"{name}.sp").write_text(text)
+        self.log = open(self.folder / f"{name}.log", "w")
+        self.token = None
+        self.process = None
+        if gigabytes >= spice.memory.HEAVY_GB:
+            self.token = spice.memory.Token(gigabytes).acquire()
+        self.marks = 0
+        self.started = False
+        try:
+            self.process = spice.memory.popen(["ngspice", "-p", f"{name}.sp"], cwd=self.folder,
+                                              stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                              stderr=subprocess.STDOUT, text=True)
+            self.failed(self.command("echo loaded"))
+        except BaseException:
+            self.__exit__()
+            raise
+
+    def command(self, text):
+        """Sends one command and returns what ngspice printed for it."""
+        self.marks += 1
+        mark = f"@@ {self.name} {self.marks}"
+        try:
+            self.process.stdin.write(f"{text}\necho {mark}\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise spice.SimError(f"{self.name}: ngspice ended before {text!r}") from None
+        lines = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == mark:
+                return lines
+            lines.append(line)
+        raise spice.SimError(f"{self.name}: ngspice ended during {text!r}, "
+                             f"exit {self.process.wait()}")
+
+    def advance(self, at=None):
+        """Runs on to the first time point past `at`, or to the stop of the
+        .tran without one. False once the run has reached that stop."""
+        self.command("delete all")
+        if at is not None:
+            self.command(f"stop when time > {at:.6e}")
+        lines = self.command("resume" if self.started else "run")
+        self.started = True
+        self.failed(lines)
+        text = "".join(lines).lower()
+        if "condition met" in text:
+            return True
+        if "interrupted" in text or "aborted" in text:
+            raise spice.SimError(f"{self.name}: the run stopped short of its pause or stop")
+        return False
+
+    def failed(self, lines):
+        errors = [line.strip() for line in lines if line.lower().startswith("error")
+                  or "timestep too small" in line.lower() or "due to error" in line.lower()]
+        if errors:
+            raise spice.SimError(f"{self.name}: " + "; ".join(errors[:3]))
+
+    def table(self, name, vectors=PROBES):
+        self.command(f"wrdata {name} " + " ".join(vectors))
+        return waves.read_table(self.folder / name)
+
+    def close(self):
+        """Prints the run's cost, ends ngspice and returns the whole log."""
+        self.command(cost.RUSAGE)
+        self.process.stdin.write("quit\n")
+        self.process.stdin.close()
+        for line in self.process.stdout:
+            self.log.write(line)
+        code = self.process.wait()
+        self.log.close()
+        log = (self.folder / f"{self.name}.log").read_text(errors="replace")
+        if code != 0:
+            raise spice.SimError(f"{self.name}: ngspice exit {code}")
+        self.failed(log.splitlines())
+        return log
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        if self.process is not None and self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
+        if not self.log.closed:
+            self.log.close()
+        if self.token is not None:
+            self.token.release()
+
+
+def follow(run, where, analog, code, fpc, cycle_periods, references, step_edge, settle):
+    """Runs the core deck on until both sequences have settled and held, or
+    to the stop of its .tran; returns the table and whether it stopped early."""
+    # settled in control cycle settle - 1 and held through the three after it
+    earliest = settle - 1 + SETTLED_CONTROL - 1
+    first = earliest - EARLY_CONTROL
+    for at in check_times(cycle_periods, step_edge + STEP_LEAD, first):
+        if not run.advance(at):
+            return run.table("agree.txt"), False
+        table = run.table("agree.txt")
+        transistors, model, _, _ = compare(table, where, analog, code, fpc, references, step_edge)
+        if settled(model, transistors):
+            return table, True
+    run.advance()
+    return run.table("agree.txt"), False
 
 
 # ------------------------------------------------------------------------------
@@ -422,48 +631,29 @@ def main():
           f"FPC {fpc[0]}/{fpc[1]}, model lock code {code[0]}/{code[1]}, model settles {settle} "
           "control cycles after the step")
 
-    # transistor run from lock
-    step_edge = RELEASE_EDGE + (SEARCH_EDGE - 1 + STEP_CONTROL) * RATIO
+    # transistor run from lock, stopped once both sequences have settled
+    step_edge = RELEASE_EDGE + (SEARCH_EDGE - 1 + STEP_CONTROL) * RATIO - STEP_LEAD
     count = step_edge + (settle + SETTLED_CONTROL + MARGIN_CONTROL) * RATIO + 1
     cycle_periods = periods(count, step_edge)
     deck, references, stop = core_deck(where, code, fpc, cycle_periods, step_edge, step)
     meter = cost.Meter()
-    run_folder, log = spice.simulate(where, "agree_core", deck, gigabytes=spice.CORE_GB)
+    with Paused(where, "agree_core", deck, PAUSED_GB * max(1.0, STEP / step)) as run:
+        table, early = follow(run, where, analog, code, fpc, cycle_periods, references,
+                              step_edge, settle)
+        log = run.close()
     meter.add(loop.preset_missed(log))
-    table = waves.read_table(run_folder / "agree.txt")
-    if np.max(table["v(logic_tdc_en)"]) > where.vdd / 2:
-        raise AgreeError("tdc_en rose in a deck whose core holds no TDC")
-    if table["time"][-1] < stop - 2 * step:
+    if not early and table["time"][-1] < stop - 2 * step:
         raise AgreeError(f"the core run ended at {table['time'][-1]:.4e} s, before {stop:.4e} s")
-    edges, codes, modes = transistor_codes(table, where.vdd)
-    step_time = references[step_edge]
-
-    # start in lock: Search from the load code, the step two control cycles on
-    first = first_after(edges, step_time)
-    searching = np.nonzero(modes == MODE_SEARCH)[0]
-    if searching.size == 0 or codes[searching[0]] != tuple(code):
-        raise AgreeError("the logic never entered Search at the load code")
-    if any(tuple(entry) != tuple(code) for entry in codes[:searching[0]]):
-        raise AgreeError("the code moved from the load code before Search")
-    if first - searching[0] != STEP_CONTROL:
-        raise AgreeError(f"the step came {first - searching[0]} control cycles after Search, "
-                         f"not {STEP_CONTROL}")
-    offset = trigger_offset(edges[first], references, step_edge)
-
-    # model from the transistors' code at the step, its first decision on
-    # the same divider phase
-    start_code = tuple(int(value) for value in codes[first - 1])
-    control_cycles = len(edges) - first + AVERAGE
-    model_codes, model_edges, _ = model_from(analog, start_code, fpc, model_step_cycle(offset),
-                                             SEARCH_EDGE + control_cycles)
-    model_units = unit_codes(model_codes[SEARCH_EDGE - AVERAGE:], fpc)
-    transistor_units = unit_codes(aligned(codes, edges, step_time, AVERAGE), fpc)
+    transistor_units, model_units, start_code, offset = compare(
+        table, where, analog, code, fpc, references, step_edge)
     figures = agreement(model_units, transistor_units, AVERAGE)
     write_trajectories(where.folder / "trajectories.csv", model_units, transistor_units, AVERAGE)
+    simulated = table["time"][-1]
 
     summary = {"corner": where.name, "max_step_s": step, "lock_code": list(code),
                "start_code": list(start_code), "fpc": list(fpc), "tdc_code": tdc,
-               "predicted_settling": settle, "offset": offset,
+               "predicted_settling": settle, "offset": offset, "stopped_early": early,
+               "simulated_s": simulated, "stop_s": stop,
                "transistor_units": transistor_units.tolist(), "model_units": model_units.tolist(),
                **figures}
     (where.folder / "agree.json").write_text(json.dumps(summary, indent=1) + "\n")
@@ -484,6 +674,8 @@ def main():
         "model_settling_cycles": figures["model_settling_cycles"],
         "max_step_ps": step * 1e12,
         "core_thread_s": meter.seconds,
+        "core_simulated_ns": simulated * 1e9,
+        "core_ns_per_thread_s": simulated * 1e9 / meter.seconds,
         "fit_thread_s": notes.get("thread_seconds", float("nan")),
         "bench_wall_s": time.monotonic() - began,
         "peak_memory_gb": cost.peak_memory_gb(),

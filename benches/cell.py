@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # cell.py : delay cell bench over coarse and fine codes
 # ------------------------------------------------------------------------------
+import os
 import sys
 from pathlib import Path
 
@@ -31,10 +32,36 @@ CORNER_SCALE = {("tt", 1.8, 27): 1.0, ("ss_hot", 1.71, 125): 1.4, ("ff_cold", 1.
 SLOW_SCALE = 1.4
 SPARE = 1.15
 
+# The cells and the fine units' wells sit on vdd_line, the code lines and the
+# receiver on vcc. A corner parameter vdd_line (SIGNOFF_VDD_LINE) sets the
+# cells' supply apart from the corner's vdd, which then feeds vcc alone.
+LINE_SUPPLY = "SIGNOFF_VDD_LINE"
+LINE_LIMITS = (1.0, 2.0)
+
 # The plan runs as two decks side by side, which halves the wall time and
 # keeps a bench run at two ngspice processes.
 PARTS = 2
 CELL_GB = 1.0
+
+
+# ------------------------------------------------------------------------------
+# Supplies
+# ------------------------------------------------------------------------------
+
+def line_volts(where, environment=None):
+    """Supply of the cells: the corner's vdd_line parameter, else its vdd."""
+    environment = os.environ if environment is None else environment
+    text = environment.get(LINE_SUPPLY)
+    if text is None:
+        return where.vdd
+    try:
+        volts = float(text)
+    except ValueError:
+        raise ValueError(f"{LINE_SUPPLY} is {text!r}, not a voltage") from None
+    if not LINE_LIMITS[0] <= volts <= LINE_LIMITS[1]:
+        raise ValueError(f"{LINE_SUPPLY} of {volts} V lies outside {LINE_LIMITS[0]} to "
+                         f"{LINE_LIMITS[1]} V")
+    return volts
 
 
 # ------------------------------------------------------------------------------
@@ -180,19 +207,19 @@ def cell_figures(table):
 # Deck
 # ------------------------------------------------------------------------------
 
-def cell_line(name, a, b):
+def cell_line(name, a, b, supply="vdd"):
     codes = " ".join(f"c{k}" for k in range(COARSE_CODES))
     fines = " ".join(f"f{k}" for k in range(FINE_CODES))
-    return f"{name} {a} {b} {codes} {fines} vdd 0 dll_cell"
+    return f"{name} {a} {b} {codes} {fines} {supply} 0 dll_cell"
 
 
-def next_input(node, prefix):
+def next_input(node, prefix, supply="vdd"):
     """The input stage of the next cell on `node`: its first forward and turn
     gates and the c0 inverter, outputs open. The rest of that cell is not
     seen from `node` and would double the cost of the deck."""
-    return [f"x{prefix}_fwd {node} c0 {prefix}_x1 vdd 0 dll_nand2",
-            f"x{prefix}_turn {node} {prefix}_cb0 {prefix}_t0 vdd 0 dll_nand2",
-            f"x{prefix}_cp {prefix}_cb0 c0 vdd vdd sky130_fd_pr__pfet_01v8 "
+    return [f"x{prefix}_fwd {node} c0 {prefix}_x1 {supply} 0 dll_nand2",
+            f"x{prefix}_turn {node} {prefix}_cb0 {prefix}_t0 {supply} 0 dll_nand2",
+            f"x{prefix}_cp {prefix}_cb0 c0 {supply} {supply} sky130_fd_pr__pfet_01v8 "
             "w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38",
             f"x{prefix}_cn {prefix}_cb0 c0 0 0 sky130_fd_pr__nfet_01v8_lvt "
             "w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38"]
@@ -204,13 +231,14 @@ def build(where, plan=None):
     starts, stop = windows(plan, scale)
     body = [
         f"vdd vdd 0 {where.vdd}",
+        f"vline vdd_line 0 {line_volts(where)}",
         clock_source(starts, where.vdd),
         "rsource clk drive 50",
         "",
-        cell_line("xdrive", "drive", "dut_in"),
-        cell_line("xdut", "dut_in", "dut_out"),
-        *next_input("dut_out", "next"),
-        "xbuf dut_out buf_out vdd 0 dll_obuf",
+        cell_line("xdrive", "drive", "dut_in", "vdd_line"),
+        cell_line("xdut", "dut_in", "dut_out", "vdd_line"),
+        *next_input("dut_out", "next", "vdd_line"),
+        "xbuf dut_out buf_out vdd_line 0 dll_obuf",
         "xflop buf_out 0 0 0 vdd vdd flop_q sky130_fd_sc_hd__dfxtp_1",
         "croute buf_out 0 50f",
         "",
@@ -239,7 +267,7 @@ def write_table(path, plan, delays):
 def measure(where, folder, plan, starts, stop):
     """Delays by edge and code from a run of the cell deck in `folder`."""
     table = waves.read_table(folder / "cell.txt")
-    level = where.vdd / 2
+    level = line_volts(where) / 2
     delays = {}
     for edge in ("rise", "fall"):
         t_in = waves.crossings(table["time"], table["v(dut_in)"], level, edge)

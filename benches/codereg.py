@@ -28,7 +28,7 @@ LINE_ROUTE = 10e-15
 
 # clk_ctrl after the CLK0 edge, rising and falling, at the divider's fastest
 # (ff_cold) and slowest (ss_hot) corners
-DIVIDER = {"ff_cold": (265.9e-12, 0.29e-9), "ss_hot": (424.6e-12, 0.49e-9)}
+DIVIDER = {"ff_cold": (302.5e-12, 0.345e-9), "ss_hot": (501.7e-12, 0.5875e-9)}
 
 # The logic changes d and upd this long after clk_ctrl rises at the divider:
 # at the latest arrival of the ports' constraint, and at the hold side.

@@ -212,7 +212,7 @@ CORE_INPUTS = {"clk_ctrl": "clk", "rst_n": "rst_n", "early": "early",
                **{f"q{k}": f"q{k}" for k in range(11)}}
 CORE_DRIVEN = {**{f"c{k}": f"d{k}" for k in range(9)},
                **{f"f{k}": f"d{k + 9}" for k in range(31)},
-               "upd": "upd", "tdc_en": "tdc_en"}
+               "upd": "upd", "tdc_en": "tdc_en", "line_en": "line_en"}
 
 
 def presetn_source(vdd, period=PCLK_PERIOD, edge=PCLK_EDGE):
@@ -231,7 +231,7 @@ def logic_block(vdd, preset_high, writes=(), write_start=None, library=LIBRARY, 
     """Deck lines of dll_logic in d_cosim around dll_core.
 
     Every output pin is bridged onto a node logic_<pin> for the benches to
-    read, and the code, upd and tdc_en lines reach dll_core through kit
+    read, and the code, upd, tdc_en and line_en lines reach dll_core through kit
     buffers. pclk runs from the start and presetn rises in its first period.
     `writes` are (address, data) register writes made from `write_start`,
     by default the first slot after the register reset. With `pclk_cycles`

@@ -14,7 +14,7 @@ HERE = Path(__file__).resolve().parent
 if str(HERE.parent) not in sys.path:
     sys.path.insert(0, str(HERE.parent))
 
-from benches import cosim, waves  # noqa: E402
+from benches import cosim, memory, waves  # noqa: E402
 
 DECK = HERE / "cosim_walk.cir"
 VDD = 1.8
@@ -98,8 +98,8 @@ def logic_outputs(coarse, fine, coarse_pub, fine_pub, upd=0, tdc_en=0, line_en=0
 # Start-up with taps 0 to 2 set and early high, sampled low first by edge 10.
 # The state after each rising edge of clk_ctrl counted from reset release.
 SEQUENCE = [
-    dict(coarse=9, fine=31, coarse_pub=9, fine_pub=31, upd=1),
-    dict(coarse=9, fine=31, coarse_pub=9, fine_pub=31, upd=1),
+    dict(coarse=9, fine=31, coarse_pub=9, fine_pub=31, upd=1, line_en=1),
+    dict(coarse=9, fine=31, coarse_pub=9, fine_pub=31, upd=1, line_en=1),
     dict(coarse=9, fine=31, coarse_pub=9, fine_pub=31, upd=1, line_en=1),
     dict(coarse=9, fine=31, coarse_pub=9, fine_pub=31, tdc_en=1, line_en=1, mode=1),
     dict(coarse=9, fine=31, coarse_pub=9, fine_pub=31, tdc_en=1, line_en=1, mode=1),
@@ -256,8 +256,8 @@ def run(build):
     steps = schedule()
     (folder / "walk_stimulus.inc").write_text(stimulus(steps))
 
-    result = subprocess.run(["ngspice", "-b", DECK.name], cwd=folder,
-                            capture_output=True, text=True, timeout=600)
+    result = memory.run(["ngspice", "-b", DECK.name], cwd=folder,
+                        capture_output=True, text=True, timeout=600)
     log = result.stdout + result.stderr
     (folder / "walk.log").write_text(log)
     bad = [line for line in log.splitlines()

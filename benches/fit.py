@@ -236,11 +236,11 @@ def core_deck(where, name, codes, quiet, stop_after, tdc_pass, change=0.5, max_s
                    "v(xcore.xtdc.sample)"]
         probes += [f"v(xcore.xtdc.tap{j})" for j in range(TAPS)] + [f"v(q{j})" for j in range(TAPS)]
     if tdc_pass:
-        core = [f"xcore pad {d_ports} upd tdc_en rst_n early clk {q_ports} clk0_o clk90_o "
+        core = [f"xcore pad {d_ports} upd tdc_en vpwr rst_n early clk {q_ports} clk0_o clk90_o "
                 "vpwr vdd_line 0 dll_core"]
     else:
         core = [lean_core((spice.ROOT / "cells" / "dll_core.spice").read_text()), "",
-                f"xcore pad {d_ports} upd tdc_en rst_n early clk clk0_o clk90_o "
+                f"xcore pad {d_ports} upd tdc_en vpwr rst_n early clk clk0_o clk90_o "
                 "vpwr vdd_line 0 dll_core_lean"]
     body += [""] + core + [
              "* capture flop input of the logic on early and its clock, estimate",

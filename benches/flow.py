@@ -12,6 +12,11 @@ import subprocess
 import sys
 from pathlib import Path
 
+try:
+    from benches import memory
+except ImportError:
+    import memory
+
 ROOT = Path(__file__).resolve().parent.parent
 RUN = ROOT / "flow" / "run.sh"
 STAGES = "sky130hd/dll_logic/base"
@@ -109,8 +114,8 @@ def run(folder):
     # The bench's time-out in signoff/dll.toml bounds the run. Beside the
     # other CI benches the flow took over twice its 8 to 9 minutes alone.
     with open(folder / "flow.log", "w") as log:
-        result = subprocess.run([str(RUN), str(folder / "orfs")], stdout=log,
-                                stderr=subprocess.STDOUT)
+        result = memory.run([str(RUN), str(folder / "orfs")], count=2, stdout=log,
+                            stderr=subprocess.STDOUT)
     if result.returncode != 0:
         tail = (folder / "flow.log").read_text(errors="replace").splitlines()[-20:]
         raise FlowError(f"flow exit {result.returncode}:\n" + "\n".join(tail))

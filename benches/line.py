@@ -51,18 +51,32 @@ SWEEP_WARM_CYCLES = 1
 SWEEP_MOVES = 2
 
 # A line cell drives a cell and two buffer inputs, the cell deck's measured
-# cell a cell and one, so the line's cells are slower than the estimate. The
-# sweep is centred this many fine units below it (3 at tt, both frequencies).
-SWEEP_BIAS = 3
+# cell a cell and one, so the line's cells are slower than the cell deck's:
+# by three fine units at tt and 2.5 % at ss 1.71 V -40 C. The estimate aims
+# at a cell this much faster than a quarter period. Where the cell deck's
+# fine 0 delay lies just under a quarter period, that takes the coarse code
+# below, as a TDC on the line would.
+LINE_LOAD = 1.03
 
 # Each bank changes code in its own idle quarter, as the code registers do:
 # bank a (cells 1 and 3) before the cycle's clk0_line edge, bank b (cells 2
 # and 4) after it, so every rising edge crosses the whole line at one code.
-# The times hold for a line within about 100 ps of a period.
-RX_DELAY = 100e-12
+# The lead and lag are those of 533 MHz. A longer period widens both idle
+# quarters, and each change moves by half of the widening to keep its place
+# in its quarter.
 BANK_A_LEAD = 320e-12
 BANK_B_LAG = 130e-12
+BANK_FREQUENCY = 533e6
 BANKS = ("a", "b", "a", "b")
+
+# The first sweep of a frequency places its clk0_line edges at this receiver
+# delay, and every later sweep at the delay the one before it measured. At
+# ss 1.71 V -40 C the receiver took 158 ps, and cell 4 of a line 83 ps over a
+# period left after bank b's next change at 400 MHz. A sweep whose edges
+# leave their windows runs once more on the measured delay when that differs
+# from the planned one by more than the tolerance.
+RX_DELAY = 100e-12
+RX_TOLERANCE = 20e-12
 
 # peak memory of a line deck on the kit's models
 DECK_GB = 1.0
@@ -154,7 +168,7 @@ def fixture(vdd, vline):
     return [
         f"vdd vpwr 0 {vdd}",
         vline,
-        "xrx pad clk0_line clk0_out clk0_pd clk0_aux vpwr 0 dll_rx",
+        "xrx pad vpwr clk0_line clk0_out clk0_pd clk0_aux vpwr 0 dll_rx",
         "xdummy_line_buf clk0_line dummy_line_o vdd_line 0 dll_obuf",
         "xdummy_out_turn clk0_out vdd_line dummy_out_turn vdd_line 0 dll_nand2",
         "xdummy_out_fwd clk0_out 0 dummy_out_fwd vdd_line 0 dll_nand2",
@@ -224,21 +238,40 @@ def line_body(where, frequency, codes, changes, stop, vline, saved, table):
     return "\n".join(body)
 
 
-def sweep_plan(frequency, coarse, fines):
+def bank_times(frequency):
+    """Lead of bank a's change on the clk0_line edge, and lag of bank b's."""
+    widening = (period(frequency) - period(BANK_FREQUENCY)) / 4
+    if widening < -BANK_B_LAG:
+        raise MeasureError(f"{mhz(frequency)} MHz leaves bank b no idle time")
+    return BANK_A_LEAD + widening / 2, BANK_B_LAG + widening / 2
+
+
+def sweep_plan(frequency, coarse, fines, receiver=RX_DELAY):
     """Code cycles of a fine sweep: the expected clk0_line edge of each code's
     cycle, the change times of each bank, the stop time and the codes. The
     warm-up cycle runs at the first code."""
     t = period(frequency)
-    edges = REST + RX_DELAY + t * np.arange(SWEEP_WARM_CYCLES, SWEEP_WARM_CYCLES + len(fines))
-    changes = {"a": np.concatenate([[0.0], edges[1:] - BANK_A_LEAD]),
-               "b": np.concatenate([[0.0], edges[1:] + BANK_B_LAG])}
+    lead, lag = bank_times(frequency)
+    edges = REST + receiver + t * np.arange(SWEEP_WARM_CYCLES, SWEEP_WARM_CYCLES + len(fines))
+    changes = {"a": np.concatenate([[0.0], edges[1:] - lead]),
+               "b": np.concatenate([[0.0], edges[1:] + lag])}
     stop = edges[-1] + t + t / 8
     return edges, changes, stop, [(coarse, fine) for fine in fines]
 
 
-def sweep_deck(where, frequency, coarse, fines, name):
-    edges, changes, stop, codes = sweep_plan(frequency, coarse, fines)
-    body = line_body(where, frequency, codes, changes, stop, f"vline vdd_line 0 {where.vdd}",
+def receiver_delay(table, frequency, vdd):
+    """Source edge of the warm-up cycle to its clk0_line edge."""
+    rises = waves.crossings(table["time"], table["v(clk0_line)"], vdd / 2, "rise")
+    rises = rises[rises > REST]
+    if rises.size == 0 or rises[0] - REST > period(frequency) / 2:
+        raise MeasureError("no clk0_line edge within half a period of the first source edge")
+    return float(rises[0] - REST)
+
+
+def sweep_deck(where, frequency, coarse, fines, name, receiver=RX_DELAY):
+    edges, changes, stop, codes = sweep_plan(frequency, coarse, fines, receiver)
+    body = line_body(where, frequency, codes, changes, stop,
+                     f"vline vdd_line 0 {cell.line_volts(where)}",
                      TAPS + ("clk90_o",), f"{name}.txt")
     text = spice.deck(where, f"* line at {mhz(frequency)} MHz, coarse {coarse}, fine sweep",
                       body, parents=["dll_cell", "dll_line"])
@@ -257,8 +290,8 @@ def ripple_times(frequency, quiet_cycles):
 
 def ripple_deck(where, frequency, code, name):
     begin, _, stop = ripple_times(frequency, QUIET_CYCLES)
-    vline = (f"vline vdd_line 0 sin({where.vdd} {RIPPLE_VOLTS:g} {RIPPLE_FREQUENCY:g} "
-             f"{begin:.6e} 0 {RIPPLE_PHASE})")
+    vline = (f"vline vdd_line 0 sin({cell.line_volts(where)} {RIPPLE_VOLTS:g} "
+             f"{RIPPLE_FREQUENCY:g} {begin:.6e} 0 {RIPPLE_PHASE})")
     codes = [code]
     body = line_body(where, frequency, codes, {"a": [0.0], "b": [0.0]}, stop, vline,
                      ("clk0_line", "clk90", "clk0_o", "clk90_o", "vdd_line"), f"{name}.txt")
@@ -301,14 +334,22 @@ def sweep_fines(fine, units=SWEEP_UNITS):
     return list(range(low, low + 2 * units + 1))
 
 
-def cycle_cell_delays(table, edges, changes, stop, vdd, settle=SETTLE):
+def tap_levels(vdd, line_vdd=None):
+    """Half swing of each tap: clk0_line comes from the receiver on vcc, the
+    cell outputs from vdd_line."""
+    line_vdd = vdd if line_vdd is None else line_vdd
+    return [vdd / 2] + [line_vdd / 2] * (len(TAPS) - 1)
+
+
+def cycle_cell_delays(table, edges, changes, stop, vdd, settle=SETTLE, line_vdd=None):
     """Rising delay of each cell in each code cycle: array [cycle, cell].
 
     A cycle's edge is the clk0_line rise nearest its expected time, followed
     tap by tap. Each cell's input edge must come `settle` after its bank took
     the cycle's code, and its output edge before the bank's next change."""
     time = table["time"]
-    rises = [waves.crossings(time, table[f"v({tap})"], vdd / 2, "rise") for tap in TAPS]
+    rises = [waves.crossings(time, table[f"v({tap})"], level, "rise")
+             for tap, level in zip(TAPS, tap_levels(vdd, line_vdd))]
     spacing = float(np.min(np.diff(edges))) if len(edges) > 1 else np.inf
     found = np.full((len(edges), len(TAPS) - 1), np.nan)
     for cycle, expected in enumerate(edges):
@@ -386,8 +427,9 @@ def cell_delays(where, plan, name, meter):
     folder, log = spice.simulate(where, name, text, cell.CELL_GB)
     meter.add(log)
     table = waves.read_table(folder / "cell.txt")
-    t_in = waves.crossings(table["time"], table["v(dut_in)"], where.vdd / 2, "rise")
-    t_out = waves.crossings(table["time"], table["v(dut_out)"], where.vdd / 2, "rise")
+    level = cell.line_volts(where) / 2
+    t_in = waves.crossings(table["time"], table["v(dut_in)"], level, "rise")
+    t_out = waves.crossings(table["time"], table["v(dut_out)"], level, "rise")
     return dict(zip(plan, cell.window_delays(t_in, t_out, starts, stop)))
 
 
@@ -420,22 +462,24 @@ def search_codes(where, frequencies, prefix, units=SWEEP_UNITS, span=SEARCH_SPAN
     last sweep."""
     meter = meter or cost.Meter()
     if start is None:
-        guesses = estimates(where, [period(frequency) / 4 for frequency in frequencies], prefix,
-                            span, meter)
-        centres = {frequency: (guesses[period(frequency) / 4][0],
-                               guesses[period(frequency) / 4][1] - SWEEP_BIAS)
-                   for frequency in frequencies}
+        targets = {frequency: period(frequency) / 4 / LINE_LOAD for frequency in frequencies}
+        guesses = estimates(where, list(targets.values()), prefix, span, meter)
+        centres = {frequency: guesses[targets[frequency]] for frequency in frequencies}
     else:
         centres = dict(start)
 
     found = {}
     pending = {frequency: sweep_fines(centres[frequency][1], units) for frequency in frequencies}
-    for attempt in range(SWEEP_MOVES + 1):
+    receivers = {frequency: RX_DELAY for frequency in frequencies}
+    moves = {frequency: 0 for frequency in frequencies}
+    retried = set()
+    for attempt in range(SWEEP_MOVES + 2):
         jobs, plans = {}, {}
         for frequency, fines in pending.items():
             name = f"{prefix}_sweep_{mhz(frequency)}" + (f"_{attempt}" if attempt else "")
             text, edges, changes, stop, codes = sweep_deck(where, frequency,
-                                                           centres[frequency][0], fines, name)
+                                                           centres[frequency][0], fines, name,
+                                                           receivers[frequency])
             jobs[name] = text
             plans[name] = (frequency, edges, changes, stop, codes)
         runs = meter.add_runs(spice.run_jobs(where, jobs, {name: DECK_GB for name in jobs},
@@ -443,18 +487,33 @@ def search_codes(where, frequencies, prefix, units=SWEEP_UNITS, span=SEARCH_SPAN
         pending = {}
         for name, (frequency, edges, changes, stop, codes) in plans.items():
             table = waves.read_table(runs[name][0] / f"{name}.txt")
-            rises = cycle_cell_delays(table, edges, changes, stop, where.vdd)
+            planned = receivers[frequency]
+            receivers[frequency] = receiver_delay(table, frequency, where.vdd)
+            try:
+                rises = cycle_cell_delays(table, edges, changes, stop, where.vdd,
+                                          line_vdd=cell.line_volts(where))
+            except MeasureError:
+                if (frequency in retried
+                        or abs(receivers[frequency] - planned) <= RX_TOLERANCE):
+                    raise
+                retried.add(frequency)
+                pending[frequency] = [fine for _, fine in codes]
+                continue
             move = sweep_move(codes, rises, period(frequency))
-            if move and attempt < SWEEP_MOVES:
+            if move and moves[frequency] < SWEEP_MOVES:
+                moves[frequency] += 1
                 pending[frequency] = sweep_fines(codes[0][1] + units + move, units)
                 continue
             index = nearest_period(codes, rises, period(frequency))
             found[frequency] = {"code": codes[index], "rise": rises[index],
                                 "line": np.sum(rises, axis=1), "codes": codes,
                                 "duty": cycle_duties(table, edges[index], period(frequency),
-                                                     where.vdd)}
+                                                     where.vdd, cell.line_volts(where))}
         if not pending:
             break
+    if pending:
+        names = ", ".join(f"{mhz(frequency)} MHz" for frequency in pending)
+        raise MeasureError(f"the sweeps at {names} ran out of passes")
     return found
 
 
@@ -482,12 +541,13 @@ def peak_to_peak(values):
     return float(np.max(values) - np.min(values))
 
 
-def cycle_duties(table, line_edge, period, vdd):
+def cycle_duties(table, line_edge, period, vdd, line_vdd=None):
     """High time over the period of clk0_line and of CLK90_OUT in the cycle
     whose clk0_line edge is nearest `line_edge`."""
-    time, half = table["time"], vdd / 2
-    edges = {(node, edge): waves.crossings(time, table[f"v({node})"], half, edge)
-             for node in ("clk0_line", "clk90_o") for edge in ("rise", "fall")}
+    time = table["time"]
+    halves = {"clk0_line": vdd / 2, "clk90_o": (vdd if line_vdd is None else line_vdd) / 2}
+    edges = {(node, edge): waves.crossings(time, table[f"v({node})"], halves[node], edge)
+             for node in halves for edge in ("rise", "fall")}
     rises = edges["clk0_line", "rise"]
     if rises.size == 0:
         raise MeasureError("clk0_line never rises")
@@ -518,7 +578,7 @@ def ripple_figures(where, table, frequency):
     over the quiet cycles before it."""
     begin, end, _ = ripple_times(frequency, QUIET_CYCLES)
     t = period(frequency)
-    time, half = table["time"], where.vdd / 2
+    time, half = table["time"], cell.line_volts(where) / 2
     if time[-1] < end:
         raise MeasureError(f"run ended at {time[-1]:.4e} s, before the ripple did")
     edges = {node: {edge: waves.crossings(time, table[f"v({node})"], half, edge)

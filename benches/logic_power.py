@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 for path in (str(ROOT / "benches"), str(ROOT / "tb")):
     if path not in sys.path:
         sys.path.insert(0, path)
+import memory  # noqa: E402
 import synth  # noqa: E402
 
 LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
@@ -77,8 +78,8 @@ def run_sta(folder, liberty, netlist, vcd, clocks, **options):
     script = folder / "power.tcl"
     script.write_text(sta_script(Path(liberty).resolve(), Path(netlist).resolve(),
                                  Path(vcd).resolve(), clocks, **options))
-    result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", script.name], cwd=folder,
-                            capture_output=True, text=True, timeout=600)
+    result = memory.run(["sta", "-no_init", "-no_splash", "-exit", script.name], cwd=folder,
+                        capture_output=True, text=True, timeout=600)
     report = result.stdout + result.stderr
     (folder / "power.log").write_text(report)
     if result.returncode != 0 or re.search(r"^Error", report, re.M):

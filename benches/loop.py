@@ -110,7 +110,7 @@ def loop_deck(where, preset):
     body += preset_state(code_bits(*PRESET_CODES[preset]), vdd)
     body += ["",
              "* analog top",
-             f"xcore pad {d_ports} upd tdc_en rst_n early clk {q_ports} clk0_o clk90_o "
+             f"xcore pad {d_ports} upd tdc_en line_en rst_n early clk {q_ports} clk0_o clk90_o "
              "vpwr vdd_line 0 dll_core",
              "",
              "* KLU factors this matrix about six times faster than the default solver",
@@ -190,7 +190,7 @@ def single_edge_deck(where, coarse, fine):
             "rsource edge_source pad 50",
             "* pad and bond wire, estimate",
             "cpad pad 0 0.4p",
-            "xrx pad clk0_line clk0_out clk0_pd clk0_aux vpwr 0 dll_rx",
+            "xrx pad vpwr clk0_line clk0_out clk0_pd clk0_aux vpwr 0 dll_rx",
             "* receiver loads as in dll_core, with an idle divider and TDC",
             "xdummy_line_buf clk0_line dummy_line_o vdd_line 0 dll_obuf",
             "xdummy_out_turn clk0_out vdd_line dummy_out_turn vdd_line 0 dll_nand2",
@@ -373,10 +373,10 @@ def cycle_deck(where, coarse, fine, cycles=TEN_CYCLES, lean=False, quiet=QUIET):
         import fit
 
         core = [fit.lean_core((spice.ROOT / "cells" / "dll_core.spice").read_text()), "",
-                f"xcore pad {d_ports} upd tdc_en rst_n early clk clk0_o clk90_o "
+                f"xcore pad {d_ports} upd tdc_en vpwr rst_n early clk clk0_o clk90_o "
                 "vpwr vdd_line 0 dll_core_lean"]
     else:
-        core = [f"xcore pad {d_ports} upd tdc_en rst_n early clk {q_ports} clk0_o clk90_o "
+        core = [f"xcore pad {d_ports} upd tdc_en vpwr rst_n early clk {q_ports} clk0_o clk90_o "
                 "vpwr vdd_line 0 dll_core"]
     body += [""] + core + [
              "* capture flop input of the logic on early and its clock, estimate",

@@ -1,13 +1,19 @@
 # ------------------------------------------------------------------------------
-# memory.py : machine-wide memory tokens for large ngspice decks
+# memory.py : machine-wide memory and CPU tokens for simulator runs
 # ------------------------------------------------------------------------------
 """signoff runs several bench commands at once, and a dll_core deck alone holds
 over 2 GB, so every deck over 1 GB takes tokens weighted in GB from one pool
 under build/ before it starts. A holder is a file locked by its process, so a
-killed bench gives its tokens back with its lock."""
+killed bench gives its tokens back with its lock.
+
+Every simulator process also takes one token of a second pool, capped at the
+machine's cores, so that the bench runs never time-slice the cores. The
+process itself inherits the lock of that token, which therefore lives exactly
+as long as the process, whether it ends or is killed."""
 
 import fcntl
 import os
+import subprocess
 import time
 from pathlib import Path
 
@@ -16,16 +22,25 @@ POOL = ROOT / "build" / "memory"
 CAP_GB = 20.0
 HEAVY_GB = 1.0
 
+CPU_POOL = ROOT / "build" / "cpu"
+
+# overrides os.cpu_count() for the CPU pool
+CORES_VARIABLE = "LIVQS_CORES"
+
 
 class PoolError(RuntimeError):
     pass
 
 
 def held(pool):
-    """GB held by living holders; files of dead holders are removed."""
+    """Tokens held by living holders; files of dead holders are removed."""
     total = 0.0
     for path in sorted(pool.glob("*.hold")):
-        with open(path, "r+") as handle:
+        try:
+            handle = open(path, "r+")
+        except FileNotFoundError:
+            continue
+        with handle:
             try:
                 fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
             except BlockingIOError:
@@ -33,10 +48,24 @@ def held(pool):
                 try:
                     total += float(text)
                 except ValueError:
-                    raise PoolError(f"garbled memory token {path}: {text!r}") from None
+                    raise PoolError(f"garbled token {path}: {text!r}") from None
                 continue
             path.unlink()
     return total
+
+
+def cores():
+    """Size of the CPU pool."""
+    text = os.environ.get(CORES_VARIABLE)
+    if text is None:
+        return os.cpu_count() or 1
+    try:
+        count = int(text)
+    except ValueError:
+        raise PoolError(f"{CORES_VARIABLE} {text!r} is not a count of cores") from None
+    if count < 1:
+        raise PoolError(f"{CORES_VARIABLE} {count} is below one core")
+    return count
 
 
 class Token:
@@ -71,6 +100,11 @@ class Token:
             time.sleep(self.poll)
         return self
 
+    def fileno(self):
+        if self.handle is None:
+            raise PoolError("the token is not held")
+        return self.handle.fileno()
+
     def release(self):
         if self.handle is None:
             return
@@ -79,8 +113,42 @@ class Token:
         self.handle.close()
         self.handle = None
 
+    def hand_over(self):
+        """Closes this process's copy of the lock once a child holds it."""
+        if self.handle is not None:
+            self.handle.close()
+            self.handle = None
+
     def __enter__(self):
         return self.acquire()
 
     def __exit__(self, *exc):
         self.release()
+
+
+# ------------------------------------------------------------------------------
+# CPU tokens
+# ------------------------------------------------------------------------------
+
+def cpu_token(count=1, pool=None, cap=None):
+    """A token of `count` cores, never more than the pool holds."""
+    cap = cores() if cap is None else cap
+    return Token(min(count, cap), pool or CPU_POOL, cap)
+
+
+def popen(args, token=None, **options):
+    """Starts a simulator process that inherits a CPU token.
+
+    The caller takes any memory token first, so no CPU token is ever held
+    while waiting for memory."""
+    token = token or cpu_token().acquire()
+    try:
+        return subprocess.Popen(args, pass_fds=(token.fileno(),), **options)
+    finally:
+        token.hand_over()
+
+
+def run(args, count=1, **options):
+    """subprocess.run of a simulator or tool process on `count` CPU tokens."""
+    with cpu_token(count) as token:
+        return subprocess.run(args, pass_fds=(token.fileno(),), **options)

@@ -11,9 +11,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from model import fpc as fpc_rule  # noqa: E402
-from model.analog import COARSE_CODES, FINE_CODES  # noqa: E402
+from model.analog import COARSE_CODES, FINE_CODES, Analog, AnalogError, blend  # noqa: E402
 from model.control import MODE_SEARCH, Control  # noqa: E402
-from model.loop import Loop, lock_falls  # noqa: E402
+from model.loop import ENABLE_DELAY, Loop, lock_falls  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "benches"))
 import cost  # noqa: E402
@@ -29,9 +29,15 @@ PRESETS = (False, True)
 RUN_CYCLES = 1024
 HOLD_CYCLES = 64
 
-# relock: standby after lock at 533 MHz, exit, and count to LOCK from the write
+# relock: standby after lock at 533 MHz, exit, and count to LOCK from the
+# write, with line_en reaching the line gate at four points of one period
 STANDBY_CYCLES = 64
 RELOCK_LIMIT = 256
+ARRIVALS = (0.0, 0.25, 0.5, 0.75)
+
+# carries on stand-ins between the typical model and the corner's fit
+REFERENCE = ROOT / "model" / "tt_table.json"
+BLEND_WEIGHTS = (0.5, 0.6, 0.7, 0.8)
 
 # carries in lock: settle two fine steps above the TDC code's fine 0, drift
 # down across the carry below it, up across the carry above it, and back
@@ -57,11 +63,12 @@ def software(loop, frequency, rows):
     loop.write("fpc", loop.fpc)
 
 
-def lock_run(analog, frequency, preset_high, rows, cycles=RUN_CYCLES):
+def lock_run(analog, frequency, preset_high, rows, cycles=RUN_CYCLES,
+             enable_delay=ENABLE_DELAY):
     """Lock from reset: reference cycles to LOCK (None without lock) and
     the line delay in periods over the hold that follows, or over the last
     cycles of a run that never locked."""
-    loop = Loop(analog, Control(preset_high=preset_high), 1.0 / frequency)
+    loop = Loop(analog, Control(preset_high=preset_high), 1.0 / frequency, enable_delay)
     held = 0
     for _ in range(cycles):
         loop.step()
@@ -75,9 +82,9 @@ def lock_run(analog, frequency, preset_high, rows, cycles=RUN_CYCLES):
     return loop.lock_cycles(), periods, loop
 
 
-def relock_run(analog, rows, frequency=533e6):
+def relock_run(analog, rows, frequency=533e6, enable_delay=ENABLE_DELAY):
     """Reference cycles from the standby exit write to LOCK, or None."""
-    _, _, loop = lock_run(analog, frequency, False, rows)
+    _, _, loop = lock_run(analog, frequency, False, rows, enable_delay=enable_delay)
     if loop.lock_time is None:
         return None, loop
     loop.write("standby", 1)
@@ -139,6 +146,29 @@ def carry_run(analog, coarse, rows):
     locked = bool(loop.cycles[RAMP_START].lock)
     return (carry_jumps(loop.cycles, analog), locked, getattr(loop, "fpc", None),
             lock_drops(loop.cycles))
+
+
+def blend_figures(analog, rows, reference):
+    """Carries in lock on stand-ins that blend the reference model with
+    this corner's fit, weight on the fit: the largest move, the falls of
+    LOCK and one note a stand-in."""
+    moves, drops, notes = [], 0, []
+    for weight in BLEND_WEIGHTS:
+        stand_in = blend(reference, analog, weight)
+        runs = []
+        for coarse in carry_codes(stand_in):
+            carries, locked, fpc, fell = carry_run(stand_in, coarse, rows)
+            runs.append(f"{coarse} FPC {fpc_text(fpc)} "
+                        + ("locked" if locked else "not locked") + " moves "
+                        + ", ".join(f"{move:+.2f}" for move in carries))
+            if locked:
+                moves += carries
+                drops += fell
+        notes.append(f"carries on {stand_in.corner}: " + "; ".join(runs))
+    if not moves:
+        raise ModelError("no carry in lock on the stand-ins")
+    return {"carry_blend_steps": max(abs(move) for move in moves),
+            "carry_blend_drops": drops}, notes
 
 
 # ------------------------------------------------------------------------------
@@ -224,11 +254,15 @@ def figures(analog, rows):
     notes.append(f"{STEP_MHZ} MHz from the low preset: line {line:.4f} periods, hold "
                  + " ".join(f"{c}/{f}" for c, f in dither(loop)))
 
-    relock, loop = relock_run(analog, rows)
-    values["relock_cycles"] = RELOCK_LIMIT if relock is None else relock
-    notes.append("standby exit at 533 MHz: " + (f"LOCK after {relock:.1f} reference cycles"
-                                                 if relock is not None else
-                                                 f"no LOCK in {RELOCK_LIMIT} reference cycles"))
+    relocks = [relock_run(analog, rows, enable_delay=ENABLE_DELAY + arrival / 533e6)[0]
+               for arrival in ARRIVALS]
+    values["relock_cycles"] = max(RELOCK_LIMIT if relock is None else relock
+                                  for relock in relocks)
+    notes.append("standby exit at 533 MHz, line_en at the gate "
+                 + ", ".join(f"{arrival:g}" for arrival in ARRIVALS)
+                 + f" of a period after {ENABLE_DELAY * 1e9:.2f} ns: "
+                 + ", ".join(f"LOCK after {relock:.1f}" if relock is not None else "no LOCK"
+                             for relock in relocks) + " reference cycles")
 
     jumps, drops = [], 0
     for coarse in carry_codes(analog):
@@ -256,6 +290,9 @@ def main():
     notes = analog.notes
     rows = fpc_rule.load_table()
     values, lines = figures(analog, rows)
+    blended, more = blend_figures(analog, rows, Analog.from_json(REFERENCE))
+    values.update(blended)
+    lines += more
 
     print(f"# model fitted at {where.name}: detector sign {analog.detector_sign:+d}, offset "
           f"{analog.detector_offset * 1e12:+.1f} ps; divider {analog.divider_delay * 1e12:.1f} ps; "
@@ -298,7 +335,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimError, waves.WaveError, fpc_rule.FpcError, ModelError,
+    except (spice.SimError, waves.WaveError, fpc_rule.FpcError, ModelError, AnalogError,
             livqs.BringupError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)

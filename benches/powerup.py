@@ -108,7 +108,7 @@ def deck(where):
              "* before the reference starts."]
     body += hostile_state(vdd)
     body += ["",
-             f"xcore pad {d_ports} upd tdc_en rst_n early clk {q_ports} clk0_o clk90_o "
+             f"xcore pad {d_ports} upd tdc_en vpwr rst_n early clk {q_ports} clk0_o clk90_o "
              "vpwr vdd_line 0 dll_core",
              "* capture flop input of the logic on early and its clock, estimate",
              "cearly early 0 5f",

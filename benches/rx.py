@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# rx.py : receiver branch skew bench
+# rx.py : receiver branch skew and Standby gate bench
 # ------------------------------------------------------------------------------
 import sys
 from pathlib import Path
@@ -19,6 +19,29 @@ SETTLE_CYCLES = 4
 # cell 1 near the 533 MHz lock code: coarse 2, fine 15
 COARSE_CODE = 2
 FINE_CODE = 15
+
+# Standby gate sweep
+# line_en falls at 16 phases of CLK0 and rises 3.5 periods after each fall,
+# so the rising edges take 16 phases too. Through two flops and a latch the
+# line stops or restarts by the third CLK0 rising edge, 2.5 periods after the
+# enable at the latest, so each stop and each run lasts a period or more.
+GATE_MHZ = (533, 400)
+GATE_PHASES = 16
+GATE_BLOCK = 7.0
+GATE_HALF = 3.5
+GATE_LEAD = 4
+GATE_TAIL = 4
+GATE_LATENCY = 2.5
+GATE_EDGE = 100e-12
+
+# The sweep judges whole pulses, not edge times, so it runs at 10 ps. At 5 ps
+# the narrowest pulse moved by 0.0001 of the input pulse at tt and ss_hot.
+GATE_STEP = 10e-12
+
+# A clk0_line pulse narrower than this fraction of the input's own high or low
+# time, or one that stays this fraction of the supply short of a rail, is a runt.
+PULSE_FRACTION = 0.9
+RAIL_FRACTION = 0.1
 
 
 # ------------------------------------------------------------------------------
@@ -57,6 +80,155 @@ def branch_edges(table, vdd, after):
     return edges
 
 
+def clock_times(time, volts, vdd):
+    """Median high and low times of a clock at mid-supply (s)."""
+    rises = waves.crossings(time, volts, vdd / 2, "rise")
+    falls = waves.crossings(time, volts, vdd / 2, "fall")
+    highs = waves.next_after(rises, falls) - rises
+    lows = waves.next_after(falls, rises) - falls
+    highs, lows = highs[np.isfinite(highs)], lows[np.isfinite(lows)]
+    if highs.size < 2 or lows.size < 2:
+        raise waves.WaveError("the input holds fewer than two whole periods")
+    return float(np.median(highs)), float(np.median(lows))
+
+
+def pulses(time, volts, vdd, rail=RAIL_FRACTION):
+    """Whole pulses of a waveform as (kind, extreme, width).
+
+    A high pulse is a stretch above the low rail band, a low pulse a stretch
+    below the high one. The width lies between the outermost mid-supply
+    crossings inside the stretch, 0 if it never crosses. Stretches cut by the
+    ends of the record are left out."""
+    time = np.asarray(time, dtype=float)
+    volts = np.asarray(volts, dtype=float)
+    if time.shape != volts.shape or time.size < 3 or not np.all(np.isfinite(volts)):
+        raise waves.WaveError("a pulse record needs equal finite arrays of three or more points")
+    found = []
+    for kind, inside in (("high", volts > rail * vdd), ("low", volts < (1 - rail) * vdd)):
+        step = np.diff(np.concatenate(([0], inside.astype(int), [0])))
+        for start, end in zip(np.flatnonzero(step == 1), np.flatnonzero(step == -1)):
+            if start == 0 or end == volts.size:
+                continue
+            span_t, span_v = time[start - 1:end + 1], volts[start - 1:end + 1]
+            rises = waves.crossings(span_t, span_v, vdd / 2, "rise")
+            falls = waves.crossings(span_t, span_v, vdd / 2, "fall")
+            if kind == "high":
+                extreme = float(np.max(volts[start:end]))
+                width = falls[-1] - rises[0] if rises.size and falls.size else 0.0
+            else:
+                extreme = float(np.min(volts[start:end]))
+                width = rises[-1] - falls[0] if rises.size and falls.size else 0.0
+            found.append((kind, extreme, max(float(width), 0.0)))
+    return found
+
+
+def runt_count(found, high_time, low_time, vdd, fraction=PULSE_FRACTION, rail=RAIL_FRACTION):
+    """Pulses that are narrower than `fraction` of the input's own or that
+    stay short of the far rail band."""
+    count = 0
+    for kind, extreme, width in found:
+        if kind == "high":
+            count += extreme < (1 - rail) * vdd or width < fraction * high_time
+        else:
+            count += extreme > rail * vdd or width < fraction * low_time
+    return count
+
+
+def narrowest(found, high_time, low_time):
+    """Narrowest pulse as a fraction of the input's own high or low time."""
+    if not found:
+        raise waves.WaveError("no whole pulse to judge")
+    return min(width / (high_time if kind == "high" else low_time) for kind, _, width in found)
+
+
+def enable_edges(time, volts, vdd, count):
+    """Falling and rising mid-supply crossings of line_en, `count` of each,
+    each fall ahead of its rise."""
+    falls = waves.crossings(time, volts, vdd / 2, "fall")
+    rises = waves.crossings(time, volts, vdd / 2, "rise")
+    if falls.size != count or rises.size != count or np.any(rises <= falls):
+        raise waves.WaveError(f"line_en has {falls.size} falls and {rises.size} rises, "
+                              f"{count} of each in turn expected")
+    if np.any(falls[1:] <= rises[:-1]):
+        raise waves.WaveError("line_en falls again before it has risen")
+    return falls, rises
+
+
+def gate_misses(table, vdd, period, falls, rises, latency=GATE_LATENCY, rail=RAIL_FRACTION):
+    """Enable edges after which the line fails to stop with clk0_line and its
+    tap low, or fails to pass every CLK0 pulse again, within `latency` periods."""
+    time = table["time"]
+    pad = waves.crossings(time, table["v(pad)"], vdd / 2, "rise")
+    line = waves.crossings(time, table["v(clk0_line)"], vdd / 2, "rise")
+    end = time[-1]
+    misses = 0
+
+    # stopped: no line edge, line and tap in the low band
+    for fall, rise in zip(falls, rises):
+        edges = line[(line > fall + latency * period) & (line <= rise + period)]
+        window = (time >= fall + (latency + 0.5) * period) & (time <= rise + period)
+        if not np.any(window):
+            raise waves.WaveError("a stop window holds no sample")
+        high = max(np.max(table["v(clk0_line)"][window]), np.max(table["v(clk90)"][window]))
+        misses += edges.size > 0 or high > rail * vdd
+
+    # running: every CLK0 pulse from the latency on reaches clk0_line
+    starts = np.concatenate(([time[0] + latency * period], rises + latency * period))
+    stops = np.concatenate((falls + period / 2, [end - period]))
+    for start, stop in zip(starts, stops):
+        wanted = pad[(pad >= start) & (pad < stop)]
+        delay = waves.next_after(wanted, line) - wanted
+        misses += bool(np.any(~(delay <= period / 4)))
+    return int(misses)
+
+
+def branch_changes(table, vdd, period, high_time, low_time):
+    """Missing and extra edges and runts of clk0_out, clk0_pd and clk0_aux,
+    and the largest move of one of their edges from its branch's median
+    delay (s)."""
+    time = table["time"]
+    changes = 0
+    largest = 0.0
+    for branch in ("clk0_out", "clk0_pd", "clk0_aux"):
+        volts = table[f"v({branch})"]
+        changes += runt_count(pulses(time, volts, vdd), high_time, low_time, vdd)
+        for edge in ("rise", "fall"):
+            pad = waves.crossings(time, table["v(pad)"], vdd / 2, edge)
+            pad = pad[(pad > period) & (pad < time[-1] - period)]
+            if pad.size < 2:
+                raise waves.WaveError("fewer than two reference edges to pair")
+            found = waves.crossings(time, volts, vdd / 2, edge)
+            found = found[(found > pad[0]) & (found < pad[-1] + period / 4)]
+            delay = waves.next_after(pad, found) - pad
+            paired = delay <= period / 4
+            changes += int(np.sum(~paired)) + max(found.size - int(np.sum(paired)), 0)
+            if np.any(paired):
+                move = np.abs(delay[paired] - np.median(delay[paired]))
+                largest = max(largest, float(np.max(move)))
+    return changes, largest
+
+
+def gate_figures(table, vdd, period, phases=GATE_PHASES):
+    """Runts, narrowest pulse, missed enable edges and other-branch changes
+    of one sweep run, from its second period on."""
+    # At ff_cold the operating point leaves clk0 and line_en near mid-supply,
+    # as it did before the receiver had a gate, so the first period is skipped.
+    keep = table["time"] >= period
+    if np.count_nonzero(keep) < 3:
+        raise waves.WaveError("the sweep record ends within its first period")
+    table = {name: values[keep] for name, values in table.items()}
+    time = table["time"]
+    high_time, low_time = clock_times(time, table["v(pad)"], vdd)
+    falls, rises = enable_edges(time, table["v(line_en)"], vdd, phases)
+    found = pulses(time, table["v(clk0_line)"], vdd)
+    changes, shift = branch_changes(table, vdd, period, high_time, low_time)
+    return {"gate_runts": runt_count(found, high_time, low_time, vdd),
+            "gate_pulse_min": narrowest(found, high_time, low_time),
+            "gate_missed": gate_misses(table, vdd, period, falls, rises),
+            "gate_branch_changes": changes,
+            "gate_branch_shift_ps": shift * 1e12}
+
+
 # ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
@@ -67,18 +239,11 @@ def cell_codes():
     return " ".join(coarse + fine)
 
 
-def body(where, name):
-    period = 1e-6 / MHZ
-    stop = CYCLES * period
+def loads(vdd):
+    """Branch loads of the receiver, as in dll_core and dll_line."""
     return f"""
-vsup    vdd  0    {where.vdd}
-vpad    src  0    pulse(0 {where.vdd} {period / 2:.6e} {EDGE} {EDGE} {period / 2 - EDGE:.6e} {period:.6e})
-rpad    src  pad  50
-
-xdut    pad clk0_line clk0_out clk0_pd clk0_aux vdd 0 dll_rx
-
 * static code and control levels
-vhi     hin  0    {where.vdd}
+vhi     hin  0    {vdd}
 xhi     hin  0 0 vdd vdd hi  sky130_fd_sc_hd__buf_2
 xlo     0    0 0 vdd vdd lo  sky130_fd_sc_hd__buf_2
 
@@ -118,13 +283,70 @@ xdpobuf  clk0_pd dpobuf vdd 0 dll_obuf
 xdiv    clk0_aux hi clk_ctrl vdd 0 dll_div8
 xtdc1   clk0_aux lo 0 0 vdd vdd launch sky130_fd_sc_hd__dfxtp_1
 xtdc2   clk0_aux launch 0 0 vdd vdd strobe sky130_fd_sc_hd__dfxtp_1
+"""
 
+
+def body(where, name):
+    period = 1e-6 / MHZ
+    stop = CYCLES * period
+    return f"""
+vsup    vdd  0    {where.vdd}
+vpad    src  0    pulse(0 {where.vdd} {period / 2:.6e} {EDGE} {EDGE} {period / 2 - EDGE:.6e} {period:.6e})
+rpad    src  pad  50
+
+xdut    pad vdd clk0_line clk0_out clk0_pd clk0_aux vdd 0 dll_rx
+{loads(where.vdd)}
 {spice.OPTIONS}
+.save v(pad) v(clk0_line) v(clk0_out) v(clk0_pd)
 {spice.tran(stop)}
 .control
 run
 {cost.RUSAGE}
 wrdata {name}.txt v(pad) v(clk0_line) v(clk0_out) v(clk0_pd)
+.endc
+"""
+
+
+def gate_plan(period):
+    """Times at which the line_en source starts to fall and to rise."""
+    falls = [(GATE_LEAD + k * GATE_BLOCK) * period + period / 2 + k * period / GATE_PHASES
+             for k in range(GATE_PHASES)]
+    rises = [fall + GATE_HALF * period for fall in falls]
+    stop = falls[-1] + (GATE_BLOCK + GATE_TAIL) * period
+    return falls, rises, stop
+
+
+def enable_source(vdd, falls, rises):
+    points = ["0 " + f"{vdd}"]
+    for fall, rise in zip(falls, rises):
+        points += [f"{fall:.6e} {vdd}", f"{fall + GATE_EDGE:.6e} 0",
+                   f"{rise:.6e} 0", f"{rise + GATE_EDGE:.6e} {vdd}"]
+    return f"pwl({' '.join(points)})"
+
+
+def gate_body(where, mhz, name, step=None):
+    """The bench deck with line_en swept over one CLK0 period at `mhz`."""
+    period = 1e-6 / mhz
+    falls, rises, stop = gate_plan(period)
+    vectors = "v(pad) v(line_en) v(clk0_line) v(clk0_out) v(clk0_pd) v(clk0_aux) v(clk90)"
+    return f"""
+vsup    vdd  0    {where.vdd}
+vpad    src  0    pulse(0 {where.vdd} {period / 2:.6e} {EDGE} {EDGE} {period / 2 - EDGE:.6e} {period:.6e})
+rpad    src  pad  50
+
+* line_en from the logic, through a kit buffer
+ven     enable_source 0 {enable_source(where.vdd, falls, rises)}
+xben    enable_source 0 0 vdd vdd line_en sky130_fd_sc_hd__buf_2
+
+xdut    pad line_en clk0_line clk0_out clk0_pd clk0_aux vdd 0 dll_rx
+{loads(where.vdd)}
+{spice.OPTIONS}
+.save {vectors}
+{spice.tran(stop, GATE_STEP if step is None else step)}
+.control
+run
+{cost.RUSAGE}
+wrdata {name}.txt {vectors}
 .endc
 """
 
@@ -146,14 +368,34 @@ def measure(where, folder, name):
     return figures
 
 
-def main():
+def merge_gate(runs):
+    """Worst of the sweep figures over the runs."""
+    if not runs:
+        raise waves.WaveError("no sweep run to merge")
+    return {"gate_runts": sum(run["gate_runts"] for run in runs),
+            "gate_pulse_min": min(run["gate_pulse_min"] for run in runs),
+            "gate_missed": sum(run["gate_missed"] for run in runs),
+            "gate_branch_changes": sum(run["gate_branch_changes"] for run in runs),
+            "gate_branch_shift_ps": max(run["gate_branch_shift_ps"] for run in runs)}
+
+
+def main(step=None):
     where = spice.corner()
     meter = cost.Meter()
-    name = "rx"
-    text = spice.deck(where, "* rx bench", body(where, name), parents=["dll_cell"])
-    folder, log = spice.simulate(where, name, text)
-    meter.add(log)
-    figures = measure(where, folder, name)
+    jobs = {"rx": spice.deck(where, "* rx bench", body(where, "rx"), parents=["dll_cell"])}
+    for mhz in GATE_MHZ:
+        name = f"rx_gate_{mhz}"
+        jobs[name] = spice.deck(where, f"* rx bench, line_en swept at {mhz} MHz",
+                                gate_body(where, mhz, name, step), parents=["dll_cell"])
+    runs = meter.add_runs(spice.run_jobs(where, jobs, limit=1))
+
+    figures = measure(where, runs["rx"][0], "rx")
+    sweeps = []
+    for mhz in GATE_MHZ:
+        name = f"rx_gate_{mhz}"
+        table = waves.read_table(runs[name][0] / f"{name}.txt")
+        sweeps.append(gate_figures(table, where.vdd, 1e-6 / mhz))
+    figures.update(merge_gate(sweeps))
     print(meter.line())
     spice.report(figures)
 

@@ -102,13 +102,14 @@ def tran(stop, max_step=None, uic=False):
 
 
 def start(where, name, text):
-    """Writes the deck into its own folder and starts ngspice on it."""
+    """Writes the deck into its own folder and starts ngspice on it, once
+    the run holds a CPU token."""
     folder = where.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / f"{name}.sp").write_text(text)
-    log = open(folder / f"{name}.log", "w")
-    process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder,
+    with open(folder / f"{name}.log", "w") as log:
+        process = memory.popen(["ngspice", "-b", f"{name}.sp"], cwd=folder,
                                stdout=log, stderr=subprocess.STDOUT)
     return process, folder
 

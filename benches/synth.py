@@ -12,6 +12,11 @@ import subprocess
 import sys
 from pathlib import Path
 
+try:
+    from benches import memory
+except ImportError:
+    import memory
+
 TOP = "dll_logic"
 LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 
@@ -71,8 +76,8 @@ def run(folder, sources, top=TOP, library=None):
         path.unlink(missing_ok=True)
     (folder / "synth.ys").write_text(script([Path(s).resolve() for s in sources], top,
                                             library, netlist.name, stat.name))
-    result = subprocess.run(["yosys", "-q", "-l", "synth.log", "-s", "synth.ys"], cwd=folder,
-                            capture_output=True, text=True, timeout=600)
+    result = memory.run(["yosys", "-q", "-l", "synth.log", "-s", "synth.ys"], cwd=folder,
+                        capture_output=True, text=True, timeout=600)
     log = (folder / "synth.log").read_text(errors="replace") if (folder / "synth.log").is_file() \
         else ""
     if result.returncode != 0:

@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import cell  # noqa: E402
 import cost  # noqa: E402
 import spice  # noqa: E402
 import waves  # noqa: E402
@@ -217,27 +218,31 @@ xtdc  clk en {q_ports} vdd 0 dll_tdc
 def line_deck(where, codes, step=None):
     """One edge into four cells at each of the codes, fine 0."""
     vdd = where.vdd
+    line = cell.line_volts(where)
     blocks = []
     for code in codes:
         bank = " ".join("vdd" if k < code else "0" for k in range(9)) + " " + " ".join(["0"] * 31)
         nodes = [f"in{code}"] + [f"p{phase}_{code}" for phase in (90, 180, 270)] + [f"out{code}"]
         blocks.append(f"xdrv{code} clk 0 0 vdd vdd in{code} sky130_fd_sc_hd__buf_2")
-        for cell in range(4):
-            blocks.append(f"xcell{cell + 1}_{code} {nodes[cell]} {nodes[cell + 1]} {bank} vdd 0 dll_cell")
+        for stage in range(4):
+            blocks.append(f"xcell{stage + 1}_{code} {nodes[stage]} {nodes[stage + 1]} {bank} "
+                          "vdd_line 0 dll_cell")
             for branch in "ab":
-                name = f"{cell + 1}{branch}_{code}"
-                blocks.append(f"xobuf{name} {nodes[cell + 1]} ob{name} vdd 0 dll_obuf")
+                name = f"{stage + 1}{branch}_{code}"
+                blocks.append(f"xobuf{name} {nodes[stage + 1]} ob{name} vdd_line 0 dll_obuf")
                 blocks.append(f"croute{name} ob{name} 0 50f $ route to a flop or register, estimate")
-        blocks.append(f"xturn{code} out{code} vdd turn{code} vdd 0 dll_nand2")
-        blocks.append(f"xforward{code} out{code} 0 forward{code} vdd 0 dll_nand2")
+        blocks.append(f"xturn{code} out{code} vdd_line turn{code} vdd_line 0 dll_nand2")
+        blocks.append(f"xforward{code} out{code} 0 forward{code} vdd_line 0 dll_nand2")
     probes = [f"v({node}{code})" for code in codes for node in ("in", "out")]
     body = f"""
 * ------------------------------------------------------------------------------
 * One edge into four cells at each code, fine 0
 * ------------------------------------------------------------------------------
 * Every cell output carries two buffer inputs, as in dll_line, and cell 4 a
-* further cell input.
+* further cell input. The cells sit on vdd_line, their code lines and the
+* driver in place of the receiver on vdd.
 vdd   vdd 0 {vdd}
+vline vdd_line 0 {line}
 vclk  clk_src 0 pwl(0 0 1n 0 {1e-9 + EDGE:.6e} {vdd})
 rclk  clk_src clk 50
 {chr(10).join(blocks)}
@@ -385,12 +390,14 @@ def read_setup(table, vdd):
     return setup_time(margins, captured)
 
 
-def read_line(table, vdd, codes=range(LINE_CODES)):
+def read_line(table, vdd, codes=range(LINE_CODES), line_vdd=None):
+    """Delay of each code's line, from its driver on vdd to cell 4 on vdd_line."""
     time = table["time"]
+    line_vdd = vdd if line_vdd is None else line_vdd
     delays = []
     for code in codes:
         start = waves.crossings(time, table[f"v(in{code})"], vdd / 2, "rise")
-        end = waves.crossings(time, table[f"v(out{code})"], vdd / 2, "rise")
+        end = waves.crossings(time, table[f"v(out{code})"], line_vdd / 2, "rise")
         if start.size != 1 or end.size != 1:
             raise TdcError(f"line at code {code}: no single edge through")
         delays.append(end[0] - start[0])
@@ -415,7 +422,8 @@ def main():
     folders = {name: folder for name, (folder, _) in done.items()}
 
     line = np.concatenate([read_line(waves.read_table(folders[f"line_{codes[0]}"] / "line.txt"),
-                                     vdd, codes) for codes in LINE_DECKS])
+                                     vdd, codes, cell.line_volts(where))
+                           for codes in LINE_DECKS])
     setup = read_setup(waves.read_table(folders["setup"] / "setup.txt"), vdd)
 
     figures = {"q_changes": 0, "bubbles": 0}

@@ -323,7 +323,7 @@ def main():
             jobs[job_name(kind, duty)] = spice.deck(
                 where, f"* delay cell under code updates, {kind}, duty {duty:.0%}", body,
                 parents=["dll_cell"])
-    done = meter.add_runs(spice.run_jobs(where, jobs, limit=3))
+    done = meter.add_runs(spice.run_jobs(where, jobs, limit=2))
     parts = {duty: [analyse(done[job_name(kind, duty)][0] / "update.txt", where.vdd, (kind,))
                     for kind in CHANGES] for duty in DUTIES}
     figures = combine([part for duty in DUTIES for part in parts[duty]])

@@ -2,11 +2,11 @@
 * dll_core.spice : Livqs analog top, receiver to detector
 * ------------------------------------------------------------------------------
 .subckt dll_core pad d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19 d20 d21 d22 d23 d24 d25 d26 d27 d28 d29 d30 d31 d32 d33 d34 d35 d36 d37 d38 d39
-+ upd tdc_en rst_n early clk_ctrl q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10
++ upd tdc_en line_en rst_n early clk_ctrl q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10
 + clk0_o clk90_o vcc vdd_line vss
 
 * receiver
-xrx pad clk0_line clk0_out clk0_pd clk0_aux vcc vss dll_rx
+xrx pad line_en clk0_line clk0_out clk0_pd clk0_aux vcc vss dll_rx
 
 * branch dummies, so each matched branch sees a cell, a buffer and a detector input
 xdummy_line_buf clk0_line dummy_line_o vdd_line vss dll_obuf

@@ -42,8 +42,9 @@ cell delay of the corner (``SPACINGS`` in ``benches/codereg.py``), which at a
 crossing are the ``delay_min_ps`` and ``delay_max_ps`` of the ``cell`` run
 there (section 3), rounded outwards to 5 ps as at the three corners.
 
-``update`` and ``tdc`` ran outside ``signoff`` with the command below, one
-ngspice run at a time, beside the ``line`` call. It runs the bench's
+The ``tdc`` bench, and the ``update`` bench on the schematic fine unit, ran
+outside ``signoff`` with the command below, one ngspice run at a time,
+beside the ``line`` call. It runs the bench's
 ``main()`` on the header that ``signoff`` wrote for the crossing in the
 ``cell`` run (``build/crossings/cell/spec/cell/CORNER/header.spice``) and on
 the netlist that ``signoff`` wrote for the ``tdc`` bench at tt, with the
@@ -56,6 +57,15 @@ the machine's share.
 
     python3 benches/outside.py BENCH CORNER build/crossings/cell/spec/cell/CORNER/header.spice \
         build/f1/tdc_tt/spec/tdc/tt/cells.spice [build/f1/codereg_ss_hot/spec/codereg/ss_hot/cells.spice]
+
+The ``update`` bench runs two decks at a time, and it ran on the extracted
+fine unit under ``signoff`` at the two crossings where it had missed, with
+the command below. The ``line`` bench ran at ``ss_cold`` in the same way.
+
+::
+
+    signoff sim signoff/crossings/dll.toml update --corner ss_cold,ss_rc_low -j 1 --out build/crossings/update_extracted
+    signoff sim signoff/crossings/dll.toml line --corner ss_cold -j 1 --out build/crossings/line_ss_cold
 
 2. Passive corners
 ==================
@@ -86,15 +96,23 @@ the longest delay and 0.007 ps less on the largest fine step than
 
 The table below gives the figures of each bench at each crossing. The
 ``cell`` rows come from the extracted fine unit, with the command of section
-1 (``--out build/g5/cell_cross``). The ``codereg`` rows come from the code
-register with the 1 um keeper nmos (``doc/notes/crossing_failures.rst``,
+1 (``--out build/g5/cell_cross``). The ``line`` figures at ``ss_cold`` and
+the ``update`` figures at ``ss_cold`` and ``ss_rc_low`` come from the
+extracted fine unit too, with the commands at the end of section 1, and the
+``line`` figures at the three other crossings with the command of section 1
+(``--out build/crossings/line_cross``), all on the
+receiver with its ``line_en`` gate and the line bench as it now finds its
+lock code (``doc/notes/line_ripple.rst``, failure 5). The ``codereg`` rows
+come from the code register with the 1 um keeper nmos
+(``doc/notes/crossing_failures.rst``,
 failure 1), placed at the cell delays of those ``cell`` runs, with the same
 command (``--out build/g5/codereg_cross``). Every other row is on the
 schematic. The ``rx``, ``bbpd`` and ``div8`` rows come from the commands of
-section 1 on the circuits of commit 43a9a6c, and the ``line``, ``update`` and
-``tdc`` rows on the code register and TDC of commit bb610e4, with ``update``
-and ``tdc`` run outside ``signoff`` as section 1 gives. The ``update`` deck
-holds no code register, so its figures do not depend on it. The limits are
+section 1 on the circuits of commit 43a9a6c, and the other ``update``
+figures and the ``tdc`` rows on the code register and TDC of
+commit bb610e4, with ``update`` and ``tdc`` run outside ``signoff`` as
+section 1 gives. The ``update`` deck holds no code register, so its figures
+do not depend on it. The limits are
 those of the bench's rows at the three corners. A figure outside its limit is
 marked "miss".
 
@@ -111,12 +129,12 @@ Bench        Row figures             Limit                                      
 ``cell``     ``delay_max_ps``        at least 690                                   1373.2         1065.8         1462.1         847.9
 ``cell``     ``fine_step_max_ps``    at most 12                                     6.51           5.73           7.39           4.59
 ``cell``     ``fine_range_coarse``   at least 1.2                                   1.22           1.62           1.40           1.50
-``line``     ``clk90_djpp_ps``       at most 90                                     bench failed   45.8           57.2           48.9
-``line``     ``dcd_pct``             under 3 (stretch)                              bench failed   0.16           0.60           0.51
+``line``     ``clk90_djpp_ps``       at most 90                                     94.7 (miss)    47.9           61.2           52.0
+``line``     ``dcd_pct``             under 3 (stretch)                              1.67           0.25           1.00           1.13
 ``codereg``  ``errors``              0                                              0              0              0              0
 ``codereg``  ``settle_ps``           at most 469                                    408.9          285.8          386.6          252.1
 ``update``   ``runts_idle``          0                                              0              0              0              0
-``update``   ``outside_idle_ps``     0                                              2.45 (miss)    0              1.79 (miss)    0
+``update``   ``outside_idle_ps``     0                                              8.06 (miss)    0              10.62 (miss)   0
 ``tdc``      changes, bubbles        0, 0 (rows at tt and ss_hot only)              0, 0           0, 0           0, 0           0, 0
 ============ ======================= ============================================== ============== ============== ============== ==============
 
@@ -140,16 +158,29 @@ Figure                      ``ss_cold``   ``ff_hot_low``  ``ss_rc_low``  ``ff_rc
 ==========================  ============  ==============  =============  ==============
 
 Two benches do not hold their rows at every crossing. ``update`` reads a
-delay outside the span of the old and new codes during an idle update of 2.45
-ps at ``ss_cold`` and 1.79 ps at ``ss_rc_low``, against a limit of 0 ps, the
-same kind of miss that ``update_idle_delay`` has at ``ss_hot``. Both figures
-are on the schematic fine unit and were not run again on the extracted one,
-which reads 9.20 ps at ``ss_hot`` (``doc/notes/crossing_failures.rst``,
-failure 1). The ``line``
-bench failed at ``ss_cold`` because the edge of cycle 3 did not cross cell 4
-inside its bank's code window, so the bench's windows do not fit the cold slow
-cells and the line has no figure there. The code register, which could not
-write a slave high at ``ss_cold`` before its keeper nmos was lengthened, now
+delay outside the span of the old and new codes during an idle update of 8.06
+ps at ``ss_cold`` and 10.62 ps at ``ss_rc_low`` on the extracted fine unit,
+against a limit of 0 ps, the same kind of miss that ``update_idle_delay`` has
+at ``ss_hot`` (``doc/notes/crossing_failures.rst``, failure 3). The schematic
+fine unit had read 2.45 and 1.79 ps there with the 50 % input duty alone, and
+the extracted one reads 7.88 and 9.20 ps at that duty. Neither crossing
+gave an idle runt. The ``line`` bench, which stopped at ``ss_cold`` before
+its windows and lock code estimate were mended, measures there and reads
+94.72 ps of CLK90_OUT peak to peak under ripple at 400 MHz, over the 90 ps
+limit (failure 2 of that note), and 67.44 ps at 533 MHz. Its lock codes are
+2/16 at 400 MHz and 1/6 at 533 MHz. At half its step (2.5 ps, run by hand
+with ``build/crossings/halfstep_line.py`` on the header and netlist of that
+run, one ngspice run at a time, 10.37 thread-minutes, 10.6 minutes of wall
+time, 0.95 GB) the bench read 94.77 ps at 400 MHz on the same code, 0.05 ps
+from the full step against a tenth of the 4.7 ps miss. At 533 MHz it took
+code 1/7, whose line lies 13.0 ps over a period against 13.2 ps under it for
+1/6, and the duty-cycle distortion of the 1/6 cycle of its sweep read
+1.662 % against 1.670 %. At the other three crossings the line holds both
+rows, and ``ss_rc_low`` and ``ff_rc_high`` repeat the figures of ss_hot and
+ff_cold of ``build/crossings/line_corners`` to the printed digit (61.22 ps
+and 1.00 %, 51.98 ps and 1.13 %), as section 2 expects. The code
+register, which could not write a slave high at ``ss_cold`` before its
+keeper nmos was lengthened, now
 captures every word at every crossing and settles within the 469 ps limit,
 in 408.9 ps at worst (``ss_cold``). The bench ran 11 decks at ``ss_cold``,
 one more than with the schematic cells, because the longest cell delay there
@@ -160,10 +191,177 @@ its smallest fine range (1.22 coarse steps against 1.2, 1.24 on the
 schematic), because its coarse step is the largest of any corner (94 to 110
 ps). The TDC read its codes without a bubble, a late change
 or a miss at every crossing, and its offsets at ``ss_cold`` (+8.6 to +53.4 ps)
-lie 26 to 36 ps later than at ss_hot. ``update`` was not run under ``signoff``
-at the crossings.
+lie 26 to 36 ps later than at ss_hot. ``update`` was run under ``signoff``
+at ``ss_cold`` and ``ss_rc_low`` alone.
 
-4. Cost
+4. Supplies split
+=================
+
+The cells of the line, and with them the wells of the fine units, sit on
+``vdd_line``, while the code lines, the receiver, the TDC and the logic sit on
+``vcc``. Each supply may lie anywhere within 1.71 to 1.89 V on its own, so
+the two can stand at opposite ends of that range. Six corners of
+``signoff/crossings/dll.toml``, listed in the table below, set them so at the
+process, temperature and passives of ss_hot, ``ss_cold`` and ff_cold. The
+corner's ``vdd`` is ``vcc``, and its parameter ``vdd_line`` reaches the
+benches as ``SIGNOFF_VDD_LINE``. Without the parameter every bench holds
+``vdd_line`` at the corner's supply, as at the corners of
+``signoff/dll.toml``.
+
+==================== ======= ======== ============ ======= ========
+Corner               Process ``vcc``  ``vdd_line`` Temp.   Passives
+==================== ======= ======== ============ ======= ========
+``ss_hot_vcc_high``  ss      1.89 V   1.71 V       125 C   high
+``ss_hot_vcc_low``   ss      1.71 V   1.89 V       125 C   high
+``ss_cold_vcc_high`` ss      1.89 V   1.71 V       -40 C   high
+``ss_cold_vcc_low``  ss      1.71 V   1.89 V       -40 C   high
+``ff_cold_vcc_high`` ff      1.89 V   1.71 V       -40 C   low
+``ff_cold_vcc_low``  ff      1.71 V   1.89 V       -40 C   low
+==================== ======= ======== ============ ======= ========
+
+The ``cell`` bench puts its two cells and the loads of the measured cell on
+``vdd_line``, and its clock source, which stands in for the receiver, the
+code line buffers and the capture flop on ``vcc``. The ``line`` bench feeds
+the ``vdd_line`` port of ``dll_line`` and puts its ripple on it. The ``tdc``
+bench keeps the replica on ``vcc`` and puts the four cells of its reference
+line on ``vdd_line``, with their code lines and their driver on ``vcc``.
+Every edge is taken at half the supply of the stage that drives it.
+
+A fine unit's capacitor forms its channel while its gate, on the cell node,
+lies a threshold below its code line. With ``vcc`` above ``vdd_line`` the
+channel forms earlier in each edge and the unit loads the cell more, and with
+``vcc`` below ``vdd_line`` it loads it less. A code line held high at 1.89 V
+puts 0.18 V of forward bias on the capacitor's junctions in a well at
+1.71 V, far below a junction's turn-on, and that current was not measured.
+
+Each bench ran at the corners where the figure it judges is closest to its
+limit. The ``cell`` bench judges the shortest delay and the largest fine step
+(ss_hot), the longest delay (ff_cold) and the fine range (``ss_cold``, 1.22
+coarse steps against 1.2), so it ran at all six. The ``line`` bench judges
+the ripple jitter, closest at ``ss_cold`` and ss_hot, and the duty-cycle
+distortion, largest at ff_cold, so it ran at all six as well. The ``tdc``
+bench judges late output changes and bubbles, which its rows hold at tt and
+ss_hot, and its offsets move furthest at ``ss_cold``, so it ran at the ss_hot
+and ``ss_cold`` pairs, with the tied ss_hot and ``ss_cold`` beside them on
+the same circuit. The commands were the ones below, with the ff_cold pair
+left out for ``tdc``.
+
+::
+
+    signoff sim signoff/crossings/dll.toml BENCH --corner ss_cold_vcc_high,ss_cold_vcc_low,ss_hot_vcc_high,ss_hot_vcc_low,ff_cold_vcc_high,ff_cold_vcc_low -j 1 --out build/crossings/BENCH_split
+    signoff sim signoff/crossings/dll.toml tdc --corner ss_cold,ss_hot -j 1 --out build/crossings/tdc_tied
+
+The ``cell`` figures at the six corners, on the extracted fine unit, are
+given in the table below.
+
+======================== ============ ======== ======== ======== ======== ======== ========
+Figure                   Limit        ss_hot   ss_hot   ss_cold  ss_cold  ff_cold  ff_cold
+                                      vcc high vcc low  vcc high vcc low  vcc high vcc low
+======================== ============ ======== ======== ======== ======== ======== ========
+``delay_min_ps``         at most 430  334.4    288.1    324.7    262.6    229.1    193.6
+``delay_max_ps``         at least 690 1465.3   1261.1   1397.4   1118.9   999.9    837.5
+``fine_step_max_ps``     at most 12   7.72     5.95     7.49     4.66     5.63     4.36
+``fine_range_coarse``    at least 1.2 1.55     1.24     1.51     1.00     1.71     1.28
+``coarse_step_max_ps``   (no row)     115.4    100.5    109.9    90.6     78.3     67.2
+======================== ============ ======== ======== ======== ======== ======== ========
+
+The shortest delay, at code 0/0 with every code line low, follows
+``vdd_line`` alone and repeats the tied corner at 1.71 V to the printed digit
+(334.4 ps at ss_hot, 324.7 ps at ``ss_cold``). The longest delay and the fine
+step rise with ``vcc`` above ``vdd_line`` and fall with it below, and every
+one of them holds its row. The fine range does not hold. With ``vcc`` at
+1.71 V and ``vdd_line`` at 1.89 V it falls to 1.24 coarse steps at ss_hot and
+to 1.00 at ``ss_cold``, under the 1.2 of ``fine_range``
+(``doc/notes/crossing_failures.rst``, failure 4). With the code line buffers
+moved to ``vdd_line`` in a run by hand, ``ss_cold_vcc_low`` read 1.29. At
+half the bench's step (2.5 ps, ``build/crossings/halfstep_cell.py``, 8.95
+thread-minutes, 4.5 minutes of wall time, 0.41 GB) ``ss_cold_vcc_low`` read a
+fine range of 1.003, 0.002 from the full step against a tenth of its 0.2
+miss, and moved the other three figures by at most 0.7 ps.
+
+The ``line`` figures at the six corners are given in the table below, on
+the extracted fine unit (``build/crossings/line_split``). The ripple of 50 mV
+rides on ``vdd_line`` about its split value.
+
+======================== ================= ======== ======== ======== ======== ======== ========
+Figure                   Limit             ss_hot   ss_hot   ss_cold  ss_cold  ff_cold  ff_cold
+                                           vcc high vcc low  vcc high vcc low  vcc high vcc low
+======================== ================= ======== ======== ======== ======== ======== ========
+``clk90_djpp_ps``        at most 90        59.97    45.79    94.07    59.47    65.98    51.52
+``clk90_djpp_533_ps``    (no row)          45.08    38.37    67.66    48.22    50.57    37.22
+``dcd_pct``              under 3 (stretch) 2.12     0.01     0.77     2.48     0.51     1.65
+code, 400 MHz            (no row)          2/14     3/13     2/14     4/1      5/7      6/13
+code, 533 MHz            (no row)          1/7      1/22     1/6      2/5      3/5      4/4
+======================== ================= ======== ======== ======== ======== ======== ========
+
+The ripple jitter follows ``vdd_line`` and the fine code. With ``vdd_line``
+at 1.71 V it reads 59.97 ps at ss_hot, 94.07 ps at ``ss_cold`` and 65.98 ps
+at ff_cold, where the bench as it now stands read 61.22 ps at ss_hot (1.71 V
+tied), 94.72 ps at ``ss_cold`` and 51.98 ps at ff_cold (1.89 V tied) with
+the command ``signoff sim signoff/dll.toml line --corner tt,ss_hot,ff_cold
+-j 1 --out build/crossings/line_corners``. The ``ss_cold`` figure misses the
+90 ps limit by the same amount as the tied ``ss_cold`` corner (failure 2 of
+``doc/notes/crossing_failures.rst``), so the split adds no miss of its own to
+this row. The ff_cold figure grows by 14 ps against the tied corner with the
+code lines 0.18 V above the cells, which agrees with the cause found for
+failure 2. With ``vdd_line`` at 1.89 V every figure is lower. The duty-cycle
+distortion stays under its 3 % stretch bar at every corner, and its largest
+value, 2.48 % at ``ss_cold_vcc_low``, is about twice the largest of the three
+corners (1.13 % at ff_cold in ``build/crossings/line_corners``).
+
+The ``tdc`` figures at the four corners it ran, on the extracted fine unit
+(``build/crossings/tdc_split``), are given in the table below beside those
+of ss_hot and ``ss_cold`` with the supplies tied
+(``build/crossings/tdc_tied``). The offset of a tap is its boundary period
+less the delay of the reference line at that code, over taps 0 to 9 of all
+four passes, and ``code_miss`` is the distance from the code read at each
+frequency to the highest code whose reference line is shorter than the
+period.
+
+======================== ======== ======== ======== ======== ======== ========
+Figure                   ss_hot   ss_hot   ss_hot   ss_cold  ss_cold  ss_cold
+                         tied     vcc high vcc low  tied     vcc high vcc low
+======================== ======== ======== ======== ======== ======== ========
+``q_changes``            0        0        0        0        0        0
+``bubbles``              0        0        0        0        0        0
+``code_400``             2        3        2        2        4        2
+``code_533``             1        1        1        1        2        1
+``code_miss``            0        1        1        0        2        2
+``idle_toggles``         0        0        0        0        0        0
+``offset_min_ps``        -14.8    -656.6   +179.8   -5.6     -826.5   +244.9
+``offset_max_ps``        +16.1    -150.8   +642.9   +31.0    -245.5   +862.7
+``setup_ps``             89.1     83.1     89.1     66.0     57.8     66.0
+``line_0_ps``            1298.1   1288.2   1130.3   1362.2   1347.8   1112.4
+``line_9_ps``            5316.9   5251.9   4667.8   5037.7   4989.0   4206.0
+======================== ======== ======== ======== ======== ======== ========
+
+The TDC's own rows hold with the supplies split: no output changed after a
+capture edge, no code held a bubble and nothing toggled with ``en`` low. Its
+codes do not. The replica runs on ``vcc`` and the line on ``vdd_line``, so
+0.18 V between them moves every tap boundary against the line by 150 to
+860 ps, and the code read lies one coarse code from the line's at ss_hot and
+two at ``ss_cold``. The loop's ``tdc_landing`` row allows one coarse code, so
+a split of the full tolerance would fail it at ``ss_cold``
+(``doc/notes/crossing_failures.rst``, failure 5). The offsets of the tied
+runs lie within -14.8 to +31.0 ps on the extracted fine unit, which
+the replica follows. These edge times come from the 20 ps count step and are
+not converged (``doc/notes/tdc_replica.rst``, section 4), which is small
+beside offsets of several hundred picoseconds.
+
+The split adds three findings. The ``cell`` bench misses ``fine_range``
+with ``vcc`` low and ``vdd_line`` high at ``ss_cold`` (1.00 against 1.2),
+and holds its other rows at all six corners. The ``line`` bench holds its
+rows wherever the tied corner does, and at ``ss_cold_vcc_high`` it misses
+``ripple_jitter`` by the amount of the tied ``ss_cold`` corner. The ``tdc``
+bench holds its rows, but its code misses the line's by up to two coarse
+codes. The code lines and the TDC replica sit on ``vcc`` while the cells sit
+on ``vdd_line``, and each finding comes from that. In runs by hand the
+fine range at ``ss_cold_vcc_low`` came back to 1.29 with the code line
+buffers on ``vdd_line``, and the TDC's codes at ``ss_cold_vcc_high`` agreed
+with the line's with the whole TDC on ``vdd_line`` (failures 4 and 5 of
+``doc/notes/crossing_failures.rst``). Neither change is made in the blocks.
+
+5. Cost
 =======
 
 The ngspice analysis time that each bench prints was, a crossing, 1.06 to 1.09
@@ -176,3 +374,19 @@ and the ``codereg`` call 16.6 minutes, one crossing at a time beside other
 runs. The ``tdc`` runs at the passive crossings took 3.7 and 5.1 minutes of
 wall time. Every run stayed under 1.4 GB, and every ``codereg`` run under
 0.57 GB.
+
+The runs of sections 3 and 4 on the extracted fine unit ran each bench
+alone, two ngspice runs at a time, beside other work on the machine. The
+``line`` bench took 4.37 thread-minutes and 2.6
+minutes of wall time at ``ss_cold``, 6.46 to 9.25 thread-minutes and 3.8 to
+6.2 minutes at the other crossings (14.9 minutes for the call of three), and
+7.38 to 10.34 thread-minutes and 4.2 to 6.9 minutes at the split corners
+(31.4 minutes for the call of six). The
+``update`` bench took 4.22 and 4.48 thread-minutes at ``ss_cold`` and
+``ss_rc_low`` (4.7 minutes for the call). The ``cell`` bench took 3.53 to 5.27
+thread-minutes and 1.8 to 2.7 minutes a split corner (13.5 minutes for the
+call). The ``tdc`` bench took 2.19 to 2.53 thread-minutes and 1.4 to
+1.6 minutes of wall time a split corner, and 1.8 thread-minutes and 1.2
+minutes a tied one. As peak resident size, no ``tdc`` run held more than
+1.31 GB, no ``line`` run more than 0.97 GB and no ``cell`` or ``update`` run
+more than 0.41 GB.

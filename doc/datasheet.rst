@@ -93,10 +93,10 @@ Preset       on        low        high       preset or software code
 Calibrate    on        high       low        preset code, then the TDC code at the end
 Search       on        low        on change  gear-shifted bang-bang search, LOCK low
 Locked       on        low        on change  dither between two codes, published code held
-Standby      off       low        low        codes, published code and search state held
+Standby      gated     low        low        codes, published code and search state held
 Fault        on        low        low        held at the bound, LOCK low
 Recalibrate  on        low        high       preset or software code, as Preset
-Off          off       low        high       preset or software code, all state cleared except FPC
+Off          on        low        high       preset or software code, all state cleared except FPC
 ============ ========= ========== ========== ======================================================
 
 After ``rst_n`` rises the logic spends two control cycles in Preset, runs one TDC pass in Calibrate and loads its coarse
@@ -109,6 +109,13 @@ reset. A watchdog on ``pclk`` sets NO_CLOCK and clears the reported LOCK after 1
 Software writes the FPC pair once the TDC pass has loaded the coarse code, from the table of ``model/fpc.py`` for that
 TDC code and frequency (section 6), because the corner shows only in the TDC code. A change of frequency enters Standby, changes the clock, and writes RECALIBRATE, which
 runs the TDC pass again. The bring-up code of ``sw/`` runs these sequences (section 9).
+
+In Standby the line stops at its head. The logic holds ``upd`` low for one control cycle, then lowers ``line_en``,
+which two flops on CLK0 falling retime into a clock gate of the line branch of ``dll_rx`` (a latch open while CLK0 is
+low and a NOR), so the line stops and restarts on whole CLK0 pulses with every tap low while it is stopped. The codes
+stay on the static slaves of the code registers, and the receiver, the divider and the logic keep running. The gate
+stops the clock only. ``vdd_line`` must stay powered in Standby, because the fine units' wells sit on it while their
+code lines are driven from ``vcc``. ``line_en`` is high in reset and in Off, so only Standby stops the line.
 
 4. Register map
 ===============
@@ -208,6 +215,10 @@ Total                                            3.65 mW    3.30 mW    4.11 mW
 ================================================ ========== ========== ==========
 
 The resting TDC draws under 1.3 µW at every corner and is included.
+
+In Standby at tt and 533 MHz the core draws 0.49 mW against 2.52 mW with the line running at code 2/12, and with the
+logic's 1.25 mW added to both (the toggle rates of a lock, an upper bound for Standby) the total is 1.74 mW against
+3.77 mW, a ratio of 0.46 (``standby`` bench, schematic with the extracted fine unit, at most 0.5).
 
 9. Bring-up
 ===========

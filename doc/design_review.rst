@@ -542,8 +542,12 @@ Icarus benches of the logic and Python runs of the model. The table gives each f
    * - W10
      - ``line_en`` drives nothing, so the line keeps running in Standby, where the plan turns it off.
      - minor
-     - Open. ``dll_core`` has no gate on the line in this revision; the register note says so.
-     - Listed as ``line_gate``.
+     - ``dll_rx`` gates the line branch with two flops on CLK0 falling, a latch open while CLK0 is low and a NOR on
+       the receiver's inverted node, with like gates held open in the other three branches. The logic drives
+       ``line_en`` into ``dll_core`` and lowers it only in Standby, a control cycle after ``upd``
+       (``notes/rx_branches.rst``, ``notes/standby.rst``).
+     - ``standby`` bench rows ``standby_power_ratio`` (tt), ``standby_restart`` and ``standby_restart_codes``
+       (ss_hot, ff_cold) and ``standby_hold`` (ss_hot); ``rx`` rows ``rx_gate_*`` at every corner.
    * - W11
      - The pending list held rows of the earlier design; STATUS, LIVE and PUB are separate snapshots; FPC 0 is
        taken without a flag.
@@ -583,8 +587,10 @@ the findings.
      - The table spans 300 to 760 MHz and ``fpc()`` interpolates each field between the two bands of a code. The
        worst move on the blends fell to 2.27 steps (mix@0.7). A part between corners that reads the same code as a
        fitted corner cannot be told from it, so the rest stays open.
-     - ``tests/test_model_fpc.py`` (``test_lookup_between_two_bands_interpolates_each_field``); listed as
-       ``carry_between_corners``.
+     - ``tests/test_model_fpc.py`` (``test_lookup_between_two_bands_interpolates_each_field``). ``dll_ctrl`` now
+       learns each field from the two decisions after a carry in lock, within 4 units of the written value, and
+       the table is built from the fits and blends toward them (``notes/logic_ctrl.rst``, section 5.1;
+       ``notes/carry_parity.rst``, section 4). Row ``model_carry_blend`` (blends at 0.5 to 0.8, every corner).
    * - P2
      - A part 1.5 % faster than ff_cold read TDC code 7 at 400 MHz, which had no row, took 22/22, moved its line
        5.85 steps at a carry and dropped LOCK four times.
@@ -719,7 +725,11 @@ Standby static. The table gives the findings.
      - Cut the agree run's own cost (stop four control cycles after the transistors settle, start in lock as
        near the step as the model allows), add a CPU token beside the memory token, and claim the time only from
        a recorded CI run.
-     - The CI time and peak memory of the landing run, recorded in ``loop_runtime.rst``; listed as ``ci_time``.
+     - The agree run stops at the first pause where both code sequences have settled and held four control
+       cycles, and its step comes three edges before the first decision (``notes/agree.rst``, sections 1 to 3; 27 %
+       fewer time points at tt, ``loop_runtime.rst``, section 12). Every simulator process holds one token of a CPU
+       pool of the machine's cores beside the memory pool (``tests/test_cpu.py``). The CI time and peak memory of
+       the landing run are recorded in ``loop_runtime.rst``; listed as ``ci_time`` until one is under 75 minutes.
    * - X5
      - ss_hot, 533 MHz. The 8.57 ns budget holds only in lock. At the low preset the first copy shuts at
        9,111.7 ps, after a software code load of 714 to 938 ps a cell it comes right after ``clk_ctrl`` falls
@@ -735,15 +745,17 @@ Standby static. The table gives the findings.
        ``powerup_preset`` fails.
      - moderate
      - ``line_en`` is high in reset and in Off, and only Standby gates the line.
-     - No test until the Standby gate is built (the ``powerup`` row at every corner with the gate); listed as
-       ``line_gate``.
+     - The state holds a stop request, so the reset word and a state of zeros run the line. Tests: ``powerup`` row
+       at every corner with the gate; the ``logic`` bench's Standby cases and the cycle model check ``line_en``
+       high in reset and Off.
    * - X7
      - ``line_en`` reaches the gate 2.96 ns after a CLK0 edge at ss_hot and under 1.74 ns at ff_cold, so some
        frequency from 400 to 533 MHz puts it on CLK0 rising, where the gate latch shuts and can pass a runt.
      - moderate
      - Two flops on CLK0 falling retime ``line_en`` ahead of the gate latch.
-     - No test until the Standby gate is built (the restart case with the arrival of ``line_en`` swept over one
-       reference period); listed as ``line_gate``.
+     - ``rx`` rows ``rx_gate_runts``, ``rx_gate_pulse``, ``rx_gate_restart`` and ``rx_gate_branches`` (16 phases of
+       ``line_en`` at 533 and 400 MHz, every corner); ``standby`` rows ``standby_restart`` and
+       ``standby_restart_codes`` (eight phases in ``dll_core``, ss_hot and ff_cold).
 
 13. Review of the built design, third turn (Y1 to Y9)
 =====================================================
@@ -804,13 +816,18 @@ the findings.
      - moderate
      - The Standby gate stops the clock, never ``vdd_line``, and the datasheet says so. The two supplies at
        opposite ends of their tolerance are run as a crossing.
-     - Pending: the crossings record at 1.71 and 1.89 V; listed as ``supply_split``.
+     - Run as a crossing (``crossings.rst``, section 4). Three misses showed: ``fine_range`` 1.00 at ss -40 C with
+       ``vcc`` low, the TDC codes two coarse codes off at ss -40 C, and the ripple row at ss -40 C. Hand runs with
+       the code drivers and the TDC replica on ``vdd_line`` met each; listed as ``supply_split``.
    * - Y6
      - With the clock stopped low, node ``o`` of each TSPC stage floats, and at 125 C leakage takes a high
        ``o`` low within microseconds, which can give a stray ``clk_ctrl`` edge when the reference stops.
      - minor
-     - A weak keeper on ``o`` or a static last stage.
-     - Pending: a stopped-clock case at 125 C in the ``div8`` bench; listed as ``div8_static``.
+     - Keepers on the TSPC nodes were tried and let the floating low nodes rise instead, so the divider is three
+       static master-slave stages (``notes/div8_reset.rst``, section 7). It is 70 ps slower rising and 88 ps
+       falling at ss_hot, which the flow constraint and the ``codereg`` bench take.
+     - ``div8`` rows ``div8_stopped_edges`` and ``div8_stopped_drift`` (clock stopped low and high for 10 us at
+       125 C on every corner's process).
    * - Y7
      - In the line each cell output drives one cell input and two buffer inputs, while the ``cell`` bench gives
        the cell under test one cell and one buffer, and its driving cell only the cell under test; ``jitter``

@@ -396,3 +396,47 @@ bench took 7,165 s (119.4 minutes) of wall time, ``make loop`` with its builds 1
 peak of 2.06 GB. On commit ec02079 the same run took 99 minutes with less beside it and locked at 152.5 cycles; the
 eight cycles more are the control cycle without a decision after the coarse load (``notes/logic_ctrl.rst``,
 section 9.9). The Standby gate and the logic's ``line_en`` came after this commit, so this run holds no gate.
+
+12. Cost of the agree run
+-------------------------
+
+The ``agree`` bench was the long pole of the whole CI run (section 9). Its core run now starts the step three
+reference edges ahead of the first decision in Search, where it came one control cycle and two edges later, and stops
+at the first control cycle at which both code sequences have settled and held four cycles, where it ran on to the
+model's predicted settling plus seven (``notes/agree.rst``, sections 1 and 2). The table below compares the bench of
+commit b559015 with the bench as it stands, one ``signoff sim signoff/dll.toml agree --corner tt`` run each at the
+10 ps step, on clones of b559015 in ``/tmp`` with ``AGREE_FIT_PARALLEL=1``, schematic with the extracted fine unit.
+Both ran beside the benches of other work (6 to 8 ngspice runs on the 8 cores when sampled), the second at a higher
+load, as its analysis time an iteration shows, and both gave 0 % on both agreement rows.
+
+============================  ==================  ==================
+Figure (tt, 10 ps)            b559015             Now
+============================  ==================  ==================
+Reference cycles simulated    187                 135
+Core run, simulated           379.9 ns            276.1 ns
+Time points                   44,612              32,380
+Newton iterations             166,747             121,147
+Core run, thread time         987 s               1,187 s
+Rate                          0.385 ns/s          0.233 ns/s
+Fit, thread time              172 s               303 s
+Bench, wall time              19.7 min            25.3 min
+Peak memory                   1.63 GB             3.10 GB
+============================  ==================  ==================
+
+The cut takes 27 % of the core run's time points and Newton iterations, the figures that do not move with the load.
+The thread times and the rate do move with it: the second run took 9.8 ms of analysis an iteration against 5.9 ms,
+and its fit 76 % longer on the same decks, so its wall time is not a measure of the cut. Its peak came from a stop in
+every control cycle, which the bench has since cut to three or four a run. The bench as it stands then took 18.8
+minutes of wall time and 2.86 GB at ss_hot (243.6 ns), and 26.7 minutes and 3.60 GB at ff_cold (292.3 ns), in the
+same conditions. The paused run holds about twice the memory of the batch run, for a reason not found
+(``notes/agree.rst``, section 5.7), so it takes 4.0 GB of the memory pool, and three corners at once take 12 GB of
+its 20.
+
+Every simulator process that a bench starts now holds one token of a second machine-wide pool beside the memory
+pool (``benches/memory.py``), capped at the machine's cores (``os.cpu_count()``, or ``LIVQS_CORES``), so no more
+simulator runs than cores share the machine however many bench jobs ``signoff run -j`` starts. The process inherits
+the locked token file and gives its token back when it ends or is killed. A run takes any memory tokens first and its
+CPU token last, so no CPU token is held while memory is awaited. The flow takes two tokens for its two threads.
+``make signoff`` keeps ``-j 12``: the extra jobs now wait for a core instead of time-slicing the cores, and each
+planted fault still gets three jobs. No whole ``.ci/run`` has been timed with the cut bench and the CPU token, so the
+CI time stays unclaimed and ``ci_time`` stays on the pending list.

@@ -57,13 +57,13 @@ set_load 0.010 $loop_outputs
 
 # early is sampled on the rising edge of clk_ctrl. It moves 1.13 to 1.33 ns
 # after each CLK0 rising edge (1876.2 ps apart at 533 MHz), and clk_ctrl rises
-# 272.1 to 431.7 ps after one (div8 bench, ff_cold and ss_hot), so early is
-# stable from 0.818 ns before each rising edge at the clk_ctrl pin to 0.698 ns
+# 302.5 to 501.7 ps after one (div8 bench, ff_cold and ss_hot), so early is
+# stable from 0.849 ns before each rising edge at the clk_ctrl pin to 0.628 ns
 # after it. The maximum counts from the previous rising edge. Both signals
 # come from CLK0 edges outside the block, so the delays are taken against the
 # clock port, and the clock tree inside the block delays the sampling edge.
-set early_setup 0.818
-set early_hold  0.698
+set early_setup 0.849
+set early_hold  0.628
 set_input_delay -clock clk_ctrl -max [expr {$ctrl_period - $early_setup}] [get_ports early]
 set_input_delay -clock clk_ctrl -min $early_hold [get_ports early]
 
@@ -83,8 +83,8 @@ set_input_delay -clock clk_ctrl -min $early_hold [get_ports early]
 # register gate behind clk_ctrl is not credited, and the clock tree of the
 # block counts against the budget.
 set reference_period 1.8762
-set divider_fall     0.4994
-set divider_rise     0.4317
+set divider_fall     0.5875
+set divider_rise     0.5017
 set latch_setup      -0.0937
 set latch_hold       0.1940
 set latch_aperture   [expr {$latch_setup + $latch_hold}]

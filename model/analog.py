@@ -171,6 +171,31 @@ class Analog:
 
 
 # ------------------------------------------------------------------------------
+# Stand-ins between corners
+# ------------------------------------------------------------------------------
+
+def blend(first, second, weight):
+    """Stand-in model between two fits, weight 0 on the first and 1 on the
+    second: every delay and time mixed linearly, detector sign and new cells
+    of the second. It is no fit of any corner."""
+    weight = float(weight)
+    if not 0.0 <= weight <= 1.0:
+        raise AnalogError(f"blend weight {weight} is outside 0 to 1")
+    if first.detector_sign != second.detector_sign:
+        raise AnalogError("the two models have detectors of opposite sign")
+
+    def mix(name):
+        return (1.0 - weight) * getattr(first, name) + weight * getattr(second, name)
+
+    return Analog(corner=f"{first.corner}-{second.corner}@{weight:g}", rise=mix("rise"),
+                  fall=mix("fall"), tap_bounds=mix("tap_bounds"),
+                  detector_offset=mix("detector_offset"), detector_sign=second.detector_sign,
+                  divider_delay=mix("divider_delay"),
+                  divider_fall_delay=mix("divider_fall_delay"), early_delay=mix("early_delay"),
+                  new_cells=second.new_cells)
+
+
+# ------------------------------------------------------------------------------
 # Table for the benches without a corner
 # ------------------------------------------------------------------------------
 

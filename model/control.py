@@ -36,10 +36,14 @@ PRESET_CYCLES = 2
 STEP_WIDE = 4
 LOCK_COUNT = 4
 LOSS_RUN = 4
+LEARN_SPAN = 4
 WATCHDOG_LIMIT = 16
 
 # sequencer states
 PRESET, CALIBRATE, TRACK, STANDBY, FAULT = range(5)
+
+# watch of a carry in lock, by the decisions after it
+WATCH_IDLE, WATCH_FIRST, WATCH_SECOND = range(3)
 
 # register map, from the one register source
 REGISTERS = regmap.load()
@@ -115,6 +119,28 @@ def boundary_fpc(lower, fpc):
     return odd if lower & 1 else even
 
 
+def field_in_use(base, held, learned):
+    """FPC field that a carry takes: the field as it crossed, plus the
+    offset learned on it once dll_ctrl has seen it for one edge."""
+    return held + learned if held == base else held
+
+
+def in_use(r):
+    """Pair (FPC_EVEN, FPC_ODD) that the carries of state r take."""
+    return (field_in_use(r.base_even, r.fpc_even, r.learn_even),
+            field_in_use(r.base_odd, r.fpc_odd, r.learn_odd))
+
+
+def learn_step(learned, used, lower, raise_):
+    """Offset after one verdict, kept within LEARN_SPAN of the written
+    field and the field within 1 to FINE_MAX."""
+    if lower and learned > -LEARN_SPAN and used > 1:
+        return learned - 1
+    if raise_ and learned < LEARN_SPAN and used < FINE_MAX:
+        return learned + 1
+    return learned
+
+
 def step_code(coarse, fine, early, step, fpc):
     """Code after one decision, with carry and clamp; `fpc` is the pair
     (FPC_EVEN, FPC_ODD)."""
@@ -148,7 +174,7 @@ class State:
     taps: int = 0
     upd: int = 1
     tdc_en: int = 0
-    line_en: int = 0
+    line_en: int = 1
     lock: int = 0
     loss: int = 0
     underflow: int = 0
@@ -159,6 +185,14 @@ class State:
     held_lock: int = 0
     reversals: int = 0
     run: int = 0
+    base_even: int = FPC_RESET
+    base_odd: int = FPC_RESET
+    learn_even: int = 0
+    learn_odd: int = 0
+    watch: int = WATCH_IDLE
+    watch_up: int = 0
+    watch_odd: int = 0
+    watch_same: int = 0
 
 
 @dataclass(frozen=True)
@@ -187,16 +221,32 @@ def next_state(r, early, q, enable, standby, recalibrate, loss_clear, fpc_load, 
                code_load, load_coarse, load_fine, preset_high=0):
     """dll_ctrl flops after one rising edge; `fpc_value` is the pair
     (FPC_EVEN, FPC_ODD) of the word that arrives."""
-    even, odd = fpc_value if fpc_load else (r.fpc_even, r.fpc_odd)
-    fpc = dict(fpc_even=even, fpc_odd=odd)
+    n = _next_mode(r, early, q, enable, standby, recalibrate, loss_clear, code_load,
+                   load_coarse, load_fine, preset_high)
+    if fpc_load:
+        n.update(fpc_even=fpc_value[0], fpc_odd=fpc_value[1])
+
+    # a new pair from the register block restarts the learning
+    n.update(base_even=r.fpc_even, base_odd=r.fpc_odd)
+    if r.fpc_even != r.base_even:
+        n["learn_even"] = 0
+    if r.fpc_odd != r.base_odd:
+        n["learn_odd"] = 0
+    if (r.fpc_even, r.fpc_odd) != (r.base_even, r.base_odd):
+        n["watch"] = WATCH_IDLE
+    return replace(r, **n)
+
+
+def _next_mode(r, early, q, enable, standby, recalibrate, loss_clear, code_load, load_coarse,
+               load_fine, preset_high):
+    """Fields of dll_ctrl that change at one rising edge, FPC aside."""
     loss = 0 if loss_clear else r.loss
-
     if not enable:
-        return replace(RESET, off=1, **fpc)
+        return _fields(RESET, off=1)
     if recalibrate:
-        return replace(RESET, recal=1, line_en=1, loss=loss, **fpc)
+        return _fields(RESET, recal=1, loss=loss)
 
-    n = dict(line_en=1, loss=loss, off=0, **fpc)
+    n = dict(line_en=1, loss=loss, off=0)
 
     if r.state == PRESET:
         n.update(upd=1, phase=(r.phase + 1) & 3)
@@ -227,14 +277,16 @@ def next_state(r, early, q, enable, standby, recalibrate, loss_clear, fpc_load, 
 
     elif r.state == TRACK:
         if standby:
-            n.update(upd=0, line_en=0, lock=0, held_lock=r.lock, state=STANDBY)
+            # line_en stays high for the cycle in which upd is low
+            n.update(upd=0, lock=0, held_lock=r.lock, watch=WATCH_IDLE, state=STANDBY)
         elif r.phase:
             # first cycle after the TDC word: the line still carries preset edges
             n.update(phase=0, upd=0)
         else:
             reversal = bool(r.seen and early != r.last)
             step = 1 if (r.geared or reversal) else STEP_WIDE
-            coarse, fine = step_code(r.coarse, r.fine, early, step, (r.fpc_even, r.fpc_odd))
+            coarse, fine = step_code(r.coarse, r.fine, early, step, in_use(r))
+            carry = coarse != r.coarse
             changed = (coarse, fine) != (r.coarse, r.fine)
             reversals = r.reversals
             if reversal and r.geared and reversals < LOCK_COUNT:
@@ -251,6 +303,7 @@ def next_state(r, early, q, enable, standby, recalibrate, loss_clear, fpc_load, 
                      reversals=reversals, run=run)
             if reversal:
                 n["geared"] = 1
+            n.update(_learn(r, early, carry))
 
             # lower code of the last two
             if changed and early:
@@ -275,7 +328,41 @@ def next_state(r, early, q, enable, standby, recalibrate, loss_clear, fpc_load, 
     elif r.state == FAULT:
         n.update(upd=0, lock=0)
 
-    return replace(r, **n)
+    return n
+
+
+def _fields(state, **changes):
+    """Every field of a state but the FPC pair, with some changed."""
+    fields = {name: getattr(state, name) for name in state.__dataclass_fields__
+              if name not in ("fpc_even", "fpc_odd")}
+    fields.update(changes)
+    return fields
+
+
+def _learn(r, early, carry):
+    """Watch and offsets after a decision in Search or Locked. A carry in
+    lock is judged by the two decisions after it: two of the carry's own
+    sign mean the line moved too little (the field falls), two of the other
+    sign that it moved too far (the field rises)."""
+    watched = bool(r.lock and not carry)
+    same = int(early == r.watch_up)
+    second = watched and r.watch == WATCH_SECOND and same == r.watch_same
+    lower = second and same
+    raise_ = second and not same
+    even, odd = in_use(r)
+    n = {}
+    if r.watch_odd:
+        n["learn_odd"] = learn_step(r.learn_odd, odd, lower, raise_)
+    else:
+        n["learn_even"] = learn_step(r.learn_even, even, lower, raise_)
+
+    n["watch"] = WATCH_IDLE
+    if r.lock and carry:
+        n.update(watch=WATCH_FIRST, watch_up=early,
+                 watch_odd=(r.coarse & 1) if early else 1 - (r.coarse & 1))
+    elif watched and r.watch == WATCH_FIRST:
+        n.update(watch=WATCH_SECOND, watch_same=same)
+    return n
 
 
 # ------------------------------------------------------------------------------
@@ -484,8 +571,7 @@ class Control:
         self.loss = r.loss
         self.underflow = r.underflow
         self.overflow = r.overflow
-        self.fpc_even = r.fpc_even
-        self.fpc_odd = r.fpc_odd
+        self.fpc_even, self.fpc_odd = in_use(r)
         if r.off:
             self.mode = MODE_OFF
         elif r.state == PRESET:

@@ -6,13 +6,14 @@ code. The register holds two fields, FPC_EVEN for the carries across the
 boundaries above even coarse codes and FPC_ODD for those above odd ones.
 `fpc(tdc_code, frequency)` is the rule and gives the pair, read from the
 table in fpc_table.json, which `python3 -m model.fpc FIT ...` generates
-from the analog models fitted at the three corners."""
+from the analog models fitted at the three corners and the stand-ins
+between the first of them and each other one."""
 
 import json
 import sys
 from pathlib import Path
 
-from model.analog import COARSE_CODES, FINE_CODES, Analog
+from model.analog import COARSE_CODES, FINE_CODES, Analog, blend
 from model.control import tdc_encode
 
 TABLE = Path(__file__).resolve().parent / "fpc_table.json"
@@ -26,6 +27,11 @@ COLUMNS = ["tdc_code", "low_mhz", "high_mhz", "fpc_even", "fpc_odd"]
 LOW_MHZ = 300
 HIGH_MHZ = 760
 GRID_MHZ = 1
+
+# A part between two corners reads the same TDC code at some frequency as
+# parts nearer either corner, so the minimax of each cell takes stand-ins
+# blended from the typical fit and each other fit at these weights.
+STAND_IN_WEIGHTS = tuple(k / 10 for k in range(1, 10))
 
 
 class FpcError(ValueError):
@@ -168,6 +174,14 @@ def build_table(analogs, low=LOW_MHZ, high=HIGH_MHZ, grid=GRID_MHZ):
     return [tuple(row) for row in rows]
 
 
+def stand_ins(analogs, weights=STAND_IN_WEIGHTS):
+    """Stand-ins between the first model and each other one."""
+    if not analogs:
+        raise FpcError("no analog model")
+    first, *others = analogs
+    return [blend(first, other, weight) for other in others for weight in weights]
+
+
 def load_table(path=TABLE):
     try:
         data = json.loads(Path(path).read_text())
@@ -215,8 +229,11 @@ def main(paths):
     if not paths:
         raise SystemExit("usage: python3 -m model.fpc FIT.json ...")
     analogs = [Analog.from_json(path) for path in paths]
-    rows = build_table(analogs)
-    write_table(rows, [f"{a.corner} ({Path(p).name})" for a, p in zip(analogs, paths)])
+    rows = build_table(analogs + stand_ins(analogs))
+    names = [f"{a.corner} ({Path(p).name})" for a, p in zip(analogs, paths)]
+    weights = f"{STAND_IN_WEIGHTS[0]:g} to {STAND_IN_WEIGHTS[-1]:g}"
+    write_table(rows, names + [f"stand-ins from {analogs[0].corner} to each other model at "
+                               f"weights {weights}"])
     for row in rows:
         print("tdc %d  %d to %d MHz  fpc_even %d  fpc_odd %d" % row)
 

@@ -2,6 +2,7 @@
 # loop.py : edge-by-edge model of the closed loop
 # ------------------------------------------------------------------------------
 import bisect
+import math
 from dataclasses import dataclass
 
 RATIO = 8
@@ -10,6 +11,13 @@ RATIO = 8
 # the logic's word, clk_ctrl being low at the master's closing for each. The
 # last is the next rising edge, whose copy comes before clk_ctrl rises.
 COPY_EDGES = (5, 6, 7, 8)
+
+# line_en from the rising edge of clk_ctrl to the first retiming flop of
+# the line gate, through the logic's clock tree, flop and multiplexer at
+# the slow corner (2.96 ns after the CLK0 edge at ss_hot, less the
+# divider). The gate passes CLK0 rising edges by the level that two flops
+# on CLK0 falling took, so a change passes two to four edges later.
+ENABLE_DELAY = 2.54e-9
 
 
 class LoopError(RuntimeError):
@@ -51,9 +59,10 @@ class Loop:
     edge at edge k reaches the cells of analog.new_cells on edge k + 5 and
     every cell on edge k + 6."""
 
-    def __init__(self, analog, control, period):
+    def __init__(self, analog, control, period, enable_delay=ENABLE_DELAY):
         self.analog = analog
         self.control = control
+        self.enable_delay = float(enable_delay)
         self.period_of = period if callable(period) else (lambda n, value=float(period): value)
         self.n = 0
         self.release = -0.5 * self._period(0)
@@ -62,6 +71,12 @@ class Loop:
         # code of each cell, 1 to 4; the line runs in reset
         self.cells = [(control.coarse, control.fine)] * 4
         self.line_ran = True
+
+        # line gate: line_en changes as they reach it, and its two flops
+        level = int(bool(control.line_en))
+        self.enable_changes = [(float("-inf"), level)]
+        self.gate = [level, level]
+        self.control_edge = self.release
 
         # line output edges and detector decisions
         self.rises = []
@@ -135,6 +150,15 @@ class Loop:
                                         for code in self.cells)
         return rise, fall
 
+    def _enable_at(self, at):
+        """line_en at the gate's first flop at a time."""
+        k = bisect.bisect_right(self.enable_changes, (at, 2))
+        return self.enable_changes[k - 1][1]
+
+    def _gate(self, falling):
+        """Two flops of the gate clocked on a CLK0 falling edge."""
+        self.gate = [self._enable_at(falling), self.gate[0]]
+
     def _tdc(self, period):
         """One-shot TDC at a CLK0 rising edge: launch, then capture an edge later."""
         enabled = self.control.tdc_en
@@ -158,7 +182,7 @@ class Loop:
 
         # Copy and one-shot take the logic outputs ahead of this edge's
         # rising edge of clk_ctrl. A stopped line stops the register clocks.
-        running = bool(self.control.line_en)
+        running = bool(self.gate[1])
         copied = running and self._copies(n)
         sampled = (self.control.coarse, self.control.fine) if copied else None
         self._tdc(period)
@@ -171,11 +195,18 @@ class Loop:
             if self.analog.divider_delay >= period:
                 raise LoopError("the divider delay reaches the next CLK0 edge")
             locked = self.control.lock
-            self.control.posedge(self.q, self._early_at(start + self.analog.divider_delay))
+            self.control_edge = start + self.analog.divider_delay
+            self.control.posedge(self.q, self._early_at(self.control_edge))
             if self.control.lock and not locked:
                 self.lock_rises.append(start + self.analog.divider_delay)
                 if self.lock_time is None:
                     self.lock_time = self.lock_rises[0]
+
+        level = int(bool(self.control.line_en))
+        if level != self.enable_changes[-1][1]:
+            arrival = max(self.control_edge + self.enable_delay,
+                          math.nextafter(self.enable_changes[-1][0], math.inf))
+            self.enable_changes.append((arrival, level))
 
         if running:
             rise, fall = self._traverse(start, period, sampled)
@@ -185,6 +216,7 @@ class Loop:
         else:
             delay = float("nan")
         self.line_ran = running
+        self._gate(start + period / 2)
         coarse, fine = self.cells[0]
 
         self.time = start + period

@@ -31,6 +31,8 @@ module dll_ctrl (
     output logic        overflow,
     output logic        loss,
     output logic [2:0]  mode,
+    output logic [4:0]  fpc_use_even,
+    output logic [4:0]  fpc_use_odd,
     output logic        ctrl_rst_n
 );
 
@@ -44,6 +46,7 @@ module dll_ctrl (
     localparam int         STEP_WIDE     = 4;
     localparam logic [2:0] LOCK_COUNT    = 3'd4;
     localparam logic [2:0] LOSS_RUN      = 3'd4;
+    localparam int         LEARN_SPAN    = 4;
 
     localparam logic [2:0] MODE_PRESET      = 3'd0;
     localparam logic [2:0] MODE_CALIBRATE   = 3'd1;
@@ -75,7 +78,7 @@ module dll_ctrl (
         logic [10:0] taps;
         logic        upd;
         logic        tdc_en;
-        logic        line_en;
+        logic        line_stop;      // line_en low: a state of zeros runs the line
         logic        lock;
         logic        loss;
         logic        underflow;
@@ -86,6 +89,14 @@ module dll_ctrl (
         logic        held_lock;
         logic [2:0]  reversals;
         logic [2:0]  run;
+        logic [4:0]  base_even;
+        logic [4:0]  base_odd;
+        logic [3:0]  learn_even;
+        logic [3:0]  learn_odd;
+        logic [1:0]  watch;
+        logic        watch_up;
+        logic        watch_odd;
+        logic        watch_same;
     } regs_t;
 
     // next state with the code words that leave for the code registers
@@ -95,10 +106,16 @@ module dll_ctrl (
         logic [30:0] f;
     } word_t;
 
+    // watch of a carry in lock
+    localparam logic [1:0] WATCH_IDLE   = 2'd0;
+    localparam logic [1:0] WATCH_FIRST  = 2'd1;
+    localparam logic [1:0] WATCH_SECOND = 2'd2;
+
     // state at reset, field order as in regs_t
     localparam regs_t RESET = {PRESET, 1'b0, 1'b0, 2'd0, 1'b1, 4'd0, 5'd0, 4'd0, 5'd0,
                                11'd0, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0,
-                               1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 3'd0, 3'd0};
+                               1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 3'd0, 3'd0,
+                               5'd22, 5'd22, 4'd0, 4'd0, WATCH_IDLE, 1'b0, 1'b0, 1'b0};
 
     // -------------------------------------------------------------------------
     // Reset
@@ -165,6 +182,18 @@ module dll_ctrl (
 
     assign loss_kept = loss_clear ? 1'b0 : r.loss;
 
+    // -------------------------------------------------------------------------
+    // FPC in use
+    // -------------------------------------------------------------------------
+
+    // The learned offsets apply only to the pair they were learned on. On
+    // the edge after a new pair arrives they are not yet cleared, so that
+    // edge carries with the new pair as written.
+    assign fpc_use_even = (fpc_even == r.base_even)
+                        ? fpc_even + {r.learn_even[3], r.learn_even} : fpc_even;
+    assign fpc_use_odd  = (fpc_odd == r.base_odd)
+                        ? fpc_odd + {r.learn_odd[3], r.learn_odd} : fpc_odd;
+
     // Both candidates are worked out from the present state during the cycle
     // and held in flops. The decision sampled at the next rising edge only
     // selects one, so the step, carry and clamp get a whole control cycle.
@@ -185,6 +214,14 @@ module dll_ctrl (
         logic [2:0]        run_next;
         logic [4:0]        fpc_up;
         logic [4:0]        fpc_down;
+        logic              carry;
+        logic              same;
+        logic              verdict;
+        logic              lower;
+        logic              raise;
+        logic [3:0]        learn_field;
+        logic [4:0]        use_field;
+        logic [3:0]        learn_next;
 
         always_comb begin
             reversal = r.seen && (decided != r.last);
@@ -198,8 +235,8 @@ module dll_ctrl (
             // A carry takes the FPC field of the boundary it crosses, named
             // by the lower of its two coarse codes: up from an even code and
             // down from an odd one both cross an even boundary.
-            fpc_up   = r.coarse[0] ? fpc_odd  : fpc_even;
-            fpc_down = r.coarse[0] ? fpc_even : fpc_odd;
+            fpc_up   = r.coarse[0] ? fpc_use_odd  : fpc_use_even;
+            fpc_down = r.coarse[0] ? fpc_use_even : fpc_use_odd;
 
             // carry and clamp
             if (moved > $signed({3'b000, FINE_MAX})) begin
@@ -214,7 +251,25 @@ module dll_ctrl (
                 end
             end
             fine_next = fine_clamp(carried);
-            changed   = (coarse_next != r.coarse) || (fine_next != r.fine);
+            carry     = coarse_next != r.coarse;
+            changed   = carry || (fine_next != r.fine);
+
+            // A carry in lock is judged by the two decisions after it. Two
+            // of the carry's own sign mean the line moved too little, so
+            // the field falls. Two of the other sign mean it moved too far,
+            // so the field rises and takes more fine units back next time.
+            same    = decided == r.watch_up;
+            verdict = r.lock && !carry && r.watch == WATCH_SECOND && same == r.watch_same;
+            lower   = verdict && same;
+            raise   = verdict && !same;
+
+            learn_field = r.watch_odd ? r.learn_odd   : r.learn_even;
+            use_field   = r.watch_odd ? fpc_use_odd   : fpc_use_even;
+            learn_next  = learn_field;
+            if (lower && learn_field != 4'(-LEARN_SPAN) && use_field > 5'd1)
+                learn_next = learn_field - 4'd1;
+            if (raise && learn_field != 4'(LEARN_SPAN) && use_field < FINE_MAX)
+                learn_next = learn_field + 4'd1;
 
             // reversal and run counts
             reversals_next = r.reversals;
@@ -234,18 +289,17 @@ module dll_ctrl (
         // modes, search and lock
         always_comb begin
             n         = r;
-            n.line_en = 1'b1;
-            n.loss    = loss_kept;
+            n.line_stop = 1'b0;
+            n.loss      = loss_kept;
 
             if (!enable) begin
                 n     = RESET;
                 n.off = 1'b1;
 
             end else if (recalibrate) begin
-                n         = RESET;
-                n.recal   = 1'b1;
-                n.line_en = 1'b1;
-                n.loss    = loss_kept;
+                n       = RESET;
+                n.recal = 1'b1;
+                n.loss  = loss_kept;
 
             end else begin
                 n.off = 1'b0;
@@ -310,11 +364,14 @@ module dll_ctrl (
 
                     // bang-bang search, dither in lock
                     TRACK: begin
+                        // Standby entry keeps line_en high for one control
+                        // cycle with upd low, so the update latch holds 0
+                        // before the line stops.
                         if (standby) begin
                             n.upd       = 1'b0;
-                            n.line_en   = 1'b0;
                             n.lock      = 1'b0;
                             n.held_lock = r.lock;
+                            n.watch     = WATCH_IDLE;
                             n.state     = STANDBY;
 
                         // A line at the preset code can still carry edges
@@ -333,6 +390,19 @@ module dll_ctrl (
                             n.reversals = reversals_next;
                             n.run       = run_next;
                             if (reversal) n.geared = 1'b1;
+
+                            // FPC learning
+                            n.watch = WATCH_IDLE;
+                            if (r.lock && carry) begin
+                                n.watch     = WATCH_FIRST;
+                                n.watch_up  = decided;
+                                n.watch_odd = decided ? r.coarse[0] : !r.coarse[0];
+                            end else if (r.lock && r.watch == WATCH_FIRST) begin
+                                n.watch      = WATCH_SECOND;
+                                n.watch_same = same;
+                            end
+                            if (r.watch_odd) n.learn_odd  = learn_next;
+                            else             n.learn_even = learn_next;
 
                             // Publish the lower code of the last two. While
                             // the line dithers between two codes it stays put.
@@ -354,12 +424,13 @@ module dll_ctrl (
                         end
                     end
 
-                    // line off, codes and search state held
+                    // line off, codes and search state held; the exit
+                    // edge raises line_en and the next edge decides
                     STANDBY: begin
-                        n.upd     = 1'b0;
-                        n.line_en = 1'b0;
+                        n.upd       = 1'b0;
+                        n.line_stop = 1'b1;
                         if (!standby) begin
-                            n.line_en = 1'b1;
+                            n.line_stop = 1'b0;
                             n.state   = TRACK;
                             if (r.held_lock) n.reversals = LOCK_COUNT - 3'd1;
                         end
@@ -375,6 +446,13 @@ module dll_ctrl (
 
                 endcase
             end
+
+            // a new pair from the register block restarts the learning
+            n.base_even = fpc_even;
+            n.base_odd  = fpc_odd;
+            if (fpc_even != r.base_even) n.learn_even = 4'd0;
+            if (fpc_odd != r.base_odd)   n.learn_odd  = 4'd0;
+            if (fpc_even != r.base_even || fpc_odd != r.base_odd) n.watch = WATCH_IDLE;
         end
 
         // thermometer codes of the next state
@@ -455,7 +533,7 @@ module dll_ctrl (
 
     assign upd       = r.upd;
     assign tdc_en    = r.tdc_en;
-    assign line_en   = r.line_en;
+    assign line_en   = !r.line_stop;
     assign lock      = r.lock;
     assign loss      = r.loss;
     assign underflow = r.underflow;

@@ -46,6 +46,8 @@ module dll_logic (
     logic       code_load;
     logic [3:0] load_coarse;
     logic [4:0] load_fine;
+    logic [4:0] fpc_base_even;
+    logic [4:0] fpc_base_odd;
 
     // -------------------------------------------------------------------------
     // Register block
@@ -69,8 +71,8 @@ module dll_logic (
         .standby     (standby),
         .recalibrate (recalibrate),
         .loss_clear  (loss_clear),
-        .fpc_even    (fpc_even),
-        .fpc_odd     (fpc_odd),
+        .fpc_even    (fpc_base_even),
+        .fpc_odd     (fpc_base_odd),
         .code_load   (code_load),
         .load_coarse (load_coarse),
         .load_fine   (load_fine),
@@ -95,8 +97,8 @@ module dll_logic (
         .early       (early),
         .q           (q),
         .preset_high (preset_high),
-        .fpc_even    (fpc_even),
-        .fpc_odd     (fpc_odd),
+        .fpc_even    (fpc_base_even),
+        .fpc_odd     (fpc_base_odd),
         .enable      (enable),
         .standby     (standby),
         .recalibrate (recalibrate),
@@ -118,6 +120,8 @@ module dll_logic (
         .overflow    (overflow),
         .loss        (loss),
         .mode        (mode),
+        .fpc_use_even(fpc_even),
+        .fpc_use_odd (fpc_odd),
         .ctrl_rst_n  (ctrl_rst_n)
     );
 

@@ -487,8 +487,10 @@ async def carry_parity(dut):
 async def carry_single(dut):
     """The carry ramp of carry_parity with FPC written in reset as one value
     (FPC_EVEN of the rule pair, FPC_ODD left 0), as software of the older
-    format does. Both fields must be in use with that value, and every
-    carry must move the line as the analog model does with it."""
+    format does. The first carry of each parity must move the line as the
+    analog model does with that value, so both fields are in use with it.
+    The value does not suit the odd boundaries, and the later carries,
+    which take the learned fields, must move at most two steps."""
     model = analog()
     coarse, (value, _), period, longest, cycles = parity_ramp(model)
     rtl, loop = await closed(dut, model, False, period, longest, fpc=(value, 0))
@@ -504,17 +506,23 @@ async def carry_single(dut):
     figures.update(in_use=rtl.fpc, carries=carries,
                    drops=lock_falls(loop.cycles[PARITY_START:]))
     failures = parity_failures(loop, carries)
-    if figures["register"] != (value, 0) or rtl.fpc != (value, value):
-        failures.append(f"FPC reads {figures['register']} with {rtl.fpc} in use, "
-                        f"not ({value}, 0) with ({value}, {value})")
-    strayed = []
+    if figures["register"] != (value, 0):
+        failures.append(f"FPC reads {figures['register']}, not ({value}, 0)")
+    strayed, wide, seen = [], [], set()
     for lower, direction, move in carries:
+        if lower % 2 in seen:
+            if abs(move) > CARRY_STEPS:
+                wide.append([lower, direction, move])
+            continue
+        seen.add(lower % 2)
         up, down = fpc_rule.jumps(model, lower, value)
         expected = up if direction > 0 else down
         if abs(move - expected) > CARRY_MATCH:
             strayed.append([lower, direction, move, round(expected, 3)])
     if strayed:
-        failures.append(f"carries away from the model's move with FPC {value}: {strayed}")
+        failures.append(f"first carries away from the model's move with FPC {value}: {strayed}")
+    if wide:
+        failures.append(f"carries moved the line over {CARRY_STEPS} fine steps: {wide}")
     await finish("carry_single", rtl, failures, figures)
 
 
@@ -545,6 +553,32 @@ async def step_533_493(dut):
     await finish("step_533_493", rtl, failures, figures)
 
 
+def standby_sequence(loop, entry, exit, figures):
+    """Failures of the Standby entry and exit: upd low for a whole control
+    cycle with line_en high before line_en falls, the line stopped only
+    after that, and running again within four CLK0 edges of the edge that
+    raises line_en."""
+    failures = []
+    first = next((k for k, row in enumerate(entry) if row[1] == MODE_STANDBY), None)
+    if first is None or first + 1 >= len(entry):
+        return ["no edge entered Standby"]
+    (edge, _, upd, line_en, _), (fall, _, upd_next, line_en_next, _) = entry[first:first + 2]
+    figures["entry"] = [[upd, line_en], [upd_next, line_en_next]]
+    if (upd, line_en, upd_next, line_en_next) != (0, 1, 0, 0):
+        failures.append(f"Standby entry gave upd, line_en {upd}, {line_en} and then "
+                        f"{upd_next}, {line_en_next}, not 0, 1 and then 0, 0")
+    stopped = [cycle.n for cycle in loop.cycles if np.isnan(cycle.line_delay)]
+    if not stopped or stopped[0] < fall or stopped[0] > fall + 4:
+        failures.append(f"the line stopped at CLK0 edge {stopped[:1]}, line_en fell at {fall}")
+    rise = next((row[0] for row in exit if row[3]), None)
+    after = [cycle.n for cycle in loop.cycles[rise:] if not np.isnan(cycle.line_delay)] \
+        if rise is not None else []
+    figures["restart_edges"] = after[0] - rise if after else None
+    if not after or after[0] > rise + 4:
+        failures.append(f"the line restarted at CLK0 edge {after[:1]}, line_en rose at {rise}")
+    return failures
+
+
 @cocotb.test()
 async def standby_relock(dut):
     model = analog()
@@ -558,6 +592,7 @@ async def standby_relock(dut):
         to_slot(loop)
         loop.write("standby", 1)
         entered = loop.n
+        figures["entry_edge"] = len(rtl.outputs)
         run(loop, STANDBY_CYCLES)
         to_slot(loop)
         figures["mode"] = loop.read("mode")
@@ -567,6 +602,7 @@ async def standby_relock(dut):
         figures["published_held"] = rtl.history[-1][3:] == rtl.history[-6][3:]
         to_slot(loop)
         figures["exit"] = loop.time
+        figures["exit_edge"] = len(rtl.outputs)
         loop.write("standby", 0)
         run(loop, 8 * HOLD_CONTROL)
 
@@ -579,6 +615,8 @@ async def standby_relock(dut):
             failures.append(f"standby reads mode {figures['mode']}, line_en {figures['line_en']}")
         if not (figures["held"] and figures["published_held"]):
             failures.append("a code moved in standby")
+        failures += standby_sequence(loop, rtl.outputs[figures["entry_edge"]:],
+                                     rtl.outputs[figures["exit_edge"]:], figures)
         relock = loop.relock_cycles(figures["exit"])
         figures["relock_cycles"] = relock
         if relock is None or relock > RELOCK_LIMIT:
@@ -821,7 +859,7 @@ async def bus_reset_fpc(dut):
 @cocotb.test()
 async def enable_off_reset(dut):
     """Lock, ENABLE written 0, rst_n alone pulsed in Off: the logic stays
-    Off with the line and the TDC off, then ENABLE 1 starts a new lock."""
+    Off with the TDC off and line_en high, then ENABLE 1 starts a new lock."""
     model = analog()
     rtl, loop = await closed(dut, model, False, 1 / 533e6)
     software = Software(loop, 533e6)
@@ -840,7 +878,8 @@ async def enable_off_reset(dut):
         seen = {"tdc_en": rtl.tdc_en, "line_en": rtl.line_en}
         for _ in range(8 * OFF_CONTROL):
             run(loop, 1)
-            seen = {name: max(value, getattr(rtl, name)) for name, value in seen.items()}
+            seen = {"tdc_en": max(seen["tdc_en"], rtl.tdc_en),
+                    "line_en": min(seen["line_en"], rtl.line_en)}
         to_slot(loop)
         figures["after_reset"] = {**seen, "mode": loop.read("mode"),
                                   "modes": sorted(set(rtl.modes[start:]))}
@@ -859,9 +898,9 @@ async def enable_off_reset(dut):
         after = figures["after_reset"]
         if figures["before_reset"] != MODE_OFF:
             failures.append(f"ENABLE 0 reads mode {figures['before_reset']}, not Off")
-        if after["tdc_en"] or after["line_en"]:
+        if after["tdc_en"] or not after["line_en"]:
             failures.append(f"after the reset in Off tdc_en reached {after['tdc_en']} and "
-                            f"line_en {after['line_en']}")
+                            f"line_en fell to {after['line_en']}")
         if after["mode"] != MODE_OFF or set(after["modes"]) - {MODE_PRESET, MODE_OFF}:
             failures.append(f"after the reset in Off the modes were {after['modes']}, "
                             f"ending in {after['mode']}")

@@ -66,6 +66,7 @@ class RtlControl:
         self.bus_late = 0
         self.history = []
         self.modes = []
+        self.outputs = []
         for name in COMPARED:
             setattr(self, name, None)
 
@@ -132,6 +133,7 @@ class RtlControl:
         self.history.append((get_sim_time("ps"), self.coarse, self.fine, self.coarse_pub,
                              self.fine_pub))
         self.modes.append(self.mode)
+        self.outputs.append((self.loop.n, self.mode, self.upd, self.line_en, self.fpc))
 
     @resume
     async def _edge(self, at_ps, early, q):

@@ -4,6 +4,7 @@
 import re
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -151,6 +152,126 @@ def test_no_movement_fails():
 
 
 # ------------------------------------------------------------------------------
+# Stopping rule
+# ------------------------------------------------------------------------------
+
+def first_stop(model, transistors):
+    """Length at which the rule stops a run that grows one control cycle at a time."""
+    for length in range(1, len(transistors) + 1):
+        if agree.settled(model, transistors[:length]):
+            return length
+    return None
+
+
+def test_the_run_stops_four_cycles_after_the_transistors_settle():
+    transistors = ramp([5, 6], 7, 13, hold=12)
+    length = first_stop(transistors, transistors)
+    figures = agree.agreement(transistors[:length], transistors[:length])
+    assert length - 2 == figures["settling_cycles"] - 1 + agree.SETTLED_CONTROL
+    assert not agree.settled(transistors, transistors[:length - 1])
+
+
+def test_the_run_waits_for_the_later_of_the_two():
+    transistors = ramp([5, 6], 7, 13, hold=12)
+    for late in (1, 3):
+        model = ramp([5, 6], 7, 13, hold=12, late=late)
+        assert first_stop(model, transistors) == first_stop(transistors, transistors) + late
+        assert first_stop(transistors, model) == first_stop(transistors, transistors) + late
+
+
+def test_a_stopped_run_gives_the_figures_of_a_long_one():
+    cases = [(ramp([5, 6], 7, 13, hold=14, late=1), ramp([5, 6], 7, 13, hold=14)),
+             (ramp([5, 6], 7, 13, hold=14), ramp([5, 6], 7, 13, hold=14, late=1)),
+             (ramp([15, 14], 13, 8, hold=14), ramp([15, 14], 13, 8, hold=14, late=2))]
+    for model, transistors in cases:
+        length = first_stop(model, transistors)
+        assert length < len(transistors) - 4
+        short = agree.agreement(model, transistors[:length])
+        long = agree.agreement(model, transistors)
+        for key in ("trajectory_error_pct", "settling_error_pct", "change_units",
+                    "settling_cycles", "model_settling_cycles"):
+            assert short[key] == pytest.approx(long[key]), key
+
+
+def test_a_ramp_is_never_taken_for_settled():
+    transistors = [5, 6] + list(range(7, 40))
+    assert first_stop(transistors, transistors) is None
+
+
+def test_the_rule_refuses_a_garbled_code():
+    codes = ramp([5, 6], 7, 13)
+    codes[9] = float("nan")
+    with pytest.raises(agree.AgreeError):
+        agree.settled(codes, codes)
+
+
+def test_checks_fall_halfway_through_each_control_cycle_on_source_corners():
+    periods = agree.periods(120, 31)
+    times = agree.check_times(periods, 34)
+    edges = agree.edge_times(agree.QUIET, periods)
+    first = 34 + agree.SETTLED_CONTROL * agree.RATIO + agree.RATIO // 2
+    assert times[0] == pytest.approx(edges[first] + periods[first] / 2 - agree.EDGE / 2)
+    assert np.allclose(np.diff(times), agree.RATIO / 493e6)
+    assert times[-1] < edges[-1]
+    text = agree.clock_source(1.8, agree.QUIET, periods).replace("\n+", "")
+    for at in times:
+        assert f" {at:.6e} 1.8 " in text
+
+
+# ------------------------------------------------------------------------------
+# Paused core run
+# ------------------------------------------------------------------------------
+
+RC_DECK = """* agree pause test
+v1 a 0 pulse(0 1 0 10p 10p 1n 2n)
+r1 a b 1k
+c1 b 0 1p
+.save v(a) v(b)
+.tran 1p 20n 0 10p
+.end
+"""
+
+
+@pytest.fixture
+def cores(monkeypatch, tmp_path):
+    monkeypatch.setattr(agree.spice.memory, "CPU_POOL", tmp_path / "cpu")
+    return tmp_path / "cpu"
+
+
+def test_a_paused_run_stops_where_asked_and_runs_on(tmp_path, cores):
+    where = SimpleNamespace(folder=tmp_path)
+    with agree.Paused(where, "rc", RC_DECK, 0.0) as run:
+        assert run.advance(5e-9)
+        table = run.table("rc.txt", ["v(a)", "v(b)"])
+        assert 5e-9 < table["time"][-1] < 5.1e-9
+        assert agree.spice.memory.held(cores) == 1
+        assert run.advance(12e-9)
+        assert 12e-9 < run.table("rc.txt", ["v(b)"])["time"][-1] < 12.1e-9
+        assert not run.advance()
+        assert run.table("rc.txt", ["v(b)"])["time"][-1] == pytest.approx(20e-9)
+        log = run.close()
+    assert agree.cost.analysis_seconds(log) >= 0
+    assert agree.spice.memory.held(cores) == 0
+
+
+def test_a_paused_run_stopped_early_ends_cleanly(tmp_path, cores):
+    where = SimpleNamespace(folder=tmp_path)
+    with agree.Paused(where, "rc", RC_DECK, 0.0) as run:
+        assert run.advance(3e-9)
+        log = run.close()
+    assert agree.cost.analysis_seconds(log) >= 0
+    assert run.process.returncode == 0
+
+
+def test_a_broken_deck_fails(tmp_path, cores):
+    where = SimpleNamespace(folder=tmp_path)
+    with pytest.raises(agree.spice.SimError):
+        with agree.Paused(where, "rc", RC_DECK.replace("r1 a b 1k", "x1 a b missing"), 0.0) as run:
+            run.advance(5e-9)
+    assert agree.spice.memory.held(cores) == 0
+
+
+# ------------------------------------------------------------------------------
 # Alignment on the divider phase
 # ------------------------------------------------------------------------------
 
@@ -190,6 +311,21 @@ def test_model_started_at_a_code_makes_its_first_decision_on_edge_five():
     assert edges[4] == pytest.approx(32 / 533e6)
     assert run.cycles[31].period == pytest.approx(1 / 533e6)
     assert run.cycles[32].period == pytest.approx(1 / 493e6)
+
+
+def test_the_first_decision_after_the_step_sees_the_new_period():
+    """From either code of the lock pair the first decision after a step
+    STEP_LEAD edges ahead goes up; with the step on the decision's own edge
+    the upper code still dithers down on the old period."""
+    analog = model_tables.analog()
+    code, _, fpc = agree.lock_code(analog, None)
+    pair = [code, (code[0], code[1] + 1)]
+    for start in pair:
+        codes, _, _ = agree.model_from(analog, start, fpc, agree.model_step_cycle(agree.STEP_LEAD), 8)
+        assert codes[4][1] == start[1] + 1
+    late = [agree.model_from(analog, start, fpc, agree.model_step_cycle(0), 8)[0][4][1] - start[1]
+            for start in pair]
+    assert -1 in late
 
 
 def test_model_lock_code_and_prediction():

@@ -170,3 +170,67 @@ def test_split_fails_without_codes_or_parts():
         cell.split([], 3)
     with pytest.raises(ValueError):
         cell.split(cell.code_plan(), 0)
+
+
+# ------------------------------------------------------------------------------
+# Supplies
+# ------------------------------------------------------------------------------
+
+class Where:
+    name = "ss_hot_vcc_high"
+    vdd = 1.89
+    temp = 125.0
+
+
+def test_line_volts_follow_the_parameter_or_the_corner():
+    assert cell.line_volts(Where, {}) == 1.89
+    assert cell.line_volts(Where, {cell.LINE_SUPPLY: "1.71"}) == 1.71
+    assert cell.line_volts(Where, {cell.LINE_SUPPLY: "1.89"}) == 1.89
+
+
+@pytest.mark.parametrize("text", ["", "high", "17.1", "0.171", "nan"])
+def test_line_volts_garbled_fails(text):
+    with pytest.raises(ValueError):
+        cell.line_volts(Where, {cell.LINE_SUPPLY: text})
+
+
+def test_build_puts_cells_on_vdd_line_and_codes_on_vdd(monkeypatch):
+    monkeypatch.setenv(cell.LINE_SUPPLY, "1.71")
+    _, _, _, body = cell.build(Where, [(0, 0), (9, 31)])
+    rows = body.splitlines()
+    assert "vdd vdd 0 1.89" in rows and "vline vdd_line 0 1.71" in rows
+    for name in ("xdrive", "xdut"):
+        placed = next(row for row in rows if row.startswith(name + " "))
+        assert placed.endswith(" vdd_line 0 dll_cell")
+    assert "xbuf dut_out buf_out vdd_line 0 dll_obuf" in rows
+    buffers = [row for row in rows if row.startswith("xbc") or row.startswith("xbf")]
+    assert len(buffers) == cell.COARSE_CODES + cell.FINE_CODES
+    assert all(" 0 0 vdd vdd " in row for row in buffers)
+    # the clock stands in for the receiver on vcc
+    assert " 1.89 " in next(row for row in rows if row.startswith("vclk"))
+
+
+def test_build_ties_the_supplies_without_the_parameter(monkeypatch):
+    monkeypatch.delenv(cell.LINE_SUPPLY, raising=False)
+    _, _, _, body = cell.build(Where, [(0, 0)])
+    assert "vline vdd_line 0 1.89" in body.splitlines()
+
+
+def test_measure_takes_half_of_vdd_line(monkeypatch, tmp_path):
+    # Edges of 400 ps in and 200 ps out to 1.71 V: at half of 1.89 V the
+    # delays would read 10.5 ps short.
+    monkeypatch.setenv(cell.LINE_SUPPLY, "1.71")
+    time = np.arange(0.0, 4e-9, 1e-12)
+
+    def ramp(rise, fall, edge):
+        return 1.71 * (np.clip((time - rise) / edge, 0, 1) - np.clip((time - fall) / edge, 0, 1))
+
+    columns = {"v(dut_in)": ramp(1.0e-9, 2.0e-9, 400e-12),
+               "v(dut_out)": ramp(1.3e-9, 2.5e-9, 200e-12)}
+    rows = ["time " + " ".join(columns)]
+    rows += [f"{t:.6e} " + " ".join(f"{column[k]:.6e}" for column in columns.values())
+             for k, t in enumerate(time)]
+    (tmp_path / "cell.txt").write_text("\n".join(rows) + "\n")
+    delays = cell.measure(Where, tmp_path, [(0, 0)], np.array([0.0]), 4e-9)
+    assert delays["rise"][(0, 0)] == pytest.approx(200 * PS, abs=0.5 * PS)
+    assert delays["fall"][(0, 0)] == pytest.approx(400 * PS, abs=0.5 * PS)

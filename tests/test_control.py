@@ -67,7 +67,7 @@ def test_start_up_sequence_from_high_preset():
     for edge in range(1, 12):
         model.posedge(0b111, int(2 <= edge <= 10))
         seen.append((edge, model.coarse, model.fine, model.upd, model.tdc_en, model.line_en))
-    assert seen[:3] == [(1, 9, 31, 1, 0, 0), (2, 9, 31, 1, 0, 0), (3, 9, 31, 1, 0, 1)]
+    assert seen[:3] == [(1, 9, 31, 1, 0, 1), (2, 9, 31, 1, 0, 1), (3, 9, 31, 1, 0, 1)]
     assert seen[3][3:] == (0, 1, 1) and seen[5][3:] == (0, 1, 1)
     assert seen[6] == (7, 2, 0, 1, 0, 1)
 
@@ -122,6 +122,126 @@ def test_carry_restarts_the_count_of_one_sign():
     assert model.lock == 0 and model.loss == 1
 
 
+# ------------------------------------------------------------------------------
+# FPC learned after a carry
+# ------------------------------------------------------------------------------
+
+def carried_up(fpc=10, coarse=2):
+    """Locked at coarse/29 with FPC written in reset, then a carry up across
+    the boundary above coarse."""
+    model = control.Control.loaded(coarse, 29, fpc=fpc)
+    start(model, edges=4)
+    run(model, [1, 0])
+    assert model.lock == 1
+    assert run(model, [1, 1, 1])[-1] == (coarse + 1, 32 - control.boundary_fpc(coarse, fpc))
+    return model
+
+
+def test_carry_that_moves_too_far_raises_its_field():
+    model = carried_up()
+    run(model, [0, 0])
+    assert model.fpc == (11, 10)
+    assert model.read("fpc") == (10, 10)
+
+
+def test_carry_that_moves_too_little_lowers_its_field():
+    model = carried_up()
+    run(model, [1])
+    assert model.fpc == (10, 10)
+    run(model, [1])
+    assert model.fpc == (9, 10)
+    run(model, [0, 0])
+    assert model.fpc == (9, 10)
+
+
+@pytest.mark.parametrize("after", [[0, 1, 0, 1], [1, 0, 1, 0]])
+def test_carry_followed_by_decisions_of_both_signs_learns_nothing(after):
+    model = carried_up()
+    run(model, after)
+    assert model.fpc == (10, 10) and model.lock == 1
+
+
+def test_carry_down_across_an_odd_boundary_learns_fpc_odd():
+    model = control.Control.loaded(2, 2, fpc=(10, 14))
+    start(model, edges=4)
+    run(model, [1, 0])
+    assert run(model, [0, 0, 0]) == [(2, 1), (2, 0), (1, 13)]
+    run(model, [1, 1])
+    assert model.fpc == (10, 15)
+    assert run(model, [1] * 17)[-2:] == [(1, 31), (2, 32 - 15)]
+
+
+def across_the_boundary(model, decisions):
+    """Decisions up below coarse 3 and down from it, so the line carries
+    to and fro across the boundary 2/3 while LOCK stays high."""
+    fields = []
+    for _ in range(decisions):
+        model.posedge(0b111, int(model.coarse < 3))
+        assert model.lock == 1
+        fields.append(model.fpc[0])
+    return fields
+
+
+def test_learned_field_rises_to_the_top_and_stops():
+    model = control.Control.loaded(2, 29, fpc=29)
+    start(model, edges=4)
+    run(model, [1, 0])
+    fields = across_the_boundary(model, 60)
+    assert fields[-1] == 31 and fields == sorted(fields)
+
+
+def test_learned_field_stays_within_its_span(monkeypatch):
+    monkeypatch.setattr(control, "LEARN_SPAN", 1)
+    model = control.Control.loaded(2, 29, fpc=29)
+    start(model, edges=4)
+    run(model, [1, 0])
+    assert set(across_the_boundary(model, 60)) == {29, 30}
+
+
+def test_span_bounds_the_offset():
+    assert control.learn_step(0, 22, False, True) == 1
+    assert control.learn_step(control.LEARN_SPAN, 26, False, True) == control.LEARN_SPAN
+    assert control.learn_step(-control.LEARN_SPAN, 18, True, False) == -control.LEARN_SPAN
+    assert control.learn_step(0, 1, True, False) == 0
+    assert control.learn_step(0, 31, False, True) == 0
+    assert control.learn_step(2, 20, False, False) == 2
+
+
+def test_no_learning_while_searching():
+    model = control.Control.loaded(2, 29, fpc=10)
+    start(model, edges=4)
+    assert model.lock == 0
+    assert run(model, [1, 1, 1]) == [(2, 30), (2, 31), (3, 22)]
+    assert model.lock == 0
+    run(model, [0, 0, 1, 1, 1, 0])
+    assert model.fpc == (10, 10)
+
+
+def test_new_fpc_write_restarts_the_learning():
+    model = carried_up()
+    run(model, [0, 0])
+    assert model.fpc == (11, 10)
+    model.write("fpc", (12, 13))
+    fields = []
+    for early in (1, 0, 1, 0, 1, 0):
+        model.posedge(0b111, early)
+        fields.append(model.fpc)
+    assert fields[-1] == (12, 13) and (13, 10) not in fields
+    model.write("fpc", 10)
+    for early in (1, 0, 1, 0, 1, 0):
+        model.posedge(0b111, early)
+    assert model.fpc == (10, 10)
+
+
+def test_recalibrate_clears_the_learning():
+    model = carried_up()
+    run(model, [0, 0])
+    assert model.fpc == (11, 10)
+    model.write("recalibrate", 1)
+    run(model, [1] * 4)
+    assert model.mode == control.MODE_RECALIBRATE and model.fpc == (10, 10)
+
+
 def test_unknown_register_field_fails():
     with pytest.raises(KeyError):
         control.Control().write("nokit", 1)
@@ -150,14 +270,39 @@ def test_register_write_acts_at_third_rising_edge():
     assert model.mode == control.MODE_STANDBY
 
 
+def test_standby_entry_holds_upd_low_a_cycle_before_line_en_falls():
+    model = locked()
+    assert model.line_en == 1
+    model.write("standby", 1)
+    run(model, [1, 0, 1])
+    assert model.mode == control.MODE_STANDBY
+    assert (model.line_en, model.upd, model.lock) == (1, 0, 0)
+    run(model, [0])
+    assert (model.line_en, model.upd) == (0, 0)
+
+
+def test_standby_cleared_during_entry_keeps_the_line_running():
+    model = locked()
+    model.write("standby", 1)
+    run(model, [1])
+    model.write("standby", 0)
+    run(model, [0])
+    assert model.mode == control.MODE_LOCKED
+    run(model, [1])
+    assert model.mode == control.MODE_STANDBY and model.line_en == 1
+    run(model, [0])
+    assert model.mode == control.MODE_SEARCH and model.line_en == 1
+
+
 def test_standby_holds_codes_and_relocks_at_first_reversal():
     model = locked()
     model.write("standby", 1)
     run(model, [1, 0, 1])
     held = (model.coarse, model.fine, model.coarse_pub, model.fine_pub)
-    assert (model.line_en, model.upd, model.lock, model.tdc_en) == (0, 0, 0, 0)
+    assert (model.line_en, model.upd, model.lock, model.tdc_en) == (1, 0, 0, 0)
     last = model._r.last
     run(model, [1, 1, 1, 0, 0, 0, 1])
+    assert model.line_en == 0
     assert (model.coarse, model.fine, model.coarse_pub, model.fine_pub) == held
     assert model.mode == control.MODE_STANDBY and model.loss == 0
 
@@ -304,7 +449,7 @@ def test_enable_low_turns_logic_off_and_high_restarts():
     model = locked()
     model.write("enable", 0)
     run(model, [1, 1, 1])
-    assert model.mode == control.MODE_OFF and model.line_en == 0
+    assert model.mode == control.MODE_OFF and model.line_en == 1
     assert (model.coarse, model.fine, model.upd) == (0, 0, 1)
     model.write("enable", 1)
     run(model, [1, 1])
@@ -509,8 +654,8 @@ def test_reset_with_enable_low_stays_off():
     for _ in range(8):
         model.posedge(0b111, 1)
         seen.append((model.mode, model.tdc_en, model.line_en))
-    assert seen[:2] == [(control.MODE_PRESET, 0, 0)] * 2
-    assert seen[2:] == [(control.MODE_OFF, 0, 0)] * 6
+    assert seen[:2] == [(control.MODE_PRESET, 0, 1)] * 2
+    assert seen[2:] == [(control.MODE_OFF, 0, 1)] * 6
 
 
 def test_reset_with_enable_high_keeps_the_start_timeline():

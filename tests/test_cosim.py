@@ -183,7 +183,8 @@ def test_logic_block_bridges_and_buffers(tmp_path):
         "vpresetn presetn 0 pwl(0 0 2.5000e-09 0")
     assert "xbpclk pclk_source 0 0 vpwr vpwr pclk sky130_fd_sc_hd__buf_1" in text
     buffers = [line for line in lines if line.startswith("xdrv_")]
-    assert len(buffers) == 42
+    assert len(buffers) == 43
+    assert "xdrv_line_en logic_line_en 0 0 vpwr vpwr line_en sky130_fd_sc_hd__buf_1" in buffers
     assert "xdrv_c0 logic_c0 0 0 vpwr vpwr d0 sky130_fd_sc_hd__buf_1" in buffers
     assert "xdrv_f30 logic_f30 0 0 vpwr vpwr d39 sky130_fd_sc_hd__buf_1" in buffers
     cards = text.split("\nactrl")

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_div8.py : divider period and reset checks
+# test_div8.py : divider period, reset and stopped-clock checks
 # ------------------------------------------------------------------------------
 import numpy as np
 import pytest
@@ -126,3 +126,108 @@ def test_deck_loads_clk_ctrl_with_the_register_gate_buffer():
     text = div8.body(where, 533, "div8_533")
     assert "xgbuf  clk_ctrl gate_clk vdd 0 dll_obuf" in text
     assert "xload  clk_ctrl" in text
+
+
+# ------------------------------------------------------------------------------
+# Stopped reference
+# ------------------------------------------------------------------------------
+
+def held_measures(count=8, drift=None, ctrl=None):
+    """Measures of dividers that hold their count: stage outputs from the
+    count, every other node at a rail. `drift` maps a measure tag to a
+    (hi, lo) pair, `ctrl` a divider index to its clk_ctrl (ref, hi, lo)."""
+    values = {}
+    for index in range(count):
+        bits = {"div2": index & 1, "div4": (index >> 1) & 1, "q8": (index >> 2) & 1}
+        for label in div8.state_nodes(index):
+            level = VDD * bits.get(label, 1)
+            values.update({f"s{index}_{label}_ref": level, f"s{index}_{label}_hi": level,
+                           f"s{index}_{label}_lo": level})
+    for tag, (high, low) in (drift or {}).items():
+        values[f"{tag}_hi"], values[f"{tag}_lo"] = high, low
+    for index, (ref, high, low) in (ctrl or {}).items():
+        values.update({f"s{index}_ctrl_ref": ref, f"s{index}_ctrl_hi": high,
+                       f"s{index}_ctrl_lo": low})
+    return values
+
+
+def test_held_dividers_pass():
+    edges, drift, node = div8.stopped_figures(held_measures(), VDD)
+    assert edges == 0
+    assert drift == 0.0
+
+
+def test_drift_is_worst_of_both_directions():
+    down = held_measures(drift={"s3_stage2_m": (VDD, 0.7 * VDD), "s5_stage1_ss": (VDD, 0.9 * VDD)})
+    edges, drift, node = div8.stopped_figures(down, VDD)
+    assert drift == pytest.approx(0.3)
+    assert node == "s3_stage2_m"
+    assert edges == 0
+    swapped = held_measures(drift={"s3_stage2_m": (VDD, 0.9 * VDD), "s5_stage1_ss": (VDD, 0.7 * VDD)})
+    assert div8.stopped_figures(swapped, VDD)[1:] == (pytest.approx(0.3), "s5_stage1_ss")
+
+
+def test_rising_low_node_counts_as_drift():
+    values = held_measures()
+    values["s2_stage3_sm_ref"], values["s2_stage3_sm_lo"], values["s2_stage3_sm_hi"] = 0.0, 0.0, 0.45
+    assert div8.stopped_figures(values, VDD)[1] == pytest.approx(0.25)
+
+
+def test_stray_clk_ctrl_edges_count():
+    rising = held_measures(ctrl={0: (0.0, VDD, 0.0)})
+    assert div8.stopped_figures(rising, VDD)[0] == 1
+    falling = held_measures(ctrl={1: (VDD, VDD, 0.0), 6: (VDD, VDD, 0.1)})
+    assert div8.stopped_figures(falling, VDD)[0] == 2
+    sagging = held_measures(ctrl={4: (VDD, VDD, 0.6 * VDD)})
+    assert div8.stopped_figures(sagging, VDD)[0] == 0
+    undecided = held_measures(ctrl={2: (VDD / 2, VDD / 2, VDD / 2)})
+    assert div8.stopped_figures(undecided, VDD)[0] == 1
+
+
+def test_repeated_count_fails():
+    values = held_measures()
+    for kind in ("ref", "hi", "lo"):
+        values[f"s7_q8_{kind}"] = 0.0
+    with pytest.raises(div8.waves.WaveError):
+        div8.stopped_figures(values, VDD)
+
+
+def test_missing_measure_fails():
+    values = held_measures()
+    del values["s4_stage2_sm_hi"]
+    with pytest.raises(div8.waves.WaveError):
+        div8.stopped_figures(values, VDD)
+
+
+def test_measures_read_from_log():
+    log = ("Measurements for Transient Analysis\n\n"
+           "s0_ctrl_ref         =  1.800000e+00\n"
+           "s0_ctrl_hi          =  1.812000e+00 at=  5.000000e-06\n"
+           "s0_ctrl_lo          =  -2.5e-03 at=  1.0e-08\n")
+    found = div8.read_measures(log)
+    assert found == {"s0_ctrl_ref": 1.8, "s0_ctrl_hi": 1.812, "s0_ctrl_lo": -2.5e-3}
+    with pytest.raises(div8.waves.WaveError):
+        div8.read_measures(log + "s0_ctrl_ref = 1.7\n")
+
+
+def test_stop_clock_ends_at_its_level():
+    period = 1e-6 / div8.STOP_MHZ
+    for level, final in (("low", 0.0), ("high", VDD)):
+        points = [float(value) for value in div8.stop_clock(VDD, period, level).split()]
+        times, volts = points[0::2], points[1::2]
+        assert volts[-1] == final
+        assert times[-1] == pytest.approx(div8.stop_times(period, level)[0])
+        assert all(b >= a for a, b in zip(times, times[1:]))
+        rises = sum(1 for a, b in zip(volts, volts[1:]) if b > a)
+        assert rises == div8.STOP_LAST_RISE + 1
+
+
+def test_stop_deck_runs_hot_and_measures_every_node():
+    where = div8.spice.Corner("ff_cold", 1.89, -40.0, None, None, None)
+    text = div8.stop_body(where, "high")
+    assert ".temp 125" in text
+    assert text.count(".meas tran") == 3 * div8.STOP_COUNTS * len(div8.state_nodes(0))
+    assert text.count("dll_div8") == div8.STOP_COUNTS
+    period = 1e-6 / div8.STOP_MHZ
+    _, start, stop = div8.stop_times(period, "high")
+    assert (stop - start) / period == pytest.approx(div8.HOLD_PERIODS)

@@ -182,7 +182,7 @@ def test_code_budget_is_four_periods_and_the_divider_edges():
     assert values["ctrl_period"] == pytest.approx(8 * values["reference_period"], abs=1e-3)
 
     # ss_hot fall and rise delays of the divider at 533 MHz
-    assert (values["divider_fall"], values["divider_rise"]) == (0.4994, 0.4317)
+    assert (values["divider_fall"], values["divider_rise"]) == (0.5875, 0.5017)
     assert -0.5 < values["latch_setup"] < values["latch_hold"] < 0.5
     text = SDC.read_text()
     assert "set latch_aperture   [expr {$latch_setup + $latch_hold}]" in text
@@ -190,7 +190,7 @@ def test_code_budget_is_four_periods_and_the_divider_edges():
         " - $latch_aperture}]" in text
     assert "-max [expr {$ctrl_period - $code_budget}] $code_outputs" in text
     aperture = values["latch_setup"] + values["latch_hold"]
-    budget = 7.5048 + 0.4994 - 0.4317 - aperture
+    budget = 7.5048 + 0.5875 - 0.5017 - aperture
     assert 0 < aperture < 0.3 and 7.0 < budget < 8.0
 
 
@@ -204,8 +204,8 @@ def test_code_hold_is_the_gate_delay_and_the_latch_aperture():
 def test_early_window_is_taken_against_the_rising_edge():
     values = sdc_numbers()
     period = values["reference_period"]
-    assert values["early_setup"] == pytest.approx(period - 1.33 + 0.2721, abs=1e-3)
-    assert values["early_hold"] == pytest.approx(1.13 - 0.4317, abs=1e-3)
+    assert values["early_setup"] == pytest.approx(period - 1.33 + 0.3025, abs=1e-3)
+    assert values["early_hold"] == pytest.approx(1.13 - 0.5017, abs=1e-3)
     early = [line for line in SDC.read_text().splitlines()
              if "set_input_delay" in line and "early" in line]
     assert len(early) == 2 and not any("-clock_fall" in line for line in early)

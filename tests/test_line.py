@@ -1,6 +1,8 @@
 # ------------------------------------------------------------------------------
 # test_line.py : lock code search, ripple jitter and duty-cycle figures
 # ------------------------------------------------------------------------------
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -379,3 +381,157 @@ def test_search_plan_and_inside():
     assert not line.inside(plan, (4, 10))
     plan = line.search_plan([2000 * PS], 1.0, 1)
     assert line.inside(plan, (9, 10))
+
+
+# ------------------------------------------------------------------------------
+# Bank timing, receiver delay and split supplies
+# ------------------------------------------------------------------------------
+
+def test_bank_times_widen_with_the_period():
+    assert line.bank_times(533e6) == pytest.approx((320 * PS, 130 * PS))
+    # the quarter grows by 156 ps from 533 to 400 MHz, each change moves by half
+    lead, lag = line.bank_times(400e6)
+    assert lead == pytest.approx(398.0 * PS, abs=0.1 * PS)
+    assert lag == pytest.approx(208.0 * PS, abs=0.1 * PS)
+    with pytest.raises(line.MeasureError):
+        line.bank_times(2e9)
+
+
+@pytest.mark.parametrize("frequency", [400e6, 533e6])
+def test_sweep_plan_follows_the_receiver_delay(frequency):
+    edges, changes, _, _ = line.sweep_plan(frequency, 3, [5, 6, 7], 158 * PS)
+    first = line.REST + 158 * PS + line.SWEEP_WARM_CYCLES / frequency
+    assert edges[0] == pytest.approx(first)
+    lead, lag = line.bank_times(frequency)
+    assert np.allclose(edges[1:] - changes["a"][1:], lead)
+    assert np.allclose(changes["b"][1:] - edges[1:], lag)
+    assert np.all(lead > line.SETTLE) and lag + line.SETTLE < 0.25 / frequency
+
+
+def test_receiver_delay_known_answer_and_missing_edge():
+    period = 1 / 400e6
+    time = np.arange(0.0, 3 * period, 2e-12)
+    table = {"time": time, "v(clk0_line)": square(time, [line.REST + 158 * PS - 20 * PS],
+                                                  period / 2)}
+    assert line.receiver_delay(table, 400e6, VDD) == pytest.approx(158 * PS, abs=1 * PS)
+    table["v(clk0_line)"] = np.zeros_like(time)
+    with pytest.raises(line.MeasureError):
+        line.receiver_delay(table, 400e6, VDD)
+    table["v(clk0_line)"] = square(time, [line.REST + 0.6 * period], period / 2)
+    with pytest.raises(line.MeasureError):
+        line.receiver_delay(table, 400e6, VDD)
+
+
+def test_tap_levels_take_vcc_at_the_receiver():
+    assert line.tap_levels(1.89, 1.71) == [0.945] + [0.855] * 4
+    assert line.tap_levels(1.8) == [0.9] * 5
+
+
+def split_taps(delays, period, vcc, vline, edge=200e-12, start=1e-9, step=1e-12):
+    """Taps with slow edges, clk0_line swinging to vcc and the cells to vline."""
+    delays = np.asarray(delays, dtype=float)
+    time = np.arange(0.0, start + (len(delays) + 1.5) * period, step)
+    rises = start + period * np.arange(len(delays))
+    table = {"time": time}
+    offset = np.zeros(rises.size)
+    for index, tap in enumerate(line.TAPS):
+        swing = vcc if index == 0 else vline
+        table[f"v({tap})"] = swing / VDD * square(time, rises + offset - edge / 2, period / 2,
+                                                  edge)
+        if index < 4:
+            offset = offset + delays[:, index]
+    return table, rises
+
+
+def test_cycle_cell_delays_on_split_supplies():
+    period = 1 / 400e6
+    delays = np.array([[640, 650, 660, 670], [645, 650, 655, 660]]) * PS
+    table, edges = split_taps(delays, period, 1.89, 1.71)
+    lead, lag = line.bank_times(400e6)
+    changes = {"a": np.array([0.0, edges[1] - lead]), "b": np.array([0.0, edges[1] + lag])}
+    stop = edges[-1] + 1.25 * period
+    found = line.cycle_cell_delays(table, edges, changes, stop, 1.89, line_vdd=1.71)
+    assert np.allclose(found, delays, atol=0.5 * PS)
+    # half of vdd_line at clk0_line reads cell 1 9.5 ps long and the rest right
+    tied = line.cycle_cell_delays(table, edges, changes, stop, 1.71)
+    assert np.allclose(tied[:, 0] - delays[:, 0], 9.5 * PS, atol=0.5 * PS)
+    assert np.allclose(tied[:, 1:], delays[:, 1:], atol=0.5 * PS)
+
+
+def test_cycle_duties_on_split_supplies():
+    period = 1 / 533e6
+    time = np.arange(0.0, 5 * period, 1e-12)
+    rises = 1e-9 + period * np.arange(4)
+    table = {"time": time,
+             "v(clk0_line)": 1.89 / VDD * square(time, rises, 0.50 * period, 200e-12),
+             "v(clk90_o)": 1.71 / VDD * square(time, rises + 480 * PS, 0.48 * period, 200e-12)}
+    duty_in, duty_out = line.cycle_duties(table, rises[2], period, 1.89, 1.71)
+    assert duty_in == pytest.approx(0.50, abs=1e-3)
+    assert duty_out == pytest.approx(0.48, abs=1e-3)
+
+
+class Corner:
+    name = "ss_cold"
+    vdd = 1.71
+    temp = -40.0
+
+
+class Runs:
+    """Stands in for ngspice: each sweep's taps from a line whose cells
+    delay by `base` plus `step` a fine code, behind a receiver of `receiver`."""
+
+    def __init__(self, monkeypatch, base, step, receiver, coarse_step=0.0):
+        self.base, self.step, self.receiver = base, step, receiver
+        self.coarse_step = coarse_step
+        self.plans, self.planned = {}, []
+        monkeypatch.setattr(line, "sweep_deck", self.deck)
+        monkeypatch.setattr(line.spice, "run_jobs", self.run)
+        monkeypatch.setattr(line.waves, "read_table", self.table)
+        monkeypatch.delenv("SIGNOFF_VDD_LINE", raising=False)
+
+    def deck(self, where, frequency, coarse, fines, name, receiver=line.RX_DELAY):
+        self.planned.append(receiver)
+        edges, changes, stop, codes = line.sweep_plan(frequency, coarse, fines, receiver)
+        self.plans[name] = (frequency, codes)
+        return name, edges, changes, stop, codes
+
+    def run(self, where, jobs, gigabytes=None, limit=3):
+        return {name: (Path(name), "") for name in jobs}
+
+    def table(self, path):
+        frequency, codes = self.plans[Path(path).parent.name]
+        cycles = [codes[0]] * line.SWEEP_WARM_CYCLES + list(codes)
+        delays = np.array([[self.base + self.coarse_step * coarse + self.step * fine] * 4
+                           for coarse, fine in cycles]) * PS
+        # the taps cross half the supply 20 ps into their edges
+        table, _ = cycle_taps(delays, 1 / frequency, start=line.REST + self.receiver - 20 * PS)
+        table["v(clk90_o)"] = table["v(clk90)"]
+        return table
+
+
+class Meter:
+    def add_runs(self, runs):
+        return runs
+
+
+def test_search_reruns_a_sweep_on_the_measured_receiver_delay(monkeypatch):
+    # Cells of 650 to 670 ps from fine 10 to 14 end the line up to 180 ps over
+    # a period, and 58 ps of unplanned receiver delay puts cell 4 past bank b's
+    # change at fine 13. The rerun holds, and two moves of four codes bracket
+    # the period.
+    runs = Runs(monkeypatch, 600, 5.0, 158 * PS)
+    found = line.search_codes(Corner, (400e6,), "test", meter=Meter(),
+                              start={400e6: (3, 12)})[400e6]
+    assert runs.planned == pytest.approx([100 * PS] + [158 * PS] * 3, abs=2 * PS)
+    assert found["codes"] == [(3, fine) for fine in range(2, 7)]
+    # line delays 2440 to 2520 ps, 2500 ps at fine 5
+    assert found["code"] == (3, 5)
+
+
+def test_search_fails_when_the_receiver_delay_was_right(monkeypatch):
+    # cells of 700 ps put every cycle past bank b's change whatever the receiver
+    runs = Runs(monkeypatch, 700, 1.0, 110 * PS)
+    with pytest.raises(line.MeasureError):
+        line.search_codes(Corner, (400e6,), "test", meter=Meter(), start={400e6: (3, 12)})
+    assert runs.planned == pytest.approx([100 * PS])
+

@@ -227,9 +227,11 @@ def test_single_fpc_value_carries_at_both_parities(image, tmp_path):
     codes = [(int(words[1]), int(words[2])) for words in states]
     moves = {(before, after) for before, after in zip(codes, codes[1:])
              if before[0] != after[0]}
+    # The first carry is in lock and the decision after it keeps its sign,
+    # so FPC_EVEN in use falls to 15; the register still reads as written.
     assert moves == {((4, 31), (5, 16)), ((5, 31), (6, 16)), ((6, 0), (5, 15)),
-                     ((5, 0), (4, 15))}
-    assert {(int(words[13]), int(words[14])) for words in states[-20:]} == {(16, 16)}
+                     ((5, 0), (4, 14))}
+    assert {(int(words[13]), int(words[14])) for words in states[-20:]} == {(15, 16)}
     assert expected[-1] == "R 16 0"
     assert first_difference(expected, rtl_lines(image, tmp_path, steps, False)) is None
 

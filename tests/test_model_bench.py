@@ -119,3 +119,36 @@ def test_landing_known_answer():
     assert miss == 1
     assert bench.code_flip(analog, 1 / 533e6) == pytest.approx(1 / 533e6 - 1850e-12)
     assert bench.replica_offset(analog, 2) == pytest.approx(10e-12)
+
+
+# ------------------------------------------------------------------------------
+# Carries on stand-ins between two models
+# ------------------------------------------------------------------------------
+
+def test_blend_figures_of_a_line_with_itself_match_its_own_carries():
+    from tests.test_model_fpc import alternating
+    rows = [(code, 400, 533, 24, 22) for code in range(10)]
+    values, notes = bench.figures(alternating(), rows)
+    blended, lines = bench.blend_figures(alternating(), rows, alternating())
+    assert blended["carry_blend_steps"] == pytest.approx(values["carry_jump_steps"])
+    assert blended["carry_blend_drops"] == 0
+    assert len(lines) == len(bench.BLEND_WEIGHTS) and "@0.5:" in lines[0]
+
+
+@pytest.mark.parametrize("reference_step, corner_step, worst", [
+    (100e-12, 110e-12, (22 + 32) / 18), (110e-12, 100e-12, (22 + 20) / 18)])
+def test_blend_figures_take_the_worst_stand_in(reference_step, corner_step, worst):
+    # coarse steps of the line 400 and 440 ps, fine step 18 ps, FPC 22: the
+    # first carry moves (400 + 40 w - 21 x 18) / 18 steps on a stand-in with
+    # the 440 ps line at weight w, so the worst is at 0.8 one way and 0.5 the
+    # other
+    reference = model_tables.analog(coarse_step=reference_step)
+    corner = model_tables.analog(coarse_step=corner_step)
+    blended, _ = bench.blend_figures(corner, ROWS, reference)
+    assert blended["carry_blend_steps"] == pytest.approx(worst, abs=1e-6)
+
+
+def test_blend_figures_without_a_carry_in_lock_fail():
+    crossed = model_tables.analog(sign=-1)
+    with pytest.raises(bench.ModelError):
+        bench.blend_figures(crossed, ROWS, crossed)

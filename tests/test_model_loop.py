@@ -209,9 +209,9 @@ def test_divider_delay_past_the_next_edge_fails():
 def test_line_off_holds_the_registers():
     analog = model_tables.analog()
     control = Control()
+    control.coarse, control.fine, control.upd, control.line_en = 2, 0, 1, 0
     loop = Loop(analog, control, T533)
     loop.cells = [(1, 0)] * 4
-    control.coarse, control.fine, control.upd, control.line_en = 2, 0, 1, 0
     record = loop.step()
     assert np.isnan(record.line_delay)
     assert loop.cells == [(1, 0)] * 4
@@ -240,8 +240,9 @@ class Scripted:
     """Control stand-in whose word changes on chosen rising edges of
     clk_ctrl, recording the decision that each rising edge samples."""
 
-    def __init__(self, words, code=(1, 0)):
+    def __init__(self, words, code=(1, 0), enables=None):
         self.words = dict(words)
+        self.enables = dict(enables or {})
         self.coarse, self.fine = code
         self.upd, self.line_en, self.tdc_en, self.lock = 1, 1, 0, 0
         self.rising = 0
@@ -251,14 +252,16 @@ class Scripted:
         self.sampled.append(early)
         if self.rising in self.words:
             self.coarse, self.fine = self.words[self.rising]
+        self.line_en = self.enables.get(self.rising, self.line_en)
         self.rising += 1
 
 
-def scripted_loop(words, new_cells=(2, 3, 4)):
+def scripted_loop(words, new_cells=(2, 3, 4), enables=None, enable_delay=None):
     analog = model_tables.analog()
     analog.new_cells = new_cells
-    control = Scripted(words)
-    return Loop(analog, control, T533), control, analog
+    control = Scripted(words, enables=enables)
+    extra = {} if enable_delay is None else {"enable_delay": enable_delay}
+    return Loop(analog, control, T533, **extra), control, analog
 
 
 @pytest.mark.parametrize("rising", [1, 2])
@@ -294,20 +297,32 @@ def test_no_copy_without_upd():
 
 
 def test_stopped_line_takes_no_copy_and_restarts_on_its_held_code():
-    loop, control, analog = scripted_loop({1: (2, 0)})
-    loop.run(9)
-    control.line_en = 0
-    loop.run(5)
-    assert loop.cells == [(1, 0)] * 4
-    assert all(np.isnan(cycle.line_delay) for cycle in loop.cycles[-5:])
+    # line_en falls on rising edge 1 (CLK0 edge 8), before the word of edge
+    # 2 reaches the cells, and rises on rising edge 3 (CLK0 edge 24)
+    loop, control, analog = scripted_loop({2: (2, 0)}, enables={1: 0, 3: 1})
+    loop.run(40)
+    delays = [cycle.line_delay for cycle in loop.cycles]
+    stopped = [n for n, delay in enumerate(delays) if np.isnan(delay)]
+    assert stopped == list(range(12, 28))
+    assert loop.cycles[27].coarse == 1 and loop.cells == [(2, 0)] * 4
 
-    # edge 14 is the first after the restart, whose master never shut
-    control.line_en = 1
-    loop.run(3)
+    # edge 28 is the first after the restart, whose master never shut
     old, new = analog.line_delay(1, 0), analog.line_delay(2, 0)
-    assert loop.cycles[14].line_delay == pytest.approx(old)
-    assert loop.cycles[15].line_delay == pytest.approx((old + 3 * new) / 4)
-    assert loop.cycles[16].line_delay == pytest.approx(new)
+    assert delays[28] == pytest.approx(old)
+    assert delays[29] == pytest.approx((old + 3 * new) / 4)
+    assert delays[30] == pytest.approx(new)
+
+
+@pytest.mark.parametrize("delay, first", [(0.2e-9, 10), (1.5e-9, 11), (2.54e-9, 12),
+                                          (4.5e-9, 13)])
+def test_gate_passes_line_en_through_two_falling_edge_flops(delay, first):
+    # clk_ctrl rises 370 ps after CLK0 edge 8; falling edges at 8.5 T, 9.5 T, ...
+    # of 1876 ps, so an arrival before 938, 2814, 4690 or 6566 ps after CLK0
+    # edge 8 stops edge 10, 11, 12 or 13
+    loop, _, _ = scripted_loop({}, enables={1: 0}, enable_delay=delay)
+    loop.run(16)
+    stopped = [cycle.n for cycle in loop.cycles if np.isnan(cycle.line_delay)]
+    assert stopped == list(range(first, 16))
 
 
 @pytest.mark.parametrize("pattern", [lambda n: int(n % 8 == 7), lambda n: int(n % 8 != 7)])
@@ -334,3 +349,35 @@ def test_decision_sees_the_whole_word_it_follows():
         assert (loop.cycles[k + 4].coarse, loop.cycles[k + 4].fine) != word
         assert (loop.cycles[k + 6].coarse, loop.cycles[k + 6].fine) == word
         assert loop.cycles[k + 7].decision == analog.decide(loop.cycles[k + 6].phase_error)
+
+
+# ------------------------------------------------------------------------------
+# Stand-ins between two fits
+# ------------------------------------------------------------------------------
+
+def test_blend_mixes_every_delay_with_its_weight_on_the_second():
+    from model.analog import blend
+    first = model_tables.analog()
+    second = model_tables.analog(coarse_step=110e-12, offset=-4e-12, divider=400e-12)
+    mixed = blend(first, second, 0.25)
+    assert mixed.line_delay(2, 1) == pytest.approx(0.75 * first.line_delay(2, 1)
+                                                   + 0.25 * second.line_delay(2, 1))
+    assert mixed.line_delay(2, 1, edge="fall") == pytest.approx(1.02 * mixed.line_delay(2, 1))
+    assert mixed.tap_bounds[3] == pytest.approx(0.75 * first.tap_bounds[3]
+                                                + 0.25 * second.tap_bounds[3])
+    assert mixed.divider_delay == pytest.approx(377.5e-12)
+    assert mixed.detector_offset == pytest.approx(-2.5e-12)
+    assert mixed.corner == "synthetic-synthetic@0.25"
+    swapped = blend(second, first, 0.25)
+    assert swapped.divider_delay == pytest.approx(392.5e-12)
+    assert blend(first, second, 1.0).line_delay(5, 7) == pytest.approx(second.line_delay(5, 7))
+
+
+def test_blend_refuses_a_weight_outside_one_or_crossed_detectors():
+    from model.analog import blend
+    with pytest.raises(AnalogError):
+        blend(model_tables.analog(), model_tables.analog(), 1.2)
+    with pytest.raises(AnalogError):
+        blend(model_tables.analog(), model_tables.analog(), -0.1)
+    with pytest.raises(AnalogError):
+        blend(model_tables.analog(), model_tables.analog(sign=-1), 0.5)

@@ -166,3 +166,45 @@ def test_line_decks_hold_every_code_once_under_two_gigabytes():
     names |= {f"line_{group[0]}" for group in tdc.LINE_DECKS}
     assert set(tdc.DECK_GB) == names
     assert all(0 < size < 2 for size in tdc.DECK_GB.values())
+
+
+# ------------------------------------------------------------------------------
+# Line on vdd_line, replica on vdd
+# ------------------------------------------------------------------------------
+
+def test_read_line_takes_each_node_at_half_its_own_supply():
+    # driver to 1.89 V and cell 4 to 1.71 V, both with 200 ps edges: one level
+    # of 0.945 V would read the line 10.5 ps long
+    time = np.arange(0.0, 8e-9, 1e-12)
+
+    def ramp(start, top):
+        return top * np.clip((time - start) / 200e-12, 0, 1)
+
+    table = {"time": time, "v(in0)": ramp(1e-9, 1.89), "v(out0)": ramp(3.4e-9, 1.71),
+             "v(in1)": ramp(1e-9, 1.89), "v(out1)": ramp(4.0e-9, 1.71)}
+    found = tdc.read_line(table, 1.89, codes=(0, 1), line_vdd=1.71)
+    assert found == pytest.approx([2.4e-9, 3.0e-9], abs=0.5e-12)
+    assert tdc.read_line(table, 1.89, codes=(0, 1))[0] == pytest.approx(2.4105e-9, abs=0.5e-12)
+    table["v(out1)"] = np.zeros_like(time)
+    with pytest.raises(tdc.TdcError):
+        tdc.read_line(table, 1.89, codes=(0, 1), line_vdd=1.71)
+
+
+class Where:
+    name = "ss_cold_vcc_low"
+    vdd = 1.71
+    temp = -40.0
+    header = "header.spice"
+    netlist = "cells.spice"
+
+
+def test_line_deck_puts_cells_on_vdd_line_and_codes_on_vdd(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD_LINE", "1.89")
+    rows = tdc.line_deck(Where, (3,)).splitlines()
+    assert "vdd   vdd 0 1.71" in rows and "vline vdd_line 0 1.89" in rows
+    cells = [row for row in rows if row.startswith("xcell")]
+    assert len(cells) == 4 and all(row.endswith(" vdd_line 0 dll_cell") for row in cells)
+    # coarse code 3: three code lines high from vdd, the rest low
+    assert cells[0].split()[3:12] == ["vdd"] * 3 + ["0"] * 6
+    assert all(" vdd_line 0 dll_obuf" in row for row in rows if row.startswith("xobuf"))
+    assert "xdrv3 clk 0 0 vdd vdd in3 sky130_fd_sc_hd__buf_2" in rows

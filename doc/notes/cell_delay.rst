@@ -69,6 +69,13 @@ counts only when it enters the cell at least 250 ps after the code changed
 and leaves before the next change, and the bench fails when a window has
 none.
 
+The two cells, the next cell's input stage and the buffer sit on
+``vdd_line``, and the clock source, which stands in for the receiver, the
+code line buffers and the flop on ``vcc``, as in ``dll_line``. Both take the
+corner's supply unless the corner gives ``vdd_line`` as a parameter
+(``doc/crossings.rst``, section 4), and the cell edges are taken at half of
+``vdd_line``.
+
 Rising and falling edges are measured separately, and each figure takes the
 worse edge. The fine range at coarse code c is held against the step from c to
 c + 1, and at code 9 against the step from 8 to 9. Each run also writes

@@ -101,3 +101,102 @@ no idle runt at ss_hot (``signoff sim signoff/dll.toml update --corner ss_hot
 9.20 ps for ``outside_idle_ps``, against 1.79 ps on the schematic fine unit.
 The same deck with the earlier register, run outside ``signoff``, gave the
 same figures to the last printed digit.
+
+2. Ripple jitter over its limit at ss_cold, 400 MHz
+---------------------------------------------------
+
+Once the ``line`` bench measured at ``ss_cold`` (``line_ripple.rst``,
+failure 5), it read 94.72 ps of CLK90_OUT peak to peak under the 50 mV ripple
+at 400 MHz, against the 90 ps of ``ripple_jitter`` (``signoff sim
+signoff/crossings/dll.toml line --corner ss_cold -j 1 --out
+build/crossings/line_ss_cold``, on the extracted fine unit). The 533 MHz
+figure is 67.44 ps. At 400 MHz the line locks at code 2/16. An earlier
+run into the same folder, since overwritten, took code 3/0, the fine end that
+the bench reached before its estimate was mended, and read 83.62 ps, with
+the line 59 ps over a period against 8 ps at 2/16.
+
+The difference lies in the fine unit. Its MOS capacitors have their gates on
+the cell node, which swings to ``vdd_line``, and their sources and drains on
+the code lines, which the code registers drive from ``vcc``. The ripple is on
+``vdd_line`` alone, so it moves the bias of every capacitor that the code
+switches in, and 16 of them are switched in at 2/16 against none at 3/0. The
+ripple deck of that run was run again by hand with its 80 code line buffers
+on ``vdd_line`` (``build/crossings/whatif_codes_on_line``, 2.43
+thread-minutes, 0.94 GB), and it read 86.11 ps.
+
+The fix proposed is to drive the code lines from ``vdd_line``, so that every
+fine capacitor sees the supply of its own cell. It brings the figure under
+the limit by 3.9 ps in that run, and it also removes the forward bias that a
+code line above ``vdd_line`` puts on the capacitors' junctions (section 4 of
+``doc/crossings.rst``). The line drivers of ``dll_codereg`` are not changed
+here, so the row stays missed at ``ss_cold``.
+
+3. Idle update delay on the extracted fine unit at ss_cold and ss_rc_low
+------------------------------------------------------------------------
+
+The ``update`` bench on the extracted fine unit (``signoff sim
+signoff/crossings/dll.toml update --corner ss_cold,ss_rc_low -j 1 --out
+build/crossings/update_extracted``) made no idle runt at either crossing and
+read ``outside_idle_ps`` of 8.06 ps at ``ss_cold`` and 10.62 ps at
+``ss_rc_low``, against 0 ps, where the schematic fine unit read 2.45 and
+1.79 ps. The bench now also runs input duties of 40 and 60 %, and at 50 %
+alone the figures are 7.88 and 9.20 ps, the latter equal to that of ss_hot.
+The miss is of the kind that ``update_idle_delay`` has at ss_hot, which the
+design review (Y1) traces to carries that reach the cell about 220 ps before
+its next input edge. Its fix is the register settle budget of that review,
+which these runs do not change, and the change that gives the worst figure at
+these two crossings was not traced.
+
+4. Fine range short with vcc low and vdd_line high
+--------------------------------------------------
+
+With ``vcc`` at 1.71 V and ``vdd_line`` at 1.89 V at ss -40 C
+(``ss_cold_vcc_low`` of ``doc/crossings.rst``, section 4) the ``cell``
+bench read a fine range of 1.00 coarse steps, against the 1.2 of
+``fine_range`` (``signoff sim signoff/crossings/dll.toml cell --corner
+ss_cold_vcc_high,ss_cold_vcc_low,ss_hot_vcc_high,ss_hot_vcc_low,ff_cold_vcc_high,ff_cold_vcc_low
+-j 1 --out build/crossings/cell_split``, on the extracted fine unit). Every
+other figure of the cell held at all six corners. The same process and
+temperature with both supplies at 1.71 V read 1.22.
+
+A fine capacitor's channel forms only while its gate, on the cell node, lies
+a threshold below its code line. The code lines come from ``vcc``, so with
+``vcc`` 0.18 V under the cell's supply each unit conducts over a shorter part
+of every edge, and the fine range fell from 1.22 to 1.00 of a coarse step
+while the coarse step itself shrank with the higher cell supply. With the
+supplies the other way round (``ss_cold_vcc_high``) the range grew to 1.51.
+
+The same bench was run by hand at ``ss_cold_vcc_low`` with its 40 code line
+buffers on ``vdd_line`` (``build/crossings/whatif_cell.py``, in
+``build/crossings/whatif_cell``, 3.98 thread-minutes, 2.1 minutes of wall
+time), and it read a fine range of 1.29. The fix proposed is the one of
+failure 2, code lines driven from ``vdd_line``, so that the fine units see
+one supply whatever ``vcc`` does. It is not made here, and ``fine_range``
+stays missed with the supplies split.
+
+5. TDC codes off the line with the supplies split
+-------------------------------------------------
+
+The ``tdc`` bench on the extracted fine unit with ``vcc`` and ``vdd_line``
+at opposite ends of their tolerance (``signoff sim
+signoff/crossings/dll.toml tdc --corner
+ss_cold_vcc_high,ss_cold_vcc_low,ss_hot_vcc_high,ss_hot_vcc_low -j 1 --out
+build/crossings/tdc_split``) made no late change, no bubble and no idle
+toggle, but its codes lay one coarse code from the line's at ss_hot and two
+at ``ss_cold``. The tap offsets ran from -827 to -245 ps with ``vcc`` high
+and from +245 to +863 ps with ``vcc`` low at ``ss_cold``, where the tied
+corner reads -5.6 to +31.0 ps (``build/crossings/tdc_tied``). The loop's
+``tdc_landing`` row allows one coarse code.
+
+The replica runs on ``vcc`` and calibrates a line on ``vdd_line``, so it
+measures the line at the wrong supply, and 0.18 V moves a delay of 4 to 5 ns
+by several hundred picoseconds. The bench was run by hand at
+``ss_cold_vcc_high`` with the whole ``dll_tdc`` on ``vdd_line``
+(``build/crossings/whatif_tdc.py``, in ``build/crossings/whatif_tdc``, 2.13
+thread-minutes, 1.4 minutes of wall time, 1.31 GB), and its codes agreed
+with the line's, with offsets of -0.3 to +71.8 ps. Its setup probes stayed on
+``vcc``, so those offsets are not those of a finished design.
+
+The fix proposed is to supply the replica's delay path from ``vdd_line``,
+with the launch, strobe and sampling latches on ``vcc``, so that it tracks the
+line as it does with the supplies tied. ``dll_tdc`` is not changed here.

@@ -101,8 +101,8 @@ the rising edge of the clock named.
 ==================================== ============ ============ ============ ==============================
 Ports                                Clock        Max (ns)     Min (ns)     Reference
 ==================================== ============ ============ ============ ==============================
-``early``                            ``clk_ctrl`` 14.192       0.698        rising edge at the port
-``c``, ``f``, ``upd`` (out)          ``clk_ctrl`` 7.538        -0.409       rising edge at the port
+``early``                            ``clk_ctrl`` 14.161       0.628        rising edge at the port
+``c``, ``f``, ``upd`` (out)          ``clk_ctrl`` 7.520        -0.409       rising edge at the port
 ``rst_n``, ``q``, ``preset_high``    ``clk_ctrl`` 3.002        0            mean register arrival
 monitors, ``tdc_en``, ``line_en``    ``clk_ctrl`` 3.002        0            mean register arrival
 APB inputs and outputs               ``pclk``     2.0          0            mean register arrival
@@ -116,13 +116,13 @@ master latches of the code registers, and every other output 10 fF.
 
 ``early`` is sampled by the rising-edge flop ``decision`` of ``dll_ctrl``. It
 moves 1.13 to 1.33 ns after each CLK0 rising edge, once a reference period
-(1876.2 ps at 533 MHz), and ``clk_ctrl`` rises 272.1 to 431.7 ps after one,
+(1876.2 ps at 533 MHz), and ``clk_ctrl`` rises 302.5 to 501.7 ps after one,
 with the register gate's buffer on it (``doc/notes/bbpd_offset.rst``, ``div8``
 bench at ff_cold and ss_hot). Taking the extremes of both ranges together,
-``early`` is stable from 1876.2 - 1330 + 272.1 = 818 ps before each rising edge
-at the ``clk_ctrl`` pin to 1130 - 431.7 = 698 ps after it. The input delay
-counts from the previous rising edge, so its maximum is the period less 0.818
-ns and its minimum 0.698 ns. It is given against the clock port and not the
+``early`` is stable from 1876.2 - 1330 + 302.5 = 849 ps before each rising edge
+at the ``clk_ctrl`` pin to 1130 - 501.7 = 628 ps after it. The input delay
+counts from the previous rising edge, so its maximum is the period less 0.849
+ns and its minimum 0.628 ns. It is given against the clock port and not the
 mean arrival, because both ``early`` and ``clk_ctrl`` come from CLK0 edges
 outside the block, and the clock tree inside the block delays the sampling
 edge. The branch skew between ``clk0_pd`` and ``clk0_aux`` and the bridge
@@ -161,13 +161,13 @@ t_h), with the values given in the table below.
 Term                        Value        Source
 =========================== ============ =====================================
 T, reference period         1876.2 ps    533 MHz
-d_f, divider fall delay     499.4 ps     ``div8.fall_delay_533_ps``, ss_hot
-d_r, divider rise delay     431.7 ps     ``div8.rise_delay_533_ps``, ss_hot
+d_f, divider fall delay     587.5 ps     ``div8.fall_delay_533_ps``, ss_hot
+d_r, divider rise delay     501.7 ps     ``div8.rise_delay_533_ps``, ss_hot
 t_su + t_h, latch aperture  100.3 ps     ``codereg`` bench, ss_hot
-Budget                      7472.2 ps
+Budget                      7490.3 ps
 =========================== ============ =====================================
 
-The budget is set as an output delay of 15.01 - 7.472 = 7.538 ns against the
+The budget is set as an output delay of 15.01 - 7.490 = 7.520 ns against the
 clock port, so the clock tree of the block counts against it. The same budget
 is applied at the fast corner, where the latch and the divider are faster.
 

@@ -14,7 +14,10 @@ source with 60 ps edges and 0.4 pF of pad, and its other branches carry the
 detector, the divider and the branch dummies of ``dll_core``. Each of the 80
 code lines is driven by its own kit ``buf_2``, as the code registers drive
 them. The line, its buffers and the dummies sit on ``vdd_line``, and the
-receiver, the flops and the code drivers on the main supply.
+receiver, the flops and the code drivers on the main supply. The two are
+equal unless the corner gives ``vdd_line`` as a parameter
+(``doc/crossings.rst``, section 4), and each tap is read at half the supply
+of the stage that drives it.
 
 Three loads are held as estimates, so that the deck stays near 0.9 GB. The
 register clock pins are capacitors of 8.4 fF/um2 of channel and 0.5 fF/um of
@@ -30,25 +33,32 @@ The bench finds its own code for each frequency in two steps. A cell deck of
 the ``cell`` bench runs both fine ends of the coarse codes from the typical
 guess of the lower target to one code above the guess of the higher one (all
 ten codes when the guess misses or the highest code of the plan still starts
-below the target). The estimate is the highest coarse code whose fine 0 delay
-is at most a quarter period, as the TDC loads it, with the fine code
-interpolated. Each line cell drives one more buffer input than the cell deck's
-measured cell, so the line is slower than the estimate, and the sweep is
-centred three fine units below it.
+below the target). Each line cell drives one more buffer input than the cell
+deck's measured cell, so the line's cells are slower, by three fine units at
+tt and by 2.5 % at ss 1.71 V -40 C. The estimate therefore aims at a cell
+3 % faster than a quarter period (``LINE_LOAD``). It is the highest coarse
+code whose fine 0 delay is at most that aim, as the TDC loads it on the
+line, with the fine code interpolated, and the sweep is centred on it.
 
 The line then runs at the target frequency through five fine codes, one code
 a reference cycle after one warm-up cycle at the first code. Each bank takes
-its code in its own idle quarter, as the code registers do. Bank a (cells 1
-and 3) changes 320 ps before the cycle's ``clk0_line`` edge and bank b (cells
-2 and 4) 130 ps after it, so every rising edge crosses the whole line at one
-code. A cell delay counts only when its input edge comes at least 250 ps
-after its bank changed and its output edge before the bank's next change,
-which holds for a line within about 100 ps of a period, and the run fails
-otherwise. The code whose rising line delay is nearest one period is taken.
-A sweep that does not bracket the period moves by its own width, at most
-twice, and a sweep that neither brackets the period nor ends at a fine end
-fails the run. The falling edge of a cycle crosses cells 3 and 4 after their
-bank has moved on, so the sweep gives rising delays alone.
+its code in its own idle quarter, as the code registers do. At 533 MHz bank a
+(cells 1 and 3) changes 320 ps before the cycle's ``clk0_line`` edge and bank
+b (cells 2 and 4) 130 ps after it, so every rising edge crosses the whole
+line at one code. At 400 MHz the idle quarters are 156 ps longer, and both
+changes move by half of that, to 398 and 208 ps. A cell delay counts only
+when its input edge comes at least 250 ps after its bank changed and its
+output edge before the bank's next change, and the run fails otherwise. The
+first sweep of a frequency expects its ``clk0_line`` edges 100 ps after the
+source edges, and every later sweep expects them at the receiver delay that
+the sweep before it measured in its warm-up cycle. A sweep whose edges leave
+their windows runs once more on the measured receiver delay, when that
+differs from the expected one by more than 20 ps. The code whose rising line
+delay is nearest one period is taken. A sweep that does not bracket the
+period moves by its own width, at most twice, and a sweep that neither
+brackets the period nor ends at a fine end fails the run. The falling edge
+of a cycle crosses cells 3 and 4 after their bank has moved on, so the sweep
+gives rising delays alone.
 
 3. Figures
 ==========
@@ -106,6 +116,22 @@ In the earlier runs a line deck held 0.90 GB (peak resident size), and two
 ran at a time. The decks of the CI run load the register clocks with the
 code registers of commit 438a2bc (56.8 fF on ``clk180_reg`` and 14.1 fF on
 ``clk270_reg``, against 51.5 fF and 12.3 fF in commit 43a9a6c).
+
+The bench with the bank times, receiver delay and estimate of failure 5 in
+section 6 ran again at the three corners on the extracted fine unit and the
+receiver with its ``line_en`` gate (``signoff sim signoff/dll.toml line
+--corner tt,ss_hot,ff_cold -j 1 --out build/crossings/line_corners``, 14.9
+minutes of wall time for the call, 0.96 GB at most). Its figures are given in
+the table below, and both rows hold at every corner.
+
+======= ============= ============= ============ ============ ====== ============== =========
+Corner  Code, 400 MHz Code, 533 MHz Peak to peak Peak to peak DCD    Thread-minutes Wall, min
+                                    400 MHz      533 MHz
+======= ============= ============= ============ ============ ====== ============== =========
+tt      4/11          2/12          58.15 ps     45.89 ps     0.61 % 8.23           5.12
+ss_hot  2/15          1/7           61.22 ps     45.26 ps     1.00 % 6.90           4.00
+ff_cold 6/13          4/5           51.98 ps     37.84 ps     1.13 % 8.50           5.72
+======= ============= ============= ============ ============ ====== ============== =========
 
 At every corner 400 MHz gives the larger figure, because the ripple moves the
 delay of the longer cell in proportion. The falling edges move more than the
@@ -179,4 +205,22 @@ and fix.
 4. The line's cells drive one buffer input more than the measured cell of the
    cell deck, and at tt the lock code lay three fine units below the estimate
    at both frequencies, at the edge of a sweep of plus or minus three units.
-   The sweep is now centred three units below the estimate.
+   The sweep was then centred three units below the estimate, which failure 5
+   replaced with an estimate aimed 3 % under a quarter period.
+5. At ss 1.71 V -40 C (``ss_cold`` of ``doc/crossings.rst``) the bench
+   stopped at 400 MHz because the edge of cycle 1 did not cross cell 4 inside
+   its bank's code window (``build/crossings/line_ss_cold_first``). The
+   receiver took 158 ps there, so every ``clk0_line`` edge came 58 ps after
+   the plan's, and the sweep ran on coarse 3, whose line was 2559 ps long at
+   fine 0, 59 ps over a period. The cell deck had read code 3/0 at 624.0 ps,
+   1 ps under a quarter period, while the line's cells ran 2.5 % slower. Cell
+   4 of the second cycle left 11 ps after bank b's next change. The bank
+   times at 400 MHz now follow the longer idle quarter, later sweeps expect
+   the measured receiver delay, and a sweep that leaves its windows runs once
+   more on it. With these changes alone the bench finished at ``ss_cold`` on
+   code 3/0 at 400 MHz, the fine end of a sweep that did not reach the
+   period, with the line 59 ps long. A carry to coarse 2 at fine 27 to 31,
+   tried next, put the line 225 to 309 ps over a period, past any bank
+   window (``build/crossings/line_ss_cold_carry``). The estimate now aims at
+   a cell 3 % faster than a quarter period, which takes coarse 2 as a TDC on
+   the line would, and the bench locks the line at 2/16 (2508 ps).

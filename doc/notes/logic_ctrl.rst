@@ -46,7 +46,7 @@ Port               Dir Function
 ``f[30:0]``        out fine thermometer, code n sets f0 to f(n-1)
 ``upd``            out code registers copy while high and ``clk_ctrl`` is low
 ``tdc_en``         out TDC enable
-``line_en``        out line enable
+``line_en``        out line enable, low only in Standby
 ``lock``           out LOCK on ``clk_ctrl``
 ``coarse``         out coarse code, binary, 0 to 9 (monitor)
 ``fine``           out fine code, binary, 0 to 31 (monitor)
@@ -56,16 +56,17 @@ Port               Dir Function
 ``underflow``      out TDC tap 0 clear at the coarse load
 ``overflow``       out TDC tap 10 set at the coarse load
 ``mode[2:0]``      out mode, as in the STATUS register (monitor)
-``fpc_even[4:0]``  out FPC_EVEN in use (monitor)
-``fpc_odd[4:0]``   out FPC_ODD in use (monitor)
+``fpc_even[4:0]``  out FPC_EVEN in use, learned (monitor)
+``fpc_odd[4:0]``   out FPC_ODD in use, learned (monitor)
 ================== === =======================================================================
 
 ``dll_ctrl`` takes the register block's outputs (``enable``, ``standby``,
 ``recalibrate``, ``loss_clear``, ``fpc_even``, ``fpc_odd``, ``code_load``,
 ``load_coarse``, ``load_fine``) on ``clk_ctrl`` and gives ``ctrl_rst_n``, its
-synchronised reset, to the control side of ``dll_regs``. Both FPC fields in use
-are held in the word crossing of ``dll_regs``, so that a bus reset returns them
-to 22 with the register.
+synchronised reset, to the control side of ``dll_regs``. Both FPC fields as
+written are held in the word crossing of ``dll_regs``, so that a bus reset
+returns them to 22 with the register, and ``dll_ctrl`` adds to each the offset
+that it learned after carries in lock (section 5.1).
 
 2. Start-up sequence
 ====================
@@ -73,13 +74,15 @@ to 22 with the register.
 The sequence is counted in rising ``clk_ctrl`` edges after ``rst_n`` rises, as
 shown in the table below. From reset until the load the outputs carry the
 preset code (coarse 0 and fine 0 for ``preset_high`` low, coarse 9 and fine 31
-for high), and ``upd`` is held high so the code registers take the preset.
+for high), ``upd`` is held high so the code registers take the preset, and
+``line_en`` is high, so the line runs and its register windows open as soon as
+the reference does.
 
 ==== ==============================================================
 Edge Action
 ==== ==============================================================
 1, 2 reset synchroniser releases
-3    ``line_en`` rises, preset held
+3    preset held
 4    ``tdc_en`` rises, ``upd`` falls, mode Calibrate
 6    ``q[10:0]`` is registered, a full cycle before ``tdc_en`` falls
 7    ``tdc_en`` falls, coarse = TDC code, fine = 0, ``upd`` high, mode Search
@@ -91,7 +94,7 @@ the next, so the taps are settled long before edge 6.
 
 The synchroniser of ENABLE has no reset and is clocked by edges 1 and 2, so
 edge 3 acts on the register value. With ENABLE 0 the logic goes from reset to
-Off at edge 3, and ``line_en`` and ``tdc_en`` stay low.
+Off at edge 3, ``tdc_en`` stays low and ``line_en`` stays high.
 
 With CODE_LOAD set, the software code (LOAD_COARSE clamped to 9, LOAD_FINE)
 takes the place of the preset code from reset on, and the TDC pass is left
@@ -105,7 +108,7 @@ reversal.
 Edge Action with CODE_LOAD set
 ==== ==============================================================
 1, 2 reset synchroniser releases, software code on the outputs
-3    ``line_en`` rises, software code held, ``upd`` high
+3    software code held, ``upd`` high
 4    mode Search at the software code, ``upd`` high, ``tdc_en`` low
 5    first search decision
 ==== ==============================================================
@@ -135,7 +138,7 @@ Locked       on        low        on change  dither between two codes, published
 Standby      off       low        low        codes, published code and search state held
 Fault        on        low        low        held at the bound, LOCK low
 Recalibrate  on        low        high       preset or software code, as Preset
-Off          off       low        high       preset or software code, all state cleared except FPC
+Off          on        low        high       preset or software code, all state cleared except FPC
 ============ ========= ========== ========== ======================================================
 
 The transitions, taken at a rising edge of ``clk_ctrl``, are listed in the table
@@ -162,16 +165,28 @@ Standby          STANDBY low                                    Search
 Fault            none                                           stays
 ================ ============================================== ===========================
 
+``line_en`` is high in every mode but Standby, so only Standby gates the line.
 A STANDBY write during Preset, Calibrate or Recalibrate takes effect once the
-code is loaded. In Fault it is ignored. The edge that enters Standby makes no
-decision and sets ``upd`` low, so the code registers keep the code of the last
-decision.
+code is loaded. In Fault it is ignored.
 
-Standby keeps every search flop. The edge that leaves it makes no decision, and
-the next one is the first decision. If LOCK was high on entry, the reversal
-count restarts one short of four, so LOCK rises at the first reversal after the
-exit. Without drift the first decision is a reversal around the held pair, and
-LOCK rises at the fourth rising edge after the write. That is 24 to 32
+Standby is entered in two edges. The edge that enters it makes no decision,
+clears LOCK and sets ``upd`` low while ``line_en`` stays high, so the code
+registers keep the code of the last decision and their update latch holds 0
+for a whole control cycle. The next edge sets ``line_en`` low. The gate in
+``dll_rx`` retimes ``line_en`` through two flops on CLK0 falling and a latch, so
+the line stops on a whole pulse two to four reference periods after that edge,
+with no slave window open and every tap low. A STANDBY write cleared during
+the first cycle leaves Standby at the next edge with ``line_en`` never low.
+
+Standby keeps every search flop. The edge that leaves it raises ``line_en`` and
+makes no decision, and the next one is the first decision. The line restarts on
+a whole CLK0 pulse two to four reference periods after the exit edge (four at
+533 MHz with ``line_en`` at the gate 2.87 to 2.96 ns after the CLK0 edge, three
+at 400 MHz), so the edge that the first decision compares, launched seven
+periods after the exit edge, is a running one. If LOCK was high on entry, the
+reversal count restarts one short of four, so LOCK rises at the first reversal
+after the exit. Without drift the first decision is a reversal around the held
+pair, and LOCK rises at the fourth rising edge after the write. That is 24 to 32
 reference cycles from the write, since a control cycle is eight reference
 cycles and the write lands 0 to 8 reference cycles before the first edge. A run
 of four decisions of one sign clears the count as in the search.
@@ -230,6 +245,8 @@ Step from the first reversal   1 fine unit (kept until the next load)
 Fine range                     0 to 31
 Coarse range                   0 to 9
 FPC_EVEN and FPC_ODD at reset  22 each, then the FPC register
+FPC learned                    1 unit a carry, within 4 of the register
+                               and within 1 to 31
 LOCK set                       4 reversals counted after the first one
 LOCK cleared                   4 decisions of one sign in a row
 ============================== ===========================================
@@ -262,6 +279,58 @@ A run of four same-sign decisions also clears the reversal count before LOCK,
 so a slow approach after the gear shift does not count towards lock. LOSS is
 set only when LOCK falls this way, and stays set until a write of 1 to LOSS,
 ``rst_n`` or ENABLE low.
+
+5.1 FPC learned after a carry
+-----------------------------
+
+Software writes the FPC fields from the rule of ``model/fpc.py``, which knows a
+part only by its TDC code and frequency, so a part between the fitted corners
+can carry with a field one or two units off. ``dll_ctrl`` corrects each field
+from the decisions that follow a carry made while LOCK is high. A carry that
+moves the line by the one fine step it replaces is followed by a decision of
+the other sign, since the line has just passed the lock point, or by one of
+each sign. Two decisions of the carry's own sign right after it mean that the
+line moved too little, and the field of the boundary that it crossed falls by
+one unit. Two of the other sign mean that it moved too far, and the field rises
+by one, so the next carry across that boundary takes one more fine unit back.
+A carry that moves the line between about zero and two fine steps gives no
+verdict. The rule is the same for carries up and down, because a field serves
+both directions of its boundary and a larger field shortens the move of
+either.
+
+The learned offset of each field is held in ``dll_ctrl`` and added to the field
+as written, as given in the table below.
+
+============================== =================================================
+Condition                      Learned offsets
+============================== =================================================
+Carry with LOCK low            no verdict, since the search approaches lock
+                               with decisions of one sign, which say nothing
+                               of the carry
+Another carry before the       that carry starts a watch of its own
+second decision
+Standby entry                  the watch ends without a verdict
+Field already 1 or 31, or its  no step further that way
+offset at -4 or +4
+New pair from the register     both offsets cleared, and the edge after the
+block, or a bus reset          pair arrives carries with the pair as written
+Reset, ENABLE low, RECALIBRATE both offsets cleared
+============================== =================================================
+
+The span of four units bounds the harm of a verdict taken on a misleading
+run, for example during a frequency step or with a noisy detector, to four fine
+steps, while the worst error of the written table on the stand-ins between
+corners is about two units (``doc/notes/carry_parity.rst``, section 4). The
+field never leaves 1 to 31, so it never reaches 0, which would keep the fine
+code at its end. A read of the FPC register returns the pair that software
+wrote, never the learned one, and software that writes the same pair again
+keeps the learning, since no word crosses. The pair in use is on the monitor
+ports ``fpc_even`` and ``fpc_odd`` of ``dll_logic``. The register map did not
+change.
+
+The learning and the sequenced Standby entry cost 36 flip-flops and 292 cells
+(section 8). The learning sits on the candidate path of section 5, where it has
+a whole control cycle.
 
 6. Published code
 =================
@@ -327,12 +396,26 @@ is given in the table below (``make synth`` on the RTL as described here).
 =================== ===========
 Figure              Value
 =================== ===========
-Cells               1304
-Area                13637 um2
-Flip-flops          291
+Cells               1631
+Area                16216 um2
+Flip-flops          327
 Latches             0
 Undriven nets       0
 =================== ===========
+
+The RTL before the sequenced Standby entry and the FPC learning gave 1339
+cells, 13781 um2 and 291 flip-flops on the same script. The stock flow on this
+RTL (``signoff sim signoff/dll.toml flow``, 11.9 minutes of wall time beside the
+benches of other work) routed 2,713 cells in 21,546 um2 at a utilisation of
+0.429, with the slacks given in the table below and no DRC or antenna
+violation.
+
+=================== ============ ============
+Slack, ns           Slow Liberty Fast Liberty
+=================== ============ ============
+Setup               0.167        0.645
+Hold                0.276        0.090
+=================== ============ ============
 
 The candidate flops of section 5 cost 105 flip-flops and 427 cells against the
 logic with the falling-edge sample (877 cells, 9106 um2, 186 flip-flops). Of
@@ -472,3 +555,59 @@ transistor cycles bracketed lock: locked, TDC miss 0, line 0.988 of a period,
 CLK90 error 5.84 ps, power 3.96 mW. The model and agree benches were not run
 again on it.
 
+
+9.10 Line stopped through reset
+-------------------------------
+
+The reset state held ``line_en`` low, Off reused it, and the Standby entry set
+``upd`` and ``line_en`` low on one edge. With the line gated in ``dll_rx`` the
+line, and with it every register window, would stay stopped through reset, so
+the reset word would never reach the cells (review X6), and a Standby entry
+could stop the line while the update latch still passed a word. ``line_en`` is
+now high in the reset state and in Off, and the entry holds ``upd`` low for a
+control cycle before ``line_en`` falls (section 4). The cycle model, the
+``logic`` cases ``standby_relock`` and ``enable_off_reset``, the walk of the
+``d_cosim`` library and ``tests/test_cosim_run.py`` follow. The loop model
+retimes ``line_en`` as the gate does, and the relock counts are in
+``doc/notes/model.rst``, section 6.3.
+
+9.11 First learning rule moved the fitted corners
+-------------------------------------------------
+
+The first rule lowered a field after a single decision of the carry's own sign
+and raised it after two of the other sign. Its dead band was one step wide, so
+it pushed fields that the table had set well. In the carry drift of the model
+bench (``carry_run`` of ``benches/model.py`` on the ``fit.json`` of each
+``model`` run, with the table of the three corners) the worst moves went from
+0.57, 0.50 and 0.49 fine steps to 1.59, 1.00 and 1.28 at tt, ss_hot and
+ff_cold. At tt an upward carry of 0.13 steps lowered FPC_EVEN, and the
+downward carry across the same boundary then moved -1.59 steps, because the fine steps near the ends of the range
+differ and a field serves both directions. The rule now asks for two decisions
+of one sign either way, which leaves moves between about zero and two steps
+alone, and the fitted corners read 0.57, 0.50 and 0.49 again.
+
+9.12 The first carry is never learned
+-------------------------------------
+
+Learning acts only after a carry, so the first carry across a boundary takes
+the field as software wrote it. On the stand-in tt-ss_hot@0.7 the first carry
+down from coarse 1 moved the line -2.25 fine steps with FPC_EVEN 20, where 22
+suits that part, and the next carry across the same boundary, learned, moved
++0.70. The table now takes the stand-ins between the tt fit and each other fit
+into the minimax of each TDC code and frequency (``doc/notes/carry_parity.rst``,
+section 4), and that first carry moves -1.20 steps.
+
+9.13 Line enable low before the first control edge
+--------------------------------------------------
+
+With ``line_en`` wired from the logic into ``dll_core``, a short co-simulated
+deck read ``line_en`` at 0 V from the start until the first ``clk_ctrl``
+edge. Verilator starts every flop at 0, and the asynchronous reset of
+``dll_ctrl`` acts only on a falling edge of ``rst_n``, which starts low in the
+decks, so the state held zeros rather than the reset word until a clock edge
+took the reset branch. The divider rests in reset, so the line would have
+stayed stopped through the whole reset. The state now holds ``line_stop``, the
+complement of ``line_en``, so a state of zeros runs the line as the reset word
+does. The same deck then read ``line_en`` high 35 ps after the start (the
+bridge delay and the buffer). Silicon is not affected either way, since the
+reset flops take their value while ``rst_n`` is low.

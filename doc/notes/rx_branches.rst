@@ -1,24 +1,31 @@
 =================================
-dll_rx branch matching
+dll_rx branches and Standby gate
 =================================
 
 1. Design
 =========
 
 ``dll_rx`` receives the clock from the pad with one inverter into a single
-``clk0`` node, and four equal inverters drive the branches from that node, so
-every branch is in phase with the pad. The input and branch drivers use lvt
-nmos. ``clk0_line``, ``clk0_out`` and ``clk0_pd`` are matched, because their
-skews enter the CLK90 error (``clk0_line`` against ``clk0_out`` with weight 1,
-``clk0_pd`` against ``clk0_line`` with weight 1/4). ``clk0_aux`` is not
-matched. The block has 18 transistors, 8 of them in the replica loads below.
+``clk0`` node, which is the inverse of the pad and so high while CLK0 is low.
+Four equal NOR gates drive the branches from that node, each taking ``clk0``
+and a stop line of its own, so every branch is in phase with the pad. The
+input and branch pull-downs use lvt nmos. ``clk0_line``, ``clk0_out`` and
+``clk0_pd`` are matched, because their skews enter the CLK90 error
+(``clk0_line`` against ``clk0_out`` with weight 1, ``clk0_pd`` against
+``clk0_line`` with weight 1/4). ``clk0_aux`` is not matched. Only the stop
+line of ``clk0_line`` is live: it comes from the Standby gate of section 3,
+and the other three are held low, so those branches never stop. The block
+has 86 transistors: 50 in the five enable latches, 8 in the replica loads
+below, 16 in the branch gates and 12 in the input stage, the latch clock
+inverter and the stop drivers.
 
 The ports are listed in the table below.
 
 =============== === ==========================================================
-Port            Dir Load
+Port            Dir Load or source
 =============== === ==========================================================
 ``pad``         in  clock from the package, 50 ohm source
+``line_en``     in  ``line_en`` of ``dll_logic`` through a kit buffer, any phase
 ``clk0_line``   out input of cell 1 (``dll_cell``)
 ``clk0_out``    out input of the CLK0 ``dll_obuf``
 ``clk0_pd``     out ``ref`` of ``dll_bbpd``
@@ -45,9 +52,65 @@ Branch          Real load             Dummies
 A dummy cell input is two ``dll_nand2`` with input ``a`` on the branch, one
 with ``b`` tied high and one with ``b`` tied low, as the first forward and
 turn gates of the coarse line are, one of them enabled. The replicas in
-``dll_rx`` must be kept equal to the ``ref`` devices of ``dll_bbpd``.
+``dll_rx`` must be kept equal to the ``ref`` devices of ``dll_bbpd``. Every
+branch gate has its own stop driver, a minimum inverter. The line's takes
+the gate latch and the other three take ``vdd``, so each NOR sees the same
+source on its stop input.
 
-3. Failures
+3. Standby gate
+===============
+
+The gate is a clock gate of the kind used in logic, a latch open while CLK0
+is low followed by a NOR, on the line branch only. ``line_en`` arrives at any
+phase of CLK0, so two flops on CLK0 falling retime it ahead of the gate
+latch. Each flop is a master latch open while CLK0 is high and a slave latch
+open while CLK0 is low, clocked by ``clk0`` and its inverse ``clk0_true``.
+Every latch is a static clocked-inverter latch of minimum devices. The
+retimed enable passes the second slave and the gate latch on a CLK0 falling
+edge, and the stop driver moves the NOR's stop input three gate delays
+later, while CLK0 is still low. The gate latch shuts on the next CLK0 rising
+edge, so its input never changes near its closing edge.
+
+The branch is a NOR of ``clk0`` and the stop line, the NOR form of a NAND of
+CLK0 and the enable. A NAND on CLK0 would need either a second inverter in
+the branch or a CLK0-polarity node ahead of it, and its output would be
+inverted. On the inverted ``clk0`` the NOR keeps the branch one gate deep with
+CLK0 polarity, as the inverter it replaces, and a high stop holds it low.
+The stop line moves only while ``clk0`` is high, when the ``clk0`` nmos
+already holds the branch low, so no runt can pass. The series pmos pair
+(9.0 um on the stop input at the supply, 4.5 um on ``clk0`` at the output)
+pulls up as the former 3.0 um pmos did.
+
+The line stops on the second or third CLK0 rising edge after ``line_en``
+falls and restarts on a whole pulse with the same latency. Over the sweep
+runs of section 5 at every corner, the first blocked edge came 1.53 to 2.55
+periods after ``line_en`` crossed mid-supply, and the first passed edge 1.51
+to 2.47 periods after it rose. Every cell is non-inverting: each path through the NAND mirror of
+``dll_coarse`` crosses an even number of gates (``k`` forward, one turn and
+``k + 1`` return gates for turn stage ``k``), and the driver inverter of
+``dll_fine`` is undone by the cell's output stage. A low ``clk0_line``
+therefore leaves CLK90, CLK180, CLK270 and CLK360 low at any code, and with
+every tap low the master window of ``dll_codereg`` (CLK270 to CLK360 rising)
+is shut. The sweep of section 5 checks cell 1's output in the low rail band
+in every stop. The gate stops the clock only: ``vdd_line`` stays up in
+Standby, and the receiver and its gate run on ``vcc``.
+
+The latches have no reset. In silicon they power up in any state, and since
+``line_en`` is high in reset the line runs within 2.5 periods of the first
+clock edge. For simulation each latch carries an ``.ic`` at the state that a
+high ``line_en`` leaves, so every deck runs the line from its first edge as
+before the gate existed.
+
+While the line is stopped its NOR no longer switches, which lightens
+``clk0``, and the other three branches run about 1 to 2 ps early. The
+largest move of one of their edges from its median delay is printed as
+``gate_branch_shift_ps`` and reads 1.66 to 2.36 ps over the corners (section
+5). It includes up to 1.2 ps by which the divider's input moves ``clk0_aux``
+while the line runs (tt). No output is compared with the line in Standby,
+so the shift is printed and not judged, and the ``rx_gate_branches`` row
+counts missing, extra and cut pulses of those branches instead.
+
+4. Failures
 ===========
 
 With only the detector on ``clk0_pd``, the skew of ``clk0_pd`` against
@@ -60,43 +123,146 @@ The first bench loaded ``clk0_aux`` with the whole ``dll_tdc`` and did not
 finish within the signoff time limit at tt. The TDC clock reaches only its
 launch and strobe flops, so two kit ``dfxtp_1`` clock pins stand in for it.
 
-4. Results
+The first cut of the gate kept the input stage and gave each NOR a 6.0 um
+pmos pair. The four NORs and the latch clocks nearly doubled the load on
+``clk0``, and the pad to ``clk0_line`` delay rose from 89.1 to 102.9 ps on
+rising edges and from 91.8 to 120.6 ps on falling edges (tt, schematic, a
+run of the ``rx`` deck outside ``signoff``). The input stage grew from 3.0
+and 6.0 um to 4.5 and 10.0 um, and the pmos pair was split 9.0 um on stop and
+4.5 um on ``clk0``, which gave 87.9 and 90.1 ps.
+
+With the stop inputs of the three held branches tied to ``vss`` while the
+line's came from an inverter, ``skew_line_out_ps`` read -0.32 ps at tt
+against -0.05 ps before the gate. A stop driver for each branch brought it
+back to -0.05 ps.
+
+At ff_cold the operating point leaves ``clk0`` near 1.5 V and ``line_en``
+near 0.9 V at the start of the run (the receiver without the gate leaves
+``clk0`` at 1.36 V), so the first ff_cold sweep counted a seventeenth
+``line_en`` rise and stopped with an error. The sweep now judges each run
+from its second period, and its lead of four periods keeps every enable edge
+in the judged part.
+
+Wired to the co-simulated logic, ``line_en`` read low from the start of a
+run until the first rising edge of ``clk_ctrl`` (a 3 ns d_cosim deck of
+``dll_logic`` with ``rst_n`` held low, ``build/rx_gate/cosim_line_en``:
+``logic_line_en`` stayed at 0 V, and with a clock from 1 ns it rose at
+1.16 ns). The reset of ``dll_logic``
+asserts on a falling edge of ``rst_n``, which starts low in the decks, so the
+Verilator model keeps its zero state until a clock edge, while the flops in
+silicon are held by the reset level. ``clk_ctrl`` rests while the divider is
+in reset, so the gate would stop the line through the whole reset. The
+state of ``dll_ctrl`` now holds the complement of ``line_en``, so a state of
+zeros runs the line (``notes/logic_ctrl.rst``, section 9.13). The same deck
+then read ``logic_line_en`` high 35 ps after the start, and the co-simulated
+decks (the whole form of ``loop`` and ``agree``) take ``line_en`` from the
+logic through a kit buffer as the other driven lines do.
+
+The gate latches first started with ``q`` at 1.9 V, above every corner's
+supply. At ss_hot (1.71 V, 125 C) the ``uic`` start of the fit's ``dll_core``
+anchor deck then crawled: 0.6 ns of it had not ended after 3 minutes of one
+thread, and the anchor, 543 s before the gate, ran past 16 minutes. Started at
+1.71 V the same 0.6 ns took 10.7 s (copies of the ss_hot anchor deck outside
+``signoff``). The latches now start at 1.71 V, a high at every corner.
+
+5. Results
 ==========
 
-The bench drives ``pad`` at 533 MHz through 50 ohms with 80 ps edges for ten
-cycles at the edge step of ``benches/spice.py`` (2.5 ps). Cell 1 runs at
-coarse code 2 and fine code 15 and is loaded by the CLK90 buffer and the next
-cell's input gates. The dummies of section 2 are in place, and ``fb`` of the
-detector is driven from the CLK0 buffer output so that its input pair
-switches. Skews are taken at mid-supply on rising edges, which the detector
-and the CLK90 error use. Falling-edge skews are printed as well
-(``skew_line_out_fall_ps``, ``skew_pd_line_fall_ps``) and stay within 0.3 ps
-at every corner. The table below gives the schematic results of the ``rx``
-bench in the ``.ci/run`` of commit 438a2bc (``signoff run signoff/dll.toml
--j 8``), with the ngspice analysis time and the wall time that the bench
-prints for its one run. The skews are those of the earlier runs with
-``signoff sim signoff/dll.toml rx --corner tt,ss_hot,ff_cold -j 2`` to the
-hundredth of a picosecond. The times are longer because the CI run shared the
-machine with up to seven other jobs.
+The main deck drives ``pad`` at 533 MHz through 50 ohms with 80 ps edges for
+ten cycles at the edge step of ``benches/spice.py`` (2.5 ps), with
+``line_en`` tied high. Cell 1 runs at coarse code 2 and fine code 15 and is
+loaded by the CLK90 buffer and the next cell's input gates. The dummies of
+section 2 are in place, and ``fb`` of the detector is driven from the CLK0
+buffer output so that its input pair switches. Skews are taken at mid-supply
+on rising edges, which the detector and the CLK90 error use. Falling-edge
+skews are printed as well (``skew_line_out_fall_ps``,
+``skew_pd_line_fall_ps``) and stay within 0.3 ps at every corner.
 
-=========== ================== ================== =============== ============== ==========
-Corner      Line minus out, ps Pd minus line, ps  Pad to line, ps Thread-minutes Wall, min
-=========== ================== ================== =============== ============== ==========
-tt          -0.05              -0.10              89.1            1.70           1.75
-ss_hot      +0.01              -0.44              108.3           1.68           1.74
-ff_cold     -0.11              +0.34              74.0            1.85           1.90
-=========== ================== ================== =============== ============== ==========
+Two sweep decks hold the same loads at 533 and 400 MHz and drive ``line_en``
+from a kit ``buf_2``. It falls at 16 phases of CLK0, one sixteenth of a
+period apart, and rises 3.5 periods after each fall, so its rising edges take
+16 phases too. A ``clk0_line`` pulse is a runt if it is narrower than 0.9 of
+the input's own high or low time or stays 10 % of the supply short of a
+rail. After each fall the line must hold no rising edge from 2.5 periods
+on, and keep ``clk0_line`` and cell 1's output in the low rail band from 3
+periods on, until a period after the next rise. After each rise it must pass
+every CLK0 pulse from 2.5 periods on. The other three
+branches must lose, gain or cut no pulse. The rows are listed in the table
+below.
 
-The CI run folders do not record memory. In the earlier runs the largest
-ngspice process of the three corners held 0.36 GB (peak resident size). The
-bench is within its budget of 5 thread-minutes and 20 minutes of
-wall time a corner, and its step is the project's edge step, so no half-step
-run is needed. ``doc/notes/solver_study.rst``, section 6, holds the runs at
-2 ps and 1 ps.
+==================== ======================== ============= ====================================================
+Row                  Figure                   Limit         Counts
+==================== ======================== ============= ====================================================
+``rx_gate_runts``    ``gate_runts``           at most 0     runts on ``clk0_line``, both frequencies
+``rx_gate_pulse``    ``gate_pulse_min``       at least 0.9  narrowest ``clk0_line`` pulse over the input's own
+``rx_gate_restart``  ``gate_missed``          at most 0     enable edges with no clean stop or restart
+``rx_gate_branches`` ``gate_branch_changes``  at most 0     missing, extra or cut pulses of the other branches
+==================== ======================== ============= ====================================================
 
-5. Corner crossings
+The table below gives the results of ``signoff sim signoff/dll.toml rx
+--corner CORNER --out build/rx_gate/CORNER`` on the schematics, with the
+extracted fine unit in cell 1, one corner at a time and one ngspice run at a
+time, with the ngspice analysis
+time of the three runs, the wall time and the peak resident size that
+``/usr/bin/time`` gave for the command.
+
+=========== =========== =========== ======== ====== ======= ======== ======== ====== ======== ====== ======
+Corner      Line minus  Pd minus    Pad to   Runts  Pulse   Missed   Branch   Shift  Thread-  Wall   Peak
+            out (ps)    line (ps)   line                    edges    changes  (ps)   minutes  (min)  (GB)
+                                    (ps)
+=========== =========== =========== ======== ====== ======= ======== ======== ====== ======== ====== ======
+tt          -0.05       -0.11       87.9     0      0.997   0        0        2.02   3.59     3.72   0.35
+ss_hot      +0.01       -0.44       106.3    0      0.996   0        0        2.36   3.46     3.61   0.35
+ff_cold     -0.10       +0.28       71.6     0      0.997   0        0        1.66   3.87     4.00   0.35
+=========== =========== =========== ======== ====== ======= ======== ======== ====== ======== ====== ======
+
+The sweep decks add 3.1 to 3.4 thread-minutes a corner to the main deck's
+0.35 to 0.50. They run at a 10 ps maximum step because they judge whole
+pulses, not edge times. The sweep ran again at 5 ps at ss_hot on the header
+and netlist of its run folder, outside ``signoff`` and one ngspice run at a
+time (``build/rx_gate/half_ss_hot``). The table below compares both runs,
+with the thread-minutes of the two sweep decks alone. The narrowest pulse
+moved by 0.0001 against a margin of 0.096 to its limit.
+
+=========== ====== ====== ======== ======== ======== ====== ========
+Corner      Step   Runts  Pulse    Missed   Branch   Shift  Thread-
+            (ps)                   edges    changes  (ps)   minutes
+=========== ====== ====== ======== ======== ======== ====== ========
+ss_hot      10     0      0.9957   0        0        2.36   3.07
+ss_hot      5      0      0.9956   0        0        2.38   5.85
+=========== ====== ====== ======== ======== ======== ====== ========
+
+The main deck ran again alone at 1.25 ps at ss_hot in the same way
+(``build/rx_gate/half_main_ss_hot``, 1.11 thread-minutes). The skews moved
+by less than 0.002 ps and the pad to ``clk0_line`` delay by 0.01 ps
+(``skew_line_out_ps`` +0.007, ``skew_pd_line_ps`` -0.437, 106.3 ps).
+
+In every run above the first CLK0 edge reached ``clk0_line``, 88, 107 and
+72 ps after the pad at tt, ss_hot and ff_cold, the ff_cold start of section 4
+included. The main deck also ran for 6 ns from a ``uic`` start at each
+corner, the start of the core decks, with the same first edges. A gate that
+powers up stopped is a restart, which the sweep makes 32 times a corner.
+
+The ``powerup`` bench holds ``dll_core`` from a hostile register state with
+``line_en`` tied high, as the logic holds it in reset (X6). It ran with the
+gate at each corner outside ``signoff``, one ngspice run at a time, on the
+corner's header and a netlist of the present cells
+(``build/rx_gate/powerup_CORNER``). The results are listed in the table
+below.
+
+=========  ======  ==============  ========  ======  ======
+Corner     errors  blocking_words  Thread-   Wall    Peak
+                                   minutes   (min)   (GB)
+=========  ======  ==============  ========  ======  ======
+tt         0       0               2.59      2.76    1.70
+ss_hot     0       0               2.29      2.45    1.70
+ff_cold    0       0               5.24      5.37    1.70
+=========  ======  ==============  ========  ======  ======
+
+6. Corner crossings
 ===================
 
 The bench ran once outside CI at the four crossings of
-``signoff/crossings/dll.toml``. ``doc/crossings.rst`` gives the command and the
-figures.
+``signoff/crossings/dll.toml``, before the Standby gate was added.
+``doc/crossings.rst`` gives the command and the figures, which have not been
+taken again with the gate.

@@ -101,7 +101,10 @@ the ``sample`` net, and ``t_setup`` is the data-to-sample margin at which a
 latch on the ``sample`` net turns from missing to capturing. The residual
 offset of tap j is ``T_j`` less the delay of four ``dll_cell`` instances at
 coarse j and fine 0 with the line loads (two buffer inputs on every output and
-a cell input on cell 4), driven by a ``buf_2``.
+a cell input on cell 4), driven by a ``buf_2``. The replica and the driver
+sit on ``vcc`` and the four cells on ``vdd_line``, which the bench holds at
+the corner's supply unless the corner gives ``vdd_line`` as a parameter
+(``doc/crossings.rst``, section 4).
 
 The line takes a shorter step to an odd coarse code than to an even one,
 because the turn gate and the return gate that takes the turn see opposite

@@ -81,17 +81,28 @@ not met or not built is listed in `signoff/pending`.
 | tdc_thermometer        | 0 bubbles        | tdc      | schematic | all          | 0                    | met     |
 | rx_skew_line_out       | ±4 ps            | rx       | schematic | ff_cold      | -0.11 ps             | met     |
 | rx_skew_pd_line        | ±2 ps            | rx       | schematic | ss_hot       | -0.44 ps             | met     |
+| rx_gate_runts          | 0                | rx       | schematic | all (16 phases, 400 and 533 MHz) | 0 | met |
+| rx_gate_pulse          | ≥ 0.9 of input   | rx       | schematic | ss_hot       | 0.996                | met     |
+| rx_gate_restart        | 0 missed         | rx       | schematic | all          | 0                    | met     |
+| rx_gate_branches       | 0 changes        | rx       | schematic | all          | 0                    | met     |
+| standby_power_ratio    | ≤ 0.5            | standby  | schematic, extracted fine unit and synthesised logic | tt | 0.462 (1.74 against 3.77 mW) | met |
+| standby_restart        | 0 faults         | standby  | schematic and extracted fine unit | ss_hot, ff_cold (8 phases) | 0 | met |
+| standby_restart_codes  | 0 moved          | standby  | schematic and extracted fine unit | ss_hot, ff_cold | 0 | met |
+| standby_hold           | 0 faults         | standby  | schematic | ss_hot (10 µs) | 0                  | met     |
 | update_idle_runts      | 0                | update   | schematic and extracted fine unit | all | 0 | met |
 | update_idle_delay      | 0 ps outside     | update   | schematic and extracted fine unit | ss_hot (40 % duty) | 10.62 ps | pending |
 | bbpd_decisions         | 0 wrong          | bbpd     | schematic | all          | 0                    | met     |
 | bbpd_offset            | ±10 ps           | bbpd     | schematic | ff_cold      | -4.1 ps              | met     |
 | div8_count             | 0 errors         | div8     | schematic | all          | 0                    | met     |
+| div8_stopped_edges     | 0 edges          | div8     | schematic | all, 125 °C, stopped 10 µs | 0      | met     |
+| div8_stopped_drift     | ≤ 0.1 of vdd     | div8     | schematic | ff_cold process at 125 °C | 0.0049 | met     |
 | codereg_capture        | 0 errors         | codereg  | schematic | all (40 and 60 % duty) | 0   | met     |
 | codereg_settle         | ≤ 319 ps         | codereg  | schematic | ss_hot       | 377.9 ps             | pending |
 | powerup_preset         | 0 errors         | powerup  | schematic and extracted fine unit | all | 0 | met |
 | model_one_period       | 0.95 to 1.05 T   | model    | model     | tt           | 0.994 T              | met     |
 | model_carry_lock       | 0 falls of LOCK  | model    | model     | all          | 0                    | met     |
-| model_carry_jump       | ≤ 2 fine steps   | model    | model     | tt           | 0.57                 | met     |
+| model_carry_jump       | ≤ 2 fine steps   | model    | model     | ss_hot       | 1.00                 | met     |
+| model_carry_blend      | ≤ 2 fine steps   | model    | model     | ss_hot (blends 0.5 to 0.8) | 1.63   | met     |
 
 The rows from `tdc_one_shot` down are the project's own rows. The power row is judged at tt; the logic's part comes
 from OpenSTA on the synthesised `dll_logic` with the toggle rates of a gate-level lock (`benches/logic_power.py`). The
