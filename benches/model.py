@@ -171,6 +171,16 @@ def blend_figures(analog, rows, reference):
             "carry_blend_drops": drops}, notes
 
 
+def blend_or_note(analog, rows, reference):
+    """blend_figures, or no figure and a note where no stand-in can be made
+    or none locks. The model rows of this corner still print, and signoff
+    then finds the blend row unmeasured, which never passes."""
+    try:
+        return blend_figures(analog, rows, reference)
+    except (AnalogError, ModelError) as error:
+        return {}, [f"carry_blend_steps not measured: {error}"]
+
+
 # ------------------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------------------
@@ -290,7 +300,7 @@ def main():
     notes = analog.notes
     rows = fpc_rule.load_table()
     values, lines = figures(analog, rows)
-    blended, more = blend_figures(analog, rows, Analog.from_json(REFERENCE))
+    blended, more = blend_or_note(analog, rows, Analog.from_json(REFERENCE))
     values.update(blended)
     lines += more
 

@@ -152,3 +152,23 @@ def test_blend_figures_without_a_carry_in_lock_fail():
     crossed = model_tables.analog(sign=-1)
     with pytest.raises(bench.ModelError):
         bench.blend_figures(crossed, ROWS, crossed)
+
+
+def test_blend_of_opposite_detectors_gives_no_figure_and_a_note():
+    values, notes = bench.blend_or_note(model_tables.analog(sign=-1), ROWS, model_tables.analog())
+    assert values == {}
+    assert "opposite sign" in notes[0] and "not measured" in notes[0]
+
+
+def test_blend_without_a_carry_in_lock_gives_no_figure():
+    crossed = model_tables.analog(sign=-1)
+    values, notes = bench.blend_or_note(crossed, ROWS, crossed)
+    assert values == {} and "not measured" in notes[0]
+
+
+def test_blend_or_note_passes_the_figures_through():
+    from tests.test_model_fpc import alternating
+    rows = [(code, 400, 533, 24, 22) for code in range(10)]
+    direct, _ = bench.blend_figures(alternating(), rows, alternating())
+    guarded, _ = bench.blend_or_note(alternating(), rows, alternating())
+    assert guarded == direct and "carry_blend_steps" in guarded

@@ -146,9 +146,12 @@ sets.
 | ss_hot  | 2, 2/15 and 2/16, 21/23     | 1, 1/8 and 1/9, 23/23      | 120.7 / 136.7                | 0.50               |
 | ff_cold | 6, 6/13 and 6/14, 16/18     | 4, 4/4 and 4/5, 16/19      | 136.6 / 128.6                | 0.49               |
 
-The FPC table comes from the three fits and covers 300 to 760 MHz. Between the fitted corners a carry can still move
-the line by more than two fine steps (2.27 on a stand-in model between tt and ss_hot), which is listed as
-`carry_between_corners` (`doc/notes/carry_parity.rst`).
+The FPC table comes from the three fits and from stand-in models blended from the tt fit toward the other two, and
+covers 300 to 760 MHz. `dll_ctrl` learns each field from the two decisions that follow a carry in lock, within four
+units of the written value (`doc/notes/carry_parity.rst`, section 4). On stand-ins that blend the tt model with the
+ss_hot fit at weights 0.5 to 0.8 a carry in lock moved the line by at most 1.63 fine steps (row `model_carry_blend`,
+`signoff sim signoff/dll.toml model --corner ss_hot` on the tree of commit e47c8f9), where the table of the three
+corners alone gave 2.27.
 
 The plots below come from `benches/plot_tuning.py` (cell delay against code at the three corners, from the cell
 decks of the model bench's fits in the `.ci/run` of commit b486880, the extracted fine unit with the other blocks from
@@ -162,12 +165,14 @@ unit, locking at 533 MHz from both presets).
 ### 2.3 Agreement of the model with the transistors
 
 The `agree` bench starts `dll_core` on transistors with `dll_logic` in d_cosim in lock at its own fit's lock code
-through the software code load, steps the reference from 533 to 493 MHz two control cycles later and runs until four
-control cycles after settling, and compares the code trajectory with the model's from the same code and dither phase.
+through the software code load, steps the reference from 533 to 493 MHz three reference edges ahead of the first
+decision of Search, stops at the first control cycle at which both code sequences have settled and held four cycles,
+and compares the code trajectory with the model's from the same code and dither phase.
 It runs in CI at every corner at a 10 ps maximum step, 48 to 57 minutes a corner beside the other benches. The table
 below gives the CI run of ed8b4d8, which gave the same sequences code for code as the runs of `make agree` on commit
-03a1a79 (`doc/notes/agree.rst`). The figures at 10 ps are not shown converged: at 5 ps the tt model on the schematic fine unit
-ended one unit higher (12.5 % and 10 % against 0 %), which is listed as `agree_step`.
+03a1a79 (`doc/notes/agree.rst`). At tt the bench as it stands read the same sequences code for code at 10 and 5 ps
+(0 % and 0 %), on the circuits of commit b559015 (`doc/notes/agree.rst`, section 3.3); the bench of b559015, with the
+step one control cycle later, missed both rows at 5 ps (22.2 %), which the move of the step mends.
 
 In the CI run of bc810df, on the crossing of revision 4, the trajectory and settling errors were 0 % and 0 % at tt,
 0 % and 0 % at ss_hot, and 10 % and 8.3 % at ff_cold. The table below gives the earlier CI run of ed8b4d8 with its
