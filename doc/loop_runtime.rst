@@ -440,3 +440,20 @@ CPU token last, so no CPU token is held while memory is awaited. The flow takes 
 ``make signoff`` keeps ``-j 12``: the extra jobs now wait for a core instead of time-slicing the cores, and each
 planted fault still gets three jobs. No whole ``.ci/run`` has been timed with the cut bench and the CPU token, so the
 CI time stays unclaimed and ``ci_time`` stays on the pending list.
+
+13. The whole CI run of e47c8f9
+-------------------------------
+
+``.ci/run`` ran once on a clean clone of commit e47c8f9 with an empty ``HOME`` and nothing else running on the
+machine, from 01:01:53 to 01:50:14 UTC: 2,901 s (48.4 minutes) of wall time, with the agree run cut, the CPU token and
+the Standby bench. A sampler of ``free`` every 30 s read at most 12.9 GB in use on the machine, and the largest process
+held 3.80 GB (the agree run at ff_cold). The load average stood near 7.5 through the run. The specification check took
+2,500 s and the planted faults 312 s.
+
+``signoff run signoff/dll.toml`` met 52 of 54 rows, the two misses being the listed ``update_idle_delay`` and
+``codereg_settle``, and caught 3 of 4 planted faults. ``bbpd_inputs_crossed`` was not caught: with the detector's
+inputs crossed the model bench stopped on the blend of ``model_carry_blend`` (the tt model and the corner's fit had
+detectors of opposite sign), so ``model_one_period`` gave no value instead of failing. Commit 1855c18 leaves the blend
+row unmeasured in that case and keeps the corner's other rows. The run stopped after ``signoff/dll.toml``, so
+``signoff/dll_fine.toml`` did not run in it. Each bench's span is not recorded, because a later ``signoff run --only
+faults`` on the same clone emptied the run folders.

@@ -35,11 +35,11 @@ same edge, selects one of two next states that the logic computed during the cyc
 ## 2. Results
 
 The figures below come from the `.ci/run` of a clean clone of commit bc810df (`signoff run signoff/dll.toml` and
-`signoff run signoff/dll_fine.toml`), which ran beside the whole transistor loop of `make loop` and ended SIGNOFF FAIL on
-`signoff/dll.toml`: 40 of 43 rows met, `lock_every_corner` missed at ss_hot, the two other misses on the pending list,
-4 of 4 planted faults caught. The miss at ss_hot came from the first decision after the coarse load, which commit
-99cbebb mends (`doc/notes/logic_ctrl.rst`, section 9.9); that commit has not had a whole CI run here, and its loop
-figures at ss_hot come from the bench run named in section 2.1. The fine unit is drawn, and every bench that holds it simulates its extraction from the layout
+`signoff run signoff/dll_fine.toml`), unless a row names another run. The rows of the Standby gate, the static divider
+and the blended carry come from `signoff sim` runs of their benches on the working tree before commit e47c8f9. The `.ci/run` of
+e47c8f9 (48.4 minutes on a quiet machine) met 52 of 54 rows of `signoff/dll.toml`, the two misses on the pending list,
+and caught 3 of 4 planted faults; the fourth, `bbpd_inputs_crossed`, is mended in commit 1855c18
+(`doc/loop_runtime.rst`, section 13). The fine unit is drawn, and every bench that holds it simulates its extraction from the layout
 (capacitance only). The other blocks are simulated from their schematics, so the Source column reads "schematic and
 extracted fine unit" for the transistor rows. Each row gives the worst value over the corners its bench runs (tt, ss_hot
 at 1.71 V and 125 °C, ff_cold at 1.89 V and -40 °C) and names the bench. The loop rows come from the two-run form of the
