@@ -454,6 +454,6 @@ held 3.80 GB (the agree run at ff_cold). The load average stood near 7.5 through
 ``codereg_settle``, and caught 3 of 4 planted faults. ``bbpd_inputs_crossed`` was not caught: with the detector's
 inputs crossed the model bench stopped on the blend of ``model_carry_blend`` (the tt model and the corner's fit had
 detectors of opposite sign), so ``model_one_period`` gave no value instead of failing. Commit 1855c18 leaves the blend
-row unmeasured in that case and keeps the corner's other rows. The run stopped after ``signoff/dll.toml``, so
+row unmeasured in that case and keeps the corner's other rows. A ``signoff run signoff/dll.toml --only faults`` on 1855c18, stopped by its own 25-minute limit inside the clean baseline, had run the fault: under it ``model_one_period`` read 0.48 to 0.52 periods at the three corners, where the clean tree meets the row. The run stopped after ``signoff/dll.toml``, so
 ``signoff/dll_fine.toml`` did not run in it. Each bench's span is not recorded, because a later ``signoff run --only
 faults`` on the same clone emptied the run folders.
