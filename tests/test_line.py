@@ -114,15 +114,17 @@ def test_nearest_period_garbled_fails():
         line.nearest_period(codes[:3], cells, 1846 * PS)
 
 
-def cycle_taps(delays, period, start=1e-9, step=2e-12):
-    """Taps of a line whose cells delay by delays[cycle] in each cycle."""
+def cycle_taps(delays, period, start=1e-9, step=2e-12, edge=40e-12, vcc=VDD, vline=VDD):
+    """Taps of a line whose cells delay by delays[cycle] in each cycle,
+    clk0_line swinging to vcc and the cells to vline."""
     delays = np.asarray(delays, dtype=float)
     time = np.arange(0.0, start + (len(delays) + 1.5) * period, step)
     rises = start + period * np.arange(len(delays))
     table = {"time": time}
     offset = np.zeros(rises.size)
     for index, tap in enumerate(line.TAPS):
-        table[f"v({tap})"] = square(time, rises + offset, period / 2)
+        swing = vcc if index == 0 else vline
+        table[f"v({tap})"] = swing / VDD * square(time, rises + offset, period / 2, edge)
         if index < 4:
             offset = offset + delays[:, index]
     return table, rises
@@ -428,19 +430,9 @@ def test_tap_levels_take_vcc_at_the_receiver():
 
 
 def split_taps(delays, period, vcc, vline, edge=200e-12, start=1e-9, step=1e-12):
-    """Taps with slow edges, clk0_line swinging to vcc and the cells to vline."""
-    delays = np.asarray(delays, dtype=float)
-    time = np.arange(0.0, start + (len(delays) + 1.5) * period, step)
-    rises = start + period * np.arange(len(delays))
-    table = {"time": time}
-    offset = np.zeros(rises.size)
-    for index, tap in enumerate(line.TAPS):
-        swing = vcc if index == 0 else vline
-        table[f"v({tap})"] = swing / VDD * square(time, rises + offset - edge / 2, period / 2,
-                                                  edge)
-        if index < 4:
-            offset = offset + delays[:, index]
-    return table, rises
+    """Taps with slow edges centred on their nominal times."""
+    table, rises = cycle_taps(delays, period, start - edge / 2, step, edge, vcc, vline)
+    return table, rises + edge / 2
 
 
 def test_cycle_cell_delays_on_split_supplies():
