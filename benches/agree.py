@@ -14,7 +14,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from model import fpc as fpc_rule  # noqa: E402
-from model.control import CODE, FPC, MODE_SEARCH, Control, boundary_fpc, fpc_word  # noqa: E402
+from model.control import (CODE, FPC, MODE_SEARCH, Control, boundary_fpc, fpc_word,  # noqa: E402
+                           load_far)
 from model.loop import RATIO, Loop  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "benches"))
@@ -50,9 +51,10 @@ RELEASE_LEAD = 0.4
 PCLK_AFTER_RELEASE = 6
 
 # Control edges counted from reset release: two release the synchroniser,
-# two more end Preset, and the first decision in Search, where the model's
-# own start in lock makes its first decision too, follows the step.
-SEARCH_EDGE = 4
+# two more end Preset, three the TDC pass that follows the code load, and
+# the first decision in Search, where the model's own start in lock makes
+# its first decision too, follows the step.
+SEARCH_EDGE = 7
 STEP_CONTROL = 1
 
 # The step comes this many reference edges ahead of that decision. A control
@@ -353,7 +355,7 @@ def predicted(analog, code, fpc, control_cycles=64):
 # Transistor run
 # ------------------------------------------------------------------------------
 
-def core_deck(where, code, fpc, cycle_periods, step_edge, max_step):
+def core_deck(where, code, fpc, cycle_periods, step_edge, max_step, taps):
     vdd = where.vdd
     first = QUIET
     edges = edge_times(first, cycle_periods)
@@ -376,12 +378,13 @@ def core_deck(where, code, fpc, cycle_periods, step_edge, max_step):
                               pclk_cycles=pclk_cycles)
     body += ["", f"* code registers start at the load code {code[0]}/{code[1]}"]
     body += loop.preset_state(loop.code_bits(*code), vdd)
-    body += ["", "* the core without its TDC, which rests: a start in lock runs no TDC pass",
+    body += ["", "* the core without its TDC",
              fit.lean_core((spice.ROOT / "cells" / "dll_core.spice").read_text()), "",
              f"xcore pad {d_ports} upd tdc_en line_en rst_n early clk clk0_o clk90_o "
              "vpwr vdd_line 0 dll_core_lean",
-             "* taps of the left-out TDC, low into the logic"]
-    body += [f"vq{k} q{k} 0 0" for k in range(11)]
+             f"* taps of the left-out TDC as the fitted TDC reads them at {START_MHZ} MHz "
+             f"({taps:011b}), for the pass after the code load"]
+    body += [f"vq{k} q{k} 0 {vdd if taps >> k & 1 else 0}" for k in range(11)]
     body += ["",
              spice.OPTIONS,
              ".save " + " ".join(PROBES),
@@ -414,6 +417,25 @@ def transistor_codes(table, vdd):
     return edges, codes, logic_value(table, "mode", at, vdd)
 
 
+def tdc_pass_first(time_axis, tdc_en, search_edge, vdd):
+    """Fails unless tdc_en was high before the control edge that entered
+    Search, for the pass after the code load, and low from SAMPLE_DELAY
+    after it on."""
+    time_axis = np.asarray(time_axis, dtype=float)
+    tdc_en = np.asarray(tdc_en, dtype=float)
+    if time_axis.size < 2 or time_axis.shape != tdc_en.shape or not np.all(np.isfinite(tdc_en)):
+        raise AgreeError("tdc_en is missing or garbled")
+    if not time_axis[0] < search_edge < time_axis[-1] - SAMPLE_DELAY:
+        raise AgreeError(f"Search at {search_edge:.4e} s lies outside the run")
+    enabled = tdc_en > vdd / 2
+    before = time_axis < search_edge
+    after = time_axis >= search_edge + SAMPLE_DELAY
+    if not np.any(enabled & before):
+        raise AgreeError("tdc_en never rose before Search: the code load ran no TDC pass")
+    if np.any(enabled & after):
+        raise AgreeError("tdc_en was high in Search")
+
+
 def trigger_offset(control_edge, reference_edges, step_index):
     """Reference cycles from the step edge to the edge that clocked a control edge."""
     earlier = np.nonzero(reference_edges < control_edge)[0]
@@ -425,16 +447,16 @@ def trigger_offset(control_edge, reference_edges, step_index):
 def compare(table, where, analog, code, fpc, references, step_edge):
     """Aligned transistor and model sequences of a core run's table, which
     may end before the deck's stop, after the checks of the start in lock."""
-    if np.max(table["v(logic_tdc_en)"]) > where.vdd / 2:
-        raise AgreeError("tdc_en rose in a deck whose core holds no TDC")
     edges, codes, modes = transistor_codes(table, where.vdd)
     step_time = references[step_edge]
 
-    # start in lock: Search from the load code, the step ahead of its first decision
+    # start in lock: the TDC pass, then Search from the load code, the step
+    # ahead of its first decision
     first = first_after(edges, step_time)
     searching = np.nonzero(modes == MODE_SEARCH)[0]
     if searching.size == 0 or codes[searching[0]] != tuple(code):
         raise AgreeError("the logic never entered Search at the load code")
+    tdc_pass_first(table["time"], table["v(logic_tdc_en)"], edges[searching[0]], where.vdd)
     if any(tuple(entry) != tuple(code) for entry in codes[:searching[0]]):
         raise AgreeError("the code moved from the load code before Search")
     if first - searching[0] != STEP_CONTROL:
@@ -626,6 +648,10 @@ def main():
     analog = fit.fit(where, walk=(START_MHZ, STEP_MHZ), max_step=step)
     rows = fpc_rule.load_table()
     code, tdc, fpc = lock_code(analog, rows)
+    if load_far(code[0], tdc):
+        raise AgreeError(f"the model's lock code {code[0]}/{code[1]} lies more than one coarse "
+                         f"step from the TDC code {tdc}, so the code load cannot start in lock")
+    taps = analog.tdc_taps(1e-6 / START_MHZ)
     settle = predicted(analog, code, fpc)
     print(f"# fitted at {where.name}, maximum step {step * 1e12:g} ps: TDC code {tdc}, "
           f"FPC {fpc[0]}/{fpc[1]}, model lock code {code[0]}/{code[1]}, model settles {settle} "
@@ -635,7 +661,7 @@ def main():
     step_edge = RELEASE_EDGE + (SEARCH_EDGE - 1 + STEP_CONTROL) * RATIO - STEP_LEAD
     count = step_edge + (settle + SETTLED_CONTROL + MARGIN_CONTROL) * RATIO + 1
     cycle_periods = periods(count, step_edge)
-    deck, references, stop = core_deck(where, code, fpc, cycle_periods, step_edge, step)
+    deck, references, stop = core_deck(where, code, fpc, cycle_periods, step_edge, step, taps)
     meter = cost.Meter()
     with Paused(where, "agree_core", deck, PAUSED_GB * max(1.0, STEP / step)) as run:
         table, early = follow(run, where, analog, code, fpc, cycle_periods, references,

@@ -17,8 +17,9 @@ The bus side is modelled as if pclk ran fast against clk_ctrl: a write lands
 before the next rising edge of clk_ctrl, and an acknowledge that crosses back
 is seen before the edge after it. The RTL behaves so when a write ends more
 than one pclk cycle before a rising edge of clk_ctrl and pclk runs at least
-four times as fast as clk_ctrl. idle(cycles) stands for pclk cycles without a
-clk_ctrl edge, for the no-clock watchdog."""
+four times as fast as clk_ctrl. idle(cycles) counts rising pclk edges without
+a rising clk_ctrl edge, for the no-clock watchdog, and the caller gives every
+such edge since the last rising clk_ctrl edge, those of bus accesses included."""
 
 import numbers
 from dataclasses import dataclass, replace
@@ -38,6 +39,17 @@ LOCK_COUNT = 4
 LOSS_RUN = 4
 LEARN_SPAN = 4
 WATCHDOG_LIMIT = 16
+
+# Rising pclk edges from a rising clk_ctrl edge to the one that sets
+# NO_CLOCK: three of the beat synchroniser, then the count. From the release
+# of the link reset with no clk_ctrl edge the two reset flops stand in for
+# the synchroniser, and after a bus reset with the beat high the synchroniser
+# fills with it first.
+BEAT_STAGES = 3
+RESET_STAGES = 2
+NO_CLOCK_EDGES = BEAT_STAGES + WATCHDOG_LIMIT
+NO_CLOCK_RESET_EDGES = RESET_STAGES + WATCHDOG_LIMIT
+NO_CLOCK_BEAT_EDGES = RESET_STAGES + BEAT_STAGES + WATCHDOG_LIMIT
 
 # sequencer states
 PRESET, CALIBRATE, TRACK, STANDBY, FAULT = range(5)
@@ -77,6 +89,12 @@ READ_ONLY = tuple(register.offset for register in REGISTERS if register.access =
 
 # field name: register, lowest bit, width
 FIELDS = regmap.fields(REGISTERS)
+
+
+def load_far(coarse, tdc_code):
+    """True when a software coarse code lies more than one coarse step
+    from the TDC code, where the harmonic guard takes the TDC code."""
+    return abs(coarse - tdc_code) > 1
 
 
 def tdc_encode(q):
@@ -179,6 +197,7 @@ class State:
     loss: int = 0
     underflow: int = 0
     overflow: int = 0
+    code_range: int = 0
     seen: int = 0
     last: int = 0
     geared: int = 0
@@ -251,14 +270,7 @@ def _next_mode(r, early, q, enable, standby, recalibrate, loss_clear, code_load,
     if r.state == PRESET:
         n.update(upd=1, phase=(r.phase + 1) & 3)
         if r.phase == PRESET_CYCLES - 1:
-            n.update(phase=0, recal=0)
-            if code_load:
-                coarse, fine = start_code(preset_high, code_load, load_coarse, load_fine)
-                n.update(preset_active=0, coarse=coarse, fine=fine, pub_coarse=coarse,
-                         pub_fine=fine, underflow=0, overflow=0, geared=1,
-                         reversals=LOCK_COUNT - 1, state=TRACK)
-            else:
-                n.update(upd=0, tdc_en=1, state=CALIBRATE)
+            n.update(phase=0, recal=0, upd=0, tdc_en=1, state=CALIBRATE)
 
     elif r.state == CALIBRATE:
         n["phase"] = (r.phase + 1) & 3
@@ -267,13 +279,19 @@ def _next_mode(r, early, q, enable, standby, recalibrate, loss_clear, code_load,
         if r.phase == 2:
             code, underflow, overflow = tdc_encode(r.taps)
             n.update(phase=0, tdc_en=0, upd=1, preset_active=0, fine=0, pub_fine=0,
-                     underflow=underflow, overflow=overflow)
+                     underflow=underflow, overflow=overflow, code_range=0)
+            loaded = start_code(preset_high, code_load, load_coarse, load_fine)
             if underflow:
                 n.update(coarse=0, pub_coarse=0, state=FAULT)
             elif overflow:
                 n.update(coarse=COARSE_MAX, pub_coarse=COARSE_MAX, state=FAULT)
+            elif code_load and not load_far(loaded[0], code):
+                # unit steps from the software code, LOCK at the first reversal
+                n.update(coarse=loaded[0], fine=loaded[1], pub_coarse=loaded[0],
+                         pub_fine=loaded[1], geared=1, reversals=LOCK_COUNT - 1, state=TRACK)
             else:
-                n.update(coarse=code, pub_coarse=code, phase=1, state=TRACK)
+                n.update(coarse=code, pub_coarse=code, code_range=int(bool(code_load)), phase=1,
+                         state=TRACK)
 
     elif r.state == TRACK:
         if standby:
@@ -380,6 +398,7 @@ class Control:
         # The ENABLE synchroniser has no reset. The two clk_ctrl edges that
         # release dll_ctrl fill it with the register value.
         self._enable_sync = [1, 1]
+        self._beat = 0
         self.reset()
 
     @classmethod
@@ -398,6 +417,7 @@ class Control:
         self._reset_sync = [0, 0]
         self._r = RESET
         self._standby_sync = [0, 0]
+        self._beat = 0
         self._restart_crossings()
         self._bus()
         self._outputs()
@@ -411,6 +431,8 @@ class Control:
         self._bus_sync = [0, 0]
         self._r = replace(self._r, fpc_even=FPC_RESET, fpc_odd=FPC_RESET)
         self._restart_crossings()
+        if self._beat:
+            self._no_clock_edges = NO_CLOCK_BEAT_EDGES
         self._bus()
         self._outputs()
 
@@ -431,6 +453,7 @@ class Control:
         self._snap_request = 0
         self._shadow = 0
         self._idle_count = 0
+        self._no_clock_edges = NO_CLOCK_RESET_EDGES
 
     # --------------------------------------------------------------------------
     # Clock edges
@@ -442,15 +465,22 @@ class Control:
         if self._reset_sync[1]:
             self._rising(int(q) & 0x7FF, int(bool(early)), crossing=bool(self._bus_sync[1]))
         self._enable_sync = [self._reg["enable"], self._enable_sync[0]]
+        self._beat ^= 1
         self._idle_count = 0
+        self._no_clock_edges = NO_CLOCK_EDGES
         self._reset_sync = [1, self._reset_sync[0]]
         self._bus_sync = [1, self._bus_sync[0]]
         self._outputs()
         self._bus()
 
     def idle(self, cycles):
-        """pclk cycles that pass with clk_ctrl stopped."""
-        self._idle_count = min(WATCHDOG_LIMIT, self._idle_count + int(cycles))
+        """Rising pclk edges that pass with no rising clk_ctrl edge."""
+        self._idle_count = min(NO_CLOCK_BEAT_EDGES, self._idle_count + int(cycles))
+
+    @property
+    def no_clock(self):
+        """NO_CLOCK as the watchdog drives it after the edges counted so far."""
+        return int(self._idle_count >= self._no_clock_edges)
 
     # --------------------------------------------------------------------------
     # Register access
@@ -547,7 +577,8 @@ class Control:
 
     def _status_word(self):
         """Snapshot of the status and codes as the outputs stand."""
-        fields = [(self.lock, 1), (self.loss, 1), (self.underflow, 1), (self.overflow, 1),
+        fields = [(self.code_range, 1), (self.lock, 1), (self.loss, 1), (self.underflow, 1),
+                  (self.overflow, 1),
                   (self.mode, 3), (self.coarse, 4), (self.fine, 5), (self.coarse_pub, 4),
                   (self.fine_pub, 5)]
         word = 0
@@ -571,6 +602,7 @@ class Control:
         self.loss = r.loss
         self.underflow = r.underflow
         self.overflow = r.overflow
+        self.code_range = r.code_range
         self.fpc_even, self.fpc_odd = in_use(r)
         if r.off:
             self.mode = MODE_OFF
@@ -617,7 +649,7 @@ class Control:
 
     def _register_fields(self):
         shadow = self._shadow
-        no_clock = int(self._idle_count >= WATCHDOG_LIMIT)
+        no_clock = self.no_clock
         values = dict(self._reg)
         values.update(
             recalibrate=0,
@@ -631,6 +663,7 @@ class Control:
             coarse_pub=shadow >> 5 & 15,
             fine_pub=shadow & 31,
             no_clock=no_clock,
+            code_range=shadow >> 25 & 1,
             busy=int(self._word_ack != self._word_request or self._changed()
                      or bool(self._recal_pending) or bool(self._clear_pending)))
         return values

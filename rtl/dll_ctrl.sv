@@ -29,6 +29,7 @@ module dll_ctrl (
     output logic [4:0]  fine_pub,
     output logic        underflow,
     output logic        overflow,
+    output logic        code_range,
     output logic        loss,
     output logic [2:0]  mode,
     output logic [4:0]  fpc_use_even,
@@ -83,6 +84,7 @@ module dll_ctrl (
         logic        loss;
         logic        underflow;
         logic        overflow;
+        logic        code_range;
         logic        seen;
         logic        last;
         logic        geared;
@@ -114,7 +116,7 @@ module dll_ctrl (
     // state at reset, field order as in regs_t
     localparam regs_t RESET = {PRESET, 1'b0, 1'b0, 2'd0, 1'b1, 4'd0, 5'd0, 4'd0, 5'd0,
                                11'd0, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0,
-                               1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 3'd0, 3'd0,
+                               1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 3'd0, 3'd0,
                                5'd22, 5'd22, 4'd0, 4'd0, WATCH_IDLE, 1'b0, 1'b0, 1'b0};
 
     // -------------------------------------------------------------------------
@@ -154,7 +156,7 @@ module dll_ctrl (
     // The software code comes straight from the register block, without a
     // synchroniser. It is written only while the logic is held in reset or
     // Off, or before a RECALIBRATE command, so it is static whenever it is
-    // read here: in reset, Off, Preset and Recalibrate.
+    // read here: in reset, Off, Preset, Recalibrate and Calibrate.
     logic [3:0] start_coarse;
     logic [4:0] start_fine;
 
@@ -167,6 +169,14 @@ module dll_ctrl (
             start_fine   = preset_high ? FINE_MAX   : 5'd0;
         end
     end
+
+    // harmonic guard
+    // A software code is taken only within one coarse step of the TDC code.
+    // Further out the line can sit on a later period, where the search
+    // would lock on two periods.
+    logic load_far;
+
+    assign load_far = (start_coarse > tdc_code + 4'd1) || (tdc_code > start_coarse + 4'd1);
 
     // -------------------------------------------------------------------------
     // Next state for either decision
@@ -310,25 +320,11 @@ module dll_ctrl (
                         n.upd   = 1'b1;
                         n.phase = r.phase + 2'd1;
                         if (r.phase == PRESET_CYCLES - 2'd1) begin
-                            n.phase = 2'd0;
-                            n.recal = 1'b0;
-                            if (code_load) begin
-                                // search from the software code, no TDC pass
-                                n.preset_active = 1'b0;
-                                n.coarse        = start_coarse;
-                                n.fine          = start_fine;
-                                n.pub_coarse    = start_coarse;
-                                n.pub_fine      = start_fine;
-                                n.underflow     = 1'b0;
-                                n.overflow      = 1'b0;
-                                n.geared        = 1'b1;
-                                n.reversals     = LOCK_COUNT - 3'd1;
-                                n.state         = TRACK;
-                            end else begin
-                                n.upd    = 1'b0;
-                                n.tdc_en = 1'b1;
-                                n.state  = CALIBRATE;
-                            end
+                            n.phase  = 2'd0;
+                            n.recal  = 1'b0;
+                            n.upd    = 1'b0;
+                            n.tdc_en = 1'b1;
+                            n.state  = CALIBRATE;
                         end
                     end
 
@@ -345,6 +341,7 @@ module dll_ctrl (
                             n.pub_fine      = 5'd0;
                             n.underflow     = tdc_underflow;
                             n.overflow      = tdc_overflow;
+                            n.code_range    = 1'b0;
                             if (tdc_underflow) begin
                                 n.coarse     = 4'd0;
                                 n.pub_coarse = 4'd0;
@@ -353,9 +350,20 @@ module dll_ctrl (
                                 n.coarse     = COARSE_MAX;
                                 n.pub_coarse = COARSE_MAX;
                                 n.state      = FAULT;
+                            end else if (code_load && !load_far) begin
+                                // search from the software code in unit
+                                // steps, LOCK at the first reversal
+                                n.coarse     = start_coarse;
+                                n.fine       = start_fine;
+                                n.pub_coarse = start_coarse;
+                                n.pub_fine   = start_fine;
+                                n.geared     = 1'b1;
+                                n.reversals  = LOCK_COUNT - 3'd1;
+                                n.state      = TRACK;
                             end else begin
                                 n.coarse     = tdc_code;
                                 n.pub_coarse = tdc_code;
+                                n.code_range = code_load;
                                 n.phase      = 2'd1;
                                 n.state      = TRACK;
                             end
@@ -531,13 +539,14 @@ module dll_ctrl (
     assign state         = r.state;
     assign preset_active = r.preset_active;
 
-    assign upd       = r.upd;
-    assign tdc_en    = r.tdc_en;
-    assign line_en   = !r.line_stop;
-    assign lock      = r.lock;
-    assign loss      = r.loss;
-    assign underflow = r.underflow;
-    assign overflow  = r.overflow;
+    assign upd        = r.upd;
+    assign tdc_en     = r.tdc_en;
+    assign line_en    = !r.line_stop;
+    assign lock       = r.lock;
+    assign loss       = r.loss;
+    assign underflow  = r.underflow;
+    assign overflow   = r.overflow;
+    assign code_range = r.code_range;
 
     // Code words. The start code reaches the ports without a clock edge, so
     // the code registers hold it from reset on. It is static while it is

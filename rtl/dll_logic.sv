@@ -48,6 +48,7 @@ module dll_logic (
     logic [4:0] load_fine;
     logic [4:0] fpc_base_even;
     logic [4:0] fpc_base_odd;
+    logic       code_range;
 
     // -------------------------------------------------------------------------
     // Register block
@@ -80,6 +81,7 @@ module dll_logic (
         .loss        (loss),
         .underflow   (underflow),
         .overflow    (overflow),
+        .code_range  (code_range),
         .mode        (mode),
         .coarse      (coarse),
         .fine        (fine),
@@ -118,6 +120,7 @@ module dll_logic (
         .fine_pub    (fine_pub),
         .underflow   (underflow),
         .overflow    (overflow),
+        .code_range  (code_range),
         .loss        (loss),
         .mode        (mode),
         .fpc_use_even(fpc_even),

@@ -30,6 +30,7 @@ module dll_regs (
     input  logic        loss,
     input  logic        underflow,
     input  logic        overflow,
+    input  logic        code_range,
     input  logic [2:0]  mode,
     input  logic [3:0]  coarse,
     input  logic [4:0]  fine,
@@ -287,7 +288,7 @@ module dll_regs (
     // A snapshot of the status and both codes is taken in clk_ctrl on each
     // request and copied on pclk once its acknowledge returns, so a read never
     // mixes two words. The next request follows at once.
-    localparam int SNAP_WIDTH = 25;
+    localparam int SNAP_WIDTH = 26;
 
     logic [SNAP_WIDTH-1:0] snapshot;
     logic [SNAP_WIDTH-1:0] shadow;
@@ -305,7 +306,7 @@ module dll_regs (
             snap_request_sync <= {snap_request_sync[0], snap_request};
             if (snap_request_sync[1] != snap_ack) begin
                 snap_ack <= snap_request_sync[1];
-                snapshot <= {lock, loss, underflow, overflow, mode,
+                snapshot <= {code_range, lock, loss, underflow, overflow, mode,
                              coarse, fine, coarse_pub, fine_pub};
             end
         end
@@ -363,13 +364,14 @@ module dll_regs (
     logic       status_loss;
     logic       status_underflow;
     logic       status_overflow;
+    logic       status_code_range;
     logic [2:0] status_mode;
     logic [8:0] status_live;
     logic [8:0] status_pub;
     logic       busy;
 
-    assign {status_lock, status_loss, status_underflow, status_overflow, status_mode,
-            status_live, status_pub} = shadow;
+    assign {status_code_range, status_lock, status_loss, status_underflow, status_overflow,
+            status_mode, status_live, status_pub} = shadow;
     assign busy = (word_ack_sync[1] != word_request) || changed || recal_pending
                || clear_pending;
 
@@ -380,7 +382,7 @@ module dll_regs (
                 ADDR_CTRL:   prdata = {30'd0, reg_standby, reg_enable};
                 ADDR_FPC:    prdata = {19'd0, reg_fpc_odd, 3'd0, reg_fpc_even};
                 ADDR_CODE:   prdata = {16'd0, reg_code_load, 2'd0, reg_fine, 4'd0, reg_coarse};
-                ADDR_STATUS: prdata = {21'd0, status_mode, 2'd0, busy, no_clock,
+                ADDR_STATUS: prdata = {21'd0, status_mode, 1'b0, status_code_range, busy, no_clock,
                                        status_overflow, status_underflow, status_loss,
                                        status_lock && !no_clock};
                 ADDR_LIVE:   prdata = {19'd0, status_live[4:0], 4'd0, status_live[8:5]};

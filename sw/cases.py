@@ -87,9 +87,8 @@ def got_text(result):
 
 
 def describe(result):
+    """The codes a sequence read, which it fills whatever its status."""
     text = f"STATUS 0x{result.status_word:03X} after {result.cycles} reference cycles"
-    if result.name not in ("OK", "OUT_OF_SPEC", "LOCK_TIMEOUT"):
-        return text
     return (f"TDC code {result.tdc_code}, FPC {result.fpc_even}/{result.fpc_odd}, "
             f"live {result.live.coarse}/{result.live.fine}, "
             f"published {result.published.coarse}/{result.published.fine}, " + text)

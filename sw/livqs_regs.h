@@ -68,6 +68,9 @@
 #define LIVQS_STATUS_BUSY_SHIFT                  5u
 #define LIVQS_STATUS_BUSY_MASK                   0x00000020u
 #define LIVQS_STATUS_BUSY_RESET                  0u
+#define LIVQS_STATUS_CODE_RANGE_SHIFT            6u
+#define LIVQS_STATUS_CODE_RANGE_MASK             0x00000040u
+#define LIVQS_STATUS_CODE_RANGE_RESET            0u
 #define LIVQS_STATUS_MODE_SHIFT                  8u
 #define LIVQS_STATUS_MODE_MASK                   0x00000700u
 #define LIVQS_STATUS_MODE_RESET                  0u

@@ -20,7 +20,8 @@ from model import fpc as fpc_rule  # noqa: E402
 from model.analog import Analog  # noqa: E402
 from model.control import (COARSE_MAX, FINE_MAX, FPC_RESET, LIVE, MODE_CALIBRATE,  # noqa: E402
                            MODE_FAULT, MODE_LOCKED, MODE_OFF, MODE_PRESET, MODE_RECALIBRATE,
-                           MODE_SEARCH, MODE_STANDBY, PUB, STATUS, Control)
+                           MODE_SEARCH, MODE_STANDBY, NO_CLOCK_EDGES, PUB, STATUS, Control,
+                           load_far)
 from model.loop import Loop, lock_falls  # noqa: E402
 
 LOCK_LIMIT = 512
@@ -29,9 +30,11 @@ HOLD_CONTROL = 64
 QUIET_CONTROL = 200
 RELOCK_LIMIT = 32
 
-# started in lock, LOCK rises at the first reversal: the first decision
-# comes on the fifth control edge and a reversal by the seventh
-START_LOCK_CONTROL = 8
+# started in lock, the TDC pass takes control edges 4 to 6, Search begins
+# on the seventh, and LOCK rises at the first reversal: the first decision
+# comes on the eighth control edge and a reversal by the tenth
+SEARCH_EDGE = 7
+START_LOCK_CONTROL = 11
 POWER_CONTROL = 256
 STANDBY_CYCLES = 64
 STOP_PCLK = 40
@@ -367,18 +370,22 @@ def model_lock_code(model, frequency):
 
 @cocotb.test()
 async def start_in_lock(dut):
-    """CODE written in reset: no excursion from the load code, no TDC pass,
-    LOCK at the first reversal and held."""
+    """CODE written in reset: no excursion from the load code through the
+    TDC pass, CODE_RANGE clear, LOCK at the first reversal and held."""
     model = analog()
     code, fpc = model_lock_code(model, 533e6)
     assert code is not None, "the analog model alone does not lock at 533 MHz"
     rtl, loop = await closed(dut, model, False, 1 / 533e6, code=code, fpc=fpc)
     released = (rtl.coarse, rtl.fine, rtl.upd)
 
+    status = {}
+
     def body():
         run(loop, 8 * START_LOCK_CONTROL, stop=lambda item: item.lock_time is not None)
         if loop.lock_time is not None:
             run(loop, 8 * HOLD_CONTROL)
+        to_slot(loop)
+        status.update(rtl.read_fields(STATUS))
 
     await bridge(body)()
     searching = [index for index, mode in enumerate(rtl.modes)
@@ -387,23 +394,80 @@ async def start_in_lock(dut):
     before = {(entry[1], entry[2]) for entry in rtl.history[:first + 1]}
     line = {(cycle.coarse, cycle.fine) for cycle in loop.cycles[:8 * (first + 1) + 1]}
     figures = {"code": list(code), "fpc": fpc, "search_edge": first + 1,
-               "lock_cycles": loop.lock_cycles(), "modes": sorted(set(rtl.modes))}
+               "lock_cycles": loop.lock_cycles(), "modes": sorted(set(rtl.modes)),
+               "code_range": status.get("code_range")}
     failures = []
     if released != (code[0], code[1], 1):
         failures.append(f"at release the logic drives {released[:2]} with upd {released[2]}")
     if before != {tuple(code)} or line != {tuple(code)}:
         failures.append(f"codes before the first decision: logic {sorted(before)}, "
                         f"line {sorted(line)}")
-    if MODE_CALIBRATE in rtl.modes or any(mode == MODE_FAULT for mode in rtl.modes):
-        failures.append("the logic ran a TDC pass or entered Fault")
-    if first + 1 != 4:
-        failures.append(f"Search began on control edge {first + 1}, not 4")
+    if rtl.modes[:first].count(MODE_CALIBRATE) != 3 or MODE_FAULT in rtl.modes:
+        failures.append("the logic did not run one TDC pass before Search, or entered Fault")
+    if status.get("code_range") != 0:
+        failures.append(f"CODE_RANGE reads {status.get('code_range')}")
+    if first + 1 != SEARCH_EDGE:
+        failures.append(f"Search began on control edge {first + 1}, not {SEARCH_EDGE}")
     if loop.lock_time is None:
         failures.append(f"no LOCK in {START_LOCK_CONTROL} control cycles")
     else:
         more, _ = check_lock(loop, rtl, loop.release, limit=8 * START_LOCK_CONTROL)
         failures += more
     await finish("start_in_lock", rtl, failures, figures)
+
+
+async def code_load_case(dut, name, code, frequency):
+    """A software code written in reset far from lock: the TDC pass must
+    set CODE_RANGE and search from the TDC code, and LOCK must rise with
+    the line on one period."""
+    model = analog()
+    rtl, loop = await closed(dut, model, False, 1 / frequency, code=code)
+    software = Software(loop, frequency)
+    status = {}
+
+    def body():
+        lock_from_reset(loop, software)
+        to_slot(loop)
+        status.update(rtl.read_fields(STATUS))
+
+    await bridge(body)()
+    failures, cycles = check_lock(loop, rtl, loop.release)
+    expected = fpc_rule.tdc_code(model, 1 / frequency)
+    loaded = tdc_loaded(rtl)
+    far = expected is not None and load_far(min(code[0], COARSE_MAX), expected)
+    start = (expected, 0) if far else (min(code[0], COARSE_MAX), code[1])
+    searched = next(((entry[1], entry[2]) for entry, mode in zip(rtl.history, rtl.modes)
+                     if mode == MODE_SEARCH), None)
+    if status.get("code_range") != int(far):
+        failures.append(f"CODE_RANGE reads {status.get('code_range')} with the TDC code "
+                        f"{expected}")
+    if searched != start:
+        failures.append(f"Search began at {searched}, not {start}")
+    await finish(name, rtl, failures, {
+        "load": list(code), "tdc_code": expected, "loaded": loaded, "search_start": searched,
+        "code_range": status.get("code_range"), "lock_cycles": cycles,
+        "periods": line_periods(loop.cycles[-8 * HOLD_CONTROL:]),
+        "published": [rtl.coarse_pub, rtl.fine_pub]})
+
+
+@cocotb.test()
+async def code_load_15_31_533(dut):
+    await code_load_case(dut, "code_load_15_31_533", (15, 31), 533e6)
+
+
+@cocotb.test()
+async def code_load_15_31_400(dut):
+    await code_load_case(dut, "code_load_15_31_400", (15, 31), 400e6)
+
+
+@cocotb.test()
+async def code_load_0_0_533(dut):
+    await code_load_case(dut, "code_load_0_0_533", (0, 0), 533e6)
+
+
+@cocotb.test()
+async def code_load_0_0_400(dut):
+    await code_load_case(dut, "code_load_0_0_400", (0, 0), 400e6)
 
 
 @cocotb.test()
@@ -675,7 +739,9 @@ async def recalibrate(dut):
 
 @cocotb.test()
 async def no_clock(dut):
-    """The reference stops in lock for STOP_PCLK pclk cycles, then runs on."""
+    """The reference stops in lock for STOP_PCLK pclk cycles, then runs on.
+    NO_CLOCK must rise on the rising pclk edge that the model gives,
+    counted from the last rising clk_ctrl edge."""
     model = analog()
     rtl, loop = await closed(dut, model, False, 1 / 533e6)
     software = Software(loop, 533e6)
@@ -686,6 +752,7 @@ async def no_clock(dut):
             return
         to_slot(loop)
         rtl.stop(STOP_PCLK)
+        figures["no_clock_edge"] = dict(zip(("rtl", "model"), rtl.no_clock_edges[-1]))
         status = rtl.read_fields(STATUS)
         figures["stopped"] = {name: status[name] for name in ("no_clock", "lock")}
         run(loop, 8 * 8)
@@ -702,6 +769,10 @@ async def no_clock(dut):
             failures.append(f"stopped clock reads {figures['stopped']}")
         if figures["running"] != {"no_clock": 0, "lock": 1}:
             failures.append(f"restarted clock reads {figures['running']}")
+        edges = figures["no_clock_edge"]
+        if edges != {"rtl": NO_CLOCK_EDGES, "model": NO_CLOCK_EDGES}:
+            failures.append(f"NO_CLOCK rose at rising pclk edge {edges['rtl']} after the last "
+                            f"clk_ctrl edge, model {edges['model']}, {NO_CLOCK_EDGES} expected")
     await finish("no_clock", rtl, failures, figures)
 
 
@@ -952,15 +1023,31 @@ async def tdc_underflow_1600(dut):
 # Runs for other benches
 # ------------------------------------------------------------------------------
 
+def settle_frequency():
+    """Frequency of the settling run, which the loop bench gives."""
+    text = os.environ.get("LOGIC_SETTLE_FREQUENCY")
+    if text is None:
+        raise RuntimeError("LOGIC_SETTLE_FREQUENCY gives no frequency for the settling run")
+    try:
+        value = float(text)
+    except ValueError:
+        raise RuntimeError(f"LOGIC_SETTLE_FREQUENCY {text!r} is not a frequency") from None
+    if not 1e6 <= value <= 5e9:
+        raise RuntimeError(f"LOGIC_SETTLE_FREQUENCY {value:.4g} Hz is out of range")
+    return value
+
+
 @cocotb.test(skip=os.environ.get("LOGIC_SETTLE") is None)
 async def settle(dut):
-    """The loop bench's settling run: 533 MHz from one preset until LOCK and
-    HOLD_CONTROL control cycles more, around the fitted model, with both FPC
-    fields written by the bring-up software."""
+    """The loop bench's settling run: its frequency (LOGIC_SETTLE_FREQUENCY,
+    Hz) from one preset until LOCK and HOLD_CONTROL control cycles more,
+    around the fitted model, with both FPC fields written by the bring-up
+    software."""
     model = analog()
     preset_high = os.environ["LOGIC_SETTLE"] == "high"
-    rtl, loop = await closed(dut, model, preset_high, 1 / 533e6)
-    software = Software(loop, 533e6)
+    frequency = settle_frequency()
+    rtl, loop = await closed(dut, model, preset_high, 1 / frequency)
+    software = Software(loop, frequency)
 
     def body():
         lock_from_reset(loop, software)

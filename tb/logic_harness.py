@@ -2,8 +2,10 @@
 # logic_harness.py : dll_logic closed around the loop model
 # ------------------------------------------------------------------------------
 import sys
+from collections import deque
 from pathlib import Path
 
+import cocotb
 from cocotb.clock import Clock
 from cocotb.simtime import get_sim_time
 from cocotb.task import resume
@@ -14,8 +16,9 @@ sys.path.insert(0, str(ROOT))
 from model.control import (CODE, COMMAND, FIELDS, FPC, READ_ONLY, STATUS, Control,  # noqa: E402
                            fpc_word)
 
-# pclk cycles in the longest control cycle of a run. The watchdog counts
-# 16, and the cycle model needs four or more.
+# pclk cycles in the longest control cycle of a run. The watchdog sets
+# NO_CLOCK 19 rising pclk edges after a rising clk_ctrl edge, and the cycle
+# model needs four or more.
 PCLK_PER_CONTROL = 12
 RESET_PCLK = 8
 
@@ -32,6 +35,9 @@ COMPARED = ("coarse", "fine", "coarse_pub", "fine_pub", "upd", "tdc_en", "line_e
             "loss", "underflow", "overflow", "mode", "fpc_even", "fpc_odd", "c", "f")
 KEPT_MISMATCHES = 20
 RATIO = 8
+
+# rising pclk edges kept for the watchdog count
+PCLK_KEPT = 64
 
 
 class HarnessError(RuntimeError):
@@ -67,6 +73,8 @@ class RtlControl:
         self.history = []
         self.modes = []
         self.outputs = []
+        self.pclk_rises = deque(maxlen=PCLK_KEPT)
+        self.no_clock_edges = []
         for name in COMPARED:
             setattr(self, name, None)
 
@@ -89,6 +97,7 @@ class RtlControl:
         the outputs."""
         dut = self.dut
         Clock(dut.pclk, self.pclk_ps, unit="ps").start()
+        cocotb.start_soon(self._count_pclk())
         dut.clk_ctrl.value = 0
         dut.presetn.value = 0
         dut.rst_n.value = 0
@@ -115,6 +124,11 @@ class RtlControl:
         self.offset_ps = get_sim_time("ps") - 1 + round(first_period / 2 * 1e12)
         self._sample()
         self._compare("release")
+
+    async def _count_pclk(self):
+        while True:
+            await RisingEdge(self.dut.pclk)
+            self.pclk_rises.append(get_sim_time("ps"))
 
     # --------------------------------------------------------------------------
     # Clock edges, called from the loop
@@ -304,12 +318,38 @@ class RtlControl:
     @resume
     async def stop(self, pclk_cycles):
         """The reference stops for some pclk cycles, which every later edge
-        of the loop waits out."""
+        of the loop waits out. The watchdog's NO_CLOCK is compared with the
+        model's after every rising pclk edge, counted from the last rising
+        clk_ctrl edge, and the count at which each rose is kept in
+        no_clock_edges as (RTL, model)."""
         await self._lower(self.loop.time)
         start = get_sim_time("ps")
-        await ClockCycles(self.dut.pclk, pclk_cycles)
+        rise = self.last_rise_ps - 1
+        if rise in self.pclk_rises:
+            raise HarnessError(f"a pclk edge meets the clk_ctrl edge at {rise} ps")
+        if not self.pclk_rises or self.pclk_rises[0] > rise:
+            raise HarnessError("the pclk edges since the last clk_ctrl edge were not kept")
+        count = sum(1 for at in self.pclk_rises if at > rise)
+        self.model.idle(count)
+        first = {"rtl": None, "model": None}
+        for _ in range(pclk_cycles):
+            await RisingEdge(self.dut.pclk)
+            await Timer(1, "ps")
+            count += 1
+            self.model.idle(1)
+            value = self.dut.regs.no_clock.value
+            levels = {"rtl": int(value) if value.is_resolvable else None,
+                      "model": self.model.no_clock}
+            for side, level in levels.items():
+                if level and first[side] is None:
+                    first[side] = count
+            if levels["rtl"] != levels["model"]:
+                self.mismatches += 1
+                if len(self.details) < KEPT_MISMATCHES:
+                    self.details.append(f"pclk edge {count} of a stopped clock: NO_CLOCK is "
+                                        f"{levels['rtl']}, model {levels['model']}")
+        self.no_clock_edges.append((first["rtl"], first["model"]))
         self.offset_ps += get_sim_time("ps") - start
-        self.model.idle(pclk_cycles)
 
     @resume
     async def wait(self, pclk_cycles):

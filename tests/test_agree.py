@@ -298,19 +298,36 @@ def test_trigger_offset_counts_reference_cycles_from_the_step():
     references = 1.876e-9 * np.arange(60)
     assert agree.trigger_offset(references[42] + 0.35e-9, references, 42) == 0
     assert agree.trigger_offset(references[45] + 0.35e-9, references, 42) == 3
-    assert agree.model_step_cycle(0) == 32 and agree.model_step_cycle(3) == 29
+    assert agree.model_step_cycle(0) == 56 and agree.model_step_cycle(3) == 53
     with pytest.raises(agree.AgreeError):
         agree.trigger_offset(-1e-9, references, 42)
 
 
-def test_model_started_at_a_code_makes_its_first_decision_on_edge_five():
+def test_model_started_at_a_code_makes_its_first_decision_on_edge_eight():
     analog = model_tables.analog()
-    codes, edges, run = agree.model_from(analog, (2, 10), 22, 32, 8)
-    assert codes[:4] == [(2, 10)] * 4
-    assert codes[4] != (2, 10)
-    assert edges[4] == pytest.approx(32 / 533e6)
-    assert run.cycles[31].period == pytest.approx(1 / 533e6)
-    assert run.cycles[32].period == pytest.approx(1 / 493e6)
+    codes, edges, run = agree.model_from(analog, (2, 10), 22, 56, 10)
+    assert agree.SEARCH_EDGE == 7
+    assert codes[:7] == [(2, 10)] * 7
+    assert codes[7] != (2, 10)
+    assert edges[7] == pytest.approx(56 / 533e6)
+    assert run.cycles[55].period == pytest.approx(1 / 533e6)
+    assert run.cycles[56].period == pytest.approx(1 / 493e6)
+    assert run.control.code_range == 0
+
+
+def test_tdc_pass_must_come_before_search_alone():
+    time_axis = np.linspace(0, 100e-9, 1001)
+    search = 50e-9
+    passed = np.where((time_axis > 10e-9) & (time_axis < 40e-9), 1.8, 0.0)
+    agree.tdc_pass_first(time_axis, passed, search, 1.8)
+    late = np.where(time_axis > 60e-9, 1.8, 0.0)
+    for tdc_en in (np.zeros_like(time_axis), passed + late, late):
+        with pytest.raises(agree.AgreeError):
+            agree.tdc_pass_first(time_axis, tdc_en, search, 1.8)
+    with pytest.raises(agree.AgreeError):
+        agree.tdc_pass_first(time_axis, passed[:-1], search, 1.8)
+    with pytest.raises(agree.AgreeError):
+        agree.tdc_pass_first(time_axis, passed, 120e-9, 1.8)
 
 
 def test_the_first_decision_after_the_step_sees_the_new_period():
@@ -321,10 +338,11 @@ def test_the_first_decision_after_the_step_sees_the_new_period():
     code, _, fpc = agree.lock_code(analog, None)
     pair = [code, (code[0], code[1] + 1)]
     for start in pair:
-        codes, _, _ = agree.model_from(analog, start, fpc, agree.model_step_cycle(agree.STEP_LEAD), 8)
-        assert codes[4][1] == start[1] + 1
-    late = [agree.model_from(analog, start, fpc, agree.model_step_cycle(0), 8)[0][4][1] - start[1]
-            for start in pair]
+        codes, _, _ = agree.model_from(analog, start, fpc,
+                                       agree.model_step_cycle(agree.STEP_LEAD), 10)
+        assert codes[agree.SEARCH_EDGE][1] == start[1] + 1
+    late = [agree.model_from(analog, start, fpc, agree.model_step_cycle(0),
+                             10)[0][agree.SEARCH_EDGE][1] - start[1] for start in pair]
     assert -1 in late
 
 

@@ -55,10 +55,11 @@ def test_library_that_is_not_one_fails(tmp_path):
 
 
 def test_status_names(library):
-    names = ["OK", "OUT_OF_SPEC", "UNDERFLOW", "OVERFLOW", "NO_CLOCK", "LOCK_TIMEOUT"]
-    assert [library.status_name(code) for code in range(6)] == names
+    names = ["OK", "OUT_OF_SPEC", "UNDERFLOW", "OVERFLOW", "NO_CLOCK", "LOCK_TIMEOUT",
+             "NULL_ARGUMENT", "BAD_FREQUENCY", "BAD_FPC_TABLE", "CODE_RANGE"]
+    assert [library.status_name(code) for code in range(10)] == names
     assert list(livqs.STATUS_NAMES) == names
-    assert library.status_name(6) == "UNKNOWN" and library.status_name(-1) == "UNKNOWN"
+    assert library.status_name(10) == "UNKNOWN" and library.status_name(-1) == "UNKNOWN"
 
 
 def test_out_of_spec_edges(library):
@@ -95,6 +96,18 @@ def test_stopped_reference_counts_pclk(tt):
     for _ in range(3):
         slow.wait(2)
     assert slow.idle_pclk == 1 and not slow.loop.cycles
+
+
+def test_transfers_count_pclk_only_when_stopped(tt):
+    stopped = livqs.ModelPlatform(tt, 533, clock=False)
+    running = livqs.ModelPlatform(tt, 533)
+    # 18 rising pclk edges from reset set NO_CLOCK, and a read sees the edges before it
+    for platform in (stopped, running):
+        words = [platform.read(STATUS) for _ in range(8)]
+        platform.write(0x08, 0x1616)
+        words.append(platform.read(STATUS))
+        assert [word >> 4 & 1 for word in words] == [0] * 8 + [platform is stopped]
+    assert (stopped.idle_pclk, running.idle_pclk) == (20, 0)
 
 
 def test_running_reference_steps_the_loop(tt):

@@ -7,12 +7,27 @@ from model import control
 
 RESET_PAIR = (control.FPC_RESET, control.FPC_RESET)
 
+# rising edges from reset release to Search at a software code
+LOADED_EDGES = 7
+
+
+def taps(code):
+    """TDC word whose code is `code`."""
+    return (1 << (code + 1)) - 1
+
 
 def start(model, q=0b111, edges=8):
     """Rising edges from reset release to the coarse load and the control
     cycle after it, which takes no decision."""
     for _ in range(edges):
         model.posedge(q, 0)
+
+
+def start_loaded(model, q=0b111):
+    """Rising edges from reset release to Search at a software code that
+    the TDC pass accepts."""
+    start(model, q=q, edges=LOADED_EDGES)
+    assert model.mode == control.MODE_SEARCH and model.code_range == 0
 
 
 def run(model, decisions, q=0b111):
@@ -112,7 +127,7 @@ def test_four_decisions_of_one_sign_drop_lock():
 
 def test_carry_restarts_the_count_of_one_sign():
     model = control.Control.loaded(2, 29, fpc=10)
-    start(model, edges=4)
+    start_loaded(model)
     run(model, [1, 0])
     assert model.lock == 1
     assert run(model, [1, 1, 1]) == [(2, 30), (2, 31), (3, 22)]
@@ -130,7 +145,7 @@ def carried_up(fpc=10, coarse=2):
     """Locked at coarse/29 with FPC written in reset, then a carry up across
     the boundary above coarse."""
     model = control.Control.loaded(coarse, 29, fpc=fpc)
-    start(model, edges=4)
+    start_loaded(model, q=taps(coarse))
     run(model, [1, 0])
     assert model.lock == 1
     assert run(model, [1, 1, 1])[-1] == (coarse + 1, 32 - control.boundary_fpc(coarse, fpc))
@@ -163,7 +178,7 @@ def test_carry_followed_by_decisions_of_both_signs_learns_nothing(after):
 
 def test_carry_down_across_an_odd_boundary_learns_fpc_odd():
     model = control.Control.loaded(2, 2, fpc=(10, 14))
-    start(model, edges=4)
+    start_loaded(model)
     run(model, [1, 0])
     assert run(model, [0, 0, 0]) == [(2, 1), (2, 0), (1, 13)]
     run(model, [1, 1])
@@ -184,7 +199,7 @@ def across_the_boundary(model, decisions):
 
 def test_learned_field_rises_to_the_top_and_stops():
     model = control.Control.loaded(2, 29, fpc=29)
-    start(model, edges=4)
+    start_loaded(model)
     run(model, [1, 0])
     fields = across_the_boundary(model, 60)
     assert fields[-1] == 31 and fields == sorted(fields)
@@ -193,7 +208,7 @@ def test_learned_field_rises_to_the_top_and_stops():
 def test_learned_field_stays_within_its_span(monkeypatch):
     monkeypatch.setattr(control, "LEARN_SPAN", 1)
     model = control.Control.loaded(2, 29, fpc=29)
-    start(model, edges=4)
+    start_loaded(model)
     run(model, [1, 0])
     assert set(across_the_boundary(model, 60)) == {29, 30}
 
@@ -209,7 +224,7 @@ def test_span_bounds_the_offset():
 
 def test_no_learning_while_searching():
     model = control.Control.loaded(2, 29, fpc=10)
-    start(model, edges=4)
+    start_loaded(model)
     assert model.lock == 0
     assert run(model, [1, 1, 1]) == [(2, 30), (2, 31), (3, 22)]
     assert model.lock == 0
@@ -357,19 +372,20 @@ def load(model, coarse, fine):
     return model.write_register(control.CODE, 1 << 15 | fine << 8 | coarse)
 
 
-def test_start_in_lock_holds_the_load_code_from_reset():
+def test_start_in_lock_holds_the_load_code_through_the_tdc_pass():
     model = control.Control()
     load(model, 3, 17)
     assert model.read("code_load") == 1 and model.read("load_fine") == 17
     assert (model.coarse, model.fine, model.coarse_pub, model.fine_pub) == (3, 17, 3, 17)
     seen = []
-    for _ in range(4):
-        model.posedge(0, 1)
+    for _ in range(LOADED_EDGES):
+        model.posedge(taps(3), 1)
         seen.append((model.coarse, model.fine, model.upd, model.tdc_en, model.mode))
     preset = [(3, 17, 1, 0, control.MODE_PRESET)] * 3
-    assert seen == preset + [(3, 17, 1, 0, control.MODE_SEARCH)]
-    assert model.underflow == 0 and model.overflow == 0
-    assert run(model, [1, 0]) == [(3, 18), (3, 17)]
+    calibrate = [(3, 17, 0, 1, control.MODE_CALIBRATE)] * 3
+    assert seen == preset + calibrate + [(3, 17, 1, 0, control.MODE_SEARCH)]
+    assert (model.underflow, model.overflow, model.code_range) == (0, 0, 0)
+    assert run(model, [1, 0], q=taps(3)) == [(3, 18), (3, 17)]
     assert model.lock == 1 and model.mode == control.MODE_LOCKED
 
 
@@ -377,30 +393,94 @@ def test_start_in_lock_from_high_preset_and_clamped_coarse():
     model = control.Control(preset_high=True)
     load(model, 15, 4)
     assert (model.coarse, model.fine) == (9, 4)
-    start(model, edges=4)
+    start_loaded(model, q=taps(8))
     assert (model.coarse, model.fine, model.mode) == (9, 4, control.MODE_SEARCH)
 
 
 def test_start_in_lock_steps_by_one_and_locks_at_first_reversal():
     model = control.Control.loaded(2, 30, fpc=10)
-    start(model, edges=4)
+    start_loaded(model)
     assert run(model, [1, 1, 1]) == [(2, 31), (3, 22), (3, 23)]
     assert model.lock == 0
     assert run(model, [0]) == [(3, 22)]
     assert model.lock == 1
 
 
+# ------------------------------------------------------------------------------
+# Harmonic guard of the code load
+# ------------------------------------------------------------------------------
+
+def guarded(coarse, fine, tdc_code, preset_high=False):
+    """Search reached from a software code with the TDC at tdc_code; the
+    modes of every edge and the code of the last."""
+    model = control.Control(preset_high)
+    load(model, coarse, fine)
+    modes = []
+    for _ in range(LOADED_EDGES):
+        model.posedge(taps(tdc_code), 1)
+        modes.append(model.mode)
+    return model, modes
+
+
+def test_far_load_searches_from_the_tdc_code_and_flags_it():
+    model, modes = guarded(15, 31, 2)
+    assert modes == [control.MODE_PRESET] * 3 + [control.MODE_CALIBRATE] * 3 + [
+        control.MODE_SEARCH]
+    assert (model.coarse, model.fine, model.code_range, model.upd) == (2, 0, 1, 1)
+
+    # the TDC word is followed by a control cycle without a decision, and
+    # the search starts in steps of four with the full reversal count
+    assert run(model, [0, 1, 1]) == [(2, 0), (2, 4), (2, 8)]
+    run(model, [0, 1, 0])
+    assert model.lock == 0
+    run(model, [1, 0, 1])
+    assert model.read("code_range") == 1
+
+
+@pytest.mark.parametrize("coarse, tdc_code, far", [
+    (0, 2, True), (2, 0, True), (1, 2, False), (3, 2, False), (2, 2, False),
+    (4, 2, True), (2, 4, True), (9, 8, False), (15, 8, False), (15, 7, True)])
+def test_guard_takes_a_load_within_one_coarse_step(coarse, tdc_code, far):
+    model, _ = guarded(coarse, 17, tdc_code)
+    assert control.load_far(min(coarse, control.COARSE_MAX), tdc_code) == far
+    expected = (tdc_code, 0) if far else (min(coarse, control.COARSE_MAX), 17)
+    assert (model.coarse, model.fine, model.code_range) == expected + (int(far),)
+    assert model.mode == control.MODE_SEARCH and model._r.geared == int(not far)
+
+
+def test_guard_leaves_the_range_faults_to_the_tdc():
+    model = control.Control()
+    load(model, 2, 5)
+    start(model, q=0, edges=LOADED_EDGES)
+    assert (model.mode, model.underflow, model.code_range) == (control.MODE_FAULT, 1, 0)
+    assert (model.coarse, model.fine) == (0, 0)
+
+
+def test_next_pass_clears_the_range_flag():
+    model, _ = guarded(0, 0, 3)
+    assert model.code_range == 1
+    model.write("code_load", 0)
+    model.write("recalibrate", 1)
+    run(model, [1] * 3, q=taps(3))
+    assert model.mode == control.MODE_RECALIBRATE and model.code_range == 0
+    run(model, [1] * 5, q=taps(3))
+    assert (model.mode, model.coarse, model.code_range) == (control.MODE_SEARCH, 3, 0)
+
+
+def test_far_load_from_the_high_preset_is_flagged():
+    model, _ = guarded(15, 31, 3, preset_high=True)
+    assert (model.coarse, model.fine, model.code_range) == (3, 0, 1)
+
+
 def test_reset_keeps_the_registers():
     model = control.Control.loaded(4, 9, fpc=12)
-    start(model, edges=4)
-    run(model, [1, 0, 1, 1])
+    start_loaded(model, q=taps(4))
+    run(model, [1, 0, 1, 1], q=taps(4))
     model.reset()
     assert (model.coarse, model.fine, model.mode) == (4, 9, control.MODE_PRESET)
     assert model.read("fpc") == (12, 12) and model.read("code_load") == 1
-    start(model, edges=4)
+    start_loaded(model, q=taps(4))
     assert (model.coarse, model.fine, model.mode) == (4, 9, control.MODE_SEARCH)
-    assert model.fpc == RESET_PAIR
-    run(model, [1])
     assert model.fpc == (12, 12)
 
 
@@ -412,12 +492,12 @@ def test_code_written_in_search_waits_for_recalibrate():
     run(model, [1, 0])
     assert model.coarse == 2
     model.write("recalibrate", 1)
-    run(model, [1, 1, 1])
+    run(model, [1, 1, 1], q=taps(5))
     assert model.mode == control.MODE_RECALIBRATE
     assert (model.coarse, model.fine, model.upd) == (5, 11, 1)
-    run(model, [1, 1])
+    run(model, [1, 1, 1, 1, 1], q=taps(5))
     assert (model.coarse, model.fine, model.mode) == (5, 11, control.MODE_SEARCH)
-    assert model.tdc_en == 0
+    assert model.tdc_en == 0 and model.code_range == 0
 
 
 def test_code_cleared_restores_the_tdc_pass():
@@ -533,10 +613,10 @@ def test_fpc_even_of_zero_is_used_as_written():
 
 def test_start_in_lock_carries_with_the_field_of_the_boundary():
     model = control.Control.loaded(3, 30, fpc=(10, 14))
-    start(model, edges=4)
+    start_loaded(model)
     assert run(model, [1, 1, 0, 0]) == [(3, 31), (4, 18), (4, 17), (4, 16)]
     model = control.Control.loaded(4, 1, fpc=(10, 14))
-    start(model, edges=4)
+    start_loaded(model, q=taps(4))
     assert run(model, [0, 0, 1]) == [(4, 0), (3, 13), (3, 14)]
 
 
@@ -550,14 +630,34 @@ def test_status_reads_lag_the_outputs():
     assert model.read("lock") == 0 and model.read("loss") == 1
 
 
-def test_no_clock_after_sixteen_pclk_cycles_masks_lock():
+def test_no_clock_at_the_nineteenth_pclk_edge_masks_lock():
     model = locked()
-    model.idle(15)
+    model.idle(18)
     assert model.read("no_clock") == 0 and model.read("lock") == 1
     model.idle(1)
     assert model.read("no_clock") == 1 and model.read("lock") == 0
     model.posedge(0b111, 0)
     assert model.read("no_clock") == 0
+    assert control.NO_CLOCK_EDGES == 19
+
+
+def test_no_clock_from_reset_release_without_an_edge():
+    model = control.Control()
+    model.idle(17)
+    assert model.read("no_clock") == 0
+    model.idle(1)
+    assert model.read("no_clock") == 1
+
+
+@pytest.mark.parametrize("edges, limit", [(0, 18), (1, 21), (2, 18)])
+def test_no_clock_after_a_bus_reset_waits_for_the_beat(edges, limit):
+    model = control.Control()
+    start(model, edges=edges)
+    model.bus_reset()
+    model.idle(limit - 1)
+    assert model.read("no_clock") == 0
+    model.idle(1)
+    assert model.read("no_clock") == 1
 
 
 def test_bus_errors():
@@ -578,7 +678,7 @@ def test_code_written_in_two_words_before_release_loads():
     model = control.Control()
     model.write("load_coarse", 3)
     model.write("code_load", 1)
-    start(model, edges=4)
+    start_loaded(model)
     assert (model.coarse, model.fine, model.mode) == (3, 0, control.MODE_SEARCH)
 
 
@@ -634,7 +734,7 @@ def test_crossing_waits_two_edges_after_bus_reset():
 
 def test_decision_acts_at_the_edge_that_samples_it():
     model = control.Control.loaded(3, 17)
-    start(model, edges=4)
+    start_loaded(model)
     assert model.mode == control.MODE_SEARCH and (model.coarse, model.fine) == (3, 17)
     model.posedge(0, 1)
     assert (model.coarse, model.fine, model.upd) == (3, 18, 1)

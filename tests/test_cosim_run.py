@@ -25,23 +25,26 @@ RELEASE = 40e-9
 
 # state after the rising edge of clk_ctrl at 7.5 ns + 15 ns * (edge - 1), with
 # early held high: the preset until the code write lands, the load code from
-# then on and Search from edge 7, unit steps up, standby from edge 14 to 21
-# with line_en low from edge 15, and the recalibrate that lands at edge 25
-# and restarts from the load code; line_en is high in reset
+# then on, the TDC pass from edge 7 and Search at the load code from edge 10,
+# unit steps up, standby from edge 14 to 21 with line_en low from edge 15,
+# and the recalibrate that lands at edge 25 and restarts from the load code;
+# line_en is high in reset
 EXPECTED = [(1, dict(coarse=9, fine=31, mode=0, line_en=1)),
             (3, dict(coarse=3, fine=17, mode=0, line_en=1)),
             (6, dict(coarse=3, fine=17, mode=0, line_en=1, tdc_en=0)),
-            (7, dict(coarse=3, fine=17, mode=2, line_en=1, tdc_en=0)),
-            (13, dict(coarse=3, fine=23, mode=2, line_en=1)),
-            (14, dict(coarse=3, fine=23, mode=4, line_en=1)),
-            (15, dict(coarse=3, fine=23, mode=4, line_en=0)),
-            (20, dict(coarse=3, fine=23, mode=4, line_en=0)),
-            (21, dict(coarse=3, fine=23, mode=2, line_en=1)),
-            (22, dict(coarse=3, fine=24, mode=2, line_en=1)),
+            (7, dict(coarse=3, fine=17, mode=1, line_en=1, tdc_en=1)),
+            (9, dict(coarse=3, fine=17, mode=1, line_en=1, tdc_en=1)),
+            (10, dict(coarse=3, fine=17, mode=2, line_en=1, tdc_en=0)),
+            (13, dict(coarse=3, fine=20, mode=2, line_en=1)),
+            (14, dict(coarse=3, fine=20, mode=4, line_en=1)),
+            (15, dict(coarse=3, fine=20, mode=4, line_en=0)),
+            (20, dict(coarse=3, fine=20, mode=4, line_en=0)),
+            (21, dict(coarse=3, fine=20, mode=2, line_en=1)),
+            (22, dict(coarse=3, fine=21, mode=2, line_en=1)),
             (25, dict(coarse=3, fine=17, mode=6, line_en=1)),
             (26, dict(coarse=3, fine=17, mode=6, tdc_en=0)),
-            (27, dict(coarse=3, fine=17, mode=2, tdc_en=0)),
-            (30, dict(coarse=3, fine=20, mode=2, tdc_en=0))]
+            (27, dict(coarse=3, fine=17, mode=1, tdc_en=1)),
+            (30, dict(coarse=3, fine=17, mode=2, tdc_en=0))]
 
 
 def deck():

@@ -61,8 +61,16 @@ def test_start_in_lock_passes_on_the_rtl(tmp_path, table):
     records = logic.run_cases(tmp_path / "run", table, ["start_in_lock"])
     assert logic.failures(records, ["start_in_lock"]) == []
     figures = records[0]["figures"]
-    assert figures["search_edge"] == 4 and figures["lock_cycles"] < 64
-    assert records[0]["mismatches"] == 0
+    assert figures["search_edge"] == 7 and figures["lock_cycles"] < 88
+    assert figures["code_range"] == 0 and records[0]["mismatches"] == 0
+
+
+def test_far_code_load_locks_on_one_period(tmp_path, table):
+    records = logic.run_cases(tmp_path / "run", table, ["code_load_15_31_533"])
+    assert logic.failures(records, ["code_load_15_31_533"]) == []
+    figures = records[0]["figures"]
+    assert figures["code_range"] == 1 and figures["search_start"] == [2, 0]
+    assert 0.95 <= figures["periods"] <= 1.05 and records[0]["mismatches"] == 0
 
 
 def test_the_planted_fault_fails_a_case(tmp_path, table):

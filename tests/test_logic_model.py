@@ -14,6 +14,10 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "tests" / "cases" / "logic_compare.sv"
 SOURCES = [ROOT / "rtl" / f"{name}.sv" for name in
            ("dll_logic", "dll_regs", "dll_ctrl", "dll_reset_sync", "dll_tdc_encode")]
+# pclk periods of the bench in half a control cycle and in one access
+HALF_PCLK = 5
+ACCESS_PCLK = 3
+
 ADDRESSES = [control.CTRL, control.COMMAND, control.FPC, control.CODE, control.STATUS,
              control.LIVE, control.PUB]
 
@@ -43,6 +47,10 @@ def outputs(model):
 
 
 def model_lines(steps, preset_high):
+    """Expected listing. The watchdog counts the rising pclk edges of the
+    bench: five from a rising clk_ctrl edge to the falling one, one per
+    pclk period of an idle step, and three per bus access, of which a read
+    sees the first two."""
     model = control.Control(preset_high)
     lines = []
     early = 0
@@ -51,6 +59,7 @@ def model_lines(steps, preset_high):
             model.posedge(value, early)
         elif kind == "n":
             early = value
+            model.idle(HALF_PCLK)
         elif kind == "i":
             model.idle(value)
             continue
@@ -58,10 +67,13 @@ def model_lines(steps, preset_high):
             model.reset()
             continue
         elif kind == "w":
+            model.idle(ACCESS_PCLK)
             lines.append(f"W {int(model.write_register(value, data))}")
             continue
         else:
+            model.idle(ACCESS_PCLK - 1)
             data, error = model.read_register(value)
+            model.idle(1)
             lines.append(f"R {data} {int(error)}")
             continue
         lines.append(outputs(model))
@@ -161,8 +173,9 @@ def scripted_steps():
 
 
 def start_in_lock_steps():
-    """Start at a load code written in reset, rst_n alone in lock, a new
-    code with RECALIBRATE, then the code load cleared for a TDC pass."""
+    """Start at a load code written in reset within a coarse step of the
+    TDC code, rst_n alone in lock, a code two steps away with RECALIBRATE,
+    then the code load cleared for a plain TDC pass."""
     steps = [("w", control.FPC, 9), ("w", control.CODE, 1 << 15 | 30 << 8 | 2)]
 
     def cycles(decisions, q=0b1111):
@@ -170,14 +183,15 @@ def start_in_lock_steps():
             steps.append(("p", q, 0))
             steps.append(("n", early, 0))
 
-    cycles([1] * 6 + [0, 1] * 4)
+    cycles([1] * 9 + [0, 1] * 4)
     steps.append(("r", control.STATUS, 0))
     steps.append(("x", 3, 0))
-    cycles([1] * 4 + [0, 1] * 4)
+    cycles([1] * 7 + [0, 1] * 4)
     steps.append(("r", control.LIVE, 0))
     steps.append(("w", control.CODE, 1 << 15 | 7 << 8 | 5))
     steps.append(("w", control.COMMAND, 1))
-    cycles([0] * 8 + [1, 0] * 3)
+    cycles([0] * 11 + [1, 0] * 3)
+    steps.append(("r", control.STATUS, 0))
     steps.append(("w", control.CODE, 0))
     steps.append(("w", control.COMMAND, 1))
     cycles([1] * 12)
@@ -189,7 +203,7 @@ def single_fpc_steps(value=16):
     """FPC written as one value in reset with the start code 4/30, then
     carries up across the even and the odd boundary and back down."""
     steps = [("w", control.FPC, value), ("w", control.CODE, 1 << 15 | 30 << 8 | 4)]
-    for early in [1, 0] * 4 + [1] * 19 + [0] * 34:
+    for early in [1] * 3 + [1, 0] * 4 + [1] * 19 + [0] * 34:
         steps.append(("p", 0b11111, 0))
         steps.append(("n", early, 0))
     steps.append(("r", control.FPC, 0))
@@ -214,9 +228,11 @@ def test_start_in_lock_matches(image, tmp_path):
     codes = [tuple(int(word) for word in line.split()[1:3]) for line in expected
              if line.startswith("E ")]
     modes = [int(line.split()[12]) for line in expected if line.startswith("E ")]
-    assert codes[:8] == [(2, 30)] * 8 and modes[6] == control.MODE_SEARCH
-    assert (3, 23) in codes and (5, 7) in codes
+    assert codes[:14] == [(2, 30)] * 14 and modes[12] == control.MODE_SEARCH
+    assert (3, 23) in codes and (5, 7) in codes and (3, 0) in codes
     assert {control.MODE_RECALIBRATE, control.MODE_CALIBRATE} <= set(modes)
+    reads = [int(line.split()[1]) for line in expected if line.startswith("R ")]
+    assert [reads[0] >> 6 & 1, reads[2] >> 6 & 1] == [0, 1]
     assert first_difference(expected, rtl_lines(image, tmp_path, steps, True)) is None
 
 
@@ -257,8 +273,10 @@ def test_short_rtl_listing_is_a_difference():
 
 
 def test_watchdog_sets_no_clock_and_masks_lock(image, tmp_path):
+    # reads at the 18th and the 19th rising pclk edge after the last
+    # rising clk_ctrl edge
     steps = [step for step in scripted_steps()[:2 * (8 + 15)]]
-    for cycles in (4, 20):
+    for cycles in (control.NO_CLOCK_EDGES - 8, control.NO_CLOCK_EDGES - 7):
         steps += [("i", cycles, 0), ("r", control.STATUS, 0), ("p", 0b111, 0), ("n", 1, 0),
                   ("p", 0b111, 0), ("n", 0, 0), ("r", control.STATUS, 0)]
     expected = model_lines(steps, False)

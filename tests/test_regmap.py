@@ -19,6 +19,7 @@ SV_FIELDS = {
     "reg_coarse": "LOAD_COARSE", "reg_fine": "LOAD_FINE", "reg_code_load": "CODE_LOAD",
     "status_lock": "LOCK", "status_loss": "LOSS", "status_underflow": "UNDERFLOW",
     "status_overflow": "OVERFLOW", "no_clock": "NO_CLOCK", "busy": "BUSY",
+    "status_code_range": "CODE_RANGE",
     "status_mode": "MODE",
     "status_live[8:5]": "COARSE", "status_live[4:0]": "FINE",
     "status_pub[8:5]": "COARSE_PUB", "status_pub[4:0]": "FINE_PUB",

@@ -162,12 +162,12 @@ def test_judge_garbled_fails(dts, bits):
 # Settling runs of dll_logic around a model
 # ------------------------------------------------------------------------------
 
-def settle(tmp_path, **changes):
+def settle(tmp_path, frequency=loop.FREQUENCY, **changes):
     # the synthetic line is 1840 ps + 18 ps a fine unit at coarse 2, so the
     # period of 1876.2 ps lies between fine 2 and 3 with no offset
     path = tmp_path / "analog.json"
     model_tables.analog(**changes).to_json(path)
-    return loop.settle(SimpleNamespace(folder=tmp_path), path)
+    return loop.settle(SimpleNamespace(folder=tmp_path), path, frequency)
 
 
 def test_settling_runs_lock_on_the_model(tmp_path, monkeypatch):
@@ -190,6 +190,21 @@ def test_settling_offset_moves_the_lock(tmp_path, offset, low):
     result = settle(tmp_path, offset=offset)["low"]
     assert tworun.settled(result) == 1
     assert tworun.dither_codes(result)[0] == low
+
+
+def test_settling_runs_take_the_bench_frequency(tmp_path):
+    # 2047.1 ps lies between fine 11 and 12 of the synthetic line
+    result = settle(tmp_path, frequency=488.5e6, offset=0.0)["low"]
+    assert tworun.settled(result) == 1
+    assert tworun.dither_codes(result) == ((2, 11), (2, 12))
+
+
+def test_settling_run_without_a_frequency_fails(tmp_path):
+    path = tmp_path / "analog.json"
+    model_tables.analog(offset=0.0).to_json(path)
+    simulator = loop.logic_run.build(tmp_path)
+    record = loop.logic_run.run(tmp_path, simulator, ["settle"], path, {"LOGIC_SETTLE": "low"})[0]
+    assert record["failures"]
 
 
 def test_settling_run_without_a_model_fails(tmp_path):

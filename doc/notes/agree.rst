@@ -40,9 +40,10 @@ Time                                Event
 8.03 ns                             first reference edge (edge 0)
 edge 2 less 0.4 T                   ``rst_n`` rises
 edge 2                              first control edge, then one every eight reference edges
-control edge 4 (edge 26)            Search at the lock code, no TDC pass
-edge 31                             reference at 493 MHz from this edge on, 60 ps edges kept
-edge 34 (control edge 5)            first decision, on the period from edge 32 to edge 33
+control edges 4 to 6                TDC pass on the taps of the fitted TDC at 533 MHz
+control edge 7 (edge 50)            Search at the lock code
+edge 55                             reference at 493 MHz from this edge on, 60 ps edges kept
+edge 58 (control edge 8)            first decision, on the period from edge 56 to edge 57
 both settled + 4 control cycles     end of the run, at the latest predicted settling + 7 control
                                     cycles
 =================================== ===============================================================
@@ -58,7 +59,11 @@ The code registers start at the lock code by initial conditions, as in the two-r
 code until the CODE write lands at 7 ns, before the first reference edge, so the code lines never leave the lock
 code before the first decision. ``pclk`` stops six cycles after ``rst_n`` rises, once FPC has been sent into the
 control domain, because each of its edges is a breakpoint of the whole deck. The deck holds ``dll_core`` without
-its TDC (``fit.lean_core``): a start in lock runs no TDC pass, and the bench fails if ``tdc_en`` ever rises.
+its TDC (``fit.lean_core``). A code load is followed by a TDC pass, which keeps the loaded code only within one coarse
+step of the TDC's code, so the left-out TDC's taps are held by sources at the word that the fitted TDC reads at
+533 MHz. The bench fails if ``tdc_en`` does not rise before Search or rises in it, and it refuses to run when the
+model's lock code lies more than one coarse step from the TDC's code. The pass costs about 5 thread-minutes a
+corner (3.57 GB and 35.1 minutes of wall time at tt beside other runs).
 
 The bench checks the start in lock on the transistor run itself. It fails when the code set by any control edge
 before Search differs from the lock code, when Search does not begin at the lock code, or when the step does not

@@ -10,7 +10,9 @@ hooks that the platform supplies in ``struct livqs_platform``: a 32-bit register
 The wait is counted in reference cycles at the frequency that the platform was asked for, and the platform must time
 it on its own clock, so a wait returns when the reference has stopped. Every bound below is in the same unit, because
 the specification gives the lock time in reference cycles. ``make sw`` builds the code with gcc (``-std=c99 -O2 -Wall
--Wextra -Werror -fPIC``) into ``build/sw/liblivqs_bringup.so``, and ``make all`` includes it.
+-Wextra -Werror -fPIC``) into ``build/sw/liblivqs_bringup.so``, and ``make all`` includes it. ``make sw SW_DIR=DIR
+SW_EXTRA=FLAGS`` builds a second library with extra flags in its own folder, which the tests use for a build under
+AddressSanitizer and UndefinedBehaviorSanitizer.
 
 The register map has one source, ``sw/registers.toml``, which gives each register's offset and access and each field's
 bits, reset value and function. ``python3 sw/regmap.py`` writes the C header ``sw/livqs_regs.h`` (offsets, shifts,
@@ -23,7 +25,10 @@ fields and addresses and the address parameters, read data and write decode of `
 ======
 
 The functions are listed in the table below. Every sequence fills a ``struct livqs_result`` with the last STATUS word,
-the MODE field, the TDC code, the FPC pair written, the live and published codes and the reference cycles waited.
+the MODE field, the TDC code, the reference cycles waited and a message of at most 95 characters. It ends by reading
+back FPC, LIVE and PUB into the result whatever its status, so a failed sequence reports the codes it left (9/0 after
+OVERFLOW at 100 MHz at tt). The TDC code is taken from LIVE once the pass has ended, in Fault too, and stays 0 when the
+pass never ended (NO_CLOCK, or a timeout on the way).
 
 ============================== ==========================================================================================
 Function                       Action
@@ -42,27 +47,72 @@ Function                       Action
 ``livqs_read_codes``           LIVE and PUB, each in one access, so the coarse and fine codes of one register
                                come from one snapshot of the register block
 ``livqs_fpc_pair``             FPC pair of the rule for a TDC code and frequency (band, interpolation between two
-                               bands, nearest band, or the reset pair 22/22 for a code the table lacks)
+                               bands, nearest band, or the reset pair 22/22 for a code the table lacks, which
+                               clears ``from_table``)
 ``livqs_status_name``          name of a status code
+``livqs_status_message``       one sentence for a status code, the one a sequence copies into its result
 ============================== ==========================================================================================
 
 The status codes are given in the table below.
 
-====== ================ =====================================================================================
-Code   Name             Meaning
-====== ================ =====================================================================================
-0      ``OK``           locked, and the requested frequency lies in 400 to 533 MHz
-1      ``OUT_OF_SPEC``  locked, but the requested frequency lies outside 400 to 533 MHz
-2      ``UNDERFLOW``    the TDC pass found tap 0 clear (reference too fast for the line)
-3      ``OVERFLOW``     the TDC pass found tap 10 set (reference too slow for the line)
-4      ``NO_CLOCK``     the watchdog saw no ``clk_ctrl`` edge for 16 ``pclk`` cycles
-5      ``LOCK_TIMEOUT`` LOCK, or the mode a sequence waits for, did not arrive within its bound
-====== ================ =====================================================================================
+====== ================= =====================================================================================
+Code   Name              Meaning
+====== ================= =====================================================================================
+0      ``OK``            locked, and the requested frequency lies in 400 to 533 MHz
+1      ``OUT_OF_SPEC``   locked, but the requested frequency lies outside 400 to 533 MHz
+2      ``UNDERFLOW``     the TDC pass found tap 0 clear (reference too fast for the line)
+3      ``OVERFLOW``      the TDC pass found tap 10 set (reference too slow for the line)
+4      ``NO_CLOCK``      no ``clk_ctrl`` edge by the 19th rising ``pclk`` edge
+5      ``LOCK_TIMEOUT``  LOCK, or the mode a sequence waits for, did not arrive within its bound
+6      ``NULL_ARGUMENT`` a required pointer argument is NULL
+7      ``BAD_FREQUENCY`` the requested frequency lies outside 1 to 2000 MHz
+8      ``BAD_FPC_TABLE`` the FPC table is longer than 1024 rows, or a row lies outside its fields
+9      ``CODE_RANGE``    locked, but a software code load lay more than one coarse step from the TDC code, so the
+                         search started from the TDC code (STATUS.CODE_RANGE)
+====== ================= =====================================================================================
 
 A sequence returns the failure that ended it, and STATUS is judged in the order NO_CLOCK, UNDERFLOW, OVERFLOW, because
-the other fields hold their last values while the clock is stopped. ``OUT_OF_SPEC`` is returned only when no failure
-applies. The ``out_of_spec`` flag of the result is set for every request outside 400 to 533 MHz whatever is returned,
-so a 300 MHz request that the TDC cannot serve reads ``OVERFLOW`` with the flag set.
+the other fields hold their last values while the clock is stopped. With no failure, ``CODE_RANGE`` comes before
+``OUT_OF_SPEC``, which is returned only when neither applies. The ``out_of_spec`` flag of the result is set for every
+request outside 400 to 533 MHz whatever is returned, so a 300 MHz request that the TDC cannot serve reads
+``OVERFLOW`` with the flag set.
+
+The API never loads a code itself, because ``livqs_reset_enable`` writes CODE with CODE_LOAD clear, so
+``livqs_bringup`` cannot meet ``CODE_RANGE``. A caller that loads a code (CODE written while MODE reads Off, then
+ENABLE) meets it in ``livqs_coarse_load`` and ``livqs_wait_lock``, and in a later ``livqs_change_frequency``, whose
+RECALIBRATE keeps CODE. The flag stays set until the next TDC pass, so it is judged from the last STATUS word of the
+sequence. The other single steps never return it.
+
+The arguments are checked before any register access, and a refused call leaves the DLL as it was. When the result
+pointer is valid, the code is also written to its status and the message names the argument and its value (``FPC row 0
+has FPC_EVEN 40, outside 1 to 31``). ``livqs_bringup`` and ``livqs_change_frequency`` clear the result and set its
+``out_of_spec`` flag before the checks. A call without a result, and ``livqs_read_codes`` and ``livqs_fpc_pair``,
+return the code alone. The rules are given in the table below.
+
+========================================== ======================================================= =================
+Argument                                   Rule                                                    Refused with
+========================================== ======================================================= =================
+``platform`` and its ``read``, ``write``   never NULL, in every call that takes a platform         ``NULL_ARGUMENT``
+and ``wait`` hooks
+``result``                                 never NULL                                              ``NULL_ARGUMENT``
+requested frequency (``unsigned``, MHz)    1 to 2000                                               ``BAD_FREQUENCY``
+``rows``                                   NULL only with a count of 0                             ``NULL_ARGUMENT``
+``count``                                  at most 1024                                            ``BAD_FPC_TABLE``
+row ``tdc_code``                           0 to 15 (the width of the coarse field)                 ``BAD_FPC_TABLE``
+row ``low_mhz``, ``high_mhz``              1 ≤ ``low_mhz`` ≤ ``high_mhz`` ≤ 2000                   ``BAD_FPC_TABLE``
+row ``fpc_even``, ``fpc_odd``              1 to 31                                                 ``BAD_FPC_TABLE``
+``live``, ``published``                    either may be NULL to skip its read, but not both       ``NULL_ARGUMENT``
+``fpc_even``, ``fpc_odd`` (outputs)        never NULL                                              ``NULL_ARGUMENT``
+``from_table``, ``retune``                 may be NULL (a NULL ``retune`` leaves the clock change
+                                           to the caller)
+========================================== ======================================================= =================
+
+The first bad row is named. The FPC fields hold 0 to 31, and 0 is refused with the values beyond the field, because a
+carry of no fine units per coarse step would move the line by a whole step, and the rule's own table
+(``model/fpc.py``) refuses it as well. The ceiling of 2000 MHz lies above the frequency at which the TDC reads
+UNDERFLOW at every corner (995, 765 and 1244 MHz from the tap 0 boundaries of the tt, ss_hot and ff_cold fits of the
+latest ``model`` bench runs, model figures), so it refuses only values that cannot be a request, such as a negative
+count wrapped to ``unsigned``.
 
 3. Sequences and bounds
 =======================
@@ -89,12 +139,20 @@ from before the command is never taken as the end of the new pass.
 ==============================
 
 ``sw/livqs.py`` loads the library with ctypes and gives it hooks on the model (``ModelPlatform``). A read or write is
-one bus cycle of ``Control.read_register`` or ``write_register`` between two reference edges of the ``Loop`` that
-holds the control model, and a wait runs ``Loop.run(n)``. With the reference stopped (the no-clock case) a wait
-passes as ``pclk`` cycles at 100 MHz, the rate the register block is specified for, through ``Control.idle`` with no
-reference edge. The reference frequency is a property of the platform that the loop's period function reads, and
-the retune hook of a frequency change sets it. An exception raised in a hook is kept and raised once the C call
-returns, because ctypes would otherwise drop it, and a bus error (PSLVERR) is recorded and fails the case.
+one bus cycle of ``Control.read_register`` or ``write_register`` between two reference edges of the ``Loop`` that holds
+the control model, and a wait runs ``Loop.run(n)``. With the reference stopped (the no-clock case) a wait passes as
+``pclk`` cycles at 100 MHz, the rate the register block is specified for, through ``Control.idle`` with no reference
+edge, and each bus transfer adds its own two ``pclk`` edges once it has been served. With the reference running the
+transfers add none, because the loop holds still during them. The reference frequency is a property of the platform that
+the loop's period function reads, and the retune hook of a frequency change sets it. An exception raised in a hook is
+kept and raised once the C call returns, because ctypes would otherwise drop it, and a bus error (PSLVERR) is recorded
+and fails the case.
+
+A platform built or retuned at a frequency that is not positive and finite raises ``BringupError`` naming the value.
+The ``Library`` calls refuse a frequency that is negative, fractional, not finite, or outside 1 to 2000 MHz, and a row
+value that is not a whole number fitting ``unsigned``, before the C call, because ctypes would wrap or cut it (-1 became
+4294967295 and 1e12 became 3567587328). A call that the C code refuses raises ``BringupError`` with its result
+attached.
 
 5. Cases
 ========
@@ -148,10 +206,22 @@ Lowest frequency with a     237 MHz                      176 MHz                
 TDC code in range
 =========================== ============================ ============================ ============================
 
-The codes are the published ones. The lock cases take 184 to 216 reference cycles of waits from the first write, of
-which about 40 are the wait for Off before ENABLE is set again, and the no-clock case reports NO_CLOCK after 88. Each
-bench run took about 6 minutes of wall time with a peak of 1.50 GB, and the cases themselves take well under a
+The codes are the published ones. The lock cases took 184 to 216 reference cycles of waits from the first write, of
+which about 40 are the wait for Off before ENABLE is set again, and the no-clock case reported NO_CLOCK after 88. Since
+the model's watchdog counts the rising ``pclk`` edges of the bus transfers (two each) while the reference is stopped,
+the no-clock case reports NO_CLOCK after 40 reference cycles at every corner, and the lock cases take 184 to 240 (the
+cases run on the fits of the latest runs in ``build/signoff/dll.sim.model.CORNER``, model figures, with no failure).
+Each bench run took about 6 minutes of wall time with a peak of 1.50 GB, and the cases themselves take well under a
 second.
+
+The API's own checks are in ``tests/test_bringup_args.py`` (114 cases). Each of the 45 NULL cases runs one call in a
+child process (``tests/capi_child.py``), so a crash fails its case with the exit code, and asserts the code, the
+message and that no register was touched. Six of them and a whole lock and frequency change run again against a
+library built by ``make sw SW_EXTRA="-fsanitize=address,undefined -fno-sanitize-recover=all"``, loaded into Python
+with the ASan runtime preloaded. The same file holds the frequency and FPC table cases in C and in the ctypes layer,
+the failed sequences that must report the codes they read, and the ``CODE_RANGE`` cases in both orders of a near and
+a far load. ``python3 -m pytest -q tests/test_bringup.py tests/test_bringup_args.py`` passed all 138 cases in 11 s with
+a peak of 87 MB.
 
 7. Failures met
 ===============
@@ -165,3 +235,17 @@ line of the same fit reaches 300 MHz at coarse 7. The anchor run now goes on 6.4
 one run of each fit. The model bench's other figures stayed as they were at all three corners, while the
 anchor delays of the tt fit moved by up to 1.6 ps. The loop and agree benches were not rerun on it before CI. With it the tt case passes, and its test
 (``test_tt_300_mhz_locks_out_of_spec``) is an ordinary one.
+
+**The API crashed on NULL arguments and took any frequency.** The sequences cleared the result and called the hooks
+with no check, so a NULL result, platform, hook, row table or FPC output ended the process (exit 139). The requested
+frequency was not checked either, so 0 MHz ran a whole sequence to OUT_OF_SPEC, and through ctypes -1 and 1e12 arrived
+as 4294967295 and 3567587328 MHz. A platform built at 0 MHz raised a bare ``ZeroDivisionError``. The checks of
+sections 2 and 4 now refuse each of these with its own code and message.
+
+**A failed sequence left its result empty.** At 100 MHz at tt the result reported TDC code 0 and codes 0/0 while LIVE
+read 9/0, because the codes were read only on the way to a lock. Every sequence now reads FPC, LIVE and PUB back at
+its end, and the coarse load takes the TDC code in Fault too.
+
+**An FPC beyond its field was written masked.** A row with FPC 40 was reported as 40/40 and written as 8/8, the value
+cut to five bits. The table is now checked before the first access, and the result reports the FPC register as read
+back.

@@ -24,7 +24,7 @@ the case.
 
 The APB bus runs on ``pclk`` with twelve ``pclk`` cycles in the longest control cycle of a case. This keeps
 ``pclk`` fast enough for the bus side of the cycle model (four cycles or more a control cycle) and slow enough that
-the watchdog, which counts 16 ``pclk`` cycles, stays quiet while ``clk_ctrl`` runs. Software acts in a slot one
+the watchdog, which sets NO_CLOCK on the 19th ``pclk`` edge without one, stays quiet while ``clk_ctrl`` runs. Software acts in a slot one
 reference cycle after a falling ``clk_ctrl`` edge, one access a slot, so every write ends more than one ``pclk``
 cycle before the next rising edge. The harness counts an access that would end later as a failure of the case.
 Bring-up software reads MODE until it reads Search, then COARSE, and writes both FPC fields from the table of
@@ -62,9 +62,15 @@ Case                      Stimulus and pass rule
 ``lock_400_high``         400 MHz from the high preset
 ``high_preset_476``       476 MHz from the high preset, where a cell at the high preset delays half a period (T4)
 ``start_in_lock``         533 MHz, FPC and the model's own lock code written in reset: the logic drives that code at
-                          release, the code lines and the line hold it until the first decision, Search begins on
-                          the fourth control edge with no TDC pass, and LOCK rises within eight control cycles and
-                          holds as in a lock
+                          release, the code lines and the line hold it until the first decision, the TDC pass
+                          runs and keeps the code, Search begins on the seventh control edge with CODE_RANGE
+                          clear, and LOCK rises within eight control cycles and holds as in a lock
+``code_load_15_31_533``   CODE_LOAD of 15/31 at 533 MHz: the TDC pass sets CODE_RANGE, Search starts from the
+                          TDC's code at fine 0, and the case fails on LOCK with the line outside 0.95 to 1.05
+                          periods
+``code_load_15_31_400``   the same at 400 MHz
+``code_load_0_0_533``     CODE_LOAD of 0/0 at 533 MHz, as ``code_load_15_31_533``
+``code_load_0_0_400``     the same at 400 MHz
 ``drift_longer``          lock at 533 MHz, 200 control cycles with no drift and LOCK held, then the period grows by
                           40 fine steps of the locked code, one step in 128 reference cycles. LOCK and LOSS never
                           change, and the line ends within 1 % of the period
@@ -75,8 +81,9 @@ Case                      Stimulus and pass rule
                           of the write that ends standby
 ``recalibrate``           lock at 533 MHz, the reference moves to 400 MHz and RECALIBRATE is written: MODE passes
                           through Recalibrate, the TDC code of 400 MHz is loaded, and a lock follows
-``no_clock``              lock, then the reference stops for 40 ``pclk`` cycles: STATUS reads NO_CLOCK 1 and LOCK 0.
-                          After eight control cycles of running it reads NO_CLOCK 0 and LOCK 1
+``no_clock``              lock, then the reference stops for 40 ``pclk`` cycles: STATUS reads NO_CLOCK 0 on the 18th
+                          rising ``pclk`` edge after the last ``clk_ctrl`` edge and 1 on the 19th, in the RTL and the
+                          model, and LOCK 0. After eight control cycles of running it reads NO_CLOCK 0 and LOCK 1
 ``reset_in_lock``         lock, then ``rst_n`` alone low for two ``pclk`` cycles: LOCK 0, the low preset, mode
                           Preset and ``upd`` high at once, FPC kept, and a new lock
 ``reads_while_moving``    LIVE and PUB read back to back over the search from the high preset and a step from 533
@@ -167,8 +174,8 @@ unit steps and never takes the wide step that the fault keeps.
 
 With ``early`` sampled on the rising edge (``doc/notes/logic_ctrl.rst``, section 5) and the code registers
 copying in the four reference periods with ``clk_ctrl`` low (``model/loop.py`` of the same working tree),
-``signoff sim signoff/dll.toml logic`` gave ``failures = 0`` over all 21 cases, with no difference from the cycle
-model and no late bus access, and ``reset_unknown_outputs = 0`` (14 s of wall time, 104 MB). The lock figures
+``signoff sim signoff/dll.toml logic`` gave ``failures = 0`` over all 21 cases of that time, with no difference
+from the cycle model and no late bus access, and ``reset_unknown_outputs = 0`` (14 s of wall time, 104 MB). The lock figures
 from that run are given in the table below, in reference cycles, around the ``model/tt_table.json`` of the working
 tree.
 
@@ -226,6 +233,11 @@ gave 1.144 mW (1.039 mW internal, 0.105 mW switching) at a control clock of 66.6
 from the VCD of a lock held 256 control cycles (5 s of wall time, 83 MB), against 0.707 mW for the logic with
 186 flip-flops. The figure stays within the 1.5 mW that the power budget gives the logic. The ``loop`` bench was not
 run on this logic.
+
+With the harmonic guard of the code load (``doc/notes/logic_ctrl.rst``, section 9.14) the bench holds 25 cases, and
+``signoff sim signoff/dll.toml logic`` on the working tree gave ``failures = 0`` over all 25 with no difference from
+the cycle model and ``reset_unknown_outputs = 0`` (17.5 s of wall time, 0.10 GB). The four code-load cases lock at
+0.995 periods at 533 MHz and 0.998 at 400 MHz with CODE_RANGE set.
 
 5. Planted fault
 ================

@@ -141,8 +141,8 @@ read coarse 2, ``early`` is held high and the high preset is selected.
 ``bus_sources`` load a software code of coarse 3 and fine 17 in reset, set and
 clear STANDBY and issue RECALIBRATE, and the codes, the mode, ``line_en`` and
 ``tdc_en`` are checked after twelve chosen edges. The outputs show the preset
-until the code write lands, the code from then on, Search at that code from
-edge 7 with no TDC pass, Standby holding fine 23 from edge 14 to 20 and the
+until the code write lands, the code from then on, Search at that code after
+the TDC pass that follows the load, Standby holding fine 23 from edge 14 to 20 and the
 search resuming at edge 22. The recalibrate lands at edge 25 and restarts the
 search from the software code at edge 27, again with no TDC pass.
 

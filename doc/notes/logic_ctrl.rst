@@ -97,21 +97,30 @@ edge 3 acts on the register value. With ENABLE 0 the logic goes from reset to
 Off at edge 3, ``tdc_en`` stays low and ``line_en`` stays high.
 
 With CODE_LOAD set, the software code (LOAD_COARSE clamped to 9, LOAD_FINE)
-takes the place of the preset code from reset on, and the TDC pass is left
-out, as shown in the table below. The code lines carry the software code from
-the moment the CODE write lands, so a DLL started with its code registers at
-that code never leaves it before the first decision. The search starts in unit
-steps with the reversal count one short of four, so LOCK rises at the first
-reversal.
+takes the place of the preset code from reset on, and the TDC pass runs as
+without it. The code lines carry the software code from the moment the CODE
+write lands until the pass ends, so a DLL started with its code registers at
+that code never leaves it before the first decision. The pass then judges the
+software code as shown in the table below. Within one coarse step of the TDC
+code the search starts at the software code in unit steps with the reversal
+count one short of four, so LOCK rises at the first reversal. Further out,
+CODE_RANGE is set and the search starts from the TDC code as after reset,
+because a line held near two periods would otherwise lock on the second
+(section 9.14).
 
-==== ==============================================================
+==== ====================================================================
 Edge Action with CODE_LOAD set
-==== ==============================================================
+==== ====================================================================
 1, 2 reset synchroniser releases, software code on the outputs
 3    software code held, ``upd`` high
-4    mode Search at the software code, ``upd`` high, ``tdc_en`` low
-5    first search decision
-==== ==============================================================
+4    ``tdc_en`` rises, ``upd`` falls, mode Calibrate, software code held
+6    ``q[10:0]`` is registered
+7    ``tdc_en`` falls and mode Search. Within one coarse step: the software
+     code, LOCK one reversal away. Further out: coarse = TDC code, fine = 0,
+     CODE_RANGE set
+8    first search decision at the software code, or a cycle without one
+     after the TDC code
+==== ====================================================================
 
 3. TDC code
 ===========
@@ -152,11 +161,10 @@ any              ``rst_n`` low (asynchronous)                   Preset
 any              ENABLE low                                     Off
 Off              ENABLE high                                    Preset, as from reset
 any but Off      RECALIBRATE command                            Recalibrate
-Preset           second cycle, CODE_LOAD set                    Search, software code
 Preset           second cycle                                   Calibrate
-Recalibrate      second cycle, CODE_LOAD set                    Search, software code
 Recalibrate      second cycle                                   Calibrate
 Calibrate        third cycle, tap 0 clear or tap 10 set         Fault
+Calibrate        third cycle, CODE_LOAD set, within one step    Search, software code
 Calibrate        third cycle, otherwise                         Search, TDC code
 Search           fourth reversal counted                        Locked
 Locked           fourth decision of one sign                    Search, LOSS set
@@ -193,14 +201,15 @@ of four decisions of one sign clears the count as in the search.
 
 The software code (CODE_LOAD with LOAD_COARSE and LOAD_FINE) reaches
 ``dll_ctrl`` straight from the register flops, without a synchroniser. It is
-read only from reset, Off, Preset and Recalibrate, and software writes it only
-while ``rst_n`` is low, in Off, or before a RECALIBRATE command, so it is
-static whenever it is read (``doc/notes/logic_regs.rst``, section 4). A CODE
-write in Search, Locked, Standby or Fault changes nothing until the next
-reset, ENABLE or RECALIBRATE. The load clears the range flags and never enters
-Fault. FPC written in reset crosses with the word of section 4 of the register
-note and reaches ``dll_ctrl`` at edge 5, so the first decision still carries
-with the FPC it held before.
+read only from reset, Off, Preset, Recalibrate and Calibrate, and software
+writes it only while ``rst_n`` is low, in Off, or before a RECALIBRATE
+command, so it is static whenever it is read (``doc/notes/logic_regs.rst``,
+section 4). A CODE write in Search, Locked, Standby or Fault changes nothing
+until the next reset, ENABLE or RECALIBRATE. The pass after a load sets the
+range flags and enters Fault as any other pass does, and CODE_RANGE (STATUS
+bit 6) holds its verdict until the next pass. FPC written in reset crosses
+with the word of section 4 of the register note and reaches ``dll_ctrl`` at
+edge 5, before the first decision.
 
 5. Search and carry
 ===================
@@ -359,9 +368,21 @@ the lower-case names of ``doc/notes/logic_regs.rst``. The name ``fpc`` writes
 the whole FPC register from one value for both fields or from the pair
 (FPC_EVEN, FPC_ODD), and reads the pair. ``write_register`` and
 ``read_register`` make whole bus accesses and return PSLVERR. ``idle(cycles)``
-stands for ``pclk`` cycles with ``clk_ctrl`` stopped, and ``bus_reset()`` for
-``presetn`` alone asserted and released between two rising edges of
+counts rising ``pclk`` edges with no rising ``clk_ctrl`` edge, and the caller
+gives every such edge, those of bus accesses included. ``bus_reset()`` stands
+for ``presetn`` alone asserted and released between two rising edges of
 ``clk_ctrl``.
+
+The watchdog is modelled to the edge. The beat toggles on every rising
+``clk_ctrl`` edge and crosses three flops on ``pclk``, and the count restarts
+on the edge at which the third flop changes, so NO_CLOCK is set by the 19th
+rising ``pclk`` edge after the last rising ``clk_ctrl`` edge
+(``NO_CLOCK_EDGES``). With no ``clk_ctrl`` edge since the link reset was
+released, the count starts after the two flops of that reset and NO_CLOCK is
+set by the 18th edge. After a bus reset with the beat high, the third flop
+changes once the synchroniser has filled, and NO_CLOCK is set by the 21st edge.
+The silicon can take one edge more where the synchroniser's first flop misses
+a beat edge.
 
 The clock-domain side is exact. The bus side assumes that a write lands more
 than one ``pclk`` cycle before the next rising edge of ``clk_ctrl`` and that
@@ -373,14 +394,15 @@ in simulation time) and compares every output after every edge, and every read,
 with the model: one scripted run through all eight modes, a start in lock with
 ``rst_n`` pulsed alone in lock and restarts with and without the software code,
 eight random runs of 400 control cycles with register traffic, and a run that
-stops the clock for 4 and for 20 ``pclk`` cycles. The stimulus moves ``early``
-with each falling edge, as the detector moves it between two rising edges, and
-the next rising edge samples it. All of them match. 120 further random runs of
-600 control cycles matched once outside the test suite on the logic before the
-start in lock, and were not repeated. The watchdog is compared only well away
-from its threshold, because the model sets NO_CLOCK at 16 counted cycles and
-the RTL counts from the last beat edge seen through its synchroniser, two to
-three ``pclk`` cycles later.
+reads STATUS on the 18th and on the 19th rising ``pclk`` edge after the last
+rising ``clk_ctrl`` edge. The stimulus moves ``early`` with each falling edge,
+as the detector moves it between two rising edges, and the next rising edge
+samples it. The TDC taps change 1 ps ahead of the rising edge, as they settle
+from the TDC. All of them match. 120 further random runs of 600 control cycles
+matched once outside the test suite on the logic before the start in lock, and
+were not repeated. The ``no_clock`` case of the ``logic`` bench compares
+NO_CLOCK with the model after every ``pclk`` edge of a stopped clock, and both
+rise on the 19th.
 
 8. Synthesis and reset test
 ===========================
@@ -611,3 +633,28 @@ complement of ``line_en``, so a state of zeros runs the line as the reset word
 does. The same deck then read ``line_en`` high 35 ps after the start (the
 bridge delay and the buffer). Silicon is not affected either way, since the
 reset flops take their value while ``rst_n`` is low.
+
+9.14 Code load locked on two periods
+------------------------------------
+
+A software code load skipped the TDC pass and started the search one reversal
+short of LOCK. CODE_LOAD 15/31 at 533 MHz (tt) clamped to 9/31, where the line
+is near two periods, and LOCK rose at 8/10 with the line at 1.997 periods, in
+the RTL and in the cycle model alike. The guard of the start from reset, a
+search from the TDC's lower bound, did not hold on this way into Search. The
+pass now runs after a code load too, and the software code is taken only
+within one coarse step of the TDC code. Further out, CODE_RANGE is set and the
+search starts from the TDC code. The ``logic`` cases loading 15/31 and 0/0 at
+400 and 533 MHz lock at 0.995 and 0.998 periods with CODE_RANGE set, and they
+fail on the RTL before the guard (1.996 periods at 533 MHz, no LOCK at
+400 MHz). A start in lock now reaches Search on edge 7 rather than edge 4.
+
+9.15 Comparison bench changed the taps on the sampling edge
+-----------------------------------------------------------
+
+Once the code load ran a TDC pass, a random run of
+``tests/cases/logic_compare.sv`` read overflow in the RTL and a clean word in
+the model. The bench set ``q`` and raised ``clk_ctrl`` in the same time step,
+and the candidate flops took the word computed from the taps before the
+change, while the model took the new taps. The bench now sets the taps 1 ps
+ahead of the edge, as the TDC settles them long before it.

@@ -69,7 +69,7 @@ Offset Register  Access Bits    Field         Reset Function
                                                     sign, sticky. Write 1 to clear
 0x10   STATUS    R, W1C 2       UNDERFLOW     0     TDC tap 0 clear at the last coarse load
 0x10   STATUS    R, W1C 3       OVERFLOW      0     TDC tap 10 set at the last coarse load
-0x10   STATUS    R, W1C 4       NO_CLOCK      0     no ``clk_ctrl`` edge seen for 16 ``pclk`` cycles
+0x10   STATUS    R, W1C 4       NO_CLOCK      0     no ``clk_ctrl`` edge by the 19th ``pclk`` edge
 0x10   STATUS    R, W1C 5       BUSY          0     a write to FPC, COMMAND or LOSS has not yet
                                                     reached ``clk_ctrl``
 0x10   STATUS    R, W1C 10:8    MODE          0     mode of ``dll_ctrl`` (section 3)
@@ -170,8 +170,9 @@ asks for the next at once. A read never mixes two snapshots. With ``pclk`` at
 least four times as fast as ``clk_ctrl`` a new snapshot is taken every third
 rising edge of ``clk_ctrl``, and it shows the state before that edge.
 
-The watchdog counts ``pclk`` cycles since the last edge of the beat and sets
-NO_CLOCK at 16. The beat toggles on every rising edge of ``clk_ctrl``, so the
+The watchdog counts ``pclk`` cycles since the last edge of the beat, after
+the beat's three-flop synchroniser, and sets NO_CLOCK at 16, so NO_CLOCK is set
+by the 19th rising ``pclk`` edge after the last rising edge of ``clk_ctrl``. The beat toggles on every rising edge of ``clk_ctrl``, so the
 count restarts once a control period and ``pclk`` must run below 15 times the
 ``clk_ctrl`` frequency (1 GHz at 533 MHz). It must also run faster than twice
 the beat, which toggles at half the ``clk_ctrl`` frequency, so ``pclk`` must be
@@ -211,10 +212,10 @@ The sequences below use only the registers above.
 The rules below keep the logic out of states that it does not flag.
 
 * A start in lock loads only a code that a lock at the same frequency and
-  corner published. A coarse code far from the lock code can lock the line on
-  two periods with LOCK high, because no TDC pass checks it. CODE_LOAD is
-  cleared once the start is made, or every later ENABLE or RECALIBRATE skips
-  the TDC pass too.
+  corner published. The TDC pass that follows the load keeps the code only
+  within one coarse step of the TDC's code, and otherwise sets CODE_RANGE and
+  searches from the TDC's code, so a far code costs a full search but never
+  locks the line on two periods.
 * ``presetn`` is asserted alone only while BUSY reads 0. Afterwards the
   registers hold their reset values, ENABLE 1 included, so software writes
   FPC again as its first access, and CTRL where it was changed. Until then

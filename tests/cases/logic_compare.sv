@@ -81,7 +81,9 @@ module logic_compare;
                 if (edge_time < $realtime + 2 * PCLK) edge_time = $realtime + 2 * PCLK;
                 #(edge_time - $realtime);
                 if (kind == "p") begin
+                    // the taps settle ahead of the edge, as from the TDC
                     q        = value[10:0];
+                    #0.001;
                     clk_ctrl = 1'b1;
                 end else begin
                     // early moves between rising edges, as from the detector
