@@ -32,9 +32,10 @@ CORNER_SCALE = {("tt", 1.8, 27): 1.0, ("ss_hot", 1.71, 125): 1.4, ("ff_cold", 1.
 SLOW_SCALE = 1.4
 SPARE = 1.15
 
-# The cells and the fine units' wells sit on vdd_line, the code lines and the
-# receiver on vcc. A corner parameter vdd_line (SIGNOFF_VDD_LINE) sets the
-# cells' supply apart from the corner's vdd, which then feeds vcc alone.
+# The cells, the fine units' wells and the code line drivers sit on vdd_line,
+# the receiver and the register storage on vcc. A corner parameter vdd_line
+# (SIGNOFF_VDD_LINE) sets the cells' supply apart from the corner's vdd,
+# which then feeds vcc alone.
 LINE_SUPPLY = "SIGNOFF_VDD_LINE"
 LINE_LIMITS = (1.0, 2.0)
 
@@ -106,8 +107,10 @@ def code_levels(code, vdd):
             [vdd if k < fine else 0.0 for k in range(FINE_CODES)])
 
 
-def pwl_sources(plan, starts, vdd):
-    """One PWL source a code line, stepping at each start time."""
+def pwl_sources(plan, starts, vdd, supply="vdd"):
+    """One PWL source a code line, stepping at each start time, through a
+    kit buffer on `supply`. The sources swing to vdd, as the register
+    storage on vcc does."""
     lines = []
     for name, index, count in (("c", 0, COARSE_CODES), ("f", 1, FINE_CODES)):
         for k in range(count):
@@ -121,7 +124,8 @@ def pwl_sources(plan, starts, vdd):
                     points += [f"{start:.4e} {level}", f"{start + CODE_EDGE:.4e} {value}"]
                 level = value
             lines.append(f"v{name}{k} s{name}{k} 0 pwl({' '.join(points)})")
-            lines.append(f"xb{name}{k} s{name}{k} 0 0 vdd vdd {name}{k} sky130_fd_sc_hd__buf_2")
+            lines.append(f"xb{name}{k} s{name}{k} 0 0 {supply} {supply} {name}{k} "
+                         "sky130_fd_sc_hd__buf_2")
     return lines
 
 
@@ -225,6 +229,18 @@ def next_input(node, prefix, supply="vdd"):
             "w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38"]
 
 
+def tap_loads(node, prefix, supply="vdd"):
+    """The two buffer inputs that a line tap drives (an output or register
+    clock buffer and its dummy), each loaded as the CLK90 buffer is."""
+    rows = []
+    for number in (1, 2):
+        name = f"{prefix}_buf{number}"
+        rows += [f"x{name} {node} {name} {supply} 0 dll_obuf",
+                 f"x{name}_flop {name} 0 0 0 vdd vdd {name}_q sky130_fd_sc_hd__dfxtp_1",
+                 f"c{name} {name} 0 50f $ route, estimate"]
+    return rows
+
+
 def build(where, plan=None):
     plan = code_plan() if plan is None else plan
     scale = CORNER_SCALE.get((where.name, where.vdd, where.temp), SLOW_SCALE)
@@ -236,13 +252,12 @@ def build(where, plan=None):
         "rsource clk drive 50",
         "",
         cell_line("xdrive", "drive", "dut_in", "vdd_line"),
+        *tap_loads("dut_in", "in", "vdd_line"),
         cell_line("xdut", "dut_in", "dut_out", "vdd_line"),
         *next_input("dut_out", "next", "vdd_line"),
-        "xbuf dut_out buf_out vdd_line 0 dll_obuf",
-        "xflop buf_out 0 0 0 vdd vdd flop_q sky130_fd_sc_hd__dfxtp_1",
-        "croute buf_out 0 50f",
+        *tap_loads("dut_out", "out", "vdd_line"),
         "",
-        *pwl_sources(plan, starts, where.vdd),
+        *pwl_sources(plan, starts, where.vdd, "vdd_line"),
         "",
         spice.OPTIONS,
         ".save v(dut_in) v(dut_out)",

@@ -2,13 +2,15 @@
 # codereg.py : code register settling, latch timing and capture bench
 # ------------------------------------------------------------------------------
 
+import re
 from pathlib import Path
 
 import numpy as np
 
 try:
-    from benches import cost, spice, waves
+    from benches import cell, cost, spice, waves
 except ImportError:
+    import cell
     import cost
     import spice
     import waves
@@ -69,6 +71,7 @@ SPACINGS = {
     "ff_hot_low": (230e-12,  1070e-12),
     "ss_rc_low":  (330e-12,  1465e-12),
     "ff_rc_high": (190e-12,  850e-12),
+    "ss_cold_vcc_low": (270e-12, 1150e-12),
 }
 
 # Capture runs: frequency, cell delay (a name or a fraction of the period),
@@ -109,9 +112,28 @@ SWEEP_STEP = spice.COUNT_STEP
 # A gap this long between line crossings is a held state.
 HELD_GAP = 150e-12
 
+# Supplies of the register in the deck. The line drivers and the register
+# clock buffers sit on vdd_line, as in dll_core, and the storage on vcc.
+REGISTER_FILE = spice.ROOT / "cells" / "dll_codereg.spice"
+SUPPLIES = {"vdd": "vpwr", "vdd_line": "vline", "vss": "0"}
+
 
 def line_names():
     return [f"q13_{k}" for k in range(BITS)] + [f"q24_{k}" for k in range(BITS)]
+
+
+def register_instance(path=REGISTER_FILE):
+    """dll_codereg placed on nodes of its own port names, supplies mapped."""
+    text = Path(path).read_text().replace("\n+", " ")
+    found = re.search(r"(?im)^\.subckt\s+dll_codereg\s+(.*)$", text)
+    if not found:
+        raise spice.SimError(f"{path}: no .subckt dll_codereg")
+    ports = found[1].split()
+    expected = ([f"d{k}" for k in range(BITS)] + ["upd", "clk_ctrl", *TAPS] + line_names()
+                + list(SUPPLIES))
+    if sorted(ports) != sorted(expected):
+        raise spice.SimError(f"dll_codereg ports {ports} are not the bench's {expected}")
+    return "xreg " + " ".join(SUPPLIES.get(port, port) for port in ports) + " dll_codereg"
 
 
 def group_names(group):
@@ -154,19 +176,21 @@ def control_source(vdd, divider, period, low=False):
 def netlist(where, spacing, period, duty, changes, control, stop, step):
     """Bench deck. `changes` lists (time, word, upd) at the sources."""
     vdd = where.vdd
+    line = cell.line_volts(where)
     lines = [
         f".temp {where.temp}",
         "",
-        "* supply",
+        "* supplies",
         "* The register instance has over 100 nodes, and ngspice replaces a node",
         "* past the hundredth that matches a parameter name (vdd) by its value.",
         f"vpwr vpwr 0 {vdd}",
+        f"vline vline 0 {line}",
         "",
         "* line taps from 50-ohm sources, each through its register clock buffer",
     ]
     for index, tap in enumerate(TAPS):
-        lines += tap_source(tap, vdd, (index + 1) * spacing, period, duty)
-        lines.append(f"xbuf_{tap} {tap}_tap {tap} vpwr 0 dll_obuf")
+        lines += tap_source(tap, line, (index + 1) * spacing, period, duty)
+        lines.append(f"xbuf_{tap} {tap}_tap {tap} vline 0 dll_obuf")
         lines.append(f"cw_{tap} {tap} 0 {CLOCK_ROUTE:.3g} $ route, estimate")
     lines += ["", "* clk_ctrl from the divider through its register buffer"]
     lines += control
@@ -179,9 +203,7 @@ def netlist(where, spacing, period, duty, changes, control, stop, step):
         levels = [(when, int(word[bit])) for when, word, _ in changes]
         lines.append(pwl(f"vd{bit}", f"d{bit}_src", levels, vdd))
         lines.append(f"xbd{bit} d{bit}_src 0 0 vpwr vpwr d{bit} sky130_fd_sc_hd__buf_1")
-    ports = (" ".join(f"d{k}" for k in range(BITS)) + " upd clk_ctrl " + " ".join(TAPS) + " "
-             + " ".join(line_names()))
-    lines += ["", "* device under test", f"xreg {ports} vpwr 0 dll_codereg", "",
+    lines += ["", "* device under test", register_instance(), "",
               "* code inputs of two cells, gate, estimate, and route, wire, estimate"]
     for name in line_names():
         lines.append(f"cg_{name} {name} 0 {LINE_GATE:.3g}")
@@ -262,14 +284,16 @@ def line_crossings(table, names, vdd):
     return np.sort(np.concatenate(found))
 
 
-def capture_errors(table, vdd, sequence):
+def capture_errors(table, vdd, sequence, line_vdd=None):
     """Errors of a capture run, counted per group and cycle from the second
     cycle on: a held state other than the old or the new word, a line edge
-    while clk_ctrl is high, a missed copy, extra edges and runts."""
+    while clk_ctrl is high, a missed copy, extra edges and runts. clk_ctrl
+    swings to vdd and the code lines to line_vdd (vdd when not given)."""
+    vdd_ctrl, vdd = vdd, (vdd if line_vdd is None else line_vdd)
     time = table["time"]
     control = table["v(clk_ctrl)"]
-    rises = waves.crossings(time, control, vdd / 2, "rise")
-    falls = waves.crossings(time, control, vdd / 2, "fall")
+    rises = waves.crossings(time, control, vdd_ctrl / 2, "rise")
+    falls = waves.crossings(time, control, vdd_ctrl / 2, "fall")
     if rises.size < len(sequence) + 1:
         raise waves.WaveError("the run ends before the last control cycle")
     expected = expected_words(sequence)
@@ -335,7 +359,8 @@ def line_settle(time, volts, vdd, openings, after):
 def settle_check(table, vdd, changes, period):
     """Errors and worst settling of each group in a settling run. Group 13
     opens on clk90 rising and group 24 on clk180 rising, at the taps. The
-    lines are read just before the next CLK0 edge."""
+    lines are read just before the next CLK0 edge. Taps and lines both
+    swing to vdd, the line supply."""
     time = table["time"]
     openings = {"13": waves.crossings(time, table["v(clk90_tap)"], vdd / 2, "rise"),
                 "24": waves.crossings(time, table["v(clk180_tap)"], vdd / 2, "rise")}
@@ -355,12 +380,14 @@ def settle_check(table, vdd, changes, period):
     return errors, settle
 
 
-def sweep_outcomes(table, vdd, changes, period):
+def sweep_outcomes(table, vdd, changes, period, line_vdd=None):
     """For each swept period: the offset of the d change at the pin from the
     closing tap edge, and whether both groups then held the new word whole
-    (1), the old word whole (0) or anything else (-1)."""
+    (1), the old word whole (0) or anything else (-1). d swings to vdd, the
+    taps and code lines to line_vdd (vdd when not given)."""
+    line_vdd = vdd if line_vdd is None else line_vdd
     time = table["time"]
-    closes = waves.crossings(time, table["v(clk360_tap)"], vdd / 2, "rise")
+    closes = waves.crossings(time, table["v(clk360_tap)"], line_vdd / 2, "rise")
     pins = np.sort(np.concatenate([waves.crossings(time, table["v(d0)"], vdd / 2, edge)
                                    for edge in ("rise", "fall")]))
     found = []
@@ -378,7 +405,8 @@ def sweep_outcomes(table, vdd, changes, period):
         read = close + period - 40e-12
         if read > time[-1]:
             raise waves.WaveError("the run ends before the last read")
-        state = np.concatenate([levels(table, group_names(group), read, vdd) for group in ("13", "24")])
+        state = np.concatenate([levels(table, group_names(group), read, line_vdd)
+                                for group in ("13", "24")])
         if np.array_equal(state, np.tile(new, 2)):
             outcome = 1
         elif np.array_equal(state, np.tile(old, 2)):
@@ -467,7 +495,7 @@ def sweep_bounds(done, where, changes_by_name):
     found = []
     for name, changes in changes_by_name.items():
         table = waves.read_table(done[name][0] / "codereg.txt")
-        found += sweep_outcomes(table, where.vdd, changes, 1 / FAST)
+        found += sweep_outcomes(table, where.vdd, changes, 1 / FAST, cell.line_volts(where))
     return latch_bounds(found)
 
 
@@ -512,11 +540,11 @@ def main():
     errors, settle = {}, {"13": 0.0, "24": 0.0}
     for label, changes in settles.items():
         table = waves.read_table(done[label][0] / "codereg.txt")
-        errors[label], found = settle_check(table, where.vdd, changes, 1 / FAST)
+        errors[label], found = settle_check(table, cell.line_volts(where), changes, 1 / FAST)
         settle = {group: max(settle[group], found[group]) for group in settle}
     for label in captures:
         table = waves.read_table(done[f"codereg_{label}"][0] / "codereg.txt")
-        errors[label] = capture_errors(table, where.vdd, SEQUENCE)
+        errors[label] = capture_errors(table, where.vdd, SEQUENCE, cell.line_volts(where))
     figures = {
         "settle_ps": max(settle.values()) * 1e12,
         "settle_13_ps": settle["13"] * 1e12,

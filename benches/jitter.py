@@ -41,6 +41,11 @@ PIN_OHMS = 1.0
 
 CELL_FILE = spice.ROOT / "cells" / "dll_cell.spice"
 
+# second buffer on the cell output, loaded as the CLK90 buffer
+REGISTER_BUFFER = ["xregbuf dut_out reg_out vdd 0 dll_obuf",
+                   "xregflop reg_out 0 0 0 vdd vdd reg_q sky130_fd_sc_hd__dfxtp_1",
+                   "creg reg_out 0 50f $ route, estimate"]
+
 
 class MeasureError(ValueError):
     pass
@@ -137,9 +142,10 @@ def code_lines(code, vdd, buffered):
 # ------------------------------------------------------------------------------
 
 def kick_deck(where, code, kicks, cycles, name):
-    """The cell under test between a driver cell and the next cell's input, its
-    output into the CLK90 buffer, flop and route; `kicks` are (node, time)
-    pairs."""
+    """The cell under test loaded as in the line: the driver cell's output
+    carries two buffers beside it, and its own output the next cell's input,
+    the CLK90 buffer with flop and route, and the register clock buffer.
+    `kicks` are (node, time) pairs."""
     t = 1 / FREQUENCY
     lines, nodes = path_circuit(where, code)
     stop = line.REST + cycles * t + t / 2
@@ -150,10 +156,12 @@ def kick_deck(where, code, kicks, cycles, name):
             *code_lines(code, where.vdd, buffered=True),
             "xdrive drive dut_in " + " ".join(f"c{k}" for k in range(line.COARSE_TOP)) + " "
             + " ".join(f"f{k}" for k in range(line.FINE_TOP)) + " vdd 0 dll_cell",
+            *cell.tap_loads("dut_in", "in"),
             *lines,
             *cell.next_input("dut_out", "next"),
             "xflop buf_out 0 0 0 vdd vdd flop_q sky130_fd_sc_hd__dfxtp_1",
-            "croute buf_out 0 50f $ route to the capture flop, estimate"]
+            "croute buf_out 0 50f $ route to the capture flop, estimate",
+            *REGISTER_BUFFER]
     for index, (node, time) in enumerate(kicks):
         body.append(f"ikick{index} 0 {node} pulse(0 {KICK_AMPS:g} {time:.6e} {KICK_RISE:g} "
                     f"{KICK_RISE:g} {KICK_WIDTH:g} 1)")

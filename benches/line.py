@@ -175,7 +175,8 @@ def fixture(vdd, vline):
         "xdummy_pd_turn clk0_pd vdd_line dummy_pd_turn vdd_line 0 dll_nand2",
         "xdummy_pd_fwd clk0_pd 0 dummy_pd_fwd vdd_line 0 dll_nand2",
         "xdummy_pd_buf clk0_pd dummy_pd_o vdd_line 0 dll_obuf",
-        "xpd clk0_pd clk360 clk360_b early vpwr 0 dll_bbpd",
+        "xpd clk0_pd clk360 early vpwr 0 dll_bbpd",
+        "cw_clk360 clk360 0 4f $ route to the detector, as in dll_core",
         "cearly early 0 5f $ logic capture flop, estimate",
         "xdiv clk0_aux vpwr clk_ctrl vpwr 0 dll_div8",
         "cclk clk_ctrl 0 5f $ logic clock pin, estimate",
@@ -199,7 +200,10 @@ def code_bits(coarse, fine):
 
 
 def bank_drivers(bank, codes, starts, vdd):
-    """Code lines of one bank through kit buffers, each code from its start."""
+    """Code lines of one bank through kit buffers on vdd_line, as the line
+    drivers of dll_codereg are, each code from its start. The sources swing
+    to vdd, as the register storage does, so the ripple reaches the code
+    lines through the buffers alone."""
     lines = []
     levels = np.array([code_bits(*code) for code in codes])
     for k in range(levels.shape[1]):
@@ -210,7 +214,7 @@ def bank_drivers(bank, codes, starts, vdd):
                            f"{starts[j] + CODE_EDGE:.5e} {vdd * levels[j, k]:g}"]
         source = f"pwl({' '.join(points)})" if len(points) > 1 else points[0].split()[1]
         lines.append(f"vcode{bank}{k} code_{bank}{k} 0 {source}")
-        lines.append(f"xbuf{bank}{k} code_{bank}{k} 0 0 vpwr vpwr {bank}{k} "
+        lines.append(f"xbuf{bank}{k} code_{bank}{k} 0 0 vdd_line vdd_line {bank}{k} "
                      "sky130_fd_sc_hd__buf_2")
     return lines
 

@@ -198,7 +198,8 @@ def single_edge_deck(where, coarse, fine):
             "xdummy_pd_turn clk0_pd vdd_line dummy_pd_turn vdd_line 0 dll_nand2",
             "xdummy_pd_fwd clk0_pd 0 dummy_pd_fwd vdd_line 0 dll_nand2",
             "xdummy_pd_buf clk0_pd dummy_pd_o vdd_line 0 dll_obuf",
-            "xpd clk0_pd clk360 clk360_b early vpwr 0 dll_bbpd",
+            "xpd clk0_pd clk360 early vpwr 0 dll_bbpd",
+            "cw_clk360 clk360 0 4f $ route to the detector, as in dll_core",
             "xdiv clk0_aux vpwr clk_ctrl vpwr 0 dll_div8",
             "xtdc clk0_aux 0 " + " ".join(f"q{k}" for k in range(11)) + " vpwr 0 dll_tdc",
             "* code lines, held",
@@ -209,7 +210,7 @@ def single_edge_deck(where, coarse, fine):
         body.append(f"xbufa{k} code_source{k} 0 0 vpwr vpwr a{k} sky130_fd_sc_hd__buf_2")
         body.append(f"xbufb{k} code_source{k} 0 0 vpwr vpwr b{k} sky130_fd_sc_hd__buf_2")
     body += [f"xline clk0_line clk0_out {a_ports} {b_ports} clk90 clk180 clk270 clk360 "
-             "clk360_b clk0_o clk90_o clk90_reg clk180_reg clk270_reg clk360_reg vpwr vdd_line 0 dll_line",
+             "clk0_o clk90_o clk90_reg clk180_reg clk270_reg clk360_reg vpwr vdd_line 0 dll_line",
              spice.OPTIONS,
              ".save v(clk0_line) v(clk360)",
              spice.tran(1e-9 + 3 * t),
@@ -484,15 +485,17 @@ def analyse_cycles(where, folder, log, cycles=TEN_CYCLES, quiet=QUIET):
     return result
 
 
-def settle(where, analog_path):
-    """Settling runs of dll_logic around the fitted model, from both presets."""
+def settle(where, analog_path, frequency=FREQUENCY):
+    """Settling runs of dll_logic around the fitted model at the bench's
+    frequency, from both presets."""
     folder = where.folder / "settle"
     try:
         simulator = logic_run.build(folder)
         results = {}
         for preset in PRESETS:
             record = logic_run.run(folder, simulator, ["settle"], analog_path,
-                                   {"LOGIC_SETTLE": preset})[0]
+                                   {"LOGIC_SETTLE": preset,
+                                    "LOGIC_SETTLE_FREQUENCY": repr(float(frequency))})[0]
             (folder / f"settle_{preset}.json").write_text(json.dumps(record, indent=1) + "\n")
             if record.get("edges") is None:
                 raise spice.SimError(f"settling run from the {preset} preset: "
@@ -515,15 +518,16 @@ def power_figures(analog_mw, logic_mw):
 def two_run(where):
     import fit
 
-    # The dither pair needs the line near the 533 MHz lock alone, so the walk
-    # in the core starts and ends there.
-    analog = fit.fit(where, walk=(fit.MHZ, fit.MHZ))
+    # The dither pair needs the line near the lock alone, so the walk in the
+    # core starts and ends there.
+    mhz = FREQUENCY / 1e6
+    analog = fit.fit(where, walk=(mhz, mhz))
     analog_path = where.folder / "fit" / "fit.json"
     print(f"# fitted: divider delay {analog.divider_delay * 1e12:.1f} ps, detector offset "
           f"{analog.detector_offset * 1e12:+.1f} ps, sign {analog.detector_sign:+d}, TDC word "
           f"{analog.notes.get('tdc_word_533', 0):011b} at 533 MHz, new code in cells "
           + ",".join(str(cell) for cell in analog.new_cells))
-    settling = settle(where, analog_path)
+    settling = settle(where, analog_path, FREQUENCY)
     for preset, result in settling.items():
         print(f"# settling run, {preset} preset: " + ", ".join(
             f"{key} {result[key]}" for key in ("tdc_code", "lock_cycles", "drops", "low_coarse",

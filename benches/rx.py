@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# rx.py : receiver branch skew and Standby gate bench
+# rx.py : receiver skew, duty and Standby gate bench
 # ------------------------------------------------------------------------------
 import sys
 from pathlib import Path
@@ -11,21 +11,28 @@ import cost  # noqa: E402
 import spice  # noqa: E402
 import waves  # noqa: E402
 
-MHZ = 533
-EDGE = 80e-12
 CYCLES = 10
 SETTLE_CYCLES = 4
 
-# cell 1 near the 533 MHz lock code: coarse 2, fine 15
-COARSE_CODE = 2
-FINE_CODE = 15
+# Input conditions
+# Every deck runs at both ends of the frequency range and with fast and slow
+# pad edges. The source ramps are full swing, so the slow one is 300 ps from
+# 10 to 90 %.
+FAST_EDGE = 80e-12
+SLOW_EDGE = 375e-12
+EDGES = {"fast": FAST_EDGE, "slow": SLOW_EDGE}
+FREQUENCIES = (533, 400)
+CONDITIONS = tuple((mhz, name) for mhz in FREQUENCIES for name in EDGES)
+
+# Cell 1 codes near lock at tt. The 400 MHz quarter period is 156 ps longer,
+# about two coarse steps.
+CELL_CODES = {533: (2, 15), 400: (4, 15)}
 
 # Standby gate sweep
 # line_en falls at 16 phases of CLK0 and rises 3.5 periods after each fall,
 # so the rising edges take 16 phases too. Through two flops and a latch the
 # line stops or restarts by the third CLK0 rising edge, 2.5 periods after the
 # enable at the latest, so each stop and each run lasts a period or more.
-GATE_MHZ = (533, 400)
 GATE_PHASES = 16
 GATE_BLOCK = 7.0
 GATE_HALF = 3.5
@@ -90,6 +97,28 @@ def clock_times(time, volts, vdd):
     if highs.size < 2 or lows.size < 2:
         raise waves.WaveError("the input holds fewer than two whole periods")
     return float(np.median(highs)), float(np.median(lows))
+
+
+def duty(time, volts, vdd):
+    """Duty cycle of a clock at mid-supply, from its median high and low times."""
+    high, low = clock_times(time, volts, vdd)
+    return high / (high + low)
+
+
+def dcd_pct(duty_in, duty_out):
+    """Duty-cycle distortion between two nodes, in percent of a period."""
+    duties = np.array([duty_in, duty_out], dtype=float)
+    if not np.all((duties > 0) & (duties < 1)):
+        raise waves.WaveError("a duty cycle is outside 0 to 1")
+    return float(abs(duties[1] - duties[0]) * 100)
+
+
+def farthest(values):
+    """The value farthest from zero, with its sign."""
+    values = np.asarray(list(values), dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise waves.WaveError("no finite value to pick from")
+    return float(values[np.argmax(np.abs(values))])
 
 
 def pulses(time, volts, vdd, rail=RAIL_FRACTION):
@@ -233,13 +262,23 @@ def gate_figures(table, vdd, period, phases=GATE_PHASES):
 # Deck
 # ------------------------------------------------------------------------------
 
-def cell_codes():
-    coarse = ["hi"] * COARSE_CODE + ["lo"] * (9 - COARSE_CODE)
-    fine = ["hi"] * FINE_CODE + ["lo"] * (31 - FINE_CODE)
+def cell_codes(mhz):
+    coarse_code, fine_code = CELL_CODES[mhz]
+    coarse = ["hi"] * coarse_code + ["lo"] * (9 - coarse_code)
+    fine = ["hi"] * fine_code + ["lo"] * (31 - fine_code)
     return " ".join(coarse + fine)
 
 
-def loads(vdd):
+def pad_source(vdd, mhz, edge):
+    """Pad clock at `mhz` through 50 ohms, 50 % duty at mid-supply."""
+    period = 1e-6 / mhz
+    ramp = EDGES[edge]
+    return (f"vpad    src  0    pulse(0 {vdd} {period / 2:.6e} {ramp:.4e} {ramp:.4e} "
+            f"{period / 2 - ramp:.6e} {period:.6e})\n"
+            "rpad    src  pad  50")
+
+
+def loads(vdd, mhz):
     """Branch loads of the receiver, as in dll_core and dll_line."""
     return f"""
 * static code and control levels
@@ -248,7 +287,7 @@ xhi     hin  0 0 vdd vdd hi  sky130_fd_sc_hd__buf_2
 xlo     0    0 0 vdd vdd lo  sky130_fd_sc_hd__buf_2
 
 * clk0_line: cell 1, then its buffer and the next cell's input gates
-xcell1  clk0_line clk90 {cell_codes()} vdd 0 dll_cell
+xcell1  clk0_line clk90 {cell_codes(mhz)} vdd 0 dll_cell
 xobuf90 clk90 clk90_o vdd 0 dll_obuf
 xcap90  clk90_o lo 0 0 vdd vdd q90 sky130_fd_sc_hd__dfxtp_1
 crt90   clk90_o 0 50f
@@ -268,9 +307,7 @@ xdcell1 clk0_out hi dcell1 vdd 0 dll_nand2
 xdcell2 clk0_out lo dcell2 vdd 0 dll_nand2
 
 * clk0_pd: detector, fb from CLK0_OUT for a live input pair
-xpi     fbb  clk0_o vdd vdd sky130_fd_pr__pfet_01v8     w=2.0  l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
-xni     fbb  clk0_o 0   0   sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.6  ad=0.12 as=0.12 pd=1.41 ps=1.41
-xpd     clk0_pd clk0_o fbb early vdd 0 dll_bbpd
+xpd     clk0_pd clk0_o early vdd 0 dll_bbpd
 
 * clk0_pd: dummy cell and buffer inputs
 xdpcell1 clk0_pd hi dpcell1 vdd 0 dll_nand2
@@ -286,23 +323,23 @@ xtdc2   clk0_aux launch 0 0 vdd vdd strobe sky130_fd_sc_hd__dfxtp_1
 """
 
 
-def body(where, name):
-    period = 1e-6 / MHZ
+def body(where, name, mhz=FREQUENCIES[0], edge="fast"):
+    period = 1e-6 / mhz
     stop = CYCLES * period
+    vectors = "v(pad) v(clk0_line) v(clk0_out) v(clk0_pd) v(clk0_o) v(clk90_o)"
     return f"""
 vsup    vdd  0    {where.vdd}
-vpad    src  0    pulse(0 {where.vdd} {period / 2:.6e} {EDGE} {EDGE} {period / 2 - EDGE:.6e} {period:.6e})
-rpad    src  pad  50
+{pad_source(where.vdd, mhz, edge)}
 
 xdut    pad vdd clk0_line clk0_out clk0_pd clk0_aux vdd 0 dll_rx
-{loads(where.vdd)}
+{loads(where.vdd, mhz)}
 {spice.OPTIONS}
-.save v(pad) v(clk0_line) v(clk0_out) v(clk0_pd)
+.save {vectors}
 {spice.tran(stop)}
 .control
 run
 {cost.RUSAGE}
-wrdata {name}.txt v(pad) v(clk0_line) v(clk0_out) v(clk0_pd)
+wrdata {name}.txt {vectors}
 .endc
 """
 
@@ -324,22 +361,21 @@ def enable_source(vdd, falls, rises):
     return f"pwl({' '.join(points)})"
 
 
-def gate_body(where, mhz, name, step=None):
+def gate_body(where, mhz, edge, name, step=None):
     """The bench deck with line_en swept over one CLK0 period at `mhz`."""
     period = 1e-6 / mhz
     falls, rises, stop = gate_plan(period)
     vectors = "v(pad) v(line_en) v(clk0_line) v(clk0_out) v(clk0_pd) v(clk0_aux) v(clk90)"
     return f"""
 vsup    vdd  0    {where.vdd}
-vpad    src  0    pulse(0 {where.vdd} {period / 2:.6e} {EDGE} {EDGE} {period / 2 - EDGE:.6e} {period:.6e})
-rpad    src  pad  50
+{pad_source(where.vdd, mhz, edge)}
 
 * line_en from the logic, through a kit buffer
 ven     enable_source 0 {enable_source(where.vdd, falls, rises)}
 xben    enable_source 0 0 vdd vdd line_en sky130_fd_sc_hd__buf_2
 
 xdut    pad line_en clk0_line clk0_out clk0_pd clk0_aux vdd 0 dll_rx
-{loads(where.vdd)}
+{loads(where.vdd, mhz)}
 {spice.OPTIONS}
 .save {vectors}
 {spice.tran(stop, GATE_STEP if step is None else step)}
@@ -351,12 +387,11 @@ wrdata {name}.txt {vectors}
 """
 
 
-def measure(where, folder, name):
-    """Figures of a run of the bench deck in `folder`."""
-    table = waves.read_table(folder / f"{name}.txt")
-
-    period = 1e-6 / MHZ
-    edges = branch_edges(table, where.vdd, SETTLE_CYCLES * period)
+def deck_figures(table, vdd, mhz):
+    """Skews, receiver delay and duty-cycle distortion from the pad to
+    CLK0_OUT and CLK90_OUT of one main deck."""
+    period = 1e-6 / mhz
+    edges = branch_edges(table, vdd, SETTLE_CYCLES * period)
     figures = {}
     for edge, label in (("rise", ""), ("fall", "_fall")):
         line, out, pd = edges["clk0_line", edge], edges["clk0_out", edge], edges["clk0_pd", edge]
@@ -365,7 +400,33 @@ def measure(where, folder, name):
 
     # pad rising gives clk0 falling and the branches rising
     figures["delay_ps"] = skew(edges["clk0_line", "rise"], edges["pad", "rise"], period) * 1e12
+
+    # duty from the settled cycles, every output in pad polarity
+    keep = table["time"] > SETTLE_CYCLES * period
+    time = table["time"][keep]
+    duty_pad = duty(time, table["v(pad)"][keep], vdd)
+    figures["dcd_clk0_pct"] = dcd_pct(duty_pad, duty(time, table["v(clk0_o)"][keep], vdd))
+    figures["dcd_clk90_pct"] = dcd_pct(duty_pad, duty(time, table["v(clk90_o)"][keep], vdd))
     return figures
+
+
+def measure(where, folder, name, mhz=FREQUENCIES[0]):
+    """Figures of a run of the main deck in `folder`."""
+    return deck_figures(waves.read_table(folder / f"{name}.txt"), where.vdd, mhz)
+
+
+def merge_main(runs):
+    """Worst of the main deck figures over the input conditions: skews by
+    size with their sign, delay and distortion by value."""
+    if not runs:
+        raise waves.WaveError("no main run to merge")
+    merged = {}
+    for name in ("skew_line_out_ps", "skew_pd_line_ps", "skew_line_out_fall_ps",
+                 "skew_pd_line_fall_ps"):
+        merged[name] = farthest(run[name] for run in runs)
+    merged["delay_ps"] = max(run["delay_ps"] for run in runs)
+    merged["dcd_pad_pct"] = max(max(run["dcd_clk0_pct"], run["dcd_clk90_pct"]) for run in runs)
+    return merged
 
 
 def merge_gate(runs):
@@ -382,19 +443,34 @@ def merge_gate(runs):
 def main(step=None):
     where = spice.corner()
     meter = cost.Meter()
-    jobs = {"rx": spice.deck(where, "* rx bench", body(where, "rx"), parents=["dll_cell"])}
-    for mhz in GATE_MHZ:
-        name = f"rx_gate_{mhz}"
-        jobs[name] = spice.deck(where, f"* rx bench, line_en swept at {mhz} MHz",
-                                gate_body(where, mhz, name, step), parents=["dll_cell"])
-    runs = meter.add_runs(spice.run_jobs(where, jobs, limit=1))
+    jobs = {}
+    for mhz, edge in CONDITIONS:
+        name = f"rx_{mhz}_{edge}"
+        jobs[name] = spice.deck(where, f"* rx bench at {mhz} MHz, {edge} pad edges",
+                                body(where, name, mhz, edge), parents=["dll_cell"])
+        name = f"rx_gate_{mhz}_{edge}"
+        jobs[name] = spice.deck(where, f"* rx bench, line_en swept at {mhz} MHz, {edge} pad edges",
+                                gate_body(where, mhz, edge, name, step), parents=["dll_cell"])
+    runs = meter.add_runs(spice.run_jobs(where, jobs, limit=2))
 
-    figures = measure(where, runs["rx"][0], "rx")
-    sweeps = []
-    for mhz in GATE_MHZ:
-        name = f"rx_gate_{mhz}"
+    mains, sweeps = [], []
+    for mhz, edge in CONDITIONS:
+        name = f"rx_{mhz}_{edge}"
+        found = measure(where, runs[name][0], name, mhz)
+        mains.append(found)
+        name = f"rx_gate_{mhz}_{edge}"
         table = waves.read_table(runs[name][0] / f"{name}.txt")
-        sweeps.append(gate_figures(table, where.vdd, 1e-6 / mhz))
+        sweep = gate_figures(table, where.vdd, 1e-6 / mhz)
+        sweeps.append(sweep)
+        print(f"# {mhz} MHz, {edge} pad edges: line - out {found['skew_line_out_ps']:+.3f} ps "
+              f"(fall {found['skew_line_out_fall_ps']:+.3f}), pd - line "
+              f"{found['skew_pd_line_ps']:+.3f} ps (fall {found['skew_pd_line_fall_ps']:+.3f}), "
+              f"pad to line {found['delay_ps']:.2f} ps, distortion from the pad "
+              f"{found['dcd_clk0_pct']:.3f} % at CLK0_OUT and {found['dcd_clk90_pct']:.3f} % "
+              f"at CLK90_OUT; sweep runts {sweep['gate_runts']}, pulse "
+              f"{sweep['gate_pulse_min']:.4f}, missed {sweep['gate_missed']}, branch changes "
+              f"{sweep['gate_branch_changes']}, shift {sweep['gate_branch_shift_ps']:.2f} ps")
+    figures = merge_main(mains)
     figures.update(merge_gate(sweeps))
     print(meter.line())
     spice.report(figures)

@@ -375,7 +375,8 @@ def hold_deck(where):
     lines = [f".temp {where.temp}",
              "* The register instance has over 100 nodes, and ngspice replaces a node",
              "* past the hundredth that matches a parameter name (vdd) by its value.",
-             f"vpwr vpwr 0 {vdd}", "", "* line taps, stopped low after the second control cycle"]
+             f"vpwr vpwr 0 {vdd}", f"vline vline 0 {vdd}", "",
+             "* line taps, stopped low after the second control cycle"]
     for index, tap in enumerate(codereg.TAPS):
         lines += stopping_tap(tap, vdd, (index + 1) * t / 4, t, HOLD_RUN_PERIODS)
         lines.append(f"xbuf_{tap} {tap}_tap {tap} vpwr 0 dll_obuf")
@@ -390,9 +391,7 @@ def hold_deck(where):
     for bit, level in enumerate(HOLD_WORD):
         lines.append(codereg.pwl(f"vd{bit}", f"d{bit}_src", [(0.0, level), (flip, 1 - level)], vdd))
         lines.append(f"xbd{bit} d{bit}_src 0 0 vpwr vpwr d{bit} sky130_fd_sc_hd__buf_1")
-    ports = (" ".join(f"d{k}" for k in range(BITS)) + " upd clk_ctrl " + " ".join(codereg.TAPS) + " "
-             + " ".join(codereg.line_names()))
-    lines += ["", "* device under test", f"xreg {ports} vpwr 0 dll_codereg", "",
+    lines += ["", "* device under test", codereg.register_instance(), "",
               "* code inputs of two cells, gate, estimate, and route, wire, estimate"]
     for name in codereg.line_names():
         lines.append(f"cg_{name} {name} 0 {codereg.LINE_GATE:.3g}")

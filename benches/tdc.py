@@ -186,6 +186,7 @@ def en_plan(period):
 def tdc_deck(where, mhz, step=None):
     period = FREQUENCIES[mhz]
     vdd = where.vdd
+    line = cell.line_volts(where)
     plan, stop = en_plan(period)
     points = [(0.0, 0.0)]
     for rise, fall in plan:
@@ -196,9 +197,12 @@ def tdc_deck(where, mhz, step=None):
     q_loads = "\n".join(f"cq{j} q{j} 0 5f $ wire to the logic, estimate" for j in range(TAPS))
     body = f"""
 * ------------------------------------------------------------------------------
-* Supply and stimulus
+* Supplies and stimulus
 * ------------------------------------------------------------------------------
+* The TDC sits on vdd_line as in dll_core. Its clock stands in for the
+* receiver and its en for the logic, both on vdd.
 vdd   vdd 0 {vdd}
+vline vdd_line 0 {line}
 vclk  clk_src 0 pulse(0 {vdd} 0 {EDGE} {EDGE} {period / 2 - EDGE:.6e} {period:.6e})
 rclk  clk_src clk 50
 ven   en_src 0 {pwl(points)}
@@ -207,7 +211,7 @@ xben  en_src 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 * ------------------------------------------------------------------------------
 * TDC and logic loads
 * ------------------------------------------------------------------------------
-xtdc  clk en {q_ports} vdd 0 dll_tdc
+xtdc  clk en {q_ports} vdd_line 0 dll_tdc
 {q_loads}
 
 {control(f"tdc_{mhz}.txt", [f"v({name})" for name in probes], stop, step)}
@@ -221,7 +225,7 @@ def line_deck(where, codes, step=None):
     line = cell.line_volts(where)
     blocks = []
     for code in codes:
-        bank = " ".join("vdd" if k < code else "0" for k in range(9)) + " " + " ".join(["0"] * 31)
+        bank = " ".join("vdd_line" if k < code else "0" for k in range(9)) + " " + " ".join(["0"] * 31)
         nodes = [f"in{code}"] + [f"p{phase}_{code}" for phase in (90, 180, 270)] + [f"out{code}"]
         blocks.append(f"xdrv{code} clk 0 0 vdd vdd in{code} sky130_fd_sc_hd__buf_2")
         for stage in range(4):
@@ -239,8 +243,8 @@ def line_deck(where, codes, step=None):
 * One edge into four cells at each code, fine 0
 * ------------------------------------------------------------------------------
 * Every cell output carries two buffer inputs, as in dll_line, and cell 4 a
-* further cell input. The cells sit on vdd_line, their code lines and the
-* driver in place of the receiver on vdd.
+* further cell input. The cells and their code lines sit on vdd_line, and
+* the driver in place of the receiver on vdd.
 vdd   vdd 0 {vdd}
 vline vdd_line 0 {line}
 vclk  clk_src 0 pwl(0 0 1n 0 {1e-9 + EDGE:.6e} {vdd})
@@ -261,7 +265,9 @@ def probe_plan():
 
 
 def setup_deck(where, step=None):
-    vdd = where.vdd
+    # Every part of this deck stands for a part of the TDC, so the whole deck
+    # runs on the line supply.
+    vdd = cell.line_volts(where)
     offsets = probe_plan()
     trials = offsets.shape[0]
     first = 2e-9
@@ -317,13 +323,16 @@ cwsampleb sampleb 0 {SAMPLE_WIRE} $ wire, estimate
 # Figures
 # ------------------------------------------------------------------------------
 
-def read_passes(table, mhz, vdd):
-    """Code, output changes and tap boundaries of every pass in one run."""
+def read_passes(table, mhz, vdd, line_vdd=None):
+    """Code, output changes and tap boundaries of every pass in one run.
+    clk and en swing to vdd, the TDC's own nodes to line_vdd (vdd when not
+    given)."""
     period = FREQUENCIES[mhz]
     time = table["time"]
     clock_rises = waves.crossings(time, table["v(clk)"], vdd / 2, "rise")
     en_rises = waves.crossings(time, table["v(en)"], vdd / 2, "rise")
     en_falls = waves.crossings(time, table["v(en)"], vdd / 2, "fall")
+    vdd = vdd if line_vdd is None else line_vdd
     if en_rises.size != len(HOLDS) or en_falls.size != len(HOLDS):
         raise TdcError(f"{mhz} MHz: en made {en_rises.size} passes, not {len(HOLDS)}")
     passes = []
@@ -351,10 +360,12 @@ def read_passes(table, mhz, vdd):
     return passes
 
 
-def idle_toggles(table, passes, vdd, period):
-    """Edges on the replica, strobe and outputs once they must rest with en low."""
+def idle_toggles(table, passes, vdd, period, line_vdd=None):
+    """Edges on the replica, strobe and outputs once they must rest with en
+    low. clk swings to vdd, the TDC's own nodes to line_vdd."""
     time = table["time"]
     clock_rises = waves.crossings(time, table["v(clk)"], vdd / 2, "rise")
+    vdd = vdd if line_vdd is None else line_vdd
     names = ["v(xtdc.start)", "v(xtdc.sample)"] + [f"v(q{j})" for j in range(TAPS)]
     names += [f"v(xtdc.tap{j})" for j in range(TAPS)]
     count = 0
@@ -424,19 +435,20 @@ def main():
     line = np.concatenate([read_line(waves.read_table(folders[f"line_{codes[0]}"] / "line.txt"),
                                      vdd, codes, cell.line_volts(where))
                            for codes in LINE_DECKS])
-    setup = read_setup(waves.read_table(folders["setup"] / "setup.txt"), vdd)
+    line_vdd = cell.line_volts(where)
+    setup = read_setup(waves.read_table(folders["setup"] / "setup.txt"), line_vdd)
 
     figures = {"q_changes": 0, "bubbles": 0}
     offsets, misses, idle, disagreements = [], [], 0, 0
     for mhz, period in FREQUENCIES.items():
         table = waves.read_table(folders[f"tdc_{mhz}"] / f"tdc_{mhz}.txt")
-        passes = read_passes(table, mhz, vdd)
+        passes = read_passes(table, mhz, vdd, line_vdd)
         figures["q_changes"] += sum(item["changes"] for item in passes)
         figures["bubbles"] += sum(item["bubbles"] for item in passes)
         figures[f"code_{mhz}"] = passes[0]["code"]
         disagreements += sum(item["code"] != passes[0]["code"] for item in passes)
         misses.append(abs(passes[0]["code"] - expected_code(line, period)))
-        idle += idle_toggles(table, passes, vdd, period)
+        idle += idle_toggles(table, passes, vdd, period, line_vdd)
         for item in passes:
             for j in range(LINE_CODES):
                 boundary = boundary_period(item["taps"][j], item["launch"], item["sample"],

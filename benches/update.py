@@ -176,20 +176,22 @@ def build(where, chosen=tuple(CHANGES), duty=0.5):
     half = PERIOD / 2
     high = duty * PERIOD
     vectors = "v(dut_in) v(dut_out) " + " ".join(f"v({line})" for line in moving_lines(chosen))
+    # cells and code line drivers on vdd_line, clock and code sources on vdd
     body = [
         f"vdd vdd 0 {where.vdd}",
+        f"vline vdd_line 0 {cell.line_volts(where)}",
         f"vclk clk 0 pulse(0 {where.vdd} {half:.4e} {cell.EDGE} {cell.EDGE} "
         f"{high - cell.EDGE:.4e} {PERIOD:.4e})",
         "rsource clk drive 50",
         "",
-        cell.cell_line("xdrive", "drive", "dut_in"),
-        cell.cell_line("xdut", "dut_in", "dut_out"),
-        *cell.next_input("dut_out", "next"),
-        "xbuf dut_out buf_out vdd 0 dll_obuf",
+        cell.cell_line("xdrive", "drive", "dut_in", "vdd_line"),
+        cell.cell_line("xdut", "dut_in", "dut_out", "vdd_line"),
+        *cell.next_input("dut_out", "next", "vdd_line"),
+        "xbuf dut_out buf_out vdd_line 0 dll_obuf",
         "xflop buf_out 0 0 0 vdd vdd flop_q sky130_fd_sc_hd__dfxtp_1",
         "croute buf_out 0 50f",
         "",
-        *cell.pwl_sources(plan, times, where.vdd),
+        *cell.pwl_sources(plan, times, where.vdd, "vdd_line"),
         "",
         spice.OPTIONS,
         f".save {vectors}",
@@ -324,7 +326,8 @@ def main():
                 where, f"* delay cell under code updates, {kind}, duty {duty:.0%}", body,
                 parents=["dll_cell"])
     done = meter.add_runs(spice.run_jobs(where, jobs, limit=2))
-    parts = {duty: [analyse(done[job_name(kind, duty)][0] / "update.txt", where.vdd, (kind,))
+    line = cell.line_volts(where)
+    parts = {duty: [analyse(done[job_name(kind, duty)][0] / "update.txt", line, (kind,))
                     for kind in CHANGES] for duty in DUTIES}
     figures = combine([part for duty in DUTIES for part in parts[duty]])
     for duty in DUTIES:

@@ -6,7 +6,8 @@
 * ------------------------------------------------------------------------------
 * Code inverters
 * ------------------------------------------------------------------------------
-* static, minimum size
+* Minimum size: each drives one turn gate input and moves only with the code,
+* never with a clock edge.
 xcp0 cb0 c0 vdd vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
 xcn0 cb0 c0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
 xcp1 cb1 c1 vdd vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38

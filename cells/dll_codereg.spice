@@ -5,7 +5,7 @@
 * ------------------------------------------------------------------------------
 * One bit
 * ------------------------------------------------------------------------------
-.subckt dll_codereg_bit d m mb g13 g24 q13 q24 vdd vss
+.subckt dll_codereg_bit d m mb g13 g24 q13 q24 vdd vdd_line vss
 
 * master, open while clk270 is high and clk360 low
 * The master is dynamic and holds its word for at most a period less one
@@ -24,8 +24,12 @@ xs13fn   s13     s13b    vss     vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 a
 xs13fp   s13     s13b    vdd     vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38    $ forward inverter, loses to the pass nmos
 xs13kn   s13b    s13     vss     vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38    $ feedback, holds the driver gate low
 xs13kp   s13b    s13     vdd     vdd sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.4536 as=0.4536 pd=3.9 ps=3.9      $ feedback, raises the driver gate once s falls
+* line driver 13 on vdd_line
+* The code line swings to the supply of the cells it loads, so every fine
+* capacitor is biased from its own cell's supply and no code line stands
+* above the well it enters. s13b swings to vdd.
 xq13n    q13     s13b    vss     vss sky130_fd_pr__nfet_01v8_lvt w=2.1 l=0.15 ad=0.567 as=0.567 pd=4.74 ps=4.74       $ two cell inputs and 10 fF of route, settles in the idle quarter
-xq13p    q13     s13b    vdd     vdd sky130_fd_pr__pfet_01v8     w=4.2 l=0.15 ad=1.134 as=1.134 pd=8.94 ps=8.94       $ twice the nmos for equal edges
+xq13p    q13     s13b    vdd_line vdd_line sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.134 as=1.134 pd=8.94 ps=8.94   $ twice the nmos for equal edges, own well on vdd_line
 
 * slave 24, written low from either side through nmos only
 xs24an   mx      g24     s24b    vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54           $ beats the feedback pmos about two to one
@@ -34,14 +38,18 @@ xs24fn   s24     s24b    vss     vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 a
 xs24fp   s24     s24b    vdd     vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38    $ forward inverter, loses to the pass nmos
 xs24kn   s24b    s24     vss     vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38    $ feedback, holds the driver gate low
 xs24kp   s24b    s24     vdd     vdd sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.4536 as=0.4536 pd=3.9 ps=3.9      $ feedback, raises the driver gate once s falls
+* line driver 24 on vdd_line
 xq24n    q24     s24b    vss     vss sky130_fd_pr__nfet_01v8_lvt w=2.1 l=0.15 ad=0.567 as=0.567 pd=4.74 ps=4.74       $ two cell inputs and 10 fF of route, settles in the idle quarter
-xq24p    q24     s24b    vdd     vdd sky130_fd_pr__pfet_01v8     w=4.2 l=0.15 ad=1.134 as=1.134 pd=8.94 ps=8.94       $ twice the nmos for equal edges
+xq24p    q24     s24b    vdd_line vdd_line sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.134 as=1.134 pd=8.94 ps=8.94   $ twice the nmos for equal edges, own well on vdd_line
 .ends dll_codereg_bit
 
 * ------------------------------------------------------------------------------
 * Register block
 * ------------------------------------------------------------------------------
-.subckt dll_codereg d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19 d20 d21 d22 d23 d24 d25 d26 d27 d28 d29 d30 d31 d32 d33 d34 d35 d36 d37 d38 d39 upd clk_ctrl clk90 clk180 clk270 clk360
+* vdd_line, the supply of the line drivers, comes ahead of the code lines.
+* ngspice replaces a node past the hundredth of an instance by the value of
+* a parameter of the same name, and the split-supply corners define one.
+.subckt dll_codereg d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19 d20 d21 d22 d23 d24 d25 d26 d27 d28 d29 d30 d31 d32 d33 d34 d35 d36 d37 d38 d39 upd clk_ctrl clk90 clk180 clk270 clk360 vdd_line
 + q13_0 q13_1 q13_2 q13_3 q13_4 q13_5 q13_6 q13_7 q13_8 q13_9 q13_10 q13_11 q13_12 q13_13 q13_14 q13_15 q13_16 q13_17 q13_18 q13_19 q13_20 q13_21 q13_22 q13_23 q13_24 q13_25 q13_26 q13_27 q13_28 q13_29 q13_30 q13_31 q13_32 q13_33 q13_34 q13_35 q13_36 q13_37 q13_38 q13_39
 + q24_0 q24_1 q24_2 q24_3 q24_4 q24_5 q24_6 q24_7 q24_8 q24_9 q24_10 q24_11 q24_12 q24_13 q24_14 q24_15 q24_16 q24_17 q24_18 q24_19 q24_20 q24_21 q24_22 q24_23 q24_24 q24_25 q24_26 q24_27 q24_28 q24_29 q24_30 q24_31 q24_32 q24_33 q24_34 q24_35 q24_36 q24_37 q24_38 q24_39 vdd vss
 
@@ -141,44 +149,44 @@ cwg13    g13   vss 20f
 cwg24    g24   vss 20f
 
 * bits 0 to 8 coarse, 9 to 39 fine
-xbit0   d0 m mb g13 g24 q13_0 q24_0 vdd vss dll_codereg_bit
-xbit1   d1 m mb g13 g24 q13_1 q24_1 vdd vss dll_codereg_bit
-xbit2   d2 m mb g13 g24 q13_2 q24_2 vdd vss dll_codereg_bit
-xbit3   d3 m mb g13 g24 q13_3 q24_3 vdd vss dll_codereg_bit
-xbit4   d4 m mb g13 g24 q13_4 q24_4 vdd vss dll_codereg_bit
-xbit5   d5 m mb g13 g24 q13_5 q24_5 vdd vss dll_codereg_bit
-xbit6   d6 m mb g13 g24 q13_6 q24_6 vdd vss dll_codereg_bit
-xbit7   d7 m mb g13 g24 q13_7 q24_7 vdd vss dll_codereg_bit
-xbit8   d8 m mb g13 g24 q13_8 q24_8 vdd vss dll_codereg_bit
-xbit9   d9 m mb g13 g24 q13_9 q24_9 vdd vss dll_codereg_bit
-xbit10  d10 m mb g13 g24 q13_10 q24_10 vdd vss dll_codereg_bit
-xbit11  d11 m mb g13 g24 q13_11 q24_11 vdd vss dll_codereg_bit
-xbit12  d12 m mb g13 g24 q13_12 q24_12 vdd vss dll_codereg_bit
-xbit13  d13 m mb g13 g24 q13_13 q24_13 vdd vss dll_codereg_bit
-xbit14  d14 m mb g13 g24 q13_14 q24_14 vdd vss dll_codereg_bit
-xbit15  d15 m mb g13 g24 q13_15 q24_15 vdd vss dll_codereg_bit
-xbit16  d16 m mb g13 g24 q13_16 q24_16 vdd vss dll_codereg_bit
-xbit17  d17 m mb g13 g24 q13_17 q24_17 vdd vss dll_codereg_bit
-xbit18  d18 m mb g13 g24 q13_18 q24_18 vdd vss dll_codereg_bit
-xbit19  d19 m mb g13 g24 q13_19 q24_19 vdd vss dll_codereg_bit
-xbit20  d20 m mb g13 g24 q13_20 q24_20 vdd vss dll_codereg_bit
-xbit21  d21 m mb g13 g24 q13_21 q24_21 vdd vss dll_codereg_bit
-xbit22  d22 m mb g13 g24 q13_22 q24_22 vdd vss dll_codereg_bit
-xbit23  d23 m mb g13 g24 q13_23 q24_23 vdd vss dll_codereg_bit
-xbit24  d24 m mb g13 g24 q13_24 q24_24 vdd vss dll_codereg_bit
-xbit25  d25 m mb g13 g24 q13_25 q24_25 vdd vss dll_codereg_bit
-xbit26  d26 m mb g13 g24 q13_26 q24_26 vdd vss dll_codereg_bit
-xbit27  d27 m mb g13 g24 q13_27 q24_27 vdd vss dll_codereg_bit
-xbit28  d28 m mb g13 g24 q13_28 q24_28 vdd vss dll_codereg_bit
-xbit29  d29 m mb g13 g24 q13_29 q24_29 vdd vss dll_codereg_bit
-xbit30  d30 m mb g13 g24 q13_30 q24_30 vdd vss dll_codereg_bit
-xbit31  d31 m mb g13 g24 q13_31 q24_31 vdd vss dll_codereg_bit
-xbit32  d32 m mb g13 g24 q13_32 q24_32 vdd vss dll_codereg_bit
-xbit33  d33 m mb g13 g24 q13_33 q24_33 vdd vss dll_codereg_bit
-xbit34  d34 m mb g13 g24 q13_34 q24_34 vdd vss dll_codereg_bit
-xbit35  d35 m mb g13 g24 q13_35 q24_35 vdd vss dll_codereg_bit
-xbit36  d36 m mb g13 g24 q13_36 q24_36 vdd vss dll_codereg_bit
-xbit37  d37 m mb g13 g24 q13_37 q24_37 vdd vss dll_codereg_bit
-xbit38  d38 m mb g13 g24 q13_38 q24_38 vdd vss dll_codereg_bit
-xbit39  d39 m mb g13 g24 q13_39 q24_39 vdd vss dll_codereg_bit
+xbit0   d0 m mb g13 g24 q13_0 q24_0 vdd vdd_line vss dll_codereg_bit
+xbit1   d1 m mb g13 g24 q13_1 q24_1 vdd vdd_line vss dll_codereg_bit
+xbit2   d2 m mb g13 g24 q13_2 q24_2 vdd vdd_line vss dll_codereg_bit
+xbit3   d3 m mb g13 g24 q13_3 q24_3 vdd vdd_line vss dll_codereg_bit
+xbit4   d4 m mb g13 g24 q13_4 q24_4 vdd vdd_line vss dll_codereg_bit
+xbit5   d5 m mb g13 g24 q13_5 q24_5 vdd vdd_line vss dll_codereg_bit
+xbit6   d6 m mb g13 g24 q13_6 q24_6 vdd vdd_line vss dll_codereg_bit
+xbit7   d7 m mb g13 g24 q13_7 q24_7 vdd vdd_line vss dll_codereg_bit
+xbit8   d8 m mb g13 g24 q13_8 q24_8 vdd vdd_line vss dll_codereg_bit
+xbit9   d9 m mb g13 g24 q13_9 q24_9 vdd vdd_line vss dll_codereg_bit
+xbit10  d10 m mb g13 g24 q13_10 q24_10 vdd vdd_line vss dll_codereg_bit
+xbit11  d11 m mb g13 g24 q13_11 q24_11 vdd vdd_line vss dll_codereg_bit
+xbit12  d12 m mb g13 g24 q13_12 q24_12 vdd vdd_line vss dll_codereg_bit
+xbit13  d13 m mb g13 g24 q13_13 q24_13 vdd vdd_line vss dll_codereg_bit
+xbit14  d14 m mb g13 g24 q13_14 q24_14 vdd vdd_line vss dll_codereg_bit
+xbit15  d15 m mb g13 g24 q13_15 q24_15 vdd vdd_line vss dll_codereg_bit
+xbit16  d16 m mb g13 g24 q13_16 q24_16 vdd vdd_line vss dll_codereg_bit
+xbit17  d17 m mb g13 g24 q13_17 q24_17 vdd vdd_line vss dll_codereg_bit
+xbit18  d18 m mb g13 g24 q13_18 q24_18 vdd vdd_line vss dll_codereg_bit
+xbit19  d19 m mb g13 g24 q13_19 q24_19 vdd vdd_line vss dll_codereg_bit
+xbit20  d20 m mb g13 g24 q13_20 q24_20 vdd vdd_line vss dll_codereg_bit
+xbit21  d21 m mb g13 g24 q13_21 q24_21 vdd vdd_line vss dll_codereg_bit
+xbit22  d22 m mb g13 g24 q13_22 q24_22 vdd vdd_line vss dll_codereg_bit
+xbit23  d23 m mb g13 g24 q13_23 q24_23 vdd vdd_line vss dll_codereg_bit
+xbit24  d24 m mb g13 g24 q13_24 q24_24 vdd vdd_line vss dll_codereg_bit
+xbit25  d25 m mb g13 g24 q13_25 q24_25 vdd vdd_line vss dll_codereg_bit
+xbit26  d26 m mb g13 g24 q13_26 q24_26 vdd vdd_line vss dll_codereg_bit
+xbit27  d27 m mb g13 g24 q13_27 q24_27 vdd vdd_line vss dll_codereg_bit
+xbit28  d28 m mb g13 g24 q13_28 q24_28 vdd vdd_line vss dll_codereg_bit
+xbit29  d29 m mb g13 g24 q13_29 q24_29 vdd vdd_line vss dll_codereg_bit
+xbit30  d30 m mb g13 g24 q13_30 q24_30 vdd vdd_line vss dll_codereg_bit
+xbit31  d31 m mb g13 g24 q13_31 q24_31 vdd vdd_line vss dll_codereg_bit
+xbit32  d32 m mb g13 g24 q13_32 q24_32 vdd vdd_line vss dll_codereg_bit
+xbit33  d33 m mb g13 g24 q13_33 q24_33 vdd vdd_line vss dll_codereg_bit
+xbit34  d34 m mb g13 g24 q13_34 q24_34 vdd vdd_line vss dll_codereg_bit
+xbit35  d35 m mb g13 g24 q13_35 q24_35 vdd vdd_line vss dll_codereg_bit
+xbit36  d36 m mb g13 g24 q13_36 q24_36 vdd vdd_line vss dll_codereg_bit
+xbit37  d37 m mb g13 g24 q13_37 q24_37 vdd vdd_line vss dll_codereg_bit
+xbit38  d38 m mb g13 g24 q13_38 q24_38 vdd vdd_line vss dll_codereg_bit
+xbit39  d39 m mb g13 g24 q13_39 q24_39 vdd vdd_line vss dll_codereg_bit
 .ends dll_codereg

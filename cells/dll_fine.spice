@@ -4,6 +4,8 @@
 .subckt dll_fine in out f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 vdd vss
 
 * driver
+* 1.5 / 3.0 um drives the cell's output stage (3.0 um of gate) and the ten
+* units on out, with the pmos at twice the nmos for equal edges.
 xn  out in vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.405 as=0.405 pd=3.54 ps=3.54
 xp  out in vdd vdd sky130_fd_pr__pfet_01v8     w=3.0 l=0.15 ad=0.81  as=0.81  pd=6.54 ps=6.54
 
@@ -17,6 +19,8 @@ xp  out in vdd vdd sky130_fd_pr__pfet_01v8     w=3.0 l=0.15 ad=0.81  as=0.81  pd
 * out and the other 21 on in, which swings the other way. The mix keeps the
 * fine ranges of rising and falling cell edges within about 10 % of each other.
 * Units on in are smaller because the mirror gate driving in is weaker.
+* The unit sizes set the fine step, which must stay under 12 ps while the 31
+* units span at least 1.2 coarse steps (5.8 ps and 1.53 at tt).
 xc0  f0  in  f0  vdd sky130_fd_pr__pfet_01v8_lvt w=0.58 l=0.35 ad=0.157 as=0.157 pd=1.70 ps=1.70
 xc1  f1  in  f1  vdd sky130_fd_pr__pfet_01v8_lvt w=0.58 l=0.35 ad=0.157 as=0.157 pd=1.70 ps=1.70
 xc2  f2  out f2  vdd sky130_fd_pr__pfet_01v8_lvt w=0.66 l=0.5  ad=0.178 as=0.178 pd=1.86 ps=1.86

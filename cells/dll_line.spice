@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------
 .subckt dll_line clk0_line clk0_out a0 a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 a11 a12 a13 a14 a15 a16 a17 a18 a19 a20 a21 a22 a23 a24 a25 a26 a27 a28 a29 a30 a31 a32 a33 a34 a35 a36 a37 a38 a39
 + b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 b15 b16 b17 b18 b19 b20 b21 b22 b23 b24 b25 b26 b27 b28 b29 b30 b31 b32 b33 b34 b35 b36 b37 b38 b39
-+ clk90 clk180 clk270 clk360 clk360_b clk0_o clk90_o clk90_reg clk180_reg clk270_reg clk360_reg vcc vdd_line vss
++ clk90 clk180 clk270 clk360 clk0_o clk90_o clk90_reg clk180_reg clk270_reg clk360_reg vcc vdd_line vss
 
 * four cells, bank a on cells 1 and 3, bank b on cells 2 and 4
 xcell1 clk0_line clk90 a0 a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 a11 a12 a13 a14 a15 a16 a17 a18 a19 a20 a21 a22 a23 a24 a25 a26 a27 a28 a29 a30 a31 a32 a33 a34 a35 a36 a37 a38 a39 vdd_line vss dll_cell
@@ -45,9 +45,4 @@ cdummy180 dummy180_o vss 50f
 cdummy270 dummy270_o vss 50f
 cdummy360b dummy360b_o vss 50f
 
-* complement of CLK360 for the detector
-* The long nmos delays the falling fbb edge, which sets the detector offset
-* near zero. Detector fb and this inverter stand in for the next cell input.
-xfbn clk360_b clk360 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.6 ad=0.113 as=0.113 pd=1.38 ps=1.38
-xfbp clk360_b clk360 vcc vcc sky130_fd_pr__pfet_01v8     w=2.0  l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
 .ends dll_line

@@ -4,6 +4,8 @@
 .subckt dll_nand2 a b y vdd vss
 
 * pull-down stack, signal a on top for the faster edge
+* 1.0 um each, so the stack pulls down about as fast as the 1.8 um pmos pulls
+* up, and the gate delay with two gate loads sets the coarse step.
 xn1 y   a mid vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15 ad=0.27  as=0.145 pd=2.54 ps=1.29
 xn2 mid b vss vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15 ad=0.145 as=0.27  pd=1.29 ps=2.54
 

@@ -9,16 +9,16 @@
 * clocked input inverter, data on the rail side, a light load on the tap
 * The pmos pair is twice the nmos width so that it overcomes the keeper nmos
 * at ff_cold, where a 0.42 um pair left y at 0.6 V and the latch held a 1.
-xip1 ip  d       vdd vdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22
-xip2 y   sample  ip  vdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22
-xin2 y   sampleb in  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
-xin1 in  d       vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
+xip1 ip  d       vdd vdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22 $ data pmos, twice the nmos to beat the keeper at ff_cold
+xip2 y   sample  ip  vdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22 $ clock pmos, twice the nmos to beat the keeper at ff_cold
+xin2 y   sampleb in  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38 $ minimum, the keeper nmos is long
+xin1 in  d       vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38 $ minimum, a light load on the tap
 * output to the logic
-xon  q   y       vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
-xop  q   y       vdd vdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22
+xon  q   y       vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38 $ minimum, one logic input and 5 fF
+xop  q   y       vdd vdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22 $ twice the nmos for equal edges
 * keeper, long so that the input stack wins
-xkn  y   q       vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2.0  ad=0.113 as=0.113 pd=1.38 ps=1.38
-xkp  y   q       vdd vdd sky130_fd_pr__pfet_01v8     w=0.42 l=1.0  ad=0.113 as=0.113 pd=1.38 ps=1.38
+xkn  y   q       vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2.0  ad=0.113 as=0.113 pd=1.38 ps=1.38 $ long, loses to the input stack
+xkp  y   q       vdd vdd sky130_fd_pr__pfet_01v8     w=0.42 l=1.0  ad=0.113 as=0.113 pd=1.38 ps=1.38 $ long, loses to the input stack
 .ends dll_tdc_latch
 
 * ------------------------------------------------------------------------------
@@ -27,10 +27,14 @@ xkp  y   q       vdd vdd sky130_fd_pr__pfet_01v8     w=0.42 l=1.0  ad=0.113 as=0
 * The a-input pair of dll_nand2 with its b input low. The output of such a
 * gate is held at vdd, so only the a pair loads the segment node.
 .subckt dll_tdc_dummy a vdd vss
-xn vdd a mid vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15 ad=0.27 as=0.145 pd=2.54 ps=1.29
-xp vdd a vdd vdd sky130_fd_pr__pfet_01v8     w=1.8 l=0.15 ad=0.486 as=0.486 pd=4.14 ps=4.14
+xn vdd a mid vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15 ad=0.27 as=0.145 pd=2.54 ps=1.29 $ as the a-input nmos of dll_nand2
+xp vdd a vdd vdd sky130_fd_pr__pfet_01v8     w=1.8 l=0.15 ad=0.486 as=0.486 pd=4.14 ps=4.14 $ as the a-input pmos of dll_nand2
 .ends dll_tdc_dummy
 
+* dll_core supplies the TDC from vdd_line, so every stage from the one-shot
+* flops to the sampling latches runs at the supply of the line it measures.
+* clk and en arrive from vcc and q leaves at vdd_line, which leaves each
+* input or output 0.18 V from its receiver's supply at most.
 .subckt dll_tdc clk en q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 vdd vss
 
 * ------------------------------------------------------------------------------
@@ -38,11 +42,11 @@ xp vdd a vdd vdd sky130_fd_pr__pfet_01v8     w=1.8 l=0.15 ad=0.486 as=0.486 pd=4
 * ------------------------------------------------------------------------------
 * launch rises on the first clk rise after en and strobe on the next. Both are
 * the same kit flop on the same clk edge, so their clock-to-q delays cancel.
-xlaunch  clk    en     vss    vss    vdd    vdd    launch sky130_fd_sc_hd__dfxtp_1
-xstrobe  clk    launch vss    vss    vdd    vdd    strobe sky130_fd_sc_hd__dfxtp_1
+xlaunch  clk    en     vss    vss    vdd    vdd    launch sky130_fd_sc_hd__dfxtp_1 $ smallest kit flop, its clock-to-q cancels against the strobe
+xstrobe  clk    launch vss    vss    vdd    vdd    strobe sky130_fd_sc_hd__dfxtp_1 $ the same flop as launch, so the clock-to-q cancels
 
 * drivers
-xbstart  launch vss    vss    vdd    vdd    start  sky130_fd_sc_hd__buf_2
+xbstart  launch vss    vss    vdd    vdd    start  sky130_fd_sc_hd__buf_2 $ two NAND inputs of the replica and the trim gate
 cwstart  start  vss    1f $ wire, estimate
 
 * sample gate
@@ -52,11 +56,11 @@ cwstart  start  vss    1f $ wire, estimate
 * which centres the tap boundaries on the line in dll_core.
 xsd1     strobe  vdd    sd1    vdd vss dll_nand2
 xsd2     sd1     vdd    sd2    vdd vss dll_nand2
-xsin     strobeb sd2    vss   vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38
-xsip     strobeb sd2    vdd   vdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22
+xsin     strobeb sd2    vss   vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.113 as=0.113 pd=1.38 ps=1.38 $ minimum, one NAND input
+xsip     strobeb sd2    vdd   vdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.227 as=0.227 pd=2.22 ps=2.22 $ twice the nmos for equal edges
 xsgate   launch strobeb sample vdd vss dll_nand2
-xsbn     sampleb sample vss   vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-xsbp     sampleb sample vdd   vdd sky130_fd_pr__pfet_01v8     w=2.0 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
+xsbn     sampleb sample vss   vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54 $ eleven latch clock gates and 5 fF
+xsbp     sampleb sample vdd   vdd sky130_fd_pr__pfet_01v8     w=2.0 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54 $ twice the nmos for equal edges
 cwsample sample vss    5f $ wire, estimate
 cwsampleb sampleb vss  5f $ wire, estimate
 
@@ -84,56 +88,56 @@ xtrim    start  vss    trim   vdd    vss    dll_nand2
 xfwd1  start vss fwd1  vdd vss dll_nand2
 xturn1 start vdd turn1 vdd vss dll_nand2
 xret1  vdd turn1 mid1 vdd vss dll_nand2
-xfn1 load1 mid1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5  l=0.15 ad=0.405 as=0.405 pd=3.54 ps=3.54
-xfp1 load1 mid1 vdd vdd sky130_fd_pr__pfet_01v8     w=3.0  l=0.15 ad=0.81  as=0.81  pd=6.54 ps=6.54
-xfi1 vss   mid1  vss vdd sky130_fd_pr__pfet_01v8_lvt w=0.58 l=0.35 ad=0.157 as=0.157 pd=1.70 ps=1.70 m=21
-xfo1 vss   load1 vss vdd sky130_fd_pr__pfet_01v8_lvt w=0.66 l=0.5  ad=0.178 as=0.178 pd=1.86 ps=1.86 m=10
+xfn1 load1 mid1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5  l=0.15 ad=0.405 as=0.405 pd=3.54 ps=3.54 $ as the driver of dll_fine
+xfp1 load1 mid1 vdd vdd sky130_fd_pr__pfet_01v8     w=3.0  l=0.15 ad=0.81  as=0.81  pd=6.54 ps=6.54 $ as the driver of dll_fine
+xfi1 vss   mid1  vss vdd sky130_fd_pr__pfet_01v8_lvt w=0.58 l=0.35 ad=0.157 as=0.157 pd=1.70 ps=1.70 m=21 $ the 21 idle units of dll_fine on in
+xfo1 vss   load1 vss vdd sky130_fd_pr__pfet_01v8_lvt w=0.66 l=0.5  ad=0.178 as=0.178 pd=1.86 ps=1.86 m=10 $ the 10 idle units of dll_fine on out
 cwi1 mid1  vss 9.5f $ wiring of the drawn fine unit on in, as extracted
 cwf1 load1 vss 6.8f $ wiring of the drawn fine unit on out, as extracted
-xn1 rep1  load1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-xp1 rep1  load1 vdd vdd sky130_fd_pr__pfet_01v8     w=2.0 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
+xn1 rep1  load1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54 $ as the output stage of dll_cell
+xp1 rep1  load1 vdd vdd sky130_fd_pr__pfet_01v8     w=2.0 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54 $ as the output stage of dll_cell
 cw1 rep1  vss   1f $ wire, estimate
 
 * cell 2, output stage sized as in dll_cell
 xfwd2  rep1 vss fwd2  vdd vss dll_nand2
 xturn2 rep1 vdd turn2 vdd vss dll_nand2
 xret2  vdd turn2 mid2 vdd vss dll_nand2
-xfn2 load2 mid2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5  l=0.15 ad=0.405 as=0.405 pd=3.54 ps=3.54
-xfp2 load2 mid2 vdd vdd sky130_fd_pr__pfet_01v8     w=3.0  l=0.15 ad=0.81  as=0.81  pd=6.54 ps=6.54
-xfi2 vss   mid2  vss vdd sky130_fd_pr__pfet_01v8_lvt w=0.58 l=0.35 ad=0.157 as=0.157 pd=1.70 ps=1.70 m=21
-xfo2 vss   load2 vss vdd sky130_fd_pr__pfet_01v8_lvt w=0.66 l=0.5  ad=0.178 as=0.178 pd=1.86 ps=1.86 m=10
+xfn2 load2 mid2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5  l=0.15 ad=0.405 as=0.405 pd=3.54 ps=3.54 $ as the driver of dll_fine
+xfp2 load2 mid2 vdd vdd sky130_fd_pr__pfet_01v8     w=3.0  l=0.15 ad=0.81  as=0.81  pd=6.54 ps=6.54 $ as the driver of dll_fine
+xfi2 vss   mid2  vss vdd sky130_fd_pr__pfet_01v8_lvt w=0.58 l=0.35 ad=0.157 as=0.157 pd=1.70 ps=1.70 m=21 $ the 21 idle units of dll_fine on in
+xfo2 vss   load2 vss vdd sky130_fd_pr__pfet_01v8_lvt w=0.66 l=0.5  ad=0.178 as=0.178 pd=1.86 ps=1.86 m=10 $ the 10 idle units of dll_fine on out
 cwi2 mid2  vss 9.5f $ wiring of the drawn fine unit on in, as extracted
 cwf2 load2 vss 6.8f $ wiring of the drawn fine unit on out, as extracted
-xn2 rep2  load2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-xp2 rep2  load2 vdd vdd sky130_fd_pr__pfet_01v8     w=2.0 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
+xn2 rep2  load2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54 $ as the output stage of dll_cell
+xp2 rep2  load2 vdd vdd sky130_fd_pr__pfet_01v8     w=2.0 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54 $ as the output stage of dll_cell
 cw2 rep2  vss   1f $ wire, estimate
 
 * cell 3, output stage sized as in dll_cell
 xfwd3  rep2 vss fwd3  vdd vss dll_nand2
 xturn3 rep2 vdd turn3 vdd vss dll_nand2
 xret3  vdd turn3 mid3 vdd vss dll_nand2
-xfn3 load3 mid3 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5  l=0.15 ad=0.405 as=0.405 pd=3.54 ps=3.54
-xfp3 load3 mid3 vdd vdd sky130_fd_pr__pfet_01v8     w=3.0  l=0.15 ad=0.81  as=0.81  pd=6.54 ps=6.54
-xfi3 vss   mid3  vss vdd sky130_fd_pr__pfet_01v8_lvt w=0.58 l=0.35 ad=0.157 as=0.157 pd=1.70 ps=1.70 m=21
-xfo3 vss   load3 vss vdd sky130_fd_pr__pfet_01v8_lvt w=0.66 l=0.5  ad=0.178 as=0.178 pd=1.86 ps=1.86 m=10
+xfn3 load3 mid3 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5  l=0.15 ad=0.405 as=0.405 pd=3.54 ps=3.54 $ as the driver of dll_fine
+xfp3 load3 mid3 vdd vdd sky130_fd_pr__pfet_01v8     w=3.0  l=0.15 ad=0.81  as=0.81  pd=6.54 ps=6.54 $ as the driver of dll_fine
+xfi3 vss   mid3  vss vdd sky130_fd_pr__pfet_01v8_lvt w=0.58 l=0.35 ad=0.157 as=0.157 pd=1.70 ps=1.70 m=21 $ the 21 idle units of dll_fine on in
+xfo3 vss   load3 vss vdd sky130_fd_pr__pfet_01v8_lvt w=0.66 l=0.5  ad=0.178 as=0.178 pd=1.86 ps=1.86 m=10 $ the 10 idle units of dll_fine on out
 cwi3 mid3  vss 9.5f $ wiring of the drawn fine unit on in, as extracted
 cwf3 load3 vss 6.8f $ wiring of the drawn fine unit on out, as extracted
-xn3 rep3  load3 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-xp3 rep3  load3 vdd vdd sky130_fd_pr__pfet_01v8     w=2.0 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
+xn3 rep3  load3 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54 $ as the output stage of dll_cell
+xp3 rep3  load3 vdd vdd sky130_fd_pr__pfet_01v8     w=2.0 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54 $ as the output stage of dll_cell
 cw3 rep3  vss   1f $ wire, estimate
 
 * cell 4, output stage sized as in dll_cell
 xfwd4  rep3 vss fwd4  vdd vss dll_nand2
 xturn4 rep3 vdd turn4 vdd vss dll_nand2
 xret4  vdd turn4 mid4 vdd vss dll_nand2
-xfn4 load4 mid4 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5  l=0.15 ad=0.405 as=0.405 pd=3.54 ps=3.54
-xfp4 load4 mid4 vdd vdd sky130_fd_pr__pfet_01v8     w=3.0  l=0.15 ad=0.81  as=0.81  pd=6.54 ps=6.54
-xfi4 vss   mid4  vss vdd sky130_fd_pr__pfet_01v8_lvt w=0.58 l=0.35 ad=0.157 as=0.157 pd=1.70 ps=1.70 m=21
-xfo4 vss   load4 vss vdd sky130_fd_pr__pfet_01v8_lvt w=0.66 l=0.5  ad=0.178 as=0.178 pd=1.86 ps=1.86 m=10
+xfn4 load4 mid4 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5  l=0.15 ad=0.405 as=0.405 pd=3.54 ps=3.54 $ as the driver of dll_fine
+xfp4 load4 mid4 vdd vdd sky130_fd_pr__pfet_01v8     w=3.0  l=0.15 ad=0.81  as=0.81  pd=6.54 ps=6.54 $ as the driver of dll_fine
+xfi4 vss   mid4  vss vdd sky130_fd_pr__pfet_01v8_lvt w=0.58 l=0.35 ad=0.157 as=0.157 pd=1.70 ps=1.70 m=21 $ the 21 idle units of dll_fine on in
+xfo4 vss   load4 vss vdd sky130_fd_pr__pfet_01v8_lvt w=0.66 l=0.5  ad=0.178 as=0.178 pd=1.86 ps=1.86 m=10 $ the 10 idle units of dll_fine on out
 cwi4 mid4  vss 9.5f $ wiring of the drawn fine unit on in, as extracted
 cwf4 load4 vss 6.8f $ wiring of the drawn fine unit on out, as extracted
-xn4 tap0  load4 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-xp4 tap0  load4 vdd vdd sky130_fd_pr__pfet_01v8     w=2.0 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
+xn4 tap0  load4 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54 $ as the output stage of dll_cell
+xp4 tap0  load4 vdd vdd sky130_fd_pr__pfet_01v8     w=2.0 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54 $ as the output stage of dll_cell
 cw4 tap0  vss   1f $ wire, estimate
 
 * two buffer inputs on every cell output, as in dll_line

@@ -90,7 +90,7 @@ it, so the word has four reference periods to reach them and every decision sees
 Mode         ``line``  ``tdc_en`` ``upd``    Codes
 ============ ========= ========== ========== ======================================================
 Preset       on        low        high       preset or software code
-Calibrate    on        high       low        preset code, then the TDC code at the end
+Calibrate    on        high       low        preset or software code, then the search start
 Search       on        low        on change  gear-shifted bang-bang search, LOCK low
 Locked       on        low        on change  dither between two codes, published code held
 Standby      gated     low        low        codes, published code and search state held
@@ -103,8 +103,17 @@ After ``rst_n`` rises the logic spends two control cycles in Preset, runs one TD
 code, waits one control cycle for the line to carry it, then searches. It raises LOCK at the fourth reversal of the detector's decisions and drops it, setting LOSS, after
 four decisions of one sign. A TDC pass with tap 0 clear (the line longer than a period at the shortest code) sets
 UNDERFLOW, and one with tap 10 set sets OVERFLOW. Either leaves the logic in Fault until a RECALIBRATE command or a
-reset. A watchdog on ``pclk`` sets NO_CLOCK and clears the reported LOCK after 16 ``pclk`` cycles without a
-``clk_ctrl`` edge.
+reset. A watchdog on ``pclk`` sets NO_CLOCK and clears the reported LOCK on the 19th rising ``pclk`` edge after the
+last rising edge of ``clk_ctrl``, which is three edges of its synchroniser and 16 counted. With no ``clk_ctrl`` edge
+since ``presetn`` and ``rst_n`` were released, it sets NO_CLOCK on the 18th edge after the release.
+
+A software code (CODE with CODE_LOAD set) is written while ``rst_n`` is low, in Off or before a RECALIBRATE
+command. It takes the place of the preset code on the code lines, and the TDC pass still runs. When the software
+coarse code (LOAD_COARSE clamped to 9) lies within one coarse step of the TDC code, the search starts at the
+software code in unit steps and LOCK rises at the first reversal, so a DLL can be started in lock. A code further
+from the TDC code can hold the line near two periods, where the search would lock on the second. The logic then
+sets CODE_RANGE and searches from the TDC code as it does after reset. Either way Search begins on the seventh
+``clk_ctrl`` edge after ``rst_n`` rises, and a pass out of range enters Fault.
 
 Software writes the FPC pair once the TDC pass has loaded the coarse code, from the table of ``model/fpc.py`` for that
 TDC code and frequency (section 6), because the corner shows only in the TDC code. A change of frequency enters Standby, changes the clock, and writes RECALIBRATE, which
@@ -230,18 +239,31 @@ fields come from ``sw/livqs_regs.h``, which ``sw/regmap.py`` generates from ``sw
 table of section 4. ``doc/notes/bringup.rst`` gives the API.
 
 Each sequence returns one of the status codes of the table below. A request outside 400 to 533 MHz also sets an
-out-of-specification flag in the result, whatever the status.
+out-of-specification flag in the result, whatever the status. Every sequence ends by reading back the FPC pair and the
+live and published codes into its result, a failed one too, and copies a one-line message for its status. Codes 6 to 8
+refuse a call before any register access, and the message then names the argument and its value. The requested
+frequency must lie in 1 to 2000 MHz, a pointer argument may be NULL only where ``doc/notes/bringup.rst`` allows it,
+and each FPC row must keep its pair in 1 to 31.
 
-====== ================ =====================================================================================
-Code   Name             Meaning
-====== ================ =====================================================================================
-0      ``OK``           locked, and the requested frequency lies in 400 to 533 MHz
-1      ``OUT_OF_SPEC``  locked, but the requested frequency lies outside 400 to 533 MHz
-2      ``UNDERFLOW``    the TDC pass found tap 0 clear (reference too fast for the line)
-3      ``OVERFLOW``     the TDC pass found tap 10 set (reference too slow for the line)
-4      ``NO_CLOCK``     the watchdog saw no ``clk_ctrl`` edge for 16 ``pclk`` cycles
-5      ``LOCK_TIMEOUT`` LOCK, or the mode a sequence waits for, did not arrive within its bound
-====== ================ =====================================================================================
+====== ================= =====================================================================================
+Code   Name              Meaning
+====== ================= =====================================================================================
+0      ``OK``            locked, and the requested frequency lies in 400 to 533 MHz
+1      ``OUT_OF_SPEC``   locked, but the requested frequency lies outside 400 to 533 MHz
+2      ``UNDERFLOW``     the TDC pass found tap 0 clear (reference too fast for the line)
+3      ``OVERFLOW``      the TDC pass found tap 10 set (reference too slow for the line)
+4      ``NO_CLOCK``      no ``clk_ctrl`` edge by the 19th rising ``pclk`` edge
+5      ``LOCK_TIMEOUT``  LOCK, or the mode a sequence waits for, did not arrive within its bound
+6      ``NULL_ARGUMENT`` a required pointer argument is NULL
+7      ``BAD_FREQUENCY`` the requested frequency lies outside 1 to 2000 MHz
+8      ``BAD_FPC_TABLE`` the FPC table is longer than 1024 rows, or a row lies outside its fields
+9      ``CODE_RANGE``    locked, but a software code load lay more than one coarse step from the TDC code, so the
+                         search started from the TDC code
+====== ================= =====================================================================================
+
+``CODE_RANGE`` ranks below the failures and above ``OUT_OF_SPEC``. The bring-up code never loads a code itself, so it
+is met only after a code load that the caller made, in the coarse load and lock polling steps and in a later change of
+frequency.
 
 A start from reset enables the logic, waits for the coarse load, writes the FPC pair of the rule for the TDC code and
 the frequency, and polls LOCK every control cycle for at most 576 reference cycles (the 512 of the lock-time row and

@@ -70,8 +70,8 @@ The first review found the following faults.
    * - R7
      - A stopped clock freezes lock detection and the registers with LOCK high.
      - serious
-     - Register block on ``pclk`` and a no-clock watchdog, which sets NO_CLOCK and clears the reported LOCK after
-       16 ``pclk`` cycles without a ``clk_ctrl`` edge.
+     - Register block on ``pclk`` and a no-clock watchdog, which sets NO_CLOCK and clears the reported LOCK on the
+       19th rising ``pclk`` edge after the last ``clk_ctrl`` edge (three synchroniser edges and 16 counts).
      - ``logic`` bench (stopped-clock case), ``tests/test_logic_model.py`` and the bring-up case ``no_clock_533``
        of the ``model`` bench at every corner.
    * - R8
@@ -789,26 +789,35 @@ the findings.
        model alike.
      - serious
      - The TDC pass runs after a code load too, and a loaded code more than one coarse step from the TDC's code
-       is flagged and replaced by it.
-     - Pending: cocotb cases loading 15/31 and 0/0 at 400 and 533 MHz, failing on LOCK with the line outside
-       0.95 to 1.05 periods; listed as ``code_load_harmonic``.
+       sets CODE_RANGE (STATUS bit 6) and is replaced by the TDC code at fine 0 with the full reversal count
+       (``notes/logic_ctrl.rst``, section 9.14). A code within one step is still taken, so the ``agree`` bench
+       starts in lock through the load.
+     - The ``logic`` cases ``code_load_15_31_533``, ``code_load_15_31_400``, ``code_load_0_0_533`` and
+       ``code_load_0_0_400`` check LOCK with the line within 0.95 to 1.05 periods and CODE_RANGE set. All four
+       pass on the guarded RTL (0.995 T at 533 MHz, 0.998 T at 400 MHz). On the RTL before the guard they fail
+       (1.996 T at 533 MHz, no LOCK at 400 MHz).
    * - Y3
      - The detector's offset moves several ps per fF on ``fbb``, whose inverter sits in ``dll_line`` with no wire
        estimate, while the ``bbpd`` bench loads it with 0.5 fF, drives ``fb`` and ``ref`` from 50-ohm sources
        with 80 ps edges, and runs no skewed process corner.
      - moderate
-     - The ``fbb`` inverter and its load move inside ``dll_bbpd``, the bench drives ``fb`` from a cell output
-       stage with cell 4's load and ``ref`` from a ``dll_rx`` branch, and the offset is run at sf and fs.
-     - Pending: ``bbpd_offset`` on the new bench and the crossings record; listed as ``bbpd_conditions``.
+     - The ``fbb`` inverter and its 0.5 fF of wire sit inside ``dll_bbpd``. Its nmos is 0.42 um long, not 0.6,
+       because the core's drive moved the offset to -8.03 ps at tt (``notes/bbpd_offset.rst``, failure 1). The
+       ``bbpd`` bench drives ``ref`` from the ``clk0_pd`` branch of a ``dll_rx`` and ``fb`` from a ``dll_cell``
+       with cell 4's load in the line, and the offset is run at sf and fs as crossings.
+     - ``bbpd_offset`` -0.42, -2.18 and -0.63 ps at tt, ss_hot and ff_cold, and -8.14 to +6.27 ps at six sf and
+       fs crossings (``crossings.rst``, section 6), with no wrong decision; tests in ``tests/test_bbpd.py``.
    * - Y4
      - The 80 code lines (two cells each) and the register clock nets (about 30 um of gate each) carried no
        route in any core bench, while the ``codereg`` bench assumes 10 fF of route a code line; the detector
        compares ``clk0_pd`` with ``clk360`` across the four-cell line with no floorplan stated.
      - moderate
-     - Marked wire estimates on the code lines and the register clock nets in ``dll_core`` and ``dll_line``
-       from a stated floorplan. The detector nets are left to the detector's own change (Y3).
-     - Every bench that holds the core, re-measured in CI; the detector nets are listed as
-       ``bbpd_conditions``.
+     - Marked wire estimates on the code lines and the register clock nets in ``dll_core`` and ``dll_line``.
+       ``dll_core`` states the floorplan they rest on, a line folded once with the receiver, detector, divider
+       and TDC at its input end and the registers at the fold. From it ``clk360`` carries 4 fF (20 um) to the
+       detector, and ``clk0_pd`` the 5 fF (25 um) of the matched branches in ``dll_rx``.
+     - Every bench that holds the core, re-measured in CI. After the detector change, ``standby`` at tt read a
+       power ratio of 0.461 and ``powerup`` at tt no preset error.
    * - Y5
      - A fine unit's p+ junctions sit on a code line driven from ``vcc`` inside a well tied to ``vdd_line``.
        With ``vdd_line`` 0.5 V below ``vcc`` and a code high, they forward-bias, and every bench ties the two
@@ -833,17 +842,35 @@ the findings.
        the cell under test one cell and one buffer, and its driving cell only the cell under test; ``jitter``
        lacks the register clock buffer too.
      - minor
-     - The loads of the line in the ``cell`` and ``jitter`` benches.
-     - Pending: the cell rows at every corner, re-measured; listed as ``cell_bench_load``.
+     - Both cell outputs of the ``cell`` bench carry one cell input and two ``dll_obuf`` inputs, each buffer
+       into a flop clock pin and 50 fF of route. ``jitter`` adds the register clock buffer on the output of
+       the cell under test and two buffers on its driver's output (``notes/cell_delay.rst``, section 2).
+     - ``tests/test_cell.py`` and ``tests/test_jitter.py`` check the loads of both taps in the decks.
+       ``signoff sim signoff/dll.toml cell --corner CORNER`` met the four cell rows at tt, ss_hot and ff_cold:
+       the minimum delay grew by 9.0 to 11.8 ps (346.2 ps at ss_hot against 430 ps), the maximum by 8.5 to
+       16.2 ps (856.4 ps at ff_cold against 690 ps), the fine step by at most 0.09 ps (7.40 ps) and the range
+       stayed at 1.40 coarse steps or more. The ``jitter`` estimate reads 209.3, 266.4 and 253.5 fs at tt,
+       ss_hot and ff_cold (``notes/jitter.rst``, section 3).
    * - Y8
      - The receiver input is benched only at 533 MHz with 60 to 80 ps edges, and the duty-cycle distortion is
        measured from ``clk0_line`` onward, so the receiver's own distortion is not judged.
      - minor
-     - ``rx`` cases at 400 MHz and with 300 ps edges, and the duty measured from the pad.
-     - Pending: the ``rx`` rows and ``dcd_pct`` from the pad; listed as ``rx_conditions``.
+     - Every ``rx`` deck runs at 533 and 400 MHz, each with 80 ps and 375 ps pad ramps (300 ps from 10 to
+       90 %), and every ``rx`` row takes the worst of the four. ``dcd_pad_pct`` measures the duty-cycle
+       distortion from the pad to CLK0_OUT and to CLK90_OUT through cell 1, held to 3 % by the new row
+       ``rx_duty_distortion`` (``notes/rx_branches.rst``, section 5).
+     - ``tests/test_rx.py`` (duty, distortion and worst-of picks with known answers in both orders, garbled
+       and missing outputs). ``signoff sim signoff/dll.toml rx --corner CORNER`` met every ``rx`` row at tt,
+       ss_hot and ff_cold (``rx_duty_distortion`` judged at tt and ss_hot, its figure read from the run at
+       ff_cold). The slow edges set the worst figures: ``dcd_pad_pct`` 2.21 % (ss_hot, 533 MHz) and
+       ``gate_pulse_min`` 0.948 (ff_cold, 533 MHz), with the skews within 0.03 ps of the fast case. Both
+       moved by less than a tenth of their margins with the steps halved.
    * - Y9
      - ``dll_div8`` throughout, and parts of ``dll_bbpd``, ``dll_codereg``, ``dll_fine``, ``dll_cell``,
        ``dll_tdc``, ``dll_nand2`` and ``dll_rx``, carry no reason for the size of their devices.
      - minor
-     - A short reason beside each device. ``dll_codereg`` has one beside every device.
-     - None; a reading. The other blocks are listed as ``device_reasons``.
+     - A short reason beside each device. ``dll_codereg`` has one beside every device. ``dll_cell`` (output
+       stage), ``dll_nand2`` (pull-down stack), ``dll_fine`` (driver and capacitor units, comments only) and
+       ``dll_coarse`` (code inverters) now carry one, and ``dll_rx`` and ``dll_obuf`` had one beside every
+       device group.
+     - None; a reading. ``dll_bbpd`` and ``dll_tdc`` take theirs with the changes of Y3 and Y5.

@@ -194,7 +194,7 @@ def test_line_volts_garbled_fails(text):
         cell.line_volts(Where, {cell.LINE_SUPPLY: text})
 
 
-def test_build_puts_cells_on_vdd_line_and_codes_on_vdd(monkeypatch):
+def test_build_puts_cells_and_code_drivers_on_vdd_line(monkeypatch):
     monkeypatch.setenv(cell.LINE_SUPPLY, "1.71")
     _, _, _, body = cell.build(Where, [(0, 0), (9, 31)])
     rows = body.splitlines()
@@ -202,12 +202,45 @@ def test_build_puts_cells_on_vdd_line_and_codes_on_vdd(monkeypatch):
     for name in ("xdrive", "xdut"):
         placed = next(row for row in rows if row.startswith(name + " "))
         assert placed.endswith(" vdd_line 0 dll_cell")
-    assert "xbuf dut_out buf_out vdd_line 0 dll_obuf" in rows
+    for node in ("dut_in", "dut_out"):
+        loads = [row for row in rows if row.endswith(" vdd_line 0 dll_obuf")
+                 and row.split()[1] == node]
+        assert len(loads) == 2
     buffers = [row for row in rows if row.startswith("xbc") or row.startswith("xbf")]
     assert len(buffers) == cell.COARSE_CODES + cell.FINE_CODES
-    assert all(" 0 0 vdd vdd " in row for row in buffers)
+    assert all(" 0 0 vdd_line vdd_line " in row for row in buffers)
+    # the code sources swing to vcc, as the register storage does
+    assert " 1.89" in next(row for row in rows if row.startswith("vc0 "))
     # the clock stands in for the receiver on vcc
     assert " 1.89 " in next(row for row in rows if row.startswith("vclk"))
+
+
+def test_every_tap_carries_a_cell_input_and_two_buffers(monkeypatch):
+    monkeypatch.delenv(cell.LINE_SUPPLY, raising=False)
+    _, _, _, body = cell.build(Where, [(0, 0)])
+    rows = body.splitlines()
+
+    def gates(node):
+        return [row for row in rows if row.startswith("x") and node in row.split()[1:3]]
+
+    # the driver's output: the measured cell and two buffers
+    assert sorted(row.split()[-1] for row in gates("dut_in")) == ["dll_cell", "dll_cell",
+                                                                  "dll_obuf", "dll_obuf"]
+    # the measured output: next cell's forward and turn gates and two buffers
+    assert sorted(row.split()[-1] for row in gates("dut_out")) == ["dll_cell", "dll_nand2",
+                                                                   "dll_nand2", "dll_obuf",
+                                                                   "dll_obuf"]
+    for name in ("in_buf1", "in_buf2", "out_buf1", "out_buf2"):
+        assert f"c{name} {name} 0 50f $ route, estimate" in rows
+        assert any(row.startswith(f"x{name}_flop {name} ") for row in rows)
+
+
+def test_tap_loads_are_distinct_per_prefix():
+    first, second = cell.tap_loads("a", "p"), cell.tap_loads("b", "q")
+    names = [row.split()[0] for row in first + second]
+    assert len(names) == len(set(names)) == 12
+    with pytest.raises(TypeError):
+        cell.tap_loads("a")
 
 
 def test_build_ties_the_supplies_without_the_parameter(monkeypatch):

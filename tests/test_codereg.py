@@ -148,6 +148,25 @@ def test_capture_missing_line_raises(two_bits):
         codereg.capture_errors(table, VDD, sequence)
 
 
+def split_lines(table, factor):
+    """The table with every code line scaled, clk_ctrl kept."""
+    return {name: (values * factor if name.startswith("v(q") else values)
+            for name, values in table.items()}
+
+
+def test_capture_reads_lines_at_the_line_supply(two_bits):
+    table, sequence = capture_table()
+    low = split_lines(table, 1.71 / 1.89)
+    assert codereg.capture_errors(low, VDD, sequence, line_vdd=VDD * 1.71 / 1.89) == 0
+    high = split_lines(table, 1.89 / 1.71)
+    assert codereg.capture_errors(high, VDD, sequence, line_vdd=VDD * 1.89 / 1.71) == 0
+
+
+def test_capture_with_lines_at_half_the_line_supply_counts(two_bits):
+    table, sequence = capture_table()
+    assert codereg.capture_errors(table, VDD, sequence, line_vdd=2 * VDD) > 0
+
+
 # ------------------------------------------------------------------------------
 # Settling
 # ------------------------------------------------------------------------------
@@ -287,15 +306,38 @@ def test_deck_places_the_register_on_its_own_port_order():
     ports = re.search(r"(?m)^\.subckt dll_codereg\s+(.*)$", text)[1].split()
     deck = codereg.capture_deck(WHERE, codereg.FAST, 0.25 / codereg.FAST, codereg.DIVIDER["ss_hot"], 0.6)
     placed = next(line for line in deck.splitlines() if line.startswith("xreg ")).split()[1:-1]
-    assert placed[:-2] == ports[:-2]
-    assert placed[-2:] == ["vpwr", "0"]
+    supplies = {"vdd": "vpwr", "vdd_line": "vline", "vss": "0"}
+    assert placed == [supplies.get(port, port) for port in ports]
+    # a node past the hundredth must not share a parameter's name
+    assert "vdd_line" not in placed and "vdd" not in placed
+    assert placed.index("vline") < 100
 
 
-def test_deck_drives_every_clock_pin_through_a_buffer():
-    deck = codereg.capture_deck(WHERE, codereg.FAST, 0.25 / codereg.FAST, codereg.DIVIDER["ss_hot"], 0.6)
+def test_register_instance_fails_on_a_missing_or_extra_port(tmp_path):
+    text = (ROOT / "cells" / "dll_codereg.spice").read_text()
+    short = tmp_path / "short.spice"
+    short.write_text(text.replace(" clk360 vdd_line\n", " clk360\n", 1))
+    with pytest.raises(codereg.spice.SimError):
+        codereg.register_instance(short)
+    extra = tmp_path / "extra.spice"
+    extra.write_text(text.replace(" clk360 vdd_line\n", " clk360 vdd_line vbias\n", 1))
+    with pytest.raises(codereg.spice.SimError):
+        codereg.register_instance(extra)
+    with pytest.raises(codereg.spice.SimError):
+        codereg.register_instance(ROOT / "cells" / "dll_obuf.spice")
+
+
+def test_deck_drives_every_clock_pin_through_a_buffer(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD_LINE", "1.71")
+    where = codereg.spice.Corner("ss_cold_vcc_high", 1.89, -40.0, None, None, None)
+    deck = codereg.capture_deck(where, codereg.FAST, 0.25 / codereg.FAST, codereg.DIVIDER["ss_hot"], 0.6)
+    rows = deck.splitlines()
+    assert "vpwr vpwr 0 1.89" in rows and "vline vline 0 1.71" in rows
     for tap in codereg.TAPS:
-        assert f"xbuf_{tap} {tap}_tap {tap} vpwr 0 dll_obuf" in deck
-    assert "xbuf_ctrl ctrl_div clk_ctrl vpwr 0 dll_obuf" in deck
+        assert f"xbuf_{tap} {tap}_tap {tap} vline 0 dll_obuf" in rows
+        assert " 1.71 " in next(row for row in rows if row.startswith(f"v{tap} "))
+    assert "xbuf_ctrl ctrl_div clk_ctrl vpwr 0 dll_obuf" in rows
+    assert " 1.89 " in next(row for row in rows if row.startswith("vctrl "))
 
 
 def test_control_source_holds_four_periods_high():
@@ -348,3 +390,62 @@ def test_sequence_carries_the_latest_and_earliest_change():
 def test_cell_delays_unknown_corner_fails(corner):
     with pytest.raises(codereg.spice.SimError):
         codereg.cell_delays(corner)
+
+
+# ------------------------------------------------------------------------------
+# Latch sweep with the taps and lines on vdd_line
+# ------------------------------------------------------------------------------
+
+def sweep_table(vdd, line_vdd, offsets=(-100e-12, 150e-12)):
+    """Two swept periods: the first word is taken, the second left. clk360
+    rises at 0.5 ns into each period and d0 swings to vdd, the tap and the
+    lines to line_vdd, all with 50 ps ramps."""
+    time = np.arange(0.0, 9e-9, STEP)
+    words = [[0, 0], [1, 0], [0, 1], [1, 1]]
+    changes = [(0.0, words[0], 1), (1e-9, words[1], 1)]
+    for index, offset in enumerate(offsets, start=2):
+        changes.append((index * PERIOD + 0.5e-9 + offset - codereg.BUFFER_DELAY, words[index], 1))
+
+    def ramp(steps, top, start=0):
+        volts = np.full(time.shape, start * top)
+        for when, level in steps:
+            before = np.interp(when, time, volts)
+            volts = np.where(time >= when, before + (level * top - before)
+                             * np.clip((time - when) / 50e-12, 0, 1), volts)
+        return volts
+
+    tap = ramp([(k * PERIOD + 0.5e-9 + half, level) for k in range(5)
+                for half, level in ((0.0, 1), (PERIOD / 2, 0))], line_vdd)
+    table = {"time": time, "v(clk360_tap)": tap,
+             "v(d0)": ramp([(when + codereg.BUFFER_DELAY, word[0]) for when, word, _ in changes[1:]],
+                           vdd)}
+    taken = 2 * PERIOD + 0.5e-9 + 0.3e-9
+    for group in ("13", "24"):
+        for bit in range(2):
+            table[f"v(q{group}_{bit})"] = ramp([(0.5e-9, words[1][bit]), (taken, words[2][bit])],
+                                               line_vdd)
+    return table, changes
+
+
+def test_sweep_outcomes_take_the_tap_at_half_the_line_supply(two_bits):
+    table, changes = sweep_table(1.89, 1.71)
+    found = codereg.sweep_outcomes(table, 1.89, changes, PERIOD, 1.71)
+    assert [outcome for _, outcome in found] == [1, 0]
+    assert [offset for offset, _ in found] == pytest.approx([-100e-12, 150e-12], abs=0.3e-12)
+    # read at half of vcc the tap edge lies 2.6 ps late, and every offset early
+    late = codereg.sweep_outcomes(table, 1.89, changes, PERIOD)
+    assert found[0][0] - late[0][0] == pytest.approx(50e-12 * (1.89 / 1.71 - 1) / 2, abs=0.3e-12)
+
+
+def test_sweep_outcomes_lines_off_their_levels_are_neither_word(two_bits):
+    table, changes = sweep_table(1.71, 1.71)
+    for name in [name for name in table if name.startswith("v(q")]:
+        table[name] = table[name] * 0.5
+    found = codereg.sweep_outcomes(table, 1.71, changes, PERIOD, 1.71)
+    assert [outcome for _, outcome in found] == [-1, -1]
+
+
+def test_sweep_outcomes_fail_without_a_tap_edge(two_bits):
+    table, changes = sweep_table(1.71, 1.71)
+    with pytest.raises(ValueError):
+        codereg.sweep_outcomes(table, 1.71, changes, PERIOD, 2 * 1.71)

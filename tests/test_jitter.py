@@ -153,3 +153,40 @@ def test_read_spectrum_known_and_garbled(tmp_path):
         jitter.read_spectrum(path)
     with pytest.raises(jitter.MeasureError):
         jitter.read_spectrum(tmp_path / "missing.txt")
+
+
+# ------------------------------------------------------------------------------
+# Kick deck loads
+# ------------------------------------------------------------------------------
+
+def test_kick_deck_loads_both_taps_as_the_line(tmp_path):
+    cells = jitter.spice.ROOT / "cells"
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join((cells / f"{name}.spice").read_text()
+                               for name in ("dll_nand2", "dll_coarse", "dll_fine", "dll_obuf")))
+    where = jitter.spice.Corner("tt", 1.8, 27, tmp_path / "header.spice", netlist, tmp_path)
+    text, _ = jitter.kick_deck(where, (2, 15), [], 3, "path")
+    rows = text.splitlines()
+
+    def loads(node):
+        return sorted(row.split()[-1] for row in rows
+                      if row.startswith("x") and row.split()[-1].startswith("dll_")
+                      and node in row.split()[1:3])
+
+    # the driver output: two buffers beside the flat cell under test
+    assert loads("dut_in") == ["dll_cell", "dll_obuf", "dll_obuf"]
+    # the cell output: next cell input and the register clock buffer beside
+    # the flat CLK90 buffer, whose input devices sit on it
+    assert loads("dut_out") == ["dll_nand2", "dll_nand2", "dll_obuf"]
+    assert any(row.split()[0].endswith("_buf") and "dut_out" in row.split()[1:4]
+               for row in rows if row.startswith("x"))
+    assert "creg reg_out 0 50f $ route, estimate" in rows
+
+
+def test_kick_deck_without_obuf_fails(tmp_path):
+    cells = jitter.spice.ROOT / "cells"
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((cells / "dll_nand2.spice").read_text())
+    where = jitter.spice.Corner("tt", 1.8, 27, tmp_path / "header.spice", netlist, tmp_path)
+    with pytest.raises(KeyError):
+        jitter.kick_deck(where, (2, 15), [], 3, "path")

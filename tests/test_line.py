@@ -358,6 +358,10 @@ def test_code_bits_and_drivers():
     assert [text.split()[0] for text in moving] == ["vcodea14", "vcodeb14"]
     assert "1.00000e-08 0" in moving[0] and "1.10000e-08 0" in moving[1]
     assert sum(text.startswith("xbufa") for text in drivers) == 40
+    # the buffers stand for the register's line drivers on vdd_line
+    buffers = [text for text in drivers if text.startswith("xbuf")]
+    assert len(buffers) == 80
+    assert all(" 0 0 vdd_line vdd_line " in text for text in buffers)
 
 
 def test_estimate_code_on_part_of_the_table():

@@ -1,6 +1,8 @@
 # ------------------------------------------------------------------------------
-# test_rx.py : branch skew arithmetic
+# test_rx.py : receiver skew, duty and gate measurements
 # ------------------------------------------------------------------------------
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -272,3 +274,119 @@ def test_gate_slower_than_its_latency_misses_both_edges():
     falls_at, rises_at = [PERIOD * 8.2, PERIOD * 20.6], [PERIOD * 11.7, PERIOD * 24.1]
     table, falls, rises = sweep_table(line=gated(falls_at, rises_at, latency=3.6))
     assert rx.gate_misses(table, VDD, PERIOD, falls, rises) == 4
+
+
+# ------------------------------------------------------------------------------
+# Input conditions and duty-cycle distortion from the pad
+# ------------------------------------------------------------------------------
+
+def test_conditions_cover_both_frequencies_and_edge_rates():
+    assert set(rx.CONDITIONS) == {(533, "fast"), (533, "slow"), (400, "fast"), (400, "slow")}
+    # 300 ps from 10 to 90 % on a full-swing ramp
+    assert 0.8 * rx.EDGES["slow"] == pytest.approx(300e-12)
+    assert set(rx.CELL_CODES) == set(rx.FREQUENCIES)
+
+
+@pytest.mark.parametrize("mhz, edge", [(533, "fast"), (400, "slow")])
+def test_pad_source_is_half_high_at_mid_supply(mhz, edge):
+    words = rx.pad_source(VDD, mhz, edge).split("\n")[0]
+    values = [float(word) for word in words[words.index("(") + 1:words.index(")")].split()]
+    _, high, delay, rise, fall, width, period = values
+    assert high == VDD and rise == fall == rx.EDGES[edge]
+    assert period == pytest.approx(1e-6 / mhz, rel=1e-6)
+    assert delay == pytest.approx(period / 2, rel=1e-6)
+    # from mid-rise to mid-fall
+    assert rise / 2 + width + fall / 2 == pytest.approx(period / 2, rel=1e-6)
+
+
+def test_duty_known_answer():
+    time = np.arange(0.0, 10 * PERIOD, STEP)
+    rises = PERIOD * np.arange(10) + PERIOD / 4
+    assert rx.duty(time, wave(time, rises, rises + 0.47 * PERIOD), VDD) == pytest.approx(
+        0.47, abs=2 * STEP / PERIOD)
+    assert rx.duty(time, wave(time, rises, rises + 0.53 * PERIOD), VDD) == pytest.approx(
+        0.53, abs=2 * STEP / PERIOD)
+
+
+def test_dcd_known_answer_in_either_order():
+    assert rx.dcd_pct(0.50, 0.47) == pytest.approx(3.0)
+    assert rx.dcd_pct(0.47, 0.50) == pytest.approx(3.0)
+    for garbled in ((0.5, 1.2), (0.0, 0.5), (np.nan, 0.5)):
+        with pytest.raises(rx.waves.WaveError):
+            rx.dcd_pct(*garbled)
+
+
+def test_farthest_keeps_the_sign_in_either_order():
+    assert rx.farthest([0.3, -1.2, 0.9]) == pytest.approx(-1.2)
+    assert rx.farthest([0.9, -1.2, 0.3]) == pytest.approx(-1.2)
+    assert rx.farthest([-0.3, 1.5]) == pytest.approx(1.5)
+    assert rx.farthest([1.5, -0.3]) == pytest.approx(1.5)
+    for garbled in ([], [0.1, np.nan]):
+        with pytest.raises(rx.waves.WaveError):
+            rx.farthest(garbled)
+
+
+def clock_table(shifts, highs, count=12):
+    """Square clocks of linear ramps: each node's rises `shifts` after the
+    pad's and its high time a fraction of the period."""
+    time = np.arange(0.0, count * PERIOD, STEP)
+    table = {"time": time}
+    for node, shift in shifts.items():
+        rises = PERIOD / 2 + PERIOD * np.arange(count) + shift
+        table[f"v({node})"] = wave(time, rises, rises + highs.get(node, 0.5) * PERIOD)
+    return table
+
+
+def test_deck_figures_known_answer():
+    shifts = {"pad": 0.0, "clk0_line": 90e-12, "clk0_out": 91e-12, "clk0_pd": 89e-12,
+              "clk0_o": 200e-12, "clk90_o": PERIOD / 4 + 200e-12}
+    table = clock_table(shifts, {"clk0_o": 0.48, "clk90_o": 0.525})
+    found = rx.deck_figures(table, VDD, 533)
+    assert found["skew_line_out_ps"] == pytest.approx(-1.0, abs=0.05)
+    assert found["skew_pd_line_ps"] == pytest.approx(-1.0, abs=0.05)
+    assert found["delay_ps"] == pytest.approx(90.0, abs=0.05)
+    assert found["dcd_clk0_pct"] == pytest.approx(2.0, abs=0.3)
+    assert found["dcd_clk90_pct"] == pytest.approx(2.5, abs=0.3)
+
+
+def test_deck_figures_without_an_output_fail():
+    shifts = {"pad": 0.0, "clk0_line": 90e-12, "clk0_out": 91e-12, "clk0_pd": 89e-12,
+              "clk0_o": 200e-12}
+    with pytest.raises(KeyError):
+        rx.deck_figures(clock_table(shifts, {}), VDD, 533)
+    shifts["clk90_o"] = 0.0
+    table = clock_table(shifts, {})
+    table["v(clk90_o)"] = np.zeros_like(table["time"])
+    with pytest.raises(rx.waves.WaveError):
+        rx.deck_figures(table, VDD, 533)
+
+
+def test_merge_main_takes_the_worst_in_either_order():
+    calm = {"skew_line_out_ps": 0.1, "skew_pd_line_ps": -0.2, "skew_line_out_fall_ps": 0.0,
+            "skew_pd_line_fall_ps": 0.1, "delay_ps": 88.0, "dcd_clk0_pct": 0.2,
+            "dcd_clk90_pct": 0.4}
+    rough = {"skew_line_out_ps": -1.1, "skew_pd_line_ps": 0.9, "skew_line_out_fall_ps": 0.3,
+             "skew_pd_line_fall_ps": -0.6, "delay_ps": 130.0, "dcd_clk0_pct": 2.1,
+             "dcd_clk90_pct": 1.4}
+    for runs in ([calm, rough], [rough, calm]):
+        assert rx.merge_main(runs) == {"skew_line_out_ps": -1.1, "skew_pd_line_ps": 0.9,
+                                       "skew_line_out_fall_ps": 0.3,
+                                       "skew_pd_line_fall_ps": -0.6, "delay_ps": 130.0,
+                                       "dcd_pad_pct": 2.1}
+    with pytest.raises(rx.waves.WaveError):
+        rx.merge_main([])
+    with pytest.raises(KeyError):
+        rx.merge_main([{"skew_line_out_ps": 0.1}])
+
+
+def test_main_deck_saves_the_outputs_it_measures():
+    where = rx.spice.Corner("tt", VDD, 27, Path("header.spice"), Path("cells.spice"), Path("."))
+    text = rx.body(where, "rx_400_slow", 400, "slow")
+    saved = next(row for row in text.splitlines() if row.startswith(".save"))
+    for node in ("pad", "clk0_line", "clk0_out", "clk0_pd", "clk0_o", "clk90_o"):
+        assert f"v({node})" in saved.split()
+    # cell 1 at the 400 MHz code
+    cell_row = next(row for row in text.splitlines() if row.startswith("xcell1 "))
+    assert cell_row.split()[3:12].count("hi") == rx.CELL_CODES[400][0]
+    with pytest.raises(KeyError):
+        rx.body(where, "rx_300", 300, "fast")

@@ -198,13 +198,96 @@ class Where:
     netlist = "cells.spice"
 
 
-def test_line_deck_puts_cells_on_vdd_line_and_codes_on_vdd(monkeypatch):
+def test_line_deck_puts_cells_and_codes_on_vdd_line(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD_LINE", "1.89")
     rows = tdc.line_deck(Where, (3,)).splitlines()
     assert "vdd   vdd 0 1.71" in rows and "vline vdd_line 0 1.89" in rows
     cells = [row for row in rows if row.startswith("xcell")]
     assert len(cells) == 4 and all(row.endswith(" vdd_line 0 dll_cell") for row in cells)
-    # coarse code 3: three code lines high from vdd, the rest low
-    assert cells[0].split()[3:12] == ["vdd"] * 3 + ["0"] * 6
+    # coarse code 3: three code lines high from vdd_line, the rest low
+    assert cells[0].split()[3:12] == ["vdd_line"] * 3 + ["0"] * 6
     assert all(" vdd_line 0 dll_obuf" in row for row in rows if row.startswith("xobuf"))
     assert "xdrv3 clk 0 0 vdd vdd in3 sky130_fd_sc_hd__buf_2" in rows
+
+
+# ------------------------------------------------------------------------------
+# Passes with the TDC on vdd_line and its clock on vdd
+# ------------------------------------------------------------------------------
+
+SPLIT_VCC, SPLIT_LINE = 1.89, 1.71
+TAP_PITCH = 300e-12
+
+
+def levels_at(time, steps, top, ramp=100e-12):
+    """Trace that starts low and ramps to each (time, high) over `ramp`."""
+    points, level = [(0.0, 0.0)], 0.0
+    for when, high in steps:
+        points += [(when, level), (when + ramp, top if high else 0.0)]
+        level = top if high else 0.0
+    return np.interp(time, *zip(*points))
+
+
+def split_pass_table(mhz=400, code=7):
+    """One run of the 400 MHz deck: clk and en at vcc, the TDC's nodes at
+    the line supply, tap j rising 300 + 300 j ps after launch."""
+    period = tdc.FREQUENCIES[mhz]
+    plan, stop = tdc.en_plan(period)
+    time = np.arange(0.0, stop, 1e-12)
+    clock = [(k * period + offset, high) for k in range(int(stop / period) + 1)
+             for offset, high in ((0.0, True), (period / 2, False))]
+    table = {"time": time, "v(clk)": levels_at(time, clock, SPLIT_VCC, 50e-12),
+             "v(en)": levels_at(time, [(edge, high) for rise, fall in plan
+                                       for edge, high in ((rise, True), (fall, False))],
+                                SPLIT_VCC, 60e-12)}
+    # sample falls only at the next launch, and q holds the same code from
+    # the first capture on
+    steps = {name: [] for name in ["start", "sample"] + [f"tap{j}" for j in range(tdc.TAPS)]}
+    outputs = {j: [] for j in range(tdc.TAPS)}
+    launches = []
+    for number, (rise, fall) in enumerate(plan):
+        launch = np.ceil(rise / period) * period
+        capture = launch + period
+        launches.append(launch)
+        steps["start"] += [(launch + 100e-12, True), (fall + period, False)]
+        if number:
+            steps["sample"].append((launch + 50e-12, False))
+        steps["sample"].append((capture + 150e-12, True))
+        for j in range(tdc.TAPS):
+            steps[f"tap{j}"] += [(launch + TAP_PITCH * (j + 1), True), (fall + period, False)]
+            if j <= code and not number:
+                outputs[j].append((capture + 150e-12, True))
+    for name, found in steps.items():
+        table[f"v(xtdc.{name})"] = levels_at(time, found, SPLIT_LINE)
+    for j, found in outputs.items():
+        table[f"v(q{j})"] = levels_at(time, found, SPLIT_LINE)
+    return table, launches
+
+
+def test_read_passes_takes_tdc_nodes_at_half_the_line_supply():
+    table, launches = split_pass_table()
+    passes = tdc.read_passes(table, 400, SPLIT_VCC, SPLIT_LINE)
+    assert [item["code"] for item in passes] == [7, 7]
+    assert [item["bubbles"] for item in passes] == [0, 0]
+    assert [item["changes"] for item in passes] == [0, 0]
+    for item, launch in zip(passes, launches):
+        # clk ramps over 50 ps to vcc, tap j over 100 ps to the line supply
+        assert item["launch"] == pytest.approx(launch + 25e-12, abs=0.5e-12)
+        expected = [launch + TAP_PITCH * (j + 1) + 50e-12 for j in range(tdc.TAPS)]
+        assert item["taps"] == pytest.approx(expected, abs=0.5e-12)
+    # the taps read at half of vcc would lie 5.3 ps late
+    late = tdc.read_passes(table, 400, SPLIT_VCC)
+    assert late[0]["taps"][3] - passes[0]["taps"][3] == pytest.approx(
+        100e-12 * (SPLIT_VCC / 2 / SPLIT_LINE - 0.5), abs=0.5e-12)
+
+
+def test_read_passes_counts_no_idle_toggle_on_the_line_supply():
+    table, _ = split_pass_table()
+    passes = tdc.read_passes(table, 400, SPLIT_VCC, SPLIT_LINE)
+    assert tdc.idle_toggles(table, passes, SPLIT_VCC, tdc.FREQUENCIES[400], SPLIT_LINE) == 0
+
+
+def test_read_passes_rejects_an_output_between_levels():
+    table, _ = split_pass_table()
+    table["v(q9)"] = np.full_like(table["time"], SPLIT_LINE / 2)
+    with pytest.raises(tdc.TdcError):
+        tdc.read_passes(table, 400, SPLIT_VCC, SPLIT_LINE)

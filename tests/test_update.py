@@ -238,3 +238,18 @@ def test_every_duty_has_its_own_runs():
     assert len(names) == len(update.CHANGES) * len(update.DUTIES)
     assert update.job_name("carry", 0.5) == "update_carry"
     assert {0.4, 0.6} <= set(update.DUTIES)
+
+
+def test_build_puts_cells_and_code_drivers_on_vdd_line(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD_LINE", "1.71")
+    where = update.spice.Corner("ss_cold_vcc_high", 1.89, -40.0, None, None, None)
+    _, _, _, body = update.build(where, ("carry",))
+    rows = body.splitlines()
+    assert "vdd vdd 0 1.89" in rows and "vline vdd_line 0 1.71" in rows
+    for name in ("xdrive", "xdut"):
+        assert next(row for row in rows if row.startswith(name + " ")).endswith(" vdd_line 0 dll_cell")
+    buffers = [row for row in rows if row.startswith(("xbc", "xbf"))]
+    assert len(buffers) == 40 and all(" 0 0 vdd_line vdd_line " in row for row in buffers)
+    # the code sources swing to vcc, as the register storage does
+    assert " 1.89" in next(row for row in rows if row.startswith("vc0 "))
+    assert " 1.89 " in next(row for row in rows if row.startswith("vclk "))

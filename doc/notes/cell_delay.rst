@@ -56,10 +56,14 @@ and CLK90.
 
 The cell bench holds two cells in series on shared code lines. The first is
 driven from a clock source through 50 ohms with 60 ps edges, and the second
-is measured. The measured cell drives the input stage of a next cell (its
-first forward and turn gates and the ``c0`` inverter, outputs open) and a
-``dll_obuf`` with its flop and route load. The rest of a next cell is not
-seen from the measured output, and the whole cell cost a fifth of the deck.
+is measured. Both cell outputs are loaded as a tap of ``dll_line`` is, with
+one cell input and two ``dll_obuf`` inputs (the output or register clock
+buffer and its dummy). The first cell drives the measured cell and two
+buffers. The measured cell drives the input stage of a next cell (its first
+forward and turn gates and the ``c0`` inverter, outputs open) and two
+buffers. Each buffer drives a kit ``dfxtp_1`` clock pin and 50 fF of route,
+as the CLK90 buffer does. The rest of a next cell is not seen from the
+measured output, and the whole cell cost a fifth of the deck.
 Every code line is driven from a source through a kit ``buf_2``. The code
 plan steps through 80 codes: fine 0 to 31 at coarse 0 and at coarse 9, and
 fine 0 and 31 at coarse 1 to 8. It is dealt into two decks of about equal
@@ -67,9 +71,11 @@ length that run side by side. Each code gets one clock pulse of 600 ps, and a
 window long enough for both of its edges to leave the measured cell. An edge
 counts only when it enters the cell at least 250 ps after the code changed
 and leaves before the next change, and the bench fails when a window has
-none.
+none. The lock code estimates of the ``line``, ``phases`` and ``jitter``
+benches and the cell tables of the model fit come from this deck, so they
+see the same loads.
 
-The two cells, the next cell's input stage and the buffer sit on
+The two cells, the next cell's input stage and the four buffers sit on
 ``vdd_line``, and the clock source, which stands in for the receiver, the
 code line buffers and the flop on ``vcc``, as in ``dll_line``. Both take the
 corner's supply unless the corner gives ``vdd_line`` as a parameter
@@ -84,37 +90,74 @@ c + 1, and at code 9 against the step from 8 to 9. Each run also writes
 3. Results
 ==========
 
-The table below gives the schematic results of the ``cell`` bench in the
-``.ci/run`` of commit 438a2bc (``signoff run signoff/dll.toml -j 8``, at the
-long step of ``benches/spice.py``, 5 ps), with the ngspice analysis time of
-both decks and the wall time that the bench prints. That run shared the
-machine with up to seven other jobs, so its wall times are longer than those of a
-bench run alone. The specification limits are at most 430 ps, at least
-690 ps, at most 12 ps and at least 1.2 coarse steps.
+The table below gives the results of ``signoff sim signoff/dll.toml cell
+--corner CORNER`` with the line's loads of section 2, on the schematics and
+the extracted fine unit, at the long step of ``benches/spice.py`` (5 ps), one
+corner at a time. The thread-minutes and wall time are those that the bench
+prints, and the peak is the largest resident size of one deck that
+``/usr/bin/time`` gave for the command. The specification limits are at
+most 430 ps, at least 690 ps, at most 12 ps and at least 1.2 coarse steps,
+and every row is met.
 
-======= =========== =========== ========== ============ ============== =========== ============== =========
-Corner  Minimum, ps Maximum, ps Fine step, Range,       Coarse step,   Fine units  Thread-minutes Wall, min
+======= =========== =========== ========== ============ ============== =========== ======== ====== ======
+Corner  Minimum, ps Maximum, ps Fine step, Range,       Coarse step,   Fine units  Thread-  Wall,  Peak,
+                                ps         coarse steps ps             a step      minutes  min    GB
+======= =========== =========== ========== ============ ============== =========== ======== ====== ======
+tt      253.98      1110.63     5.77       1.528        75.5 to 86.3   18.9        4.13     2.15   0.45
+ss_hot  346.21      1478.31     7.40       1.401        106.1 to 115.7 20.3        6.12     3.29   0.45
+ff_cold 202.80      856.37      4.68       1.522        56.5 to 67.1   17.6        3.89     2.00   0.45
+======= =========== =========== ========== ============ ============== =========== ======== ====== ======
+
+The table below gives the bench as it stood before, with one buffer on the
+measured output and the driver cell loaded by the measured cell alone, run
+outside ``signoff`` on the header and netlist of each run above. Its minimum
+at ss_hot and maximum at ff_cold equal the worst figures of ``README.md``,
+section 2 (334.4 and 847.9 ps).
+
+======= =========== =========== ========== ============ ============== ===========
+Corner  Minimum, ps Maximum, ps Fine step, Range,       Coarse step,   Fine units
                                 ps         coarse steps ps             a step
-======= =========== =========== ========== ============ ============== =========== ============== =========
-tt      190.8       1048.0      5.78       1.53         75.5 to 86.4   18.8        18.33          9.28
-ss_hot  256.8       1401.1      7.40       1.41         106.1 to 115.9 20.2        21.30          10.81
-ff_cold 151.9       808.0       4.72       1.53         56.5 to 67.2   17.6        16.13          8.22
-======= =========== =========== ========== ============ ============== =========== ============== =========
+======= =========== =========== ========== ============ ============== ===========
+tt      244.99      1097.90     5.72       1.520        75.5 to 86.2   18.9
+ss_hot  334.38      1462.07     7.35       1.396        106.1 to 115.6 20.4
+ff_cold 193.61      847.86      4.59       1.503        56.5 to 67.1   17.8
+======= =========== =========== ========== ============ ============== ===========
+
+The line's loads lengthen the shortest delay by 9.0 ps at tt, 11.8 ps at
+ss_hot and 9.2 ps at ff_cold, and the longest by 12.7, 16.2 and 8.5 ps. The
+heavier output and the slower input edge from the driver cell both add to
+it. The coarse steps move by
+less than 0.1 ps and the fine step by at most 0.09 ps. The minimum delay at
+ss_hot keeps 84 ps of margin.
 
 The coarse step alternates between its two values from one code to the next
 (section 5). The fine units a step are the mean coarse step over the mean fine
-unit. The run folders do not record memory. A run of the bench alone
-measured 0.41 GB peak resident size a deck on its ``.save`` list. The
-bench keeps its step, so no half-step run is needed: the study of
-``doc/notes/solver_study.rst`` (section 4) moved every figure by less than a
-hundredth of its margin between 5 ps and 2.5 ps at ss_hot. The single deck of
-that study, with a whole next cell, read 256.89 ps, 1400.95 ps, 7.31 ps and
-1.400 at ss_hot, so the input stage in place of the next cell moves the fine
-step by 0.09 ps and the range by 0.011.
+unit. The study of ``doc/notes/solver_study.rst`` (section 4) moved every
+figure by less than a hundredth of its margin between 5 ps and 2.5 ps at
+ss_hot, and section 3.1 repeats the check with the line's loads.
 
-The reach at ff_cold is 808 ps, 8 ps above the 800 ps planned for it,
-because the gate delay spreads less between ss_hot and ff_cold than planned.
-It stays below the 833 ps a cell that a 300 MHz input would need.
+The reach at ff_cold is 856 ps with the extracted fine unit and the line's
+loads, 166 ps above its limit.
+
+3.1 Step
+--------
+
+The ss_hot run ran again with its maximum step halved to 2.5 ps, on the
+header and netlist of its run folder, outside ``signoff`` and with both
+decks side by side (``build/cell_load/half_ss_hot``, 11.57 thread-minutes,
+5.9 minutes of wall time, 0.45 GB peak a deck). The table below compares the
+two runs. Every figure moved by less than a hundredth of its margin.
+
+========== =========== =========== ========== ============
+Step, ps   Minimum, ps Maximum, ps Fine step, Range,
+                                   ps         coarse steps
+========== =========== =========== ========== ============
+5          346.21      1478.31     7.399      1.4011
+2.5        345.95      1477.76     7.409      1.4031
+========== =========== =========== ========== ============
+
+3.2 Crossings
+-------------
 
 The bench ran once outside CI at the four crossings of
 ``signoff/crossings/dll.toml``. ``doc/crossings.rst`` gives the command and the

@@ -30,15 +30,15 @@ before that edge.
 Every window is bounded by the rising edges of two taps one cell apart, as
 listed below, so none moves with the input duty cycle.
 
-=================  ==================================  ===========================
+=================  ===================================  ===========================
 Latch              Transparent while                    Bounded by
-=================  ==================================  ===========================
+=================  ===================================  ===========================
 Master, ``upd``    clk270 high and clk360 low           clk270 and clk360 rising
 Group 13 slaves    clk90 high and clk180 low, enabled   clk90 and clk180 rising
 Group 24 slaves    clk180 high and clk270 low, enabled  clk180 and clk270 rising
 ``e13x`` latch     clk90 low                            clk90 rising
 ``e24x`` latch     clk180 low                           clk180 rising
-=================  ==================================  ===========================
+=================  ===================================  ===========================
 
 The master and the group 24 window are complements in clk270, and the master
 closes on clk360 rising through one NOR gate. The group 24 window suggested
@@ -82,16 +82,28 @@ Port               Direction  Function
 ``clk180``         in         Cell 2 output, through its register clock buffer
 ``clk270``         in         Cell 3 output, through its register clock buffer
 ``clk360``         in         Cell 4 output, through its register clock buffer
+``vdd_line``       supply     Line drivers, the supply of the cells
 ``q13_0`` to 39    out        Code lines of cells 1 and 3, same order as ``d``
 ``q24_0`` to 39    out        Code lines of cells 2 and 4, same order as ``d``
-``vdd``, ``vss``   supply
+``vdd``, ``vss``   supply     Storage, windows and gate (``vcc`` in ``dll_core``)
 =================  =========  ==================================================
 
-An instance of ``dll_codereg`` has 129 nodes. ngspice replaces a node past
+An instance of ``dll_codereg`` has 130 nodes. ngspice replaces a node past
 about the hundredth whose name matches a ``.param`` (the signoff header
-defines ``vdd``) by the parameter, which leaves the block unpowered. A deck
-that places the block must name its supply node otherwise (the bench uses
-``vpwr``).
+defines ``vdd``, and ``vdd_line`` at the split-supply corners) by the
+parameter, which leaves that node unconnected. A deck that places the block
+must name its ``vdd`` node otherwise (the bench uses ``vpwr``), and
+``vdd_line`` comes 47th, ahead of the code lines, so that ``dll_core`` can
+connect its own ``vdd_line`` to it. A run of a 106-node instance with
+``.param vdd_line`` drew no current through the port when it was the 106th
+node, and the full current when the node had another name.
+
+The 80 line drivers (``xq13n``/``xq13p`` and ``xq24n``/``xq24p`` of each bit)
+sit on ``vdd_line`` and the rest of the block on ``vdd``, so each code line
+swings to the supply of the cells it loads. The crossing between the two
+supplies lies at the driver input ``s13b`` (``s24b``), and
+``doc/notes/crossing_failures.rst`` (failure 4) gives its static current and
+trip points.
 
 ``dll_line`` feeds each tap pin from a ``dll_obuf`` on its cell output. The
 clk360 buffer replaces one of the two dummy buffers on that output, so every
@@ -226,6 +238,21 @@ ss_hot, before     377.87     371.12        377.87        -67.8     167.3    0  
 ff_cold, before    227.24     220.61        227.24        -75.0     128.8    2       16    25.94     10.50   0.73
 ff_cold, final     227.28     220.61        227.28        -75.2     135.3    0       16    23.38     9.46    0.73
 ss_hot, final      377.87     370.38        377.87        -93.7     194.0    0       16    24.70     9.94    0.73
+=================  =========  ============  ============  ========  =======  ======  ====  ========  ======  ======
+
+With the line drivers on ``vdd_line`` the block was run again at the three
+corners (``signoff sim signoff/dll.toml codereg --corner tt,ss_hot,ff_cold
+-j 1 --out build/crossings/h6/codereg_corners``). The supplies are tied
+there, so the change is not seen electrically, and ss_hot repeated the final
+row above to the printed digit. The table below gives the figures.
+
+=================  =========  ============  ============  ========  =======  ======  ====  ========  ======  ======
+Corner             settle_ps  settle_13_ps  settle_24_ps  setup_ps  hold_ps  errors  Runs  Thread-   Wall    Peak
+                                                                                           minutes   (min)   (GB)
+=================  =========  ============  ============  ========  =======  ======  ====  ========  ======  ======
+tt                 290.65     282.82        290.65        -86.3     153.2    0       16    22.71     9.27    0.73
+ss_hot             377.87     370.38        377.87        -93.7     194.0    0       16    19.10     7.96    0.73
+ff_cold            227.28     220.61        227.28        -75.2     135.3    0       16    23.39     9.49    0.73
 =================  =========  ============  ============  ========  =======  ======  ====  ========  ======  ======
 
 The settle row of 319 ps is missed at ss_hot by 59 ps, and the row stays

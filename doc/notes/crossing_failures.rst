@@ -124,12 +124,34 @@ ripple deck of that run was run again by hand with its 80 code line buffers
 on ``vdd_line`` (``build/crossings/whatif_codes_on_line``, 2.43
 thread-minutes, 0.94 GB), and it read 86.11 ps.
 
-The fix proposed is to drive the code lines from ``vdd_line``, so that every
-fine capacitor sees the supply of its own cell. It brings the figure under
-the limit by 3.9 ps in that run, and it also removes the forward bias that a
-code line above ``vdd_line`` puts on the capacitors' junctions (section 4 of
-``doc/crossings.rst``). The line drivers of ``dll_codereg`` are not changed
-here, so the row stays missed at ``ss_cold``.
+The fix drives the code lines from ``vdd_line``, so that every fine
+capacitor sees the supply of its own cell. The 80 line drivers of
+``dll_codereg`` now take their supply from a ``vdd_line`` port, with the
+master, the slaves and the window logic still on ``vcc``, and ``dll_core``
+connects that port to the line's supply (``codereg_design.rst``, section 2).
+A code line held high can then no longer stand above the well of the fine
+units it enters (section 4 of ``doc/crossings.rst``). The ``line`` bench
+drives its code lines through kit buffers on ``vdd_line`` from sources that
+swing to ``vcc``, as the register storage does, so the ripple now reaches
+the code lines as it does in the core.
+
+On the circuit with the drivers moved, the bench read 86.16 ps at 400 MHz
+(code 2/16, as before) and 65.18 ps at 533 MHz (code 1/6) at ``ss_cold``
+(``signoff sim signoff/crossings/dll.toml line --corner
+ss_cold,ss_cold_vcc_high -j 1 --out build/crossings/h6/line_ss_cold``, on
+the extracted fine unit, 11.27 thread-minutes and 6.6 minutes of wall time
+at ``ss_cold``), so ``ripple_jitter`` holds there with 3.8 ps to spare. The
+duty-cycle distortion read 1.68 %. At half the step (2.5 ps,
+``build/crossings/h6/halfstep_line.py`` on the ``ss_cold`` header and the
+netlist of that run, one ngspice run at a time, 19.78 thread-minutes, 20.3
+minutes of wall time on a loaded machine, 0.96 GB) the bench took the same
+codes and read 86.17 ps, 0.01 ps from the full step against a tenth of the
+3.8 ps margin. With the supplies split at ``ss_cold_vcc_high`` the same call
+read 86.15 ps (``doc/crossings.rst``, section 4). At the three corners of
+``signoff/dll.toml`` the row reads 57.39 ps at tt, 57.58 ps at ss_hot and
+51.28 ps at ff_cold, against 58.15, 61.22 and 51.98 ps with the drivers on
+``vcc``, and the duty-cycle distortion moved by 0.01 % at most
+(``build/crossings/h6/line_corners``).
 
 3. Idle update delay on the extracted fine unit at ss_cold and ss_rc_low
 ------------------------------------------------------------------------
@@ -169,10 +191,19 @@ supplies the other way round (``ss_cold_vcc_high``) the range grew to 1.51.
 The same bench was run by hand at ``ss_cold_vcc_low`` with its 40 code line
 buffers on ``vdd_line`` (``build/crossings/whatif_cell.py``, in
 ``build/crossings/whatif_cell``, 3.98 thread-minutes, 2.1 minutes of wall
-time), and it read a fine range of 1.29. The fix proposed is the one of
-failure 2, code lines driven from ``vdd_line``, so that the fine units see
-one supply whatever ``vcc`` does. It is not made here, and ``fine_range``
-stays missed with the supplies split.
+time), and it read a fine range of 1.29. The fix is the one of failure 2,
+code lines driven from ``vdd_line``, so that the fine units see one supply
+whatever ``vcc`` does. The ``cell`` bench now drives its code lines through
+kit buffers on ``vdd_line`` from sources on ``vcc``, and with it the bench
+read a fine range of 1.295 at ``ss_cold_vcc_low`` (``signoff sim
+signoff/crossings/dll.toml cell --corner ss_cold_vcc_low -j 1 --out
+build/crossings/h6/cell_split``, on the extracted fine unit, with the
+cell loads of review Y7 in the bench). At half
+the bench's step (2.5 ps, ``build/crossings/h6/halfstep_cell.py``, one
+ngspice run at a time, 16.6 thread-minutes, 16.7 minutes of wall time on a
+loaded machine, 0.45 GB) it read 1.294, 0.001 from the full step against a
+tenth of its 0.095 margin, and the other three figures moved by at most
+0.75 ps.
 
 5. TDC codes off the line with the supplies split
 -------------------------------------------------
@@ -197,6 +228,81 @@ thread-minutes, 1.4 minutes of wall time, 1.31 GB), and its codes agreed
 with the line's, with offsets of -0.3 to +71.8 ps. Its setup probes stayed on
 ``vcc``, so those offsets are not those of a finished design.
 
-The fix proposed is to supply the replica's delay path from ``vdd_line``,
-with the launch, strobe and sampling latches on ``vcc``, so that it tracks the
-line as it does with the supplies tied. ``dll_tdc`` is not changed here.
+The fix supplies the whole ``dll_tdc`` from ``vdd_line`` in ``dll_core``,
+rather than the replica's delay path alone. Every stage that sets a tap
+boundary (the one-shot flops, the start buffer, the replica, the sample gate
+and the latches) then runs at one supply, as with the supplies tied, and the
+only signals that cross are ``clk``, ``en`` and ``q`` (section 6). With the
+replica alone on ``vdd_line`` the start buffer and the sample gate would sit
+on different supplies and their difference would enter every boundary. The
+``tdc`` bench places the block on ``vdd_line`` with its clock and ``en`` on
+``vcc``, and runs its setup probes on ``vdd_line``. At the six split corners
+(``signoff sim signoff/crossings/dll.toml tdc --corner
+ss_hot_vcc_high,ss_hot_vcc_low,ss_cold_vcc_high,ss_cold_vcc_low,ff_cold_vcc_high,ff_cold_vcc_low
+-j 1 --out build/crossings/h6/tdc_split``) every code read was the line's
+(``code_miss`` 0), with offsets of -24.6 to +57.8 ps
+(``doc/crossings.rst``, section 4).
+
+6. Signals between vcc and vdd_line
+-----------------------------------
+
+The fixes of failures 4 and 5 put the line drivers of ``dll_codereg`` and
+the whole ``dll_tdc`` on ``vdd_line``, so four kinds of signal now cross
+between the two supplies. Each is a static CMOS gate input driven to the
+other supply's level, and none is a pass gate or a diode to a well. The slave
+node ``s13b`` or ``s24b`` (``vcc``) drives a line driver (``vdd_line``),
+``clk0_aux`` (``vcc``) drives the clock pins of the TDC's launch and strobe
+flops, ``tdc_en`` (``vcc``) drives the launch flop's D pin, and the eleven
+TDC outputs (``vdd_line``) drive logic inputs on ``vcc``.
+
+A high input from the lower supply leaves the pmos of the receiving gate
+0.18 V of gate drive, far below its threshold, and a high input from the
+higher supply holds that pmos off harder. The low level is ground on both
+sides. The leakage was measured in operating points of one line driver (the
+sizes of ``xq13n``/``xq13p``), the input inverters of the two kit flops, and
+a kit ``buf_2`` as the logic input, with the high input once at the other
+supply and once at the receiver's own supply, on the kit headers of the
+corners named (``build/crossings/h6/levels.py``). The table below gives the
+current of the 80 drivers with every code line low and ``vcc`` at 1.71 V
+under ``vdd_line`` at 1.89 V, the worst direction. "ff 125 C" is the process
+and temperature of the ``ff_hot_low`` crossing.
+
+==========  =================  ==================  =======================
+Corner      80 drivers, split  80 drivers, tied    Driver trip, 1.71/1.89
+==========  =================  ==================  =======================
+tt          0.91 uA            0.044 uA            0.744 / 0.813 V
+ss_hot      10.3 uA            0.85 uA             0.801 / 0.873 V
+ss_cold     0.6 nA             0.3 nA              0.723 / 0.794 V
+ff_cold     0.18 uA            0.008 uA            0.701 / 0.768 V
+ff 125 C    320 uA             41 uA               0.776 / 0.849 V
+==========  =================  ==================  =======================
+
+The drivers are the only crossing that matters. At ff and 125 C a driver
+with its output low draws 4.0 uA, so the 80 drivers can take 0.28 mA more
+than with the supplies tied (0.53 mW at 1.89 V), and about half of that at a
+lock code, where roughly half the code lines are low. The power row is held
+at tt, where the split adds under 1 uA. The TDC's three inputs add at most
+38 nA (ff, 125 C) and its eleven outputs at most 0.18 uA into the logic, with
+``vcc`` above ``vdd_line``. A high-threshold driver pmos or a slave latch on
+``vdd_line`` would remove the leakage, but both slow the code line
+path, whose settling row is already pending (``codereg_settle``), so neither
+is built.
+
+The noise margins follow from the trip points in the table (a DC sweep of
+the driver alone, with the kit buffer within 0.06 V of it). A slave node high
+at 1.71 V lies 0.84 V over the trip point of a driver at 1.89 V in the worst
+case (ss_hot), against 0.91 V with both at 1.71 V, and a low input sees the
+trip point of its own supply as before. The split therefore takes at most
+0.07 V from the high margin of a settled node. While both slave windows are
+open at ``ss_cold`` a slave node sags to 1.19 V (failure 1), which still lies
+0.40 V over the 0.794 V trip point of a driver at 1.89 V.
+
+The register was run at the split corner where the driver's trip point
+stands highest against its input, ``ss_cold_vcc_low`` (``vcc`` 1.71 V,
+``vdd_line`` 1.89 V, cell delays 270 to 1150 ps from the ``cell`` run of
+failure 4), with its line drivers and register clock buffers on ``vdd_line``
+(``signoff sim signoff/crossings/dll.toml codereg --corner ss_cold_vcc_low
+-j 1 --out build/crossings/h6/codereg_split``, 22.30 thread-minutes, 9.0
+minutes of wall time, 0.73 GB). Every one of its 16 runs made no
+error, and the lines settled in 339.8 ps, against 408.9 ps with both
+supplies at 1.71 V (failure 1), because the drivers now run at 1.89 V.

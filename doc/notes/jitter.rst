@@ -13,10 +13,13 @@ kicks in one transient. The figure is an estimate and is labelled so in the
 bench output and here. It is never the jitter of a noiseless transient.
 
 The bench holds the cell under test between a driver cell and the input
-stage of a next cell (``doc/notes/cell_delay.rst``, section 2), its output
-into the CLK90 ``dll_obuf``, flop and 50 fF of route, on shared code lines
-from kit ``buf_2`` at the 533 MHz lock code that the cell deck estimates
-(``doc/notes/line_ripple.rst``, section 2). The cell under test and the buffer
+stage of a next cell (``doc/notes/cell_delay.rst``, section 2), on shared
+code lines from kit ``buf_2`` at the 533 MHz lock code that the cell deck
+estimates (``doc/notes/line_ripple.rst``, section 2). Both cell outputs are
+loaded as a tap of ``dll_line`` is. The driver cell's output carries two
+``dll_obuf`` inputs beside the cell under test, and the output of the cell
+under test carries the CLK90 ``dll_obuf`` and the register clock
+``dll_obuf``, each into a flop clock pin and 50 fF of route. The cell under test and the buffer
 are flattened by the bench so that their inner nodes can be kicked and
 pinned. The steps are the following.
 
@@ -57,29 +60,45 @@ Figure               Rule
 3. Results
 ==========
 
-The table below gives the estimates of the ``jitter`` bench in the
-``.ci/run`` of commit 438a2bc (``signoff run signoff/dll.toml -j 8``,
-schematic), with the ngspice analysis time and the wall time that the bench
-prints. The estimates are those of the earlier runs with ``signoff sim
-signoff/dll.toml jitter --corner CORNER`` to the tenth of a femtosecond. The
-times are longer because the CI run shared the machine with up to seven other jobs,
-and at every corner they exceed the 5 thread-minutes that the earlier runs
-kept within. Every figure is an estimate from ``.noise`` and kick sensitivities,
-not a measured jitter.
+The table below gives the estimates of ``signoff sim signoff/dll.toml jitter
+--corner CORNER`` with the line's loads of section 1, on the schematics and
+the extracted fine unit, one corner at a time. The thread-minutes and wall
+time are those that the bench prints, and the peak is the largest resident
+size of one deck that ``/usr/bin/time`` gave for the command. Every figure is
+an estimate from ``.noise`` and kick sensitivities, not a measured jitter.
 
-=========== ====== ===== ================= ================ ================== ============== =========
-Corner      Code   Nodes ``clk90_rj``      ``cell_rj``      ``buffer_rj``      Thread-minutes Wall, min
-=========== ====== ===== ================= ================ ================== ============== =========
-tt          3/9    12    217.0 fs          200.8 fs         58.1 fs            7.74           8.41
-ss_hot      1/22   8     260.6 fs          232.1 fs         83.7 fs            6.16           6.67
-ff_cold     5/3    16    262.5 fs          252.5 fs         50.7 fs            10.64          11.31
-=========== ====== ===== ================= ================ ================== ============== =========
+=========== ====== ===== ================= ================ ================== ======== ====== ======
+Corner      Code   Nodes ``clk90_rj``      ``cell_rj``      ``buffer_rj``      Thread-  Wall,  Peak,
+                                                                               minutes  min    GB
+=========== ====== ===== ================= ================ ================== ======== ====== ======
+tt          2/12   10    209.3 fs          191.2 fs         60.2 fs            3.24     3.53   0.47
+ss_hot      1/7    8     266.4 fs          234.6 fs         89.2 fs            2.09     2.36   0.47
+ff_cold     4/5    14    253.5 fs          242.1 fs         53.3 fs            3.95     4.31   0.48
+=========== ====== ===== ================= ================ ================== ======== ====== ======
 
-The CI run folders do not record memory. In the earlier runs the largest
-deck held 0.43 GB (peak resident size). The largest part comes
-from the coarse line output (``cell_mid``), which carries 21 fine capacitor
-units and swings slowest. ss_hot runs fewer nodes because its lock code has
-one coarse stage, and ff_cold more because it has five.
+The table below gives the bench as it stood before, with the CLK90 buffer
+alone on the cell output and the driver cell loaded by the cell under test
+alone, run outside ``signoff`` on the header and netlist of each run above.
+Its ss_hot estimate is the one in ``README.md``, section 2.
+
+=========== ====== ===== ================= ================ ==================
+Corner      Code   Nodes ``clk90_rj``      ``cell_rj``      ``buffer_rj``
+=========== ====== ===== ================= ================ ==================
+tt          2/15   10    211.2 fs          194.5 fs         58.2 fs
+ss_hot      1/10   8     273.8 fs          242.3 fs         90.1 fs
+ff_cold     4/7    14    246.8 fs          235.6 fs         52.0 fs
+=========== ====== ===== ================= ================ ==================
+
+The lock code comes from the cell deck (``doc/notes/cell_delay.rst``), which
+now carries the line's loads, so the slower cell locks two or three fine
+codes lower. The estimates move by -0.9 % at tt, -2.7 % at ss_hot and
++2.7 % at ff_cold, each change holding both the heavier load and the new
+code.
+
+The largest part comes from the coarse line output (``cell_mid``), which
+carries 21 fine capacitor units and swings slowest. ss_hot runs fewer nodes
+because its lock code has one coarse stage, and ff_cold more because it has
+four.
 
 The first run at tt took two kicks a node, at 30 and 70 % of each swing, on
 the same deck (``signoff sim signoff/dll.toml jitter --corner tt``). It

@@ -168,18 +168,43 @@ thread, and the anchor, 543 s before the gate, ran past 16 minutes. Started at
 5. Results
 ==========
 
-The main deck drives ``pad`` at 533 MHz through 50 ohms with 80 ps edges for
-ten cycles at the edge step of ``benches/spice.py`` (2.5 ps), with
-``line_en`` tied high. Cell 1 runs at coarse code 2 and fine code 15 and is
-loaded by the CLK90 buffer and the next cell's input gates. The dummies of
-section 2 are in place, and ``fb`` of the detector is driven from the CLK0
-buffer output so that its input pair switches. Skews are taken at mid-supply
-on rising edges, which the detector and the CLK90 error use. Falling-edge
-skews are printed as well (``skew_line_out_fall_ps``,
-``skew_pd_line_fall_ps``) and stay within 0.3 ps at every corner.
+Every deck of the bench runs under the four input conditions listed in the
+table below, and every row takes the worst of the four. The pad source is a
+full-swing ramp through 50 ohms, so the slow ramp of 375 ps is 300 ps from
+10 to 90 %. Its duty cycle is 50 % at mid-supply.
 
-Two sweep decks hold the same loads at 533 and 400 MHz and drive ``line_en``
-from a kit ``buf_2``. It falls at 16 phases of CLK0, one sixteenth of a
+========= ========= ========== =================
+Frequency Pad ramp  10 to 90 % Cell 1 code
+========= ========= ========== =================
+533 MHz   80 ps     64 ps      coarse 2, fine 15
+533 MHz   375 ps    300 ps     coarse 2, fine 15
+400 MHz   80 ps     64 ps      coarse 4, fine 15
+400 MHz   375 ps    300 ps     coarse 4, fine 15
+========= ========= ========== =================
+
+The 400 MHz code is two coarse steps above the 533 MHz one, about the 156 ps
+by which the quarter period grows. Both are near lock at tt only.
+
+The main deck drives ``pad`` for ten cycles at the edge step of
+``benches/spice.py`` (2.5 ps), with ``line_en`` tied high. Cell 1 is loaded
+by the CLK90 buffer and the next cell's input gates. The dummies of section
+2 are in place, and ``fb`` of the detector is driven from the CLK0 buffer
+output so that its input pair switches. Skews are taken at mid-supply on
+rising edges, which the detector and the CLK90 error use. Falling-edge skews
+are printed as well (``skew_line_out_fall_ps``, ``skew_pd_line_fall_ps``)
+and stay within 0.3 ps at every corner. A skew row takes the figure farthest
+from zero, with its sign.
+
+The duty-cycle distortion is measured from the pad, so that the receiver's
+own distortion is judged with the line's. The duty cycle of ``pad``, of
+CLK0_OUT (``clk0_o``) and of CLK90_OUT (``clk90_o``, through cell 1 and its
+buffer) is the median high time over the sum of the median high and low
+times at mid-supply, over the cycles after the fourth. ``dcd_pad_pct`` is the larger change from the
+pad to either output, in percent of a period. The ``line`` bench's
+``dcd_pct`` starts at ``clk0_line`` and leaves the receiver out.
+
+Four sweep decks hold the same loads under the four conditions and drive
+``line_en`` from a kit ``buf_2``. It falls at 16 phases of CLK0, one sixteenth of a
 period apart, and rises 3.5 periods after each fall, so its rising edges take
 16 phases too. A ``clk0_line`` pulse is a runt if it is narrower than 0.9 of
 the input's own high or low time or stays 10 % of the supply short of a
@@ -190,35 +215,76 @@ every CLK0 pulse from 2.5 periods on. The other three
 branches must lose, gain or cut no pulse. The rows are listed in the table
 below.
 
-==================== ======================== ============= ====================================================
-Row                  Figure                   Limit         Counts
-==================== ======================== ============= ====================================================
-``rx_gate_runts``    ``gate_runts``           at most 0     runts on ``clk0_line``, both frequencies
-``rx_gate_pulse``    ``gate_pulse_min``       at least 0.9  narrowest ``clk0_line`` pulse over the input's own
-``rx_gate_restart``  ``gate_missed``          at most 0     enable edges with no clean stop or restart
-``rx_gate_branches`` ``gate_branch_changes``  at most 0     missing, extra or cut pulses of the other branches
-==================== ======================== ============= ====================================================
+====================== ======================= ============ ==================================================
+Row                    Figure                  Limit        Counts
+====================== ======================= ============ ==================================================
+``rx_gate_runts``      ``gate_runts``          at most 0    runts on ``clk0_line``, every condition
+``rx_gate_pulse``      ``gate_pulse_min``      at least 0.9 narrowest ``clk0_line`` pulse over the input's own
+``rx_gate_restart``    ``gate_missed``         at most 0    enable edges with no clean stop or restart
+``rx_gate_branches``   ``gate_branch_changes`` at most 0    missing, extra or cut pulses of the other branches
+``rx_duty_distortion`` ``dcd_pad_pct``         at most 3 %  duty change from the pad to CLK0_OUT or CLK90_OUT
+====================== ======================= ============ ==================================================
 
-The table below gives the results of ``signoff sim signoff/dll.toml rx
---corner CORNER --out build/rx_gate/CORNER`` on the schematics, with the
-extracted fine unit in cell 1, one corner at a time and one ngspice run at a
-time, with the ngspice analysis
-time of the three runs, the wall time and the peak resident size that
-``/usr/bin/time`` gave for the command.
+The table below gives the rows of ``signoff sim signoff/dll.toml rx --corner
+CORNER`` on the schematics, with the extracted fine unit in cell 1, one
+corner at a time and two ngspice runs at a time, each the worst of the four
+conditions. The thread-minutes are the ngspice analysis time of the eight
+runs, and the wall time and peak resident size are those that
+``/usr/bin/time`` gave for the command. Every row is met at every corner.
+The row ``rx_duty_distortion`` was added to ``signoff/dll.toml`` after these
+runs, so ``signoff`` judged it in second runs at tt and ss_hot (met at
+1.60 % and 2.21 %, every figure repeated to its last digit). At ff_cold its
+figure is read from the run's output.
 
-=========== =========== =========== ======== ====== ======= ======== ======== ====== ======== ====== ======
-Corner      Line minus  Pd minus    Pad to   Runts  Pulse   Missed   Branch   Shift  Thread-  Wall   Peak
-            out (ps)    line (ps)   line                    edges    changes  (ps)   minutes  (min)  (GB)
-                                    (ps)
-=========== =========== =========== ======== ====== ======= ======== ======== ====== ======== ====== ======
-tt          -0.05       -0.11       87.9     0      0.997   0        0        2.02   3.59     3.72   0.35
-ss_hot      +0.01       -0.44       106.3    0      0.996   0        0        2.36   3.46     3.61   0.35
-ff_cold     -0.10       +0.28       71.6     0      0.997   0        0        1.66   3.87     4.00   0.35
-=========== =========== =========== ======== ====== ======= ======== ======== ====== ======== ====== ======
+=========== ========== ========== ======== ======= ====== ======= ====== ======= ====== ======= ===== =====
+Corner      Line minus Pd minus   Pad to   Dcd     Runts  Pulse   Missed Branch  Shift  Thread- Wall  Peak
+            out (ps)   line (ps)  line     from                   edges  changes (ps)   minutes (min) (GB)
+                                  (ps)     pad (%)
+=========== ========== ========== ======== ======= ====== ======= ====== ======= ====== ======= ===== =====
+tt          -0.05      -0.11      109.1    1.60    0      0.958   0      0       3.22   16.04   9.05  0.35
+ss_hot      +0.01      -0.44      141.9    2.21    0      0.973   0      0       3.74   15.70   9.43  0.35
+ff_cold     -0.10      +0.31      79.0     2.19    0      0.948   0      0       2.69   17.45   11.96 0.35
+=========== ========== ========== ======== ======= ====== ======= ====== ======= ====== ======= ===== =====
 
-The sweep decks add 3.1 to 3.4 thread-minutes a corner to the main deck's
-0.35 to 0.50. They run at a 10 ps maximum step because they judge whole
-pulses, not edge times. The sweep ran again at 5 ps at ss_hot on the header
+The table below gives each condition of the same runs. The fast conditions
+at 533 MHz repeat the figures of the single-condition bench before the slow
+edges were added (87.9, 106.3 and 71.6 ps from the pad to ``clk0_line``,
+pulse 0.997, 0.996 and 0.997).
+
+======= ======= ===== ========== ========== ======== ========= ========== ======
+Corner  MHz     Pad   Line minus Pd minus   Pad to   Dcd to    Dcd to     Pulse
+                ramp  out (ps)   line (ps)  line     CLK0_OUT  CLK90_OUT
+                                            (ps)     (%)       (%)
+======= ======= ===== ========== ========== ======== ========= ========== ======
+tt      533     fast  -0.046     -0.107     87.88    0.590     0.459      0.9975
+tt      533     slow  -0.048     -0.085     109.05   1.468     1.598      0.9575
+tt      400     fast  -0.046     -0.100     87.87    0.443     0.350      0.9981
+tt      400     slow  -0.048     -0.078     109.05   1.102     1.195      0.9680
+ss_hot  533     fast  +0.006     -0.438     106.31   0.556     1.042      0.9957
+ss_hot  533     slow  +0.004     -0.423     141.89   0.604     2.205      0.9731
+ss_hot  400     fast  +0.005     -0.431     106.31   0.417     0.769      0.9967
+ss_hot  400     slow  +0.001     -0.411     141.89   0.453     1.640      0.9798
+ff_cold 533     fast  -0.097     +0.279     71.62    0.341     1.031      0.9974
+ff_cold 533     slow  -0.096     +0.297     79.01    2.190     1.500      0.9483
+ff_cold 400     fast  -0.097     +0.288     71.62    0.256     0.778      0.9981
+ff_cold 400     slow  -0.096     +0.308     79.00    1.644     1.122      0.9613
+======= ======= ===== ========== ========== ======== ========= ========== ======
+
+The slow pad edges move every duty figure and the narrowest gated pulse,
+and leave the skews within 0.03 ps. The input inverter is skewed (4.5 um
+lvt nmos against 10.0 um pmos), so its threshold sits away from mid-supply,
+and a 300 ps edge crosses it at a different time on its rising and falling
+ramps. At tt and ss_hot the narrow high pulse passes into cell 1, whose own
+distortion at ss_hot adds to it at CLK90_OUT. At ff_cold the CLK0_OUT
+branch shows it most. The largest figure, 2.21 % at ss_hot and 533 MHz, is
+41 ps of a period, against the 3 % (56 ps) of the row. The narrowest gated
+pulse, 0.948 of the input's own at ff_cold, is the same distortion seen at
+``clk0_line``.
+
+In these runs, which shared the machine with other simulations, each sweep
+deck took 2.4 to 3.8 thread-minutes and each main deck 0.6 to 1.4. The sweeps run at a 10 ps maximum step
+because they judge whole pulses, not edge times. Before the slow edges, the
+sweep ran again at 5 ps at ss_hot on the header
 and netlist of its run folder, outside ``signoff`` and one ngspice run at a
 time (``build/rx_gate/half_ss_hot``). The table below compares both runs,
 with the thread-minutes of the two sweep decks alone. The narrowest pulse
@@ -237,9 +303,36 @@ The main deck ran again alone at 1.25 ps at ss_hot in the same way
 by less than 0.002 ps and the pad to ``clk0_line`` delay by 0.01 ps
 (``skew_line_out_ps`` +0.007, ``skew_pd_line_ps`` -0.437, 106.3 ps).
 
-In every run above the first CLK0 edge reached ``clk0_line``, 88, 107 and
-72 ps after the pad at tt, ss_hot and ff_cold, the ff_cold start of section 4
-included. The main deck also ran for 6 ns from a ``uic`` start at each
+The slow pad edges set the worst figures, so their decks ran again with
+every step halved (1.25 ps for the main deck, 5 ps for the sweep) on the
+header and netlist of their run folder, outside ``signoff``
+(``build/rx_slow/half_CORNER``). At ss_hot, where the distortion binds, both
+slow conditions ran, two ngspice runs at a time. At ff_cold, where the
+narrowest pulse binds, the 533 MHz slow condition ran alone. The table below
+compares the runs.
+
+======= ===== ======= ============ ============ ========== ========== ========
+Corner  MHz   Step    Line minus   Pd minus     Dcd to     Dcd to     Pulse
+              (ps)    out (ps)     line (ps)    CLK0_OUT   CLK90_OUT
+                                                (%)        (%)
+======= ===== ======= ============ ============ ========== ========== ========
+ss_hot  533   2.5/10  +0.004       -0.423       0.604      2.205      0.9731
+ss_hot  533   1.25/5  +0.005       -0.423       0.604      2.187      0.9730
+ss_hot  400   2.5/10  +0.001       -0.411       0.453      1.640      0.9798
+ss_hot  400   1.25/5  +0.007       -0.416       0.453      1.623      0.9797
+ff_cold 533   2.5/10  -0.096       +0.297       2.190      1.500      0.9483
+ff_cold 533   1.25/5  -0.102       +0.310       2.190      1.497      0.9483
+======= ===== ======= ============ ============ ========== ========== ========
+
+The distortion moved by 0.018 % at most against a margin of 0.79 %, the
+narrowest pulse by 0.0001 against a margin of 0.048, and the skews by
+0.013 ps at most against margins of 1.5 ps and more. The half-step runs took
+10.38 thread-minutes and 7.2 minutes of wall time at ss_hot and 5.17
+thread-minutes and 5.9 minutes at ff_cold, at 0.35 GB peak.
+
+In every main deck above the first CLK0 edge reached ``clk0_line``, 88, 107
+and 72 ps after the pad at tt, ss_hot and ff_cold with fast edges and 110,
+143 and 79 ps with slow ones, the ff_cold start of section 4 included. The main deck also ran for 6 ns from a ``uic`` start at each
 corner, the start of the core decks, with the same first edges. A gate that
 powers up stopped is a restart, which the sweep makes 32 times a corner.
 

@@ -101,10 +101,19 @@ the ``sample`` net, and ``t_setup`` is the data-to-sample margin at which a
 latch on the ``sample`` net turns from missing to capturing. The residual
 offset of tap j is ``T_j`` less the delay of four ``dll_cell`` instances at
 coarse j and fine 0 with the line loads (two buffer inputs on every output and
-a cell input on cell 4), driven by a ``buf_2``. The replica and the driver
-sit on ``vcc`` and the four cells on ``vdd_line``, which the bench holds at
-the corner's supply unless the corner gives ``vdd_line`` as a parameter
-(``doc/crossings.rst``, section 4).
+a cell input on cell 4), driven by a ``buf_2``.
+
+``dll_core`` supplies the whole TDC from ``vdd_line``, the supply of the
+line, so the replica, the one-shot, the sample gate and the latches all run
+at the supply of the line they measure. Only ``clk`` (from ``dll_rx``) and
+``en`` (from the logic) arrive from ``vcc``, and ``q`` leaves at
+``vdd_line``. The bench places the block in the same way, with the driver of
+its reference line on ``vcc``, the reference cells and their code lines on
+``vdd_line``, and the setup probes wholly on ``vdd_line``. It holds
+``vdd_line`` at the corner's supply unless the corner gives it as a
+parameter (``doc/crossings.rst``, section 4). With the replica on ``vcc``
+the codes had missed the line's by up to two coarse codes with the supplies
+split (``doc/notes/crossing_failures.rst``, failure 5).
 
 The line takes a shorter step to an odd coarse code than to an even one,
 because the turn gate and the return gate that takes the turn see opposite
@@ -160,6 +169,26 @@ Corner    Code,    Code,    Offset range   Setup    Line at   Line at   Thread- 
 tt        5        3        -13.2 to +13.4 54.3     812.4     3767.4    8.33      5.20   1.31
 ss_hot    3        1        -5.5 to +24.6  89.1     1047.8    5067.0    7.00      5.94   1.31
 ff_cold   7        4        -6.1 to +16.3  40.3     650.4     2933.4    7.14      5.35   1.31
+========= ======== ======== ============== ======== ========= ========= ========= ====== ========
+
+With the block on ``vdd_line`` and the extracted fine unit, the bench read
+the figures in the table below (``signoff sim signoff/dll.toml tdc --corner
+tt,ss_hot,ff_cold -j 1 --out build/crossings/h6/tdc_corners``, 5.3 minutes
+of wall time for the call on a loaded machine). The supplies are tied at
+these corners, so the move to ``vdd_line`` changes nothing electrically, and
+the ss_hot row repeats the tied ss_hot run of ``doc/crossings.rst``
+(``build/crossings/tdc_tied``) to the printed digit. The rows differ from
+the table above through the extracted fine unit, which slows each cell. Every
+pass read the line's code, with no late change, bubble or idle toggle.
+
+========= ======== ======== ============== ======== ========= ========= ========= ====== ========
+Corner    Code,    Code,    Offset range   Setup    Line at   Line at   Thread-   Wall   Peak
+          400 MHz  533 MHz  (ps)           (ps)     code 0    code 9    minutes   (min)  (GB)
+                                                    (ps)      (ps)
+========= ======== ======== ============== ======== ========= ========= ========= ====== ========
+tt        4        2        -17.1 to +7.6  54.3     1014.6    3969.6    2.34      1.62   1.31
+ss_hot    2        1        -14.8 to +16.1 89.1     1298.1    5316.9    2.00      1.99   1.31
+ff_cold   6        4        -15.5 to +9.3  40.3     816.2     3098.6    2.26      1.60   1.31
 ========= ======== ======== ============== ======== ========= ========= ========= ====== ========
 
 The previous bench held the reference line in one deck of 4.1 GB and took 4.7
