@@ -27,15 +27,21 @@ signoff: all
 # Main job: the loop at the typical corner in its two-run form, and its lock plot
 # ------------------------------------------------------------------------------
 
-MAIN_RUN := $(BUILD)/signoff/dll.sim.loop/spec/loop/tt
+MAIN_SIM := $(BUILD)/signoff/dll.sim.loop
+MAIN_RUN := $(MAIN_SIM)/spec/loop/tt
 
 .PHONY: main
 
-# signoff sim exits non-zero while a row of the bench is pending, so the
-# plot is drawn whenever the run left its fit behind.
+# The lock plot goes into the run folder, and the exit code is the bench's,
+# or 1 when the report finds no lock.
 main: all
-	signoff sim signoff/dll.toml loop --corner tt || test -f $(MAIN_RUN)/fit/fit.json
-	$(PYTHON) benches/plot_model_lock.py $(MAIN_RUN)/fit/fit.json doc/model_lock.png
+	signoff sim signoff/dll.toml loop --corner tt; status=$$?; \
+	if [ -f $(MAIN_RUN)/fit/fit.json ]; then \
+		$(PYTHON) benches/plot_model_lock.py $(MAIN_RUN)/fit/fit.json $(MAIN_RUN)/model_lock.png \
+			&& echo "main: lock plot $(MAIN_RUN)/model_lock.png" || status=1; \
+	fi; \
+	$(PYTHON) benches/main_report.py $(MAIN_SIM) || status=1; \
+	exit $$status
 
 # ------------------------------------------------------------------------------
 # Whole transistor loop at the typical corner, and its lock plot
@@ -45,7 +51,7 @@ LOOP_RUN := $(BUILD)/signoff/dll.sim.loop/spec/loop/tt
 
 loop: all
 	LOOP_FORM=whole signoff sim signoff/dll.toml loop --corner tt
-	$(PYTHON) benches/plot_lock.py $(LOOP_RUN) doc/lock_tt_533.png
+	$(PYTHON) benches/plot_lock.py $(LOOP_RUN) $(LOOP_RUN)/lock_tt_533.png
 
 # ------------------------------------------------------------------------------
 # Control logic co-simulation
@@ -82,11 +88,14 @@ SW_LIB    := $(SW_DIR)/liblivqs_bringup.so
 SW_CC     ?= gcc
 SW_CFLAGS := -std=c99 -O2 -Wall -Wextra -Werror -fPIC
 
+# Extra flags for a test build in its own SW_DIR (the sanitisers)
+SW_EXTRA  ?=
+
 sw: $(SW_LIB)
 
 $(SW_LIB): sw/livqs.c sw/livqs.h sw/livqs_regs.h
 	mkdir -p $(SW_DIR)
-	$(SW_CC) $(SW_CFLAGS) -shared -o $@ sw/livqs.c -lm
+	$(SW_CC) $(SW_CFLAGS) $(SW_EXTRA) -shared -o $@ sw/livqs.c -lm
 
 # ------------------------------------------------------------------------------
 # Drawn fine unit

@@ -23,6 +23,7 @@ Two-run form, CI 77cb46d                          tt       23.7 ns a dither run 
 Two-run form, CI 77cb46d                          ss_hot   23.7 ns a dither run    33.6 min
 Two-run form, CI 77cb46d                          ff_cold  23.7 ns a dither run    33.6 min
 Two-run form, ``make main`` alone, ada8c37        tt       23.7 ns a dither run    24.9 min
+Two-run form, ``make main`` loaded, 4822a7c       tt       23.7 ns a dither run    19.2 min
 ================================================  =======  ======================  =========
 
 2. Rate

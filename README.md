@@ -32,7 +32,40 @@ same edge, selects one of two next states that the logic computed during the cyc
                                          windows between rising line taps] --> cells
 ```
 
-## 2. Results
+## 2. Quick start
+
+Two commands set up a fresh machine. The first installs the Python packages and runs the main job, the loop check at
+the typical corner in its two-run form. The second is the test command, which CI runs.
+
+```
+python3 -m pip install -r requirements.txt && make main
+bash .ci/run
+```
+
+`make main` builds the co-simulation library and the drawn fine unit, then runs
+`signoff sim signoff/dll.toml loop --corner tt`. It fits the loop model at tt from transistor runs, settles the logic
+under Icarus around that model from both presets, and checks ten reference cycles of `dll_core` at each code of the
+dither pair. It prints the table of the loop rows, draws the model's lock transient into
+`build/signoff/dll.sim.loop/spec/loop/tt/model_lock.png`, and ends with one line such as
+`main: loop at tt: LOCKED (line 1.01 periods, CLK90 error 4.241 ps, power 4.545 mW)`, which is what it printed on
+commit 4822a7c. Its exit code is the bench's, or 1
+when the loop did not lock. Every deck, log and figure of the run lies under `build/signoff/dll.sim.loop/`, and the
+committed plots under `doc/` are not touched. On a clean clone of commit 4822a7c with the present `main` target it took 19.2 minutes of wall time
+(the bench itself 18.8 minutes and 1.70 GB) with other simulations running on the machine.
+
+`.ci/run` installs what the checks use and calls `make test`. That builds the co-simulation library, checks every
+d_cosim pin with a walking-ones deck, draws the fine unit (Magic in batch, `build/layout/dll_fine.gds`), builds the
+bring-up library, runs the pytest suite and then `signoff run` on every configuration in `signoff/` (`signoff/dll.toml`,
+then `signoff/dll_fine.toml`). It prints the pending list first. The last line of each `signoff run` is its verdict,
+and its report lands in `build/signoff/NAME/report.json`. CI_TIME
+
+Other targets are `make synth` (Yosys synthesis of `dll_logic`, which fails on a latch or an undriven net), `make
+logic` (the cocotb logic bench and the reset test), `make reset-test`, `make agree AGREE_CORNER=CORNER`, `make flow`,
+`make sw`, `make loop` (the whole transistor loop at tt, with its lock plot in its run folder), `make convergence`
+(the solver study) and `make model-table`. The crossings of `signoff/crossings/dll.toml` run by hand
+(`doc/crossings.rst`).
+
+## 3. Results
 
 The figures below come from the `.ci/run` of a clean clone of commit bc810df (`signoff run signoff/dll.toml` and
 `signoff run signoff/dll_fine.toml`), unless a row names another run. The rows of the Standby gate, the static divider
@@ -108,9 +141,9 @@ The rows from `tdc_one_shot` down are the project's own rows. The power row is j
 from OpenSTA on the synthesised `dll_logic` with the toggle rates of a gate-level lock (`benches/logic_power.py`). The
 model rows come from the model fitted on the transistor runs, which hold the extracted fine unit. Magic DRC, KLayout
 DRC and netgen LVS of the fine unit pass in `signoff run signoff/dll_fine.toml`, and its area is 191.56 µm²
-(section 2.5).
+(section 3.5).
 
-### 2.1 Loop check at every corner
+### 3.1 Loop check at every corner
 
 One start of the whole transistor loop takes over 80 minutes of one ngspice thread, and the specification lets the
 whole loop stand only where that takes 30 minutes or less a corner. The `loop` bench therefore checks the loop in two
@@ -133,7 +166,7 @@ pair, phase errors (-23.0 and +0.5 ps), line delay (0.988 T) and CLK90 error (5.
 2.79 mW, both presets settling on 1/6 and 1/7. In the CI run of bc810df, before that commit, the high preset at ss_hot
 settled on 0/28 and 0/29, which the transistor cycles judged both late (`doc/notes/logic_ctrl.rst`, section 9.9).
 
-### 2.2 Model at every corner
+### 3.2 Model at every corner
 
 The `model` bench fits the model at each corner and runs it from reset at 400 and 533 MHz from both presets, through
 a standby exit, and through a slow drift across the carries below and above each TDC code, with both FPC fields from
@@ -162,7 +195,7 @@ unit, locking at 533 MHz from both presets).
 
 ![Model lock at tt, 533 MHz](doc/model_lock.png)
 
-### 2.3 Agreement of the model with the transistors
+### 3.3 Agreement of the model with the transistors
 
 The `agree` bench starts `dll_core` on transistors with `dll_logic` in d_cosim in lock at its own fit's lock code
 through the software code load, steps the reference from 533 to 493 MHz three reference edges ahead of the first
@@ -184,7 +217,7 @@ sequences.
 | ss_hot  | 1, 23/23      | 1/7              | +7.5, +7.5                  | 9, 10                                | 0 %              | 11.1 %         |
 | ff_cold | 4, 16/19      | 4/5              | +10.0, +9.5                 | 12, 12                               | 0 %              | 0 %            |
 
-### 2.4 Whole loop at tt
+### 3.4 Whole loop at tt
 
 `make loop` runs `dll_core` on transistors with the logic in d_cosim at 533 MHz from both presets for 256 reference
 cycles. On commit b559015, the crossing of revision 4, both starts loaded TDC code 2 (no miss), searched to the dither
@@ -196,7 +229,7 @@ other simulations on the machine (`doc/loop_runtime.rst`, section 11). The plot 
 
 ![Lock transient at tt, 533 MHz](doc/lock_tt_533.png)
 
-### 2.5 Drawn fine unit
+### 3.5 Drawn fine unit
 
 The fine unit of the cell (the driver inverter and the 31 capacitor units) is drawn by one Magic script,
 `layout/dll_fine.tcl`, from the kit's device generators, in three rows of units with their code lines on metal2
@@ -224,7 +257,7 @@ The fine-unit figures come from `signoff sim signoff/dll_fine.toml fine --corner
 
 ![Drawn fine unit](doc/fine_layout.png)
 
-### 2.6 Bring-up code
+### 3.6 Bring-up code
 
 `sw/` holds the bring-up code in C (`make sw` builds `build/sw/liblivqs_bringup.so`), which reaches the DLL through a
 platform's register read, register write and wait, and a ctypes layer (`sw/livqs.py`) that runs it against the model.
@@ -236,7 +269,7 @@ standby with held codes, 300 MHz (locked out of specification at tt and ss_hot, 
 corner (`doc/notes/bringup.rst`). The TDC of the fitted model finds a code down to 237 MHz at tt, 176 MHz at ss_hot
 and 306 MHz at ff_cold.
 
-### 2.7 Logic through the flow
+### 3.7 Logic through the flow
 
 `flow/` runs `dll_logic` through the machine's stock OpenROAD flow on sky130hd with the slow (`ss_100C_1v60`) and
 fast (`ff_n40C_1v95`) Liberty corners and a 5 % derate (`make flow`, about 6 minutes on two threads). The code ports
@@ -247,28 +280,6 @@ with setup slacks of 0.07 ns (slow) and 0.61 ns (fast), hold slacks of 0.28 and 
 violation. The code ports meet their budget by 0.91 ns at the slow corner.
 
 The datasheet is `doc/datasheet.rst`.
-
-## 3. Quick start
-
-Two commands set up a fresh machine and run the work. The first runs the main job, the loop check at the typical corner
-in its two-run form (24.9 minutes alone on this machine for commit ada8c37 on the schematic fine unit, and 23.8 minutes
-for the same bench on the extracted fine unit in a `signoff sim` beside one other loop run), and draws the lock
-transient of the model fitted at that corner into `doc/model_lock.png`. The second builds everything from source and
-runs the tests and the sign-off (5,386 s, 89.8 minutes, on 8 cores for commit ed8b4d8, over the 75 minutes that the
-project allows, with a peak of 14.4 GB, `doc/loop_runtime.rst`, section 9).
-
-```
-python3 -m pip install -r requirements.txt && make main
-bash .ci/run
-```
-
-`make test` (which `.ci/run` calls) builds the co-simulation library, checks every d_cosim pin with a walking-ones deck,
-draws the fine unit (`make layout`, Magic in batch, written to `build/layout/dll_fine.gds`), runs the pytest suite, and
-then runs `signoff run` on every configuration in `signoff/` (`signoff/dll.toml`, then `signoff/dll_fine.toml`). Other
-targets: `make synth` (Yosys synthesis of `dll_logic`, which fails on a latch or an undriven net), `make logic` (the
-cocotb logic bench and the reset test), `make reset-test`, `make agree AGREE_CORNER=CORNER`, `make flow`, `make sw`, `make loop` (the whole
-transistor loop at tt), `make convergence` (the solver study) and `make model-table`. The crossings of
-`signoff/crossings/dll.toml` run by hand (`doc/crossings.rst`).
 
 ## 4. Tools
 
