@@ -37,7 +37,7 @@ MAIN_RUN := $(MAIN_SIM)/spec/loop/tt
 main: all
 	signoff sim signoff/dll.toml loop --corner tt; status=$$?; \
 	if [ -f $(MAIN_RUN)/fit/fit.json ]; then \
-		$(PYTHON) benches/plot_model_lock.py $(MAIN_RUN)/fit/fit.json $(MAIN_RUN)/model_lock.png \
+		$(PYTHON) plots/plot_model_lock.py $(MAIN_RUN)/fit/fit.json $(MAIN_RUN)/model_lock.png \
 			&& echo "main: lock plot $(MAIN_RUN)/model_lock.png" || status=1; \
 	fi; \
 	$(PYTHON) benches/main_report.py $(MAIN_SIM) || status=1; \
@@ -51,7 +51,7 @@ LOOP_RUN := $(BUILD)/signoff/dll.sim.loop/spec/loop/tt
 
 loop: all
 	LOOP_FORM=whole signoff sim signoff/dll.toml loop --corner tt
-	$(PYTHON) benches/plot_lock.py $(LOOP_RUN) $(LOOP_RUN)/lock_tt_533.png
+	$(PYTHON) plots/plot_lock.py $(LOOP_RUN) $(LOOP_RUN)/lock_tt_533.png
 
 # ------------------------------------------------------------------------------
 # Control logic co-simulation
@@ -137,8 +137,8 @@ clean:
 .PHONY: convergence
 
 convergence:
-	$(PYTHON) benches/convergence.py snapshot tt ss_hot
-	$(PYTHON) benches/convergence.py run
+	$(PYTHON) studies/convergence.py snapshot tt ss_hot
+	$(PYTHON) studies/convergence.py run
 
 # ------------------------------------------------------------------------------
 # Analog model at tt for the benches without a corner

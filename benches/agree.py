@@ -18,13 +18,8 @@ from model.control import (CODE, FPC, MODE_SEARCH, Control, boundary_fpc, fpc_wo
                            load_far)
 from model.loop import RATIO, Loop  # noqa: E402
 
-sys.path.insert(0, str(ROOT / "benches"))
-import cosim  # noqa: E402
-import cost  # noqa: E402
-import fit  # noqa: E402
-import loop  # noqa: E402
-import spice  # noqa: E402
-import waves  # noqa: E402
+from benches import loop  # noqa: E402
+from sim import cosim, cost, fit, spice, waves  # noqa: E402
 
 START_MHZ = 533
 STEP_MHZ = 493

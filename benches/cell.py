@@ -7,10 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import cost  # noqa: E402
-import spice  # noqa: E402
-import waves  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from sim import cost, spice, waves  # noqa: E402
 
 COARSE_CODES = 9
 FINE_CODES = 31

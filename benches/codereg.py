@@ -3,17 +3,14 @@
 # ------------------------------------------------------------------------------
 
 import re
+import sys
 from pathlib import Path
 
 import numpy as np
 
-try:
-    from benches import cell, cost, spice, waves
-except ImportError:
-    import cell
-    import cost
-    import spice
-    import waves
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from benches import cell  # noqa: E402
+from sim import cost, spice, waves  # noqa: E402
 
 BITS = 40
 FAST = 533e6
@@ -104,7 +101,7 @@ FINE = 2.5e-12
 FINE_SPAN = 25e-12
 
 # Steps. The settling and latch timing runs, with the cells a quarter period
-# apart, take the long step of benches/spice.py, and the capture runs, which
+# apart, take the long step of sim/spice.py, and the capture runs, which
 # print only counts, the count step (doc/notes/codereg_design.rst, section 7).
 QUARTER_STEP = spice.LONG_STEP
 SWEEP_STEP = spice.COUNT_STEP

@@ -14,7 +14,7 @@ HERE = Path(__file__).resolve().parent
 if str(HERE.parent) not in sys.path:
     sys.path.insert(0, str(HERE.parent))
 
-from benches import cosim, memory, waves  # noqa: E402
+from sim import cosim, memory, waves  # noqa: E402
 
 DECK = HERE / "cosim_walk.cir"
 VDD = 1.8

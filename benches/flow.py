@@ -12,10 +12,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-try:
-    from benches import memory
-except ImportError:
-    import memory
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from sim import memory  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 RUN = ROOT / "flow" / "run.sh"

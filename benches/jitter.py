@@ -7,12 +7,9 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import cell  # noqa: E402
-import cost  # noqa: E402
-import line  # noqa: E402
-import spice  # noqa: E402
-import waves  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from benches import cell, line  # noqa: E402
+from sim import cost, spice, waves  # noqa: E402
 
 FREQUENCY = 533e6
 EDGE = 60e-12

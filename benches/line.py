@@ -7,11 +7,9 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import cell  # noqa: E402
-import cost  # noqa: E402
-import spice  # noqa: E402
-import waves  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from benches import cell  # noqa: E402
+from sim import cost, spice, waves  # noqa: E402
 
 FREQUENCIES = (400e6, 533e6)
 DCD_FREQUENCY = 533e6

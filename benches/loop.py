@@ -4,7 +4,7 @@
 """The loop check at 533 MHz from both preset ends, in one of two forms.
 
 The two-run form, the default and the one at every corner: the analog model
-fitted at the corner (benches/fit.py), settling runs of dll_logic under
+fitted at the corner (sim/fit.py), settling runs of dll_logic under
 Icarus around it, then ten reference cycles of dll_core on transistors at the
 codes of that lock and two fine units outside them, and the logic's power
 from OpenSTA.
@@ -17,28 +17,19 @@ import json
 import os
 import sys
 import time
+from pathlib import Path
 
 import numpy as np
 
-try:
-    from benches import cosim, cost, loopmeasure, spice, tworun, waves
-except ImportError:
-    import cosim
-    import cost
-    import loopmeasure
-    import spice
-    import tworun
-    import waves
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from sim import cosim, cost, loopmeasure, spice, tworun, waves  # noqa: E402
 
 # The model package goes in front, because benches/model.py shares its name.
 sys.path.insert(0, str(spice.ROOT))
 sys.path.insert(1, str(spice.ROOT / "tb"))
 import logic_run  # noqa: E402
 
-try:
-    from benches import logic_power
-except ImportError:
-    import logic_power
+from sim import logic_power  # noqa: E402
 
 BEGAN = time.monotonic()
 
@@ -66,7 +57,7 @@ OUTER_CYCLES = 4
 # stays low until the line has flushed whatever that start left in it:
 # 6 ns in the first cycle runs and the solver study's decks, which holds a
 # line at coarse 6. At codes near one period the flush ends within 3 ns at
-# every corner (the walk of benches/fit.py rests from 3 ns after the same
+# every corner (the walk of sim/fit.py rests from 3 ns after the same
 # start, WALK_QUIET), so the two-run form holds the clock low for 4.5 ns.
 QUIET = 6e-9
 CYCLE_QUIET = 4.5e-9
@@ -371,7 +362,7 @@ def cycle_deck(where, coarse, fine, cycles=TEN_CYCLES, lean=False, quiet=QUIET):
              "", "* code registers start at the held code, every other node at 0 V"]
     body += preset_state(code_bits(coarse, fine), vdd)
     if lean:
-        import fit
+        from sim import fit
 
         core = [fit.lean_core((spice.ROOT / "cells" / "dll_core.spice").read_text()), "",
                 f"xcore pad {d_ports} upd tdc_en vpwr rst_n early clk clk0_o clk90_o "
@@ -516,7 +507,7 @@ def power_figures(analog_mw, logic_mw):
 
 
 def two_run(where):
-    import fit
+    from sim import fit
 
     # The dither pair needs the line near the lock alone, so the walk in the
     # core starts and ends there.
@@ -634,7 +625,7 @@ def whole_figures(results, periods, logic_mw):
 
 
 def whole_loop(where):
-    import fit
+    from sim import fit
 
     if not COSIM.is_file():
         raise spice.SimError(f"missing {COSIM}: run make first")

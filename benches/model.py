@@ -15,11 +15,7 @@ from model.analog import COARSE_CODES, FINE_CODES, Analog, AnalogError, blend  #
 from model.control import MODE_SEARCH, Control  # noqa: E402
 from model.loop import ENABLE_DELAY, Loop, lock_falls  # noqa: E402
 
-sys.path.insert(0, str(ROOT / "benches"))
-import cost  # noqa: E402
-import fit  # noqa: E402
-import spice  # noqa: E402
-import waves  # noqa: E402
+from sim import cost, fit, spice, waves  # noqa: E402
 from sw import cases as bringup_cases  # noqa: E402
 from sw import livqs  # noqa: E402
 

@@ -2,14 +2,13 @@
 # powerup.py : dll_core from a hostile register state
 # ------------------------------------------------------------------------------
 
+import sys
+from pathlib import Path
+
 import numpy as np
 
-try:
-    from benches import cost, spice, waves
-except ImportError:
-    import cost
-    import spice
-    import waves
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from sim import cost, spice, waves  # noqa: E402
 
 FREQUENCY = 533e6
 BITS = 40

@@ -3,19 +3,15 @@
 # ------------------------------------------------------------------------------
 
 import re
+import sys
 import time
+from pathlib import Path
 
 import numpy as np
 
-try:
-    from benches import codereg, cost, logic_power, loop, spice, waves
-except ImportError:
-    import codereg
-    import cost
-    import logic_power
-    import loop
-    import spice
-    import waves
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from benches import codereg, loop  # noqa: E402
+from sim import cost, logic_power, spice, waves  # noqa: E402
 
 BEGAN = time.monotonic()
 

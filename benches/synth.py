@@ -12,10 +12,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-try:
-    from benches import memory
-except ImportError:
-    import memory
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from sim import memory  # noqa: E402
 
 TOP = "dll_logic"
 LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"

@@ -55,7 +55,7 @@ the machine's share.
 
 ::
 
-    python3 benches/outside.py BENCH CORNER build/crossings/cell/spec/cell/CORNER/header.spice \
+    python3 studies/outside.py BENCH CORNER build/crossings/cell/spec/cell/CORNER/header.spice \
         build/f1/tdc_tt/spec/tdc/tt/cells.spice [build/f1/codereg_ss_hot/spec/codereg/ss_hot/cells.spice]
 
 The ``update`` bench runs two decks at a time, and it ran on the extracted

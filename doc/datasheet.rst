@@ -312,21 +312,21 @@ The plots below name the runs that made them.
 .. figure:: tuning_curves.png
 
    Cell delay against code at the three corners, from the cell decks of the model bench's fits in the ``.ci/run`` of
-   commit b486880 (schematic with the extracted fine unit). ``benches/plot_tuning.py``.
+   commit b486880 (schematic with the extracted fine unit). ``plots/plot_tuning.py``.
 
 .. figure:: model_lock.png
 
-   Lock at 533 MHz from both presets in the model fitted at tt on the extracted fine unit. ``benches/plot_model_lock.py``.
+   Lock at 533 MHz from both presets in the model fitted at tt on the extracted fine unit. ``plots/plot_model_lock.py``.
 
 .. figure:: lock_tt_533.png
 
    Lock transient of the whole transistor loop with the logic in d_cosim at tt, 533 MHz, from the ``make loop`` run in
-   the ``.ci/run`` of commit f577ca4, on the schematic fine unit and the blocks of that commit. ``benches/plot_lock.py``.
+   the ``.ci/run`` of commit f577ca4, on the schematic fine unit and the blocks of that commit. ``plots/plot_lock.py``.
 
 .. figure:: jitter_sources.png
 
    CLK90 random jitter by noise source, an estimate, from the jitter bench in the ``.ci/run`` of commit 3b36a6c.
-   ``benches/plot_jitter.py``.
+   ``plots/plot_jitter.py``.
 
 .. figure:: fine_layout.png
 

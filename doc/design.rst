@@ -124,7 +124,7 @@ that one FPC could not serve (section 2.8).
 ==================
 
 The cost of a transient grows with the devices in the deck, idle or not, and its time points follow the maximum step.
-Every deck that measures time takes its solver settings from ``benches/spice.py`` (``doc/notes/solver_study.rst``):
+Every deck that measures time takes its solver settings from ``sim/spice.py`` (``doc/notes/solver_study.rst``):
 trap integration, KLU, reltol 1e-3 and ``bypass=1``, a maximum step of 2.5 ps for the ``dll_core`` cycle decks and
 the detector, receiver and divider decks, 5 ps for the cell, line and phases decks, and 20 ps for the count rows of the
 TDC. A bench on another step records a run at half of it in its note.
@@ -139,14 +139,14 @@ about 35 minutes of one thread a corner (``notes/agree.rst``), so CI runs it at 
 benches.
 ``doc/loop_runtime.rst`` records the runs, their wall time and peak memory.
 
-Decks over 1 GB take a share of a machine-wide memory pool of 20 GB (``benches/memory.py``), so the benches that run
+Decks over 1 GB take a share of a machine-wide memory pool of 20 GB (``sim/memory.py``), so the benches that run
 in parallel under ``signoff run -j 12`` never hold more than the machine has.
 
 4. Loop check
 =============
 
 The ``loop`` bench (``benches/loop.py``) checks the loop at each corner in two runs. It first fits the analog model
-of the loop at that corner with ``fit(where, walk=(533, 533))`` of ``benches/fit.py`` (``doc/notes/model.rst``):
+of the loop at that corner with ``fit(where, walk=(533, 533))`` of ``sim/fit.py`` (``doc/notes/model.rst``):
 the TDC pass of ``dll_core`` and the line at two anchor codes, the cells of the coarse codes around the 533 MHz TDC
 code, the divider at 533 MHz, the detector over a phase sweep, and ``dll_core`` at the codes of the model's 533 MHz
 lock and one fine code either side. The fit runs two ngspice processes at a time.
@@ -179,7 +179,7 @@ The logic's power comes from OpenSTA on ``dll_logic`` synthesised on ``sky130_fd
 with the ``tt_025C_1v80`` Liberty at every corner. The activity is the VCD of a gate-level simulation of the
 netlist, closed around the fitted model by the same harness, from the first rise of LOCK at 533 MHz for 256 control
 cycles, so ``clk_ctrl`` runs at 66.6 MHz. The bus is idle in lock and ``pclk`` runs at 100 MHz, since the
-specification names no bus clock (``benches/logic_power.py``).
+specification names no bus clock (``sim/logic_power.py``).
 
 The figures are taken as follows (``tworun.figures``). A decision is judged where the phase error is 10 ps or more,
 as in the ``bbpd_decisions`` row.

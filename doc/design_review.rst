@@ -79,7 +79,7 @@ The first review found the following faults.
      - serious
      - ``loop.power_mw`` adds the logic's power from OpenSTA on the synthesised logic.
      - ``loop.power_mw``, printed with its two parts ``power_analog_mw`` and ``power_logic_mw``
-       (``benches/logic_power.py``), and ``tests/test_loop.py`` for the sum.
+       (``sim/logic_power.py``), and ``tests/test_loop.py`` for the sum.
    * - R9
      - The ripple budget took a supply sensitivity below the kit's.
      - serious
@@ -373,7 +373,7 @@ fix in the design and the test or run that covers it.
    * - T2
      - Fits running at the same time under ``signoff run -j 8`` held more than the machine's 23 GB.
      - blocker
-     - Every deck over 1 GB takes a share of a machine-wide pool of 20 GB (``benches/memory.py``), and decks save
+     - Every deck over 1 GB takes a share of a machine-wide pool of 20 GB (``sim/memory.py``), and decks save
        only the vectors they read.
      - ``tests/test_memory.py``; the peak memory of the CI run in ``doc/loop_runtime.rst``.
    * - T3
@@ -435,7 +435,7 @@ was rerun with other solver settings. The table gives the three findings.
        (26 % less) and 19.5 s/ns for the lean core (41 % less), in three runs made side by side. The code registers
        are now 10 % of the lean rate and the divider 2 %, and the rest is the line that the deck measures, so a
        further cut needs fewer time points rather than fewer devices. Listed as ``core_rate``.
-     - ``benches/convergence.py`` (``cost_whole_again``, ``cost_current``, ``cost_lean`` and the swaps,
+     - ``studies/convergence.py`` (``cost_whole_again``, ``cost_current``, ``cost_lean`` and the swaps,
        ``doc/loop_runtime.rst``, section 5, and ``doc/notes/cost_study.rst``).
    * - V3
      - The whole loop at ff_cold loaded TDC code 5 and locked at 4/16, while the two-run form's own TDC deck read 4.

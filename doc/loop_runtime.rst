@@ -36,7 +36,7 @@ that measure the line delay at the final codes took 2.2 minutes more.
 A ``dll_core`` run held about 2.2 GB on the kit's continuous models when that run was made, so the bench then ran one
 of them at a time at each corner (``notes/loop_check.rst``, failure 4). With the code registers and the TDC cut, a
 ten-cycle run now peaks at 1.5 GB, and every deck over 1 GB takes its share of the machine-wide memory pool
-(``benches/memory.py``), so the bench runs two at a time. The runs of the present bench are in sections 6 and 7.
+(``sim/memory.py``), so the bench runs two at a time. The runs of the present bench are in sections 6 and 7.
 
 3. Corner plan
 --------------
@@ -59,8 +59,8 @@ that did finish at 90 cycles showed the register failure recorded as failure 7 i
 
 The rate is the CPU time of one ngspice thread for each simulated nanosecond of the ten-cycle deck of the loop check
 at tt, coarse 3, fine 5 (25.23 ns, 6 ns of it rest), on ``OPTIONS`` at the 2.5 ps maximum step, as ngspice reports
-it (``rusage``). The runs are those of the solver study (``benches/convergence.py``, ``doc/notes/solver_study.rst``).
-Each was started by ``python3 benches/convergence.py run NAME`` and ran as ``ngspice -b NAME.sp`` in its own folder,
+it (``rusage``). The runs are those of the solver study (``studies/convergence.py``, ``doc/notes/solver_study.rst``).
+Each was started by ``python3 studies/convergence.py run NAME`` and ran as ``ngspice -b NAME.sp`` in its own folder,
 ``build/d1/runs/NAME`` for the runs before 15:00 and ``build/f2/runs/NAME`` (``--runs build/f2/runs``) for those
 after. Every figure comes from the schematic. The deck of commit 1a445a8 is built on the snapshot in
 ``build/d1/snapshot`` (its cells, netlist and tt header), and the decks of the current core on ``cells/`` as it stood
@@ -122,7 +122,7 @@ rates.
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 Each block's share was measured by swapping it in ``dll_core`` for the load it puts on its neighbours
-(``VARIANTS`` in ``benches/convergence.py``): the TDC for its two one-shot flops on ``clk0_aux``, the code registers
+(``VARIANTS`` in ``studies/convergence.py``): the TDC for its two one-shot flops on ``clk0_aux``, the code registers
 for kit ``buf_2`` drivers on the 80 code lines with estimates of their gate load on the register clocks, and the
 divider for its first stage held in reset. The table below gives the swaps on the core of 1a445a8 beside its whole
 deck (morning runs in ``build/d1/runs``) and on the lean core beside a second lean run (``build/f2/runs``).
@@ -183,7 +183,7 @@ The two-run form now reads only what its figures need (``notes/loop_check.rst``,
 the ngspice analysis time of each run (``rusage``, one thread, on a machine shared with the benches of other work)
 in ``signoff sim signoff/dll.toml loop --corner CORNER``, with the bench's wall time and the largest resident memory
 of its ngspice runs. The tt run took the setup probes over the whole sweep of the ``tdc`` bench and launched the TDC
-pass on the third reference edge, before the narrower sweep and the later pass of ``benches/fit.py``.
+pass on the third reference edge, before the narrower sweep and the later pass of ``sim/fit.py``.
 
 =====================  ==========  ==========  ==========
 Run (s)                tt          ss_hot      ff_cold
@@ -434,7 +434,7 @@ same conditions. The paused run holds about twice the memory of the batch run, f
 its 20.
 
 Every simulator process that a bench starts now holds one token of a second machine-wide pool beside the memory
-pool (``benches/memory.py``), capped at the machine's cores (``os.cpu_count()``, or ``LIVQS_CORES``), so no more
+pool (``sim/memory.py``), capped at the machine's cores (``os.cpu_count()``, or ``LIVQS_CORES``), so no more
 simulator runs than cores share the machine however many bench jobs ``signoff run -j`` starts. The process inherits
 the locked token file and gives its token back when it ends or is killed. A run takes any memory tokens first and its
 CPU token last, so no CPU token is held while memory is awaited. The flow takes two tokens for its two threads.

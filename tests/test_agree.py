@@ -10,8 +10,8 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
-import agree  # noqa: E402
+sys.path.insert(0, str(ROOT))
+from benches import agree  # noqa: E402
 from tests import model_tables  # noqa: E402
 
 LIMIT = 20.0

@@ -7,7 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches import codereg, waves
+from benches import codereg
+from sim import waves
 
 VDD = 1.8
 PERIOD = 2e-9

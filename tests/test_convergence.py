@@ -5,8 +5,8 @@ import os
 
 import pytest
 
-from benches import convergence as study
 from benches import loop
+from studies import convergence as study
 
 DECK = """* title
 vdd vpwr 0 1.8

@@ -9,8 +9,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches import cosim
 from benches import cosim_walk as walk
+from sim import cosim
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -366,7 +366,7 @@ def test_short_table_fails():
 
 def test_planted_pin_swap_fails_the_walk(tmp_path):
     copy = tmp_path / "copy"
-    for part in ("rtl", "benches", "Makefile"):
+    for part in ("rtl", "benches", "sim", "Makefile"):
         source = ROOT / part
         if source.is_dir():
             shutil.copytree(source, copy / part, ignore=shutil.ignore_patterns("__pycache__"))

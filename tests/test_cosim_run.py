@@ -7,7 +7,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from benches import cosim, waves
+from sim import cosim, waves
 from model import control
 
 VDD = 1.8

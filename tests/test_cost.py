@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 import pytest
 
-from benches import cost
+from sim import cost
 
 LOG = """No. of Data Rows : 23248
 Total analysis time (seconds) = 612.5

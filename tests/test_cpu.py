@@ -7,7 +7,7 @@ import time
 
 import pytest
 
-from benches import memory
+from sim import memory
 
 
 def test_the_count_is_enforced(tmp_path):
@@ -47,7 +47,7 @@ def test_the_process_holds_its_token_until_it_is_killed(tmp_path):
 
 def test_a_killed_bench_leaves_no_token_behind(tmp_path):
     script = (f"import sys, time; sys.path.insert(0, {str(memory.ROOT)!r}); "
-              "from benches import memory; "
+              "from sim import memory; "
               f"token = memory.cpu_token(pool={str(tmp_path)!r}, cap=1).acquire(); "
               "print('held', flush=True); time.sleep(60)")
     bench = subprocess.Popen([sys.executable, "-c", script], stdout=subprocess.PIPE, text=True)
@@ -62,7 +62,7 @@ def test_run_holds_the_token_while_the_tool_runs(monkeypatch, tmp_path):
     monkeypatch.setattr(memory, "CPU_POOL", tmp_path)
     monkeypatch.setenv(memory.CORES_VARIABLE, "3")
     script = (f"import sys; sys.path.insert(0, {str(memory.ROOT)!r}); "
-              "from pathlib import Path; from benches import memory; "
+              "from pathlib import Path; from sim import memory; "
               f"print(memory.held(Path({str(tmp_path)!r})))")
     result = memory.run([sys.executable, "-c", script], count=2, capture_output=True, text=True)
     assert float(result.stdout) == 2

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches import fit, spice
+from sim import fit, spice
 
 VDD = 1.8
 T = fit.PERIOD

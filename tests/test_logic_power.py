@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from benches import logic_power
+from sim import logic_power
 
 CASES = Path(__file__).resolve().parent / "cases"
 INVERTER = CASES / "power_inverter.v"

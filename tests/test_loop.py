@@ -6,7 +6,8 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from benches import loop, loopmeasure, waves
+from benches import loop
+from sim import loopmeasure, waves
 
 VDD = 1.8
 T = loop.period()

@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from benches import loopmeasure as lm
+from sim import loopmeasure as lm
 
 VDD = 1.8
 PERIOD = 1.875e-9

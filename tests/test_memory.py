@@ -6,7 +6,7 @@ import sys
 
 import pytest
 
-from benches import memory
+from sim import memory
 
 
 def test_tokens_add_up_to_the_cap(tmp_path):
@@ -24,7 +24,7 @@ def test_tokens_add_up_to_the_cap(tmp_path):
 
 def test_a_dead_holder_gives_its_tokens_back(tmp_path):
     script = (f"import sys; sys.path.insert(0, {str(memory.ROOT)!r}); "
-              "from benches import memory; "
+              "from sim import memory; "
               f"memory.Token(15.0, {str(tmp_path)!r}).acquire()")
     subprocess.run([sys.executable, "-c", script], check=True)
     assert len(list(tmp_path.glob("*.hold"))) == 1

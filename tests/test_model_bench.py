@@ -99,7 +99,7 @@ def test_figures_of_a_crossed_detector():
 
 
 def test_tuning_plot_reads_cell_tables(tmp_path):
-    from benches import plot_tuning
+    from plots import plot_tuning
     path = tmp_path / "cells.csv"
     path.write_text("coarse,fine,rise_ps,fall_ps\n1,31,420.5,430.0\n1,0,300.0,310.0\n")
     assert plot_tuning.read_cells(path) == {1: [(0, 300.0, 310.0), (31, 420.5, 430.0)]}

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from benches import plot_jitter
+from plots import plot_jitter
 
 CASE = Path(__file__).parent / "cases" / "jitter_log_tt.txt"
 
@@ -33,6 +33,6 @@ def test_missing_total_fails(tmp_path):
         plot_jitter.read_sources(tmp_path / "log")
 
 
-def test_plot_written(tmp_path):
-    plot_jitter.main(tmp_path / "j.png", "estimate", [f"tt={CASE}", f"ss={CASE}"])
-    assert (tmp_path / "j.png").stat().st_size > 1000
+def test_plot_of_a_log_outside_a_run_fails(tmp_path):
+    with pytest.raises(ValueError, match="cells.spice"):
+        plot_jitter.main(tmp_path / "j.png", "estimate", [f"tt={CASE}"])

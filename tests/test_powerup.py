@@ -4,7 +4,8 @@
 import numpy as np
 import pytest
 
-from benches import powerup, waves
+from benches import powerup
+from sim import waves
 
 VDD = 1.8
 PERIOD = 2e-9

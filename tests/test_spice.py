@@ -5,7 +5,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from benches import spice
+from sim import spice
 
 
 class FakeRun:

@@ -6,7 +6,8 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from benches import loop, tworun
+from benches import loop
+from sim import tworun
 from tests import model_tables
 
 VDD = 1.8

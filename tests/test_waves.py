@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from benches import waves
+from sim import waves
 
 
 def ramp_clock(period, rise, cycles, vdd=1.8, delay=0.0, step=1e-12):

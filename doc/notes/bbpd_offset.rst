@@ -79,7 +79,7 @@ pins. dt runs from -40 to +40 ps, in 1 ps steps from -20 to +20 ps, first
 upwards and then downwards, and it is measured at the pins. The offset is the
 dt where the decision flips, and a wrong decision is one against the sign of
 dt for abs(dt) of 10 ps or more, or a runt on ``early``. The sweep holds 99
-reference cycles at the edge step of ``benches/spice.py`` (2.5 ps).
+reference cycles at the edge step of ``sim/spice.py`` (2.5 ps).
 
 4. Results
 ==========

@@ -92,7 +92,7 @@ c + 1, and at code 9 against the step from 8 to 9. Each run also writes
 
 The table below gives the results of ``signoff sim signoff/dll.toml cell
 --corner CORNER`` with the line's loads of section 2, on the schematics and
-the extracted fine unit, at the long step of ``benches/spice.py`` (5 ps), one
+the extracted fine unit, at the long step of ``sim/spice.py`` (5 ps), one
 corner at a time. The thread-minutes and wall time are those that the bench
 prints, and the peak is the largest resident size of one deck that
 ``/usr/bin/time`` gave for the command. The specification limits are at

@@ -20,7 +20,7 @@ kind runs in its own deck, after three periods at the start code, and the two
 decks run side by side. A change spans the time from the first to the last
 crossing of half the supply, at the cell, by the lines that it moves (``f27``
 for the fine step, ``c1`` and ``f5`` to ``f26`` for the carry). The decks take
-twice the long step of ``benches/spice.py`` (10 ps) on the project's solver
+twice the long step of ``sim/spice.py`` (10 ps) on the project's solver
 options, and section 5 gives the runs at half of it. A change finds the cell
 idle when the output edge of the last input edge has left before the change
 starts and the next input edge comes at least 150 ps after it ends, and busy

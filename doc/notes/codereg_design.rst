@@ -216,7 +216,7 @@ The shortest and longest delays are those of the ``cell`` bench on the
 extracted fine unit, rounded outwards to 5 ps (``SPACINGS``): 240 and 1100
 ps at tt, 330 and 1465 ps at ss_hot, 190 and 850 ps at ff_cold.
 
-The timing runs take the long step of ``benches/spice.py`` (5 ps) and the
+The timing runs take the long step of ``sim/spice.py`` (5 ps) and the
 capture runs the count step (20 ps), because they print only counts.
 
 6. Results

@@ -53,7 +53,7 @@ still rise in each of the last two cycles, and every master, slave storage
 node and code line at the cell pins must stay within a fifth of the supply of
 the preset level (inverted on the storage nodes) over those two cycles, with
 the ``upd`` latch high. The ``dll_core`` deck takes the count step of
-``benches/spice.py`` (20 ps), because every figure is a count.
+``sim/spice.py`` (20 ps), because every figure is a count.
 
 A run that starts from 0 V on every node but the latches (``uic``) is no
 test. The line and the clock buffers settle through one or two false edges in
@@ -108,7 +108,7 @@ folder).
 Every figure is a count, so an earlier ss_hot run of the final block
 (``signoff sim signoff/dll.toml powerup --corner ss_hot --out
 build/f1/powerup_ss_hot``) was made again at half the count step with
-``python3 benches/halfstep.py powerup ss_hot build/f1/powerup_ss_hot``,
+``python3 studies/halfstep.py powerup ss_hot build/f1/powerup_ss_hot``,
 which runs the bench's ``main()`` outside ``signoff`` on the header and
 netlist of that run folder with ``STEP`` halved, one ngspice run at a time.
 The table below compares both runs. Every count stayed at 0.

@@ -2,7 +2,7 @@
 Cost runs of the solver study
 ===================================
 
-The cost runs of ``benches/convergence.py`` compare the rate of the ten-cycle ``dll_core`` deck on the snapshot of
+The cost runs of ``studies/convergence.py`` compare the rate of the ten-cycle ``dll_core`` deck on the snapshot of
 commit 1a445a8 with the same deck on the cells as they stand, in runs made beside each other. The failures below
 were met when the runs were repeated after the code registers, the TDC and the cycle deck of ``benches/loop.py`` had
 changed. Each is a failure of the study's scripts, not of the circuit.

@@ -58,7 +58,7 @@ release is followed by five ``clk_ctrl`` periods, 96 clock periods in all.
 ``div8.ratio`` is the one of the two frequencies further from 8, and
 ``div8.errors`` is their sum. The table below gives the schematic results of
 the ``div8`` bench in the ``.ci/run`` of commit 438a2bc (``signoff run
-signoff/dll.toml -j 8``) at the edge step of ``benches/spice.py`` (2.5 ps),
+signoff/dll.toml -j 8``) at the edge step of ``sim/spice.py`` (2.5 ps),
 with the ngspice analysis time of both decks and the wall time that the bench
 prints. The delays are those of the earlier runs with ``signoff sim
 signoff/dll.toml div8 --corner CORNER`` to the tenth of a picosecond. The
@@ -165,7 +165,7 @@ plain inverter, which gives 501.7 and 587.5 ps (section 7.2).
 The table below gives the schematic results of ``signoff sim
 signoff/dll.toml div8 --corner CORNER`` on the static stages, one run at each
 corner (run folder ``build/signoff/dll.sim.div8/spec/div8/CORNER``). The
-counting decks run at the edge step of ``benches/spice.py`` (2.5 ps) and the
+counting decks run at the edge step of ``sim/spice.py`` (2.5 ps) and the
 stopped decks at 500 ps. The delays are those at 533 MHz and match those at
 400 MHz within 0.6 ps. The bench prints the ngspice analysis time of its four
 decks, its wall time and the peak resident size of its runs.

@@ -73,7 +73,7 @@ bench of ``signoff/dll_fine.toml`` and is not given here.
 
 ``make layout`` runs the script in batch Magic with the kit's magicrc inside
 ``build/layout`` and writes ``build/layout/dll_fine.gds`` (2 s). The checks
-take 9 s and about 0.4 GB. ``layout/plot_fine.py``, run with
+take 9 s and about 0.4 GB. ``plots/plot_fine.py``, run with
 ``$PYTHON_EXE``, draws ``doc/fine_layout.png`` from the GDS with a 5 um scale
 bar.
 
@@ -83,7 +83,7 @@ bar.
     signoff run signoff/dll_fine.toml --only drc,lvs,pex
     signoff extract signoff/dll_fine.toml dll_fine
     python3 layout/fine_caps.py build/extracted/dll_fine.spice
-    $PYTHON_EXE layout/plot_fine.py build/layout/dll_fine.gds doc/fine_layout.png
+    $PYTHON_EXE plots/plot_fine.py build/layout/dll_fine.gds doc/fine_layout.png
 
 4. Planted fault
 ================

@@ -157,7 +157,7 @@ periods (53.79 ps).
 ==============
 
 Every timing deck of the project runs at a 2.5 ps maximum step, the edge
-step of ``benches/spice.py``. The line and phases decks run at 5 ps
+step of ``sim/spice.py``. The line and phases decks run at 5 ps
 (``line.STEP``), because their figures are differences of edges through
 equal stages and the step error cancels in them. The runs in the table below
 check this at tt on the line as it stands with three register clock buffers.

@@ -199,7 +199,7 @@ Case                    Result with the rising-edge sample
 4. Logic power
 ==============
 
-``benches/logic_power.py`` gives the logic's share of ``loop.power_mw``. It synthesises ``dll_logic`` with
+``sim/logic_power.py`` gives the logic's share of ``loop.power_mw``. It synthesises ``dll_logic`` with
 ``benches/synth.py`` on ``sky130_fd_sc_hd``, simulates the netlist at gate level with the kit's functional cell
 models under the same harness (``power_lock``, the low preset at the run's frequency), and writes a VCD of the
 whole netlist from the first rise of LOCK for 256 control cycles (``tb/logic_dump.sv``). OpenSTA reads the netlist,
@@ -228,7 +228,7 @@ The ``loop`` benches at ss_hot and ff_cold in the same run gave 0.690 and 0.717 
 Liberty with the activity of a lock around the model of their own corner.
 
 The logic with the rising-edge sample (1304 cells, 291 flip-flops) was run through ``logic_power(folder,
-"model/tt_table.json", 533e6)`` of ``benches/logic_power.py`` on the working tree, outside the ``loop`` bench. It
+"model/tt_table.json", 533e6)`` of ``sim/logic_power.py`` on the working tree, outside the ``loop`` bench. It
 gave 1.144 mW (1.039 mW internal, 0.105 mW switching) at a control clock of 66.6 MHz, with all 5126 pins annotated
 from the VCD of a lock held 256 control cycles (5 s of wall time, 83 MB), against 0.707 mW for the logic with
 186 flip-flops. The figure stays within the 1.5 mW that the power budget gives the logic. The ``loop`` bench was not

@@ -57,7 +57,7 @@ from ``paddr0`` through ``pins_in``, ``wdata_low_in``, ``wdata_high_in`` and
 2. Transistor decks
 ===================
 
-``benches/cosim.py`` holds the wrapper's pin layout, reads the pin order from
+``sim/cosim.py`` holds the wrapper's pin layout, reads the pin order from
 the header of the build, and writes the deck lines of the co-simulated logic.
 ``logic_block(vdd, preset_high, writes, write_start, pclk_period)`` gives the
 model cards, the input and output bridges and the ``d_cosim`` instance, the

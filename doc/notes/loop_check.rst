@@ -60,7 +60,7 @@ fitted from the cell deck at both fine ends of every coarse code and from two fi
 the taps of a standalone TDC deck. The register block, its crossings and the reset of ``dll_logic`` were never in
 the settling run, and the project held a second behavioural line beside ``model/loop.py``, fitted another way. The
 standalone TDC deck also read code 4 at ff_cold where the TDC inside ``dll_core`` loads 5 (V3). The settling run is
-now ``dll_logic`` closed around the model that ``benches/fit.py`` fits at the corner, whose TDC pass is the one
+now ``dll_logic`` closed around the model that ``sim/fit.py`` fits at the corner, whose TDC pass is the one
 inside ``dll_core`` and whose line near lock is measured code by code in ``dll_core`` (T3). ``tb/behav_loop.sv``
 and ``make behav`` are gone.
 

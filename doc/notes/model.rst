@@ -8,7 +8,7 @@ Loop model and its fit
 The loop model runs the control logic's cycle model (``model/control.py``) around an analog model of one corner,
 reference edge by reference edge. The analog model (``model/analog.py``) holds what the loop needs from the circuits:
 the line delay for every code and both edges, the boundary period of each TDC tap, the detector's offset and sign,
-the divider's edge delays and the delay of the retimed ``early`` output. ``benches/fit.py`` fits it at the corner of
+the divider's edge delays and the delay of the retimed ``early`` output. ``sim/fit.py`` fits it at the corner of
 the run from transistor decks of the blocks and of ``dll_core``, and ``benches/model.py`` runs the model on it.
 
 Reference edge n rises at t(n). The model takes these steps at each edge, in order:
@@ -436,6 +436,6 @@ can leave the line before an earlier one, and the detector then reads a level th
 touches the first decisions after a start from the high preset, never a line near one period. The TDC taps beyond the replica edge's reach in the
 anchor run read clear. The rising and falling tables share one map, and only the rising delays were measured in
 ``dll_core``. No convergence run at half the maximum step was made for the fit. ``bringup_failures`` waits for the
-C bring-up code. ``doc/tuning_curves.png`` (``benches/plot_tuning.py``) plots the cell tables of the three fits, and
-``doc/model_lock.png`` (``benches/plot_model_lock.py model/tt_table.json doc/model_lock.png``) the lock from reset at
+C bring-up code. ``doc/tuning_curves.png`` (``plots/plot_tuning.py``) plots the cell tables of the three fits, and
+``doc/model_lock.png`` (``plots/plot_model_lock.py model/tt_table.json doc/model_lock.png``) the lock from reset at
 533 MHz in the tt model.

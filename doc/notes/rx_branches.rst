@@ -186,7 +186,7 @@ The 400 MHz code is two coarse steps above the 533 MHz one, about the 156 ps
 by which the quarter period grows. Both are near lock at tt only.
 
 The main deck drives ``pad`` for ten cycles at the edge step of
-``benches/spice.py`` (2.5 ps), with ``line_en`` tied high. Cell 1 is loaded
+``sim/spice.py`` (2.5 ps), with ``line_en`` tied high. Cell 1 is loaded
 by the CLK90 buffer and the next cell's input gates. The dummies of section
 2 are in place, and ``fb`` of the detector is driven from the CLK0 buffer
 output so that its input pair switches. Skews are taken at mid-supply on

@@ -5,7 +5,7 @@ Solver settings of the timing decks
 1. Settings
 ===========
 
-Every deck that measures time takes its solver settings from ``benches/spice.py``. The settings below come from
+Every deck that measures time takes its solver settings from ``sim/spice.py``. The settings below come from
 the study in this note, which ran the ten-cycle ``dll_core`` deck of the loop check and the deck of the ``cell``
 bench over maximum steps and options and kept, for each deck, the largest step at which halving the step moves every
 figure by less than a tenth of its margin to the limit.
@@ -34,7 +34,7 @@ keeps that step. Its count rows hold at half of it and its edge times do not (se
 2. Method
 =========
 
-The study is ``benches/convergence.py`` (``make convergence``). It builds each deck with the bench's own deck
+The study is ``studies/convergence.py`` (``make convergence``). It builds each deck with the bench's own deck
 function (``loop.cycle_deck`` at tt, coarse 3, fine 5, and ``cell.build``), replaces the deck's one ``.options``
 line and its ``.tran`` line, adds ``rusage everything`` after ``run``, and runs the decks three at a time through
 ``spice.simulate``, so the ``dll_core`` decks hold their share of the memory pool. The figures are read by the
@@ -46,7 +46,7 @@ figures to compare for cost.
 Every run sees one circuit. The snapshot in ``build/d1/snapshot`` holds ``cells/`` of commit 1a445a8 with a clean
 tree, the netlist that ``signoff sim signoff/dll.toml loop --corner tt`` writes for that commit (every leaf block
 and the kit cells), the tt header from the same run and the ss_hot header of ``signoff sim signoff/dll.toml rx
---corner ss_hot``. ``python3 benches/convergence.py snapshot tt ss_hot`` makes it and keeps what is there.
+--corner ss_hot``. ``python3 studies/convergence.py snapshot tt ss_hot`` makes it and keeps what is there.
 
 The margins are taken at the finer run of each pair, as listed below.
 
@@ -71,7 +71,7 @@ receiver skews        4 ps and 2 ps less their size (``rx`` deck)
 
 The table below gives the ten-cycle deck at tt, coarse 3, fine 5 (25.23 ns) on ``OPTIONS``. The phase is the
 detector phase (CLK360 against ``clk0_pd``) over the eight cycles that the detector decides. Each run is
-``ngspice -b NAME.sp`` in ``build/d1/runs/NAME``, started by ``python3 benches/convergence.py run NAME``.
+``ngspice -b NAME.sp`` in ``build/d1/runs/NAME``, started by ``python3 studies/convergence.py run NAME``.
 
 ================== ======= ======= ========== ================== ======== ======== =========
 Run                Step    Points  Line (ps)  Phase (ps)         CLK90    Power    CPU (s)

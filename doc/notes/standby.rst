@@ -64,7 +64,7 @@ supply over four whole reference periods, timed on ``clk0_pd``, once with the
 line full and running and once from half a period after the line's last
 edge. The logic's power is added to both. It comes from OpenSTA on the
 synthesised ``dll_logic`` with the toggle rates of a gate-level lock around
-the model table at tt (``benches/logic_power.py``, ``model/tt_table.json``).
+the model table at tt (``sim/logic_power.py``, ``model/tt_table.json``).
 In Standby no code moves and ``clk_ctrl`` still runs, so the lock's rates
 are an upper bound for the logic in Standby, and the row compares
 (standby + logic) with (running + logic). ``upd`` is low in both windows, so
@@ -135,7 +135,7 @@ run stopped exactly seven pulses.
 4. Step
 -------
 
-The ``dll_core`` decks run at the count step of ``benches/spice.py``
+The ``dll_core`` decks run at the count step of ``sim/spice.py``
 (20 ps) and the hold at a 1 ns maximum step, with every source corner a
 breakpoint. Each case was run again at half its step, outside signoff on the
 header and netlist of the runs above, in ``build/halfstep/standby_CORNER*``.

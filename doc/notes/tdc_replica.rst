@@ -141,7 +141,7 @@ the estimate.
 The bench (``benches/tdc.py``) runs the TDC at 400 and 533 MHz, two passes
 each, the reference line at every code in four decks, and the latch setup
 probes, each deck in its own folder and two at a time. The decks take the
-count step of ``benches/spice.py`` (20 ps).
+count step of ``sim/spice.py`` (20 ps).
 
 The table below gives the figures of the ``tdc`` bench in the ``.ci/run`` of
 commit 438a2bc (``signoff run signoff/dll.toml -j 8``) on the schematic, with
@@ -207,7 +207,7 @@ functions (``read_line``, ``read_setup``, ``read_passes`` and
 exactly.
 
 The TDC ran again at half the count step, at tt, with
-``python3 benches/halfstep.py tdc tt build/f1/tdc_tt``, which runs the bench's
+``python3 studies/halfstep.py tdc tt build/f1/tdc_tt``, which runs the bench's
 ``main()`` outside ``signoff`` on the header and netlist of the tt run folder
 above with ``COUNT_STEP`` halved, one ngspice run at a time. The table below
 compares both runs. The full-step wall time is that of two decks at a time

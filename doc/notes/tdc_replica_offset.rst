@@ -19,7 +19,7 @@ TDC can read one code high.
 2. Measurement
 ==============
 
-Both terms come from the fit of the ``model`` bench (``benches/fit.py``). ``T_k`` comes from the TDC pass of the
+Both terms come from the fit of the ``model`` bench (``sim/fit.py``). ``T_k`` comes from the TDC pass of the
 ``dll_tdc`` instance inside ``dll_core`` at 533 MHz, with the receiver branch, the line, the divider and the
 detector around it, as the loop runs it, and from the setup time of the TDC's sampling latch at the same corner (the
 setup probes of the ``tdc`` bench).
@@ -51,7 +51,7 @@ ff_cold  533  5         5              +10.0            -1.6               0    
 =======  ===  ========  =============  ===============  =================  ==============  =============  ====================
 
 The fit of the ``loop`` bench in the same ``.ci/run`` measures the line in the core again around the lock code at
-533 MHz (the walk of ``benches/fit.py``), and its stored offsets are given in the table below. Both fits read the
+533 MHz (the walk of ``sim/fit.py``), and its stored offsets are given in the table below. Both fits read the
 same TDC word at every corner.
 
 =======  ========================================  ===========================

@@ -15,7 +15,7 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
 
 REGISTERS = re.compile(r"(?ims)^\.subckt dll_codereg_bit\b.*?^\.ends[^\n]*\n.*?"
                        r"^\.subckt dll_codereg\b.*?^\.ends[^\n]*\n")
@@ -36,7 +36,7 @@ def prepare(folder, corner, header, netlist):
                       SIGNOFF_HEADER=str(folder / "header.spice"),
                       SIGNOFF_NETLIST=str(folder / "cells.spice"), SIGNOFF_DIR=str(folder),
                       SIGNOFF_SEED="1")
-    import spice
+    from sim import spice
     run_jobs = spice.run_jobs
     spice.run_jobs = lambda *args, **keys: run_jobs(*args, **dict(keys, limit=1))
     return spice

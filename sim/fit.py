@@ -21,16 +21,8 @@ from model.analog import COARSE_CODES, FINE_CODES, TAPS, Analog  # noqa: E402
 from model.control import FPC_RESET, Control  # noqa: E402
 from model.loop import Loop  # noqa: E402
 
-sys.path.insert(0, str(ROOT / "benches"))
-import bbpd  # noqa: E402
-import cell  # noqa: E402
-import cost  # noqa: E402
-import div8  # noqa: E402
-import loop  # noqa: E402
-import spice  # noqa: E402
-import tdc  # noqa: E402
-import tworun  # noqa: E402
-import waves  # noqa: E402
+from benches import bbpd, cell, div8, loop, tdc  # noqa: E402
+from sim import cost, spice, tworun, waves  # noqa: E402
 
 MHZ = 533
 STEP_MHZ = 493
@@ -864,6 +856,6 @@ def fit(where, walk=(MHZ, STEP_MHZ), max_step=None):
         "cpu_seconds": cpu_seconds(used),
         "wall_seconds": time.monotonic() - began,
     }
-    analog.to_json(folder / "fit.json", header=f"benches/fit.py at {here.name}")
+    analog.to_json(folder / "fit.json", header=f"sim/fit.py at {here.name}")
     write_line(folder / "line.csv", analog, both, rows)
     return analog

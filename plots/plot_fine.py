@@ -2,12 +2,16 @@
 # plot_fine.py : coloured picture of the drawn fine unit
 # ------------------------------------------------------------------------------
 # Run with $PYTHON_EXE, which has the klayout module:
-#   $PYTHON_EXE layout/plot_fine.py build/layout/dll_fine.gds doc/fine_layout.png
+#   $PYTHON_EXE plots/plot_fine.py build/layout/dll_fine.gds doc/fine_layout.png
 
 import sys
+from pathlib import Path
 
 import klayout.db as db
 import klayout.lay as lay
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from plots import runs  # noqa: E402
 
 # layer, datatype, name, fill colour, frame colour, dither pattern
 LAYERS = [
@@ -36,12 +40,13 @@ def scale_bar(view, box):
     view.insert_annotation(ruler)
 
 
-def title(layout, cell, box):
+def title(layout, cell, box, run):
     text_layer = layout.layer(db.LayerInfo(230, 0))
     width = box.width()
     height = box.height()
     caption = f"dll_fine as drawn, {width:.1f} x {height:.1f} um"
-    cell.shapes(text_layer).insert(db.DText(caption, db.DTrans(box.left, box.top + 0.4)))
+    cell.shapes(text_layer).insert(db.DText(caption, db.DTrans(box.left, box.top + 0.9)))
+    cell.shapes(text_layer).insert(db.DText(f"run {run}", db.DTrans(box.left, box.top + 0.4)))
     return text_layer
 
 
@@ -58,7 +63,8 @@ def render(gds, png):
     layout = cellview.layout()
     cell = cellview.cell
     box = cell.dbbox()
-    text_layer = title(layout, cell, box)
+    run = runs.name(gds, "drawn layout")
+    text_layer = title(layout, cell, box, run)
 
     view.clear_layers()
     for layer, datatype, name, fill, frame, dither in LAYERS:
@@ -76,17 +82,23 @@ def render(gds, png):
 
     scale_bar(view, box)
     view.max_hier()
-    frame = box.enlarged(0.6, 1.2)
+    frame = box.enlarged(0.6, 1.7)
     view.zoom_box(frame)
     height = int(WIDTH * frame.height() / frame.width())
     view.save_image_with_options(png, WIDTH, height, 0, 0, 0, frame, False)
+    return run
 
 
 def main(arguments):
     if len(arguments) != 2:
         print("usage: plot_fine.py LAYOUT_GDS OUTPUT_PNG", file=sys.stderr)
         return 2
-    render(*arguments)
+    try:
+        run = render(*arguments)
+    except runs.RunError as error:
+        print(f"plot_fine: {error}", file=sys.stderr)
+        return 1
+    print(f"plot_fine: run {run}")
     return 0
 
 

@@ -8,12 +8,8 @@ MeasureError on missing or malformed input."""
 
 import numpy as np
 
-try:
-    from benches import bbpd, loopmeasure, waves
-except ImportError:
-    import bbpd
-    import loopmeasure
-    import waves
+from benches import bbpd
+from sim import loopmeasure, waves
 
 MeasureError = loopmeasure.MeasureError
 

@@ -9,8 +9,8 @@ run at a time, in build/halfstep/BENCH_CORNER."""
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import outside  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from studies import outside  # noqa: E402
 
 
 def main(bench, corner, run, scale="0.5"):
@@ -20,15 +20,15 @@ def main(bench, corner, run, scale="0.5"):
     spice = outside.prepare(folder, corner, (source / "header.spice").read_text(),
                             (source / "cells.spice").read_text())
     if bench == "powerup":
-        import powerup as module
+        from benches import powerup as module
         module.STEP *= scale
         steps = [module.STEP]
     elif bench == "tdc":
         spice.COUNT_STEP *= scale
-        import tdc as module
+        from benches import tdc as module
         steps = [spice.COUNT_STEP]
     elif bench == "codereg":
-        import codereg as module
+        from benches import codereg as module
         module.QUARTER_STEP *= scale
         module.SWEEP_STEP *= scale
         steps = [module.QUARTER_STEP, module.SWEEP_STEP]

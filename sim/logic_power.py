@@ -9,11 +9,11 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-for path in (str(ROOT / "benches"), str(ROOT / "tb")):
+for path in (str(ROOT), str(ROOT / "tb")):
     if path not in sys.path:
         sys.path.insert(0, path)
-import memory  # noqa: E402
-import synth  # noqa: E402
+from benches import synth  # noqa: E402
+from sim import memory  # noqa: E402
 
 LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 CELL_MODELS = ["sky130A/libs.ref/sky130_fd_sc_hd/verilog/primitives.v",

@@ -18,12 +18,24 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import model as bench  # noqa: E402
 from model import fpc as fpc_rule  # noqa: E402
 from model.analog import Analog  # noqa: E402
+from plots import runs  # noqa: E402
 
 CYCLES = 320
 
 
+def run_name(source):
+    """A fit.json inside a bench run names that run, and any other table
+    names itself."""
+    source = Path(source)
+    folder = source.parent.parent
+    if source.parent.name == "fit" and (folder / "cells.spice").is_file():
+        return runs.name(folder, "model fitted on the " + runs.netlist_kind(folder))
+    return runs.name(source, "model table")
+
+
 def main(source, output, mhz=533):
     analog = Analog.from_json(source)
+    run = run_name(source)
     rows = fpc_rule.load_table()
     figure, (coarse, fine, phase) = plt.subplots(3, 1, sharex=True, figsize=(7.5, 5.6), dpi=100)
     for preset, colour, style in ((False, "tab:blue", "-"), (True, "tab:red", "--")):
@@ -48,7 +60,7 @@ def main(source, output, mhz=533):
         axis.grid(alpha=0.3)
     coarse.legend(fontsize=7)
     figure.suptitle(f"Livqs lock from reset, model fitted at {analog.corner}, {mhz} MHz "
-                    "(dotted: LOCK rises)", fontsize=9)
+                    f"(dotted: LOCK rises)\nrun {run}", fontsize=9)
     figure.tight_layout()
     figure.savefig(output)
 

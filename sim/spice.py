@@ -11,10 +11,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-try:
-    from benches import memory
-except ImportError:
-    import memory
+from sim import memory
 
 ROOT = Path(__file__).resolve().parent.parent
 

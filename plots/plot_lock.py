@@ -4,11 +4,9 @@
 """Usage: plot_lock.py RUN_FOLDER OUTPUT.png
 
 RUN_FOLDER is the loop bench's run folder at one corner, holding
-trace_low.csv and trace_high.csv. The title names the run by the commit
-of the checkout that made it."""
+trace_low.csv and trace_high.csv."""
 
 import csv
-import subprocess
 import sys
 from pathlib import Path
 
@@ -16,6 +14,9 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from plots import runs  # noqa: E402
 
 
 def read_trace(path):
@@ -30,20 +31,9 @@ def read_trace(path):
     return columns
 
 
-def commit_of(folder):
-    """Short commit of the checkout that holds the run folder."""
-    result = subprocess.run(["git", "-C", str(folder), "rev-parse", "--short", "HEAD"],
-                            capture_output=True, text=True)
-    if result.returncode != 0 or not result.stdout.strip():
-        raise ValueError(f"{folder}: not inside a git checkout, so the run has no name")
-    dirty = subprocess.run(["git", "-C", str(folder), "status", "--porcelain", "--untracked-files=no"],
-                           capture_output=True, text=True).stdout.strip()
-    return result.stdout.strip() + (" with changes" if dirty else "")
-
-
 def main(folder, output):
     folder = Path(folder)
-    run = f"make loop at {commit_of(folder)}, schematic with the extracted fine unit"
+    run = runs.name(folder, runs.netlist_kind(folder))
     figure, (coarse, fine, phase) = plt.subplots(3, 1, sharex=True, figsize=(7.5, 6.0), dpi=100)
     for preset, colour in (("low", "tab:blue"), ("high", "tab:red")):
         trace = read_trace(folder / f"trace_{preset}.csv")
@@ -65,7 +55,7 @@ def main(folder, output):
         axis.grid(alpha=0.3)
     coarse.legend(fontsize=7)
     figure.suptitle("Livqs lock transient, transistor loop, tt, 533 MHz (dotted: LOCK rises)\n"
-                    f"{run}", fontsize=9)
+                    f"run {run}", fontsize=9)
     figure.tight_layout()
     figure.savefig(output)
 

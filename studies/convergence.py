@@ -6,10 +6,10 @@ bench over maximum steps and solver options, on a frozen copy of the cells and
 of the header and netlist that signoff wrote, and prints the figures of every
 run with their shift against the run at half the step.
 
-    python3 benches/convergence.py snapshot          freeze cells/ and the signoff files
-    python3 benches/convergence.py run [NAME ...]    run the plan, or some of its runs
-    python3 benches/convergence.py measure NAME ...  measure finished runs again
-    python3 benches/convergence.py table             print what has run
+    python3 studies/convergence.py snapshot          freeze cells/ and the signoff files
+    python3 studies/convergence.py run [NAME ...]    run the plan, or some of its runs
+    python3 studies/convergence.py measure NAME ...  measure finished runs again
+    python3 studies/convergence.py table             print what has run
 """
 
 import argparse
@@ -26,15 +26,9 @@ from types import SimpleNamespace
 
 import numpy as np
 
-try:
-    from benches import bbpd, cell, loop, rx, spice, waves
-except ImportError:
-    import bbpd
-    import cell
-    import loop
-    import rx
-    import spice
-    import waves
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from benches import bbpd, cell, loop, rx  # noqa: E402
+from sim import spice, waves  # noqa: E402
 
 STUDY = spice.ROOT / "build" / "d1"
 SNAPSHOT = STUDY / "snapshot"

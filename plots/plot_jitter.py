@@ -3,8 +3,8 @@
 # ------------------------------------------------------------------------------
 """Usage: plot_jitter.py OUTPUT.png TITLE CORNER=COMMAND.log ...
 
-Each COMMAND.log is the output of a jitter bench run (benches/jitter.py) at
-that corner, whose comment lines give each node's noise and its share."""
+Each COMMAND.log is the command.log of a jitter bench run (benches/jitter.py)
+at that corner, whose comment lines give each node's noise and its share."""
 
 import re
 import sys
@@ -14,6 +14,9 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from plots import runs  # noqa: E402
 
 SOURCE = re.compile(r"^# (\w+): (\S+) A\^2/Hz, sensitivity (\S+) ps/fC, (\S+) fs rms$")
 TOTAL = re.compile(r"^clk90_rj_rms_fs = (\S+)$", re.M)
@@ -45,14 +48,16 @@ def read_sources(path):
 def main(output, title, sources):
     if not sources:
         raise SystemExit(__doc__)
-    tables = []
+    tables, names = [], []
     for source in sources:
         corner, _, path = source.partition("=")
         tables.append((corner, *read_sources(path)))
+        folder = Path(path).parent
+        names.append(f"{corner}: run {runs.name(folder, runs.netlist_kind(folder))}")
     nodes = []
     for _, values, _ in tables:
         nodes += [node for node in values if node not in nodes]
-    figure, axis = plt.subplots(figsize=(9.0, 3.6), dpi=80)
+    figure, axis = plt.subplots(figsize=(9.0, 3.6 + 0.15 * len(names)), dpi=80)
     width = 0.8 / len(tables)
     for k, (corner, values, total) in enumerate(tables):
         axis.bar([n + (k - (len(tables) - 1) / 2) * width for n in range(len(nodes))],
@@ -64,7 +69,8 @@ def main(output, title, sources):
     axis.grid(axis="y", alpha=0.3)
     axis.legend(fontsize=7)
     axis.set_title(title, fontsize=8)
-    figure.tight_layout()
+    figure.text(0.01, 0.01, "\n".join(names), fontsize=6, va="bottom")
+    figure.tight_layout(rect=(0, 0.03 + 0.035 * len(names), 1, 1))
     figure.savefig(output)
 
 

@@ -9,10 +9,7 @@ import numbers
 
 import numpy as np
 
-try:
-    from benches import waves
-except ImportError:
-    import waves
+from sim import waves
 
 
 class MeasureError(waves.WaveError):

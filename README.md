@@ -138,7 +138,7 @@ not met or not built is listed in `signoff/pending`.
 | model_carry_blend      | ≤ 2 fine steps   | model    | model     | ss_hot (blends 0.5 to 0.8) | 1.63   | met     |
 
 The rows from `tdc_one_shot` down are the project's own rows. The power row is judged at tt; the logic's part comes
-from OpenSTA on the synthesised `dll_logic` with the toggle rates of a gate-level lock (`benches/logic_power.py`). The
+from OpenSTA on the synthesised `dll_logic` with the toggle rates of a gate-level lock (`sim/logic_power.py`). The
 model rows come from the model fitted on the transistor runs, which hold the extracted fine unit. Magic DRC, KLayout
 DRC and netgen LVS of the fine unit pass in `signoff run signoff/dll_fine.toml`, and its area is 191.56 µm²
 (section 3.5).
@@ -186,9 +186,9 @@ ss_hot fit at weights 0.5 to 0.8 a carry in lock moved the line by at most 1.63 
 `signoff sim signoff/dll.toml model --corner ss_hot` on the tree of commit e47c8f9), where the table of the three
 corners alone gave 2.27.
 
-The plots below come from `benches/plot_tuning.py` (cell delay against code at the three corners, from the cell
+The plots below come from `plots/plot_tuning.py` (cell delay against code at the three corners, from the cell
 decks of the model bench's fits in the `.ci/run` of commit b486880, the extracted fine unit with the other blocks from
-their schematics) and `benches/plot_model_lock.py model/tt_table.json` (the model fitted at tt on the extracted fine
+their schematics) and `plots/plot_model_lock.py model/tt_table.json` (the model fitted at tt on the extracted fine
 unit, locking at 533 MHz from both presets).
 
 ![Cell delay against code](doc/tuning_curves.png)
@@ -225,7 +225,7 @@ pair 2/12 and 2/13 and raised LOCK 160.5 reference cycles after the start of the
 period, the CLK90 error 4.35 ps from the low preset and 4.36 ps from the high one, and the power 3.93 mW (2.80 mW of
 analog power and 1.13 mW for the logic from OpenSTA). `make loop` took 119.7 minutes of wall time and 2.06 GB beside
 other simulations on the machine (`doc/loop_runtime.rst`, section 11). The plot below comes from that run's traces
-(`benches/plot_lock.py`).
+(`plots/plot_lock.py`).
 
 ![Lock transient at tt, 533 MHz](doc/lock_tt_533.png)
 
@@ -300,9 +300,12 @@ The table below lists the folders.
 | `cells/`   | SPICE subcircuits, one block a file, leaves and the parents `dll_cell`, `dll_line`, `dll_core` |
 | `rtl/`     | `dll_logic` over `dll_regs` (APB registers) and `dll_ctrl`, and the d_cosim wrapper `dll_cosim` |
 | `model/`   | the loop model: analog model, cycle model of the logic exact to the RTL, loop, FPC rule and the tt table |
-| `benches/` | bench scripts that `signoff` runs, the fit, measurement code, the walking-ones deck and study tools |
+| `benches/` | bench scripts that `signoff` runs and the Makefile calls, and the walking-ones deck                 |
+| `sim/`     | shared simulation code: decks, waveforms, co-simulation, memory and CPU tokens, the fit, loop measurements and run cost |
+| `studies/` | solver convergence and half-step studies, and benches run outside signoff                           |
+| `plots/`   | plot scripts, each naming the run that made its figure                                              |
 | `tb/`      | cocotb cases and harness of the logic bench, and the Icarus reset test     |
-| `layout/`  | the Magic script that draws the fine unit, its plot and its capacitance summary |
+| `layout/`  | the Magic script that draws the fine unit and its capacitance summary |
 | `signoff/` | `dll.toml`, `dll_fine.toml`, the locked limits, `pending`, and the hand-run `crossings` configuration |
 | `flow/`    | the OpenROAD flow configuration, constraints and script of `dll_logic` |
 | `sw/`      | C bring-up code, the register map source and its generator, the C header and the ctypes layer |
