@@ -55,8 +55,8 @@ Pin                                   Dir    Domain       Function
 ``CLK_P``                             in     analog       reference clock, 400 to 533 MHz, through a 50 Ω source
 ``CLK0_OUT``                          out    analog       buffered CLK0
 ``CLK90_OUT``                         out    analog       buffered CLK90
-``vcc``                               supply              receiver, registers, detector, divider, TDC and buffers, 1.8 V
-``vdd_line``                          supply              the four cells, 1.8 V
+``vcc``                               supply              receiver, register storage, detector, divider and logic, 1.8 V
+``vdd_line``                          supply              cells, their buffers, code-line drivers and the TDC, 1.8 V
 ``vss``                               supply              ground
 ``rst_n``                             in     async        DLL reset, active low
 ``preset_high``                       in     static       preset select: 0 starts from code 0/0, 1 from 9/31
@@ -123,8 +123,8 @@ In Standby the line stops at its head. The logic holds ``upd`` low for one contr
 which two flops on CLK0 falling retime into a clock gate of the line branch of ``dll_rx`` (a latch open while CLK0 is
 low and a NOR), so the line stops and restarts on whole CLK0 pulses with every tap low while it is stopped. The codes
 stay on the static slaves of the code registers, and the receiver, the divider and the logic keep running. The gate
-stops the clock only. ``vdd_line`` must stay powered in Standby, because the fine units' wells sit on it while their
-code lines are driven from ``vcc``. ``line_en`` is high in reset and in Off, so only Standby stops the line.
+stops the clock only. ``vdd_line`` must stay powered in Standby, because the fine units' wells and the code-line drivers
+sit on it and the register storage on ``vcc`` holds the codes. ``line_en`` is high in reset and in Off, so only Standby stops the line.
 
 4. Register map
 ===============

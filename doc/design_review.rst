@@ -827,7 +827,9 @@ the findings.
        opposite ends of their tolerance are run as a crossing.
      - Run as a crossing (``crossings.rst``, section 4). Three misses showed: ``fine_range`` 1.00 at ss -40 C with
        ``vcc`` low, the TDC codes two coarse codes off at ss -40 C, and the ripple row at ss -40 C. Hand runs with
-       the code drivers and the TDC replica on ``vdd_line`` met each; listed as ``supply_split``.
+       the code drivers and the TDC replica on ``vdd_line`` met each. The code-line drivers of ``dll_codereg`` and
+       the whole TDC now sit on ``vdd_line``, and the crossings read ``fine_range`` 1.295, ``code_miss`` 0 at all
+       six split corners and ``clk90_djpp`` 86.16 ps at ss -40 C (``crossings.rst``, sections 3 and 4).
    * - Y6
      - With the clock stopped low, node ``o`` of each TSPC stage floats, and at 125 C leakage takes a high
        ``o`` low within microseconds, which can give a stray ``clk_ctrl`` edge when the reference stops.
