@@ -311,12 +311,13 @@ The plots below name the runs that made them.
 
 .. figure:: tuning_curves.png
 
-   Cell delay against code at the three corners, from the cell decks of the model bench's fits in the ``.ci/run`` of
-   commit b486880 (schematic with the extracted fine unit). ``plots/plot_tuning.py``.
+   Cell delay at coarse codes 0 to 9 at the three corners, from the ``cell`` bench runs named in the figure
+   (schematic with the extracted fine unit, commit 59e041c). ``plots/plot_tuning.py``.
 
 .. figure:: model_lock.png
 
-   Lock at 533 MHz from both presets in the model fitted at tt on the extracted fine unit. ``plots/plot_model_lock.py``.
+   Lock at 533 MHz from both presets in the model of ``model/tt_table.json``, fitted at tt on the extracted fine unit.
+   ``plots/plot_model_lock.py``.
 
 .. figure:: lock_tt_533.png
 
@@ -325,9 +326,9 @@ The plots below name the runs that made them.
 
 .. figure:: jitter_sources.png
 
-   CLK90 random jitter by noise source, an estimate, from the jitter bench in the ``.ci/run`` of commit 3b36a6c.
-   ``plots/plot_jitter.py``.
+   CLK90 random jitter by noise source, an estimate, from the ``jitter`` bench runs at the three corners named in the
+   figure (schematic with the extracted fine unit, commit 59e041c). ``plots/plot_jitter.py``.
 
 .. figure:: fine_layout.png
 
-   The drawn fine unit, ``layout/dll_fine.tcl``, rendered by KLayout.
+   The drawn fine unit, ``layout/dll_fine.tcl``, rendered by KLayout (``plots/plot_fine.py``).

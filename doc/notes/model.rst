@@ -436,6 +436,6 @@ can leave the line before an earlier one, and the detector then reads a level th
 touches the first decisions after a start from the high preset, never a line near one period. The TDC taps beyond the replica edge's reach in the
 anchor run read clear. The rising and falling tables share one map, and only the rising delays were measured in
 ``dll_core``. No convergence run at half the maximum step was made for the fit. ``bringup_failures`` waits for the
-C bring-up code. ``doc/tuning_curves.png`` (``plots/plot_tuning.py``) plots the cell tables of the three fits, and
+C bring-up code. ``doc/tuning_curves.png`` (``plots/plot_tuning.py``) plots the ``cell`` bench tables at the three corners, and
 ``doc/model_lock.png`` (``plots/plot_model_lock.py model/tt_table.json doc/model_lock.png``) the lock from reset at
 533 MHz in the tt model.

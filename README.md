@@ -186,8 +186,8 @@ ss_hot fit at weights 0.5 to 0.8 a carry in lock moved the line by at most 1.63 
 `signoff sim signoff/dll.toml model --corner ss_hot` on the tree of commit e47c8f9), where the table of the three
 corners alone gave 2.27.
 
-The plots below come from `plots/plot_tuning.py` (cell delay against code at the three corners, from the cell
-decks of the model bench's fits in the `.ci/run` of commit b486880, the extracted fine unit with the other blocks from
+The plots below come from `plots/plot_tuning.py` (cell delay at coarse codes 0 to 9 at the three corners, from
+`cell` bench runs on commit 59e041c whose folders the figure names, the extracted fine unit with the other blocks from
 their schematics) and `plots/plot_model_lock.py model/tt_table.json` (the model fitted at tt on the extracted fine
 unit, locking at 533 MHz from both presets).
 
