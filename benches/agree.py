@@ -14,8 +14,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from model import fpc as fpc_rule  # noqa: E402
-from model.control import (CODE, FPC, MODE_SEARCH, Control, boundary_fpc, fpc_word,  # noqa: E402
-                           load_far)
+from model.control import (CODE, FPC, MODE_SEARCH, Control, boundary_fpc, fpc_in_use,  # noqa: E402
+                           fpc_pair, fpc_word, load_far)
 from model.loop import RATIO, Loop  # noqa: E402
 
 from benches import loop  # noqa: E402
@@ -73,10 +73,11 @@ MARGIN_CONTROL = 3
 # of a 276 ns run, so the run pauses only where it can stop.
 EARLY_CONTROL = 2
 
-# peak memory of the paused core run at the bench's step, GB: 3.60 at
-# ff_cold and 2.86 at ss_hot with three or four pauses, far above the 1.63 of
-# the same deck in batch mode; a smaller step holds more points
-PAUSED_GB = 4.0
+# peak memory of the paused core run at the bench's step, GB: 3.80 at
+# ff_cold over 292 ns before the code load ran a TDC pass, which adds 45 ns,
+# and 3.57 at tt with it, far above the 1.63 of the same deck in batch mode;
+# a smaller step holds more points
+PAUSED_GB = 4.5
 
 # model runs: lock from reset at the start frequency, then the start in lock
 LOCK_RUN = 1024
@@ -643,9 +644,10 @@ def main():
     analog = fit.fit(where, walk=(START_MHZ, STEP_MHZ), max_step=step)
     rows = fpc_rule.load_table()
     code, tdc, fpc = lock_code(analog, rows)
-    if load_far(code[0], tdc):
-        raise AgreeError(f"the model's lock code {code[0]}/{code[1]} lies more than one coarse "
-                         f"step from the TDC code {tdc}, so the code load cannot start in lock")
+    if load_far(*code, tdc, boundary_fpc(tdc, fpc_in_use(*fpc_pair(fpc)))):
+        raise AgreeError(f"the model's lock code {code[0]}/{code[1]} lies outside the harmonic "
+                         f"guard's window around the TDC code {tdc}, so the code load cannot "
+                         "start in lock")
     taps = analog.tdc_taps(1e-6 / START_MHZ)
     settle = predicted(analog, code, fpc)
     print(f"# fitted at {where.name}, maximum step {step * 1e12:g} ps: TDC code {tdc}, "

@@ -12,7 +12,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from model import fpc as fpc_rule  # noqa: E402
 from model.analog import COARSE_CODES, FINE_CODES, Analog, AnalogError, blend  # noqa: E402
-from model.control import MODE_SEARCH, Control  # noqa: E402
+from model.control import (COARSE_MAX, FINE_MAX, MODE_SEARCH, Control, boundary_fpc,  # noqa: E402
+                           fpc_in_use, fpc_pair, load_far)
 from model.loop import ENABLE_DELAY, Loop, lock_falls  # noqa: E402
 
 from sim import cost, fit, spice, waves  # noqa: E402
@@ -76,6 +77,44 @@ def lock_run(analog, frequency, preset_high, rows, cycles=RUN_CYCLES,
     window = loop.cycles[-HOLD_CYCLES:]
     periods = sum(cycle.line_delay / cycle.period for cycle in window) / len(window)
     return loop.lock_cycles(), periods, loop
+
+
+def held_run(loop, cycles=RUN_CYCLES):
+    """Steps a loop to LOCK and HOLD_CYCLES beyond it: reference cycles to
+    LOCK (None without lock) and the mean line delay in periods over the
+    last HOLD_CYCLES."""
+    held = 0
+    for _ in range(cycles):
+        loop.step()
+        if loop.lock_time is not None:
+            held += 1
+            if held > HOLD_CYCLES:
+                break
+    window = loop.cycles[-HOLD_CYCLES:]
+    return loop.lock_cycles(), sum(cycle.line_delay / cycle.period for cycle in window) / len(window)
+
+
+def guard_window(tdc_code, fpc):
+    """Software codes that the harmonic guard takes with the TDC at
+    tdc_code and the FPC pair written before the load."""
+    above = boundary_fpc(tdc_code, fpc_in_use(*fpc_pair(fpc)))
+    return [(coarse, fine) for coarse in range(max(0, tdc_code - 1), min(COARSE_MAX, tdc_code + 1) + 1)
+            for fine in range(FINE_MAX + 1) if not load_far(coarse, fine, tdc_code, above)]
+
+
+def code_load_runs(analog, frequency, rows):
+    """Every code the guard takes at one frequency, loaded in reset with the
+    rule's FPC: [(code, cycles to LOCK or None, line in periods)]. A run
+    without LOCK counts as zero periods."""
+    tdc_code = fpc_rule.tdc_code(analog, 1 / frequency)
+    if tdc_code is None:
+        raise ModelError(f"the TDC finds no code in range at {frequency / 1e6:g} MHz")
+    fpc = fpc_rule.fpc(tdc_code, frequency, rows)
+    results = []
+    for code in guard_window(tdc_code, fpc):
+        cycles, periods = held_run(Loop(analog, Control.loaded(*code, fpc=fpc), 1 / frequency))
+        results.append((code, cycles, periods if cycles is not None else 0.0))
+    return results
 
 
 def relock_run(analog, rows, frequency=533e6, enable_delay=ENABLE_DELAY):
@@ -256,6 +295,18 @@ def figures(analog, rows):
                          + f"; the code flips {code_flip(analog, 1e-6 / mhz) * 1e12:.0f} ps away, "
                          f"and every tap boundary must move {margin * 1e12:.0f} ps to miss by two")
     values["lock_periods"] = furthest_from_one(periods)
+
+    loaded = []
+    for mhz in FREQUENCIES_MHZ:
+        runs = code_load_runs(analog, mhz * 1e6, rows)
+        worst = max(runs, key=lambda run: abs(run[2] - 1.0))
+        slowest = max(RUN_CYCLES if run[1] is None else run[1] for run in runs)
+        notes.append(f"{mhz} MHz code loads: {len(runs)} codes from {runs[0][0][0]}/{runs[0][0][1]} "
+                     f"to {runs[-1][0][0]}/{runs[-1][0][1]} taken by the guard, line furthest from "
+                     f"one period {worst[2]:.4f} at {worst[0][0]}/{worst[0][1]}, LOCK after at most "
+                     f"{slowest:.1f} reference cycles")
+        loaded += [run[2] for run in runs]
+    values["code_load_periods"] = furthest_from_one(loaded)
     _, line, loop = lock_run(analog, STEP_MHZ * 1e6, False, rows)
     notes.append(f"{STEP_MHZ} MHz from the low preset: line {line:.4f} periods, hold "
                  + " ".join(f"{c}/{f}" for c, f in dither(loop)))

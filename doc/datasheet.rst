@@ -60,7 +60,7 @@ Pin                                   Dir    Domain       Function
 ``vss``                               supply              ground
 ``rst_n``                             in     async        DLL reset, active low
 ``preset_high``                       in     static       preset select: 0 starts from code 0/0, 1 from 9/31
-``pclk``                              in     bus          APB clock, up to 100 MHz
+``pclk``                              in     bus          APB clock, 50 to 100 MHz
 ``presetn``                           in     async        APB reset, active low
 ``psel``, ``penable``, ``pwrite``     in     ``pclk``     APB control
 ``paddr[5:0]``                        in     ``pclk``     APB byte address
@@ -99,6 +99,11 @@ Recalibrate  on        low        high       preset or software code, as Preset
 Off          on        low        high       preset or software code, all state cleared except FPC
 ============ ========= ========== ========== ======================================================
 
+``rst_n`` must stay low until ``vcc`` and ``vdd_line`` are both within their tolerance and the reference runs,
+because the TDC sits on ``vdd_line`` and a pass on an unpowered line reads UNDERFLOW and leaves the logic in Fault.
+``pclk`` must run at 50 to 100 MHz. The watchdog's beat toggles at half the ``clk_ctrl`` frequency, and a slower
+``pclk`` can alias it (at 25 MHz with a 400 MHz reference NO_CLOCK reads 1 on a running clock).
+
 After ``rst_n`` rises the logic spends two control cycles in Preset, runs one TDC pass in Calibrate and loads its coarse
 code, waits one control cycle for the line to carry it, then searches. It raises LOCK at the fourth reversal of the detector's decisions and drops it, setting LOSS, after
 four decisions of one sign. A TDC pass with tap 0 clear (the line longer than a period at the shortest code) sets
@@ -108,10 +113,11 @@ last rising edge of ``clk_ctrl``, which is three edges of its synchroniser and 1
 since ``presetn`` and ``rst_n`` were released, it sets NO_CLOCK on the 18th edge after the release.
 
 A software code (CODE with CODE_LOAD set) is written while ``rst_n`` is low, in Off or before a RECALIBRATE
-command. It takes the place of the preset code on the code lines, and the TDC pass still runs. When the software
-coarse code (LOAD_COARSE clamped to 9) lies within one coarse step of the TDC code, the search starts at the
-software code in unit steps and LOCK rises at the first reversal, so a DLL can be started in lock. A code further
-from the TDC code can hold the line near two periods, where the search would lock on the second. The logic then
+command. It takes the place of the preset code on the code lines, and the TDC pass still runs. The software code
+is taken when its coarse part (LOAD_COARSE clamped to 9) lies one step below the TDC code, at it, or one step above
+it with a fine code no higher than 31 less the FPC field of that boundary (a line no longer than at the TDC code and
+fine 31). The search then starts at the software code in unit steps and LOCK rises at the first reversal, so a DLL can be started in lock. A code outside
+that window can start the line past 1.4 periods at ss_hot, where the search would lock on the second. The logic then
 sets CODE_RANGE and searches from the TDC code as it does after reset. Either way Search begins on the seventh
 ``clk_ctrl`` edge after ``rst_n`` rises, and a pass out of range enters Fault.
 

@@ -83,7 +83,8 @@ the benches name the top-level supply ``vpwr``.
 
 The bus reset ``presetn`` is separate from the DLL reset ``rst_n``. Software can write FPC and CODE with CODE_LOAD
 while ``rst_n`` holds the DLL in reset, and the code lines take that code from the write on. On release the TDC pass
-still runs. When the loaded coarse code lies within one coarse step of the TDC's code, Search starts at the loaded code
+still runs. When the loaded code lies within the guard's window, one coarse step below the TDC's code, at it, or one step
+above it up to the fine code that matches the TDC's code at fine 31, Search starts at the loaded code
 with the one-unit step and LOCK rises at the first reversal. Otherwise CODE_RANGE is set and Search starts from the
 TDC's code at fine 0, as after reset, so a code load can never lock the line on two periods. The ``agree``
 bench starts ``dll_core`` in lock this way (``doc/notes/logic_regs.rst``).

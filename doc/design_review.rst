@@ -11,7 +11,8 @@ came from the first review of the plan. Findings S1 to S6 came from a second rev
 cases by reading alone; each was then checked against the design as built. Later reviews read each change to the
 design: the code registers (N6 to N10), the two-run loop check (L1 to L7), revision 3 of the plan (T1 to T5), the first
 loop as built (V1 to V3), the changes of revision 3 (W1 to W11), the two carry fields (P1 to P6), the routed logic
-(F1, F2), revision 4 of the plan (X1 to X7) and the design as built in its third turn (Y1 to Y9). "Pending" names
+(F1, F2), revision 4 of the plan (X1 to X7), the design as built in its third turn (Y1 to Y9) and the changes that
+closed Y2 to Y9 (Z1 to Z5). "Pending" names
 the part that the covering test waits for, and every such part is listed in ``signoff/pending``.
 
 2. First review (R1 to R12)
@@ -875,4 +876,61 @@ the findings.
        stage), ``dll_nand2`` (pull-down stack), ``dll_fine`` (driver and capacitor units, comments only) and
        ``dll_coarse`` (code inverters) now carry one, and ``dll_rx`` and ``dll_obuf`` had one beside every
        device group.
-     - None; a reading. ``dll_bbpd`` and ``dll_tdc`` take theirs with the changes of Y3 and Y5.
+     - None; a reading. ``dll_bbpd`` and ``dll_tdc`` now carry one beside every device or device group, with the
+       changes of Y3 and Y5.
+
+14. Review of the changes for Y2 to Y9 (Z1 to Z5)
+=================================================
+
+The harmonic guard of the code load, the code-line drivers and the TDC on ``vdd_line``, the detector with its own
+``fbb`` inverter and the bench loads of Y7 and Y8 were reviewed against the specification by a reviewer who had no
+part in them, with short runs of the model, of the RTL under Icarus through the cocotb harness and of one ngspice
+operating point. No fault was shown in the range of 400 to 533 MHz at any corner, in the headroom of any stage
+with the supplies split, or in the time of any bench against its own time-out. The table gives the findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Z1
+     - ss_hot, 533 MHz, TDC code 1. A code load of 2/24 to 2/31 lay one coarse step above the TDC code, so the
+       guard took it, the line started at 1.44 to 1.52 periods, and the search locked at 5/10 to 5/12 on two
+       periods, in the RTL (cases with the ss_hot fit) and the model alike.
+     - serious
+     - One step above the TDC code the guard takes a fine code only up to 31 less the FPC field of that boundary,
+       so the loaded line is never longer than at the TDC code and fine 31 (``notes/logic_ctrl.rst``,
+       section 9.14).
+     - ``model`` row ``model_code_load_period`` at every corner, loading every code that the guard takes at 400
+       and 533 MHz; ``logic`` cases ``code_load_3_31_533`` and ``code_load_3_8_533``;
+       ``tests/test_control.py`` and ``tests/test_model_bench.py``.
+   * - Z2
+     - 400 MHz, ``pclk`` at 25 MHz. The watchdog's beat, which toggles at 25 MHz, aliases, NO_CLOCK reads 1 on 104
+       of 125 ``pclk`` edges with the clock running, and the bring-up code returns NO_CLOCK on a working DLL.
+     - moderate
+     - The datasheet and ``sw/livqs.h`` give ``pclk`` as 50 to 100 MHz, the range the watchdog was designed for
+       (``notes/logic_regs.rst``, section 4).
+     - None beyond the ``logic`` bench, which runs ``pclk`` inside that range; the rule is stated, not checked.
+   * - Z3
+     - ``vcc`` up before ``vdd_line``. With the TDC on ``vdd_line`` a pass made while ``vdd_line`` is off reads
+       no tap, sets UNDERFLOW and leaves the logic in Fault after the supply comes up.
+     - moderate
+     - The datasheet requires ``rst_n`` low until both supplies are within tolerance and the reference runs.
+     - None; a rule of use. A second pass on an all-low word is not built.
+   * - Z4
+     - ff, 125 C, ``vcc`` 1.71 V and ``vdd_line`` 1.89 V. A low code-line driver leaks 4.00 µA against 0.52 µA
+       with its gate at ``vdd_line``, about 0.60 mW from ``vdd_line`` at code 0/0 and 0.39 mW at 2/12, against
+       17 µW at 27 C. No row fails, because the power row is judged at tt.
+     - minor
+     - Run the split supplies at ff and 125 C as crossings and record the resting ``vdd_line`` current.
+     - Not run; listed as ``supply_split_ff_hot``.
+   * - Z5
+     - The agree run at ff_cold held 3.80 GB over 292 ns before the code load ran a TDC pass, which adds 45 ns,
+       so it can hold about 4.4 GB against its token of 4.0 GB.
+     - minor
+     - The agree run's token is 4.5 GB.
+     - The peak of the agree runs in the next whole CI run (``loop_runtime.rst``).

@@ -91,10 +91,14 @@ READ_ONLY = tuple(register.offset for register in REGISTERS if register.access =
 FIELDS = regmap.fields(REGISTERS)
 
 
-def load_far(coarse, tdc_code):
-    """True when a software coarse code lies more than one coarse step
-    from the TDC code, where the harmonic guard takes the TDC code."""
-    return abs(coarse - tdc_code) > 1
+def load_far(coarse, fine, tdc_code, fpc_above):
+    """True when the harmonic guard takes the TDC code over a software code:
+    more than one coarse step from the TDC code, or one step above it with a
+    fine code past TDC/31, given the FPC field of the boundary above the TDC
+    code."""
+    if abs(coarse - tdc_code) > 1:
+        return True
+    return coarse == tdc_code + 1 and fine + fpc_above > FINE_MAX
 
 
 def tdc_encode(q):
@@ -285,7 +289,7 @@ def _next_mode(r, early, q, enable, standby, recalibrate, loss_clear, code_load,
                 n.update(coarse=0, pub_coarse=0, state=FAULT)
             elif overflow:
                 n.update(coarse=COARSE_MAX, pub_coarse=COARSE_MAX, state=FAULT)
-            elif code_load and not load_far(loaded[0], code):
+            elif code_load and not load_far(*loaded, code, boundary_fpc(code, in_use(r))):
                 # unit steps from the software code, LOCK at the first reversal
                 n.update(coarse=loaded[0], fine=loaded[1], pub_coarse=loaded[0],
                          pub_fine=loaded[1], geared=1, reversals=LOCK_COUNT - 1, state=TRACK)

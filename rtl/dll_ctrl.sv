@@ -171,12 +171,17 @@ module dll_ctrl (
     end
 
     // harmonic guard
-    // A software code is taken only within one coarse step of the TDC code.
-    // Further out the line can sit on a later period, where the search
-    // would lock on two periods.
-    logic load_far;
+    // A software code is taken only within one coarse step of the TDC code,
+    // and one step above it only up to the fine code that matches TDC/31
+    // across that boundary. Further out the line can start past 1.4 periods
+    // at ss_hot, where the search would lock on two periods.
+    logic       load_far;
+    logic [4:0] fpc_above_tdc;
 
-    assign load_far = (start_coarse > tdc_code + 4'd1) || (tdc_code > start_coarse + 4'd1);
+    assign fpc_above_tdc = tdc_code[0] ? fpc_use_odd : fpc_use_even;
+    assign load_far = (start_coarse > tdc_code + 4'd1) || (tdc_code > start_coarse + 4'd1)
+                   || (start_coarse == tdc_code + 4'd1
+                       && {1'b0, start_fine} + {1'b0, fpc_above_tdc} > {1'b0, FINE_MAX});
 
     // -------------------------------------------------------------------------
     // Next state for either decision

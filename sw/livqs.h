@@ -64,6 +64,9 @@ struct livqs_platform {
     void *context;
 };
 
+/* The platform runs pclk at 50 to 100 MHz, where the watchdog cannot alias
+ * the control clock, and releases rst_n only with both supplies up. */
+
 /* Frequency change of the reference, made by the platform in standby */
 typedef void (*livqs_retune_fn)(void *context, unsigned mhz);
 

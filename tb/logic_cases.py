@@ -21,7 +21,7 @@ from model.analog import Analog  # noqa: E402
 from model.control import (COARSE_MAX, FINE_MAX, FPC_RESET, LIVE, MODE_CALIBRATE,  # noqa: E402
                            MODE_FAULT, MODE_LOCKED, MODE_OFF, MODE_PRESET, MODE_RECALIBRATE,
                            MODE_SEARCH, MODE_STANDBY, NO_CLOCK_EDGES, PUB, STATUS, Control,
-                           load_far)
+                           boundary_fpc, load_far)
 from model.loop import Loop, lock_falls  # noqa: E402
 
 LOCK_LIMIT = 512
@@ -434,7 +434,9 @@ async def code_load_case(dut, name, code, frequency):
     failures, cycles = check_lock(loop, rtl, loop.release)
     expected = fpc_rule.tdc_code(model, 1 / frequency)
     loaded = tdc_loaded(rtl)
-    far = expected is not None and load_far(min(code[0], COARSE_MAX), expected)
+    entering = next((entry for entry in rtl.outputs if entry[1] == MODE_SEARCH), None)
+    fpc_above = boundary_fpc(expected, entering[4]) if expected is not None and entering else 0
+    far = expected is not None and load_far(min(code[0], COARSE_MAX), code[1], expected, fpc_above)
     start = (expected, 0) if far else (min(code[0], COARSE_MAX), code[1])
     searched = next(((entry[1], entry[2]) for entry, mode in zip(rtl.history, rtl.modes)
                      if mode == MODE_SEARCH), None)
@@ -468,6 +470,16 @@ async def code_load_0_0_533(dut):
 @cocotb.test()
 async def code_load_0_0_400(dut):
     await code_load_case(dut, "code_load_0_0_400", (0, 0), 400e6)
+
+
+@cocotb.test()
+async def code_load_3_31_533(dut):
+    await code_load_case(dut, "code_load_3_31_533", (3, 31), 533e6)
+
+
+@cocotb.test()
+async def code_load_3_8_533(dut):
+    await code_load_case(dut, "code_load_3_8_533", (3, 8), 533e6)
 
 
 @cocotb.test()

@@ -21,7 +21,7 @@ MODULE = "logic_cases"
 
 CASES = ["lock_533_low", "lock_533_high", "lock_400_low", "lock_400_high", "high_preset_476",
          "start_in_lock", "code_load_15_31_533", "code_load_15_31_400", "code_load_0_0_533",
-         "code_load_0_0_400",
+         "code_load_0_0_400", "code_load_3_31_533", "code_load_3_8_533",
          "drift_longer", "drift_shorter", "carry_parity", "carry_single", "step_533_493",
          "standby_relock", "recalibrate", "no_clock", "reset_in_lock", "reads_while_moving", "tdc_overflow_100",
          "tdc_underflow_1600", "bus_reset_recalibrate", "bus_reset_fpc", "enable_off_reset"]

@@ -437,15 +437,26 @@ def test_far_load_searches_from_the_tdc_code_and_flags_it():
     assert model.read("code_range") == 1
 
 
-@pytest.mark.parametrize("coarse, tdc_code, far", [
-    (0, 2, True), (2, 0, True), (1, 2, False), (3, 2, False), (2, 2, False),
-    (4, 2, True), (2, 4, True), (9, 8, False), (15, 8, False), (15, 7, True)])
-def test_guard_takes_a_load_within_one_coarse_step(coarse, tdc_code, far):
-    model, _ = guarded(coarse, 17, tdc_code)
-    assert control.load_far(min(coarse, control.COARSE_MAX), tdc_code) == far
-    expected = (tdc_code, 0) if far else (min(coarse, control.COARSE_MAX), 17)
+@pytest.mark.parametrize("coarse, fine, tdc_code, far", [
+    (0, 17, 2, True), (2, 17, 0, True), (1, 31, 2, False), (2, 31, 2, False), (4, 0, 2, True),
+    (2, 17, 4, True), (3, 0, 2, False), (3, 9, 2, False), (3, 10, 2, True), (3, 31, 2, True),
+    (9, 9, 8, False), (9, 10, 8, True), (15, 9, 8, False), (15, 0, 7, True)])
+def test_guard_takes_a_load_within_its_window(coarse, fine, tdc_code, far):
+    # the reset FPC of 22 sets the fine bound one step above the TDC code at 9
+    model, _ = guarded(coarse, fine, tdc_code)
+    above = control.boundary_fpc(tdc_code, control.in_use(model._r))
+    assert above == control.FPC_RESET
+    assert control.load_far(min(coarse, control.COARSE_MAX), fine, tdc_code, above) == far
+    expected = (tdc_code, 0) if far else (min(coarse, control.COARSE_MAX), fine)
     assert (model.coarse, model.fine, model.code_range) == expected + (int(far),)
     assert model.mode == control.MODE_SEARCH and model._r.geared == int(not far)
+
+
+@pytest.mark.parametrize("even, odd, tdc_code, bound", [(10, 20, 2, 21), (10, 20, 3, 11),
+                                                        (20, 10, 2, 11), (20, 10, 3, 21)])
+def test_guard_bound_takes_the_field_above_the_tdc_code(even, odd, tdc_code, bound):
+    assert not control.load_far(tdc_code + 1, bound, tdc_code, control.boundary_fpc(tdc_code, (even, odd)))
+    assert control.load_far(tdc_code + 1, bound + 1, tdc_code, control.boundary_fpc(tdc_code, (even, odd)))
 
 
 def test_guard_leaves_the_range_faults_to_the_tdc():
@@ -613,7 +624,7 @@ def test_fpc_even_of_zero_is_used_as_written():
 
 def test_start_in_lock_carries_with_the_field_of_the_boundary():
     model = control.Control.loaded(3, 30, fpc=(10, 14))
-    start_loaded(model)
+    start_loaded(model, q=taps(3))
     assert run(model, [1, 1, 0, 0]) == [(3, 31), (4, 18), (4, 17), (4, 16)]
     model = control.Control.loaded(4, 1, fpc=(10, 14))
     start_loaded(model, q=taps(4))
@@ -734,7 +745,7 @@ def test_crossing_waits_two_edges_after_bus_reset():
 
 def test_decision_acts_at_the_edge_that_samples_it():
     model = control.Control.loaded(3, 17)
-    start_loaded(model)
+    start_loaded(model, q=taps(3))
     assert model.mode == control.MODE_SEARCH and (model.coarse, model.fine) == (3, 17)
     model.posedge(0, 1)
     assert (model.coarse, model.fine, model.upd) == (3, 18, 1)

@@ -58,7 +58,8 @@ def deck():
              f"vpresetn presetn 0 pwl(0 0 1n 0 1.1n {VDD})",
              f"vrst rst_n 0 pwl(0 0 {RELEASE:.4e} 0 {RELEASE + 100e-12:.4e} {VDD})",
              f"vearly early 0 {VDD}", f"vpreset preset_high 0 {VDD}"]
-    lines += [f"vq{k} q{k} 0 {VDD if k < 3 else 0}" for k in range(11)]
+    # TDC code 3, so that the harmonic guard takes the load code 3/17
+    lines += [f"vq{k} q{k} 0 {VDD if k < 4 else 0}" for k in range(11)]
 
     lines += cosim.bus_sources(VDD, [(address, data, when) for when, address, data in WRITES])
 

@@ -4,6 +4,8 @@
 import pytest
 
 from benches import model as bench
+from model import fpc as fpc_rule
+from model.analog import Analog
 from model.loop import Cycle
 from tests import model_tables
 
@@ -72,7 +74,8 @@ def test_figures_of_a_synthetic_line():
     assert values["carry_jump_steps"] == pytest.approx(22 / 18)
     assert values["carry_lock_drops"] == 0
     assert 0 < values["relock_cycles"] < bench.RELOCK_LIMIT
-    assert len(notes) == 10
+    assert values["code_load_periods"] == pytest.approx(1.0, abs=0.02)
+    assert len(notes) == 12
     assert values["tdc_miss_533"] == 0
 
 
@@ -172,3 +175,36 @@ def test_blend_or_note_passes_the_figures_through():
     direct, _ = bench.blend_figures(alternating(), rows, alternating())
     guarded, _ = bench.blend_or_note(alternating(), rows, alternating())
     assert guarded == direct and "carry_blend_steps" in guarded
+
+
+# ------------------------------------------------------------------------------
+# Harmonic guard window
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("tdc_code, fpc, count, last", [
+    (2, (19, 21), 77, (3, 12)), (3, (19, 21), 75, (4, 10)), (3, (19, 0), 77, (4, 12)),
+    (0, (22, 22), 42, (1, 9)), (9, (22, 22), 64, (9, 31))])
+def test_guard_window_takes_the_field_above_the_tdc_code(tdc_code, fpc, count, last):
+    window = bench.guard_window(tdc_code, fpc)
+    assert len(window) == count and window[-1] == last
+    assert window[0] == (max(0, tdc_code - 1), 0)
+    assert (tdc_code + 2, 0) not in window and (tdc_code - 2, 31) not in window
+
+
+def test_code_loads_lock_on_one_period_at_tt():
+    analog = Analog.from_json(bench.ROOT / "model" / "tt_table.json")
+    runs = bench.code_load_runs(analog, 533e6, fpc_rule.load_table())
+    assert len(runs) == 77 and runs[0][0] == (1, 0) and runs[-1][0] == (3, 12)
+    assert all(cycles is not None and 0.95 < periods < 1.05 for _, cycles, periods in runs)
+
+
+def test_code_load_without_lock_counts_zero_periods(monkeypatch):
+    monkeypatch.setattr(bench, "held_run", lambda loop: (None, 1.0))
+    runs = bench.code_load_runs(Analog.from_json(bench.ROOT / "model" / "tt_table.json"), 533e6, fpc_rule.load_table())
+    assert {periods for _, _, periods in runs} == {0.0}
+    assert bench.furthest_from_one([periods for _, _, periods in runs]) == 0.0
+
+
+def test_code_loads_fail_without_a_tdc_code():
+    with pytest.raises(bench.ModelError, match="no code in range"):
+        bench.code_load_runs(Analog.from_json(bench.ROOT / "model" / "tt_table.json"), 100e6, fpc_rule.load_table())

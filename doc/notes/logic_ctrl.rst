@@ -649,6 +649,16 @@ search starts from the TDC code. The ``logic`` cases loading 15/31 and 0/0 at
 fail on the RTL before the guard (1.996 periods at 533 MHz, no LOCK at
 400 MHz). A start in lock now reaches Search on edge 7 rather than edge 4.
 
+A review then loaded 2/24 to 2/31 at ss_hot and 533 MHz, where the TDC reads 1. The
+window of one coarse step took them, the line started at 1.44 to 1.52 periods and
+the search locked at 5/10 to 5/12 on two periods, in the RTL and the model. One
+step above the TDC code the guard now takes a fine code only up to 31 less the
+FPC field of that boundary, so the loaded line is never longer than at the TDC
+code and fine 31 (about 1.27 periods at ss_hot). The ``model`` row
+``model_code_load_period`` loads every code that the guard takes at 400 and
+533 MHz at every corner, and the ``logic`` cases ``code_load_3_31_533`` (flagged)
+and ``code_load_3_8_533`` (taken) hold the bound in the RTL at tt.
+
 9.15 Comparison bench changed the taps on the sampling edge
 -----------------------------------------------------------
 

@@ -213,7 +213,7 @@ The rules below keep the logic out of states that it does not flag.
 
 * A start in lock loads only a code that a lock at the same frequency and
   corner published. The TDC pass that follows the load keeps the code only
-  within one coarse step of the TDC's code, and otherwise sets CODE_RANGE and
+  within the guard's window around the TDC's code, and otherwise sets CODE_RANGE and
   searches from the TDC's code, so a far code costs a full search but never
   locks the line on two periods.
 * ``presetn`` is asserted alone only while BUSY reads 0. Afterwards the
