@@ -729,8 +729,9 @@ Standby static. The table gives the findings.
      - The agree run stops at the first pause where both code sequences have settled and held four control
        cycles, and its step comes three edges before the first decision (``notes/agree.rst``, sections 1 to 3; 27 %
        fewer time points at tt, ``loop_runtime.rst``, section 12). Every simulator process holds one token of a CPU
-       pool of the machine's cores beside the memory pool (``tests/test_cpu.py``). The CI time and peak memory of
-       the landing run are recorded in ``loop_runtime.rst``; listed as ``ci_time`` until one is under 75 minutes.
+       pool of the machine's cores beside the memory pool (``tests/test_cpu.py``). The quiet CI runs of e47c8f9
+       (48.4 minutes, a planted fault missed) and 6959956 (93.8 minutes, 14.1 GB, the agree run at ff_cold spanning
+       77 minutes) are recorded in ``loop_runtime.rst``, sections 13 and 14; listed as ``ci_time``.
    * - X5
      - ss_hot, 533 MHz. The 8.57 ns budget holds only in lock. At the low preset the first copy shuts at
        9,111.7 ps, after a software code load of 714 to 938 ps a cell it comes right after ``clk_ctrl`` falls

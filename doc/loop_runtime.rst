@@ -458,3 +458,45 @@ detectors of opposite sign), so ``model_one_period`` gave no value instead of fa
 row unmeasured in that case and keeps the corner's other rows. A ``signoff run signoff/dll.toml --only faults`` on 1855c18, stopped by its own 25-minute limit inside the clean baseline, had run the fault: under it ``model_one_period`` read 0.48 to 0.52 periods at the three corners, where the clean tree meets the row. The run stopped after ``signoff/dll.toml``, so
 ``signoff/dll_fine.toml`` did not run in it. Each bench's span is not recorded, because a later ``signoff run --only
 faults`` on the same clone emptied the run folders.
+
+14. The whole CI run of 6959956
+-------------------------------
+
+``.ci/run`` ran once on a clean clone of commit 6959956 with an empty ``HOME`` and nothing else running on the
+machine, from 06:13:38 to 07:47:25 UTC: 5,627 s (93.8 minutes) of wall time, over the 75 minutes allowed. A sampler
+of ``free`` every 30 s read at most 14.1 GB in use on the machine, and the largest process held 3.80 GB (the agree
+run at ff_cold). The specification check took 5,028 s and the planted faults 469 s. It met 53 of 56 items and caught
+4 of 4 planted faults. The two listed misses failed as pending, and the ``update`` bench at tt gave no value: it
+waited behind the long runs for cores and passed its own 30-minute time-out, where it takes under 4 minutes alone.
+The run stopped after ``signoff/dll.toml``, so ``signoff run signoff/dll_fine.toml`` was run afterwards on the same
+clone: SIGNOFF PASS in 53 s. The ``update`` bench alone at tt on the same commit (``signoff sim signoff/dll.toml update
+--corner tt``) took 178 s and met ``update_idle_runts`` (0), with ``update_idle_delay`` at its listed 0.40 ps.
+
+The table below gives each bench's span in that run, from the start of its command to its last line, with every
+bench started at 06:15:49 and waiting in the CPU pool for its cores.
+
+==========  ==========================  ======================================================
+Bench       Span a corner (min)         Note
+==========  ==========================  ======================================================
+agree       37, 40, 77 (tt, ss, ff)     41 thread-minutes at ff_cold, the longest run
+loop        44, 63, 44                  34 to 40 thread-minutes a corner
+model       33, 23, 16                  the fit and the code-load window
+rx          21, 22, 26                  four conditions a corner
+codereg     23, 26, 24
+div8        17, 10, 19
+line        11, 11, 21
+standby     4, 17, 16
+update      over 30, 17, 10             tt timed out
+bbpd        10, 10, 10                  a cell and a receiver branch drive the detector
+jitter      11, 5, 12
+powerup     8, 2, 13
+tdc         7, 5, 8
+flow        10                          two threads
+phases      1 to 5 a sample             30 samples at tt
+==========  ==========================  ======================================================
+
+Against the run of e47c8f9 (48.4 minutes) the work added in this landing is the TDC pass of the agree run, the
+receiver at four conditions, the detector driven from a cell and a receiver branch, and the heavier cell loads of
+every deck that builds cells. The runs now need more core time than eight cores give within 75 minutes, so the agree
+run at ff_cold, started at once, still waits for cores through most of its span. The ``update`` and ``codereg``
+benches take 60 minutes as their time-outs.

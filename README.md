@@ -57,7 +57,9 @@ committed plots under `doc/` are not touched. On a clean clone of commit 4822a7c
 d_cosim pin with a walking-ones deck, draws the fine unit (Magic in batch, `build/layout/dll_fine.gds`), builds the
 bring-up library, runs the pytest suite and then `signoff run` on every configuration in `signoff/` (`signoff/dll.toml`,
 then `signoff/dll_fine.toml`). It prints the pending list first. The last line of each `signoff run` is its verdict,
-and its report lands in `build/signoff/NAME/report.json`. CI_TIME
+and its report lands in `build/signoff/NAME/report.json`. On a clean clone of commit 6959956 with nothing else
+running it took 5,627 s (93.8 minutes) and at most 14.1 GB, over the 75 minutes that the project allows
+(`doc/loop_runtime.rst`, section 14).
 
 Other targets are `make synth` (Yosys synthesis of `dll_logic`, which fails on a latch or an undriven net), `make
 logic` (the cocotb logic bench and the reset test), `make reset-test`, `make agree AGREE_CORNER=CORNER`, `make flow`,
@@ -67,75 +69,76 @@ logic` (the cocotb logic bench and the reset test), `make reset-test`, `make agr
 
 ## 3. Results
 
-The figures below come from the `.ci/run` of a clean clone of commit bc810df (`signoff run signoff/dll.toml` and
-`signoff run signoff/dll_fine.toml`), unless a row names another run. The rows of the Standby gate, the static divider
-and the blended carry come from `signoff sim` runs of their benches on the working tree before commit e47c8f9. The `.ci/run` of
-e47c8f9 (48.4 minutes on a quiet machine) met 52 of 54 rows of `signoff/dll.toml`, the two misses on the pending list,
-and caught 3 of 4 planted faults; the fourth, `bbpd_inputs_crossed`, is mended in commit 1855c18
-(`doc/loop_runtime.rst`, section 13). The fine unit is drawn, and every bench that holds it simulates its extraction from the layout
-(capacitance only). The other blocks are simulated from their schematics, so the Source column reads "schematic and
-extracted fine unit" for the transistor rows. Each row gives the worst value over the corners its bench runs (tt, ss_hot
-at 1.71 V and 125 °C, ff_cold at 1.89 V and -40 °C) and names the bench. The loop rows come from the two-run form of the
-loop check at every corner, and the model rows from the loop model fitted at each corner from transistor runs. What is
-not met or not built is listed in `signoff/pending`.
+The figures below come from the `.ci/run` of a clean clone of commit 6959956 on a quiet machine
+(`signoff run signoff/dll.toml`), unless a row names another run. It met 53 of 56 items of `signoff/dll.toml` and
+caught 4 of 4 planted faults. The two listed misses (`update_idle_delay`, `codereg_settle`) failed as pending, and the
+`update` bench at tt gave no value because it waited past its own 30-minute time-out behind the long runs, now 60
+minutes (`doc/loop_runtime.rst`, section 14). The fine unit is drawn, and every bench that holds it simulates its
+extraction from the layout (capacitance only). The other blocks are simulated from their schematics, so the Source
+column reads "schematic and extracted fine unit" for the transistor rows. Each row gives the worst value over the
+corners its bench runs (tt, ss_hot at 1.71 V and 125 °C, ff_cold at 1.89 V and -40 °C) and names the bench. The loop
+rows come from the two-run form of the loop check at every corner, and the model rows from the loop model fitted at
+each corner from transistor runs. What is not met or not built is listed in `signoff/pending`.
 
 | Row                    | Limit            | Bench    | Source    | Worst corner | Value                | Status  |
 |------------------------|------------------|----------|-----------|--------------|----------------------|---------|
-| cell_delay_min         | ≤ 430 ps         | cell     | schematic and extracted fine unit | ss_hot | 334.4 ps | met |
-| cell_delay_max         | ≥ 690 ps         | cell     | schematic and extracted fine unit | ff_cold | 847.9 ps | met |
-| fine_step              | ≤ 12 ps          | cell     | schematic and extracted fine unit | ss_hot | 7.38 ps | met |
+| cell_delay_min         | ≤ 430 ps         | cell     | schematic and extracted fine unit | ss_hot | 346.2 ps | met |
+| cell_delay_max         | ≥ 690 ps         | cell     | schematic and extracted fine unit | ff_cold | 856.4 ps | met |
+| fine_step              | ≤ 12 ps          | cell     | schematic and extracted fine unit | ss_hot | 7.40 ps | met |
 | fine_range             | ≥ 1.2 coarse     | cell     | schematic and extracted fine unit | ss_hot | 1.40 | met |
 | fine_step_drawn        | ≤ 12 ps          | fine     | extracted fine unit | ss_hot   | 7.24 ps              | met     |
 | lock_typical           | locked           | loop     | schematic and extracted fine unit | tt | 1 | met |
-| lock_every_corner      | locked           | loop     | schematic and extracted fine unit | ss_hot | 0 in bc810df, 1 in 99cbebb (bench run) | met on 99cbebb, no whole CI run |
+| lock_every_corner      | locked           | loop     | schematic and extracted fine unit | all | 1 | met |
 | tdc_landing            | ≤ 1 coarse       | loop     | schematic and extracted fine unit | all | 0 | met |
-| one_period             | 0.95 to 1.05 T   | loop     | schematic and extracted fine unit | tt | 1.010 T (tt and ff_cold) | met |
-| clk90_error            | ≤ 25 ps          | loop     | schematic and extracted fine unit | tt | 4.39 ps (tt and ff_cold) | met |
-| power                  | ≤ 8 mW           | loop     | schematic, extracted fine unit and synthesised logic | tt | 4.34 mW (3.20 analog, 1.14 logic) | met |
-| spacing_1 to 4         | ±30 ps, 3σ       | phases   | schematic and extracted fine unit | tt, 30 samples | -11.8 ps (cell 4) | met |
-| ripple_jitter          | ≤ 90 ps          | line     | schematic and extracted fine unit | ss_hot | 61.2 ps | met |
-| duty_cycle_distortion  | ≤ 3 % (stretch)  | line     | schematic and extracted fine unit | ff_cold | 1.15 % | met |
-| random_jitter_estimate | none (estimate)  | jitter   | schematic and extracted fine unit | ss_hot | 274 fs rms | printed |
-| lock_time_400          | ≤ 512 cycles     | model    | model     | ff_cold      | 144.6                | met     |
-| lock_time_533          | ≤ 512 cycles     | model    | model     | ss_hot       | 176.7                | met     |
-| relock_time            | ≤ 32 (stretch)   | model    | model     | ss_hot       | 31.2                 | met     |
-| bringup                | 0 failures       | model    | model     | all          | 0 (7 cases a corner) | met |
-| agree_trajectory       | ≤ 20 %           | agree    | schematic, extracted fine unit and model | ff_cold (10 ps) | 10 % | met |
-| agree_settling         | ≤ 20 %           | agree    | schematic, extracted fine unit and model | ff_cold (10 ps) | 8.3 % | met |
-| logic_bench            | 0 failures       | logic    | RTL and model | tt       | 0 (21 cases)         | met     |
+| one_period             | 0.95 to 1.05 T   | loop     | schematic and extracted fine unit | ss_hot | 1.009 T | met |
+| clk90_error            | ≤ 25 ps          | loop     | schematic and extracted fine unit | ss_hot | 6.14 ps | met |
+| power                  | ≤ 8 mW           | loop     | schematic, extracted fine unit and synthesised logic | tt | 4.52 mW (3.27 analog, 1.25 logic) | met |
+| spacing_1 to 4         | ±30 ps, 3σ       | phases   | schematic and extracted fine unit | tt, 30 samples | -11.1 ps (cell 2) | met |
+| ripple_jitter          | ≤ 90 ps          | line     | schematic and extracted fine unit | ss_hot | 57.9 ps | met |
+| duty_cycle_distortion  | ≤ 3 % (stretch)  | line     | schematic and extracted fine unit | ff_cold | 1.06 % | met |
+| random_jitter_estimate | none (estimate)  | jitter   | schematic and extracted fine unit | ss_hot | 266 fs rms | printed |
+| lock_time_400          | ≤ 512 cycles     | model    | model     | ff_cold      | 152.6                | met     |
+| lock_time_533          | ≤ 512 cycles     | model    | model     | ff_cold      | 136.7                | met     |
+| relock_time            | ≤ 32 (stretch)   | model    | model     | ss_hot       | 31.3                 | met     |
+| bringup                | 0 failures       | model    | model     | all          | 0 (8 cases a corner) | met |
+| agree_trajectory       | ≤ 20 %           | agree    | schematic and extracted fine unit and model | all (10 ps) | 0 % | met |
+| agree_settling         | ≤ 20 %           | agree    | schematic and extracted fine unit and model | all (10 ps) | 0 % | met |
+| logic_bench            | 0 failures       | logic    | RTL and model | tt       | 0 (27 cases)         | met     |
 | logic_reset            | 0 unknown        | logic    | RTL       | tt           | 0                    | met     |
-| flow_setup_slow        | ≥ 0 ns           | flow     | routed `dll_logic` | slow Liberty | 0.0725 ns | met |
-| flow_hold_slow         | ≥ 0 ns           | flow     | routed `dll_logic` | slow Liberty | 0.281 ns | met |
-| flow_setup_fast        | ≥ 0 ns           | flow     | routed `dll_logic` | fast Liberty | 0.610 ns | met |
-| flow_hold_fast         | ≥ 0 ns           | flow     | routed `dll_logic` | fast Liberty | 0.092 ns | met |
+| flow_setup_slow        | ≥ 0 ns           | flow     | routed `dll_logic` | slow Liberty | 0.119 ns | met |
+| flow_hold_slow         | ≥ 0 ns           | flow     | routed `dll_logic` | slow Liberty | 0.289 ns | met |
+| flow_setup_fast        | ≥ 0 ns           | flow     | routed `dll_logic` | fast Liberty | 0.646 ns | met |
+| flow_hold_fast         | ≥ 0 ns           | flow     | routed `dll_logic` | fast Liberty | 0.093 ns | met |
 | flow_drc               | 0 violations     | flow     | routed `dll_logic` |              | 0        | met |
 | flow_antenna           | 0 violations     | flow     | routed `dll_logic` |              | 0        | met |
 | tdc_one_shot           | 0 changes        | tdc      | schematic | all          | 0                    | met     |
 | tdc_thermometer        | 0 bubbles        | tdc      | schematic | all          | 0                    | met     |
-| rx_skew_line_out       | ±4 ps            | rx       | schematic | ff_cold      | -0.11 ps             | met     |
+| rx_skew_line_out       | ±4 ps            | rx       | schematic | ff_cold      | -0.10 ps             | met     |
 | rx_skew_pd_line        | ±2 ps            | rx       | schematic | ss_hot       | -0.44 ps             | met     |
 | rx_gate_runts          | 0                | rx       | schematic | all (16 phases, 400 and 533 MHz) | 0 | met |
-| rx_gate_pulse          | ≥ 0.9 of input   | rx       | schematic | ss_hot       | 0.996                | met     |
+| rx_gate_pulse          | ≥ 0.9 of input   | rx       | schematic | ff_cold (300 ps edges) | 0.948      | met     |
 | rx_gate_restart        | 0 missed         | rx       | schematic | all          | 0                    | met     |
+| rx_duty_distortion     | ≤ 3 %            | rx       | schematic | ss_hot (300 ps edges) | 2.20 %   | met     |
 | rx_gate_branches       | 0 changes        | rx       | schematic | all          | 0                    | met     |
 | standby_power_ratio    | ≤ 0.5            | standby  | schematic, extracted fine unit and synthesised logic | tt | 0.462 (1.74 against 3.77 mW) | met |
 | standby_restart        | 0 faults         | standby  | schematic and extracted fine unit | ss_hot, ff_cold (8 phases) | 0 | met |
 | standby_restart_codes  | 0 moved          | standby  | schematic and extracted fine unit | ss_hot, ff_cold | 0 | met |
 | standby_hold           | 0 faults         | standby  | schematic | ss_hot (10 µs) | 0                  | met     |
-| update_idle_runts      | 0                | update   | schematic and extracted fine unit | all | 0 | met |
+| update_idle_runts      | 0                | update   | schematic and extracted fine unit | all (tt from `signoff sim` alone on 6959956) | 0 | met |
 | update_idle_delay      | 0 ps outside     | update   | schematic and extracted fine unit | ss_hot (40 % duty) | 10.62 ps | pending |
 | bbpd_decisions         | 0 wrong          | bbpd     | schematic | all          | 0                    | met     |
-| bbpd_offset            | ±10 ps           | bbpd     | schematic | ff_cold      | -4.1 ps              | met     |
+| bbpd_offset            | ±10 ps           | bbpd     | schematic and extracted fine unit | ss_hot | -2.18 ps | met |
 | div8_count             | 0 errors         | div8     | schematic | all          | 0                    | met     |
 | div8_stopped_edges     | 0 edges          | div8     | schematic | all, 125 °C, stopped 10 µs | 0      | met     |
 | div8_stopped_drift     | ≤ 0.1 of vdd     | div8     | schematic | ff_cold process at 125 °C | 0.0049 | met     |
 | codereg_capture        | 0 errors         | codereg  | schematic | all (40 and 60 % duty) | 0   | met     |
 | codereg_settle         | ≤ 319 ps         | codereg  | schematic | ss_hot       | 377.9 ps             | pending |
 | powerup_preset         | 0 errors         | powerup  | schematic and extracted fine unit | all | 0 | met |
-| model_one_period       | 0.95 to 1.05 T   | model    | model     | tt           | 0.994 T              | met     |
+| model_one_period       | 0.95 to 1.05 T   | model    | model     | ss_hot       | 1.005 T              | met     |
+| model_code_load_period | 0.95 to 1.05 T   | model    | model     | ss_hot       | 1.005 T              | met     |
 | model_carry_lock       | 0 falls of LOCK  | model    | model     | all          | 0                    | met     |
-| model_carry_jump       | ≤ 2 fine steps   | model    | model     | ss_hot       | 1.00                 | met     |
-| model_carry_blend      | ≤ 2 fine steps   | model    | model     | ss_hot (blends 0.5 to 0.8) | 1.63   | met     |
+| model_carry_jump       | ≤ 2 fine steps   | model    | model     | tt, ss_hot   | 0.78                 | met     |
+| model_carry_blend      | ≤ 2 fine steps   | model    | model     | ss_hot (blends 0.5 to 0.8) | 1.27   | met     |
 
 The rows from `tdc_one_shot` down are the project's own rows. The power row is judged at tt; the logic's part comes
 from OpenSTA on the synthesised `dll_logic` with the toggle rates of a gate-level lock (`sim/logic_power.py`). The
@@ -151,8 +154,8 @@ runs at each corner (`doc/design.rst`, section 4). It fits the loop model at the
 cell, the divider, the detector and `dll_core` (the TDC pass inside the core and the line near the 533 MHz lock).
 The settling run is `dll_logic` under Icarus closed around that model, from both presets, with FPC written from the
 table as the bring-up software writes it. Ten reference cycles of `dll_core` on transistors then run at each code of
-the dither pair and four at two fine units outside it. The table below gives the figures of each corner from the same
-`.ci/run`. The phase errors are those of the transistor runs at the two dither codes, the line delay is the one
+the dither pair and four at two fine units outside it. The table below gives the figures of each corner from the `.ci/run` of
+bc810df. The phase errors are those of the transistor runs at the two dither codes, the line delay is the one
 furthest from one period, and the settling time counts reference cycles from the release of reset in the settling run.
 
 | Corner  | TDC code | FPC (even/odd) | Dither pair | Settling | Phase error at the pair | Line delay | CLK90 error | Analog power |
