@@ -14,8 +14,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from model import fpc as fpc_rule  # noqa: E402
-from model.control import (CODE, FPC, MODE_SEARCH, Control, boundary_fpc, fpc_in_use,  # noqa: E402
-                           fpc_pair, fpc_word, load_far)
+from model.control import (CODE, FPC, MODE_SEARCH, Control, boundary_fpc, fpc_word,  # noqa: E402
+                           load_far_written)
 from model.loop import RATIO, Loop  # noqa: E402
 
 from benches import loop  # noqa: E402
@@ -644,7 +644,7 @@ def main():
     analog = fit.fit(where, walk=(START_MHZ, STEP_MHZ), max_step=step)
     rows = fpc_rule.load_table()
     code, tdc, fpc = lock_code(analog, rows)
-    if load_far(*code, tdc, boundary_fpc(tdc, fpc_in_use(*fpc_pair(fpc)))):
+    if load_far_written(*code, tdc, fpc):
         raise AgreeError(f"the model's lock code {code[0]}/{code[1]} lies outside the harmonic "
                          f"guard's window around the TDC code {tdc}, so the code load cannot "
                          "start in lock")

@@ -12,8 +12,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from model import fpc as fpc_rule  # noqa: E402
 from model.analog import COARSE_CODES, FINE_CODES, Analog, AnalogError, blend  # noqa: E402
-from model.control import (COARSE_MAX, FINE_MAX, MODE_SEARCH, Control, boundary_fpc,  # noqa: E402
-                           fpc_in_use, fpc_pair, load_far)
+from model.control import (COARSE_MAX, FINE_MAX, MODE_SEARCH, Control,  # noqa: E402
+                           load_far_written)
 from model.loop import ENABLE_DELAY, Loop, lock_falls  # noqa: E402
 
 from sim import cost, fit, spice, waves  # noqa: E402
@@ -66,26 +66,19 @@ def lock_run(analog, frequency, preset_high, rows, cycles=RUN_CYCLES,
     the line delay in periods over the hold that follows, or over the last
     cycles of a run that never locked."""
     loop = Loop(analog, Control(preset_high=preset_high), 1.0 / frequency, enable_delay)
+    locked, periods = held_run(loop, cycles, lambda run: software(run, frequency, rows))
+    return locked, periods, loop
+
+
+def held_run(loop, cycles=RUN_CYCLES, each=None):
+    """Steps a loop to LOCK and HOLD_CYCLES beyond it, calling each(loop)
+    after every step: reference cycles to LOCK (None without lock) and the
+    mean line delay in periods over the last HOLD_CYCLES."""
     held = 0
     for _ in range(cycles):
         loop.step()
-        software(loop, frequency, rows)
-        if loop.lock_time is not None:
-            held += 1
-            if held > HOLD_CYCLES:
-                break
-    window = loop.cycles[-HOLD_CYCLES:]
-    periods = sum(cycle.line_delay / cycle.period for cycle in window) / len(window)
-    return loop.lock_cycles(), periods, loop
-
-
-def held_run(loop, cycles=RUN_CYCLES):
-    """Steps a loop to LOCK and HOLD_CYCLES beyond it: reference cycles to
-    LOCK (None without lock) and the mean line delay in periods over the
-    last HOLD_CYCLES."""
-    held = 0
-    for _ in range(cycles):
-        loop.step()
+        if each is not None:
+            each(loop)
         if loop.lock_time is not None:
             held += 1
             if held > HOLD_CYCLES:
@@ -97,9 +90,8 @@ def held_run(loop, cycles=RUN_CYCLES):
 def guard_window(tdc_code, fpc):
     """Software codes that the harmonic guard takes with the TDC at
     tdc_code and the FPC pair written before the load."""
-    above = boundary_fpc(tdc_code, fpc_in_use(*fpc_pair(fpc)))
     return [(coarse, fine) for coarse in range(max(0, tdc_code - 1), min(COARSE_MAX, tdc_code + 1) + 1)
-            for fine in range(FINE_MAX + 1) if not load_far(coarse, fine, tdc_code, above)]
+            for fine in range(FINE_MAX + 1) if not load_far_written(coarse, fine, tdc_code, fpc)]
 
 
 def code_load_runs(analog, frequency, rows):

@@ -101,6 +101,12 @@ def load_far(coarse, fine, tdc_code, fpc_above):
     return coarse == tdc_code + 1 and fine + fpc_above > FINE_MAX
 
 
+def load_far_written(coarse, fine, tdc_code, fpc):
+    """load_far with the FPC pair (or one value) as software writes it,
+    before a carry has taught either field."""
+    return load_far(coarse, fine, tdc_code, boundary_fpc(tdc_code, fpc_in_use(*fpc_pair(fpc))))
+
+
 def tdc_encode(q):
     """Coarse code, underflow and overflow of an 11-bit tap word."""
     tap = [(q >> k) & 1 for k in range(11)]

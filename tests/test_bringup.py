@@ -1,7 +1,6 @@
 # ------------------------------------------------------------------------------
 # test_bringup.py : C bring-up code through the ctypes layer on the model
 # ------------------------------------------------------------------------------
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -13,19 +12,6 @@ from sw import cases, livqs
 from tests import model_tables
 
 ROOT = Path(__file__).resolve().parent.parent
-TT_TABLE = ROOT / "model" / "tt_table.json"
-
-
-@pytest.fixture(scope="module")
-def library():
-    built = subprocess.run(["make", "-s", "sw"], cwd=ROOT, capture_output=True, text=True)
-    assert built.returncode == 0, built.stdout + built.stderr
-    return livqs.Library()
-
-
-@pytest.fixture(scope="module")
-def tt():
-    return Analog.from_json(TT_TABLE)
 
 
 @pytest.fixture(scope="module")

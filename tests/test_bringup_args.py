@@ -13,13 +13,11 @@ import numpy as np
 import pytest
 
 from model import fpc as fpc_rule
-from model.analog import Analog
 from model.control import CODE, CTRL, FPC, LIVE, PUB, STATUS
 from sw import cases, livqs
 
 ROOT = Path(__file__).resolve().parent.parent
 HEADER = ROOT / "sw" / "livqs.h"
-TT_TABLE = ROOT / "model" / "tt_table.json"
 SANITIZE = "-fsanitize=address,undefined -fno-sanitize-recover=all -fno-omit-frame-pointer"
 
 # STATUS bits and the Locked mode
@@ -31,13 +29,6 @@ CODE_RANGE_BIT = 1 << 6
 HOOKS = ("read", "write", "wait")
 SEQUENCES = ("bringup", "change_frequency", "reset_enable", "coarse_load", "wait_lock",
              "standby_enter", "standby_exit")
-
-
-@pytest.fixture(scope="module")
-def library():
-    built = subprocess.run(["make", "-s", "sw"], cwd=ROOT, capture_output=True, text=True)
-    assert built.returncode == 0, built.stdout + built.stderr
-    return livqs.Library()
 
 
 @pytest.fixture(scope="module")
@@ -56,11 +47,6 @@ def sanitized(tmp_path_factory):
     environment = dict(os.environ, LD_PRELOAD=runtime, ASAN_OPTIONS="detect_leaks=0",
                        UBSAN_OPTIONS="print_stacktrace=1")
     return folder / "liblivqs_bringup.so", environment
-
-
-@pytest.fixture(scope="module")
-def tt():
-    return Analog.from_json(TT_TABLE)
 
 
 @pytest.fixture(scope="module")
