@@ -18,10 +18,11 @@ status and code readback.
 
 The main features are listed below.
 
-- 400 to 533 MHz reference, lock from reset within 145 reference cycles at every corner (model)
+- 400 to 533 MHz reference, lock from reset within 152.6 reference cycles at every corner (model, worst at ff_cold
+  and 400 MHz)
 - four matched cells, phase spacing within ±11.8 ps (3σ, 30 mismatch samples)
 - CLK90 error within 6.1 ps at every corner, line delay within 1.3 % of one period in lock
-- 3.65 mW at 533 MHz, typical corner, logic included
+- 4.52 mW at 533 MHz, typical corner, logic included
 - Standby with held codes, relock from standby within 32 reference cycles (model)
 - software code load, recalibration for a change of frequency, TDC range and no-clock faults reported in STATUS
 - C bring-up code for a platform's register access
@@ -140,11 +141,12 @@ sit on it and the register storage on ``vcc`` holds the codes. ``line_en`` is hi
 5. Electrical characteristics
 =============================
 
-The figures below come from the ``.ci/run`` of a clean clone of commit ed8b4d8, ``signoff run signoff/dll.toml``, at the
-three corners of the specification: tt at 1.8 V and 27 °C, ss_hot at 1.71 V and 125 °C with resistors and capacitors
-high, and ff_cold at 1.89 V and -40 °C with them low. The transistor figures come from the schematics of every block but
-the fine unit, which is simulated from its extracted layout (capacitance only). The model figures come from the model of
-``model/`` fitted at each corner from those transistor runs.
+The figures below come from the ``.ci/run`` of a clean clone of commit ed8b4d8, ``signoff run signoff/dll.toml``, but
+for the lock, relock and power rows, whose runs are given below the table. They cover the three corners of the
+specification: tt at 1.8 V and 27 °C, ss_hot at 1.71 V and 125 °C with resistors and capacitors high, and ff_cold at
+1.89 V and -40 °C with them low. The transistor figures come from the schematics of every block but the fine unit,
+which is simulated from its extracted layout (capacitance only). The model figures come from the model of ``model/``
+fitted at each corner from those transistor runs.
 
 ============================================== ================ ========== ========== ========== =================
 Parameter                                      Limit            tt         ss_hot     ff_cold    Source
@@ -161,12 +163,18 @@ Duty-cycle distortion at 533 MHz               ≤ 3 % (stretch)  0.58 %     1.0
 CLK90 random jitter, rms (estimate)            none             211 fs     274 fs     247 fs     estimate
 Detector offset                                ±10 ps           -2.1 ps    -1.6 ps    -4.1 ps    transistors
 Code register settle after its clock           ≤ 469 ps         306.3 ps   386.6 ps   252.1 ps   transistors
-Lock from reset at 400 MHz, reference cycles   ≤ 512            112.6      120.7      136.6      model
-Lock from reset at 533 MHz, reference cycles   ≤ 512            144.7      136.7      128.6      model
-Relock from standby, reference cycles          ≤ 32 (stretch)   31.2       31.2       31.1       model
+Lock from reset at 400 MHz, reference cycles   ≤ 512            128.7      ≤ 152.6    152.6      model
+Lock from reset at 533 MHz, reference cycles   ≤ 512            120.7      ≤ 136.7    136.7      model
+Relock from standby, reference cycles          ≤ 32 (stretch)   31.2       31.3       31.2       model
 Line move at a carry in lock, fine steps       ≤ 2              0.57       0.50       0.49       model
-Power in lock at 533 MHz                       ≤ 8 mW (tt)      3.65 mW    see 8      see 8      transistors, STA
+Power in lock at 533 MHz                       ≤ 8 mW (tt)      4.52 mW    see 8      see 8      transistors, STA
 ============================================== ================ ========== ========== ========== =================
+
+The lock figures at ff_cold, the relock figure at ss_hot and the power at tt come from the ``.ci/run`` of a clean clone
+of commit 6959956, which holds the present logic. That run records only the worst corner of each model row, so it
+bounds the ss_hot lock figures by those of ff_cold. The other lock and relock figures come from ``signoff sim
+signoff/dll.toml model`` runs on the tree of commit e47c8f9 (``notes/model.rst``, section 6.3), which predates the
+harmonic guard of the present logic.
 
 The phase spacing of the four cells comes from 30 fixed-seed mismatch samples at tt, each at its own 533 MHz lock code.
 Its 3σ spread about the mean of the line is 10.5, 8.6, 8.4 and -11.8 ps for cells 1 to 4, within the limit of ±30 ps.
@@ -216,24 +224,28 @@ one, and its hold slack 0.28 and 0.09 ns (``notes/flow.rst``, section 4).
 8. Power
 ========
 
-The power in lock at 533 MHz is given by supply in the table below. The analog figures are the mean supply currents of
-ten transistor cycles at the lower dither code in the loop bench, and the logic figure comes from OpenSTA on the
-synthesised ``dll_logic`` with the toggle rates of a simulated lock, on the typical Liberty at every corner.
+The power in lock at 533 MHz and tt is given by part in the table below, from the ``.ci/run`` of a clean clone of
+commit 6959956. The core figure is the mean power of ``vdd_line`` and ``vcc`` together over ten transistor cycles
+at the lower dither code in the loop bench, and the logic figure comes from OpenSTA on the synthesised ``dll_logic``
+with the toggle rates of a gate-level lock, on the typical Liberty.
 
-================================================ ========== ========== ==========
-Supply                                           tt         ss_hot     ff_cold
-================================================ ========== ========== ==========
-``vdd_line``, the four cells                     1.74 mW    1.45 mW    2.08 mW
-``vcc``, the rest of the core                    1.15 mW    1.06 mW    1.26 mW
-Logic, ``clk_ctrl`` 66.6 MHz, ``pclk`` 100 MHz   0.77 mW    0.79 mW    0.77 mW
-Total                                            3.65 mW    3.30 mW    4.11 mW
-================================================ ========== ========== ==========
+================================================ ==========
+Part                                             tt
+================================================ ==========
+Core, ``vdd_line`` and ``vcc``                   3.27 mW
+Logic, ``clk_ctrl`` 66.6 MHz, ``pclk`` 100 MHz   1.25 mW
+Total                                            4.52 mW
+================================================ ==========
 
-The resting TDC draws under 1.3 µW at every corner and is included.
+That run records the two supplies together and the power at tt only. The ``.ci/run`` of commit ed8b4d8, which
+predates the present logic and receiver, split the core's 2.89 mW at tt into 1.74 mW on ``vdd_line`` and 1.15 mW on
+``vcc``, and measured 2.51 mW at ss_hot and 3.34 mW at ff_cold. The resting TDC draws under 1.3 µW at every corner
+and is included.
 
 In Standby at tt and 533 MHz the core draws 0.49 mW against 2.52 mW with the line running at code 2/12, and with the
 logic's 1.25 mW added to both (the toggle rates of a lock, an upper bound for Standby) the total is 1.74 mW against
-3.77 mW, a ratio of 0.46 (``standby`` bench, schematic with the extracted fine unit, at most 0.5).
+3.77 mW, a ratio of 0.46 (``standby`` bench in the same ``.ci/run`` of commit 6959956, schematic with the extracted
+fine unit, at most 0.5).
 
 9. Bring-up
 ===========

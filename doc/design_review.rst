@@ -935,3 +935,9 @@ with the supplies split, or in the time of any bench against its own time-out. T
      - minor
      - The agree run's token is 4.5 GB.
      - The peak of the agree runs in the next whole CI run (``loop_runtime.rst``).
+   * - Z6
+     - The datasheet gave 0.77 mW of logic and lock within 145 cycles (run of ed8b4d8), against 1.25 mW and
+       152.6 cycles in the run of 6959956.
+     - minor
+     - Figures from the run of 6959956.
+     - None; documents only.

@@ -174,13 +174,16 @@ settled on 0/28 and 0/29, which the transistor cycles judged both late (`doc/not
 The `model` bench fits the model at each corner and runs it from reset at 400 and 533 MHz from both presets, through
 a standby exit, and through a slow drift across the carries below and above each TDC code, with both FPC fields from
 the table of `model/fpc.py`. The table gives the TDC codes, the codes held in lock and the FPC pair that the table
-sets.
+sets, from the `.ci/run` of commit 3b36a6c, and the counts to LOCK from later runs. The ff_cold counts come from the
+`.ci/run` of 6959956, which holds the present logic and records only the worst corner of each model row, so it bounds
+the ss_hot counts by those of ff_cold. The tt counts come from `signoff sim signoff/dll.toml model --corner tt` on the
+tree of commit e47c8f9 (`doc/notes/model.rst`, section 6.3), which predates the harmonic guard of the present logic.
 
 | Corner  | 400 MHz: TDC, hold, FPC     | 533 MHz: TDC, hold, FPC    | Lock, 400 / 533 MHz (cycles) | Carry move (steps) |
 |---------|-----------------------------|----------------------------|------------------------------|--------------------|
-| tt      | 4, 4/11 and 4/12, 18/20     | 2, 2/12 and 2/13, 18/21    | 112.6 / 144.7                | 0.57               |
-| ss_hot  | 2, 2/15 and 2/16, 21/23     | 1, 1/8 and 1/9, 23/23      | 120.7 / 136.7                | 0.50               |
-| ff_cold | 6, 6/13 and 6/14, 16/18     | 4, 4/4 and 4/5, 16/19      | 136.6 / 128.6                | 0.49               |
+| tt      | 4, 4/11 and 4/12, 18/20     | 2, 2/12 and 2/13, 18/21    | 128.7 / 120.7                | 0.57               |
+| ss_hot  | 2, 2/15 and 2/16, 21/23     | 1, 1/8 and 1/9, 23/23      | ≤ 152.6 / ≤ 136.7            | 0.50               |
+| ff_cold | 6, 6/13 and 6/14, 16/18     | 4, 4/4 and 4/5, 16/19      | 152.6 / 136.7                | 0.49               |
 
 The FPC table comes from the three fits and from stand-in models blended from the tt fit toward the other two, and
 covers 300 to 760 MHz. `dll_ctrl` learns each field from the two decisions that follow a carry in lock, within four
