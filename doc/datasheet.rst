@@ -226,8 +226,8 @@ one, and its hold slack 0.28 and 0.09 ns (``notes/flow.rst``, section 4).
 
 The power in lock at 533 MHz and tt is given by part in the table below, from the ``.ci/run`` of a clean clone of
 commit 6959956. The core figure is the mean power of ``vdd_line`` and ``vcc`` together over ten transistor cycles
-at the lower dither code in the loop bench, and the logic figure comes from OpenSTA on the synthesised ``dll_logic``
-with the toggle rates of a gate-level lock, on the typical Liberty.
+at the lower dither code in the loop bench (schematic with the extracted fine unit), and the logic figure comes from
+OpenSTA on the synthesised ``dll_logic`` with the toggle rates of a gate-level lock, on the typical Liberty.
 
 ================================================ ==========
 Part                                             tt
