@@ -163,18 +163,15 @@ Duty-cycle distortion at 533 MHz               ≤ 3 % (stretch)  0.58 %     1.0
 CLK90 random jitter, rms (estimate)            none             211 fs     274 fs     247 fs     estimate
 Detector offset                                ±10 ps           -2.1 ps    -1.6 ps    -4.1 ps    transistors
 Code register settle after its clock           ≤ 469 ps         306.3 ps   386.6 ps   252.1 ps   transistors
-Lock from reset at 400 MHz, reference cycles   ≤ 512            128.7      ≤ 152.6    152.6      model
-Lock from reset at 533 MHz, reference cycles   ≤ 512            120.7      ≤ 136.7    136.7      model
+Lock from reset at 400 MHz, reference cycles   ≤ 512            128.7      144.7      152.6      model
+Lock from reset at 533 MHz, reference cycles   ≤ 512            120.7      120.8      136.7      model
 Relock from standby, reference cycles          ≤ 32 (stretch)   31.2       31.3       31.2       model
 Line move at a carry in lock, fine steps       ≤ 2              0.57       0.50       0.49       model
-Power in lock at 533 MHz                       ≤ 8 mW (tt)      4.52 mW    see 8      see 8      transistors, STA
+Power in lock at 533 MHz                       ≤ 8 mW (tt)      4.52 mW    4.15 mW    5.07 mW    transistors, STA
 ============================================== ================ ========== ========== ========== =================
 
-The lock figures at ff_cold, the relock figure at ss_hot and the power at tt come from the ``.ci/run`` of a clean clone
-of commit 6959956, which holds the present logic. That run records only the worst corner of each model row, so it
-bounds the ss_hot lock figures by those of ff_cold. The other lock and relock figures come from ``signoff sim
-signoff/dll.toml model`` runs on the tree of commit e47c8f9 (``notes/model.rst``, section 6.3), which predates the
-harmonic guard of the present logic.
+The lock, relock and power rows come from the ``.ci/run`` of a clean clone of commit cb7ce22, which holds the present
+logic and receiver (``loop_runtime.rst``, section 15).
 
 The phase spacing of the four cells comes from 30 fixed-seed mismatch samples at tt, each at its own 533 MHz lock code.
 Its 3σ spread about the mean of the line is 10.5, 8.6, 8.4 and -11.8 ps for cells 1 to 4, within the limit of ±30 ps.
@@ -224,27 +221,26 @@ one, and its hold slack 0.28 and 0.09 ns (``notes/flow.rst``, section 4).
 8. Power
 ========
 
-The power in lock at 533 MHz and tt is given by part in the table below, from the ``.ci/run`` of a clean clone of
-commit 6959956. The core figure is the mean power of ``vdd_line`` and ``vcc`` together over ten transistor cycles
-at the lower dither code in the loop bench (schematic with the extracted fine unit), and the logic figure comes from
-OpenSTA on the synthesised ``dll_logic`` with the toggle rates of a gate-level lock, on the typical Liberty.
+The power in lock at 533 MHz is given by part in the table below, from the ``.ci/run`` of a clean clone of commit
+cb7ce22. The core figure is the mean power of ``vdd_line`` and ``vcc`` together over ten transistor cycles at the
+lower dither code in the loop bench (schematic with the extracted fine unit). The logic figure comes from OpenSTA on
+the synthesised ``dll_logic`` with the toggle rates of a gate-level lock at each corner, on the typical Liberty.
 
-================================================ ==========
-Part                                             tt
-================================================ ==========
-Core, ``vdd_line`` and ``vcc``                   3.27 mW
-Logic, ``clk_ctrl`` 66.6 MHz, ``pclk`` 100 MHz   1.25 mW
-Total                                            4.52 mW
-================================================ ==========
+================================================ ========== ========== ==========
+Part                                             tt         ss_hot     ff_cold
+================================================ ========== ========== ==========
+Core, ``vdd_line`` and ``vcc``                   3.27 mW    2.86 mW    3.79 mW
+Logic, ``clk_ctrl`` 66.6 MHz, ``pclk`` 100 MHz   1.25 mW    1.29 mW    1.28 mW
+Total                                            4.52 mW    4.15 mW    5.07 mW
+================================================ ========== ========== ==========
 
-That run records the two supplies together and the power at tt only. The ``.ci/run`` of commit ed8b4d8, which
-predates the present logic and receiver, split the core's 2.89 mW at tt into 1.74 mW on ``vdd_line`` and 1.15 mW on
-``vcc``, and measured 2.51 mW at ss_hot and 3.34 mW at ff_cold. The resting TDC draws under 1.3 µW at every corner
-and is included.
+The resting TDC draws under 1.3 µW at every corner and is included. The loop bench records the two supplies together.
+The last split was measured in the ``.ci/run`` of commit ed8b4d8, which predates the present logic and receiver, and
+gave ``vdd_line`` 1.74 of the core's 2.89 mW at tt.
 
-In Standby at tt and 533 MHz the core draws 0.49 mW against 2.52 mW with the line running at code 2/12, and with the
-logic's 1.25 mW added to both (the toggle rates of a lock, an upper bound for Standby) the total is 1.74 mW against
-3.77 mW, a ratio of 0.46 (``standby`` bench in the same ``.ci/run`` of commit 6959956, schematic with the extracted
+In Standby at tt and 533 MHz the core draws 0.49 mW against 2.53 mW with the line running at code 2/12, and with the
+logic's 1.25 mW added to both (the toggle rates of a lock, an upper bound for Standby) the total is 1.75 mW against
+3.78 mW, a ratio of 0.46 (``standby`` bench in the same ``.ci/run`` of commit cb7ce22, schematic with the extracted
 fine unit, at most 0.5).
 
 9. Bring-up

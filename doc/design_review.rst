@@ -939,5 +939,5 @@ with the supplies split, or in the time of any bench against its own time-out. T
      - The datasheet gave 0.77 mW of logic and lock within 145 cycles (run of ed8b4d8), against 1.25 mW and
        152.6 cycles in the run of 6959956.
      - minor
-     - Figures from the run of 6959956.
+     - Figures from the run of cb7ce22.
      - None; documents only.

@@ -500,3 +500,43 @@ receiver at four conditions, the detector driven from a cell and a receiver bran
 every deck that builds cells. The runs now need more core time than eight cores give within 75 minutes, so the agree
 run at ff_cold, started at once, still waits for cores through most of its span. The ``update`` and ``codereg``
 benches take 60 minutes as their time-outs.
+
+15. The whole CI run of cb7ce22
+-------------------------------
+
+``.ci/run`` ran on a clean clone of commit 08223e6 with an empty ``HOME`` and nothing else running on the machine,
+from 20:54:43 to 22:21:38 UTC (5,215 s, 86.9 minutes), and failed. The ``rx`` bench at ss_hot and ff_cold waited
+behind the long runs for cores past its 30-minute time-out, so seven rows gave no value and 47 of 56 items passed.
+The planted faults were caught (4 of 4, 568 s). Commit cb7ce22 gives ``rx`` a 60-minute time-out, as ``update`` and
+``codereg`` have, and changes nothing else that the run uses.
+
+``.ci/run`` then ran on a clean clone of commit cb7ce22 in the same way, from 22:22:09 to 23:44:50 UTC: 4,961 s
+(82.7 minutes) of wall time, over the 75 minutes allowed, and it passed. A sampler of ``free`` every 30 s read at most
+13.4 GB in use on the machine, and the largest process held 3.83 GB (the agree run at ff_cold). The specification
+check took 4,282 s and met 54 of 56 items, the two listed misses failing as pending. The planted faults took 456 s
+(4 of 4 caught), and ``signoff run signoff/dll_fine.toml`` passed (its specification check 55 s). Every figure of the report
+equals that of the run of 6959956 to the digits the README gives.
+
+The table below gives each bench's span in that run, from the start of its command to its last line. Twelve jobs
+start at once and the rest wait for a free job, and every deck waits in the CPU pool for its cores.
+
+==========  ==========================  ======================================================
+Bench       Span a corner (min)         Note
+==========  ==========================  ======================================================
+agree       41, 29, 68 (tt, ss, ff)     the longest run, 3.83 GB at ff_cold
+loop        39, 38, 42
+codereg     28, 19, 22
+rx          11, 30, 12                  ss_hot near the old 30-minute time-out
+update      16, 19, 10
+standby     7, 19, 14
+model       15, 17, 15
+line        9, 7, 16
+bbpd        15, 6, 11
+div8        14, 7, 4
+jitter      10, 5, 6
+powerup     2, 2, 9
+tdc         5, 2, 5
+cell        2, 3, 2
+flow        9                           two threads
+phases      0 to 3 a sample             30 samples at tt
+==========  ==========================  ======================================================

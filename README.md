@@ -57,9 +57,9 @@ committed plots under `doc/` are not touched. On a clean clone of commit 4822a7c
 d_cosim pin with a walking-ones deck, draws the fine unit (Magic in batch, `build/layout/dll_fine.gds`), builds the
 bring-up library, runs the pytest suite and then `signoff run` on every configuration in `signoff/` (`signoff/dll.toml`,
 then `signoff/dll_fine.toml`). It prints the pending list first. The last line of each `signoff run` is its verdict,
-and its report lands in `build/signoff/NAME/report.json`. On a clean clone of commit 6959956 with nothing else
-running it took 5,627 s (93.8 minutes) and at most 14.1 GB, over the 75 minutes that the project allows
-(`doc/loop_runtime.rst`, section 14).
+and its report lands in `build/signoff/NAME/report.json`. On a clean clone of commit cb7ce22 with nothing else
+running it took 4,961 s (82.7 minutes) and at most 13.4 GB, over the 75 minutes that the project allows
+(`doc/loop_runtime.rst`, section 15).
 
 Other targets are `make synth` (Yosys synthesis of `dll_logic`, which fails on a latch or an undriven net), `make
 logic` (the cocotb logic bench and the reset test), `make reset-test`, `make agree AGREE_CORNER=CORNER`, `make flow`,
@@ -69,12 +69,11 @@ logic` (the cocotb logic bench and the reset test), `make reset-test`, `make agr
 
 ## 3. Results
 
-The figures below come from the `.ci/run` of a clean clone of commit 6959956 on a quiet machine
-(`signoff run signoff/dll.toml`), unless a row names another run. It met 53 of 56 items of `signoff/dll.toml` and
-caught 4 of 4 planted faults. The two listed misses (`update_idle_delay`, `codereg_settle`) failed as pending, and the
-`update` bench at tt gave no value because it waited past its own 30-minute time-out behind the long runs, now 60
-minutes (`doc/loop_runtime.rst`, section 14). The fine unit is drawn, and every bench that holds it simulates its
-extraction from the layout (capacitance only). The other blocks are simulated from their schematics, so the Source
+The figures below come from the `.ci/run` of a clean clone of commit cb7ce22 on a quiet machine
+(`signoff run signoff/dll.toml` and `signoff run signoff/dll_fine.toml`), unless a row names another run. It met 54 of
+56 items of `signoff/dll.toml`, the two listed misses (`update_idle_delay`, `codereg_settle`) failing as pending, caught
+4 of 4 planted faults, and passed `signoff/dll_fine.toml` (`doc/loop_runtime.rst`, section 15). The fine unit is
+drawn, and every bench that holds it simulates its extraction from the layout (capacitance only). The other blocks are simulated from their schematics, so the Source
 column reads "schematic and extracted fine unit" for the transistor rows. Each row gives the worst value over the
 corners its bench runs (tt, ss_hot at 1.71 V and 125 °C, ff_cold at 1.89 V and -40 °C) and names the bench. The loop
 rows come from the two-run form of the loop check at every corner, and the model rows from the loop model fitted at
@@ -120,11 +119,11 @@ each corner from transistor runs. What is not met or not built is listed in `sig
 | rx_gate_restart        | 0 missed         | rx       | schematic | all          | 0                    | met     |
 | rx_duty_distortion     | ≤ 3 %            | rx       | schematic | ss_hot (300 ps edges) | 2.20 %   | met     |
 | rx_gate_branches       | 0 changes        | rx       | schematic | all          | 0                    | met     |
-| standby_power_ratio    | ≤ 0.5            | standby  | schematic, extracted fine unit and synthesised logic | tt | 0.462 (1.74 against 3.77 mW) | met |
+| standby_power_ratio    | ≤ 0.5            | standby  | schematic, extracted fine unit and synthesised logic | tt | 0.462 (1.75 against 3.78 mW) | met |
 | standby_restart        | 0 faults         | standby  | schematic and extracted fine unit | ss_hot, ff_cold (8 phases) | 0 | met |
 | standby_restart_codes  | 0 moved          | standby  | schematic and extracted fine unit | ss_hot, ff_cold | 0 | met |
 | standby_hold           | 0 faults         | standby  | schematic | ss_hot (10 µs) | 0                  | met     |
-| update_idle_runts      | 0                | update   | schematic and extracted fine unit | all (tt from `signoff sim` alone on 6959956) | 0 | met |
+| update_idle_runts      | 0                | update   | schematic and extracted fine unit | all | 0 | met |
 | update_idle_delay      | 0 ps outside     | update   | schematic and extracted fine unit | ss_hot (40 % duty) | 10.62 ps | pending |
 | bbpd_decisions         | 0 wrong          | bbpd     | schematic | all          | 0                    | met     |
 | bbpd_offset            | ±10 ps           | bbpd     | schematic and extracted fine unit | ss_hot | -2.18 ps | met |
@@ -174,15 +173,13 @@ settled on 0/28 and 0/29, which the transistor cycles judged both late (`doc/not
 The `model` bench fits the model at each corner and runs it from reset at 400 and 533 MHz from both presets, through
 a standby exit, and through a slow drift across the carries below and above each TDC code, with both FPC fields from
 the table of `model/fpc.py`. The table gives the TDC codes, the codes held in lock and the FPC pair that the table
-sets, from the `.ci/run` of commit 3b36a6c, and the counts to LOCK from later runs. The ff_cold counts come from the
-`.ci/run` of 6959956, which holds the present logic and records only the worst corner of each model row, so it bounds
-the ss_hot counts by those of ff_cold. The tt counts come from `signoff sim signoff/dll.toml model --corner tt` on the
-tree of commit e47c8f9 (`doc/notes/model.rst`, section 6.3), which predates the harmonic guard of the present logic.
+sets. The counts to LOCK come from the `.ci/run` of cb7ce22, which holds the present logic, and the other columns
+from the `.ci/run` of commit 3b36a6c.
 
 | Corner  | 400 MHz: TDC, hold, FPC     | 533 MHz: TDC, hold, FPC    | Lock, 400 / 533 MHz (cycles) | Carry move (steps) |
 |---------|-----------------------------|----------------------------|------------------------------|--------------------|
 | tt      | 4, 4/11 and 4/12, 18/20     | 2, 2/12 and 2/13, 18/21    | 128.7 / 120.7                | 0.57               |
-| ss_hot  | 2, 2/15 and 2/16, 21/23     | 1, 1/8 and 1/9, 23/23      | ≤ 152.6 / ≤ 136.7            | 0.50               |
+| ss_hot  | 2, 2/15 and 2/16, 21/23     | 1, 1/8 and 1/9, 23/23      | 144.7 / 120.8                | 0.50               |
 | ff_cold | 6, 6/13 and 6/14, 16/18     | 4, 4/4 and 4/5, 16/19      | 152.6 / 136.7                | 0.49               |
 
 The FPC table comes from the three fits and from stand-in models blended from the tt fit toward the other two, and
