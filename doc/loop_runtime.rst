@@ -514,8 +514,8 @@ The planted faults were caught (4 of 4, 568 s). Commit cb7ce22 gives ``rx`` a 60
 (82.7 minutes) of wall time, over the 75 minutes allowed, and it passed. A sampler of ``free`` every 30 s read at most
 13.4 GB in use on the machine, and the largest process held 3.83 GB (the agree run at ff_cold). The specification
 check took 4,282 s and met 54 of 56 items, the two listed misses failing as pending. The planted faults took 456 s
-(4 of 4 caught), and ``signoff run signoff/dll_fine.toml`` passed (its specification check 55 s). Every figure of the report
-equals that of the run of 6959956 to the digits the README gives.
+(4 of 4 caught), and ``signoff run signoff/dll_fine.toml`` passed (its specification check 55 s). Every figure of
+the report equals that of the run of 6959956 to the digits the README gives.
 
 The table below gives each bench's span in that run, from the start of its command to its last line. Twelve jobs
 start at once and the rest wait for a free job, and every deck waits in the CPU pool for its cores.

@@ -73,8 +73,8 @@ The figures below come from the `.ci/run` of a clean clone of commit cb7ce22 on 
 (`signoff run signoff/dll.toml` and `signoff run signoff/dll_fine.toml`), unless a row names another run. It met 54 of
 56 items of `signoff/dll.toml`, the two listed misses (`update_idle_delay`, `codereg_settle`) failing as pending, caught
 4 of 4 planted faults, and passed `signoff/dll_fine.toml` (`doc/loop_runtime.rst`, section 15). The fine unit is
-drawn, and every bench that holds it simulates its extraction from the layout (capacitance only). The other blocks are simulated from their schematics, so the Source
-column reads "schematic and extracted fine unit" for the transistor rows. Each row gives the worst value over the
+drawn, and every bench that holds it simulates its extraction from the layout (capacitance only). The other blocks are
+simulated from their schematics, so the Source column reads "schematic and extracted fine unit" for the transistor rows. Each row gives the worst value over the
 corners its bench runs (tt, ss_hot at 1.71 V and 125 °C, ff_cold at 1.89 V and -40 °C) and names the bench. The loop
 rows come from the two-run form of the loop check at every corner, and the model rows from the loop model fitted at
 each corner from transistor runs. What is not met or not built is listed in `signoff/pending`.
